@@ -9,9 +9,9 @@ CELLS := cfd_ladder cfd_divider cfd_testsw cfd_zcc_pre cfd_gain cfd_d2s \
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists clean
+.PHONY: all netlists cosim test walk clean
 
-all: netlists
+all: netlists cosim
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -21,6 +21,42 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(dir $@) $<
 	@test -s $@
+
+# COSIM
+COSIM        := $(BUILD)/cosim
+COSIM_EXPORT := spice/cosim_export.h
+
+cosim: $(COSIM)/cfd_trim_top.so $(COSIM)/cfd_tester_top.so
+
+$(COSIM)/cfd_trim_top.so: rtl/cfd_trim_top.v rtl/cfd_trim.sv
+$(COSIM)/cfd_tester_top.so: bench/cfd_tester_top.v bench/cfd_tester.sv
+
+# d_cosim loads its libraries into one global symbol scope, and vlnggen gives
+# every model the same class names, so calls in a second library would land in
+# the first one's model. Everything but Cosim_setup is therefore built hidden.
+COSIM_FLAGS := --CFLAGS -fvisibility=hidden --CFLAGS -include --CFLAGS $(abspath $(COSIM_EXPORT))
+
+# vlnggen works in the current folder and exits 0 on a failed build, so the old
+# library is removed first and the new one must exist afterwards
+$(COSIM)/%.so: $(COSIM_EXPORT)
+	@mkdir -p $(dir $@)
+	rm -rf $@ $(COSIM)/$*_obj_dir
+	cd $(dir $@) && ngspice vlnggen -- $(COSIM_FLAGS) $(abspath $(filter %.v %.sv,$^))
+	@test -s $@
+
+# TESTS
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs whole; the pending list is printed before the verdict counts
+test: all
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# channel at the typical corner, with the edge delay at each amplitude step
+walk: all
+	signoff sim signoff/cfd.toml channel --corner tt
+	python3 -m cfdmeas.walkcurve build/signoff/cfd.sim.channel/spec/channel/tt/post.log
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,45 @@
+ZCC input offset before trim, code 32
+* The baseline ramps against the signal pin, so FRAC - DEL = 0.75 (VBL - IN) reaches the
+* comparator through the shaper's own impedance.
+.param rate=5e3
+.options num_threads=1
+.include spice/cfd_shaper.spice
+.include spice/cfd_zcc.spice
+
+* SUPPLY AND BIAS
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+xbias vbp vbn vdd 0 cfd_bias
+
+* INPUTS
+Vin sin 0 0.6
+Rin sin in 50
+Vbl sbl 0 pwl(0 {0.6-4m/0.75} 0.4u {0.6-4m/0.75} {0.4u+8m/0.75/rate} {0.6+4m/0.75})
+Rbl sbl vbl 50
+Vtest test 0 0
+
+* CODE 32
+Vc5 c5 0 {vdd}
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Vrnd rnd 0 0
+
+xshaper in vbl frac del test vdd 0 cfd_shaper
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vdd 0 cfd_zcc
+Cload zc 0 60f
+
+.tran 2n {0.4u+8m/0.75/rate} 0 2n
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+echo figures from the schematic
+let vdiff = v(frac) - v(del)
+let zcout = v(zc)
+wrdata ramp.dat vdiff zcout
+.endc
+.end

@@ -1,0 +1,130 @@
+cfd_bias start-up from a supply ramp
+.param tramp=100n
+.param tspan=6u
+
+* RAMPED BIAS
+Vramp vsup 0 PWL(0 0 {tramp} {vdd})
+Rsup vsup VDD 1
+xbias VBP VBN VDD 0 cfd_bias
+
+Vload VDD vddl 0
+xpload1 dp1 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
+xpload2 dp2 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
+xpload3 dp3 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
+xpload4 dp4 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
+Rpload1 dp1 0 1.1k
+Rpload2 dp2 0 1.1k
+Rpload3 dp3 0 1.1k
+Rpload4 dp4 0 1.1k
+xnload1 dn1 VBN 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
+xnload2 dn2 VBN 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
+Rnload1 vddl dn1 4.5k
+Rnload2 vddl dn2 4.5k
+
+* unit probes held at 0.25 V from their rail
+Vpprobe vddl pp 0.25
+xpprobe pp VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vnprobe np 0 0.25
+xnprobe np VBN 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* FORCED-START BIAS
+* The copy below runs from a steady supply and gets a 20 uA kick into VBNF that
+* does not depend on the start-up branch, so a bias stuck at zero current in the
+* ramped copy never matches its reference.
+Vsteady vsupf 0 {vdd}
+Rsupf vsupf VDDF 1
+xforced VBPF VBNF VDDF 0 cfd_bias
+Ikick 0 VBNF PULSE(0 20u 0 10n 10n 500n 1)
+
+Vloadf VDDF vddlf 0
+xpforce1 dpf1 VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
+xpforce2 dpf2 VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
+xpforce3 dpf3 VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
+xpforce4 dpf4 VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
+Rpforce1 dpf1 0 1.1k
+Rpforce2 dpf2 0 1.1k
+Rpforce3 dpf3 0 1.1k
+Rpforce4 dpf4 0 1.1k
+xnforce1 dnf1 VBNF 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
+xnforce2 dnf2 VBNF 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
+Rnforce1 vddlf dnf1 4.5k
+Rnforce2 vddlf dnf2 4.5k
+
+Vppforce vddlf ppf 0.25
+xppforce ppf VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vnpforce npf 0 0.25
+xnpforce npf VBNF 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ramp end as a node voltage for the control block
+Vtramp ntramp 0 {tramp}
+
+.options num_threads=1
+.tran 5n {tramp+tspan} 0 10n
+.save i(Vpprobe) i(Vnprobe) i(Vppforce) i(Vnpforce) i(Vramp) i(Vload) v(ntramp)
+
+.control
+run
+echo figures from the schematic
+
+* SETTLING
+let tend = v(ntramp)[0]
+let count = length(time)
+let iunit = -i(Vpprobe)
+let iforced = -i(Vppforce)
+let iref = iforced[count - 1]
+
+* the forced copy must itself be conducting and steady over the last microsecond
+let k = count - 1
+while time[k] > time[count - 1] - 1u
+  let k = k - 1
+end
+let drift = abs(iforced[k] - iref) / iref
+
+let klast = -1
+let near = 0
+let k = 0
+while k < count
+  if time[k] >= tend
+    let error = abs(iunit[k] - iref) / iref
+    if error > 0.02
+      let klast = k
+    end
+    if error <= 0.2
+      let near = 1
+    end
+  end
+  let k = k + 1
+end
+
+if iref < 1u
+  echo error: forced-start bias carries no current
+else
+  if drift > 0.005
+    echo error: forced-start bias is not steady
+  else
+    let iref_ua = iref * 1e6
+    let iref_final_ua = iunit[count - 1] * 1e6
+    let isink_ua = -i(Vnpforce)[count - 1] * 1e6
+    let ibias_ua = (-i(Vramp)[count - 1] - i(Vload)[count - 1]) * 1e6
+    print iref_ua iref_final_ua isink_ua ibias_ua
+    if near = 0
+      echo error: bias never came within 20 % of its forced-start current
+    else
+      if klast = count - 1
+        echo error: bias still outside 2 % of its forced-start current at the end
+      else
+        if klast < 0
+          let settle_us = 0
+        else
+          let before = abs(iunit[klast] - iref) / iref
+          let after = abs(iunit[klast + 1] - iref) / iref
+          let crossing = time[klast] + (time[klast + 1] - time[klast]) * (before - 0.02) / (before - after)
+          let settle_us = (crossing - tend) * 1e6
+        end
+        print settle_us
+      end
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,140 @@
+import argparse
+from dataclasses import dataclass
+
+import numpy as np
+
+from cfdmeas import MeasureError
+from cfdmeas.cli import data_file, run, seconds, seconds_pair, supply_voltage
+from cfdmeas.edges import as_waveform, crossings, first_crossing
+from cfdmeas.report import emit
+from cfdmeas.table import read_table
+
+SPACING = 200e-9
+RUN_ORDER = (0, 8, 1, 7, 2, 6, 3, 5, 4)  # amplitude index k of each pulse in turn
+STEPS = len(RUN_ORDER)
+SMALLEST = RUN_ORDER.index(0)
+
+
+def amplitude_mv(k):
+    return 5.0 * 10 ** (k / 4)
+
+
+def pulse_starts(first, spacing=SPACING):
+    return [first + number * spacing for number in range(STEPS)]
+
+
+@dataclass
+class PulseTiming:
+    errors: int
+    edge_counts: list  # OUT rises in each pulse window, in run order
+    baseline_edges: int
+    delays: list  # first OUT rise after each start (s), None without one
+    walk: float | None  # largest deviation of the delay from its mean (s)
+
+
+def check_windows(t, starts, spacing):
+    if spacing <= 0:
+        raise MeasureError("pulse spacing must be positive")
+    # Rounding slack, so that a window may close exactly where the next opens or the record ends
+    slack = 1e-9 * spacing
+    if np.any(np.diff(starts) < spacing - slack):
+        raise MeasureError("pulse windows overlap")
+    end = starts[-1] + spacing
+    if t[0] > starts[0] or t[-1] < end - slack:
+        raise MeasureError(f"record {t[0]:.6g} to {t[-1]:.6g} s does not reach the last window end {end:.6g} s")
+
+
+def pulse_timing(t, out, threshold, starts, baseline, spacing=SPACING):
+    t, out = as_waveform(t, out)
+    starts = list(starts)
+    check_windows(t, starts, spacing)
+    quiet_from, quiet_to = baseline
+    if not quiet_from < quiet_to:
+        raise MeasureError("baseline window is empty")
+    if quiet_to > starts[0]:
+        raise MeasureError("baseline window runs into the first pulse")
+    if quiet_from < t[0]:
+        raise MeasureError("baseline window starts before the record")
+
+    rises = crossings(t, out, threshold, "rise")
+    baseline_edges = int(np.count_nonzero((rises >= quiet_from) & (rises < quiet_to)))
+
+    edge_counts = []
+    delays = []
+    for start in starts:
+        inside = rises[(rises >= start) & (rises < start + spacing)]
+        edge_counts.append(int(inside.size))
+        delays.append(float(inside[0] - start) if inside.size else None)
+    errors = baseline_edges + sum(count != 1 for count in edge_counts)
+
+    walk = None
+    if all(count == 1 for count in edge_counts):
+        spread = np.array(delays)
+        walk = float(np.max(np.abs(spread - spread.mean())))
+    return PulseTiming(errors, edge_counts, baseline_edges, delays, walk)
+
+
+def crossing_time(t, frac, delayed, start, spacing=SPACING):
+    t, frac = as_waveform(t, frac)
+    t, delayed = as_waveform(t, delayed)
+    shaped = frac - delayed
+    check_windows(t, [start], spacing)
+
+    # The negative lobe comes first, so the crossing is looked for after the minimum
+    window = np.flatnonzero((t >= start) & (t < start + spacing))
+    lowest = window[np.argmin(shaped[window])]
+    if lowest == t.size - 1:
+        return None
+    when = first_crossing(t[lowest:], shaped[lowest:], 0.0, "rise", before=start + spacing)
+    return None if when is None else when - start
+
+
+def arm_lead(t, zcd, armd, threshold, start, spacing=SPACING):
+    t, zcd = as_waveform(t, zcd)
+    check_windows(t, [start], spacing)
+    zcd_rise = first_crossing(t, zcd, threshold, "rise", after=start, before=start + spacing)
+    armd_rise = first_crossing(t, armd, threshold, "rise", after=start, before=start + spacing)
+    if zcd_rise is None or armd_rise is None:
+        return None
+    return zcd_rise - armd_rise
+
+
+def walk_reason(timing):
+    for window, count in enumerate(timing.edge_counts):
+        if count != 1:
+            k = RUN_ORDER[window]
+            return f"{count} OUT rises after the {amplitude_mv(k):.3g} mV pulse"
+    return "no walk"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cfdmeas.channel")
+    parser.add_argument("--first", type=seconds, required=True, help="start of the first pulse (s)")
+    parser.add_argument("--baseline", type=seconds_pair, required=True, help="steady baseline window T1,T2 (s)")
+    args = parser.parse_args(argv)
+
+    threshold = supply_voltage() / 2
+    data = read_table(data_file("channel"), ["out", "zcd", "armd", "frac", "del"])
+    t = data["time"]
+    starts = pulse_starts(args.first)
+
+    # PULSE WINDOWS
+    timing = pulse_timing(t, data["out"], threshold, starts, args.baseline)
+    emit("pulse_errors", timing.errors)
+    emit("walk_ps", timing.walk, 1e12, reason=walk_reason(timing))
+    for k in range(STEPS):
+        window = RUN_ORDER.index(k)
+        emit(f"delay_k{k}_ns", timing.delays[window], 1e9,
+             reason=f"no OUT rise after the {amplitude_mv(k):.3g} mV pulse")
+
+    # SMALLEST PULSE
+    start = starts[SMALLEST]
+    emit("crossing_ns", crossing_time(t, data["frac"], data["del"], start), 1e9,
+         reason="FRAC - DEL has no rising zero crossing after its minimum")
+    emit("arm_lead_ns", arm_lead(t, data["zcd"], data["armd"], threshold, start), 1e9,
+         reason="ZCD or ARM_D does not rise after the 5 mV pulse")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(run(main, "cfdmeas.channel"))

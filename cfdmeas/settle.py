@@ -1,0 +1,59 @@
+import argparse
+import math
+
+import numpy as np
+
+from cfdmeas import MeasureError
+from cfdmeas.cli import data_file, run, seconds
+from cfdmeas.edges import as_waveform, value_at
+from cfdmeas.report import emit
+from cfdmeas.table import read_table
+
+
+def settle_time(t, y, start, target, tolerance=0.02, gate=0.2):
+    t, y = as_waveform(t, y)
+    if not (math.isfinite(target) and target != 0):
+        raise MeasureError("settling target must be finite and non-zero")
+    if not 0 < tolerance <= gate:
+        raise MeasureError("need 0 < tolerance <= gate")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:.6g} s lies outside the record")
+
+    later = t > start
+    times = np.concatenate(([start], t[later]))
+    values = np.concatenate(([value_at(t, y, start)], y[later]))
+    error = np.abs(values - target)
+    band = tolerance * abs(target)
+    if not np.any(error <= gate * abs(target)) or error[-1] > band:
+        return None
+
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return 0.0
+
+    # Enter the band where the last excursion crosses its edge
+    last = outside[-1]
+    edge = target + band * np.sign(values[last] - target)
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cfdmeas.settle")
+    parser.add_argument("--column", required=True, help="column of the settling signal")
+    parser.add_argument("--start", type=seconds, required=True, help="time from which settling counts (s)")
+    parser.add_argument("--target", type=float, required=True, help="final value, in the column's unit")
+    parser.add_argument("--name", required=True, help="figure name, printed in us")
+    parser.add_argument("--tolerance", type=float, default=0.02, help="settled band, fraction of the target")
+    parser.add_argument("--gate", type=float, default=0.2, help="no value unless ever this close")
+    args = parser.parse_args(argv)
+
+    data = read_table(data_file("settle"), [args.column])
+    time = settle_time(data["time"], data[args.column], args.start, args.target, args.tolerance, args.gate)
+    emit(args.name, time, 1e6,
+         reason=f"{args.column} never settles within {args.tolerance:.0%} of {args.target:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(run(main, "cfdmeas.settle"))

@@ -1,0 +1,30 @@
+* cfd_zcc: zero-crossing comparator with its trim DAC
+* Five gain stages, not four: the fifth divides the systematic offset of the d2s by its gain,
+* which kept the later stages centred at balance and cut the amplitude dependence at ff_hot.
+.subckt cfd_zcc INP INN ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND VBP VDD VSS
+xpre INP INN o1p o1n trp trn VBP VDD VSS cfd_zcc_pre
+xdac CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND trp trn VBP VDD VSS cfd_trimdac
+xg1 o1p o1n o2p o2n VBP VDD VSS cfd_gain
+xg2 o2p o2n o3p o3n VBP VDD VSS cfd_gain
+xg3 o3p o3n o4p o4n VBP VDD VSS cfd_gain
+xg4 o4p o4n o5p o5n VBP VDD VSS cfd_gain
+xg5 o5p o5n o6p o6n VBP VDD VSS cfd_gain
+xd2s o6p o6n ZC VBP VDD VSS cfd_d2s
+
+* estimated wire loads
+CW_zcc_o1p o1p VSS 30f
+CW_zcc_o1n o1n VSS 30f
+CW_zcc_trp trp VSS 20f
+CW_zcc_trn trn VSS 20f
+CW_zcc_o2p o2p VSS 15f
+CW_zcc_o2n o2n VSS 15f
+CW_zcc_o3p o3p VSS 15f
+CW_zcc_o3n o3n VSS 15f
+CW_zcc_o4p o4p VSS 15f
+CW_zcc_o4n o4n VSS 15f
+CW_zcc_o5p o5p VSS 15f
+CW_zcc_o5n o5n VSS 15f
+CW_zcc_o6p o6p VSS 15f
+CW_zcc_o6n o6n VSS 15f
+CW_zcc_zc ZC VSS 20f
+.ends cfd_zcc

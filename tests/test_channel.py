@@ -1,0 +1,158 @@
+import numpy as np
+import pytest
+from synthetic import BASELINE, END, FIRST, VDD, grid, logic, out_edges, pulse
+
+from cfdmeas import MeasureError
+from cfdmeas.channel import (RUN_ORDER, SMALLEST, SPACING, amplitude_mv, arm_lead, crossing_time,
+                             pulse_starts, pulse_timing)
+
+BASE_DELAY = 10e-9
+# Offsets with zero mean, the largest deviation first and positive, then last and negative
+OFFSETS_FIRST = np.array([120, -30, 10, -20, 0, 20, -40, 30, -90]) * 1e-12
+OFFSETS_LAST = np.array([90, -30, 40, -20, 0, 20, -10, 30, -120]) * 1e-12
+
+
+def measure(edges, starts=None):
+    t, out = logic(edges)
+    return pulse_timing(t, out, VDD / 2, starts or pulse_starts(FIRST), BASELINE)
+
+
+def test_run_order_and_amplitudes():
+    amplitudes = [round(amplitude_mv(k), 2) for k in RUN_ORDER]
+    assert amplitudes == [5.0, 500.0, 8.89, 281.17, 15.81, 158.11, 28.12, 88.91, 50.0]
+    assert SMALLEST == 0
+    np.testing.assert_allclose(pulse_starts(1e-6)[:3], [1.0e-6, 1.2e-6, 1.4e-6])
+
+
+@pytest.mark.parametrize("offsets", [OFFSETS_FIRST, OFFSETS_LAST])
+def test_walk_is_largest_deviation_from_mean(offsets):
+    delays = BASE_DELAY + offsets
+    timing = measure(out_edges(delays))
+    assert timing.errors == 0
+    assert timing.edge_counts == [1] * 9
+    assert timing.walk == pytest.approx(120e-12, abs=1e-15)
+
+
+def test_walk_uses_mean_not_first_or_spread():
+    offsets = np.array([0, 0, 0, 0, 0, 0, 0, 0, 90]) * 1e-12
+    timing = measure(out_edges(BASE_DELAY + offsets))
+    assert timing.walk == pytest.approx(80e-12, abs=1e-15)
+
+
+def test_delays_are_listed_by_run_window():
+    delays = BASE_DELAY + OFFSETS_FIRST
+    timing = measure(out_edges(delays))
+    by_k = [timing.delays[RUN_ORDER.index(k)] for k in range(9)]
+    np.testing.assert_allclose(by_k, delays, atol=1e-15)
+    assert timing.delays[1] == pytest.approx(delays[8], abs=1e-15)
+
+
+def test_missing_pulse():
+    edges = out_edges(BASE_DELAY + OFFSETS_FIRST)
+    del edges[3]
+    timing = measure(edges)
+    assert timing.errors == 1
+    assert timing.edge_counts[3] == 0
+    assert timing.delays[3] is None
+    assert timing.walk is None
+
+
+def test_double_pulse_counts_once():
+    edges = out_edges(BASE_DELAY + OFFSETS_FIRST)
+    edges.append(edges[5] + 40e-9)
+    timing = measure(edges)
+    assert timing.errors == 1
+    assert timing.edge_counts[5] == 2
+    assert timing.delays[5] == pytest.approx(BASE_DELAY + OFFSETS_FIRST[RUN_ORDER[5]], abs=1e-15)
+    assert timing.walk is None
+
+
+def test_two_bad_windows_count_twice():
+    edges = out_edges(BASE_DELAY + OFFSETS_FIRST)
+    edges.append(edges[2] + 40e-9)
+    del edges[7]
+    assert measure(edges).errors == 2
+
+
+@pytest.mark.parametrize("extra", [[0.5e-6], [0.3e-6, 0.6e-6]])
+def test_edges_at_baseline_each_count(extra):
+    timing = measure(out_edges(BASE_DELAY + OFFSETS_FIRST) + extra)
+    assert timing.baseline_edges == len(extra)
+    assert timing.errors == len(extra)
+    assert timing.walk == pytest.approx(120e-12, abs=1e-15)
+
+
+def test_edge_before_baseline_window_is_not_counted():
+    timing = measure(out_edges(BASE_DELAY + OFFSETS_FIRST) + [0.1e-6])
+    assert timing.errors == 0
+
+
+def test_short_record_fails():
+    t, out = logic(out_edges(BASE_DELAY + OFFSETS_FIRST), end=END - 50e-9)
+    with pytest.raises(MeasureError, match="last window"):
+        pulse_timing(t, out, VDD / 2, pulse_starts(FIRST), BASELINE)
+
+
+def test_baseline_inside_pulses_fails():
+    t, out = logic(out_edges(BASE_DELAY + OFFSETS_FIRST))
+    with pytest.raises(MeasureError, match="first pulse"):
+        pulse_timing(t, out, VDD / 2, pulse_starts(FIRST), (0.5e-6, 1.1e-6))
+
+
+# SHAPED SIGNAL
+def shaper(t, start, amplitude=5e-3, fraction=0.25, delay=2.4e-9):
+    frac = 0.6 + fraction * pulse(t, start, amplitude)
+    delayed = 0.6 + pulse(t, start + delay, amplitude)
+    return frac, delayed
+
+
+def test_crossing_of_ideal_shaper():
+    t = grid()
+    start = pulse_starts(FIRST)[SMALLEST]
+    frac, delayed = shaper(t, start)
+    assert crossing_time(t, frac, delayed, start) == pytest.approx(3.2e-9, abs=1e-15)
+
+
+def test_crossing_follows_fraction_and_delay():
+    t = grid()
+    start = pulse_starts(FIRST)[SMALLEST]
+    frac, delayed = shaper(t, start, fraction=0.5, delay=2.0e-9)
+    assert crossing_time(t, frac, delayed, start) == pytest.approx(4.0e-9, abs=1e-15)
+
+
+def test_crossing_with_swapped_inputs_differs():
+    t = grid()
+    start = pulse_starts(FIRST)[SMALLEST]
+    frac, delayed = shaper(t, start)
+    assert crossing_time(t, delayed, frac, start) is None
+
+
+def test_crossing_ignores_other_windows():
+    t = grid()
+    starts = pulse_starts(FIRST)
+    frac, delayed = shaper(t, starts[0])
+    for start in starts[1:]:
+        more_frac, more_delayed = shaper(t, start, amplitude=0.5, delay=1.0e-9)
+        frac += more_frac - 0.6
+        delayed += more_delayed - 0.6
+    assert crossing_time(t, frac, delayed, starts[0]) == pytest.approx(3.2e-9, abs=1e-15)
+    assert crossing_time(t, frac, delayed, starts[1]) == pytest.approx(1.0e-9 / 0.75, abs=1e-15)
+
+
+# ARMING LEAD
+def test_arm_lead_sign_and_window():
+    starts = pulse_starts(FIRST)
+    t = grid()
+    zcd = np.interp(t, *logic([start + 6e-9 for start in starts]))
+    armd = np.interp(t, *logic([starts[0] + 4.5e-9] + [start + 8e-9 for start in starts[1:]]))
+    assert arm_lead(t, zcd, armd, VDD / 2, starts[0]) == pytest.approx(1.5e-9, abs=1e-15)
+    assert arm_lead(t, armd, zcd, VDD / 2, starts[0]) == pytest.approx(-1.5e-9, abs=1e-15)
+    assert arm_lead(t, zcd, armd, VDD / 2, starts[1]) == pytest.approx(-2.0e-9, abs=1e-15)
+
+
+def test_arm_lead_without_arming_has_no_value():
+    starts = pulse_starts(FIRST)
+    t = grid()
+    zcd = np.interp(t, *logic([starts[0] + 6e-9]))
+    armd = np.zeros_like(t)
+    assert arm_lead(t, zcd, armd, VDD / 2, starts[0]) is None
