@@ -1,5 +1,6 @@
 Jitter at 5 mV, estimated as noise over slope
-* The code is balanced by the bench's own bisection on the last resistor-loaded stage.
+* The code is balanced by the bench's own bisection on the last resistor-loaded stage, then a
+* bisection of a small baseline shift centres that stage, so .noise sees the gain at the crossing.
 * The noise there comes from .noise, the slope from a 5 mV transient: an estimate,
 * since ngspice devices are silent in transient.
 .options num_threads=1
@@ -15,7 +16,8 @@ xbias vbp vbn vdd 0 cfd_bias
 Vin sin 0 dc 0.6 ac 1 pwl(0 0.6 100n 0.6 105n 0.595 120n 0.6)
 Rin sin in 50
 Vbl sbl 0 0.6
-Rbl sbl vbl 50
+Vtune sbl tuned 0
+Rbl tuned vbl 50
 Vtest test 0 0
 
 * TRIM CODE
@@ -43,6 +45,20 @@ foreach bit 5 4 3 2 1 0
   op
   if v(xzcc.o6p) > v(xzcc.o6n)
     alter vc$bit dc = 0
+  end
+end
+* FINE BALANCE, 0.5 LSB either way in 16 steps
+set low = -100e-6
+set high_shift = 100e-6
+repeat 16
+  let middle = ($low + $high_shift) / 2
+  set shift = "$&middle"
+  alter vtune dc = $shift
+  op
+  if v(xzcc.o6p) > v(xzcc.o6n)
+    set low = $shift
+  else
+    set high_shift = $shift
   end
 end
 op

@@ -108,10 +108,10 @@ else
     let ibias_ua = (-i(Vramp)[count - 1] - i(Vload)[count - 1]) * 1e6
     print iref_ua iref_final_ua isink_ua ibias_ua
     if near = 0
-      echo error: bias never came within 20 % of its forced-start current
+      echo no settle_us: the bias never came within 20 % of its forced-start current
     else
       if klast = count - 1
-        echo error: bias still outside 2 % of its forced-start current at the end
+        echo no settle_us: the bias is still outside 2 % of its forced-start current at the end
       else
         if klast < 0
           let settle_us = 0

@@ -99,6 +99,19 @@ def arm_lead(t, zcd, armd, threshold, start, spacing=SPACING):
     return zcd_rise - armd_rise
 
 
+def zcd_delay(t, zc, zcd, threshold, start, spacing=SPACING):
+    """The fixed delay seen in a window: first ZCD rise less the last ZC rise before it."""
+    t, zc = as_waveform(t, zc)
+    t, zcd = as_waveform(t, zcd)
+    check_windows(t, [start], spacing)
+    zcd_rise = first_crossing(t, zcd, threshold, "rise", after=start, before=start + spacing)
+    if zcd_rise is None:
+        return None
+    rises = crossings(t, zc, threshold, "rise")
+    rises = rises[(rises >= start) & (rises < zcd_rise)]
+    return zcd_rise - float(rises[-1]) if rises.size else None
+
+
 def walk_reason(timing):
     for window, count in enumerate(timing.edge_counts):
         if count != 1:
@@ -114,7 +127,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     threshold = supply_voltage() / 2
-    data = read_table(data_file("channel"), ["out", "zcd", "armd", "frac", "del"])
+    data = read_table(data_file("channel"), ["out", "zc", "zcd", "armd", "frac", "del"])
     t = data["time"]
     starts = pulse_starts(args.first)
 
@@ -133,6 +146,8 @@ def main(argv=None):
          reason="FRAC - DEL has no rising zero crossing after its minimum")
     emit("arm_lead_ns", arm_lead(t, data["zcd"], data["armd"], threshold, start), 1e9,
          reason="ZCD or ARM_D does not rise after the 5 mV pulse")
+    emit("delta_ns", zcd_delay(t, data["zc"], data["zcd"], threshold, start), 1e9,
+         reason="ZCD does not rise after a ZC rise in the 5 mV window")
     return 0
 
 

@@ -3,7 +3,7 @@ import pytest
 from synthetic import BASELINE, END, FIRST, VDD, grid, logic, out_edges, pulse
 
 from cfdmeas import MeasureError
-from cfdmeas.channel import (RUN_ORDER, SMALLEST, SPACING, amplitude_mv, arm_lead, crossing_time,
+from cfdmeas.channel import (RUN_ORDER, SMALLEST, SPACING, amplitude_mv, arm_lead, crossing_time, zcd_delay,
                              pulse_starts, pulse_timing)
 
 BASE_DELAY = 10e-9
@@ -156,3 +156,20 @@ def test_arm_lead_without_arming_has_no_value():
     zcd = np.interp(t, *logic([starts[0] + 6e-9]))
     armd = np.zeros_like(t)
     assert arm_lead(t, zcd, armd, VDD / 2, starts[0]) is None
+
+
+# FIXED DELAY
+def test_zcd_delay_takes_the_last_zc_rise_before_zcd():
+    starts = pulse_starts(FIRST)
+    t = grid()
+    zc = np.interp(t, *logic([starts[0] + 1e-9, starts[0] + 5e-9], width=2e-9))
+    zcd = np.interp(t, *logic([starts[0] + 7.2e-9]))
+    assert zcd_delay(t, zc, zcd, VDD / 2, starts[0]) == pytest.approx(2.2e-9, abs=1e-15)
+    assert zcd_delay(t, zcd, zc, VDD / 2, starts[0]) is None
+
+
+def test_zcd_delay_without_zcd_has_no_value():
+    starts = pulse_starts(FIRST)
+    t = grid()
+    zc = np.interp(t, *logic([starts[0] + 5e-9]))
+    assert zcd_delay(t, zc, np.zeros_like(t), VDD / 2, starts[0]) is None

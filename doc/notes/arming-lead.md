@@ -1,0 +1,7 @@
+# Arming lead at 5 mV
+
+With ARM_D set about 1.9 ns behind ARM, ARM_D rose after ZCD at 5 mV and OUT followed ARM_D (lead −0.01 ns at tt, −0.84 ns at ff_hot), which adds walk at the smallest pulse. The limit on the other side is a large pulse with ZC high at baseline: ARM_D must rise after the negative lobe has pulled ZC low.
+
+## Fix
+
+Once the comparator chain was made faster, ZC fell 1.1 to 1.8 ns after the start of a large pulse while ARM rose after 2 ns or more, so ARM_D needs very little extra delay. It is now about 0.4 ns behind ARM, the arming threshold was lowered to 2.35 mV at tt, and the lead at 5 mV is 1.5 ns at tt, 3.1 ns at ss_cold and 1.0 ns at ff_hot in the channel bench.

@@ -1,0 +1,24 @@
+# Jitter at 5 mV
+
+The jitter bench balances the code, centres the last resistor-loaded stage with a small baseline shift of its own, integrates the .noise output there from 10 kHz to 10 GHz and divides it by the slope at the crossing of a 5 mV pulse. The first cut gave 370 ps at tt, against 300 ps at every corner. A noise breakdown by device put about half of the output noise in the ladder, a third in the preamplifier and a tenth in the divider.
+
+## Attempts
+
+Each figure is jitter_ps from `signoff sim signoff/cfd.toml jitter` on the schematic at the corners named.
+
+| Change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| first cut: ladder 1.3 kΩ, 4.1 pF; preamplifier 0.8 mA, pole 150 MHz | 370 | | |
+| preamplifier pole near 250 MHz | 327 | | |
+| preamplifier 1.2 mA, fast cfd_gain stages, ladder R/2 and C×2, divider 75 Ω with 1.6 pF at FRAC | 229 | | |
+| fifth gain stage, jitter taken at its output | 269 | 257 | 427 |
+| last stage centred before .noise | 272 | 256 | 429 |
+| preamplifier loads 800 Ω | 272 | 305 | 380 |
+| ladder R/3 and C×3 | 264 | 240 | 373 |
+| cfd_gain pair W=200 | 311 | 363 | 432 |
+| preamplifier pole near 420 MHz (32 fF across) | 252 | 233 | 351 |
+| preamplifier loads 1 kΩ | 251 | 265 | 367 |
+| cfd_gain pair W=60 | 247 | 210 | 363 |
+| preamplifier 1.5 mA, cfd_gain 200 µA | 259 | 257 | 362 |
+
+A narrower band always lost more slope at the last stage than it saved in noise, so the preamplifier pole moved up from the planned 150 MHz. The row now passes at tt and ss_cold and misses at ff_hot, where kT is 19 % higher, gm/I of the weak-inversion pairs is lower and the low resistor corner cuts every stage gain, so the noise of the second stage counts for more. The design keeps the row at ff_hot listed as unmet, with 351 ps.
