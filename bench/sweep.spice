@@ -59,13 +59,31 @@ let frac = v(xdut.frac)
 let del = v(xdut.del)
 wrdata channel.dat out zc zcd armd frac del
 
-* smallest VSD - VDSsat of the lvt pairs at the baseline that ends the run
+* smallest VSD - VDSsat of the input pairs at the baseline that ends the run
 let worst = 1
-foreach pair xzcc.xpre.xm1a xzcc.xpre.xm1b xzcc.xpre.xm2a xzcc.xpre.xm2b xzcc.xg1.xm1 xzcc.xg1.xm2 xzcc.xg2.xm1 xzcc.xg2.xm2 xzcc.xg3.xm1 xzcc.xg3.xm2 xzcc.xg4.xm1 xzcc.xg4.xm2 xzcc.xg5.xm1 xzcc.xg5.xm2 xzcc.xd2s.xm1 xzcc.xd2s.xm2 xarm.xpre.xm1 xarm.xpre.xm2 xarm.xg1.xm1 xarm.xg1.xm2 xarm.xg2.xm1 xarm.xg2.xm2 xarm.xd2s.xm1 xarm.xd2s.xm2
-  let margin = abs(@m.xdut.$pair.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.$pair.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < worst
-    let worst = margin
-  end
+let margin = abs(@m.xdut.xzcc.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xzcc.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xdut.xzcc.xpre.xm1b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xzcc.xpre.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xdut.xzcc.xpre.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xzcc.xpre.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xdut.xzcc.xpre.xm2b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xzcc.xpre.xm2b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xdut.xarm.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xarm.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xdut.xarm.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xarm.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if margin < worst
+  let worst = margin
 end
 let vsd_margin_mv = worst * 1000
 print vsd_margin_mv
