@@ -16,9 +16,9 @@ Each figure is jitter_ps from `signoff sim signoff/cfd.toml jitter` on the schem
 | preamplifier loads 800 Ω | 272 | 305 | 380 |
 | ladder R/3 and C×3 | 264 | 240 | 373 |
 | cfd_gain pair W=200 | 311 | 363 | 432 |
-| preamplifier pole near 420 MHz (32 fF across) | 252 | 233 | 351 |
+| preamplifier pole near 420 MHz (32 fF across), kept | 252 | 233 | 351 |
 | preamplifier loads 1 kΩ | 251 | 265 | 367 |
 | cfd_gain pair W=60 | 247 | 210 | 363 |
 | preamplifier 1.5 mA, cfd_gain 200 µA | 259 | 257 | 362 |
 
-A narrower band always lost more slope at the last stage than it saved in noise, so the preamplifier pole moved up from the planned 150 MHz. The row now passes at tt and ss_cold and misses at ff_hot, where kT is 19 % higher, gm/I of the weak-inversion pairs is lower and the low resistor corner cuts every stage gain, so the noise of the second stage counts for more. The design keeps the row at ff_hot listed as unmet, with 351 ps.
+A narrower band always lost more slope at the last stage than it saved in noise, so the preamplifier pole moved up from the planned 150 MHz. The row now passes at tt and ss_cold and misses at ff_hot, where kT is 19 % higher, gm/I of the weak-inversion pairs is lower and the low resistor corner cuts every stage gain, so the noise of the second stage counts for more. The kept design gave the same 252, 233 and 351 ps in the signoff run on commit b7e9f8e, and the row stays listed as unmet at ff_hot with 351 ps.

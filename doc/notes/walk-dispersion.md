@@ -1,6 +1,6 @@
 # Amplitude-dependent comparator delay
 
-With a 150 MHz first stage, four cfd_gain stages of W=300 L=0.5 (gain 2.9 each) and the first d2s, the channel met the walk row at tt by luck: with the search emulated exactly, the ZC delay fell by 0.55 ns from 5 mV to 500 mV at tt and by 0.48 ns at ff_hot. A stage-by-stage run that timed each output at its own balance value put most of it in the d2s (0.87 ns at 5 mV against 0.44 ns at 500 mV at ff_hot) and the rest in the saturating gain stages.
+With a 150 MHz first stage, four cfd_gain stages of W=300 L=0.5 (gain 2.9 each) and the first d2s, the channel met the walk row at tt by luck. In a development deck of the shaper and comparator alone, with the search emulated by a baseline shift that balances the chain, the ZC delay fell by 0.55 ns from 5 mV to 500 mV at tt and by 0.48 ns at ff_hot. A stage-by-stage run that timed each output at its own balance value put most of it in the d2s (0.87 ns at 5 mV against 0.44 ns at 500 mV at ff_hot) and the rest in the saturating gain stages.
 
 ## Fix
 
@@ -8,4 +8,4 @@ With a 150 MHz first stage, four cfd_gain stages of W=300 L=0.5 (gain 2.9 each) 
 - cfd_gain stages were made small (W=100 L=0.35) with 3.6 kΩ loads, about 3.4 of gain and 400 MHz each. The plan asked for 150 µm² in the stage after the preamplifier, for offset. One cell serves every stage, and at 150 µm² every stage was too slow, so we kept 35 µm² and accepted about 0.45 mV of offset from that stage, divided by the preamplifier gain. The offset row takes it.
 - A fifth gain stage was added ahead of the d2s. It divides the d2s systematic offset (tens of millivolts at its own input at ff_hot) by its gain, so the stages before it stay centred at balance, and it steepens the ramp that the d2s sees at 5 mV.
 
-With these, the same emulated-search runs gave 0.18 ns at tt and 0.39 ns at ff_hot, and the channel bench measures the walk rows at every corner.
+With these, the same development deck gave 0.18 ns at tt and 0.39 ns at ff_hot. The channel bench, with the real search, gives a walk of 87, 43 and 94 ps at tt, ss_cold and ff_hot (signoff run on commit b7e9f8e).
