@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and each finding below was worked through the first cut. The status column gives the state in the signoff run named in the README, on the schematic.
+These are the findings R1 to R10 of the design review of the architecture (lightpulse-cfd design review of the plan), each with the fix taken into the first cut and the test or run that covers it. The status column gives the state in the signoff run named in the README, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before design work began, and each finding below was worke
      - function and offset rows at ss_cold; vsd_margin_mv from the channel bench
      - closed
    * - R2
-     - the ladder's slope at 5 mV is only 0.20 to 0.24 mV/ns, so the planned noise gives about 450 ps
+     - the ladder's slope at 5 mV is only 0.20 to 0.24 mV/ns, so the original noise budget gives about 450 ps
      - serious
      - noise rebuilt on that slope: low-impedance ladder and divider, more preamplifier gm
      - jitter row at every corner, with sigma_uv and slope_mv_ns
@@ -54,7 +54,7 @@ The plan was reviewed before design work began, and each finding below was worke
      - serious
      - Δ from an R-C of the ladder's own devices, rising edge only; ARM_D 0.4 ns; lower arming threshold
      - arm_lead_ns and delta_ns at every corner (project row arm_lead); walk row at ff_hot
-     - closed for the lead; Δ runs 1.6 to 3.0 ns, outside the planned 1.4 to 2.0 ns window, see the delay note
+     - closed for the lead; Δ runs 1.6 to 3.0 ns, outside the architecture's 1.4 to 2.0 ns window, see the delay note
    * - R8
      - a noise re-crossing of ARM on the trailing edge of a 5 mV pulse sets the latch twice
      - serious

@@ -40,12 +40,12 @@ C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R2 W=8 L=28.3 model=res_high_
 C {lab_pin.sym} 200 170 0 0 {name=l16 lab=OUTN}
 C {lab_pin.sym} 200 230 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M3 L=1 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M3 L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -200 0 0 {name=l19 lab=VBP}
 C {lab_pin.sym} 520 -230 0 0 {name=l20 lab=VDD}
 C {lab_pin.sym} 520 -170 0 0 {name=l21 lab=HD}
 C {lab_pin.sym} 520 -200 0 0 {name=l22 lab=VDD}
-T {1.2 uA, about 0.5 mV of hysteresis at the input} 530 -260 0 0 0.25 0.25 {}
+T {0.6 uA moved from OUTN to OUTP while HYS is high: about 0.5 mV of hysteresis} 530 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 0 0 0 {name=l23 lab=HYS}
 C {lab_pin.sym} 520 -30 0 0 {name=l24 lab=HD}
@@ -54,9 +54,9 @@ C {lab_pin.sym} 520 0 0 0 {name=l26 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 650 0 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 630 0 0 0 {name=l27 lab=HYSB}
 C {lab_pin.sym} 670 -30 0 0 {name=l28 lab=HD}
-C {lab_pin.sym} 670 30 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 670 30 0 0 {name=l29 lab=OUTN}
 C {lab_pin.sym} 670 0 0 0 {name=l30 lab=VSS}
-T {parked on VSS while HYS is low} 680 60 0 0 0.25 0.25 {}
+T {parked on OUTN, not VSS, so HD stays at the output level and its charge does not kick OUTP when HYS switches} 680 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 0 {name=l31 lab=HYS}
 C {lab_pin.sym} 820 -230 0 0 {name=l32 lab=VDD}

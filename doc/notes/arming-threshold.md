@@ -1,6 +1,6 @@
 # Arming threshold from the finger ratio
 
-The built-in threshold of cfd_arm_pre is the balance of a pair whose two sides differ only in their number of fingers, so in weak inversion it is n kT/q ln(ratio). With 14 and 13 fingers of W=250 L=0.5 the plan expected 2.6 mV, and the arming bench gave 4.2 mV at tt. The pair runs at about 0.08 µA/µm, which is near but not inside weak inversion, and n came out near 2.2 instead of 1.3.
+The built-in threshold of cfd_arm_pre is the balance of a pair whose two sides differ only in their number of fingers, so in weak inversion it is n kT/q ln(ratio). With 14 and 13 fingers of W=250 L=0.5 the architecture document expected 2.6 mV, and the arming bench gave 4.2 mV at tt. The pair runs at about 0.08 µA/µm, which is near but not inside weak inversion, and n came out near 2.2 instead of 1.3.
 
 ## Fix
 

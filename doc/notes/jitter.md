@@ -20,5 +20,7 @@ Each figure is jitter_ps from `signoff sim signoff/cfd.toml jitter` on the schem
 | preamplifier loads 1 kΩ | 251 | 265 | 367 |
 | cfd_gain pair W=60 | 247 | 210 | 363 |
 | preamplifier 1.5 mA, cfd_gain 200 µA | 259 | 257 | 362 |
+| preamplifier pair of 1200 µm² a side | 260 | 414 | 367 |
+| preamplifier loads 1 kΩ, no capacitors to VSS | 250 | 264 | 366 |
 
-A narrower band always lost more slope at the last stage than it saved in noise, so the preamplifier pole moved up from the planned 150 MHz. The row now passes at tt and ss_cold and misses at ff_hot, where kT is 19 % higher, gm/I of the weak-inversion pairs is lower and the low resistor corner cuts every stage gain, so the noise of the second stage counts for more. The kept design gave the same 252, 233 and 351 ps in the signoff run on commit b7e9f8e, and the row stays listed as unmet at ff_hot with 351 ps.
+A narrower band always lost more slope at the last stage than it saved in noise, so the preamplifier pole moved up from the 150 MHz of the architecture document. The row now passes at tt and ss_cold and misses at ff_hot, where kT is 19 % higher, gm/I of the weak-inversion pairs is lower and the low resistor corner cuts every stage gain, so the noise of the second stage counts for more. The kept design gave the same 252, 233 and 351 ps in the signoff run on commit b7e9f8e, and the row stays listed as unmet at ff_hot with 351 ps.
