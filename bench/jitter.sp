@@ -79,16 +79,18 @@ let sigma_out = onoise_total
 set sigma_text = "$&sigma_out"
 
 * SLOPE AT THE CROSSING
+* The stage is timed over +-5 mV: at ff_hot a +-20 mV secant spans 1 ns of a curving
+* waveform and reads the slope low.
 tran 10p 130n 95n 10p
 let shaped = v(frac) - v(del)
 let stage = v(xzcc.o6p) - v(xzcc.o6n)
 meas tran tin1 when shaped=-20u rise=1 from=101n
 meas tran tin2 when shaped=20u rise=1 from=101n
-meas tran tout1 when stage=-20m rise=1 from=102n
-meas tran tout2 when stage=20m rise=1 from=102n
+meas tran tout1 when stage=-5m rise=1 from=102n
+meas tran tout2 when stage=5m rise=1 from=102n
 let sigma_out = $sigma_text
 let slope_in = 40u / (tin2 - tin1)
-let slope_out = 40m / (tout2 - tout1)
+let slope_out = 10m / (tout2 - tout1)
 let jitter_ps = sigma_out / slope_out * 1e12
 let sigma_uv = sigma_out * slope_in / slope_out * 1e6
 let slope_mv_ns = slope_in * 1e-6

@@ -6,7 +6,7 @@ S {}
 E {}
 T {fixed delay after the ZCC: one R-C of the ladder's own res_high_po and MIM, so it tracks the crossing over corners} 0 -700 0 0 0.3 0.3 {}
 T {only the rising edge is delayed: MB recharges N2 at once when A falls, so every crossing starts from a full R-C} 0 -670 0 0 0.3 0.3 {}
-T {R of 7.9 kOhm into 0.29 pF, 0.69 RC = 1.6 ns, and the inverters add the rest: 2.2 ns at tt, 1.6 to 3.0 ns over the corners, inside the crossing time less 0.5 ns at each} 0 -640 0 0 0.3 0.3 {}
+T {R of 10.5 kOhm into 0.29 pF, 0.69 RC = 2.1 ns, and the inverters add the rest: 2.8 ns at tt, 2.1 to 3.8 ns over the corners} 0 -640 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -460 0 0 {name=p1 lab=A}
 C {opin.sym} -600 -420 0 0 {name=p2 lab=Y}
 C {iopin.sym} -600 -380 0 0 {name=p3 lab=VDD}
@@ -22,11 +22,11 @@ C {lab_pin.sym} 20 120 0 0 {name=l6 lab=N1}
 C {lab_pin.sym} 20 180 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
 T {strong first stage so R dominates} 30 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=1 L=23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=1 L=31 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=N1}
 C {lab_pin.sym} 200 30 0 0 {name=l10 lab=N2}
 C {lab_pin.sym} 180 0 0 0 {name=l11 lab=VSS}
-T {W=1 L=23} 230 0 0 0 0.25 0.25 {}
+T {W=1 L=31} 230 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 120 0 0 {name=l12 lab=N2}
 C {lab_pin.sym} 300 180 0 0 {name=l13 lab=VSS}

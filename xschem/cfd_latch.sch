@@ -34,12 +34,12 @@ C {lab_pin.sym} 180 150 0 0 {name=l13 lab=ARM}
 C {lab_pin.sym} 220 120 0 0 {name=l14 lab=AD1}
 C {lab_pin.sym} 220 180 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 150 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=RD W=1 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=RD W=1 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 270 0 0 {name=l17 lab=AD1}
 C {lab_pin.sym} 300 330 0 0 {name=l18 lab=AD2}
 C {lab_pin.sym} 280 300 0 0 {name=l19 lab=VSS}
-T {ARM_D about 0.4 ns behind ARM, so the negative lobe pulls ZC low first at large pulses} 330 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 0 0 {name=CD model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {ARM_D about 0.3 ns behind ARM, so the negative lobe pulls ZC low first at large pulses} 330 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 0 0 {name=CD model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 420 0 0 {name=l20 lab=AD2}
 C {lab_pin.sym} 400 480 0 0 {name=l21 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPD2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

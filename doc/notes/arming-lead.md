@@ -4,4 +4,4 @@ With ARM_D set about 1.9 ns behind ARM, ARM_D rose after ZCD at 5 mV and OUT fol
 
 ## Fix
 
-Once the comparator chain was made faster, ZC fell 1.1 to 1.8 ns after the start of a large pulse while ARM rose after 2 ns or more, so ARM_D needs very little extra delay. It is now about 0.4 ns behind ARM, the arming threshold was lowered to 2.35 mV at tt, and the lead at 5 mV is 1.25 ns at tt, 2.78 ns at ss_cold and 0.78 ns at ff_hot in the channel bench (signoff run on commit b7e9f8e).
+Once the comparator chain was made faster, ZC fell 1.1 to 1.8 ns after the start of a large pulse while ARM rose after 2 ns or more, so ARM_D needs very little extra delay. It is now about 0.3 ns behind ARM and the arming threshold was lowered to about 2.4 mV at tt. A later halving of the divider slowed arming again, which the longer Δ of the delay note made up. The lead at 5 mV is given in the README.
