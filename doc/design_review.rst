@@ -22,9 +22,9 @@ These are the findings R1 to R10 of the design review of the architecture (light
    * - R2
      - the ladder's slope at 5 mV is only 0.20 to 0.24 mV/ns, so the original noise budget gives about 450 ps
      - serious
-     - noise rebuilt on that slope: low-impedance ladder and divider, more preamplifier gm
+     - noise rebuilt on that slope: low-impedance ladder and divider, a fast fraction, more preamplifier gm and a wider first pole
      - jitter row at every corner, with sigma_uv and slope_mv_ns
-     - open at ff_hot (351 ps), see the jitter note
+     - closed; ff_hot has the least margin, see the jitter note
    * - R3
      - a delay set by the 50 % point crosses at 1.5 to 2.6 ns with a shallow lobe
      - serious
@@ -52,9 +52,9 @@ These are the findings R1 to R10 of the design review of the architecture (light
    * - R7
      - at ff_hot the crossing moves early while arming does not, so OUT follows ARM_D at 5 mV
      - serious
-     - Δ from an R-C of the ladder's own devices, rising edge only; ARM_D 0.4 ns; lower arming threshold
+     - Δ from an R-C of the ladder's own devices, rising edge only; ARM_D 0.3 ns; lower arming threshold
      - arm_lead_ns and delta_ns at every corner (project row arm_lead); walk row at ff_hot
-     - closed for the lead; Δ runs 1.6 to 3.0 ns, outside the architecture's 1.4 to 2.0 ns window, see the delay note
+     - closed for the lead; Δ runs 2.1 to 3.9 ns, outside the architecture's 1.4 to 2.0 ns window, see the delay note
    * - R8
      - a noise re-crossing of ARM on the trailing edge of a 5 mV pulse sets the latch twice
      - serious

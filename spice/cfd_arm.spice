@@ -1,11 +1,10 @@
-* cfd_arm: arming comparator, hysteresis fed back from ARM
 .subckt cfd_arm IN VBL ARM VBP VDD VSS
 xpre IN VBL a1p a1n ARM VBP VDD VSS cfd_arm_pre
 xg1 a1p a1n a2p a2n VBP VDD VSS cfd_gain
 xg2 a2p a2n a3p a3n VBP VDD VSS cfd_gain
 xd2s a3p a3n ARM VBP VDD VSS cfd_d2s
 
-* estimated wire loads
+* ESTIMATED WIRE LOADS
 CW_arm_a1p a1p VSS 30f
 CW_arm_a1n a1n VSS 30f
 CW_arm_a2p a2p VSS 15f

@@ -27,7 +27,7 @@ T {bottom unit, returned to the baseline, not to VSS} 320 40 0 0 0.25 0.25 {}
 C {lab_pin.sym} 300 -30 0 0 {name=l10 lab=VBL}
 C {lab_pin.sym} 300 30 0 0 {name=l11 lab=FRAC}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-T {40 x 40 MIM, 3.2 pF at FRAC: with the 37.5 Ohm source it bounds the noise band of the fraction} 420 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {12 x 12 MIM, 0.29 pF at FRAC: the fraction stays fast, which steepens the crossing at 5 mV; a 3 pF cap here lost more slope than it saved in noise} 420 40 0 0 0.25 0.25 {}
 C {lab_pin.sym} 400 -30 0 0 {name=l13 lab=FRAC}
 C {lab_pin.sym} 400 30 0 0 {name=l14 lab=VSS}

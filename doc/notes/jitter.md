@@ -16,11 +16,16 @@ Each figure is jitter_ps from `signoff sim signoff/cfd.toml jitter` on the schem
 | preamplifier loads 800 Ω | 272 | 305 | 380 |
 | ladder R/3 and C×3 | 264 | 240 | 373 |
 | cfd_gain pair W=200 | 311 | 363 | 432 |
-| preamplifier pole near 420 MHz (32 fF across), kept | 252 | 233 | 351 |
+| preamplifier pole near 420 MHz (32 fF across) | 252 | 233 | 351 |
 | preamplifier loads 1 kΩ | 251 | 265 | 367 |
 | cfd_gain pair W=60 | 247 | 210 | 363 |
 | preamplifier 1.5 mA, cfd_gain 200 µA | 259 | 257 | 362 |
 | preamplifier pair of 1200 µm² a side | 260 | 414 | 367 |
 | preamplifier loads 1 kΩ, no capacitors to VSS | 250 | 264 | 366 |
+| jitter slope over ±5 mV instead of ±20 mV at the last stage | | | 334 |
+| ladder R/4 and C×4 | 252 | 221 | 336 |
+| divider units of 50 Ω, 3.2 pF at FRAC | 216 | 199 | 279 |
+| the same with the ladder shortened to cross at 3.3 ns at tt | 230 | 215 | 301 |
+| 0.29 pF at FRAC, ladder retuned to cross at 3.2 ns at tt, kept | 208 | 197 | 270 |
 
-A narrower band always lost more slope at the last stage than it saved in noise, so the preamplifier pole moved up from the 150 MHz of the architecture document. The row now passes at tt and ss_cold and misses at ff_hot, where kT is 19 % higher, gm/I of the weak-inversion pairs is lower and the low resistor corner cuts every stage gain, so the noise of the second stage counts for more. The kept design gave the same 252, 233 and 351 ps in the signoff run on commit b7e9f8e, and the row stays listed as unmet at ff_hot with 351 ps.
+A narrower band always lost more slope at the last stage than it saved in noise, so the preamplifier pole moved up from the 150 MHz of the architecture document. The same held at FRAC: a small capacitor there keeps the fraction fast and the crossing steep. At ff_hot kT is 19 % higher, gm/I of the weak-inversion pairs is lower and the low resistor corner cuts every stage gain, so that corner sets the design. The ±20 mV secant that the bench first used spanned 1 ns of a curving waveform at ff_hot and read the slope low, so the bench now times ±5 mV. The figures of the kept design in the signoff run named in the README are given there.
