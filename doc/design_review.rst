@@ -48,7 +48,7 @@ These are the findings R1 to R10 of the design review of the architecture (light
      - serious
      - lvt pair of at least 1600 µm² a side, 230 µm² loads, threshold from a 25:24 finger ratio
      - arming row on 20 seeds; project row threshold_corners at every corner
-     - closed
+     - closed for the row; without mismatch the threshold is lowest at ff_hot, so it does not follow kT/q across the corners
    * - R7
      - at ff_hot the crossing moves early while arming does not, so OUT follows ARM_D at 5 mV
      - serious

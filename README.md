@@ -12,29 +12,29 @@ cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND SDO          cf
 
 ## Results
 
-All figures below come from the schematic (xschem netlists with estimated wire loads, no layout yet), from `signoff run signoff/cfd.toml` on commit b7e9f8e. That run ended SIGNOFF FAIL, because the pending list was not yet in place. Every row that failed in it is now listed in signoff/pending, and CI runs the same configuration with that list. Nothing here is signed off.
+All figures below come from the schematic (xschem netlists with estimated wire loads, no layout yet), from the whole `signoff run signoff/cfd.toml` that `make test` ran in a fresh clone of commit fc5a395. That run ended SIGNOFF OPEN: every binding transistor row was met, and what failed is listed in signoff/pending (the model, the logic bench, the reset test and the flow, none of which is built yet). Nothing here is signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | met |
-| time walk, 9 steps after trim | ±300 ps | 87 ps | 43 ps | 94 ps | met on the schematic; the extracted core is not drawn yet |
-| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 252 ps | 233 ps | 351 ps | missed at ff_hot |
+| time walk, 9 steps after trim | ±300 ps | 93 ps | 47 ps | 106 ps | met on the schematic; the extracted core is not drawn yet |
+| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 208 ps | 197 ps | 270 ps | met |
 | input offset before trim, 30 seeds | σ 1 mV | σ 0.72 mV | | | met |
-| residual offset after the search, 20 seeds | ±0.15 mV | −0.040 to +0.039 mV | | | met |
-| arming threshold, 20 seeds | 1 to 4 mV | 1.19 to 3.60 mV | | | met |
+| residual offset after the search, 20 seeds | ±0.15 mV | −0.038 to +0.045 mV | | | met |
+| arming threshold, 20 seeds | 1 to 4 mV | 1.30 to 3.70 mV | | | met |
 | supply current at a steady baseline | 4.4 mA | 4.16 mA | | | met |
 | bias start-up, ramp of 100 ns | 2 µs | 0.40 µs | 0.45 µs | 0.21 µs | met |
 | model against transistors | 80 ps | | | | model not built |
 | logic bench, reset test, flow | | | | | not built |
 
-The project's own rows, printed by the same run: pulse errors with seeded noise on the baseline 0 at every corner; arming lead at 5 mV 1.25, 2.78 and 0.78 ns; crossing of FRAC − DEL at 5 mV 3.11, 3.70 and 2.62 ns; arming threshold without mismatch 2.42, 2.13 and 2.20 mV (tt, ss_cold, ff_hot). The stretch rows miss the 150 ps jitter at every corner and meet the 150 ps walk at every corner.
+The jitter estimate comes with σv of 49, 47 and 59 µV and a slope of 0.235, 0.238 and 0.218 mV/ns at 5 mV (tt, ss_cold, ff_hot). The project's own rows, printed by the same run at tt, ss_cold and ff_hot: pulse errors with seeded noise on the baseline 0, 0 and 0; arming lead at 5 mV 0.72, 2.88 and 0.51 ns; crossing of FRAC − DEL at 5 mV 3.16, 3.72 and 2.66 ns; arming threshold without mismatch 2.47, 2.31 and 1.92 mV, with 0.47 mV of hysteresis at tt. The fixed delay is 2.77, 3.85 and 2.10 ns, the smallest VSD − VDSsat of the input pairs 444, 670 and 195 mV, and the code found by the search 32 at each corner. The stretch rows miss the 150 ps jitter at every corner and meet the 150 ps walk at every corner.
 
-The walk curve at tt, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean):
+The walk curve at tt, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of 8.935 ns):
 
 | Amplitude | 5 mV | 8.89 | 15.8 | 28.1 | 50 | 88.9 | 158 | 281 | 500 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| delay (ns) | 8.372 | 8.339 | 8.318 | 8.286 | 8.262 | 8.249 | 8.237 | 8.241 | 8.254 |
-| walk (ps) | +87 | +55 | +34 | +2 | −22 | −36 | −48 | −43 | −30 |
+| delay (ns) | 9.028 | 8.994 | 8.971 | 8.948 | 8.925 | 8.904 | 8.882 | 8.879 | 8.883 |
+| walk (ps) | +93 | +59 | +36 | +13 | −10 | −32 | −53 | −56 | −52 |
 
 ## Ports
 

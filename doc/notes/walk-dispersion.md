@@ -8,4 +8,4 @@ With a 150 MHz first stage, four cfd_gain stages of W=300 L=0.5 (gain 2.9 each) 
 - cfd_gain stages were made small (W=100 L=0.35) with 3.6 kΩ loads, about 3.4 of gain and 400 MHz each. The architecture document (lightpulse-cfd architecture, section Blocks) asks for 150 µm² in the stage after the preamplifier, for offset. One cell serves every stage, and at 150 µm² every stage was too slow, so we kept 35 µm² and accepted about 0.45 mV of offset from that stage, divided by the preamplifier gain. The offset row takes it.
 - A fifth gain stage was added ahead of the d2s. It divides the d2s systematic offset (tens of millivolts at its own input at ff_hot) by its gain, so the stages before it stay centred at balance, and it steepens the ramp that the d2s sees at 5 mV.
 
-With these, the same development deck gave 0.18 ns at tt and 0.39 ns at ff_hot. The channel bench, with the real search, gives a walk of 87, 43 and 94 ps at tt, ss_cold and ff_hot (signoff run on commit b7e9f8e).
+With these, the same development deck gave 0.18 ns at tt and 0.39 ns at ff_hot. The channel bench, with the real search, gave a walk of 87, 43 and 94 ps at tt, ss_cold and ff_hot in the signoff run on commit b7e9f8e.
