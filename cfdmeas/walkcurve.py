@@ -1,5 +1,3 @@
-"""Walk curve of a channel run, from the figures its post script printed."""
-
 import re
 import sys
 
