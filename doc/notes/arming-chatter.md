@@ -9,3 +9,5 @@ The hysteresis current was parked on VSS while HYS was low, so the node between 
 ## Fix
 
 The current is now moved between OUTN and OUTP instead of being switched on and off, so the node stays at the output level. Since moving it counts twice, the source was halved to about 0.6 µA, which keeps the hysteresis near 0.5 mV (0.47 mV at tt without mismatch). The 20 seeds now rise once each, with thresholds of 1.30 to 3.70 mV.
+
+The figures come from `signoff sim signoff/cfd.toml arming --corner tt` on the schematic, before the fix and on the tree of commit 3dc929f after it.

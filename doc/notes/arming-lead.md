@@ -5,3 +5,5 @@ With ARM_D set about 1.9 ns behind ARM, ARM_D rose after ZCD at 5 mV and OUT fol
 ## Fix
 
 Once the comparator chain was made faster, ZC fell 1.1 to 1.8 ns after the start of a large pulse while ARM rose after 2 ns or more, so ARM_D needs very little extra delay. It is now about 0.3 ns behind ARM and the arming threshold was lowered to about 2.4 mV at tt. A later halving of the divider slowed arming again, which the longer Δ of the delay note made up. The lead at 5 mV is given in the README.
+
+The figures before the fix come from `signoff sim` channel runs on the schematic during design, at states that were not committed.

@@ -9,3 +9,5 @@ At ss_cold the search left a residual so small that ZC idled between the rails. 
 ## Bounds on Δ
 
 The architecture also bounds Δ by the crossing time less 0.5 ns. That bound keeps a ZCD that replays a high baseline from still being high when ZC rises at the crossing. With the rising-edge delay, ZCD falls about 1 ns after the negative lobe pulls ZC low, whatever Δ is, so the bound no longer applies. What remains is the arming lead of at least 0.3 ns at 5 mV, and a positive lobe that keeps ZC high until ZCD rises. When the divider was halved for noise, the input node carried more load, arming at 5 mV slowed, and the lead fell to 0.07 ns at tt and 0.005 ns at ff_hot. Δ was lengthened to 2.7 ns at tt, 3.8 ns at ss_cold and 2.1 ns at ff_hot.
+
+The figures come from development decks and `signoff sim` channel runs on the schematic during design. Those of the present design are in the README.

@@ -9,3 +9,5 @@ Each time the d2s switched, its tail node and the full-swing node Z kicked the s
 ## Fix
 
 cfd_d2s now takes VBP through 10 kΩ into a local 0.85 pF MOS capacitor, and cfd_bias holds about 10 pF of gate on VBP and 1.7 pF on VBN. A scan of the input offset over ±3 µV around balance at ss_cold gave no oscillation. Noise still makes ZC chatter at balance in silicon, which is why the latch needs ZC, ZCD and ARM_D together.
+
+The figures come from a `signoff sim` channel run at ss_cold and from a development deck of the shaper and comparator, both on the schematic, at states that were not committed.
