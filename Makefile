@@ -9,9 +9,9 @@ CELLS := cfd_ladder cfd_divider cfd_testsw cfd_zcc_pre cfd_gain cfd_d2s \
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists cosim test walk clean
+.PHONY: all netlists cosim layout pictures test walk clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -43,6 +43,28 @@ $(COSIM)/%.so: $(COSIM_EXPORT)
 	rm -rf $@ $(COSIM)/$*_obj_dir
 	cd $(dir $@) && ngspice vlnggen -- $(COSIM_FLAGS) $(abspath $(filter %.v %.sv,$^))
 	@test -s $@
+
+# LAYOUT
+# Each drawn cell is a Magic Tcl script that writes build/layout/CELL.gds
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LYP       := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUTS   := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1 || (tail -20 $(BUILD)/layout/$*.log; exit 1)
+	@test -s $@ || (tail -20 $(BUILD)/layout/$*.log; exit 1)
+
+# the committed pictures of the layouts, remade by hand after a layout change
+pictures: $(patsubst %,doc/layout/%.png,$(LAYOUTS))
+
+doc/layout/%.png: $(BUILD)/layout/%.gds layout/plot.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/plot.py $< $@ $(LYP)
 
 # TESTS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -7,7 +7,7 @@ Arming comparator threshold and release
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
-xbias vbp vbn vdd 0 cfd_bias
+xbias vbp vbn vbq vdd 0 cfd_bias
 
 * INPUTS
 Vin sin 0 pwl(0 0.6 0.3u 0.6 {0.3u+depth/rate} {0.6-depth} {0.3u+2*depth/rate} 0.6)
@@ -15,7 +15,7 @@ Rin sin in 50
 Vbl sbl 0 0.6
 Rbl sbl vbl 50
 
-xarm in vbl arm vbp vdd 0 cfd_arm
+xarm in vbl arm vbp vbq vdd 0 cfd_arm
 Cload arm 0 60f
 
 .tran 2n {0.3u+2*depth/rate} 0 2n

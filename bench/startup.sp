@@ -5,7 +5,7 @@ cfd_bias start-up from a supply ramp
 * RAMPED BIAS
 Vramp vsup 0 PWL(0 0 {tramp} {vdd})
 Rsup vsup VDD 1
-xbias VBP VBN VDD 0 cfd_bias
+xbias VBP VBN VBQ VDD 0 cfd_bias
 
 Vload VDD vddl 0
 xpload1 dp1 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
@@ -21,9 +21,15 @@ xnload2 dn2 VBN 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 Rnload1 vddl dn1 4.5k
 Rnload2 vddl dn2 4.5k
 
+* first-stage tail on VBQ
+xqload dq VBQ vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=120 m=120
+Rqload dq 0 450
+
 * unit probes held at 0.25 V from their rail
 Vpprobe vddl pp 0.25
 xpprobe pp VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vqprobe vddl qp 0.25
+xqprobe qp VBQ vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vnprobe np 0 0.25
 xnprobe np VBN 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -33,7 +39,7 @@ xnprobe np VBN 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 * ramped copy never matches its reference.
 Vsteady vsupf 0 {vdd}
 Rsupf vsupf VDDF 1
-xforced VBPF VBNF VDDF 0 cfd_bias
+xforced VBPF VBNF VBQF VDDF 0 cfd_bias
 Ikick 0 VBNF PULSE(0 20u 0 10n 10n 500n 1)
 
 Vloadf VDDF vddlf 0
@@ -50,8 +56,13 @@ xnforce2 dnf2 VBNF 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 Rnforce1 vddlf dnf1 4.5k
 Rnforce2 vddlf dnf2 4.5k
 
+xqforce dqf VBQF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=120 m=120
+Rqforce dqf 0 450
+
 Vppforce vddlf ppf 0.25
 xppforce ppf VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vqpforce vddlf qpf 0.25
+xqpforce qpf VBQF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vnpforce npf 0 0.25
 xnpforce npf VBNF 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -60,11 +71,20 @@ Vtramp ntramp 0 {tramp}
 
 .options num_threads=1
 .tran 5n {tramp+tspan} 0 10n
-.save i(Vpprobe) i(Vnprobe) i(Vppforce) i(Vnpforce) i(Vramp) i(Vload) v(ntramp)
+.save i(Vpprobe) i(Vnprobe) i(Vppforce) i(Vnpforce) i(Vqprobe) i(Vqpforce) i(Vramp) i(Vload) v(ntramp)
 
 .control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 run
 echo figures from the schematic
+
+* the second loop's settling goes to the post-processing
+let ramp_end = v(ntramp)
+let tail_unit = -i(Vqprobe)
+let tail_forced = -i(Vqpforce)
+wrdata settle.dat ramp_end tail_unit tail_forced
 
 * SETTLING
 let tend = v(ntramp)[0]

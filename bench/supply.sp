@@ -1,6 +1,6 @@
 Supply current of the whole channel at a steady baseline
-* A probe unit copies VBP through a follower of the bench's own, so the current is only
-* reported when the bias is within 20 % of its design value.
+* Probe units copy VBP and VBQ through followers of the bench's own, so the current is only
+* reported when both references are within 20 % of their design values.
 .options num_threads=1
 .include spice/cfd_shaper.spice
 .include spice/cfd_zcc.spice
@@ -31,14 +31,17 @@ Vt0 trim0 0 0
 xdut in vbl out clk test trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd 0 cfd_channel
 Cout out 0 0.2p
 
-* BIAS PROBE
+* BIAS PROBES, ONE FOR EACH REFERENCE
 Ecopy pgate 0 xdut.vbp 0 1
 Vprobe vprobe 0 {vdd}
 Vdrop vprobe pdrain 0.25
 xprobe pdrain pgate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ecopyq qgate 0 xdut.vbq 0 1
+Vdropq vprobe qdrain 0.25
+xprobeq qdrain qgate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .tran 2n 3u 0 2n
-.save i(vsup) i(vdrop)
+.save i(vsup) i(vdrop) i(vdropq)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -47,6 +50,7 @@ run
 echo figures from the schematic
 let idd = -i(vsup)
 let iref = -i(vdrop)
-wrdata supply.dat idd iref
+let itail = -i(vdropq)
+wrdata supply.dat idd iref itail
 .endc
 .end

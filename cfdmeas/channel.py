@@ -112,6 +112,34 @@ def zcd_delay(t, zc, zcd, threshold, start, spacing=SPACING):
     return zcd_rise - float(rises[-1]) if rises.size else None
 
 
+def lobe_time(t, zc, out, threshold, start, spacing=SPACING):
+    """How long ZC is low before the rise that times OUT; 0 if it never fell after the start."""
+    t, zc = as_waveform(t, zc)
+    check_windows(t, [start], spacing)
+    out_rise = first_crossing(t, out, threshold, "rise", after=start, before=start + spacing)
+    if out_rise is None:
+        return None
+    rises = crossings(t, zc, threshold, "rise")
+    rises = rises[(rises >= start) & (rises <= out_rise)]
+    if not rises.size:
+        return 0.0
+    timing_rise = float(rises[-1])
+    falls = crossings(t, zc, threshold, "fall")
+    falls = falls[falls < timing_rise]
+    low_from = max(float(falls[-1]), start) if falls.size else start
+    return timing_rise - low_from
+
+
+def pin_fraction(t, pin, start, amplitude, spacing=SPACING):
+    """Deepest IN - VBL in the window over the source's step."""
+    if not amplitude > 0:
+        raise MeasureError("pulse amplitude must be positive")
+    t, pin = as_waveform(t, pin)
+    check_windows(t, [start], spacing)
+    window = (t >= start) & (t < start + spacing)
+    return float(-pin[window].min()) / amplitude
+
+
 def walk_reason(timing):
     for window, count in enumerate(timing.edge_counts):
         if count != 1:
@@ -127,7 +155,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     threshold = supply_voltage() / 2
-    data = read_table(data_file("channel"), ["out", "zc", "zcd", "armd", "frac", "del"])
+    data = read_table(data_file("channel"), ["out", "zc", "zcd", "armd", "frac", "del", "pin"])
     t = data["time"]
     starts = pulse_starts(args.first)
 
@@ -148,6 +176,9 @@ def main(argv=None):
          reason="ZCD or ARM_D does not rise after the 5 mV pulse")
     emit("delta_ns", zcd_delay(t, data["zc"], data["zcd"], threshold, start), 1e9,
          reason="ZCD does not rise after a ZC rise in the 5 mV window")
+    emit("lobe_ns", lobe_time(t, data["zc"], data["out"], threshold, start), 1e9,
+         reason="OUT does not rise after the 5 mV pulse")
+    emit("pin_fraction", pin_fraction(t, data["pin"], start, amplitude_mv(0) * 1e-3))
     return 0
 
 

@@ -1,4 +1,5 @@
 import argparse
+import math
 
 import numpy as np
 from scipy.integrate import trapezoid
@@ -23,6 +24,14 @@ def mean_over(t, y, t1, t2):
     return float(trapezoid(values, times) / (t2 - t1))
 
 
+def bias_pair(text):
+    name, separator, target = text.partition("=")
+    value = float(target)
+    if not (separator and name and math.isfinite(value) and value != 0):
+        raise ValueError(text)
+    return name, value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cfdmeas.supply")
     parser.add_argument("--column", required=True, help="column of the supply current")
@@ -30,23 +39,21 @@ def main(argv=None):
     parser.add_argument("--to", dest="t2", type=seconds, required=True, help="window end (s)")
     parser.add_argument("--name", required=True, help="figure name")
     parser.add_argument("--scale", type=float, default=1.0, help="factor applied to the mean")
-    parser.add_argument("--bias", metavar="COLUMN", help="column of a bias current that must be near its design value")
-    parser.add_argument("--bias-target", type=float, help="design value of the bias current")
+    parser.add_argument("--bias", metavar="COLUMN=TARGET", type=bias_pair, action="append", default=[],
+                        help="a bias current that must be near its design value; one for each reference")
     parser.add_argument("--bias-tolerance", type=float, default=0.2, help="allowed bias error, fraction of the target")
     args = parser.parse_args(argv)
-    if bool(args.bias) != (args.bias_target is not None) or args.bias_target == 0:
-        parser.error("--bias and a non-zero --bias-target go together")
 
-    columns = [args.column] + ([args.bias] if args.bias else [])
+    columns = [args.column] + [name for name, _ in args.bias]
     data = read_table(data_file("supply"), columns)
     mean = mean_over(data["time"], data[args.column], args.t1, args.t2)
 
-    # No supply figure from a channel whose bias has not come up
-    if args.bias:
-        bias = mean_over(data["time"], data[args.bias], args.t1, args.t2)
-        if abs(bias - args.bias_target) > args.bias_tolerance * abs(args.bias_target):
-            emit(args.name, None, reason=f"{args.bias} averages {bias:.4g}, "
-                 f"not within {args.bias_tolerance:.0%} of {args.bias_target:.4g}")
+    # No supply figure from a channel whose references have not all come up
+    for name, target in args.bias:
+        bias = mean_over(data["time"], data[name], args.t1, args.t2)
+        if abs(bias - target) > args.bias_tolerance * abs(target):
+            emit(args.name, None, reason=f"{name} averages {bias:.4g}, "
+                 f"not within {args.bias_tolerance:.0%} of {target:.4g}")
             return 0
     emit(args.name, mean, args.scale)
     return 0

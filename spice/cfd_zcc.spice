@@ -1,5 +1,5 @@
-.subckt cfd_zcc INP INN ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND VBP VDD VSS
-xpre INP INN o1p o1n trp trn VBP VDD VSS cfd_zcc_pre
+.subckt cfd_zcc INP INN ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND VBP VBQ VDD VSS
+xpre INP INN o1p o1n trp trn VBQ VDD VSS cfd_zcc_pre
 xdac CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND trp trn VBP VDD VSS cfd_trimdac
 xg1 o1p o1n o2p o2n VBP VDD VSS cfd_gain
 xg2 o2p o2n o3p o3n VBP VDD VSS cfd_gain

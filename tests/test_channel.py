@@ -3,8 +3,8 @@ import pytest
 from synthetic import BASELINE, END, FIRST, VDD, grid, logic, out_edges, pulse
 
 from cfdmeas import MeasureError
-from cfdmeas.channel import (RUN_ORDER, SMALLEST, SPACING, amplitude_mv, arm_lead, crossing_time, zcd_delay,
-                             pulse_starts, pulse_timing)
+from cfdmeas.channel import (RUN_ORDER, SMALLEST, SPACING, amplitude_mv, arm_lead, crossing_time, lobe_time,
+                             pin_fraction, pulse_starts, pulse_timing, zcd_delay)
 
 BASE_DELAY = 10e-9
 # Offsets with zero mean, the largest deviation first and positive, then last and negative
@@ -173,3 +173,77 @@ def test_zcd_delay_without_zcd_has_no_value():
     t = grid()
     zc = np.interp(t, *logic([starts[0] + 5e-9]))
     assert zcd_delay(t, zc, np.zeros_like(t), VDD / 2, starts[0]) is None
+
+
+# LOBE BEFORE THE CROSSING
+def low_between(t, pairs):
+    """Logic high except inside each (fall, rise) pair, with 100 ps edges centred on the times."""
+    times, values = [0.0], [VDD]
+    for fall, rise in pairs:
+        times += [fall - 50e-12, fall + 50e-12, rise - 50e-12, rise + 50e-12]
+        values += [VDD, 0.0, 0.0, VDD]
+    times.append(t[-1])
+    values.append(VDD)
+    return np.interp(t, times, values)
+
+
+def test_lobe_is_the_low_time_before_the_timing_rise():
+    start = pulse_starts(FIRST)[SMALLEST]
+    t = grid()
+    zc = low_between(t, [(start + 1.0e-9, start + 1.4e-9), (start + 2.0e-9, start + 5.0e-9)])
+    out = np.interp(t, *logic([start + 8e-9]))
+    assert lobe_time(t, zc, out, VDD / 2, start) == pytest.approx(3.0e-9, abs=1e-15)
+
+
+def test_lobe_starts_at_the_window_when_zc_idles_low():
+    start = pulse_starts(FIRST)[SMALLEST]
+    t = grid()
+    zc = low_between(t, [(start - 50e-9, start + 3.5e-9)])
+    out = np.interp(t, *logic([start + 6e-9]))
+    assert lobe_time(t, zc, out, VDD / 2, start) == pytest.approx(3.5e-9, abs=1e-15)
+
+
+def test_lobe_is_zero_when_zc_never_falls():
+    start = pulse_starts(FIRST)[SMALLEST]
+    t = grid()
+    out = np.interp(t, *logic([start + 6e-9]))
+    assert lobe_time(t, np.full_like(t, VDD), out, VDD / 2, start) == 0.0
+
+
+def test_lobe_ignores_a_low_time_after_out_rises():
+    start = pulse_starts(FIRST)[SMALLEST]
+    t = grid()
+    zc = low_between(t, [(start + 1.0e-9, start + 2.0e-9), (start + 9.0e-9, start + 15.0e-9)])
+    out = np.interp(t, *logic([start + 6e-9]))
+    assert lobe_time(t, zc, out, VDD / 2, start) == pytest.approx(1.0e-9, abs=1e-15)
+
+
+def test_lobe_without_out_has_no_value():
+    start = pulse_starts(FIRST)[SMALLEST]
+    t = grid()
+    zc = low_between(t, [(start + 1.0e-9, start + 4.0e-9)])
+    assert lobe_time(t, zc, np.zeros_like(t), VDD / 2, start) is None
+
+
+# PIN FRACTION
+def test_pin_fraction_of_a_known_pulse():
+    starts = pulse_starts(FIRST)
+    t = grid()
+    pin = 0.6 * pulse(t, starts[0], 5e-3) + 0.7 * pulse(t, starts[1], 500e-3)
+    assert pin_fraction(t, pin, starts[0], 5e-3) == pytest.approx(0.6, abs=1e-9)
+    assert pin_fraction(t, pin, starts[1], 500e-3) == pytest.approx(0.7, abs=1e-9)
+    assert pin_fraction(t, -pin, starts[0], 5e-3) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pin_fraction_needs_a_positive_step():
+    start = pulse_starts(FIRST)[SMALLEST]
+    t = grid()
+    with pytest.raises(MeasureError, match="positive"):
+        pin_fraction(t, pulse(t, start, 5e-3), start, 0.0)
+
+
+def test_pin_fraction_of_a_short_record_fails():
+    start = pulse_starts(FIRST)[SMALLEST]
+    t = grid(end=start + 50e-9)
+    with pytest.raises(MeasureError, match="last window"):
+        pin_fraction(t, pulse(t, start, 5e-3), start, 5e-3)

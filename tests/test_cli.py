@@ -59,6 +59,7 @@ def channel_file(folder, edges):
     amplitudes = [amplitude_mv(k) * 1e-3 for k in RUN_ORDER]
     columns["frac"] = 0.6 + sum(0.25 * pulse(t, start, size) for start, size in zip(starts, amplitudes))
     columns["del"] = 0.6 + sum(pulse(t, start + delay, size) for start, delay, size in zip(starts, shift, amplitudes))
+    columns["pin"] = sum(0.62 * pulse(t, start, size) for start, size in zip(starts, amplitudes))
     write(folder / "channel.dat", columns)
 
 
@@ -75,6 +76,8 @@ def test_channel_figures(bench, capsys):
         assert found[f"delay_k{k}_ns"] == pytest.approx(DELAYS[k] * 1e9, abs=1e-5)
     assert found["crossing_ns"] == pytest.approx(3.2, abs=1e-5)
     assert found["arm_lead_ns"] == pytest.approx(1.5, abs=1e-5)
+    assert found["pin_fraction"] == pytest.approx(0.62, abs=1e-6)
+    assert found["lobe_ns"] == pytest.approx(6.0, abs=1e-5)
 
 
 def test_channel_double_pulse_has_no_walk(bench, capsys):
@@ -117,13 +120,32 @@ def test_settle_without_value(bench, capsys):
     assert figures(output) == {}
 
 
-@pytest.mark.parametrize("bias, expected", [(20e-6, {"idd_ma": 3.375}), (15e-6, {})])
-def test_supply_figure_and_bias_gate(bench, capsys, bias, expected):
+@pytest.mark.parametrize("stuck, expected", [(False, {"settle_tail_us": 0.98}), (True, {})])
+def test_settle_against_a_forced_copy(bench, capsys, stuck, expected):
+    t = np.arange(0.0, 20e-6, 1e-9)
+    unit = np.zeros_like(t) if stuck else np.interp(t, [0.0, 2e-6, 3e-6], [0.0, 0.0, 20e-6])
+    write(bench / "settle.dat", {"time": t, "ramp_end": np.full_like(t, 2e-6), "unit": unit,
+                                 "forced": np.full_like(t, 20e-6)})
+    assert settle.main(["--column", "unit", "--start-column", "ramp_end", "--reference", "forced",
+                        "--name", "settle_tail_us"]) == 0
+    assert figures(capsys.readouterr().out) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("bias, tail, expected", [(20e-6, 10e-6, {"idd_ma": 3.375}), (15e-6, 10e-6, {}),
+                                                  (20e-6, 0.0, {}), (20e-6, 13e-6, {})])
+def test_supply_figure_and_bias_gate(bench, capsys, bias, tail, expected):
     t = np.arange(0.0, 3e-6, 1e-9)
-    write(bench / "supply.dat", {"time": t, "idd": 3e-3 + 250.0 * t, "iref": np.full_like(t, bias)})
+    write(bench / "supply.dat", {"time": t, "idd": 3e-3 + 250.0 * t, "iref": np.full_like(t, bias),
+                                 "itail": np.full_like(t, tail)})
     assert supply.main(["--column", "idd", "--from", "1e-6", "--to", "2e-6", "--name", "idd_ma", "--scale", "1000",
-                        "--bias", "iref", "--bias-target", "20e-6"]) == 0
+                        "--bias", "iref=20e-6", "--bias", "itail=10e-6"]) == 0
     assert figures(capsys.readouterr().out) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("pair", ["iref", "iref=0", "=20e-6", "iref=nan"])
+def test_supply_bias_pair_must_be_whole(bench, pair):
+    with pytest.raises(SystemExit):
+        supply.main(["--column", "idd", "--from", "1e-6", "--to", "2e-6", "--name", "idd_ma", "--bias", pair])
 
 
 def run_module(module, args, folder):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from cfdmeas import MeasureError
-from cfdmeas.settle import settle_time
+from cfdmeas.settle import reference_value, settle_time
 
 TARGET = 20e-6
 TAU = 1e-6
@@ -63,3 +63,24 @@ def test_bad_arguments_fail():
         settle_time(T, exponential(), 25e-6, TARGET)
     with pytest.raises(MeasureError):
         settle_time(T, exponential(), 0.0, TARGET, tolerance=0.3)
+
+
+# FORCED-START REFERENCE
+def test_reference_is_the_final_value():
+    assert reference_value(T, exponential()) == pytest.approx(TARGET, rel=1e-6)
+    assert reference_value(T, -exponential()) == pytest.approx(-TARGET, rel=1e-6)
+
+
+def test_reference_that_still_moves_fails():
+    with pytest.raises(MeasureError, match="not steady"):
+        reference_value(T, np.interp(T, [0.0, 20e-6], [10e-6, 20e-6]))
+
+
+def test_reference_without_current_fails():
+    with pytest.raises(MeasureError, match="no current"):
+        reference_value(T, np.full_like(T, 1e-9))
+
+
+def test_reference_on_a_short_record_fails():
+    with pytest.raises(MeasureError, match="shorter"):
+        reference_value(T[:500], exponential()[:500])

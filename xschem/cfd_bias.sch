@@ -6,7 +6,8 @@ S {}
 E {}
 C {opin.sym} -300 -200 0 0 {name=p1 lab=VBP}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=VBN}
-C {iopin.sym} -300 -120 0 0 {name=p3 lab=VDD}
+C {opin.sym} -300 -140 0 0 {name=p5 lab=VBQ}
+C {iopin.sym} -300 -110 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSS}
 T {beta multiplier on a threshold step:
 MN1 (standard) against MN2 to MN5 (lvt) over R1} 0 -300 0 0 0.2 0.2 {}
@@ -116,3 +117,83 @@ C {lab_pin.sym} 920 270 0 1 {name=l52 lab=VBP}
 C {lab_pin.sym} 920 330 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 880 300 0 0 {name=l54 lab=ST}
 C {lab_pin.sym} 920 300 0 1 {name=l55 lab=VSS}
+T {constant-gm reference for the first-stage tail: MQ1 and MQ2 to MQ5 are
+pair fingers of the ZCC input (pfet_01v8_lvt W=30 L=0.5, bodies on their sources)
+at the pair's own current density, so the pair's gm follows 1/RQ, and the DAC
+unit from VBP (threshold step over R1) over that gm holds within 2 % from -20 to 85 C} 1100 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=MQ1 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 -230 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 1120 -170 0 1 {name=l102 lab=QA}
+C {lab_pin.sym} 1080 -200 0 0 {name=l103 lab=QA}
+C {lab_pin.sym} 1120 -200 0 1 {name=l104 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -200 0 0 {name=MQ2 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1240 -230 0 1 {name=l105 lab=QS}
+C {lab_pin.sym} 1240 -170 0 1 {name=l106 lab=VBNQ}
+C {lab_pin.sym} 1200 -200 0 0 {name=l107 lab=QA}
+C {lab_pin.sym} 1240 -200 0 1 {name=l108 lab=QS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -200 0 0 {name=MQ3 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1360 -230 0 1 {name=l109 lab=QS}
+C {lab_pin.sym} 1360 -170 0 1 {name=l110 lab=VBNQ}
+C {lab_pin.sym} 1320 -200 0 0 {name=l111 lab=QA}
+C {lab_pin.sym} 1360 -200 0 1 {name=l112 lab=QS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -200 0 0 {name=MQ4 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 -230 0 1 {name=l113 lab=QS}
+C {lab_pin.sym} 1480 -170 0 1 {name=l114 lab=VBNQ}
+C {lab_pin.sym} 1440 -200 0 0 {name=l115 lab=QA}
+C {lab_pin.sym} 1480 -200 0 1 {name=l116 lab=QS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -200 0 0 {name=MQ5 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1600 -230 0 1 {name=l117 lab=QS}
+C {lab_pin.sym} 1600 -170 0 1 {name=l118 lab=VBNQ}
+C {lab_pin.sym} 1560 -200 0 0 {name=l119 lab=QA}
+C {lab_pin.sym} 1600 -200 0 1 {name=l120 lab=QS}
+T {11 kohm sets 16 uA in each branch at tt, 0.53 uA per um of width as in the pair} 1700 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RQ W=1.41 L=29.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 -330 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 1700 -270 0 1 {name=l122 lab=QS}
+C {lab_pin.sym} 1680 -300 0 0 {name=l123 lab=VSS}
+T {NMOS side of the loop, three sink units each; MNQ3 feeds 4/3 of the
+loop current into two diode units, so a VBQ unit carries about 10 uA at tt} 1100 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MNQ1 L=1 W=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 270 0 1 {name=l124 lab=VBNQ}
+C {lab_pin.sym} 1120 330 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 1080 300 0 0 {name=l126 lab=VBNQ}
+C {lab_pin.sym} 1120 300 0 1 {name=l127 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 300 0 0 {name=MNQ2 L=1 W=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1240 270 0 1 {name=l128 lab=QA}
+C {lab_pin.sym} 1240 330 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 1200 300 0 0 {name=l130 lab=VBNQ}
+C {lab_pin.sym} 1240 300 0 1 {name=l131 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 300 0 0 {name=MNQ3 L=1 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 270 0 1 {name=l132 lab=VBQ}
+C {lab_pin.sym} 1360 330 0 1 {name=l133 lab=VSS}
+C {lab_pin.sym} 1320 300 0 0 {name=l134 lab=VBNQ}
+C {lab_pin.sym} 1360 300 0 1 {name=l135 lab=VSS}
+T {VBQ diode, two channel units (W=4 L=1), so the 10 pF on VBQ slews in well under 1 us} 1460 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=MPQ L=1 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 -30 0 1 {name=l136 lab=VDD}
+C {lab_pin.sym} 1480 30 0 1 {name=l137 lab=VBQ}
+C {lab_pin.sym} 1440 0 0 0 {name=l138 lab=VBQ}
+C {lab_pin.sym} 1480 0 0 1 {name=l139 lab=VDD}
+T {VBQ decap, 1200 um2 of gate to VDD, as on VBP} 1580 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MCQ L=20 W=20 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} 1620 30 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 1580 0 0 0 {name=l142 lab=VBQ}
+C {lab_pin.sym} 1620 0 0 1 {name=l143 lab=VDD}
+T {own start-up branch for the second loop, as MS1 to MS3: MSQ1 pulls QA low
+while VBNQ is low, then MSQ2 holds STQ low} 1100 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 300 0 0 {name=MSQ3 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 270 0 1 {name=l144 lab=VDD}
+C {lab_pin.sym} 1480 330 0 1 {name=l145 lab=STQ}
+C {lab_pin.sym} 1440 300 0 0 {name=l146 lab=VBNQ}
+C {lab_pin.sym} 1480 300 0 1 {name=l147 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 300 0 0 {name=MSQ2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 1 {name=l148 lab=STQ}
+C {lab_pin.sym} 1600 330 0 1 {name=l149 lab=VSS}
+C {lab_pin.sym} 1560 300 0 0 {name=l150 lab=VBNQ}
+C {lab_pin.sym} 1600 300 0 1 {name=l151 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MSQ1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 270 0 1 {name=l152 lab=QA}
+C {lab_pin.sym} 1720 330 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 1680 300 0 0 {name=l154 lab=STQ}
+C {lab_pin.sym} 1720 300 0 1 {name=l155 lab=VSS}

@@ -1,0 +1,43 @@
+First-stage input offset, drawn cfd_zcc_pre loaded by one cfd_gain
+* The inputs sweep differentially about the 0.6 V baseline through the shaper's
+* 50 Ohm source impedance. The DAC taps carry no current at code 32, so TRP and TRN
+* are left to the loads.
+.options num_threads=1
+.param vcm=0.6 rsource=50
+
+* CELLS NOT DRAWN
+* The gain stage and the bias are simulated from their schematic netlists.
+.subckt cfd_gain INP INN OUTP OUTN VBP VDD VSS
+.include build/xschem/cfd_gain.spice
+.ends cfd_gain
+
+.subckt cfd_bias VBP VBN VBQ VDD VSS
+.include build/xschem/cfd_bias.spice
+.ends cfd_bias
+
+* SUPPLY AND BIAS
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+xbias vbp vbn vbq vdd 0 cfd_bias
+
+* INPUTS
+Vcm cm 0 {vcm}
+Vdiff vd 0 0
+Ep sp cm vd 0 0.5
+En sn cm vd 0 -0.5
+Rp sp inp {rsource}
+Rn sn inn {rsource}
+
+* FIRST STAGE AND ITS LOAD
+xpre inp inn o1p o1n trp trn vbq vdd 0 cfd_zcc_pre
+xgain o1p o1n o2p o2n vbp vdd 0 cfd_gain
+
+.control
+dc Vdiff -20m 20m 0.1m
+let vin = v(inp) - v(inn)
+let vout = v(o1p) - v(o1n)
+meas dc vbal find vin when vout=0
+let offset_mv = vbal * 1000
+print offset_mv
+.endc
+.end

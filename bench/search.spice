@@ -1,0 +1,29 @@
+* Supply, test clock, TEST, fused code and tester for a search at 27 C and 1.8 V followed
+* by a second analysis at the corner. The tester reads the code from SDO onto its own pins,
+* and the bench fuses it onto TRIM through b5 to b0.
+.param search=1 vsup=1.8 test_on=400n test_off=3.5u ttrim=350n
+.param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
+.csparam vcorner={vdd}
+.include bench/cfd_tester.spice
+
+* SUPPLY
+* The search starts from a supply ramp, the sweep from the settled operating point.
+Vsup vsup 0 pwl(0 {vsup*(1-search)} 100n {vsup})
+Rsup vsup vdd 1
+
+* TEST CLOCK AND MODE
+Vclk sclk 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
+Rclk sclk clk 50
+Vtest stest 0 pwl(0 0 {test_on} 0 {test_on+1n} {vdd} {test_off} {vdd} {test_off+1n} 0)
+Rtest stest test 50
+
+* FUSED CODE
+Vt5 trim5 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {b5*vdd})
+Vt4 trim4 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {b4*vdd})
+Vt3 trim3 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {b3*vdd})
+Vt2 trim2 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {b2*vdd})
+Vt1 trim1 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {b1*vdd})
+Vt0 trim0 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {b0*vdd})
+
+* TESTER
+xtester clk test sdo fuse5 fuse4 fuse3 fuse2 fuse1 fuse0 vdd 0 cfd_tester
