@@ -151,19 +151,19 @@ C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RQ W=1.41 L=29.3 model=res_
 C {lab_pin.sym} 1700 -330 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1700 -270 0 1 {name=l122 lab=QS}
 C {lab_pin.sym} 1680 -300 0 0 {name=l123 lab=VSS}
-T {NMOS side of the loop, three sink units each; MNQ3 feeds 4/3 of the
+T {NMOS side of the loop, three sink units each, L=4 so that the loop current moves less with VDD; MNQ3 feeds 4/3 of the
 loop current into two diode units, so a VBQ unit carries about 10 uA at tt} 1100 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MNQ1 L=1 W=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MNQ1 L=4 W=8 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l124 lab=VBNQ}
 C {lab_pin.sym} 1120 330 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 1080 300 0 0 {name=l126 lab=VBNQ}
 C {lab_pin.sym} 1120 300 0 1 {name=l127 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 300 0 0 {name=MNQ2 L=1 W=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 300 0 0 {name=MNQ2 L=4 W=8 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 270 0 1 {name=l128 lab=QA}
 C {lab_pin.sym} 1240 330 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 1200 300 0 0 {name=l130 lab=VBNQ}
 C {lab_pin.sym} 1240 300 0 1 {name=l131 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 300 0 0 {name=MNQ3 L=1 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 300 0 0 {name=MNQ3 L=4 W=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 270 0 1 {name=l132 lab=VBQ}
 C {lab_pin.sym} 1360 330 0 1 {name=l133 lab=VSS}
 C {lab_pin.sym} 1320 300 0 0 {name=l134 lab=VBNQ}

@@ -7,7 +7,7 @@ E {}
 T {tail 1.2 mA, 120 bias units: more gm for noise} -200 -140 0 0 0.3 0.3 {}
 T {lvt pair, 600 um2 a side in two common-centroid halves, W/L=1200/0.5 for gm near 8 mS in weak inversion} 0 -180 0 0 0.3 0.3 {}
 T {bodies on the tail node, the pair's own n-well} 0 -150 0 0 0.3 0.3 {}
-T {loads 2 x 400 Ohm, 275 um2 each: four times the first cut, so their mismatch drifts little with I/gm; TRP and TRN are the midpoints} 0 220 0 0 0.3 0.3 {}
+T {loads 2 x 350 Ohm, 277 um2 each: four times the first cut, so their mismatch drifts little with I/gm. 350 Ohm keeps 0.35 V across the pair at ff_hot and the gain within 4 % of its 27 C value at each corner; TRP and TRN are the midpoints} 0 220 0 0 0.3 0.3 {}
 T {60 fF from each output to VSS and 32 fF across, pole near 420 MHz: a 150 MHz pole lost more slope at 5 mV than it saved in noise} 700 220 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=INN}
@@ -43,19 +43,19 @@ C {lab_pin.sym} 430 0 0 0 {name=l17 lab=INP}
 C {lab_pin.sym} 470 -30 0 0 {name=l18 lab=TAIL}
 C {lab_pin.sym} 470 30 0 0 {name=l19 lab=OUTN}
 C {lab_pin.sym} 470 0 0 0 {name=l20 lab=TAIL}
-C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R1A W=16 L=17.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R1A W=17.2 L=16.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 120 0 0 {name=l21 lab=OUTN}
 C {lab_pin.sym} 0 180 0 0 {name=l22 lab=TRN}
 C {lab_pin.sym} -20 150 0 0 {name=l23 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 100 150 0 0 {name=R1B W=16 L=17.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 150 0 0 {name=R1B W=17.2 L=16.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 120 0 0 {name=l24 lab=TRN}
 C {lab_pin.sym} 100 180 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 80 150 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 150 0 0 {name=R2A W=16 L=17.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 150 0 0 {name=R2A W=17.2 L=16.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 120 0 0 {name=l27 lab=OUTP}
 C {lab_pin.sym} 300 180 0 0 {name=l28 lab=TRP}
 C {lab_pin.sym} 280 150 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 150 0 0 {name=R2B W=16 L=17.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 150 0 0 {name=R2B W=17.2 L=16.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 120 0 0 {name=l30 lab=TRP}
 C {lab_pin.sym} 400 180 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 380 150 0 0 {name=l32 lab=VSS}
