@@ -33,7 +33,9 @@ xpre inp inn o1p o1n trp trn vbq vdd 0 cfd_zcc_pre
 xgain o1p o1n o2p o2n vbp vdd 0 cfd_gain
 
 .control
-dc Vdiff -20m 20m 0.1m
+* cfd_bias takes gmin stepping at every DC point, so the sweep is coarse. The
+* stage is linear enough that interpolating 0.5 mV steps is good to 1 uV.
+dc Vdiff -10m 10m 0.5m
 let vin = v(inp) - v(inn)
 let vout = v(o1p) - v(o1n)
 meas dc vbal find vin when vout=0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-These are the findings R1 to R10 of the design review of the architecture (lightpulse-cfd design review of the plan), each with the fix taken into the first cut and the test or run that covers it. The status column gives the state in the signoff run named in the README, on the schematic.
+The findings R1 to R10 come from the review of the plan (lightpulse-cfd design review, section Design review of the plan), and R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut). I4-1 to I4-3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -71,5 +71,97 @@ These are the findings R1 to R10 of the design review of the architecture (light
      - a part trimmed at 27 °C drifts, because the DAC step follows I/gm while the offset does not
      - serious
      - the DAC step is to track the offset over temperature
-     - a channel run with TRIM from a tt search, swept at ss_cold and ff_hot (trim_drift_ps)
-     - open: the DAC units share VBP with the tails, and the drift run is not built
+     - the channel and seeds benches search at 27 °C and 1.8 V and sweep at the corner; residual_corners and seeds_walk rows
+     - see R14
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R11
+     - a 5 mV step of the source leaves only 3 mV of IN − VBL, because the divider and the 50 Ω pins keep 60 % of it, so thresholds and slopes quoted in pin terms overstate the signal
+     - serious
+     - the arming threshold is stated and measured in pulse terms; the divider was chosen with the ladder for the lowest jitter at ff_hot (input network note)
+     - channel and seeds benches print pin_fraction, the jitter bench slope_mv_ns, at every corner
+     - STATUS_R11
+   * - R12
+     - on mismatch seeds the arming comparator missed the 5 mV pulse, held ARM high after a pulse or idled high, and the arming row passed only because its bench drove IN without the shaper
+     - critical
+     - arming bench with the shaper on the pins and the threshold in pulse terms; designed offset over a constant-gm pair; release at least 0.5 mV below the baseline
+     - arming row in pulse terms; release row on 20 seeds at every corner; seeds_function row
+     - STATUS_R12
+   * - R13
+     - trimmed seeds walk up to 436 ps, because a seed's residual moves the 5 mV edge by r/K and a late ARM_D sets the edge, while the walk row ran the nominal chip with code 32
+     - serious
+     - walk judged on 20 seeds at every corner with the code found at 27 °C; Δ sized for the latest-arming seed
+     - seeds_walk and seeds_arm_lead rows
+     - STATUS_R13
+   * - R14
+     - the DAC step came from the flat VBP current while the pair's gm falls as 1/T, so the correction grew by about 19 % at 85 °C, and every bench searched at its own temperature
+     - serious
+     - first-stage tail on a constant-gm reference of pair fingers (VBQ), DAC on VBP, so the step over gm is a threshold step times a resistor ratio; the code is found at 27 °C and 1.8 V (trim temperature note)
+     - trim bench and residual_corners row; channel and seeds benches
+     - STATUS_R14
+   * - R15
+     - a channel run took about 4 minutes, so 20 seeds at three corners would cost about 80 minutes of CI
+     - moderate
+     - the search runs at a coarse step in one analysis, the sweep at 100 ps in a second, starting from the settled operating point with 0.4 µs of baseline
+     - CI time in the README
+     - STATUS_R15
+   * - R16
+     - a 1.5 kΩ divider gives back pin signal but lowers the fraction seen against a fixed baseline, so K falls and jitter reaches 340 to 365 ps at ff_hot
+     - serious
+     - divider impedance swept with the ladder retuned to equal crossings; 200 Ω gives the lowest jitter at ff_hot and was kept (input network note)
+     - jitter row at every corner
+     - STATUS_R16
+   * - R17
+     - a residual larger than the 5 mV lobe with the sign that holds ZC high leaves ZC high, and the latch sets on ARM_D with no pulse error
+     - serious
+     - residual at the corner held well inside the lobe; the seeds bench prints lobe_ns, the time ZC is low before the rise that times OUT
+     - seeds_lobe row
+     - STATUS_R17
+   * - R18
+     - load and current-factor mismatch refer to the input as I/gm and drift by about 19 % to 85 °C whatever the DAC does
+     - serious
+     - first-stage loads at four times the first cut's area; loads at 350 Ω so the first-stage gain holds within 4 % over the corners (residual drift note)
+     - residual_corners row; offset drift runs in the residual drift note
+     - STATUS_R18
+   * - R19
+     - the search takes one noisy ZC sample per bit, which leaves about 12 % of chips beyond 0.094 mV
+     - serious
+     - the last bits decided by a majority of several samples
+     - logic bench with a seeded noisy comparator model
+     - open: the logic bench is not built (signoff/pending)
+   * - R20
+     - a second self-biased loop for the tails can rest at zero current while the startup and supply checks watch only the first
+     - serious
+     - the constant-gm loop has its own start-up branch, its own start-up row, and its own probe in the supply guard
+     - startup_tail row; supply row with both references guarded
+     - STATUS_R20
+   * - I4-1
+     - a code fused at 27 °C no longer cancels the offset at 85 °C, because the correction follows I/gm, and the trim and channel benches searched at each corner's own temperature
+     - serious
+     - as R14
+     - trim bench with the search at 27 °C and the residual at the corner; residual_corners row
+     - STATUS_I41
+   * - I4-2
+     - the walk row ran with zero residual, while a real trimmed chip keeps up to half an LSB plus DNL, which moves the 5 mV edge by about 0.35 ns
+     - serious
+     - walk is judged on 20 mismatch seeds with the code that the search finds at 27 °C, so every seed carries its own residual
+     - seeds_walk row at every corner
+     - STATUS_I42
+   * - I4-3
+     - a +2σ arming seed arms 0.9 ns later at the worst corner, so ARM_D times the 5 mV edge
+     - serious
+     - arming sigma and centre held in pulse terms; Δ sized for the latest-arming seed; the three-input set with a rising-edge Δ already keeps replayed baseline from setting the latch
+     - seeds_arm_lead and seeds_walk rows at every corner
+     - STATUS_I43

@@ -2,21 +2,25 @@
 set pair_w 600         ;# each half of an input device
 set pair_l 0.5
 set pair_nf 20         ;# fingers of each half
-set pair_split 2       ;# drawn segments of each finger
+set pair_split 2       ;# drawn segments of each finger (LU.3 allows 15 um to a tie)
 set dummy_nf 2         ;# dummy fingers at each end of a pair row
 set tail_w 4
 set tail_l 1
 set tail_units 120
 set tail_rows 3
-set load_w 16
-set load_l 17.2
+set load_w 17.2
+set load_l 16.1
 set cap_across 4       ;# C1 side
 set cap_ground 5.5     ;# C2 and C3 side
 
 # PLAN
 set out_file build/layout/cfd_zcc_pre.gds
 set strap_h 1.0        ;# source and drain straps on metal2
-set pair_straps 5
+set pair_straps 3
+# Metal1 covers only the middle of each drain strip, where its strap lands,
+# which takes about a third off the outputs' coupling to TAIL. The generator
+# counts these odd strips as sources (viasrc).
+set drain_metal 40     ;# percent of a drain strip under metal1
 set trunk_w 1.0        ;# OUTP and OUTN on metal3 and metal4
 set channel 4.0        ;# gate channel between the pair rows
 set tap_channel 3.0    ;# TRP and TRN channel between the load rows
@@ -184,6 +188,8 @@ set edge [expr {$sub_x + 1.0}]
 # load has a half on either side of the axis. OUTP and OUTN enter at the top.
 set load_left [expr {-$load_x - $load_w / 2}]
 set load_right [expr {$load_x - $load_w / 2}]
+# The kit's high_po generator stops at 5.73 um. Its wmax is raised to draw the
+# schematic's width, which Magic extracts as the plain res_high_po.
 set load_args [list w $load_w l $load_l wmax $load_w guard 0]
 put r2b $load_left $load_bottom sky130::sky130_fd_pr__res_high_po_5p73 {*}$load_args
 put r1b $load_right $load_bottom sky130::sky130_fd_pr__res_high_po_5p73 {*}$load_args
@@ -197,7 +203,7 @@ set trp_y0 [expr {$tap_centre - 0.7}]
 set trp_y1 [expr {$tap_centre - 0.2}]
 set pad_low [expr {$tap_bottom - 0.5}]
 set pad_high [expr {$tap_top + 0.5}]
-set load_offsets {-6 -2 2 6}
+set load_offsets [list [expr {-0.375 * $load_w}] [expr {-0.125 * $load_w}] [expr {0.125 * $load_w}] [expr {0.375 * $load_w}]]
 foreach offset $load_offsets {
     set left_x [expr {-$load_x + $offset}]
     set right_x [expr {$load_x + $offset}]
@@ -206,8 +212,8 @@ foreach offset $load_offsets {
     stub $right_x $trp_y0 $pad_high $trp_y0 $trp_y1
     stub [expr {$right_x + 1.0}] $pad_low $trn_y1 $trn_y0 $trn_y1
 }
-draw m2 [expr {-$edge}] $trn_y0 [expr {$load_x + 7.2}] $trn_y1
-draw m2 [expr {-$load_x - 6.2}] $trp_y0 $edge $trp_y1
+draw m2 [expr {-$edge}] $trn_y0 [expr {$load_x + 0.375 * $load_w + 1.4}] $trn_y1
+draw m2 [expr {-$load_x - 0.375 * $load_w - 0.4}] $trp_y0 $edge $trp_y1
 
 # VSS ends of R2B and R1B
 foreach x [list $load_left $load_right] {
@@ -238,7 +244,7 @@ foreach x [list [expr {-$sub_mid}] $sub_mid] {
 # Cross-quad: M1A M2A in the upper row, M2B M1B in the lower one. Each row
 # is one generator cell with its dummy fingers at both ends.
 set row_x0 [expr {-$row_w / 2}]
-set pair_args [list w $finger_w l $pair_l nf $row_nf guard 0]
+set pair_args [list w $finger_w l $pair_l nf $row_nf guard 0 viasrc $drain_metal]
 put pair_low $row_x0 $low_row_y sky130::sky130_fd_pr__pfet_01v8_lvt {*}$pair_args topc 1 botc 0
 put pair_high $row_x0 $high_row_y sky130::sky130_fd_pr__pfet_01v8_lvt {*}$pair_args topc 0 botc 1
 
@@ -279,7 +285,8 @@ foreach {row strip_y0} [list low [expr {$low_row_y + 0.31}] high [expr {$high_ro
     }
 }
 
-# dummy gates tied to their own strips
+# dummy gates tied to their own strips, on li because metal1 stops short of
+# the ends of every other strip
 foreach {pad_y0 pad_y1 strip_y} [list \
         [expr {$low_row_y + $row_h - 0.295}] [expr {$low_row_y + $row_h - 0.065}] [expr {$low_row_y + $row_h - 0.6}] \
         [expr {$high_row_y + 0.065}] [expr {$high_row_y + 0.295}] [expr {$high_row_y + 0.6}]] {
@@ -289,10 +296,12 @@ foreach {pad_y0 pad_y1 strip_y} [list \
         [pad_left $row_x0 $pair_pitch [expr {$row_nf - $dummy_nf}]] [expr {[strip_x $row_x0 $pair_pitch $row_nf] + $strip_wd / 2}] \
         [expr {$row_nf - $dummy_nf + 1}] $row_nf]
     foreach {x0 x1 from to} $ends {
-        draw m1 $x0 $pad_y0 $x1 $pad_y1
-        for {set k $from} {$k <= $to} {incr k} {
-            set x [strip_x $row_x0 $pair_pitch $k]
-            draw m1 [expr {$x - $strip_wd / 2}] $pad_y0 [expr {$x + $strip_wd / 2}] $strip_y
+        foreach layer {li m1} {
+            draw $layer $x0 $pad_y0 $x1 $pad_y1
+            for {set k $from} {$k <= $to} {incr k} {
+                set x [strip_x $row_x0 $pair_pitch $k]
+                draw $layer [expr {$x - $strip_wd / 2}] $pad_y0 [expr {$x + $strip_wd / 2}] $strip_y
+            }
         }
     }
 }
@@ -313,7 +322,10 @@ foreach first [list $dummy_nf [expr {$dummy_nf + $half_nf}]] {
     draw m1 $x0 $high_bar_y0 $x1 $high_bar_y1
     draw m1 $x0 $low_bar_y0 $x1 $low_bar_y1
 }
-set gate_offsets {-12 -6 0 6 12}
+set gate_offsets {}
+foreach step {-2 -1 0 1 2} {
+    lappend gate_offsets [expr {0.38 * $step * $half_centre}]
+}
 foreach offset $gate_offsets {
     set x [expr {$half_centre + $offset}]
     # M1A to INP, M2B to INN
@@ -323,8 +335,8 @@ foreach offset $gate_offsets {
     stub $x $inn_y0 $high_bar_y1 $inn_y0 $inn_y1
     stub [expr {$x + 1.0}] $low_bar_y0 $inp_y1 $inp_y0 $inp_y1
 }
-draw m2 [expr {-$edge}] $inp_y0 [expr {$half_centre + 13.4}] $inp_y1
-draw m2 [expr {-$half_centre - 12.4}] $inn_y0 $edge $inn_y1
+draw m2 [expr {-$edge}] $inp_y0 [expr {1.76 * $half_centre + 1.4}] $inp_y1
+draw m2 [expr {-1.76 * $half_centre - 0.4}] $inn_y0 $edge $inn_y1
 
 # OUTPUTS
 # The upper row's drains leave on metal3 at +-trunk_high_x, straight down to
@@ -361,7 +373,10 @@ foreach x [list [expr {-$trunk_high_x}] $trunk_high_x] {
 set tail_x0 [expr {-$tail_cell_w / 2}]
 set vbp_x0 [expr {$tail_x0 - 1.0}]
 set vbp_x1 [expr {$tail_x0 - 0.6}]
-set tail_lines {-20 -7 7 20}
+set tail_lines {}
+foreach share {-0.38 -0.13 0.13 0.38} {
+    lappend tail_lines [expr {$share * $tail_cell_w}]
+}
 for {set row 0} {$row < $tail_rows} {incr row} {
     set y0 [expr {$tail_y0 + $row * $tail_row_pitch}]
     put tail_$row $tail_x0 $y0 sky130::sky130_fd_pr__pfet_01v8 \
