@@ -11,10 +11,6 @@ xg5 o5p o5n o6p o6n VBP VDD VSS cfd_gain
 xd2s o6p o6n ZC VBP VDD VSS cfd_d2s
 
 * ESTIMATED WIRE LOADS
-CW_zcc_o1p o1p VSS 30f
-CW_zcc_o1n o1n VSS 30f
-CW_zcc_trp trp VSS 20f
-CW_zcc_trn trn VSS 20f
 CW_zcc_o2p o2p VSS 15f
 CW_zcc_o2n o2n VSS 15f
 CW_zcc_o3p o3p VSS 15f
