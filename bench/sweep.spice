@@ -37,6 +37,7 @@ Cout out 0 0.2p
 
 .save v(out) v(xdut.zc) v(xdut.zcd) v(xdut.xlatch.armd) v(xdut.frac) v(xdut.del) v(in) v(vbl)
 + v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0) v(vdd)
++ v(xdut.xzcc.xpre.tail) v(xdut.xzcc.o1p) v(xdut.xzcc.o1n)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -82,24 +83,13 @@ let del = v(xdut.del)
 let pin = v(in) - v(vbl)
 wrdata channel.dat out zc zcd armd frac del pin
 
-* smallest VSD - VDSsat of the input pairs at the baseline that ends the run
+* headroom of the input pairs at the baseline that ends the run: the first stage is
+* extracted, so its pair is read from node voltages (tail less the mean output at balance),
+* the arming pair from its devices
+let final = length(time) - 1
+let vsd_pre_mv = (v(xdut.xzcc.xpre.tail)[final] - (v(xdut.xzcc.o1p)[final] + v(xdut.xzcc.o1n)[final]) / 2) * 1000
+print vsd_pre_mv
 let worst = 1
-let margin = abs(@m.xdut.xzcc.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xzcc.xpre.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xdut.xzcc.xpre.xm1b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xzcc.xpre.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xdut.xzcc.xpre.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xzcc.xpre.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xdut.xzcc.xpre.xm2b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xzcc.xpre.xm2b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < worst
-  let worst = margin
-end
 let margin = abs(@m.xdut.xarm.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xarm.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < worst
   let worst = margin
@@ -108,8 +98,8 @@ let margin = abs(@m.xdut.xarm.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(
 if margin < worst
   let worst = margin
 end
-let vsd_margin_mv = worst * 1000
-print vsd_margin_mv
+let vsd_arm_mv = worst * 1000
+print vsd_arm_mv
 
 let code = $found
 print code
