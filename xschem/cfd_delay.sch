@@ -6,7 +6,7 @@ S {}
 E {}
 T {fixed delay after the ZCC: one R-C of the ladder's own res_high_po and MIM, so it tracks the crossing over corners} 0 -700 0 0 0.3 0.3 {}
 T {only the rising edge is delayed: MB recharges N2 at once when A falls, so every crossing starts from a full R-C} 0 -670 0 0 0.3 0.3 {}
-T {R of 10.5 kOhm into 0.29 pF, 0.69 RC = 2.1 ns, and the inverters add the rest: 2.8 ns at tt, 2.1 to 3.8 ns over the corners} 0 -640 0 0 0.3 0.3 {}
+T {R of 10.5 kOhm into 0.40 pF, sized so that ARM_D leads ZCD by more than 1 ns at 5 mV at ff_hot on the nominal chip: 2.7 ns at ff_hot and 4.9 ns at ss_cold} 0 -640 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -460 0 0 {name=p1 lab=A}
 C {opin.sym} -600 -420 0 0 {name=p2 lab=Y}
 C {iopin.sym} -600 -380 0 0 {name=p3 lab=VDD}
@@ -27,10 +27,10 @@ C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=N1}
 C {lab_pin.sym} 200 30 0 0 {name=l10 lab=N2}
 C {lab_pin.sym} 180 0 0 0 {name=l11 lab=VSS}
 T {W=1 L=31} 230 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 120 0 0 {name=l12 lab=N2}
 C {lab_pin.sym} 300 180 0 0 {name=l13 lab=VSS}
-T {12 x 12 MIM, 0.29 pF} 330 150 0 0 0.25 0.25 {}
+T {14 x 14 MIM, 0.40 pF} 330 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MB L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=A}
 C {lab_pin.sym} 320 -230 0 0 {name=l15 lab=VDD}
