@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
 
 CELLS := cfd_ladder cfd_divider cfd_testsw cfd_zcc_pre cfd_gain cfd_d2s \
-         cfd_delay cfd_arm_pre cfd_latch cfd_trimdac cfd_bias
+         cfd_delay cfd_arm_pre cfd_arm_gain cfd_latch cfd_trimdac cfd_bias
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 

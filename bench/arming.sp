@@ -1,7 +1,12 @@
-Arming comparator threshold and release
-* IN falls below the baseline at 5 mV/us and returns at the same rate.
+Arming comparator threshold and release in pulse terms
+* The source falls below the 0.6 V baseline at 5 mV/us and returns at the same rate, and the
+* shaper loads IN and VBL as in the channel. The pair takes its reference from the VBL pin
+* itself, with no low-pass, so no node of the path has a time constant near the ramp's and
+* the slow ramp meets the same reference that a 5 to 20 ns pulse meets. The columns are in pulse
+* terms: vth is the step of the IN source below the baseline, not VBL - V(IN) at the pins.
 .param rate=5e3 depth=6m
 .options num_threads=1
+.include spice/cfd_shaper.spice
 .include spice/cfd_arm.spice
 
 * SUPPLY AND BIAS
@@ -14,19 +19,26 @@ Vin sin 0 pwl(0 0.6 0.3u 0.6 {0.3u+depth/rate} {0.6-depth} {0.3u+2*depth/rate} 0
 Rin sin in 50
 Vbl sbl 0 0.6
 Rbl sbl vbl 50
+Vtest test 0 0
 
+xshaper in vbl frac del test vdd 0 cfd_shaper
 xarm in vbl arm vbp vbq vdd 0 cfd_arm
 Cload arm 0 60f
+Bpin pin 0 v = (v(vbl) - v(in)) * 1000
 
 .tran 2n {0.3u+2*depth/rate} 0 2n
+.save v(sin) v(arm) v(pin)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
 echo figures from the schematic
-let vth = v(vbl) - v(in)
+let vth = 0.6 - v(sin)
 let armout = v(arm)
 wrdata ramp.dat vth armout
 .endc
+
+* pin difference at the rising edge
+.meas tran threshold_pin_mv find v(pin) when v(arm)='vdd/2' rise=1
 .end
