@@ -90,11 +90,11 @@ let final = length(time) - 1
 let vsd_pre_mv = (v(xdut.xzcc.xpre.tail)[final] - (v(xdut.xzcc.o1p)[final] + v(xdut.xzcc.o1n)[final]) / 2) * 1000
 print vsd_pre_mv
 let worst = 1
-let margin = abs(@m.xdut.xarm.xpre.xma1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xarm.xpre.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xdut.xarm.xpre.xma.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xarm.xpre.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < worst
   let worst = margin
 end
-let margin = abs(@m.xdut.xarm.xpre.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xarm.xpre.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin = abs(@m.xdut.xarm.xpre.xmb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xarm.xpre.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if margin < worst
   let worst = margin
 end

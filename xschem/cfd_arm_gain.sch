@@ -17,80 +17,30 @@ C {lab_pin.sym} -620 -300 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} -580 -330 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -580 -270 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} -580 -300 0 0 {name=l4 lab=VDD}
-T {6 units a side, 300 um2, so that this stage adds under 0.1 mV at the arming input} 0 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=MA1 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {300 um2 a side in 24 fingers, so that this stage adds under 0.1 mV at the arming input} 0 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=MA L=0.5 W=600 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -480 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 20 -510 0 0 {name=l6 lab=TAIL}
 C {lab_pin.sym} 20 -450 0 0 {name=l7 lab=OUTN}
 C {lab_pin.sym} 20 -480 0 0 {name=l8 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MB1 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MB L=0.5 W=600 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} 20 -330 0 0 {name=l10 lab=TAIL}
 C {lab_pin.sym} 20 -270 0 0 {name=l11 lab=OUTP}
 C {lab_pin.sym} 20 -300 0 0 {name=l12 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -480 0 0 {name=MA2 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 140 -480 0 0 {name=l13 lab=INP}
-C {lab_pin.sym} 180 -510 0 0 {name=l14 lab=TAIL}
-C {lab_pin.sym} 180 -450 0 0 {name=l15 lab=OUTN}
-C {lab_pin.sym} 180 -480 0 0 {name=l16 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -300 0 0 {name=MB2 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 140 -300 0 0 {name=l17 lab=INN}
-C {lab_pin.sym} 180 -330 0 0 {name=l18 lab=TAIL}
-C {lab_pin.sym} 180 -270 0 0 {name=l19 lab=OUTP}
-C {lab_pin.sym} 180 -300 0 0 {name=l20 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -480 0 0 {name=MA3 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 300 -480 0 0 {name=l21 lab=INP}
-C {lab_pin.sym} 340 -510 0 0 {name=l22 lab=TAIL}
-C {lab_pin.sym} 340 -450 0 0 {name=l23 lab=OUTN}
-C {lab_pin.sym} 340 -480 0 0 {name=l24 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -300 0 0 {name=MB3 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 300 -300 0 0 {name=l25 lab=INN}
-C {lab_pin.sym} 340 -330 0 0 {name=l26 lab=TAIL}
-C {lab_pin.sym} 340 -270 0 0 {name=l27 lab=OUTP}
-C {lab_pin.sym} 340 -300 0 0 {name=l28 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -480 0 0 {name=MA4 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 460 -480 0 0 {name=l29 lab=INP}
-C {lab_pin.sym} 500 -510 0 0 {name=l30 lab=TAIL}
-C {lab_pin.sym} 500 -450 0 0 {name=l31 lab=OUTN}
-C {lab_pin.sym} 500 -480 0 0 {name=l32 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -300 0 0 {name=MB4 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 460 -300 0 0 {name=l33 lab=INN}
-C {lab_pin.sym} 500 -330 0 0 {name=l34 lab=TAIL}
-C {lab_pin.sym} 500 -270 0 0 {name=l35 lab=OUTP}
-C {lab_pin.sym} 500 -300 0 0 {name=l36 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -480 0 0 {name=MA5 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -480 0 0 {name=l37 lab=INP}
-C {lab_pin.sym} 660 -510 0 0 {name=l38 lab=TAIL}
-C {lab_pin.sym} 660 -450 0 0 {name=l39 lab=OUTN}
-C {lab_pin.sym} 660 -480 0 0 {name=l40 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -300 0 0 {name=MB5 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -300 0 0 {name=l41 lab=INN}
-C {lab_pin.sym} 660 -330 0 0 {name=l42 lab=TAIL}
-C {lab_pin.sym} 660 -270 0 0 {name=l43 lab=OUTP}
-C {lab_pin.sym} 660 -300 0 0 {name=l44 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -480 0 0 {name=MA6 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 -480 0 0 {name=l45 lab=INP}
-C {lab_pin.sym} 820 -510 0 0 {name=l46 lab=TAIL}
-C {lab_pin.sym} 820 -450 0 0 {name=l47 lab=OUTN}
-C {lab_pin.sym} 820 -480 0 0 {name=l48 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MB6 L=0.5 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 -300 0 0 {name=l49 lab=INN}
-C {lab_pin.sym} 820 -330 0 0 {name=l50 lab=TAIL}
-C {lab_pin.sym} 820 -270 0 0 {name=l51 lab=OUTP}
-C {lab_pin.sym} 820 -300 0 0 {name=l52 lab=TAIL}
 C {sky130_fd_pr/res_high_po.sym} 0 -60 0 0 {name=RP W=4 L=30 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -90 0 0 {name=l53 lab=OUTP}
-C {lab_pin.sym} 0 -30 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} -20 -60 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 0 -90 0 0 {name=l13 lab=OUTP}
+C {lab_pin.sym} 0 -30 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} -20 -60 0 0 {name=l15 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 160 -60 0 0 {name=RN W=4 L=30 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 160 -90 0 0 {name=l56 lab=OUTN}
-C {lab_pin.sym} 160 -30 0 0 {name=l57 lab=VSS}
-C {lab_pin.sym} 140 -60 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 160 -90 0 0 {name=l16 lab=OUTN}
+C {lab_pin.sym} 160 -30 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} 140 -60 0 0 {name=l18 lab=VSS}
 T {about the pair's gate-drain capacitance from each input to the output that moves with it,} 400 -160 0 0 0.25 0.25 {}
 T {which cancels the Miller load this stage puts on the preamplifier} 400 -135 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -60 0 0 {name=CNP model=cap_mim_m3_1 W=10.4 L=10.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -90 0 0 {name=l59 lab=INP}
-C {lab_pin.sym} 400 -30 0 0 {name=l60 lab=OUTP}
+C {lab_pin.sym} 400 -90 0 0 {name=l19 lab=INP}
+C {lab_pin.sym} 400 -30 0 0 {name=l20 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -60 0 0 {name=CNN model=cap_mim_m3_1 W=10.4 L=10.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 560 -90 0 0 {name=l61 lab=INN}
-C {lab_pin.sym} 560 -30 0 0 {name=l62 lab=OUTN}
+C {lab_pin.sym} 560 -90 0 0 {name=l21 lab=INN}
+C {lab_pin.sym} 560 -30 0 0 {name=l22 lab=OUTN}
