@@ -6,7 +6,7 @@ S {}
 E {}
 T {fixed delay after the ZCC: one R-C of the ladder's own res_high_po and MIM, so it tracks the crossing over corners} 0 -700 0 0 0.3 0.3 {}
 T {only the rising edge is delayed: MB recharges N2 at once when A falls, so every crossing starts from a full R-C} 0 -670 0 0 0.3 0.3 {}
-T {R of 10.5 kOhm into 0.40 pF, sized so that ARM_D leads ZCD by more than 1 ns at 5 mV at ff_hot on the nominal chip: 2.7 ns at ff_hot and 4.9 ns at ss_cold} 0 -640 0 0 0.3 0.3 {}
+T {R of 10.5 kOhm into 0.72 pF, sized for the arming lead at 5 mV at ff_hot: 4.4 ns at ff_hot and 7.2 ns at ss_cold} 0 -640 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -460 0 0 {name=p1 lab=A}
 C {opin.sym} -600 -420 0 0 {name=p2 lab=Y}
 C {iopin.sym} -600 -380 0 0 {name=p3 lab=VDD}
@@ -27,16 +27,16 @@ C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=N1}
 C {lab_pin.sym} 200 30 0 0 {name=l10 lab=N2}
 C {lab_pin.sym} 180 0 0 0 {name=l11 lab=VSS}
 T {W=1 L=31} 230 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 120 0 0 {name=l12 lab=N2}
 C {lab_pin.sym} 300 180 0 0 {name=l13 lab=VSS}
-T {14 x 14 MIM, 0.40 pF} 330 150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MB L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {19 x 19 MIM, 0.72 pF} 330 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MB L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=A}
 C {lab_pin.sym} 320 -230 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 320 -170 0 0 {name=l16 lab=N2}
 C {lab_pin.sym} 320 -200 0 0 {name=l17 lab=VDD}
-T {bypass, on while A is low} 330 -260 0 0 0.25 0.25 {}
+T {bypass, on while A is low; W=10 refills the 0.72 pF within 1 ns at ss_cold, so a short low lobe still starts the next edge from a full R-C} 330 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=N2}
 C {lab_pin.sym} 420 -30 0 0 {name=l19 lab=VDD}
