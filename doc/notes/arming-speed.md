@@ -6,7 +6,7 @@ The larger pair made the arming path slower. We measured the delay from the star
 |---|---|---|---|
 | finger-ratio pair, 1920 µm², two cfd_gain | 7.46 ns | 6.96 ns | 6.37 ns |
 | 6000 µm² pair, resistor loads with sinks, no cascode | 12.0 ns | missed | 10.6 ns |
-| 7200 µm² pair with cascodes, present design | 8.89 ns | 8.74 ns | 9.39 ns |
+| 7200 µm² pair with cascodes, 48 instances a side | 8.89 ns | 8.74 ns | 9.39 ns |
 
 ## Cause
 
@@ -17,7 +17,8 @@ The pair's drains carry about 3 pF a side, and the 300 µm² gain stage behind t
 - The pair's drains go to the outputs through lvt cascodes (W=400 L=0.35) whose gate sits at about 0.49 V from one VBP unit into res_high_po. The drain capacitance then sees about 440 Ω instead of the 2 kΩ load.
 - Each input of cfd_arm_gain is tied to the output that moves with it by a 0.15 pF MIM capacitor, which cancels most of the Miller load that the stage puts on the preamplifier.
 - The first pole is now 117 MHz at tt and 118 MHz at ff_hot, with a gain of 7.7 and 7.3.
+- The pair, the gain-stage pairs and the sinks were later drawn as one instance a side each. The kit scales their threshold mismatch by the whole area, so the statistics are those of the separate units, and the channel deck runs in half the time.
 
-The delay is still 1.4 to 3.0 ns longer than that of the finger-ratio design. The pair also loads IN with about 10 pF, which moves the 5 mV crossing of FRAC − DEL later by 0.52 ns at tt and 0.57 ns at ff_hot and raises its slope by 11 to 13 %. The lead of ARM_D over ZCD therefore falls by about 0.9 ns at tt and 2.5 ns at ff_hot unless the fixed delay grows or the arming path gets more current. The arm_lead figures of the channel and seeds benches have not been run on this design.
+The delay is still 1.4 to 3.0 ns longer than that of the finger-ratio design. The pair also loads IN with about 10 pF, which moves the 5 mV crossing of FRAC − DEL later by 0.52 ns at tt and 0.57 ns at ff_hot and raises its slope by 11 to 13 %. The lead of ARM_D over ZCD therefore fell, to −0.81 ns at ff_hot in the channel bench, and the fixed delay was lengthened to make it up (delay note).
 
 The delays and the crossing come from transients of the arming path and shaper (and the zero-crossing comparator for the crossing) with one 5 mV pulse, run on the schematic netlists with the project's corner models outside the project's benches.

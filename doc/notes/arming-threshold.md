@@ -26,4 +26,6 @@ In pulse terms, from the arming bench without mismatch:
 
 The pin fraction of a slow ramp is 0.67 at tt, 0.69 at ss_cold and 0.64 at ff_hot, because the divider moves with the resistor corner. A 5 ns edge keeps about 0.58 of the step at the peak, so a real 5 mV pulse needs about a tenth more step than the ramp.
 
-The figures come from `signoff sim signoff/cfd.toml arming` at each corner on the schematic. The earlier finger-ratio design (25 and 24 fingers) read 3.69, 3.33 and 2.99 mV in pulse terms at tt, ss_cold and ff_hot.
+On 20 mismatch seeds at each corner (`signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot`, on the schematic, with the pair as one instance a side) the threshold ran 2.04 to 2.98 mV with σ 0.31 mV at tt, 2.06 to 2.94 mV with σ 0.29 mV at ss_cold and 1.86 to 3.40 mV with σ 0.46 mV at ff_hot. The lowest release was 1.34 mV, at ff_hot.
+
+The figures without mismatch come from `signoff sim signoff/cfd.toml arming` at each corner on the schematic. The earlier finger-ratio design (25 and 24 fingers) read 3.69, 3.33 and 2.99 mV in pulse terms at tt, ss_cold and ff_hot.
