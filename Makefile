@@ -49,9 +49,11 @@ $(COSIM)/%.so: $(COSIM_EXPORT)
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP       := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 PYTHON_EXE ?= /opt/eda/bin/python3
-LAYOUTS   := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS   := $(patsubst layout/%.tcl,%,$(wildcard layout/cfd_*.tcl))
 
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
+
+$(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
 
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
