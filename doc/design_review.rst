@@ -46,15 +46,15 @@ The findings R1 to R10 come from the review of the plan (lightpulse-cfd design r
    * - R6
      - an I/gm threshold drifts with temperature and a small pair spreads it outside 1 to 4 mV
      - serious
-     - lvt pair of at least 1600 µm² a side, 230 µm² loads, threshold from a 25:24 finger ratio
-     - arming row on 20 seeds; project row threshold_corners at every corner
-     - closed for the row; without mismatch the threshold is lowest at ff_hot, so it does not follow kT/q across the corners
+     - first cut: a 25:24 finger ratio; now a designed current offset over a constant-gm pair of 7200 µm² a side (arming threshold note)
+     - arming row on 20 seeds; project rows threshold_corners and release at every corner
+     - closed: 2.46, 2.47 and 2.55 mV at tt, ss_cold and ff_hot without mismatch
    * - R7
      - at ff_hot the crossing moves early while arming does not, so OUT follows ARM_D at 5 mV
      - serious
      - Δ from an R-C of the ladder's own devices, rising edge only; ARM_D 0.3 ns; lower arming threshold
      - arm_lead_ns and delta_ns at every corner (project row arm_lead); walk row at ff_hot
-     - closed for the lead; Δ runs 2.1 to 3.9 ns, outside the architecture's 1.4 to 2.0 ns window, see the delay note
+     - closed on the nominal chip; Δ now runs 4.9 to 8.5 ns for the slower arming comparator (delay note), and the lead on seeds is R13
    * - R8
      - a noise re-crossing of ARM on the trailing edge of a 5 mV pulse sets the latch twice
      - serious
@@ -92,49 +92,49 @@ Review of the first cut
      - serious
      - the arming threshold is stated and measured in pulse terms; the divider was chosen with the ladder for the lowest jitter at ff_hot (input network note)
      - channel and seeds benches print pin_fraction, the jitter bench slope_mv_ns, at every corner
-     - STATUS_R11
+     - closed: pin_fraction 0.57 to 0.59 at 5 mV on the extracted core; jitter met at every corner
    * - R12
      - on mismatch seeds the arming comparator missed the 5 mV pulse, held ARM high after a pulse or idled high, and the arming row passed only because its bench drove IN without the shaper
      - critical
      - arming bench with the shaper on the pins and the threshold in pulse terms; designed offset over a constant-gm pair; release at least 0.5 mV below the baseline
      - arming row in pulse terms; release row on 20 seeds at every corner; seeds_function row
-     - STATUS_R12
+     - closed for the arming, threshold 2.46 to 2.55 mV at the corners and every seed within 1 to 4 mV, release at least 1.3 mV; one seed at ss_cold still re-arms after large pulses (seeds_function, pending, seeds note)
    * - R13
      - trimmed seeds walk up to 436 ps, because a seed's residual moves the 5 mV edge by r/K and a late ARM_D sets the edge, while the walk row ran the nominal chip with code 32
      - serious
      - walk judged on 20 seeds at every corner with the code found at 27 °C; Δ sized for the latest-arming seed
      - seeds_walk and seeds_arm_lead rows
-     - STATUS_R13
+     - open: every seed meets ±300 ps at tt and ss_cold, 7 of 20 miss it at ff_hot, up to 485 ps (seeds_walk and seeds_arm_lead, pending, seeds note)
    * - R14
      - the DAC step came from the flat VBP current while the pair's gm falls as 1/T, so the correction grew by about 19 % at 85 °C, and every bench searched at its own temperature
      - serious
      - first-stage tail on a constant-gm reference of pair fingers (VBQ), DAC on VBP, so the step over gm is a threshold step times a resistor ratio; the code is found at 27 °C and 1.8 V (trim temperature note)
      - trim bench and residual_corners row; channel and seeds benches
-     - STATUS_R14
+     - closed: the DAC step over gm moves within +1.8 and −1.3 % from −20 to 85 °C; residual at the corner within ±0.15 mV on every seed
    * - R15
      - a channel run took about 4 minutes, so 20 seeds at three corners would cost about 80 minutes of CI
      - moderate
      - the search runs at a coarse step in one analysis, the sweep at 100 ps in a second, starting from the settled operating point with 0.4 µs of baseline
      - CI time in the README
-     - STATUS_R15
+     - open: 2.4 minutes a seeds run on 8 busy cores, over the 1.5 minutes planned; CI time in the README
    * - R16
      - a 1.5 kΩ divider gives back pin signal but lowers the fraction seen against a fixed baseline, so K falls and jitter reaches 340 to 365 ps at ff_hot
      - serious
      - divider impedance swept with the ladder retuned to equal crossings; 200 Ω gives the lowest jitter at ff_hot and was kept (input network note)
      - jitter row at every corner
-     - STATUS_R16
+     - closed: 200 Ω kept, jitter at most 252 ps at ff_hot
    * - R17
      - a residual larger than the 5 mV lobe with the sign that holds ZC high leaves ZC high, and the latch sets on ARM_D with no pulse error
      - serious
      - residual at the corner held well inside the lobe; the seeds bench prints lobe_ns, the time ZC is low before the rise that times OUT
      - seeds_lobe row
-     - STATUS_R17
+     - closed: ZC is low at least 1.5 ns before the 5 mV crossing on every seed at every corner
    * - R18
      - load and current-factor mismatch refer to the input as I/gm and drift by about 19 % to 85 °C whatever the DAC does
      - serious
      - first-stage loads at four times the first cut's area; loads at 350 Ω so the first-stage gain holds within 4 % over the corners (residual drift note)
      - residual_corners row; offset drift runs in the residual drift note
-     - STATUS_R18
+     - partly closed: the raw drift from 27 °C to ff_hot is σ 0.045 mV, above the 0.05 mV at three sigma of the plan, and comes mostly from the gain stages behind the first stage (residual drift note); the residual rows are met
    * - R19
      - the search takes one noisy ZC sample per bit, which leaves about 12 % of chips beyond 0.094 mV
      - serious
@@ -146,22 +146,22 @@ Review of the first cut
      - serious
      - the constant-gm loop has its own start-up branch, its own start-up row, and its own probe in the supply guard
      - startup_tail row; supply row with both references guarded
-     - STATUS_R20
+     - closed
    * - I4-1
      - a code fused at 27 °C no longer cancels the offset at 85 °C, because the correction follows I/gm, and the trim and channel benches searched at each corner's own temperature
      - serious
      - as R14
      - trim bench with the search at 27 °C and the residual at the corner; residual_corners row
-     - STATUS_I41
+     - closed, as R14
    * - I4-2
      - the walk row ran with zero residual, while a real trimmed chip keeps up to half an LSB plus DNL, which moves the 5 mV edge by about 0.35 ns
      - serious
      - walk is judged on 20 mismatch seeds with the code that the search finds at 27 °C, so every seed carries its own residual
      - seeds_walk row at every corner
-     - STATUS_I42
+     - open at ff_hot, as R13
    * - I4-3
      - a +2σ arming seed arms 0.9 ns later at the worst corner, so ARM_D times the 5 mV edge
      - serious
      - arming sigma and centre held in pulse terms; Δ sized for the latest-arming seed; the three-input set with a rising-edge Δ already keeps replayed baseline from setting the latch
      - seeds_arm_lead and seeds_walk rows at every corner
-     - STATUS_I43
+     - open at ff_hot: the lead falls to 0.007 ns on seed 4 (seeds_arm_lead, pending)

@@ -6,35 +6,66 @@ lightpulse-cfd is a constant-fraction timing discriminator channel for a photomu
 IN ──┬── cfd_ladder ─────── DEL ──┐   cfd_testsw shorts both to VBL in test mode
      ├── cfd_divider (0.25) ─ FRAC ┴── cfd_zcc_pre ── cfd_gain x5 ── cfd_d2s ── ZC ─┬─ cfd_delay ── ZCD ─┐
      │                                    ▲ cfd_trimdac                              └───────────────────┤
-     └── cfd_arm_pre (IN - VBL) ── cfd_gain x2 ── cfd_d2s ── ARM ──────────────────── cfd_latch ── OUT ◄┘
-cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND SDO          cfd_bias -> VBP VBN
+     └── cfd_arm_pre (IN - VBL) ── cfd_arm_gain x2 ── cfd_d2s ── ARM ──────────────── cfd_latch ── OUT ◄┘
+cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND SDO     cfd_bias -> VBP VBN VBQ
 ```
 
 ## Results
 
-All figures below come from the schematic (xschem netlists with estimated wire loads, no layout yet), from the whole `signoff run signoff/cfd.toml` that `make test` ran in a fresh clone of commit fc5a395. That run ended SIGNOFF OPEN: every binding transistor row was met, and what failed is listed in signoff/pending (the model, the logic bench, the reset test and the flow, none of which is built yet). Nothing here is signed off.
+RESULTS_SOURCE
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+The ladder, the divider and the first stage of the zero-crossing comparator are drawn and simulated from their extraction, with the first stage's parallel fingers merged (layout/merge_parallel.py). Every other block is simulated from its schematic with estimated wire loads. signoff labels a row "on the schematic" while any block of the bench is a schematic, so the "extracted core" figures below carry that label in its output.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core | met |
+| time walk, 9 steps after trim | ±300 ps | WALK_TT | WALK_SS | WALK_FF | extracted core | met |
+| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | JIT_TT | JIT_SS | JIT_FF | extracted core | met |
+| input offset before trim, 30 seeds | σ 1 mV | OFFSET | | | extracted core | met |
+| first-stage offset alone, 30 seeds | σ 1 mV | PREOFF | | | extracted first stage | met |
+| residual offset after the search, 20 seeds | ±0.15 mV | RES_TT | | | extracted core | met |
+| arming threshold in pulse terms, 20 seeds | 1 to 4 mV | ARM_TT | | | schematic | met |
+| supply current at a steady baseline | 4.4 mA | IDD | | | extracted core | met |
+| bias start-up, ramp of 100 ns | 2 µs | SU_TT | SU_SS | SU_FF | schematic | met |
+| DRC and LVS of the three drawn cells | clean | clean | | | layout | met |
+| model against transistors | 80 ps | | | | | model not built |
+| logic bench, reset test, flow | | | | | | not built |
+
+The project's own rows, on 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and the sweep at the corner:
+
+| Row | Limit | tt, worst seed | ss_cold, worst seed | ff_hot, worst seed | Status |
 |---|---|---|---|---|---|
-| pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | met |
-| time walk, 9 steps after trim | ±300 ps | 93 ps | 47 ps | 106 ps | met on the schematic; the extracted core is not drawn yet |
-| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 208 ps | 197 ps | 270 ps | met |
-| input offset before trim, 30 seeds | σ 1 mV | σ 0.72 mV | | | met |
-| residual offset after the search, 20 seeds | ±0.15 mV | −0.038 to +0.045 mV | | | met |
-| arming threshold, 20 seeds | 1 to 4 mV | 1.30 to 3.70 mV | | | met |
-| supply current at a steady baseline | 4.4 mA | 4.16 mA | | | met |
-| bias start-up, ramp of 100 ns | 2 µs | 0.40 µs | 0.45 µs | 0.21 µs | met |
-| model against transistors | 80 ps | | | | model not built |
-| logic bench, reset test, flow | | | | | not built |
+| pulse errors | 0 | 0 | 5 (seed 17) | 0 | pending |
+| walk | ±300 ps | SW_TT | SW_SS | SW_FF | pending |
+| arming lead at 5 mV | ≥ 0.3 ns | SL_TT | SL_SS | SL_FF | pending |
+| ZC low before the 5 mV crossing | ≥ 0.5 ns | SB_TT | SB_SS | SB_FF | met |
+| residual at the corner | ±0.15 mV | RC_TT | RC_SS | RC_FF | met |
+| arming release below the baseline | ≥ 0.5 mV | RL_TT | RL_SS | RL_FF | met |
+| arming threshold, nominal chip | 1 to 4 mV (stretch) | TH_TT | TH_SS | TH_FF | met |
+| start-up of the constant-gm reference | 2 µs | ST_TT | ST_SS | ST_FF | met |
+| pulse errors with seeded noise on the baseline, nominal chip | 0 | 0 | 0 | 0 | met |
 
-The jitter estimate comes with σv of 49, 47 and 59 µV and a slope of 0.235, 0.238 and 0.218 mV/ns at 5 mV (tt, ss_cold, ff_hot). The project's own rows, printed by the same run at tt, ss_cold and ff_hot: pulse errors with seeded noise on the baseline 0, 0 and 0; arming lead at 5 mV 0.72, 2.88 and 0.51 ns; crossing of FRAC − DEL at 5 mV 3.16, 3.72 and 2.66 ns; arming threshold without mismatch 2.47, 2.31 and 1.92 mV, with 0.47 mV of hysteresis at tt. The fixed delay is 2.77, 3.85 and 2.10 ns, the smallest VSD − VDSsat of the input pairs 444, 670 and 195 mV, and the code found by the search 32 at each corner. The stretch rows miss the 150 ps jitter at every corner and meet the 150 ps walk at every corner.
+The seeds rows that stay unmet after three recorded attempts are in signoff/pending with their best figures, and doc/notes/seeds.md gives the attempts and the causes. The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is missed at every corner, and the crossing of FRAC − DEL at ss_cold (CROSS_SS ns) lies past the 4.0 ns of the project's stretch row.
 
-The walk curve at tt, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of 8.935 ns):
+EXTRA_LINE
 
-| Amplitude | 5 mV | 8.89 | 15.8 | 28.1 | 50 | 88.9 | 158 | 281 | 500 mV |
-|---|---|---|---|---|---|---|---|---|---|
-| delay (ns) | 9.028 | 8.994 | 8.971 | 8.948 | 8.925 | 8.904 | 8.882 | 8.879 | 8.883 |
-| walk (ps) | +93 | +59 | +36 | +13 | −10 | −32 | −53 | −56 | −52 |
+The walk curve at tt on the nominal chip, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of CURVE_MEAN ns):
+
+CURVE_TABLE
+
+## Layout
+
+| Cell | Area | Matching |
+|---|---|---|
+| cfd_ladder | 297 × 41 µm | eight equal sections at one pitch, a dummy resistor and MIM at each end, every section under the same metal |
+| cfd_divider | 59 × 41 µm | four equal units in one row and one orientation, a dummy at each end |
+| cfd_zcc_pre | 78 × 127 µm | cross-quad input pair in its own n-well on TAIL with dummy fingers, loads in a cross-quad with the DAC taps crossing between them, tail in its own VDD well |
+
+![cfd_ladder](doc/layout/cfd_ladder.png)
+![cfd_divider](doc/layout/cfd_divider.png)
+![cfd_zcc_pre](doc/layout/cfd_zcc_pre.png)
+
+The pictures are generated by layout/plot.py (`make pictures`) from the layouts that the scripts in layout/ write.
 
 ## Ports
 
@@ -51,13 +82,14 @@ The walk curve at tt, from the same run (delay from pulse start to the OUT edge,
 
 ## Building and testing
 
-The project needs the chip tools of this machine (ngspice, xschem, Verilator through ngspice's vlnggen, the SKY130 kit under PDK_ROOT) and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the chip tools of this machine (ngspice, xschem, Magic, Verilator through ngspice's vlnggen, KLayout's Python module for the pictures, the SKY130 kit under PDK_ROOT) and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 From a fresh clone, after `python3 -m pip install -e '.[test]'`:
 
 ```
 make walk    # the channel at the typical corner, with its walk curve
-make test    # netlists, co-simulation libraries, pytest, signoff run on every configuration, the pending list
+make test    # netlists, layouts, co-simulation libraries, pytest, signoff run on every configuration, the pending list
+make pictures  # the layout pictures in doc/layout
 ```
 
 `.ci/run` installs what these need and runs `make test`.
@@ -66,11 +98,12 @@ make test    # netlists, co-simulation libraries, pytest, signoff run on every c
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the eleven leaf cells as xschem schematics |
+| xschem/ | the twelve leaf cells as xschem schematics |
 | spice/ | the SPICE levels cfd_shaper, cfd_zcc, cfd_arm, cfd_channel and the co-simulated logic |
 | rtl/ | cfd_trim in SystemVerilog and its d_cosim wrapper |
+| layout/ | Magic Tcl scripts of the drawn cells, the finger merge and the picture script |
 | bench/ | ngspice testbenches and the tester model used by the channel bench |
 | cfdmeas/ | waveform measurements used by the benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout pictures |
