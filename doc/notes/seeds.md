@@ -18,4 +18,4 @@ After the 500 mV pulse ARM falls at 35.3 ns, when IN is back within 0.1 mV of th
 
 ## Walk and lead at ff_hot
 
-On the nominal chip the comparator's dispersion at ff_hot is 141 ps. A seed's residual r then moves the 5 mV edge by about r/K, and the residual at ff_hot spreads with σ 0.069 mV on the extracted core (−0.142 to +0.107 mV), against the 0.06 mV that ±300 ps leaves. Seed 3 crosses early: its residual holds ZC low for only 1.5 ns, and the 5 mV edge comes 0.5 ns before the others. The lead falls on seeds whose arming threshold is high, because the arming comparator at ff_hot has the widest spread (σ 0.46 mV) and is slowest there (9.4 ns to ARM at 5 mV). Both need a smaller residual drift behind the first stage (residual drift note) and a faster arming path, and stay open.
+On the nominal chip the comparator's dispersion at ff_hot is 141 ps. A seed's residual r then moves the 5 mV edge by about r/K, and the residual at ff_hot spreads with σ 0.069 mV on the extracted core (−0.142 to +0.107 mV), against the 0.06 mV that ±300 ps leaves. Seed 3 crosses early: ZC idles high, falls only 3.8 ns into the 5 mV pulse and rises again at 5.3 ns, so its residual sits near the bottom of the 0.25 mV lobe and the 5 mV edge comes 0.5 ns before the others. On seed 4 ZC idles low and rises at 6.2 ns, but ARM_D rises at 11.0 ns, together with ZCD, because that seed's arming threshold is high. The lead falls on seeds whose arming threshold is high, because the arming comparator at ff_hot has the widest spread (σ 0.46 mV) and is slowest there (9.4 ns to ARM at 5 mV). Both need a smaller residual drift behind the first stage (residual drift note) and a faster arming path, and stay open.
