@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the review of the plan (lightpulse-cfd design review, section Design review of the plan), and R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut). I4-1 to I4-3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
+The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), and R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut). I4-1 to I4-3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
 
 .. list-table::
    :header-rows: 1
