@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), and R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut). I4-1 to I4-3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
+The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), and R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -147,19 +147,19 @@ Review of the first cut
      - the constant-gm loop has its own start-up branch, its own start-up row, and its own probe in the supply guard
      - startup_tail row; supply row with both references guarded
      - closed
-   * - I4-1
+   * - S1
      - a code fused at 27 °C no longer cancels the offset at 85 °C, because the correction follows I/gm, and the trim and channel benches searched at each corner's own temperature
      - serious
      - as R14
      - trim bench with the search at 27 °C and the residual at the corner; residual_corners row
      - closed, as R14
-   * - I4-2
+   * - S2
      - the walk row ran with zero residual, while a real trimmed chip keeps up to half an LSB plus DNL, which moves the 5 mV edge by about 0.35 ns
      - serious
      - walk is judged on 20 mismatch seeds with the code that the search finds at 27 °C, so every seed carries its own residual
      - seeds_walk row at every corner
      - open at ff_hot, as R13
-   * - I4-3
+   * - S3
      - a +2σ arming seed arms 0.9 ns later at the worst corner, so ARM_D times the 5 mV edge
      - serious
      - arming sigma and centre held in pulse terms; Δ sized for the latest-arming seed; the three-input set with a rising-edge Δ already keeps replayed baseline from setting the latch
