@@ -33,7 +33,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-echo figures from the schematic
 let vth = 0.6 - v(sin)
 let armout = v(arm)
 wrdata ramp.dat vth armout

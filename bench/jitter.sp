@@ -34,7 +34,6 @@ xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
 Cload zc 0 60f
 
 .control
-echo figures from the schematic
 
 * CODE BISECTION
 op

@@ -39,7 +39,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-echo figures from the schematic
 let vdiff = v(frac) - v(del)
 let zcout = v(zc)
 wrdata ramp.dat vdiff zcout

@@ -47,7 +47,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-echo figures from the schematic
 let idd = -i(vsup)
 let iref = -i(vdrop)
 let itail = -i(vdropq)

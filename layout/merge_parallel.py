@@ -41,10 +41,10 @@ def merge(lines):
             others.append(line)
 
     merged = []
-    for number, ((model, length, gate, body, _), group) in enumerate(groups.items()):
+    for index, ((model, length, gate, body, _), group) in enumerate(groups.items()):
         drain, source = group["ends"]
         sizes = " ".join(f"{name}={group[name]:.6g}" for name in SIZES)
-        merged.append(f"XM{number} {drain} {gate} {source} {body} {model} l={length} nf={group['count']} {sizes}")
+        merged.append(f"XM{index} {drain} {gate} {source} {body} {model} l={length} nf={group['count']} {sizes}")
     head = [line for line in others if not line.startswith(".ends")]
     tail = [line for line in others if line.startswith(".ends")]
     if len(tail) != 1:
