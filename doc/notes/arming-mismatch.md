@@ -23,7 +23,7 @@ We measured the share of each part by making it 100 times larger in area, with t
 | sinks | 0.04 mV |
 | rest (cfd_d2s, bias, hysteresis source) | 0.10 mV |
 
-On the 20 seeds of the arming bench:
+On the 20 seeds of the arming bench, with the pair still drawn as 48 separate instances a side:
 
 | Corner | Mean | Sigma | Lowest | Highest | Lowest release |
 |---|---|---|---|---|---|
@@ -33,4 +33,4 @@ On the 20 seeds of the arming bench:
 
 Every seed rises once and falls once, with ARM low at the start and at the end of the ramp. The sigma at ff_hot is larger because the parts that scale as I/gm grow with temperature. The sigma at tt is close to its 0.4 mV limit. A sample of 20 draws moves by about a sixth from one set of draws to another, so the margin is small.
 
-The seed figures come from `signoff sim signoff/cfd.toml arming --samples 20` at each corner. The share of each part comes from ngspice runs of a copy of the arming bench on netlists with one part scaled, outside the project's configurations.
+The seed figures come from `signoff sim signoff/cfd.toml arming --samples 20` at each corner, at a state that was not committed. The committed design draws the pair, the gain-stage pairs and the sinks as one instance a side, which draws other seeds of the same statistics; its figures (σ 0.31 mV at tt, 0.29 mV at ss_cold and 0.46 mV at ff_hot, lowest release 1.34 mV) come from the signoff run named in the README. The share of each part comes from ngspice runs of a copy of the arming bench on netlists with one part scaled, outside the project's configurations.
