@@ -9,9 +9,9 @@ CELLS := cfd_ladder cfd_divider cfd_testsw cfd_zcc_pre cfd_gain cfd_d2s \
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists cosim layout pictures test walk clean
+.PHONY: all netlists cosim layout model pictures test walk clean
 
-all: netlists cosim layout
+all: netlists cosim layout model
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -43,6 +43,63 @@ $(COSIM)/%.so: $(COSIM_EXPORT)
 	rm -rf $@ $(COSIM)/$*_obj_dir
 	cd $(dir $@) && ngspice vlnggen -- $(COSIM_FLAGS) $(abspath $(filter %.v %.sv,$^))
 	@test -s $@
+
+# MODEL
+# Every Verilog-A file of model/ compiles to one OSDI library
+OSDI := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
+
+model: $(OSDI)
+
+$(BUILD)/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Long records on the model, outside CI: the walk curve at 200 amplitudes and the jitter
+# estimate against amplitude at each corner, with the parameters that the model bench fits
+# at that corner and the noise that the jitter bench takes from .noise of the transistors.
+# The model row stands at tt alone, so a miss at another corner does not stop the record,
+# but a bench that does not run through leaves no fit and does.
+.PHONY: model-walk model-jitter
+.PRECIOUS: $(BUILD)/model/records/%.done
+
+MODEL_CORNERS := tt ss_cold ff_hot
+RECORDS       := $(BUILD)/model/records
+
+model-walk: $(patsubst %,$(BUILD)/model/walk_%.csv,$(MODEL_CORNERS))
+
+model-jitter: $(patsubst %,$(BUILD)/model/jitter_%.csv,$(MODEL_CORNERS))
+
+$(RECORDS)/fit-%.done: $(OSDI) $(NETLISTS) $(wildcard bench/model_*.spice) cfdmeas/model.py | layout
+	@mkdir -p $(RECORDS)
+	-signoff sim signoff/cfd.toml model --corner $* -j 2 --out $(RECORDS)/fit-$*
+	@test -s $(RECORDS)/fit-$*/spec/model/$*/model_parameters.json
+	touch $@
+
+$(RECORDS)/noise-%.done: $(NETLISTS) bench/jitter.sp | layout
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/cfd.toml jitter --corner $* -j 2 --out $(RECORDS)/noise-$*
+	@test -s $(RECORDS)/noise-$*/spec/jitter/$*/run.log
+	touch $@
+
+$(BUILD)/model/walk_%.csv: $(RECORDS)/fit-%.done
+	python3 -m cfdmeas.model walk --fit $(RECORDS)/fit-$*/spec/model/$* --csv $@
+
+$(BUILD)/model/jitter_%.csv: $(BUILD)/model/walk_%.csv $(RECORDS)/noise-%.done
+	python3 -m cfdmeas.model jitter --walk $< --noise $(RECORDS)/noise-$*/spec/jitter/$*/run.log --csv $@
+
+# LOGIC BENCHES
+# the self-checking search around the comparator model and the Icarus reset test
+.PHONY: logic
+
+logic: cosim model
+	signoff sim signoff/cfd.toml logic --corner tt
+
+# FLOW
+# cfd_trim through the stock OpenROAD flow into build/flow, with its figures
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
 
 # LAYOUT
 # Each drawn cell is a Magic Tcl script that writes build/layout/CELL.gds

@@ -6,6 +6,7 @@ Jitter at 5 mV, estimated as noise over slope
 .options num_threads=1
 .include spice/cfd_shaper.spice
 .include spice/cfd_zcc.spice
+.include spice/cfd_arm.spice
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
@@ -32,6 +33,10 @@ Vrnd rnd 0 0
 xshaper in vbl frac del test vdd 0 cfd_shaper
 xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
 Cload zc 0 60f
+
+* The arming pair loads IN and VBL as in the channel, which moves the crossing and the slope
+xarm in vbl arm vbp vbq vdd 0 cfd_arm
+Carm arm 0 10f
 
 .control
 

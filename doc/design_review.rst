@@ -41,8 +41,8 @@ The findings R1 to R10 come from the review of the plan (Design review of the pl
      - the rounding unit pushed the same way as a kept bit, so the search ended one code low
      - serious
      - RND shifts each comparison by half an LSB against the kept-bit direction and is parked outside the search
-     - residual row; tests/test_trim_cosim.py with balance points at 20.4 and 20.6 codes
-     - closed
+     - residual row; tests/test_trim_cosim.py with balance points at 20.4 and 20.6 codes; logic bench with balance points 0.05 LSB either side of every half code
+     - closed: the logic bench finds the nearest code in all 202 noiseless cases
    * - R6
      - an I/gm threshold drifts with temperature and a small pair spreads it outside 1 to 4 mV
      - serious
@@ -138,9 +138,9 @@ Review of the first cut
    * - R19
      - the search takes one noisy ZC sample per bit, which leaves about 12 % of chips beyond 0.094 mV
      - serious
-     - the last bits decided by a majority of several samples
-     - logic bench with a seeded noisy comparator model
-     - open: the logic bench is not built (signoff/pending)
+     - bits 1 and 0 decided by a majority of three ZC samples, with the MSB trial held from reset, so the search takes 29 cycles and fits the tester's window (search noise note)
+     - logic bench on 400 seeded chips with 50 µV rms at the comparator model's input; logic_noise row
+     - closed: 97.0 % of the chips within 0.094 mV and none beyond 0.15 mV, against 94.25 % and 0.25 % with one sample a bit, at the transistors' code step of 0.094 mV (search noise note)
    * - R20
      - a second self-biased loop for the tails can rest at zero current while the startup and supply checks watch only the first
      - serious

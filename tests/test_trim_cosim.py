@@ -20,8 +20,10 @@ VDD = 1.8
 PERIOD = 100e-9
 FIRST_EDGE = 300.5e-9        # first CLK rising edge after TEST rises, at its mid-swing
 SAMPLE_DELAY = 30e-9         # after each rising edge, before the falling one
-LAST_CYCLE = 29              # TEST falls at 3150 ns, inside cycle 29
-AFTER_TEST = [3250e-9, 3290e-9]
+LAST_CYCLE = 31              # TEST falls at 3350 ns, inside cycle 31
+AFTER_TEST = [3450e-9, 3490e-9]
+SAMPLES = {5: 1, 4: 1, 3: 1, 2: 1, 1: 3, 0: 3}
+NO_FLIP = (5e-6, 5.1e-6)     # a flip window after the run
 
 COLUMNS = ["clk", "test", "code5", "code4", "code3", "code2", "code1", "code0",
            "rnd", "sdo", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
@@ -40,6 +42,16 @@ SEARCH_CASES = [
     ("below_range", -3.0, 1e-9, 0),
     ("above_range", 66.0, 1e-9, 63),
     ("chain_longer_than_a_period", 20.6, 110e-9, 21),
+]
+
+# name, balance code, cycles whose ZC sample is inverted, known answer. Bit 0 samples
+# ZC at the edges that start cycles 20, 21 and 22, and bit 2 at the one of cycle 12.
+FLIP_CASES = [
+    ("bit0_first_sample", 20.6, [20], 21),
+    ("bit0_last_sample", 20.6, [22], 21),
+    ("bit0_two_samples", 20.6, [20, 22], 20),
+    ("bit0_two_samples_other_way", 20.4, [21, 22], 21),
+    ("bit2_only_sample", 20.6, [12], 19),
 ]
 
 
@@ -126,44 +138,60 @@ def comparator_high(offset_units, code, rnd):
     return offset_units + 2 * code - 64 - rnd > 0
 
 
-def expected_cycles(offset_units):
-    """CODE, RND and SDO in every cycle after TEST rises."""
-    rows = {1: (0, 0, 0), 2: (0, 0, 0)}
-    code, cycle = 0, 3
+def expected_cycles(offset_units, flipped=()):
+    """CODE, RND and SDO in every cycle after TEST rises, and the cycle of the start bit.
+    Cycles 1 and 2 pass TEST through the synchroniser, with the MSB trial already set."""
+    rows = {}
+    code, cycle = 0, 1
     for bit in range(5, -1, -1):
         trial = code | 1 << bit
-        for _ in range(3):
+        for _ in range(SAMPLES[bit] + 2):
             rows[cycle] = (trial, 1, 0)
             cycle += 1
-        if not comparator_high(offset_units, trial, 1):
+        samples = range(cycle - SAMPLES[bit], cycle)
+        highs = sum(comparator_high(offset_units, trial, 1) != (sample in flipped) for sample in samples)
+        if 2 * highs < SAMPLES[bit]:
             code = trial
+    start = cycle
     rows[cycle] = (code, 0, 1)
     for bit in range(5, -1, -1):
         cycle += 1
         rows[cycle] = (code, 0, code >> bit & 1)
     for cycle in range(cycle + 1, LAST_CYCLE + 1):
         rows[cycle] = (code, 0, 0)
-    return rows, code
+    return rows, code, start
+
+
+def flip_windows(cycles):
+    """ZC inverted around the CLK edge that starts each of the cycles."""
+    edges = [FIRST_EDGE + (cycle - 1) * PERIOD for cycle in sorted(cycles)]
+    windows = [(edge - 0.2 * PERIOD, edge + 0.1 * PERIOD) for edge in edges]
+    windows += [NO_FLIP, (NO_FLIP[1] + PERIOD, NO_FLIP[1] + 2 * PERIOD)]
+    return {"flip1_start": windows[0][0], "flip1_end": windows[0][1],
+            "flip2_start": windows[1][0], "flip2_end": windows[1][1]}
 
 
 # TESTS
 
-@pytest.mark.parametrize("name, balance, delay, answer", SEARCH_CASES, ids=[case[0] for case in SEARCH_CASES])
-def test_search(tmp_path, name, balance, delay, answer):
-    require_tools()
+def check_search(folder, balance, delay, flipped, answer):
     offset_units = 64 - 2 * balance
-    rows, reference = expected_cycles(offset_units)
+    rows, reference, start = expected_cycles(offset_units, flipped)
     assert reference == answer, f"reference search gives {reference}"
 
-    prepare(tmp_path, "trim_search.sp",
-            {"vdd": VDD, "offset_units": f"{offset_units:.6g}", "chain_delay": f"{delay:.6g}"})
-    waves = run_deck(tmp_path, "trim_search.sp")
+    parameters = {"vdd": VDD, "offset_units": f"{offset_units:.6g}", "chain_delay": f"{delay:.6g}"}
+    parameters.update({key: f"{value:.6g}" for key, value in flip_windows(flipped).items()})
+    prepare(folder, "trim_search.sp", parameters)
+    waves = run_deck(folder, "trim_search.sp")
 
     # TEST LOW BEFORE THE SEARCH
     before = 230e-9
     assert word(waves, "trim", before) == 32
     assert word(waves, "code", before) == 32
     assert level(waves, "rnd", before) == 0 and level(waves, "sdo", before) == 0
+
+    # MSB TRIAL AS SOON AS TEST RISES
+    assert level(waves, "test", 270e-9) == 1
+    assert word(waves, "code", 270e-9) == 32 and level(waves, "rnd", 270e-9) == 1
 
     # EVERY CYCLE OF THE SEQUENCE
     seen = {}
@@ -174,11 +202,12 @@ def test_search(tmp_path, name, balance, delay, answer):
     assert not mismatches, f"cycle: (code, rnd, sdo) seen, expected: {mismatches}"
 
     # SHIFT-OUT
-    assert seen[21][2] == 1, "no start bit in cycle 21"
+    assert start == 23
+    assert seen[start][2] == 1, f"no start bit in cycle {start}"
     shifted = 0
-    for cycle in range(22, 28):
+    for cycle in range(start + 1, start + 7):
         shifted = shifted << 1 | seen[cycle][2]
-    assert shifted == seen[27][0] == answer
+    assert shifted == seen[start + 6][0] == answer
 
     # TEST LOW AFTER THE SEARCH
     for time in AFTER_TEST:
@@ -186,6 +215,18 @@ def test_search(tmp_path, name, balance, delay, answer):
         assert word(waves, "trim", time) == answer, "tester did not capture the code"
         assert word(waves, "code", time) == answer
         assert level(waves, "rnd", time) == 0 and level(waves, "sdo", time) == 0
+
+
+@pytest.mark.parametrize("name, balance, delay, answer", SEARCH_CASES, ids=[case[0] for case in SEARCH_CASES])
+def test_search(tmp_path, name, balance, delay, answer):
+    require_tools()
+    check_search(tmp_path, balance, delay, (), answer)
+
+
+@pytest.mark.parametrize("name, balance, flipped, answer", FLIP_CASES, ids=[case[0] for case in FLIP_CASES])
+def test_flipped_samples(tmp_path, name, balance, flipped, answer):
+    require_tools()
+    check_search(tmp_path, balance, 1e-9, flipped, answer)
 
 
 def test_trim_passthrough(tmp_path):

@@ -7,7 +7,7 @@ cfd_trim search against a behavioural comparator
 * SUPPLY AND STIMULUS
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-Vtest test 0 pwl(0 0 250n 0 251n {vdd} 3150n {vdd} 3151n 0)
+Vtest test 0 pwl(0 0 250n 0 251n {vdd} 3350n {vdd} 3351n 0)
 
 * LOGIC AND TESTER
 Xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0
@@ -24,7 +24,12 @@ Bbalance balance_source 0 V = 2*(offset_units - 64 - bit(v(rnd))
 Rsource balance_source balance_line 50
 Tchain balance_line 0 balance 0 Z0=50 TD={chain_delay}
 Rload balance 0 50
-Bzc zc 0 V = v(balance) > 0 ? vdd : 0
+
+* FLIPPED SAMPLES
+* ZC is inverted during two windows, so that single samples of a bit can be flipped.
+Vflip flip 0 pwl(0 0 {flip1_start} 0 {flip1_start+1n} {vdd} {flip1_end} {vdd} {flip1_end+1n} 0
++ {flip2_start} 0 {flip2_start+1n} {vdd} {flip2_end} {vdd} {flip2_end+1n} 0)
+Bzc zc 0 V = abs(u(v(balance)) - u(v(flip) - 0.5*vdd)) * vdd
 
 .save v(clk) v(test) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(rnd) v(sdo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
@@ -32,7 +37,7 @@ Bzc zc 0 V = v(balance) > 0 ? vdd : 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 3300n
+tran 1n 3500n
 wrdata waves.txt v(clk) v(test) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rnd) v(sdo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 quit
 .endc

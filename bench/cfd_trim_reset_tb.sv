@@ -1,0 +1,170 @@
+// Reset test of cfd_trim: no output may be unknown or floating once TEST has been low.
+`timescale 1ns / 1ps
+
+module cfd_trim_reset_tb;
+
+  localparam real PERIOD = 100.0;
+
+  // Two copies start with every register unknown. TEST rises on the first before any
+  // clock edge, and on the second after clocks with TEST low.
+  logic       clk_first, clk_second, test_first, test_second;
+  logic [5:0] trim;
+  wire  [5:0] code_first, code_second;
+  wire        rnd_first, rnd_second, sdo_first, sdo_second;
+  wire        zc_first, zc_second;
+
+  cfd_trim first (
+    .CLK (clk_first), .TEST (test_first), .ZC (zc_first), .TRIM (trim),
+    .CODE (code_first), .RND (rnd_first), .SDO (sdo_first)
+  );
+
+  cfd_trim second (
+    .CLK (clk_second), .TEST (test_second), .ZC (zc_second), .TRIM (trim),
+    .CODE (code_second), .RND (rnd_second), .SDO (sdo_second)
+  );
+
+  // COMPARATOR STAND-INS
+  // Balance in tenths of a half LSB, for chips whose balance points lie at codes 20.6
+  // (first) and 43.4 (second). An unknown code or RND makes ZC unknown.
+  wire signed [11:0] balance_first  = 20 * $signed({6'b0, code_first})
+                                      - 10 * $signed({11'b0, rnd_first}) - 12'sd412;
+  wire signed [11:0] balance_second = 20 * $signed({6'b0, code_second})
+                                      - 10 * $signed({11'b0, rnd_second}) - 12'sd868;
+
+  assign zc_first  = balance_first > 0;
+  assign zc_second = balance_second > 0;
+
+  // UNKNOWN AND FLOATING OUTPUTS
+  // Outputs are checked every 0.5 ns, at times when no input moves, and 0.1 ns after every
+  // change, from the moment that TEST is low on that copy.
+  logic armed_first = 1'b0, armed_second = 1'b0;
+  int   unknowns = 0, failures = 0;
+
+  task automatic check(input string name, input logic armed, input logic [7:0] outputs);
+    if (armed && $isunknown(outputs)) begin
+      unknowns++;
+      if (unknowns <= 10)
+        $display("unknown output on %s at %0.2f ns: CODE RND SDO = %b", name, $realtime, outputs);
+    end
+  endtask
+
+  always @(code_first or rnd_first or sdo_first)
+    #0.1 check("first", armed_first, {code_first, rnd_first, sdo_first});
+  always @(code_second or rnd_second or sdo_second)
+    #0.1 check("second", armed_second, {code_second, rnd_second, sdo_second});
+
+  initial begin
+    #0.25;
+    forever begin
+      check("first", armed_first, {code_first, rnd_first, sdo_first});
+      check("second", armed_second, {code_second, rnd_second, sdo_second});
+      #0.5;
+    end
+  end
+
+  // SERIAL READOUT
+  // SDO is sampled on falling CLK edges as the tester does: a start bit, then six bits.
+  task automatic read_code(input int copy, input int expected, input int cycles);
+    int         count;
+    logic       started, bit_value;
+    logic [5:0] shifted;
+    count   = 0;
+    started = 1'b0;
+    shifted = '0;
+    repeat (cycles) begin
+      if (copy == 0) begin
+        @(negedge clk_first);
+        bit_value = sdo_first;
+      end else begin
+        @(negedge clk_second);
+        bit_value = sdo_second;
+      end
+      if (started) begin
+        shifted = {shifted[4:0], bit_value};
+        count++;
+        if (count == 6) break;
+      end else if (bit_value === 1'b1) begin
+        started = 1'b1;
+      end
+    end
+    if (count != 6 || shifted !== expected[5:0]) begin
+      failures++;
+      $display("copy %0d: shifted %b after %0d bits, expected %0d", copy, shifted, count, expected);
+    end
+  endtask
+
+  // CLOCKS
+  task automatic run_clock(input int copy, input int cycles);
+    repeat (cycles) begin
+      #(PERIOD / 2);
+      if (copy == 0) clk_first = 1'b1; else clk_second = 1'b1;
+      #(PERIOD / 2);
+      if (copy == 0) clk_first = 1'b0; else clk_second = 1'b0;
+    end
+  endtask
+
+  // FIRST COPY: TEST RISES BEFORE ANY CLOCK EDGE
+  initial begin
+    #10 trim = 6'd45;
+    clk_first  = 1'b0;
+    test_first = 1'b0;
+    #0.1 armed_first = 1'b1;
+    #200;
+    if (code_first !== 6'd45 || rnd_first !== 1'b0 || sdo_first !== 1'b0) begin
+      failures++;
+      $display("first: fused path wrong with no clock: CODE %b", code_first);
+    end
+    test_first = 1'b1;
+    #30;
+    fork
+      run_clock(0, 40);
+      read_code(0, 21, 40);
+    join
+    test_first = 1'b0;
+    #20;
+    if (code_first !== 6'd45) begin
+      failures++;
+      $display("first: CODE %b after TEST fell", code_first);
+    end
+
+    // TEST DROPPED IN THE MIDDLE OF A SEARCH, THEN A NEW ONE
+    test_first = 1'b1;
+    run_clock(0, 12);
+    #20 test_first = 1'b0;
+    #10;
+    if (code_first !== 6'd45 || rnd_first !== 1'b0) begin
+      failures++;
+      $display("first: CODE %b RND %b after TEST dropped", code_first, rnd_first);
+    end
+    #20 test_first = 1'b1;
+    fork
+      run_clock(0, 40);
+      read_code(0, 21, 40);
+    join
+    test_first = 1'b0;
+  end
+
+  // SECOND COPY: CLOCKS WITH TEST LOW, THEN A SEARCH
+  initial begin
+    #10 clk_second = 1'b0;
+    test_second = 1'b0;
+    #0.1 armed_second = 1'b1;
+    run_clock(1, 5);
+    #7 test_second = 1'b1;
+    fork
+      run_clock(1, 40);
+      read_code(1, 43, 40);
+    join
+    #3 test_second = 1'b0;
+    run_clock(1, 3);
+  end
+
+  initial begin
+    #20000;
+    $display("unknowns = %0d", unknowns);
+    $display("reset_failures = %0d", failures);
+    $display("reset test done");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,60 @@
+* The channel level with its logic left out (written by the bench from spice/cfd_channel.spice),
+* so the code is held at 32 by sources. TEST clears the latch, and the first pulse comes after
+* 0.2 us of steady baseline.
+.include spice/cfd_shaper.spice
+.include spice/cfd_zcc.spice
+.include spice/cfd_arm.spice
+
+* SUPPLY
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+
+* TEST AND CODE 32
+Vtest stest 0 pwl(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0)
+Rtest stest test 50
+Vc5 c5 0 {vdd}
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Vrnd rnd 0 0
+
+* PULSES THROUGH 50 OHM
+Rin pulse in 50
+Vbl sbl 0 0.6
+Rbl sbl vbl 50
+
+xdut in vbl out test c5 c4 c3 c2 c1 c0 rnd vdd 0 cfd_channel_held
+Cout out 0 0.2p
+.csparam tstop={tstop}
+
+.save v(in) v(vbl) v(out) v(xdut.frac) v(xdut.del) v(xdut.zc) v(xdut.zcd) v(xdut.arm) v(xdut.xlatch.armd)
++ v(xdut.xzcc.o1p) v(xdut.xzcc.o1n) v(xdut.xzcc.o2p) v(xdut.xzcc.o2n) v(xdut.xzcc.o3p) v(xdut.xzcc.o3n)
++ v(xdut.xzcc.o4p) v(xdut.xzcc.o4n) v(xdut.xzcc.o5p) v(xdut.xzcc.o5n) v(xdut.xzcc.o6p) v(xdut.xzcc.o6n)
++ v(xdut.xarm.a1p) v(xdut.xarm.a1n) v(xdut.xarm.a2p) v(xdut.xarm.a2n) v(xdut.xarm.a3p) v(xdut.xarm.a3n)
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 5p $&tstop 0 25p
+let pin = v(in)
+let vbl = v(vbl)
+let out = v(out)
+let frac = v(xdut.frac)
+let del = v(xdut.del)
+let zc = v(xdut.zc)
+let zcd = v(xdut.zcd)
+let arm = v(xdut.arm)
+let armd = v(xdut.xlatch.armd)
+let o1 = v(xdut.xzcc.o1p) - v(xdut.xzcc.o1n)
+let o2 = v(xdut.xzcc.o2p) - v(xdut.xzcc.o2n)
+let o3 = v(xdut.xzcc.o3p) - v(xdut.xzcc.o3n)
+let o4 = v(xdut.xzcc.o4p) - v(xdut.xzcc.o4n)
+let o5 = v(xdut.xzcc.o5p) - v(xdut.xzcc.o5n)
+let o6 = v(xdut.xzcc.o6p) - v(xdut.xzcc.o6n)
+let a1 = v(xdut.xarm.a1p) - v(xdut.xarm.a1n)
+let a2 = v(xdut.xarm.a2p) - v(xdut.xarm.a2n)
+let a3 = v(xdut.xarm.a3p) - v(xdut.xarm.a3n)
+wrdata channel.dat pin vbl out frac del zc zcd arm armd o1 o2 o3 o4 o5 o6 a1 a2 a3
+.endc

@@ -1,0 +1,1154 @@
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# One core a bench: the fits call no BLAS routine large enough to gain from threads
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
+from scipy.linalg import eigh  # noqa: E402
+from scipy.optimize import brentq, least_squares  # noqa: E402
+from scipy.signal import lfilter  # noqa: E402
+
+from cfdmeas import MeasureError  # noqa: E402
+from cfdmeas.channel import RUN_ORDER, STEPS, amplitude_mv, pulse_timing  # noqa: E402
+from cfdmeas.cli import environment, run, supply_voltage  # noqa: E402
+from cfdmeas.edges import crossings, first_crossing  # noqa: E402
+from cfdmeas.jitter import jitter_ps, slope_at  # noqa: E402
+from cfdmeas.report import emit  # noqa: E402
+from cfdmeas.table import read_table  # noqa: E402
+
+FIRST = 0.5e-6      # first pulse of a channel run, 0.2 us after TEST clears the latch
+SPACING = 200e-9
+BASELINE = (0.35e-6, 0.49e-6)
+GRID = 10e-12       # uniform step on which waveforms are fitted
+SOURCE_RESISTANCE = 50.0
+SECTIONS = 8
+LOGIC_WIDTH = 0.05  # smoothing of the logic inputs of the models, as in model/*.va
+VSTEP = 0.01        # choice between the rising and falling output poles, as in model/*.va
+
+
+FIT_ORDER = RUN_ORDER  # fit amplitudes in turn, smallest after largest as in the sweep
+
+
+def fit_amplitudes():
+    """Half a step between the nine steps, and half a step below the smallest (V)."""
+    return [5e-3 * 10 ** ((2 * k - 1) / 8) for k in range(STEPS)]
+
+
+def step_amplitudes():
+    return [amplitude_mv(k) * 1e-3 for k in range(STEPS)]
+
+
+def starts(count, first=FIRST, spacing=SPACING):
+    return [first + number * spacing for number in range(count)]
+
+
+# STIMULI
+
+def pulse_source(amplitudes, first=FIRST, spacing=SPACING, baseline=0.6, node="pulse"):
+    """PWL source of the bench pulse: linear to -A in 5 ns and back in 15 ns."""
+    if not amplitudes:
+        raise MeasureError("no pulse amplitudes")
+    points = [(0.0, baseline)]
+    for start, amplitude in zip(starts(len(amplitudes), first, spacing), amplitudes):
+        if not (math.isfinite(amplitude) and amplitude > 0):
+            raise MeasureError(f"pulse amplitude must be positive: {amplitude!r}")
+        points += [(start, baseline), (start + 5e-9, baseline - amplitude), (start + 20e-9, baseline)]
+    pairs = [f"{time:.9g} {value:.9g}" for time, value in points]
+    lines = [f"Vpulse {node} 0 pwl("]
+    for number in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[number:number + 6]))
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def source_waveform(t, amplitudes, first=FIRST, spacing=SPACING, baseline=0.6):
+    wave = np.full_like(np.asarray(t, dtype=float), baseline)
+    for start, amplitude in zip(starts(len(amplitudes), first, spacing), amplitudes):
+        wave -= np.interp(t - start, [0.0, 5e-9, 20e-9], [0.0, amplitude, 0.0], left=0.0, right=0.0)
+    return wave
+
+
+def held_channel(text):
+    """cfd_channel with its logic left out and the code nets brought out as ports."""
+    lines = []
+    found = {"subckt": 0, "logic": 0, "ends": 0}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "cfd_channel"]:
+            if words[2:] != ["IN", "VBL", "OUT", "CLK", "TEST", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
+                             "TRIM0", "SDO", "VDD", "VSS"]:
+                raise MeasureError("cfd_channel has other ports than IN VBL OUT CLK TEST TRIM5..0 SDO VDD VSS")
+            line = ".subckt cfd_channel_held IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND VDD VSS"
+            found["subckt"] += 1
+        elif words and words[0].lower() == "xlogic":
+            found["logic"] += 1
+            continue
+        elif words[:1] == [".ends"]:
+            line = ".ends cfd_channel_held"
+            found["ends"] += 1
+        lines.append(line)
+    if found != {"subckt": 1, "logic": 1, "ends": 1}:
+        raise MeasureError("spice/cfd_channel.spice does not hold one cfd_channel with one xlogic instance")
+    return "\n".join(lines) + "\n"
+
+
+# NETLIST SOURCES
+
+DRAWN = ("cfd_ladder", "cfd_divider", "cfd_zcc_pre")
+
+
+EXTRACTED = re.compile(r"^\*\s*(\w+), extracted\b")
+
+
+def cell_sources(text):
+    """Each cell of the netlist as 'layout' or 'schematic', from the comments that signoff writes."""
+    extracted = set()
+    sources = {}
+    for line in text.splitlines():
+        match = EXTRACTED.match(line)
+        if match:
+            extracted.add(match.group(1))
+        elif line.lower().startswith(".subckt"):
+            name = line.split()[1]
+            sources[name] = "layout" if name in extracted else "schematic"
+    return sources
+
+
+def netlist_label(sources):
+    if not sources:
+        raise MeasureError("the netlist holds no cells")
+    extracted = [name for name in sources if sources[name] == "layout"]
+    if not extracted:
+        return "schematic of every block"
+    if len(extracted) == len(sources):
+        return "extracted layout of every block"
+    names = ", ".join(extracted[:-1]) + " and " + extracted[-1] if len(extracted) > 1 else extracted[0]
+    return f"extracted layout of {names}, schematic of the other blocks"
+
+
+# NGSPICE
+
+class Simulator:
+    def __init__(self, root, folder, header=None, netlist=None):
+        self.root = Path(root)
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+
+    def run(self, name, body, extra="", osdi=(), transistors=True):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+            f"setcs sourcepath = ( $sourcepath '{self.root}' )\n")
+        lines = [f"lightpulse-cfd model bench: {name}"]
+        if osdi:
+            lines += [".control"] + [f"pre_osdi {Path(path).resolve()}" for path in osdi] + [".endc"]
+        if transistors:
+            lines += [f".include {self.header}", f".include {self.netlist}"]
+        lines += [extra.rstrip("\n"), f".include {self.root / body}", ".end"]
+        (folder / "run.sp").write_text("\n".join(lines) + "\n")
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / "run.log").write_text(log)
+        failed = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
+                  or "simulation(s) aborted" in line or "Transient solution failed" in line]
+        if result.returncode != 0 or failed:
+            reason = failed[0].strip() if failed else f"exit status {result.returncode}"
+            raise MeasureError(f"ngspice run {name} failed: {reason} (see {folder / 'run.log'})")
+        return folder
+
+
+def uniform(data, names, start, stop, step=GRID):
+    t = np.arange(start, stop, step)
+    if t.size < 2 or start < data["time"][0] or stop > data["time"][-1] + step:
+        raise MeasureError(f"record {data['time'][0]:.6g} to {data['time'][-1]:.6g} s does not span "
+                           f"{start:.6g} to {stop:.6g} s")
+    return t, {name: np.interp(t, data["time"], data[name]) for name in names}
+
+
+# FILTERS
+# Each filter is the exact solution for an input that is linear between samples, so a fit on
+# a 10 ps grid carries no delay of half a step into the Verilog-A model.
+
+def lowpass(x, tau, step=GRID):
+    x = np.asarray(x, dtype=float)
+    a = math.exp(-step / tau)
+    b0 = 1 - (tau / step) * (1 - a)
+    b1 = (tau / step) * (1 - a) - a
+    return lfilter([b0, b1], [1, -a], x - x[0]) + x[0]
+
+
+def stage(u, gain, vlim, tau, feed, tau_drain=None, step=GRID):
+    """tau y' + y = d - feed u', with d = gain vlim tanh(u / vlim), or d through a first pole
+    tau_drain where the stage has one (the arming preamplifier's cascoded drains)."""
+    u = np.asarray(u, dtype=float)
+    drive = gain * vlim * np.tanh(u / vlim)
+    if tau_drain is not None:
+        drive = lowpass(drive, tau_drain, step)
+    return lowpass(drive, tau, step) - (feed / tau) * (u - lowpass(u, tau, step))
+
+
+def logic_level(v, vdd, width=LOGIC_WIDTH):
+    return 0.5 * (1 + np.tanh((np.asarray(v, dtype=float) - 0.5 * vdd) / width))
+
+
+def lowpass_from(x, tau, value, before, step=GRID):
+    """lowpass of x that starts from the output value, with before as the input sample ahead of x[0]."""
+    a = math.exp(-step / tau)
+    b0 = 1 - (tau / step) * (1 - a)
+    b1 = (tau / step) * (1 - a) - a
+    return lfilter([b0, b1], [1, -a], x, zi=[b1 * before + a * value])[0]
+
+
+def output_pole(target, tau_rise, tau_fall, step=GRID):
+    """Output that follows its target with tau_rise while below it and tau_fall while above it.
+
+    target may hold several records, one a row. Each record is cut where the output crosses
+    its target and filtered piece by piece, which leaves out only the 10 mV blend of VSTEP
+    between the two rates near a settled output.
+    """
+    target = np.atleast_2d(np.asarray(target, dtype=float))
+    out = np.empty_like(target)
+    for row, wave in enumerate(target):
+        begin, value, before = 0, wave[0], wave[0]
+        while begin < wave.size:
+            ahead = wave[begin:] - value
+            moving = np.flatnonzero(np.abs(ahead) > 1e-9)
+            rising = bool(moving.size) and ahead[moving[0]] > 0
+            piece = lowpass_from(wave[begin:], tau_rise if rising else tau_fall, value, before, step)
+            gap = wave[begin:] - piece
+            turned = np.flatnonzero(gap < -1e-6) if rising else np.flatnonzero(gap > 1e-6)
+            turned = turned[turned > 0]
+            end = int(turned[0]) if turned.size else piece.size
+            out[row, begin:begin + end] = piece[:end]
+            value, before = piece[end - 1], wave[begin + end - 1]
+            begin += end
+    return out
+
+
+# SHAPER
+
+SHAPER_PARAMETERS = ("r_section", "c_section", "c_out", "r_unit", "c_frac", "c_zcc", "c_arm", "c_in", "c_vbl")
+SHAPER_START = (35.0, 1.7e-12, 0.2e-12, 50.0, 0.3e-12, 1e-12, 8e-12, 0.1e-12, 0.3e-12)
+IN, VBL, FRAC, DEL = range(4)
+
+
+def shaper_matrices(values, rsource=SOURCE_RESISTANCE):
+    p = dict(zip(SHAPER_PARAMETERS, values))
+    nodes = 4 + SECTIONS - 1
+    conductance = np.zeros((nodes, nodes))
+    capacitance = np.zeros((nodes, nodes))
+    drive = np.zeros((nodes, 2))
+
+    def resistor(a, b, r):
+        g = 1.0 / r
+        conductance[[a, b], [a, b]] += g
+        conductance[a, b] -= g
+        conductance[b, a] -= g
+
+    def capacitor(a, c, b=None):
+        capacitance[a, a] += c
+        if b is not None:
+            capacitance[b, b] += c
+            capacitance[a, b] -= c
+            capacitance[b, a] -= c
+
+    conductance[IN, IN] += 1 / rsource
+    conductance[VBL, VBL] += 1 / rsource
+    drive[IN, 0] = drive[VBL, 1] = 1 / rsource
+    resistor(IN, FRAC, 3 * p["r_unit"])
+    resistor(FRAC, VBL, p["r_unit"])
+    ladder = [IN] + list(range(4, nodes)) + [DEL]
+    for a, b in zip(ladder[:-1], ladder[1:]):
+        resistor(a, b, p["r_section"])
+        capacitor(b, p["c_section"])
+    capacitor(DEL, p["c_out"])
+    capacitor(FRAC, p["c_frac"])
+    capacitor(FRAC, p["c_zcc"], DEL)
+    capacitor(IN, p["c_arm"], VBL)
+    capacitor(IN, p["c_in"])
+    capacitor(VBL, p["c_vbl"])
+    return conductance, capacitance, drive
+
+
+def simulate_shaper(values, sources, step=GRID):
+    """Voltages of IN, VBL, FRAC and DEL for the two source voltages (columns of sources)."""
+    sources = np.asarray(sources, dtype=float)
+    conductance, capacitance, drive = shaper_matrices(values)
+    rates, modes = eigh(conductance, capacitance)
+    start = np.linalg.solve(conductance, drive @ sources[0])
+    change = (sources - sources[0]) @ (modes.T @ drive).T
+    out = np.tile(start[:4], (sources.shape[0], 1))
+    for k, rate in enumerate(rates):
+        a = math.exp(-rate * step)
+        later = (a - 1 + rate * step) / (rate * rate * step)
+        earlier = (1 - a) / rate - later
+        out += np.outer(lfilter([later, earlier], [1, -a], change[:, k]), modes[:4, k])
+    return out
+
+
+def fit_shaper(windows):
+    """Shaper parameters from pulse windows (source voltage, measured IN VBL FRAC DEL, amplitude).
+
+    Each window starts at a settled baseline, so it is simulated on its own from the DC state.
+    """
+    if not windows:
+        raise MeasureError("no pulse windows for the shaper fit")
+    prepared = [(np.column_stack([source, np.full_like(source, 0.6)]), measured, amplitude)
+                for source, measured, amplitude in windows]
+
+    def residual(logs):
+        values = np.exp(logs)
+        parts = []
+        for sources, measured, amplitude in prepared:
+            nodes = simulate_shaper(values, sources)
+            shaped = (nodes[:, FRAC] - nodes[:, DEL]) - (measured[:, FRAC] - measured[:, DEL])
+            parts += [((nodes - measured) / amplitude).ravel(), 10 * shaped / amplitude]
+        return np.concatenate(parts)
+
+    lower = np.log([1.0, 1e-14, 1e-16, 1.0, 1e-16, 1e-16, 1e-16, 1e-16, 1e-16])
+    upper = np.log([1e4, 1e-10, 1e-10, 1e4, 1e-10, 1e-10, 1e-9, 1e-10, 1e-10])
+    fit = least_squares(residual, np.clip(np.log(SHAPER_START), lower, upper), bounds=(lower, upper),
+                        diff_step=1e-3)
+    if not fit.success:
+        raise MeasureError(f"shaper fit did not converge: {fit.message}")
+    return dict(zip(SHAPER_PARAMETERS, np.exp(fit.x)))
+
+
+# COMPARATORS
+
+def fit_stage(u, y, t, windows, start):
+    """gain, vlim, tau, feed of one stage from its recorded input and output."""
+    weight = np.zeros_like(t)
+    for begin, end in windows:
+        inside = (t >= begin) & (t < end)
+        swing = np.abs(y[inside] - y[inside][0]).max()
+        if swing <= 0:
+            raise MeasureError("a stage output does not move in its fit window")
+        weight[inside] = 1.0 / swing
+    chosen = weight > 0
+
+    def residual(x):
+        gain, vlim, tau = np.exp(x[:3])
+        return ((stage(u, gain, vlim, tau, x[3] * 1e-9) - y) * weight)[chosen]
+
+    gain, vlim, tau = start
+    fit = least_squares(residual, [math.log(gain), math.log(vlim), math.log(tau), 0.0], diff_step=1e-4)
+    if not fit.success:
+        raise MeasureError(f"stage fit did not converge: {fit.message}")
+    gain, vlim, tau = np.exp(fit.x[:3])
+    return {"gain": float(gain), "vlim": float(vlim), "tau": float(tau), "feed": float(fit.x[3] * 1e-9)}
+
+
+def chain(u, stages, scale=1.0):
+    outputs = []
+    for p in stages:
+        drain = p.get("tau_drain")
+        u = stage(u, p["gain"], p["vlim"], p["tau"] * scale, p["feed"] * scale,
+                  None if drain is None else drain * scale)
+        outputs.append(u)
+    return outputs
+
+
+def rise_after(t, y, level, begin, end):
+    times = crossings(t, y, level, "rise")
+    times = times[(times >= begin) & (times < end)]
+    return float(times[0]) if times.size else None
+
+
+def pulse_edges(t, y, level, pulse_starts, settle=60e-9):
+    """First fall after each start and the first rise after it (the timing edge).
+
+    An output that idles below the level at the start has no fall, given as NaN, and its
+    timing edge is the first rise after the start.
+    """
+    falls = crossings(t, y, level, "fall")
+    rises = crossings(t, y, level, "rise")
+    edges = []
+    for start in pulse_starts:
+        fall = falls[(falls >= start) & (falls < start + settle)]
+        low = np.interp(start, t, y) <= level
+        if not (fall.size or low):
+            raise MeasureError(f"no falling edge after the pulse at {start:.6g} s")
+        after = start if low else fall[0]
+        rise = rises[(rises > after) & (rises < start + settle)]
+        if not rise.size:
+            raise MeasureError(f"no rising edge after the pulse at {start:.6g} s")
+        edges.append((math.nan if low else float(fall[0]), float(rise[0])))
+    return np.array(edges)
+
+
+def arm_edges(t, arm, level, pulse_starts, settle=150e-9):
+    """First ARM rise after each start and the first fall after it."""
+    rises = crossings(t, arm, level, "rise")
+    falls = crossings(t, arm, level, "fall")
+    edges = []
+    for start in pulse_starts:
+        rise = rises[(rises >= start) & (rises < start + settle)]
+        if not rise.size:
+            raise MeasureError(f"ARM does not rise after the pulse at {start:.6g} s")
+        fall = falls[(falls > rise[0]) & (falls < start + settle)]
+        if not fall.size:
+            raise MeasureError(f"ARM does not fall after the pulse at {start:.6g} s")
+        edges.append((float(rise[0]), float(fall[0])))
+    return np.array(edges)
+
+
+def output_stage(last, p, vdd):
+    """d2s and output: the d2s pair drives its node toward tanh((u + shift) / vlim_d2s), and the
+    output switches where that node crosses threshold_d2s; the shift puts that crossing at u = 0
+    when settled, so the balance stays at the input."""
+    shift = p["vlim_d2s"] * math.atanh(p["threshold_d2s"])
+    d2s = lowpass(np.tanh((last + shift) / p["vlim_d2s"]), p["tau_d2s"])
+    return 0.5 * vdd * (1 + np.tanh((d2s - p["threshold_d2s"]) / p["vlim_out"]))
+
+
+def fit_output(t, last, measured_edges, edge_finder, vdd, pulse_starts, before=1e-9, after=45e-9,
+               fall_weight=0.5, start=(0.1, 0.4e-9, 0.3e-9, 2e-9), thresholds=(-0.5, 0.0, 0.5)):
+    """vlim_d2s, tau_d2s, tau_rise, tau_fall and threshold_d2s so that the model output keeps the
+    measured edges, the best of three starting thresholds."""
+    length = int(round((before + after) / GRID))
+    first = [int(np.searchsorted(t, begin - before)) for begin in pulse_starts]
+    if first[-1] + length > t.size:
+        raise MeasureError("the record ends inside the last output window")
+    rows = np.array([np.arange(index, index + length) for index in first])
+
+    def parameters(x):
+        vlim, tau, tau_rise, tau_fall = np.exp(x[:4])
+        return {"vlim_d2s": float(vlim), "tau_d2s": float(tau), "vlim_out": 0.1, "tau_rise": float(tau_rise),
+                "tau_fall": float(tau_fall), "threshold_d2s": math.tanh(x[4])}
+
+    def edges(x):
+        p = parameters(x)
+        out = output_pole(output_stage(last, p, vdd)[rows], p["tau_rise"], p["tau_fall"])
+        found = []
+        for begin, index, wave in zip(pulse_starts, rows, out):
+            try:
+                found.append(edge_finder(t[index], wave, 0.5 * vdd, [begin], after)[0])
+            except MeasureError:
+                found.append((begin, begin))
+        return np.array(found)
+
+    def residual(x):
+        # A fall that one side lacks counts as 1 ns off, and one that both lack as none
+        found = edges(x)
+        error = np.nan_to_num((found - measured_edges) * 1e12, nan=1e3)
+        error[np.isnan(found) & np.isnan(measured_edges)] = 0.0
+        if edge_finder is arm_edges:
+            return np.concatenate([error[:, 0], fall_weight * error[:, 1]])
+        return np.concatenate([fall_weight * error[:, 0], error[:, 1]])
+
+    # Bounds keep the d2s a stage: with a free threshold the arming fit ran to a d2s of 1 ps
+    # that never let ARM fall
+    lower = list(np.log([5e-3, 20e-12, 20e-12, 20e-12])) + [-1.1]
+    upper = list(np.log([1.0, 5e-9, 5e-9, 20e-9])) + [1.1]
+    if len(thresholds) == 1:
+        # one threshold is held: least_squares needs a span, so it gets one and is reset after
+        lower[4], upper[4] = thresholds[0] - 1e-9, thresholds[0] + 1e-9
+    best = None
+    for threshold in thresholds:
+        begin = np.clip(list(np.log(start)) + [threshold], lower, upper)
+        fit = least_squares(residual, begin, bounds=(lower, upper), diff_step=1e-3)
+        if best is None or fit.cost < best.cost:
+            best = fit
+    if len(thresholds) == 1:
+        best.x[4] = thresholds[0]
+    return parameters(best.x), edges(best.x) - measured_edges
+
+
+def fit_comparator(t, signals, last_edge, output, edge_finder, vdd, pulse_starts, first_start, output_start,
+                   windows=None, fall_weight=0.5, fitted=(), thresholds=(-0.5, 0.0, 0.5)):
+    """Stages from their waveforms, one time scale from the last stage's timing edges, then the output.
+
+    signals holds the stage input and then every stage output. The scale puts the median
+    crossing of the last stage in place; the median, because the arming stages time a pulse
+    near their threshold poorly.
+    """
+    if windows is None:
+        windows = [(start - 1e-9, start + 60e-9) for start in pulse_starts]
+    stages = [dict(p) for p in fitted]
+    for number in range(len(stages), len(signals) - 1):
+        stages.append(fit_stage(signals[number], signals[number + 1], t, windows, first_start[number]))
+
+    measured = np.array([last_edge(t, signals[-1], start) for start in pulse_starts])
+
+    def lateness(scale):
+        last = chain(signals[0], stages, scale)[-1]
+        return float(np.median([last_edge(t, last, start) for start in pulse_starts] - measured))
+
+    try:
+        scale = brentq(lateness, 0.5, 1.5, xtol=1e-5)
+    except ValueError:
+        raise MeasureError("no time scale of the stages puts the last stage's crossings in place") from None
+    for p in stages:
+        for key in ("tau", "feed", "tau_drain"):
+            if key in p:
+                p[key] *= scale
+    last = chain(signals[0], stages)[-1]
+    measured_edges = edge_finder(t, output, 0.5 * vdd, pulse_starts)
+    out, errors = fit_output(t, last, measured_edges, edge_finder, vdd, pulse_starts, fall_weight=fall_weight,
+                             start=output_start, thresholds=thresholds)
+    return stages, out, scale, errors
+
+
+def fit_arm_pre(t, data, points, windows, vdd):
+    """The arming preamplifier, with a pole at its cascoded drains and one at its outputs."""
+    pin = data["vbl"] - data["pin"]
+    armed = logic_level(data["arm"], vdd)
+    hysteresis = points["threshold"] - points["release"]
+    arm_input = pin - points["threshold"] + hysteresis * armed
+    measured = data["a1"] - points["a1"]
+    weight = np.zeros_like(t)
+    for begin, end in windows:
+        inside = (t >= begin) & (t < end)
+        weight[inside] = 1.0 / np.abs(measured[inside] - measured[inside][0]).max()
+    chosen = weight > 0
+
+    def residual(x):
+        gain, vlim, drain, tau = np.exp(x[:4])
+        return ((stage(arm_input, gain, vlim, tau, x[4] * 1e-9, drain) - measured) * weight)[chosen]
+
+    start = [math.log(8.0), math.log(0.1), math.log(0.8e-9), math.log(1.5e-9), 0.0]
+    fit = least_squares(residual, start, diff_step=1e-4)
+    if not fit.success:
+        raise MeasureError(f"arming preamplifier fit did not converge: {fit.message}")
+    gain, vlim, drain, tau = np.exp(fit.x[:4])
+    pre = {"gain": float(gain), "vlim": float(vlim), "tau": float(tau), "feed": float(fit.x[4] * 1e-9),
+           "tau_drain": float(drain)}
+    return pre, {"threshold": points["threshold"], "hysteresis": hysteresis}, arm_input
+
+
+# DELAY AND LATCH
+
+def simulate_delay(t, a, vdd, p, step=GRID):
+    """Delay node and Y for the input A; p holds tau_delay, tau_recharge, threshold, tau_out."""
+    level = logic_level(a, vdd)
+    middle = 0.5 * (level + np.concatenate([level[:1], level[:-1]]))
+    boost = (p["tau_delay"] / p["tau_recharge"]) * (1 - middle)
+    tau = p["tau_delay"] / (1 + boost)
+    final = vdd * (1 - middle) * (1 + p["tau_delay"] / p["tau_recharge"]) / (1 + boost)
+    decay = np.exp(-step / tau)
+    node = np.empty_like(level)
+    value = final[0]
+    for n in range(level.size):
+        value = final[n] + (value - final[n]) * decay[n]
+        node[n] = value
+    settled = 0.5 * vdd * (1 + np.tanh((p["threshold"] * vdd - node) / LOGIC_WIDTH))
+    inverters = lowpass(settled, p["tau_out"], step)
+    return node, 0.5 * vdd * (1 + np.tanh((inverters - 0.5 * vdd) / LOGIC_WIDTH))
+
+
+def delay_start(t, a, node, y, vdd):
+    """Starting values: the node's decay after the first rise of A, and the node at the Y edge."""
+    rise = crossings(t, a, 0.5 * vdd, "rise")[0]
+    fall = crossings(t, a, 0.5 * vdd, "fall")[0]
+    decay = (t > rise) & (t < fall) & (node < 0.8 * vdd) & (node > 0.2 * vdd)
+    if np.count_nonzero(decay) < 10:
+        raise MeasureError("the delay node does not decay after A rises")
+    tau = -1.0 / np.polyfit(t[decay], np.log(node[decay]), 1)[0]
+    edge = crossings(t, y, 0.5 * vdd, "rise")[0]
+    threshold = float(np.interp(edge - 0.1e-9, t, node)) / vdd
+    return tau, threshold
+
+
+def fit_delay(t, a, node, y, vdd, fall_weight=0.5):
+    """The node's time constant from its decay, then the threshold, recharge and output pole from
+    the Y edges, the rising ones first because they time OUT."""
+    rises = crossings(t, a, 0.5 * vdd, "rise")
+    falls = crossings(t, a, 0.5 * vdd, "fall")
+    measured_rise = crossings(t, y, 0.5 * vdd, "rise")
+    measured_fall = crossings(t, y, 0.5 * vdd, "fall")
+    if not (rises.size and falls.size) or measured_rise.size != rises.size or measured_fall.size != falls.size:
+        raise MeasureError("the delay run does not give one Y edge for every A edge")
+    count = rises.size + falls.size
+    tau, threshold = delay_start(t, a, node, y, vdd)
+
+    # A rise after a low of under 4 ns finds the node still recharging, which the channel never sees
+    lows = np.array([rise - falls[falls < rise][-1] if np.any(falls < rise) else np.inf for rise in rises])
+    weights = np.concatenate([np.where(lows >= 4e-9, 1.0, 0.3), np.full(falls.size, fall_weight)])
+
+    def parameters(x):
+        return {"tau_delay": tau, "tau_recharge": math.exp(x[0]),
+                "threshold": 1 / (1 + math.exp(-x[1])), "tau_out": math.exp(x[2])}
+
+    def errors(x):
+        model_y = simulate_delay(t, a, vdd, parameters(x))[1]
+        rise = crossings(t, model_y, 0.5 * vdd, "rise")
+        fall = crossings(t, model_y, 0.5 * vdd, "fall")
+        if rise.size != measured_rise.size or fall.size != measured_fall.size:
+            return None
+        return np.concatenate([rise - measured_rise, fall - measured_fall])
+
+    def residual(x):
+        found = errors(x)
+        if found is None:
+            return np.full(count, 1e4)
+        return found * weights * 1e12
+
+    start = [math.log(0.1e-9), math.log(threshold / (1 - threshold)), math.log(0.5e-9)]
+    fit = least_squares(residual, start, diff_step=1e-3)
+    found = errors(fit.x)
+    if found is None:
+        raise MeasureError("the delay model loses a Y edge")
+    return parameters(fit.x), found
+
+
+def simulate_latch(t, arm, zc, zcd, test, vdd, p, step=GRID):
+    """ARM_D and OUT of the latch model; p holds tau_armd, tau_set, tau_reset, tau_hold, tau_out."""
+    armd = lowpass(vdd * logic_level(arm, vdd), p["tau_armd"], step)
+    armed = logic_level(armd, vdd)
+    reset = 1 - logic_level(arm, vdd) * (1 - logic_level(test, vdd))
+    setting = armed * logic_level(zc, vdd) * logic_level(zcd, vdd) * (1 - reset)
+    state = np.empty_like(reset)
+    value = 0.0
+    ratio = p["tau_set"] / p["tau_reset"]
+    for n in range(reset.size):
+        held = 0.5 * (1 + math.tanh((value - 0.5) / 0.1))
+        keep = p["tau_set"] / p["tau_hold"]
+        rate = setting[n] + ratio * reset[n] + keep
+        final = (setting[n] + keep * held) / rate
+        value = final + (value - final) * math.exp(-step * rate / p["tau_set"])
+        state[n] = value
+    out = lowpass(0.5 * vdd * (1 + np.tanh((state - 0.5) / 0.05)), p["tau_out"], step)
+    return armd, out
+
+
+def fit_latch(t, arm, zc, zcd, test, armd, out, vdd):
+    measured = {"armd": [crossings(t, armd, 0.5 * vdd, edge) for edge in ("rise", "fall")],
+                "out": [crossings(t, out, level * vdd, edge) for level in (0.2, 0.5, 0.8) for edge in ("rise", "fall")]}
+    if any(not times.size for times in measured["armd"] + measured["out"]):
+        raise MeasureError("the latch run does not give ARM_D and OUT edges")
+
+    def edges(p):
+        model_armd, model_out = simulate_latch(t, arm, zc, zcd, test, vdd, p)
+        found = [crossings(t, model_armd, 0.5 * vdd, edge) for edge in ("rise", "fall")]
+        found += [crossings(t, model_out, level * vdd, edge) for level in (0.2, 0.5, 0.8) for edge in ("rise", "fall")]
+        return found
+
+    def parameters(x):
+        return dict(zip(("tau_armd", "tau_set", "tau_reset", "tau_out"), np.exp(x)), tau_hold=100e-9)
+
+    count = sum(times.size for times in measured["armd"] + measured["out"])
+
+    def residual(x):
+        error = []
+        for found, expected in zip(edges(parameters(x)), measured["armd"] + measured["out"]):
+            if found.size != expected.size:
+                return np.full(count, 1e3)
+            error.append((found - expected) * 1e12)
+        return np.concatenate(error)
+
+    fit = least_squares(residual, np.log([0.44e-9, 0.3e-9, 0.3e-9, 0.12e-9]), diff_step=1e-3)
+    p = parameters(fit.x)
+    return p, residual(fit.x) * 1e-12
+
+
+# MODEL CARDS
+
+CARDS = {
+    "cfd_ladder_fit": "cfd_ladder_model",
+    "cfd_divider_fit": "cfd_divider_model",
+    "cfd_zcc_fit": "cfd_zcc_model",
+    "cfd_arm_fit": "cfd_arm_model",
+    "cfd_delay_fit": "cfd_delay_model",
+    "cfd_latch_fit": "cfd_latch_model",
+}
+
+
+def stage_cards(stages, names):
+    values = {}
+    for name, p in zip(names, stages):
+        for key in ("gain", "vlim", "tau", "feed"):
+            values[f"{key}_{name}"] = p[key]
+    return values
+
+
+def model_cards(parameters):
+    """SPICE .model lines for the fitted parameters, one card a block."""
+    lines = []
+    for card, module in CARDS.items():
+        values = parameters.get(card)
+        if not values:
+            raise MeasureError(f"no fitted parameters for {card}")
+        lines.append(f".model {card} {module}")
+        for key in sorted(values):
+            value = values[key]
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise MeasureError(f"{card}.{key} is not a finite number")
+            lines.append(f"+ {key}={value:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+# CHANNEL RUNS
+
+CHANNEL_COLUMNS = ["out", "zc", "zcd", "armd", "frac", "del", "pin", "vbl"]
+
+
+def channel_edges(data, vdd, count=STEPS, first=FIRST, spacing=SPACING):
+    """Per pulse in run order: OUT delay, timing ZC edge, crossing of FRAC - DEL and arming lead (s)."""
+    t = data["time"]
+    pulse_starts = starts(count, first, spacing)
+    timing = pulse_timing(t, data["out"], 0.5 * vdd, pulse_starts, BASELINE, spacing)
+    rises = crossings(t, data["zc"], 0.5 * vdd, "rise")
+    shaped = data["frac"] - data["del"]
+    rows = []
+    for start, delay in zip(pulse_starts, timing.delays):
+        row = {"out": delay, "zc": None, "crossing": None, "lead": None}
+        if delay is not None:
+            before = rises[(rises >= start) & (rises <= start + delay)]
+            row["zc"] = float(before[-1] - start) if before.size else None
+        window = np.flatnonzero((t >= start) & (t < start + spacing))
+        lowest = window[np.argmin(shaped[window])]
+        when = first_crossing(t[lowest:], shaped[lowest:], 0.0, "rise", before=start + spacing)
+        row["crossing"] = None if when is None else when - start
+        zcd = first_crossing(t, data["zcd"], 0.5 * vdd, "rise", after=start, before=start + spacing)
+        armd = first_crossing(t, data["armd"], 0.5 * vdd, "rise", after=start, before=start + spacing)
+        row["lead"] = None if zcd is None or armd is None else zcd - armd
+        rows.append(row)
+    return timing, rows
+
+
+def largest_difference(model, transistors):
+    """Largest |model - transistors| over the steps and the step where it falls."""
+    if len(model) != len(transistors) or not model:
+        raise MeasureError("model and transistors give different numbers of steps")
+    if any(value is None for value in list(model) + list(transistors)):
+        raise MeasureError("an edge is missing in the model or in the transistors")
+    differences = np.asarray(model, dtype=float) - np.asarray(transistors, dtype=float)
+    worst = int(np.argmax(np.abs(differences)))
+    return float(abs(differences[worst])), worst, differences
+
+
+def by_step(values):
+    """Values in run order, returned in step order k = 0 to 8."""
+    return [values[RUN_ORDER.index(k)] for k in range(STEPS)]
+
+
+# FIGURES
+
+def figure(name, value, scale, source, reason="not measured"):
+    emit(name, value, scale, reason=reason)
+    print(f"# {name}: {source}", flush=True)
+
+
+# BENCH
+
+ZCC_STAGES = ("pre", "g1", "g2", "g3", "g4", "g5")
+ARM_STAGES = ("pre", "g1", "g2")
+ZCC_START = [(4.5, 0.2, 0.42e-9)] + [(3.4, 0.27, 0.45e-9)] * 4 + [(3.1, 0.3, 0.22e-9)]
+ARM_START = [(8.0, 0.07, 1.6e-9), (4.2, 0.15, 1.7e-9), (4.1, 0.17, 0.85e-9)]
+ZCC_OUTPUT = (0.1, 0.4e-9, 0.3e-9, 2e-9)
+ARM_OUTPUT = (0.1, 0.6e-9, 0.4e-9, 0.6e-9)
+OSDI = ("cfd_ladder", "cfd_divider", "cfd_zcc", "cfd_arm", "cfd_delay", "cfd_latch")
+RECORD = ["pin", "vbl", "out", "frac", "del", "zc", "zcd", "arm", "armd"]
+STAGE_RECORD = [f"o{i}" for i in range(1, 7)] + ["a1", "a2", "a3"]
+
+
+def static_points(data, vdd):
+    """Balances of the comparators from the slow ramps of bench/model_ramps.spice."""
+    t = data["time"]
+    shaped = data["frac"] - data["del"]
+    half = 0.5 * vdd
+    points = {}
+    for name, begin, end in (("code32", 0.3e-6, 0.9e-6), ("code40", 1.0e-6, 1.6e-6)):
+        window = (t >= begin) & (t < end)
+        rises = crossings(t[window], data["zc"][window], half, "rise")
+        falls = crossings(t[window], data["zc"][window], half, "fall")
+        if rises.size != 1 or falls.size != 1:
+            raise MeasureError(f"ZC does not switch once each way on the {name} ramps")
+        points[name] = 0.5 * (np.interp(rises[0], t, shaped) + np.interp(falls[0], t, shaped))
+        if name == "code32":
+            for stage_name in [f"o{i}" for i in range(1, 7)]:
+                points[stage_name] = 0.5 * (np.interp(rises[0], t, data[stage_name])
+                                            + np.interp(falls[0], t, data[stage_name]))
+    window = t >= 1.7e-6
+    pin = data["vbl"] - data["pin"]
+    rises = crossings(t[window], data["arm"][window], half, "rise")
+    falls = crossings(t[window], data["arm"][window], half, "fall")
+    if rises.size != 1 or falls.size != 1:
+        raise MeasureError("ARM does not switch once each way on the arming ramp")
+    points["threshold"] = float(np.interp(rises[0], t, pin))
+    points["release"] = float(np.interp(falls[0], t, pin))
+    common = 0.5 * (data["vbl"] + data["pin"])
+    points["common_threshold"] = float(np.interp(rises[0], t, common))
+    points["common_release"] = float(np.interp(falls[0], t, common))
+    points["threshold_source"] = float(0.6 - np.interp(rises[0], t, data["source"]))
+    points["release_source"] = float(0.6 - np.interp(falls[0], t, data["source"]))
+    for stage_name in ("a1", "a2", "a3"):
+        points[stage_name] = 0.5 * (np.interp(rises[0], t, data[stage_name]) + np.interp(falls[0], t, data[stage_name]))
+    if not points["release"] < points["threshold"]:
+        raise MeasureError("the arming release is not below its threshold")
+    return points
+
+
+def zero_rise(t, y, start, lobe=30e-9, settle=60e-9):
+    """First rise through zero after the negative lobe, whose minimum comes within lobe of the start."""
+    window = np.flatnonzero((t >= start) & (t < start + lobe))
+    if not window.size:
+        raise MeasureError(f"no samples after the pulse at {start:.6g} s")
+    lowest = window[np.argmin(y[window])]
+    when = first_crossing(t[lowest:], y[lowest:], 0.0, "rise", before=start + settle)
+    if when is None:
+        raise MeasureError(f"no rise through zero after the lobe of the pulse at {start:.6g} s")
+    return when
+
+
+def fit_channel(pulses, ramps, delay, vdd):
+    """Model parameters from the three block runs."""
+    amplitudes = [fit_amplitudes()[k] for k in FIT_ORDER]
+    pulse_starts = starts(len(amplitudes))
+    t, data = uniform(pulses, RECORD + STAGE_RECORD, FIRST - 50e-9, pulse_starts[-1] + SPACING)
+    points = static_points(ramps, vdd)
+    errors = {}
+
+    # SHAPER
+    source = source_waveform(t, amplitudes)
+    measured = np.column_stack([data["pin"], data["vbl"], data["frac"], data["del"]])
+    windows = [np.flatnonzero((t >= s - 1e-9) & (t < s + 40e-9)) for s in pulse_starts]
+    shaper = fit_shaper([(source[index], measured[index], a) for index, a in zip(windows, amplitudes)])
+    values = [shaper[name] for name in SHAPER_PARAMETERS]
+    errors["crossing"] = []
+    for s, index in zip(pulse_starts, windows):
+        nodes = simulate_shaper(values, np.column_stack([source[index], np.full(index.size, 0.6)]))
+        errors["crossing"].append(zero_rise(t[index], nodes[:, FRAC] - nodes[:, DEL], s)
+                                  - zero_rise(t[index], measured[index, FRAC] - measured[index, DEL], s))
+
+    # ZERO-CROSSING COMPARATOR
+    offset = points["code32"]
+    signals = [data["frac"] - data["del"] - offset] + [data[f"o{i}"] - points[f"o{i}"] for i in range(1, 7)]
+    zcc_stages, zcc_out, zcc_scale, errors["zc"] = fit_comparator(
+        t, signals, zero_rise, data["zc"], pulse_edges, vdd, pulse_starts, ZCC_START, ZCC_OUTPUT)
+
+    # ARMING COMPARATOR
+    # The arming stages are fitted up to the ARM edge: HYS then kicks the first stage's outputs
+    rises = arm_edges(t, data["arm"], 0.5 * vdd, pulse_starts)[:, 0]
+    windows = [(start - 1e-9, rise + 0.5e-9) for start, rise in zip(pulse_starts, rises)]
+    pre, settings, arm_input = fit_arm_pre(t, data, points, windows, vdd)
+    signals = [arm_input] + [data[name] - points[name] for name in ("a1", "a2", "a3")]
+
+    def arm_rise(tt, y, s):
+        when = rise_after(tt, y, 0.0, s, s + 150e-9)
+        if when is None:
+            raise MeasureError(f"the last arming stage does not rise after the pulse at {s:.6g} s")
+        return when
+
+    arm_stages, arm_out, arm_scale, errors["arm"] = fit_comparator(
+        t, signals, arm_rise, data["arm"], arm_edges, vdd, pulse_starts, ARM_START, ARM_OUTPUT, windows, 0.1,
+        fitted=[pre], thresholds=(0.0,))
+
+    # DELAY AND LATCH
+    td, block = uniform(delay, ["arm", "zc", "zcd", "out", "armd", "node", "test"], 0.0, delay["time"][-1])
+    delay_fit, errors["delay"] = fit_delay(td, block["zc"], block["node"], block["zcd"], vdd)
+    latch_fit, errors["latch"] = fit_latch(td, block["arm"], block["zc"], block["zcd"], block["test"],
+                                           block["armd"], block["out"], vdd)
+
+    zcc = {"lsb": (points["code32"] - points["code40"]) / 8, "vos": -offset, "c_pair": shaper["c_zcc"],
+           "c_input": 0.0, **stage_cards(zcc_stages, ZCC_STAGES), **zcc_out}
+    arm = {**settings, "c_pair": shaper["c_arm"], "c_in": shaper["c_in"], "c_vbl": shaper["c_vbl"],
+           "tau_drain": arm_stages[0]["tau_drain"], **stage_cards(arm_stages, ARM_STAGES), **arm_out}
+    parameters = {
+        "cfd_ladder_fit": {key: shaper[key] for key in ("r_section", "c_section", "c_out")},
+        "cfd_divider_fit": {key: shaper[key] for key in ("r_unit", "c_frac")},
+        "cfd_zcc_fit": zcc,
+        "cfd_arm_fit": arm,
+        "cfd_delay_fit": delay_fit,
+        "cfd_latch_fit": latch_fit,
+    }
+    extras = {"zcc_scale": zcc_scale, "arm_scale": arm_scale, "points": points}
+    return parameters, errors, extras
+
+
+def print_parameters(parameters, source):
+    for card, values in parameters.items():
+        block = card.replace("_fit", "").replace("cfd_", "")
+        for key in sorted(values):
+            value = values[key]
+            if key.startswith("tau") or key.startswith("feed"):
+                name, scale = f"{block}_{key}_ns", 1e9
+            elif key.startswith("c_"):
+                name, scale = f"{block}_{key}_pf", 1e12
+            elif key.startswith("r_"):
+                name, scale = f"{block}_{key}_ohm", 1
+            elif key == "vos":
+                name, scale = f"{block}_{key}_uv", 1e6
+            elif key in ("lsb", "threshold", "hysteresis") and block != "delay":
+                name, scale = f"{block}_{key}_mv", 1e3
+            elif key.startswith("vlim"):
+                name, scale = f"{block}_{key}_mv", 1e3
+            else:
+                name, scale = f"{block}_{key}", 1
+            figure(f"fit_{name}", value, scale, source)
+
+
+def channel_run(simulator, name, body, amplitudes, extra="", **options):
+    order = [amplitudes[k] for k in RUN_ORDER]
+    tstop = FIRST + len(order) * SPACING
+    folder = simulator.run(name, body, extra=extra + pulse_source(order) + f".param tstop={tstop:.9g}\n", **options)
+    return read_table(folder / "channel.dat", CHANNEL_COLUMNS)
+
+
+def bench(argv=None):
+    parser = argparse.ArgumentParser(prog="cfdmeas.model")
+    parser.parse_args(argv)
+    root = Path.cwd()
+    if not (root / "spice" / "cfd_channel.spice").is_file():
+        raise MeasureError(f"{root} is not the project root")
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    corner = environment("SIGNOFF_CORNER")
+    vdd = supply_voltage()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file")
+    for name in OSDI:
+        if not (root / "build" / "model" / f"{name}.osdi").is_file():
+            raise MeasureError(f"build/model/{name}.osdi is missing (make model)")
+    sources = cell_sources(netlist.read_text())
+    for cell in DRAWN:
+        if cell not in sources:
+            raise MeasureError(f"the netlist holds no {cell}")
+    transistors = netlist_label(sources)
+    simulator = Simulator(root, folder, header, netlist)
+
+    # BLOCK RUNS
+    held = folder / "cfd_channel_held.spice"
+    held.write_text(held_channel((root / "spice" / "cfd_channel.spice").read_text()))
+    ramps = read_table(simulator.run("ramps", "bench/model_ramps.spice") / "ramps.dat",
+                       ["source", "pin", "vbl", "frac", "del", "zc", "arm"] + STAGE_RECORD)
+    delay = read_table(simulator.run("delay", "bench/model_delay.spice") / "delay.dat",
+                       ["test", "arm", "zc", "zcd", "out", "armd", "node"])
+    order = [fit_amplitudes()[k] for k in FIT_ORDER]
+    tstop = FIRST + len(order) * SPACING
+    pulses = read_table(simulator.run("pulses", "bench/model_transistors.spice",
+                                      extra=f".include {held}\n" + pulse_source(order)
+                                      + f".param tstop={tstop:.9g}\n") / "channel.dat",
+                        RECORD + STAGE_RECORD)
+
+    # FIT
+    parameters, errors, extras = fit_channel(pulses, ramps, delay, vdd)
+    cards = folder / "model_cards.spice"
+    cards.write_text(model_cards(parameters))
+
+    # TRANSISTORS AND MODEL ON THE NINE STEPS
+    measured = channel_run(simulator, "channel", "bench/model_transistors.spice", step_amplitudes(),
+                           extra=f".include {held}\n")
+    modelled = channel_run(simulator, "model", "bench/model_channel.spice", step_amplitudes(),
+                           extra=f".param vdd={vdd:.6g}\n.include {cards}\n",
+                           osdi=[root / "build" / "model" / f"{name}.osdi" for name in OSDI], transistors=False)
+    report(measured, modelled, parameters, errors, extras, vdd, transistors)
+
+    # The long records read the fit from here, so it is written only once the bench has run through
+    (folder / "model_parameters.json").write_text(json.dumps(
+        {"corner": corner, "vdd": vdd, "transistors": transistors, "parameters": parameters}, indent=1))
+    return 0
+
+
+def report(measured, modelled, parameters, errors, extras, vdd, transistors):
+    timing_tr, rows_tr = channel_edges(measured, vdd)
+    timing_model, rows_model = channel_edges(modelled, vdd)
+    both = f"model against transistors ({transistors})"
+
+    # AGREEMENT
+    for name, key in (("error_ps", "out"), ("zc_error_ps", "zc")):
+        try:
+            worst, _, differences = largest_difference([row[key] for row in rows_model], [row[key] for row in rows_tr])
+        except MeasureError as error:
+            figure(name, None, 1, both, reason=str(error))
+            continue
+        figure(name, worst, 1e12, both)
+        if key == "out":
+            for k, difference in enumerate(by_step(list(differences))):
+                figure(f"edge_difference_k{k}_ps", difference, 1e12, both)
+
+    # OWN FIGURES
+    for label, timing, rows, source in (("model", timing_model, rows_model, "model"),
+                                        ("transistor", timing_tr, rows_tr, f"transistors ({transistors})")):
+        figure(f"{label}_pulse_errors", timing.errors, 1, source)
+        figure(f"{label}_walk_ps", timing.walk, 1e12, source, reason="an edge is missing")
+        smallest = rows[RUN_ORDER.index(0)]
+        figure(f"{label}_crossing_ns", smallest["crossing"], 1e9, source, reason="no crossing at 5 mV")
+        figure(f"{label}_arm_lead_ns", smallest["lead"], 1e9, source, reason="ZCD or ARM_D missing at 5 mV")
+        for k, row in enumerate(by_step(rows)):
+            figure(f"{label}_delay_k{k}_ns", row["out"], 1e9, source, reason="no OUT rise")
+
+    # FITTED PARAMETERS
+    fitted = f"fit to block runs of the transistors ({transistors})"
+    print_parameters(parameters, fitted)
+    figure("fit_zcc_time_scale", extras["zcc_scale"], 1, fitted)
+    figure("fit_arm_time_scale", extras["arm_scale"], 1, fitted)
+    # A fall that the transistors and the model both lack is NaN and is no residual
+    for name, values in errors.items():
+        values = np.abs(np.asarray(values, dtype=float))
+        figure(f"fit_{name}_residual_ps", float(np.nanmax(values)) if np.any(np.isfinite(values)) else None,
+               1e12, fitted, reason="no edge to compare")
+
+
+# LONG RECORDS
+
+def read_fit(folder):
+    folder = Path(folder)
+    path = folder / "model_parameters.json"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file (run the model bench first)")
+    try:
+        fit = json.loads(path.read_text())
+        vdd = float(fit["vdd"])
+        corner = str(fit["corner"])
+        parameters = fit["parameters"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"{path}: supply is not a positive number")
+    return corner, vdd, model_cards(parameters)
+
+
+def walk_rows(data, amplitudes, vdd):
+    """One row an amplitude: delay, crossing, comparator delay, arming lead and slope at the crossing."""
+    timing, rows = channel_edges(data, vdd, len(amplitudes))
+    if timing.errors:
+        reason = f"{timing.errors} pulse errors in the model run"
+        raise MeasureError(reason)
+    shaped = data["frac"] - data["del"]
+    records = []
+    mean = float(np.mean([row["out"] for row in rows]))
+    for start, amplitude, row in zip(starts(len(amplitudes)), amplitudes, rows):
+        if row["crossing"] is None or row["lead"] is None or row["zc"] is None:
+            raise MeasureError(f"an edge is missing at {amplitude * 1e3:.4g} mV")
+        window = (data["time"] >= start + row["crossing"] - 1e-9) & (data["time"] < start + row["crossing"] + 1e-9)
+        slope = slope_at(data["time"][window], shaped[window], 0.0, "rise", 0.1e-9)
+        records.append({"amplitude_mv": amplitude * 1e3, "delay_ns": row["out"] * 1e9,
+                        "walk_ps": (row["out"] - mean) * 1e12, "crossing_ns": row["crossing"] * 1e9,
+                        "comparator_ns": (row["zc"] - row["crossing"]) * 1e9, "arm_lead_ns": row["lead"] * 1e9,
+                        "slope_mv_ns": slope * 1e-6})
+    return records
+
+
+def write_csv(path, records, note):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(f"# {note}\n")
+        writer = csv.DictWriter(handle, fieldnames=list(records[0]))
+        writer.writeheader()
+        for record in records:
+            writer.writerow({key: f"{value:.6g}" for key, value in record.items()})
+
+
+def read_csv(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    table = {}
+    for column in columns:
+        try:
+            table[column] = np.array([float(row[column]) for row in rows])
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"{path}: column {column} is missing or not a number") from None
+        if not np.all(np.isfinite(table[column])):
+            raise MeasureError(f"{path}: column {column} holds NaN or infinite values")
+    return table
+
+
+def walk(argv):
+    parser = argparse.ArgumentParser(prog="cfdmeas.model walk")
+    parser.add_argument("--fit", required=True, help="run folder of the model bench at the corner")
+    parser.add_argument("--csv", required=True, help="walk curve to write")
+    parser.add_argument("--points", type=int, default=200)
+    parser.add_argument("--low", type=float, default=5.0, help="smallest amplitude (mV)")
+    parser.add_argument("--high", type=float, default=500.0, help="largest amplitude (mV)")
+    args = parser.parse_args(argv)
+    if not (args.points >= 2 and 0 < args.low < args.high):
+        raise MeasureError("need two or more points and 0 < low < high")
+    corner, vdd, cards = read_fit(args.fit)
+    root = Path.cwd()
+    folder = Path(args.csv).with_suffix("")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_cards.spice").write_text(cards)
+    amplitudes = list(np.geomspace(args.low, args.high, args.points) * 1e-3)
+    tstop = FIRST + len(amplitudes) * SPACING
+    simulator = Simulator(root, folder)
+    run_folder = simulator.run("walk", "bench/model_channel.spice",
+                               extra=f".param vdd={vdd:.6g}\n.include {(folder / 'model_cards.spice').resolve()}\n"
+                               + pulse_source(amplitudes) + f".param tstop={tstop:.9g}\n",
+                               osdi=[root / "build" / "model" / f"{name}.osdi" for name in OSDI],
+                               transistors=False)
+    data = read_table(run_folder / "channel.dat", CHANNEL_COLUMNS)
+    records = walk_rows(data, amplitudes, vdd)
+    write_csv(args.csv, records, f"Generated by python3 -m cfdmeas.model walk from the model fitted at {corner}")
+    walks = np.array([record["walk_ps"] for record in records])
+    leads = np.array([record["arm_lead_ns"] for record in records])
+    print(f"corner {corner}: {len(records)} amplitudes from {args.low:g} to {args.high:g} mV, model")
+    print(f"walk_ps = {np.max(np.abs(walks)):.6g}")
+    print(f"walk_span_ps = {np.ptp(walks):.6g}")
+    print(f"delay_mean_ns = {np.mean([record['delay_ns'] for record in records]):.6g}")
+    print(f"arm_lead_min_ns = {leads.min():.6g}")
+    return 0
+
+
+SIGMA = re.compile(r"^\s*sigma_uv\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def noise_sigma(text):
+    """sigma_uv as the jitter bench prints it, exactly once."""
+    found = SIGMA.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"the jitter bench log holds {len(found)} sigma_uv lines, not one")
+    try:
+        sigma = float(found[0])
+    except ValueError:
+        raise MeasureError(f"unreadable sigma_uv: {found[0]!r}") from None
+    if not (math.isfinite(sigma) and sigma > 0):
+        raise MeasureError(f"sigma_uv must be positive: {found[0]!r}")
+    return sigma * 1e-6
+
+
+def jitter(argv):
+    parser = argparse.ArgumentParser(prog="cfdmeas.model jitter")
+    parser.add_argument("--walk", required=True, help="walk curve of the model at the corner")
+    parser.add_argument("--noise", required=True, help="log of the jitter bench at the corner")
+    parser.add_argument("--csv", required=True, help="jitter estimate to write")
+    args = parser.parse_args(argv)
+    path = Path(args.noise)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    sigma = noise_sigma(path.read_text())
+    table = read_csv(args.walk, ["amplitude_mv", "slope_mv_ns"])
+    records = []
+    for amplitude, slope in zip(table["amplitude_mv"], table["slope_mv_ns"]):
+        records.append({"amplitude_mv": amplitude, "slope_mv_ns": slope, "sigma_uv": sigma * 1e6,
+                        "jitter_ps": jitter_ps(sigma, slope * 1e6)})
+    write_csv(args.csv, records, "Generated by python3 -m cfdmeas.model jitter: sigma_v of the transistors' "
+              ".noise over the model's slope at the crossing, an estimate")
+    values = np.array([record["jitter_ps"] for record in records])
+    print(f"estimate: sigma_v from .noise of the transistors, slope from the model")
+    print(f"sigma_uv = {sigma * 1e6:.6g}")
+    print(f"jitter_smallest_ps = {values[np.argmin(table['amplitude_mv'])]:.6g}")
+    print(f"jitter_largest_ps = {values[np.argmax(table['amplitude_mv'])]:.6g}")
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    commands = {"walk": walk, "jitter": jitter}
+    if argv and argv[0] in commands:
+        return commands[argv[0]](argv[1:])
+    return bench(argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(run(main, "cfdmeas.model"))

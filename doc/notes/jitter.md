@@ -29,3 +29,7 @@ Each figure is jitter_ps from `signoff sim signoff/cfd.toml jitter` on the schem
 | 0.29 pF at FRAC, ladder retuned to cross at 3.2 ns at tt, kept | 208 | 197 | 270 |
 
 A narrower band always lost more slope at the last stage than it saved in noise, so the preamplifier pole moved up from the 150 MHz of the architecture document. The same held at FRAC: a small capacitor there keeps the fraction fast and the crossing steep. At ff_hot kT is 19 % higher, gm/I of the weak-inversion pairs is lower and the low resistor corner cuts every stage gain, so that corner sets the design. The ±20 mV secant that the bench first used spanned 1 ns of a curving waveform at ff_hot and read the slope low, so the bench now times ±5 mV. The figures of the kept design in the signoff run named in the README are given there.
+
+## Arming load
+
+Up to the signoff run of commit 541aaae the jitter bench held the shaper, the zero-crossing comparator, the DAC and the bias, but not the arming comparator, whose pair loads IN and VBL with about 10 pF. The channel's crossing therefore sat at 3.95 ns at tt while the bench's lay near 3.2 ns, and the bench read the slope at 5 mV as 0.229 mV/ns where the channel has about 0.26 mV/ns. The bench now carries cfd_arm on IN and VBL, as the channel does. At tt it gives 154 ps, with σv of 40.2 µV and a slope of 0.261 mV/ns (`signoff sim signoff/cfd.toml jitter --corner tt`), against 204 ps, 46.7 µV and 0.229 mV/ns without that load. The capacitance on IN also filters the source's and the divider's noise, which lowers σv.

@@ -1,0 +1,79 @@
+# Behavioural model of the channel
+
+The model is a Verilog-A description of the analog channel, one module a block, each compiled by OpenVAF to an OSDI library in build/model (`make model`). model/cfd_channel_model.spice composes them into cfd_channel_model with the pins IN VBL OUT TEST CODE5 to CODE0 RND VDD VSS, so the channel's own pulse sources drive it through 50 Ω. Every block is a set of continuous equations with no events, because OpenVAF compiles cross, timer, transition, idtmod and absdelay and then gets them wrong.
+
+## Blocks
+
+| Module | Block | Equations | Fitted parameters |
+|---|---|---|---|
+| cfd_ladder_model | cfd_ladder | eight equal R-C sections, an extra load at OUT | r_section, c_section, c_out |
+| cfd_divider_model | cfd_divider | 3 R from IN to FRAC, R from FRAC to VBL, a load at FRAC | r_unit, c_frac |
+| cfd_zcc_model | cfd_zcc_pre, five cfd_gain, cfd_d2s, cfd_trimdac | input pair capacitance, six tanh-limited single-pole stages, d2s and a CMOS output | vos, lsb, c_pair, gain, vlim, tau and feed of each stage, the d2s and output constants |
+| cfd_arm_model | cfd_arm_pre, two cfd_arm_gain, cfd_d2s | input pair capacitance, threshold and hysteresis at the pins, a two-pole preamplifier, two stages, d2s and output | threshold, hysteresis, c_pair, c_in, c_vbl, the stage and output constants |
+| cfd_delay_model | cfd_delay | a node that discharges with tau_delay while A is high and recharges with tau_recharge while A is low, the next inverter's threshold, the inverter chain as a pole ahead of a sharp limiter | tau_delay, tau_recharge, threshold, tau_out |
+| cfd_latch_model | cfd_latch | ARM_D as a pole on ARM, a set when ARM_D, ZC and ZCD are high, a reset while ARM is low or TEST is high that overrides it, a keeper, a smooth output limiter | tau_armd, tau_set, tau_reset, tau_out |
+
+Each comparator stage obeys τ·y' + y = g·v·tanh(u/v) − f·u', where the last term is the feedthrough of the input to the output through the gate-drain capacitance. The d2s drives its node toward tanh((u + s)/v), and the output switches where that node crosses threshold_d2s. The shift s = v·atanh(threshold_d2s) keeps the settled switching point at zero input, so the static balance of cfd_zcc_model stays at V(INP, INN) + vos + (code − 32)·lsb = 0, with RND moving it back by half a step, as before. The output follows its target with tau_rise upward and tau_fall downward, because the d2s pulls down with a transistor and up with a current source.
+
+The test switches and the bias are not modelled. TEST only clears the latch.
+
+## Fitting
+
+The model bench is a command bench (`python3 -m cfdmeas.model`, bench model in signoff/cfd.toml). At the corner of the run it simulates the transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters with numpy and scipy, runs the model and compares the two.
+
+| Run | Deck | Holds | Gives |
+|---|---|---|---|
+| ramps | bench/model_ramps.spice | shaper, ZCC at code 32 and 40, arming comparator, bias | ZCC balance (vos) and the shift over 8 codes (lsb), the stage outputs at balance, arming threshold and release at the pins |
+| delay | bench/model_delay.spice | cfd_delay and cfd_latch with the wire loads | delay node and Y edges, ARM_D and OUT edges |
+| pulses | bench/model_transistors.spice | the channel at code 32, nine pulses half a step between the nine steps (4.2 to 375 mV) | shaper response with its real loads, every stage of both comparators, ZC and ARM edges |
+| channel | bench/model_transistors.spice | the channel at code 32, the nine steps | the transistor edges that the model is compared with |
+| model | bench/model_channel.spice | cfd_channel_model with the fitted cards, the nine steps | the model edges |
+
+The channel runs are the channel level of spice/cfd_channel.spice with its logic left out, so sources hold the code at 32. TEST clears the latch from 0.2 to 0.3 µs, and the first pulse comes at 0.5 µs, 200 ns apart, in the order of the channel bench. The transistor runs take at most 25 ps a step and the model run 10 ps.
+
+- The shaper is fitted as a linear R-C network to IN, VBL, FRAC, DEL and FRAC − DEL of the pulses run.
+- Each comparator stage is fitted to its own input and output waveforms, each relative to the value that it takes at balance in the ramps. The arming stages are fitted up to the ARM edge, because HYS kicks the preamplifier outputs when ARM switches.
+- One factor scales every time constant of a comparator, so that its last resistor-loaded stage crosses zero at the transistors' median time.
+- The d2s and output constants are fitted to the ZC edges (the timing rise first) and to the ARM edges.
+- The delay's tau_delay comes from the decay of its node, and the threshold, recharge and chain from the Y edges.
+- The latch constants are fitted to the ARM_D and OUT edges.
+
+The bench prints error_ps, the largest difference of the OUT rising edge between model and transistors over the nine steps, zc_error_ps for the timing ZC edge, the difference at each step, the walk, crossing, arming lead, pulse errors and delays of both, and every fitted parameter, each with its source. It writes model_cards.spice and model_parameters.json to its run folder, where the long records read them.
+
+## Results at tt
+
+The figures come from `signoff sim signoff/cfd.toml model --corner tt -j 2 --out build/signoff/helper-model`, with cfd_ladder, cfd_divider and cfd_zcc_pre extracted and the other blocks on their schematics.
+
+| Step | 5 mV | 8.89 | 15.8 | 28.1 | 50 | 88.9 | 158 | 281 | 500 mV |
+|---|---|---|---|---|---|---|---|---|---|
+| model − transistors, OUT edge (ps) | +15.3 | +19.3 | +19.4 | +20.4 | +13.9 | +0.6 | −19.3 | −30.9 | −5.8 |
+
+| Figure | Model | Transistors |
+|---|---|---|
+| error_ps (limit 80 ps) | 30.9 ps | |
+| zc_error_ps | 36.5 ps | |
+| walk over the nine steps | 121 ps | 112 ps |
+| crossing of FRAC − DEL at 5 mV | 3.961 ns | 3.954 ns |
+| arming lead at 5 mV | 4.05 ns | 3.98 ns |
+| pulse errors | 0 | 0 |
+
+The whole bench takes 4 min 24 s of CPU on one core at tt, most of it in the two transistor channel runs. The same bench gives an error_ps of 60.4 ps at ss_cold and 128 ps at ff_hot.
+
+## Long records
+
+`make model-walk` runs the model bench at tt, ss_cold and ff_hot into build/model/records and then the model alone on 200 amplitudes from 5 to 500 mV, spaced evenly on a log scale and 200 ns apart, with the parameters fitted at each corner. It writes build/model/walk_CORNER.csv with the OUT delay, its deviation from the mean, the crossing, the comparator delay, the arming lead and the slope of FRAC − DEL at the crossing for every amplitude. `make model-jitter` runs the jitter bench at each corner for σv from .noise of the transistors and writes build/model/jitter_CORNER.csv, σv over the model's slope at each amplitude. Both are estimates on the model and are not part of CI.
+
+| Corner | walk, largest deviation | walk, peak to peak | mean delay | arming lead, least | σv | jitter at 5 mV | at 49 mV | at 500 mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 122 ps | 232 ps | 13.40 ns | 4.05 ns | 46.7 µV | 178 ps | 18.0 ps | 1.8 ps |
+| ss_cold | 68 ps | 112 ps | 16.29 ns | 6.79 ns | 41.2 µV | 153 ps | 15.5 ps | 1.5 ps |
+| ff_hot | 281 ps | 410 ps | 11.21 ns | 1.44 ns | 54.7 µV | 216 ps | 21.9 ps | 2.2 ps |
+
+The figures come from one `make -j2 model-jitter`, which took 18 min 44 s and 35 min of CPU. At ss_cold and ff_hot the model walks about twice as far as the transistors on the nine steps (67 against 36 ps and 271 against 141 ps in the fit runs), so its walk curves there overstate the walk. The jitter bench holds no arming comparator, whose load on IN and VBL moves the crossing from about 3.2 ns to 3.95 ns at tt and steepens it at 5 mV from 0.229 mV/ns (jitter bench) to 0.268 mV/ns (the transistor channel of the model bench; 0.263 mV/ns in the model). The records divide the jitter bench's σv by the model's slope, so they read lower than the jitter bench (204 ps at 5 mV at tt).
+
+## Limits
+
+- The shaper is linear. On the transistors the crossing moves by 37 ps over the steps, because the arming pair's gate capacitance on IN and VBL falls as the pair switches, and that is most of the error at 158 and 281 mV at tt.
+- The arming comparator times ARM within about ±0.3 ns of the transistors on the fit pulses, and its release within about ±0.6 ns. Both are far from the OUT edge, which ZCD times.
+- At ff_hot the model's later gain stages recover from saturation later than the transistors' on the largest pulses, and the bench gives 128 ps there, most of it at 500 mV. The model row stands at tt.
+- The loads at FRAC and DEL are not told apart by pulses on IN, and the fit puts them into the ZCC pair capacitance, so c_frac and c_out come out near zero.
