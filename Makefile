@@ -60,10 +60,11 @@ $(BUILD)/model/%.osdi: model/%.va
 # The model row stands at tt alone, so a miss at another corner does not stop the record,
 # but a bench that does not run through leaves no fit and does.
 .PHONY: model-walk model-jitter
-.PRECIOUS: $(BUILD)/model/records/%.done
 
 MODEL_CORNERS := tt ss_cold ff_hot
 RECORDS       := $(BUILD)/model/records
+
+.PRECIOUS: $(RECORDS)/fit-%.done $(RECORDS)/noise-%.done
 
 model-walk: $(patsubst %,$(BUILD)/model/walk_%.csv,$(MODEL_CORNERS))
 

@@ -22,8 +22,8 @@ MID_CODE = 32
 PERIOD = 100e-9
 SHIFTED_BITS = 6
 
-# The channel benches raise TEST at 400 ns, read the tester's code at 3.45 us and drop
-# TEST at 3.5 us, so every search here is held to the same window.
+# The channel benches read the tester's code 3.05 us after TEST rises and drop TEST 3.1 us
+# after it, so every search here is held to the same window.
 TEST_ON = 400e-9
 READ_AFTER = 3.05e-6
 TEST_HIGH = 3.1e-6

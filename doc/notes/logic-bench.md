@@ -12,7 +12,7 @@ The command bench `logic` (cfdmeas/logic.py) runs cfd_trim through d_cosim in ng
 | restarts | 4 | TEST dropped in bit 4, in the majority of bit 0, after the start bit, and twice with a 30 ns drop between two edges, then a new search |
 | noisy chips | 400 | uniform over 0 to 63, 50 µV rms at INP, seed 1 |
 
-TEST rises at 400 ns and falls 3.1 µs later, and the code is read 3.05 µs after TEST rose, which are the times of the channel benches' search (3.45 µs after the start). The noise is one Gaussian value a clock cycle from numpy, written as PWL data in series with INP and held over each rising CLK edge, so every ZC sample sees an independent value of the full 50 µV rms.
+TEST rises at 400 ns and falls 3.1 µs later, and the code is read 3.05 µs after TEST rose, which are the times of the channel benches' search, where TEST rises at 2.1 µs. The noise is one Gaussian value a clock cycle from numpy, written as PWL data in series with INP and held over each rising CLK edge, so every ZC sample sees an independent value of the full 50 µV rms.
 
 ## Checks
 
@@ -35,7 +35,7 @@ In a first version the noise moved 45 ns after each rising edge, 5 ns before the
 
 ## Tester default
 
-The tester drives code 32 on TRIM until it has taken a code from SDO. A search that ends after the read at 3.45 µs therefore reads as code 32 in the channel benches, which is the right answer on the nominal chip, so the trim bench at tt cannot see it. The bench checks the time of the last SDO bit on every case for that reason.
+The tester drives code 32 on TRIM until it has taken a code from SDO. A search that ends after the read therefore reads as code 32 in the channel benches, which is the right answer on the nominal chip, so the trim bench at tt cannot see it. The bench checks the time of the last SDO bit on every case for that reason.
 
 ## TEST pulse in the second analysis
 

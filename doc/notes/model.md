@@ -63,13 +63,13 @@ The whole bench takes 4 min 24 s of CPU on one core at tt, most of it in the two
 
 `make model-walk` runs the model bench at tt, ss_cold and ff_hot into build/model/records and then the model alone on 200 amplitudes from 5 to 500 mV, spaced evenly on a log scale and 200 ns apart, with the parameters fitted at each corner. It writes build/model/walk_CORNER.csv with the OUT delay, its deviation from the mean, the crossing, the comparator delay, the arming lead and the slope of FRAC − DEL at the crossing for every amplitude. `make model-jitter` runs the jitter bench at each corner for σv from .noise of the transistors and writes build/model/jitter_CORNER.csv, σv over the model's slope at each amplitude. Both are estimates on the model and are not part of CI.
 
-| Corner | walk, largest deviation | walk, peak to peak | mean delay | arming lead, least | σv | jitter at 5 mV | at 49 mV | at 500 mV |
-|---|---|---|---|---|---|---|---|---|
-| tt | 122 ps | 232 ps | 13.40 ns | 4.05 ns | 46.7 µV | 178 ps | 18.0 ps | 1.8 ps |
-| ss_cold | 68 ps | 112 ps | 16.29 ns | 6.79 ns | 41.2 µV | 153 ps | 15.5 ps | 1.5 ps |
-| ff_hot | 281 ps | 410 ps | 11.21 ns | 1.44 ns | 54.7 µV | 216 ps | 21.9 ps | 2.2 ps |
+| Corner | walk, largest deviation | walk, peak to peak | arming lead, least | σv | jitter at 5 mV | at 49 mV | at 500 mV |
+|---|---|---|---|---|---|---|---|
+| tt | 122 ps | 232 ps | 4.05 ns | 40.2 µV | 153 ps | 15.5 ps | 1.5 ps |
+| ss_cold | 61 ps | 106 ps | 6.79 ns | 33.9 µV | 126 ps | 12.7 ps | 1.3 ps |
+| ff_hot | 281 ps | 410 ps | 1.44 ns | 49.1 µV | 194 ps | 19.7 ps | 1.9 ps |
 
-The figures come from one `make -j2 model-jitter`, which took 18 min 44 s and 35 min of CPU. At ss_cold and ff_hot the model walks about twice as far as the transistors on the nine steps (67 against 36 ps and 271 against 141 ps in the fit runs), so its walk curves there overstate the walk. The jitter bench holds no arming comparator, whose load on IN and VBL moves the crossing from about 3.2 ns to 3.95 ns at tt and steepens it at 5 mV from 0.229 mV/ns (jitter bench) to 0.268 mV/ns (the transistor channel of the model bench; 0.263 mV/ns in the model). The records divide the jitter bench's σv by the model's slope, so they read lower than the jitter bench (204 ps at 5 mV at tt).
+The figures come from one `make -j3 model-jitter` in a work tree that held the circuits, model and benches of commit 7cce5d3. The model row is missed at ff_hot in its fit run (error_ps 128 ps) and met at tt (30.9 ps) and ss_cold (60.8 ps); the record goes on, as the Makefile allows. At ss_cold and ff_hot the model walks about twice as far as the transistors on the nine steps (60 against 36 ps and 271 against 141 ps in the fit runs), so its walk curves there overstate the walk. The jitter bench now carries the arming comparator on IN and VBL (jitter note), and the records divide its σv by the model's slope, which the same load sets.
 
 ## Limits
 

@@ -29,7 +29,7 @@ The sequence takes 29 cycles (2.9 µs), against 27 cycles (2.7 µs) with one sam
 
 ## Choice of bits and samples
 
-The channel, seeds, noise and trim benches raise TEST at 400 ns and read the code that the tester took from SDO at 3.45 µs, at the end of their search analysis. The search with one sample a bit had its last bit taken 2.66 µs after TEST rose, which left three cycles, and each added sample costs one cycle. We moved the MSB trial into the reset state of the search registers, so that the chain settles on it while TEST passes the synchroniser. That gives back the old first cycle and the settling cycle of bit 5, and five cycles allow two bits of three samples.
+The channel, seeds, noise and trim benches read the code that the tester took from SDO 3.05 µs after TEST rises, at the end of their search analysis. The search with one sample a bit had its last bit taken 2.66 µs after TEST rose, which left three cycles, and each added sample costs one cycle. We moved the MSB trial into the reset state of the search registers, so that the chain settles on it while TEST passes the synchroniser. That gives back the old first cycle and the settling cycle of bit 5, and five cycles allow two bits of three samples.
 
 The same model gives these figures for other choices, with the step of 0.094 mV. The added cycles are counted before the two that the reset state gives back.
 

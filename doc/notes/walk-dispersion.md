@@ -9,3 +9,7 @@ With a 150 MHz first stage, four cfd_gain stages of W=300 L=0.5 (gain 2.9 each) 
 - A fifth gain stage was added ahead of the d2s. It divides the d2s systematic offset (tens of millivolts at its own input at ff_hot) by its gain, so the stages before it stay centred at balance, and it steepens the ramp that the d2s sees at 5 mV.
 
 With these, the same development deck gave 0.18 ns at tt and 0.39 ns at ff_hot. The channel bench, with the real search, gave a walk of 87, 43 and 94 ps at tt, ss_cold and ff_hot in the signoff run on commit b7e9f8e.
+
+## Time step of the sweep
+
+The sweep of the channel and seeds benches takes at most 100 ps a step. Single OUT edges of a transistor run move by up to 46 ps between 100 ps and 50 ps (model fitting note), so we ran the channel bench once with the sweep at 50 ps, in a copy of the work tree that held the circuits and logic of commit 7cce5d3 (`signoff sim signoff/cfd.toml channel --corner tt,ff_hot`). It gave a walk of 110.9 ps at tt and 141.9 ps at ff_hot, against 109 and 141 ps at 100 ps, because the edges move together. The benches keep 100 ps, which halves the CPU time of every seeds run.

@@ -1,0 +1,11 @@
+# Search started before the bias settled
+
+The channel, seeds, noise and trim benches start the search analysis from a supply ramp of 100 ns and raised TEST at 400 ns. With one sample a bit, the MSB was sampled on the fifth CLK edge after TEST rose, about 0.9 µs into the run. The majority logic holds the MSB trial from reset and samples it on the third edge, about 0.7 µs into the run.
+
+## Failure
+
+In the whole signoff run of commit 7cce5d3, six of the 20 seeds at ss_cold came back with code 32, where the same seeds found 28 to 32 at tt and ff_hot. Their MSB was kept, and every later bit was then dropped, which is the pattern of a wrong first decision. At the ss process the constant-gm reference of the first-stage tail settles about 0.7 µs after the ramp, so the first sample came before the chain's balance had settled, and seeds whose balance lay a few codes below 32 read as above it. Those seeds then had a residual of up to 0.4 mV at the corner, ZC held high through the 5 mV pulse (seeds_lobe 0 ns, walk up to 6.7 ns), and the arming lead had no value. The one-sample logic passed only because its first sample came 0.2 µs later.
+
+## Fix
+
+The start-up rows allow the references 2 µs to settle after the supply ramp ends, so a tester must wait that long before it raises TEST, and the datasheet says so. The search benches now raise TEST at 2.1 µs and read the code 3.05 µs later, at 5.15 µs, and TEST falls at 5.2 µs. The logic is unchanged. In a copy of the tree with that change, the first five seeds at ss_cold found 43, 54, 29, 21 and 29, and seed 5 walked 34 ps instead of 6.0 ns (`signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 5`).
