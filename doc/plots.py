@@ -25,7 +25,7 @@ class PlotError(Exception):
 def figures(folder):
     """Every "name = number" line of a run folder's logs, the last one of each name."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():

@@ -12,7 +12,7 @@ cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND SDO     cfd_bia
 
 ## Results
 
-All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit 541aaae with an empty HOME. It took 22.5 minutes on 8 cores and exited 0. The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off.
+All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit cae7943 with an empty HOME. It took 18.2 minutes on 8 cores and exited 0. The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
 
 The ladder, the divider and the first stage of the zero-crossing comparator are drawn and simulated from their extraction, with the first stage's parallel fingers merged (layout/merge_parallel.py). Every other block is simulated from its schematic with estimated wire loads. signoff labels a row "on the schematic" while any block of the bench is a schematic, so the figures marked "extracted core" below carry that label in its output.
 
@@ -20,16 +20,20 @@ The ladder, the divider and the first stage of the zero-crossing comparator are 
 |---|---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core | met |
 | time walk, 9 steps after trim | ±300 ps | 109 ps | 29 ps | 141 ps | extracted core | met |
-| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 204 ps | 174 ps | 252 ps | extracted core | met |
+| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 154 ps | 128 ps | 194 ps | extracted core | met |
 | input offset before trim, 30 seeds | σ 1 mV | σ 0.84 mV | | | extracted core | met |
 | first-stage offset alone, 30 seeds | σ 1 mV | σ 0.70 mV | | | extracted first stage | met |
-| residual offset after the search, 20 seeds | ±0.15 mV | −0.015 to +0.060 mV | | | extracted core | met |
+| residual offset after the search, 20 seeds | ±0.15 mV | −0.016 to +0.060 mV | | | extracted core | met |
 | arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 2.04 to 2.98 mV | | | schematic | met |
 | supply current at a steady baseline | 4.4 mA | 4.28 mA | | | extracted core | met |
 | bias start-up, ramp of 100 ns | 2 µs | 0.40 µs | 0.45 µs | 0.17 µs | schematic | met |
+| model against transistors, OUT edge over the nine steps | 80 ps | 30.9 ps | | | model and extracted core | met |
+| logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model | met |
+| unknown outputs after reset, Icarus | 0 | 0 | | | logic | met |
+| routing violations of cfd_trim | 0 | 0 | | | routed layout | met |
+| worst slack, slow corner (ss_100C_1v60), 5 % derate | ≥ 0 | 0.277 ns | | | routed layout | met |
+| worst slack, fast corner (ff_n40C_1v95), 5 % derate | ≥ 0 | 0.120 ns | | | routed layout | met |
 | DRC and LVS of the three drawn cells | clean | clean | | | layout | met |
-| model against transistors | 80 ps | | | | | model not built |
-| logic bench, reset test, flow | | | | | | not built |
 
 The project's own rows, on 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and the sweep at the corner:
 
@@ -37,17 +41,18 @@ The project's own rows, on 20 mismatch seeds at each corner, with the code found
 |---|---|---|---|---|---|
 | pulse errors | 0 | 0 | 5 (seed 17) | 0 | pending |
 | walk | ±300 ps | 240 ps (seed 9) | 192 ps (seed 13); no walk on seed 17 | 485 ps (seed 3); 7 of 20 over 300 ps | pending |
-| arming lead at 5 mV | ≥ 0.3 ns | 3.39 ns (seed 2) | 5.82 ns (seed 2) | 0.007 ns (seed 4); 2 of 20 under 0.3 ns | pending |
+| arming lead at 5 mV | ≥ 0.3 ns | 3.39 ns (seed 2) | 5.82 ns (seed 2) | 0.012 ns (seed 4); 2 of 20 under 0.3 ns | pending |
 | ZC low before the 5 mV crossing | ≥ 0.5 ns | 4.09 ns (seed 15) | 3.61 ns (seed 1) | 1.54 ns (seed 3) | met |
-| residual at the corner | ±0.15 mV | −0.015 to +0.060 mV | −0.068 to +0.055 mV | −0.142 to +0.107 mV | met |
+| residual at the corner | ±0.15 mV | −0.016 to +0.060 mV | −0.068 to +0.055 mV | −0.142 to +0.107 mV | met |
 | arming release below the baseline | ≥ 0.5 mV | 1.53 mV (seed 11) | 1.47 mV (seed 14) | 1.34 mV (seed 15) | met |
-| arming threshold, nominal chip | 1 to 4 mV (stretch) | 2.46 mV | 2.47 mV | 2.55 mV | met |
 | start-up of the constant-gm reference | 2 µs | 0.53 µs | 0.68 µs | 0.42 µs | met |
 | pulse errors with seeded noise on the baseline, nominal chip | 0 | 0 | 0 | 0 | met |
+| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 4.05 ns | | | met |
+| seeded chips within 0.094 mV after the search, 50 µV rms at the comparator model | ≥ 95 % | 97 % of 400 | | | met |
 
-The crossing of FRAC − DEL now lies at 3.95 ns at tt, later than the 3.2 ns that the ladder was tuned for, because the extracted ladder carries about 9 % more capacitance at each node and the arming pair loads IN with about 10 pF. That puts the delay near 3.0 ns, still below tr(1 − f) = 3.75 ns, and a retune of the ladder to the new loads is still to be made. The seeds rows that stay unmet after three recorded attempts are in signoff/pending with their best figures, and doc/notes/seeds.md gives the attempts and the causes. The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is missed at every corner, and the crossing of FRAC − DEL at ss_cold (4.49 ns) lies past the 4.0 ns of the project's stretch row.
+The seeds rows that stay unmet after three recorded attempts are in signoff/pending with their best figures, and doc/notes/seeds.md gives the attempts and the causes. The trim DAC's code step is 0.094 mV at tt (the model bench's fit of the DAC ramps), so it spans −3.0 to +2.9 mV against the specification's ±4 mV, which is listed in signoff/pending too. The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL at ss_cold (4.49 ns) lies past the 4.0 ns of the project's stretch row.
 
-The jitter estimate comes with σv of 46.7, 41.2 and 54.7 µV and a slope of 0.229, 0.237 and 0.217 mV/ns at 5 mV (tt, ss_cold, ff_hot). On the nominal chip the same run gives a pin fraction of 0.57, 0.59 and 0.55, a crossing of FRAC − DEL at 3.95, 4.49 and 3.49 ns, a fixed delay of 6.34, 8.49 and 4.88 ns, an arming lead of 3.97, 6.77 and 1.35 ns, 627, 866 and 363 mV across the first-stage pair, and code 32 at each corner. The arming threshold spreads with σ 0.31 mV at tt and 0.46 mV at ff_hot on the seeds, with about 0.55 mV of hysteresis.
+The jitter bench now carries the arming comparator on IN and VBL as the channel does (jitter note). It gives σv of 40.2, 33.9 and 49.1 µV and a slope of 0.261, 0.265 and 0.254 mV/ns at 5 mV (tt, ss_cold, ff_hot). On the nominal chip the channel bench gives a pin fraction of 0.57, 0.59 and 0.55, a crossing of FRAC − DEL at 3.95, 4.49 and 3.49 ns, a fixed delay of 6.34, 8.49 and 4.88 ns, an arming lead of 3.97, 6.77 and 1.35 ns, 627, 866 and 363 mV across the first-stage pair, and code 32 at each corner. The logic bench's search takes 29 cycles, with bits 1 and 0 decided by a majority of three samples (search noise note), and the benches raise TEST 2 µs after the supply ramp (search start note). The flow bench routes cfd_trim in 154 cells on a 58.8 µm square die.
 
 The walk curve at tt on the nominal chip, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of 13.397 ns):
 
@@ -85,15 +90,21 @@ The pictures are generated by layout/plot.py (`make pictures`) from the layouts 
 
 ## Building and testing
 
-The project needs the chip tools of this machine (ngspice, xschem, Magic, Verilator through ngspice's vlnggen, KLayout's Python module for the pictures, the SKY130 kit under PDK_ROOT) and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the chip tools of this machine (ngspice, xschem, Magic, Verilator through ngspice's vlnggen, Icarus Verilog, OpenVAF, the OpenROAD flow scripts in $FLOW_HOME, KLayout's Python module for the layout pictures, the SKY130 kit under PDK_ROOT), the Python packages numpy, scipy and matplotlib, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 From a fresh clone, after `python3 -m pip install -e '.[test]'`:
 
 ```
-make walk    # the channel at the typical corner, with its walk curve
-make test    # netlists, layouts, co-simulation libraries, pytest, signoff run on every configuration, the pending list
-make pictures  # the layout pictures in doc/layout
+make walk           # the channel at the typical corner, with its walk curve
+make test           # netlists, layouts, co-simulation libraries, models, pytest, signoff run on every configuration, the pending list
+make logic          # the logic bench and the reset test
+make flow           # cfd_trim through the stock OpenROAD flow into build/flow
+make model-walk     # long record: the model's walk curve at 200 amplitudes at each corner, build/model/walk_CORNER.csv
+make model-jitter   # long record: the jitter estimate against amplitude at each corner, build/model/jitter_CORNER.csv
+make pictures       # the layout pictures in doc/layout
 ```
+
+The two long records run the model bench and the jitter bench at each corner and then the model alone. They take about 20 minutes on three cores and are not part of CI; their last results are in the datasheet. The datasheet plots are made by `python3 doc/plots.py --run build/signoff/cfd --name RUN --model build/model` after a whole run.
 
 `.ci/run` installs what these need and runs `make test`.
 
@@ -104,9 +115,11 @@ make pictures  # the layout pictures in doc/layout
 | xschem/ | the twelve leaf cells as xschem schematics |
 | spice/ | the SPICE levels cfd_shaper, cfd_zcc, cfd_arm, cfd_channel and the co-simulated logic |
 | rtl/ | cfd_trim in SystemVerilog and its d_cosim wrapper |
+| model/ | the Verilog-A model, one module a block, and the subcircuit that joins them |
 | layout/ | Magic Tcl scripts of the drawn cells, the finger merge and the picture script |
-| bench/ | ngspice testbenches and the tester model used by the channel bench |
-| cfdmeas/ | waveform measurements used by the benches |
+| flow/ | the OpenROAD flow configuration, constraints and script of cfd_trim |
+| bench/ | ngspice testbenches, the tester model used by the channel bench, the logic bench and the Icarus reset test |
+| cfdmeas/ | waveform measurements, the model fit and the logic bench driver |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design notes and the layout pictures |
+| doc/ | datasheet and its plot script, design review table, design notes and the layout pictures |

@@ -42,7 +42,7 @@ The bench prints error_ps, the largest difference of the OUT rising edge between
 
 ## Results at tt
 
-The figures come from `signoff sim signoff/cfd.toml model --corner tt -j 2 --out build/signoff/helper-model`, with cfd_ladder, cfd_divider and cfd_zcc_pre extracted and the other blocks on their schematics.
+The figures come from `signoff sim signoff/cfd.toml model --corner tt`, and the whole signoff run of commit cae7943 gives the same, with cfd_ladder, cfd_divider and cfd_zcc_pre extracted and the other blocks on their schematics.
 
 | Step | 5 mV | 8.89 | 15.8 | 28.1 | 50 | 88.9 | 158 | 281 | 500 mV |
 |---|---|---|---|---|---|---|---|---|---|

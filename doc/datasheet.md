@@ -1,0 +1,107 @@
+# lightpulse-cfd datasheet
+
+lightpulse-cfd is one constant-fraction timing discriminator channel for the readout of a scintillator calorimeter read by photomultipliers, on SKY130 at 1.8 V. Each negative pulse of 5 mV to 500 mV below a 0.6 V baseline gives one CMOS pulse on OUT, whose rising edge marks the zero crossing of the shaped pulse and so does not move with amplitude. A distributed R-C delay line of res_high_po and MIM capacitors is subtracted from a resistive fraction of the prompt pulse, a trimmed zero-crossing comparator marks the crossing, and an arming comparator admits only real pulses. In test mode an on-chip successive-approximation search trims the comparator offset and shifts the code out for the tester to fuse.
+
+## Operation
+
+The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referred to VBL and DEL the pulse through an eight-section ladder. It crosses zero 3.95 ns after the pulse starts at tt (3.49 ns at ff_hot, 4.49 ns at ss_cold), at any amplitude. The zero-crossing comparator (a resistor-loaded first stage, five gain stages and a differential-to-single-ended stage) turns the crossing into a rising ZC. The arming comparator rises on ARM when the input is about 2.5 mV below the baseline in pulse terms, with about 0.55 mV of hysteresis. ZC delayed by a fixed rising-edge delay Δ (6.3 ns at tt) gives ZCD. The latch sets OUT when ARM_D, ZC and ZCD are all high, so a slow arming decision at 5 mV still comes before the timing edge, and OUT falls when ARM falls at the end of the pulse.
+
+### Test mode and trim
+
+TEST high shorts FRAC and DEL to VBL, clears the latch and starts the search after a two-stage synchroniser. The trim DAC adds (c − 32) code steps to the comparator balance, with a step of 0.094 mV at the input at tt, so code 32 is untrimmed. The MSB trial is held from the moment TEST rises. Bits 5 to 2 are decided by one ZC sample each and bits 1 and 0 by a majority of three, and RND shifts every comparison by half a step so that the search ends on the nearest code. A start bit and the code, MSB first, follow on SDO, 29 CLK cycles (2.9 µs) after TEST rises. CODE holds the found code while TEST stays high. TEST low resets the logic asynchronously and selects TRIM[5:0].
+
+The references need up to 2 µs after the supply ramp to settle, so the tester must raise TEST at least 2 µs after VDD is in range. The benches raise it 2 µs after a ramp of 100 ns.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| IN | analog in | photomultiplier pulse, 5 to 500 mV below a 0.6 V baseline, from a 50 Ω source |
+| VBL | analog in | baseline reference, 0.6 V through 50 Ω from the signal's baseline |
+| OUT | out | timing pulse, rising at the delayed zero crossing, 0.2 pF load |
+| CLK | in | 10 MHz test clock, used in test mode only |
+| TEST | in | test mode when high |
+| TRIM[5:0] | in | fused trim code, used when TEST is low |
+| SDO | out | in test mode, a start bit and then the found code, MSB first, one bit a CLK cycle |
+| VDD, VSS | supply | 1.71 to 1.89 V, −20 to 85 °C |
+
+## Results
+
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit cae7943 with an empty HOME. signoff judged signoff/cfd.toml SIGNOFF OPEN there, where everything that failed is listed in signoff/pending, and the three drawn cells SIGNOFF PASS. Nothing here is signed off. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core |
+| time walk, nine steps after trim | ±300 ps | 109 ps | 29 ps | 141 ps | extracted core |
+| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 154 ps | 128 ps | 194 ps | extracted core |
+| supply current at a steady baseline | 4.4 mA | 4.28 mA | | | extracted core |
+| bias start-up after a 100 ns ramp, ΔV/R and constant-gm loops | 2 µs | 0.40, 0.53 µs | 0.45, 0.68 µs | 0.17, 0.42 µs | schematic |
+| arming threshold, nominal chip, in pulse terms | 1 to 4 mV | 2.46 mV | 2.47 mV | 2.55 mV | schematic |
+| model against transistors, OUT edge over the nine steps | 80 ps | 31 ps | | | model and extracted core |
+| logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model |
+| unknown outputs after reset, Icarus | 0 | 0 | | | logic |
+| seeded chips within 0.094 mV, 50 µV rms comparator noise, 400 chips | ≥ 95 % | 97 % | | | logic and comparator model |
+| routing violations of cfd_trim | 0 | 0 | | | routed layout |
+| worst slack, slow and fast Liberty, 5 % derate | ≥ 0 | 0.277 ns (slow), 0.120 ns (fast) | | | routed layout |
+
+On 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and the sweep at the corner, the worst seed gives:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.84 mV | | | extracted core |
+| residual offset at the corner | ±0.15 mV | −0.016 to +0.060 mV | −0.068 to +0.055 mV | −0.142 to +0.107 mV | extracted core |
+| arming threshold in pulse terms | 1 to 4 mV | 2.04 to 2.98 mV | 2.06 to 2.94 mV | 1.86 to 3.40 mV | schematic |
+| arming release below the baseline | ≥ 0.5 mV | 1.53 mV | 1.47 mV | 1.34 mV | schematic |
+| pulse errors | 0 | 0 | 5 (seed 17) | 0 | extracted core |
+| walk | ±300 ps | 240 ps | 192 ps, none on seed 17 | 485 ps, 7 of 20 over 300 ps | extracted core |
+| arming lead at 5 mV | ≥ 0.3 ns | 3.39 ns | 5.82 ns | 0.012 ns (seed 4), 0.064 ns (seed 11) | extracted core |
+| ZC low before the 5 mV crossing | ≥ 0.5 ns | 4.09 ns | 3.61 ns | 1.54 ns | extracted core |
+
+The offset row and the threshold and residual rows at tt are the specification's. The others are the project's rows for real chips. The pulse errors, the walk and the arming lead on the seeds are not met and stand in signoff/pending, with the attempts in the seeds note. The specification's trim span of ±4 mV is not met either: with a step of 0.094 mV the DAC spans −3.0 to +2.9 mV at tt, which holds 3.5 σ of the offset.
+
+The walk within 150 ps (stretch) is met on the nominal chip at every corner. The jitter within 150 ps (stretch) is missed at tt and ff_hot.
+
+## Curves
+
+![Time walk](datasheet/walk.png)
+
+The walk curve of the nominal chip, from the channel bench at each corner (points, extracted core) and from the model at 200 amplitudes with the parameters fitted at each corner (lines). The model follows the transistors at tt. At ss_cold and ff_hot its walk is about twice that of the transistors on the nine steps, so its curves there overstate the walk.
+
+![Jitter estimate](datasheet/jitter.png)
+
+The jitter estimate σv/K at 5 mV from the jitter bench (points), and σv of that bench over the model's slope at the crossing against amplitude (lines). Both are estimates, because ngspice devices are silent in transient.
+
+![Offset and residual](datasheet/offset.png)
+
+The input offset before trim on 30 seeds at tt, and the residual at each corner with the code found at 27 °C and 1.8 V on 20 seeds.
+
+![Codes](datasheet/codes.png)
+
+The codes found on the 20 seeds of the seeds bench at each corner.
+
+The four plots are generated by doc/plots.py from the signoff run named above and from the model's long records below.
+
+## Long records on the model
+
+`make -j3 model-jitter` (which makes `model-walk` first) ran in a work tree that held the circuits, the model and the benches of commit 7cce5d3, which commit cae7943 leaves unchanged. It fits the model at each corner, runs the jitter bench at each corner for σv, and runs the model alone on 200 amplitudes from 5 to 500 mV.
+
+| Corner | Fit error_ps | Walk, largest deviation | Walk, peak to peak | Arming lead, least | σv | Jitter at 5 mV | at 49 mV | at 500 mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 30.9 ps | 122 ps | 232 ps | 4.05 ns | 40.2 µV | 153 ps | 15.5 ps | 1.5 ps |
+| ss_cold | 60.8 ps | 61 ps | 106 ps | 6.79 ns | 33.9 µV | 126 ps | 12.7 ps | 1.3 ps |
+| ff_hot | 128 ps | 281 ps | 410 ps | 1.44 ns | 49.1 µV | 194 ps | 19.7 ps | 1.9 ps |
+
+The fit at ff_hot misses 80 ps, mostly at 500 mV, where the model's gain stages recover from saturation later than the transistors. The model row stands at tt only, so the record goes on at the other corners.
+
+## Layout
+
+| Cell | Area |
+|---|---|
+| cfd_ladder | 297 × 41 µm |
+| cfd_divider | 59 × 41 µm |
+| cfd_zcc_pre | 78 × 127 µm |
+| cfd_trim (routed, sky130hd) | 58.8 × 58.8 µm, 154 standard cells |
+
+![cfd_ladder](layout/cfd_ladder.png)
+![cfd_divider](layout/cfd_divider.png)
+![cfd_zcc_pre](layout/cfd_zcc_pre.png)
