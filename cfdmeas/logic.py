@@ -1,4 +1,5 @@
 import argparse
+import functools
 import math
 import re
 import shutil
@@ -146,11 +147,17 @@ def stop_time(case):
     return case.windows[-1][1] + 0.2e-6
 
 
+@functools.cache
+def bench_files(root):
+    """The deck and its subcircuits with $ROOT filled in, read once for every case."""
+    return {Path(name).name: re.sub(r"\$ROOT\b", str(root), (root / name).read_text())
+            for name in SUBCIRCUITS + [DECK]}
+
+
 def write_case(root, folder, case):
     folder.mkdir(parents=True, exist_ok=True)
-    for name in SUBCIRCUITS + [DECK]:
-        text = (root / name).read_text()
-        (folder / Path(name).name).write_text(re.sub(r"\$ROOT\b", str(root), text))
+    for name, text in bench_files(root).items():
+        (folder / name).write_text(text)
     lines = [f".param vos={case.vos:.9e} trim_code={case.trim} stop={stop_time(case):.6e}",
              mode_source(case.windows), noise_source(case.noise)]
     (folder / "case.spice").write_text("\n".join(lines) + "\n")
@@ -277,7 +284,7 @@ def noise_figures(offsets, codes, within, limit, lsb=LSB):
         raise MeasureError("offset is not finite")
     if np.any((codes < 0) | (codes >= CODES)):
         raise MeasureError("code outside 0 to 63")
-    residuals = offsets + (codes - MID_CODE) * lsb
+    residuals = residual(offsets, codes, lsb)
     return {"within_pct": 100.0 * np.mean(np.abs(residuals) <= within),
             "over_limit_pct": 100.0 * np.mean(np.abs(residuals) > limit),
             "residual_sigma_mv": 1e3 * np.std(residuals),

@@ -35,8 +35,6 @@ LOGIC_WIDTH = 0.05  # smoothing of the logic inputs of the models, as in model/*
 VSTEP = 0.01        # choice between the rising and falling output poles, as in model/*.va
 
 
-FIT_ORDER = RUN_ORDER  # fit amplitudes in turn, smallest after largest as in the sweep
-
 
 def fit_amplitudes():
     """Half a step between the nine steps, and half a step below the smallest (V)."""
@@ -180,11 +178,16 @@ def uniform(data, names, start, stop, step=GRID):
 # Each filter is the exact solution for an input that is linear between samples, so a fit on
 # a 10 ps grid carries no delay of half a step into the Verilog-A model.
 
-def lowpass(x, tau, step=GRID):
-    x = np.asarray(x, dtype=float)
+def lowpass_coefficients(tau, step=GRID):
     a = math.exp(-step / tau)
     b0 = 1 - (tau / step) * (1 - a)
     b1 = (tau / step) * (1 - a) - a
+    return a, b0, b1
+
+
+def lowpass(x, tau, step=GRID):
+    x = np.asarray(x, dtype=float)
+    a, b0, b1 = lowpass_coefficients(tau, step)
     return lfilter([b0, b1], [1, -a], x - x[0]) + x[0]
 
 
@@ -204,9 +207,7 @@ def logic_level(v, vdd, width=LOGIC_WIDTH):
 
 def lowpass_from(x, tau, value, before, step=GRID):
     """lowpass of x that starts from the output value, with before as the input sample ahead of x[0]."""
-    a = math.exp(-step / tau)
-    b0 = 1 - (tau / step) * (1 - a)
-    b1 = (tau / step) * (1 - a) - a
+    a, b0, b1 = lowpass_coefficients(tau, step)
     return lfilter([b0, b1], [1, -a], x, zi=[b1 * before + a * value])[0]
 
 
@@ -805,7 +806,7 @@ def zero_rise(t, y, start, lobe=30e-9, settle=60e-9):
 
 def fit_channel(pulses, ramps, delay, vdd):
     """Model parameters from the three block runs."""
-    amplitudes = [fit_amplitudes()[k] for k in FIT_ORDER]
+    amplitudes = [fit_amplitudes()[k] for k in RUN_ORDER]
     pulse_starts = starts(len(amplitudes))
     t, data = uniform(pulses, RECORD + STAGE_RECORD, FIRST - 50e-9, pulse_starts[-1] + SPACING)
     points = static_points(ramps, vdd)
@@ -890,11 +891,11 @@ def print_parameters(parameters, source):
             figure(f"fit_{name}", value, scale, source)
 
 
-def channel_run(simulator, name, body, amplitudes, extra="", **options):
+def channel_run(simulator, name, body, amplitudes, extra="", columns=CHANNEL_COLUMNS, **options):
     order = [amplitudes[k] for k in RUN_ORDER]
     tstop = FIRST + len(order) * SPACING
     folder = simulator.run(name, body, extra=extra + pulse_source(order) + f".param tstop={tstop:.9g}\n", **options)
-    return read_table(folder / "channel.dat", CHANNEL_COLUMNS)
+    return read_table(folder / "channel.dat", columns)
 
 
 def bench(argv=None):
@@ -928,12 +929,8 @@ def bench(argv=None):
                        ["source", "pin", "vbl", "frac", "del", "zc", "arm"] + STAGE_RECORD)
     delay = read_table(simulator.run("delay", "bench/model_delay.spice") / "delay.dat",
                        ["test", "arm", "zc", "zcd", "out", "armd", "node"])
-    order = [fit_amplitudes()[k] for k in FIT_ORDER]
-    tstop = FIRST + len(order) * SPACING
-    pulses = read_table(simulator.run("pulses", "bench/model_transistors.spice",
-                                      extra=f".include {held}\n" + pulse_source(order)
-                                      + f".param tstop={tstop:.9g}\n") / "channel.dat",
-                        RECORD + STAGE_RECORD)
+    pulses = channel_run(simulator, "pulses", "bench/model_transistors.spice", fit_amplitudes(),
+                         extra=f".include {held}\n", columns=RECORD + STAGE_RECORD)
 
     # FIT
     parameters, errors, extras = fit_channel(pulses, ramps, delay, vdd)

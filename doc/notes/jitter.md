@@ -32,4 +32,4 @@ A narrower band always lost more slope at the last stage than it saved in noise,
 
 ## Arming load
 
-Until commit 7cce5d3 the jitter bench held the shaper, the zero-crossing comparator, the DAC and the bias, but not the arming comparator, whose pair loads IN and VBL with about 10 pF. The channel's crossing therefore sat at 3.95 ns at tt while the bench's lay near 3.2 ns, and the bench read the slope at 5 mV as 0.229 mV/ns where the channel has about 0.26 mV/ns. The bench now carries cfd_arm on IN and VBL, as the channel does. At tt it gives 154 ps, with σv of 40.2 µV and a slope of 0.261 mV/ns (`signoff sim signoff/cfd.toml jitter --corner tt`), against 204 ps, 46.7 µV and 0.229 mV/ns without that load in the signoff run of commit 541aaae. The capacitance on IN also filters the source's and the divider's noise, which lowers σv.
+Until commit 7cce5d3 the jitter bench held the shaper, the zero-crossing comparator, the DAC and the bias, but not the arming comparator, whose pair loads IN and VBL with about 10 pF. The channel's crossing therefore sat at 3.95 ns at tt while the bench's lay near 3.2 ns, and the bench read the slope at 5 mV as 0.229 mV/ns where the channel has about 0.26 mV/ns. The bench now carries cfd_arm on IN and VBL, as the channel does. At tt it gives 154 ps, with σv of 40.2 µV and a slope of 0.261 mV/ns (`signoff sim signoff/cfd.toml jitter --corner tt`, and the same in the whole signoff run of commit cae7943), against 204 ps, 46.7 µV and 0.229 mV/ns without that load in the signoff run of commit 541aaae. The capacitance on IN also filters the source's and the divider's noise, which lowers σv.

@@ -27,7 +27,7 @@ A reading that is no logic level counts as a failure too. A failed or desynchron
 
 The reset test, bench/cfd_trim_reset_tb.sv, runs in Icarus with every register unknown. One copy of the logic gets TEST low before any clock edge and then a search, the other gets clocks with TEST low first. CODE, RND and SDO are checked every 0.5 ns and 0.1 ns after every change from the moment TEST is low, and each check that finds an unknown or floating output adds one to `unknowns`. Its searches, on stand-in comparators and with TEST dropped in the middle of one, add to `failures` when they shift out a wrong code.
 
-The planted fault tests/faults/trim_rounding_reset.patch resets RND to zero with the other search registers. It gives 99 failures and 83 % of the noisy chips within 0.094 mV, with the code step of 0.094 mV. The failures are the 63 cases just above a half code, 32 of the 64 code cases, whose exact balance leaves ZC at mid-swing, two of the restarts, and both searches of the first copy in the reset test.
+The planted fault tests/faults/trim_rounding_reset.patch resets RND to zero with the other search registers. On a copy of the tree of commit cae7943 with the patch applied, the logic bench gives 99 failures and 83 % of the noisy chips within 0.094 mV, with the code step of 0.094 mV. The failures are the 63 cases just above a half code, 32 of the 64 code cases, whose exact balance leaves ZC at mid-swing, two of the restarts, and both searches of the first copy in the reset test.
 
 ## ZC crossing a CLK event
 

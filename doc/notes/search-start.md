@@ -8,4 +8,4 @@ In the whole signoff run of commit 7cce5d3, six of the 20 seeds at ss_cold came 
 
 ## Fix
 
-The start-up rows allow the references 2 µs to settle after the supply ramp ends, so a tester must wait that long before it raises TEST, and the datasheet says so. The search benches now raise TEST at 2.1 µs and read the code 3.05 µs later, at 5.15 µs, and TEST falls at 5.2 µs. The logic is unchanged. In a copy of the tree with that change, the first five seeds at ss_cold found 43, 54, 29, 21 and 29, and seed 5 walked 34 ps instead of 6.0 ns (`signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 5`).
+The start-up rows allow the references 2 µs to settle after the supply ramp ends, so a tester must wait that long before it raises TEST, and the datasheet says so. The search benches now raise TEST at 2.1 µs and read the code 3.05 µs later, at 5.15 µs, and TEST falls at 5.2 µs. The logic is unchanged. In a copy of the tree of commit 7cce5d3 with that change, which commit cae7943 then made, the first five seeds at ss_cold found 43, 54, 29, 21 and 29, and seed 5 walked 34 ps instead of 6.0 ns (`signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 5`).
