@@ -3,7 +3,7 @@ cfd_trim and the bench tester around the comparator and DAC model
 .include case.spice
 .include cfd_logic.spice
 .include cfd_tester.spice
-.param vdd=1.8 lsb=0.094m
+.param vdd=1.8 lsb=0.125m
 .csparam stop_time={stop}
 .options num_threads=1
 

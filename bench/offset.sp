@@ -2,7 +2,8 @@ ZCC input offset before trim, code 32
 * The baseline ramps against the signal pin, so FRAC - DEL = 0.75 (VBL - IN) reaches the
 * comparator through the shaper's own impedance. The divider loads both 50 Ohm sources, so
 * the pins see two thirds of the source ramp: the baseline source sweeps +-10.7 mV, which
-* spans +-5.3 mV at the ZCC.
+* spans +-5.3 mV at the ZCC. It ramps up and down again, and the offset is the mean of the
+* two switching points, which takes out the chain's delay.
 .param rate=5e3 span=8m
 .options num_threads=1
 .include spice/cfd_shaper.spice
@@ -16,7 +17,8 @@ xbias vbp vbn vbq vdd 0 cfd_bias
 * INPUTS
 Vin sin 0 0.6
 Rin sin in 50
-Vbl sbl 0 pwl(0 {0.6-span/0.75} 0.4u {0.6-span/0.75} {0.4u+2*span/0.75/rate} {0.6+span/0.75})
+Vbl sbl 0 pwl(0 {0.6-span/0.75} 0.4u {0.6-span/0.75} {0.4u+2*span/0.75/rate} {0.6+span/0.75}
++ {0.4u+4*span/0.75/rate} {0.6-span/0.75})
 Rbl sbl vbl 50
 Vtest test 0 0
 
@@ -33,7 +35,7 @@ xshaper in vbl frac del test vdd 0 cfd_shaper
 xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
 Cload zc 0 60f
 
-.tran 2n {0.4u+2*span/0.75/rate} 0 2n
+.tran 2n {0.4u+4*span/0.75/rate} 0 2n
 .control
 set wr_singlescale
 set wr_vecnames

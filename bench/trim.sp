@@ -1,9 +1,10 @@
 Residual offset after the test-mode search
 * The search runs at 27 C and 1.8 V with the input at the baseline, as the tester does it.
 * A second analysis of the same circuit holds the found code on TRIM at the corner's
-* temperature and supply, and ramps the baseline against the signal pin, read as in the
-* offset bench. ZC is masked until the ramp starts, so the latch reset is not read.
+* temperature and supply, and ramps the baseline against the signal pin up and down again,
+* read as in the offset bench. ZC is masked until the ramp starts, so the latch reset is not read.
 .param rate=5e3 span=0.6m tramp=100u
+.csparam tsweep={0.6u+4*span/0.75/rate}
 .options num_threads=1
 .include spice/cfd_shaper.spice
 .include spice/cfd_zcc.spice
@@ -16,7 +17,8 @@ xbias vbp vbn vbq vdd 0 cfd_bias
 * INPUTS
 Vin sin 0 0.6
 Rin sin in 50
-Vbl sbl 0 pwl(0 0.6 {tramp} 0.6 {tramp+1n} {0.6-span/0.75} {tramp+0.2u} {0.6-span/0.75} {tramp+0.2u+2*span/0.75/rate} {0.6+span/0.75})
+Vbl sbl 0 pwl(0 0.6 {tramp} 0.6 {tramp+1n} {0.6-span/0.75} {tramp+0.2u} {0.6-span/0.75}
++ {tramp+0.2u+2*span/0.75/rate} {0.6+span/0.75} {tramp+0.2u+4*span/0.75/rate} {0.6-span/0.75})
 Rbl sbl vbl 50
 
 * ZCC AND LOGIC
@@ -60,7 +62,8 @@ alterparam test_off = 300n
 alterparam tramp = 0.4u
 reset
 option temp=$corner_temp
-tran 1n 0.93u 0 1n
+let tstop = tsweep + 10n
+tran 1n $&tstop 0 1n
 let vdiff = v(frac) - v(del)
 let zcout = v(zc) * (time gt 0.6u)
 wrdata ramp.dat vdiff zcout

@@ -17,7 +17,7 @@ from cfdmeas.report import emit
 from cfdmeas.table import read_table
 
 VDD = 1.8
-LSB = 0.094e-3          # code step at the comparator input at tt, from the model bench's ramps
+LSB = 0.125e-3          # code step at the comparator input at tt, from the model bench's ramps
 CODES = 64
 MID_CODE = 32
 PERIOD = 100e-9

@@ -1,8 +1,10 @@
 import argparse
 
+import numpy as np
+
 from cfdmeas import MeasureError
 from cfdmeas.cli import data_file, run, supply_voltage
-from cfdmeas.edges import first_crossing, value_at
+from cfdmeas.edges import crossings, first_crossing, value_at
 from cfdmeas.report import emit
 from cfdmeas.table import read_table
 
@@ -14,6 +16,30 @@ def level_at_edge(t, x, y, threshold, edge):
     return value_at(t, x, when)
 
 
+def level_both_ways(t, x, y, threshold):
+    """Mean input level at the first output edge and at the next edge the other way.
+
+    The chain's delay makes a rising ramp read late and a falling ramp early by the same
+    amount, so the mean of the two is the static balance.
+    """
+    edges = sorted((float(when), edge) for edge in ("rise", "fall")
+                   for when in crossings(t, y, threshold, edge)[:1])
+    if not edges:
+        raise MeasureError(f"output never crosses {threshold:.6g}")
+    first, edge = edges[0]
+    other = "fall" if edge == "rise" else "rise"
+    second = first_crossing(t, y, threshold, other, after=first)
+    if second is None:
+        raise MeasureError(f"no {other} after the {edge} at {first:.6g} s, so the ramp was read one way")
+
+    # Both edges on one direction of the input are chatter, not a ramp read both ways
+    slopes = np.gradient(np.asarray(x, dtype=float), np.asarray(t, dtype=float))
+    if np.interp(first, t, slopes) * np.interp(second, t, slopes) >= 0:
+        raise MeasureError(f"the {edge} at {first:.6g} s and the {other} at {second:.6g} s "
+                           "are not on opposite ramps")
+    return 0.5 * (value_at(t, x, first) + value_at(t, x, second))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cfdmeas.ramp")
     parser.add_argument("--input", required=True, help="column of the ramped input")
@@ -21,16 +47,20 @@ def main(argv=None):
     parser.add_argument("--scale", type=float, default=1.0, help="factor applied to the input")
     parser.add_argument("--rise", metavar="FIGURE", help="figure for the rising output edge")
     parser.add_argument("--fall", metavar="FIGURE", help="figure for the falling output edge")
+    parser.add_argument("--mean", metavar="FIGURE",
+                        help="figure for the mean of the levels at the first edge and the next one the other way")
     args = parser.parse_args(argv)
-    if not (args.rise or args.fall):
-        parser.error("give --rise, --fall or both")
+    if not (args.rise or args.fall or args.mean):
+        parser.error("give --rise, --fall, --mean or a combination")
 
     threshold = supply_voltage() / 2
     data = read_table(data_file("ramp"), [args.input, args.output])
+    t, x, y = data["time"], data[args.input], data[args.output]
     for edge, figure in (("rise", args.rise), ("fall", args.fall)):
         if figure:
-            level = level_at_edge(data["time"], data[args.input], data[args.output], threshold, edge)
-            emit(figure, level, args.scale)
+            emit(figure, level_at_edge(t, x, y, threshold, edge), args.scale)
+    if args.mean:
+        emit(args.mean, level_both_ways(t, x, y, threshold), args.scale)
     return 0
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from cfdmeas import MeasureError
-from cfdmeas.ramp import level_at_edge
+from cfdmeas.ramp import level_at_edge, level_both_ways, main
 
 VDD = 1.8
 
@@ -39,3 +39,79 @@ def test_output_that_never_switches_fails():
     t, x, y = comparator_on_ramp(threshold=20e-3, release=19e-3)
     with pytest.raises(MeasureError, match="never crosses"):
         level_at_edge(t, x, y, VDD / 2, "rise")
+
+
+# BOTH RAMP DIRECTIONS
+
+def delayed_comparator(balance, delay, rate=2.5e3, low=-0.4e-3, high=0.4e-3, up_first=True, dt=0.1e-9):
+    """A triangle from low to high and back (or high to low and back) through a comparator
+    that follows the input delay late and switches over 1 uV around balance."""
+    half = (high - low) / rate
+    t = np.arange(0.0, 2 * half + dt / 2, dt)
+    if up_first:
+        x = low + rate * np.minimum(t, 2 * half - t)
+    else:
+        x = high - rate * np.minimum(t, 2 * half - t)
+    seen = np.interp(t - delay, t, x, left=x[0])
+    y = VDD * np.clip((seen - balance) / 1e-6 + 0.5, 0.0, 1.0)
+    return t, x, y
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_mean_of_both_ways_removes_the_delay(up_first):
+    balance, delay, rate = 0.023e-3, 3.5e-9, 2.5e3
+    t, x, y = delayed_comparator(balance, delay, rate, up_first=up_first)
+    late = rate * delay
+    assert level_at_edge(t, x, y, VDD / 2, "rise") == pytest.approx(balance + late, abs=0.01e-6)
+    assert level_at_edge(t, x, y, VDD / 2, "fall") == pytest.approx(balance - late, abs=0.01e-6)
+    assert level_both_ways(t, x, y, VDD / 2) == pytest.approx(balance, abs=0.01e-6)
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_mean_of_both_ways_negative_balance(up_first):
+    t, x, y = delayed_comparator(-0.31e-3, 8e-9, up_first=up_first)
+    assert level_both_ways(t, x, y, VDD / 2) == pytest.approx(-0.31e-3, abs=0.01e-6)
+
+
+def test_mean_of_both_ways_with_unequal_edges():
+    # The output of the rise threshold and the fall threshold differ, so the mean lies halfway
+    t, x, y = comparator_on_ramp(threshold=2.5e-3, release=2.0e-3)
+    assert level_both_ways(t, x, y, VDD / 2) == pytest.approx(2.25e-3, abs=1e-9)
+
+
+def test_record_without_the_second_edge_fails():
+    t, x, y = delayed_comparator(0.1e-3, 3.5e-9)
+    stop = np.flatnonzero(t > 0.5 * t[-1])[0]
+    with pytest.raises(MeasureError, match="read one way"):
+        level_both_ways(t[:stop], x[:stop], y[:stop], VDD / 2)
+
+
+def test_output_that_never_switches_fails_both_ways():
+    t, x, y = delayed_comparator(0.5e-3, 3.5e-9)
+    with pytest.raises(MeasureError, match="never crosses"):
+        level_both_ways(t, x, y, VDD / 2)
+
+
+def test_two_edges_on_one_ramp_fail():
+    # An output that chatters on the rising ramp and never switches on the falling one
+    t, x, y = delayed_comparator(0.1e-3, 3.5e-9)
+    half = t[-1] / 2
+    glitch = (t > 0.7 * half) & (t < 0.8 * half)
+    y = np.where(t < half, np.where(glitch, 0.0, y), VDD)
+    with pytest.raises(MeasureError, match="not on opposite ramps"):
+        level_both_ways(t, x, y, VDD / 2)
+
+
+def test_mean_figure_from_the_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    t, x, y = delayed_comparator(0.041e-3, 3.5e-9, up_first=False)
+    table = np.column_stack([t, x, y])
+    np.savetxt(tmp_path / "ramp.dat", table, fmt="%.12e", comments="",
+               header=" time                 vdiff                zcout")
+    assert main(["--input", "vdiff", "--output", "zcout", "--scale", "1000",
+                 "--mean", "residual_mv", "--rise", "residual_up_mv", "--fall", "residual_down_mv"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["residual_mv"]) == pytest.approx(0.041, abs=1e-5)
+    assert float(printed["residual_up_mv"]) == pytest.approx(0.041 + 2.5e3 * 3.5e-9 * 1e3, abs=1e-5)
+    assert float(printed["residual_down_mv"]) == pytest.approx(0.041 - 2.5e3 * 3.5e-9 * 1e3, abs=1e-5)

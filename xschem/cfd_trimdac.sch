@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {unit source W=1 L=4 from VBP, 0.75 uA: one code step moves Iu/gm = 0.127 mV at the ZCC input} 0 -420 0 0 0.3 0.3 {}
+T {unit source W=1.585 L=4 from VBP, 1.09 uA: one code step is 0.125 mV at the ZCC input at tt. W=1 gave 0.82 uA, and the narrow-width effect puts 4/3 of it at W=1.585, not 1.33} 0 -420 0 0 0.3 0.3 {}
 T {binary groups drawn with mult, whose mismatch draw scales as 1/sqrt(mult) like 2^k separate units} 0 -390 0 0 0.3 0.3 {}
 T {fixed unit on TRN makes code 32 exactly zero} 1300 -360 0 0 0.3 0.3 {}
 T {rounding unit: on TRN while RND is high, parked on VSS otherwise so the source never starves} 1500 -330 0 0 0.3 0.3 {}
@@ -21,7 +21,7 @@ C {iopin.sym} -400 -80 0 0 {name=p9 lab=TRN}
 C {ipin.sym} -400 -40 0 0 {name=p10 lab=VBP}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MU0 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MU0 L=4 W=1.585 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=D0}
@@ -46,7 +46,7 @@ C {lab_pin.sym} -20 250 0 0 {name=l17 lab=CODE0}
 C {lab_pin.sym} 20 220 0 0 {name=l18 lab=CODEB0}
 C {lab_pin.sym} 20 280 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 250 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MU1 L=4 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MU1 L=4 W=1.585 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l21 lab=VBP}
 C {lab_pin.sym} 220 -230 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 220 -170 0 0 {name=l23 lab=D1}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 180 250 0 0 {name=l37 lab=CODE1}
 C {lab_pin.sym} 220 220 0 0 {name=l38 lab=CODEB1}
 C {lab_pin.sym} 220 280 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 220 250 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MU2 L=4 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MU2 L=4 W=1.585 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l41 lab=VBP}
 C {lab_pin.sym} 420 -230 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 420 -170 0 0 {name=l43 lab=D2}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 380 250 0 0 {name=l57 lab=CODE2}
 C {lab_pin.sym} 420 220 0 0 {name=l58 lab=CODEB2}
 C {lab_pin.sym} 420 280 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 420 250 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MU3 L=4 W=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MU3 L=4 W=1.585 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l61 lab=VBP}
 C {lab_pin.sym} 620 -230 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 620 -170 0 0 {name=l63 lab=D3}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 580 250 0 0 {name=l77 lab=CODE3}
 C {lab_pin.sym} 620 220 0 0 {name=l78 lab=CODEB3}
 C {lab_pin.sym} 620 280 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 620 250 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MU4 L=4 W=1 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MU4 L=4 W=1.585 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 0 {name=l81 lab=VBP}
 C {lab_pin.sym} 820 -230 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 820 -170 0 0 {name=l83 lab=D4}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 780 250 0 0 {name=l97 lab=CODE4}
 C {lab_pin.sym} 820 220 0 0 {name=l98 lab=CODEB4}
 C {lab_pin.sym} 820 280 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 820 250 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MU5 L=4 W=1 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MU5 L=4 W=1.585 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -200 0 0 {name=l101 lab=VBP}
 C {lab_pin.sym} 1020 -230 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 1020 -170 0 0 {name=l103 lab=D5}
@@ -171,12 +171,12 @@ C {lab_pin.sym} 980 250 0 0 {name=l117 lab=CODE5}
 C {lab_pin.sym} 1020 220 0 0 {name=l118 lab=CODEB5}
 C {lab_pin.sym} 1020 280 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 1020 250 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MUF L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MUF L=4 W=1.585 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -200 0 0 {name=l121 lab=VBP}
 C {lab_pin.sym} 1320 -230 0 0 {name=l122 lab=VDD}
 C {lab_pin.sym} 1320 -170 0 0 {name=l123 lab=TRN}
 C {lab_pin.sym} 1320 -200 0 0 {name=l124 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MUR L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MUR L=4 W=1.585 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 -200 0 0 {name=l125 lab=VBP}
 C {lab_pin.sym} 1520 -230 0 0 {name=l126 lab=VDD}
 C {lab_pin.sym} 1520 -170 0 0 {name=l127 lab=DR}
