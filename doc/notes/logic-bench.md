@@ -1,6 +1,6 @@
 # Logic bench and reset test
 
-The command bench `logic` (cfdmeas/logic.py) runs cfd_trim through d_cosim in ngspice around the comparator and DAC model, cfd_zcc_model, with the bench tester taking the code from SDO as in the channel benches. CLK has 1 ns edges through 50 Ω, TEST and TRIM come through 50 Ω, and both comparator inputs sit at the baseline through 50 Ω as the test switches hold them. Each case is one run of bench/logic.sp with one chip, whose balance point is set by vos. The model's code step is 0.094 mV, the step of the transistors at tt from the model bench's DAC ramps. A run takes about 0.2 s, so one chip a run costs little, and every search is the first analysis of its run. The whole bench, with the reset test, takes 2.5 minutes on one core.
+The command bench `logic` (cfdmeas/logic.py) runs cfd_trim through d_cosim in ngspice around the comparator and DAC model, cfd_zcc_model, with the bench tester taking the code from SDO as in the channel benches. CLK has 1 ns edges through 50 Ω, TEST and TRIM come through 50 Ω, and both comparator inputs sit at the baseline through 50 Ω as the test switches hold them. Each case is one run of bench/logic.sp with one chip, whose balance point is set by vos. The model's code step is 0.125 mV, the step of the transistors at tt from the model bench's DAC ramps (0.094 mV before the wider trim span, trim span note). A run takes about 0.2 s, so one chip a run costs little, and every search is the first analysis of its run. The whole bench, with the reset test, takes 2.5 minutes on one core.
 
 ## Cases
 

@@ -8,6 +8,7 @@ A numpy model of the rounding search on 400 000 chips, with balance points sprea
 |---|---|---|---|
 | 0.127 mV (plan) | 87.6 % | 1.11 % | 61 µV |
 | 0.094 mV (transistors at tt) | 91.8 % | 0.48 % | 54 µV |
+| 0.125 mV (transistors at tt, W = 1.585 µm units) | 87.9 % | 1.04 % | 60 µV |
 
 cfd_trim therefore decides bits 1 and 0 by a majority of three ZC samples, and bits 5 to 2 by one sample as before.
 
@@ -57,3 +58,7 @@ The logic bench runs both versions of the logic around the comparator model on 4
 The project's row logic_noise asks for at least 95 % of the seeded chips within 0.094 mV, so at most one chip in twenty outside the residual budget of half a step plus DNL. The model puts the majority logic at 96.0 %, one standard error of a 400-chip draw above the row, and the one-sample logic at 91.8 %. The fixed draw of the bench reads one point above the model for the majority logic and two and a half for the one-sample logic. About one chip in 500 still ends beyond 0.15 mV, so the residual row on transistors, which runs noiseless, does not see the whole search noise.
 
 The Monte Carlo figures come from a short numpy model of the search that is not part of the project. The bench figures come from `signoff sim signoff/cfd.toml logic --corner tt` on this logic and, for the first row, on a copy of the tree with the one-sample logic of commit f383acb.
+
+## Step of 0.125 mV
+
+The DAC now steps 0.125 mV at tt (trim span note). The same model puts the majority logic at 93.2 % within 0.094 mV and 0.37 % beyond 0.15 mV, and the logic bench's seeded draw at 94.75 %, one chip short of the row logic_noise. The trim span note lists the sample counts that the model puts above the row.
