@@ -4,6 +4,7 @@ Residual offset after the test-mode search
 * temperature and supply, and ramps the baseline against the signal pin up and down again,
 * read as in the offset bench. ZC is masked until the ramp starts, so the latch reset is not read.
 .param rate=5e3 span=0.6m tramp=100u
+* end of both ramps in the second analysis, where tramp is 0.4u
 .csparam tsweep={0.6u+4*span/0.75/rate}
 .options num_threads=1
 .include spice/cfd_shaper.spice
