@@ -39,7 +39,9 @@ The rounding now spans ±0.0625 mV, against ±0.047 mV before, so the residual s
 
 The found codes run from 23 to 48 (σ 6.5 codes), against 20 to 53 (σ 8.5) with the old step.
 
-The seeds bench at ff_hot, with the code found at 27 °C and 1.8 V, gives no pulse errors and walks of 98 to 547 ps, with 6 of 20 seeds over 300 ps (seeds 2, 8, 16, 18, 19 and 20, from 333 to 547 ps), against 7 of 20 from 323 to 485 ps with the old step. All six keep a positive residual at ff_hot, from +0.041 to +0.127 mV. Seeds 18, 19 and 20 lie beyond the +0.055 mV edge of the window that the architecture gives for ff_hot on the nominal chip, and seeds 2, 8 and 16 lie inside it, so their own dispersion adds to it. The worst, seed 19, keeps +0.127 mV. The arming lead at 5 mV is under 0.3 ns on seeds 4 (−0.24 ns) and 11 (0.18 ns), the same seeds as before (0.012 and 0.064 ns), with residuals of −0.035 and −0.043 mV at ff_hot.
+At tt and ss_cold the seeds bench keeps the figures it had with the old step. At tt it gives no pulse errors, walks of 47 to 247 ps (seed 18), arming leads of at least 3.24 ns and ZC low at least 3.50 ns before the 5 mV crossing. At ss_cold seed 17 still gives its 5 pulse errors and no walk, and the other 19 seeds walk 26 to 218 ps (seed 9), with leads of at least 6.13 ns and ZC low at least 3.64 ns before the crossing.
+
+At ff_hot the seeds bench, with the code found at 27 °C and 1.8 V, gives no pulse errors and walks of 98 to 547 ps, with 6 of 20 seeds over 300 ps (seeds 2, 8, 16, 18, 19 and 20, from 333 to 547 ps), against 7 of 20 from 323 to 485 ps with the old step. All six keep a positive residual at ff_hot, from +0.041 to +0.127 mV. Seeds 18, 19 and 20 lie beyond the +0.055 mV edge of the window that the architecture gives for ff_hot on the nominal chip, and seeds 2, 8 and 16 lie inside it, so their own dispersion adds to it. The worst, seed 19, keeps +0.127 mV. The arming lead at 5 mV is under 0.3 ns on seeds 4 (−0.24 ns) and 11 (0.18 ns), the same seeds as before (0.012 and 0.064 ns), with residuals of −0.035 and −0.043 mV at ff_hot.
 
 ## Search noise
 
@@ -62,5 +64,5 @@ Each added sample costs one cycle of the search window. The logic is unchanged h
 - Model bench: `signoff sim signoff/cfd.toml model --corner tt -j 1 --out build/sim-model`, and the same at ss_cold and ff_hot, on commit 3c2200b.
 - Supply: `signoff sim signoff/cfd.toml supply --corner tt -j 1 --out build/sim-supply` on commit 3c2200b.
 - Residuals: `signoff sim signoff/cfd.toml trim --corner CORNER --samples 20 -j 2 --out build/sim-trim-CORNER` on commit 3c2200b.
-- Seeds at ff_hot: `signoff sim signoff/cfd.toml seeds --corner ff_hot --samples 20 -j 2 --out build/sim-seeds-ff` on commit 3c2200b.
+- Seeds: `signoff sim signoff/cfd.toml seeds --corner CORNER --samples 20 -j 2 --out build/sim-seeds-CORNER` on commit 3c2200b.
 - Logic bench: `signoff sim signoff/cfd.toml logic -j 1 --out build/sim-logic` on commit 3c2200b. The model figures come from a numpy model of the search on 400 000 chips, as in the search noise note, which is not part of the project.
