@@ -8,7 +8,7 @@ module cfd_zcc_model(INP, INN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, RND, ZC
   electrical o1, o2, o3, o4, o5, o6, d2s, zco;
 
   // TRIM DAC
-  parameter real lsb = 0.094e-3 from (0:inf);       // input-referred step of one code
+  parameter real lsb = 0.125e-3 from (0:inf);       // input-referred step of one code
   parameter real vos = 0.0;                        // input offset before trim
   parameter real logic_width = 0.05 from (0:inf);  // smoothing of the code inputs
 
