@@ -117,8 +117,8 @@ module cfd_trim_reset_tb;
     test_first = 1'b1;
     #30;
     fork
-      run_clock(0, 40);
-      read_code(0, 21, 40);
+      run_clock(0, 48);
+      read_code(0, 21, 48);
     join
     test_first = 1'b0;
     #20;
@@ -138,8 +138,8 @@ module cfd_trim_reset_tb;
     end
     #20 test_first = 1'b1;
     fork
-      run_clock(0, 40);
-      read_code(0, 21, 40);
+      run_clock(0, 48);
+      read_code(0, 21, 48);
     join
     test_first = 1'b0;
   end
@@ -152,8 +152,8 @@ module cfd_trim_reset_tb;
     run_clock(1, 5);
     #7 test_second = 1'b1;
     fork
-      run_clock(1, 40);
-      read_code(1, 43, 40);
+      run_clock(1, 48);
+      read_code(1, 43, 48);
     join
     #3 test_second = 1'b0;
     run_clock(1, 3);

@@ -2,7 +2,7 @@
 * by a second analysis at the corner. The tester reads the code from SDO onto its own pins,
 * and the bench fuses it onto TRIM through b5 to b0. TEST rises 2 us after the supply ramp,
 * the settling time that the start-up rows allow, as a tester must wait after power-up.
-.param search=1 vsup=1.8 test_on=2.1u test_off=5.2u ttrim=350n
+.param search=1 vsup=1.8 test_on=2.1u test_off=6.0u ttrim=350n
 .param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 .csparam vcorner={vdd}
 .include bench/cfd_tester.spice

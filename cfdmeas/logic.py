@@ -23,11 +23,11 @@ MID_CODE = 32
 PERIOD = 100e-9
 SHIFTED_BITS = 6
 
-# The channel benches read the tester's code 3.05 us after TEST rises and drop TEST 3.1 us
+# The channel benches read the tester's code 3.85 us after TEST rises and drop TEST 3.9 us
 # after it, so every search here is held to the same window.
 TEST_ON = 400e-9
-READ_AFTER = 3.05e-6
-TEST_HIGH = 3.1e-6
+READ_AFTER = 3.85e-6
+TEST_HIGH = 3.9e-6
 TEST_LOW = 0.3e-6
 
 # The noise holds one value over each rising CLK edge and moves halfway between the edges,
@@ -105,8 +105,8 @@ def noiseless_cases():
     # TEST dropped in bit 4, in the majority of bit 0, after the start bit, and twice,
     # the second time for less than a period between two edges
     for name, balance, drops in (("restart_bit4", 44.6, [(0.6e-6, TEST_LOW)]),
-                                 ("restart_bit0", 20.4, [(2.17e-6, TEST_LOW)]),
-                                 ("restart_shift", 11.55, [(2.53e-6, TEST_LOW)]),
+                                 ("restart_bit0", 20.4, [(2.77e-6, TEST_LOW)]),
+                                 ("restart_shift", 11.55, [(3.33e-6, TEST_LOW)]),
                                  ("restart_twice", 52.45, [(1.2e-6, TEST_LOW), (0.31e-6, 30e-9)])):
         cases.append(Case(name, offset_for(balance), 58, windows_for(drops)))
     return cases

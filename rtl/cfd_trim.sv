@@ -9,23 +9,28 @@ module cfd_trim (
   output logic       SDO
 );
 
-  // With 50 uV rms at the comparator input, one ZC sample a bit leaves about 8 % of chips
-  // beyond 0.094 mV. Bits 1 and 0 make three quarters of those errors, because the threshold
-  // of bit k lies near a chip's balance point on one chip in 2^k, so each of them is decided
-  // by a majority of three samples. That costs four cycles, and starting the MSB trial from
-  // reset gives two back, so the sequence takes 29 cycles and still fits the tester's
-  // window. More samples need a longer window.
-  localparam int MAJORITY_BITS    = 2;   // bits below this index take a majority
-  localparam int MAJORITY_SAMPLES = 3;   // odd
-  localparam int VOTE_WIDTH       = $clog2(MAJORITY_SAMPLES + 1);
-  localparam int PHASE_WIDTH      = $clog2(MAJORITY_SAMPLES + 2);
+  // With 50 uV rms at the comparator input and a code step of 0.125 mV, one ZC sample a
+  // bit leaves about 12 % of chips beyond 0.094 mV. The threshold of bit k lies near a
+  // chip's balance point on one chip in 2^k, so the low bits take a majority of several
+  // samples: five for bits 1 and 0, three for bits 3 and 2, one for bits 5 and 4. Each
+  // added sample costs one cycle, and the MSB trial held from reset gives two back, so
+  // the sequence takes 37 cycles (3.7 us at 10 MHz).
+  localparam int MOST_SAMPLES = 5;
+  localparam int VOTE_WIDTH   = $clog2(MOST_SAMPLES + 1);
+  localparam int PHASE_WIDTH  = $clog2(MOST_SAMPLES + 2);
 
-  localparam logic [2:0]             FIRST_SINGLE  = 3'(MAJORITY_BITS);
-  localparam logic [PHASE_WIDTH-1:0] LAST_SINGLE   = PHASE_WIDTH'(2);
-  localparam logic [PHASE_WIDTH-1:0] LAST_MAJORITY = PHASE_WIDTH'(MAJORITY_SAMPLES + 1);
-  localparam logic [VOTE_WIDTH-1:0]  MINORITY      = VOTE_WIDTH'((MAJORITY_SAMPLES - 1) / 2);
+  localparam logic [PHASE_WIDTH-1:0] FIRST_SAMPLE = PHASE_WIDTH'(2);
 
   typedef enum logic [1:0] {SEARCH, SHIFT, DONE} state_t;
+
+  // odd sample counts only
+  function automatic logic [2:0] samples_of(logic [2:0] index);
+    case (index)
+      3'd0, 3'd1: return 3'd5;
+      3'd2, 3'd3: return 3'd3;
+      default:    return 3'd1;
+    endcase
+  endfunction
 
   logic                   test_meta, test_sync;
   logic                   zc_meta;
@@ -49,13 +54,14 @@ module cfd_trim (
   // DECISION OF THE CURRENT BIT
   // Phase 0 lets the chain settle after the trial, phase 1 takes the first sample into
   // zc_meta, and the bit is decided once zc_meta holds its last sample.
-  logic                  majority, last_sample, keep;
+  logic [2:0]            samples;
+  logic                  last_sample, keep;
   logic [VOTE_WIDTH-1:0] highs;
 
-  assign majority    = bit_index < FIRST_SINGLE;
-  assign last_sample = phase == (majority ? LAST_MAJORITY : LAST_SINGLE);
+  assign samples     = samples_of(bit_index);
+  assign last_sample = phase == PHASE_WIDTH'(samples) + PHASE_WIDTH'(1);
   assign highs       = votes + VOTE_WIDTH'(zc_meta);
-  assign keep        = majority ? highs <= MINORITY : !zc_meta;
+  assign keep        = highs <= VOTE_WIDTH'(samples >> 1);
 
   // SEARCH AND SHIFT-OUT
   // The reset state already holds the MSB trial with RND, so the chain settles on it while
@@ -74,7 +80,7 @@ module cfd_trim (
       zc_meta <= ZC;
       case (state)
         SEARCH:
-          if (phase < LAST_SINGLE) begin
+          if (phase < FIRST_SAMPLE) begin
             phase <= phase + 1'b1;
           end else if (!last_sample) begin
             votes <= highs;

@@ -100,10 +100,10 @@ def test_every_code_is_an_answer_and_half_codes_split():
 
 
 def test_the_search_window_is_the_channel_benches():
-    assert windows_for() == [pytest.approx((400e-9, 3.5e-6))]
+    assert windows_for() == [pytest.approx((400e-9, 4.3e-6))]
     restarted = windows_for([(0.6e-6, 0.3e-6)])
     assert restarted[0] == pytest.approx((400e-9, 1.0e-6))
-    assert restarted[1] == pytest.approx((1.3e-6, 4.4e-6))
+    assert restarted[1] == pytest.approx((1.3e-6, 5.2e-6))
 
 
 def test_noisy_chips_are_seeded_and_sized():
@@ -155,87 +155,87 @@ def test_mode_source_follows_the_windows():
 
 def test_shifted_code_known_answer():
     case = standard_case()
-    waves = waves_of(case, 52, start_cycle=23)
+    waves = waves_of(case, 52, start_cycle=34)
     code, last = shifted_code(waves, *case.windows[0])
     assert code == 52
-    assert last == pytest.approx(rising_edge(29) + PERIOD / 2, abs=2e-9)
+    assert last == pytest.approx(rising_edge(40) + PERIOD / 2, abs=2e-9)
 
 
 def test_shifted_code_is_msb_first():
     case = standard_case()
     # 52 is 110100, and LSB first it would read 001011
-    waves = waves_of(case, 52, start_cycle=23)
+    waves = waves_of(case, 52, start_cycle=34)
     assert shifted_code(waves, *case.windows[0])[0] != 11
 
 
 def test_shift_cut_by_test_gives_no_code():
     case = standard_case()
-    waves = waves_of(case, 52, start_cycle=23)
+    waves = waves_of(case, 52, start_cycle=34)
     start, _ = case.windows[0]
-    assert shifted_code(waves, start, rising_edge(27)) == (None, None)
+    assert shifted_code(waves, start, rising_edge(38)) == (None, None)
 
 
 def test_no_start_bit_gives_no_code():
     case = standard_case()
-    waves = waves_of(case, 52, start_cycle=23)
+    waves = waves_of(case, 52, start_cycle=34)
     waves["sdo"][:] = 0.0
     assert shifted_code(waves, *case.windows[0]) == (None, None)
 
 
 def test_undefined_sdo_fails():
     case = standard_case()
-    waves = waves_of(case, 52, start_cycle=23)
-    waves["sdo"][waves["time"] > rising_edge(25)] = 0.5 * VDD
+    waves = waves_of(case, 52, start_cycle=34)
+    waves["sdo"][waves["time"] > rising_edge(36)] = 0.5 * VDD
     with pytest.raises(MeasureError, match="no logic level"):
         shifted_code(waves, *case.windows[0])
 
 
 def test_check_case_passes_the_nearest_code():
     case = standard_case(20.6, trim=45)
-    assert check_case(waves_of(case, 21, start_cycle=23), case) == []
+    assert check_case(waves_of(case, 21, start_cycle=34), case) == []
     assert case.found == 21
 
 
 def test_check_case_fails_a_code_off_by_one_either_way():
     for found in (20, 22):
         case = standard_case(20.6, trim=45)
-        problems = check_case(waves_of(case, found, start_cycle=23), case)
+        problems = check_case(waves_of(case, found, start_cycle=34), case)
         assert any("nearest is 21" in problem for problem in problems)
 
 
 def test_check_case_fails_a_capture_after_the_window():
-    # the tester reads at 3.45 us, so a shift that ends later leaves its default of 32
+    # the tester reads at 4.25 us, so a shift that ends later leaves its default of 32
     case = standard_case(32.2, trim=45)
-    problems = check_case(waves_of(case, 32, start_cycle=28), case)
+    problems = check_case(waves_of(case, 32, start_cycle=36), case)
     assert any("after the tester's code is read" in problem for problem in problems)
 
 
 def test_check_case_fails_disagreeing_readings():
     case = standard_case(20.6, trim=45)
-    problems = check_case(waves_of(case, 21, start_cycle=23, tester=32), case)
+    problems = check_case(waves_of(case, 21, start_cycle=34, tester=32), case)
     assert any("disagree" in problem for problem in problems)
     case = standard_case(20.6, trim=45)
-    problems = check_case(waves_of(case, 21, start_cycle=23, shifted=42), case)
+    problems = check_case(waves_of(case, 21, start_cycle=34, shifted=42), case)
     assert any("disagree" in problem for problem in problems)
 
 
 def test_check_case_fails_a_wrong_fused_path():
     case = standard_case(20.6, trim=45)
-    problems = check_case(waves_of(case, 21, start_cycle=23, trim=44), case)
+    problems = check_case(waves_of(case, 21, start_cycle=34, trim=44), case)
     assert any("TRIM with TEST low" in problem for problem in problems)
 
 
 def test_check_case_fails_undefined_code():
     case = standard_case(20.6, trim=45)
-    waves = waves_of(case, 21, start_cycle=23)
-    waves["code3"][waves["time"] > 3.3e-6] = 0.5 * VDD
+    waves = waves_of(case, 21, start_cycle=34)
+    waves["code3"][waves["time"] > 4.1e-6] = 0.5 * VDD
     problems = check_case(waves, case)
     assert problems and case.found is None
 
 
 def test_garbled_waves_fail():
     case = standard_case()
-    waves = waves_of(case, 21, start_cycle=23)
+    waves = waves_of(case, 21, start_cycle=34)
     del waves["sdo"]
     with pytest.raises(MeasureError, match="no waveform of sdo"):
         check_case(waves, case)

@@ -20,9 +20,10 @@ VDD = 1.8
 PERIOD = 100e-9
 FIRST_EDGE = 300.5e-9        # first CLK rising edge after TEST rises, at its mid-swing
 SAMPLE_DELAY = 30e-9         # after each rising edge, before the falling one
-LAST_CYCLE = 31              # TEST falls at 3350 ns, inside cycle 31
-AFTER_TEST = [3450e-9, 3490e-9]
-SAMPLES = {5: 1, 4: 1, 3: 1, 2: 1, 1: 3, 0: 3}
+LAST_CYCLE = 39              # TEST falls at 4150 ns, inside cycle 39
+AFTER_TEST = [4250e-9, 4290e-9]
+SAMPLES = {5: 1, 4: 1, 3: 3, 2: 3, 1: 5, 0: 5}
+START_CYCLE = 31
 NO_FLIP = (5e-6, 5.1e-6)     # a flip window after the run
 
 COLUMNS = ["clk", "test", "code5", "code4", "code3", "code2", "code1", "code0",
@@ -45,13 +46,18 @@ SEARCH_CASES = [
 ]
 
 # name, balance code, cycles whose ZC sample is inverted, known answer. Bit 0 samples
-# ZC at the edges that start cycles 20, 21 and 22, and bit 2 at the one of cycle 12.
+# ZC at the edges that start cycles 26 to 30, bit 1 at 19 to 23, bit 2 at 14 to 16 and
+# bit 4 at 6.
 FLIP_CASES = [
-    ("bit0_first_sample", 20.6, [20], 21),
-    ("bit0_last_sample", 20.6, [22], 21),
-    ("bit0_two_samples", 20.6, [20, 22], 20),
-    ("bit0_two_samples_other_way", 20.4, [21, 22], 21),
-    ("bit2_only_sample", 20.6, [12], 19),
+    ("bit0_first_sample", 20.6, [26], 21),
+    ("bit0_last_sample", 20.6, [30], 21),
+    ("bit0_two_samples", 20.6, [26, 30], 21),
+    ("bit0_three_samples", 20.6, [26, 27, 28], 20),
+    ("bit0_three_samples_other_way", 20.4, [28, 29, 30], 21),
+    ("bit1_three_samples", 20.6, [21, 22, 23], 22),
+    ("bit2_one_sample", 20.6, [15], 21),
+    ("bit2_two_samples", 20.6, [14, 16], 19),
+    ("bit4_only_sample", 20.6, [6], 15),
 ]
 
 
@@ -163,9 +169,17 @@ def expected_cycles(offset_units, flipped=()):
 
 
 def flip_windows(cycles):
-    """ZC inverted around the CLK edge that starts each of the cycles."""
-    edges = [FIRST_EDGE + (cycle - 1) * PERIOD for cycle in sorted(cycles)]
-    windows = [(edge - 0.2 * PERIOD, edge + 0.1 * PERIOD) for edge in edges]
+    """ZC inverted around the CLK edges that start each of the cycles, in at most two
+    windows of consecutive cycles."""
+    runs = []
+    for cycle in sorted(cycles):
+        if runs and cycle == runs[-1][1] + 1:
+            runs[-1][1] = cycle
+        else:
+            runs.append([cycle, cycle])
+    assert len(runs) <= 2, f"cycles {cycles} need more than two flip windows"
+    windows = [(FIRST_EDGE + (first - 1) * PERIOD - 0.2 * PERIOD,
+                FIRST_EDGE + (last - 1) * PERIOD + 0.1 * PERIOD) for first, last in runs]
     windows += [NO_FLIP, (NO_FLIP[1] + PERIOD, NO_FLIP[1] + 2 * PERIOD)]
     return {"flip1_start": windows[0][0], "flip1_end": windows[0][1],
             "flip2_start": windows[1][0], "flip2_end": windows[1][1]}
@@ -202,7 +216,7 @@ def check_search(folder, balance, delay, flipped, answer):
     assert not mismatches, f"cycle: (code, rnd, sdo) seen, expected: {mismatches}"
 
     # SHIFT-OUT
-    assert start == 23
+    assert start == START_CYCLE
     assert seen[start][2] == 1, f"no start bit in cycle {start}"
     shifted = 0
     for cycle in range(start + 1, start + 7):

@@ -7,7 +7,7 @@ cfd_trim search against a behavioural comparator
 * SUPPLY AND STIMULUS
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-Vtest test 0 pwl(0 0 250n 0 251n {vdd} 3350n {vdd} 3351n 0)
+Vtest test 0 pwl(0 0 250n 0 251n {vdd} 4150n {vdd} 4151n 0)
 
 * LOGIC AND TESTER
 Xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0
@@ -37,7 +37,7 @@ Bzc zc 0 V = abs(u(v(balance)) - u(v(flip) - 0.5*vdd)) * vdd
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 3500n
+tran 1n 4300n
 wrdata waves.txt v(clk) v(test) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rnd) v(sdo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 quit
 .endc

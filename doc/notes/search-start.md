@@ -8,4 +8,8 @@ In the whole signoff run of commit 7cce5d3, six of the 20 seeds at ss_cold came 
 
 ## Fix
 
-The start-up rows allow the references 2 µs to settle after the supply ramp ends, so a tester must wait that long before it raises TEST, and the datasheet says so. The search benches now raise TEST at 2.1 µs and read the code 3.05 µs later, at 5.15 µs, and TEST falls at 5.2 µs. The logic is unchanged. In a copy of the tree of commit 7cce5d3 with that change, which commit cae7943 then made, the first five seeds at ss_cold found 43, 54, 29, 21 and 29, and seed 5 walked 34 ps instead of 6.0 ns (`signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 5`).
+The start-up rows allow the references 2 µs to settle after the supply ramp ends, so a tester must wait that long before it raises TEST, and the datasheet says so. The search benches now raise TEST at 2.1 µs. With the 29-cycle search of that commit they read the code 3.05 µs later, at 5.15 µs, and TEST fell at 5.2 µs. The logic was unchanged by this fix. In a copy of the tree of commit 7cce5d3 with that change, which commit cae7943 then made, the first five seeds at ss_cold found 43, 54, 29, 21 and 29, and seed 5 walked 34 ps instead of 6.0 ns (`signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 5`).
+
+## Longer search
+
+The search now takes 37 cycles (search noise note), so its last SDO bit is taken 3.655 µs after TEST rises in the benches, at 5.756 µs. The trim bench and the channel's sweep read the code at 5.95 µs, and TEST falls at 6.0 µs, which keeps the two cycles of margin that the 29-cycle search had. TEST still rises at 2.1 µs, so every sample comes later after the supply ramp than before. On seeds 1 to 20 at tt the trim bench finds the same codes as with the 29-cycle search, with the same residuals to the printed digit (`signoff sim signoff/cfd.toml trim --corner tt --samples 20 -j 2 --out build/sim-trim-tt`, on this tree and on commit 3c6da87).
