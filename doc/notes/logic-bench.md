@@ -12,7 +12,7 @@ The command bench `logic` (cfdmeas/logic.py) runs cfd_trim through d_cosim in ng
 | restarts | 4 | TEST dropped in bit 4, in the majority of bit 0, after the start bit, and twice with a 30 ns drop between two edges, then a new search |
 | noisy chips | 400 | uniform over 0 to 63, 50 µV rms at INP, seed 1 |
 
-TEST rises at 400 ns and falls 3.9 µs later, and the code is read 3.85 µs after TEST rose, which are the times of the channel benches' search, where TEST rises at 2.1 µs. The search takes 37 cycles (search noise note), so the last SDO bit comes 3.66 µs after TEST rises on a first search and at most 3.73 µs after it on the restarts, whose last rise falls at another phase of CLK. The noise is one Gaussian value a clock cycle from numpy, written as PWL data in series with INP and held over each rising CLK edge, so every ZC sample sees an independent value of the full 50 µV rms.
+TEST rises at 400 ns and falls 3.9 µs later, and the code is read 3.85 µs after TEST rose, which are the times of the channel benches' search, where TEST rises at 2.1 µs. The search takes 37 cycles (search noise note), so the last SDO bit comes 3.66 µs after TEST rises on a first search and at most 3.73 µs after it on the restarts, whose last rise falls at another phase of CLK (`signoff sim signoff/cfd.toml logic -j 1 --out build/sim-logic`, commit b1cd55d). The noise is one Gaussian value a clock cycle from numpy, written as PWL data in series with INP and held over each rising CLK edge, so every ZC sample sees an independent value of the full 50 µV rms.
 
 ## Checks
 
@@ -27,7 +27,7 @@ A reading that is no logic level counts as a failure too. A failed or desynchron
 
 The reset test, bench/cfd_trim_reset_tb.sv, runs in Icarus with every register unknown. One copy of the logic gets TEST low before any clock edge and then a search, the other gets clocks with TEST low first. CODE, RND and SDO are checked every 0.5 ns and 0.1 ns after every change from the moment TEST is low, and each check that finds an unknown or floating output adds one to `unknowns`. Its searches, on stand-in comparators and with TEST dropped in the middle of one, add to `failures` when they shift out a wrong code.
 
-The planted fault tests/faults/trim_rounding_reset.patch resets RND to zero with the other search registers. In the faults check of signoff (`signoff run signoff/cfd.toml --only faults -j 2 --out build/signoff-faults`, on the tree of the 37-cycle search), the logic bench on the patched copy gives 99 failures and 77.75 % of the noisy chips within 0.094 mV, and the row logic_bench fails. The failures are the 63 cases just above a half code, 32 of the 64 code cases, whose exact balance leaves ZC at mid-swing, two of the restarts, and both searches of the first copy in the reset test.
+The planted fault tests/faults/trim_rounding_reset.patch resets RND to zero with the other search registers. In the faults check of signoff (`signoff run signoff/cfd.toml --only faults -j 2 --out build/signoff-faults`, commit b1cd55d), the logic bench on the patched copy gives 99 failures and 77.75 % of the noisy chips within 0.094 mV, and the row logic_bench fails. The failures are the 63 cases just above a half code, 32 of the 64 code cases, whose exact balance leaves ZC at mid-swing, two of the restarts, and both searches of the first copy in the reset test.
 
 ## ZC crossing a CLK event
 

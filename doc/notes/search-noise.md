@@ -12,7 +12,7 @@ cfd_trim therefore decides each bit by a majority of several ZC samples:
 
 ## Sequence
 
-Edges are the CLK rising edges after TEST rises. A bit of k samples takes k + 2 edges: one to set its trial, one for the chain to settle, and k samples, the last of which is counted on the edge that decides the bit and sets the next trial.
+Edges are the CLK rising edges after TEST rises. After its trial is set, a bit of k samples takes k + 2 edges: one for the chain to settle, k samples, and one that counts the last sample, decides the bit and sets the next trial.
 
 | Edge | Action |
 |---|---|
@@ -26,7 +26,7 @@ Edges are the CLK rising edges after TEST rises. A bit of k samples takes k + 2 
 | 25 to 31 | bit 0 (samples on 26 to 30), start bit on SDO |
 | 32 to 37 | the code, MSB first |
 
-The sequence takes 37 cycles (3.7 µs at 10 MHz), against 29 with majorities of three in bits 1 and 0 alone and 27 with one sample a bit. Every sample still comes at least two periods after its trial was set. The tester takes the last bit on the falling edge after edge 37, 3.65 µs after TEST rises if TEST rises just before an edge and at most 3.75 µs otherwise.
+The sequence takes 37 cycles (3.7 µs at 10 MHz), against 29 with majorities of three in bits 1 and 0 alone and 25 with one sample a bit. Every sample still comes at least two periods after its trial was set. The tester takes the last bit on the falling edge after edge 37, 3.65 µs after TEST rises if TEST rises just before an edge and at most 3.75 µs otherwise.
 
 The trim bench and the channel's sweep (channel, seeds and noise benches) raise TEST at 2.1 µs, read the code that the tester took from SDO at 5.95 µs, at the end of their search analysis, and drop TEST at 6.0 µs. That keeps the two cycles of margin that the 29-cycle search had, and costs 0.8 µs more of the coarse search analysis in every run. The logic bench holds its searches to the same window.
 
@@ -36,7 +36,7 @@ A numpy model of the rounding search on 400 000 chips, with balance points sprea
 
 | Samples of bits 0, 1, 2, 3 (others one) | Cycles | Within 0.094 mV | Beyond 0.15 mV | Residual sigma |
 |---|---|---|---|---|
-| 1, 1, 1, 1 | 25 | 87.9 % | 1.04 % | 60 µV |
+| 1, 1, 1, 1 | 25 | 87.9 % | 1.06 % | 60 µV |
 | 3, 3, 1, 1 (before) | 29 | 93.2 % | 0.37 % | 52 µV |
 | 3, 3, 3, 1 | 31 | 94.2 % | 0.21 % | 51 µV |
 | 5, 5, 1, 1 | 33 | 95.1 % | 0.33 % | 49 µV |
@@ -70,5 +70,5 @@ With the DAC's earlier step of 0.094 mV the same model gave 91.8 % within 0.094 
 ## Runs
 
 - Model figures: a short numpy model of the search that is not part of the project, on 400 000 chips, and the same model replaying the bench's seeded draw.
-- Bench, 37 cycles: `signoff sim signoff/cfd.toml logic -j 1 --out build/sim-logic` on the tree of this change.
+- Bench, 37 cycles: `signoff sim signoff/cfd.toml logic -j 1 --out build/sim-logic` on commit b1cd55d.
 - Bench, 29 cycles: the same command on commit 3c6da87 (trim span note).
