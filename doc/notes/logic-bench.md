@@ -33,6 +33,10 @@ The planted fault tests/faults/trim_rounding_reset.patch resets RND to zero with
 
 In a first version the noise moved 45 ns after each rising edge, 5 ns before the tester's falling edge. On one chip of the faulty logic the model's ZC was still at mid-swing when CLK fell, and both d_cosim instances printed `XSPICE time is behind vtime`, which the bench takes as a failed run. The noise now moves 25 ns after the rising edge, so ZC has settled 25 ns before the falling edge.
 
+## ZC near the balance
+
+The comparator model's ZC passes through mid-swing over a few microvolts of input. On noisy chip 163 of the bench's draw, ZC lay between 0.1 and 0.9 of VDD 1 ns before the edges that took the second and third samples of bit 0, with the model's input 0.8 and 3.8 µV below its balance, and the logic counted both as low samples, as a flip-flop resolving a marginal sample would. Such samples lie within a few microvolts of the balance, a small share of the 50 µV rms noise, so the bench does not check ZC levels and reads the outcome of each search from its code.
+
 ## Tester default
 
 The tester drives code 32 on TRIM until it has taken a code from SDO. A search that ends after the read therefore reads as code 32 in the channel benches, which is the right answer on the nominal chip, so the trim bench at tt cannot see it. The bench checks the time of the last SDO bit on every case for that reason.
