@@ -11,7 +11,7 @@ C {opin.sym} -900 -540 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -900 -500 0 0 {name=p5 lab=VBP}
 C {iopin.sym} -900 -460 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -900 -420 0 0 {name=p7 lab=VSS}
-T {arming gain stage: lvt pair with resistor loads and cross-coupled neutralization} -900 -820 0 0 0.3 0.3 {}
+T {arming gain stage: lvt pair with resistor loads and cross-coupled feedback capacitors} -900 -820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -300 0 0 {name=MT L=1 W=4 nf=1 mult=25 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -620 -300 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} -580 -330 0 0 {name=l2 lab=VDD}
@@ -36,11 +36,12 @@ C {sky130_fd_pr/res_high_po.sym} 160 -60 0 0 {name=RN W=4 L=30 model=res_high_po
 C {lab_pin.sym} 160 -90 0 0 {name=l16 lab=OUTN}
 C {lab_pin.sym} 160 -30 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 140 -60 0 0 {name=l18 lab=VSS}
-T {about the pair's gate-drain capacitance from each input to the output that moves with it,} 400 -160 0 0 0.25 0.25 {}
-T {which cancels the Miller load this stage puts on the preamplifier} 400 -135 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -60 0 0 {name=CNP model=cap_mim_m3_1 W=10.4 L=10.4 MF=1 spiceprefix=X}
+T {0.15 pF from each input to the output that moves with it: the pair's own gate-drain capacitance is only} 400 -185 0 0 0.25 0.25 {}
+T {about 12 fF, so this is positive feedback that speeds the preamplifier's output node. At 0.22 pF the two} 400 -160 0 0 0.25 0.25 {}
+T {stages rang at 72 MHz after a large pulse at ss_cold and re-armed the latch 10 ns after ARM fell (re-arm note)} 400 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -60 0 0 {name=CNP model=cap_mim_m3_1 W=8.66 L=8.66 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -90 0 0 {name=l19 lab=INP}
 C {lab_pin.sym} 400 -30 0 0 {name=l20 lab=OUTP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -60 0 0 {name=CNN model=cap_mim_m3_1 W=10.4 L=10.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -60 0 0 {name=CNN model=cap_mim_m3_1 W=8.66 L=8.66 MF=1 spiceprefix=X}
 C {lab_pin.sym} 560 -90 0 0 {name=l21 lab=INN}
 C {lab_pin.sym} 560 -30 0 0 {name=l22 lab=OUTN}
