@@ -14,7 +14,20 @@ Attempt 2 was stopped after 9 seeds at tt, because the arming comparator was sti
 
 ## Seed 17 at ss_cold
 
-After the 500 mV pulse ARM falls at 35.3 ns, when IN is back within 0.1 mV of the baseline, and rises again at 45.4 ns for 2 ns while IN is within 5 µV of it. ZC and ZCD are still high at that moment, because the ladder's tail keeps FRAC − DEL a few tens of microvolts positive, so the latch sets a second time. The re-arm comes as FRAC − DEL passes through zero and the comparator chain switches. The most likely path is a kick through the shared VBP and VBQ, which set the arming comparator's designed offset, but this has not been checked. A local R-C on the arming comparator's bias, as cfd_d2s has on VBP, is the next step.
+After the 500 mV pulse ARM fell 34.9 ns after the pulse start, when IN was back within 0.15 mV of the baseline, and rose again at 45.0 ns for 1.9 ns while IN was within 5 µV of it. ZC and ZCD were still high, because the ladder's tail keeps FRAC − DEL about 15 µV positive, so the latch set a second time and OUT rose again at 45.9 ns. The same happened after the 281, 158, 88.9 and 50 mV pulses, with the second OUT edge 44.0, 42.1, 40.2 and 38.7 ns after their start.
+
+The stage outputs of the arming comparator show a damped ring with a period of 14 ns (72 MHz) and an envelope time constant near 12 ns. Taken from their settled values, a1p − a1n of cfd_arm_pre swings to −21.2 mV at 35.1 ns, +9.0 mV at 42.1 ns and −5.1 mV at 49.3 ns, and the second lobe grows to +49.6 mV at a2 (43.9 ns) and +191 mV at a3 (44.8 ns), where cfd_d2s trips. The second lobe is about 1.2 mV at the pins, and seed 17's threshold in the channel is only 1.22 mV at the pins (1.77 mV in pulse terms, release 1.21 mV, read with the arming bench's ramp on the channel deck of that seed). Seed 1 rings with a second lobe of +6.2 mV at a1 against a threshold of 2.67 mV in pulse terms and stays low. VBP and VBQ move by under 2 mV, and with both held by ideal sources the re-arm came at the same time, so the shared bias is not the path.
+
+The ring comes from the cross-coupled capacitors of cfd_arm_gain, which were 0.22 pF against a gate-drain capacitance of about 12 fF and so acted as positive feedback (re-arm note). At 0.15 pF the second lobe at a3 falls to +34 mV, seed 17 gives no pulse error, and arming at 5 mV is about 0.2 ns slower.
+
+| Seeds at ss_cold, 0.15 pF | Pulse errors | Walk | Arming lead | Lobe |
+|---|---|---|---|---|
+| 20 seeds | 0 on every seed | 23 to 190 ps (seed 13) | 5.39 ns (seed 2) to 7.43 ns | 3.61 ns (seed 1) to 7.46 ns |
+| seed 17 | 0 | 75 ps | 7.42 ns | 7.36 ns |
+
+With the same capacitors every seed at tt and at ff_hot gives no pulse error either. The tt seeds walk 82 to 240 ps (seed 9) and lead by at least 3.04 ns (seed 2). At ff_hot the slower arming costs seeds 4 and 11 their lead, which falls from 0.012 and 0.064 ns to −0.46 and −0.32 ns, and seed 4 then walks 631 ps, so 8 of 20 seeds at ff_hot walk over 300 ps (323 to 631 ps).
+
+The waveforms come from copies of sample 17 and sample 1 of `signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 17 -j 2 --out build/sim-seeds-ss` at commit 884fd2a, with the arming comparator's nodes saved (re-arm note, section Runs). The table and the figures at tt and ff_hot come from `signoff sim signoff/cfd.toml seeds --corner CORNER --samples 20 -j 2` at each corner with the 0.15 pF capacitors.
 
 ## Walk and lead at ff_hot
 
