@@ -56,6 +56,8 @@ With the 0.15 pF capacitors, on the schematic of the arming comparator and the e
 | arming: lowest release | 1.53 mV | 1.47 mV | 1.34 mV |
 | arming, nominal: threshold and release | 2.46 and 1.91 mV | 2.47 and 1.86 mV | 2.55 and 2.00 mV |
 | channel, nominal: pulse errors, walk, lead | 0, 109 ps, 3.71 ns | 0, 29 ps, 6.45 ns | 0, 140 ps, 1.16 ns |
+| noise on the baseline, nominal: pulse errors | 0 | 0 | 0 |
+| model against transistors, and the model's arming lead at 5 mV | 31.4 ps, 3.78 ns | | |
 | supply at a steady baseline | 4.28 mA | | |
 
 At ss_cold every seed's threshold and release moved by less than 0.01 mV against the arming run before the fix, and the ranges at tt and ff_hot are those of the README run, because the capacitors carry no current at rest. The arming lead on the nominal chip fell by 0.26, 0.32 and 0.18 ns (from 3.97, 6.77 and 1.35 ns).
@@ -64,4 +66,4 @@ The price is paid at ff_hot. Seeds 4 and 11, the slowest to arm, led by only 0.0
 
 ## Runs
 
-The waveforms come from copies of the seeds run of seed 17 (and seed 1) made by `signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 17 -j 2 --out build/sim-seeds-ss` at commit 884fd2a. Each copy kept the run's deck and cells with the sample's `.option seed` (the decks of two samples differ only in that line), ran with signoff's own .spiceinit (`set ngbehavior=hsa`), saved the arming comparator's nodes and device currents, and stopped the sweep at 1.3 µs. The thresholds of seeds 17 and 1 in the channel come from the same copies with the pulses moved past the end of the sweep and the arming bench's ramp added to the IN source. The tables of the section Results come from `signoff sim signoff/cfd.toml seeds --corner CORNER --samples 20 -j 2`, `signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 20 -j 2`, `signoff sim signoff/cfd.toml channel --corner tt,ss_cold,ff_hot -j 2` and `signoff sim signoff/cfd.toml supply --corner tt` at commit f87e7bd. The figures before the fix at tt and ff_hot are those of the README run of commit cae7943, whose schematics, SPICE levels and benches are those of 884fd2a. The capacitor variants changed only the capacitor size in that copy, the ideal-bias run moved only xarm's VBP and VBQ onto two sources, and the ff_hot figures come from a copy of `signoff sim signoff/cfd.toml channel --corner ff_hot` in the same way. The gate-drain capacitance comes from the kit's model card and an operating point of the arming bench at ss_cold.
+The waveforms come from copies of the seeds run of seed 17 (and seed 1) made by `signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 17 -j 2 --out build/sim-seeds-ss` at commit 884fd2a. Each copy kept the run's deck and cells with the sample's `.option seed` (the decks of two samples differ only in that line), ran with signoff's own .spiceinit (`set ngbehavior=hsa`), saved the arming comparator's nodes and device currents, and stopped the sweep at 1.3 µs. The thresholds of seeds 17 and 1 in the channel come from the same copies with the pulses moved past the end of the sweep and the arming bench's ramp added to the IN source. The tables of the section Results come from `signoff sim signoff/cfd.toml seeds --corner CORNER --samples 20 -j 2`, `signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 20 -j 2`, `signoff sim signoff/cfd.toml channel --corner tt,ss_cold,ff_hot -j 2`, `signoff sim signoff/cfd.toml noise --corner tt,ss_cold,ff_hot -j 2`, `signoff sim signoff/cfd.toml model --corner tt -j 2` and `signoff sim signoff/cfd.toml supply --corner tt` at commit f87e7bd. The figures before the fix at tt and ff_hot are those of the README run of commit cae7943, whose schematics, SPICE levels and benches are those of 884fd2a. The capacitor variants changed only the capacitor size in that copy, the ideal-bias run moved only xarm's VBP and VBQ onto two sources, and the ff_hot figures come from a copy of `signoff sim signoff/cfd.toml channel --corner ff_hot` in the same way. The gate-drain capacitance comes from the kit's model card and an operating point of the arming bench at ss_cold.
