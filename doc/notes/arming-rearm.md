@@ -62,8 +62,10 @@ With the 0.15 pF capacitors, on the schematic of the arming comparator and the e
 
 At ss_cold every seed's threshold and release moved by less than 0.01 mV against the arming run before the fix, and the ranges at tt and ff_hot are those of the README run, because the capacitors carry no current at rest. The arming lead on the nominal chip fell by 0.26, 0.32 and 0.18 ns (from 3.97, 6.77 and 1.35 ns).
 
+A second draw of 20 seeds at ss_cold (`--seed 2`, samples 20001 to 20020) shows the same failure and the same cure. With the old 0.22 pF capacitors samples 20004 and 20018 gave 6 and 5 pulse errors, each with two OUT rises after the 500 mV pulse. They are two of the four earliest-arming seeds of that draw (lead 7.75 and 7.66 ns, against 7.75 and 7.67 ns on samples 20015 and 20008, which stayed clean). With 0.15 pF every seed of that draw gives no pulse error, with walks of 23 to 213 ps and leads of at least 5.15 ns.
+
 The price is paid at ff_hot. Seeds 4 and 11, the slowest to arm, led by only 0.012 and 0.064 ns before the fix and now lag by 0.46 and 0.32 ns, so ARM_D times their 5 mV edge and seed 4 walks 631 ps (485 ps was the worst before, on seed 3). Those rows were already unmet (seeds note, section Walk and lead at ff_hot) and need a faster arming path in any case. The fix takes 0.18 ns of that path on the nominal chip and up to 0.48 ns on the slowest seeds.
 
 ## Runs
 
-The waveforms come from copies of the seeds run of seed 17 (and seed 1) made by `signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 17 -j 2 --out build/sim-seeds-ss` at commit 884fd2a. Each copy kept the run's deck and cells with the sample's `.option seed` (the decks of two samples differ only in that line), ran with signoff's own .spiceinit (`set ngbehavior=hsa`), saved the arming comparator's nodes and device currents, and stopped the sweep at 1.3 µs. The thresholds of seeds 17 and 1 in the channel come from the same copies with the pulses moved past the end of the sweep and the arming bench's ramp added to the IN source. The tables of the section Results come from `signoff sim signoff/cfd.toml seeds --corner CORNER --samples 20 -j 2`, `signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 20 -j 2`, `signoff sim signoff/cfd.toml channel --corner tt,ss_cold,ff_hot -j 2`, `signoff sim signoff/cfd.toml noise --corner tt,ss_cold,ff_hot -j 2`, `signoff sim signoff/cfd.toml model --corner tt -j 2` and `signoff sim signoff/cfd.toml supply --corner tt` at commit f87e7bd. The figures before the fix at tt and ff_hot are those of the README run of commit cae7943, whose schematics, SPICE levels and benches are those of 884fd2a. The capacitor variants changed only the capacitor size in that copy, the ideal-bias run moved only xarm's VBP and VBQ onto two sources, and the ff_hot figures come from a copy of `signoff sim signoff/cfd.toml channel --corner ff_hot` in the same way. The gate-drain capacitance comes from the kit's model card and an operating point of the arming bench at ss_cold.
+The waveforms come from copies of the seeds run of seed 17 (and seed 1) made by `signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 17 -j 2 --out build/sim-seeds-ss` at commit 884fd2a. Each copy kept the run's deck and cells with the sample's `.option seed` (the decks of two samples differ only in that line), ran with signoff's own .spiceinit (`set ngbehavior=hsa`), saved the arming comparator's nodes and device currents, and stopped the sweep at 1.3 µs. The thresholds of seeds 17 and 1 in the channel come from the same copies with the pulses moved past the end of the sweep and the arming bench's ramp added to the IN source. The tables of the section Results come from `signoff sim signoff/cfd.toml seeds --corner CORNER --samples 20 -j 2`, `signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 20 -j 2`, `signoff sim signoff/cfd.toml channel --corner tt,ss_cold,ff_hot -j 2`, `signoff sim signoff/cfd.toml noise --corner tt,ss_cold,ff_hot -j 2`, `signoff sim signoff/cfd.toml model --corner tt -j 2` and `signoff sim signoff/cfd.toml supply --corner tt` at commit f87e7bd. The second draw comes from `signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 20 --seed 2 -j 2` at f87e7bd and, for the old capacitors, with the generated cfd_arm_gain netlist set back to 10.4 × 10.4 µm. The figures before the fix at tt and ff_hot are those of the README run of commit cae7943, whose schematics, SPICE levels and benches are those of 884fd2a. The capacitor variants changed only the capacitor size in that copy, the ideal-bias run moved only xarm's VBP and VBQ onto two sources, and the ff_hot figures come from a copy of `signoff sim signoff/cfd.toml channel --corner ff_hot` in the same way. The gate-drain capacitance comes from the kit's model card and an operating point of the arming bench at ss_cold.

@@ -25,7 +25,7 @@ The ring comes from the cross-coupled capacitors of cfd_arm_gain, which were 0.2
 | 20 seeds | 0 on every seed | 23 to 190 ps (seed 13) | 5.39 ns (seed 2) to 7.43 ns | 3.61 ns (seed 1) to 7.46 ns |
 | seed 17 | 0 | 75 ps | 7.42 ns | 7.36 ns |
 
-With the same capacitors every seed at tt and at ff_hot gives no pulse error either. The tt seeds walk 82 to 240 ps (seed 9) and lead by at least 3.04 ns (seed 2). At ff_hot the slower arming costs seeds 4 and 11 their lead, which falls from 0.012 and 0.064 ns to −0.46 and −0.32 ns, and seed 4 then walks 631 ps, so 8 of 20 seeds at ff_hot walk over 300 ps (323 to 631 ps).
+On a second draw of 20 seeds at ss_cold (`--seed 2`) the old capacitors gave a second OUT pulse on samples 20004 and 20018 (6 and 5 pulse errors), two of the four earliest-arming seeds of that draw, and the 0.15 pF capacitors give none. With the same capacitors every seed at tt and at ff_hot gives no pulse error either. The tt seeds walk 82 to 240 ps (seed 9) and lead by at least 3.04 ns (seed 2). At ff_hot the slower arming costs seeds 4 and 11 their lead, which falls from 0.012 and 0.064 ns to −0.46 and −0.32 ns, and seed 4 then walks 631 ps, so 8 of 20 seeds at ff_hot walk over 300 ps (323 to 631 ps).
 
 The waveforms come from copies of sample 17 and sample 1 of `signoff sim signoff/cfd.toml seeds --corner ss_cold --samples 17 -j 2 --out build/sim-seeds-ss` at commit 884fd2a, with the arming comparator's nodes saved (re-arm note, section Runs). The table and the figures at tt and ff_hot come from `signoff sim signoff/cfd.toml seeds --corner CORNER --samples 20 -j 2` at each corner with the 0.15 pF capacitors.
 
