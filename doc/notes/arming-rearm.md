@@ -60,7 +60,7 @@ With the 0.15 pF capacitors, on the schematic of the arming comparator and the e
 | model against transistors, and the model's arming lead at 5 mV | 31.4 ps, 3.78 ns | | |
 | supply at a steady baseline | 4.28 mA | | |
 
-At ss_cold every seed's threshold and release moved by less than 0.01 mV against the arming run before the fix, and the ranges at tt and ff_hot are those of the README run, because the capacitors carry no current at rest. The arming lead on the nominal chip fell by 0.26, 0.32 and 0.18 ns (from 3.97, 6.77 and 1.35 ns).
+At ss_cold every seed's threshold and release moved by less than 0.01 mV against the arming run before the fix, and the ranges at tt and ff_hot lie within 0.01 mV of those of the README run, because the capacitors carry no current at rest. The arming lead on the nominal chip fell by 0.26, 0.32 and 0.18 ns (from 3.97, 6.77 and 1.35 ns).
 
 A second draw of 20 seeds at ss_cold (`--seed 2`, samples 20001 to 20020) shows the same failure and the same cure. With the old 0.22 pF capacitors samples 20004 and 20018 gave 6 and 5 pulse errors, each with two OUT rises after the 500 mV pulse. They are two of the four earliest-arming seeds of that draw (lead 7.75 and 7.66 ns, against 7.75 and 7.67 ns on samples 20015 and 20008, which stayed clean). With 0.15 pF every seed of that draw gives no pulse error, with walks of 23 to 213 ps and leads of at least 5.15 ns.
 
