@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
 
 CELLS := cfd_ladder cfd_divider cfd_testsw cfd_zcc_pre cfd_gain cfd_d2s \
-         cfd_delay cfd_arm_pre cfd_arm_gain cfd_latch cfd_trimdac cfd_bias
+         cfd_delay cfd_arm_pre cfd_arm_gain cfd_arm_d2s cfd_latch cfd_trimdac cfd_bias
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
@@ -87,6 +87,18 @@ $(BUILD)/model/walk_%.csv: $(RECORDS)/fit-%.done
 
 $(BUILD)/model/jitter_%.csv: $(BUILD)/model/walk_%.csv $(RECORDS)/noise-%.done
 	python3 -m cfdmeas.model jitter --walk $< --noise $(RECORDS)/noise-$*/spec/jitter/$*/run.log --csv $@
+
+# ARMING SPREAD
+# The arming bench on more seeds than its row's 20, at each corner, outside CI:
+# make arming-seeds SEEDS=60, with SEED=N for another draw
+.PHONY: arming-seeds
+
+SEEDS ?= 60
+ARMING_SEEDS := $(BUILD)/arming-seeds
+
+arming-seeds: netlists
+	signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples $(SEEDS) $(if $(SEED),--seed $(SEED)) -j 2 --out $(ARMING_SEEDS)
+	python3 -m cfdmeas.spread $(ARMING_SEEDS)/spec/values.csv tt,ss_cold,ff_hot
 
 # LOGIC BENCHES
 # the self-checking search around the comparator model and the Icarus reset test

@@ -2,7 +2,7 @@
 xpre IN VBL a1p a1n ARM VBP VBQ VDD VSS cfd_arm_pre
 xg1 a1p a1n a2p a2n VBP VDD VSS cfd_arm_gain
 xg2 a2p a2n a3p a3n VBP VDD VSS cfd_arm_gain
-xd2s a3p a3n ARM VBP VDD VSS cfd_d2s
+xd2s a3p a3n ARM VBP VDD VSS cfd_arm_d2s
 
 * ESTIMATED WIRE LOADS
 CW_arm_a1p a1p VSS 30f

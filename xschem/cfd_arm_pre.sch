@@ -43,13 +43,13 @@ C {lab_pin.sym} 2140 -480 0 0 {name=l17 lab=VC}
 C {lab_pin.sym} 2180 -510 0 0 {name=l18 lab=DN}
 C {lab_pin.sym} 2180 -450 0 0 {name=l19 lab=OUTN}
 C {lab_pin.sym} 2180 -480 0 0 {name=l20 lab=DN}
-T {cascode gate, one VBP unit into res_high_po, about 0.49 V} 2000 -360 0 0 0.25 0.25 {}
+T {cascode gate, one VBP unit into res_high_po, about 0.45 V; L=124 leaves the pair 0.2 V of VSD at ff_hot, where 0.16 V let the cascodes' mismatch reach the threshold} 2000 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -260 0 0 {name=MV L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -260 0 0 {name=l21 lab=VBP}
 C {lab_pin.sym} 2020 -290 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 2020 -230 0 0 {name=l23 lab=VC}
 C {lab_pin.sym} 2020 -260 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 2160 -260 0 0 {name=RV W=1 L=136 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 -260 0 0 {name=RV W=1 L=124 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2160 -290 0 0 {name=l25 lab=VC}
 C {lab_pin.sym} 2160 -230 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 2140 -260 0 0 {name=l27 lab=VSS}
@@ -87,8 +87,8 @@ C {lab_pin.sym} 1980 280 0 0 {name=l50 lab=SB}
 C {lab_pin.sym} 2020 250 0 0 {name=l51 lab=OUTN}
 C {lab_pin.sym} 2020 310 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 2020 280 0 0 {name=l53 lab=VSS}
-T {designed offset: a VBP current into OUTN over the pair's gm, flat over the corners} 2000 400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 520 0 0 {name=MO L=4 W=13.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {designed offset: a VBP current into OUTN over the pair's gm, flat over the corners; W=12.1 centres the threshold near 2.4 mV with cfd_arm_d2s} 2000 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 520 0 0 {name=MO L=4 W=12.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 520 0 0 {name=l54 lab=VBP}
 C {lab_pin.sym} 2020 490 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 2020 550 0 0 {name=l56 lab=OUTN}
