@@ -36,11 +36,12 @@ C {sky130_fd_pr/res_high_po.sym} 160 -60 0 0 {name=RN W=4 L=30 model=res_high_po
 C {lab_pin.sym} 160 -90 0 0 {name=l16 lab=OUTN}
 C {lab_pin.sym} 160 -30 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 140 -60 0 0 {name=l18 lab=VSS}
-T {about the pair's gate-drain capacitance from each input to the output that moves with it,} 400 -160 0 0 0.25 0.25 {}
-T {which cancels the Miller load this stage puts on the preamplifier} 400 -135 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -60 0 0 {name=CNP model=cap_mim_m3_1 W=10.4 L=10.4 MF=1 spiceprefix=X}
+T {0.11 pF from each input to the output that moves with it cancels most of the Miller load this stage puts on the preamplifier.} 400 -185 0 0 0.25 0.25 {}
+T {The earlier 10.4 x 10.4 um over-neutralized the stage as its pair came out of overload: the chain rang for about 30 ns} 400 -160 0 0 0.25 0.25 {}
+T {after each large pulse, with a period near 12 ns, and re-armed some seeds at ss_cold about 10 ns after ARM fell} 400 -135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -60 0 0 {name=CNP model=cap_mim_m3_1 W=7.4 L=7.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -90 0 0 {name=l19 lab=INP}
 C {lab_pin.sym} 400 -30 0 0 {name=l20 lab=OUTP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -60 0 0 {name=CNN model=cap_mim_m3_1 W=10.4 L=10.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -60 0 0 {name=CNN model=cap_mim_m3_1 W=7.4 L=7.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 560 -90 0 0 {name=l21 lab=INN}
 C {lab_pin.sym} 560 -30 0 0 {name=l22 lab=OUTN}
