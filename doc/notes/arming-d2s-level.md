@@ -22,3 +22,7 @@ At the same time the preamplifier cascodes were close to the linear region at ff
 The cfd_arm_gain loads are W=4 L=30, which keeps the gain-stage outputs near 0.3 V, and the threshold at the three corners within 0.1 mV of 2.5 mV. The cascode gate rose to about 0.49 V and the preamplifier's load drop fell, which leaves the cascodes 0.27 V at ff_hot against a VDSsat of 0.15 V.
 
 The sweep comes from ngspice DC runs of cfd_d2s alone with the project's corner models, and the thresholds from the arming bench at each corner on the schematic.
+
+## Own output stage
+
+That offset of cfd_d2s also lowered the arming threshold at ff_hot by about 0.5 mV, and its 0.9 µm² mirror gave the largest share of the threshold spread there (arming mismatch note). The arming path now ends in its own cfd_arm_d2s, whose pair stays in saturation at a 0.3 V input common mode, and whose small designed offset holds the threshold within 0.03 mV of 2.4 mV over the corners (arming output stage note). The gain-stage loads and output levels above are unchanged.

@@ -7,6 +7,8 @@ The larger pair made the arming path slower. We measured the delay from the star
 | finger-ratio pair, 1920 µm², two cfd_gain | 7.46 ns | 6.96 ns | 6.37 ns |
 | 6000 µm² pair, resistor loads with sinks, no cascode | 12.0 ns | missed | 10.6 ns |
 | 7200 µm² pair with cascodes, 48 instances a side | 8.89 ns | 8.74 ns | 9.39 ns |
+| the same with cfd_arm_d2s, threshold 2.4 mV at every corner | 8.93 ns | 8.78 ns | 9.33 ns |
+| the same with 0.11 pF neutralization in the gain stages (arming ringing note) | 9.34 ns | 9.30 ns | 9.58 ns |
 
 ## Cause
 
@@ -22,3 +24,15 @@ The pair's drains carry about 3 pF a side, and the 300 µm² gain stage behind t
 The delay is still 1.4 to 3.0 ns longer than that of the finger-ratio design. The pair also loads IN with about 10 pF, which moves the 5 mV crossing of FRAC − DEL later by 0.52 ns at tt and 0.57 ns at ff_hot and raises its slope by 11 to 13 %. The lead of ARM_D over ZCD therefore fell, to −0.81 ns at ff_hot in the channel bench, and the fixed delay was lengthened to make it up (delay note).
 
 The delays and the crossing come from transients of the arming path and shaper (and the zero-crossing comparator for the crossing) with one 5 mV pulse, run on the schematic netlists with the project's corner models outside the project's benches.
+
+## Delay against threshold
+
+At ff_hot the delay to ARM grows quickly with a seed's threshold, because a 5 mV pulse is then only just over it at its peak. Scaling the pulse of the nominal chip to the same overdrive gives the delay of a seed with a higher threshold:
+
+| Threshold at ff_hot | 2.38 mV | 2.65 mV | 2.98 mV | 3.22 mV | 3.50 mV |
+|---|---|---|---|---|---|
+| 5 mV pulse to ARM | 9.33 ns | 9.70 ns | 10.19 ns | 10.58 ns | 11.10 ns |
+
+With cfd_d2s the same path took 9.43, 9.83, 10.39 and 10.84 ns at 2.55, 2.83, 3.19 and 3.45 mV, so the larger output stage costs little in speed, and the smaller spread moves the worst seeds down this curve. The fixed delay covers the rest (delay note).
+
+These delays come from transients of the arming bench's circuit with one pulse of 5, 4.5, 4, 3.7 and 3.4 mV, on the schematic, outside the project's configurations, with the earlier 0.22 pF neutralization of the gain stages. The smaller capacitors add about 0.25 ns at 2.38 mV.

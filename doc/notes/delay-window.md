@@ -25,3 +25,16 @@ That exposed a history dependence. At ss_cold the 5 mV pulse holds ZC low for on
 | 19 × 19 µm, MB W = 10 | 8.49 ns | 4.88 ns | 6.77 ns | 1.35 ns | 29 ps | 141 ps |
 
 Each line comes from `signoff sim signoff/cfd.toml channel --corner ss_cold,ff_hot` on the nominal chip, with the ladder, the divider and the first stage extracted and the rest on the schematic. The first line with Δ 2.75 ns is from the ff_hot run alone. At ss_cold the 5 mV OUT edge now comes 16.3 ns after the pulse starts, which leaves ARM high long enough on the nominal chip; the seeds bench checks every seed.
+
+## Sizing for the lead on every seed
+
+With the 19 × 19 µm capacitor and R1 at L=31, seeds 4 and 11 of the seeds bench led ZCD by only 0.012 and 0.064 ns at ff_hot. Their arming thresholds were high, and the arming comparator at ff_hot is slowest exactly where Δ is shortest. A smaller threshold spread (arming mismatch note) lowers the worst seeds, but a seed at three sigma still arms about 1.8 ns later than the nominal chip at ff_hot (a 5 mV pulse armed at 9.3 ns with the nominal 2.38 mV and at 11.1 ns with 3.5 mV, from transients of the arming path with the pulse scaled to the same overdrive, before the smaller neutralization capacitors of the arming ringing note added 0.25 ns).
+
+Δ is therefore longer by about a fifth: R1 is now L=37 (about 12.5 kΩ), and the capacitor and MB are unchanged, so the refill within the lobe is as before. The limit on the other side is ss_cold, where Δ grows most and the 5 mV OUT edge must still come while ARM is high. On the nominal chip at ss_cold ZCD now rises 17.2 ns after the 5 mV pulse starts and ARM_D falls at 22.0 ns. A seed whose threshold sits at three sigma above the mean releases about 0.8 ns earlier, which still leaves about 4 ns.
+
+| R1 | Δ ss_cold | Δ ff_hot | lead ss_cold | lead ff_hot | walk ss_cold | walk ff_hot |
+|---|---|---|---|---|---|---|
+| L=31, cfd_d2s in the arming path | 8.49 ns | 4.88 ns | 6.77 ns | 1.35 ns | 29 ps | 141 ps |
+| L=37, cfd_arm_d2s, gain stages neutralized with 0.11 pF | 9.87 ns | 5.69 ns | 7.45 ns | 2.01 ns | 30 ps | 138 ps |
+
+The second line comes from `signoff sim signoff/cfd.toml channel --corner ss_cold,ff_hot` on the nominal chip, with the ladder, the divider and the first stage extracted, on the working tree of this change. Every OUT edge at ss_cold comes 17.7 ns after its pulse, and every pulse from 5 to 500 mV gives exactly one OUT pulse at both corners. The tt figures are in the arming lead note.
