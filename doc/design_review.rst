@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), and R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
+The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), and R21 to R31 from the review of the drawn core (same document, section Review of the drawn core). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ The findings R1 to R10 come from the review of the plan (Design review of the pl
      - serious
      - Δ from an R-C of the ladder's own devices, rising edge only; ARM_D 0.3 ns; lower arming threshold
      - arm_lead_ns and delta_ns at every corner (project row arm_lead); walk row at ff_hot
-     - closed on the nominal chip; Δ now runs 4.9 to 8.5 ns for the slower arming comparator (delay note), and the lead on seeds is R13
+     - closed on the nominal chip; Δ now runs 5.7 to 9.9 ns for the slower arming comparator (delay note), and the lead on seeds is R26
    * - R8
      - a noise re-crossing of ARM on the trailing edge of a 5 mV pulse sets the latch twice
      - serious
@@ -98,13 +98,13 @@ Review of the first cut
      - critical
      - arming bench with the shaper on the pins and the threshold in pulse terms; designed offset over a constant-gm pair; release at least 0.5 mV below the baseline
      - arming row in pulse terms; release row on 20 seeds at every corner; seeds_function row
-     - closed for the arming, threshold 2.46 to 2.55 mV at the corners and every seed within 1 to 4 mV, release at least 1.3 mV; one seed at ss_cold still re-arms after large pulses (seeds_function, pending, seeds note)
+     - closed: threshold 2.39 to 2.41 mV at the corners without mismatch, every seed within 1 to 4 mV, release at least 1.39 mV; the re-arm of one seed at ss_cold is R25
    * - R13
      - trimmed seeds walk up to 436 ps, because a seed's residual moves the 5 mV edge by r/K and a late ARM_D sets the edge, while the walk row ran the nominal chip with code 32
      - serious
      - walk judged on 20 seeds at every corner with the code found at 27 °C; Δ sized for the latest-arming seed
      - seeds_walk and seeds_arm_lead rows
-     - open: every seed meets ±300 ps at tt and ss_cold, 7 of 20 miss it at ff_hot, up to 485 ps (seeds_walk and seeds_arm_lead, pending, seeds note)
+     - open: every seed meets ±300 ps at tt and ss_cold and leads by at least 1.43 ns at every corner; 6 of 20 miss the walk at ff_hot, up to 541 ps (seeds_walk, pending, seeds note; R21)
    * - R14
      - the DAC step came from the flat VBP current while the pair's gm falls as 1/T, so the correction grew by about 19 % at 85 °C, and every bench searched at its own temperature
      - serious
@@ -116,7 +116,7 @@ Review of the first cut
      - moderate
      - the search runs at a coarse step in one analysis, the sweep at 100 ps in a second, starting from the settled operating point with 0.4 µs of baseline
      - CI time in the README
-     - open: 2.4 minutes a seeds run on 8 busy cores, over the 1.5 minutes planned; CI time in the README
+     - open: a seeds run takes longer than the 1.5 minutes planned, and CI took 24.4 minutes on 8 cores (README)
    * - R16
      - a 1.5 kΩ divider gives back pin signal but lowers the fraction seen against a fixed baseline, so K falls and jitter reaches 340 to 365 ps at ff_hot
      - serious
@@ -138,9 +138,9 @@ Review of the first cut
    * - R19
      - the search takes one noisy ZC sample per bit, which leaves about 12 % of chips beyond 0.094 mV
      - serious
-     - bits 1 and 0 decided by a majority of three ZC samples, with the MSB trial held from reset, so the search takes 29 cycles and fits the tester's window (search noise note)
+     - the last bits decided by a majority of several ZC samples, with the MSB trial held from reset: first three samples in bits 1 and 0 (29 cycles), now five in bits 1 and 0 and three in bits 3 and 2 (37 cycles, search noise note)
      - logic bench on 400 seeded chips with 50 µV rms at the comparator model's input; logic_noise row
-     - closed: 97.0 % of the chips within 0.094 mV and none beyond 0.15 mV, against 94.25 % and 0.25 % with one sample a bit, at the transistors' code step of 0.094 mV (search noise note)
+     - closed: with the code step of 0.125 mV (R23), bits 1 and 0 take a majority of five and bits 3 and 2 of three, 37 cycles; 96.5 % of the chips within 0.094 mV and 0.5 % beyond 0.15 mV (search noise note)
    * - R20
      - a second self-biased loop for the tails can rest at zero current while the startup and supply checks watch only the first
      - serious
@@ -158,10 +158,92 @@ Review of the first cut
      - serious
      - walk is judged on 20 mismatch seeds with the code that the search finds at 27 °C, so every seed carries its own residual
      - seeds_walk row at every corner
-     - open at ff_hot, as R13
+     - open at ff_hot, as R13 and R21
    * - S3
      - a +2σ arming seed arms 0.9 ns later at the worst corner, so ARM_D times the 5 mV edge
      - serious
      - arming sigma and centre held in pulse terms; Δ sized for the latest-arming seed; the three-input set with a rising-edge Δ already keeps replayed baseline from setting the latch
      - seeds_arm_lead and seeds_walk rows at every corner
-     - open at ff_hot: the lead falls to 0.007 ns on seed 4 (seeds_arm_lead, pending)
+     - closed: the lead is at least 1.43 ns on every seed at every corner (R26)
+
+Review of the drawn core
+------------------------
+
+R21 to R26 come from the review of the drawn core (same document, section Review of the drawn core), which ran the seeds rows at every corner and the nominal chip with a residual injected after the search, and R27 to R31 from one more reading of the plan that followed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R21
+     - with the code found at 27 °C, 7 of 20 seeds at ff_hot walk 323 to 485 ps, because the nominal chip stays within ±300 ps at every corner only for a residual between −0.103 and +0.055 mV and the residual at ff_hot spreads with σ 0.069 mV
+     - critical
+     - walk adjustment centring the rounding interval in normal operation; stage gains flat over the corners; drift budgeted term by term; calibration mode at the operating temperature
+     - seeds rows at every corner; dispersion and drift rows; walk window table of the final design
+     - open, for the work on walk on trimmed chips
+   * - R22
+     - the shaper's slope at 5 mV stays between 0.20 and 0.29 mV/ns over every network variant retuned to one crossing, so no change of the network wins back the residual
+     - serious
+     - walk on real chips is won on the residual and the dispersion, and the slope is taken as given
+     - jitter bench prints slope_mv_ns at every corner
+     - open, for the work on walk on trimmed chips
+   * - R23
+     - the DAC steps 0.094 mV at tt and spans −3.0 to +2.9 mV, against the specification's ±4 mV
+     - serious
+     - LSB 0.125 mV at tt: every unit of the DAC at W = 1.585 µm, on the same bias and device type, so the step over the first stage's gm keeps its temperature behaviour (trim span note)
+     - model bench's fit of the DAC ramps; logic bench and logic_noise row on the new step
+     - closed: step 0.1251 mV at tt, span −3.88 to +4.00 mV (trim span note); the search takes majorities of five in bits 1 and 0 and of three in bits 3 and 2, 37 cycles, so that logic_noise holds with the larger step (search noise note)
+   * - R24
+     - the residual at 27 °C centres at +0.028 mV on 20 seeds: the rising ramp reads 0.009 mV late, and the mean of both directions still centres at +0.019 mV, a bias of the search itself
+     - serious
+     - both ramp directions averaged in the trim and offset benches (ramp error note); the search's decision points measured on every seed and on the nominal chip with an injected balance (search bias note)
+     - trim and offset benches; tests/test_ramp.py with a comparator of known delay on a known ramp in both orders; project row residual_mean
+     - closed: the mean of both directions agrees within 0.0023 mV with a reading at a tenth of the rate. No bias of the search was found: its decision intervals centre at −0.0002 mV on average and RND shifts by 0.499 of the step, and seeds 21 to 60 give a mean of −0.0019 mV, so the +0.019 mV was the draw of seeds 1 to 20. The row residual_mean reads −0.0011 mV at tt, and misses on about half of the draws of an unbiased search, so it sees only a bias larger than 0.008 mV
+   * - R25
+     - seed 17 at ss_cold re-arms about 10 ns after each large pulse and gives 5 pulse errors
+     - serious
+     - the neutralization capacitors of cfd_arm_gain were 0.22 pF against the pair's 12 fF of gate-drain overlap, which is positive feedback, and the arming chain rang at 72 MHz after large pulses; they are 0.11 pF (re-arm and ringing notes). The shared bias moved by under 2 mV and was ruled out with ideal sources
+     - seeds_function on 20 seeds at every corner; a second draw of 20 seeds at ss_cold (re-arm note)
+     - closed: no pulse error on 20 seeds at every corner; seed 17 at ss_cold gives one OUT pulse per input pulse
+   * - R26
+     - at ff_hot the arming threshold spreads with σ 0.46 mV and arming is slowest, so two seeds lead ZCD by only 0.012 and 0.064 ns
+     - serious
+     - the arming path ends in its own output stage, cfd_arm_d2s, whose mirror no longer sits behind a pair in the linear region; shorter cascode gate resistor; Δ a fifth longer (arming mismatch, arming output stage and delay notes)
+     - seeds_arm_lead; arming and arming_sigma rows at every corner; `make arming-seeds` on 60 seeds
+     - closed for the lead: at least 1.43 ns on every seed at every corner (seed 4 at ff_hot). Sigma 0.27, 0.27 and 0.32 mV at tt, ss_cold and ff_hot on the row's 20 seeds; on 60 seeds 0.35, 0.35 and 0.41 mV, so ff_hot stays above the 0.4 mV budget there (pending, arming mismatch note)
+   * - R27
+     - a window budget of rounding and drift alone leaves a seed at the DAC's worst step with +0.035 mV of drift outside a 0.2 mV window, and a seed rounding by −0.0625 mV past two thirds of the shallowest lobe
+     - serious
+     - every residual term takes its share of the window, with the lobe as its negative bound; the adjustment is chosen from the window of the final design
+     - walk window table of the final design; seeds_lobe
+     - open, for the work on walk on trimmed chips
+   * - R28
+     - a residual injected by a step of the VBL source also moves IN − VBL by 4/3 of it and the arming point by about 0.3 ns
+     - serious
+     - the residual is injected through the DAC's own units (code step, RND half step, walk-adjustment unit)
+     - walk window table of the final design
+     - open, for the work on walk on trimmed chips
+   * - R29
+     - the I/gm terms drift by about 19 % from 27 to 85 °C whatever the DAC does, so a load term of 0.15 mV sigma alone drifts with σ 0.029 mV
+     - serious
+     - drift budgeted as the root sum of squares of every term, devices sized from it
+     - drift row on 20 seeds at ss_cold and ff_hot
+     - open, for the work on walk on trimmed chips
+   * - R30
+     - a first-stage gain of 8 with its pole near 400 MHz needs about 2.1 mA, which puts the supply near 5.1 mA
+     - serious
+     - the first stage's gain rises only as far as its pole and the jitter at ff_hot allow; later offsets weigh less by area and flat gains
+     - jitter row at ff_hot; supply row
+     - open, for the work on walk on trimmed chips
+   * - R31
+     - a kept code cleared by TEST low leaves a calibrated chip untrimmed, an exempt kept register is read unreset at power-up with KEEP high, and TEST falling mid-search keeps half a code
+     - serious
+     - a valid flag that KEEP low and a starting search clear and only a completed search sets; CODE takes the kept code only while KEEP and the flag are high
+     - logic bench cases of the calibration mode; Icarus reset test with KEEP
+     - open, for the calibration mode

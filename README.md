@@ -6,60 +6,64 @@ lightpulse-cfd is a constant-fraction timing discriminator channel for a photomu
 IN ──┬── cfd_ladder ─────── DEL ──┐   cfd_testsw shorts both to VBL in test mode
      ├── cfd_divider (0.25) ─ FRAC ┴── cfd_zcc_pre ── cfd_gain x5 ── cfd_d2s ── ZC ─┬─ cfd_delay ── ZCD ─┐
      │                                    ▲ cfd_trimdac                              └───────────────────┤
-     └── cfd_arm_pre (IN - VBL) ── cfd_arm_gain x2 ── cfd_d2s ── ARM ──────────────── cfd_latch ── OUT ◄┘
+     └── cfd_arm_pre (IN - VBL) ── cfd_arm_gain x2 ── cfd_arm_d2s ── ARM ──────────── cfd_latch ── OUT ◄┘
 cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND SDO     cfd_bias -> VBP VBN VBQ
 ```
 
 ## Results
 
-All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit cae7943 with an empty HOME. It took 18.2 minutes on 8 cores and exited 0. The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
+All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit f5904fd with an empty HOME. It took 24.4 minutes on 8 cores. signoff judged the three drawn cells SIGNOFF PASS, and judged signoff/cfd.toml SIGNOFF FAIL only because the pending row of the arming lead had nothing left to hold, which the next commit removes. Every other failure of that run was on the pending list. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
 
 The ladder, the divider and the first stage of the zero-crossing comparator are drawn and simulated from their extraction, with the first stage's parallel fingers merged (layout/merge_parallel.py). Every other block is simulated from its schematic with estimated wire loads. signoff labels a row "on the schematic" while any block of the bench is a schematic, so the figures marked "extracted core" below carry that label in its output.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core | met |
-| time walk, 9 steps after trim | ±300 ps | 109 ps | 29 ps | 141 ps | extracted core | met |
-| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 154 ps | 128 ps | 194 ps | extracted core | met |
+| time walk, 9 steps after trim | ±300 ps | 96 ps | 29 ps | 137 ps | extracted core | met |
+| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 155 ps | 126 ps | 193 ps | extracted core | met |
 | input offset before trim, 30 seeds | σ 1 mV | σ 0.84 mV | | | extracted core | met |
 | first-stage offset alone, 30 seeds | σ 1 mV | σ 0.70 mV | | | extracted first stage | met |
-| residual offset after the search, 20 seeds | ±0.15 mV | −0.016 to +0.060 mV | | | extracted core | met |
-| arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 2.04 to 2.98 mV | | | schematic | met |
-| supply current at a steady baseline | 4.4 mA | 4.28 mA | | | extracted core | met |
+| residual offset after the search, 20 seeds | ±0.15 mV | −0.057 to +0.052 mV | | | extracted core | met |
+| arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 2.00 to 2.94 mV | | | schematic | met |
+| supply current at a steady baseline | 4.4 mA | 4.30 mA | | | extracted core | met |
 | bias start-up, ramp of 100 ns | 2 µs | 0.40 µs | 0.45 µs | 0.17 µs | schematic | met |
-| model against transistors, OUT edge over the nine steps | 80 ps | 30.9 ps | | | model and extracted core | met |
+| model against transistors, OUT edge over the nine steps | 80 ps | 42.2 ps | | | model and extracted core | met |
 | logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model | met |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic | met |
 | routing violations of cfd_trim | 0 | 0 | | | routed layout | met |
-| worst slack, slow corner (ss_100C_1v60), 5 % derate | ≥ 0 | 0.277 ns | | | routed layout | met |
-| worst slack, fast corner (ff_n40C_1v95), 5 % derate | ≥ 0 | 0.120 ns | | | routed layout | met |
+| worst slack, slow corner (ss_100C_1v60), 5 % derate | ≥ 0 | 0.287 ns | | | routed layout | met |
+| worst slack, fast corner (ff_n40C_1v95), 5 % derate | ≥ 0 | 0.125 ns | | | routed layout | met |
 | DRC and LVS of the three drawn cells | clean | clean | | | layout | met |
 
 The project's own rows, on 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and the sweep at the corner:
 
 | Row | Limit | tt, worst seed | ss_cold, worst seed | ff_hot, worst seed | Status |
 |---|---|---|---|---|---|
-| pulse errors | 0 | 0 | 5 (seed 17) | 0 | pending |
-| walk | ±300 ps | 240 ps (seed 9) | 192 ps (seed 13); no walk on seed 17 | 485 ps (seed 3); 7 of 20 over 300 ps | pending |
-| arming lead at 5 mV | ≥ 0.3 ns | 3.39 ns (seed 2) | 5.82 ns (seed 2) | 0.012 ns (seed 4); 2 of 20 under 0.3 ns | pending |
-| ZC low before the 5 mV crossing | ≥ 0.5 ns | 4.09 ns (seed 15) | 3.61 ns (seed 1) | 1.54 ns (seed 3) | met |
-| residual at the corner | ±0.15 mV | −0.016 to +0.060 mV | −0.068 to +0.055 mV | −0.142 to +0.107 mV | met |
-| arming release below the baseline | ≥ 0.5 mV | 1.53 mV (seed 11) | 1.47 mV (seed 14) | 1.34 mV (seed 15) | met |
+| pulse errors | 0 | 0 | 0 | 0 | met |
+| walk | ±300 ps | 240 ps (seed 18) | 220 ps (seed 4) | 541 ps (seed 19); 6 of 20 over 300 ps | pending |
+| arming lead at 5 mV | ≥ 0.3 ns | 3.58 ns (seed 2) | 6.57 ns (seed 2) | 1.43 ns (seed 4) | met |
+| ZC low before the 5 mV crossing | ≥ 0.5 ns | 3.50 ns (seed 20) | 3.64 ns (seed 4) | 2.48 ns (seed 15) | met |
+| residual at the corner | ±0.15 mV | −0.057 to +0.052 mV | −0.079 to +0.077 mV | −0.094 to +0.127 mV | met |
+| mean residual at tt, where the search runs | ±0.005 mV | −0.0011 mV | | | met |
+| arming threshold sigma in pulse terms | 0.4 mV | 0.268 mV | 0.267 mV | 0.316 mV | met |
+| arming release below the baseline | ≥ 0.5 mV | 1.48 mV (seed 1) | 1.42 mV (seed 1) | 1.39 mV (seed 1) | met |
 | start-up of the constant-gm reference | 2 µs | 0.53 µs | 0.68 µs | 0.42 µs | met |
 | pulse errors with seeded noise on the baseline, nominal chip | 0 | 0 | 0 | 0 | met |
-| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 4.05 ns | | | met |
-| seeded chips within 0.094 mV after the search, 50 µV rms at the comparator model | ≥ 95 % | 97 % of 400 | | | met |
+| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 4.61 ns | | | met |
+| seeded chips within 0.094 mV after the search, 50 µV rms at the comparator model | ≥ 95 % | 96.5 % of 400 | | | met |
 
-The seeds rows that stay unmet after three recorded attempts are in signoff/pending with their best figures, and doc/notes/seeds.md gives the attempts and the causes. The trim DAC's code step is 0.094 mV at tt (the model bench's fit of the DAC ramps), so it spans −3.0 to +2.9 mV against the specification's ±4 mV, which is listed in signoff/pending too. The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL at ss_cold (4.49 ns) lies past the 4.0 ns of the project's stretch row.
+The walk on the seeds at ff_hot stays unmet after three recorded attempts and stands in signoff/pending with its best figure; doc/notes/seeds.md gives the attempts and the causes. The arming bench on 60 seeds (`make arming-seeds`, outside CI) gives a threshold sigma of 0.353, 0.353 and 0.409 mV at tt, ss_cold and ff_hot, so ff_hot lies just above the 0.4 mV of the arming budget there, which signoff/pending lists too (arming mismatch note). The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL at ss_cold (4.48 ns) lies past the 4.0 ns of the project's stretch row.
 
-The jitter bench now carries the arming comparator on IN and VBL as the channel does (jitter note). It gives σv of 40.2, 33.9 and 49.1 µV and a slope of 0.261, 0.265 and 0.254 mV/ns at 5 mV (tt, ss_cold, ff_hot). On the nominal chip the channel bench gives a pin fraction of 0.57, 0.59 and 0.55, a crossing of FRAC − DEL at 3.95, 4.49 and 3.49 ns, a fixed delay of 6.34, 8.49 and 4.88 ns, an arming lead of 3.97, 6.77 and 1.35 ns, 627, 866 and 363 mV across the first-stage pair, and code 32 at each corner. The logic bench's search takes 29 cycles, with bits 1 and 0 decided by a majority of three samples (search noise note), and the benches raise TEST 2 µs after the supply ramp (search start note). The flow bench routes cfd_trim in 154 cells on a 58.8 µm square die.
+The trim DAC steps 0.1251 mV at tt (the model bench's fit of the DAC ramps), so it spans −3.88 to +4.00 mV (trim span note). The trim and offset benches ramp the balance up and down and take the mean of both edges, which removes the 0.009 mV that a rising ramp alone reads late (ramp error note). The search shows no bias of its own (search bias note). It takes 37 cycles, with bits 1 and 0 decided by a majority of five samples and bits 3 and 2 by a majority of three (search noise note), and the benches raise TEST 2 µs after the supply ramp (search start note). The flow bench routes cfd_trim in 155 cells on a 64.3 µm square die.
 
-The walk curve at tt on the nominal chip, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of 13.397 ns):
+The jitter bench carries the arming comparator on IN and VBL as the channel does (jitter note). It gives σv of 40.5, 33.4 and 49.1 µV and a slope of 0.261, 0.265 and 0.254 mV/ns at 5 mV (tt, ss_cold, ff_hot). On the nominal chip the channel bench gives a pin fraction of 0.57, 0.59 and 0.55, a crossing of FRAC − DEL at 3.95, 4.48 and 3.50 ns, a fixed delay of 7.39, 9.86 and 5.69 ns, an arming lead of 4.51, 7.45 and 2.01 ns, 624, 864 and 360 mV across the first-stage pair, and code 32 at each corner.
+
+The walk curve at tt on the nominal chip, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of 14.459 ns):
 
 | Amplitude | 5 mV | 8.89 | 15.8 | 28.1 | 50 | 88.9 | 158 | 281 | 500 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| delay (ns) | 13.494 | 13.460 | 13.440 | 13.418 | 13.401 | 13.378 | 13.361 | 13.337 | 13.288 |
-| walk (ps) | +96 | +62 | +43 | +21 | +4 | −19 | −37 | −61 | −109 |
+| delay (ns) | 14.550 | 14.519 | 14.497 | 14.473 | 14.456 | 14.437 | 14.423 | 14.412 | 14.363 |
+| walk (ps) | +91 | +60 | +38 | +14 | −3 | −22 | −36 | −47 | −96 |
 
 ## Layout
 
@@ -101,6 +105,7 @@ make logic          # the logic bench and the reset test
 make flow           # cfd_trim through the stock OpenROAD flow into build/flow
 make model-walk     # long record: the model's walk curve at 200 amplitudes at each corner, build/model/walk_CORNER.csv
 make model-jitter   # long record: the jitter estimate against amplitude at each corner, build/model/jitter_CORNER.csv
+make arming-seeds   # the arming bench on 60 seeds at each corner (SEEDS=N, SEED=N), outside CI
 make pictures       # the layout pictures in doc/layout
 ```
 
@@ -112,7 +117,7 @@ The two long records run the model bench and the jitter bench at each corner and
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the twelve leaf cells as xschem schematics |
+| xschem/ | the thirteen leaf cells as xschem schematics |
 | spice/ | the SPICE levels cfd_shaper, cfd_zcc, cfd_arm, cfd_channel and the co-simulated logic |
 | rtl/ | cfd_trim in SystemVerilog and its d_cosim wrapper |
 | model/ | the Verilog-A model, one module a block, and the subcircuit that joins them |

@@ -4,11 +4,11 @@ lightpulse-cfd is one constant-fraction timing discriminator channel for the rea
 
 ## Operation
 
-The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referred to VBL and DEL the pulse through an eight-section ladder. It crosses zero 3.95 ns after the pulse starts at tt (3.49 ns at ff_hot, 4.49 ns at ss_cold), at any amplitude. The zero-crossing comparator (a resistor-loaded first stage, five gain stages and a differential-to-single-ended stage) turns the crossing into a rising ZC. The arming comparator rises on ARM when the input is about 2.5 mV below the baseline in pulse terms, with about 0.55 mV of hysteresis. ZC delayed by a fixed rising-edge delay Δ (6.3 ns at tt) gives ZCD. The latch sets OUT when ARM_D, ZC and ZCD are all high, so a slow arming decision at 5 mV still comes before the timing edge, and OUT falls when ARM falls at the end of the pulse.
+The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referred to VBL and DEL the pulse through an eight-section ladder. It crosses zero 3.95 ns after the pulse starts at tt (3.49 ns at ff_hot, 4.49 ns at ss_cold), at any amplitude. The zero-crossing comparator (a resistor-loaded first stage, five gain stages and a differential-to-single-ended stage) turns the crossing into a rising ZC. The arming comparator rises on ARM when the input is about 2.4 mV below the baseline in pulse terms, with about 0.55 mV of hysteresis. ZC delayed by a fixed rising-edge delay Δ (7.4 ns at tt) gives ZCD. The latch sets OUT when ARM_D, ZC and ZCD are all high, so a slow arming decision at 5 mV still comes before the timing edge, and OUT falls when ARM falls at the end of the pulse.
 
 ### Test mode and trim
 
-TEST high shorts FRAC and DEL to VBL, clears the latch and starts the search after a two-stage synchroniser. The trim DAC adds (c − 32) code steps to the comparator balance, with a step of 0.094 mV at the input at tt, so code 32 is untrimmed. The MSB trial is held from the moment TEST rises. Bits 5 to 2 are decided by one ZC sample each and bits 1 and 0 by a majority of three, and RND shifts every comparison by half a step so that the search ends on the nearest code. A start bit and the code, MSB first, follow on SDO, 29 CLK cycles (2.9 µs) after TEST rises. CODE holds the found code while TEST stays high. TEST low resets the logic asynchronously and selects TRIM[5:0].
+TEST high shorts FRAC and DEL to VBL, clears the latch and starts the search after a two-stage synchroniser. The trim DAC adds (c − 32) code steps to the comparator balance, with a step of 0.125 mV at the input at tt, so code 32 is untrimmed and the DAC spans −3.88 to +4.00 mV. The MSB trial is held from the moment TEST rises. Bits 5 and 4 are decided by one ZC sample each, bits 3 and 2 by a majority of three and bits 1 and 0 by a majority of five, and RND shifts every comparison by half a step so that the search ends on the nearest code. A start bit and the code, MSB first, follow on SDO, and the sequence ends 37 CLK cycles (3.7 µs) after TEST rises. CODE holds the found code while TEST stays high. TEST low resets the logic asynchronously and selects TRIM[5:0].
 
 The references need up to 2 µs after the supply ramp to settle, so the tester must raise TEST at least 2 µs after VDD is in range. The benches raise it 2 µs after a ramp of 100 ns.
 
@@ -27,37 +27,39 @@ The references need up to 2 µs after the supply ramp to settle, so the tester m
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit cae7943 with an empty HOME. signoff judged signoff/cfd.toml SIGNOFF OPEN there, where everything that failed is listed in signoff/pending, and the three drawn cells SIGNOFF PASS. Nothing here is signed off. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit f5904fd with an empty HOME. The three drawn cells were SIGNOFF PASS there. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core |
-| time walk, nine steps after trim | ±300 ps | 109 ps | 29 ps | 141 ps | extracted core |
-| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 154 ps | 128 ps | 194 ps | extracted core |
-| supply current at a steady baseline | 4.4 mA | 4.28 mA | | | extracted core |
+| time walk, nine steps after trim | ±300 ps | 96 ps | 29 ps | 137 ps | extracted core |
+| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 155 ps | 126 ps | 193 ps | extracted core |
+| supply current at a steady baseline | 4.4 mA | 4.30 mA | | | extracted core |
 | bias start-up after a 100 ns ramp, ΔV/R and constant-gm loops | 2 µs | 0.40, 0.53 µs | 0.45, 0.68 µs | 0.17, 0.42 µs | schematic |
-| arming threshold, nominal chip, in pulse terms | 1 to 4 mV | 2.46 mV | 2.47 mV | 2.55 mV | schematic |
-| model against transistors, OUT edge over the nine steps | 80 ps | 31 ps | | | model and extracted core |
+| arming threshold, nominal chip, in pulse terms | 1 to 4 mV | 2.41 mV | 2.40 mV | 2.39 mV | schematic |
+| model against transistors, OUT edge over the nine steps | 80 ps | 42 ps | | | model and extracted core |
 | logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic |
-| seeded chips within 0.094 mV, 50 µV rms comparator noise, 400 chips | ≥ 95 % | 97 % | | | logic and comparator model |
+| seeded chips within 0.094 mV, 50 µV rms comparator noise, 400 chips | ≥ 95 % | 96.5 % | | | logic and comparator model |
 | routing violations of cfd_trim | 0 | 0 | | | routed layout |
-| worst slack, slow and fast Liberty, 5 % derate | ≥ 0 | 0.277 ns (slow), 0.120 ns (fast) | | | routed layout |
+| worst slack, slow and fast Liberty, 5 % derate | ≥ 0 | 0.287 ns (slow), 0.125 ns (fast) | | | routed layout |
 
 On 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and the sweep at the corner, the worst seed gives:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.84 mV | | | extracted core |
-| residual offset at the corner | ±0.15 mV | −0.016 to +0.060 mV | −0.068 to +0.055 mV | −0.142 to +0.107 mV | extracted core |
-| arming threshold in pulse terms | 1 to 4 mV | 2.04 to 2.98 mV | 2.06 to 2.94 mV | 1.86 to 3.40 mV | schematic |
-| arming release below the baseline | ≥ 0.5 mV | 1.53 mV | 1.47 mV | 1.34 mV | schematic |
-| pulse errors | 0 | 0 | 5 (seed 17) | 0 | extracted core |
-| walk | ±300 ps | 240 ps | 192 ps, none on seed 17 | 485 ps, 7 of 20 over 300 ps | extracted core |
-| arming lead at 5 mV | ≥ 0.3 ns | 3.39 ns | 5.82 ns | 0.012 ns (seed 4), 0.064 ns (seed 11) | extracted core |
-| ZC low before the 5 mV crossing | ≥ 0.5 ns | 4.09 ns | 3.61 ns | 1.54 ns | extracted core |
+| residual offset at the corner | ±0.15 mV | −0.057 to +0.052 mV | −0.079 to +0.077 mV | −0.094 to +0.127 mV | extracted core |
+| mean residual over the seeds | ±0.005 mV | −0.0011 mV | | | extracted core |
+| arming threshold in pulse terms | 1 to 4 mV | 2.00 to 2.94 mV | 1.99 to 2.92 mV | 1.88 to 2.89 mV | schematic |
+| arming threshold sigma in pulse terms | 0.4 mV | 0.268 mV | 0.267 mV | 0.316 mV | schematic |
+| arming release below the baseline | ≥ 0.5 mV | 1.48 mV | 1.42 mV | 1.39 mV | schematic |
+| pulse errors | 0 | 0 | 0 | 0 | extracted core |
+| walk | ±300 ps | 240 ps | 220 ps | 541 ps, 6 of 20 over 300 ps | extracted core |
+| arming lead at 5 mV | ≥ 0.3 ns | 3.58 ns | 6.57 ns | 1.43 ns | extracted core |
+| ZC low before the 5 mV crossing | ≥ 0.5 ns | 3.50 ns | 3.64 ns | 2.48 ns | extracted core |
 
-The offset row and the threshold and residual rows at tt are the specification's. The others are the project's rows for real chips. The pulse errors, the walk and the arming lead on the seeds are not met and stand in signoff/pending, with the attempts in the seeds note. The specification's trim span of ±4 mV is not met either: with a step of 0.094 mV the DAC spans −3.0 to +2.9 mV at tt, which holds 3.5 σ of the offset.
+The offset row and the threshold and residual rows at tt are the specification's. The others are the project's rows for real chips. The walk on the seeds at ff_hot is not met and stands in signoff/pending, with the attempts in the seeds note. Six seeds keep a positive residual at ff_hot that moves their 5 mV edge late. On 60 seeds (`make arming-seeds`) the arming threshold sigma is 0.353, 0.353 and 0.409 mV, so ff_hot lies just above the 0.4 mV of the arming budget there (arming mismatch note).
 
 The walk within 150 ps (stretch) is met on the nominal chip at every corner. The jitter within 150 ps (stretch) is missed at tt and ff_hot.
 
@@ -100,7 +102,7 @@ The fit at ff_hot misses 80 ps, mostly at 500 mV, where the model's gain stages 
 | cfd_ladder | 297 × 41 µm |
 | cfd_divider | 59 × 41 µm |
 | cfd_zcc_pre | 78 × 127 µm |
-| cfd_trim (routed, sky130hd) | 58.8 × 58.8 µm, 154 standard cells |
+| cfd_trim (routed, sky130hd) | 64.3 × 64.3 µm, 155 standard cells |
 
 ![cfd_ladder](layout/cfd_ladder.png)
 ![cfd_divider](layout/cfd_divider.png)

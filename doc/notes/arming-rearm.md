@@ -30,7 +30,7 @@ Note that the arming bench's sample 17 is a different draw of the comparator. Th
 
 ## Fix
 
-The capacitors are now 8.66 × 8.66 µm, 0.15 pF (0.17 pF at the high corner). The cells keep their instance order, so every seed draws the same chip as before. On seed 17 at ss_cold:
+The first fix drew the capacitors at 8.66 × 8.66 µm, 0.15 pF (0.17 pF at the high corner), in commit f87e7bd. The design now draws them at 7.4 × 7.4 µm, about 0.11 pF, where the ring has no second lobe, together with the arming path's own output stage and a longer fixed delay that win the speed back (ringing, arming output stage and delay notes). The cells keep their instance order, so every seed draws the same chip as before. On seed 17 at ss_cold:
 
 | Capacitor | Second lobe at a3 | ARM falls | Re-arm | ARM at 5 mV |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ At 0.15 pF the second lobe is 18 % of what seed 17 needs to re-arm. The ring gro
 
 ## Results
 
-With the 0.15 pF capacitors, on the schematic of the arming comparator and the extracted ladder, divider and first stage:
+With the 0.15 pF capacitors of commit f87e7bd, on the schematic of the arming comparator and the extracted ladder, divider and first stage:
 
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|

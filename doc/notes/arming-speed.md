@@ -17,7 +17,7 @@ The pair's drains carry about 3 pF a side, and the 300 µm² gain stage behind t
 ## Fix
 
 - The pair's drains go to the outputs through lvt cascodes (W=400 L=0.35) whose gate sits at about 0.49 V from one VBP unit into res_high_po. The drain capacitance then sees about 440 Ω instead of the 2 kΩ load.
-- Each input of cfd_arm_gain is tied to the output that moves with it by a 0.15 pF MIM capacitor, which cancels most of the Miller load that the stage puts on the preamplifier.
+- Each input of cfd_arm_gain is tied to the output that moves with it by a MIM capacitor. The pair's own gate-drain capacitance is only its overlap (about 12 fF), so the capacitor gives positive feedback that speeds the preamplifier's output node. It was drawn at 0.22 pF, which made the chain ring after large pulses, and is now 0.11 pF (re-arm and ringing notes).
 - The first pole is now 117 MHz at tt and 118 MHz at ff_hot, with a gain of 7.7 and 7.3.
 - The pair, the gain-stage pairs and the sinks were later drawn as one instance a side each. The kit scales their threshold mismatch by the whole area, so the statistics are those of the separate units, and the channel deck runs in half the time.
 

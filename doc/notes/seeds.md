@@ -9,8 +9,9 @@ The seeds bench is the channel deck on 20 mismatch seeds at each corner. The sea
 | 1 | first cut, search at each corner's own temperature (review runs) | 6 of 20 seeds fail: 5 miss the 5 mV pulse, one walks 436 ps; others up to 234 ps | | 8 of 12 seeds fail; one walks 382 ps |
 | 2 | constant-gm first-stage tail, first-stage loads at 350 Ω, search at 27 °C and 1.8 V, first-cut arming | of 9 seeds, 4 miss the 5 mV pulse and one walks 1503 ps with the lead at −1.59 ns; others 31 to 203 ps | | |
 | 3 | arming redesigned in pulse terms, Δ for the slower arming, extracted ladder, divider and first stage | every seed met: walk 82 to 240 ps, lead 3.4 to 4.9 ns, lobe 4.1 to 7.0 ns | seed 17 gives a second OUT pulse after each of the five largest pulses; the others walk 23 to 192 ps | walk up to 485 ps (seed 3) and 352 ps (seed 2), lead down to 0.007 ns (seed 4) |
+| 4 | code step 0.125 mV, arming output stage of its own, neutralization capacitors at 0.11 pF, Δ a fifth longer | every seed met: walk 33 to 240 ps, lead at least 3.58 ns, lobe at least 3.50 ns | every seed met: walk 39 to 220 ps, lead at least 6.57 ns, lobe at least 3.64 ns | no pulse errors, lead at least 1.43 ns (seed 4), lobe at least 2.48 ns; 6 seeds walk 329 to 541 ps (seed 19) |
 
-Attempt 2 was stopped after 9 seeds at tt, because the arming comparator was still the first cut's. The figures of attempt 3 come from `signoff sim signoff/cfd.toml seeds --corner tt,ss_cold,ff_hot` on the extracted core, and the whole signoff run named in the README repeats them.
+Attempt 2 was stopped after 9 seeds at tt, because the arming comparator was still the first cut's. The figures of attempt 3 come from `signoff sim signoff/cfd.toml seeds --corner tt,ss_cold,ff_hot` on the extracted core and the whole signoff run of commit cae7943. Those of attempt 4 come from the whole signoff run named in the README.
 
 ## Seed 17 at ss_cold
 
@@ -18,7 +19,7 @@ After the 500 mV pulse ARM fell 34.9 ns after the pulse start, when IN was back 
 
 The stage outputs of the arming comparator show a damped ring with a period of 14 ns (72 MHz) and an envelope time constant near 12 ns. Taken from their settled values, a1p − a1n of cfd_arm_pre swings to −21.2 mV at 35.1 ns, +9.0 mV at 42.1 ns and −5.1 mV at 49.3 ns, and the second lobe grows to +49.6 mV at a2 (43.9 ns) and +191 mV at a3 (44.8 ns), where cfd_d2s trips. The second lobe is about 1.2 mV at the pins, and seed 17's threshold in the channel is only 1.22 mV at the pins (1.77 mV in pulse terms, release 1.21 mV, read with the arming bench's ramp on the channel deck of that seed). Seed 1 rings with a second lobe of +6.2 mV at a1 against a threshold of 2.67 mV in pulse terms and stays low. VBP and VBQ move by under 2 mV, and with both held by ideal sources the re-arm came at the same time, so the shared bias is not the path.
 
-The ring comes from the cross-coupled capacitors of cfd_arm_gain, which were 0.22 pF against a gate-drain capacitance of about 12 fF and so acted as positive feedback (re-arm note). At 0.15 pF the second lobe at a3 falls to +34 mV, seed 17 gives no pulse error, and arming at 5 mV is about 0.2 ns slower.
+The ring comes from the cross-coupled capacitors of cfd_arm_gain, which were 0.22 pF against a gate-drain capacitance of about 12 fF and so acted as positive feedback (re-arm note). At 0.15 pF the second lobe at a3 falls to +34 mV, seed 17 gives no pulse error, and arming at 5 mV is about 0.2 ns slower. The design now draws them at 0.11 pF, where the ring has no second lobe (ringing note), and the arming output stage and the longer fixed delay of attempt 4 win the speed back. In the README's run seed 17 gives one OUT pulse per input pulse, and after the 500 mV pulse ARM_D falls 36.5 ns after its start and stays low.
 
 | Seeds at ss_cold, 0.15 pF | Pulse errors | Walk | Arming lead | Lobe |
 |---|---|---|---|---|
@@ -31,4 +32,6 @@ The waveforms come from copies of sample 17 and sample 1 of `signoff sim signoff
 
 ## Walk and lead at ff_hot
 
-On the nominal chip the comparator's dispersion at ff_hot is 141 ps. A seed's residual r then moves the 5 mV edge by about r/K, and the residual at ff_hot spreads with σ 0.069 mV on the extracted core (−0.142 to +0.107 mV), against the 0.06 mV that ±300 ps leaves. Seed 3 crosses early: ZC idles high, falls only 3.8 ns into the 5 mV pulse and rises again at 5.3 ns, so its residual sits near the bottom of the 0.25 mV lobe and the 5 mV edge comes 0.5 ns before the others. On seed 4 ZC idles low and rises at 6.2 ns, but ARM_D rises at 11.0 ns, together with ZCD, because that seed's arming threshold is high. The lead falls on seeds whose arming threshold is high, because the arming comparator at ff_hot has the widest spread (σ 0.46 mV) and is slowest there (9.4 ns to ARM at 5 mV). Both need a smaller residual drift behind the first stage (residual drift note) and a faster arming path, and stay open.
+In attempt 3 the lead fell on seeds whose arming threshold is high, because the arming comparator at ff_hot had the widest spread (σ 0.46 mV) and was slowest there (9.4 ns to ARM at 5 mV). On seed 4 ZC idled low and rose at 6.2 ns, but ARM_D rose at 11.0 ns, together with ZCD. With the arming output stage the spread at ff_hot is σ 0.32 mV on the arming bench's 20 seeds, and with Δ a fifth longer (5.4 to 6.3 ns at ff_hot) seed 4 now leads by 1.43 ns. In the README's run ARM_D rises 10.1 ns into its 5 mV pulse and ZCD 11.6 ns.
+
+The walk at ff_hot still misses on six seeds. On the nominal chip the comparator's dispersion at ff_hot is 137 ps, and a seed's residual r moves the 5 mV edge by about r/K. All six keep a positive residual at ff_hot (trim span note), and the worst, seed 19, keeps +0.127 mV and walks 541 ps. Its ZC idles low and rises about 0.7 ns later into the 5 mV pulse than on seed 4, while ARM_D leads ZCD by 3.4 ns, so the residual and not the arming sets that edge. The residual at a corner and the comparator's dispersion belong to the work on walk on trimmed chips (architecture, section Walk on trimmed chips), and the row stays pending.

@@ -56,7 +56,7 @@ The logic bench's noisy chips see 50 µV rms against the larger step, and its ro
 | 3 on every bit | 12 | 95.1 % | 0.08 % |
 | 7, 7, 3 | 14 | 96.9 % | 0.16 % |
 
-Each added sample costs one cycle of the search window. The logic is unchanged here.
+Each added sample costs one cycle of the search window. The search now takes majorities of five in bits 1 and 0 and of three in bits 3 and 2, 37 cycles (search noise note).
 
 ## Runs
 
