@@ -12,7 +12,7 @@ cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND SDO     cfd_bia
 
 ## Results
 
-All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit f5904fd with an empty HOME. It took 24.4 minutes on 8 cores. signoff judged the three drawn cells SIGNOFF PASS, and judged signoff/cfd.toml SIGNOFF FAIL only because the pending row of the arming lead had nothing left to hold, which the next commit removes. Every other failure of that run was on the pending list. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
+All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit f5904fd with an empty HOME, in 24.4 minutes on 8 cores. A second `.ci/run` in a fresh clone of c5bca5b, whose pending list no longer holds the arming lead, exited 0 in 24.2 minutes with the same figures in every row. It ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
 
 The ladder, the divider and the first stage of the zero-crossing comparator are drawn and simulated from their extraction, with the first stage's parallel fingers merged (layout/merge_parallel.py). Every other block is simulated from its schematic with estimated wire loads. signoff labels a row "on the schematic" while any block of the bench is a schematic, so the figures marked "extracted core" below carry that label in its output.
 
