@@ -4,6 +4,8 @@
 * the settling time that the start-up rows allow, as a tester must wait after power-up.
 .param search=1 vsup=1.8 test_on=2.1u test_off=6.0u ttrim=350n
 .param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
+* the search analysis ends 50 ns before TEST falls, when the tester holds the code
+.csparam tsearch={test_off-50n}
 .csparam vcorner={vdd}
 .include bench/cfd_tester.spice
 

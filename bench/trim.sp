@@ -38,7 +38,7 @@ set corner_supply = "$&corner_vdd"
 
 * SEARCH AT 27 C AND 1.8 V
 option temp=27
-tran 2n 5.95u 0 5n
+tran 2n $&tsearch 0 5n
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let code = 0
