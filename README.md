@@ -53,7 +53,7 @@ The project's own rows, on 20 mismatch seeds at each corner, with the code found
 | model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 4.61 ns | | | met |
 | seeded chips within 0.094 mV after the search, 50 µV rms at the comparator model | ≥ 95 % | 96.5 % of 400 | | | met |
 
-The row arming_corners, which holds every seed's arming threshold within 1 to 4 mV at every corner, was added after that run, and its figures come from the arming bench runs of that run. A `signoff sim` of the arming bench at the three corners on 20 seeds after the row was added gave the same range. The walk on the seeds at ff_hot stays unmet after three recorded attempts and stands in signoff/pending with its best figure; doc/notes/seeds.md gives the attempts and the causes. The arming bench on 60 seeds (`make arming-seeds`, outside CI) gives a threshold sigma of 0.353, 0.353 and 0.409 mV at tt, ss_cold and ff_hot, so ff_hot lies just above the 0.4 mV of the arming budget there, which signoff/pending lists too (arming mismatch note). The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL at ss_cold (4.48 ns) lies past the 4.0 ns of the project's stretch row.
+The row arming_corners, which holds every seed's arming threshold within 1 to 4 mV at every corner, was added after those runs. A third `.ci/run` in a fresh clone of 11ef149, which adds it, exited 0 in 24.0 minutes with that row met and every other figure the same. The walk on the seeds at ff_hot stays unmet after three recorded attempts and stands in signoff/pending with its best figure; doc/notes/seeds.md gives the attempts and the causes. The arming bench on 60 seeds (`make arming-seeds`, outside CI) gives a threshold sigma of 0.353, 0.353 and 0.409 mV at tt, ss_cold and ff_hot, so ff_hot lies just above the 0.4 mV of the arming budget there, which signoff/pending lists too (arming mismatch note). The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL at ss_cold (4.48 ns) lies past the 4.0 ns of the project's stretch row.
 
 The trim DAC steps 0.1251 mV at tt (the model bench's fit of the DAC ramps), so it spans −3.88 to +4.00 mV (trim span note). The trim and offset benches ramp the balance up and down and take the mean of both edges, which removes the 0.009 mV that a rising ramp alone reads late (ramp error note). The search shows no bias of its own (search bias note). It takes 37 cycles, with bits 1 and 0 decided by a majority of five samples and bits 3 and 2 by a majority of three (search noise note), and the benches raise TEST 2 µs after the supply ramp (search start note). The flow bench routes cfd_trim in 155 cells on a 64.3 µm square die.
 
