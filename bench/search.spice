@@ -1,8 +1,9 @@
 * Supply, test clock, TEST, fused code and tester for a search at 27 C and 1.8 V followed
 * by a second analysis at the corner. The tester reads the code from SDO onto its own pins,
-* and the bench fuses it onto TRIM through b5 to b0. TEST rises 2 us after the supply ramp,
-* the settling time that the start-up rows allow, as a tester must wait after power-up.
-.param search=1 vsup=1.8 test_on=2.1u test_off=6.0u ttrim=350n
+* and the bench fuses it onto TRIM through b5 to b0. A tester waits the 2 us that the start-up
+* rows allow after power-up, so the search starts from the settled operating point and
+* TEST rises at 0.2 us. CLK stops in the second analysis once the code is fused.
+.param search=1 vsup=1.8 test_on=0.2u test_off=4.1u ttrim=350n tclock=5n
 .param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 * the search analysis ends 50 ns before TEST falls, when the tester holds the code
 .csparam tsearch={test_off-50n}
@@ -10,12 +11,11 @@
 .include bench/cfd_tester.spice
 
 * SUPPLY
-* The search starts from a supply ramp, the sweep from the settled operating point.
-Vsup vsup 0 pwl(0 {vsup*(1-search)} 100n {vsup})
+Vsup vsup 0 {vsup}
 Rsup vsup vdd 1
 
 * TEST CLOCK AND MODE
-Vclk sclk 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
+Vclk sclk 0 pulse(0 {vdd} {tclock} 1n 1n 49n 100n)
 Rclk sclk clk 50
 Vtest stest 0 pwl(0 0 {test_on} 0 {test_on+1n} {vdd} {test_off} {vdd} {test_off+1n} 0)
 Rtest stest test 50

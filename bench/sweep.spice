@@ -1,9 +1,13 @@
 * Two analyses of one circuit, so the mismatch draw is the same in both. The search runs
 * at 27 C and 1.8 V with a coarse step and the input at the baseline, as the tester does it,
-* and the code that the tester reads from SDO goes onto TRIM. The sweep then runs at
-* the corner's temperature and supply at 100 ps: TEST resets the latch, 0.4 us of steady
-* baseline, and nine pulses 200 ns apart, smallest after largest.
-.param tp=100u spacing=200n
+* and the code that the tester reads from SDO goes onto TRIM. The sweep then runs at the
+* corner's temperature and supply at 100 ps: the code goes onto TRIM, TEST resets the latch,
+* the baseline stays steady, and nine pulses follow spacing apart from first on, smallest
+* after largest. The deck sets first and spacing and puts its own source Vnoise between sbl
+* and nbl.
+.param tp=100u
+.csparam sweep_first={first}
+.csparam tsweep={first+9*spacing}
 .options num_threads=1
 .include spice/cfd_shaper.spice
 .include spice/cfd_zcc.spice
@@ -26,9 +30,6 @@ Vp7 s8 s7 pwl(0 0 {tp+7*spacing} 0 {tp+7*spacing+5n} -88.91m {tp+7*spacing+20n} 
 Vp8 s9 s8 pwl(0 0 {tp+8*spacing} 0 {tp+8*spacing+5n} -50.00m {tp+8*spacing+20n} 0)
 Rin s9 in 50
 Vbl sbl 0 0.6
-* The samples start 0.37 ns off the 1 ns grid of the other sources: coincident breakpoints
-* stopped the run with a time step too small. The search runs without them.
-Vnoise sbl nbl trrandom(1 1n 0.37n {vbl_noise*(1-search)} 0)
 Rbl nbl vbl 50
 
 * CHANNEL
@@ -68,12 +69,14 @@ set found = "$&code"
 * SWEEP AT THE CORNER
 alterparam search = 0
 alterparam vsup = $corner_supply
-alterparam tp = 0.8u
-alterparam test_on = 200n
-alterparam test_off = 300n
+alterparam tp = $&sweep_first
+alterparam ttrim = 20n
+alterparam test_on = 50n
+alterparam test_off = 100n
+alterparam tclock = 10u
 reset
 option temp=$corner_temp
-tran 100p 2.6u 0 100p
+tran 100p $&tsweep 0 100p
 let out = v(out)
 let zc = v(xdut.zc)
 let zcd = v(xdut.zcd)

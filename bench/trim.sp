@@ -56,10 +56,10 @@ end
 set found = "$&code"
 
 * RESIDUAL AT THE CORNER
-alterparam search = 0
 alterparam vsup = $corner_supply
 alterparam test_on = 200n
 alterparam test_off = 300n
+alterparam tclock = 10u
 alterparam tramp = 0.4u
 reset
 option temp=$corner_temp

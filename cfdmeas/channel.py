@@ -152,15 +152,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="cfdmeas.channel")
     parser.add_argument("--first", type=seconds, required=True, help="start of the first pulse (s)")
     parser.add_argument("--baseline", type=seconds_pair, required=True, help="steady baseline window T1,T2 (s)")
+    parser.add_argument("--spacing", type=seconds, default=SPACING, help="pulse spacing (s)")
     args = parser.parse_args(argv)
+    spacing = args.spacing
 
     threshold = supply_voltage() / 2
     data = read_table(data_file("channel"), ["out", "zc", "zcd", "armd", "frac", "del", "pin"])
     t = data["time"]
-    starts = pulse_starts(args.first)
+    starts = pulse_starts(args.first, spacing)
 
     # PULSE WINDOWS
-    timing = pulse_timing(t, data["out"], threshold, starts, args.baseline)
+    timing = pulse_timing(t, data["out"], threshold, starts, args.baseline, spacing)
     emit("pulse_errors", timing.errors)
     emit("walk_ps", timing.walk, 1e12, reason=walk_reason(timing))
     for k in range(STEPS):
@@ -170,15 +172,15 @@ def main(argv=None):
 
     # SMALLEST PULSE
     start = starts[SMALLEST]
-    emit("crossing_ns", crossing_time(t, data["frac"], data["del"], start), 1e9,
+    emit("crossing_ns", crossing_time(t, data["frac"], data["del"], start, spacing), 1e9,
          reason="FRAC - DEL has no rising zero crossing after its minimum")
-    emit("arm_lead_ns", arm_lead(t, data["zcd"], data["armd"], threshold, start), 1e9,
+    emit("arm_lead_ns", arm_lead(t, data["zcd"], data["armd"], threshold, start, spacing), 1e9,
          reason="ZCD or ARM_D does not rise after the 5 mV pulse")
-    emit("delta_ns", zcd_delay(t, data["zc"], data["zcd"], threshold, start), 1e9,
+    emit("delta_ns", zcd_delay(t, data["zc"], data["zcd"], threshold, start, spacing), 1e9,
          reason="ZCD does not rise after a ZC rise in the 5 mV window")
-    emit("lobe_ns", lobe_time(t, data["zc"], data["out"], threshold, start), 1e9,
+    emit("lobe_ns", lobe_time(t, data["zc"], data["out"], threshold, start, spacing), 1e9,
          reason="OUT does not rise after the 5 mV pulse")
-    emit("pin_fraction", pin_fraction(t, data["pin"], start, amplitude_mv(0) * 1e-3))
+    emit("pin_fraction", pin_fraction(t, data["pin"], start, amplitude_mv(0) * 1e-3, spacing))
     return 0
 
 

@@ -21,8 +21,8 @@ def logic(edges, width=20e-9, end=END):
     return np.array(times), np.array(values)
 
 
-def out_edges(delays_by_k, first=FIRST):
-    starts = pulse_starts(first)
+def out_edges(delays_by_k, first=FIRST, spacing=SPACING):
+    starts = pulse_starts(first, spacing)
     return [starts[window] + delays_by_k[k] for window, k in enumerate(RUN_ORDER)]
 
 

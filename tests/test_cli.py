@@ -8,7 +8,7 @@ import pytest
 from synthetic import BASELINE, END, FIRST, VDD, logic, out_edges, pulse
 
 from cfdmeas import channel, ramp, settle, supply
-from cfdmeas.channel import RUN_ORDER, amplitude_mv, pulse_starts
+from cfdmeas.channel import RUN_ORDER, SPACING, amplitude_mv, pulse_starts
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -40,9 +40,9 @@ def bench(tmp_path, monkeypatch):
     return tmp_path
 
 
-def channel_file(folder, edges):
+def channel_file(folder, edges, spacing=SPACING):
     # The 5 mV pulse comes first, and the other windows are timed apart from it
-    starts = pulse_starts(FIRST)
+    starts = pulse_starts(FIRST, spacing)
     shift = np.array([2.4e-9] + [1.5e-9] * 8)
     waves = {
         "out": logic(edges),
@@ -78,6 +78,23 @@ def test_channel_figures(bench, capsys):
     assert found["arm_lead_ns"] == pytest.approx(1.5, abs=1e-5)
     assert found["pin_fraction"] == pytest.approx(0.62, abs=1e-6)
     assert found["lobe_ns"] == pytest.approx(6.0, abs=1e-5)
+
+
+def test_channel_figures_at_a_shorter_spacing(bench, capsys):
+    channel_file(bench, out_edges(DELAYS, spacing=100e-9), spacing=100e-9)
+    assert channel.main(ARGS + ["--spacing", "100e-9"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["pulse_errors"] == 0
+    assert found["walk_ps"] == pytest.approx(120.0, abs=1e-3)
+    assert found["delay_k8_ns"] == pytest.approx(DELAYS[8] * 1e9, abs=1e-5)
+    assert found["arm_lead_ns"] == pytest.approx(1.5, abs=1e-5)
+
+
+def test_channel_read_at_the_wrong_spacing_counts_errors(bench, capsys):
+    # Pulses 100 ns apart read in 200 ns windows: the first windows hold two edges each
+    channel_file(bench, out_edges(DELAYS, spacing=100e-9), spacing=100e-9)
+    assert channel.main(ARGS) == 0
+    assert figures(capsys.readouterr().out)["pulse_errors"] > 0
 
 
 def test_channel_double_pulse_has_no_walk(bench, capsys):
