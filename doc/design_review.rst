@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), and R21 to R31 from the review of the drawn core (same document, section Review of the drawn core). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
+The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), and R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,49 @@ R21 to R26 come from the review of the drawn core (same document, section Review
      - a valid flag that KEEP low and a starting search clear and only a completed search sets; CODE takes the kept code only while KEEP and the flag are high
      - logic bench cases of the calibration mode; Icarus reset test with KEEP
      - open, for the calibration mode
+
+Review of the trim span and the arming repairs
+----------------------------------------------
+
+R32 to R36 come from the review of the trim span and the arming repairs (same document, section Review of the trim span and the arming repairs), which ran a clean clone's CI and seeds on a draw of its own and read the design against the next steps of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R32
+     - the DAC step moves −2.5 % from 1.8 to 1.89 V and +1.7 to 2 % at −20 °C, so a three-sigma correction of 20 codes drifts by about 0.065 mV at ff_hot and 0.1 mV at ss_cold
+     - serious
+     - the step within ±1 % of its 27 °C, 1.8 V value at ss_cold and ff_hot; the step's coefficient times the correction as a term of the drift budget
+     - step_corners row from the step bench, which reads the nominal chip's step at 27 °C and 1.8 V and at the corner in one deck
+     - open: the supply term comes from the constant-gm loop's L = 0.5 µm units and goes with longer units, but the threshold-step reference keeps a temperature term that changes sign between ss and ff; step_corners pending after three recorded attempts (step drift note)
+   * - R33
+     - residual_mean holds the mean of 20 residuals within ±0.005 mV, whose sigma is 0.008 mV for an unbiased search, so it flips whenever a netlist change redraws the mismatch
+     - serious
+     - the search's bias judged on the nominal chip from the centre of its decision interval, read on static balances both ways; residual_mean removed
+     - search_bias row from the interval bench (search bias note)
+     - closed for the bias; the walk-adjustment step row is open, for the work on walk on trimmed chips
+   * - R34
+     - a chip at ff_hot whose arming threshold is high but inside 1 to 4 mV arms a 5 mV pulse late (lead −0.84 ns and walk 850 ps at 3.61 mV), and at ss_cold a chip at 3.84 mV misses it because ARM_D falls as ZCD rises
+     - serious
+     - lead and release held with the threshold at the centre ± 3σ of the 60-seed spread at every corner
+     - channel bench cases with an offset source in series with the arming input at the three-sigma edges
+     - open, for the work on arming over the whole budget
+   * - R35
+     - in calibration mode a photomultiplier pulse during the search reaches the comparator almost whole, and bits 5 and 4 take one sample each, so it keeps an error of 2 to 4 mV with the valid flag set
+     - serious
+     - ARM rising while TEST is high restarts the search and clears the valid flag
+     - logic bench cases with an ARM pulse in each bit's sampling window; channel case with a pulse during the search
+     - open, for the calibration mode
+   * - R36
+     - the stage after the first at four times today's area adds about 0.6 pF to the first stage's 1.08 pF node and takes its pole from 420 to about 270 MHz
+     - serious
+     - the first stage's node capacitance budgeted with the next stage's gate; that stage grows only as far as the budget allows
+     - jitter row at ff_hot; supply row; stage gains printed at each corner
+     - open, for the work on walk on trimmed chips

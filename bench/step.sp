@@ -1,0 +1,79 @@
+DAC code step at 27 C and 1.8 V and at the corner's temperature and supply
+* Only the first stage carries the DAC current, so the step is read at its outputs: the
+* input at which o1p - o1n balances with code 0 and with code 63, from DC sweeps of the
+* baseline against the signal pin through the shaper. The same circuit is read where the
+* tester searches and at the corner, and the drift is the corner's step against that one.
+.options num_threads=1
+.include spice/cfd_shaper.spice
+.include spice/cfd_zcc.spice
+.csparam vcorner={vdd}
+
+* SUPPLY AND BIAS
+Vsup vsup 0 1.8
+Rsup vsup vdd 1
+xbias vbp vbn vbq vdd 0 cfd_bias
+
+* INPUTS
+Vin sin 0 0.6
+Rin sin in 50
+Vbl sbl 0 0.6
+Rbl sbl vbl 50
+Vtest test 0 0
+
+* TRIM CODE
+Vc5 c5 0 0
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Vrnd rnd 0 0
+
+xshaper in vbl frac del test vdd 0 cfd_shaper
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
+Cload zc 0 60f
+
+.control
+set corner_temp = $temp
+let corner_vdd = vcorner
+set corner_supply = "$&corner_vdd"
+let step_mv = vector(2)
+let balance = vector(2)
+
+* SEARCH CONDITIONS, THEN THE CORNER
+let case = 0
+foreach temperature 27 $corner_temp
+  if case = 0
+    set supply = 1.8
+  else
+    set supply = $corner_supply
+  end
+  option temp=$temperature
+  alter vsup dc = $supply
+
+  * codes 0 and 63, +-5 mV at the comparator in 0.05 mV steps
+  let level = 0
+  foreach code 0 63
+    let bit_level = level * $supply
+    set bit_text = "$&bit_level"
+    foreach bit 5 4 3 2 1 0
+      alter vc$bit dc = $bit_text
+    end
+    dc vbl 0.59 0.61 100u
+    let first_stage = v(xzcc.o1p) - v(xzcc.o1n)
+    let shaped = v(frac) - v(del)
+    meas dc balanced find shaped when first_stage=0
+    let balance[level] = balanced
+    destroy
+    let level = level + 1
+  end
+  let step_mv[case] = abs(balance[0] - balance[1]) / 63 * 1000
+  let case = case + 1
+end
+
+let step_search_mv = step_mv[0]
+let step_corner_mv = step_mv[1]
+let step_drift_pct = (step_mv[1] / step_mv[0] - 1) * 100
+print step_search_mv step_corner_mv step_drift_pct
+.endc
+.end

@@ -19,3 +19,15 @@ What is left comes from the gain stages behind the first stage. A balance of eac
 Two further changes were tried on seed 19 and dropped. Loads of four times the area in the first stage or in cfd_gain left the drift as it was, so the stages' threshold mismatch dominates. cfd_gain on the constant-gm VBQ made it worse (−0.179 mV against −0.122 mV), because the PTAT current raised the outputs to 0.64 V at ff_hot and the stage gain fell by 12 %.
 
 The stage balances come from operating-point bisections of the mismatch netlist of seed 19 with the kit's models and the signoff run's ngspice settings (ngbehavior hsa, which the mismatch draw depends on), at states that were not committed.
+
+## The step's share
+
+The code step moves between the search at 27 °C and 1.8 V and the corner by +3.64 % at ss_cold and +1.21 % at ff_hot on the nominal chip (step drift note), and a chip trimmed by c − 32 codes carries that fraction of its correction as drift. Over the codes that the trim bench finds on the 20 seeds (23 to 48), the term has the spread below. The design was not changed, so the figures before and after this work are the same, and the last two columns give what the best attempt of the step drift note would have made of the same seeds.
+
+| Corner | today, σ | today, largest | attempt 2, σ | attempt 2, largest |
+|---|---|---|---|---|
+| ss_cold | 0.029 mV | 0.071 mV | 0.010 mV | 0.024 mV |
+| ff_hot | 0.010 mV | 0.023 mV | 0.024 mV | 0.060 mV |
+
+The codes come from `signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot` on 20 seeds, and the step figures from the step bench on the nominal chip.
+

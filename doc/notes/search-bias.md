@@ -25,8 +25,23 @@ On the same bench, seeds 21 to 40 give a mean residual of −0.0045 mV and seeds
 
 With the code step of 0.125 mV (trim span note) the same 20 seeds give a mean residual of −0.0011 mV at tt. The same static reading on the new DAC gives a mean step of 0.1248 mV (σ 0.0071 mV), an RND shift of 0.0623 mV (0.499 of the mean step) and interval centres of −0.0002 mV on average (−0.0053 to +0.0028 mV), with every seed's residual inside its interval. On the nominal chip the search switched from code 32 to 33 0.0002 mV from the midpoint of the two balances and from 32 to 31 0.0006 mV from it. The sigma of that draw is now 0.008 mV, so the row residual_mean, which holds the mean within ±0.005 mV, would be missed by an unbiased search on about half of all draws of 20 seeds. It catches a bias of the search only when the bias is larger than that.
 
+## The row on the nominal chip
+
+The mean of 20 residuals cannot resolve a bias of 0.005 mV, so the search's bias is judged on the nominal chip. The interval bench reads three static balances both ways, with the codes and RND on sources: code 32 in normal operation, code 32 with RND high (the MSB trial) and code 33 with RND high (the last trial towards 33). An offset added at the input moves all three alike, so the search keeps code 32 for offsets between the two trial balances, and the residual in normal operation at the centre of that interval is the bias. The row search_bias holds it within ±0.005 mV at tt.
+
+| Reading at tt | 5 mV/µs | 0.5 mV/µs |
+|---|---|---|
+| code 32, normal operation | −0.0012 mV | −0.0015 mV |
+| code 32 with RND | +0.0613 mV | +0.0611 mV |
+| code 33 with RND | −0.0638 mV | −0.0641 mV |
+| width of the interval | 0.1252 mV | 0.1252 mV |
+| centre | −0.00001 mV | +0.000001 mV |
+
+The three balances move by about 0.0003 mV between the two rates, and that common error cancels in the centre, which moved by 0.00001 mV. The row therefore resolves a bias well below its ±0.005 mV. The residual of each seed stays in the residual and residual_corners rows, and residual_mean is gone.
+
 ## Runs
 
 - Seeds 1 to 20 and 1 to 60: `signoff sim signoff/cfd.toml trim --corner tt --samples 20` (and `--samples 60`) on commit 3c2200b with the DAC units set back to W = 1 µm, the code step of 0.094 mV.
 - Static balances and the injected balance: scratch copies of those runs' decks (ngbehavior hsa, the same seeds), with the search analysis removed and the codes and RND on sources, or with the series source. These decks are not committed.
 - New step: `signoff sim signoff/cfd.toml trim --corner tt --samples 20 -j 2 --out build/sim-trim-tt` on commit 3c2200b, and the same scratch decks made from its runs and from the nominal run (`--samples 0`).
+- Interval bench: `signoff sim signoff/cfd.toml interval --corner tt`, and the same with `--at rate=500`.
