@@ -3,21 +3,14 @@ import pytest
 
 from cfdmeas import MeasureError
 from cfdmeas.interval import interval_centre, main
+from synthetic import delayed_comparator
 
 VDD = 1.8
 STEMS = ("ramp_normal", "ramp_lower", "ramp_upper")
 
 
-def delayed_ramp(balance, delay=3.5e-9, rate=2.5e3, low=-0.3e-3, high=0.3e-3, up_first=True, dt=0.1e-9):
-    """A triangle through a comparator that follows the input delay late and switches at balance."""
-    half = (high - low) / rate
-    t = np.arange(0.0, 2 * half + dt / 2, dt)
-    if up_first:
-        x = low + rate * np.minimum(t, 2 * half - t)
-    else:
-        x = high - rate * np.minimum(t, 2 * half - t)
-    seen = np.interp(t - delay, t, x, left=x[0])
-    y = VDD * np.clip((seen - balance) / 1e-6 + 0.5, 0.0, 1.0)
+def delayed_ramp(balance, up_first=True):
+    t, x, y = delayed_comparator(balance, 3.5e-9, low=-0.3e-3, high=0.3e-3, up_first=up_first)
     return np.column_stack([t, x, y])
 
 

@@ -3,6 +3,7 @@ import pytest
 
 from cfdmeas import MeasureError
 from cfdmeas.ramp import level_at_edge, level_both_ways, main
+from synthetic import delayed_comparator
 
 VDD = 1.8
 
@@ -42,20 +43,6 @@ def test_output_that_never_switches_fails():
 
 
 # BOTH RAMP DIRECTIONS
-
-def delayed_comparator(balance, delay, rate=2.5e3, low=-0.4e-3, high=0.4e-3, up_first=True, dt=0.1e-9):
-    """A triangle from low to high and back (or high to low and back) through a comparator
-    that follows the input delay late and switches over 1 uV around balance."""
-    half = (high - low) / rate
-    t = np.arange(0.0, 2 * half + dt / 2, dt)
-    if up_first:
-        x = low + rate * np.minimum(t, 2 * half - t)
-    else:
-        x = high - rate * np.minimum(t, 2 * half - t)
-    seen = np.interp(t - delay, t, x, left=x[0])
-    y = VDD * np.clip((seen - balance) / 1e-6 + 0.5, 0.0, 1.0)
-    return t, x, y
-
 
 @pytest.mark.parametrize("up_first", [True, False])
 def test_mean_of_both_ways_removes_the_delay(up_first):
