@@ -10,7 +10,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 
 * TEST AND CODE 32
-Vtest stest 0 pwl(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0)
+Vtest stest 0 pwl(0 0 50n 0 51n {vdd} 100n {vdd} 101n 0)
 Rtest stest test 50
 Vc5 c5 0 {vdd}
 Vc4 c4 0 0

@@ -29,7 +29,7 @@ The model bench is a command bench (`python3 -m cfdmeas.model`, bench model in s
 | channel | bench/model_transistors.spice | the channel at code 32, the nine steps | the transistor edges that the model is compared with |
 | model | bench/model_channel.spice | cfd_channel_model with the fitted cards, the nine steps | the model edges |
 
-The channel runs are the channel level of spice/cfd_channel.spice with its logic left out, so sources hold the code at 32. TEST clears the latch from 0.2 to 0.3 µs, and the first pulse comes at 0.5 µs, 200 ns apart, in the order of the channel bench. The transistor runs take at most 25 ps a step and the model run 10 ps.
+The channel runs are the channel level of spice/cfd_channel.spice with its logic left out, so sources hold the code at 32. TEST clears the latch from 50 to 100 ns, and the first pulse comes at 0.3 µs, 100 ns apart, in the order of the channel bench. The codes are held by sources from the operating point on, so nothing kicks the references as the found code does in the channel bench. The arming edges are looked for within 95 ns of each pulse. The transistor runs take at most 25 ps a step and the model run 10 ps.
 
 - The shaper is fitted as a linear R-C network to IN, VBL, FRAC, DEL and FRAC − DEL of the pulses run.
 - Each comparator stage is fitted to its own input and output waveforms, each relative to the value that it takes at balance in the ramps. The arming stages are fitted up to the ARM edge, because HYS kicks the preamplifier outputs when ARM switches.
@@ -61,7 +61,7 @@ The whole bench takes 4 min 24 s of CPU on one core at tt, most of it in the two
 
 ## Long records
 
-`make model-walk` runs the model bench at tt, ss_cold and ff_hot into build/model/records and then the model alone on 200 amplitudes from 5 to 500 mV, spaced evenly on a log scale and 200 ns apart, with the parameters fitted at each corner. It writes build/model/walk_CORNER.csv with the OUT delay, its deviation from the mean, the crossing, the comparator delay, the arming lead and the slope of FRAC − DEL at the crossing for every amplitude. `make model-jitter` runs the jitter bench at each corner for σv from .noise of the transistors and writes build/model/jitter_CORNER.csv, σv over the model's slope at each amplitude. Both are estimates on the model and are not part of CI.
+`make model-walk` runs the model bench at tt, ss_cold and ff_hot into build/model/records and then the model alone on 200 amplitudes from 5 to 500 mV, spaced evenly on a log scale and 100 ns apart, with the parameters fitted at each corner. It writes build/model/walk_CORNER.csv with the OUT delay, its deviation from the mean, the crossing, the comparator delay, the arming lead and the slope of FRAC − DEL at the crossing for every amplitude. `make model-jitter` runs the jitter bench at each corner for σv from .noise of the transistors and writes build/model/jitter_CORNER.csv, σv over the model's slope at each amplitude. Both are estimates on the model and are not part of CI.
 
 | Corner | walk, largest deviation | walk, peak to peak | arming lead, least | σv | jitter at 5 mV | at 49 mV | at 500 mV |
 |---|---|---|---|---|---|---|---|
