@@ -106,6 +106,7 @@ arming-seeds: netlists
 
 logic: cosim model
 	signoff sim signoff/cfd.toml logic --corner tt
+	signoff sim signoff/cfd.toml noisy_search --corner tt
 
 # FLOW
 # cfd_trim through the stock OpenROAD flow into build/flow, with its figures

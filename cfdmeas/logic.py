@@ -331,8 +331,29 @@ def reset_test(root, folder):
 
 # MAIN
 
+def run_cases(root, folder, cases):
+    """Failures among the cases; only the waveforms of failed cases are kept (about 1.7 MB a case)."""
+    failures = 0
+    for case in cases:
+        waves = simulate(root, folder / "cases" / case.name, case)
+        case.problems = check_case(waves, case)
+        if case.problems:
+            failures += 1
+            print(f"{case.name}: {'; '.join(case.problems)}", file=sys.stderr)
+        else:
+            (folder / "cases" / case.name / "waves.dat").unlink()
+    with open(folder / "cases.csv", "w") as table:
+        table.write("case,vos_mv,nearest,found,problems\n")
+        for case in cases:
+            table.write(f"{case.name},{case.vos * 1e3:.6f},{nearest_code(case.vos)},"
+                        f"{'' if case.found is None else case.found},{len(case.problems)}\n")
+    return failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cfdmeas.logic")
+    parser.add_argument("--part", choices=("cases", "chips"), required=True,
+                        help="the reset test and the noiseless cases, or the seeded noisy chips")
     parser.add_argument("--chips", type=int, default=400, help="seeded noisy chips")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--noise", type=float, default=50e-6, help="rms input noise, V")
@@ -352,34 +373,21 @@ def main(argv=None):
         if not (root / built).is_file():
             raise MeasureError(f"{built} is missing: run make cosim model")
 
-    # ICARUS RESET TEST
-    reset = reset_test(root, folder / "reset")
+    # ICARUS RESET TEST AND NOISELESS CASES
+    if args.part == "cases":
+        reset = reset_test(root, folder / "reset")
+        cases = noiseless_cases()
+        failures = reset["reset_failures"] + run_cases(root, folder, cases)
+        emit("failures", failures)
+        emit("unknowns", reset["unknowns"])
+        emit("cases", len(cases))
+        captures = [case.capture - case.windows[-1][0] for case in cases if case.capture is not None]
+        emit("shift_end_us", max(captures) if captures else None, 1e6, "no search shifted a code")
+        return 0
 
-    # NOISELESS CASES AND SEEDED CHIPS
-    failures = reset["reset_failures"]
-    cases = noiseless_cases() + noisy_cases(args.chips, args.seed, args.noise)
-    for case in cases:
-        waves = simulate(root, folder / "cases" / case.name, case)
-        case.problems = check_case(waves, case)
-        if case.problems:
-            failures += 1
-            print(f"{case.name}: {'; '.join(case.problems)}", file=sys.stderr)
-        else:
-            # about 1.7 MB a case, so only the waveforms of failed cases are kept
-            (folder / "cases" / case.name / "waves.dat").unlink()
-
-    chips = [case for case in cases if case.noise is not None]
-    with open(folder / "cases.csv", "w") as table:
-        table.write("case,vos_mv,nearest,found,problems\n")
-        for case in cases:
-            table.write(f"{case.name},{case.vos * 1e3:.6f},{nearest_code(case.vos)},"
-                        f"{'' if case.found is None else case.found},{len(case.problems)}\n")
-
-    emit("failures", failures)
-    emit("unknowns", reset["unknowns"])
-    emit("cases", len(cases) - len(chips))
-    captures = [case.capture - case.windows[-1][0] for case in cases if case.capture is not None]
-    emit("shift_end_us", max(captures) if captures else None, 1e6, "no search shifted a code")
+    # SEEDED NOISY CHIPS
+    chips = noisy_cases(args.chips, args.seed, args.noise)
+    emit("failures", run_cases(root, folder, chips))
     if any(case.found is None for case in chips):
         emit("noise_within_pct", None, reason="a noisy chip gave no code")
     else:

@@ -338,4 +338,9 @@ def test_bench_without_its_libraries_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match="missing"):
+        main(["--part", "cases"])
+
+
+def test_bench_needs_its_part():
+    with pytest.raises(SystemExit):
         main([])

@@ -19,7 +19,7 @@ The ladder, the divider and the first stage of the zero-crossing comparator are 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core | met |
-| time walk, 9 steps after trim | ±300 ps | 96 ps | 29 ps | 137 ps | extracted core | met |
+| time walk, 9 steps after trim | ±300 ps | 96 ps | 30 ps | 138 ps | extracted core | met |
 | rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 155 ps | 126 ps | 193 ps | extracted core | met |
 | input offset before trim, 30 seeds | σ 1 mV | σ 0.84 mV | | | extracted core | met |
 | first-stage offset alone, 30 seeds | σ 1 mV | σ 0.70 mV | | | extracted first stage | met |
@@ -40,11 +40,12 @@ The project's own rows, on 20 mismatch seeds at each corner, with the code found
 | Row | Limit | tt, worst seed | ss_cold, worst seed | ff_hot, worst seed | Status |
 |---|---|---|---|---|---|
 | pulse errors | 0 | 0 | 0 | 0 | met |
-| walk | ±300 ps | 240 ps (seed 18) | 220 ps (seed 4) | 541 ps (seed 19); 6 of 20 over 300 ps | pending |
-| arming lead at 5 mV | ≥ 0.3 ns | 3.58 ns (seed 2) | 6.57 ns (seed 2) | 1.43 ns (seed 4) | met |
+| walk | ±300 ps | 239 ps (seed 18) | 219 ps (seed 4) | 541 ps (seed 19); 6 of 20 over 300 ps | pending |
+| arming lead at 5 mV | ≥ 0.3 ns | 3.57 ns (seed 2) | 6.56 ns (seed 2) | 1.43 ns (seed 4) | met |
 | ZC low before the 5 mV crossing | ≥ 0.5 ns | 3.50 ns (seed 20) | 3.64 ns (seed 4) | 2.48 ns (seed 15) | met |
 | residual at the corner | ±0.15 mV | −0.057 to +0.052 mV | −0.079 to +0.077 mV | −0.094 to +0.127 mV | met |
-| mean residual at tt, where the search runs | ±0.005 mV | −0.0011 mV | | | met |
+| search bias, centre of the decision interval at code 32, nominal chip | ±0.005 mV | −0.00001 mV | | | met |
+| code step at the corner against 27 °C and 1.8 V, nominal chip | ±1 % | | +3.64 % | +1.21 % | pending |
 | arming threshold in pulse terms, every seed | 1 to 4 mV | 2.00 to 2.94 mV | 1.99 to 2.92 mV | 1.88 to 2.89 mV | met |
 | arming threshold sigma in pulse terms | 0.4 mV | 0.268 mV | 0.267 mV | 0.316 mV | met |
 | arming release below the baseline | ≥ 0.5 mV | 1.48 mV (seed 1) | 1.42 mV (seed 1) | 1.39 mV (seed 1) | met |
@@ -57,14 +58,14 @@ The row arming_corners, which holds every seed's arming threshold within 1 to 4 
 
 The trim DAC steps 0.1251 mV at tt (the model bench's fit of the DAC ramps), so it spans −3.88 to +4.00 mV (trim span note). The trim and offset benches ramp the balance up and down and take the mean of both edges, which removes the 0.009 mV that a rising ramp alone reads late (ramp error note). The search shows no bias of its own (search bias note). It takes 37 cycles, with bits 1 and 0 decided by a majority of five samples and bits 3 and 2 by a majority of three (search noise note), and the benches raise TEST 2 µs after the supply ramp (search start note). The flow bench routes cfd_trim in 155 cells on a 64.3 µm square die.
 
-The jitter bench carries the arming comparator on IN and VBL as the channel does (jitter note). It gives σv of 40.5, 33.4 and 49.1 µV and a slope of 0.261, 0.265 and 0.254 mV/ns at 5 mV (tt, ss_cold, ff_hot). On the nominal chip the channel bench gives a pin fraction of 0.57, 0.59 and 0.55, a crossing of FRAC − DEL at 3.95, 4.48 and 3.50 ns, a fixed delay of 7.39, 9.86 and 5.69 ns, an arming lead of 4.51, 7.45 and 2.01 ns, 624, 864 and 360 mV across the first-stage pair, and code 32 at each corner.
+The jitter bench carries the arming comparator on IN and VBL as the channel does (jitter note). It gives σv of 40.5, 33.4 and 49.1 µV and a slope of 0.261, 0.265 and 0.254 mV/ns at 5 mV (tt, ss_cold, ff_hot). On the nominal chip the channel bench gives a pin fraction of 0.57, 0.59 and 0.55, a crossing of FRAC − DEL at 3.95, 4.48 and 3.50 ns, a fixed delay of 7.39, 9.86 and 5.69 ns, an arming lead of 4.50, 7.45 and 2.02 ns, 624, 864 and 360 mV across the first-stage pair, and code 32 at each corner.
 
-The walk curve at tt on the nominal chip, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of 14.459 ns):
+The walk curve at tt on the nominal chip, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of 14.460 ns):
 
 | Amplitude | 5 mV | 8.89 | 15.8 | 28.1 | 50 | 88.9 | 158 | 281 | 500 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| delay (ns) | 14.550 | 14.519 | 14.497 | 14.473 | 14.456 | 14.437 | 14.423 | 14.412 | 14.363 |
-| walk (ps) | +91 | +60 | +38 | +14 | −3 | −22 | −36 | −47 | −96 |
+| delay (ns) | 14.552 | 14.519 | 14.500 | 14.477 | 14.457 | 14.439 | 14.425 | 14.412 | 14.365 |
+| walk (ps) | +91 | +59 | +39 | +16 | −3 | −22 | −35 | −49 | −96 |
 
 ## Layout
 
@@ -102,7 +103,7 @@ From a fresh clone, after `python3 -m pip install -e '.[test]'`:
 ```
 make walk           # the channel at the typical corner, with its walk curve
 make test           # netlists, layouts, co-simulation libraries, models, pytest, signoff run on every configuration, the pending list
-make logic          # the logic bench and the reset test
+make logic          # the logic bench, the reset test and the search on seeded noisy chips
 make flow           # cfd_trim through the stock OpenROAD flow into build/flow
 make model-walk     # long record: the model's walk curve at 200 amplitudes at each corner, build/model/walk_CORNER.csv
 make model-jitter   # long record: the jitter estimate against amplitude at each corner, build/model/jitter_CORNER.csv
