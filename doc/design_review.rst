@@ -203,8 +203,8 @@ R21 to R26 come from the review of the drawn core (same document, section Review
      - the residual at 27 °C centres at +0.028 mV on 20 seeds: the rising ramp reads 0.009 mV late, and the mean of both directions still centres at +0.019 mV, a bias of the search itself
      - serious
      - both ramp directions averaged in the trim and offset benches (ramp error note); the search's decision points measured on every seed and on the nominal chip with an injected balance (search bias note)
-     - trim and offset benches; tests/test_ramp.py with a comparator of known delay on a known ramp in both orders; project row residual_mean
-     - closed: the mean of both directions agrees within 0.0023 mV with a reading at a tenth of the rate. No bias of the search was found: its decision intervals centre at −0.0002 mV on average and RND shifts by 0.499 of the step, and seeds 21 to 60 give a mean of −0.0019 mV, so the +0.019 mV was the draw of seeds 1 to 20. The row residual_mean reads −0.0011 mV at tt, and misses on about half of the draws of an unbiased search, so it sees only a bias larger than 0.008 mV
+     - trim and offset benches; tests/test_ramp.py with a comparator of known delay on a known ramp in both orders; project row search_bias (R33), in place of residual_mean
+     - closed: the mean of both directions agrees within 0.0023 mV with a reading at a tenth of the rate. No bias of the search was found: its decision intervals centre at −0.0002 mV on average and RND shifts by 0.499 of the step, and seeds 21 to 60 give a mean of −0.0019 mV, so the +0.019 mV was the draw of seeds 1 to 20. The row residual_mean, which read −0.0011 mV at tt and missed on about half of the draws of an unbiased search, gave way to search_bias on the nominal chip (R33)
    * - R25
      - seed 17 at ss_cold re-arms about 10 ns after each large pulse and gives 5 pulse errors
      - serious
@@ -268,13 +268,13 @@ R32 to R36 come from the review of the trim span and the arming repairs (same do
      - serious
      - the step within ±1 % of its 27 °C, 1.8 V value at ss_cold and ff_hot; the step's coefficient times the correction as a term of the drift budget
      - step_corners row from the step bench, which reads the nominal chip's step at 27 °C and 1.8 V and at the corner in one deck
-     - open: the supply term comes from the constant-gm loop's L = 0.5 µm units and goes with longer units, but the threshold-step reference keeps a temperature term that changes sign between ss and ff; step_corners pending after three recorded attempts (step drift note)
+     - open: +3.64 % at ss_cold and +1.21 % at ff_hot in the whole signoff run of 8203289; the supply term comes from the constant-gm loop's L = 0.5 µm units and goes with longer units, but the threshold-step reference keeps a temperature term that changes sign between ss and ff; step_corners pending after three recorded attempts (step drift note)
    * - R33
      - residual_mean holds the mean of 20 residuals within ±0.005 mV, whose sigma is 0.008 mV for an unbiased search, so it flips whenever a netlist change redraws the mismatch
      - serious
      - the search's bias judged on the nominal chip from the centre of its decision interval, read on static balances both ways; residual_mean removed
      - search_bias row from the interval bench (search bias note)
-     - closed for the bias; the walk-adjustment step row is open, for the work on walk on trimmed chips
+     - closed for the bias: −0.00001 mV in the whole signoff run of 8203289, moving 0.00001 mV at a tenth of the ramp rate; the walk-adjustment step row is open, for the work on walk on trimmed chips
    * - R34
      - a chip at ff_hot whose arming threshold is high but inside 1 to 4 mV arms a 5 mV pulse late (lead −0.84 ns and walk 850 ps at 3.61 mV), and at ss_cold a chip at 3.84 mV misses it because ARM_D falls as ZCD rises
      - serious

@@ -12,7 +12,7 @@ cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND SDO     cfd_bia
 
 ## Results
 
-All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit f5904fd with an empty HOME, in 24.4 minutes on 8 cores. A second `.ci/run` in a fresh clone of c5bca5b, whose pending list no longer holds the arming lead, exited 0 in 24.2 minutes with the same figures in every row. It ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
+All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit 8203289 with an empty HOME, in 24.3 minutes of wall time and 135.3 minutes of user CPU time on 8 cores. A fresh clone of d3cd485, whose benches the bench CPU time note compares, was timed on the same machine in the same session. The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
 
 The ladder, the divider and the first stage of the zero-crossing comparator are drawn and simulated from their extraction, with the first stage's parallel fingers merged (layout/merge_parallel.py). Every other block is simulated from its schematic with estimated wire loads. signoff labels a row "on the schematic" while any block of the bench is a schematic, so the figures marked "extracted core" below carry that label in its output.
 
@@ -27,7 +27,7 @@ The ladder, the divider and the first stage of the zero-crossing comparator are 
 | arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 2.00 to 2.94 mV | | | schematic | met |
 | supply current at a steady baseline | 4.4 mA | 4.30 mA | | | extracted core | met |
 | bias start-up, ramp of 100 ns | 2 µs | 0.40 µs | 0.45 µs | 0.17 µs | schematic | met |
-| model against transistors, OUT edge over the nine steps | 80 ps | 42.2 ps | | | model and extracted core | met |
+| model against transistors, OUT edge over the nine steps | 80 ps | 40.9 ps | | | model and extracted core | met |
 | logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model | met |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic | met |
 | routing violations of cfd_trim | 0 | 0 | | | routed layout | met |
@@ -53,10 +53,11 @@ The project's own rows, on 20 mismatch seeds at each corner, with the code found
 | pulse errors with seeded noise on the baseline, nominal chip | 0 | 0 | 0 | 0 | met |
 | model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 4.61 ns | | | met |
 | seeded chips within 0.094 mV after the search, 50 µV rms at the comparator model | ≥ 95 % | 96.5 % of 400 | | | met |
+| self-checking failures of the search on those 400 chips | 0 | 0 | | | met |
 
-The row arming_corners, which holds every seed's arming threshold within 1 to 4 mV at every corner, was added after those runs. A third `.ci/run` in a fresh clone of 11ef149, which adds it, exited 0 in 24.0 minutes with that row met and every other figure the same. The walk on the seeds at ff_hot stays unmet after three recorded attempts and stands in signoff/pending with its best figure; doc/notes/seeds.md gives the attempts and the causes. The arming bench on 60 seeds (`make arming-seeds`, outside CI) gives a threshold sigma of 0.353, 0.353 and 0.409 mV at tt, ss_cold and ff_hot, so ff_hot lies just above the 0.4 mV of the arming budget there, which signoff/pending lists too (arming mismatch note). The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL at ss_cold (4.48 ns) lies past the 4.0 ns of the project's stretch row.
+The walk on the seeds at ff_hot stays unmet after three recorded attempts and stands in signoff/pending with its best figure; doc/notes/seeds.md gives the attempts and the causes. The code step moves by +3.64 % at ss_cold and +1.21 % at ff_hot from its value at 27 °C and 1.8 V, against the ±1 % of the project's row, and stands in signoff/pending after three recorded attempts (step drift note). The arming bench on 60 seeds (`make arming-seeds`, outside CI) gives a threshold sigma of 0.353, 0.353 and 0.409 mV at tt, ss_cold and ff_hot, so ff_hot lies just above the 0.4 mV of the arming budget there, which signoff/pending lists too (arming mismatch note). The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL at ss_cold (4.48 ns) lies past the 4.0 ns of the project's stretch row.
 
-The trim DAC steps 0.1251 mV at tt (the model bench's fit of the DAC ramps), so it spans −3.88 to +4.00 mV (trim span note). The trim and offset benches ramp the balance up and down and take the mean of both edges, which removes the 0.009 mV that a rising ramp alone reads late (ramp error note). The search shows no bias of its own (search bias note). It takes 37 cycles, with bits 1 and 0 decided by a majority of five samples and bits 3 and 2 by a majority of three (search noise note), and the benches raise TEST 2 µs after the supply ramp (search start note). The flow bench routes cfd_trim in 155 cells on a 64.3 µm square die.
+The trim DAC steps 0.1251 mV at tt (the model bench's fit of the DAC ramps), so it spans −3.88 to +4.00 mV (trim span note). The trim and offset benches ramp the balance up and down and take the mean of both edges, which removes the 0.009 mV that a rising ramp alone reads late (ramp error note). The search shows no bias of its own: on the nominal chip the centre of its decision interval around code 32 lies at −0.00001 mV (search bias note). It takes 37 cycles, with bits 1 and 0 decided by a majority of five samples and bits 3 and 2 by a majority of three (search noise note). The search benches start from the settled operating point and raise TEST at 0.2 µs, since the start-up rows cover the supply ramp (search start note), and the channel sweeps space their pulses 100 ns apart (bench CPU time note). The flow bench routes cfd_trim in 155 cells on a 64.3 µm square die.
 
 The jitter bench carries the arming comparator on IN and VBL as the channel does (jitter note). It gives σv of 40.5, 33.4 and 49.1 µV and a slope of 0.261, 0.265 and 0.254 mV/ns at 5 mV (tt, ss_cold, ff_hot). On the nominal chip the channel bench gives a pin fraction of 0.57, 0.59 and 0.55, a crossing of FRAC − DEL at 3.95, 4.48 and 3.50 ns, a fixed delay of 7.39, 9.86 and 5.69 ns, an arming lead of 4.50, 7.45 and 2.02 ns, 624, 864 and 360 mV across the first-stage pair, and code 32 at each corner.
 

@@ -10,7 +10,7 @@ The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referr
 
 TEST high shorts FRAC and DEL to VBL, clears the latch and starts the search after a two-stage synchroniser. The trim DAC adds (c − 32) code steps to the comparator balance, with a step of 0.125 mV at the input at tt, so code 32 is untrimmed and the DAC spans −3.88 to +4.00 mV. The MSB trial is held from the moment TEST rises. Bits 5 and 4 are decided by one ZC sample each, bits 3 and 2 by a majority of three and bits 1 and 0 by a majority of five, and RND shifts every comparison by half a step so that the search ends on the nearest code. A start bit and the code, MSB first, follow on SDO, and the sequence ends 37 CLK cycles (3.7 µs) after TEST rises. CODE holds the found code while TEST stays high. TEST low resets the logic asynchronously and selects TRIM[5:0].
 
-The references need up to 2 µs after the supply ramp to settle, so the tester must raise TEST at least 2 µs after VDD is in range. The benches raise it 2 µs after a ramp of 100 ns.
+The references need up to 2 µs after the supply ramp to settle, so the tester must raise TEST at least 2 µs after VDD is in range. The start-up rows cover the ramp, and the search benches start from the settled operating point and raise TEST at 0.2 µs.
 
 ## Ports
 
@@ -27,20 +27,21 @@ The references need up to 2 µs after the supply ramp to settle, so the tester m
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit f5904fd with an empty HOME. The three drawn cells were SIGNOFF PASS there, and a second run in a fresh clone of c5bca5b gave the same figures and SIGNOFF OPEN for signoff/cfd.toml. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 8203289 with an empty HOME, in 24.3 minutes of wall time and 135.3 minutes of user CPU time on 8 cores. It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the three drawn cells. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core |
-| time walk, nine steps after trim | ±300 ps | 96 ps | 29 ps | 137 ps | extracted core |
+| time walk, nine steps after trim | ±300 ps | 96 ps | 30 ps | 138 ps | extracted core |
 | rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 155 ps | 126 ps | 193 ps | extracted core |
 | supply current at a steady baseline | 4.4 mA | 4.30 mA | | | extracted core |
 | bias start-up after a 100 ns ramp, ΔV/R and constant-gm loops | 2 µs | 0.40, 0.53 µs | 0.45, 0.68 µs | 0.17, 0.42 µs | schematic |
 | arming threshold, nominal chip, in pulse terms | 1 to 4 mV | 2.41 mV | 2.40 mV | 2.39 mV | schematic |
-| model against transistors, OUT edge over the nine steps | 80 ps | 42 ps | | | model and extracted core |
+| model against transistors, OUT edge over the nine steps | 80 ps | 41 ps | | | model and extracted core |
 | logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic |
 | seeded chips within 0.094 mV, 50 µV rms comparator noise, 400 chips | ≥ 95 % | 96.5 % | | | logic and comparator model |
+| self-checking failures of the search on those 400 chips | 0 | 0 | | | logic and comparator model |
 | routing violations of cfd_trim | 0 | 0 | | | routed layout |
 | worst slack, slow and fast Liberty, 5 % derate | ≥ 0 | 0.287 ns (slow), 0.125 ns (fast) | | | routed layout |
 
@@ -50,16 +51,17 @@ On 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and
 |---|---|---|---|---|---|
 | input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.84 mV | | | extracted core |
 | residual offset at the corner | ±0.15 mV | −0.057 to +0.052 mV | −0.079 to +0.077 mV | −0.094 to +0.127 mV | extracted core |
-| mean residual over the seeds | ±0.005 mV | −0.0011 mV | | | extracted core |
+| search bias, centre of the decision interval at code 32, nominal chip | ±0.005 mV | −0.00001 mV | | | extracted core |
+| code step at the corner against 27 °C and 1.8 V, nominal chip | ±1 % | | +3.64 % | +1.21 % | extracted core |
 | arming threshold in pulse terms | 1 to 4 mV | 2.00 to 2.94 mV | 1.99 to 2.92 mV | 1.88 to 2.89 mV | schematic |
 | arming threshold sigma in pulse terms | 0.4 mV | 0.268 mV | 0.267 mV | 0.316 mV | schematic |
 | arming release below the baseline | ≥ 0.5 mV | 1.48 mV | 1.42 mV | 1.39 mV | schematic |
 | pulse errors | 0 | 0 | 0 | 0 | extracted core |
-| walk | ±300 ps | 240 ps | 220 ps | 541 ps, 6 of 20 over 300 ps | extracted core |
-| arming lead at 5 mV | ≥ 0.3 ns | 3.58 ns | 6.57 ns | 1.43 ns | extracted core |
+| walk | ±300 ps | 239 ps | 219 ps | 541 ps, 6 of 20 over 300 ps | extracted core |
+| arming lead at 5 mV | ≥ 0.3 ns | 3.57 ns | 6.56 ns | 1.43 ns | extracted core |
 | ZC low before the 5 mV crossing | ≥ 0.5 ns | 3.50 ns | 3.64 ns | 2.48 ns | extracted core |
 
-The offset row and the threshold and residual rows at tt are the specification's. The others are the project's rows for real chips. The walk on the seeds at ff_hot is not met and stands in signoff/pending, with the attempts in the seeds note. Six seeds keep a positive residual at ff_hot that moves their 5 mV edge late. On 60 seeds (`make arming-seeds`) the arming threshold sigma is 0.353, 0.353 and 0.409 mV, so ff_hot lies just above the 0.4 mV of the arming budget there (arming mismatch note).
+The offset row and the threshold and residual rows at tt are the specification's. The others are the project's rows for real chips. The walk on the seeds at ff_hot is not met and stands in signoff/pending, with the attempts in the seeds note. The code step moves by more than ±1 % between the search and ss_cold or ff_hot, and that row stands in signoff/pending too, with its attempts in the step drift note. Six seeds keep a positive residual at ff_hot that moves their 5 mV edge late. On 60 seeds (`make arming-seeds`) the arming threshold sigma is 0.353, 0.353 and 0.409 mV, so ff_hot lies just above the 0.4 mV of the arming budget there (arming mismatch note).
 
 The walk within 150 ps (stretch) is met on the nominal chip at every corner. The jitter within 150 ps (stretch) is missed at tt and ff_hot.
 
@@ -81,7 +83,7 @@ The input offset before trim on 30 seeds at tt, and the residual at each corner 
 
 The codes found on the 20 seeds of the seeds bench at each corner.
 
-The four plots are generated by doc/plots.py from the signoff run named above and from the model's long records below, which ran in the same clone.
+The four plots are generated by doc/plots.py from the whole signoff run of commit f5904fd and from the model's long records below, which ran in the same clone. The benches of that run spaced the pulses 200 ns apart and started the search from a supply ramp. On the same seeds the present benches move the walk by at most 3.6 ps and find the same codes (bench CPU time note), so the curves stand for the present design.
 
 ## Long records on the model
 

@@ -1,6 +1,6 @@
 # Logic bench and reset test
 
-The command bench `logic` (cfdmeas/logic.py) runs cfd_trim through d_cosim in ngspice around the comparator and DAC model, cfd_zcc_model, with the bench tester taking the code from SDO as in the channel benches. CLK has 1 ns edges through 50 Ω, TEST and TRIM come through 50 Ω, and both comparator inputs sit at the baseline through 50 Ω as the test switches hold them. Each case is one run of bench/logic.sp with one chip, whose balance point is set by vos. The model's code step is 0.125 mV, the step of the transistors at tt from the model bench's DAC ramps (0.094 mV before the wider trim span, trim span note). A run takes about 0.3 s, so one chip a run costs little, and every search is the first analysis of its run. The whole bench, with the reset test, takes 3 minutes on one core.
+The command benches `logic` and `noisy_search` (cfdmeas/logic.py, `--part cases` and `--part chips`) run cfd_trim through d_cosim in ngspice around the comparator and DAC model, cfd_zcc_model, with the bench tester taking the code from SDO as in the channel benches. CLK has 1 ns edges through 50 Ω, TEST and TRIM come through 50 Ω, and both comparator inputs sit at the baseline through 50 Ω as the test switches hold them. Each case is one run of bench/logic.sp with one chip, whose balance point is set by vos. The model's code step is 0.125 mV, the step of the transistors at tt from the model bench's DAC ramps (0.094 mV before the wider trim span, trim span note). A run takes about 0.3 s, so one chip a run costs little, and every search is the first analysis of its run. The whole bench, with the reset test, takes 3 minutes on one core.
 
 ## Cases
 
@@ -12,7 +12,7 @@ The command bench `logic` (cfdmeas/logic.py) runs cfd_trim through d_cosim in ng
 | restarts | 4 | TEST dropped in bit 4, in the majority of bit 0, after the start bit, and twice with a 30 ns drop between two edges, then a new search |
 | noisy chips | 400 | uniform over 0 to 63, 50 µV rms at INP, seed 1 |
 
-TEST rises at 400 ns and falls 3.9 µs later, and the code is read 3.85 µs after TEST rose, which are the times of the channel benches' search, where TEST rises at 2.1 µs. The search takes 37 cycles (search noise note), so the last SDO bit comes 3.66 µs after TEST rises on a first search and at most 3.73 µs after it on the restarts, whose last rise falls at another phase of CLK (`signoff sim signoff/cfd.toml logic -j 1 --out build/sim-logic`, commit b1cd55d). The noise is one Gaussian value a clock cycle from numpy, written as PWL data in series with INP and held over each rising CLK edge, so every ZC sample sees an independent value of the full 50 µV rms.
+TEST rises at 400 ns and falls 3.9 µs later, and the code is read 3.85 µs after TEST rose, which are the offsets from TEST of the channel benches' search, where TEST rises at 0.2 µs. The search takes 37 cycles (search noise note), so the last SDO bit comes 3.66 µs after TEST rises on a first search and at most 3.73 µs after it on the restarts, whose last rise falls at another phase of CLK (`signoff sim signoff/cfd.toml logic -j 1 --out build/sim-logic`, commit b1cd55d). The noise is one Gaussian value a clock cycle from numpy, written as PWL data in series with INP and held over each rising CLK edge, so every ZC sample sees an independent value of the full 50 µV rms.
 
 ## Checks
 
@@ -23,7 +23,7 @@ Every case must show the following, or it counts in `failures`:
 - CODE equals TRIM, and RND and SDO are low, at two times in every interval with TEST low
 - an aborted search shifts out no complete code, and RND is low after the search
 
-A reading that is no logic level counts as a failure too. A failed or desynchronised ngspice run, or one that prints an error or warning, stops the bench with no figure. The noisy chips give `noise_within_pct` (residual |vos + (c − 32)·LSB| within 0.094 mV), `noise_over_limit_pct` (beyond 0.15 mV), and the sigma, mean and largest magnitude of the residual.
+A reading that is no logic level counts as a failure too. A failed or desynchronised ngspice run, or one that prints an error or warning, stops the bench with no figure. The bench logic counts the failures of the reset test and the noiseless cases in `failures`, the row logic_bench, and noisy_search those of its chips in its own `failures`, the row noisy_search_bench. The noisy chips give `noise_within_pct` (residual |vos + (c − 32)·LSB| within 0.094 mV), `noise_over_limit_pct` (beyond 0.15 mV), and the sigma, mean and largest magnitude of the residual.
 
 The reset test, bench/cfd_trim_reset_tb.sv, runs in Icarus with every register unknown. One copy of the logic gets TEST low before any clock edge and then a search, the other gets clocks with TEST low first. CODE, RND and SDO are checked every 0.5 ns and 0.1 ns after every change from the moment TEST is low, and each check that finds an unknown or floating output adds one to `unknowns`. Its searches, on stand-in comparators and with TEST dropped in the middle of one, add to `failures` when they shift out a wrong code.
 

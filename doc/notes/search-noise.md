@@ -28,7 +28,7 @@ Edges are the CLK rising edges after TEST rises. After its trial is set, a bit o
 
 The sequence takes 37 cycles (3.7 µs at 10 MHz), against 29 with majorities of three in bits 1 and 0 alone and 25 with one sample a bit. Every sample still comes at least two periods after its trial was set. The tester takes the last bit on the falling edge after edge 37, 3.65 µs after TEST rises if TEST rises just before an edge and at most 3.75 µs otherwise.
 
-The trim bench and the channel's sweep (channel, seeds and noise benches) raise TEST at 2.1 µs, read the code that the tester took from SDO at 5.95 µs, at the end of their search analysis, and drop TEST at 6.0 µs. That keeps the two cycles of margin that the 29-cycle search had, and costs 0.8 µs more of the coarse search analysis in every run. The logic bench holds its searches to the same window.
+The trim bench and the channel's sweep (channel, seeds and noise benches) raise TEST at 0.2 µs, read the code that the tester took from SDO at 4.05 µs, at the end of their search analysis, and drop TEST at 4.1 µs (search start note). That keeps the two cycles of margin that the 29-cycle search had, and costs 0.8 µs more of the coarse search analysis in every run. The logic bench holds its searches to the same window.
 
 ## Choice of samples
 

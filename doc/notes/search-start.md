@@ -13,3 +13,7 @@ The start-up rows allow the references 2 µs to settle after the supply ramp end
 ## Longer search
 
 The search now takes 37 cycles (search noise note), so its last SDO bit is taken 3.66 µs after TEST rises in the benches, at 5.76 µs. The trim bench and the channel's sweep read the code at 5.95 µs, and TEST falls at 6.0 µs, which keeps the two cycles of margin that the 29-cycle search had. TEST still rises at 2.1 µs, so no sample comes earlier after the supply ramp than before. On seeds 1 to 20 at tt the trim bench finds the same codes as with the 29-cycle search, with the same residuals to the printed digit (`signoff sim signoff/cfd.toml trim --corner tt --samples 20 -j 2 --out build/sim-trim-tt`, on commit b1cd55d and on commit 3c6da87). On the nominal chip the channel bench at tt still finds code 32 with no pulse errors and a walk of 109 ps (`signoff sim signoff/cfd.toml channel --corner tt -j 1 --out build/sim-channel-tt`, commit b1cd55d).
+
+## Settled start
+
+The start-up rows hold both references within 2 µs of a 100 ns or a 10 µs supply ramp, and a tester must wait that long, so the search benches no longer simulate the wait. The search starts from the settled operating point at the full supply, TEST rises at 0.2 µs and falls at 4.1 µs, and the code is read at 4.05 µs. On 20 seeds at every corner the trim and seeds benches find the same codes as with the start from the ramp, and the residuals move by at most 0.0001 mV (bench CPU time note).

@@ -1,0 +1,63 @@
+# CPU time of the benches
+
+CI gets 120 minutes, and a machine may have only 2 cores, so the whole of `.ci/run` must stay within about 150 minutes of user CPU time. A clean clone of d3cd485 took 238 minutes on 8 cores, and 60 runs of the seeds bench at about 2.3 minutes each were two thirds of it. Most of that time went to time points that no figure needs.
+
+## Where the time went
+
+- The channel deck carried the noise bench's trrandom source on VBL with zero amplitude. Each of its samples is a breakpoint, and ngspice cuts the step to a tenth of the gap after every breakpoint, so the search took 27 800 time points in 5.95 µs where its clock needs about 2 000, and the sweep 35 700 in 2.6 µs.
+- The search started from a supply ramp and raised TEST at 2.1 µs, so a third of it was waiting for the references to settle.
+- The sweep ran 2.6 µs at a 100 ps step: 0.8 µs of baseline and nine pulses 200 ns apart.
+- CLK ran through the sweep, where it does nothing, and each edge is a breakpoint.
+
+## Changes
+
+- The noise source is the noise deck's own, and its samples start after the search. The channel and seeds decks put a plain 0 V source in its place.
+- The search starts from the settled operating point and raises TEST at 0.2 µs. The start-up rows hold the references within 2 µs of the supply ramp, and a tester must wait that long after power-up, so the bench begins where the tester does.
+- CLK stops once the search is over, in the sweep and in the trim bench's ramp.
+- The channel, seeds and noise sweeps space their pulses 100 ns apart. ARM falls within 40 ns of the 500 mV pulse at every corner, and the re-arm of seed 17 at ss_cold came 45 ns after its start, so it would still land inside the pulse's own window. In the final run, seed 19 at ff_hot (the worst walk) and seed 17 at ss_cold give one OUT pulse in each window, and their last edge of ZC, ARM_D or OUT comes at most 46 ns after the pulse starts.
+- The first pulse comes 0.6 µs into the sweep, 0.5 µs after TEST falls. The found code reaches the DAC when TEST falls, and the DAC's switching kicks VBP, which settles over about 0.4 µs: with the first pulse only 0.2 µs after TEST the balance was still moving, and the arming lead and the lobe of seed 2 at tt moved by 11 and 28 ps. The noise bench takes the same timing.
+- The model bench's two transistor runs of the channel (25 ps step) put the first pulse at 0.3 µs and space the pulses 100 ns apart, 1.2 µs in place of 2.3 µs. Its codes are held by sources from the operating point on, so no reference is kicked. The fit looks for the arming edges within 95 ns of each pulse in place of 150 ns.
+- The logic bench is split in two. The bench logic runs the reset test and the 202 noiseless cases, and the bench noisy_search the 400 seeded noisy chips, with a row of its own for their self-checking failures. The logic fault fails logic_bench, so it now reruns 202 cases in place of 602.
+
+The 100 ps step of the sweep stays. At 500 ps and 1 ns the delays moved by 3 ps and more against the 100 ps run, and with the step left to the truncation error alone one delay at ff was 200 ps off.
+
+## Figures on the same seeds
+
+Each figure on the 20 seeds at every corner, old bench (the whole signoff run of d3cd485) against new (`signoff sim signoff/cfd.toml seeds --corner tt,ss_cold,ff_hot`, and the same for trim, channel and noise):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code | same on every seed | same | same |
+| pulse errors | 0 on every seed | 0 | 0 |
+| walk, largest change | −3.6 ps (seed 6) | −3.3 ps (seed 20) | +1.9 ps (seed 17) |
+| arming lead, largest change | +7.8 ps | −13.7 ps | −7.7 ps |
+| lobe, largest change | +3.9 ps | +10.8 ps | +3.4 ps |
+| residual, largest change | 0.0001 mV | 0.0001 mV | 0.0001 mV |
+| nominal chip walk | −0.1 ps | +1.1 ps | +0.6 ps |
+
+The model bench gives an error of 40.9 ps against 42.2 ps before and a model arming lead of 4.607 ns against 4.609 ns (`signoff sim signoff/cfd.toml model --corner tt`). The noise bench gives no pulse error at any corner with its pulses 100 ns apart, and the two logic benches give the figures of the one they replace (0 failures and unknowns over 202 cases, 96.5 % of 400 chips within 0.094 mV, 0 failures on the chips).
+
+The walk moved by less than 2 ps on 58 of the 60 seeds. The walk at ff_hot still misses on the same six seeds (329 to 541 ps). The arming bench, the offset bench and the arming and offset rows did not change.
+
+The two larger moves of the walk are the step's own resolution. A sweep at a 20 ps step gives 182.6 ps on seed 6 at tt and 131.5 ps on seed 20 at ss_cold, against 178.3 and 134.2 ps at 100 ps in the new bench and 181.9 and 137.6 ps in the old one, and seed 1 at tt gave 54.2 ps at 20 ps against 51.1 ps in the old bench. A 100 ps step therefore reads the walk to about ±4 ps, and any change of the time points moves it by as much. The lobe of the nominal chip at ss_cold moved by 72 ps, because that chip's ZC idles at mid-supply (its residual is 0.0001 mV), so where it crosses VDD/2 on the lobe depends on microvolts.
+
+## CPU time of one run
+
+User CPU time of one run at tt, from `signoff sim signoff/cfd.toml BENCH --corner tt -j 1` with samples 1 and 2 where the row has seeds (the figure is half of the two), before on a clean clone of d3cd485 and after on this design. The two columns ran side by side on an otherwise idle machine of 8 cores, except the model bench after the change, which ran beside the noise and logic benches.
+
+| Bench | Runs in CI | Before | After |
+|---|---|---|---|
+| seeds | 60 | 139 s | 56 s |
+| channel (the same deck) | 3 | 139 s | 56 s |
+| noise | 3 | 180 s | 115 s with pulses still 200 ns apart |
+| trim | 60 | 8.7 s | 9.0 s |
+| arming | 60 | 6.1 s | 5.2 s |
+| offset | 30 | 9.8 s | 7.7 s |
+| jitter | 3 | 32 s | 26 s |
+| supply | 1 | 14 s | 12 s |
+| startup | 6 | 5.1 s | 4.2 s |
+| interval | 1 | | 11 s |
+| step | 2 | | 19 s |
+| model | 1, and once more under its fault | 600 s | 339 s |
+
+The arming, offset, jitter, supply and startup benches did not change, so their columns show the spread of this measurement, up to 20 %. The trim bench gained nothing, because its search runs on the clock's breakpoints and its ramp at 1 ns, and the start from the settled operating point costs about what the shorter wait saves. The logic and flow benches were not timed.
