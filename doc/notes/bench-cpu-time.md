@@ -1,6 +1,6 @@
 # CPU time of the benches
 
-CI gets 120 minutes, and a machine may have only 2 cores, so the whole of `.ci/run` must stay within about 150 minutes of user CPU time. A clean clone of d3cd485 took 358.2 minutes of user CPU time on 8 cores (`.ci/run` under `time`, run alone in the session of this work), and 60 runs of the seeds bench at about 2.3 minutes each were most of it. Its model bench did not finish within its 15-minute time-out under the full load of CI there, so that run failed, and its CPU time leaves out the rest of that bench. A clean clone of 8203289 took 135.3 minutes on the same machine, 38 % of that, and passed. Most of that time went to time points that no figure needs.
+CI gets 120 minutes, and a machine may have only 2 cores, so the whole of `.ci/run` must stay within about 150 minutes of user CPU time. A clean clone of d3cd485 took 358.2 minutes of user CPU time on 8 cores (`.ci/run` under `time`, run alone in the session of this work). The 60 runs of the seeds bench at about 2.3 minutes each were the largest part of it, and most of their time went to time points that no figure needs. Its model bench did not finish within its 15-minute time-out under the full load of CI there, so that run failed, and its CPU time leaves out the rest of that bench. A clean clone of 8203289 took 135.3 minutes on the same machine, 38 % of that, and passed.
 
 ## Where the time went
 
