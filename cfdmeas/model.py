@@ -28,6 +28,7 @@ from cfdmeas.table import read_table  # noqa: E402
 FIRST = 0.3e-6      # first pulse of a channel run, 0.2 us after TEST clears the latch
 SPACING = 100e-9
 BASELINE = (0.15e-6, 0.29e-6)
+ARM_WINDOW = SPACING - 5e-9  # arming edges are looked for within one pulse window
 GRID = 10e-12       # uniform step on which waveforms are fitted
 SOURCE_RESISTANCE = 50.0
 SECTIONS = 8
@@ -389,7 +390,7 @@ def pulse_edges(t, y, level, pulse_starts, settle=60e-9):
     return np.array(edges)
 
 
-def arm_edges(t, arm, level, pulse_starts, settle=95e-9):
+def arm_edges(t, arm, level, pulse_starts, settle=ARM_WINDOW):
     """First ARM rise after each start and the first fall after it."""
     rises = crossings(t, arm, level, "rise")
     falls = crossings(t, arm, level, "fall")
@@ -838,7 +839,7 @@ def fit_channel(pulses, ramps, delay, vdd):
     signals = [arm_input] + [data[name] - points[name] for name in ("a1", "a2", "a3")]
 
     def arm_rise(tt, y, s):
-        when = rise_after(tt, y, 0.0, s, s + 95e-9)
+        when = rise_after(tt, y, 0.0, s, s + ARM_WINDOW)
         if when is None:
             raise MeasureError(f"the last arming stage does not rise after the pulse at {s:.6g} s")
         return when
