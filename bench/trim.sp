@@ -1,8 +1,9 @@
 Residual offset after the test-mode search
 * The search runs at 27 C and 1.8 V with the input at the baseline, as the tester does it.
-* A second analysis of the same circuit holds the found code on TRIM at the corner's
-* temperature and supply, and ramps the baseline against the signal pin up and down again,
-* read as in the offset bench. ZC is masked until the ramp starts, so the latch reset is not read.
+* A second analysis of the same circuit holds the found code on TRIM at 27 C and 1.8 V,
+* and a third at the corner's temperature and supply, each ramping the baseline against the
+* signal pin up and down again, read as in the offset bench. Their difference is the drift
+* of the fused code; at 27 C and 1.8 V the corner's own reading is the reference. ZC is masked until the ramp starts, so the latch reset is not read.
 .param rate=5e3 span=0.6m tramp=100u
 * end of both ramps in the second analysis, where tramp is 0.4u
 .csparam tsweep={0.6u+4*span/0.75/rate}
@@ -55,12 +56,32 @@ foreach bit 5 4 3 2 1 0
 end
 set found = "$&code"
 
-* RESIDUAL AT THE CORNER
-alterparam vsup = $corner_supply
+* SECOND AND THIRD ANALYSES
 alterparam test_on = 200n
 alterparam test_off = 300n
 alterparam tclock = 10u
 alterparam tramp = 0.4u
+let tstop = tsweep + 10n
+set at_search = 0
+if $corner_temp = 27
+  if $corner_supply = 1.8
+    set at_search = 1
+  end
+end
+
+* RESIDUAL AT 27 C AND 1.8 V, THE DRIFT'S REFERENCE
+* reset restores the deck's own temperature, so 27 C is set again after it
+if $at_search = 0
+  reset
+  option temp=27
+  tran 1n $&tstop 0 1n
+  let vdiff = v(frac) - v(del)
+  let zcout = v(zc) * (time gt 0.6u)
+  wrdata ramp27.dat vdiff zcout
+end
+
+* RESIDUAL AT THE CORNER
+alterparam vsup = $corner_supply
 reset
 option temp=$corner_temp
 let tstop = tsweep + 10n
@@ -68,6 +89,9 @@ tran 1n $&tstop 0 1n
 let vdiff = v(frac) - v(del)
 let zcout = v(zc) * (time gt 0.6u)
 wrdata ramp.dat vdiff zcout
+if $at_search = 1
+  wrdata ramp27.dat vdiff zcout
+end
 let code = $found
 print code
 .endc

@@ -49,9 +49,15 @@ def main(argv=None):
     parser.add_argument("--fall", metavar="FIGURE", help="figure for the falling output edge")
     parser.add_argument("--mean", metavar="FIGURE",
                         help="figure for the mean of the levels at the first edge and the next one the other way")
+    parser.add_argument("--reference", metavar="STEM",
+                        help="record of the same ramp at the reference temperature and supply")
+    parser.add_argument("--drift", metavar="FIGURE",
+                        help="figure for the mean level less the mean level of the reference record")
     args = parser.parse_args(argv)
-    if not (args.rise or args.fall or args.mean):
-        parser.error("give --rise, --fall, --mean or a combination")
+    if not (args.rise or args.fall or args.mean or args.drift):
+        parser.error("give --rise, --fall, --mean, --drift or a combination")
+    if bool(args.reference) != bool(args.drift):
+        parser.error("--reference and --drift go together")
 
     threshold = supply_voltage() / 2
     data = read_table(data_file("ramp"), [args.input, args.output])
@@ -61,6 +67,11 @@ def main(argv=None):
             emit(figure, level_at_edge(t, x, y, threshold, edge), args.scale)
     if args.mean:
         emit(args.mean, level_both_ways(t, x, y, threshold), args.scale)
+
+    if args.drift:
+        reference = read_table(data_file(args.reference), [args.input, args.output])
+        start = level_both_ways(reference["time"], reference[args.input], reference[args.output], threshold)
+        emit(args.drift, level_both_ways(t, x, y, threshold) - start, args.scale)
     return 0
 
 

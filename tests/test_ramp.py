@@ -102,3 +102,36 @@ def test_mean_figure_from_the_record(tmp_path, monkeypatch, capsys):
     assert float(printed["residual_mv"]) == pytest.approx(0.041, abs=1e-5)
     assert float(printed["residual_up_mv"]) == pytest.approx(0.041 + 2.5e3 * 3.5e-9 * 1e3, abs=1e-5)
     assert float(printed["residual_down_mv"]) == pytest.approx(0.041 - 2.5e3 * 3.5e-9 * 1e3, abs=1e-5)
+
+
+# DRIFT AGAINST A REFERENCE RECORD
+
+def save_ramp(path, t, x, y):
+    np.savetxt(path, np.column_stack([t, x, y]), fmt="%.12e", comments="",
+               header=" time                 vdiff                zcout")
+
+
+@pytest.mark.parametrize("start, corner", [(0.041e-3, 0.012e-3), (-0.020e-3, 0.033e-3)])
+def test_drift_against_the_reference(tmp_path, monkeypatch, capsys, start, corner):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    save_ramp(tmp_path / "ramp27.dat", *delayed_comparator(start, 3.5e-9))
+    save_ramp(tmp_path / "ramp.dat", *delayed_comparator(corner, 6.0e-9, up_first=False))
+    assert main(["--input", "vdiff", "--output", "zcout", "--scale", "1000",
+                 "--mean", "residual_mv", "--reference", "ramp27", "--drift", "drift_mv"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["residual_mv"]) == pytest.approx(corner * 1e3, abs=1e-5)
+    assert float(printed["drift_mv"]) == pytest.approx((corner - start) * 1e3, abs=1e-5)
+
+
+def test_drift_without_its_reference_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    save_ramp(tmp_path / "ramp.dat", *delayed_comparator(0.01e-3, 3.5e-9))
+    with pytest.raises(MeasureError, match="no such file"):
+        main(["--input", "vdiff", "--output", "zcout", "--reference", "ramp27", "--drift", "drift_mv"])
+
+
+def test_drift_needs_its_reference(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit):
+        main(["--input", "vdiff", "--output", "zcout", "--drift", "drift_mv"])
