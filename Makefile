@@ -100,6 +100,14 @@ arming-seeds: netlists
 	signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples $(SEEDS) $(if $(SEED),--seed $(SEED)) -j 2 --out $(ARMING_SEEDS)
 	python3 -m cfdmeas.spread $(ARMING_SEEDS)/spec/values.csv tt,ss_cold,ff_hot
 
+# DRIFT BUDGET
+# Each matched device of the zero-crossing chain moved by a known step on the nominal
+# chip's schematic, at 27 C and 1.8 V and at ss_cold and ff_hot, outside CI
+.PHONY: drift-budget
+
+drift-budget: netlists
+	signoff sim bench/drift_budget.toml drift_budget --corner ss_cold,ff_hot --schematic -j 2 --out $(BUILD)/drift-budget
+
 # LOGIC BENCHES
 # the self-checking search around the comparator model and the Icarus reset test
 .PHONY: logic

@@ -1,0 +1,31 @@
+* Nominal chip with code 32, RND low and the inputs through the shaper's impedance. The
+* balance is read from DC sweeps of the baseline against the signal pin, where ZC crosses
+* half the supply.
+.options num_threads=1
+.include spice/cfd_shaper.spice
+.include spice/cfd_zcc.spice
+
+* SUPPLY AND BIAS
+Vsup vsup 0 1.8
+Rsup vsup vdd 1
+xbias vbp vbn vbq vdd 0 cfd_bias
+
+* INPUTS
+Vin sin 0 0.6
+Rin sin in 50
+Vbl sbl 0 0.6
+Rbl sbl vbl 50
+Vtest test 0 0
+
+* CODE 32
+Vc5 c5 0 {vdd}
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Vrnd rnd 0 0
+
+xshaper in vbl frac del test vdd 0 cfd_shaper
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
+Cload zc 0 60f
