@@ -10,17 +10,17 @@ module cfd_trim_reset_tb;
   logic       clk_first, clk_second, test_first, test_second;
   logic [5:0] trim;
   wire  [5:0] code_first, code_second;
-  wire        rnd_first, rnd_second, sdo_first, sdo_second;
+  wire        rnd_first, rnd_second, wadj_first, wadj_second, sdo_first, sdo_second;
   wire        zc_first, zc_second;
 
   cfd_trim first (
     .CLK (clk_first), .TEST (test_first), .ZC (zc_first), .TRIM (trim),
-    .CODE (code_first), .RND (rnd_first), .SDO (sdo_first)
+    .CODE (code_first), .RND (rnd_first), .WADJ (wadj_first), .SDO (sdo_first)
   );
 
   cfd_trim second (
     .CLK (clk_second), .TEST (test_second), .ZC (zc_second), .TRIM (trim),
-    .CODE (code_second), .RND (rnd_second), .SDO (sdo_second)
+    .CODE (code_second), .RND (rnd_second), .WADJ (wadj_second), .SDO (sdo_second)
   );
 
   // COMPARATOR STAND-INS
@@ -40,24 +40,35 @@ module cfd_trim_reset_tb;
   logic armed_first = 1'b0, armed_second = 1'b0;
   int   unknowns = 0, failures = 0;
 
-  task automatic check(input string name, input logic armed, input logic [7:0] outputs);
+  task automatic check(input string name, input logic armed, input logic [8:0] outputs);
     if (armed && $isunknown(outputs)) begin
       unknowns++;
       if (unknowns <= 10)
-        $display("unknown output on %s at %0.2f ns: CODE RND SDO = %b", name, $realtime, outputs);
+        $display("unknown output on %s at %0.2f ns: CODE RND WADJ SDO = %b", name, $realtime, outputs);
     end
   endtask
 
-  always @(code_first or rnd_first or sdo_first)
-    #0.1 check("first", armed_first, {code_first, rnd_first, sdo_first});
-  always @(code_second or rnd_second or sdo_second)
-    #0.1 check("second", armed_second, {code_second, rnd_second, sdo_second});
+  always @(code_first or rnd_first or wadj_first or sdo_first)
+    #0.1 check("first", armed_first, {code_first, rnd_first, wadj_first, sdo_first});
+  always @(code_second or rnd_second or wadj_second or sdo_second)
+    #0.1 check("second", armed_second, {code_second, rnd_second, wadj_second, sdo_second});
+
+  // WADJ must be low whenever TEST is high and high whenever it is low
+  task automatic check_mode(input string name, input logic armed, input logic test, input logic wadj);
+    if (armed && !$isunknown(test) && wadj !== !test) begin
+      failures++;
+      if (failures <= 10)
+        $display("WADJ %b with TEST %b on %s at %0.2f ns", wadj, test, name, $realtime);
+    end
+  endtask
 
   initial begin
     #0.25;
     forever begin
-      check("first", armed_first, {code_first, rnd_first, sdo_first});
-      check("second", armed_second, {code_second, rnd_second, sdo_second});
+      check("first", armed_first, {code_first, rnd_first, wadj_first, sdo_first});
+      check("second", armed_second, {code_second, rnd_second, wadj_second, sdo_second});
+      check_mode("first", armed_first, test_first, wadj_first);
+      check_mode("second", armed_second, test_second, wadj_second);
       #0.5;
     end
   end
@@ -110,9 +121,9 @@ module cfd_trim_reset_tb;
     test_first = 1'b0;
     #0.1 armed_first = 1'b1;
     #200;
-    if (code_first !== 6'd45 || rnd_first !== 1'b0 || sdo_first !== 1'b0) begin
+    if (code_first !== 6'd45 || rnd_first !== 1'b0 || wadj_first !== 1'b1 || sdo_first !== 1'b0) begin
       failures++;
-      $display("first: fused path wrong with no clock: CODE %b", code_first);
+      $display("first: fused path wrong with no clock: CODE %b WADJ %b", code_first, wadj_first);
     end
     test_first = 1'b1;
     #30;

@@ -39,16 +39,16 @@ Rinp sbl noisy 50
 Rinn sbl inn 50
 
 * COMPARATOR AND DAC MODEL
-Nzcc inp inn code5 code4 code3 code2 code1 code0 rnd zc vdd 0 zcc
+Nzcc inp inn code5 code4 code3 code2 code1 code0 rnd wadj zc vdd 0 zcc
 .model zcc cfd_zcc_model lsb={lsb} vos={vos}
 
 * LOGIC AND TESTER
-xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0 rnd sdo
-+ vdd 0 cfd_logic
+xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0 rnd wadj
++ sdo vdd 0 cfd_logic
 xtester clk test sdo fuse5 fuse4 fuse3 fuse2 fuse1 fuse0 vdd 0 cfd_tester
 
-.save v(clk) v(test) v(zc) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rnd) v(sdo)
-+ v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0)
+.save v(clk) v(test) v(zc) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rnd) v(wadj)
++ v(sdo) v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0)
 .control
 pre_osdi $ROOT/build/model/cfd_zcc.osdi
 set wr_singlescale
@@ -56,7 +56,7 @@ set wr_vecnames
 set numdgt=12
 tran 1n $&stop_time
 wrdata waves.dat v(clk) v(test) v(zc) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(rnd) v(sdo) v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0)
++ v(rnd) v(wadj) v(sdo) v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0)
 quit
 .endc
 .end

@@ -40,7 +40,7 @@ HALF_CODE_SIDE = 0.05          # LSB either side of a half code
 RESET_TEST = ["rtl/cfd_trim.sv", "bench/cfd_trim_reset_tb.sv"]
 SUBCIRCUITS = ["spice/cfd_logic.spice", "bench/cfd_tester.spice"]
 DECK = "bench/logic.sp"
-COLUMNS = ["clk", "test", "zc"] + [f"code{bit}" for bit in range(6)] + ["rnd", "sdo"] + \
+COLUMNS = ["clk", "test", "zc"] + [f"code{bit}" for bit in range(6)] + ["rnd", "wadj", "sdo"] + \
           [f"fuse{bit}" for bit in range(6)]
 
 # d_cosim reports a missing library or a desynchronised co-simulation only as a message
@@ -235,6 +235,19 @@ def check_case(waves, case):
                 problems.append(f"CODE is not TRIM with TEST low at {when * 1e9:.0f} ns")
             if level(waves, "rnd", when) != 0 or level(waves, "sdo", when) != 0:
                 problems.append(f"RND or SDO is not low with TEST low at {when * 1e9:.0f} ns")
+            if level(waves, "wadj", when) != 1:
+                problems.append(f"WADJ is not high with TEST low at {when * 1e9:.0f} ns")
+
+    # The walk adjustment must stay off over every search and shift-out, so it is read at
+    # each falling CLK edge, where the search and the tester sample
+    for start, end in case.windows:
+        edges = crossings(waves["time"], waves["clk"], VDD / 2, "fall")
+        edges = edges[(edges > start + 5e-9) & (edges < end - 5e-9)]
+        if edges.size == 0:
+            problems.append(f"no CLK edge while TEST is high from {start * 1e9:.0f} ns")
+        lit = [edge for edge in edges if level(waves, "wadj", edge) != 0]
+        if lit:
+            problems.append(f"WADJ is not low with TEST high at {lit[0] * 1e9:.0f} ns")
 
     for start, end in case.windows[:-1]:
         try:

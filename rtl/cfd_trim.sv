@@ -6,6 +6,7 @@ module cfd_trim (
   input  logic [5:0] TRIM,
   output logic [5:0] CODE,
   output logic       RND,
+  output logic       WADJ,
   output logic       SDO
 );
 
@@ -118,5 +119,8 @@ module cfd_trim (
   assign CODE = TEST ? code_reg : TRIM;
   assign RND  = TEST & rnd_reg;
   assign SDO  = TEST & sdo_reg;
+
+  // The walk adjustment is off in test mode, so the search still ends on the nearest code
+  assign WADJ = ~TEST;
 
 endmodule

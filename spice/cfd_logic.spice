@@ -1,4 +1,4 @@
-.subckt cfd_logic CLK TEST ZC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND SDO VDD VSS
+.subckt cfd_logic CLK TEST ZC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ SDO VDD VSS
 
 * INPUT BRIDGES
 Ain [%vd(CLK VSS) %vd(TEST VSS) %vd(ZC VSS) %vd(TRIM5 VSS) %vd(TRIM4 VSS) %vd(TRIM3 VSS)
@@ -7,17 +7,17 @@ Ain [%vd(CLK VSS) %vd(TEST VSS) %vd(ZC VSS) %vd(TRIM5 VSS) %vd(TRIM4 VSS) %vd(TR
 .model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 
 * TRIM LOGIC
-* Both vectors are MSB first: din[8] is CLK and dout[7] is CODE5.
+* Both vectors are MSB first: din[8] is CLK and dout[8] is CODE5.
 * Two d_cosim instances at one irreversible rank crash ngspice, and the tester
 * holds rank 1.
 Atrim [clk_d test_d zc_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [code5_d code4_d code3_d code2_d code1_d code0_d rnd_d sdo_d] logic_trim
++ [code5_d code4_d code3_d code2_d code1_d code0_d rnd_d wadj_d sdo_d] logic_trim
 .model logic_trim d_cosim simulation="$ROOT/build/cosim/cfd_trim_top.so" delay=100p irreversible=2
 
 * OUTPUT BRIDGES
-Aout [code5_d code4_d code3_d code2_d code1_d code0_d rnd_d sdo_d]
+Aout [code5_d code4_d code3_d code2_d code1_d code0_d rnd_d wadj_d sdo_d]
 + [%vd(CODE5 VSS) %vd(CODE4 VSS) %vd(CODE3 VSS) %vd(CODE2 VSS) %vd(CODE1 VSS) %vd(CODE0 VSS)
-+ %vd(RND VSS) %vd(SDO VSS)] logic_out
++ %vd(RND VSS) %vd(WADJ VSS) %vd(SDO VSS)] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 
 .ends cfd_logic

@@ -47,7 +47,7 @@ def waves_of(case, found, start_cycle, trim=None, shifted=None, tester=None, end
     capture = rising_edge(start_cycle + 6) + PERIOD / 2 + 1e-9
     after = t > case.windows[-1][0]
     waves = {"time": t, "clk": clock(t), "test": test, "zc": np.zeros_like(t), "sdo": sdo,
-             "rnd": np.zeros_like(t)}
+             "rnd": np.zeros_like(t), "wadj": VDD - test}
     tester = found if tester is None else tester
     for bit in range(6):
         waves[f"code{bit}"] = np.where(high, found >> bit & 1, trim >> bit & 1) * VDD
@@ -225,6 +225,31 @@ def test_check_case_fails_a_wrong_fused_path():
     assert any("TRIM with TEST low" in problem for problem in problems)
 
 
+def test_check_case_fails_wadj_high_during_the_search():
+    # high for one cycle in the middle of bit 1, as a glitch on WADJ would be
+    case = standard_case(20.6, trim=45)
+    waves = waves_of(case, 21, start_cycle=34)
+    waves["wadj"][(waves["time"] > 2.95e-6) & (waves["time"] < 3.05e-6)] = VDD
+    problems = check_case(waves, case)
+    assert any("WADJ is not low with TEST high at 2956 ns" in problem for problem in problems)
+
+
+def test_check_case_fails_wadj_high_during_the_shift():
+    case = standard_case(20.6, trim=45)
+    waves = waves_of(case, 21, start_cycle=34)
+    waves["wadj"][waves["time"] > rising_edge(37)] = VDD
+    problems = check_case(waves, case)
+    assert any("WADJ is not low with TEST high" in problem for problem in problems)
+
+
+def test_check_case_fails_wadj_low_in_normal_operation():
+    case = standard_case(20.6, trim=45)
+    waves = waves_of(case, 21, start_cycle=34)
+    waves["wadj"][:] = 0.0
+    problems = check_case(waves, case)
+    assert any("WADJ is not high with TEST low" in problem for problem in problems)
+
+
 def test_check_case_fails_undefined_code():
     case = standard_case(20.6, trim=45)
     waves = waves_of(case, 21, start_cycle=34)
@@ -238,6 +263,10 @@ def test_garbled_waves_fail():
     waves = waves_of(case, 21, start_cycle=34)
     del waves["sdo"]
     with pytest.raises(MeasureError, match="no waveform of sdo"):
+        check_case(waves, case)
+    waves = waves_of(case, 21, start_cycle=34)
+    del waves["wadj"]
+    with pytest.raises(MeasureError, match="no waveform of wadj"):
         check_case(waves, case)
 
 

@@ -27,7 +27,7 @@ START_CYCLE = 31
 NO_FLIP = (5e-6, 5.1e-6)     # a flip window after the run
 
 COLUMNS = ["clk", "test", "code5", "code4", "code3", "code2", "code1", "code0",
-           "rnd", "sdo", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+           "rnd", "wadj", "sdo", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 # Any of these in the log voids a run: d_cosim reports a missing library or a
 # desynchronised co-simulation as a message and still exits 0.
@@ -202,6 +202,7 @@ def check_search(folder, balance, delay, flipped, answer):
     assert word(waves, "trim", before) == 32
     assert word(waves, "code", before) == 32
     assert level(waves, "rnd", before) == 0 and level(waves, "sdo", before) == 0
+    assert level(waves, "wadj", before) == 1
 
     # MSB TRIAL AS SOON AS TEST RISES
     assert level(waves, "test", 270e-9) == 1
@@ -212,6 +213,7 @@ def check_search(folder, balance, delay, flipped, answer):
     for cycle in range(1, LAST_CYCLE + 1):
         time = sample_time(cycle)
         seen[cycle] = (word(waves, "code", time), level(waves, "rnd", time), level(waves, "sdo", time))
+        assert level(waves, "wadj", time) == 0, f"WADJ is not low in cycle {cycle}"
     mismatches = {cycle: (seen[cycle], rows[cycle]) for cycle in rows if seen[cycle] != rows[cycle]}
     assert not mismatches, f"cycle: (code, rnd, sdo) seen, expected: {mismatches}"
 
@@ -229,6 +231,7 @@ def check_search(folder, balance, delay, flipped, answer):
         assert word(waves, "trim", time) == answer, "tester did not capture the code"
         assert word(waves, "code", time) == answer
         assert level(waves, "rnd", time) == 0 and level(waves, "sdo", time) == 0
+        assert level(waves, "wadj", time) == 1
 
 
 @pytest.mark.parametrize("name, balance, delay, answer", SEARCH_CASES, ids=[case[0] for case in SEARCH_CASES])
@@ -256,3 +259,6 @@ def test_trim_passthrough(tmp_path):
     times, _ = waves
     for time in times:
         assert level(waves, "rnd", time) == 0 and level(waves, "sdo", time) == 0, f"at {time:.4g} s"
+        # every output of d_cosim starts at 0 and follows its model after the delay of 100 ps
+        if time > 1e-9:
+            assert level(waves, "wadj", time) == 1, f"at {time:.4g} s"

@@ -18,16 +18,16 @@ Vtrim0 trim0 0 pwl(0 {vdd} 600n {vdd} 601n 0)
 
 * LOGIC
 Xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0
-+ code5 code4 code3 code2 code1 code0 rnd sdo vdd 0 cfd_logic
++ code5 code4 code3 code2 code1 code0 rnd wadj sdo vdd 0 cfd_logic
 
 .save v(clk) v(test) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(rnd) v(sdo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ v(rnd) v(wadj) v(sdo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 1000n
-wrdata waves.txt v(clk) v(test) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rnd) v(sdo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata waves.txt v(clk) v(test) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rnd) v(wadj) v(sdo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 quit
 .endc
 .end

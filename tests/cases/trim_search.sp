@@ -11,7 +11,7 @@ Vtest test 0 pwl(0 0 250n 0 251n {vdd} 4150n {vdd} 4151n 0)
 
 * LOGIC AND TESTER
 Xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0
-+ code5 code4 code3 code2 code1 code0 rnd sdo vdd 0 cfd_logic
++ code5 code4 code3 code2 code1 code0 rnd wadj sdo vdd 0 cfd_logic
 Xtester clk test sdo trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cfd_tester
 
 * CHAIN STAND-IN
@@ -32,13 +32,13 @@ Vflip flip 0 pwl(0 0 {flip1_start} 0 {flip1_start+1n} {vdd} {flip1_end} {vdd} {f
 Bzc zc 0 V = abs(u(v(balance)) - u(v(flip) - 0.5*vdd)) * vdd
 
 .save v(clk) v(test) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(rnd) v(sdo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ v(rnd) v(wadj) v(sdo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 4300n
-wrdata waves.txt v(clk) v(test) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rnd) v(sdo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata waves.txt v(clk) v(test) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rnd) v(wadj) v(sdo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 quit
 .endc
 .end
