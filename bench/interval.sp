@@ -32,9 +32,11 @@ Vc2 c2 0 {b2*vdd}
 Vc1 c1 0 {b1*vdd}
 Vc0 c0 0 {b0*vdd}
 Vrnd rnd 0 {round*vdd}
+* The walk adjustment stays off in all three, so its own step is left out of the centre
+Vwadj wadj 0 0
 
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vdd 0 cfd_zcc
 Cload zc 0 60f
 
 .save v(zc) v(frac) v(del)

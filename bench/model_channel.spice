@@ -5,7 +5,7 @@
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 
-* TEST AND CODE 32
+* TEST, CODE 32 AND NORMAL OPERATION
 Vtest stest 0 pwl(0 0 50n 0 51n {vdd} 100n {vdd} 101n 0)
 Rtest stest test 50
 Vc5 c5 0 {vdd}
@@ -15,13 +15,14 @@ Vc2 c2 0 0
 Vc1 c1 0 0
 Vc0 c0 0 0
 Vrnd rnd 0 0
+Vwadj wadj 0 {vdd}
 
 * PULSES THROUGH 50 OHM
 Rin pulse in 50
 Vbl sbl 0 0.6
 Rbl sbl vbl 50
 
-xdut in vbl out test c5 c4 c3 c2 c1 c0 rnd vdd 0 cfd_channel_model
+xdut in vbl out test c5 c4 c3 c2 c1 c0 rnd wadj vdd 0 cfd_channel_model
 Cout out 0 0.2p
 .csparam tstop={tstop}
 

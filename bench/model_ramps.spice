@@ -1,7 +1,8 @@
 * Slow ramps for the static points: the baseline source ramps against the signal source
 * through the shaper at code 32 and at code 40 (FRAC - DEL moves at 2 mV/us, up and then
 * down), then the signal source falls 4 mV below the baseline at 5 mV/us and returns, for
-* the arming threshold and release
+* the arming threshold and release, and last the baseline ramps again at code 32 with WADJ
+* high, for the walk adjustment
 .include spice/cfd_shaper.spice
 .include spice/cfd_zcc.spice
 .include spice/cfd_arm.spice
@@ -15,11 +16,12 @@ xbias vbp vbn vbq vdd 0 cfd_bias
 Vin sin 0 pwl(0 0.6 1.7u 0.6 2.5u 0.596 3.3u 0.6)
 Rin sin in 50
 Vbl sbl 0 pwl(0 0.6 0.25u 0.6 0.3u 0.5994 0.6u 0.6006 0.9u 0.5994 0.95u 0.6
-+ 1.0u 0.5974 1.3u 0.5986 1.6u 0.5974 1.65u 0.6)
++ 1.0u 0.5974 1.3u 0.5986 1.6u 0.5974 1.65u 0.6
++ 3.4u 0.6 3.45u 0.5994 3.75u 0.6006 4.05u 0.5994 4.1u 0.6)
 Rbl sbl vbl 50
 Vtest test 0 0
 
-* CODE 32, AND 40 FROM 0.95 TO 1.65 US
+* CODE 32, AND 40 FROM 0.95 TO 1.65 US, WADJ HIGH FROM 3.4 US
 Vc5 c5 0 {vdd}
 Vc4 c4 0 0
 Vc3 c3 0 pwl(0 0 0.95u 0 0.951u {vdd} 1.65u {vdd} 1.651u 0)
@@ -27,9 +29,10 @@ Vc2 c2 0 0
 Vc1 c1 0 0
 Vc0 c0 0 0
 Vrnd rnd 0 0
+Vwadj wadj 0 pwl(0 0 3.4u 0 3.401u {vdd})
 
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vdd 0 cfd_zcc
 xarm in vbl arm vbp vbq vdd 0 cfd_arm
 Cload_zc zc 0 60f
 Cload_arm arm 0 60f
@@ -42,7 +45,7 @@ Cload_arm arm 0 60f
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 2n 3.4u 0 2n
+tran 2n 4.2u 0 2n
 let source = v(sin)
 let pin = v(in)
 let vbl = v(vbl)

@@ -30,9 +30,10 @@ Vc2 c2 0 0
 Vc1 c1 0 0
 Vc0 c0 0 0
 Vrnd rnd 0 0
+Vwadj wadj 0 0
 
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vdd 0 cfd_zcc
 Cload zc 0 60f
 
 .tran 2n {0.4u+4*span/0.75/rate} 0 2n

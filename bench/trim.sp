@@ -24,8 +24,8 @@ Rbl sbl vbl 50
 
 * ZCC AND LOGIC
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc code5 code4 code3 code2 code1 code0 rnd vbp vbq vdd 0 cfd_zcc
-xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0 rnd sdo vdd 0 cfd_logic
+xzcc frac del zc code5 code4 code3 code2 code1 code0 rnd wadj vbp vbq vdd 0 cfd_zcc
+xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0 rnd wadj sdo vdd 0 cfd_logic
 
 .save v(zc) v(frac) v(del) v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0) v(vdd)
 .control

@@ -86,7 +86,7 @@ def held_channel(text):
             if words[2:] != ["IN", "VBL", "OUT", "CLK", "TEST", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
                              "TRIM0", "SDO", "VDD", "VSS"]:
                 raise MeasureError("cfd_channel has other ports than IN VBL OUT CLK TEST TRIM5..0 SDO VDD VSS")
-            line = ".subckt cfd_channel_held IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND VDD VSS"
+            line = ".subckt cfd_channel_held IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VDD VSS"
             found["subckt"] += 1
         elif words and words[0].lower() == "xlogic":
             found["logic"] += 1
@@ -762,7 +762,7 @@ def static_points(data, vdd):
     shaped = data["frac"] - data["del"]
     half = 0.5 * vdd
     points = {}
-    for name, begin, end in (("code32", 0.3e-6, 0.9e-6), ("code40", 1.0e-6, 1.6e-6)):
+    for name, begin, end in (("code32", 0.3e-6, 0.9e-6), ("code40", 1.0e-6, 1.6e-6), ("wadj", 3.45e-6, 4.05e-6)):
         window = (t >= begin) & (t < end)
         rises = crossings(t[window], data["zc"][window], half, "rise")
         falls = crossings(t[window], data["zc"][window], half, "fall")
@@ -773,7 +773,7 @@ def static_points(data, vdd):
             for stage_name in [f"o{i}" for i in range(1, 7)]:
                 points[stage_name] = 0.5 * (np.interp(rises[0], t, data[stage_name])
                                             + np.interp(falls[0], t, data[stage_name]))
-    window = t >= 1.7e-6
+    window = (t >= 1.7e-6) & (t < 3.4e-6)
     pin = data["vbl"] - data["pin"]
     rises = crossings(t[window], data["arm"][window], half, "rise")
     falls = crossings(t[window], data["arm"][window], half, "fall")
@@ -854,7 +854,8 @@ def fit_channel(pulses, ramps, delay, vdd):
     latch_fit, errors["latch"] = fit_latch(td, block["arm"], block["zc"], block["zcd"], block["test"],
                                            block["armd"], block["out"], vdd)
 
-    zcc = {"lsb": (points["code32"] - points["code40"]) / 8, "vos": -offset, "c_pair": shaper["c_zcc"],
+    zcc = {"lsb": (points["code32"] - points["code40"]) / 8, "vos": -offset,
+           "wadj_step": points["wadj"] - points["code32"], "c_pair": shaper["c_zcc"],
            "c_input": 0.0, **stage_cards(zcc_stages, ZCC_STAGES), **zcc_out}
     arm = {**settings, "c_pair": shaper["c_arm"], "c_in": shaper["c_in"], "c_vbl": shaper["c_vbl"],
            "tau_drain": arm_stages[0]["tau_drain"], **stage_cards(arm_stages, ARM_STAGES), **arm_out}
@@ -883,7 +884,7 @@ def print_parameters(parameters, source):
                 name, scale = f"{block}_{key}_ohm", 1
             elif key == "vos":
                 name, scale = f"{block}_{key}_uv", 1e6
-            elif key in ("lsb", "threshold", "hysteresis") and block != "delay":
+            elif key in ("lsb", "wadj_step", "threshold", "hysteresis") and block != "delay":
                 name, scale = f"{block}_{key}_mv", 1e3
             elif key.startswith("vlim"):
                 name, scale = f"{block}_{key}_mv", 1e3

@@ -2,14 +2,15 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module cfd_zcc_model(INP, INN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, RND, ZC, VDD, VSS);
-  inout INP, INN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, RND, ZC, VDD, VSS;
-  electrical INP, INN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, RND, ZC, VDD, VSS;
+module cfd_zcc_model(INP, INN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, RND, WADJ, ZC, VDD, VSS);
+  inout INP, INN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, RND, WADJ, ZC, VDD, VSS;
+  electrical INP, INN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, RND, WADJ, ZC, VDD, VSS;
   electrical o1, o2, o3, o4, o5, o6, d2s, zco;
 
   // TRIM DAC
   parameter real lsb = 0.125e-3 from (0:inf);       // input-referred step of one code
   parameter real vos = 0.0;                        // input offset before trim
+  parameter real wadj_step = -0.036e-3;            // balance shift with WADJ high
   parameter real logic_width = 0.05 from (0:inf);  // smoothing of the code inputs
 
   // INPUT PAIR
@@ -53,7 +54,7 @@ module cfd_zcc_model(INP, INN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, RND, ZC
   parameter real tau_fall = 1.36e-9 from (0:inf);     // output falling, on the current-source pull-up
   parameter real vstep = 0.01 from (0:inf);           // choice between the two
 
-  real vsupply, half, code, vin, bit5, bit4, bit3, bit2, bit1, bit0, rnd, target, rising, rate, shift;
+  real vsupply, half, code, vin, bit5, bit4, bit3, bit2, bit1, bit0, rnd, wadj, target, rising, rate, shift;
 
   analog begin
     vsupply = V(VDD, VSS);
@@ -66,6 +67,7 @@ module cfd_zcc_model(INP, INN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, RND, ZC
     bit1 = 0.5 * (1 + tanh((V(CODE1, VSS) - half) / logic_width));
     bit0 = 0.5 * (1 + tanh((V(CODE0, VSS) - half) / logic_width));
     rnd  = 0.5 * (1 + tanh((V(RND, VSS) - half) / logic_width));
+    wadj = 0.5 * (1 + tanh((V(WADJ, VSS) - half) / logic_width));
     code = 32 * bit5 + 16 * bit4 + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0;
 
     // INPUT LOAD
@@ -74,7 +76,7 @@ module cfd_zcc_model(INP, INN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, RND, ZC
     I(INN, VSS) <+ ddt(c_input * V(INN, VSS));
 
     // A kept bit raises the balance, and RND moves it back by half a step
-    vin = V(INP, INN) + vos + (2 * code - 64 - rnd) * 0.5 * lsb;
+    vin = V(INP, INN) + vos + (2 * code - 64 - rnd) * 0.5 * lsb - wadj * wadj_step;
 
     // STAGES
     I(o1, VSS) <+ V(o1, VSS) - gain_pre * vlim_pre * tanh(vin / vlim_pre) + ddt(feed_pre * vin);

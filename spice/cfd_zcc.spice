@@ -1,6 +1,6 @@
-.subckt cfd_zcc INP INN ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND VBP VBQ VDD VSS
+.subckt cfd_zcc INP INN ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VBP VBQ VDD VSS
 xpre INP INN o1p o1n trp trn VBQ VDD VSS cfd_zcc_pre
-xdac CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND trp trn VBP VDD VSS cfd_trimdac
+xdac CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ trp trn VBP VDD VSS cfd_trimdac
 xg1 o1p o1n o2p o2n VBP VDD VSS cfd_gain
 xg2 o2p o2n o3p o3n VBP VDD VSS cfd_gain
 xg3 o3p o3n o4p o4n VBP VDD VSS cfd_gain

@@ -206,7 +206,7 @@ def test_held_channel_drops_the_logic():
     text = (ROOT / "spice" / "cfd_channel.spice").read_text()
     held = model.held_channel(text)
     assert "xlogic" not in held.lower()
-    assert ".subckt cfd_channel_held IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND VDD VSS" in held
+    assert ".subckt cfd_channel_held IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VDD VSS" in held
     assert held.count("\n") == text.rstrip("\n").count("\n")
 
 
@@ -231,11 +231,14 @@ def test_cell_sources_and_label():
 
 # STATIC POINTS
 
-def ramps_record(balance32=-1.2e-6, balance40=-0.75e-3, threshold=1.64e-3, release=1.29e-3):
-    t = np.arange(0, 3.4e-6, 2e-9)
-    shaped = np.interp(t, [0.25e-6, 0.3e-6, 0.6e-6, 0.9e-6, 0.95e-6, 1.0e-6, 1.3e-6, 1.6e-6, 1.65e-6],
-                       [0, -3e-4, 3e-4, -3e-4, 0, -1.3e-3, -0.7e-3, -1.3e-3, 0])
+def ramps_record(balance32=-1.2e-6, balance40=-0.75e-3, threshold=1.64e-3, release=1.29e-3,
+                 balance_wadj=-37.4e-6):
+    t = np.arange(0, 4.2e-6, 2e-9)
+    shaped = np.interp(t, [0.25e-6, 0.3e-6, 0.6e-6, 0.9e-6, 0.95e-6, 1.0e-6, 1.3e-6, 1.6e-6, 1.65e-6,
+                           3.4e-6, 3.45e-6, 3.75e-6, 4.05e-6, 4.1e-6],
+                       [0, -3e-4, 3e-4, -3e-4, 0, -1.3e-3, -0.7e-3, -1.3e-3, 0, 0, -3e-4, 3e-4, -3e-4, 0])
     balance = np.where((t > 0.95e-6) & (t < 1.65e-6), balance40, balance32)
+    balance = np.where(t > 3.4e-6, balance_wadj, balance)
     zc = 0.5 * VDD * (1 + np.tanh((shaped - balance) / 20e-6))
     zc[t < 0.27e-6] = VDD
     pin = np.interp(t, [1.7e-6, 2.5e-6, 3.3e-6], [0, 2.8e-3, 0])
@@ -258,6 +261,14 @@ def test_static_points_known_balances():
     assert points["threshold"] == pytest.approx(1.64e-3, abs=5e-6)
     assert points["release"] == pytest.approx(1.29e-3, abs=5e-6)
     assert points["threshold_source"] == pytest.approx(1.5 * 1.64e-3, abs=8e-6)
+    assert points["wadj"] - points["code32"] == pytest.approx(-36.2e-6, abs=2e-8)
+
+
+def test_static_points_without_the_wadj_ramp_fail():
+    data = ramps_record()
+    data["zc"][data["time"] > 3.4e-6] = 0.0
+    with pytest.raises(MeasureError, match="wadj"):
+        model.static_points(data, VDD)
 
 
 def test_static_points_swapped_arming_fails():

@@ -1,0 +1,58 @@
+Walk-adjustment step at code 32, nominal chip
+* The balance is read with WADJ low, as in test mode, and with WADJ high, as in normal
+* operation, each ramped up and down through the shaper's impedance as in the offset bench.
+* The step is the second less the first.
+.param rate=5e3 span=0.3m adjust=0
+.csparam tramp={0.2u+4*span/0.75/rate}
+.options num_threads=1
+.include spice/cfd_shaper.spice
+.include spice/cfd_zcc.spice
+
+* SUPPLY AND BIAS
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+xbias vbp vbn vbq vdd 0 cfd_bias
+
+* INPUTS
+Vin sin 0 0.6
+Rin sin in 50
+Vbl sbl 0 pwl(0 {0.6-span/0.75} 0.2u {0.6-span/0.75} {0.2u+2*span/0.75/rate} {0.6+span/0.75}
++ {0.2u+4*span/0.75/rate} {0.6-span/0.75})
+Rbl sbl vbl 50
+Vtest test 0 0
+
+* CODE 32, RND LOW
+Vc5 c5 0 {vdd}
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Vrnd rnd 0 0
+Vwadj wadj 0 {adjust*vdd}
+
+xshaper in vbl frac del test vdd 0 cfd_shaper
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vdd 0 cfd_zcc
+Cload zc 0 60f
+
+.save v(zc) v(frac) v(del)
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+* WADJ LOW
+tran 1n $&tramp 0 1n
+let vdiff = v(frac) - v(del)
+let zcout = v(zc)
+wrdata ramp_off.dat vdiff zcout
+
+* WADJ HIGH
+alterparam adjust = 1
+reset
+tran 1n $&tramp 0 1n
+let vdiff = v(frac) - v(del)
+let zcout = v(zc)
+wrdata ramp_on.dat vdiff zcout
+.endc
+.end
