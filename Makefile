@@ -100,6 +100,15 @@ arming-seeds: netlists
 	signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples $(SEEDS) $(if $(SEED),--seed $(SEED)) -j 2 --out $(ARMING_SEEDS)
 	python3 -m cfdmeas.spread $(ARMING_SEEDS)/spec/values.csv tt,ss_cold,ff_hot
 
+# WALK WINDOW
+# The nominal chip's walk against the residual at each corner, the residual injected after
+# the search through the DAC's own units, outside CI: build/walk_window/CORNER.csv and the
+# window edges. Each run takes one thread, two at a time.
+.PHONY: walk-window
+
+walk-window: all
+	python3 -m cfdmeas.walkwindow
+
 # LOGIC BENCHES
 # the self-checking search around the comparator model and the Icarus reset test
 .PHONY: logic

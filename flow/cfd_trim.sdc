@@ -11,7 +11,7 @@ set_timing_derate -late -net_delay 1.05
 
 # DRIVERS AND LOADS
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.02 [get_ports {CODE[*] RND}]   ;# DAC switch gates and wire
+set_load 0.02 [get_ports {CODE[*] RND WADJ}]   ;# DAC switch gates and wire
 set_load 0.05 [get_ports SDO]             ;# pad driver and wire
 
 source /opt/signoff/sdc.tcl
@@ -27,11 +27,11 @@ set_input_delay {*}$outside 0 [get_ports {TEST ZC TRIM[*]}]
 set_output_delay {*}$outside -max 30 [get_ports SDO]
 set_output_delay {*}$outside -min 0 [get_ports SDO]
 
-# CODE and RND steer the DAC, which has to move ZC before it is sampled two
-# edges later. Nothing clocked receives them, so the output delay only gives
-# them a clock, and the bound of half a period holds from every source.
-set_output_delay {*}$outside 0 [get_ports {CODE[*] RND}]
-set_max_delay 50 -to [get_ports {CODE[*] RND}]
+# CODE, RND and WADJ steer the DAC, which has to move ZC before it is sampled
+# two edges later. Nothing clocked receives them, so the output delay only
+# gives them a clock, and the bound of half a period holds from every source.
+set_output_delay {*}$outside 0 [get_ports {CODE[*] RND WADJ}]
+set_max_delay 50 -to [get_ports {CODE[*] RND WADJ}]
 
 # ASYNCHRONOUS INPUTS
 # TEST resets the logic at once and is released through the two-stage
