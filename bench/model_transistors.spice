@@ -9,7 +9,8 @@
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 
-* TEST, CODE 32 AND NORMAL OPERATION
+* TEST, CODE 32 AND WADJ
+* The bench sets adjust: WADJ low for the fit, as in the ramps, and high for the comparison
 Vtest stest 0 pwl(0 0 50n 0 51n {vdd} 100n {vdd} 101n 0)
 Rtest stest test 50
 Vc5 c5 0 {vdd}
@@ -19,7 +20,7 @@ Vc2 c2 0 0
 Vc1 c1 0 0
 Vc0 c0 0 0
 Vrnd rnd 0 0
-Vwadj wadj 0 {vdd}
+Vwadj wadj 0 {adjust*vdd}
 
 * PULSES THROUGH 50 OHM
 Rin pulse in 50

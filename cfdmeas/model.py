@@ -931,8 +931,11 @@ def bench(argv=None):
                        ["source", "pin", "vbl", "frac", "del", "zc", "arm"] + STAGE_RECORD)
     delay = read_table(simulator.run("delay", "bench/model_delay.spice") / "delay.dat",
                        ["test", "arm", "zc", "zcd", "out", "armd", "node"])
+    # The stages are fitted about their balance in the ramps, where WADJ is low, so the pulses
+    # run holds it low too. The comparison runs in normal operation and so checks the model's
+    # walk-adjustment step as well.
     pulses = channel_run(simulator, "pulses", "bench/model_transistors.spice", fit_amplitudes(),
-                         extra=f".include {held}\n", columns=RECORD + STAGE_RECORD)
+                         extra=f".include {held}\n.param adjust=0\n", columns=RECORD + STAGE_RECORD)
 
     # FIT
     parameters, errors, extras = fit_channel(pulses, ramps, delay, vdd)
@@ -941,7 +944,7 @@ def bench(argv=None):
 
     # TRANSISTORS AND MODEL ON THE NINE STEPS
     measured = channel_run(simulator, "channel", "bench/model_transistors.spice", step_amplitudes(),
-                           extra=f".include {held}\n")
+                           extra=f".include {held}\n.param adjust=1\n")
     modelled = channel_run(simulator, "model", "bench/model_channel.spice", step_amplitudes(),
                            extra=f".param vdd={vdd:.6g}\n.include {cards}\n",
                            osdi=[root / "build" / "model" / f"{name}.osdi" for name in OSDI], transistors=False)
