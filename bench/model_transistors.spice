@@ -10,7 +10,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 
 * TEST, CODE 32 AND WADJ
-* The bench sets adjust: WADJ low for the fit, as in the ramps, and high for the comparison
+* The bench sets adjust, high for normal operation
 Vtest stest 0 pwl(0 0 50n 0 51n {vdd} 100n {vdd} 101n 0)
 Rtest stest test 50
 Vc5 c5 0 {vdd}

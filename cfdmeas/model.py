@@ -769,10 +769,11 @@ def static_points(data, vdd):
         if rises.size != 1 or falls.size != 1:
             raise MeasureError(f"ZC does not switch once each way on the {name} ramps")
         points[name] = 0.5 * (np.interp(rises[0], t, shaped) + np.interp(falls[0], t, shaped))
-        if name == "code32":
+        if name in ("code32", "wadj"):
+            prefix = "" if name == "code32" else "wadj_"
             for stage_name in [f"o{i}" for i in range(1, 7)]:
-                points[stage_name] = 0.5 * (np.interp(rises[0], t, data[stage_name])
-                                            + np.interp(falls[0], t, data[stage_name]))
+                points[prefix + stage_name] = 0.5 * (np.interp(rises[0], t, data[stage_name])
+                                                     + np.interp(falls[0], t, data[stage_name]))
     window = (t >= 1.7e-6) & (t < 3.4e-6)
     pin = data["vbl"] - data["pin"]
     rises = crossings(t[window], data["arm"][window], half, "rise")
@@ -826,8 +827,9 @@ def fit_channel(pulses, ramps, delay, vdd):
                                   - zero_rise(t[index], measured[index, FRAC] - measured[index, DEL], s))
 
     # ZERO-CROSSING COMPARATOR
-    offset = points["code32"]
-    signals = [data["frac"] - data["del"] - offset] + [data[f"o{i}"] - points[f"o{i}"] for i in range(1, 7)]
+    # The pulses run in normal operation, so the stages are taken about their balance with WADJ high
+    balance = points["wadj"]
+    signals = [data["frac"] - data["del"] - balance] + [data[f"o{i}"] - points[f"wadj_o{i}"] for i in range(1, 7)]
     zcc_stages, zcc_out, zcc_scale, errors["zc"] = fit_comparator(
         t, signals, zero_rise, data["zc"], pulse_edges, vdd, pulse_starts, ZCC_START, ZCC_OUTPUT)
 
@@ -854,7 +856,7 @@ def fit_channel(pulses, ramps, delay, vdd):
     latch_fit, errors["latch"] = fit_latch(td, block["arm"], block["zc"], block["zcd"], block["test"],
                                            block["armd"], block["out"], vdd)
 
-    zcc = {"lsb": (points["code32"] - points["code40"]) / 8, "vos": -offset,
+    zcc = {"lsb": (points["code32"] - points["code40"]) / 8, "vos": -points["code32"],
            "wadj_step": points["wadj"] - points["code32"], "c_pair": shaper["c_zcc"],
            "c_input": 0.0, **stage_cards(zcc_stages, ZCC_STAGES), **zcc_out}
     arm = {**settings, "c_pair": shaper["c_arm"], "c_in": shaper["c_in"], "c_vbl": shaper["c_vbl"],
@@ -931,11 +933,10 @@ def bench(argv=None):
                        ["source", "pin", "vbl", "frac", "del", "zc", "arm"] + STAGE_RECORD)
     delay = read_table(simulator.run("delay", "bench/model_delay.spice") / "delay.dat",
                        ["test", "arm", "zc", "zcd", "out", "armd", "node"])
-    # The stages are fitted about their balance in the ramps, where WADJ is low, so the pulses
-    # run holds it low too. The comparison runs in normal operation and so checks the model's
-    # walk-adjustment step as well.
+    # Both channel runs are in normal operation, with WADJ high, where the comparator idles
+    # off its test-mode balance by the adjustment's step
     pulses = channel_run(simulator, "pulses", "bench/model_transistors.spice", fit_amplitudes(),
-                         extra=f".include {held}\n.param adjust=0\n", columns=RECORD + STAGE_RECORD)
+                         extra=f".include {held}\n.param adjust=1\n", columns=RECORD + STAGE_RECORD)
 
     # FIT
     parameters, errors, extras = fit_channel(pulses, ramps, delay, vdd)

@@ -262,6 +262,7 @@ def test_static_points_known_balances():
     assert points["release"] == pytest.approx(1.29e-3, abs=5e-6)
     assert points["threshold_source"] == pytest.approx(1.5 * 1.64e-3, abs=8e-6)
     assert points["wadj"] - points["code32"] == pytest.approx(-36.2e-6, abs=2e-8)
+    assert points["wadj_o1"] - points["o1"] == pytest.approx(10 * (-36.2e-6), abs=2e-7)
 
 
 def test_static_points_without_the_wadj_ramp_fail():
