@@ -108,6 +108,15 @@ arming-seeds: netlists
 drift-budget: netlists
 	signoff sim bench/drift_budget.toml drift_budget --corner ss_cold,ff_hot --schematic -j 2 --out $(BUILD)/drift-budget
 
+# WALK WINDOW
+# The nominal chip's walk against the residual at each corner, the residual injected after
+# the search through the DAC's own units, outside CI: build/walk_window/CORNER.csv and the
+# window edges. Each run takes one thread, two at a time.
+.PHONY: walk-window
+
+walk-window: all
+	python3 -m cfdmeas.walkwindow
+
 # LOGIC BENCHES
 # the self-checking search around the comparator model and the Icarus reset test
 .PHONY: logic

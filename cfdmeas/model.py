@@ -86,7 +86,7 @@ def held_channel(text):
             if words[2:] != ["IN", "VBL", "OUT", "CLK", "TEST", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1",
                              "TRIM0", "SDO", "VDD", "VSS"]:
                 raise MeasureError("cfd_channel has other ports than IN VBL OUT CLK TEST TRIM5..0 SDO VDD VSS")
-            line = ".subckt cfd_channel_held IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND VDD VSS"
+            line = ".subckt cfd_channel_held IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VDD VSS"
             found["subckt"] += 1
         elif words and words[0].lower() == "xlogic":
             found["logic"] += 1
@@ -762,18 +762,19 @@ def static_points(data, vdd):
     shaped = data["frac"] - data["del"]
     half = 0.5 * vdd
     points = {}
-    for name, begin, end in (("code32", 0.3e-6, 0.9e-6), ("code40", 1.0e-6, 1.6e-6)):
+    for name, begin, end in (("code32", 0.3e-6, 0.9e-6), ("code40", 1.0e-6, 1.6e-6), ("wadj", 3.45e-6, 4.05e-6)):
         window = (t >= begin) & (t < end)
         rises = crossings(t[window], data["zc"][window], half, "rise")
         falls = crossings(t[window], data["zc"][window], half, "fall")
         if rises.size != 1 or falls.size != 1:
             raise MeasureError(f"ZC does not switch once each way on the {name} ramps")
         points[name] = 0.5 * (np.interp(rises[0], t, shaped) + np.interp(falls[0], t, shaped))
-        if name == "code32":
+        if name in ("code32", "wadj"):
+            prefix = "" if name == "code32" else "wadj_"
             for stage_name in [f"o{i}" for i in range(1, 7)]:
-                points[stage_name] = 0.5 * (np.interp(rises[0], t, data[stage_name])
-                                            + np.interp(falls[0], t, data[stage_name]))
-    window = t >= 1.7e-6
+                points[prefix + stage_name] = 0.5 * (np.interp(rises[0], t, data[stage_name])
+                                                     + np.interp(falls[0], t, data[stage_name]))
+    window = (t >= 1.7e-6) & (t < 3.4e-6)
     pin = data["vbl"] - data["pin"]
     rises = crossings(t[window], data["arm"][window], half, "rise")
     falls = crossings(t[window], data["arm"][window], half, "fall")
@@ -826,8 +827,9 @@ def fit_channel(pulses, ramps, delay, vdd):
                                   - zero_rise(t[index], measured[index, FRAC] - measured[index, DEL], s))
 
     # ZERO-CROSSING COMPARATOR
-    offset = points["code32"]
-    signals = [data["frac"] - data["del"] - offset] + [data[f"o{i}"] - points[f"o{i}"] for i in range(1, 7)]
+    # The pulses run in normal operation, so the stages are taken about their balance with WADJ high
+    balance = points["wadj"]
+    signals = [data["frac"] - data["del"] - balance] + [data[f"o{i}"] - points[f"wadj_o{i}"] for i in range(1, 7)]
     zcc_stages, zcc_out, zcc_scale, errors["zc"] = fit_comparator(
         t, signals, zero_rise, data["zc"], pulse_edges, vdd, pulse_starts, ZCC_START, ZCC_OUTPUT)
 
@@ -854,7 +856,8 @@ def fit_channel(pulses, ramps, delay, vdd):
     latch_fit, errors["latch"] = fit_latch(td, block["arm"], block["zc"], block["zcd"], block["test"],
                                            block["armd"], block["out"], vdd)
 
-    zcc = {"lsb": (points["code32"] - points["code40"]) / 8, "vos": -offset, "c_pair": shaper["c_zcc"],
+    zcc = {"lsb": (points["code32"] - points["code40"]) / 8, "vos": -points["code32"],
+           "wadj_step": points["wadj"] - points["code32"], "c_pair": shaper["c_zcc"],
            "c_input": 0.0, **stage_cards(zcc_stages, ZCC_STAGES), **zcc_out}
     arm = {**settings, "c_pair": shaper["c_arm"], "c_in": shaper["c_in"], "c_vbl": shaper["c_vbl"],
            "tau_drain": arm_stages[0]["tau_drain"], **stage_cards(arm_stages, ARM_STAGES), **arm_out}
@@ -883,7 +886,7 @@ def print_parameters(parameters, source):
                 name, scale = f"{block}_{key}_ohm", 1
             elif key == "vos":
                 name, scale = f"{block}_{key}_uv", 1e6
-            elif key in ("lsb", "threshold", "hysteresis") and block != "delay":
+            elif key in ("lsb", "wadj_step", "threshold", "hysteresis") and block != "delay":
                 name, scale = f"{block}_{key}_mv", 1e3
             elif key.startswith("vlim"):
                 name, scale = f"{block}_{key}_mv", 1e3
@@ -930,8 +933,10 @@ def bench(argv=None):
                        ["source", "pin", "vbl", "frac", "del", "zc", "arm"] + STAGE_RECORD)
     delay = read_table(simulator.run("delay", "bench/model_delay.spice") / "delay.dat",
                        ["test", "arm", "zc", "zcd", "out", "armd", "node"])
+    # Both channel runs are in normal operation, with WADJ high, where the comparator idles
+    # off its test-mode balance by the adjustment's step
     pulses = channel_run(simulator, "pulses", "bench/model_transistors.spice", fit_amplitudes(),
-                         extra=f".include {held}\n", columns=RECORD + STAGE_RECORD)
+                         extra=f".include {held}\n.param adjust=1\n", columns=RECORD + STAGE_RECORD)
 
     # FIT
     parameters, errors, extras = fit_channel(pulses, ramps, delay, vdd)
@@ -940,7 +945,7 @@ def bench(argv=None):
 
     # TRANSISTORS AND MODEL ON THE NINE STEPS
     measured = channel_run(simulator, "channel", "bench/model_transistors.spice", step_amplitudes(),
-                           extra=f".include {held}\n")
+                           extra=f".include {held}\n.param adjust=1\n")
     modelled = channel_run(simulator, "model", "bench/model_channel.spice", step_amplitudes(),
                            extra=f".param vdd={vdd:.6g}\n.include {cards}\n",
                            osdi=[root / "build" / "model" / f"{name}.osdi" for name in OSDI], transistors=False)
