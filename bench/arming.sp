@@ -12,7 +12,7 @@ Arming comparator threshold and release in pulse terms
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
-xbias vbp vbn vbq vdd 0 cfd_bias
+xbias vbp vbn vbq vbg vdd 0 cfd_bias
 
 * INPUTS
 Vin sin 0 pwl(0 0.6 0.3u 0.6 {0.3u+depth/rate} {0.6-depth} {0.3u+2*depth/rate} 0.6)

@@ -14,7 +14,7 @@ Decision interval of the search around code 32, nominal chip
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
-xbias vbp vbn vbq vdd 0 cfd_bias
+xbias vbp vbn vbq vbg vdd 0 cfd_bias
 
 * INPUTS
 Vin sin 0 0.6
@@ -34,7 +34,7 @@ Vc0 c0 0 {b0*vdd}
 Vrnd rnd 0 {round*vdd}
 
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vbg vdd 0 cfd_zcc
 Cload zc 0 60f
 
 .save v(zc) v(frac) v(del)

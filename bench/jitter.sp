@@ -11,7 +11,7 @@ Jitter at 5 mV, estimated as noise over slope
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
-xbias vbp vbn vbq vdd 0 cfd_bias
+xbias vbp vbn vbq vbg vdd 0 cfd_bias
 
 * 5 mV PULSE
 Vin sin 0 dc 0.6 ac 1 pwl(0 0.6 100n 0.6 105n 0.595 120n 0.6)
@@ -31,7 +31,7 @@ Vc0 c0 0 0
 Vrnd rnd 0 0
 
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vbg vdd 0 cfd_zcc
 Cload zc 0 60f
 
 * The arming pair loads IN and VBL as in the channel, which moves the crossing and the slope

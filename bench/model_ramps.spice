@@ -9,7 +9,7 @@
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
-xbias vbp vbn vbq vdd 0 cfd_bias
+xbias vbp vbn vbq vbg vdd 0 cfd_bias
 
 * RAMPS
 Vin sin 0 pwl(0 0.6 1.7u 0.6 2.5u 0.596 3.3u 0.6)
@@ -29,7 +29,7 @@ Vc0 c0 0 0
 Vrnd rnd 0 0
 
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vbg vdd 0 cfd_zcc
 xarm in vbl arm vbp vbq vdd 0 cfd_arm
 Cload_zc zc 0 60f
 Cload_arm arm 0 60f

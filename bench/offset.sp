@@ -12,7 +12,7 @@ ZCC input offset before trim, code 32
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
-xbias vbp vbn vbq vdd 0 cfd_bias
+xbias vbp vbn vbq vbg vdd 0 cfd_bias
 
 * INPUTS
 Vin sin 0 0.6
@@ -32,7 +32,7 @@ Vc0 c0 0 0
 Vrnd rnd 0 0
 
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vbg vdd 0 cfd_zcc
 Cload zc 0 60f
 
 .tran 2n {0.4u+4*span/0.75/rate} 0 2n

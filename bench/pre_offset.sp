@@ -7,18 +7,18 @@ First-stage input offset, drawn cfd_zcc_pre loaded by one cfd_gain
 
 * CELLS NOT DRAWN
 * The gain stage and the bias are simulated from their schematic netlists.
-.subckt cfd_gain INP INN OUTP OUTN VBP VDD VSS
+.subckt cfd_gain INP INN OUTP OUTN VBG VDD VSS
 .include build/xschem/cfd_gain.spice
 .ends cfd_gain
 
-.subckt cfd_bias VBP VBN VBQ VDD VSS
+.subckt cfd_bias VBP VBN VBQ VBG VDD VSS
 .include build/xschem/cfd_bias.spice
 .ends cfd_bias
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
-xbias vbp vbn vbq vdd 0 cfd_bias
+xbias vbp vbn vbq vbg vdd 0 cfd_bias
 
 * INPUTS
 Vcm cm 0 {vcm}
@@ -30,7 +30,7 @@ Rn sn inn {rsource}
 
 * FIRST STAGE AND ITS LOAD
 xpre inp inn o1p o1n trp trn vbq vdd 0 cfd_zcc_pre
-xgain o1p o1n o2p o2n vbp vdd 0 cfd_gain
+xgain o1p o1n o2p o2n vbg vdd 0 cfd_gain
 
 .control
 * cfd_bias takes gmin stepping at every DC point, so the sweep is coarse. The

@@ -5,7 +5,7 @@ cfd_bias start-up from a supply ramp
 * RAMPED BIAS
 Vramp vsup 0 PWL(0 0 {tramp} {vdd})
 Rsup vsup VDD 1
-xbias VBP VBN VBQ VDD 0 cfd_bias
+xbias VBP VBN VBQ VBG VDD 0 cfd_bias
 
 Vload VDD vddl 0
 xpload1 dp1 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
@@ -25,11 +25,17 @@ Rnload2 vddl dn2 4.5k
 xqload dq VBQ vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=120 m=120
 Rqload dq 0 450
 
+* the five gain-stage tails on VBG
+xgload dg VBG vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=125 m=125
+Rgload dg 0 450
+
 * unit probes held at 0.25 V from their rail
 Vpprobe vddl pp 0.25
 xpprobe pp VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vqprobe vddl qp 0.25
 xqprobe qp VBQ vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vgprobe vddl gp 0.25
+xgprobe gp VBG vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vnprobe np 0 0.25
 xnprobe np VBN 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -39,7 +45,7 @@ xnprobe np VBN 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 * ramped copy never matches its reference.
 Vsteady vsupf 0 {vdd}
 Rsupf vsupf VDDF 1
-xforced VBPF VBNF VBQF VDDF 0 cfd_bias
+xforced VBPF VBNF VBQF VBGF VDDF 0 cfd_bias
 Ikick 0 VBNF PULSE(0 20u 0 10n 10n 500n 1)
 
 Vloadf VDDF vddlf 0
@@ -58,11 +64,15 @@ Rnforce2 vddlf dnf2 4.5k
 
 xqforce dqf VBQF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=120 m=120
 Rqforce dqf 0 450
+xgforce dgf VBGF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=125 m=125
+Rgforce dgf 0 450
 
 Vppforce vddlf ppf 0.25
 xppforce ppf VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vqpforce vddlf qpf 0.25
 xqpforce qpf VBQF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vgpforce vddlf gpf 0.25
+xgpforce gpf VBGF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vnpforce npf 0 0.25
 xnpforce npf VBNF 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -71,7 +81,7 @@ Vtramp ntramp 0 {tramp}
 
 .options num_threads=1
 .tran 5n {tramp+tspan} 0 10n
-.save i(Vpprobe) i(Vnprobe) i(Vppforce) i(Vnpforce) i(Vqprobe) i(Vqpforce) i(Vramp) i(Vload) v(ntramp)
+.save i(Vpprobe) i(Vnprobe) i(Vppforce) i(Vnpforce) i(Vqprobe) i(Vqpforce) i(Vgprobe) i(Vgpforce) i(Vramp) i(Vload) v(ntramp)
 
 .control
 set wr_singlescale
@@ -80,11 +90,13 @@ set numdgt=12
 run
 echo figures from the schematic
 
-* the second loop's settling goes to the post-processing
+* the settling of the second and third loops goes to the post-processing
 let ramp_end = v(ntramp)
 let tail_unit = -i(Vqprobe)
 let tail_forced = -i(Vqpforce)
-wrdata settle.dat ramp_end tail_unit tail_forced
+let gain_unit = -i(Vgprobe)
+let gain_forced = -i(Vgpforce)
+wrdata settle.dat ramp_end tail_unit tail_forced gain_unit gain_forced
 
 * SETTLING
 let tend = v(ntramp)[0]

@@ -11,7 +11,7 @@ DAC code step at 27 C and 1.8 V and at the corner's temperature and supply
 * SUPPLY AND BIAS
 Vsup vsup 0 1.8
 Rsup vsup vdd 1
-xbias vbp vbn vbq vdd 0 cfd_bias
+xbias vbp vbn vbq vbg vdd 0 cfd_bias
 
 * INPUTS
 Vin sin 0 0.6
@@ -30,7 +30,7 @@ Vc0 c0 0 0
 Vrnd rnd 0 0
 
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vdd 0 cfd_zcc
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd vbp vbq vbg vdd 0 cfd_zcc
 Cload zc 0 60f
 
 .control

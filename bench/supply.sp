@@ -1,6 +1,6 @@
 Supply current of the whole channel at a steady baseline
-* Probe units copy VBP and VBQ through followers of the bench's own, so the current is only
-* reported when both references are within 20 % of their design values.
+* Probe units copy VBP, VBQ and VBG through followers of the bench's own, so the current is
+* only reported when every reference is within 20 % of its design value.
 .options num_threads=1
 .include spice/cfd_shaper.spice
 .include spice/cfd_zcc.spice
@@ -39,9 +39,12 @@ xprobe pdrain pgate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 a
 Ecopyq qgate 0 xdut.vbq 0 1
 Vdropq vprobe qdrain 0.25
 xprobeq qdrain qgate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ecopyg ggate 0 xdut.vbg 0 1
+Vdropg vprobe gdrain 0.25
+xprobeg gdrain ggate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .tran 2n 3u 0 2n
-.save i(vsup) i(vdrop) i(vdropq)
+.save i(vsup) i(vdrop) i(vdropq) i(vdropg)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -50,6 +53,7 @@ run
 let idd = -i(vsup)
 let iref = -i(vdrop)
 let itail = -i(vdropq)
-wrdata supply.dat idd iref itail
+let igain = -i(vdropg)
+wrdata supply.dat idd iref itail igain
 .endc
 .end

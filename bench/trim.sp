@@ -13,7 +13,7 @@ Residual offset after the test-mode search
 .include bench/search.spice
 
 * BIAS
-xbias vbp vbn vbq vdd 0 cfd_bias
+xbias vbp vbn vbq vbg vdd 0 cfd_bias
 
 * INPUTS
 Vin sin 0 0.6
@@ -24,7 +24,7 @@ Rbl sbl vbl 50
 
 * ZCC AND LOGIC
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc code5 code4 code3 code2 code1 code0 rnd vbp vbq vdd 0 cfd_zcc
+xzcc frac del zc code5 code4 code3 code2 code1 code0 rnd vbp vbq vbg vdd 0 cfd_zcc
 xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0 rnd sdo vdd 0 cfd_logic
 
 .save v(zc) v(frac) v(del) v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0) v(vdd)

@@ -1,7 +1,7 @@
 .subckt cfd_channel IN VBL OUT CLK TEST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO VDD VSS
-xbias VBP VBN VBQ VDD VSS cfd_bias
+xbias VBP VBN VBQ VBG VDD VSS cfd_bias
 xshaper IN VBL FRAC DEL TEST VDD VSS cfd_shaper
-xzcc FRAC DEL ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND VBP VBQ VDD VSS cfd_zcc
+xzcc FRAC DEL ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND VBP VBQ VBG VDD VSS cfd_zcc
 xarm IN VBL ARM VBP VBQ VDD VSS cfd_arm
 xdelay ZC ZCD VDD VSS cfd_delay
 xlatch ARM ZC ZCD TEST OUT VDD VSS cfd_latch
@@ -10,6 +10,7 @@ xlogic CLK TEST ZC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE3 CODE2 C
 * ESTIMATED WIRE LOADS
 CW_channel_vbp VBP VSS 100f
 CW_channel_vbq VBQ VSS 60f
+CW_channel_vbg VBG VSS 60f
 CW_channel_zc ZC VSS 40f
 CW_channel_zcd ZCD VSS 20f
 CW_channel_arm ARM VSS 40f

@@ -7,6 +7,7 @@ E {}
 C {opin.sym} -300 -200 0 0 {name=p1 lab=VBP}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=VBN}
 C {opin.sym} -300 -140 0 0 {name=p5 lab=VBQ}
+C {opin.sym} -300 -120 0 0 {name=p6 lab=VBG}
 C {iopin.sym} -300 -110 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSS}
 T {beta multiplier on a threshold step:
@@ -197,3 +198,71 @@ C {lab_pin.sym} 1720 270 0 1 {name=l152 lab=QA}
 C {lab_pin.sym} 1720 330 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 1680 300 0 0 {name=l154 lab=STQ}
 C {lab_pin.sym} 1720 300 0 1 {name=l155 lab=VSS}
+T {constant-gm reference for the cfd_gain tails: MG1 and MG2A, MG2B are
+pfet_01v8_lvt units of the gain pair (W=5.6 L=0.55, bodies on their sources)
+at the pair's own current density, so the pair's gm follows 1/RG and each
+stage's gain is the ratio of its res_high_po loads to RG; K = 2 keeps
+gm times RG nearly the same from weak to moderate inversion} 2000 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MG1 L=0.55 W=5.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -230 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} 2020 -170 0 1 {name=l202 lab=GA}
+C {lab_pin.sym} 1980 -200 0 0 {name=l203 lab=GA}
+C {lab_pin.sym} 2020 -200 0 1 {name=l204 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 -200 0 0 {name=MG2A L=0.55 W=5.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2140 -230 0 1 {name=l205 lab=GS}
+C {lab_pin.sym} 2140 -170 0 1 {name=l206 lab=VBNG}
+C {lab_pin.sym} 2100 -200 0 0 {name=l207 lab=GA}
+C {lab_pin.sym} 2140 -200 0 1 {name=l208 lab=GS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -200 0 0 {name=MG2B L=0.55 W=5.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2260 -230 0 1 {name=l209 lab=GS}
+C {lab_pin.sym} 2260 -170 0 1 {name=l210 lab=VBNG}
+C {lab_pin.sym} 2220 -200 0 0 {name=l211 lab=GA}
+C {lab_pin.sym} 2260 -200 0 1 {name=l212 lab=GS}
+T {9.4 kohm, W=4 as the gain loads, sets
+gm times 3.6 kohm near 3.9 and 9.3 uA
+a branch at tt} 2340 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2360 -300 0 0 {name=RG W=4 L=115 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2360 -330 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 2360 -270 0 1 {name=l214 lab=GS}
+C {lab_pin.sym} 2340 -300 0 0 {name=l215 lab=VSS}
+T {NMOS side of the loop, two sink units each (W=8 L=4, as in the VBQ loop);
+MNG3 copies the branch current into the VBG diode} 2000 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MNG1 L=4 W=8 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l216 lab=VBNG}
+C {lab_pin.sym} 2020 330 0 1 {name=l217 lab=VSS}
+C {lab_pin.sym} 1980 300 0 0 {name=l218 lab=VBNG}
+C {lab_pin.sym} 2020 300 0 1 {name=l219 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 300 0 0 {name=MNG2 L=4 W=8 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 270 0 1 {name=l220 lab=GA}
+C {lab_pin.sym} 2140 330 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 2100 300 0 0 {name=l222 lab=VBNG}
+C {lab_pin.sym} 2140 300 0 1 {name=l223 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 300 0 0 {name=MNG3 L=4 W=8 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 270 0 1 {name=l224 lab=VBG}
+C {lab_pin.sym} 2260 330 0 1 {name=l225 lab=VSS}
+C {lab_pin.sym} 2220 300 0 0 {name=l226 lab=VBNG}
+C {lab_pin.sym} 2260 300 0 1 {name=l227 lab=VSS}
+T {VBG diode, one channel unit (W=4 L=1) at the branch current;
+the 125 tail units of the five stages load VBG with about 4 pF of gate} 2360 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 0 0 0 {name=MPG L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 -30 0 1 {name=l228 lab=VDD}
+C {lab_pin.sym} 2380 30 0 1 {name=l229 lab=VBG}
+C {lab_pin.sym} 2340 0 0 0 {name=l230 lab=VBG}
+C {lab_pin.sym} 2380 0 0 1 {name=l231 lab=VDD}
+T {own start-up branch for the gain loop, as MS1 to MS3: MSG1 pulls GA low
+while VBNG is low, then MSG2 holds STG low} 2000 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 300 0 0 {name=MSG3 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 270 0 1 {name=l232 lab=VDD}
+C {lab_pin.sym} 2380 330 0 1 {name=l233 lab=STG}
+C {lab_pin.sym} 2340 300 0 0 {name=l234 lab=VBNG}
+C {lab_pin.sym} 2380 300 0 1 {name=l235 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 300 0 0 {name=MSG2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 270 0 1 {name=l236 lab=STG}
+C {lab_pin.sym} 2500 330 0 1 {name=l237 lab=VSS}
+C {lab_pin.sym} 2460 300 0 0 {name=l238 lab=VBNG}
+C {lab_pin.sym} 2500 300 0 1 {name=l239 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MSG1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 270 0 1 {name=l240 lab=GA}
+C {lab_pin.sym} 2620 330 0 1 {name=l241 lab=VSS}
+C {lab_pin.sym} 2580 300 0 0 {name=l242 lab=STG}
+C {lab_pin.sym} 2620 300 0 1 {name=l243 lab=VSS}
