@@ -86,11 +86,11 @@ let bw_gain_mhz = min(f2, min(f3, min(f4, f5))) / 1e6
 * note; every corner is judged against them.
 let design = vector(6)
 let design[0] = 4.531
-let design[1] = 3.336
-let design[2] = 3.325
-let design[3] = 3.325
-let design[4] = 3.325
-let design[5] = 3.325
+let design[1] = 3.510
+let design[2] = 3.460
+let design[3] = 3.461
+let design[4] = 3.461
+let design[5] = 3.461
 
 let gains = vector(6)
 let gains[0] = gain1

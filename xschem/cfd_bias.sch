@@ -199,29 +199,30 @@ C {lab_pin.sym} 1720 330 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 1680 300 0 0 {name=l154 lab=STQ}
 C {lab_pin.sym} 1720 300 0 1 {name=l155 lab=VSS}
 T {constant-gm reference for the cfd_gain tails: MG1 and MG2A, MG2B are
-pfet_01v8_lvt units of the gain pair (W=5.6 L=0.55, bodies on their sources)
-at the pair's own current density, so the pair's gm follows 1/RG and each
-stage's gain is the ratio of its res_high_po loads to RG; K = 2 keeps
-gm times RG nearly the same from weak to moderate inversion} 2000 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MG1 L=0.55 W=5.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+pfet_01v8_lvt units of the gain pair's type and length (W=7 L=0.35, bodies on
+their sources), so the pair's gm follows 1/RG and each stage's gain is the ratio
+of its res_high_po loads to RG. K = 2 keeps gm times RG nearly the same from weak
+to moderate inversion. The pair runs at 0.88 of the units' current density,
+which balances the gain at ss_cold against ff_hot} 2000 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MG1 L=0.35 W=7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l201 lab=VDD}
 C {lab_pin.sym} 2020 -170 0 1 {name=l202 lab=GA}
 C {lab_pin.sym} 1980 -200 0 0 {name=l203 lab=GA}
 C {lab_pin.sym} 2020 -200 0 1 {name=l204 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 -200 0 0 {name=MG2A L=0.55 W=5.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 -200 0 0 {name=MG2A L=0.35 W=7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2140 -230 0 1 {name=l205 lab=GS}
 C {lab_pin.sym} 2140 -170 0 1 {name=l206 lab=VBNG}
 C {lab_pin.sym} 2100 -200 0 0 {name=l207 lab=GA}
 C {lab_pin.sym} 2140 -200 0 1 {name=l208 lab=GS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -200 0 0 {name=MG2B L=0.55 W=5.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -200 0 0 {name=MG2B L=0.35 W=7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 -230 0 1 {name=l209 lab=GS}
 C {lab_pin.sym} 2260 -170 0 1 {name=l210 lab=VBNG}
 C {lab_pin.sym} 2220 -200 0 0 {name=l211 lab=GA}
 C {lab_pin.sym} 2260 -200 0 1 {name=l212 lab=GS}
-T {9.4 kohm, W=4 as the gain loads, sets
-gm times 3.6 kohm near 3.9 and 9.3 uA
-a branch at tt} 2340 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2360 -300 0 0 {name=RG W=4 L=115 model=res_high_po spiceprefix=X mult=1}
+T {11.9 kohm, W=4 as the gain loads, sets
+8.9 uA a branch and a stage gain
+near 3.45 at tt} 2340 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2360 -300 0 0 {name=RG W=4 L=145 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2360 -330 0 1 {name=l213 lab=VDD}
 C {lab_pin.sym} 2360 -270 0 1 {name=l214 lab=GS}
 C {lab_pin.sym} 2340 -300 0 0 {name=l215 lab=VSS}
