@@ -20,7 +20,7 @@ C {lab_pin.sym} -180 -130 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -180 -70 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} -180 -100 0 0 {name=l4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {bodies on VDD: the body effect raises VSG, and so VSD, by about 0.15 V, which keeps the output resistance at 1.7 times the load at ff_hot and the gain within 5 % of its tt value at every corner} 0 -140 0 0 0.3 0.3 {}
+T {bodies on VDD: the body effect raises VSG, and so VSD, by about 0.12 V, which keeps the output resistance at 1.7 times the load at ff_hot and the gain within 5 % of its tt value at every corner} 0 -140 0 0 0.3 0.3 {}
 C {lab_pin.sym} -20 0 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 20 -30 0 0 {name=l6 lab=TAIL}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=OUTN}
