@@ -59,14 +59,24 @@ The deviation columns give the worst cfd_gain stage. The old chain walked least 
 
 ## Trim drift
 
-We ran the trim bench on 10 seeds at each corner for this design and, in a scratch copy of the tree with the circuits of commit 98bfa73, for the design before (`signoff sim signoff/cfd.toml trim --corner CORNER --samples 10 -j 2`). The new loop adds devices to cfd_bias, which is drawn first, so seed N is a different chip in the two designs, and only the statistics compare. The drift is the residual at the corner minus the same seed's residual at tt.
+A chip is trimmed at 27 °C and 1.8 V on its own process, so its drift follows the gain change from there to the corner's temperature and supply, not the change from tt. The gains bench at 27 °C and 1.8 V with the ss and ff models and the corner's resistors gives:
+
+| Stage | before, ss at 27 °C to ss_cold | ff at 27 °C to ff_hot | after, ss at 27 °C to ss_cold | ff at 27 °C to ff_hot |
+|---|---|---|---|---|
+| 1 | 4.557 to 4.437 (−2.6 %) | 4.440 to 4.242 (−4.5 %) | 4.558 to 4.438 (−2.6 %) | 4.440 to 4.243 (−4.4 %) |
+| 2 | 3.685 to 3.990 (+8.3 %) | 3.094 to 2.799 (−9.5 %) | 3.491 to 3.357 (−3.8 %) | 3.436 to 3.366 (−2.0 %) |
+| 3 to 6 | 3.732 to 4.110 (+10.1 %) | 3.158 to 2.586 (−18.1 %) | 3.437 to 3.312 (−3.6 %) | 3.397 to 3.333 (−1.9 %) |
+
+At tt the gain of a cfd_gain stage moves by +3.1 % at −20 °C, −2.5 % at 85 °C, −3.8 % at 1.71 V and +3.6 % at 1.89 V, one factor at a time. The supply term is most likely the drain-induced threshold shift of the loop's MG2 units, whose VSD follows VDD while MG1 keeps its own VSG, together with the tails' channel-length modulation, but the two were not separated. It cancels part of the temperature term at both corners. Removing it alone would leave about +3 % at ss_cold and −2.5 % at ff_hot.
+
+We ran the trim bench on 10 seeds at each corner for this design and, in a scratch copy of the tree with the circuits of commit 98bfa73, for the design before (`signoff sim signoff/cfd.toml trim --corner CORNER --samples 10 -j 2`). Scratch copies of the ss_cold and ff_hot runs then read each seed's residual with the same code at 27 °C and 1.8 V (the same netlist and seed, with the corner's temperature and supply in the control block replaced), and the drift is the residual at the corner minus that reading. The new loop adds devices to cfd_bias, which is drawn first, so seed N is a different chip in the two designs, and only the statistics compare.
 
 | Design | residual, tt | ss_cold | ff_hot | drift to ss_cold | drift to ff_hot |
 |---|---|---|---|---|---|
-| before, 10 seeds | −0.035 to +0.052 mV | −0.079 to +0.077 mV | −0.091 to +0.053 mV | σ 0.035 mV, −0.077 to +0.063 | σ 0.062 mV, −0.138 to +0.070 |
-| after, 10 seeds | −0.032 to +0.050 mV | −0.065 to +0.044 mV | −0.077 to +0.070 mV | σ 0.053 mV, −0.115 to +0.076 | σ 0.048 mV, −0.090 to +0.076 |
+| before, 10 seeds | −0.035 to +0.052 mV | −0.079 to +0.077 mV | −0.091 to +0.053 mV | σ 0.015 mV, −0.030 to +0.019 | σ 0.052 mV, −0.104 to +0.048 |
+| after, 10 seeds | −0.032 to +0.050 mV | −0.065 to +0.044 mV | −0.077 to +0.070 mV | σ 0.021 mV, −0.021 to +0.054 | σ 0.038 mV, −0.060 to +0.070 |
 
-The drift to ff_hot fell, but the drift to ss_cold did not, and on 10 seeds neither change is resolved (a sigma from 10 seeds carries about 23 % of its own). The two seeds that drift most at ss_cold (−0.115 and −0.090 mV) keep codes 34, so the step's coefficient does not explain them. The terms that remain are the first stage's (its own I/gm terms and its −2.1 and −6.4 % of gain at ss_cold and ff_hot, which every later offset still sees) and the step's. A balance of each stage on those seeds, as the residual drift note did for seed 19, is the next step.
+The drift to ff_hot falls by about a quarter and loses its mean of −0.026 mV. The drift to ss_cold does not fall. Before, the first stage lost 2.6 % there and the later stages gained 8 to 10 %, so the third stage's offset reached the input with 5 % less weight. Now both lose about 3 %, and it reaches the input with 7 % more. On 10 seeds these changes are barely resolved (a sigma from 10 seeds carries about 23 % of its own). The largest terms left are the first stage's, its I/gm terms and its −2.6 and −4.4 %, which every later offset still sees, and the step's coefficient times the correction.
 
 ## Runs
 
@@ -84,4 +94,4 @@ Every figure of this design comes from `signoff sim signoff/cfd.toml BENCH --cor
 | offset, 30 seeds | σ 0.668 mV | | | σ 0.84 mV |
 | model, error_ps and model_arm_lead_ns | 36.9 ps, 4.37 ns | | | 40.9 ps |
 
-The 10 µs ramp settles at once at every corner. The offset seeds are different chips from those of the figure before, for the reason above. The column before comes from the README, and the gains before from the bench on commit 98bfa73.
+The 10 µs ramp settles at once at every corner. A scratch copy of the tt run at the 100 ns ramp without MSG1 took 2.43 µs to come within 2 %, so the row startup_gain catches a loop without its start-up branch. The offset seeds are different chips from those of the figure before, for the reason above. The column before comes from the README, and the gains before from the bench on commit 98bfa73.
