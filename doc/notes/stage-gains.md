@@ -57,6 +57,10 @@ Flat gains do not by themselves remove the dispersion. The walk follows the stag
 
 The deviation columns give the worst cfd_gain stage. The old chain walked least at ss_cold, where its gain was 17 % high, and most at ff_hot, where it was 26 % low. With flat gains the walk is 91 and 89 ps at tt and ff_hot, and ss_cold, now without its excess gain, walks 128 ps. The arming lead at ff_hot falls from 2.02 to 1.77 ns, because the chain is faster.
 
+## Seeds at ff_hot
+
+`signoff sim signoff/cfd.toml seeds --corner ff_hot --samples 20 -j 2` on this design gives no pulse error, a walk of 32 to 361 ps with 3 of 20 seeds over 300 ps (6 of 20 and up to 541 ps before), and a lobe of at least 2.74 ns. The arming lead falls below 0.3 ns on 2 seeds (−0.64 ns on seed 9, 0.10 ns on seed 11), against at least 1.43 ns before. On seed 9 ARM_D rises 2.4 ns later than on seed 1 at 5 mV, so it is a high-threshold chip of the kind R34 describes, which the new draw reaches and the old 20 seeds did not. The faster chain moves ZCD 0.25 ns earlier on every chip (the nominal lead at ff_hot falls from 2.02 to 1.77 ns), and seed 11 would pass without that. The fixed delay would have to grow by about 0.25 ns at ff_hot to give the lead back.
+
 ## Trim drift
 
 A chip is trimmed at 27 °C and 1.8 V on its own process, so its drift follows the gain change from there to the corner's temperature and supply, not the change from tt. The gains bench at 27 °C and 1.8 V with the ss and ff models and the corner's resistors gives:
