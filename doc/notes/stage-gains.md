@@ -57,9 +57,11 @@ Flat gains do not by themselves remove the dispersion. The walk follows the stag
 
 The deviation columns give the worst cfd_gain stage. The old chain walked least at ss_cold, where its gain was 17 % high, and most at ff_hot, where it was 26 % low. With flat gains the walk is 91 and 89 ps at tt and ff_hot, and ss_cold, now without its excess gain, walks 128 ps. The arming lead at ff_hot falls from 2.02 to 1.77 ns, because the chain is faster.
 
-## Seeds at ff_hot
+## Seeds
 
 `signoff sim signoff/cfd.toml seeds --corner ff_hot --samples 20 -j 2` on this design gives no pulse error, a walk of 32 to 361 ps with 3 of 20 seeds over 300 ps (6 of 20 and up to 541 ps before), and a lobe of at least 2.74 ns. The arming lead falls below 0.3 ns on 2 seeds (−0.64 ns on seed 9, 0.10 ns on seed 11), against at least 1.43 ns before. On seed 9 ARM_D rises 2.4 ns later than on seed 1 at 5 mV, so it is a high-threshold chip of the kind R34 describes, which the new draw reaches and the old 20 seeds did not. The faster chain moves ZCD 0.25 ns earlier on every chip (the nominal lead at ff_hot falls from 2.02 to 1.77 ns), and seed 11 would pass without that. The fixed delay would have to grow by about 0.25 ns at ff_hot to give the lead back.
+
+The same bench on 20 seeds at ss_cold gives a walk of 51 to 345 ps with 1 seed over 300 ps (at most 219 ps before) and a lead of at least 5.72 ns, and at tt a walk of 16 to 247 ps (239 ps before) and a lead of at least 2.36 ns. No seed has a pulse error, and the lobe is at least 3.55 ns at both. The walk on the seeds therefore moves from ff_hot towards ss_cold, as on the nominal chip.
 
 ## Trim drift
 
@@ -97,5 +99,6 @@ Every figure of this design comes from `signoff sim signoff/cfd.toml BENCH --cor
 | startup, settle_gain_us, 100 ns ramp | 0.36 µs | 0.51 µs | 0.27 µs | |
 | offset, 30 seeds | σ 0.668 mV | | | σ 0.84 mV |
 | model, error_ps and model_arm_lead_ns | 36.9 ps, 4.37 ns | | | 40.9 ps |
+| pre_offset (signoff/cfd_zcc_pre.toml), 30 seeds | σ 0.660 mV | | | σ 0.70 mV |
 
 The 10 µs ramp settles at once at every corner. A scratch copy of the tt run at the 100 ns ramp without MSG1 took 2.43 µs to come within 2 %, so the row startup_gain catches a loop without its start-up branch. The offset seeds are different chips from those of the figure before, for the reason above. The column before comes from the README, and the gains before from the bench on commit 98bfa73.
