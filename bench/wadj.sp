@@ -11,7 +11,7 @@ Walk-adjustment step at code 32, nominal chip
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
-xbias vbp vbn vbq vdd 0 cfd_bias
+xbias vbp vbn vbq vbg vdd 0 cfd_bias
 
 * INPUTS
 Vin sin 0 0.6
@@ -32,7 +32,7 @@ Vrnd rnd 0 0
 Vwadj wadj 0 {adjust*vdd}
 
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vdd 0 cfd_zcc
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd 0 cfd_zcc
 Cload zc 0 60f
 
 .save v(zc) v(frac) v(del)
