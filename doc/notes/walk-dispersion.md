@@ -83,6 +83,8 @@ Each line is a scratch copy of the channel runs above with the change made in it
 | d2s load current and M6 doubled, inverter doubled (+40 µA) | 96 (+96, −96) | 30 (+30, −11) | 120 (+62, −120) |
 | d2s mirror W=12 and M6 W=7.4 with one finger | 94 (+93, −94) | 31 (+30, −11) | 121 (+67, −121) |
 | the same with M6 in two fingers | 97 | 31 | 138 |
+| M6 alone at W=3.0, 4.5 and 5.5 in one finger | 98, 95, 95 | | 137, 141, 122 |
+| the doubled d2s (+40 µA) with M6 in two fingers | | | 142 |
 | d2s pair W=60 | 84 (+84, −79) | 41 | 148 |
 | d2s tail 200 µA, pair W=60, mirror W=9 (+70 µA) | 98 | 37 | 141 |
 | d2s inverter doubled | 97 | | 142 |
@@ -99,7 +101,7 @@ Each line is a scratch copy of the channel runs above with the change made in it
 | the same with an ideal d2s and the arming buffered | 79 | 68 | 63 |
 | MOS capacitors on g3 and g4 outputs that turn on deep in the lobe | 79 | | 132 |
 
-None of these reaches 60 ps at every corner, and no change to cfd_zcc_pre or cfd_d2s was kept. The d2s variants that help at ff_hot do so by a margin that a finger count undoes, and every one that makes the 5 mV edge earlier takes the same time off the arming lead (85 ps at ff_hot for the W=12 mirror). More gain at a fixed current costs bandwidth and makes the large steps earlier, and more current raises the output common mode and squeezes the next pair.
+None of these reaches 60 ps at every corner, and no change to cfd_zcc_pre or cfd_d2s was kept. The d2s variants that help at ff_hot all have M6 as one finger of 5.5 µm or more. A DC sweep of the d2s alone at ff_hot puts its trip at −11.0, −11.3 and −21.8 mV at its input for one finger of 3.7, 4.5 and 5.5 µm, at −19.8 mV for the doubled stage with one finger of 7.4 µm and at −9.5 mV with two fingers of 3.7 µm. We put that step down to the kit's width bins. The larger trip offset changes how the small 5 mV lobe drives Y, and the same device in two fingers loses the gain, so none of them is a design we can rely on. Every variant that makes the 5 mV edge earlier takes the same time off the arming lead (85 ps at ff_hot for the W=12 mirror). More gain at a fixed current costs bandwidth and makes the large steps earlier, and more current raises the output common mode and squeezes the next pair.
 
 ## What the rest of the chain needs
 
