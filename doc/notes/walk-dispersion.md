@@ -109,4 +109,18 @@ None of these reaches 60 ps at every corner, and no change to cfd_zcc_pre or cfd
 - A linear load on IN. The arming pair's load moves the crossing by up to 134 ps, differently at each corner. A smaller arming pair, or a buffered reference, removes a term that no walk adjustment can centre.
 - Faster stages after the pre. Even with stages near 550 MHz, an ideal d2s and the arming buffered, the large steps stay early by 63 to 82 ps, because they saturate g3 to g5 in the lobe. Halving that needs stages two to three times faster than the pre, the single dominant pole that the architecture assumes. At today's gain that is about 2.5 times the current of each stage, about 1.9 mA for four stages, which the supply budget does not have.
 
-The scratch decks and the stage timing script are not committed. They copy `build/sim-*/spec/channel/CORNER` with SPICE_USERINIT_DIR set to the run's spice folder, add the g1 to g5 outputs and the d2s nodes X, Y and Z to the .save line, and write them with wrdata beside channel.dat.
+A behavioural model of the chain agrees with these runs and says where the limiting term can be cut. Each stage is a single pole with a tanh limit (pre: gain 4.5, 0.38 ns, 0.42 V; g1 to g4: 3.5, 0.40 ns, 0.97 V; g5: 3.5, 0.20 ns, 0.97 V), driven by the recorded FRAC − DEL of the tt run and timed at the g5 output, which stands for an ideal d2s. It gives 148 ps from 5 to 500 mV and a walk of 96 ps, against 144 ps on the transistors with the ideal d2s.
+
+| Model change | 5 to 500 mV | walk |
+|---|---|---|
+| none | 148 ps | 96 ps |
+| pre gain 6, or 9 with its pole halved | 160, 156 ps | 101, 94 ps |
+| pre limiting at 0.16 V, the least a weak-inversion pair of gain 4.5 can reach | 144 ps | 94 ps |
+| g1 limiting at 0.12 V (a weak-inversion pair of gain 3.5) | 120 ps | 76 ps |
+| g1 to g5 with their time constants divided by 1.5 | 114 ps | 77 ps |
+| g1 to g5 with their time constants halved | 84 ps | 58 ps |
+| the same with g1 limiting at 0.12 V | 86 ps | 59 ps |
+
+The pre's gain and limit change nothing within what a pair can do, so the first stage cannot remove the term. It scales with the time constant of the stages behind the pre, and only stages about twice as fast bring the chain's own part near 60 ps, before the d2s and the arming load add theirs.
+
+The scratch decks, the stage timing script and the model are not committed. They copy `build/sim-*/spec/channel/CORNER` with SPICE_USERINIT_DIR set to the run's spice folder, add the g1 to g5 outputs and the d2s nodes X, Y and Z to the .save line, and write them with wrdata beside channel.dat.
