@@ -79,7 +79,7 @@ Each line is a scratch copy of the channel runs above with the change made in it
 |---|---|---|---|
 | none (commit 98bfa73) | 96 (+91, −96) | 30 (+26, −9) | 138 (+131, −138) |
 | arming comparator fed through buffers, 8 pF in its place | 111 | 60 | 134 |
-| ideal d2s (a 2 mV tanh, 50 fF on ZC) | 81 (+33, −81) | 30 (+10, −13) | 108 (+52, −108) |
+| ideal d2s (a 2 mV tanh behind 100 Ω and 50 fF, 10 fF on each input) | 81 (+33, −81) | 30 (+10, −13) | 108 (+52, −108) |
 | d2s load current and M6 doubled, inverter doubled (+40 µA) | 96 (+96, −96) | 30 (+30, −11) | 120 (+62, −120) |
 | d2s mirror W=12 and M6 W=7.4 with one finger | 94 (+93, −94) | 31 (+30, −11) | 121 (+67, −121) |
 | the same with M6 in two fingers | 97 | 31 | 138 |
@@ -89,7 +89,7 @@ Each line is a scratch copy of the channel runs above with the change made in it
 | d2s tail 200 µA, pair W=60, mirror W=9 (+70 µA) | 98 | 37 | 141 |
 | d2s inverter doubled | 97 | | 142 |
 | d2s Y clamped by an nfet from VDD with its gate on X | 97 | 31 | 139 |
-| d2s X to Y resistor of 1 to 5 kΩ (d2s alone) | no gain | | the 5 mV lobe no longer drives ZC low cleanly |
+| d2s X to Y resistor of 2 and 5 kΩ (d2s alone, spread from 5 to 500 mV) | 230, 229 against 211 ps | | the 5 mV edge jumps ahead of the 8.9 mV one as the d2s gain falls |
 | sixth cfd_gain stage ahead of the d2s (+0.25 mA) | 80 | 34 | 137 |
 | cfd_gain loads ×1.2 | 131 | | 160 |
 | cfd_gain loads ×0.85 | 101 | 89 | 120 |
@@ -107,7 +107,7 @@ None of these reaches 60 ps at every corner, and no change to cfd_zcc_pre or cfd
 
 - Gains flat over the corners. The ideal-d2s run shows that the chain's own part is the same at every corner (the 5 mV edge 53 to 55 ps after the mean from the input crossing to ZC), while the d2s part follows the gain ahead of it. Once cfd_gain holds its tt gain at ff_hot, with the pair kept out of the linear region there, the d2s part at ff_hot should fall to that of tt (77 ps from 5 to 500 mV), and ff_hot should walk close to tt's 96 ps.
 - A linear load on IN. The arming pair's load moves the crossing by up to 134 ps, differently at each corner. A smaller arming pair, or a buffered reference, removes a term that no walk adjustment can centre.
-- Faster stages after the pre. Even with stages near 550 MHz, an ideal d2s and the arming buffered, the large steps stay early by 63 to 82 ps, because they saturate g3 to g5 in the lobe. Halving that needs stages two to three times faster than the pre, the single dominant pole that the architecture assumes. At today's gain that is about 2.5 times the current of each stage, about 1.9 mA for four stages, which the supply budget does not have.
+- Faster stages after the pre. Even with stages near 550 MHz, an ideal d2s and the arming buffered, the large steps stay early by 63 to 82 ps, because they saturate g3 to g5 in the lobe. Halving that needs stages about twice as fast as today (near 800 MHz, twice the pre's pole), which comes close to the single dominant pole that the architecture assumes. Current buys speed slowly here: 1.5 times the current with the loads cut to keep the output common mode (0.63 mA more for five stages) made the stages only 1.3 times faster (315 against 408 ps), so twice the speed costs well over 1 mA, which the supply budget does not have.
 
 A behavioural model of the chain agrees with these runs and says where the limiting term can be cut. Each stage is a single pole with a tanh limit (pre: gain 4.5, 0.38 ns, 0.42 V; g1 to g4: 3.5, 0.40 ns, 0.97 V; g5: 3.5, 0.20 ns, 0.97 V), driven by the recorded FRAC − DEL of the tt run and timed at the g5 output, which stands for an ideal d2s. It gives 148 ps from 5 to 500 mV and a walk of 96 ps, against 144 ps on the transistors with the ideal d2s.
 
