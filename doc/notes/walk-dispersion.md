@@ -96,6 +96,7 @@ Each line is a scratch copy of the channel runs above with the change made in it
 | cfd_gain loads ×1.3 at ff_hot only | | | 169 |
 | cfd_gain current ×1.2 | 127 | | 152 |
 | cfd_gain current ×1.5, loads /1.5 (+0.63 mA) | 98 | | 129 |
+| cfd_gain pairs as pfet_01v8, for VSD at ff_hot (gain near 4.5, but 730 ps a stage) | 335 | | 276 |
 | g2 to g5 at W=50 (pole near 550 MHz, lower gain) | 113 | | 140 |
 | the same with an ideal d2s | 76 | | 79 |
 | the same with an ideal d2s and the arming buffered | 79 | 68 | 63 |
