@@ -106,7 +106,7 @@ None of these reaches 60 ps at every corner, and no change to cfd_zcc_pre or cfd
 
 ## What the rest of the chain needs
 
-- Gains flat over the corners. The ideal-d2s run shows that the chain's own part is the same at every corner (the 5 mV edge 53 to 55 ps after the mean from the input crossing to ZC), while the d2s part follows the gain ahead of it. Once cfd_gain holds its tt gain at ff_hot, with the pair kept out of the linear region there, the d2s part at ff_hot should fall to that of tt (77 ps from 5 to 500 mV), and ff_hot should walk close to tt's 96 ps.
+- Gains flat over the corners. The ideal-d2s run shows that the chain's own part is the same at every corner (the 5 mV edge 53 to 55 ps after the mean from the input crossing to ZC), while the d2s part follows the gain ahead of it. Once cfd_gain holds its tt gain at ff_hot, with the pair kept out of the linear region there, the d2s part at ff_hot should fall to that of tt (77 ps from 5 to 500 mV), and ff_hot should walk close to tt's 96 ps. The ff_hot d2s alone, driven by the g5 outputs of the tt run moved to ff_hot's common mode, gives 74 ps from 5 to 500 mV, against 127 ps with its own.
 - A linear load on IN. The arming pair's load moves the crossing by up to 134 ps, differently at each corner. A smaller arming pair, or a buffered reference, removes a term that no walk adjustment can centre.
 - Faster stages after the pre. Even with stages near 550 MHz, an ideal d2s and the arming buffered, the large steps stay early by 63 to 82 ps, because they saturate g3 to g5 in the lobe. Halving that needs stages about twice as fast as today (near 800 MHz, twice the pre's pole), which comes close to the single dominant pole that the architecture assumes. Current buys speed slowly here: 1.5 times the current with the loads cut to keep the output common mode (0.63 mA more for five stages) made the stages only 1.3 times faster (315 against 408 ps), so twice the speed costs well over 1 mA, which the supply budget does not have.
 
