@@ -73,7 +73,7 @@ The channel bench's crossing_ns also carries a kick from the supply. When ZC fal
 
 ## Attempts on the drawn core
 
-Each line is a scratch copy of the channel runs above with the change made in its netlist (walk in ps; 5 mV and 500 mV against the mean in parentheses where they matter). The d2s variants were first screened with the d2s alone, driven by the recorded g5 outputs of the nine steps at each corner, which reproduces the channel's timing to the picosecond for the unchanged cell.
+Each line is a scratch copy of the channel runs above with the change made in its netlist. The figures are the walk in ps, with the 5 mV and 500 mV edges against the mean in parentheses where they matter. The d2s variants were first screened with the d2s alone, driven by the recorded g5 outputs of the nine steps at each corner, which reproduces the channel's timing to the picosecond for the unchanged cell.
 
 | Change | tt | ss_cold | ff_hot |
 |---|---|---|---|
