@@ -1,6 +1,8 @@
-* Nominal chip with code 32, RND low and the inputs through the shaper's impedance. The
-* balance is read from DC sweeps of the baseline against the signal pin, where ZC crosses
-* half the supply.
+* Nominal chip with code 32, RND and WADJ low, and the baseline ramped up and down against
+* the signal pin through the shaper's impedance, as in the offset bench; the balance is the
+* mean of FRAC - DEL where ZC crosses half the supply on the two ramps.
+.param rate=5e3 span=0.6m
+.csparam tramp={0.4u+4*span/0.75/rate}
 .options num_threads=1
 .include spice/cfd_shaper.spice
 .include spice/cfd_zcc.spice
@@ -13,12 +15,13 @@ xbias vbp vbn vbq vbg vdd 0 cfd_bias
 * INPUTS
 Vin sin 0 0.6
 Rin sin in 50
-Vbl sbl 0 0.6
+Vbl sbl 0 pwl(0 {0.6-span/0.75} 0.4u {0.6-span/0.75} {0.4u+2*span/0.75/rate} {0.6+span/0.75}
++ {0.4u+4*span/0.75/rate} {0.6-span/0.75})
 Rbl sbl vbl 50
 Vtest test 0 0
 
 * CODE 32
-Vc5 c5 0 {vdd}
+Vc5 c5 0 1.8
 Vc4 c4 0 0
 Vc3 c3 0 0
 Vc2 c2 0 0

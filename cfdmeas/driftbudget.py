@@ -20,8 +20,8 @@ RES_COEFFICIENT = {"sky130_fd_pr__res_high_po": 2.06e-2}
 
 # Stages of the zero-crossing chain, in signal order, as spice/cfd_zcc.spice names them
 STAGES = ("cfd_zcc_pre", "cfd_gain", "cfd_d2s")
-VT_STEP = 0.05e-3
-RES_STEP = 0.05e-2
+VT_STEP = 0.1e-3
+RES_STEP = 0.1e-2
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
 
@@ -103,33 +103,25 @@ def control_block(cases, temp, vdd):
     """Balances at the search's temperature and supply and at the corner, for each case.
 
     Case 0 is the nominal chip at code 32 and case 1 the same at code 33, whose difference
-    is the code step at each condition; every later case moves one device at code 32. Wide
-    sweeps find where codes 32 and 33 balance, and every case is then read on a sweep of
-    0.2 mV of the baseline around its code's balance, on one grid, because each DC point
-    near the balance is slow to converge and a coarse grid moves the reading by microvolts.
+    is the code step at each condition; every later case moves one device at code 32. Each
+    balance is the mean of the two ramp directions, which takes out the chain's delay.
     """
     conditions = (("search", SEARCH_TEMP, SEARCH_VDD), ("corner", temp, vdd))
-    measure = ["let shaped = v(frac) - v(del)", "let level = v(vdd)[0] / 2"]
-    lines = [".options itl1=300 itl2=300", ".control", "set wr_singlescale", "set numdgt=10"]
-    for label, case_temp, case_vdd in conditions:
-        for code, lsb in ((32, 0), (33, case_vdd)):
-            lines += [f"option temp={case_temp}", f"alter vsup dc = {case_vdd}", f"alter vc5 dc = {case_vdd}",
-                      f"alter vc0 dc = {lsb}", "dc vbl 0.5990 0.6010 10u"] + measure + [
-                      "meas dc source find v(sbl) when v(zc)=level",
-                      "let low = source - 100u", "let high = source + 100u",
-                      f"set low_{code}_{label} = \"$&low\"", f"set high_{code}_{label} = \"$&high\"",
-                      "destroy"]
+    lines = [".control", "set wr_singlescale", "set numdgt=10"]
     for index, (path, kind) in enumerate(cases):
         if path:
             moved = f"base + {VT_STEP}" if kind == "vt" else f"base * {1 + RES_STEP}"
             lines += [f"let base = {path}", f"let moved = {moved}", f"alter {path} = $&moved"]
-        code = 33 if kind == "code" else 32
         for label, case_temp, case_vdd in conditions:
             lsb = case_vdd if kind == "code" else 0
             lines += [f"option temp={case_temp}", f"alter vsup dc = {case_vdd}",
                       f"alter vc5 dc = {case_vdd}", f"alter vc0 dc = {lsb}",
-                      f"dc vbl $low_{code}_{label} $high_{code}_{label} 4u"] + measure + [
-                      "meas dc balance find shaped when v(zc)=level",
+                      "tran 1n $&tramp 0 1n",
+                      "let shaped = v(frac) - v(del)",
+                      f"let level = {case_vdd} / 2",
+                      "meas tran up find shaped when v(zc)=level rise=1 from=0.45u",
+                      "meas tran down find shaped when v(zc)=level fall=1 from=0.45u",
+                      "let balance = (up + down) / 2",
                       f"echo case {index} {label} $&balance", "destroy"]
         if path:
             lines += [f"alter {path} = $&base"]
