@@ -111,11 +111,13 @@ drift-budget: netlists
 # WALK WINDOW
 # The nominal chip's walk against the residual at each corner, the residual injected after
 # the search through the DAC's own units, outside CI: build/walk_window/CORNER.csv and the
-# window edges. Each run takes one thread, two at a time.
+# window edges. Each run takes one thread, JOBS at a time (two unless set).
 .PHONY: walk-window
 
+JOBS ?= 2
+
 walk-window: all
-	python3 -m cfdmeas.walkwindow
+	python3 -m cfdmeas.walkwindow --jobs $(JOBS)
 
 # LOGIC BENCHES
 # the self-checking search around the comparator model and the Icarus reset test

@@ -290,7 +290,10 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--report-only", action="store_true", help="read the runs already in the folder")
+    parser.add_argument("--jobs", type=int, default=2, help="runs at a time, one thread each")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     corners = [corner for corner in args.corners.split(",") if corner]
     folder = Path(args.folder)
     if not (Path.cwd() / CHANNEL).is_file():
@@ -300,10 +303,10 @@ def main(argv=None):
 
     if not args.report_only:
         (folder / "walk_channel.spice").write_text(walk_channel(Path(CHANNEL).read_text()))
-        signoff(["step", "wadj", "trim", "--corner", ",".join(corners), "--samples", "0", "-j", "2",
+        signoff(["step", "wadj", "trim", "--corner", ",".join(corners), "--samples", "0", "-j", str(args.jobs),
                  "--out", str(reference)])
         signoff(["walk_window", "--corner", ",".join(corners), "--at",
-                 "state=" + ",".join(str(state) for state in STATES), "-j", "2", "--out", str(walks)])
+                 "state=" + ",".join(str(state) for state in STATES), "-j", str(args.jobs), "--out", str(walks)])
 
     report(table(reference / "spec", walks / "spec", corners), folder)
     return 0
