@@ -10,8 +10,9 @@ The seeds bench is the channel deck on 20 mismatch seeds at each corner. The sea
 | 2 | constant-gm first-stage tail, first-stage loads at 350 Ω, search at 27 °C and 1.8 V, first-cut arming | of 9 seeds, 4 miss the 5 mV pulse and one walks 1503 ps with the lead at −1.59 ns; others 31 to 203 ps | | |
 | 3 | arming redesigned in pulse terms, Δ for the slower arming, extracted ladder, divider and first stage | every seed met: walk 82 to 240 ps, lead 3.4 to 4.9 ns, lobe 4.1 to 7.0 ns | seed 17 gives a second OUT pulse after each of the five largest pulses; the others walk 23 to 192 ps | walk up to 485 ps (seed 3) and 352 ps (seed 2), lead down to 0.007 ns (seed 4) |
 | 4 | code step 0.125 mV, arming output stage of its own, neutralization capacitors at 0.11 pF, Δ a fifth longer | every seed met: walk 33 to 240 ps, lead at least 3.58 ns, lobe at least 3.50 ns | every seed met: walk 39 to 220 ps, lead at least 6.57 ns, lobe at least 3.64 ns | no pulse errors, lead at least 1.43 ns (seed 4), lobe at least 2.48 ns; 6 seeds walk 329 to 541 ps (seed 19) |
+| 5 | gain stages on a constant-gm reference of their own with flat gains, walk adjustment of −0.025 mV in normal operation | every seed met: walk 26 to 190 ps, lead at least 3.20 ns, lobe at least 3.19 ns | every seed met: walk 60 to 204 ps, lead at least 6.65 ns, lobe at least 3.62 ns | every seed met: walk 33 to 290 ps (seed 7), lead at least 0.56 ns (seed 3), lobe at least 2.36 ns |
 
-Attempt 2 was stopped after 9 seeds at tt, because the arming comparator was still the first cut's. The figures of attempt 3 come from `signoff sim signoff/cfd.toml seeds --corner tt,ss_cold,ff_hot` on the extracted core and the whole signoff run of commit cae7943. Those of attempt 4 come from the whole signoff run named in the README.
+Attempt 2 was stopped after 9 seeds at tt, because the arming comparator was still the first cut's. The figures of attempt 3 come from `signoff sim signoff/cfd.toml seeds --corner tt,ss_cold,ff_hot` on the extracted core and the whole signoff run of commit cae7943. Those of attempt 4 come from the whole signoff run of 8203289, and those of attempt 5 from `signoff sim signoff/cfd.toml seeds --corner tt,ss_cold,ff_hot --samples 20` on the circuits of commit e0e1080 (the final figures are in the README).
 
 ## Seed 17 at ss_cold
 
@@ -34,4 +35,10 @@ The waveforms come from copies of sample 17 and sample 1 of `signoff sim signoff
 
 In attempt 3 the lead fell on seeds whose arming threshold is high, because the arming comparator at ff_hot had the widest spread (σ 0.46 mV) and was slowest there (9.4 ns to ARM at 5 mV). On seed 4 ZC idled low and rose at 6.2 ns, but ARM_D rose at 11.0 ns, together with ZCD. With the arming output stage the spread at ff_hot is σ 0.32 mV on the arming bench's 20 seeds, and with Δ a fifth longer (5.4 to 6.3 ns at ff_hot) seed 4 now leads by 1.43 ns. In the README's run ARM_D rises 10.1 ns into its 5 mV pulse and ZCD 11.6 ns.
 
-The walk at ff_hot still misses on six seeds. On the nominal chip the comparator's dispersion at ff_hot is 137 ps, and a seed's residual r moves the 5 mV edge by about r/K. All six keep a positive residual at ff_hot (trim span note), and the worst, seed 19, keeps +0.127 mV and walks 541 ps. Its ZC idles low and rises about 0.7 ns later into the 5 mV pulse than on seed 4, while ARM_D leads ZCD by 3.4 ns, so the residual and not the arming sets that edge. The residual at a corner and the comparator's dispersion belong to the work on walk on trimmed chips (architecture, section Walk on trimmed chips), and the row stays pending.
+The walk at ff_hot still misses on six seeds. On the nominal chip the comparator's dispersion at ff_hot is 137 ps, and a seed's residual r moves the 5 mV edge by about r/K. All six keep a positive residual at ff_hot (trim span note), and the worst, seed 19, keeps +0.127 mV and walks 541 ps. Its ZC idles low and rises about 0.7 ns later into the 5 mV pulse than on seed 4, while ARM_D leads ZCD by 3.4 ns, so the residual and not the arming sets that edge. The residual at a corner and the comparator's dispersion belong to the work on walk on trimmed chips (architecture, section Walk on trimmed chips), and the row stood pending after attempt 4.
+
+## Attempt 5
+
+Two changes closed the walk at ff_hot. The cfd_gain stages hold their gain within 4.4 % of tt at every corner on a constant-gm reference of their own (stage gains note), which took the drift of a trimmed balance from 27 °C to ff_hot from σ 0.055 to 0.023 mV (drift budget note), and the walk adjustment moves every chip's balance by −0.025 mV in normal operation, into the middle of the walk window (walk adjustment and walk window notes). The nominal chip then walks 42, 97 and 45 ps at tt, ss_cold and ff_hot, and every seed at every corner stays within ±300 ps.
+
+The margin is thin at ff_hot, where seed 7 walks 290 ps. Its lobe is the shortest of the 20 (2.36 ns), the mark of a negative residual near the window's lower edge. Seed 3 at ff_hot leads by 0.56 ns, the least of every seed, because its arming threshold is high. The new devices of cfd_bias and cfd_trimdac change the mismatch draw, so these are other chips than those of attempt 4, and the draw of an intermediate state (flat gains without the adjustment) had two seeds at ff_hot that led by −0.64 and 0.10 ns (stage gains note). Chips at the edges of the arming spread belong to the work on arming over its whole budget.
