@@ -10,7 +10,7 @@ module cfd_zcc_model(INP, INN, CODE5, CODE4, CODE3, CODE2, CODE1, CODE0, RND, WA
   // TRIM DAC
   parameter real lsb = 0.125e-3 from (0:inf);       // input-referred step of one code
   parameter real vos = 0.0;                        // input offset before trim
-  parameter real wadj_step = -0.025e-3;            // balance shift with WADJ high
+  parameter real wadj_step = -0.0125e-3;           // balance shift with WADJ high
   parameter real logic_width = 0.05 from (0:inf);  // smoothing of the code inputs
 
   // INPUT PAIR
