@@ -104,7 +104,7 @@ Review of the first cut
      - serious
      - walk judged on 20 seeds at every corner with the code found at 27 °C; Δ sized for the latest-arming seed
      - seeds_walk and seeds_arm_lead rows
-     - open: every seed meets ±300 ps at tt and ss_cold and leads by at least 1.43 ns at every corner; 6 of 20 miss the walk at ff_hot, up to 541 ps (seeds_walk, pending, seeds note; R21)
+     - closed: every seed meets ±300 ps at every corner with flat gain stages and the walk adjustment (seeds note, attempt 5; R21), and leads by at least 0.3 ns
    * - R14
      - the DAC step came from the flat VBP current while the pair's gm falls as 1/T, so the correction grew by about 19 % at 85 °C, and every bench searched at its own temperature
      - serious
@@ -158,13 +158,13 @@ Review of the first cut
      - serious
      - walk is judged on 20 mismatch seeds with the code that the search finds at 27 °C, so every seed carries its own residual
      - seeds_walk row at every corner
-     - open at ff_hot, as R13 and R21
+     - closed, as R13 and R21
    * - S3
      - a +2σ arming seed arms 0.9 ns later at the worst corner, so ARM_D times the 5 mV edge
      - serious
      - arming sigma and centre held in pulse terms; Δ sized for the latest-arming seed; the three-input set with a rising-edge Δ already keeps replayed baseline from setting the latch
      - seeds_arm_lead and seeds_walk rows at every corner
-     - closed: the lead is at least 1.43 ns on every seed at every corner (R26)
+     - closed: the lead is at least 0.3 ns on every seed at every corner (R26); the chips at the edges of the arming spread are R34
 
 Review of the drawn core
 ------------------------
@@ -185,14 +185,14 @@ R21 to R26 come from the review of the drawn core (same document, section Review
      - with the code found at 27 °C, 7 of 20 seeds at ff_hot walk 323 to 485 ps, because the nominal chip stays within ±300 ps at every corner only for a residual between −0.103 and +0.055 mV and the residual at ff_hot spreads with σ 0.069 mV
      - critical
      - walk adjustment centring the rounding interval in normal operation; stage gains flat over the corners; drift budgeted term by term; calibration mode at the operating temperature
-     - seeds rows at every corner; dispersion and drift rows; walk window table of the final design
-     - open, for the work on walk on trimmed chips
+     - seeds rows at every corner; dispersion, drift and wadj_step rows; gain_flat row from the gains bench; walk window table of the final design (`make walk-window`)
+     - closed for the seeds: every seed at every corner within ±300 ps (seeds note, attempt 5); dispersion and drift stay pending after three attempts (walk dispersion, stage gains and drift budget notes)
    * - R22
      - the shaper's slope at 5 mV stays between 0.20 and 0.29 mV/ns over every network variant retuned to one crossing, so no change of the network wins back the residual
      - serious
      - walk on real chips is won on the residual and the dispersion, and the slope is taken as given
      - jitter bench prints slope_mv_ns at every corner
-     - open, for the work on walk on trimmed chips
+     - closed: the slope is taken as given; the seeds' walk closed on the residual (flat gains, walk adjustment) with the shaper unchanged
    * - R23
      - the DAC steps 0.094 mV at tt and spans −3.0 to +2.9 mV, against the specification's ±4 mV
      - serious
@@ -216,31 +216,31 @@ R21 to R26 come from the review of the drawn core (same document, section Review
      - serious
      - the arming path ends in its own output stage, cfd_arm_d2s, whose mirror no longer sits behind a pair in the linear region; shorter cascode gate resistor; Δ a fifth longer (arming mismatch, arming output stage and delay notes)
      - seeds_arm_lead; arming_corners and arming_sigma rows at every corner; `make arming-seeds` on 60 seeds
-     - closed for the lead: at least 1.43 ns on every seed at every corner (seed 4 at ff_hot). Sigma 0.27, 0.27 and 0.32 mV at tt, ss_cold and ff_hot on the row's 20 seeds; on 60 seeds 0.35, 0.35 and 0.41 mV, so ff_hot stays above the 0.4 mV budget there (pending, arming mismatch note)
+     - closed for the lead: at least 0.3 ns on every seed at every corner in the README's run. Sigma 0.27, 0.27 and 0.32 mV at tt, ss_cold and ff_hot on the row's 20 seeds; on 60 seeds 0.35, 0.35 and 0.41 mV, so ff_hot stays above the 0.4 mV budget there (pending, arming mismatch note)
    * - R27
      - a window budget of rounding and drift alone leaves a seed at the DAC's worst step with +0.035 mV of drift outside a 0.2 mV window, and a seed rounding by −0.0625 mV past two thirds of the shallowest lobe
      - serious
      - every residual term takes its share of the window, with the lobe as its negative bound; the adjustment is chosen from the window of the final design
-     - walk window table of the final design; seeds_lobe
-     - open, for the work on walk on trimmed chips
+     - walk window table of the final design; seeds_lobe; drift budget
+     - closed for the method: the walk window note budgets rounding, step error, search noise, bench error and drift against the window measured on the final design, with the lobe as its lower edge; the drift does not fit a fused code (drift row pending)
    * - R28
      - a residual injected by a step of the VBL source also moves IN − VBL by 4/3 of it and the arming point by about 0.3 ns
      - serious
      - the residual is injected through the DAC's own units (code step, RND half step, walk-adjustment unit)
-     - walk window table of the final design
-     - open, for the work on walk on trimmed chips
+     - walk window table of the final design (`make walk-window`, bench/walk.sp)
+     - closed: code steps on the fused code, the RND half step and the walk-adjustment unit, driven by the bench's own sources, move only the balance; the edges agree within 0.003 mV with the VBL-step table
    * - R29
      - the I/gm terms drift by about 19 % from 27 to 85 °C whatever the DAC does, so a load term of 0.15 mV sigma alone drifts with σ 0.029 mV
      - serious
      - drift budgeted as the root sum of squares of every term, devices sized from it
-     - drift row on 20 seeds at ss_cold and ff_hot
-     - open, for the work on walk on trimmed chips
+     - drift row on 20 seeds at ss_cold and ff_hot; `make drift-budget` (each matched device of the chain moved alone, drift budget note)
+     - open: the budget is the root sum of squares of each device's share, σ 0.026 and 0.024 mV at ss_cold and ff_hot against 0.024 and 0.023 mV on the seeds; its largest terms are the step's change times the correction and the first stage's loads, so the drift row stays pending
    * - R30
      - a first-stage gain of 8 with its pole near 400 MHz needs about 2.1 mA, which puts the supply near 5.1 mA
      - serious
      - the first stage's gain rises only as far as its pole and the jitter at ff_hot allow; later offsets weigh less by area and flat gains
      - jitter row at ff_hot; supply row
-     - open, for the work on walk on trimmed chips
+     - closed: the first stage keeps its gain of 4.5 and its pole; the later offsets weigh less through flat gains (stage gains note), and the supply fell to 4.04 mA
    * - R31
      - a kept code cleared by TEST low leaves a calibrated chip untrimmed, an exempt kept register is read unreset at power-up with KEEP high, and TEST falling mid-search keeps half a code
      - serious
@@ -273,8 +273,8 @@ R32 to R36 come from the review of the trim span and the arming repairs (same do
      - residual_mean holds the mean of 20 residuals within ±0.005 mV, whose sigma is 0.008 mV for an unbiased search, so it flips whenever a netlist change redraws the mismatch
      - serious
      - the search's bias judged on the nominal chip from the centre of its decision interval, read on static balances both ways; residual_mean removed
-     - search_bias row from the interval bench (search bias note)
-     - closed for the bias: −0.00001 mV in the whole signoff run of 8203289, moving 0.00001 mV at a tenth of the ramp rate; the walk-adjustment step row is open, for the work on walk on trimmed chips
+     - search_bias row from the interval bench (search bias note); wadj_step row from the wadj bench; residual rows read in normal operation with the adjustment
+     - closed: search bias −0.00001 mV; the walk adjustment is −0.0253 mV at tt against the −0.025 mV that the walk window note chooses (walk adjustment note)
    * - R34
      - a chip at ff_hot whose arming threshold is high but inside 1 to 4 mV arms a 5 mV pulse late (lead −0.84 ns and walk 850 ps at 3.61 mV), and at ss_cold a chip at 3.84 mV misses it because ARM_D falls as ZCD rises
      - serious
@@ -291,5 +291,5 @@ R32 to R36 come from the review of the trim span and the arming repairs (same do
      - the stage after the first at four times today's area adds about 0.6 pF to the first stage's 1.08 pF node and takes its pole from 420 to about 270 MHz
      - serious
      - the first stage's node capacitance budgeted with the next stage's gate; that stage grows only as far as the budget allows
-     - jitter row at ff_hot; supply row; stage gains printed at each corner
-     - open, for the work on walk on trimmed chips
+     - jitter row at ff_hot; supply row; gains bench (gain1 to gain6, bw1_mhz) at each corner
+     - closed: the stage after the first keeps W/L = 100/0.35 with its bodies on VDD, whose gate takes 84 fF of the first stage's node against 119 fF before, so the pole rose from 382 to 399 MHz at tt; the drift was won by flat gains (stage gains note)

@@ -11,9 +11,9 @@ cfd_trim drives a new output WADJ, the inverse of TEST. It needs no register, so
 | WADJ | cfd_trim | out | low in test mode (TEST high), high in normal operation |
 | WADJ | cfd_trimdac | in | steers the walk-adjustment unit onto TRP while high, parks it on VSS while low |
 
-cfd_trimdac holds one more current source, MUW, a pfet_01v8 on VBP with the unit's width (1.585 µm) and L = 9.5 µm. A pair of nfet switches steers it onto TRP while WADJ is high and onto VSS while WADJ is low, as the rounding unit is parked, so the source never starves and VBP sees the same load in both states. TRP lowers the balance (a kept code bit moves the balance down, and the rounding unit on TRN moves it up), so WADJ high moves the balance by −0.025 mV at FRAC − DEL.
+cfd_trimdac holds one more current source, MUW, a pfet_01v8 on VBP with the unit's width (1.585 µm) and L = 19 µm. A pair of nfet switches steers it onto TRP while WADJ is high and onto VSS while WADJ is low, as the rounding unit is parked, so the source never starves and VBP sees the same load in both states. TRP lowers the balance (a kept code bit moves the balance down, and the rounding unit on TRN moves it up), so WADJ high moves the balance by −0.0126 mV at FRAC − DEL.
 
-The fraction of a unit current is set by the length alone. A longer device keeps the unit's overdrive and grows in area, so its threshold mismatch falls (15.1 µm² against the unit's 6.3 µm²), whereas a narrower device would have a larger mismatch than a unit and would fall into the narrow-width effect that the trim span note met at W = 1 µm. L is the one size to change when the window moves.
+The fraction of a unit current is set by the length alone. A longer device keeps the unit's overdrive and grows in area, so its threshold mismatch falls (30.1 µm² against the unit's 6.3 µm²), whereas a narrower device would have a larger mismatch than a unit and would fall into the narrow-width effect that the trim span note met at W = 1 µm. L is the one size to change when the window moves.
 
 | MUW length | Current over a unit's | Step at tt |
 |---|---|---|
@@ -22,24 +22,31 @@ The fraction of a unit current is set by the length alone. A longer device keeps
 | 6.7 µm (first cut) | | −0.0362 mV |
 | 7 µm | 0.548 | |
 | 9 µm | 0.422 | |
-| 9.5 µm (now) | 0.400 | −0.0253 mV |
+| 9.5 µm (second cut) | 0.400 | −0.0253 mV |
 | 10 µm | 0.380 | |
+| 18 µm | | −0.0135 mV |
+| 19 µm (now) | | −0.0126 mV |
+| 20 µm | | −0.0120 mV |
 
-The current ratios come from an operating point of cfd_bias and cfd_trimdac at tt with TRP and TRN held at 0.2 V and the length edited in the netlist. The first cut took the −0.036 mV of the architecture's window. The walk window note then chose −0.025 mV, because the window must hold the rounding interval at every corner after each corner's own residual of the nominal chip, which every chip shares, and the ff_hot residual of −0.020 mV moves the centre by that much.
+The current ratios come from an operating point of cfd_bias and cfd_trimdac at tt with TRP and TRN held at 0.2 V and the length edited in the netlist. The first cut took the −0.036 mV of the architecture's window. The walk window note then chose −0.025 mV, because the window must hold the rounding interval at every corner after each corner's own residual of the nominal chip, which every chip shares, and the ff_hot residual of −0.020 mV moved the centre by that much. With the flat gain stages the window moved, and the same note chooses −0.0125 mV on that design. The steps at 18 to 20 µm come from the wadj bench at tt.
 
 ## Step
 
-The wadj bench reads the balance of the nominal chip at code 32 with WADJ low and with WADJ high, each ramped up and down through the shaper's impedance and taken as the mean of both edges (cfdmeas.ramp's reading, here through cfdmeas.wadj). It prints wadj_step_mv, the second less the first, and the row wadj_step holds it at tt within ±10 % of −0.025 mV.
+The wadj bench reads the balance of the nominal chip at code 32 with WADJ low and with WADJ high, each ramped up and down through the shaper's impedance and taken as the mean of both edges (cfdmeas.ramp's reading, here through cfdmeas.wadj). It prints wadj_step_mv, the second less the first, and the row wadj_step holds it at tt within ±10 % of −0.0125 mV.
 
 | Corner | WADJ low | WADJ high | wadj_step_mv | Over the code step |
 |---|---|---|---|---|
-| tt | −0.0012 mV | −0.0265 mV | −0.0253 mV | 0.202 |
-| ss_cold | +0.0004 mV | −0.0254 mV | −0.0258 mV | 0.204 |
-| ff_hot | −0.0200 mV | −0.0463 mV | −0.0263 mV | 0.201 |
+| tt | −0.0019 mV | −0.0145 mV | −0.0126 mV | 0.101 |
+| ss_cold | −0.0005 mV | −0.0133 mV | −0.0128 mV | 0.101 |
+| ff_hot | −0.0054 mV | −0.0186 mV | −0.0131 mV | 0.100 |
 
-The step is a fixed share of a code step at every corner, because the unit and MUW sit on the same VBP, so it moves with the step as the rounding does. On 10 mismatch seeds at tt it runs from −0.0261 to −0.0228 mV (σ 0.0012 mV, 4.7 % of the step), read with the offset bench's span of ±10.7 mV at the source so that the untrimmed seeds switch. That spread is below the code step's own σ of 5.7 % (search bias note) and small against the window's margin (walk window note).
+These come from `signoff sim signoff/cfd.toml wadj --corner tt,ss_cold,ff_hot` on the circuits of the commit that sets L = 19 µm, with the flat gain stages. The second cut (L = 9.5 µm, before the flat gains) gave −0.0253, −0.0258 and −0.0263 mV, 0.20 of a code step.
+
+The step is a fixed share of a code step at every corner, because the unit and MUW sit on the same VBP, so it moves with the step as the rounding does. On 10 mismatch seeds at tt the second cut ran from −0.0261 to −0.0228 mV (σ 0.0012 mV, 4.7 % of the step), read with the offset bench's span of ±10.7 mV at the source so that the untrimmed seeds switch. That spread is below the code step's own σ of 5.7 % (search bias note) and small against the window's margin (walk window note).
 
 ## Effect on the other rows
+
+The figures of this section and the next are those of the second cut (L = 9.5 µm, before the flat gain stages). The README gives those of the final design from its run.
 
 - The residual rows read the balance with TEST low, so they include the adjustment. On 20 seeds at tt the residual runs from −0.076 to +0.030 mV (mean −0.019 mV, σ 0.027 mV), within the ±0.15 mV of the residual rows.
 - The interval bench holds WADJ low, as in test mode, so the search's own bias is read without the adjustment. Its centre is −0.00001 mV, as before, with a normal balance of −0.0012 mV and an interval 0.1252 mV wide.
