@@ -1,17 +1,17 @@
 # SIZES
-set pair_w 600         ;# each half of an input device
-set pair_l 0.5
-set pair_nf 20         ;# fingers of each half
+set pair_w 660         ;# each half of an input device
+set pair_l 0.7
+set pair_nf 22         ;# fingers of each half
 set pair_split 2       ;# drawn segments of each finger (LU.3 allows 15 um to a tie)
 set dummy_nf 2         ;# dummy fingers at each end of a pair row
 set tail_w 4
 set tail_l 1
-set tail_units 120
+set tail_units 126
 set tail_rows 3
 set load_w 17.2
-set load_l 16.1
+set load_l 15.3
 set cap_across 4       ;# C1 side
-set cap_ground 5.5     ;# C2 and C3 side
+set cap_ground 3.0     ;# C2 and C3 side
 
 # PLAN
 set out_file build/layout/cfd_zcc_pre.gds
