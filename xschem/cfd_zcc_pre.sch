@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {tail 1.4 mA, 126 bias units: the gm of the L=0.5 pair back at L=0.7, so the DAC step stays 0.125 mV} -200 -140 0 0 0.3 0.3 {}
-T {lvt pair, 924 um2 a side in two common-centroid halves, W/L=1320/0.7 for gm near 8.7 mS in weak inversion. L=0.7 nearly doubles the output resistance of L=0.5, which kept only 2.6 times the loads at ff_hot and lost 6 % of gain there} 0 -180 0 0 0.3 0.3 {}
+T {lvt pair, 924 um2 a side in two common-centroid halves, W/L=1320/0.7 for gm near 8.7 mS in weak inversion. L=0.7 gives 1.6 to 1.8 times the output resistance of L=0.5, which kept only 2.6 times the loads at ff_hot and lost 6 % of gain there} 0 -180 0 0 0.3 0.3 {}
 T {bodies on the tail node, the pair's own n-well} 0 -150 0 0 0.3 0.3 {}
-T {loads 2 x 335 Ohm, 263 um2 each: four times the first cut, so their mismatch drifts little with I/gm. The drop stays 0.45 V at tt with the larger tail, which the next stage's pair needs at ff_hot and leaves 0.43 V across this pair there; TRP and TRN are the midpoints} 0 220 0 0 0.3 0.3 {}
-T {60 fF from each output to VSS and 32 fF across, pole near 420 MHz: a 150 MHz pole lost more slope at 5 mV than it saved in noise} 700 220 0 0 0.3 0.3 {}
+T {loads 2 x 334 Ohm, 263 um2 each: four times the first cut, so their mismatch drifts little with I/gm. The drop stays 0.45 V at tt with the larger tail, which the next stage's pair needs at ff_hot and leaves 0.43 V across this pair there; TRP and TRN are the midpoints} 0 220 0 0 0.3 0.3 {}
+T {20 fF from each output to VSS and 32 fF across, pole near 400 MHz with the drawn L=0.7 pair: a 150 MHz pole lost more slope at 5 mV than it saved in noise} 700 220 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=INN}
 C {opin.sym} -300 -300 0 0 {name=p3 lab=OUTP}
