@@ -1,6 +1,6 @@
 # First-stage gain over the corners
 
-The first stage, cfd_zcc_pre, now has an L = 0.7 µm pair, a tail of 126 VBQ units and slightly shorter loads. Its gain holds within −2.9 and −3.2 % of its tt value at ss_cold and ff_hot on the extracted cell, against −2.1 and −6.4 % before, and its pole, DAC step and supply stay where they were.
+The first stage, cfd_zcc_pre, now has an L = 0.7 µm pair, a tail of 126 VBQ units and slightly shorter loads. Its gain holds within −2.9 and −3.2 % of its tt value at ss_cold and ff_hot on the extracted cell, against −2.1 and −6.4 % before, and its pole and DAC step stay where they were. The tt gain rises from 4.531 to 4.714.
 
 | Part | Before | Now | Reason |
 |---|---|---|---|
@@ -16,7 +16,7 @@ The bodies stay on TAIL in the pair's own n-well, and the layout keeps its floor
 
 The constant-gm VBQ loop holds the pair's gm·R within about 1 % from tt to ff_hot, but the pair's output resistance sits in parallel with the loads. At ff_hot the tail current is 1.44 times that at tt and the loads are 12 % lower, so the drop across them rises from 0.45 to 0.57 V while VSG falls from 0.47 to 0.33 V. The pair keeps only 0.36 V across it, and its output resistance falls from 3.7 to 2.6 times the loads. The ratio falls with temperature even at a constant VSD, because gm·ro in weak inversion goes as VA/(n·kT/q).
 
-At ss_cold the pair keeps 0.86 V, so the output resistance helps there (+4.0 % against tt, and −7.8 % at ff_hot), but the loop's gm·RQ is 4.4 % low at −20 °C and the pair gives a further 1.9 % against the loop's units. Both corners therefore lie below tt, and a fix must raise ff_hot without taking ss_cold further down.
+Against tt, the output resistance moves the gain by +4.0 % at ss_cold, where the pair keeps 0.86 V, and by −7.8 % at ff_hot. At ss_cold the loop's gm·RQ is 4.4 % low at −20 °C and the pair gives a further 1.9 % against the loop's units. Both corners therefore lie below tt, and a fix must raise ff_hot without taking ss_cold further down.
 
 Operating point of the schematic in the gains bench, nominal chip:
 
@@ -32,14 +32,14 @@ At ss_cold the input at 0.6 V, VSG of 0.67 V and the tail's 0.44 V fill the 1.71
 
 ## Attempts
 
-Each line is the gains bench at the three corners on the schematic of the first stage (a scratch copy of the `signoff sim signoff/cfd.toml gains` decks with the cell replaced), loads as before unless given. The deviations are from the same design's tt gain.
+Each line is the gains bench at the three corners on the schematic of the first stage (a scratch copy of the `signoff sim signoff/cfd.toml gains` decks with the cell replaced), loads as before unless given. The deviations are from the same design's tt gain. The step and jitter figures of the attempts come from `signoff sim ... --schematic` with the attempt's netlist, against the same benches on the schematic before (step drift +3.71 and +1.24 %).
 
 | Design | gain, tt | ss_cold | ff_hot | other figures |
 |---|---|---|---|---|
 | before, W=600 L=0.5 | 4.528 | −2.4 % | −6.4 % | pole 515 MHz on the schematic |
 | W=600 L=0.6 | 4.616 | −3.1 % | −4.1 % | |
-| W=600 L=0.7 | 4.662 | −3.0 % | −3.3 % | gm −6.2 %, so the step at 27 °C rises by about 6 %; gate 2.66 pF a side against 1.75 pF |
-| W=520 L=0.7 | 4.526 | −2.3 % | −3.9 % | gate 2.39 pF |
+| W=600 L=0.7 | 4.662 | −3.0 % | −3.3 % | gm −6.2 %, step at 27 °C +5.7 %, step drift +2.57 and +1.36 %; gate 2.66 pF a side against 1.75 pF; jitter 179 and 205 ps at tt and ff_hot against 171 and 195 ps |
+| W=520 L=0.7 | 4.526 | −2.3 % | −3.9 % | gate 2.39 pF; jitter 182 and 207 ps |
 | W=430 L=0.7 (600 µm²), loads L=17.0 | 4.531 | −1.2 % | −6.0 % | the denser pair's gm·R falls 2.2 % at ff_hot |
 | W=600 L=0.8 | 4.674 | −2.6 % | −3.2 % | gate 3.16 pF |
 | W=600 L=1.0, loads L=15.7 | 4.531 | −1.6 % | −2.9 % | gate 4.22 pF |
@@ -73,16 +73,16 @@ The design was run on the extracted cell, with `make all` rebuilding the layout,
 | channel, vsd_pre_mv | 624 | 864 | 360 | 686 | 918 | 428 |
 | jitter_ps | 161 | 123 | 190 | 165 | 126 | 196 |
 | supply, idd_ma | 4.04 | | | 4.10 | | |
-| step, step_search_mv | 0.1251 | | | 0.1255 | | |
+| step, step_search_mv | 0.1250 | | | 0.1255 | | |
 | step, step_drift_pct | | +3.63 % | +1.21 % | | +2.63 % | +1.22 % |
 | offset, 30 seeds | σ 0.668 mV | | | σ 0.727 mV | | |
 | pre_offset (signoff/cfd_zcc_pre.toml), 30 seeds | σ 0.660 mV | | | σ 0.426 mV | | |
 
-Commands: `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot -j 2` for gains, channel, jitter and step, `--corner tt` for supply, `--corner tt --samples 30` for offset, and `signoff run signoff/cfd_zcc_pre.toml`, which passes DRC, LVS, extraction and its row. The before column of jitter, supply, offset and pre_offset and the step at tt are from the stage gains note, the rest from the scratch copy.
+Commands: `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot -j 2` for gains, channel, jitter and step, `--corner tt` for supply, `--corner tt --samples 30` for offset, and `signoff run signoff/cfd_zcc_pre.toml`, which passes DRC, LVS, extraction and its row. The before column of jitter, supply, offset and pre_offset is from the stage gains note, the rest from the scratch copy.
 
 The first stage's gain rises from 4.531 to 4.714 at tt, because the output resistance that the longer pair adds is kept, so the gains bench's design value for stage 1 must move to the new tt gain. Against the old value the stage reads +4.0, +1.0 and +0.7 %.
 
-The mismatch draws follow the order of the extracted netlist, which Magic renumbers with the drawing, so the offset seeds are other chips than before and only their statistics compare. A sigma from 30 seeds carries about 13 % of its own, so the full comparator's 0.727 against 0.668 mV is not resolved, while the first stage alone falls from 0.660 to 0.426 mV, close to the √(600/924) of the pair's area.
+The mismatch draws follow the order of the extracted netlist, which Magic renumbers with the drawing, so the offset seeds are other chips than before and only their statistics compare. A sigma from 30 seeds carries about 13 % of its own, so the full comparator's 0.727 against 0.668 mV is not resolved, The first stage alone falls from 0.660 to 0.426 mV. The pair's area alone gives 0.81 times, and the rest (the next stage's offset over the higher gain, and the other draws) was not separated.
 
 ## What it costs
 
