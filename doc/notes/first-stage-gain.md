@@ -84,7 +84,7 @@ The first stage's gain rises from 4.531 to 4.714 at tt, because the output resis
 
 The mismatch draws follow the order of the extracted netlist, which Magic renumbers with the drawing, so the offset seeds are other chips than before and only their statistics compare. A sigma from 30 seeds carries about 13 % of its own, so the full comparator's 0.727 against 0.668 mV is not resolved, The first stage alone falls from 0.660 to 0.426 mV. The pair's area alone gives 0.81 times, and the rest (the next stage's offset over the higher gain, and the other draws) was not separated.
 
-The trim bench on 10 seeds (`signoff sim signoff/cfd.toml trim --corner ss_cold,ff_hot --samples 10 -j 2`) gives a drift from 27 °C and 1.8 V of σ 0.022 mV at ss_cold (−0.044 to +0.044 mV) and σ 0.024 mV at ff_hot (−0.052 to +0.032 mV), against σ 0.021 and 0.038 mV in the stage gains note. Those seeds are other chips, and a sigma from 10 seeds carries about 23 % of its own, so only the fall at ff_hot is a likely change. The residual at the corner, walk adjustment included, lies between −0.113 and +0.011 mV at ss_cold and between −0.104 and +0.014 mV at ff_hot, within the ±0.15 mV of its row, and 3 of the 20 seed runs lie outside the ±0.035 mV of the drift row, which stays unmet. The trim bench was not rerun on the design before.
+The trim bench on 10 seeds (`signoff sim signoff/cfd.toml trim --corner ss_cold,ff_hot --samples 10 -j 2`) gives a drift from 27 °C and 1.8 V of σ 0.022 mV at ss_cold (−0.044 to +0.044 mV) and σ 0.024 mV at ff_hot (−0.052 to +0.032 mV), against σ 0.021 and 0.038 mV in the stage gains note. Those seeds are other chips, and a sigma from 10 seeds carries about 23 % of its own, so only the fall at ff_hot is a likely change. The residual at the corner, walk adjustment included, lies between −0.113 and +0.011 mV at ss_cold and between −0.104 and +0.014 mV at ff_hot, within the ±0.15 mV of its row, and 3 of the 20 seed runs lie outside the ±0.035 mV of the drift row, which these seeds therefore miss. The trim bench was not rerun on the design before.
 
 ## What it costs
 
