@@ -83,10 +83,10 @@ let bw1_mhz = f1 / 1e6
 let bw_gain_mhz = min(f2, min(f3, min(f4, f5))) / 1e6
 
 * DESIGN VALUES
-* The stage gains at tt on the nominal chip, from this bench on the design of the stage gains
-* note; every corner is judged against them.
+* The stage gains at tt on the nominal chip, from this bench on the designs of the stage gains
+* and first-stage gain notes; every corner is judged against them.
 let design = vector(6)
-let design[0] = 4.531
+let design[0] = 4.714
 let design[1] = 3.510
 let design[2] = 3.460
 let design[3] = 3.461
