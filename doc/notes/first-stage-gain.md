@@ -77,8 +77,9 @@ The design was run on the extracted cell, with `make all` rebuilding the layout,
 | step, step_drift_pct | | +3.63 % | +1.21 % | | +2.63 % | +1.22 % |
 | offset, 30 seeds | σ 0.668 mV | | | σ 0.727 mV | | |
 | pre_offset (signoff/cfd_zcc_pre.toml), 30 seeds | σ 0.660 mV | | | σ 0.426 mV | | |
+| model, error_ps and model_arm_lead_ns | 36.9 ps, 4.37 ns | | | 33.6 ps, 4.36 ns | | |
 
-Commands: `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot -j 2` for gains, channel, jitter and step, `--corner tt` for supply, `--corner tt --samples 30` for offset, and `signoff run signoff/cfd_zcc_pre.toml`, which passes DRC, LVS, extraction and its row. The before column of jitter, supply, offset and pre_offset is from the stage gains note, the rest from the scratch copy.
+Commands: `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot -j 2` for gains, channel, jitter and step, `--corner tt` for supply and model, `--corner tt --samples 30` for offset, and `signoff run signoff/cfd_zcc_pre.toml`, which passes DRC, LVS, extraction and its row. The before column of jitter, supply, offset, pre_offset and model is from the stage gains note, the rest from the scratch copy.
 
 The first stage's gain rises from 4.531 to 4.714 at tt, because the output resistance that the longer pair adds is kept, so the gains bench's design value for stage 1 must move to the new tt gain. Against the old value the stage reads +4.0, +1.0 and +0.7 %.
 
