@@ -240,7 +240,7 @@ R21 to R26 come from the review of the drawn core (same document, section Review
      - serious
      - the first stage's gain rises only as far as its pole and the jitter at ff_hot allow; later offsets weigh less by area and flat gains
      - jitter row at ff_hot; supply row
-     - closed: the first stage keeps its gain of 4.5 and its pole; the later offsets weigh less through flat gains (stage gains note), and the supply fell to 4.04 mA
+     - closed: the first stage's gain rose only from 4.53 to 4.71, through the output resistance of an L = 0.7 µm pair at 6 % more tail current, with its pole kept at 399 MHz (first-stage gain note); the later offsets weigh less through flat gains (stage gains note), and the supply is 4.10 mA
    * - R31
      - a kept code cleared by TEST low leaves a calibrated chip untrimmed, an exempt kept register is read unreset at power-up with KEEP high, and TEST falling mid-search keeps half a code
      - serious
@@ -292,4 +292,4 @@ R32 to R36 come from the review of the trim span and the arming repairs (same do
      - serious
      - the first stage's node capacitance budgeted with the next stage's gate; that stage grows only as far as the budget allows
      - jitter row at ff_hot; supply row; gains bench (gain1 to gain6, bw1_mhz) at each corner
-     - closed: the stage after the first keeps W/L = 100/0.35 with its bodies on VDD, whose gate takes 84 fF of the first stage's node against 119 fF before, so the pole rose from 382 to 399 MHz at tt; the drift was won by flat gains (stage gains note)
+     - closed: the stage after the first keeps W/L = 100/0.35 with its bodies on VDD, whose gate takes 84 fF of the first stage's node against 119 fF before, so the pole rose from 382 to 399 MHz at tt and the first stage's own capacitors to VSS could shrink when its pair grew (first-stage gain note); the drift was won by flat gains (stage gains note)

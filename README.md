@@ -5,9 +5,9 @@ lightpulse-cfd is a constant-fraction timing discriminator channel for a photomu
 ```
 IN ──┬── cfd_ladder ─────── DEL ──┐   cfd_testsw shorts both to VBL in test mode
      ├── cfd_divider (0.25) ─ FRAC ┴── cfd_zcc_pre ── cfd_gain x5 ── cfd_d2s ── ZC ─┬─ cfd_delay ── ZCD ─┐
-     │                                    ▲ cfd_trimdac                              └───────────────────┤
+     │                                    ▲ cfd_trimdac (CODE, RND, WADJ)            └───────────────────┤
      └── cfd_arm_pre (IN - VBL) ── cfd_arm_gain x2 ── cfd_arm_d2s ── ARM ──────────── cfd_latch ── OUT ◄┘
-cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND SDO     cfd_bias -> VBP VBN VBQ
+cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND WADJ SDO     cfd_bias -> VBP VBN VBQ VBG
 ```
 
 ## Results
@@ -74,7 +74,7 @@ The walk curve at tt on the nominal chip, from the same run (delay from pulse st
 |---|---|---|
 | cfd_ladder | 297 × 41 µm | eight equal sections at one pitch, a dummy resistor and MIM at each end, every section under the same metal |
 | cfd_divider | 59 × 41 µm | four equal units in one row and one orientation, a dummy at each end |
-| cfd_zcc_pre | 78 × 127 µm | cross-quad input pair in its own n-well on TAIL with dummy fingers, loads in a cross-quad with the DAC taps crossing between them, tail in its own VDD well |
+| cfd_zcc_pre | 103 × 123 µm | cross-quad input pair in its own n-well on TAIL with dummy fingers, loads in a cross-quad with the DAC taps crossing between them, tail in its own VDD well |
 
 ![cfd_ladder](doc/layout/cfd_ladder.png)
 ![cfd_divider](doc/layout/cfd_divider.png)
@@ -109,6 +109,8 @@ make flow           # cfd_trim through the stock OpenROAD flow into build/flow
 make model-walk     # long record: the model's walk curve at 200 amplitudes at each corner, build/model/walk_CORNER.csv
 make model-jitter   # long record: the jitter estimate against amplitude at each corner, build/model/jitter_CORNER.csv
 make arming-seeds   # the arming bench on 60 seeds at each corner (SEEDS=N, SEED=N), outside CI
+make walk-window    # the nominal chip's walk against a residual injected through the DAC's units, at each corner (JOBS=N), outside CI
+make drift-budget   # each matched device of the comparator chain moved alone, its share of the drift at ss_cold and ff_hot, outside CI
 make pictures       # the layout pictures in doc/layout
 ```
 

@@ -10,6 +10,10 @@ The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referr
 
 TEST high shorts FRAC and DEL to VBL, clears the latch and starts the search after a two-stage synchroniser. The trim DAC adds (c − 32) code steps to the comparator balance, with a step of 0.125 mV at the input at tt, so code 32 is untrimmed and the DAC spans −3.88 to +4.00 mV. The MSB trial is held from the moment TEST rises. Bits 5 and 4 are decided by one ZC sample each, bits 3 and 2 by a majority of three and bits 1 and 0 by a majority of five, and RND shifts every comparison by half a step so that the search ends on the nearest code. A start bit and the code, MSB first, follow on SDO, and the sequence ends 37 CLK cycles (3.7 µs) after TEST rises. CODE holds the found code while TEST stays high. TEST low resets the logic asynchronously and selects TRIM[5:0].
 
+In normal operation the logic's WADJ output, the inverse of TEST, steers a walk-adjustment source of about a tenth of a DAC unit onto the first stage's loads and moves the comparator balance by −0.0125 mV. That puts the search's rounding interval in the middle of the walk window of the nominal chip at every corner (walk window note). In test mode the source is parked, so the search still ends on the nearest code and the fused code means what it did.
+
+The first stage takes its tail from a constant-gm reference (VBQ), and the five gain stages from a second one of their own (VBG) whose units are the gain pair's own device against a load-type resistor, so that every stage's gain holds within 5 % of its tt value over the corners (stage gains and first-stage gain notes). Offsets behind the first stage, and the chain's speed at 5 mV, then move little with temperature.
+
 The references need up to 2 µs after the supply ramp to settle, so the tester must raise TEST at least 2 µs after VDD is in range. The start-up rows cover the ramp, and the search benches start from the settled operating point and raise TEST at 0.2 µs.
 
 ## Ports
@@ -103,7 +107,7 @@ The fit at ff_hot misses 80 ps, mostly at 500 mV, where the model's gain stages 
 |---|---|
 | cfd_ladder | 297 × 41 µm |
 | cfd_divider | 59 × 41 µm |
-| cfd_zcc_pre | 78 × 127 µm |
+| cfd_zcc_pre | 103 × 123 µm |
 | cfd_trim (routed, sky130hd) | 64.3 × 64.3 µm, 155 standard cells |
 
 ![cfd_ladder](layout/cfd_ladder.png)
