@@ -11,7 +11,7 @@ The seeds bench is the channel deck on 20 mismatch seeds at each corner. The sea
 | 3 | arming redesigned in pulse terms, Δ for the slower arming, extracted ladder, divider and first stage | every seed met: walk 82 to 240 ps, lead 3.4 to 4.9 ns, lobe 4.1 to 7.0 ns | seed 17 gives a second OUT pulse after each of the five largest pulses; the others walk 23 to 192 ps | walk up to 485 ps (seed 3) and 352 ps (seed 2), lead down to 0.007 ns (seed 4) |
 | 4 | code step 0.125 mV, arming output stage of its own, neutralization capacitors at 0.11 pF, Δ a fifth longer | every seed met: walk 33 to 240 ps, lead at least 3.58 ns, lobe at least 3.50 ns | every seed met: walk 39 to 220 ps, lead at least 6.57 ns, lobe at least 3.64 ns | no pulse errors, lead at least 1.43 ns (seed 4), lobe at least 2.48 ns; 6 seeds walk 329 to 541 ps (seed 19) |
 | 5 | gain stages on a constant-gm reference of their own with flat gains, walk adjustment of −0.025 mV in normal operation | every seed met: walk 26 to 190 ps, lead at least 3.20 ns, lobe at least 3.19 ns | every seed met: walk 60 to 204 ps, lead at least 6.65 ns, lobe at least 3.62 ns | every seed met: walk 33 to 290 ps (seed 7), lead at least 0.56 ns (seed 3), lobe at least 2.36 ns |
-| 6 | final design: the first stage with an L = 0.7 µm pair, walk adjustment −0.0126 mV | every seed met: walk 24 to 177 ps, lead at least 3.33 ns, lobe at least 3.45 ns | every seed met: walk 65 to 180 ps, lead at least 6.40 ns, lobe at least 3.47 ns | seed 13 walks 398 ps, the others 34 to 300 ps; lead at least 0.48 ns (seed 3), lobe at least 2.56 ns |
+| 6 | final design: the first stage with an L = 0.7 µm pair, walk adjustment −0.0126 mV | every seed met: walk 24 to 177 ps, lead at least 3.33 ns, lobe at least 3.45 ns | every seed met: walk 65 to 180 ps, lead at least 6.40 ns, lobe at least 3.47 ns | seed 13 walks 398 ps, the others 34 to 258 ps; lead at least 0.48 ns (seed 3), lobe at least 2.56 ns |
 
 Attempt 2 was stopped after 9 seeds at tt, because the arming comparator was still the first cut's. The figures of attempt 3 come from `signoff sim signoff/cfd.toml seeds --corner tt,ss_cold,ff_hot` on the extracted core and the whole signoff run of commit cae7943. Those of attempt 4 come from the whole signoff run of 8203289, and those of attempt 5 from `signoff sim signoff/cfd.toml seeds --corner tt,ss_cold,ff_hot --samples 20` on the circuits of commit e0e1080 (the final figures are in the README).
 
