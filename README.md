@@ -12,61 +12,65 @@ cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND WADJ SDO     cf
 
 ## Results
 
-All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit 8203289 with an empty HOME, in 24.3 minutes of wall time and 135.3 minutes of user CPU time on 8 cores. A fresh clone of d3cd485, whose benches the bench CPU time note compares, took 358.2 minutes of user CPU time on the same machine in the same session, so CI now takes 38 % of it. That run failed, because its model bench ran past its 15-minute time-out under the load of CI, so its figure leaves out the rest of that bench. The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
+All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit e9814d8 with an empty HOME, in 32.2 minutes of wall time and 176.6 minutes of user CPU time on 8 cores. That is over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes, so CI does not yet meet its time budget (bench CPU time note). The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
 
 The ladder, the divider and the first stage of the zero-crossing comparator are drawn and simulated from their extraction, with the first stage's parallel fingers merged (layout/merge_parallel.py). Every other block is simulated from its schematic with estimated wire loads. signoff labels a row "on the schematic" while any block of the bench is a schematic, so the figures marked "extracted core" below carry that label in its output.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core | met |
-| time walk, 9 steps after trim | ±300 ps | 96 ps | 30 ps | 138 ps | extracted core | met |
-| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 155 ps | 126 ps | 193 ps | extracted core | met |
-| input offset before trim, 30 seeds | σ 1 mV | σ 0.84 mV | | | extracted core | met |
-| first-stage offset alone, 30 seeds | σ 1 mV | σ 0.70 mV | | | extracted first stage | met |
-| residual offset after the search, 20 seeds | ±0.15 mV | −0.057 to +0.052 mV | | | extracted core | met |
-| arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 2.00 to 2.94 mV | | | schematic | met |
-| supply current at a steady baseline | 4.4 mA | 4.30 mA | | | extracted core | met |
-| bias start-up, ramp of 100 ns | 2 µs | 0.40 µs | 0.45 µs | 0.17 µs | schematic | met |
-| model against transistors, OUT edge over the nine steps | 80 ps | 40.9 ps | | | model and extracted core | met |
+| time walk, 9 steps after trim | ±300 ps | 49 ps | 102 ps | 59 ps | extracted core | met |
+| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 165 ps | 126 ps | 196 ps | extracted core | met |
+| input offset before trim, 30 seeds | σ 1 mV | σ 0.73 mV | | | extracted core | met |
+| first-stage offset alone, 30 seeds | σ 1 mV | σ 0.43 mV | | | extracted first stage | met |
+| residual offset after the search, 20 seeds | ±0.15 mV | −0.062 to +0.029 mV | | | extracted core | met |
+| arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 1.79 to 3.01 mV | | | schematic | met |
+| supply current at a steady baseline | 4.4 mA | 4.10 mA | | | extracted core | met |
+| bias start-up, ramp of 100 ns | 2 µs | 0.37 µs | 0.46 µs | 0.16 µs | schematic | met |
+| model against transistors, OUT edge over the nine steps | 80 ps | 34.9 ps | | | model and extracted core | met |
 | logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model | met |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic | met |
 | routing violations of cfd_trim | 0 | 0 | | | routed layout | met |
-| worst slack, slow corner (ss_100C_1v60), 5 % derate | ≥ 0 | 0.287 ns | | | routed layout | met |
-| worst slack, fast corner (ff_n40C_1v95), 5 % derate | ≥ 0 | 0.125 ns | | | routed layout | met |
+| worst slack, slow corner (ss_100C_1v60), 5 % derate | ≥ 0 | 0.286 ns | | | routed layout | met |
+| worst slack, fast corner (ff_n40C_1v95), 5 % derate | ≥ 0 | 0.126 ns | | | routed layout | met |
 | DRC and LVS of the three drawn cells | clean | clean | | | layout | met |
 
-The project's own rows, on 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and the sweep at the corner:
+The project's own rows, on 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and the sweep at the corner, and on the nominal chip where marked:
 
-| Row | Limit | tt, worst seed | ss_cold, worst seed | ff_hot, worst seed | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | pulse errors | 0 | 0 | 0 | 0 | met |
-| walk | ±300 ps | 239 ps (seed 18) | 219 ps (seed 4) | 541 ps (seed 19); 6 of 20 over 300 ps | pending |
-| arming lead at 5 mV | ≥ 0.3 ns | 3.57 ns (seed 2) | 6.56 ns (seed 2) | 1.43 ns (seed 4) | met |
-| ZC low before the 5 mV crossing | ≥ 0.5 ns | 3.50 ns (seed 20) | 3.64 ns (seed 4) | 2.48 ns (seed 15) | met |
-| residual at the corner | ±0.15 mV | −0.057 to +0.052 mV | −0.079 to +0.077 mV | −0.094 to +0.127 mV | met |
-| search bias, centre of the decision interval at code 32, nominal chip | ±0.005 mV | −0.00001 mV | | | met |
-| code step at the corner against 27 °C and 1.8 V, nominal chip | ±1 % | | +3.64 % | +1.21 % | pending |
-| arming threshold in pulse terms, every seed | 1 to 4 mV | 2.00 to 2.94 mV | 1.99 to 2.92 mV | 1.88 to 2.89 mV | met |
-| arming threshold sigma in pulse terms | 0.4 mV | 0.268 mV | 0.267 mV | 0.316 mV | met |
-| arming release below the baseline | ≥ 0.5 mV | 1.48 mV (seed 1) | 1.42 mV (seed 1) | 1.39 mV (seed 1) | met |
-| start-up of the constant-gm reference | 2 µs | 0.53 µs | 0.68 µs | 0.42 µs | met |
+| walk, worst seed | ±300 ps | 177 ps (seed 16) | 180 ps (seed 8) | 398 ps (seed 13); the other 19 at most 258 ps | pending |
+| arming lead at 5 mV, worst seed | ≥ 0.3 ns | 3.33 ns (seed 3) | 6.40 ns (seed 3) | 0.48 ns (seed 3) | met |
+| ZC low before the 5 mV crossing, worst seed | ≥ 0.5 ns | 3.45 ns (seed 17) | 3.47 ns (seed 7) | 2.56 ns (seed 6) | met |
+| residual at the corner, walk adjustment included | ±0.15 mV | −0.062 to +0.029 mV | −0.102 to +0.024 mV | −0.091 to +0.099 mV | met |
+| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.054 to +0.044 mV, 3 of 20 outside | −0.052 to +0.049 mV, 3 of 20 outside | pending |
+| walk of the nominal chip (dispersion) | 60 ps | 49 ps | 102 ps | 59 ps | pending |
+| stage gains against their tt values, nominal chip | ±5 % | 0.0 % | −4.4 % | −4.1 % | met |
+| walk-adjustment step, nominal chip | −0.0125 mV ± 10 % | −0.0127 mV | | | met |
+| search bias, centre of the decision interval at code 32, nominal chip | ±0.005 mV | −0.0002 µV | | | met |
+| code step at the corner against 27 °C and 1.8 V, nominal chip | ±1 % | | +2.63 % | +1.22 % | pending |
+| arming threshold in pulse terms, every seed | 1 to 4 mV | 1.79 to 3.01 mV | 1.80 to 3.02 mV | 1.75 to 3.05 mV | met |
+| arming threshold sigma in pulse terms | 0.4 mV | 0.325 mV | 0.325 mV | 0.364 mV | met |
+| arming release below the baseline, worst seed | ≥ 0.5 mV | 1.21 mV (seed 13) | 1.17 mV (seed 13) | 1.18 mV (seed 13) | met |
+| start-up of the constant-gm references (tails, gain stages) | 2 µs | 0.53, 0.36 µs | 0.68, 0.51 µs | 0.43, 0.27 µs | met |
 | pulse errors with seeded noise on the baseline, nominal chip | 0 | 0 | 0 | 0 | met |
-| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 4.61 ns | | | met |
+| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 4.41 ns | | | met |
 | seeded chips within 0.094 mV after the search, 50 µV rms at the comparator model | ≥ 95 % | 96.5 % of 400 | | | met |
 | self-checking failures of the search on those 400 chips | 0 | 0 | | | met |
 
-The walk on the seeds at ff_hot stays unmet after three recorded attempts and stands in signoff/pending with its best figure; doc/notes/seeds.md gives the attempts and the causes. The code step moves by +3.64 % at ss_cold and +1.21 % at ff_hot from its value at 27 °C and 1.8 V, against the ±1 % of the project's row, and stands in signoff/pending after three recorded attempts (step drift note). The arming bench on 60 seeds (`make arming-seeds`, outside CI) gives a threshold sigma of 0.353, 0.353 and 0.409 mV at tt, ss_cold and ff_hot, so ff_hot lies just above the 0.4 mV of the arming budget there, which signoff/pending lists too (arming mismatch note). The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL at ss_cold (4.48 ns) lies past the 4.0 ns of the project's stretch row.
+The five gain stages hold their gain within 4.4 % of tt at every corner on a constant-gm reference of their own, and the first stage within 3.2 % with its L = 0.7 µm pair (stage gains and first-stage gain notes). In normal operation the walk adjustment moves every chip's balance by −0.0127 mV into the middle of the nominal chip's walk window, which runs from −0.097 to +0.065 mV over the three corners (walk adjustment and walk window notes, `make walk-window`). With both, 59 of the 60 seed runs walk within ±300 ps. Seed 13 at ff_hot walks 398 ps: the trim bench's seed 13, whose comparator draws alike, keeps +0.099 mV there, of which +0.045 mV is the drift of its fused code. A code found at 27 °C drifts with σ 0.023 and 0.025 mV at ss_cold and ff_hot, and the drift budget (`make drift-budget`) puts most of it in the code step's change times the correction and in the first stage's loads. The budget of the walk window leaves about 0.017 to 0.020 mV either side of the rounding for drift, search noise and step error, which a fused code meets only within about half a sigma, so seeds_walk and drift stay in signoff/pending after three recorded attempts (seeds, drift budget and walk window notes). The nominal chip walks 102 ps at ss_cold, where the 500 mV edge comes early and the adjustment cannot move it (walk dispersion note), and the code step moves by +2.63 % at ss_cold from its 27 °C value (step drift note); both stay pending too. The arming bench on 60 seeds (`make arming-seeds`, outside CI, not rerun on this design) gave a threshold sigma of 0.353, 0.353 and 0.409 mV at tt, ss_cold and ff_hot before the gain stages' reference was added, so ff_hot lay just above the 0.4 mV of the arming budget there, which signoff/pending lists (arming mismatch note). The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL (4.07 ns at tt and 4.60 ns at ss_cold) lies past the 4.0 ns of the project's stretch row, because the longer first-stage pair loads FRAC and DEL (first-stage gain note).
 
-The trim DAC steps 0.1251 mV at tt (the model bench's fit of the DAC ramps), so it spans −3.88 to +4.00 mV (trim span note). The trim and offset benches ramp the balance up and down and take the mean of both edges, which removes the 0.009 mV that a rising ramp alone reads late (ramp error note). The search shows no bias of its own: on the nominal chip the centre of its decision interval around code 32 lies at −0.00001 mV (search bias note). It takes 37 cycles, with bits 1 and 0 decided by a majority of five samples and bits 3 and 2 by a majority of three (search noise note). The search benches start from the settled operating point and raise TEST at 0.2 µs, since the start-up rows cover the supply ramp (search start note), and the channel sweeps space their pulses 100 ns apart (bench CPU time note). The flow bench routes cfd_trim in 155 cells on a 64.3 µm square die.
+The trim DAC steps 0.1255 mV at tt (the step bench), so it spans about −3.9 to +4.0 mV (trim span note). The trim and offset benches ramp the balance up and down and take the mean of both edges, which removes the 0.009 mV that a rising ramp alone reads late (ramp error note). The search shows no bias of its own: on the nominal chip the centre of its decision interval around code 32 lies at −0.0002 µV (search bias note). It takes 37 cycles, with bits 1 and 0 decided by a majority of five samples and bits 3 and 2 by a majority of three (search noise note). The search benches start from the settled operating point and raise TEST at 0.2 µs, since the start-up rows cover the supply ramp (search start note), and the channel sweeps space their pulses 100 ns apart (bench CPU time note). The flow bench routes cfd_trim with its WADJ output, with no violation.
 
-The jitter bench carries the arming comparator on IN and VBL as the channel does (jitter note). It gives σv of 40.5, 33.4 and 49.1 µV and a slope of 0.261, 0.265 and 0.254 mV/ns at 5 mV (tt, ss_cold, ff_hot). On the nominal chip the channel bench gives a pin fraction of 0.57, 0.59 and 0.55, a crossing of FRAC − DEL at 3.95, 4.48 and 3.50 ns, a fixed delay of 7.39, 9.86 and 5.69 ns, an arming lead of 4.50, 7.45 and 2.02 ns, 624, 864 and 360 mV across the first-stage pair, and code 32 at each corner.
+The jitter bench carries the arming comparator on IN and VBL as the channel does (jitter note). It gives σv of 41.3, 32.4 and 47.5 µV and a slope of 0.250, 0.256 and 0.243 mV/ns at 5 mV (tt, ss_cold, ff_hot). On the nominal chip the channel bench gives a pin fraction of 0.57, 0.59 and 0.55, a crossing of FRAC − DEL at 4.07, 4.60 and 3.62 ns, a fixed delay of 7.39, 9.87 and 5.69 ns, an arming lead of 4.34, 7.45 and 1.86 ns, and code 32 at each corner.
 
-The walk curve at tt on the nominal chip, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of 14.460 ns):
+The walk curve at tt on the nominal chip, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of 14.350 ns):
 
 | Amplitude | 5 mV | 8.89 | 15.8 | 28.1 | 50 | 88.9 | 158 | 281 | 500 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| delay (ns) | 14.552 | 14.519 | 14.500 | 14.477 | 14.457 | 14.439 | 14.425 | 14.412 | 14.365 |
-| walk (ps) | +91 | +59 | +39 | +16 | −3 | −22 | −35 | −49 | −96 |
+| delay (ns) | 14.398 | 14.386 | 14.365 | 14.346 | 14.339 | 14.335 | 14.341 | 14.339 | 14.300 |
+| walk (ps) | +48 | +36 | +15 | −4 | −11 | −15 | −9 | −11 | −49 |
 
 ## Layout
 

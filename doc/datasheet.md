@@ -4,7 +4,7 @@ lightpulse-cfd is one constant-fraction timing discriminator channel for the rea
 
 ## Operation
 
-The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referred to VBL and DEL the pulse through an eight-section ladder. It crosses zero 3.95 ns after the pulse starts at tt (3.49 ns at ff_hot, 4.49 ns at ss_cold), at any amplitude. The zero-crossing comparator (a resistor-loaded first stage, five gain stages and a differential-to-single-ended stage) turns the crossing into a rising ZC. The arming comparator rises on ARM when the input is about 2.4 mV below the baseline in pulse terms, with about 0.55 mV of hysteresis. ZC delayed by a fixed rising-edge delay Δ (7.4 ns at tt) gives ZCD. The latch sets OUT when ARM_D, ZC and ZCD are all high, so a slow arming decision at 5 mV still comes before the timing edge, and OUT falls when ARM falls at the end of the pulse.
+The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referred to VBL and DEL the pulse through an eight-section ladder. It crosses zero 4.07 ns after the pulse starts at tt (3.62 ns at ff_hot, 4.60 ns at ss_cold), at any amplitude. The zero-crossing comparator (a resistor-loaded first stage, five gain stages and a differential-to-single-ended stage) turns the crossing into a rising ZC. The arming comparator rises on ARM when the input is about 2.4 mV below the baseline in pulse terms, with about 0.55 mV of hysteresis. ZC delayed by a fixed rising-edge delay Δ (7.4 ns at tt) gives ZCD. The latch sets OUT when ARM_D, ZC and ZCD are all high, so a slow arming decision at 5 mV still comes before the timing edge, and OUT falls when ARM falls at the end of the pulse.
 
 ### Test mode and trim
 
@@ -31,67 +31,70 @@ The references need up to 2 µs after the supply ramp to settle, so the tester m
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 8203289 with an empty HOME, in 24.3 minutes of wall time and 135.3 minutes of user CPU time on 8 cores, against 358.2 minutes of user CPU time for a fresh clone of d3cd485 on the same machine. It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the three drawn cells. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit e9814d8 with an empty HOME, in 32.2 minutes of wall time and 176.6 minutes of user CPU time on 8 cores. That is over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes, so CI does not yet meet its time budget (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the three drawn cells. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core |
-| time walk, nine steps after trim | ±300 ps | 96 ps | 30 ps | 138 ps | extracted core |
-| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 155 ps | 126 ps | 193 ps | extracted core |
-| supply current at a steady baseline | 4.4 mA | 4.30 mA | | | extracted core |
-| bias start-up after a 100 ns ramp, ΔV/R and constant-gm loops | 2 µs | 0.40, 0.53 µs | 0.45, 0.68 µs | 0.17, 0.42 µs | schematic |
+| time walk, nine steps after trim | ±300 ps | 49 ps | 102 ps | 59 ps | extracted core |
+| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 165 ps | 126 ps | 196 ps | extracted core |
+| supply current at a steady baseline | 4.4 mA | 4.10 mA | | | extracted core |
+| bias start-up after a 100 ns ramp, ΔV/R loop and the two constant-gm loops (tails, gain stages) | 2 µs | 0.37, 0.53, 0.36 µs | 0.46, 0.68, 0.51 µs | 0.16, 0.43, 0.27 µs | schematic |
+| stage gains against their tt values, worst stage | ±5 % | 0.0 % | −4.4 % | −4.1 % | extracted core |
+| walk-adjustment step | −0.0125 mV ± 10 % | −0.0127 mV | | | extracted core |
 | arming threshold, nominal chip, in pulse terms | 1 to 4 mV | 2.41 mV | 2.40 mV | 2.39 mV | schematic |
-| model against transistors, OUT edge over the nine steps | 80 ps | 41 ps | | | model and extracted core |
+| model against transistors, OUT edge over the nine steps | 80 ps | 34.9 ps | | | model and extracted core |
 | logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic |
 | seeded chips within 0.094 mV, 50 µV rms comparator noise, 400 chips | ≥ 95 % | 96.5 % | | | logic and comparator model |
 | self-checking failures of the search on those 400 chips | 0 | 0 | | | logic and comparator model |
 | routing violations of cfd_trim | 0 | 0 | | | routed layout |
-| worst slack, slow and fast Liberty, 5 % derate | ≥ 0 | 0.287 ns (slow), 0.125 ns (fast) | | | routed layout |
+| worst slack, slow and fast Liberty, 5 % derate | ≥ 0 | 0.286 ns (slow), 0.126 ns (fast) | | | routed layout |
 
 On 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and the sweep at the corner, the worst seed gives:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.84 mV | | | extracted core |
-| residual offset at the corner | ±0.15 mV | −0.057 to +0.052 mV | −0.079 to +0.077 mV | −0.094 to +0.127 mV | extracted core |
-| search bias, centre of the decision interval at code 32, nominal chip | ±0.005 mV | −0.00001 mV | | | extracted core |
-| code step at the corner against 27 °C and 1.8 V, nominal chip | ±1 % | | +3.64 % | +1.21 % | extracted core |
-| arming threshold in pulse terms | 1 to 4 mV | 2.00 to 2.94 mV | 1.99 to 2.92 mV | 1.88 to 2.89 mV | schematic |
-| arming threshold sigma in pulse terms | 0.4 mV | 0.268 mV | 0.267 mV | 0.316 mV | schematic |
-| arming release below the baseline | ≥ 0.5 mV | 1.48 mV | 1.42 mV | 1.39 mV | schematic |
+| input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.73 mV | | | extracted core |
+| residual offset at the corner, walk adjustment included | ±0.15 mV | −0.062 to +0.029 mV | −0.102 to +0.024 mV | −0.091 to +0.099 mV | extracted core |
+| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.054 to +0.044 mV | −0.052 to +0.049 mV | extracted core |
+| search bias, centre of the decision interval at code 32, nominal chip | ±0.005 mV | −0.0002 µV | | | extracted core |
+| code step at the corner against 27 °C and 1.8 V, nominal chip | ±1 % | | +2.63 % | +1.22 % | extracted core |
+| arming threshold in pulse terms | 1 to 4 mV | 1.79 to 3.01 mV | 1.80 to 3.02 mV | 1.75 to 3.05 mV | schematic |
+| arming threshold sigma in pulse terms | 0.4 mV | 0.325 mV | 0.325 mV | 0.364 mV | schematic |
+| arming release below the baseline | ≥ 0.5 mV | 1.21 mV | 1.17 mV | 1.18 mV | schematic |
 | pulse errors | 0 | 0 | 0 | 0 | extracted core |
-| walk | ±300 ps | 239 ps | 219 ps | 541 ps, 6 of 20 over 300 ps | extracted core |
-| arming lead at 5 mV | ≥ 0.3 ns | 3.57 ns | 6.56 ns | 1.43 ns | extracted core |
-| ZC low before the 5 mV crossing | ≥ 0.5 ns | 3.50 ns | 3.64 ns | 2.48 ns | extracted core |
+| walk | ±300 ps | 177 ps | 180 ps | 398 ps (seed 13), the others at most 258 ps | extracted core |
+| arming lead at 5 mV | ≥ 0.3 ns | 3.33 ns | 6.40 ns | 0.48 ns | extracted core |
+| ZC low before the 5 mV crossing | ≥ 0.5 ns | 3.45 ns | 3.47 ns | 2.56 ns | extracted core |
 
-The offset row and the threshold and residual rows at tt are the specification's. The others are the project's rows for real chips. The walk on the seeds at ff_hot is not met and stands in signoff/pending, with the attempts in the seeds note. The code step moves by more than ±1 % between the search and ss_cold or ff_hot, and that row stands in signoff/pending too, with its attempts in the step drift note. Six seeds keep a positive residual at ff_hot that moves their 5 mV edge late. On 60 seeds (`make arming-seeds`) the arming threshold sigma is 0.353, 0.353 and 0.409 mV, so ff_hot lies just above the 0.4 mV of the arming budget there (arming mismatch note).
+The offset row and the threshold and residual rows at tt are the specification's. The others are the project's rows for real chips. The walk of seed 13 at ff_hot, the drift of 3 of 20 seeds at each end of the range, the nominal chip's walk of 102 ps at ss_cold against the project's 60 ps, and the code step's move at ss_cold stand in signoff/pending, with the attempts in the seeds, drift budget, walk window, walk dispersion and step drift notes. A fused code keeps the walk within ±300 ps only while its drift and search noise stay within about half a sigma of their spread (walk window note). On 60 seeds (`make arming-seeds`, before the gain stages' reference was added, and not rerun since) the arming threshold sigma was 0.353, 0.353 and 0.409 mV, so ff_hot lay just above the 0.4 mV of the arming budget there (arming mismatch note).
 
-The walk within 150 ps (stretch) is met on the nominal chip at every corner. The jitter within 150 ps (stretch) is missed at tt and ff_hot.
+The walk within 150 ps (stretch) is met on the nominal chip at every corner. The jitter within 150 ps (stretch) is missed at tt and ff_hot, and the crossing of FRAC − DEL lies past the 4.0 ns of its stretch row at tt and ss_cold (4.07 and 4.60 ns).
 
 ## Curves
 
 ![Time walk](datasheet/walk.png)
 
-The walk curve of the nominal chip, from the channel bench at each corner (points, extracted core) and from the model at 200 amplitudes with the parameters fitted at each corner (lines). The model follows the transistors at tt. At ss_cold and ff_hot its walk is about twice that of the transistors on the nine steps, so its curves there overstate the walk.
+The walk curve of the nominal chip, from the channel bench at each corner (extracted core).
 
 ![Jitter estimate](datasheet/jitter.png)
 
-The jitter estimate σv/K at 5 mV from the jitter bench (points), and σv of that bench over the model's slope at the crossing against amplitude (lines). Both are estimates, because ngspice devices are silent in transient.
+The jitter estimate σv/K at 5 mV from the jitter bench. It is an estimate, because ngspice devices are silent in transient.
 
 ![Offset and residual](datasheet/offset.png)
 
-The input offset before trim on 30 seeds at tt, and the residual at each corner with the code found at 27 °C and 1.8 V on 20 seeds.
+The input offset before trim on 30 seeds at tt, and the residual at each corner with the code found at 27 °C and 1.8 V on 20 seeds, walk adjustment included.
 
 ![Codes](datasheet/codes.png)
 
 The codes found on the 20 seeds of the seeds bench at each corner.
 
-The four plots are generated by doc/plots.py from the whole signoff run of commit f5904fd and from the model's long records below, which ran in the same clone. The benches of that run spaced the pulses 200 ns apart and started the search from a supply ramp. On the same seeds the present benches move the walk by at most 3.6 ps and find the same codes (bench CPU time note), so the curves stand for the present design.
+The four plots are generated by doc/plots.py from the whole signoff run of commit e9814d8. The model's long records below were not run again on this design, so the plots carry no model curves.
 
 ## Long records on the model
 
-`make -j3 model-jitter` (which makes `model-walk` first) ran in the clean clone of commit f5904fd after its signoff run. It fits the model at each corner, runs the jitter bench at each corner for σv, and runs the model alone on 200 amplitudes from 5 to 500 mV.
+`make -j3 model-jitter` (which makes `model-walk` first) ran in the clean clone of commit f5904fd after its signoff run, on the design before the flat gain stages, the walk adjustment and the first stage's longer pair. It was not run on the present design. It fits the model at each corner, runs the jitter bench at each corner for σv, and runs the model alone on 200 amplitudes from 5 to 500 mV.
 
 | Corner | Fit error_ps | Walk, largest deviation | Walk, peak to peak | Arming lead, least | σv | Jitter at 5 mV | at 49 mV | at 500 mV |
 |---|---|---|---|---|---|---|---|---|

@@ -61,3 +61,7 @@ User CPU time of one run at tt, from `signoff sim signoff/cfd.toml BENCH --corne
 | model | 1, and once more under its fault | 600 s | 339 s |
 
 The arming, offset, jitter, supply and startup benches did not change, so their columns show the spread of this measurement, up to 20 %. The trim bench gained nothing, because its search runs on the clock's breakpoints and its ramp at 1 ns, and the start from the settled operating point costs about what the shorter wait saves. The logic and flow benches were not timed.
+
+## After the flat gain stages and the walk adjustment
+
+The clean-clone run of e9814d8 (`.ci/run` with an empty HOME, run alone on 8 cores) took 32.2 minutes of wall time and 176.6 minutes of user CPU time, against 135.3 minutes for 8203289, so CI is over the 150 minutes again. The benches added with the design (gains, wadj, the gain loop's start-up, the trim bench's reading at 27 °C and 1.8 V) are short. Most of the growth is in the channel runs: two seeds at ff_hot took 157 s of user time on the final design against 128 s on the circuits of 98bfa73 (`signoff sim signoff/cfd.toml seeds --corner ff_hot --samples 2 -j 1`, each tree alone on the machine), 23 % more, and the seeds, noise and model benches all run that deck. Which change costs the time steps (the faster gain stages, the VBG loop, the walk-adjustment unit or the longer first-stage pair) was not separated, and no cut was made, so the row of CI time is not met.
