@@ -35,15 +35,31 @@ Each figure is the root sum of squares of the group's devices, at one sigma, fro
 | every device | 0.793 mV | 0.0255 mV | 0.779 mV | 0.0242 mV |
 | step ratio, code 32 to 33 | | 1.0384 | | 1.0130 |
 
+The final design adds the first stage's L = 0.7 µm pair (first-stage gain note). `make drift-budget` on commit 0296bd9 gives:
+
+| Group | offset at 27 °C, ss | drift to ss_cold | offset at 27 °C, ff | drift to ff_hot |
+|---|---|---|---|---|
+| first stage pair, four halves of 462 µm² | 0.457 mV | 0.0098 mV | 0.442 mV | 0.0089 mV |
+| first stage loads, four of 263 µm² | 0.092 mV | 0.0141 mV | 0.106 mV | 0.0151 mV |
+| first cfd_gain pair | 0.507 mV | 0.0093 mV | 0.496 mV | 0.0054 mV |
+| first cfd_gain loads | 0.033 mV | 0.0044 mV | 0.041 mV | 0.0077 mV |
+| second cfd_gain | 0.149 mV | 0.0072 mV | 0.145 mV | 0.0032 mV |
+| third to fifth cfd_gain | 0.044 mV | 0.0062 mV | 0.045 mV | 0.0019 mV |
+| cfd_d2s | 0.010 mV | 0.0017 mV | 0.008 mV | 0.0010 mV |
+| every device | 0.707 mV | 0.0222 mV | 0.691 mV | 0.0203 mV |
+| step ratio, code 32 to 33 | | 1.0260 | | 1.0128 |
+
+In the README's run of e9814d8 the trim bench gives σ 0.023 mV at ss_cold (−0.054 to +0.044 mV) and σ 0.025 mV at ff_hot (−0.052 to +0.049 mV) on 20 seeds, 3 of 20 outside ±0.035 mV at each. The first stage's loads are now the largest term at both corners.
+
 On 20 seeds the trim bench gives a drift of σ 0.024 mV at ss_cold (−0.035 to +0.075 mV) and σ 0.023 mV at ff_hot (−0.063 to +0.026 mV) on the same circuits (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20`), so 6 of 40 values lie outside ±0.035 mV. Before the gain stages were made flat, the same bench gave σ 0.022 mV at ss_cold and σ 0.055 mV at ff_hot (−0.104 to +0.082 mV, 11 of 40 outside) on the circuits of 98bfa73.
 
 ## Sizing
 
 A sigma of 0.0175 mV would put two sigma at the row's 0.035 mV, which is about what 20 seeds need. The budget shows where that must come from.
 
-- The pair's term is the step ratio times the correction. At ss_cold the step is 3.8 % above its 27 °C value, which with the offset's 0.57 mV gives most of the 0.0175 mV. The step drift note gives three attempts on that ratio, and the best of them still leaves +1.2 % at one end and +2.9 % at the other.
-- The loads' term falls as the root of their area. Four times today's 277 µm² a resistor would halve it to about 0.007 mV, but the loads' capacitance to the substrate is part of the first stage's 1.08 pF node, so that growth costs the pole or current.
+- The pair's term is the step ratio times the correction. At ss_cold the step was 3.8 % above its 27 °C value, which with the offset's 0.57 mV gave most of the 0.0175 mV; with the longer pair it is 2.6 % of 0.46 mV, 0.0098 mV. The step drift note gives three attempts on that ratio, and the best of them still leaves +1.2 % at one end and +2.9 % at the other.
+- The loads' term falls as the root of their area. Four times today's 263 µm² a resistor would halve it to about 0.007 mV, but the loads' capacitance to the substrate is part of the first stage's 1.08 pF node, so that growth costs the pole or current.
 - The first cfd_gain stage's term at ff_hot comes from the first stage's gain, which falls 4.4 % from ff at 27 °C to ff_hot (stage gains note). A first stage flat within 1 % would take it to about 0.003 mV.
 - The later stages are small once their gains are flat.
 
-With the step held within 1 %, the first stage flat and the loads at four times their area, the sum would be near 0.012 mV at both corners. Each of those three is a change of the drawn first stage or of the references, and only the first stage's gain was attempted here (first-stage gain note). A code fused at 27 °C therefore keeps a drift of about σ 0.024 mV, and the chips beyond ±0.035 mV are the calibration mode's, which searches at the operating temperature.
+With the step held within 1 %, the first stage flat and the loads at four times their area, the sum would be near 0.012 mV at both corners. Each of those three is a change of the drawn first stage or of the references, and only the first stage's gain was attempted here (first-stage gain note). A code fused at 27 °C therefore keeps a drift of about σ 0.02 mV, and the chips beyond ±0.035 mV are the calibration mode's, which searches at the operating temperature.
