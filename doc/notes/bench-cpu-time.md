@@ -64,4 +64,4 @@ The arming, offset, jitter, supply and startup benches did not change, so their 
 
 ## After the flat gain stages and the walk adjustment
 
-The clean-clone run of e9814d8 (`.ci/run` with an empty HOME, run alone on 8 cores) took 32.2 minutes of wall time and 176.6 minutes of user CPU time, against 135.3 minutes for 8203289, so CI is over the 150 minutes again. The benches added with the design (gains, wadj, the gain loop's start-up, the trim bench's reading at 27 °C and 1.8 V) are short. Most of the growth is in the channel runs: two seeds at ff_hot took 157 s of user time on the final design against 128 s on the circuits of 98bfa73 (`signoff sim signoff/cfd.toml seeds --corner ff_hot --samples 2 -j 1`, each tree alone on the machine), 23 % more, and the seeds, noise and model benches all run that deck. Which change costs the time steps (the faster gain stages, the VBG loop, the walk-adjustment unit or the longer first-stage pair) was not separated, and no cut was made, so the row of CI time is not met.
+The clean-clone run of e9814d8 (`.ci/run` with an empty HOME, run alone on 8 cores) took 32.2 minutes of wall time and 176.6 minutes of user CPU time, against 135.3 minutes for 8203289, so CI is over the 150 minutes again. The benches added with the design (gains, wadj, the gain loop's start-up, the trim bench's reading at 27 °C and 1.8 V) are short. Most of the growth is in the channel runs: two seeds at ff_hot took 157 s of user time on the final design against 128 s on the circuits of 98bfa73 (`signoff sim signoff/cfd.toml seeds --corner ff_hot --samples 2 -j 1`, each tree alone on the machine), 23 % more, and the seeds, noise and model benches all run that deck. The same two seeds on the circuits of e0e1080 (flat gain stages and the walk adjustment, with the first stage of before) took 134 s, so the first stage's longer pair and its new extraction cost most of it (134 to 157 s) and the gain stages and the adjustment about 5 %. What in the new first stage costs the time steps was not found, and no cut was made, so the row of CI time is not met.
