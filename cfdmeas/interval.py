@@ -1,9 +1,8 @@
 import argparse
 
-from cfdmeas.cli import data_file, run, supply_voltage
-from cfdmeas.ramp import level_both_ways
+from cfdmeas.cli import run, supply_voltage
+from cfdmeas.ramp import record_balance
 from cfdmeas.report import emit
-from cfdmeas.table import read_table
 
 
 def interval_centre(normal, lower, upper):
@@ -16,11 +15,6 @@ def interval_centre(normal, lower, upper):
     return normal - 0.5 * (lower + upper)
 
 
-def balance(stem, input_column, output_column, threshold):
-    data = read_table(data_file(stem), [input_column, output_column])
-    return level_both_ways(data["time"], data[input_column], data[output_column], threshold)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cfdmeas.interval")
     parser.add_argument("--input", required=True, help="column of the ramped input")
@@ -29,7 +23,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     threshold = supply_voltage() / 2
-    normal, lower, upper = (balance(stem, args.input, args.output, threshold)
+    normal, lower, upper = (record_balance(stem, args.input, args.output, threshold)
                             for stem in ("ramp_normal", "ramp_lower", "ramp_upper"))
     emit("normal_mv", normal, args.scale)
     emit("lower_mv", lower, args.scale)

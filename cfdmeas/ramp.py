@@ -40,6 +40,12 @@ def level_both_ways(t, x, y, threshold):
     return 0.5 * (value_at(t, x, first) + value_at(t, x, second))
 
 
+def record_balance(stem, input_column, output_column, threshold):
+    """Mean of both ramp directions in one record of the run folder."""
+    data = read_table(data_file(stem), [input_column, output_column])
+    return level_both_ways(data["time"], data[input_column], data[output_column], threshold)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cfdmeas.ramp")
     parser.add_argument("--input", required=True, help="column of the ramped input")
@@ -65,13 +71,13 @@ def main(argv=None):
     for edge, figure in (("rise", args.rise), ("fall", args.fall)):
         if figure:
             emit(figure, level_at_edge(t, x, y, threshold, edge), args.scale)
+    if args.mean or args.drift:
+        level = level_both_ways(t, x, y, threshold)
     if args.mean:
-        emit(args.mean, level_both_ways(t, x, y, threshold), args.scale)
-
+        emit(args.mean, level, args.scale)
     if args.drift:
-        reference = read_table(data_file(args.reference), [args.input, args.output])
-        start = level_both_ways(reference["time"], reference[args.input], reference[args.output], threshold)
-        emit(args.drift, level_both_ways(t, x, y, threshold) - start, args.scale)
+        start = record_balance(args.reference, args.input, args.output, threshold)
+        emit(args.drift, level - start, args.scale)
     return 0
 
 

@@ -1,7 +1,7 @@
 import argparse
 
 from cfdmeas.cli import run, supply_voltage
-from cfdmeas.interval import balance
+from cfdmeas.ramp import record_balance
 from cfdmeas.report import emit
 
 
@@ -13,7 +13,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     threshold = supply_voltage() / 2
-    off, on = (balance(stem, args.input, args.output, threshold) for stem in ("ramp_off", "ramp_on"))
+    off, on = (record_balance(stem, args.input, args.output, threshold) for stem in ("ramp_off", "ramp_on"))
     emit("wadj_off_mv", off, args.scale)
     emit("wadj_on_mv", on, args.scale)
     emit("wadj_step_mv", on - off, args.scale)
