@@ -3,7 +3,8 @@ Residual offset after the test-mode search
 * A second analysis of the same circuit holds the found code on TRIM at 27 C and 1.8 V,
 * and a third at the corner's temperature and supply, each ramping the baseline against the
 * signal pin up and down again, read as in the offset bench. Their difference is the drift
-* of the fused code; at 27 C and 1.8 V the corner's own reading is the reference. ZC is masked until the ramp starts, so the latch reset is not read.
+* of the fused code; at 27 C and 1.8 V the corner's own reading is the reference. ZC is
+* masked until the ramp starts, so the latch reset is not read.
 .param rate=5e3 span=0.6m tramp=100u
 * end of both ramps in the second analysis, where tramp is 0.4u
 .csparam tsweep={0.6u+4*span/0.75/rate}
