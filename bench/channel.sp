@@ -5,4 +5,10 @@ Whole channel: test-mode search, fused code, amplitude sweep
 .param first=0.6u spacing=100n
 Vnoise sbl nbl 0
 .include bench/sweep.spice
+.control
+.include bench/search.control
+.include bench/sweep.control
+let code = $found
+print code
+.endc
 .end

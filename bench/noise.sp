@@ -8,4 +8,10 @@ Whole channel with noise on the baseline: one pulse per input pulse
 .param first=0.6u spacing=100n vbl_noise=71u
 Vnoise sbl nbl trrandom(1 1n {0.37n+10u*search} {vbl_noise} 0)
 .include bench/sweep.spice
+.control
+.include bench/search.control
+.include bench/sweep.control
+let code = $found
+print code
+.endc
 .end

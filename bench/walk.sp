@@ -21,6 +21,7 @@ Bwadj wadj_dac 0 v = {search} > 0.5 ? v(wadj_logic) : {adjust*vdd}
 
 .param tp=100u
 .csparam sweep_first={first}
+.csparam sweep_spacing={spacing}
 .csparam tsweep={first+9*spacing}
 .options num_threads=1
 .include spice/cfd_shaper.spice
@@ -50,28 +51,9 @@ Cout out 0 0.2p
 
 .save v(out) v(xdut.zc) v(xdut.zcd) v(xdut.xlatch.armd) v(xdut.frac) v(xdut.del) v(in) v(vbl)
 + v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0) v(vdd) v(rnd_dac) v(wadj_dac)
++ v(xdut.xzcc.xpre.tail) v(xdut.xzcc.o1p) v(xdut.xzcc.o1n)
 .control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-set corner_temp = $temp
-let corner_vdd = vcorner
-set corner_supply = "$&corner_vdd"
-
-* SEARCH AT 27 C AND 1.8 V
-option temp=27
-tran 2n $&tsearch 0 5n
-let last = length(time) - 1
-let half = v(vdd)[last] / 2
-let code = 0
-let weight = 32
-foreach bit 5 4 3 2 1 0
-  if v(fuse$bit)[last] > half
-    let code = code + weight
-  end
-  let weight = weight / 2
-end
-set found = "$&code"
+.include bench/search.control
 
 * SHIFTED CODE ON TRIM
 let fused = code + walk_shift
@@ -94,25 +76,7 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 
-* SWEEP AT THE CORNER
-alterparam search = 0
-alterparam vsup = $corner_supply
-alterparam tp = $&sweep_first
-alterparam ttrim = 20n
-alterparam test_on = 50n
-alterparam test_off = 100n
-alterparam tclock = 10u
-reset
-option temp=$corner_temp
-tran 100p $&tsweep 0 100p
-let out = v(out)
-let zc = v(xdut.zc)
-let zcd = v(xdut.zcd)
-let armd = v(xdut.xlatch.armd)
-let frac = v(xdut.frac)
-let del = v(xdut.del)
-let pin = v(in) - v(vbl)
-wrdata channel.dat out zc zcd armd frac del pin
+.include bench/sweep.control
 
 * DAC levels in the sweep, read at its end
 let final = length(time) - 1

@@ -16,6 +16,18 @@ def level_at_edge(t, x, y, threshold, edge):
     return value_at(t, x, when)
 
 
+SLOPE_WINDOW = 20e-9
+
+
+def input_slope(t, x, when, window=SLOPE_WINDOW):
+    """Secant slope of the input from window before to window after a moment (V/s)."""
+    t = np.asarray(t, dtype=float)
+    before, after = max(when - window, t[0]), min(when + window, t[-1])
+    if not after > before:
+        raise MeasureError(f"no record around {when:.6g} s to read the ramp's direction")
+    return (value_at(t, x, after) - value_at(t, x, before)) / (after - before)
+
+
 def level_both_ways(t, x, y, threshold):
     """Mean input level at the first output edge and at the next edge the other way.
 
@@ -32,9 +44,10 @@ def level_both_ways(t, x, y, threshold):
     if second is None:
         raise MeasureError(f"no {other} after the {edge} at {first:.6g} s, so the ramp was read one way")
 
-    # Both edges on one direction of the input are chatter, not a ramp read both ways
-    slopes = np.gradient(np.asarray(x, dtype=float), np.asarray(t, dtype=float))
-    if np.interp(first, t, slopes) * np.interp(second, t, slopes) >= 0:
+    # Both edges on one direction of the input are chatter, not a ramp read both ways. The
+    # direction is the input's secant over SLOPE_WINDOW each side of the edge, since the
+    # comparator's own switching kicks the input for about a nanosecond at the edge itself
+    if input_slope(t, x, first) * input_slope(t, x, second) >= 0:
         raise MeasureError(f"the {edge} at {first:.6g} s and the {other} at {second:.6g} s "
                            "are not on opposite ramps")
     return 0.5 * (value_at(t, x, first) + value_at(t, x, second))

@@ -143,9 +143,9 @@ def offset_plot(spec, run_name, out):
 def codes_plot(spec, run_name, out):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for shift, corner in zip((-0.2, 0.0, 0.2), CORNERS):
-        runs = sample_runs(spec / "seeds", corner)
+        runs = sample_runs(spec / "trim", corner)
         seeds = sorted(runs)
-        codes = [need(runs[seed], "code", spec / "seeds") for seed in seeds]
+        codes = [need(runs[seed], "code", spec / "trim") for seed in seeds]
         axes.plot([seed + shift for seed in seeds], codes, "o", color=COLOURS[corner], label=corner)
     axes.axhline(32, color="black", linewidth=0.8)
     axes.set_xlabel("mismatch seed")

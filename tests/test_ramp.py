@@ -79,6 +79,19 @@ def test_output_that_never_switches_fails_both_ways():
         level_both_ways(t, x, y, VDD / 2)
 
 
+def test_kick_at_the_edge_still_reads_both_ways():
+    # The comparator's switching kicks the input for about a nanosecond at its output edge, as
+    # the trimmed channel's first stage does at ff_hot, here on the falling ramp only, so the
+    # input rises at that edge itself; the direction of the ramp is read around the edge
+    balance, delay, rate = 0.02e-3, 3.5e-9, 2.4e3
+    t, x, y = delayed_comparator(balance, delay, rate)
+    fall = t[np.flatnonzero(np.diff(y > VDD / 2))[1]]
+    x = x + 3e-6 * np.exp(-(((t - fall - 0.5e-9) / 0.4e-9) ** 2))
+    assert np.interp(fall, t, np.gradient(x, t)) > 0
+    # the part of the kick already present at the edge is read with it, half in the mean
+    assert level_both_ways(t, x, y, VDD / 2) == pytest.approx(balance, abs=1e-6)
+
+
 def test_two_edges_on_one_ramp_fail():
     # An output that chatters on the rising ramp and never switches on the falling one
     t, x, y = delayed_comparator(0.1e-3, 3.5e-9)

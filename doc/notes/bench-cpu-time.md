@@ -65,3 +65,35 @@ The arming, offset, jitter, supply and startup benches did not change, so their 
 ## After the flat gain stages and the walk adjustment
 
 The clean-clone run of e9814d8 (`.ci/run` with an empty HOME, run alone on 8 cores) took 32.2 minutes of wall time and 176.6 minutes of user CPU time, against 135.3 minutes for 8203289, so CI is over the 150 minutes again. The benches added with the design (gains, wadj, the gain loop's start-up, the trim bench's reading at 27 °C and 1.8 V) are short. Most of the growth is in the channel runs: two seeds at ff_hot took 157 s of user time on the final design against 128 s on the circuits of 98bfa73 (`signoff sim signoff/cfd.toml seeds --corner ff_hot --samples 2 -j 1`, each tree alone on the machine), 23 % more, and the seeds, noise and model benches all run that deck. The same two seeds on the circuits of e0e1080 (flat gain stages and the walk adjustment, with the first stage of before) took 134 s, so the first stage's longer pair and its new extraction cost most of it (134 to 157 s) and the gain stages and the adjustment about 5 %. What in the new first stage costs the time steps was not found, and no cut was made, so the row of CI time is not met.
+
+## One run a seed, and the 100 ps step only where the edges fall
+
+Two changes cut the channel runs, and neither changes a circuit.
+
+- **One run a seed.** The trim bench is now the whole channel, the channel bench's deck with a baseline ramp in place of its noise source. On one mismatch draw it runs the search at 27 °C and 1.8 V, the sweep at the corner, and the two residual ramps. The seeds rows read its sweep and the residual and drift rows its ramps, so each seed is searched once where the seeds bench and the trim bench each searched it. The seeds bench is gone.
+- **The step limit where it is needed.** The sweep takes at most 100 ps a step from 5 ns before each pulse to 50 ns after it. Every edge of ZC, ZCD, ARM_D and OUT that any seed gave came within 46 ns of its pulse's start. Elsewhere ngspice's own truncation error sets the step, up to 30 ns: that is the settling after TEST falls and the quiet half of each window. ngspice reads its step limit again at each `resume`, so bench/sweep.control stops the run at each boundary and sets or clears `nostepsizelimit`. The channel, trim, noise and walk-window decks share the search and the sweep as bench/search.control and bench/sweep.control.
+
+The first attempt, the fused code on TRIM from the operating point with no TEST pulse, failed. d_cosim's outputs start at 0 in a second analysis and follow a static input only after an input event (tool facts), so CODE stayed 0 and the DAC sat at code 0. The kick of the code reaching the DAC, and the 0.5 µs of settling after it, are therefore part of the bench.
+
+Counted by ngspice (`rusage`) on seed 1 at ff_hot:
+
+| Run | Newton iterations | Time points |
+|---|---|---|
+| seeds bench before: search and sweep | 48 437 | 18 350 |
+| trim bench before: search and two ramps | 12 178, on a smaller circuit | 4 783 |
+| trim bench now: search, sweep and two ramps | 34 263 | 10 262 |
+
+On the same seeds, the new trim bench (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20`) was compared with the seeds and trim benches of 898caab:
+
+| Figure, largest change over the 20 seeds | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pulse errors | 0, as before | 0 | 0 |
+| walk | +0.95 ps | +0.38 ps | +1.62 ps |
+| arming lead | −0.3 ps | +9.4 ps | +0.2 ps |
+| lobe | +0.03 ps | +0.11 ps | −0.37 ps |
+| residual | −0.0020 mV | −0.0006 mV | +0.0014 mV |
+| drift | 0 | +0.0020 mV | +0.0010 mV |
+
+The walk of seed 13 at ff_hot is 397.9 ps against 397.8 ps, and seed 17 at ss_cold, whose re-arm came 45 ns into its pulse before the fix, gives no pulse error. The code found is the same on every seed. The residual moves by up to 2 µV, because the ramps now read ZC with the latch, the delay and the logic on it, as on the chip, and the old trim bench's circuit had only the logic there. The nominal chip's walk moved by −0.07, +0.12 and +0.03 ps at tt, ss_cold and ff_hot (`signoff sim signoff/cfd.toml channel`). A run of the first method, 30 ns steps up to 50 ns before the first pulse and 100 ps after, gave the same walk at ff_hot to 0.01 ps and the same headroom to ten digits.
+
+The residual reading checks that its two edges lie on opposite ramps. At ff_hot that check failed on the whole channel. ZC's switching kicks FRAC − DEL by about 2 µV for a nanosecond, and at the edge itself the input's slope had the ramp's opposite sign. The direction is now the input's secant over 20 ns each side of the edge. A test case holds this kick, and it fails on the old check.
