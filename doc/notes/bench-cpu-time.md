@@ -79,9 +79,9 @@ Counted by ngspice (`rusage`) on seed 1 at ff_hot:
 
 | Run | Newton iterations | Time points |
 |---|---|---|
-| seeds bench before: search and sweep | 48 437 | 18 350 |
+| seeds bench before: search and sweep | 48 437 | 18 550 |
 | trim bench before: search and two ramps | 12 178, on a smaller circuit | 4 783 |
-| trim bench now: search, sweep and two ramps | 34 263 | 10 262 |
+| trim bench now: search, sweep and two ramps | 34 263 | 11 762 |
 
 On the same seeds, the new trim bench (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20`) was compared with the seeds and trim benches of 898caab:
 
