@@ -71,7 +71,7 @@ The findings R1 to R10 come from the review of the plan (Design review of the pl
      - a part trimmed at 27 °C drifts, because the DAC step follows I/gm while the offset does not
      - serious
      - the DAC step is to track the offset over temperature
-     - the channel and seeds benches search at 27 °C and 1.8 V and sweep at the corner; residual_corners and seeds_walk rows
+     - the channel and trim benches search at 27 °C and 1.8 V and sweep at the corner; residual_corners and seeds_walk rows
      - see R14
 
 Review of the first cut
@@ -91,7 +91,7 @@ Review of the first cut
      - a 5 mV step of the source leaves only 3 mV of IN − VBL, because the divider and the 50 Ω pins keep 60 % of it, so thresholds and slopes quoted in pin terms overstate the signal
      - serious
      - the arming threshold is stated and measured in pulse terms; the divider was chosen with the ladder for the lowest jitter at ff_hot (input network note)
-     - channel and seeds benches print pin_fraction, the jitter bench slope_mv_ns, at every corner
+     - channel and trim benches print pin_fraction, the jitter bench slope_mv_ns, at every corner
      - closed: pin_fraction 0.57 to 0.59 at 5 mV on the extracted core; jitter met at every corner
    * - R12
      - on mismatch seeds the arming comparator missed the 5 mV pulse, held ARM high after a pulse or idled high, and the arming row passed only because its bench drove IN without the shaper
@@ -109,7 +109,7 @@ Review of the first cut
      - the DAC step came from the flat VBP current while the pair's gm falls as 1/T, so the correction grew by about 19 % at 85 °C, and every bench searched at its own temperature
      - serious
      - first-stage tail on a constant-gm reference of pair fingers (VBQ), DAC on VBP, so the step over gm is a threshold step times a resistor ratio; the code is found at 27 °C and 1.8 V (trim temperature note)
-     - trim bench and residual_corners row; channel and seeds benches
+     - trim bench and residual_corners row; channel bench
      - closed: the DAC step over gm moves within +1.8 and −1.3 % from −20 to 85 °C; residual at the corner within ±0.15 mV on every seed
    * - R15
      - a channel run took about 4 minutes, so 20 seeds at three corners would cost about 80 minutes of CI
@@ -126,7 +126,7 @@ Review of the first cut
    * - R17
      - a residual larger than the 5 mV lobe with the sign that holds ZC high leaves ZC high, and the latch sets on ARM_D with no pulse error
      - serious
-     - residual at the corner held well inside the lobe; the seeds bench prints lobe_ns, the time ZC is low before the rise that times OUT
+     - residual at the corner held well inside the lobe; the trim bench prints lobe_ns, the time ZC is low before the rise that times OUT
      - seeds_lobe row
      - closed: ZC is low at least 1.5 ns before the 5 mV crossing on every seed at every corner
    * - R18
@@ -186,7 +186,7 @@ R21 to R26 come from the review of the drawn core (same document, section Review
      - critical
      - walk adjustment centring the rounding interval in normal operation; stage gains flat over the corners; drift budgeted term by term; calibration mode at the operating temperature
      - seeds rows at every corner; dispersion, drift and wadj_step rows; gain_flat row from the gains bench; walk window table of the final design (`make walk-window`)
-     - open: flat gains and the walk adjustment brought 59 of 60 seed runs within ±300 ps in the README's run, and seed 13 at ff_hot walks 398 ps with +0.045 mV of drift (seeds note, attempt 6); seeds_walk, dispersion and drift stay pending after three attempts (seeds, walk dispersion, stage gains, walk window and drift budget notes)
+     - open: flat gains and the walk adjustment brought 59 of 60 seed runs within ±300 ps in the README's run, and seed 13 at ff_hot walks 398 ps with +0.046 mV of drift (seeds note, attempt 6); seeds_walk, dispersion and drift stay pending after three attempts (seeds, walk dispersion, stage gains, walk window and drift budget notes)
    * - R22
      - the shaper's slope at 5 mV stays between 0.20 and 0.29 mV/ns over every network variant retuned to one crossing, so no change of the network wins back the residual
      - serious

@@ -12,7 +12,7 @@ cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND WADJ SDO     cf
 
 ## Results
 
-All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit e9814d8 with an empty HOME, in 32.2 minutes of wall time and 176.6 minutes of user CPU time on 8 cores. That is over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes, so CI does not yet meet its time budget (bench CPU time note). The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
+All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit 0de4447 with an empty HOME, in 17.8 minutes of wall time and 85.6 minutes of user CPU time on 8 cores. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
 
 The ladder, the divider and the first stage of the zero-crossing comparator are drawn and simulated from their extraction, with the first stage's parallel fingers merged (layout/merge_parallel.py). Every other block is simulated from its schematic with estimated wire loads. signoff labels a row "on the schematic" while any block of the bench is a schematic, so the figures marked "extracted core" below carry that label in its output.
 
@@ -23,7 +23,7 @@ The ladder, the divider and the first stage of the zero-crossing comparator are 
 | rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 165 ps | 126 ps | 196 ps | extracted core | met |
 | input offset before trim, 30 seeds | σ 1 mV | σ 0.73 mV | | | extracted core | met |
 | first-stage offset alone, 30 seeds | σ 1 mV | σ 0.43 mV | | | extracted first stage | met |
-| residual offset after the search, 20 seeds | ±0.15 mV | −0.062 to +0.029 mV | | | extracted core | met |
+| residual offset after the search, 20 seeds | ±0.15 mV | −0.063 to +0.028 mV | | | extracted core | met |
 | arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 1.79 to 3.01 mV | | | schematic | met |
 | supply current at a steady baseline | 4.4 mA | 4.10 mA | | | extracted core | met |
 | bias start-up, ramp of 100 ns | 2 µs | 0.37 µs | 0.46 µs | 0.16 µs | schematic | met |
@@ -40,11 +40,11 @@ The project's own rows, on 20 mismatch seeds at each corner, with the code found
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | pulse errors | 0 | 0 | 0 | 0 | met |
-| walk, worst seed | ±300 ps | 177 ps (seed 16) | 180 ps (seed 8) | 398 ps (seed 13); the other 19 at most 258 ps | pending |
+| walk, worst seed | ±300 ps | 177 ps (seed 16) | 180 ps (seed 8) | 398 ps (seed 13); the other 19 at most 257 ps | pending |
 | arming lead at 5 mV, worst seed | ≥ 0.3 ns | 3.33 ns (seed 3) | 6.40 ns (seed 3) | 0.48 ns (seed 3) | met |
 | ZC low before the 5 mV crossing, worst seed | ≥ 0.5 ns | 3.45 ns (seed 17) | 3.47 ns (seed 7) | 2.56 ns (seed 6) | met |
-| residual at the corner, walk adjustment included | ±0.15 mV | −0.062 to +0.029 mV | −0.102 to +0.024 mV | −0.091 to +0.099 mV | met |
-| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.054 to +0.044 mV, 3 of 20 outside | −0.052 to +0.049 mV, 3 of 20 outside | pending |
+| residual at the corner, walk adjustment included | ±0.15 mV | −0.063 to +0.028 mV | −0.102 to +0.024 mV | −0.089 to +0.100 mV | met |
+| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.052 to +0.045 mV, 4 of 20 outside | −0.051 to +0.049 mV, 3 of 20 outside | pending |
 | walk of the nominal chip (dispersion) | 60 ps | 49 ps | 102 ps | 59 ps | pending |
 | stage gains against their tt values, nominal chip | ±5 % | 0.0 % | −4.4 % | −4.1 % | met |
 | walk-adjustment step, nominal chip | −0.0125 mV ± 10 % | −0.0127 mV | | | met |
@@ -59,7 +59,7 @@ The project's own rows, on 20 mismatch seeds at each corner, with the code found
 | seeded chips within 0.094 mV after the search, 50 µV rms at the comparator model | ≥ 95 % | 96.5 % of 400 | | | met |
 | self-checking failures of the search on those 400 chips | 0 | 0 | | | met |
 
-The five gain stages hold their gain within 4.4 % of tt at every corner on a constant-gm reference of their own, and the first stage within 3.2 % with its L = 0.7 µm pair (stage gains and first-stage gain notes). In normal operation the walk adjustment moves every chip's balance by −0.0127 mV into the middle of the nominal chip's walk window, which runs from −0.097 to +0.065 mV over the three corners (walk adjustment and walk window notes, `make walk-window`). With both, 59 of the 60 seed runs walk within ±300 ps. Seed 13 at ff_hot walks 398 ps: the trim bench's seed 13, whose comparator draws alike, keeps +0.099 mV there, of which +0.045 mV is the drift of its fused code. A code found at 27 °C drifts with σ 0.023 and 0.025 mV at ss_cold and ff_hot, and the drift budget (`make drift-budget`) puts most of it in the code step's change times the correction and in the first stage's loads. The budget of the walk window leaves about 0.017 to 0.020 mV either side of the rounding for drift, search noise and step error, which a fused code meets only within about half a sigma, so seeds_walk and drift stay in signoff/pending after three recorded attempts (seeds, drift budget and walk window notes). The nominal chip walks 102 ps at ss_cold, where the 500 mV edge comes early and the adjustment cannot move it (walk dispersion note), and the code step moves by +2.63 % at ss_cold from its 27 °C value (step drift note); both stay pending too. The arming bench on 60 seeds (`make arming-seeds`, outside CI, not rerun on this design) gave a threshold sigma of 0.353, 0.353 and 0.409 mV at tt, ss_cold and ff_hot before the gain stages' reference was added, so ff_hot lay just above the 0.4 mV of the arming budget there, which signoff/pending lists (arming mismatch note). The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL (4.07 ns at tt and 4.60 ns at ss_cold) lies past the 4.0 ns of the project's stretch row, because the longer first-stage pair loads FRAC and DEL (first-stage gain note).
+The five gain stages hold their gain within 4.4 % of tt at every corner on a constant-gm reference of their own, and the first stage within 3.2 % with its L = 0.7 µm pair (stage gains and first-stage gain notes). In normal operation the walk adjustment moves every chip's balance by −0.0127 mV into the middle of the nominal chip's walk window, which runs from −0.097 to +0.065 mV over the three corners (walk adjustment and walk window notes, `make walk-window`). With both, 59 of the 60 seed runs walk within ±300 ps. Seed 13 at ff_hot walks 398 ps and keeps +0.100 mV of residual there, of which +0.046 mV is the drift of its fused code; the trim bench now reads the walk and the residual of each seed in one run. A code found at 27 °C drifts with σ 0.023 and 0.025 mV at ss_cold and ff_hot, and the drift budget (`make drift-budget`) puts most of it in the code step's change times the correction and in the first stage's loads. The budget of the walk window leaves about 0.017 to 0.020 mV either side of the rounding for drift, search noise and step error, which a fused code meets only within about half a sigma, so seeds_walk and drift stay in signoff/pending after three recorded attempts (seeds, drift budget and walk window notes). The nominal chip walks 102 ps at ss_cold, where the 500 mV edge comes early and the adjustment cannot move it (walk dispersion note), and the code step moves by +2.63 % at ss_cold from its 27 °C value (step drift note); both stay pending too. The arming bench on 60 seeds (`make arming-seeds`, outside CI, not rerun on this design) gave a threshold sigma of 0.353, 0.353 and 0.409 mV at tt, ss_cold and ff_hot before the gain stages' reference was added, so ff_hot lay just above the 0.4 mV of the arming budget there, which signoff/pending lists (arming mismatch note). The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL (4.07 ns at tt and 4.60 ns at ss_cold) lies past the 4.0 ns of the project's stretch row, because the longer first-stage pair loads FRAC and DEL (first-stage gain note).
 
 The trim DAC steps 0.1255 mV at tt (the step bench), so it spans about −3.9 to +4.0 mV (trim span note). The trim and offset benches ramp the balance up and down and take the mean of both edges, which removes the 0.009 mV that a rising ramp alone reads late (ramp error note). The search shows no bias of its own: on the nominal chip the centre of its decision interval around code 32 lies at −0.0002 µV (search bias note). It takes 37 cycles, with bits 1 and 0 decided by a majority of five samples and bits 3 and 2 by a majority of three (search noise note). The search benches start from the settled operating point and raise TEST at 0.2 µs, since the start-up rows cover the supply ramp (search start note), and the channel sweeps space their pulses 100 ns apart (bench CPU time note). The flow bench routes cfd_trim with its WADJ output, with no violation.
 

@@ -31,7 +31,7 @@ The references need up to 2 µs after the supply ramp to settle, so the tester m
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit e9814d8 with an empty HOME, in 32.2 minutes of wall time and 176.6 minutes of user CPU time on 8 cores. That is over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes, so CI does not yet meet its time budget (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the three drawn cells. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 0de4447 with an empty HOME, in 17.8 minutes of wall time and 85.6 minutes of user CPU time on 8 cores. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the three drawn cells. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -56,19 +56,19 @@ On 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.73 mV | | | extracted core |
-| residual offset at the corner, walk adjustment included | ±0.15 mV | −0.062 to +0.029 mV | −0.102 to +0.024 mV | −0.091 to +0.099 mV | extracted core |
-| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.054 to +0.044 mV | −0.052 to +0.049 mV | extracted core |
+| residual offset at the corner, walk adjustment included | ±0.15 mV | −0.063 to +0.028 mV | −0.102 to +0.024 mV | −0.089 to +0.100 mV | extracted core |
+| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.052 to +0.045 mV | −0.051 to +0.049 mV | extracted core |
 | search bias, centre of the decision interval at code 32, nominal chip | ±0.005 mV | −0.0002 µV | | | extracted core |
 | code step at the corner against 27 °C and 1.8 V, nominal chip | ±1 % | | +2.63 % | +1.22 % | extracted core |
 | arming threshold in pulse terms | 1 to 4 mV | 1.79 to 3.01 mV | 1.80 to 3.02 mV | 1.75 to 3.05 mV | schematic |
 | arming threshold sigma in pulse terms | 0.4 mV | 0.325 mV | 0.325 mV | 0.364 mV | schematic |
 | arming release below the baseline | ≥ 0.5 mV | 1.21 mV | 1.17 mV | 1.18 mV | schematic |
 | pulse errors | 0 | 0 | 0 | 0 | extracted core |
-| walk | ±300 ps | 177 ps | 180 ps | 398 ps (seed 13), the others at most 258 ps | extracted core |
+| walk | ±300 ps | 177 ps | 180 ps | 398 ps (seed 13), the others at most 257 ps | extracted core |
 | arming lead at 5 mV | ≥ 0.3 ns | 3.33 ns | 6.40 ns | 0.48 ns | extracted core |
 | ZC low before the 5 mV crossing | ≥ 0.5 ns | 3.45 ns | 3.47 ns | 2.56 ns | extracted core |
 
-The offset row and the threshold and residual rows at tt are the specification's. The others are the project's rows for real chips. The walk of seed 13 at ff_hot, the drift of 3 of 20 seeds at each end of the range, the nominal chip's walk of 102 ps at ss_cold against the project's 60 ps, and the code step's move at ss_cold stand in signoff/pending, with the attempts in the seeds, drift budget, walk window, walk dispersion and step drift notes. A fused code keeps the walk within ±300 ps only while its drift and search noise stay within about half a sigma of their spread (walk window note). On 60 seeds (`make arming-seeds`, before the gain stages' reference was added, and not rerun since) the arming threshold sigma was 0.353, 0.353 and 0.409 mV, so ff_hot lay just above the 0.4 mV of the arming budget there (arming mismatch note).
+The offset row and the threshold and residual rows at tt are the specification's. The others are the project's rows for real chips. The walk of seed 13 at ff_hot, the drift of 4 and 3 of 20 seeds at the two ends of the range, the nominal chip's walk of 102 ps at ss_cold against the project's 60 ps, and the code step's move at ss_cold stand in signoff/pending, with the attempts in the seeds, drift budget, walk window, walk dispersion and step drift notes. A fused code keeps the walk within ±300 ps only while its drift and search noise stay within about half a sigma of their spread (walk window note). On 60 seeds (`make arming-seeds`, before the gain stages' reference was added, and not rerun since) the arming threshold sigma was 0.353, 0.353 and 0.409 mV, so ff_hot lay just above the 0.4 mV of the arming budget there (arming mismatch note).
 
 The walk within 150 ps (stretch) is met on the nominal chip at every corner. The jitter within 150 ps (stretch) is missed at tt and ff_hot, and the crossing of FRAC − DEL lies past the 4.0 ns of its stretch row at tt and ss_cold (4.07 and 4.60 ns).
 
@@ -88,9 +88,9 @@ The input offset before trim on 30 seeds at tt, and the residual at each corner 
 
 ![Codes](datasheet/codes.png)
 
-The codes found on the 20 seeds of the seeds bench at each corner.
+The codes found on the 20 seeds of the trim bench at each corner.
 
-The four plots are generated by doc/plots.py from the whole signoff run of commit e9814d8. The model's long records below were not run again on this design, so the plots carry no model curves.
+The four plots are generated by doc/plots.py from the whole signoff run of commit 0de4447. The model's long records below were not run again on this design, so the plots carry no model curves.
 
 ## Long records on the model
 

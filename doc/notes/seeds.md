@@ -1,6 +1,6 @@
 # The channel on mismatch seeds
 
-The seeds bench is the channel deck on 20 mismatch seeds at each corner. The search runs at 27 °C and 1.8 V as the tester runs it, and the sweep at the corner's temperature and supply with the code that the tester read from SDO. Its rows hold every seed to no pulse error, a walk within ±300 ps, an arming lead of at least 0.3 ns and a ZC lobe of at least 0.5 ns before the 5 mV crossing.
+The seeds rows read the trim bench, the channel deck with the residual ramps added, on 20 mismatch seeds at each corner; before 62378b3 a seeds bench of its own ran the channel deck alone. The search runs at 27 °C and 1.8 V as the tester runs it, and the sweep at the corner's temperature and supply with the code that the tester read from SDO. Its rows hold every seed to no pulse error, a walk within ±300 ps, an arming lead of at least 0.3 ns and a ZC lobe of at least 0.5 ns before the 5 mV crossing.
 
 ## Attempts
 
