@@ -97,3 +97,5 @@ On the same seeds, the new trim bench (`signoff sim signoff/cfd.toml trim --corn
 The walk of seed 13 at ff_hot is 397.9 ps against 397.8 ps, and seed 17 at ss_cold, whose re-arm came 45 ns into its pulse before the fix, gives no pulse error. The code found is the same on every seed. The residual moves by up to 2 µV, because the ramps now read ZC with the latch, the delay and the logic on it, as on the chip, and the old trim bench's circuit had only the logic there. The nominal chip's walk moved by −0.07, +0.12 and +0.03 ps at tt, ss_cold and ff_hot (`signoff sim signoff/cfd.toml channel`). A run of the first method, 30 ns steps up to 50 ns before the first pulse and 100 ps after, gave the same walk at ff_hot to 0.01 ps and the same headroom to ten digits.
 
 The residual reading checks that its two edges lie on opposite ramps. At ff_hot that check failed on the whole channel. ZC's switching kicks FRAC − DEL by about 2 µV for a nanosecond, and at the edge itself the input's slope had the ramp's opposite sign. The direction is now the input's secant over 20 ns each side of the edge. A test case holds this kick, and it fails on the old check.
+
+The clean-clone run of 0de4447 (`.ci/run` with an empty HOME, run alone on 8 cores) took 17.8 minutes of wall time and 85.6 minutes of user CPU time, against 176.6 minutes for e9814d8, and ended as that run did: SIGNOFF OPEN for signoff/cfd.toml with every failing row in signoff/pending, SIGNOFF PASS for the three drawn cells, and every planted fault caught.
