@@ -14,7 +14,13 @@ NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 all: netlists cosim layout model
 
 # NETLISTS
-netlists: $(NETLISTS)
+# and the arming-edge bench's copy of the channel level, with a source on the arming input
+EDGE_CHANNEL := $(BUILD)/bench/cfd_channel_edge.spice
+
+netlists: $(NETLISTS) $(EDGE_CHANNEL)
+
+$(EDGE_CHANNEL): spice/cfd_channel.spice cfdmeas/armedge.py
+	python3 -m cfdmeas.armedge channel $< $@
 
 # xschem needs its own folder under HOME, or parallel runs can exit with no netlist
 $(BUILD)/xschem/%.spice: xschem/%.sch
@@ -90,15 +96,41 @@ $(BUILD)/model/jitter_%.csv: $(BUILD)/model/walk_%.csv $(RECORDS)/noise-%.done
 
 # ARMING SPREAD
 # The arming bench on more seeds than its row's 20, at each corner, outside CI:
-# make arming-seeds SEEDS=60, with SEED=N for another draw
+# make arming-seeds SEEDS=60, with SEED=N for another draw and JOBS=N runs at a time
 .PHONY: arming-seeds
 
 SEEDS ?= 60
+JOBS ?= 2
 ARMING_SEEDS := $(BUILD)/arming-seeds
 
 arming-seeds: netlists
-	signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples $(SEEDS) $(if $(SEED),--seed $(SEED)) -j 2 --out $(ARMING_SEEDS)
+	signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples $(SEEDS) $(if $(SEED),--seed $(SEED)) -j $(JOBS) --out $(ARMING_SEEDS)
 	python3 -m cfdmeas.spread $(ARMING_SEEDS)/spec/values.csv tt,ss_cold,ff_hot
+
+# The source on the arming input that puts the nominal chip's threshold at the centre plus and
+# minus three sigma of each corner's spread on SEEDS seeds: bench/arm_edges.spice, committed
+.PHONY: arming-edges
+
+ARMING_NOMINAL := $(BUILD)/arming-nominal
+
+arming-edges: arming-seeds
+	signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(ARMING_NOMINAL)
+	python3 -m cfdmeas.armedge table $(ARMING_SEEDS)/spec/values.csv $(ARMING_NOMINAL) \
+	  bench/arm_edges.spice --run "make arming-edges SEEDS=$(SEEDS) on commit $$(git rev-parse --short HEAD)"
+
+# The nominal chip's arming lead, hold and walk against its threshold, moved by the
+# arming-edge source to EDGES times the distance to each corner's three-sigma edge, outside CI
+.PHONY: arming-sweep
+
+EDGES ?= -1,0,1,1.25,1.5,1.75,2
+ARMING_SWEEP := $(BUILD)/arming-sweep
+
+# The sweep runs past the specification's 4 mV on purpose, so signoff reports rows missed there;
+# the table reads each run's printed figures and fails on a run that printed none
+arming-sweep: netlists
+	-signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 0 --at edge=$(EDGES) -j $(JOBS) --out $(ARMING_SWEEP)/threshold
+	-signoff sim signoff/cfd.toml arm_edge --corner tt,ss_cold,ff_hot --at edge=$(EDGES) -j $(JOBS) --out $(ARMING_SWEEP)/channel
+	python3 -m cfdmeas.armedge sweep $(ARMING_SWEEP)/threshold/spec/arming $(ARMING_SWEEP)/channel/spec/arm_edge
 
 # DRIFT BUDGET
 # Each matched device of the zero-crossing chain moved by a known step on the nominal
@@ -114,7 +146,6 @@ drift-budget: netlists
 # window edges. Each run takes one thread, JOBS at a time (two unless set).
 .PHONY: walk-window
 
-JOBS ?= 2
 
 walk-window: all
 	python3 -m cfdmeas.walkwindow --jobs $(JOBS)

@@ -22,7 +22,11 @@ Rbl sbl vbl 50
 Vtest test 0 0
 
 xshaper in vbl frac del test vdd 0 cfd_shaper
-xarm in vbl arm vbp vbq vdd 0 cfd_arm
+* The arming-edge rows move the threshold by a source in series with the pair's input
+* (bench/arm_edges.spice, zero unless edge is set)
+.include bench/arm_edges.spice
+Varm_edge ina in {arm_shift}
+xarm ina vbl arm vbp vbq vdd 0 cfd_arm
 Cload arm 0 60f
 Bpin pin 0 v = (v(vbl) - v(in)) * 1000
 

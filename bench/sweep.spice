@@ -1,8 +1,8 @@
-* The channel, its test-mode sources and its nine pulses, for decks that run the search of
+* The channel instance, its test-mode sources and its nine pulses, for decks that run the search of
 * bench/search.control and the sweep of bench/sweep.control on one circuit, so that the mismatch
 * draw is the same in both. The sweep runs at the corner's temperature and supply with nine
-* pulses spacing apart from first on, smallest after largest. The deck sets first and spacing
-* and puts its own source Vnoise between sbl and nbl.
+* pulses spacing apart from first on, smallest after largest. The deck sets first and spacing,
+* puts its own source Vnoise between sbl and nbl, and includes the channel level.
 .param tp=100u
 .csparam sweep_first={first}
 .csparam sweep_spacing={spacing}
@@ -12,7 +12,6 @@
 .include spice/cfd_zcc.spice
 .include spice/cfd_arm.spice
 .include spice/cfd_logic.spice
-.include spice/cfd_channel.spice
 
 .include bench/search.spice
 
@@ -35,6 +34,6 @@ Rbl nbl vbl 50
 xdut in vbl out clk test trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd 0 cfd_channel
 Cout out 0 0.2p
 
-.save v(out) v(xdut.zc) v(xdut.zcd) v(xdut.xlatch.armd) v(xdut.frac) v(xdut.del) v(in) v(vbl)
+.save v(out) v(xdut.zc) v(xdut.zcd) v(xdut.xlatch.armd) v(xdut.xlatch.arms) v(xdut.frac) v(xdut.del) v(in) v(vbl)
 + v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0) v(vdd)
 + v(xdut.xzcc.xpre.tail) v(xdut.xzcc.o1p) v(xdut.xzcc.o1n)

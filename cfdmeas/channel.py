@@ -5,7 +5,7 @@ import numpy as np
 
 from cfdmeas import MeasureError
 from cfdmeas.cli import data_file, run, seconds, seconds_pair, supply_voltage
-from cfdmeas.edges import as_waveform, crossings, first_crossing
+from cfdmeas.edges import as_waveform, crossings, first_crossing, value_at
 from cfdmeas.report import emit
 from cfdmeas.table import read_table
 
@@ -99,6 +99,25 @@ def arm_lead(t, zcd, armd, threshold, start, spacing=SPACING):
     return zcd_rise - armd_rise
 
 
+def armd_hold(t, zcd, armd, threshold, start, spacing=SPACING):
+    """ARM_D still high when ZCD rises: time from ZCD's first rise to ARM_D's next fall, or
+    to the window's end if ARM_D stays high; negative by the time ARM_D has been low when
+    ZCD rises, so the latch's set meets a cleared arming decision."""
+    t, zcd = as_waveform(t, zcd)
+    t, armd = as_waveform(t, armd)
+    check_windows(t, [start], spacing)
+    end = start + spacing
+    zcd_rise = first_crossing(t, zcd, threshold, "rise", after=start, before=end)
+    if zcd_rise is None:
+        return None
+    if value_at(t, armd, zcd_rise) >= threshold:
+        fall = first_crossing(t, armd, threshold, "fall", after=zcd_rise, before=end)
+        return (end if fall is None else fall) - zcd_rise
+    falls = crossings(t, armd, threshold, "fall")
+    falls = falls[(falls >= start) & (falls < zcd_rise)]
+    return -(zcd_rise - (float(falls[-1]) if falls.size else start))
+
+
 def zcd_delay(t, zc, zcd, threshold, start, spacing=SPACING):
     """The fixed delay seen in a window: first ZCD rise less the last ZC rise before it."""
     t, zc = as_waveform(t, zc)
@@ -157,7 +176,7 @@ def main(argv=None):
     spacing = args.spacing
 
     threshold = supply_voltage() / 2
-    data = read_table(data_file("channel"), ["out", "zc", "zcd", "armd", "frac", "del", "pin"])
+    data = read_table(data_file("channel"), ["out", "zc", "zcd", "armd", "frac", "del", "pin", "arms"])
     t = data["time"]
     starts = pulse_starts(args.first, spacing)
 
@@ -176,6 +195,10 @@ def main(argv=None):
          reason="FRAC - DEL has no rising zero crossing after its minimum")
     emit("arm_lead_ns", arm_lead(t, data["zcd"], data["armd"], threshold, start, spacing), 1e9,
          reason="ZCD or ARM_D does not rise after the 5 mV pulse")
+    # The latch sets only while ARM_D and the held arming ARMS are both high
+    armed = np.minimum(data["armd"], data["arms"])
+    emit("armd_hold_ns", armd_hold(t, data["zcd"], armed, threshold, start, spacing), 1e9,
+         reason="ZCD does not rise after the 5 mV pulse")
     emit("delta_ns", zcd_delay(t, data["zc"], data["zcd"], threshold, start, spacing), 1e9,
          reason="ZCD does not rise after a ZC rise in the 5 mV window")
     emit("lobe_ns", lobe_time(t, data["zc"], data["out"], threshold, start, spacing), 1e9,

@@ -605,11 +605,26 @@ def fit_delay(t, a, node, y, vdd, fall_weight=0.5):
     return parameters(fit.x), found
 
 
+def arm_hold(arm, p, vdd, step=GRID):
+    """The held arming of the latch model, from ARM's logic level: the hold node follows
+    vdd * ARM with tau_recharge while ARM is high and tau_arm_hold after it falls, and the
+    arming is ARM or the node past mid-supply, as in model/cfd_latch.va."""
+    node = np.empty_like(arm)
+    value = 0.0
+    for n, level in enumerate(arm):
+        tau = p["tau_recharge"] * level + p["tau_arm_hold"] * (1 - level)
+        value = vdd * level + (value - vdd * level) * math.exp(-step / tau)
+        node[n] = value
+    return 1 - (1 - arm) * (1 - logic_level(node, vdd))
+
+
 def simulate_latch(t, arm, zc, zcd, test, vdd, p, step=GRID):
-    """ARM_D and OUT of the latch model; p holds tau_armd, tau_set, tau_reset, tau_hold, tau_out."""
-    armd = lowpass(vdd * logic_level(arm, vdd), p["tau_armd"], step)
+    """ARM_D and OUT of the latch model; p holds tau_armd, tau_arm_hold, tau_recharge, tau_set,
+    tau_reset, tau_hold and tau_out."""
+    arms = arm_hold(logic_level(arm, vdd), p, vdd, step)
+    armd = lowpass(vdd * arms, p["tau_armd"], step)
     armed = logic_level(armd, vdd)
-    reset = 1 - logic_level(arm, vdd) * (1 - logic_level(test, vdd))
+    reset = 1 - arms * (1 - logic_level(test, vdd))
     setting = armed * logic_level(zc, vdd) * logic_level(zcd, vdd) * (1 - reset)
     state = np.empty_like(reset)
     value = 0.0
@@ -638,7 +653,8 @@ def fit_latch(t, arm, zc, zcd, test, armd, out, vdd):
         return found
 
     def parameters(x):
-        return dict(zip(("tau_armd", "tau_set", "tau_reset", "tau_out"), np.exp(x)), tau_hold=100e-9)
+        return dict(zip(("tau_armd", "tau_arm_hold", "tau_set", "tau_reset", "tau_out"), np.exp(x)),
+                    tau_hold=100e-9, tau_recharge=0.1e-9)
 
     count = sum(times.size for times in measured["armd"] + measured["out"])
 
@@ -650,7 +666,7 @@ def fit_latch(t, arm, zc, zcd, test, armd, out, vdd):
             error.append((found - expected) * 1e12)
         return np.concatenate(error)
 
-    fit = least_squares(residual, np.log([0.44e-9, 0.3e-9, 0.3e-9, 0.12e-9]), diff_step=1e-3)
+    fit = least_squares(residual, np.log([0.44e-9, 4.3e-9, 0.3e-9, 0.3e-9, 0.12e-9]), diff_step=1e-3)
     p = parameters(fit.x)
     return p, residual(fit.x) * 1e-12
 

@@ -274,13 +274,13 @@ R32 to R36 come from the review of the trim span and the arming repairs (same do
      - serious
      - the search's bias judged on the nominal chip from the centre of its decision interval, read on static balances both ways; residual_mean removed
      - search_bias row from the interval bench (search bias note); wadj_step row from the wadj bench; residual rows read in normal operation with the adjustment
-     - closed: search bias −0.00001 mV; the walk adjustment is −0.0253 mV at tt against the −0.025 mV that the walk window note chooses (walk adjustment note)
+     - closed: search bias −0.0002 µV; the walk adjustment is −0.0127 mV at tt against the −0.0125 mV that the walk window note chooses (walk adjustment note)
    * - R34
      - a chip at ff_hot whose arming threshold is high but inside 1 to 4 mV arms a 5 mV pulse late (lead −0.84 ns and walk 850 ps at 3.61 mV), and at ss_cold a chip at 3.84 mV misses it because ARM_D falls as ZCD rises
      - serious
      - lead and release held with the threshold at the centre ± 3σ of the 60-seed spread at every corner
-     - channel bench cases with an offset source in series with the arming input at the three-sigma edges
-     - open, for the work on arming over the whole budget
+     - arm_edge bench (the channel deck with a source in series with the arming input, bench/arm_edges.spice from `make arming-edges` on 60 seeds) and the arming bench with the same source, at both edges at every corner: arm_edge_threshold, arm_edge_release, arm_edge_function, arm_edge_lead, arm_edge_armd and arm_edge_walk rows; `make arming-sweep` for the table of the arming edges note
+     - closed: an arming hold in cfd_latch keeps ARM_D and the set's ARM a hold time past ARM's fall, and Δ is set by ff_hot alone (R1 L = 50 µm); at the high edge the lead is 4.77, 8.62 and 1.12 ns at tt, ss_cold and ff_hot, and the 5 mV pulse is timed with 0.3 ns of lead up to 3.79, 4.01 and 3.61 mV (arming edges note; planted fault arm_hold_short)
    * - R35
      - in calibration mode a photomultiplier pulse during the search reaches the comparator almost whole, and bits 5 and 4 take one sample each, so it keeps an error of 2 to 4 mV with the valid flag set
      - serious

@@ -3,8 +3,8 @@ import pytest
 from synthetic import BASELINE, END, FIRST, VDD, grid, logic, out_edges, pulse
 
 from cfdmeas import MeasureError
-from cfdmeas.channel import (RUN_ORDER, SMALLEST, SPACING, amplitude_mv, arm_lead, crossing_time, lobe_time,
-                             pin_fraction, pulse_starts, pulse_timing, zcd_delay)
+from cfdmeas.channel import (RUN_ORDER, SMALLEST, SPACING, amplitude_mv, arm_lead, armd_hold, crossing_time,
+                             lobe_time, pin_fraction, pulse_starts, pulse_timing, zcd_delay)
 
 BASE_DELAY = 10e-9
 # Offsets with zero mean, the largest deviation first and positive, then last and negative
@@ -156,6 +156,33 @@ def test_arm_lead_without_arming_has_no_value():
     zcd = np.interp(t, *logic([starts[0] + 6e-9]))
     armd = np.zeros_like(t)
     assert arm_lead(t, zcd, armd, VDD / 2, starts[0]) is None
+
+
+# ARM_D STILL HIGH AT ZCD
+def test_armd_hold_runs_to_the_next_armd_fall():
+    start = pulse_starts(FIRST)[0]
+    t = grid()
+    zcd = np.interp(t, *logic([start + 6e-9]))
+    armd = np.interp(t, *logic([start + 4.5e-9], width=20e-9))
+    assert armd_hold(t, zcd, armd, VDD / 2, start) == pytest.approx(18.55e-9, abs=1e-15)
+
+
+def test_armd_hold_is_negative_when_armd_fell_first():
+    # The ss_cold failure: ARM_D falls before ZCD rises, and the latch is cleared with it
+    start = pulse_starts(FIRST)[0]
+    t = grid()
+    zcd = np.interp(t, *logic([start + 6e-9]))
+    armd = np.interp(t, *logic([start + 2e-9], width=3e-9))
+    assert armd_hold(t, zcd, armd, VDD / 2, start) == pytest.approx(-0.95e-9, abs=1e-15)
+
+
+def test_armd_hold_to_the_window_end_and_without_zcd():
+    start = pulse_starts(FIRST)[0]
+    t = grid()
+    zcd = np.interp(t, *logic([start + 6e-9]))
+    armd = np.interp(t, *logic([start + 4.5e-9], width=2 * SPACING))
+    assert armd_hold(t, zcd, armd, VDD / 2, start) == pytest.approx(SPACING - 6e-9, abs=1e-15)
+    assert armd_hold(t, np.zeros_like(t), armd, VDD / 2, start) is None
 
 
 # FIXED DELAY

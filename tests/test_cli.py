@@ -48,6 +48,8 @@ def channel_file(folder, edges, spacing=SPACING):
         "out": logic(edges),
         "zcd": logic([starts[0] + 6e-9] + [start + 7e-9 for start in starts[1:]]),
         "armd": logic([starts[0] + 4.5e-9] + [start + 3e-9 for start in starts[1:]]),
+        # the latch's held arming rises before ARM_D and falls after it
+        "arms": logic([starts[0] + 4e-9] + [start + 2.5e-9 for start in starts[1:]], width=25e-9),
     }
     # Merge the breakpoints on a 1 fs grid, so that no two times print alike
     t = np.concatenate([np.arange(0.0, END + 50e-12, 100e-12)] + [wave[0] for wave in waves.values()])
@@ -78,6 +80,8 @@ def test_channel_figures(bench, capsys):
     assert found["arm_lead_ns"] == pytest.approx(1.5, abs=1e-5)
     assert found["pin_fraction"] == pytest.approx(0.62, abs=1e-6)
     assert found["lobe_ns"] == pytest.approx(6.0, abs=1e-5)
+    # ZCD at 6 ns, ARM_D falling at 24.55 ns before ARMS does
+    assert found["armd_hold_ns"] == pytest.approx(18.55, abs=1e-5)
 
 
 def test_channel_figures_at_a_shorter_spacing(bench, capsys):

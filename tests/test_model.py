@@ -318,12 +318,33 @@ def test_fit_latch_recovers_known_constants():
     arm = logic(t, [20e-9], [60e-9])
     zc = logic(t, [30e-9], [70e-9])
     zcd = logic(t, [36e-9], [71e-9])
-    known = {"tau_armd": 0.45e-9, "tau_set": 0.5e-9, "tau_reset": 0.7e-9, "tau_out": 0.1e-9, "tau_hold": 100e-9}
+    known = {"tau_armd": 0.45e-9, "tau_arm_hold": 4.3e-9, "tau_recharge": 0.1e-9, "tau_set": 0.5e-9,
+             "tau_reset": 0.7e-9, "tau_out": 0.1e-9, "tau_hold": 100e-9}
     armd, out = model.simulate_latch(t, arm, zc, zcd, test, VDD, known)
     assert model.crossings(t, out, VDD / 2, "rise")[0] > 36e-9
     fitted, errors = model.fit_latch(t, arm, zc, zcd, test, armd, out, VDD)
-    for key in ("tau_armd", "tau_set", "tau_reset", "tau_out"):
+    for key in ("tau_armd", "tau_arm_hold", "tau_set", "tau_reset", "tau_out"):
         assert fitted[key] == pytest.approx(known[key], rel=1e-2)
+
+
+def test_latch_model_sets_on_a_zcd_within_the_arming_hold():
+    # ARM falls at 40 ns and ZCD rises 1.5 ns later, inside the hold of about 0.69 tau_arm_hold:
+    # OUT still rises, and falls once the hold has run out, not with ARM
+    t = np.arange(0, 120e-9, STEP)
+    test = logic(t, [2e-9], [10e-9])
+    arm = logic(t, [20e-9], [40e-9])
+    zc = logic(t, [30e-9], [70e-9])
+    zcd = logic(t, [41.5e-9], [71e-9])
+    p = {"tau_armd": 0.45e-9, "tau_arm_hold": 4.3e-9, "tau_recharge": 0.1e-9, "tau_set": 0.5e-9,
+         "tau_reset": 0.7e-9, "tau_out": 0.1e-9, "tau_hold": 100e-9}
+    armd, out = model.simulate_latch(t, arm, zc, zcd, test, VDD, p)
+    rises = model.crossings(t, out, VDD / 2, "rise")
+    falls = model.crossings(t, out, VDD / 2, "fall")
+    assert rises.size == 1 and rises[0] > 41.5e-9
+    assert falls.size == 1 and falls[0] > 42e-9
+    # with no hold the same ZCD finds the latch cleared
+    _, out = model.simulate_latch(t, arm, zc, zcd, test, VDD, dict(p, tau_arm_hold=1e-12))
+    assert model.crossings(t, out, VDD / 2, "rise").size == 0
 
 
 # CARDS AND RECORDS

@@ -6,7 +6,7 @@ S {}
 E {}
 T {fixed delay after the ZCC: one R-C of the ladder's own res_high_po and MIM, so it tracks the crossing over corners} 0 -700 0 0 0.3 0.3 {}
 T {only the rising edge is delayed: MB recharges N2 at once when A falls, so every crossing starts from a full R-C} 0 -670 0 0 0.3 0.3 {}
-T {R of about 12.5 kOhm into 0.72 pF, sized for the arming lead at 5 mV on every seed at ff_hot: 5.7 ns there and 9.9 ns at ss_cold, where ARM must still be high when ZCD rises} 0 -640 0 0 0.3 0.3 {}
+T {R of about 17 kOhm into 0.72 pF, sized for the arming lead at 5 mV with the threshold three sigma high at ff_hot: 7.5 ns there and 12.8 ns at ss_cold, where the latch's arming hold keeps ARM_D high past ZCD} 0 -640 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -460 0 0 {name=p1 lab=A}
 C {opin.sym} -600 -420 0 0 {name=p2 lab=Y}
 C {iopin.sym} -600 -380 0 0 {name=p3 lab=VDD}
@@ -22,11 +22,11 @@ C {lab_pin.sym} 20 120 0 0 {name=l6 lab=N1}
 C {lab_pin.sym} 20 180 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
 T {strong first stage so R dominates} 30 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=1 L=37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=1 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=N1}
 C {lab_pin.sym} 200 30 0 0 {name=l10 lab=N2}
 C {lab_pin.sym} 180 0 0 0 {name=l11 lab=VSS}
-T {W=1 L=37} 230 0 0 0 0.25 0.25 {}
+T {W=1 L=50} 230 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 120 0 0 {name=l12 lab=N2}
 C {lab_pin.sym} 300 180 0 0 {name=l13 lab=VSS}

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {set only when ARM, ARM_D, ZC and ZCD are all high; reset while ARM is low or TEST is high, and reset wins} 0 -700 0 0 0.3 0.3 {}
-T {NAND latch: Q = NAND(SETB, QB), QB = NAND(RSTB, Q); SETB carries ARM and TESTB too, so set and reset never meet} 0 -670 0 0 0.3 0.3 {}
+T {set only when ARMS, ARM_D, ZC and ZCD are all high; reset while ARMS is low or TEST is high, and reset wins} 0 -700 0 0 0.3 0.3 {}
+T {NAND latch: Q = NAND(SETB, QB), QB = NAND(RSTB, Q); SETB carries ARMS and TESTB too, so set and reset never meet} 0 -670 0 0 0.3 0.3 {}
 T {all static CMOS, no current at rest} 0 -640 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -460 0 0 {name=p1 lab=ARM}
 C {ipin.sym} -600 -420 0 0 {name=p2 lab=ZC}
@@ -25,12 +25,12 @@ C {lab_pin.sym} 20 120 0 0 {name=l6 lab=TESTB}
 C {lab_pin.sym} 20 180 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPD1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 0 0 0 {name=l9 lab=ARM}
+C {lab_pin.sym} 180 0 0 0 {name=l9 lab=ARMS}
 C {lab_pin.sym} 220 -30 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 220 30 0 0 {name=l11 lab=AD1}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=MND1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 150 0 0 {name=l13 lab=ARM}
+C {lab_pin.sym} 180 150 0 0 {name=l13 lab=ARMS}
 C {lab_pin.sym} 220 120 0 0 {name=l14 lab=AD1}
 C {lab_pin.sym} 220 180 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 150 0 0 {name=l16 lab=VSS}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 1220 30 0 0 {name=l56 lab=SETB}
 C {lab_pin.sym} 1220 0 0 0 {name=l57 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPS3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 0 0 0 {name=l58 lab=ARM}
+C {lab_pin.sym} 1280 0 0 0 {name=l58 lab=ARMS}
 C {lab_pin.sym} 1320 -30 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 1320 30 0 0 {name=l60 lab=SETB}
 C {lab_pin.sym} 1320 0 0 0 {name=l61 lab=VDD}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1220 320 0 0 {name=l75 lab=S2}
 C {lab_pin.sym} 1220 380 0 0 {name=l76 lab=S3}
 C {lab_pin.sym} 1220 350 0 0 {name=l77 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 450 0 0 {name=MNS3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 450 0 0 {name=l78 lab=ARM}
+C {lab_pin.sym} 1280 450 0 0 {name=l78 lab=ARMS}
 C {lab_pin.sym} 1320 420 0 0 {name=l79 lab=S3}
 C {lab_pin.sym} 1320 480 0 0 {name=l80 lab=S4}
 C {lab_pin.sym} 1320 450 0 0 {name=l81 lab=VSS}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1420 580 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 1420 550 0 0 {name=l85 lab=VSS}
 T {five-high nfet stack sized W=2 to keep the set edge fast} 1000 700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPR0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 0 0 0 {name=l86 lab=ARM}
+C {lab_pin.sym} 1580 0 0 0 {name=l86 lab=ARMS}
 C {lab_pin.sym} 1620 -30 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 1620 30 0 0 {name=l88 lab=RST}
 C {lab_pin.sym} 1620 0 0 0 {name=l89 lab=VDD}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1720 -30 0 0 {name=l91 lab=VDD}
 C {lab_pin.sym} 1720 30 0 0 {name=l92 lab=RST}
 C {lab_pin.sym} 1720 0 0 0 {name=l93 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MNR0 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 150 0 0 {name=l94 lab=ARM}
+C {lab_pin.sym} 1580 150 0 0 {name=l94 lab=ARMS}
 C {lab_pin.sym} 1620 120 0 0 {name=l95 lab=RST}
 C {lab_pin.sym} 1620 180 0 0 {name=l96 lab=R1}
 C {lab_pin.sym} 1620 150 0 0 {name=l97 lab=VSS}
@@ -214,3 +214,69 @@ C {lab_pin.sym} 2720 120 0 0 {name=l155 lab=OUT}
 C {lab_pin.sym} 2720 180 0 0 {name=l156 lab=VSS}
 C {lab_pin.sym} 2720 150 0 0 {name=l157 lab=VSS}
 T {W=12/6 drives 0.2 pF in about 150 ps} 2730 -60 0 0 0.25 0.25 {}
+T {ARM HOLD: ARMS rises with ARM and falls a hold time after it, so a ZCD that comes after a late, short ARM still sets the latch; the end of the pulse still clears it} 0 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPH1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 700 0 0 {name=l201 lab=ARM}
+C {lab_pin.sym} 20 670 0 0 {name=l202 lab=VDD}
+C {lab_pin.sym} 20 730 0 0 {name=l203 lab=HB}
+C {lab_pin.sym} 20 700 0 0 {name=l204 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MNH1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 850 0 0 {name=l205 lab=ARM}
+C {lab_pin.sym} 20 820 0 0 {name=l206 lab=HB}
+C {lab_pin.sym} 20 880 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 20 850 0 0 {name=l208 lab=VSS}
+T {drives the hold resistor, as in cfd_delay} 180 660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=MPH2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 700 0 0 {name=l209 lab=HB}
+C {lab_pin.sym} 220 670 0 0 {name=l210 lab=VDD}
+C {lab_pin.sym} 220 730 0 0 {name=l211 lab=H1}
+C {lab_pin.sym} 220 700 0 0 {name=l212 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 850 0 0 {name=MNH2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 850 0 0 {name=l213 lab=HB}
+C {lab_pin.sym} 220 820 0 0 {name=l214 lab=H1}
+C {lab_pin.sym} 220 880 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 220 850 0 0 {name=l216 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 700 0 0 {name=RH W=1 L=45 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 670 0 0 {name=l217 lab=H1}
+C {lab_pin.sym} 400 730 0 0 {name=l218 lab=H2}
+C {lab_pin.sym} 380 700 0 0 {name=l219 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 850 0 0 {name=CH model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 820 0 0 {name=l220 lab=H2}
+C {lab_pin.sym} 500 880 0 0 {name=l221 lab=VSS}
+T {hold time RH x CH, recharged at once by MBH while ARM is high} 420 920 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=MBH L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 500 0 0 {name=l222 lab=HB}
+C {lab_pin.sym} 620 470 0 0 {name=l223 lab=VDD}
+C {lab_pin.sym} 620 530 0 0 {name=l224 lab=H2}
+C {lab_pin.sym} 620 500 0 0 {name=l225 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=MPH3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 700 0 0 {name=l226 lab=H2}
+C {lab_pin.sym} 720 670 0 0 {name=l227 lab=VDD}
+C {lab_pin.sym} 720 730 0 0 {name=l228 lab=H3}
+C {lab_pin.sym} 720 700 0 0 {name=l229 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 700 850 0 0 {name=MNH3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 850 0 0 {name=l230 lab=H2}
+C {lab_pin.sym} 720 820 0 0 {name=l231 lab=H3}
+C {lab_pin.sym} 720 880 0 0 {name=l232 lab=VSS}
+C {lab_pin.sym} 720 850 0 0 {name=l233 lab=VSS}
+T {ARMS = NAND(HB, H3) = ARM or H2} 880 660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=MPH4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 700 0 0 {name=l234 lab=HB}
+C {lab_pin.sym} 920 670 0 0 {name=l235 lab=VDD}
+C {lab_pin.sym} 920 730 0 0 {name=l236 lab=ARMS}
+C {lab_pin.sym} 920 700 0 0 {name=l237 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=MPH5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 700 0 0 {name=l238 lab=H3}
+C {lab_pin.sym} 1020 670 0 0 {name=l239 lab=VDD}
+C {lab_pin.sym} 1020 730 0 0 {name=l240 lab=ARMS}
+C {lab_pin.sym} 1020 700 0 0 {name=l241 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 850 0 0 {name=MNH4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 850 0 0 {name=l242 lab=HB}
+C {lab_pin.sym} 920 820 0 0 {name=l243 lab=ARMS}
+C {lab_pin.sym} 920 880 0 0 {name=l244 lab=HN}
+C {lab_pin.sym} 920 850 0 0 {name=l245 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MNH5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 1000 0 0 {name=l246 lab=H3}
+C {lab_pin.sym} 920 970 0 0 {name=l247 lab=HN}
+C {lab_pin.sym} 920 1030 0 0 {name=l248 lab=VSS}
+C {lab_pin.sym} 920 1000 0 0 {name=l249 lab=VSS}
