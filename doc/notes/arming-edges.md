@@ -38,6 +38,8 @@ Each attempt ran `signoff sim signoff/cfd.toml arm_edge --corner tt,ss_cold,ff_h
 | 2 | with it, an arming hold in cfd_latch: RH (res_high_po W = 1, L = 45 µm) into CH (11 × 11 µm MIM) | nothing: ff_hot leads by 0.44 ns on the high edge, ss_cold holds ARM_D 5.21 ns past ZCD. The hold's NAND delays ARM_D by about 0.24 ns, so the lead at ff_hot is thin |
 | 3 | Δ of R1 L = 50 µm (9.68, 7.45 and 12.83 ns at tt, ff_hot and ss_cold) with the hold, the final design | nothing: see the table below |
 
+In attempts 0 to 2 the time to ARM_D's fall was read on ARM_D alone. From attempt 3 on it is read on the first fall of ARM_D or the held arming ARMS, which falls about 0.3 ns before ARM_D, because the latch's set takes both.
+
 That is the trade that the review named: a longer Δ buys ff_hot at the price of ss_cold. The hold removes the price, so Δ can be set by ff_hot alone.
 
 ### The arming hold
@@ -50,26 +52,26 @@ The planted fault tests/faults/arm_hold_short.patch shortens RH to 0.5 µm. The 
 
 ## The final design
 
-Nominal chip with the threshold moved by the arming-edge source, `make arming-sweep JOBS=7` on the final design (EDGES = −1, 0, 1, 1.25, 1.5, 1.75, 2). ARM_D after ZCD is the time from ZCD's rise to the first fall of ARM_D or ARMS.
+Nominal chip with the threshold moved by the arming-edge source, `make arming-sweep JOBS=8` on 798f6d9 (EDGES = −1, 0, 1, 1.25, 1.5, 1.75, 2). ARM_D after ZCD is the time from ZCD's rise to the first fall of ARM_D or ARMS.
 
 | Corner | Threshold | Lead at 5 mV | ARM_D after ZCD | Walk | Pulse errors |
 |---|---|---|---|---|---|
-| tt | 1.45 mV (−3σ) | 7.76 ns | 12.03 ns | 50 ps | 0 |
-| tt | 2.41 mV (nominal) | 6.37 ns | 9.08 ns | 49 ps | 0 |
-| tt | 3.33 mV (+3σ) | 4.77 ns | 6.37 ns | 49 ps | 0 |
-| tt | 3.56 mV | 4.19 ns | 5.51 ns | 49 ps | 0 |
-| tt | 3.79 mV | 3.33 ns | 4.33 ns | 50 ps | 0 |
+| tt | 1.45 mV (−3σ) | 7.76 ns | 11.78 ns | 50 ps | 0 |
+| tt | 2.41 mV (nominal) | 6.37 ns | 8.83 ns | 49 ps | 0 |
+| tt | 3.33 mV (+3σ) | 4.77 ns | 6.13 ns | 49 ps | 0 |
+| tt | 3.56 mV | 4.19 ns | 5.26 ns | 49 ps | 0 |
+| tt | 3.79 mV | 3.33 ns | 4.09 ns | 50 ps | 0 |
 | tt | 4.02 mV | | | | 1, the 5 mV pulse missed |
-| ss_cold | 1.42 mV (−3σ) | 11.48 ns | 9.61 ns | 105 ps | 0 |
-| ss_cold | 2.40 mV (nominal) | 10.10 ns | 6.62 ns | 103 ps | 0 |
-| ss_cold | 3.32 mV (+3σ) | 8.62 ns | 4.07 ns | 102 ps | 0 |
-| ss_cold | 3.55 mV | 8.13 ns | 3.33 ns | 102 ps | 0 |
-| ss_cold | 3.78 mV | 7.52 ns | 2.55 ns | 100 ps | 0 |
-| ss_cold | 4.01 mV | 6.48 ns | 0.58 ns | 101 ps | 0 |
+| ss_cold | 1.42 mV (−3σ) | 11.48 ns | 9.25 ns | 105 ps | 0 |
+| ss_cold | 2.40 mV (nominal) | 10.10 ns | 6.26 ns | 103 ps | 0 |
+| ss_cold | 3.32 mV (+3σ) | 8.62 ns | 3.71 ns | 102 ps | 0 |
+| ss_cold | 3.55 mV | 8.13 ns | 2.96 ns | 102 ps | 0 |
+| ss_cold | 3.78 mV | 7.52 ns | 2.18 ns | 100 ps | 0 |
+| ss_cold | 4.01 mV | 6.48 ns | 0.22 ns | 101 ps | 0 |
 | ss_cold | 4.24 mV | | | | 1, the 5 mV pulse missed |
-| ff_hot | 1.27 mV (−3σ) | 5.08 ns | 15.19 ns | 59 ps | 0 |
-| ff_hot | 2.39 mV (nominal) | 3.38 ns | 11.52 ns | 60 ps | 0 |
-| ff_hot | 3.44 mV (+3σ) | 1.12 ns | 8.09 ns | 60 ps | 0 |
+| ff_hot | 1.27 mV (−3σ) | 5.08 ns | 15.00 ns | 59 ps | 0 |
+| ff_hot | 2.39 mV (nominal) | 3.38 ns | 11.34 ns | 60 ps | 0 |
+| ff_hot | 3.44 mV (+3σ) | 1.12 ns | 7.90 ns | 60 ps | 0 |
 | ff_hot | 3.71 mV | −0.15 ns | | 141 ps | 0 |
 | ff_hot | 3.97 mV | | | | 1, the 5 mV pulse missed |
 
