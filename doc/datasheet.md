@@ -72,6 +72,30 @@ The offset row and the threshold and residual rows at tt are the specification's
 
 The walk within 150 ps (stretch) is met on the nominal chip at every corner. The jitter within 150 ps (stretch) is missed at tt and ff_hot, and the crossing of FRAC − DEL lies past the 4.0 ns of its stretch row at tt and ss_cold (4.07 and 4.60 ns).
 
+### Arming over its spread
+
+A chip's arming threshold may lie anywhere in its spread. On 60 seeds (`make arming-edges SEEDS=60` on 6898287) the spread is 2.389 ± 0.314 mV at tt, 2.369 ± 0.318 mV at ss_cold and 2.357 ± 0.363 mV at ff_hot, in pulse terms. The nominal chip's threshold is moved by a source in series with the arming input, in the benches only, to the points below. The three-sigma edges are the rows of the arming-edge bench. The table is `make arming-sweep JOBS=8` on 798f6d9. The lead and ARM_D after ZCD are at 5 mV, and ARM_D after ZCD is read to the first fall of ARM_D or the latch's held arming. An empty cell means that the 5 mV pulse was missed.
+
+| Corner | Threshold | Lead | ARM_D after ZCD | Walk | Pulse errors |
+|---|---|---|---|---|---|
+| tt | 1.45 mV (−3σ) | 7.76 ns | 11.78 ns | 50 ps | 0 |
+| tt | 2.41 mV (nominal) | 6.37 ns | 8.83 ns | 49 ps | 0 |
+| tt | 3.33 mV (+3σ) | 4.77 ns | 6.13 ns | 49 ps | 0 |
+| tt | 3.79 mV | 3.33 ns | 4.09 ns | 50 ps | 0 |
+| tt | 4.02 mV | | | | 1 |
+| ss_cold | 1.42 mV (−3σ) | 11.48 ns | 9.25 ns | 105 ps | 0 |
+| ss_cold | 2.40 mV (nominal) | 10.10 ns | 6.26 ns | 103 ps | 0 |
+| ss_cold | 3.32 mV (+3σ) | 8.62 ns | 3.71 ns | 102 ps | 0 |
+| ss_cold | 4.01 mV | 6.48 ns | 0.22 ns | 101 ps | 0 |
+| ss_cold | 4.24 mV | | | | 1 |
+| ff_hot | 1.27 mV (−3σ) | 5.08 ns | 15.00 ns | 59 ps | 0 |
+| ff_hot | 2.39 mV (nominal) | 3.38 ns | 11.34 ns | 60 ps | 0 |
+| ff_hot | 3.44 mV (+3σ) | 1.12 ns | 7.90 ns | 60 ps | 0 |
+| ff_hot | 3.71 mV | −0.15 ns | | 141 ps | 0 |
+| ff_hot | 3.97 mV | | | | 1 |
+
+The 5 mV pulse is still timed with 0.3 ns of lead up to a threshold of 3.79 mV at tt, 4.01 mV at ss_cold and 3.61 mV at ff_hot (interpolated). At ff_hot that is 3.5 sigma above the centre. The release at the low edge is 0.90, 0.81 and 0.73 mV below the baseline. The latch holds the arming decision for about 3 ns after ARM falls (at tt), so a late, short ARM at ss_cold still times its pulse, and OUT falls that much after the end of each pulse (arming edges note).
+
 ## Curves
 
 ![Time walk](datasheet/walk.png)
