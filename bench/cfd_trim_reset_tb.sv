@@ -14,12 +14,12 @@ module cfd_trim_reset_tb;
   wire        zc_first, zc_second;
 
   cfd_trim first (
-    .CLK (clk_first), .TEST (test_first), .ZC (zc_first), .TRIM (trim),
+    .CLK (clk_first), .TEST (test_first), .KEEP (1'b0), .ZC (zc_first), .ARM (1'b0), .TRIM (trim),
     .CODE (code_first), .RND (rnd_first), .WADJ (wadj_first), .SDO (sdo_first)
   );
 
   cfd_trim second (
-    .CLK (clk_second), .TEST (test_second), .ZC (zc_second), .TRIM (trim),
+    .CLK (clk_second), .TEST (test_second), .KEEP (1'b0), .ZC (zc_second), .ARM (1'b0), .TRIM (trim),
     .CODE (code_second), .RND (rnd_second), .WADJ (wadj_second), .SDO (sdo_second)
   );
 

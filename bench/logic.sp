@@ -43,7 +43,9 @@ Nzcc inp inn code5 code4 code3 code2 code1 code0 rnd wadj zc vdd 0 zcc
 .model zcc cfd_zcc_model lsb={lsb} vos={vos}
 
 * LOGIC AND TESTER
-xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0 rnd wadj
+Vkeep keep 0 0
+Varm arm 0 0
+xlogic clk test keep zc arm trim5 trim4 trim3 trim2 trim1 trim0 code5 code4 code3 code2 code1 code0 rnd wadj
 + sdo vdd 0 cfd_logic
 xtester clk test sdo fuse5 fuse4 fuse3 fuse2 fuse1 fuse0 vdd 0 cfd_tester
 

@@ -21,6 +21,7 @@ Vclk sclk 0 0
 Rclk sclk clk 50
 Vtest stest 0 0
 Rtest stest test 50
+Vkeep keep 0 0
 Vt5 trim5 0 {vdd}
 Vt4 trim4 0 0
 Vt3 trim3 0 0
@@ -28,7 +29,7 @@ Vt2 trim2 0 0
 Vt1 trim1 0 0
 Vt0 trim0 0 0
 
-xdut in vbl out clk test trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd 0 cfd_channel
+xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd 0 cfd_channel
 Cout out 0 0.2p
 
 * BIAS PROBES, ONE FOR EACH REFERENCE

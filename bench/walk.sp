@@ -45,7 +45,7 @@ Vbl sbl 0 0.6
 Rbl sbl vbl 50
 
 * CHANNEL
-xdut in vbl out clk test trim5 trim4 trim3 trim2 trim1 trim0 sdo rnd_logic wadj_logic
+xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo rnd_logic wadj_logic
 + rnd_dac wadj_dac vdd 0 walk_channel
 Cout out 0 0.2p
 

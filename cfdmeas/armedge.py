@@ -1,16 +1,3 @@
-"""The arming threshold at the edges of its spread, for the arming-edge benches.
-
-channel: writes the channel level with a voltage source in series with the arming pair's
-input, for bench/arm_edge.sp. The source moves only the arming threshold: IN reaches the
-arming comparator as IN + arm_shift, so a positive shift raises the threshold by the shift
-at the pins, and nothing else in the channel sees it.
-
-table: from the arming bench on the nominal chip and on many seeds (make arming-edges),
-writes bench/arm_edges.spice, the shift at the pins that puts the nominal chip's threshold
-at the centre plus and minus three sigma of each corner's spread. The threshold is linear in
-the shift, at the slow ramp's pin fraction, so the shift is the distance to the edge in pulse
-terms times the nominal chip's threshold_pin_mv over threshold_mv.
-"""
 import argparse
 import re
 import sys
@@ -26,7 +13,8 @@ ARM_LINE = re.compile(r"^(xarm\s+)IN(\s+VBL\s+ARM\b.*)$", re.IGNORECASE)
 
 
 def edge_channel(text):
-    """cfd_channel with the arming comparator's IN through a source of arm_shift volts."""
+    """cfd_channel with the arming comparator's IN through a source of arm_shift volts, so a
+    positive shift raises the threshold by the shift at the pins and nothing else sees it."""
     lines, found = [], 0
     for line in text.splitlines():
         match = ARM_LINE.match(line)
@@ -76,7 +64,9 @@ def nominal_values(folder, corners):
 
 
 def edges(seed_lines, nominal_folder, corners, sigmas=SIGMAS):
-    """Per corner: centre, sigma, seed count, nominal threshold, pin ratio, both targets and shifts."""
+    """Per corner: centre, sigma, seed count, nominal threshold, pin ratio, both edges and the
+    shift at the pins that reaches each. The threshold is linear in the shift at the slow
+    ramp's pin ratio, the nominal chip's threshold_pin_mv over threshold_mv."""
     thresholds = read_samples(seed_lines, "arming")
     nominal = nominal_values(nominal_folder, corners)
     rows = {}

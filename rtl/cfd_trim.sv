@@ -2,7 +2,9 @@
 module cfd_trim (
   input  logic       CLK,
   input  logic       TEST,
+  input  logic       KEEP,
   input  logic       ZC,
+  input  logic       ARM,
   input  logic [5:0] TRIM,
   output logic [5:0] CODE,
   output logic       RND,
@@ -41,6 +43,10 @@ module cfd_trim (
   logic [VOTE_WIDTH-1:0]  votes;     // high samples of the current bit so far
   logic [5:0]             code_reg;
   logic                   rnd_reg, sdo_reg;
+  logic [5:0]             kept_reg;
+  logic                   kept_valid;
+  logic                   arm_toggle, arm_meta, arm_sync, arm_seen;
+  logic                   restart, completing, running;
 
   // TEST SYNCHRONISER
   always_ff @(posedge CLK or negedge TEST)
@@ -51,6 +57,28 @@ module cfd_trim (
       test_meta <= 1'b1;
       test_sync <= test_meta;
     end
+
+  // ARM CATCHER
+  // An ARM pulse is far shorter than a clock period, so each rising edge toggles a flag
+  // that the clock domain samples, and a change of the sampled flag restarts the search.
+  always_ff @(posedge ARM or negedge TEST)
+    if (!TEST)
+      arm_toggle <= 1'b0;
+    else
+      arm_toggle <= ~arm_toggle;
+
+  always_ff @(posedge CLK or negedge TEST)
+    if (!TEST) begin
+      arm_meta <= 1'b0;
+      arm_sync <= 1'b0;
+      arm_seen <= 1'b0;
+    end else begin
+      arm_meta <= arm_toggle;
+      arm_sync <= arm_meta;
+      arm_seen <= arm_sync;
+    end
+
+  assign restart = arm_sync != arm_seen;
 
   // DECISION OF THE CURRENT BIT
   // Phase 0 lets the chain settle after the trial, phase 1 takes the first sample into
@@ -69,6 +97,18 @@ module cfd_trim (
   // TEST passes the synchroniser, and the first edge after the release samples ZC.
   always_ff @(posedge CLK or negedge test_sync)
     if (!test_sync) begin
+      running   <= 1'b0;
+      zc_meta   <= 1'b0;
+      state     <= SEARCH;
+      bit_index <= 3'd5;
+      phase     <= PHASE_WIDTH'(1);
+      votes     <= '0;
+      code_reg  <= 6'b100000;
+      rnd_reg   <= 1'b1;
+      sdo_reg   <= 1'b0;
+    end else if (restart) begin
+      // back to the MSB trial, as from reset
+      running   <= 1'b1;
       zc_meta   <= 1'b0;
       state     <= SEARCH;
       bit_index <= 3'd5;
@@ -78,6 +118,7 @@ module cfd_trim (
       rnd_reg   <= 1'b1;
       sdo_reg   <= 1'b0;
     end else begin
+      running <= 1'b1;
       zc_meta <= ZC;
       case (state)
         SEARCH:
@@ -114,9 +155,24 @@ module cfd_trim (
       endcase
     end
 
+  // KEPT CODE
+  // A search clears the valid flag on every cycle until it decides its last bit, so a search
+  // that TEST cuts short or ARM restarts keeps nothing.
+  assign completing = state == SEARCH && last_sample && bit_index == 3'd0;
+
+  always_ff @(posedge CLK or negedge KEEP)
+    if (!KEEP) begin
+      kept_reg   <= 6'b0;
+      kept_valid <= 1'b0;
+    end else if (running && (restart || state == SEARCH)) begin
+      kept_valid <= !restart && completing;
+      if (!restart && completing)
+        kept_reg <= {code_reg[5:1], keep};
+    end
+
   // OUTPUTS
-  // Every output is defined by TEST low alone, before any clock has run.
-  assign CODE = TEST ? code_reg : TRIM;
+  // Every output is defined by TEST and KEEP low alone, before any clock has run.
+  assign CODE = TEST ? code_reg : (KEEP && kept_valid ? kept_reg : TRIM);
   assign RND  = TEST & rnd_reg;
   assign SDO  = TEST & sdo_reg;
 

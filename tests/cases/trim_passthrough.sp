@@ -17,7 +17,9 @@ Vtrim1 trim1 0 pwl(0 0 600n 0 601n {vdd})
 Vtrim0 trim0 0 pwl(0 {vdd} 600n {vdd} 601n 0)
 
 * LOGIC
-Xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0
+Vkeep keep 0 0
+Varm arm 0 0
+Xlogic clk test keep zc arm trim5 trim4 trim3 trim2 trim1 trim0
 + code5 code4 code3 code2 code1 code0 rnd wadj sdo vdd 0 cfd_logic
 
 .save v(clk) v(test) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

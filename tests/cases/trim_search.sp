@@ -10,7 +10,9 @@ Vclk clk 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 Vtest test 0 pwl(0 0 250n 0 251n {vdd} 4150n {vdd} 4151n 0)
 
 * LOGIC AND TESTER
-Xlogic clk test zc trim5 trim4 trim3 trim2 trim1 trim0
+Vkeep keep 0 0
+Varm arm 0 0
+Xlogic clk test keep zc arm trim5 trim4 trim3 trim2 trim1 trim0
 + code5 code4 code3 code2 code1 code0 rnd wadj sdo vdd 0 cfd_logic
 Xtester clk test sdo trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cfd_tester
 
