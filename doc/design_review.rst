@@ -104,7 +104,7 @@ Review of the first cut
      - serious
      - walk judged on 20 seeds at every corner with the code found at 27 °C; Δ sized for the latest-arming seed
      - seeds_walk and seeds_arm_lead rows
-     - open: with flat gain stages and the walk adjustment 59 of 60 seed runs meet ±300 ps and every seed leads by at least 0.3 ns; seed 13 at ff_hot walks 398 ps (seeds_walk, pending, seeds note; R21)
+     - open: with flat gain stages and the walk adjustment 59 of 60 seed runs meet ±300 ps and every seed leads by at least 0.3 ns; seed 13 at ff_hot walks 399 ps (seeds_walk, pending, seeds note; R21)
    * - R14
      - the DAC step came from the flat VBP current while the pair's gm falls as 1/T, so the correction grew by about 19 % at 85 °C, and every bench searched at its own temperature
      - serious
@@ -186,7 +186,7 @@ R21 to R26 come from the review of the drawn core (same document, section Review
      - critical
      - walk adjustment centring the rounding interval in normal operation; stage gains flat over the corners; drift budgeted term by term; calibration mode at the operating temperature
      - seeds rows at every corner; dispersion, drift and wadj_step rows; gain_flat row from the gains bench; walk window table of the final design (`make walk-window`)
-     - open: flat gains and the walk adjustment brought 59 of 60 seed runs within ±300 ps in the README's run, and seed 13 at ff_hot walks 398 ps with +0.046 mV of drift (seeds note, attempt 6); seeds_walk, dispersion and drift stay pending after three attempts (seeds, walk dispersion, stage gains, walk window and drift budget notes)
+     - open: flat gains and the walk adjustment brought 59 of 60 seed runs within ±300 ps in the README's run, and seed 13 at ff_hot walks 399 ps with +0.046 mV of drift (seeds note, attempt 6); seeds_walk, dispersion and drift stay pending after three attempts (seeds, walk dispersion, stage gains, walk window and drift budget notes)
    * - R22
      - the shaper's slope at 5 mV stays between 0.20 and 0.29 mV/ns over every network variant retuned to one crossing, so no change of the network wins back the residual
      - serious

@@ -12,14 +12,14 @@ cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND WADJ SDO     cf
 
 ## Results
 
-All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit 0de4447 with an empty HOME, in 17.8 minutes of wall time and 85.6 minutes of user CPU time on 8 cores. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
+All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit 5a2c16e with an empty HOME, in 20.5 minutes of wall time and 96.5 minutes of user CPU time on 8 cores. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
 
 The ladder, the divider and the first stage of the zero-crossing comparator are drawn and simulated from their extraction, with the first stage's parallel fingers merged (layout/merge_parallel.py). Every other block is simulated from its schematic with estimated wire loads. signoff labels a row "on the schematic" while any block of the bench is a schematic, so the figures marked "extracted core" below carry that label in its output.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core | met |
-| time walk, 9 steps after trim | ±300 ps | 49 ps | 102 ps | 59 ps | extracted core | met |
+| time walk, 9 steps after trim | ±300 ps | 49 ps | 103 ps | 60 ps | extracted core | met |
 | rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 165 ps | 126 ps | 196 ps | extracted core | met |
 | input offset before trim, 30 seeds | σ 1 mV | σ 0.73 mV | | | extracted core | met |
 | first-stage offset alone, 30 seeds | σ 1 mV | σ 0.43 mV | | | extracted first stage | met |
@@ -27,7 +27,7 @@ The ladder, the divider and the first stage of the zero-crossing comparator are 
 | arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 1.79 to 3.01 mV | | | schematic | met |
 | supply current at a steady baseline | 4.4 mA | 4.10 mA | | | extracted core | met |
 | bias start-up, ramp of 100 ns | 2 µs | 0.37 µs | 0.46 µs | 0.16 µs | schematic | met |
-| model against transistors, OUT edge over the nine steps | 80 ps | 34.9 ps | | | model and extracted core | met |
+| model against transistors, OUT edge over the nine steps | 80 ps | 36.4 ps | | | model and extracted core | met |
 | logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model | met |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic | met |
 | routing violations of cfd_trim | 0 | 0 | | | routed layout | met |
@@ -40,12 +40,12 @@ The project's own rows, on 20 mismatch seeds at each corner, with the code found
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | pulse errors | 0 | 0 | 0 | 0 | met |
-| walk, worst seed | ±300 ps | 177 ps (seed 16) | 180 ps (seed 8) | 398 ps (seed 13); the other 19 at most 257 ps | pending |
-| arming lead at 5 mV, worst seed | ≥ 0.3 ns | 3.33 ns (seed 3) | 6.40 ns (seed 3) | 0.48 ns (seed 3) | met |
+| walk, worst seed | ±300 ps | 177 ps (seed 16) | 182 ps (seed 8) | 399 ps (seed 13); the other 19 at most 256 ps | pending |
+| arming lead at 5 mV, worst seed | ≥ 0.3 ns | 5.34 ns (seed 3) | 9.02 ns (seed 3) | 2.01 ns (seed 3) | met |
 | ZC low before the 5 mV crossing, worst seed | ≥ 0.5 ns | 3.45 ns (seed 17) | 3.47 ns (seed 7) | 2.56 ns (seed 6) | met |
 | residual at the corner, walk adjustment included | ±0.15 mV | −0.063 to +0.028 mV | −0.102 to +0.024 mV | −0.089 to +0.100 mV | met |
-| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.052 to +0.045 mV, 4 of 20 outside | −0.051 to +0.049 mV, 3 of 20 outside | pending |
-| walk of the nominal chip (dispersion) | 60 ps | 49 ps | 102 ps | 59 ps | pending |
+| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.052 to +0.045 mV, 4 of 20 outside | −0.051 to +0.050 mV, 3 of 20 outside | pending |
+| walk of the nominal chip (dispersion) | 60 ps | 49 ps | 103 ps | 60 ps | pending |
 | stage gains against their tt values, nominal chip | ±5 % | 0.0 % | −4.4 % | −4.1 % | met |
 | walk-adjustment step, nominal chip | −0.0125 mV ± 10 % | −0.0127 mV | | | met |
 | search bias, centre of the decision interval at code 32, nominal chip | ±0.005 mV | −0.0002 µV | | | met |
@@ -55,22 +55,28 @@ The project's own rows, on 20 mismatch seeds at each corner, with the code found
 | arming release below the baseline, worst seed | ≥ 0.5 mV | 1.21 mV (seed 13) | 1.17 mV (seed 13) | 1.18 mV (seed 13) | met |
 | start-up of the constant-gm references (tails, gain stages) | 2 µs | 0.53, 0.36 µs | 0.68, 0.51 µs | 0.43, 0.27 µs | met |
 | pulse errors with seeded noise on the baseline, nominal chip | 0 | 0 | 0 | 0 | met |
-| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 4.41 ns | | | met |
+| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 6.47 ns | | | met |
+| arming threshold at the three-sigma edges of 60 seeds, nominal chip | 1 to 4 mV | 1.45, 3.33 mV | 1.42, 3.32 mV | 1.27, 3.44 mV | met |
+| release at the low edge | ≥ 0.5 mV | 0.90 mV | 0.81 mV | 0.73 mV | met |
+| pulse errors at either edge | 0 | 0 | 0 | 0 | met |
+| arming lead at 5 mV at the high edge | ≥ 0.3 ns | 4.77 ns | 8.62 ns | 1.12 ns | met |
+| ARM_D still high after ZCD at 5 mV, high edge | ≥ 0 ns | 6.13 ns | 3.71 ns | 7.90 ns | met |
+| walk at either edge | ±300 ps | 51 ps | 105 ps | 60 ps | met |
 | seeded chips within 0.094 mV after the search, 50 µV rms at the comparator model | ≥ 95 % | 96.5 % of 400 | | | met |
 | self-checking failures of the search on those 400 chips | 0 | 0 | | | met |
 
-The five gain stages hold their gain within 4.4 % of tt at every corner on a constant-gm reference of their own, and the first stage within 3.2 % with its L = 0.7 µm pair (stage gains and first-stage gain notes). In normal operation the walk adjustment moves every chip's balance by −0.0127 mV into the middle of the nominal chip's walk window, which runs from −0.097 to +0.065 mV over the three corners (walk adjustment and walk window notes, `make walk-window`). With both, 59 of the 60 seed runs walk within ±300 ps. Seed 13 at ff_hot walks 398 ps and keeps +0.100 mV of residual there, of which +0.046 mV is the drift of its fused code; the trim bench now reads the walk and the residual of each seed in one run. A code found at 27 °C drifts with σ 0.023 and 0.025 mV at ss_cold and ff_hot, and the drift budget (`make drift-budget`) puts most of it in the code step's change times the correction and in the first stage's loads. The budget of the walk window leaves about 0.017 to 0.020 mV either side of the rounding for drift, search noise and step error, which a fused code meets only within about half a sigma, so seeds_walk and drift stay in signoff/pending after three recorded attempts (seeds, drift budget and walk window notes). The nominal chip walks 102 ps at ss_cold, where the 500 mV edge comes early and the adjustment cannot move it (walk dispersion note), and the code step moves by +2.63 % at ss_cold from its 27 °C value (step drift note); both stay pending too. The arming bench on 60 seeds (`make arming-seeds`, outside CI, not rerun on this design) gave a threshold sigma of 0.353, 0.353 and 0.409 mV at tt, ss_cold and ff_hot before the gain stages' reference was added, so ff_hot lay just above the 0.4 mV of the arming budget there, which signoff/pending lists (arming mismatch note). The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL (4.07 ns at tt and 4.60 ns at ss_cold) lies past the 4.0 ns of the project's stretch row, because the longer first-stage pair loads FRAC and DEL (first-stage gain note).
+The five gain stages hold their gain within 4.4 % of tt at every corner on a constant-gm reference of their own, and the first stage within 3.2 % with its L = 0.7 µm pair (stage gains and first-stage gain notes). In normal operation the walk adjustment moves every chip's balance by −0.0127 mV into the middle of the nominal chip's walk window, which runs from −0.097 to +0.065 mV over the three corners (walk adjustment and walk window notes, `make walk-window`). With both, 59 of the 60 seed runs walk within ±300 ps. Seed 13 at ff_hot walks 399 ps and keeps +0.100 mV of residual there, of which +0.046 mV is the drift of its fused code; the trim bench now reads the walk and the residual of each seed in one run. A code found at 27 °C drifts with σ 0.023 and 0.025 mV at ss_cold and ff_hot, and the drift budget (`make drift-budget`) puts most of it in the code step's change times the correction and in the first stage's loads. The budget of the walk window leaves about 0.017 to 0.020 mV either side of the rounding for drift, search noise and step error, which a fused code meets only within about half a sigma, so seeds_walk and drift stay in signoff/pending after three recorded attempts (seeds, drift budget and walk window notes). The nominal chip walks 103 ps at ss_cold, where the 500 mV edge comes early and the adjustment cannot move it (walk dispersion note), and the code step moves by +2.63 % at ss_cold from its 27 °C value (step drift note); both stay pending too. On 60 seeds (`make arming-edges`, outside CI) the arming threshold is 2.389 ± 0.314, 2.369 ± 0.318 and 2.357 ± 0.363 mV at tt, ss_cold and ff_hot, within the arming budget's sigma of 0.4 mV. The arming-edge rows move the nominal chip's threshold to the centre plus and minus three sigma at each corner and hold every pulse, the lead, the release and the walk there. The latch holds the arming decision for about 3 ns after ARM falls, so a late, short ARM at ss_cold still times its pulse, and the fixed delay is set by ff_hot alone (9.68, 12.83 and 7.45 ns). The 5 mV pulse is timed with 0.3 ns of lead up to a threshold of 3.79, 4.01 and 3.61 mV (arming edges note, `make arming-sweep`). The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL (4.07 ns at tt and 4.60 ns at ss_cold) lies past the 4.0 ns of the project's stretch row, because the longer first-stage pair loads FRAC and DEL (first-stage gain note).
 
 The trim DAC steps 0.1255 mV at tt (the step bench), so it spans about −3.9 to +4.0 mV (trim span note). The trim and offset benches ramp the balance up and down and take the mean of both edges, which removes the 0.009 mV that a rising ramp alone reads late (ramp error note). The search shows no bias of its own: on the nominal chip the centre of its decision interval around code 32 lies at −0.0002 µV (search bias note). It takes 37 cycles, with bits 1 and 0 decided by a majority of five samples and bits 3 and 2 by a majority of three (search noise note). The search benches start from the settled operating point and raise TEST at 0.2 µs, since the start-up rows cover the supply ramp (search start note), and the channel sweeps space their pulses 100 ns apart (bench CPU time note). The flow bench routes cfd_trim with its WADJ output, with no violation.
 
-The jitter bench carries the arming comparator on IN and VBL as the channel does (jitter note). It gives σv of 41.3, 32.4 and 47.5 µV and a slope of 0.250, 0.256 and 0.243 mV/ns at 5 mV (tt, ss_cold, ff_hot). On the nominal chip the channel bench gives a pin fraction of 0.57, 0.59 and 0.55, a crossing of FRAC − DEL at 4.07, 4.60 and 3.62 ns, a fixed delay of 7.39, 9.87 and 5.69 ns, an arming lead of 4.34, 7.45 and 1.86 ns, and code 32 at each corner.
+The jitter bench carries the arming comparator on IN and VBL as the channel does (jitter note). It gives σv of 41.3, 32.4 and 47.5 µV and a slope of 0.250, 0.256 and 0.243 mV/ns at 5 mV (tt, ss_cold, ff_hot). On the nominal chip the channel bench gives a pin fraction of 0.57, 0.59 and 0.55, a crossing of FRAC − DEL at 4.07, 4.60 and 3.62 ns, a fixed delay of 9.68, 12.83 and 7.45 ns, an arming lead of 6.37, 10.10 and 3.38 ns, and code 32 at each corner.
 
-The walk curve at tt on the nominal chip, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of 14.350 ns):
+The walk curve at tt on the nominal chip, from the same run (delay from pulse start to the OUT edge, and its deviation from the mean of 16.640 ns):
 
 | Amplitude | 5 mV | 8.89 | 15.8 | 28.1 | 50 | 88.9 | 158 | 281 | 500 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| delay (ns) | 14.398 | 14.386 | 14.365 | 14.346 | 14.339 | 14.335 | 14.341 | 14.339 | 14.300 |
-| walk (ps) | +48 | +36 | +15 | −4 | −11 | −15 | −9 | −11 | −49 |
+| delay (ns) | 16.689 | 16.677 | 16.656 | 16.634 | 16.627 | 16.625 | 16.629 | 16.630 | 16.591 |
+| walk (ps) | +49 | +37 | +16 | −6 | −13 | −14 | −10 | −10 | −49 |
 
 ## Layout
 
@@ -95,7 +101,8 @@ The pictures are generated by layout/plot.py (`make pictures`) from the layouts 
 | OUT | out | timing pulse, rising at the delayed zero crossing, falling when the input returns inside the arming release level; 0.2 pF load |
 | CLK | in | 10 MHz test clock, used in test mode only |
 | TEST | in | test mode when high |
-| TRIM[5:0] | in | fused trim code, used when TEST is low |
+| KEEP | in | calibration mode when high: the code of the last completed search stays on the DAC after TEST falls, in place of TRIM[5:0]; held low at power-up, as TEST is |
+| TRIM[5:0] | in | fused trim code, used when TEST is low and no kept code is valid |
 | SDO | out | in test mode, a start bit and then the found code, MSB first |
 | VDD, VSS | supply | 1.71 to 1.89 V, −20 to 85 °C |
 

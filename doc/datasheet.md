@@ -8,7 +8,9 @@ The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referr
 
 ### Test mode and trim
 
-TEST high shorts FRAC and DEL to VBL, clears the latch and starts the search after a two-stage synchroniser. The trim DAC adds (c − 32) code steps to the comparator balance, with a step of 0.125 mV at the input at tt, so code 32 is untrimmed and the DAC spans −3.88 to +4.00 mV. The MSB trial is held from the moment TEST rises. Bits 5 and 4 are decided by one ZC sample each, bits 3 and 2 by a majority of three and bits 1 and 0 by a majority of five, and RND shifts every comparison by half a step so that the search ends on the nearest code. A start bit and the code, MSB first, follow on SDO, and the sequence ends 37 CLK cycles (3.7 µs) after TEST rises. CODE holds the found code while TEST stays high. TEST low resets the logic asynchronously and selects TRIM[5:0].
+TEST high shorts FRAC and DEL to VBL, clears the latch and starts the search after a two-stage synchroniser. The trim DAC adds (c − 32) code steps to the comparator balance, with a step of 0.125 mV at the input at tt, so code 32 is untrimmed and the DAC spans −3.88 to +4.00 mV. The MSB trial is held from the moment TEST rises. Bits 5 and 4 are decided by one ZC sample each, bits 3 and 2 by a majority of three and bits 1 and 0 by a majority of five, and RND shifts every comparison by half a step so that the search ends on the nearest code. A start bit and the code, MSB first, follow on SDO, and the sequence ends 37 CLK cycles (3.7 µs) after TEST rises. CODE holds the found code while TEST stays high. TEST low resets the search asynchronously and selects TRIM[5:0].
+
+Calibration mode. With KEEP high, the code of a completed search stays on the DAC after TEST falls, in place of TRIM[5:0], until KEEP falls. A system can then raise TEST at the temperature at which it takes data, wait for the search, and run with that code. A valid flag goes with the kept code. KEEP low clears the flag and the kept code at once, a search clears the flag while it runs, and only the decision of its last bit sets it, so a search that TEST cuts short keeps nothing. An ARM edge while TEST is high, from a pulse that reaches the channel during a search, restarts the search from its MSB trial. Only a search on a quiet input completes, and at a pulse rate at which none completes, CODE follows TRIM[5:0]. KEEP must be low at power-up, as TEST must. With KEEP low the logic behaves as in the fused mode.
 
 In normal operation the logic's WADJ output, the inverse of TEST, steers a walk-adjustment source of about a tenth of a DAC unit onto the first stage's loads and moves the comparator balance by −0.0125 mV. That puts the search's rounding interval in the middle of the walk window of the nominal chip at every corner (walk window note). In test mode the source is parked, so the search still ends on the nearest code and the fused code means what it did.
 
@@ -25,25 +27,26 @@ The references need up to 2 µs after the supply ramp to settle, so the tester m
 | OUT | out | timing pulse, rising at the delayed zero crossing, 0.2 pF load |
 | CLK | in | 10 MHz test clock, used in test mode only |
 | TEST | in | test mode when high |
-| TRIM[5:0] | in | fused trim code, used when TEST is low |
+| KEEP | in | calibration mode when high: the code of the last completed search stays on the DAC after TEST falls, in place of TRIM[5:0]; held low at power-up, as TEST is |
+| TRIM[5:0] | in | fused trim code, used when TEST is low and no kept code is valid |
 | SDO | out | in test mode, a start bit and then the found code, MSB first, one bit a CLK cycle |
 | VDD, VSS | supply | 1.71 to 1.89 V, −20 to 85 °C |
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 0de4447 with an empty HOME, in 17.8 minutes of wall time and 85.6 minutes of user CPU time on 8 cores. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the three drawn cells. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 5a2c16e with an empty HOME, in 20.5 minutes of wall time and 96.5 minutes of user CPU time on 8 cores. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the three drawn cells. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core |
-| time walk, nine steps after trim | ±300 ps | 49 ps | 102 ps | 59 ps | extracted core |
+| time walk, nine steps after trim | ±300 ps | 49 ps | 103 ps | 60 ps | extracted core |
 | rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 165 ps | 126 ps | 196 ps | extracted core |
 | supply current at a steady baseline | 4.4 mA | 4.10 mA | | | extracted core |
 | bias start-up after a 100 ns ramp, ΔV/R loop and the two constant-gm loops (tails, gain stages) | 2 µs | 0.37, 0.53, 0.36 µs | 0.46, 0.68, 0.51 µs | 0.16, 0.43, 0.27 µs | schematic |
 | stage gains against their tt values, worst stage | ±5 % | 0.0 % | −4.4 % | −4.1 % | extracted core |
 | walk-adjustment step | −0.0125 mV ± 10 % | −0.0127 mV | | | extracted core |
 | arming threshold, nominal chip, in pulse terms | 1 to 4 mV | 2.41 mV | 2.40 mV | 2.39 mV | schematic |
-| model against transistors, OUT edge over the nine steps | 80 ps | 34.9 ps | | | model and extracted core |
+| model against transistors, OUT edge over the nine steps | 80 ps | 36.4 ps | | | model and extracted core |
 | logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic |
 | seeded chips within 0.094 mV, 50 µV rms comparator noise, 400 chips | ≥ 95 % | 96.5 % | | | logic and comparator model |
@@ -57,18 +60,18 @@ On 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and
 |---|---|---|---|---|---|
 | input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.73 mV | | | extracted core |
 | residual offset at the corner, walk adjustment included | ±0.15 mV | −0.063 to +0.028 mV | −0.102 to +0.024 mV | −0.089 to +0.100 mV | extracted core |
-| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.052 to +0.045 mV | −0.051 to +0.049 mV | extracted core |
+| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.052 to +0.045 mV | −0.051 to +0.050 mV | extracted core |
 | search bias, centre of the decision interval at code 32, nominal chip | ±0.005 mV | −0.0002 µV | | | extracted core |
 | code step at the corner against 27 °C and 1.8 V, nominal chip | ±1 % | | +2.63 % | +1.22 % | extracted core |
 | arming threshold in pulse terms | 1 to 4 mV | 1.79 to 3.01 mV | 1.80 to 3.02 mV | 1.75 to 3.05 mV | schematic |
 | arming threshold sigma in pulse terms | 0.4 mV | 0.325 mV | 0.325 mV | 0.364 mV | schematic |
 | arming release below the baseline | ≥ 0.5 mV | 1.21 mV | 1.17 mV | 1.18 mV | schematic |
 | pulse errors | 0 | 0 | 0 | 0 | extracted core |
-| walk | ±300 ps | 177 ps | 180 ps | 398 ps (seed 13), the others at most 257 ps | extracted core |
-| arming lead at 5 mV | ≥ 0.3 ns | 3.33 ns | 6.40 ns | 0.48 ns | extracted core |
+| walk | ±300 ps | 177 ps | 182 ps | 399 ps (seed 13), the others at most 256 ps | extracted core |
+| arming lead at 5 mV | ≥ 0.3 ns | 5.34 ns | 9.02 ns | 2.01 ns | extracted core |
 | ZC low before the 5 mV crossing | ≥ 0.5 ns | 3.45 ns | 3.47 ns | 2.56 ns | extracted core |
 
-The offset row and the threshold and residual rows at tt are the specification's. The others are the project's rows for real chips. The walk of seed 13 at ff_hot, the drift of 4 and 3 of 20 seeds at the two ends of the range, the nominal chip's walk of 102 ps at ss_cold against the project's 60 ps, and the code step's move at ss_cold stand in signoff/pending, with the attempts in the seeds, drift budget, walk window, walk dispersion and step drift notes. A fused code keeps the walk within ±300 ps only while its drift and search noise stay within about half a sigma of their spread (walk window note). On 60 seeds (`make arming-seeds`, before the gain stages' reference was added, and not rerun since) the arming threshold sigma was 0.353, 0.353 and 0.409 mV, so ff_hot lay just above the 0.4 mV of the arming budget there (arming mismatch note).
+The offset row and the threshold and residual rows at tt are the specification's. The others are the project's rows for real chips. The walk of seed 13 at ff_hot, the drift of 4 and 3 of 20 seeds at the two ends of the range, the nominal chip's walk of 103 ps at ss_cold against the project's 60 ps, and the code step's move at ss_cold stand in signoff/pending, with the attempts in the seeds, drift budget, walk window, walk dispersion and step drift notes. A fused code keeps the walk within ±300 ps only while its drift and search noise stay within about half a sigma of their spread (walk window note). On 60 seeds (`make arming-edges` on 6898287) the arming threshold sigma is 0.314, 0.318 and 0.363 mV, within the arming budget's 0.4 mV, and the section below gives the chip at the edges of that spread.
 
 The walk within 150 ps (stretch) is met on the nominal chip at every corner. The jitter within 150 ps (stretch) is missed at tt and ff_hot, and the crossing of FRAC − DEL lies past the 4.0 ns of its stretch row at tt and ss_cold (4.07 and 4.60 ns).
 
@@ -114,7 +117,7 @@ The input offset before trim on 30 seeds at tt, and the residual at each corner 
 
 The codes found on the 20 seeds of the trim bench at each corner.
 
-The four plots are generated by doc/plots.py from the whole signoff run of commit 0de4447. The model's long records below were not run again on this design, so the plots carry no model curves.
+The four plots are generated by doc/plots.py from the whole signoff run of commit 5a2c16e. The model's long records below were not run again on this design, so the plots carry no model curves.
 
 ## Long records on the model
 

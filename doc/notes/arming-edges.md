@@ -86,3 +86,5 @@ What the change costs:
 - The jitter row's estimate (σv/K at the last resistor-loaded stage) does not include Δ's own jitter. A longer R-C edge into the delay's inverter adds some. That term has not been computed.
 
 The supply current does not change, because the latch and the delay are static CMOS.
+
+The clean-clone run of 5a2c16e (`.ci/run` with an empty HOME, 8 cores) gives the same edge figures, with every planted fault caught, arm_hold_short among them, in 20.5 minutes of wall time and 96.5 minutes of user CPU time.
