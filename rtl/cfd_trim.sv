@@ -46,7 +46,7 @@ module cfd_trim (
   logic [5:0]             kept_reg;
   logic                   kept_valid;
   logic                   arm_toggle, arm_meta, arm_sync, arm_seen;
-  logic                   restart, completing, running;
+  logic                   restart, completing;
 
   // TEST SYNCHRONISER
   always_ff @(posedge CLK or negedge TEST)
@@ -97,7 +97,6 @@ module cfd_trim (
   // TEST passes the synchroniser, and the first edge after the release samples ZC.
   always_ff @(posedge CLK or negedge test_sync)
     if (!test_sync) begin
-      running   <= 1'b0;
       zc_meta   <= 1'b0;
       state     <= SEARCH;
       bit_index <= 3'd5;
@@ -107,18 +106,18 @@ module cfd_trim (
       rnd_reg   <= 1'b1;
       sdo_reg   <= 1'b0;
     end else if (restart) begin
-      // back to the MSB trial, as from reset
-      running   <= 1'b1;
+      // The MSB trial again, from phase 0, so that its sample comes two periods after the
+      // trial as for every other bit. The reset state can start at phase 1 only because
+      // the synchroniser holds the trial for two edges first.
       zc_meta   <= 1'b0;
       state     <= SEARCH;
       bit_index <= 3'd5;
-      phase     <= PHASE_WIDTH'(1);
+      phase     <= '0;
       votes     <= '0;
       code_reg  <= 6'b100000;
       rnd_reg   <= 1'b1;
       sdo_reg   <= 1'b0;
     end else begin
-      running <= 1'b1;
       zc_meta <= ZC;
       case (state)
         SEARCH:
@@ -156,15 +155,16 @@ module cfd_trim (
     end
 
   // KEPT CODE
-  // A search clears the valid flag on every cycle until it decides its last bit, so a search
-  // that TEST cuts short or ARM restarts keeps nothing.
+  // A search clears the valid flag on every edge from its first sample until it decides its
+  // last bit, so a search that TEST cuts short or ARM restarts keeps nothing, and a TEST pulse
+  // that ends before the first sample leaves the kept code.
   assign completing = state == SEARCH && last_sample && bit_index == 3'd0;
 
   always_ff @(posedge CLK or negedge KEEP)
     if (!KEEP) begin
       kept_reg   <= 6'b0;
       kept_valid <= 1'b0;
-    end else if (running && (restart || state == SEARCH)) begin
+    end else if (test_sync && (restart || state == SEARCH)) begin
       kept_valid <= !restart && completing;
       if (!restart && completing)
         kept_reg <= {code_reg[5:1], keep};
