@@ -1,25 +1,30 @@
-// Reset test of cfd_trim: no output may be unknown or floating once TEST has been low.
+// Reset test of cfd_trim: no output may be unknown or floating once TEST and KEEP have been low.
 `timescale 1ns / 1ps
 
 module cfd_trim_reset_tb;
 
   localparam real PERIOD = 100.0;
 
-  // Two copies start with every register unknown. TEST rises on the first before any
-  // clock edge, and on the second after clocks with TEST low.
+  // Two copies start with every register and input unknown. TEST rises on the first before
+  // any clock edge, and on the second after clocks with TEST low. KEEP rises on the first
+  // before its first search and on the second after a search with KEEP low, and ARM is
+  // unknown or toggling on both while TEST is low.
   logic       clk_first, clk_second, test_first, test_second;
+  logic       keep_first, keep_second, arm_first, arm_second;
   logic [5:0] trim;
   wire  [5:0] code_first, code_second;
   wire        rnd_first, rnd_second, wadj_first, wadj_second, sdo_first, sdo_second;
   wire        zc_first, zc_second;
 
   cfd_trim first (
-    .CLK (clk_first), .TEST (test_first), .KEEP (1'b0), .ZC (zc_first), .ARM (1'b0), .TRIM (trim),
+    .CLK (clk_first), .TEST (test_first), .KEEP (keep_first), .ZC (zc_first), .ARM (arm_first),
+    .TRIM (trim),
     .CODE (code_first), .RND (rnd_first), .WADJ (wadj_first), .SDO (sdo_first)
   );
 
   cfd_trim second (
-    .CLK (clk_second), .TEST (test_second), .KEEP (1'b0), .ZC (zc_second), .ARM (1'b0), .TRIM (trim),
+    .CLK (clk_second), .TEST (test_second), .KEEP (keep_second), .ZC (zc_second), .ARM (arm_second),
+    .TRIM (trim),
     .CODE (code_second), .RND (rnd_second), .WADJ (wadj_second), .SDO (sdo_second)
   );
 
@@ -36,7 +41,7 @@ module cfd_trim_reset_tb;
 
   // UNKNOWN AND FLOATING OUTPUTS
   // Outputs are checked every 0.5 ns, at times when no input moves, and 0.1 ns after every
-  // change, from the moment that TEST is low on that copy.
+  // change, from the moment that TEST and KEEP are both low on that copy.
   logic armed_first = 1'b0, armed_second = 1'b0;
   int   unknowns = 0, failures = 0;
 
@@ -72,6 +77,27 @@ module cfd_trim_reset_tb;
       #0.5;
     end
   end
+
+  // CODE WITH TEST LOW
+  task automatic check_code(input string name, input logic [5:0] code, input int expected,
+                            input string what);
+    if (code !== expected[5:0]) begin
+      failures++;
+      $display("%s: CODE %b %s, expected %0d, at %0.2f ns", name, code, what, expected, $realtime);
+    end
+  endtask
+
+  // ARM unknown, then toggling, then unknown again, while TEST is low
+  task automatic scramble_arm(input int copy, input int cycles);
+    if (copy == 0) arm_first = 1'bx; else arm_second = 1'bx;
+    #23;
+    repeat (cycles) begin
+      #7  if (copy == 0) arm_first = 1'b1; else arm_second = 1'b1;
+      #11 if (copy == 0) arm_first = 1'b0; else arm_second = 1'b0;
+    end
+    #5  if (copy == 0) arm_first = 1'bx; else arm_second = 1'bx;
+    #13 if (copy == 0) arm_first = 1'b0; else arm_second = 1'b0;
+  endtask
 
   // SERIAL READOUT
   // SDO is sampled on falling CLK edges as the tester does: a start bit, then six bits.
@@ -116,11 +142,18 @@ module cfd_trim_reset_tb;
 
   // FIRST COPY: TEST RISES BEFORE ANY CLOCK EDGE
   initial begin
+    keep_first = 1'bx;
+    arm_first  = 1'bx;
     #10 trim = 6'd45;
     clk_first  = 1'b0;
     test_first = 1'b0;
+    keep_first = 1'b0;
     #0.1 armed_first = 1'b1;
-    #200;
+    fork
+      scramble_arm(0, 5);
+      #60 keep_first = 1'b1;
+    join
+    #80 check_code("first", code_first, 45, "with KEEP high before any search");
     if (code_first !== 6'd45 || rnd_first !== 1'b0 || wadj_first !== 1'b1 || sdo_first !== 1'b0) begin
       failures++;
       $display("first: fused path wrong with no clock: CODE %b WADJ %b", code_first, wadj_first);
@@ -132,11 +165,7 @@ module cfd_trim_reset_tb;
       read_code(0, 21, 48);
     join
     test_first = 1'b0;
-    #20;
-    if (code_first !== 6'd45) begin
-      failures++;
-      $display("first: CODE %b after TEST fell", code_first);
-    end
+    #20 check_code("first", code_first, 21, "kept after the search");
 
     // TEST DROPPED IN THE MIDDLE OF A SEARCH, THEN A NEW ONE
     test_first = 1'b1;
@@ -153,21 +182,40 @@ module cfd_trim_reset_tb;
       read_code(0, 21, 48);
     join
     test_first = 1'b0;
+    #20 check_code("first", code_first, 21, "kept after the second search");
+    keep_first = 1'b0;
+    #20 check_code("first", code_first, 45, "after KEEP fell");
   end
 
   // SECOND COPY: CLOCKS WITH TEST LOW, THEN A SEARCH
+  // KEEP comes out of its unknown state 40 ns after TEST, while ARM is already moving.
   initial begin
+    keep_second = 1'bx;
+    arm_second  = 1'bx;
     #10 clk_second = 1'b0;
     test_second = 1'b0;
-    #0.1 armed_second = 1'b1;
-    run_clock(1, 5);
+    fork
+      run_clock(1, 5);
+      scramble_arm(1, 20);
+      #40 keep_second = 1'b0;
+    join
     #7 test_second = 1'b1;
     fork
       run_clock(1, 48);
       read_code(1, 43, 48);
     join
     #3 test_second = 1'b0;
-    run_clock(1, 3);
+    #20 keep_second = 1'b1;
+    fork
+      run_clock(1, 3);
+      scramble_arm(1, 12);
+    join
+    check_code("second", code_second, 45, "with KEEP raised after a search with KEEP low");
+  end
+
+  initial begin
+    wait (keep_second === 1'b0);
+    #0.1 armed_second = 1'b1;
   end
 
   initial begin

@@ -36,12 +36,26 @@ TEST_LOW = 0.3e-6
 NOISE_SHIFT = 30.37e-9
 NOISE_RAMP = 1e-9
 
+# SEARCH SCHEDULE
+SAMPLES = {5: 1, 4: 1, 3: 3, 2: 3, 1: 5, 0: 5}   # ZC samples a bit
+CLK_RISE = 5.5e-9              # mid-swing of the bench's first rising CLK edge
+RACE = 2e-9                    # closest approach of a stimulus edge to a rising CLK edge
+
+# CALIBRATION MODE
+KEEP_ON = 0.23e-6              # KEEP rise in the cases that keep a code
+ARM_WIDTH = 20e-9
+ARM_LEAD = 12.3e-9             # ARM rise before the CLK edge whose sample its pulse covers
+PULSE = 10e-3                  # pulse at INP with each ARM pulse, beyond any trial's balance
+ARM_TEST_HIGH = 7.0e-6         # long enough for a search restarted in bit 0
+RATE_TEST_HIGH = 10e-6
+RATE_SPACING = 20              # edges between ARM pulses, 2 us
+
 HALF_CODE_SIDE = 0.05          # LSB either side of a half code
 RESET_TEST = ["rtl/cfd_trim.sv", "bench/cfd_trim_reset_tb.sv"]
 SUBCIRCUITS = ["spice/cfd_logic.spice", "bench/cfd_tester.spice"]
 DECK = "bench/logic.sp"
-COLUMNS = ["clk", "test", "zc"] + [f"code{bit}" for bit in range(6)] + ["rnd", "wadj", "sdo"] + \
-          [f"fuse{bit}" for bit in range(6)]
+COLUMNS = ["clk", "test", "keep", "arm", "zc"] + [f"code{bit}" for bit in range(6)] + \
+          ["rnd", "wadj", "sdo"] + [f"fuse{bit}" for bit in range(6)]
 
 # d_cosim reports a missing library or a desynchronised co-simulation only as a message
 LOG_FAULTS = re.compile(r"error|warning|message:|failed|cannot|behind|abort|too small", re.I)
@@ -55,6 +69,9 @@ class Case:
     trim: int
     windows: list                         # TEST high from, to
     noise: np.ndarray = None              # one value a clock cycle, V
+    keep: list = field(default_factory=list)       # KEEP steps (time, level), low before the first
+    arms: list = field(default_factory=list)       # ARM pulses (rise, pulse at INP in V)
+    balances: list = field(default_factory=list)   # vos steps (time, vos after), with TEST low
     problems: list = field(default_factory=list)
     found: int = None
     capture: float = None                 # last bit on SDO
@@ -77,16 +94,125 @@ def offset_for(balance, lsb=LSB):
     return (MID_CODE - balance) * lsb
 
 
+# SEARCH SCHEDULE
+
+def rising_edge(index):
+    return CLK_RISE + index * PERIOD
+
+
+def edge_after(when):
+    """Index of the first rising CLK edge after a time."""
+    return math.floor((when - CLK_RISE) / PERIOD) + 1
+
+
+def schedule():
+    """The sample edges of each bit and the edge that decides bit 0, counted from the edge
+    that releases the search. A bit settles for one edge after its trial is set, takes its
+    samples, and is decided on the edge after its last sample."""
+    samples, decided = {}, -1
+    for bit in range(5, -1, -1):
+        samples[bit] = list(range(decided + 2, decided + 2 + SAMPLES[bit]))
+        decided += SAMPLES[bit] + 2
+    return samples, decided
+
+
+@dataclass
+class Search:
+    start: float                  # TEST window
+    end: float
+    code: int                     # nearest code of the balance in the window
+    flags: list = field(default_factory=list)  # (edge, code) setting the valid flag, None clearing it
+    capture: float = None         # falling edge that takes the last bit off SDO
+    read: float = None            # time at which CODE and the tester hold the code
+    restarted: bool = False       # the search that shifts out was restarted by ARM
+
+
+def vos_at(case, when):
+    vos = case.vos
+    for step, value in sorted(case.balances):
+        if step <= when:
+            vos = value
+    return vos
+
+
+def keep_level(case, when):
+    level = 0
+    for step, value in sorted(case.keep):
+        if step <= when:
+            level = value
+    return level
+
+
+def searches(case):
+    """What the search of each TEST window must do. ARM restarts the search two edges after
+    the edge that first sees its toggle, and the restarted search takes its first sample one
+    edge later than a search released by TEST. An ARM restart during a shift-out and two
+    shift-outs in one window are refused, because the tester takes only the first code that
+    starts on SDO."""
+    for when in [edge for window in case.windows for edge in window] + \
+            [step for step, _ in case.keep] + [rise for rise, _ in case.arms]:
+        if abs(when + 0.5e-9 - rising_edge(round((when - CLK_RISE) / PERIOD))) < RACE:
+            raise MeasureError(f"{case.name}: a stimulus edge at {when * 1e9:.1f} ns races a CLK edge")
+    for step, _ in case.balances:
+        if any(start - 50e-9 < step < end + 50e-9 for start, end in case.windows):
+            raise MeasureError(f"{case.name}: balance step at {step * 1e9:.0f} ns with TEST high")
+
+    samples, decide = schedule()
+    plans = []
+    for start, end in case.windows:
+        plan = Search(start, end, nearest_code(vos_at(case, start)))
+        release = edge_after(start) + 1
+        restarts = [edge_after(rise) + 2 for rise, _ in sorted(case.arms) if start < rise < end]
+        restarts = [edge for edge in restarts if rising_edge(edge) < end]
+        if rising_edge(release + samples[5][0]) < end:
+            plan.flags.append((rising_edge(release + samples[5][0]), None))
+        for index, begin in enumerate([release] + [edge + 1 for edge in restarts]):
+            if index:
+                plan.flags.append((rising_edge(restarts[index - 1]), None))
+            limit = rising_edge(restarts[index]) if index < len(restarts) else end
+            decided = rising_edge(begin + decide)
+            if decided >= limit:
+                continue
+            plan.flags.append((decided, plan.code))
+            capture = rising_edge(begin + decide + SHIFTED_BITS) + PERIOD / 2
+            if capture >= limit and index < len(restarts):
+                raise MeasureError(f"{case.name}: ARM restarts a search during its shift-out")
+            if capture < limit:
+                if plan.capture is not None:
+                    raise MeasureError(f"{case.name}: two shift-outs with TEST high from "
+                                       f"{start * 1e9:.0f} ns")
+                plan.capture, plan.restarted = capture, index > 0
+                plan.read = limit - (TEST_HIGH - READ_AFTER)
+        plans.append(plan)
+    return plans
+
+
+def kept_code(case, plans, when):
+    """The code that CODE must hold with TEST low, or None where it must follow TRIM. KEEP
+    low, the first sample of a search and an ARM restart clear the valid flag, and a search
+    that decides bit 0 with KEEP high sets it."""
+    kept, since = None, None
+    for edge, code in [flag for plan in plans for flag in plan.flags]:
+        if edge > when:
+            break
+        kept, since = (code, edge) if code is not None and keep_level(case, edge) else (None, None)
+    if kept is None or not keep_level(case, when):
+        return None
+    if any(since < step <= when and not value for step, value in case.keep):
+        return None
+    return kept
+
+
 # CASES
 
-def windows_for(drops=()):
+def windows_for(drops=(), high=TEST_HIGH):
     """TEST windows. Each drop (high, low) ends a search that long after TEST rose, and
     the next one starts after the low time."""
     windows, start = [], TEST_ON
-    for high, low in drops:
-        windows.append((start, start + high))
-        start += high + low
-    windows.append((start, start + TEST_HIGH))
+    for first, low in drops:
+        windows.append((start, start + first))
+        start += first + low
+    windows.append((start, start + high))
     return windows
 
 
@@ -109,6 +235,63 @@ def noiseless_cases():
                                  ("restart_shift", 11.55, [(3.33e-6, TEST_LOW)]),
                                  ("restart_twice", 52.45, [(1.2e-6, TEST_LOW), (0.31e-6, 30e-9)])):
         cases.append(Case(name, offset_for(balance), 58, windows_for(drops)))
+    return cases
+
+
+def flipping_pulse(vos, bit):
+    """The pulse at INP that turns the ZC samples of a bit to the wrong side on a quiet chip."""
+    code = nearest_code(vos)
+    trial = code >> (bit + 1) << (bit + 1) | 1 << bit
+    balance = vos + (2 * trial - 2 * MID_CODE - 1) * 0.5 * LSB
+    return -math.copysign(PULSE, balance)
+
+
+def calibration_cases():
+    """Cases of the kept code and of the ARM restart, each with TRIM away from its codes."""
+    keep_on = [(KEEP_ON, 1)]
+    cases = [
+        # held through TEST low, with ARM pulses that must not touch it, then let go
+        Case("keep_hold", offset_for(20.4), 45, windows_for(), keep=keep_on + [(5.33e-6, 0)],
+             arms=[(4.62e-6, PULSE), (4.92e-6, -PULSE)]),
+        # a completed search, one cut in bit 1, then another completed one
+        Case("keep_cut", offset_for(44.6), 9, windows_for([(TEST_HIGH, 1e-6), (2e-6, 1e-6)]),
+             keep=keep_on),
+        # a second search on another balance replaces the kept code
+        Case("keep_rebalance", offset_for(20.4), 9, windows_for([(TEST_HIGH, 1e-6)]),
+             keep=keep_on, balances=[(4.83e-6, offset_for(47.6))]),
+        # TEST pulses that end before the first sample and just after it
+        Case("keep_short_tests", offset_for(11.55), 40,
+             windows_for([(TEST_HIGH, 1e-6), (0.13e-6, 0.97e-6)], high=0.23e-6), keep=keep_on),
+        # KEEP low over the decision of bit 2, and over two bits of the shift-out
+        Case("keep_toggle_search", offset_for(37.4), 3, windows_for(),
+             keep=keep_on + [(1.93e-6, 0), (2.23e-6, 1)]),
+        Case("keep_toggle_shift", offset_for(52.45), 17, windows_for(),
+             keep=keep_on + [(3.63e-6, 0), (3.83e-6, 1)]),
+    ]
+
+    # one ARM pulse on the middle sample of each bit, the pulse at INP flipping that sample
+    samples, _ = schedule()
+    vos = offset_for(41.6)
+    release = edge_after(TEST_ON) + 1
+    for keep in (0, 1):
+        for bit in range(5, -1, -1):
+            edges = samples[bit]
+            rise = rising_edge(release + edges[len(edges) // 2]) - ARM_LEAD
+            cases.append(Case(f"arm_bit{bit}_keep_{'high' if keep else 'low'}", vos, 7,
+                              windows_for(high=ARM_TEST_HIGH), keep=keep_on if keep else [],
+                              arms=[(rise, flipping_pulse(vos, bit))]))
+
+    # ARM after the shift-out, with TEST falling before the restarted search decides
+    rise = rising_edge(edge_after(TEST_ON) + 45) - ARM_LEAD
+    cases.append(Case("arm_after_shift", offset_for(29.4), 60, windows_for(high=5e-6),
+                      keep=keep_on, arms=[(rise, PULSE)]))
+
+    # ARM every 2 us through a long window, after a completed search
+    windows = windows_for([(TEST_HIGH, 1e-6)], high=RATE_TEST_HIGH)
+    first = edge_after(windows[-1][0])
+    arms = [(rising_edge(first + 15 + RATE_SPACING * index) - ARM_LEAD, PULSE * (-1) ** index)
+            for index in range(5)]
+    cases.append(Case("arm_rate", offset_for(26.45), 50, windows, keep=keep_on, arms=arms))
     return cases
 
 
@@ -136,6 +319,42 @@ def noise_source(noise):
     return "Vnoise inp noisy pwl(" + "\n+ ".join(points) + ")"
 
 
+def input_source(case):
+    """The noise, or the balance steps and the pulses that come with ARM, in series with INP."""
+    if case.noise is not None:
+        if case.balances or case.arms:
+            raise MeasureError(f"{case.name}: noise with balance steps or ARM pulses")
+        return noise_source(case.noise)
+    if not (case.balances or case.arms):
+        return noise_source(None)
+    events = sorted([(when, "step", vos - case.vos) for when, vos in case.balances] +
+                    [(rise, "pulse", volts) for rise, volts in case.arms])
+    points, base, last = ["0 0"], 0.0, 0.0
+    for when, kind, value in events:
+        if when < last + 2e-9:
+            raise MeasureError(f"{case.name}: input events closer than 2 ns")
+        if kind == "step":
+            points.append(f"{when:.6e} {base:.6e} {when + 1e-9:.6e} {value:.6e}")
+            base, last = value, when + 1e-9
+        else:
+            end = when + ARM_WIDTH
+            points.append(f"{when:.6e} {base:.6e} {when + 1e-9:.6e} {base + value:.6e} "
+                          f"{end:.6e} {base + value:.6e} {end + 1e-9:.6e} {base:.6e}")
+            last = end + 1e-9
+    return "Vnoise inp noisy pwl(" + "\n+ ".join(points) + ")"
+
+
+def steps_source(name, node, steps):
+    """A logic source from steps (time, level) with 1 ns edges, low before the first."""
+    if not steps:
+        return f"{name} {node} 0 0"
+    points, level = ["0 0"], 0
+    for when, value in steps:
+        points.append(f"{when:.6e} {level * VDD:g} {when + 1e-9:.6e} {value * VDD:g}")
+        level = value
+    return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")"
+
+
 def mode_source(windows):
     points = ["0 0"]
     for start, end in windows:
@@ -143,8 +362,17 @@ def mode_source(windows):
     return "Vtest stest 0 pwl(" + "\n+ ".join(points) + ")"
 
 
+def arm_source(arms):
+    steps = []
+    for rise, _ in sorted(arms):
+        steps += [(rise, 1), (rise + ARM_WIDTH, 0)]
+    return steps_source("Varm", "sarm", steps)
+
+
 def stop_time(case):
-    return case.windows[-1][1] + 0.2e-6
+    last = max([case.windows[-1][1]] + [when for when, _ in case.keep] +
+               [rise + ARM_WIDTH for rise, _ in case.arms])
+    return last + 0.2e-6
 
 
 @functools.cache
@@ -159,7 +387,8 @@ def write_case(root, folder, case):
     for name, text in bench_files(root).items():
         (folder / name).write_text(text)
     lines = [f".param vos={case.vos:.9e} trim_code={case.trim} stop={stop_time(case):.6e}",
-             mode_source(case.windows), noise_source(case.noise)]
+             mode_source(case.windows), input_source(case), steps_source("Vkeep", "skeep", case.keep),
+             arm_source(case.arms)]
     (folder / "case.spice").write_text("\n".join(lines) + "\n")
 
 
@@ -222,21 +451,28 @@ def shifted_code(waves, start, end):
 
 
 def check_case(waves, case):
-    """Problems of one case: the found code on SDO, on the tester's pins and on CODE, and
-    the fused path while TEST is low."""
+    """Problems of one case: the code of each search on SDO, on the tester's pins and on CODE,
+    and CODE, RND, SDO and WADJ while TEST is low."""
     problems = []
-    expected = nearest_code(case.vos)
-    lows = [(0.0, case.windows[0][0])] + [(end, start) for (_, end), (start, _) in
-                                         zip(case.windows, case.windows[1:])]
-    lows.append((case.windows[-1][1], stop_time(case)))
-    for start, end in lows:
-        for when in (start + 0.4 * (end - start), end - 20e-9):
-            if word(waves, "code", when) != case.trim:
-                problems.append(f"CODE is not TRIM with TEST low at {when * 1e9:.0f} ns")
-            if level(waves, "rnd", when) != 0 or level(waves, "sdo", when) != 0:
-                problems.append(f"RND or SDO is not low with TEST low at {when * 1e9:.0f} ns")
-            if level(waves, "wadj", when) != 1:
-                problems.append(f"WADJ is not high with TEST low at {when * 1e9:.0f} ns")
+    plans = searches(case)
+
+    # TEST LOW
+    # CODE is read on both sides of every KEEP step
+    bounds = [0.0] + [edge for window in case.windows for edge in window] + [stop_time(case)]
+    for start, end in zip(bounds[0::2], bounds[1::2]):
+        cuts = [start] + sorted(step for step, _ in case.keep if start < step < end) + [end]
+        for first, last in zip(cuts, cuts[1:]):
+            for when in (first + 0.4 * (last - first), last - 20e-9):
+                kept = kept_code(case, plans, when)
+                if kept is None and word(waves, "code", when) != case.trim:
+                    problems.append(f"CODE is not TRIM with TEST low at {when * 1e9:.0f} ns")
+                if kept is not None and word(waves, "code", when) != kept:
+                    problems.append(f"CODE is not the kept code {kept} with TEST low at "
+                                    f"{when * 1e9:.0f} ns")
+                if level(waves, "rnd", when) != 0 or level(waves, "sdo", when) != 0:
+                    problems.append(f"RND or SDO is not low with TEST low at {when * 1e9:.0f} ns")
+                if level(waves, "wadj", when) != 1:
+                    problems.append(f"WADJ is not high with TEST low at {when * 1e9:.0f} ns")
 
     # The walk adjustment must stay off over every search and shift-out, so it is read at
     # each falling CLK edge, where the search and the tester sample
@@ -249,40 +485,43 @@ def check_case(waves, case):
         if lit:
             problems.append(f"WADJ is not low with TEST high at {lit[0] * 1e9:.0f} ns")
 
-    for start, end in case.windows[:-1]:
+    # SEARCHES
+    for index, plan in enumerate(plans):
         try:
-            aborted, _ = shifted_code(waves, start, end)
+            shifted, capture = shifted_code(waves, plan.start, plan.end)
         except MeasureError as error:
             problems.append(str(error))
-            aborted = None
-        if aborted is not None:
-            problems.append(f"search ended before TEST dropped at {end * 1e9:.0f} ns")
+            shifted, capture = None, None
+        if plan.capture is None:
+            if shifted is not None:
+                problems.append(f"search ended before TEST dropped at {plan.end * 1e9:.0f} ns")
+            continue
 
-    start, end = case.windows[-1]
-    read = start + READ_AFTER
-    try:
-        shifted, case.capture = shifted_code(waves, start, end)
-    except MeasureError as error:
-        problems.append(str(error))
-        shifted = None
-    if case.capture is not None and case.capture >= read:
-        problems.append(f"last bit shifted at {case.capture * 1e9:.0f} ns, after the tester's "
-                        f"code is read at {read * 1e9:.0f} ns")
-    readings = {"SDO": shifted}
-    readings["tester"] = word(waves, "fuse", read)
-    readings["CODE"] = word(waves, "code", read)
-    if level(waves, "rnd", read) != 0:
-        problems.append("RND is not low after the search")
-    for name, value in readings.items():
-        if value is None:
-            problems.append(f"no code on {name} at {read * 1e9:.0f} ns")
-    values = set(readings.values())
-    if len(values) == 1 and None not in values:
-        case.found = values.pop()
-    elif None not in values:
-        problems.append(f"readings disagree: {readings}")
-    if case.noise is None and case.found is not None and case.found != expected:
-        problems.append(f"found {case.found}, nearest is {expected}")
+        read = plan.read
+        if capture is not None and capture >= read:
+            problems.append(f"last bit shifted at {capture * 1e9:.0f} ns, after the tester's "
+                            f"code is read at {read * 1e9:.0f} ns")
+        if plan.restarted and capture is not None and abs(capture - plan.capture) > 2e-9:
+            problems.append(f"last bit shifted at {capture * 1e9:.0f} ns, not at "
+                            f"{plan.capture * 1e9:.0f} ns after the ARM restart")
+        readings = {"SDO": shifted}
+        readings["tester"] = word(waves, "fuse", read)
+        readings["CODE"] = word(waves, "code", read)
+        if level(waves, "rnd", read) != 0:
+            problems.append("RND is not low after the search")
+        for name, value in readings.items():
+            if value is None:
+                problems.append(f"no code on {name} at {read * 1e9:.0f} ns")
+        values = set(readings.values())
+        found = None
+        if len(values) == 1 and None not in values:
+            found = values.pop()
+        elif None not in values:
+            problems.append(f"readings disagree: {readings}")
+        if case.noise is None and found is not None and found != plan.code:
+            problems.append(f"found {found}, nearest is {plan.code}")
+        if index == len(plans) - 1:
+            case.found, case.capture = found, capture
     return problems
 
 
@@ -358,7 +597,8 @@ def run_cases(root, folder, cases):
     with open(folder / "cases.csv", "w") as table:
         table.write("case,vos_mv,nearest,found,problems\n")
         for case in cases:
-            table.write(f"{case.name},{case.vos * 1e3:.6f},{nearest_code(case.vos)},"
+            vos = vos_at(case, case.windows[-1][0])
+            table.write(f"{case.name},{vos * 1e3:.6f},{nearest_code(vos)},"
                         f"{'' if case.found is None else case.found},{len(case.problems)}\n")
     return failures
 
@@ -389,12 +629,13 @@ def main(argv=None):
     # ICARUS RESET TEST AND NOISELESS CASES
     if args.part == "cases":
         reset = reset_test(root, folder / "reset")
-        cases = noiseless_cases()
+        cases = noiseless_cases() + calibration_cases()
         failures = reset["reset_failures"] + run_cases(root, folder, cases)
         emit("failures", failures)
         emit("unknowns", reset["unknowns"])
         emit("cases", len(cases))
-        captures = [case.capture - case.windows[-1][0] for case in cases if case.capture is not None]
+        captures = [case.capture - case.windows[-1][0] for case in cases
+                    if case.capture is not None and not searches(case)[-1].restarted]
         emit("shift_end_us", max(captures) if captures else None, 1e6, "no search shifted a code")
         return 0
 

@@ -5,10 +5,12 @@ import numpy as np
 import pytest
 
 from cfdmeas import MeasureError
-from cfdmeas.logic import (LSB, PERIOD, RESET_TEST, VDD, Case, check_case, main, mode_source,
-                           nearest_code, noise_figures, noise_source, noiseless_cases, noisy_cases,
-                           offset_for, reset_figures, reset_test, residual, shifted_code, stop_time,
-                           windows_for)
+from cfdmeas.logic import (ARM_LEAD, ARM_WIDTH, LSB, PERIOD, PULSE, RESET_TEST, TEST_ON, VDD, Case,
+                           arm_source, calibration_cases, check_case, edge_after, flipping_pulse,
+                           input_source, kept_code, main, mode_source, nearest_code, noise_figures,
+                           noise_source, noiseless_cases, noisy_cases, offset_for, reset_figures,
+                           reset_test, residual, schedule, searches, shifted_code, steps_source,
+                           stop_time, windows_for)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -29,9 +31,10 @@ def rising_edge(cycle):
     return FIRST_RISE + cycle * PERIOD
 
 
-def waves_of(case, found, start_cycle, trim=None, shifted=None, tester=None, end=None):
+def waves_of(case, found, start_cycle, trim=None, shifted=None, tester=None, end=None, kept=None):
     """Bench outputs of a search that shifts its start bit after the rising edge of the
-    given cycle of the last window, holds found on CODE and takes TRIM while TEST is low."""
+    given cycle of the last window, holds found on CODE and takes TRIM while TEST is low,
+    or the kept code after the last window if one is given."""
     t = np.arange(0.0, stop_time(case) + STEP / 2, STEP)
     test = np.zeros_like(t)
     for start, finish in case.windows:
@@ -49,8 +52,9 @@ def waves_of(case, found, start_cycle, trim=None, shifted=None, tester=None, end
     waves = {"time": t, "clk": clock(t), "test": test, "zc": np.zeros_like(t), "sdo": sdo,
              "rnd": np.zeros_like(t), "wadj": VDD - test}
     tester = found if tester is None else tester
+    low = np.where(t > case.windows[-1][1], trim if kept is None else kept, trim)
     for bit in range(6):
-        waves[f"code{bit}"] = np.where(high, found >> bit & 1, trim >> bit & 1) * VDD
+        waves[f"code{bit}"] = np.where(high, found >> bit & 1, low >> bit & 1) * VDD
         waves[f"fuse{bit}"] = np.where(after & (t > capture), tester >> bit & 1,
                                        32 >> bit & 1) * VDD
     return waves
@@ -120,6 +124,153 @@ def test_noisy_chips_are_seeded_and_sized():
     assert max(balances) - min(balances) > 40
 
 
+# SEARCH PLANS
+
+def test_the_schedule_is_the_37_cycle_search():
+    samples, decided = schedule()
+    assert samples == {5: [1], 4: [4], 3: [7, 8, 9], 2: [12, 13, 14], 1: [17, 18, 19, 20, 21],
+                       0: [24, 25, 26, 27, 28]}
+    # released on the second edge after TEST rises, last bit on SDO on the 37th
+    assert decided == 29
+    assert 1 + decided + 6 + 1 == 37
+
+
+def test_plan_of_a_plain_search():
+    [plan] = searches(standard_case())
+    assert plan.code == 21
+    assert plan.capture == pytest.approx(rising_edge(40) + PERIOD / 2)
+    assert plan.read == pytest.approx(TEST_ON + 3.85e-6)
+    assert not plan.restarted
+    assert [code for _, code in plan.flags] == [None, 21]
+
+
+def test_arm_restart_moves_the_shift_out():
+    # caught on the edge of bit 5's sample, restarted two edges later, sampled two after that
+    rise = rising_edge(6) - ARM_LEAD
+    case = Case("armed", offset_for(20.6), 45, windows_for(high=7e-6), arms=[(rise, PULSE)])
+    [plan] = searches(case)
+    assert plan.restarted
+    assert plan.capture == pytest.approx(rising_edge(8 + 1 + 29 + 6) + PERIOD / 2)
+    assert plan.flags[1] == (pytest.approx(rising_edge(8)), None)
+
+
+def test_arm_with_test_low_is_ignored():
+    case = Case("quiet", offset_for(20.6), 45, windows_for(), arms=[(4.62e-6, PULSE)])
+    [plan] = searches(case)
+    assert not plan.restarted
+    assert plan.capture == pytest.approx(rising_edge(40) + PERIOD / 2)
+
+
+def test_arm_in_the_shift_out_is_refused():
+    case = Case("cut", offset_for(20.6), 45, windows_for(high=7e-6),
+                arms=[(rising_edge(37) - ARM_LEAD, PULSE)])
+    with pytest.raises(MeasureError, match="during its shift-out"):
+        searches(case)
+
+
+def test_a_stimulus_on_a_clock_edge_is_refused():
+    case = Case("race", offset_for(20.6), 45, windows_for(), keep=[(rising_edge(12) - 0.5e-9, 1)])
+    with pytest.raises(MeasureError, match="races a CLK edge"):
+        searches(case)
+
+
+def test_balance_step_with_test_high_is_refused():
+    case = Case("step", offset_for(20.6), 45, windows_for(), balances=[(2e-6, offset_for(30))])
+    with pytest.raises(MeasureError, match="with TEST high"):
+        searches(case)
+
+
+# KEPT CODE
+
+def kept_case(windows, keep, arms=()):
+    return Case("kept", offset_for(20.6), 45, windows, keep=keep, arms=list(arms))
+
+
+def test_kept_code_after_a_completed_search():
+    case = kept_case(windows_for(), [(0.23e-6, 1), (5.33e-6, 0)])
+    plans = searches(case)
+    assert kept_code(case, plans, 0.3e-6) is None
+    assert kept_code(case, plans, 4.5e-6) == 21
+    assert kept_code(case, plans, 5.4e-6) is None
+
+
+def test_kept_code_needs_keep_at_the_decision():
+    case = kept_case(windows_for(), [(3.63e-6, 1)])
+    assert kept_code(case, searches(case), 4.5e-6) is None
+    case = kept_case(windows_for(), [(0.23e-6, 1), (1.93e-6, 0), (2.23e-6, 1)])
+    assert kept_code(case, searches(case), 4.5e-6) == 21
+    case = kept_case(windows_for(), [(0.23e-6, 1), (3.63e-6, 0), (3.83e-6, 1)])
+    assert kept_code(case, searches(case), 4.5e-6) is None
+
+
+def test_a_cut_search_clears_the_kept_code():
+    case = kept_case(windows_for([(3.9e-6, 1e-6), (2e-6, 1e-6)]), [(0.23e-6, 1)])
+    plans = searches(case)
+    assert kept_code(case, plans, 5e-6) == 21
+    assert kept_code(case, plans, 8e-6) is None
+    assert kept_code(case, plans, 12.3e-6) == 21
+
+
+def test_a_test_pulse_before_the_first_sample_keeps_the_code():
+    case = kept_case(windows_for([(3.9e-6, 1e-6), (0.13e-6, 0.97e-6)], high=0.23e-6), [(0.23e-6, 1)])
+    plans = searches(case)
+    assert kept_code(case, plans, 6e-6) == 21
+    assert kept_code(case, plans, 6.8e-6) is None
+
+
+def test_arm_after_the_shift_out_clears_the_kept_code():
+    rise = rising_edge(49) - ARM_LEAD
+    case = kept_case(windows_for(high=5e-6), [(0.23e-6, 1)], [(rise, PULSE)])
+    [plan] = searches(case)
+    assert plan.read == pytest.approx(rising_edge(51) - 50e-9)
+    assert kept_code(case, [plan], 5.5e-6) is None
+
+
+# CALIBRATION CASES
+
+def test_calibration_cases_are_sound():
+    cases = calibration_cases()
+    names = [case.name for case in cases]
+    assert len(names) == len(set(names))
+    for case in cases:
+        plans = searches(case)
+        assert all(plan.code != case.trim for plan in plans), case.name
+        low = [0.0] + [edge for window in case.windows for edge in window] + [stop_time(case)]
+        assert all(end - start >= 100e-9 for start, end in zip(low[0::2], low[1::2])), case.name
+
+
+def test_each_bit_has_an_arm_case_over_one_of_its_samples():
+    samples, _ = schedule()
+    release = edge_after(TEST_ON) + 1
+    for keep in ("low", "high"):
+        for bit in range(6):
+            [case] = [case for case in calibration_cases() if case.name == f"arm_bit{bit}_keep_{keep}"]
+            [(rise, volts)] = case.arms
+            covered = [edge for edge in samples[bit] if rise < rising_edge(release + edge) < rise + ARM_WIDTH]
+            assert len(covered) == 1
+            if bit <= 3:
+                assert samples[bit][0] < covered[0] < samples[bit][-1]
+            assert volts == flipping_pulse(case.vos, bit)
+            [plan] = searches(case)
+            assert plan.restarted and plan.capture < plan.read
+            assert (plan.code if keep == "high" else None) == kept_code(case, [plan], stop_time(case) - 1e-7)
+
+
+def test_arm_rate_case_never_completes():
+    [case] = [case for case in calibration_cases() if case.name == "arm_rate"]
+    first, second = searches(case)
+    assert first.capture is not None
+    assert second.capture is None and all(code is None for _, code in second.flags)
+    assert kept_code(case, [first, second], stop_time(case) - 1e-7) is None
+
+
+def test_flipping_pulse_turns_the_sample():
+    # the MSB trial of a chip at 41.6 lies below its balance, so ZC is low and the pulse is positive
+    assert flipping_pulse(offset_for(41.6), 5) == PULSE
+    # the bit 4 trial, 48, lies above it
+    assert flipping_pulse(offset_for(41.6), 4) == -PULSE
+
+
 # SOURCES
 
 def pwl_points(line):
@@ -141,6 +292,45 @@ def test_noise_holds_over_each_rising_edge():
 
 def test_noiseless_source_is_zero():
     assert noise_source(None) == "Vnoise inp noisy 0"
+
+
+def test_quiet_sources_are_zero():
+    case = standard_case()
+    assert input_source(case) == "Vnoise inp noisy 0"
+    assert steps_source("Vkeep", "skeep", []) == "Vkeep skeep 0 0"
+    assert arm_source([]) == "Varm sarm 0 0"
+
+
+def test_input_source_carries_steps_and_pulses():
+    case = Case("shaped", offset_for(20.4), 9, windows_for([(3.9e-6, 1e-6)]),
+                balances=[(4.83e-6, offset_for(47.6))], arms=[(2e-6, -PULSE)])
+    times, values = pwl_points(input_source(case))
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(1.9e-6, times, values) == 0
+    assert np.interp(2.01e-6, times, values) == pytest.approx(-PULSE)
+    assert np.interp(2.03e-6, times, values) == 0
+    assert np.interp(6e-6, times, values) == pytest.approx(offset_for(47.6) - offset_for(20.4))
+
+
+def test_noise_with_pulses_is_refused():
+    case = Case("noisy", 0.0, 9, windows_for(), noise=np.zeros(50), arms=[(2e-6, PULSE)])
+    with pytest.raises(MeasureError):
+        input_source(case)
+
+
+def test_keep_and_arm_sources():
+    times, values = pwl_points(steps_source("Vkeep", "skeep", [(0.23e-6, 1), (5.33e-6, 0)]))
+    assert np.interp(0.2e-6, times, values) == 0
+    assert np.interp(1e-6, times, values) == VDD
+    assert np.interp(5.4e-6, times, values) == 0
+    times, values = pwl_points(arm_source([(2e-6, PULSE)]))
+    assert np.interp(2.01e-6, times, values) == VDD
+    assert np.interp(2.0215e-6, times, values) == 0
+
+
+def test_stop_time_covers_keep_steps():
+    case = Case("late", offset_for(20.4), 9, windows_for(), keep=[(0.23e-6, 1), (5.33e-6, 0)])
+    assert stop_time(case) == pytest.approx(5.53e-6)
 
 
 def test_mode_source_follows_the_windows():
@@ -258,6 +448,32 @@ def test_check_case_fails_undefined_code():
     assert problems and case.found is None
 
 
+def test_check_case_passes_a_kept_code():
+    case = kept_case(windows_for(), [(0.23e-6, 1)])
+    assert check_case(waves_of(case, 21, start_cycle=34, kept=21), case) == []
+
+
+def test_check_case_fails_trim_where_the_code_is_kept():
+    case = kept_case(windows_for(), [(0.23e-6, 1)])
+    problems = check_case(waves_of(case, 21, start_cycle=34), case)
+    assert any("not the kept code 21" in problem for problem in problems)
+
+
+def test_check_case_fails_a_kept_code_without_keep():
+    case = standard_case(20.6, trim=45)
+    problems = check_case(waves_of(case, 21, start_cycle=34, kept=21), case)
+    assert any("TRIM with TEST low" in problem for problem in problems)
+
+
+def test_check_case_fails_a_search_that_did_not_restart():
+    rise = rising_edge(6) - ARM_LEAD
+    case = Case("armed", offset_for(20.6), 45, windows_for(high=7e-6), arms=[(rise, PULSE)])
+    problems = check_case(waves_of(case, 21, start_cycle=34), case)
+    assert any("after the ARM restart" in problem for problem in problems)
+    case = Case("armed", offset_for(20.6), 45, windows_for(high=7e-6), arms=[(rise, PULSE)])
+    assert check_case(waves_of(case, 21, start_cycle=38), case) == []
+
+
 def test_garbled_waves_fail():
     case = standard_case()
     waves = waves_of(case, 21, start_cycle=34)
@@ -353,6 +569,18 @@ def test_reset_test_of_the_logic_is_clean(tmp_path):
 def test_reset_test_counts_a_register_without_reset(tmp_path):
     require_icarus()
     root = reset_tree(tmp_path / "tree", ("      code_reg  <= 6'b100000;\n", ""))
+    assert reset_test(root, tmp_path / "run")["unknowns"] > 0
+
+
+def test_reset_test_counts_a_valid_flag_without_reset(tmp_path):
+    require_icarus()
+    root = reset_tree(tmp_path / "tree", ("      kept_valid <= 1'b0;\n", ""))
+    assert reset_test(root, tmp_path / "run")["unknowns"] > 0
+
+
+def test_reset_test_counts_an_arm_toggle_without_reset(tmp_path):
+    require_icarus()
+    root = reset_tree(tmp_path / "tree", ("      arm_toggle <= 1'b0;", "      arm_toggle <= arm_toggle;"))
     assert reset_test(root, tmp_path / "run")["unknowns"] > 0
 
 
