@@ -10,6 +10,7 @@ The command benches `logic` and `noisy_search` (cfdmeas/logic.py, `--part cases`
 | half codes | 126 | 0.05 LSB below and above every half code from 0.5 to 62.5 |
 | beyond the range | 8 | −40, −3, −0.55, −0.45, 63.45, 63.55, 66 and 100 |
 | restarts | 4 | TEST dropped in bit 4, in the majority of bit 0, after the start bit, and twice with a 30 ns drop between two edges, then a new search |
+| calibration mode | 20 | the kept code with KEEP and the ARM restart (calibration logic note) |
 | noisy chips | 400 | uniform over 0 to 63, 50 µV rms at INP, seed 1 |
 
 TEST rises at 400 ns and falls 3.9 µs later, and the code is read 3.85 µs after TEST rose, which are the offsets from TEST of the channel benches' search, where TEST rises at 0.2 µs. The search takes 37 cycles (search noise note), so the last SDO bit comes 3.66 µs after TEST rises on a first search and at most 3.73 µs after it on the restarts, whose last rise falls at another phase of CLK (`signoff sim signoff/cfd.toml logic -j 1 --out build/sim-logic`, commit b1cd55d). The noise is one Gaussian value a clock cycle from numpy, written as PWL data in series with INP and held over each rising CLK edge, so every ZC sample sees an independent value of the full 50 µV rms.
