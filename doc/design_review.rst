@@ -246,7 +246,7 @@ R21 to R26 come from the review of the drawn core (same document, section Review
      - serious
      - a valid flag that KEEP low and a starting search clear and only a completed search sets; CODE takes the kept code only while KEEP and the flag are high
      - logic bench cases of the calibration mode; Icarus reset test with KEEP
-     - open, for the calibration mode
+     - closed: cfd_trim has KEEP, a kept register and its valid flag, cleared from the first search edge after the release and set only by the decision of bit 0; the logic bench's keep cases and the reset test with KEEP pass, and the keep bench holds 20 seeds at ss_cold and ff_hot with the kept code (calibration logic and calibration mode notes)
 
 Review of the trim span and the arming repairs
 ----------------------------------------------
@@ -286,7 +286,7 @@ R32 to R36 come from the review of the trim span and the arming repairs (same do
      - serious
      - ARM rising while TEST is high restarts the search and clears the valid flag
      - logic bench cases with an ARM pulse in each bit's sampling window; channel case with a pulse during the search
-     - open, for the calibration mode
+     - closed: every ARM edge toggles a flop that CLK samples, and a change restarts the search from its MSB trial; the twelve ARM cases of the logic bench and the keep_pulse row pass, and the planted faults arm_restart_removed and arm_restart_open are caught (calibration logic and calibration mode notes)
    * - R36
      - the stage after the first at four times today's area adds about 0.6 pF to the first stage's 1.08 pF node and takes its pole from 420 to about 270 MHz
      - serious

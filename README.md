@@ -28,11 +28,11 @@ The ladder, the divider and the first stage of the zero-crossing comparator are 
 | supply current at a steady baseline | 4.4 mA | 4.10 mA | | | extracted core | met |
 | bias start-up, ramp of 100 ns | 2 µs | 0.37 µs | 0.46 µs | 0.16 µs | schematic | met |
 | model against transistors, OUT edge over the nine steps | 80 ps | 36.4 ps | | | model and extracted core | met |
-| logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model | met |
+| logic bench failures, 222 noiseless cases | 0 | 0 | | | logic and comparator model | met |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic | met |
 | routing violations of cfd_trim | 0 | 0 | | | routed layout | met |
-| worst slack, slow corner (ss_100C_1v60), 5 % derate | ≥ 0 | 0.286 ns | | | routed layout | met |
-| worst slack, fast corner (ff_n40C_1v95), 5 % derate | ≥ 0 | 0.126 ns | | | routed layout | met |
+| worst slack, slow corner (ss_100C_1v60), 5 % derate | ≥ 0 | 0.258 ns | | | routed layout | met |
+| worst slack, fast corner (ff_n40C_1v95), 5 % derate | ≥ 0 | 0.100 ns | | | routed layout | met |
 | DRC and LVS of the three drawn cells | clean | clean | | | layout | met |
 
 The project's own rows, on 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and the sweep at the corner, and on the nominal chip where marked:

@@ -47,12 +47,12 @@ The transistor and logic figures come from the whole signoff run of every config
 | walk-adjustment step | −0.0125 mV ± 10 % | −0.0127 mV | | | extracted core |
 | arming threshold, nominal chip, in pulse terms | 1 to 4 mV | 2.41 mV | 2.40 mV | 2.39 mV | schematic |
 | model against transistors, OUT edge over the nine steps | 80 ps | 36.4 ps | | | model and extracted core |
-| logic bench failures, 202 noiseless cases | 0 | 0 | | | logic and comparator model |
+| logic bench failures, 222 noiseless cases | 0 | 0 | | | logic and comparator model |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic |
 | seeded chips within 0.094 mV, 50 µV rms comparator noise, 400 chips | ≥ 95 % | 96.5 % | | | logic and comparator model |
 | self-checking failures of the search on those 400 chips | 0 | 0 | | | logic and comparator model |
 | routing violations of cfd_trim | 0 | 0 | | | routed layout |
-| worst slack, slow and fast Liberty, 5 % derate | ≥ 0 | 0.286 ns (slow), 0.126 ns (fast) | | | routed layout |
+| worst slack, slow and fast Liberty, 5 % derate | ≥ 0 | 0.258 ns (slow), 0.100 ns (fast) | | | routed layout |
 
 On 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and the sweep at the corner, the worst seed gives:
 

@@ -28,7 +28,7 @@ A reading that is no logic level counts as a failure too. A failed or desynchron
 
 The reset test, bench/cfd_trim_reset_tb.sv, runs in Icarus with every register unknown. One copy of the logic gets TEST low before any clock edge and then a search, the other gets clocks with TEST low first. CODE, RND and SDO are checked every 0.5 ns and 0.1 ns after every change from the moment TEST is low, and each check that finds an unknown or floating output adds one to `unknowns`. Its searches, on stand-in comparators and with TEST dropped in the middle of one, add to `failures` when they shift out a wrong code.
 
-The planted fault tests/faults/trim_rounding_reset.patch resets RND to zero with the other search registers. In the faults check of signoff (`signoff run signoff/cfd.toml --only faults -j 2 --out build/signoff-faults`, commit b1cd55d), the logic bench on the patched copy gives 99 failures and 77.75 % of the noisy chips within 0.094 mV, and the row logic_bench fails. The failures are the 63 cases just above a half code, 32 of the 64 code cases, whose exact balance leaves ZC at mid-swing, two of the restarts, and both searches of the first copy in the reset test.
+The planted fault tests/faults/trim_rounding_reset.patch resets RND to zero with the other search registers. In the faults check of signoff (`signoff run signoff/cfd.toml --only faults -j 2 --out build/signoff-faults`, commit b1cd55d), the logic bench on the patched copy gave 99 failures and 77.75 % of the noisy chips within 0.094 mV, and the row logic_bench failed. The patch now zeroes RND in the restart branch too, and on the logic bench of 0814dd8 it gives 116 failures (calibration logic note). The failures are the 63 cases just above a half code, 32 of the 64 code cases, whose exact balance leaves ZC at mid-swing, two of the restarts, and both searches of the first copy in the reset test.
 
 ## ZC crossing a CLK event
 
