@@ -4,6 +4,7 @@ Whole channel: test-mode search, fused code, amplitude sweep
 * the DAC's switching kicks VBP, which then settles for about 0.4 us (bench CPU time note).
 .param first=0.6u spacing=100n
 Vnoise sbl nbl 0
+.include spice/cfd_shaper.spice
 .include spice/cfd_channel.spice
 .include bench/sweep.spice
 .control

@@ -7,6 +7,7 @@ Whole channel with noise on the baseline: one pulse per input pulse
 * each sample is a breakpoint of its own.
 .param first=0.6u spacing=100n vbl_noise=71u
 Vnoise sbl nbl trrandom(1 1n {0.37n+10u*search} {vbl_noise} 0)
+.include spice/cfd_shaper.spice
 .include spice/cfd_channel.spice
 .include bench/sweep.spice
 .control

@@ -2,13 +2,12 @@
 * bench/search.control and the sweep of bench/sweep.control on one circuit, so that the mismatch
 * draw is the same in both. The sweep runs at the corner's temperature and supply with nine
 * pulses spacing apart from first on, smallest after largest. The deck sets first and spacing,
-* puts its own source Vnoise between sbl and nbl, and includes the channel level.
+* puts its own source Vnoise between sbl and nbl, and includes the shaper and channel levels.
 .param tp=100u
 .csparam sweep_first={first}
 .csparam sweep_spacing={spacing}
 .csparam tsweep={first+9*spacing}
 .options num_threads=1
-.include spice/cfd_shaper.spice
 .include spice/cfd_zcc.spice
 .include spice/cfd_arm.spice
 .include spice/cfd_logic.spice

@@ -15,6 +15,7 @@ Trimmed chip: test-mode search, amplitude sweep and residual offset on one circu
 * BASELINE RAMP, between the baseline source and VBL: v(vbl) = 0.6 V - v(sbl, nbl)
 Vnoise sbl nbl pwl(0 0 {tramp} 0 {tramp+1n} {span/0.75} {tramp+0.2u} {span/0.75}
 + {tramp+0.2u+2*span/0.75/rate} {-span/0.75} {tramp+0.2u+4*span/0.75/rate} {span/0.75})
+.include spice/cfd_shaper.spice
 .include spice/cfd_channel.spice
 .include bench/sweep.spice
 

@@ -1,0 +1,98 @@
+* The jitter bench after its shaper level, which the deck includes first
+.include spice/cfd_zcc.spice
+.include spice/cfd_arm.spice
+
+* SUPPLY AND BIAS
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+xbias vbp vbn vbq vbg vdd 0 cfd_bias
+
+* 5 mV PULSE
+Vin sin 0 dc 0.6 ac 1 pwl(0 0.6 100n 0.6 105n 0.595 120n 0.6)
+Rin sin in 50
+Vbl sbl 0 0.6
+Vtune sbl tuned 0
+Rbl tuned vbl 50
+Vtest test 0 0
+
+* TRIM CODE
+Vc5 c5 0 0
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Vrnd rnd 0 0
+Vwadj wadj 0 0
+
+xshaper in vbl frac del test vdd 0 cfd_shaper
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd 0 cfd_zcc
+Cload zc 0 60f
+
+* The arming pair loads IN and VBL as in the channel, which moves the crossing and the slope
+xarm in vbl arm vbp vbq vdd 0 cfd_arm
+Carm arm 0 10f
+
+.control
+
+* CODE BISECTION
+op
+let high = v(vdd)
+set vhigh = "$&high"
+foreach bit 5 4 3 2 1 0
+  alter vc$bit dc = $vhigh
+  op
+  if v(xzcc.o6p) > v(xzcc.o6n)
+    alter vc$bit dc = 0
+  end
+end
+* FINE BALANCE, 0.5 LSB either way in 16 steps
+set low = -100e-6
+set high_shift = 100e-6
+repeat 16
+  let middle = ($low + $high_shift) / 2
+  set shift = "$&middle"
+  alter vtune dc = $shift
+  op
+  if v(xzcc.o6p) > v(xzcc.o6n)
+    set low = $shift
+  else
+    set high_shift = $shift
+  end
+end
+op
+let below = v(xzcc.o6p) - v(xzcc.o6n)
+let code = 0
+let weight = 32
+foreach bit 5 4 3 2 1 0
+  if v(c$bit) > $vhigh / 2
+    let code = code + weight
+  end
+  let weight = weight / 2
+end
+print code below
+
+* NOISE AT THE LAST RESISTOR-LOADED STAGE
+noise v(xzcc.o6p, xzcc.o6n) vin dec 20 10k 10G
+let sigma_out = onoise_total
+set sigma_text = "$&sigma_out"
+
+* SLOPE AT THE CROSSING
+* The stage is timed over +-5 mV: at ff_hot a +-20 mV secant spans 1 ns of a curving
+* waveform and reads the slope low.
+tran 10p 130n 95n 10p
+let shaped = v(frac) - v(del)
+let stage = v(xzcc.o6p) - v(xzcc.o6n)
+meas tran tin1 when shaped=-20u rise=1 from=101n
+meas tran tin2 when shaped=20u rise=1 from=101n
+meas tran tout1 when stage=-5m rise=1 from=102n
+meas tran tout2 when stage=5m rise=1 from=102n
+let sigma_out = $sigma_text
+let slope_in = 40u / (tin2 - tin1)
+let slope_out = 10m / (tout2 - tout1)
+let jitter_ps = sigma_out / slope_out * 1e12
+let sigma_uv = sigma_out * slope_in / slope_out * 1e6
+let slope_mv_ns = slope_in * 1e-6
+let sigma_out_uv = sigma_out * 1e6
+print jitter_ps sigma_uv slope_mv_ns sigma_out_uv
+.endc
