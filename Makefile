@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
 
-CELLS := cfd_ladder cfd_divider cfd_testsw cfd_zcc_pre cfd_gain cfd_d2s \
+CELLS := cfd_ladder cfd_lumped cfd_divider cfd_testsw cfd_zcc_pre cfd_gain cfd_d2s \
          cfd_delay cfd_arm_pre cfd_arm_gain cfd_arm_d2s cfd_latch cfd_trimdac cfd_bias
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
@@ -174,7 +174,7 @@ LAYOUTS   := $(patsubst layout/%.tcl,%,$(wildcard layout/cfd_*.tcl))
 
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 
-$(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
+$(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_lumped.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
 
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
