@@ -20,9 +20,9 @@ load cfd_lumped -silent
 source layout/shaper_procs.tcl
 
 # The resistor lies between two dummies of its own size, with the current along
-# x, and the eight plates of the capacitor sit in one row over the resistors
-# with a dummy plate tied to VSS at each end. Every top plate drops onto one
-# m3 bus that meets the OUT strap, so the plates hang on OUT in parallel.
+# x. The eight plates of the capacitor sit in one row, the first ones over the
+# resistors, with a dummy plate tied to VSS at each end. Every top plate drops
+# onto one m3 bus that meets the OUT strap.
 set half_w [expr {$res_w / 2.0}]
 set half_l [expr {$res_l / 2.0}]
 set bus_bottom [expr {0.5 - $half_w}]

@@ -56,7 +56,7 @@ The walk curves at tt are in doc/datasheet/lumped_walk.png and the shaped signal
 | lumped: every figure | `signoff run -j 2 signoff/cfd_lumped_channel.toml` (SIGNOFF PASS) | 833f849 |
 | areas | `signoff run` of signoff/cfd_ladder.toml, cfd_divider.toml and cfd_lumped.toml (each SIGNOFF PASS) | e230747 |
 
-Both channels simulate the shaper, the divider and the first stage from their extracted layouts and the other cells from their schematics. The lumped benches share the ladder's (bench/sweep.spice, bench/jitter.spice, bench/supply.spice) and differ only in the shaper level that the deck includes. spice/cfd_shaper_lumped.spice keeps the subcircuit name cfd_shaper for this reason. The ladder's channel, jitter and supply benches at tt gave byte-identical logs and data before and after the includes were moved.
+Both channels simulate the shaper, the divider and the first stage from their extracted layouts and the other cells from their schematics. The lumped benches share the ladder's (bench/sweep.spice, bench/jitter.spice, bench/supply.spice) and differ only in the shaper level that the deck includes. spice/cfd_shaper_lumped.spice keeps the subcircuit name cfd_shaper for this reason. The ladder's channel, jitter and supply benches at tt gave byte-identical logs and data before and after the includes were moved, and so did its noise bench at tt and its keep bench on the 20 seeds at tt (run on e7bdf40 and on 64d50f9).
 
 ## Against the source paper
 
