@@ -82,7 +82,7 @@ $(RECORDS)/fit-%.done: $(OSDI) $(NETLISTS) $(wildcard bench/model_*.spice) cfdme
 	@test -s $(RECORDS)/fit-$*/spec/model/$*/model_parameters.json
 	touch $@
 
-$(RECORDS)/noise-%.done: $(NETLISTS) bench/jitter.sp | layout
+$(RECORDS)/noise-%.done: $(NETLISTS) bench/jitter.sp bench/jitter.spice | layout
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/cfd.toml jitter --corner $* -j 2 --out $(RECORDS)/noise-$*
 	@test -s $(RECORDS)/noise-$*/spec/jitter/$*/run.log
