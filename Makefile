@@ -176,6 +176,12 @@ layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 
 $(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
 
+# The trim DAC's script writes its LEF abstract beside the GDS
+layout: $(BUILD)/layout/cfd_trimdac.lef
+
+$(BUILD)/layout/cfd_trimdac.lef: $(BUILD)/layout/cfd_trimdac.gds
+	@test -s $@
+
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	rm -f $@
