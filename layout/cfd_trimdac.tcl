@@ -129,10 +129,11 @@ proc switch_fet {kind x y w l pad_y} {
     gate_pad [expr {($gate_x0 + $gate_x1) / 2}] $pad_y
 }
 
-proc port_pin {name layer x0 y0 x1 y1 {use signal}} {
+proc port_pin {name layer x0 y0 x1 y1 {class input} {use signal}} {
     draw $layer $x0 $y0 $x1 $y1
     label $name center $layer
     port make
+    port class $class
     port use $use
 }
 
@@ -518,13 +519,13 @@ via2_at $x $y
 # PORTS
 foreach net {TRP TRN} {
     set x [trunk_x $net]
-    port_pin $net m3 [expr {$x - 0.25}] [expr {$sub_y0 - 1.0}] [expr {$x + 0.25}] [expr {$sub_y0 - 0.5}]
+    port_pin $net m3 [expr {$x - 0.25}] [expr {$sub_y0 - 1.0}] [expr {$x + 0.25}] [expr {$sub_y0 - 0.5}] inout
 }
 set vbp_top [expr {$sub_y1 + 1.0}]
 draw m2 [expr {$vbp_x - 0.16}] $vbp_via [expr {$vbp_x + 0.16}] $vbp_top
 port_pin VBP m2 [expr {$vbp_x - 0.16}] [expr {$vbp_top - 0.5}] [expr {$vbp_x + 0.16}] $vbp_top
-port_pin VDD m1 [expr {$ring_x0 + 2}] [expr {$ring_y1 - $ring_w}] [expr {$ring_x0 + 6}] $ring_y1 power
-port_pin VSS m1 [expr {$sub_x0 + 2}] $sub_y0 [expr {$sub_x0 + 6}] [expr {$sub_y0 + $ring_w}] ground
+port_pin VDD m1 [expr {$ring_x0 + 2}] [expr {$ring_y1 - $ring_w}] [expr {$ring_x0 + 6}] $ring_y1 inout power
+port_pin VSS m1 [expr {$sub_x0 + 2}] $sub_y0 [expr {$sub_x0 + 6}] [expr {$sub_y0 + $ring_w}] inout ground
 
 select top cell
 gds write $out_file
