@@ -26,12 +26,12 @@ set bus_nets {D5 D4 D3 D2 D1 D0 DR TRN DW}
 # PLAN
 set out_file build/layout/cfd_trimdac.gds
 set lef_file build/layout/cfd_trimdac.lef
-# Two fingers share a source strip of 0.86 um, which puts every finger on one pitch
-# across the 0.28 um breaks between cells. Each unit then has its own drain strip and
-# sees the same diffusion on both sides.
+# Two fingers share a source strip as wide as two drain ends and the break between
+# cells, which puts every finger on one pitch. Each unit then has its own drain strip
+# and sees the same diffusion on both sides.
 set drain_ext 0.29
-set source_ext 0.86
 set cell_gap 0.28
+set source_ext [expr {2 * $drain_ext + $cell_gap}]
 set track_h 0.32
 set track_pitch 0.48
 set ring_w 0.6
