@@ -32,7 +32,7 @@ The pairs were dealt to the groups so that each group's second moments along x a
 
 ## Figures
 
-The dac bench (bench/dac.sp) steps the DAC through the 64 codes into the lower load halves of cfd_zcc_pre (res_high_po W = 17.2 µm, L = 15.3 µm from TRP and from TRN to VSS) from the schematic of cfd_bias. dnl_lsb is the largest deviation of one step from the mean step, in LSB. The pair's own current is left out, so the taps sit near 10 mV rather than 0.2 V, which moves a unit only through its output conductance. The locked row holds 20 seeds at tt, and the configuration's own row holds the same 20 seeds at ss_cold and ff_hot.
+The dac bench (bench/dac.sp) steps the DAC through the 64 codes into the lower load halves of cfd_zcc_pre (res_high_po W = 17.2 µm, L = 15.3 µm from TRP and from TRN to VSS) from the schematic of cfd_bias. dnl_lsb is the largest deviation of one step from the mean step, in LSB. The pair's own current is left out, so the taps sit near 10 mV rather than 0.2 V, which moves a unit only through its output conductance. The locked row holds 20 seeds at tt, and the configuration's own row holds the same 20 seeds at every corner.
 
 | Figure | Schematic | Extracted layout |
 |---|---|---|
@@ -68,7 +68,7 @@ All on the layout of fd60533, whose GDS the commit of this note leaves unchanged
 - `signoff sim signoff/cfd_trimdac.toml dac --corner tt` and `--corner ss_cold,ff_hot`, each with `--schematic`, for the schematic's seeds.
 - `signoff sim signoff/cfd.toml step --corner tt,ss_cold,ff_hot`, `wadj --corner tt`, `interval --corner tt` and `trim --corner tt,ff_hot --samples 4 -j 2`, each run at one thread.
 
-The schematic's channel figures are those of the README. The step bench at tt with the DAC from its schematic, all else extracted, gives 0.12552 mV.
+The schematic's channel figures are those of the README. The step bench at tt with the DAC from its schematic and the other drawn cells extracted (a scratch copy of signoff/cfd.toml without the DAC's [[cell]] entry) gives 0.12552 mV.
 
 ## Extraction in the channel
 
