@@ -182,15 +182,15 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1 || (tail -20 $(BUILD)/layout/$*.log; exit 1)
 	@test -s $@ || (tail -20 $(BUILD)/layout/$*.log; exit 1)
 
-# The channel benches simulate the first stage from Magic's extraction with its parallel
+# The channel benches simulate both first stages from Magic's extraction with their parallel
 # fingers merged, which keeps every capacitor and runs several times faster.
-MERGED := $(BUILD)/extracted/cfd_zcc_pre.merged.spice
+MERGED := $(BUILD)/extracted/cfd_zcc_pre.merged.spice $(BUILD)/extracted/cfd_arm_pre.merged.spice
 
 layout: $(MERGED)
 
-$(MERGED): $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/xschem/cfd_zcc_pre.spice layout/merge_parallel.py
-	signoff extract signoff/cfd_zcc_pre.toml cfd_zcc_pre
-	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_zcc_pre.spice $@
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_parallel.py $(BUILD)/extracted/$*.spice $@
 
 # the committed pictures of the layouts, remade by hand after a layout change
 pictures: $(patsubst %,doc/layout/%.png,$(LAYOUTS))

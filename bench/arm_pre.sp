@@ -1,0 +1,67 @@
+Arming threshold and release in pulse terms, drawn cfd_arm_pre with its later stages
+* The arming bench (bench/arming.sp) with the first stage from its extraction: the source
+* falls below the 0.6 V baseline at 5 mV/us and returns at the same rate, the shaper loads
+* IN and VBL as in the channel, and vth is the step of the IN source below the baseline.
+.param rate=5e3 depth=6m
+.options num_threads=1
+.include spice/cfd_shaper.spice
+.include spice/cfd_arm.spice
+
+* CELLS NOT DRAWN
+* The shaper, the later arming stages and the bias are simulated from their schematic netlists.
+.subckt cfd_ladder IN OUT VSS
+.include build/xschem/cfd_ladder.spice
+.ends cfd_ladder
+
+.subckt cfd_divider IN FRAC VBL VSS
+.include build/xschem/cfd_divider.spice
+.ends cfd_divider
+
+.subckt cfd_testsw FRAC DEL VBL TEST VDD VSS
+.include build/xschem/cfd_testsw.spice
+.ends cfd_testsw
+
+.subckt cfd_arm_gain INP INN OUTP OUTN VBP VDD VSS
+.include build/xschem/cfd_arm_gain.spice
+.ends cfd_arm_gain
+
+.subckt cfd_arm_d2s INP INN OUT VBP VDD VSS
+.include build/xschem/cfd_arm_d2s.spice
+.ends cfd_arm_d2s
+
+.subckt cfd_bias VBP VBN VBQ VBG VDD VSS
+.include build/xschem/cfd_bias.spice
+.ends cfd_bias
+
+* SUPPLY AND BIAS
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 1
+xbias vbp vbn vbq vbg vdd 0 cfd_bias
+
+* INPUTS
+Vin sin 0 pwl(0 0.6 0.3u 0.6 {0.3u+depth/rate} {0.6-depth} {0.3u+2*depth/rate} 0.6)
+Rin sin in 50
+Vbl sbl 0 0.6
+Rbl sbl vbl 50
+Vtest test 0 0
+
+xshaper in vbl frac del test vdd 0 cfd_shaper
+xarm in vbl arm vbp vbq vdd 0 cfd_arm
+Cload arm 0 60f
+Bpin pin 0 v = (v(vbl) - v(in)) * 1000
+
+.tran 2n {0.3u+2*depth/rate} 0 2n
+.save v(sin) v(arm) v(pin)
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+let vth = 0.6 - v(sin)
+let armout = v(arm)
+wrdata ramp.dat vth armout
+.endc
+
+* pin difference at the rising edge
+.meas tran threshold_pin_mv find v(pin) when v(arm)='vdd/2' rise=1
+.end
