@@ -184,13 +184,23 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 # The channel benches simulate both first stages from Magic's extraction with their parallel
 # fingers merged, which keeps every capacitor and runs several times faster.
-MERGED := $(BUILD)/extracted/cfd_zcc_pre.merged.spice $(BUILD)/extracted/cfd_arm_pre.merged.spice
+MERGED := $(BUILD)/extracted/cfd_zcc_pre.merged.spice
+ARM_MERGED := $(BUILD)/extracted/cfd_arm_pre.merged.spice
 
-layout: $(MERGED)
+layout: $(MERGED) $(ARM_MERGED)
 
-$(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/merge_parallel.py
-	signoff extract signoff/$*.toml $*
-	python3 layout/merge_parallel.py $(BUILD)/extracted/$*.spice $@
+$(MERGED): $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/xschem/cfd_zcc_pre.spice layout/merge_parallel.py
+	signoff extract signoff/cfd_zcc_pre.toml cfd_zcc_pre
+	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_zcc_pre.spice $@
+
+# bench/sweep.control prints the arming pair's headroom from its devices XMA and XMB, so the
+# merged pair takes those names back, and the rule fails if either is not found
+$(ARM_MERGED): $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/xschem/cfd_arm_pre.spice layout/merge_parallel.py
+	signoff extract -D netlist= signoff/cfd_arm_pre.toml cfd_arm_pre
+	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_arm_pre.spice $@
+	sed -i -E 's/^XM[0-9]+ (dp IN tail tail|tail IN dp tail) /XMA \1 /; s/^XM[0-9]+ (dn VBL tail tail|tail VBL dn tail) /XMB \1 /' $@
+	grep -q '^XMA dp IN tail tail \|^XMA tail IN dp tail ' $@
+	grep -q '^XMB dn VBL tail tail \|^XMB tail VBL dn tail ' $@
 
 # the committed pictures of the layouts, remade by hand after a layout change
 pictures: $(patsubst %,doc/layout/%.png,$(LAYOUTS))
