@@ -18,9 +18,10 @@ set bias_res_l 124
 set out_file build/layout/cfd_arm_pre.gds
 set strap_h 1.0        ;# source and drain straps on metal2
 set pair_straps 3
-# Metal1 covers only the middle of each drain strip, where its strap lands,
-# which takes about a third off DP and DN against TAIL.
-set drain_metal 40     ;# percent of a drain strip under metal1
+# Metal1 covers only the middle of each drain strip, where its strap lands.
+# DP and DN against TAIL and their load on the cascodes' sources cost arming
+# lead at ff_hot, and 10 % takes most of the strips' side coupling off.
+set drain_metal 10     ;# percent of a drain strip under metal1
 set trunk_w 1.0
 set channel 4.0        ;# gate channel between the pair rows
 set ring_w 0.6
@@ -32,8 +33,9 @@ set load_gap 2.0
 set track_pitch 1.4
 set track_h 0.6
 set first_track 16.5
-# bottom to top; each net of the small devices, the loads and the cascodes meets its track
-set tracks {VSS VDD HYSB HD HYS VBP VBQ SB VC OUTN OUTP}
+# bottom to top; each net of the small devices, the loads and the cascodes meets its track.
+# OUTP and OUTN lie apart with VSS between them and VDD under OUTN, away from VC.
+set tracks {HYSB HD HYS VBP VBQ SB VC VDD OUTN VSS OUTP}
 
 # The kit's FET generator with guard 0 puts source and drain strip k at
 # 0.21 um + k (L + 0.29 um) from the cell's left edge, gate pad f at 0.49 um
@@ -584,11 +586,10 @@ foreach x $tail_lines {
 }
 
 # TRACKS
-# Each track runs only between its outermost columns, out to the left edge
-# where it is a port, and VSS on to both sides of the substrate ring. A track
-# of HYS or HYSB across the whole cell loaded the inverter enough that both
-# hysteresis switches stayed on together, which made ARM chatter as it rose.
-set port_nets {OUTP OUTN HYS VBP VBQ}
+# Each track runs only between its outermost columns, and VSS on to both
+# sides of the substrate ring. A track of HYS or HYSB across the whole cell
+# loaded the inverter enough that both hysteresis switches stayed on
+# together, which made ARM chatter as it rose.
 foreach net $tracks {
     set low 1e9
     set high -1e9
@@ -598,15 +599,13 @@ foreach net $tracks {
             set high [expr {max($high, $x + 0.3)}]
         }
     }
-    if {$net in $port_nets} {
-        set low [expr {-$edge}]
-    }
     if {$net eq "VSS"} {
         set low [expr {-$sub_x}]
         set high $sub_x
     }
     set y [track_y $net]
     draw m2 $low [expr {$y - $track_h / 2}] $high [expr {$y + $track_h / 2}]
+    set track_left($net) $low
 }
 foreach x [list [expr {-$sub_mid}] $sub_mid] {
     draw via1 [expr {$x - 0.15}] [expr {[track_y VSS] - 0.15}] [expr {$x + 0.15}] [expr {[track_y VSS] + 0.15}]
@@ -620,7 +619,8 @@ port_pin IN m2 [expr {-$edge}] $in_y0 [expr {-$edge + 1.0}] $in_y1
 port_pin VBL m2 [expr {$edge - 1.0}] $vbl_y0 $edge $vbl_y1
 foreach net {OUTP OUTN HYS VBP VBQ} {
     set y [track_y $net]
-    port_pin $net m2 [expr {-$edge}] [expr {$y - $track_h / 2}] [expr {-$edge + 1.0}] [expr {$y + $track_h / 2}]
+    set x $track_left($net)
+    port_pin $net m2 $x [expr {$y - $track_h / 2}] [expr {$x + 1.0}] [expr {$y + $track_h / 2}]
 }
 port_pin VDD m1 -2 [expr {$vdd_ring_top - $ring_w}] 2 $vdd_ring_top
 port_pin VSS m1 -2 $sub_bottom 2 [expr {$sub_bottom + $ring_w}]
