@@ -273,7 +273,7 @@ set sub_mid [expr {$sub_x - $ring_w / 2}]
 # source and drain landings beside it, placed left to right and moved on
 # where a landing would meet a column that comes down from above.
 set row_cursor [expr {-$tail_ring_x + 6.0}]
-set taken_x {-120.65 -116 -99.7 -63 -2.5 -1.4 1.4 2.5 63 99.7 116 120.65}
+set taken_x {-120.65 -116 -99.7 -63 -2.5 -1.4 1.4 2.5 63 99.7 116 120.65}  ;# cascode, load and RV columns
 
 proc place_small {name model w l nf source gate drain} {
     global row_cursor taken_x
