@@ -117,4 +117,9 @@ port_label VBL $strap_left($units) -$half_w $strap_right($units) $half_w m1
 port_label VSS $rail_left $rail_bottom $rail_right $rail_top m1
 
 gds write $output
+
+# ABSTRACT
+# Everything but the pins is hidden under obstructions, since the cell is
+# placed as a block and routed to at its port labels alone.
+lef write build/layout/cfd_divider.lef -hide
 quit -noprompt

@@ -119,4 +119,9 @@ port_label OUT $strap_left($sections) -$half_w $strap_right($sections) $half_w m
 port_label VSS $rail_left $rail_bottom $rail_right $rail_top m4
 
 gds write $output
+
+# ABSTRACT
+# Everything but the pins is hidden under obstructions, since the cell is
+# placed as a block and routed to at its port labels alone.
+lef write build/layout/cfd_ladder.lef -hide
 quit -noprompt

@@ -436,4 +436,9 @@ port_pin VSS m1 -2 $sub_bottom 2 [expr {$sub_bottom + $ring_w}]
 
 select top cell
 gds write $out_file
+
+# ABSTRACT
+# Everything but the pins is hidden under obstructions, since the cell is
+# placed as a block and routed to at its port labels alone.
+lef write build/layout/cfd_zcc_pre.lef -hide
 quit -noprompt
