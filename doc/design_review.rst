@@ -268,7 +268,7 @@ R32 to R36 come from the review of the trim span and the arming repairs (same do
      - serious
      - the step within ±1 % of its 27 °C, 1.8 V value at ss_cold and ff_hot; the step's coefficient times the correction as a term of the drift budget
      - step_corners row from the step bench, which reads the nominal chip's step at 27 °C and 1.8 V and at the corner in one deck
-     - open: +3.64 % at ss_cold and +1.21 % at ff_hot in the whole signoff run of 8203289; the supply term comes from the constant-gm loop's L = 0.5 µm units and goes with longer units, but the threshold-step reference keeps a temperature term that changes sign between ss and ff; step_corners pending after three recorded attempts (step drift note)
+     - open: +2.63 % at ss_cold and +1.22 % at ff_hot in the README's run; the supply term comes from the constant-gm loop's L = 0.5 µm units and goes with longer units, but the threshold-step reference keeps a temperature term that changes sign between ss and ff; step_corners pending after three recorded attempts (step drift note)
    * - R33
      - residual_mean holds the mean of 20 residuals within ±0.005 mV, whose sigma is 0.008 mV for an unbiased search, so it flips whenever a netlist change redraws the mismatch
      - serious
@@ -293,3 +293,62 @@ R32 to R36 come from the review of the trim span and the arming repairs (same do
      - the first stage's node capacitance budgeted with the next stage's gate; that stage grows only as far as the budget allows
      - jitter row at ff_hot; supply row; gains bench (gain1 to gain6, bw1_mhz) at each corner
      - closed: the stage after the first keeps W/L = 100/0.35 with its bodies on VDD, whose gate takes 84 fF of the first stage's node against 119 fF before, so the pole rose from 382 to 399 MHz at tt and the first stage's own capacitors to VSS could shrink when its pair grew (first-stage gain note); the drift was won by flat gains (stage gains note)
+
+Faults found while building
+---------------------------
+
+F1 to F7 are faults that the work on the arming edges, the calibration mode and the drawn cells found in its own runs. Each row gives the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - F1
+     - with Δ longer alone, a chip three sigma high at ss_cold lost its 5 mV pulse: ARM, which the latch's set takes with ARM_D, fell before ZCD rose
+     - serious
+     - an arming hold in cfd_latch, so the set and the reset follow ARM held for a hold time after its fall
+     - arm_edge_function and arm_edge_armd rows; planted fault arm_hold_short
+     - closed (arming edges note)
+   * - F2
+     - the valid flag of the kept code was cleared only from the second search edge, so a TEST pulse that ended between the two left the old code valid after a sample had been taken
+     - serious
+     - the flag cleared from the first edge after the synchroniser's release
+     - logic bench case keep_short_tests
+     - closed (calibration logic note)
+   * - F3
+     - an ARM restart returned to the reset state, whose MSB trial is sampled one period after it is set, against two for every other sample
+     - minor
+     - the restart enters the MSB trial at phase 0
+     - logic bench ARM cases
+     - closed (calibration logic note)
+   * - F4
+     - the planted fault trim_rounding_reset applied with fuzz to the restart branch alone once that branch repeated the reset values, so it changed nothing while ARM was low
+     - serious
+     - the patch made again on the current cfd_trim, zeroing RND in both branches
+     - faults check of signoff/cfd.toml (116 failures of the logic bench under the patch)
+     - closed (calibration logic note)
+   * - F5
+     - in the first drawing of cfd_arm_pre every track crossed the whole cell, the hysteresis switches overlapped, and ARM chattered with the release at the threshold
+     - serious
+     - each track cut to its own span
+     - release and arm_edge_release rows on the extracted stage
+     - closed (arming layout note)
+   * - F6
+     - the extracted cfd_arm_pre cut the lead at ff_hot on the high arming edge to 0.29 ns
+     - serious
+     - metal1 on 10 % of each pair drain strip, OUTP and OUTN apart with VSS between them
+     - arm_edge_lead row on the extracted stage
+     - closed: 0.43 ns (arming layout note)
+   * - F7
+     - a device that layout/merge_parallel.py merges from many fingers drew about 30 % less current than its separate units in a standalone check of the trim DAC's units
+     - serious
+     - none yet; the DAC's extraction is not merged, and the first stage's merged extraction has not been compared with its unmerged one
+     - none yet
+     - open, in signoff/pending (dac layout note)
+
