@@ -34,7 +34,7 @@ The references need up to 2 µs after the supply ramp to settle, so the tester m
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 5a2c16e with an empty HOME, in 20.5 minutes of wall time and 96.5 minutes of user CPU time on 8 cores. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the three drawn cells. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider and cfd_zcc_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 5a2c16e with an empty HOME, in 20.5 minutes of wall time and 96.5 minutes of user CPU time on 8 cores. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the three drawn cells. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). "Extracted core" means that cfd_ladder, cfd_divider, cfd_zcc_pre and cfd_arm_pre are simulated from their extracted layout and every other block from its schematic with estimated wire loads. The trim DAC is drawn too, but the channel benches simulate its schematic (README, Layout).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -138,8 +138,16 @@ The fit at ff_hot misses 80 ps, mostly at 500 mV, where the model's gain stages 
 | cfd_ladder | 297 × 41 µm |
 | cfd_divider | 59 × 41 µm |
 | cfd_zcc_pre | 103 × 123 µm |
+| cfd_arm_pre | 371 × 147 µm |
+| cfd_trimdac | 119 × 47 µm |
+| cfd_lumped | 292 × 41 µm |
 | cfd_trim (routed, sky130hd) | 64.3 × 64.3 µm, 155 standard cells |
+
+Every drawn cell comes with a LEF abstract.
 
 ![cfd_ladder](layout/cfd_ladder.png)
 ![cfd_divider](layout/cfd_divider.png)
 ![cfd_zcc_pre](layout/cfd_zcc_pre.png)
+![cfd_arm_pre](layout/cfd_arm_pre.png)
+![cfd_trimdac](layout/cfd_trimdac.png)
+![cfd_lumped](layout/cfd_lumped.png)
