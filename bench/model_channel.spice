@@ -29,7 +29,8 @@ Cout out 0 0.2p
 .control
 set wr_singlescale
 set wr_vecnames
-set numdgt=12
+* the model's steps near a breakpoint can be under 1e-18 s, which twelve digits print as one time
+set numdgt=15
 tran 10p $&tstop 0 10p
 let pin = v(in)
 let vbl = v(vbl)
