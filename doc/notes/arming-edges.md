@@ -14,7 +14,7 @@ The rows of the project's own hold at every corner, with edge = −1 and 1:
 - arm_edge_release: the release at least 0.5 mV below the baseline;
 - arm_edge_function: no pulse error over the sweep and the steady baseline;
 - arm_edge_lead: at least 0.3 ns of lead at 5 mV;
-- arm_edge_armd: ARM_D, and the held arming that the latch's set takes with it, still high when ZCD rises at 5 mV (armd_hold_ns, the time from ZCD's rise to the first of their falls);
+- arm_edge_armd: ARM_D, and the held arming that the latch's set takes with it, still high at least 1 ns after ZCD rises at 5 mV (armd_hold_ns, the time from ZCD's rise to the first of their falls). The margin is for the spread of Δ and of the hold over real chips, which the nominal chip at the edge does not carry;
 - arm_edge_walk: walk within ±300 ps.
 
 The spread of the 60 seeds (`make arming-edges SEEDS=60`, the run that bench/arm_edges.spice names):
@@ -48,7 +48,7 @@ ARMS is ARM with its falling edge delayed, and it takes ARM's place at the latch
 
 Exactly one OUT pulse comes per input pulse. The latch is reset-dominant and is cleared only when ARMS falls. An ARM that falls and rises again within the hold therefore keeps ARMS high, and OUT makes no second rising edge. The hold draws no static current. It adds twelve transistors, a 45 µm resistor and an 11 × 11 µm capacitor.
 
-The planted fault tests/faults/arm_hold_short.patch shortens RH to 0.5 µm. The arm_edge_function row then fails: at ss_cold on the high edge, the 5 mV pulse is missed.
+The planted fault tests/faults/arm_hold_short.patch shortens RH to 0.5 µm. With the arming stage from its schematic, the 5 mV pulse at ss_cold on the high edge is then missed. With the drawn stage it is still timed, by 0.26 ns of ARM_D after ZCD against 4.0 ns with the hold, so the fault is judged by the arm_edge_armd row's 1 ns.
 
 ## The final design
 
