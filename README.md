@@ -12,56 +12,62 @@ cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND WADJ SDO     cf
 
 ## Results
 
-All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit 5a2c16e with an empty HOME, in 20.5 minutes of wall time and 96.5 minutes of user CPU time on 8 cores. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider and cfd_zcc_pre. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
+All figures below come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit 8b80585 with an empty HOME, in 27.5 minutes of wall time and 142.0 minutes of user CPU time on 8 cores. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider, cfd_zcc_pre, cfd_arm_pre, cfd_trimdac, cfd_lumped and cfd_lumped_channel. Nothing here is signed off. doc/datasheet.md has the same figures with the curves.
 
 The ladder, the divider, the first stage of the zero-crossing comparator and the arming preamplifier are drawn and simulated from their extraction, with the two stages' parallel fingers merged (layout/merge_parallel.py). The trim DAC is drawn but simulated from its schematic in the channel benches (Layout below). Every other block is simulated from its schematic with estimated wire loads. signoff labels a row "on the schematic" while any block of the bench is a schematic, so the figures marked "extracted core" below carry that label in its output.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted core | met |
-| time walk, 9 steps after trim | ±300 ps | 49 ps | 103 ps | 60 ps | extracted core | met |
-| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 165 ps | 126 ps | 196 ps | extracted core | met |
+| time walk, 9 steps after trim | ±300 ps | 46 ps | 97 ps | 51 ps | extracted core | met |
+| rms jitter at 5 mV, σv/K from .noise (estimate) | 300 ps | 167 ps | 128 ps | 199 ps | extracted core | met |
 | input offset before trim, 30 seeds | σ 1 mV | σ 0.73 mV | | | extracted core | met |
 | first-stage offset alone, 30 seeds | σ 1 mV | σ 0.43 mV | | | extracted first stage | met |
 | residual offset after the search, 20 seeds | ±0.15 mV | −0.063 to +0.028 mV | | | extracted core | met |
-| arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 1.79 to 3.01 mV | | | schematic | met |
+| arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 1.76 to 2.84 mV | | | extracted core | met |
 | supply current at a steady baseline | 4.4 mA | 4.10 mA | | | extracted core | met |
 | bias start-up, ramp of 100 ns | 2 µs | 0.37 µs | 0.46 µs | 0.16 µs | schematic | met |
-| model against transistors, OUT edge over the nine steps | 80 ps | 36.4 ps | | | model and extracted core | met |
+| model against transistors, OUT edge over the nine steps | 80 ps | 33.5 ps | | | model and extracted core | met |
 | logic bench failures, 222 noiseless cases | 0 | 0 | | | logic and comparator model | met |
 | unknown outputs after reset, Icarus | 0 | 0 | | | logic | met |
 | routing violations of cfd_trim | 0 | 0 | | | routed layout | met |
 | worst slack, slow corner (ss_100C_1v60), 5 % derate | ≥ 0 | 0.258 ns | | | routed layout | met |
 | worst slack, fast corner (ff_n40C_1v95), 5 % derate | ≥ 0 | 0.100 ns | | | routed layout | met |
-| DRC and LVS of the three drawn cells | clean | clean | | | layout | met |
+| DRC, LVS and LEF of the six drawn cells | clean | clean | | | layout | met |
 
 The project's own rows, on 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and the sweep at the corner, and on the nominal chip where marked:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | pulse errors | 0 | 0 | 0 | 0 | met |
-| walk, worst seed | ±300 ps | 177 ps (seed 16) | 182 ps (seed 8) | 399 ps (seed 13); the other 19 at most 256 ps | pending |
-| arming lead at 5 mV, worst seed | ≥ 0.3 ns | 5.34 ns (seed 3) | 9.02 ns (seed 3) | 2.01 ns (seed 3) | met |
-| ZC low before the 5 mV crossing, worst seed | ≥ 0.5 ns | 3.45 ns (seed 17) | 3.47 ns (seed 7) | 2.56 ns (seed 6) | met |
+| walk, worst seed | ±300 ps | 175 ps (seed 16) | 184 ps (seed 8) | 399 ps (seed 13); the other 19 at most 257 ps | pending |
+| arming lead at 5 mV, worst seed | ≥ 0.3 ns | 5.07 ns (seed 20) | 8.61 ns (seed 20) | 1.82 ns (seed 20) | met |
+| ZC low before the 5 mV crossing, worst seed | ≥ 0.5 ns | 3.41 ns (seed 17) | 3.45 ns (seed 7) | 2.51 ns (seed 6) | met |
 | residual at the corner, walk adjustment included | ±0.15 mV | −0.063 to +0.028 mV | −0.102 to +0.024 mV | −0.089 to +0.100 mV | met |
-| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.052 to +0.045 mV, 4 of 20 outside | −0.051 to +0.050 mV, 3 of 20 outside | pending |
-| walk of the nominal chip (dispersion) | 60 ps | 49 ps | 103 ps | 60 ps | pending |
+| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV | | −0.053 to +0.045 mV, 4 of 20 outside | −0.051 to +0.050 mV, 3 of 20 outside | pending |
+| walk of the nominal chip (dispersion) | 60 ps | 46 ps | 97 ps | 51 ps | pending |
 | stage gains against their tt values, nominal chip | ±5 % | 0.0 % | −4.4 % | −4.1 % | met |
 | walk-adjustment step, nominal chip | −0.0125 mV ± 10 % | −0.0127 mV | | | met |
 | search bias, centre of the decision interval at code 32, nominal chip | ±0.005 mV | −0.0002 µV | | | met |
 | code step at the corner against 27 °C and 1.8 V, nominal chip | ±1 % | | +2.63 % | +1.22 % | pending |
-| arming threshold in pulse terms, every seed | 1 to 4 mV | 1.79 to 3.01 mV | 1.80 to 3.02 mV | 1.75 to 3.05 mV | met |
-| arming threshold sigma in pulse terms | 0.4 mV | 0.325 mV | 0.325 mV | 0.364 mV | met |
-| arming release below the baseline, worst seed | ≥ 0.5 mV | 1.21 mV (seed 13) | 1.17 mV (seed 13) | 1.18 mV (seed 13) | met |
+| arming threshold in pulse terms, every seed | 1 to 4 mV | 1.76 to 2.84 mV | 1.68 to 2.80 mV | 1.66 to 2.92 mV | met |
+| arming threshold sigma in pulse terms | 0.4 mV | 0.305 mV | 0.316 mV | 0.344 mV | met |
+| arming release below the baseline, worst seed | ≥ 0.5 mV | 1.17 mV (seed 18) | 1.11 mV (seed 18) | 1.10 mV (seed 18) | met |
 | start-up of the constant-gm references (tails, gain stages) | 2 µs | 0.53, 0.36 µs | 0.68, 0.51 µs | 0.43, 0.27 µs | met |
 | pulse errors with seeded noise on the baseline, nominal chip | 0 | 0 | 0 | 0 | met |
-| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 6.47 ns | | | met |
-| arming threshold at the three-sigma edges of 60 seeds, nominal chip | 1 to 4 mV | 1.45, 3.33 mV | 1.42, 3.32 mV | 1.27, 3.44 mV | met |
-| release at the low edge | ≥ 0.5 mV | 0.90 mV | 0.81 mV | 0.73 mV | met |
+| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 6.14 ns | | | met |
+| arming threshold at the three-sigma edges of 60 seeds, nominal chip | 1 to 4 mV | 1.43, 3.34 mV | 1.39, 3.33 mV | 1.26, 3.45 mV | met |
+| release at the low edge | ≥ 0.5 mV | 0.87 mV | 0.78 mV | 0.75 mV | met |
 | pulse errors at either edge | 0 | 0 | 0 | 0 | met |
-| arming lead at 5 mV at the high edge | ≥ 0.3 ns | 4.77 ns | 8.62 ns | 1.12 ns | met |
-| ARM_D still high after ZCD at 5 mV, high edge | ≥ 0 ns | 6.13 ns | 3.71 ns | 7.90 ns | met |
-| walk at either edge | ±300 ps | 51 ps | 105 ps | 60 ps | met |
+| arming lead at 5 mV at the high edge | ≥ 0.3 ns | 4.21 ns | 8.04 ns | 0.43 ns | met |
+| ARM_D still high after ZCD at 5 mV, high edge | ≥ 1 ns | 6.42 ns | 4.00 ns | 8.27 ns | met |
+| walk at either edge | ±300 ps | 48 ps | 97 ps | 52 ps | met |
+| calibration mode, 10 seeds: kept code against the code shifted out | 0 | | 0 | 0 | met |
+| calibration mode, 10 seeds: pulse errors | 0 | | 0 | 0 | met |
+| calibration mode, 10 seeds: walk, worst seed | ±300 ps | | 234 ps | 248 ps | met |
+| calibration mode, 10 seeds: arming lead at 5 mV, worst seed | ≥ 0.3 ns | | 9.20 ns | 1.97 ns | met |
+| calibration mode, 10 seeds: residual at the corner | ±0.15 mV | | −0.041 to +0.047 mV | −0.074 to +0.049 mV | met |
+| calibration mode, nominal chip: kept code after a 50 mV pulse on bit 5's sample, less the quiet code | 0 | 0 | 0 | 0 | met |
 | seeded chips within 0.094 mV after the search, 50 µV rms at the comparator model | ≥ 95 % | 96.5 % of 400 | | | met |
 | self-checking failures of the search on those 400 chips | 0 | 0 | | | met |
 
