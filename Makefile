@@ -215,17 +215,26 @@ doc/layout/%.png: $(BUILD)/layout/%.gds layout/plot.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/plot.py $< $@ $(LYP)
 
+# PYTHON PACKAGE
+# The project's package and its test dependencies, installed again when pyproject.toml changes
+PIP_STAMP := $(BUILD)/pip-install.stamp
+
+$(PIP_STAMP): pyproject.toml
+	@mkdir -p $(dir $@)
+	python3 -m pip install --no-cache-dir -q -e '.[test]'
+	touch $@
+
 # TESTS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration runs whole; the pending list is printed before the verdict counts
-test: all
+test: $(PIP_STAMP) all
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # channel at the typical corner, with the edge delay at each amplitude step
-walk: all
+walk: $(PIP_STAMP) all
 	signoff sim signoff/cfd.toml channel --corner tt
 	python3 -m cfdmeas.walkcurve build/signoff/cfd.sim.channel/spec/channel/tt/post.log
 
