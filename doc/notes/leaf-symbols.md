@@ -4,7 +4,7 @@ Every leaf schematic in xschem/ has a symbol beside it, so that a designer can p
 
 ## Hazard
 
-xschem 3.4.7 takes the .subckt pin order of the top cell from a symbol of the same name beside its schematic, when there is one, and not from the schematic. This was seen on a scratch copy of cfd_delay, netlisted with the Makefile's command:
+xschem 3.4.7 takes the .subckt pin order of the top cell from a symbol of the same name beside its schematic, when there is one, and not from the schematic. This was seen on copies of xschem/cfd_delay.sch and its symbol of commit 25355f7 in a scratch folder, netlisted with the Makefile's xschem command and `-l` for the log:
 
 | Symbol beside cfd_delay.sch | .subckt line | xschem exit code |
 |---|---|---|
