@@ -22,8 +22,9 @@ netlists: $(NETLISTS) $(EDGE_CHANNEL)
 $(EDGE_CHANNEL): spice/cfd_channel.spice cfdmeas/armedge.py
 	python3 -m cfdmeas.armedge channel $< $@
 
-# xschem needs its own folder under HOME, or parallel runs can exit with no netlist
-$(BUILD)/xschem/%.spice: xschem/%.sch
+# xschem needs its own folder under HOME, or parallel runs can exit with no netlist.
+# It takes a cell's .subckt pin order from the symbol beside the schematic.
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(dir $@) $<
 	@test -s $@
