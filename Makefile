@@ -76,7 +76,7 @@ model-walk: $(patsubst %,$(BUILD)/model/walk_%.csv,$(MODEL_CORNERS))
 
 model-jitter: $(patsubst %,$(BUILD)/model/jitter_%.csv,$(MODEL_CORNERS))
 
-$(RECORDS)/fit-%.done: $(OSDI) $(NETLISTS) $(wildcard bench/model_*.spice) cfdmeas/model.py | layout
+$(RECORDS)/fit-%.done: $(OSDI) $(NETLISTS) $(wildcard bench/model_*.spice) $(wildcard cfdmeas/model/*.py) | layout
 	@mkdir -p $(RECORDS)
 	-signoff sim signoff/cfd.toml model --corner $* -j 2 --out $(RECORDS)/fit-$*
 	@test -s $(RECORDS)/fit-$*/spec/model/$*/model_parameters.json

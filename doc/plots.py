@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from cfdmeas import MeasureError  # noqa: E402
 from cfdmeas.channel import STEPS, amplitude_mv  # noqa: E402
-from cfdmeas.model import read_csv  # noqa: E402
+from cfdmeas.model.records import read_csv  # noqa: E402
 from cfdmeas.walkcurve import curve  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
