@@ -175,6 +175,7 @@ LAYOUTS   := $(patsubst layout/%.tcl,%,$(wildcard layout/cfd_*.tcl))
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 
 $(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_lumped.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
+$(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/layout/cfd_trimdac.gds: layout/device_procs.tcl
 
 # The trim DAC's script writes its LEF abstract beside the GDS
 layout: $(BUILD)/layout/cfd_trimdac.lef

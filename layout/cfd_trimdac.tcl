@@ -40,15 +40,7 @@ set bus_pitch 1.0
 set slice_pitch 3.6
 
 # HELPERS
-proc on_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc draw {layer x0 y0 x1 y1} {
-    box [on_grid [expr {min($x0, $x1)}]] [on_grid [expr {min($y0, $y1)}]] \
-        [on_grid [expr {max($x0, $x1)}]] [on_grid [expr {max($y0, $y1)}]]
-    paint $layer
-}
+source layout/device_procs.tcl
 
 proc centred {layer x y w h} {
     draw $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
@@ -96,27 +88,6 @@ proc gate_pad {x y} {
     centred m1 $x $y 0.32 0.32
 }
 
-# one straight tap on li and, unless bare, metal1
-proc tap_strip {diffusion contact x0 y0 x1 y1 {bare 0}} {
-    set inset [expr {min(abs($x1 - $x0), abs($y1 - $y0)) / 4}]
-    draw $diffusion $x0 $y0 $x1 $y1
-    draw li $x0 $y0 $x1 $y1
-    draw $contact [expr {min($x0, $x1) + $inset}] [expr {min($y0, $y1) + $inset}] \
-        [expr {max($x0, $x1) - $inset}] [expr {max($y0, $y1) - $inset}]
-    if {!$bare} {
-        draw m1 $x0 $y0 $x1 $y1
-        draw mcon [expr {min($x0, $x1) + $inset}] [expr {min($y0, $y1) + $inset}] \
-            [expr {max($x0, $x1) - $inset}] [expr {max($y0, $y1) - $inset}]
-    }
-}
-
-proc tap_ring {diffusion contact x0 y0 x1 y1 width} {
-    tap_strip $diffusion $contact $x0 $y0 $x1 [expr {$y0 + $width}]
-    tap_strip $diffusion $contact $x0 [expr {$y1 - $width}] $x1 $y1
-    tap_strip $diffusion $contact $x0 $y0 [expr {$x0 + $width}] $y1
-    tap_strip $diffusion $contact [expr {$x1 - $width}] $y0 $x1 $y1
-}
-
 # single-finger switch, diffusion lower left at x y, gate pad above or below
 proc switch_fet {kind x y w l pad_y} {
     set gate_x0 [expr {$x + 0.29}]
@@ -127,14 +98,6 @@ proc switch_fet {kind x y w l pad_y} {
     strip ${kind}dc [expr {$x + 0.145}] $y [expr {$y + $w}]
     strip ${kind}dc [expr {$gate_x1 + 0.145}] $y [expr {$y + $w}]
     gate_pad [expr {($gate_x0 + $gate_x1) / 2}] $pad_y
-}
-
-proc port_pin {name layer x0 y0 x1 y1 {class input} {use signal}} {
-    draw $layer $x0 $y0 $x1 $y1
-    label $name center $layer
-    port make
-    port class $class
-    port use $use
 }
 
 cellname rename (UNNAMED) cfd_trimdac
@@ -457,7 +420,7 @@ foreach {name input drain on_high on_low} $slices {
         centred via1 $gate_x $gate_top 0.26 0.26
     }
     draw m2 [expr {$x + 0.205}] [expr {$gate_top - 0.16}] $edge_x [expr {$gate_top + 0.16}]
-    port_pin $input m2 [expr {$edge_x - 0.6}] [expr {$gate_top - 0.16}] $edge_x [expr {$gate_top + 0.16}]
+    port_pin $input m2 [expr {$edge_x - 0.6}] [expr {$gate_top - 0.16}] $edge_x [expr {$gate_top + 0.16}] input
 
     # taps below: substrate under the nfets, well under the pfet
     set tap_y0 [expr {$y - 1.2}]
@@ -523,7 +486,7 @@ foreach net {TRP TRN} {
 }
 set vbp_top [expr {$sub_y1 + 1.0}]
 draw m2 [expr {$vbp_x - 0.16}] $vbp_via [expr {$vbp_x + 0.16}] $vbp_top
-port_pin VBP m2 [expr {$vbp_x - 0.16}] [expr {$vbp_top - 0.5}] [expr {$vbp_x + 0.16}] $vbp_top
+port_pin VBP m2 [expr {$vbp_x - 0.16}] [expr {$vbp_top - 0.5}] [expr {$vbp_x + 0.16}] $vbp_top input
 port_pin VDD m1 [expr {$ring_x0 + 2}] [expr {$ring_y1 - $ring_w}] [expr {$ring_x0 + 6}] $ring_y1 inout power
 port_pin VSS m1 [expr {$sub_x0 + 2}] $sub_y0 [expr {$sub_x0 + 6}] [expr {$sub_y0 + $ring_w}] inout ground
 
