@@ -88,3 +88,17 @@ The extraction figures come from the layout of commit 907216e:
 - `make arming-edges JOBS=2` on 907216e, and on the next commit, which holds the regenerated bench/arm_edges.spice, `signoff sim signoff/cfd.toml arming arm_edge --corner tt,ss_cold,ff_hot --samples 0 -j 2`.
 
 The schematic columns come from the same commands with the configuration of b8898b8, which has no [[cell]] entry for cfd_arm_pre, except the +3σ leads and the 60-seed sigma, which come from the arming edges note and from the table in bench/arm_edges.spice before it was regenerated. The capacitor groups were removed in copies of the merged netlist outside the tree, on `signoff sim` of the arm_edge bench at ff_hot with edge=1. The trim, noise, keep, jitter, supply and model benches of the channel were not run with the extracted cell.
+
+## Shared drawing procs
+
+The drawing procs of cfd_arm_pre, cfd_zcc_pre and cfd_trimdac are in layout/device_procs.tcl, which each of the three scripts sources. It holds the grid, paint, contact, tap and pin helpers, the kit generator's strip and pad positions, the cross-quad input pair of both first stages (input_pair) and one row of their tail source (tail_row). The Makefile rebuilds the three cells when the file changes.
+
+The move changed no shape. The three cells were rebuilt with `make` on commit 736fac3 and compared with the build of 149da7c, the commit before the move.
+
+| Cell | GDS | LEF | Extraction | Devices and capacitors |
+|---|---|---|---|---|
+| cfd_zcc_pre | same | same | same, and the merged netlist too | 317 and 27 (11 and 27 merged) |
+| cfd_arm_pre | same | same | same, and the merged netlist too | 499 and 73 (23 and 73 merged) |
+| cfd_trimdac | same | same | same | 159 and 187 |
+
+For the GDS, strmcmp reports no difference and KLayout's XOR of every layer (through $PYTHON_EXE) leaves no polygon. The two files differ only in the dates of their library and structure records. The extractions are build/extracted/CELL.spice from `signoff extract` and, for the first stages, the merged netlists of the Makefile. Both sets are the same byte for byte, so every device and capacitor keeps its name, nodes and value. `signoff run signoff/CELL.toml -j 2` on 736fac3 ends SIGNOFF PASS for each cell, with DRC, LVS and LEF clean and every row of its own met.

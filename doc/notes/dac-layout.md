@@ -73,3 +73,7 @@ The schematic's channel figures are those of the README. The step bench at tt wi
 ## Extraction in the channel
 
 The figures above come from the channel simulating Magic's extraction as it is, one device for each unit. CI's channel benches keep the DAC from its schematic, because the extraction's CPU time on the 100 channel runs of CI does not fit within its 150 minutes, and signoff/pending lists that. Merging the fingers with layout/merge_parallel.py, as for the first stage, was tried and dropped. That script sums W into one device with nf fingers, and the step moved to +2.71 % at ss_cold and +1.26 % at ff_hot (0.12305 and 0.13022 mV at 27 °C and 1.8 V against 0.12199 and 0.13122 mV unmerged), while tt did not move. The step bench at tt takes about 4.0 minutes of CPU time on the extraction against 1.9 minutes with the DAC from its schematic, and dropping the 61 dummies from the netlist saves only a tenth of that.
+
+## Shared drawing procs
+
+The script's grid, paint, tap and pin procs are now in layout/device_procs.tcl, which cfd_zcc_pre and cfd_arm_pre share. The cell's GDS, LEF and extraction are the same as before the move (note Arming preamplifier layout, section Shared drawing procs).

@@ -102,3 +102,7 @@ The script is layout/cfd_zcc_pre.tcl with the new sizes. The pair keeps its two 
 | cfd_zcc_pre | 103 × 123 µm (12 626 µm²) |
 
 The extraction puts 53 fF of wiring between each input and the opposite output (39 fF before), which the Miller effect multiplies by the stage gain.
+
+## Shared drawing procs
+
+The script's drawing procs, the input pair and the tail rows are now drawn by layout/device_procs.tcl, which cfd_arm_pre and cfd_trimdac share. The cell's GDS, LEF and extraction are the same as before the move (note Arming preamplifier layout, section Shared drawing procs).

@@ -77,3 +77,17 @@ The figures come from one `make -j3 model-jitter` in a work tree that held the c
 - The arming comparator times ARM within about ±0.3 ns of the transistors on the fit pulses, and its release within about ±0.6 ns. Both are far from the OUT edge, which ZCD times.
 - At ff_hot the model's later gain stages recover from saturation later than the transistors' on the largest pulses, and the bench gives 128 ps there, most of it at 500 mV. The model row stands at tt.
 - The loads at FRAC and DEL are not told apart by pulses on IN, and the fit puts them into the ZCC pair capacitance, so c_frac and c_out come out near zero.
+
+## Code
+
+The bench is the package cfdmeas/model, one module for each part.
+
+| Module | Holds |
+|---|---|
+| runs.py | pulse train and stimuli, the ngspice runner, the model cards, the channel edges |
+| fit.py | filters, the shaper, comparator, delay and latch fits, the channel fit |
+| bench.py | the comparison of model and transistors and its figures |
+| records.py | the walk and jitter records against amplitude |
+| `__main__.py` | `python3 -m cfdmeas.model`, with `walk` and `jitter` |
+
+The package replaced one file of 1.2 k lines without a change to its arithmetic. `signoff sim signoff/cfd.toml model --corner tt -j 2` printed error_ps = 33.5317 ps on commit 149da7c, before the split, and the same on a1fa574, after it, with every one of the 119 printed figures, the model cards and model_parameters.json the same.
