@@ -77,7 +77,7 @@ model-walk: $(patsubst %,$(BUILD)/model/walk_%.csv,$(MODEL_CORNERS))
 
 model-jitter: $(patsubst %,$(BUILD)/model/jitter_%.csv,$(MODEL_CORNERS))
 
-$(RECORDS)/fit-%.done: $(OSDI) $(NETLISTS) $(wildcard bench/model_*.spice) cfdmeas/model.py | layout
+$(RECORDS)/fit-%.done: $(OSDI) $(NETLISTS) $(wildcard bench/model_*.spice) $(wildcard cfdmeas/model/*.py) | layout
 	@mkdir -p $(RECORDS)
 	-signoff sim signoff/cfd.toml model --corner $* -j 2 --out $(RECORDS)/fit-$*
 	@test -s $(RECORDS)/fit-$*/spec/model/$*/model_parameters.json
@@ -176,6 +176,7 @@ LAYOUTS   := $(patsubst layout/%.tcl,%,$(wildcard layout/cfd_*.tcl))
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 
 $(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_lumped.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
+$(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/layout/cfd_trimdac.gds: layout/device_procs.tcl
 
 # The trim DAC's script writes its LEF abstract beside the GDS
 layout: $(BUILD)/layout/cfd_trimdac.lef
