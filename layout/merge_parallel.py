@@ -5,7 +5,7 @@ from collections import OrderedDict
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
-SIZES = ("w", "ad", "as", "pd", "ps")
+SIZES = ("w", "l", "ad", "as", "pd", "ps")
 
 
 def number(text):
@@ -19,12 +19,21 @@ def device(line):
     fields = line.split()
     nodes, model = fields[1:5], fields[5]
     params = dict(field.split("=", 1) for field in fields[6:])
-    if set(params) - set(SIZES) - {"l"}:
-        raise ValueError(f"unexpected parameter in {line!r}")
+    if set(params) != set(SIZES):
+        raise ValueError(f"unexpected parameters in {line!r}")
+    sizes = {name: number(params[name]) for name in SIZES}
     drain, gate, source, body = nodes
+
     # Drain and source are interchangeable, so a finger drawn the other way round is the same device
-    key = (model, params["l"], gate, body, tuple(sorted((drain, source))))
-    return key, (drain, source), {name: number(params[name]) for name in SIZES}
+    key = (model, f"{sizes['w']:.6g}", f"{sizes['l']:.6g}", gate, body, tuple(sorted((drain, source))))
+
+    # Junctions stay with their nodes, whichever end Magic wrote first
+    junctions = {drain: [0.0, 0.0], source: [0.0, 0.0]}
+    junctions[drain][0] += sizes["ad"]
+    junctions[drain][1] += sizes["pd"]
+    junctions[source][0] += sizes["as"]
+    junctions[source][1] += sizes["ps"]
+    return key, (drain, source), junctions
 
 
 def merge(lines):
@@ -32,19 +41,32 @@ def merge(lines):
     others = []
     for line in lines:
         if re.match(r"X\S* ", line) and "sky130_fd_pr__" in line and "fet_" in line:
-            key, ends, sizes = device(line)
-            group = groups.setdefault(key, {"ends": ends, "count": 0, **{name: 0.0 for name in SIZES}})
+            key, ends, junctions = device(line)
+            group = groups.setdefault(key, {"ends": ends, "count": 0, "junctions": {}})
             group["count"] += 1
-            for name in SIZES:
-                group[name] += sizes[name]
+            for node, (area, perimeter) in junctions.items():
+                total = group["junctions"].setdefault(node, [0.0, 0.0])
+                total[0] += area
+                total[1] += perimeter
         else:
             others.append(line)
 
+    # Each device keeps one finger's w and l and counts its fingers with m. The kit scales the
+    # corner shift of the threshold with the instance's own w, so summed W with nf moved a
+    # DAC unit's current by about 1 % at ss and ff
     merged = []
-    for index, ((model, length, gate, body, _), group) in enumerate(groups.items()):
+    for index, ((model, width, length, gate, body, _), group) in enumerate(groups.items()):
         drain, source = group["ends"]
-        sizes = " ".join(f"{name}={group[name]:.6g}" for name in SIZES)
-        merged.append(f"XM{index} {drain} {gate} {source} {body} {model} l={length} nf={group['count']} {sizes}")
+        count = group["count"]
+        if drain == source:
+            area, perimeter = (value / 2 for value in group["junctions"][drain])
+            drain_sizes = source_sizes = (area, perimeter)
+        else:
+            drain_sizes, source_sizes = group["junctions"][drain], group["junctions"][source]
+        sizes = (f"ad={drain_sizes[0] / count:.6g} as={source_sizes[0] / count:.6g} "
+                 f"pd={drain_sizes[1] / count:.6g} ps={source_sizes[1] / count:.6g}")
+        merged.append(f"XM{index} {drain} {gate} {source} {body} {model} w={width} l={length} {sizes} mult={count} m={count}")
+
     head = [line for line in others if not line.startswith(".ends")]
     tail = [line for line in others if line.startswith(".ends")]
     if len(tail) != 1:

@@ -31,8 +31,37 @@ def test_fingers_either_way_round_become_one_device(tmp_path):
     devices = [line for line in lines if line.startswith("XM")]
     assert len(devices) == 2
     assert devices[0].split()[1:6] == ["TAIL", "INP", "OUTN", "TAIL", "sky130_fd_pr__pfet_01v8_lvt"]
-    assert "nf=2 w=30 ad=4 as=6 pd=20 ps=24" in devices[0]
-    assert "l=1 nf=1 w=15" in devices[1]
+    assert devices[0].endswith("mult=2 m=2")
+    assert "l=1 ad=2 as=3 pd=10 ps=12 mult=1 m=1" in devices[1]
+
+
+# The kit scales the corner shift of the threshold with the instance's w, so a merged device
+# must keep one finger's w and l and count its fingers with m, never sum W under nf
+def test_merged_device_keeps_one_finger_size(tmp_path):
+    device = next(line for line in merged(tmp_path) if line.startswith("XM0 "))
+    assert " w=15 l=0.5 " in device
+    assert "nf=" not in device
+
+
+def test_junctions_stay_with_their_nodes(tmp_path):
+    flipped = NETLIST.replace("X1 OUTN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt ad=2 pd=10 as=3 ps=12",
+                              "X1 OUTN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt ad=3 pd=12 as=2 ps=10")
+    device = next(line for line in merged(tmp_path, flipped) if line.startswith("XM0 "))
+    assert "ad=2 as=3 pd=10 ps=12 mult=2 m=2" in device
+
+
+def test_fingers_of_another_width_stay_apart(tmp_path):
+    wider = NETLIST.replace("as=3 ps=12 w=15 l=0.5\nX2", "as=3 ps=12 w=20 l=0.5\nX2")
+    devices = [line for line in merged(tmp_path, wider) if line.startswith("XM")]
+    assert len(devices) == 3
+    assert [device.split()[6] for device in devices] == ["w=15", "w=20", "w=15"]
+
+
+def test_shorted_dummies_split_their_junctions(tmp_path):
+    dummies = NETLIST + "X4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=5 ps=8 w=2 l=1\n"
+    dummies = dummies.replace(".ends pair\n", "") + ".ends pair\n"
+    device = next(line for line in merged(tmp_path, dummies) if " VDD VDD VDD VDD " in line)
+    assert "ad=3 as=3 pd=6 ps=6 mult=1 m=1" in device
 
 
 def test_capacitors_resistors_and_ports_stay(tmp_path):
