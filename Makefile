@@ -188,16 +188,21 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1 || (tail -20 $(BUILD)/layout/$*.log; exit 1)
 	@test -s $@ || (tail -20 $(BUILD)/layout/$*.log; exit 1)
 
-# The channel benches simulate both first stages from Magic's extraction with their parallel
-# fingers merged, which keeps every capacitor and runs several times faster.
+# The channel benches simulate both first stages and the trim DAC from Magic's extraction with
+# their parallel fingers merged, which keeps every capacitor and runs several times faster.
 MERGED := $(BUILD)/extracted/cfd_zcc_pre.merged.spice
 ARM_MERGED := $(BUILD)/extracted/cfd_arm_pre.merged.spice
+DAC_MERGED := $(BUILD)/extracted/cfd_trimdac.merged.spice
 
-layout: $(MERGED) $(ARM_MERGED)
+layout: $(MERGED) $(ARM_MERGED) $(DAC_MERGED)
 
 $(MERGED): $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/xschem/cfd_zcc_pre.spice layout/merge_parallel.py
 	signoff extract signoff/cfd_zcc_pre.toml cfd_zcc_pre
 	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_zcc_pre.spice $@
+
+$(DAC_MERGED): $(BUILD)/layout/cfd_trimdac.gds $(BUILD)/xschem/cfd_trimdac.spice layout/merge_parallel.py
+	signoff extract signoff/cfd_trimdac.toml cfd_trimdac
+	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_trimdac.spice $@
 
 # bench/sweep.control prints the arming pair's headroom from its devices XMA and XMB, so the
 # merged pair takes those names back, and the rule fails if either is not found
