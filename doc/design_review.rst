@@ -348,7 +348,7 @@ F1 to F7 are faults that the work on the arming edges, the calibration mode and 
    * - F7
      - a device that layout/merge_parallel.py merges from many fingers drew about 30 % less current than its separate units in a standalone check of the trim DAC's units
      - serious
-     - none yet; the DAC's extraction is not merged, and the first stage's merged extraction has not been compared with its unmerged one
-     - none yet
-     - open, in signoff/pending (dac layout note)
+     - the merged device keeps one finger's w and l and counts its fingers with m, since the kit scales the corner shift of the threshold with the instance's w and a summed W moved a unit's current by about 1 % at ss and ff. Each node keeps its own junctions. The 30 % came from a deck without signoff's ngbehavior=hsa, where a summed device is binned on its whole W (17 % less in bench/finger_check.sp at tt)
+     - bench/finger_check.sp through signoff sim at every corner; cases in tests/test_merge_parallel.py that fail on the old script; step and offset benches at tt, ss_cold and ff_hot on the nominal chip and pre_offset on 30 seeds at tt, merged against Magic's own netlists of cfd_zcc_pre, cfd_arm_pre and cfd_trimdac, at b18d35d
+     - closed: the merged and the unmerged netlists give the same step and offset to every printed digit, and the channel benches simulate the merged DAC extraction (merged fingers and DAC layout notes)
 

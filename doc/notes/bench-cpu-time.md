@@ -99,3 +99,15 @@ The walk of seed 13 at ff_hot is 397.9 ps against 397.8 ps, and seed 17 at ss_co
 The residual reading checks that its two edges lie on opposite ramps. At ff_hot that check failed on the whole channel. ZC's switching kicks FRAC − DEL by about 2 µV for a nanosecond, and at the edge itself the input's slope had the ramp's opposite sign. The direction is now the input's secant over 20 ns each side of the edge. A test case holds this kick, and it fails on the old check.
 
 The clean-clone run of 0de4447 (`.ci/run` with an empty HOME, run alone on 8 cores) took 17.8 minutes of wall time and 85.6 minutes of user CPU time, against 176.6 minutes for e9814d8, and ended as that run did: SIGNOFF OPEN for signoff/cfd.toml with every failing row in signoff/pending, SIGNOFF PASS for the three drawn cells, and every planted fault caught.
+
+## The trim DAC from its extraction
+
+The channel benches now simulate cfd_trimdac from its merged extraction in place of its schematic (DAC layout note). Each pair below ran side by side at one thread on commit b18d35d, the schematic's run from a scratch copy of signoff/cfd.toml without the DAC's [[cell]] entry, while other work loaded the machine. The figure is the user CPU time of the whole `signoff sim` command, so it includes the extraction and matching of the drawn cells once.
+
+| Bench | Runs in CI | DAC from its schematic | Merged DAC extraction |
+|---|---|---|---|
+| step, tt | 2 | 114.3 s | 114.0 s |
+| offset, tt, nominal chip | 30 | 18.1 s | 20.1 s |
+| trim, tt, four seeds (`--samples 4`) | 60 | 204.4 s, 51.1 s a seed | 205.4 s, 51.3 s a seed |
+
+CI runs the whole channel 106 times: 60 trim runs, 20 keep, 6 arm_edge, 3 each of channel, noise and keep_pulse, and the model bench, and the planted faults arm_hold_short, arm_restart_open and delay_cap_tenth rerun 6, 3 and 1 of them. At 0.25 s a run that is under half a minute. The offset bench's 2.0 s holds the DAC's matching, which a whole run pays once, so its 30 runs and the eleven other short runs with the DAC (step, interval, wadj, supply, gains and jitter) add at most about 1.4 minutes. Together that is under 2 minutes on the 142.0 minutes of the clean-clone run of 8b80585, within the 150 minutes, and below this measurement's spread of up to 20 %. Magic's netlist without the merge took the step bench at tt from 1.9 to about 4.0 minutes, which is why the channel kept the schematic until the merge was mended.

@@ -72,4 +72,67 @@ The schematic's channel figures are those of the README. The step bench at tt wi
 
 ## Extraction in the channel
 
-The figures above come from the channel simulating Magic's extraction as it is, one device for each unit. CI's channel benches keep the DAC from its schematic, because the extraction's CPU time on the 100 channel runs of CI does not fit within its 150 minutes, and signoff/pending lists that. Merging the fingers with layout/merge_parallel.py, as for the first stage, was tried and dropped. That script sums W into one device with nf fingers, and the step moved to +2.71 % at ss_cold and +1.26 % at ff_hot (0.12305 and 0.13022 mV at 27 °C and 1.8 V against 0.12199 and 0.13122 mV unmerged), while tt did not move. The step bench at tt takes about 4.0 minutes of CPU time on the extraction against 1.9 minutes with the DAC from its schematic, and dropping the 61 dummies from the netlist saves only a tenth of that.
+The channel benches simulate the DAC from its extraction with its parallel units merged by layout/merge_parallel.py (build/extracted/cfd_trimdac.merged.spice, `make layout`), as they do the two first stages. Each binary group becomes one instance, and so do the 61 dummies, which keeps one unit's w and l and counts the units with `mult` and `m`.
+
+### Merged units
+
+bench/finger_check.sp writes ten of the DAC's units (pfet_01v8, W = 1.585 µm, L = 4 µm) three ways: ten instances, one instance of W = 15.85 µm with nf = 10, and one of W = 1.585 µm with m = 10. One more unit, diode-connected on 0.5 µA, sets the gate, and the drains sit at 10 mV. It runs through `signoff sim`, and so with signoff's own .spiceinit and its `ngbehavior=hsa`, from a scratch copy of signoff/cfd_trimdac.toml that lists it as a bench (`signoff sim build/scratch/finger_check.toml finger_check --corner tt,ss_cold,ff_hot --samples 0 -j 2` at b18d35d). Each corner's process is read at −20, 27 and 85 °C at 1.8 V. The table gives the current of each merged device against the ten instances, which draw 0.502 µA a unit.
+
+| Process | Temperature | nf = 10, summed W | m = 10 |
+|---|---|---|---|
+| tt | −20, 27, 85 °C | −0.0003 % | below 1e-10 % |
+| ss | −20 °C | +1.224 % | below 1e-10 % |
+| ss | 27 °C | +1.118 % | below 1e-10 % |
+| ss | 85 °C | +1.020 % | below 1e-10 % |
+| ff | −20 °C | −1.250 % | below 1e-10 % |
+| ff | 27 °C | −1.142 % | below 1e-10 % |
+| ff | 85 °C | −1.041 % | below 1e-10 % |
+
+With `ngbehavior=hsa` the summed device is binned on W/nf, so it matches at tt, and without it it draws 16.7 % less at 27 °C (the tt run's own deck, run again by ngspice with SPICE_USERINIT_DIR at a copy of signoff's .spiceinit without that line). At ss and ff it misses by about 1 % even with hsa, because the kit adds the corner's threshold shift through a term that scales with the instance's own w (merged fingers note). That is what moved the step drift to +2.71 % at ss_cold and +1.26 % at ff_hot, in place of +2.64 % and +1.20 %, when the first merge summed W, and left tt where it was. With one unit's w and m the merged device equals its units at every corner and temperature.
+
+On the dac bench, nominal chip (`signoff sim signoff/cfd_trimdac.toml dac --corner tt,ss_cold,ff_hot --samples 0` at b18d35d, and the same from scratch copies whose [[cell]] entry points `extracted` at the merged netlist, or at one made by the script of 149da7c):
+
+| Netlist | DNL, tt | DNL, ss_cold | DNL, ff_hot | Step, tt | Step, ss_cold | Step, ff_hot |
+|---|---|---|---|---|---|---|
+| Magic's own | 0.0033 LSB | 0.0033 LSB | 0.0035 LSB | 686.49 µV | 654.55 µV | 728.89 µV |
+| merged with m | 0.0033 LSB | 0.0033 LSB | 0.0035 LSB | 686.49 µV | 654.55 µV | 728.89 µV |
+| merged with summed W | 0.0033 LSB | 0.0386 LSB | 0.0353 LSB | 686.49 µV | 660.67 µV | 723.78 µV |
+
+The summed merge moved each group by its own fraction, so the nominal chip's DNL grew tenfold at ss_cold and ff_hot. On the whole channel the mended merge gives the step and offset benches of the unmerged extraction to every printed digit (merged fingers note).
+
+### Figures with the merged extraction
+
+At commit b18d35d, on the nominal chip (`signoff sim signoff/cfd.toml step --corner tt,ss_cold,ff_hot --samples 0 -j 2`, and `wadj` and `interval` at tt):
+
+| Figure | DAC from its schematic (README) | Merged extraction |
+|---|---|---|
+| code step at tt | 0.1255 mV | 0.12571 mV |
+| step_corners, ss_cold | +2.63 % | +2.729 % |
+| step_corners, ff_hot | +1.22 % | +1.270 % |
+| wadj_step, tt | −0.0127 mV | −0.012696 mV |
+| search_bias, tt | −0.0002 µV | +0.0109 µV |
+
+The step moves by +0.15 % and step_corners by up to 0.1 point, against 0.2 % and 0.03 points for Magic's netlist with the first stages merged the old way (Figures above). The rest comes from the first stages, whose fingers now merge without the summed width as well (merged fingers note). step_corners stays pending as before.
+
+The trim bench on four seeds with the merged DAC (`signoff sim signoff/cfd.toml trim --corner tt --samples 4 -j 1` and `--corner ff_hot --samples 4 -j 2`) meets every row it feeds at both corners, and no seed gives a pulse error.
+
+| Seed | Code, tt | Residual, tt | Walk, tt | Code, ff_hot | Residual, ff_hot | Drift, ff_hot | Walk, ff_hot | Arming lead, ff_hot | Lobe, ff_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 31 | −0.008 mV | 50 ps | 31 | −0.033 mV | −0.017 mV | 29 ps | 3.35 ns | 3.42 ns |
+| 2 | 31 | +0.006 mV | 108 ps | 31 | +0.015 mV | 0.000 mV | 147 ps | 3.25 ns | 6.17 ns |
+| 3 | 36 | −0.071 mV | 139 ps | 35 | +0.009 mV | −0.019 mV | 132 ps | 2.35 ns | 6.14 ns |
+| 4 | 29 | +0.025 mV | 169 ps | 30 | −0.045 mV | +0.023 mV | 73 ps | 4.16 ns | 3.25 ns |
+
+Each code is found at 27 °C and 1.8 V on the corner's process. These are other chips than those of the table above, since the merged netlist draws a threshold for each group where Magic's draws one for each unit.
+
+### CPU time
+
+Each pair below ran side by side at one thread, the DAC from its schematic in a scratch copy of signoff/cfd.toml without the DAC's [[cell]] entry, at commit b18d35d. User CPU time of the whole `signoff sim` command (`/usr/bin/time`), so each figure includes the extraction and matching of the drawn cells once:
+
+| Run | DAC from its schematic | Merged extraction |
+|---|---|---|
+| step, tt | 114.3 s | 114.0 s |
+| offset, tt, nominal chip | 18.1 s | 20.1 s |
+| trim, tt, four seeds | 204.4 s | 205.4 s |
+
+Magic's own netlist took the step bench at tt to about 4.0 minutes, and the merged one costs nothing measurable. The bench CPU time note has what this adds to CI.
