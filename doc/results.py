@@ -4,7 +4,6 @@ import csv
 import fnmatch
 import json
 import re
-import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -20,6 +19,7 @@ BEGIN = re.compile(r"^<!-- results\.py: (\S+) -->$")
 END = "<!-- results.py: end -->"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 SAMPLE = re.compile(r"\bsample (\d+)\b")
+CORNER = re.compile(r"\w+")
 DRAWN = ["cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_zcc_pre", "cfd_arm_pre", "cfd_trimdac"]
 
 
@@ -125,12 +125,12 @@ def read_values(run, config):
                 value = float(record["value"])
             except (KeyError, ValueError):
                 raise ResultsError(f"{path}: unreadable record {record}") from None
-            where = record["where"].split()
-            if not where:
+            corner = CORNER.match(record["where"])
+            if not corner:
                 raise ResultsError(f"{path}: record with no corner {record}")
             sample = SAMPLE.search(record["where"])
             values.setdefault(record["row"], []).append({
-                "corner": where[0], "where": record["where"], "value": value,
+                "corner": corner[0], "where": record["where"], "value": value,
                 "sample": int(sample[1]) if sample else None, "netlist": record["netlist"]})
     return values
 
@@ -237,7 +237,9 @@ def cell(spec, entries):
     values = [entry["value"] for entry in entries]
     two_sided = spec.get("min") is not None and spec.get("max") is not None
     if spec.get("statistic") == "sigma":
-        return with_unit(f"σ {number(statistics.stdev(values) * scale, decimals)}", unit)
+        if len(values) != 1:
+            raise ResultsError(f"row {spec['name']} has {len(values)} sigmas at one corner")
+        return with_unit(f"σ {number(values[0] * scale, decimals)}", unit)
     if entries[0]["sample"] is None:
         return with_unit(", ".join(number(v * scale, decimals, two_sided) for v in values), unit)
     if two_sided:
@@ -253,11 +255,6 @@ def status(config, spec, entries, pending):
     key = f"{config}:spec:{spec['name']}"
     if any(fnmatch.fnmatchcase(key, pattern) or fnmatch.fnmatchcase(f"{config}:spec", pattern) for pattern in pending):
         state = "pending"
-    elif spec.get("statistic") == "sigma":
-        groups = {}
-        for entry in entries:
-            groups.setdefault(entry["corner"], []).append(entry["value"])
-        state = "met" if all(statistics.stdev(v) <= spec["max"] for v in groups.values()) else "missed"
     else:
         state = "met" if all(within(spec, entry["value"]) for entry in entries) else "missed"
     return f"stretch, {state}" if spec.get("stretch") else state

@@ -37,7 +37,7 @@ def test_spread_of_a_two_sided_row():
 
 def test_sigma_row():
     spec = {"name": "offset", "max": 1.0, "unit": "mV", "statistic": "sigma"}
-    assert results.cell(spec, entries([-1.0, 0.0, 1.0])) == "σ 1.00 mV"
+    assert results.cell(spec, entries([0.7275], seeded=False)) == "σ 0.73 mV"
 
 
 def test_points_of_a_nominal_row():
@@ -77,6 +77,13 @@ def test_row_table_from_values(tmp_path):
     lines = results.row_table(tmp_path, [("cfd", "seeds_walk", "walk, worst seed")], ["cfd:spec:seeds_walk"])
     assert lines[-1] == ("| walk, worst seed | ≤ 300 ps | 120 ps (seed 1) | 184 ps (seed 4) | 399 ps (seed 13)"
                          " | schematic | pending |")
+
+
+def test_sigma_record_as_signoff_writes_it(tmp_path):
+    write_values(tmp_path / "cfd" / "spec", [("offset", '"tt, sigma of 30 samples"', 0.7274772724205761, "mV",
+                                              "schematic")])
+    lines = results.row_table(tmp_path, [("cfd", "offset", "offset")], [])
+    assert lines[-1] == "| offset | σ ≤ 1 mV | σ 0.73 mV |  |  | schematic | met |"
 
 
 def test_row_without_a_value_fails(tmp_path):
