@@ -107,7 +107,9 @@ UNITS = {
 }
 DIGITS = {
     "residual": 3, "residual_corners": 3, "drift": 3, "keep_residual": 3, "wadj_step": 4,
-    "offset": 2, "offset_pre": 2, "step_corners": 2, "gain_flat": 1,
+    "offset": 2, "offset_pre": 2, "step_corners": 2, "gain_flat": 1, "model": 1,
+    "arming": 2, "arming_corners": 2, "arming_pre": 2, "arming_pre_corners": 2, "threshold_corners": 2,
+    "release": 2, "arming_pre_release": 2, "arm_edge_threshold": 2, "arm_edge_release": 2,
 }
 DISPLAY = {"search_bias": ("µV", 1e3, 4)}
 
@@ -217,6 +219,8 @@ def limit_text(spec):
         if low == -high:
             return with_unit(f"±{fit(high)}", unit)
         return with_unit(f"{fit(low)} to {fit(high)}", unit)
+    if high == 0 and not unit:
+        return "0"
     if high is not None:
         return with_unit(f"≤ {fit(high)}", unit)
     if low is not None:
@@ -236,15 +240,16 @@ def cell(spec, entries):
     unit, scale, decimals = display(spec)
     values = [entry["value"] for entry in entries]
     two_sided = spec.get("min") is not None and spec.get("max") is not None
+    signed = two_sided and spec["min"] < 0 < spec["max"]
     if spec.get("statistic") == "sigma":
         if len(values) != 1:
             raise ResultsError(f"row {spec['name']} has {len(values)} sigmas at one corner")
         return with_unit(f"σ {number(values[0] * scale, decimals)}", unit)
     if entries[0]["sample"] is None:
-        return with_unit(", ".join(number(v * scale, decimals, two_sided) for v in values), unit)
+        return with_unit(", ".join(number(v * scale, decimals, signed) for v in values), unit)
     if two_sided:
         low, high = min(values), max(values)
-        return with_unit(f"{number(low * scale, decimals, True)} to {number(high * scale, decimals, True)}", unit)
+        return with_unit(f"{number(low * scale, decimals, signed)} to {number(high * scale, decimals, signed)}", unit)
     worst = max(entries, key=lambda entry: entry["value"]) if spec.get("min") is None else \
         min(entries, key=lambda entry: entry["value"])
     text = with_unit(number(worst["value"] * scale, decimals), unit)
@@ -261,8 +266,7 @@ def status(config, spec, entries, pending):
 
 
 def source(entries):
-    kinds = sorted({entry["netlist"] for entry in entries})
-    return ", ".join("extracted" if kind == "layout" else kind for kind in kinds)
+    return ", ".join(sorted({entry["netlist"] for entry in entries}))
 
 
 # TABLES

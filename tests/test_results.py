@@ -55,6 +55,12 @@ def test_limit_texts():
     assert results.limit_text({"name": "residual", "min": -0.15, "max": 0.15, "unit": "mV"}) == "±0.15 mV"
     assert results.limit_text({"name": "arming", "min": 1.0, "max": 4.0, "unit": "mV"}) == "1 to 4 mV"
     assert results.limit_text({"name": "offset", "max": 1.0, "unit": "mV", "statistic": "sigma"}) == "σ ≤ 1 mV"
+    assert results.limit_text({"name": "function", "max": 0}) == "0"
+
+
+def test_signs_only_where_the_limits_take_both():
+    spec = {"name": "arming_corners", "min": 1.0, "max": 4.0, "unit": "mV"}
+    assert results.cell(spec, entries([1.759, 2.84])) == "1.76 to 2.84 mV"
 
 
 # STATUS
