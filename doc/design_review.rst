@@ -104,7 +104,7 @@ Review of the first cut
      - serious
      - walk judged on 20 seeds at every corner with the code found at 27 °C; Δ sized for the latest-arming seed
      - seeds_walk and seeds_arm_lead rows
-     - open: with flat gain stages and the walk adjustment 59 of 60 seed runs meet ±300 ps and every seed leads by at least 0.3 ns; seed 13 at ff_hot walks 399 ps (seeds_walk, pending, seeds note; R21)
+     - open: with flat gain stages and the walk adjustment 59 of 60 seed runs meet ±300 ps and every seed leads by at least 0.3 ns; in the README's run seed 6 at ff_hot walks 338 ps (seeds_walk, pending, seeds note; R21)
    * - R14
      - the DAC step came from the flat VBP current while the pair's gm falls as 1/T, so the correction grew by about 19 % at 85 °C, and every bench searched at its own temperature
      - serious
@@ -186,7 +186,7 @@ R21 to R26 come from the review of the drawn core (same document, section Review
      - critical
      - walk adjustment centring the rounding interval in normal operation; stage gains flat over the corners; drift budgeted term by term; calibration mode at the operating temperature
      - seeds rows at every corner; dispersion, drift and wadj_step rows; gain_flat row from the gains bench; walk window table of the final design (`make walk-window`)
-     - open: flat gains and the walk adjustment brought 59 of 60 seed runs within ±300 ps in the README's run, and seed 13 at ff_hot walks 399 ps with +0.046 mV of drift (seeds note, attempt 6); seeds_walk, dispersion and drift stay pending after three attempts (seeds, walk dispersion, stage gains, walk window and drift budget notes)
+     - open: flat gains and the walk adjustment brought 59 of 60 seed runs within ±300 ps in the README's run, and seed 6 at ff_hot walks 338 ps with −0.035 mV of drift (seeds note, attempt 6); seeds_walk, dispersion and drift stay pending after three attempts (seeds, walk dispersion, stage gains, walk window and drift budget notes)
    * - R22
      - the shaper's slope at 5 mV stays between 0.20 and 0.29 mV/ns over every network variant retuned to one crossing, so no change of the network wins back the residual
      - serious
@@ -268,19 +268,19 @@ R32 to R36 come from the review of the trim span and the arming repairs (same do
      - serious
      - the step within ±1 % of its 27 °C, 1.8 V value at ss_cold and ff_hot; the step's coefficient times the correction as a term of the drift budget
      - step_corners row from the step bench, which reads the nominal chip's step at 27 °C and 1.8 V and at the corner in one deck
-     - open: +2.63 % at ss_cold and +1.22 % at ff_hot in the README's run; the supply term comes from the constant-gm loop's L = 0.5 µm units and goes with longer units, but the threshold-step reference keeps a temperature term that changes sign between ss and ff; step_corners pending after three recorded attempts (step drift note)
+     - open: +2.73 % at ss_cold and +1.27 % at ff_hot in the README's run; the supply term comes from the constant-gm loop's L = 0.5 µm units and goes with longer units, but the threshold-step reference keeps a temperature term that changes sign between ss and ff; step_corners pending after three recorded attempts (step drift note)
    * - R33
      - residual_mean holds the mean of 20 residuals within ±0.005 mV, whose sigma is 0.008 mV for an unbiased search, so it flips whenever a netlist change redraws the mismatch
      - serious
      - the search's bias judged on the nominal chip from the centre of its decision interval, read on static balances both ways; residual_mean removed
      - search_bias row from the interval bench (search bias note); wadj_step row from the wadj bench; residual rows read in normal operation with the adjustment
-     - closed: search bias −0.0002 µV; the walk adjustment is −0.0127 mV at tt against the −0.0125 mV that the walk window note chooses (walk adjustment note)
+     - closed: search bias +0.0109 µV in the README's run; the walk adjustment is −0.0127 mV at tt against the −0.0125 mV that the walk window note chooses (walk adjustment note)
    * - R34
      - a chip at ff_hot whose arming threshold is high but inside 1 to 4 mV arms a 5 mV pulse late (lead −0.84 ns and walk 850 ps at 3.61 mV), and at ss_cold a chip at 3.84 mV misses it because ARM_D falls as ZCD rises
      - serious
      - lead and release held with the threshold at the centre ± 3σ of the 60-seed spread at every corner
      - arm_edge bench (the channel deck with a source in series with the arming input, bench/arm_edges.spice from `make arming-edges` on 60 seeds) and the arming bench with the same source, at both edges at every corner: arm_edge_threshold, arm_edge_release, arm_edge_function, arm_edge_lead, arm_edge_armd and arm_edge_walk rows; `make arming-sweep` for the table of the arming edges note
-     - closed: an arming hold in cfd_latch keeps ARM_D and the set's ARM a hold time past ARM's fall, and Δ is set by ff_hot alone (R1 L = 50 µm); at the high edge the lead is 4.77, 8.62 and 1.12 ns at tt, ss_cold and ff_hot, and the 5 mV pulse is timed with 0.3 ns of lead up to 3.79, 4.01 and 3.61 mV (arming edges note; planted fault arm_hold_short)
+     - closed: an arming hold in cfd_latch keeps ARM_D and the set's ARM a hold time past ARM's fall, and Δ is set by ff_hot alone (R1 L = 50 µm); at the high edge the lead is 4.20, 7.96 and 0.46 ns at tt, ss_cold and ff_hot in the README's run, and the 5 mV pulse is timed with 0.3 ns of lead up to 3.80, 3.81 and 3.46 mV (`make arming-sweep` on d99d140, arming edges note; planted fault arm_hold_short)
    * - R35
      - in calibration mode a photomultiplier pulse during the search reaches the comparator almost whole, and bits 5 and 4 take one sample each, so it keeps an error of 2 to 4 mV with the valid flag set
      - serious

@@ -52,30 +52,29 @@ The planted fault tests/faults/arm_hold_short.patch shortens RH to 0.5 µm. With
 
 ## The final design
 
-Nominal chip with the threshold moved by the arming-edge source, `make arming-sweep JOBS=8` on 798f6d9 (EDGES = −1, 0, 1, 1.25, 1.5, 1.75, 2). ARM_D after ZCD is the time from ZCD's rise to the first fall of ARM_D or ARMS.
+Nominal chip with the threshold moved by the arming-edge source, `make arming-sweep JOBS=8` on d99d140, with cfd_arm_pre, cfd_zcc_pre and cfd_trimdac from their merged extraction (EDGES = −1, 0, 1, 1.25, 1.5, 1.75, 2; the edges of bench/arm_edges.spice from `make arming-edges SEEDS=60` on 61340c9). ARM_D after ZCD is the time from ZCD's rise to the first fall of ARM_D or ARMS. An empty cell means that the 5 mV pulse was missed.
 
 | Corner | Threshold | Lead at 5 mV | ARM_D after ZCD | Walk | Pulse errors |
 |---|---|---|---|---|---|
-| tt | 1.45 mV (−3σ) | 7.76 ns | 11.78 ns | 50 ps | 0 |
-| tt | 2.41 mV (nominal) | 6.37 ns | 8.83 ns | 49 ps | 0 |
-| tt | 3.33 mV (+3σ) | 4.77 ns | 6.13 ns | 49 ps | 0 |
-| tt | 3.56 mV | 4.19 ns | 5.26 ns | 49 ps | 0 |
-| tt | 3.79 mV | 3.33 ns | 4.09 ns | 50 ps | 0 |
-| tt | 4.02 mV | | | | 1, the 5 mV pulse missed |
-| ss_cold | 1.42 mV (−3σ) | 11.48 ns | 9.25 ns | 105 ps | 0 |
-| ss_cold | 2.40 mV (nominal) | 10.10 ns | 6.26 ns | 103 ps | 0 |
-| ss_cold | 3.32 mV (+3σ) | 8.62 ns | 3.71 ns | 102 ps | 0 |
-| ss_cold | 3.55 mV | 8.13 ns | 2.96 ns | 102 ps | 0 |
-| ss_cold | 3.78 mV | 7.52 ns | 2.18 ns | 100 ps | 0 |
-| ss_cold | 4.01 mV | 6.48 ns | 0.22 ns | 101 ps | 0 |
-| ss_cold | 4.24 mV | | | | 1, the 5 mV pulse missed |
-| ff_hot | 1.27 mV (−3σ) | 5.08 ns | 15.00 ns | 59 ps | 0 |
-| ff_hot | 2.39 mV (nominal) | 3.38 ns | 11.34 ns | 60 ps | 0 |
-| ff_hot | 3.44 mV (+3σ) | 1.12 ns | 7.90 ns | 60 ps | 0 |
-| ff_hot | 3.71 mV | −0.15 ns | | 141 ps | 0 |
-| ff_hot | 3.97 mV | | | | 1, the 5 mV pulse missed |
+| tt | 1.43 mV (−3σ) | 7.43 ns | 12.44 ns | 45 ps | 0 |
+| tt | 2.42 mV (nominal) | 5.93 ns | 9.34 ns | 43 ps | 0 |
+| tt | 3.34 mV (+3σ) | 4.20 ns | 6.45 ns | 45 ps | 0 |
+| tt | 3.57 mV | 3.53 ns | 5.52 ns | 45 ps | 0 |
+| tt | 3.80 mV | 2.40 ns | 3.88 ns | 45 ps | 0 |
+| tt | 4.03 mV | | | | 1 |
+| ss_cold | 1.41 mV (−3σ) | 11.07 ns | 9.95 ns | 94 ps | 0 |
+| ss_cold | 2.40 mV (nominal) | 9.58 ns | 6.87 ns | 93 ps | 0 |
+| ss_cold | 3.35 mV (+3σ) | 7.96 ns | 4.01 ns | 93 ps | 0 |
+| ss_cold | 3.58 mV | 7.40 ns | 3.10 ns | 92 ps | 0 |
+| ss_cold | 3.81 mV | 6.64 ns | 1.72 ns | 91 ps | 0 |
+| ss_cold | 4.05 mV | | | | 1 |
+| ff_hot | 1.25 mV (−3σ) | 4.76 ns | 15.67 ns | 46 ps | 0 |
+| ff_hot | 2.39 mV (nominal) | 2.94 ns | 11.80 ns | 47 ps | 0 |
+| ff_hot | 3.44 mV (+3σ) | 0.46 ns | 8.33 ns | 47 ps | 0 |
+| ff_hot | 3.70 mV | −1.49 ns | (ARM_D rises after ZCD) | 1321 ps | 0 |
+| ff_hot | 3.96 mV | | | | 1 |
 
-The largest threshold at which the 5 mV pulse is still timed with 0.3 ns of lead is 3.79 mV at tt, where the next run, at 4.02 mV, misses it. It is 4.01 mV at ss_cold, where the next run, at 4.24 mV, misses it. At ff_hot it is 3.61 mV, interpolated between 3.44 and 3.71 mV. That is 3.5 sigma above the centre at ff_hot. The release at the low edge is 0.90, 0.81 and 0.73 mV at tt, ss_cold and ff_hot.
+The largest threshold at which the 5 mV pulse is still timed with 0.3 ns of lead is 3.80 mV at tt and 3.81 mV at ss_cold, where the next run, 0.23 mV higher, misses it. At ff_hot it is 3.46 mV, interpolated between 3.44 and 3.70 mV, 3.0 sigma above the centre of 2.35 mV. At 3.70 mV the 5 mV pulse arms 1.49 ns after ZCD, the latch still sets on ARM_D and OUT comes late, so the walk grows to 1.3 ns although no pulse is missed. The sweep of 798f6d9, with the arming stage from its schematic, gave 3.61 mV at ff_hot. The drawn stage arms later there, so the high edge at ff_hot keeps only 0.16 ns of margin on the lead row.
 
 On the 20 seeds of the trim bench at every corner (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20`), the least lead at 5 mV is now 2.01 ns at ff_hot, where it was 0.48 ns. It is 5.34 ns at tt and 9.02 ns at ss_cold. No seed gives a pulse error. The walk of every seed moved by at most 3.2 ps, the lobe by less than 0.1 ps. The model bench fits the hold and gives an error of 36.4 ps, against 34.9 ps, and a model arming lead of 6.47 ns.
 

@@ -64,3 +64,14 @@ The arming preamplifier's own bench (signoff/cfd_arm_pre.toml, arm_pre, nominal 
 - `signoff sim signoff/cfd_arm_pre.toml arm_pre --corner tt,ss_cold,ff_hot --samples 0 -j 2`, and with `-D netlist=build/extracted/cfd_arm_pre.spice` for Magic's own netlist.
 
 The step bench took 236 s of user CPU time for its three corners on the merged netlists and 2974 s on the unmerged ones.
+
+## The offset row with the DAC extracted
+
+The offset row reads σ 0.52 mV on its 30 seeds in the clean-clone run of ccf8180, against 0.73 mV with the DAC from its schematic in the run of 8b80585. The DAC's merged netlist holds its devices in another order than its schematic, and mismatch is drawn in netlist order, so the row's 30 seeds are other chips. On 100 seeds at tt the two give the same spread (`signoff sim signoff/cfd.toml offset --corner tt --samples 100 -j 4` at ccf8180, and the same with a scratch copy without the DAC's [[cell]] entry):
+
+| DAC in the channel | σ, seeds 1 to 30 | σ, 100 seeds | Mean, 100 seeds |
+|---|---|---|---|
+| merged extraction | 0.52 mV | 0.66 mV | +0.066 mV |
+| schematic | 0.73 mV | 0.70 mV | −0.083 mV |
+
+The two 100-seed figures are 5 % apart, within the 7 % to which a sigma is known on 100 seeds, and the first 30 seeds of the extracted channel draw low.

@@ -91,3 +91,5 @@ The bench is the package cfdmeas/model, one module for each part.
 | `__main__.py` | `python3 -m cfdmeas.model`, with `walk` and `jitter` |
 
 The package replaced one file of 1.2 k lines without a change to its arithmetic. `signoff sim signoff/cfd.toml model --corner tt -j 2` printed error_ps = 33.5317 ps on commit 149da7c, before the split, and the same on a1fa574, after it, with every one of the 119 printed figures, the model cards and model_parameters.json the same.
+
+The clean-clone run of ccf8180 named in the README, with the mended finger merge and the trim DAC from its extraction, fits the model to the new transistor circuit and gives error_ps = 25.9 ps and a model arming lead of 6.11 ns at tt.

@@ -46,4 +46,9 @@ The margin is thin at ff_hot, where seed 7 walks 290 ps. Its lobe is the shortes
 
 ## Attempt 6
 
-The first stage's longer pair (first-stage gain note) and the walk adjustment at −0.0126 mV (walk window note) make the final design. Its devices change the order of the extracted netlist, so the draw is new again. In the whole signoff run named in the README, seed 13 at ff_hot walks 398 ps and every other seed run stays within ±300 ps. On that seed the trim bench reads +0.099 mV at ff_hot, of which +0.054 mV is its residual at 27 °C and 1.8 V and +0.045 mV the drift of its fused code, and its 5 mV edge comes 0.4 ns late with the longest lobe of the 20 (6.43 ns). That is the case that the budget of the walk window predicts for a chip whose drift lies beyond about half a sigma of the terms after the rounding, so the row stays in signoff/pending. On the draw of attempt 5, with the old first stage and an adjustment of −0.0126 mV, every seed met the row (walk at most 275 ps, `signoff sim signoff/cfd.toml seeds --corner tt,ss_cold,ff_hot --samples 20` on the circuits of the commit that sets L = 19 µm for MUW).
+The first stage's longer pair (first-stage gain note) and the walk adjustment at −0.0126 mV (walk window note) make the final design. Its devices change the order of the extracted netlist, so the draw is new again. In the clean-clone run of 8b80585, seed 13 at ff_hot walks 398 ps and every other seed run stays within ±300 ps. On that seed the trim bench reads +0.099 mV at ff_hot, of which +0.054 mV is its residual at 27 °C and 1.8 V and +0.045 mV the drift of its fused code, and its 5 mV edge comes 0.4 ns late with the longest lobe of the 20 (6.43 ns). That is the case that the budget of the walk window predicts for a chip whose drift lies beyond about half a sigma of the terms after the rounding, so the row stays in signoff/pending. On the draw of attempt 5, with the old first stage and an adjustment of −0.0126 mV, every seed met the row (walk at most 275 ps, `signoff sim signoff/cfd.toml seeds --corner tt,ss_cold,ff_hot --samples 20` on the circuits of the commit that sets L = 19 µm for MUW).
+
+## The DAC from its extraction
+
+The channel benches now simulate the trim DAC from its merged extraction (merged fingers note). It holds its devices in another order than its schematic, so the draw is new once more. In the clean-clone run of ccf8180 named in the README, seed 6 at ff_hot walks 338 ps and every other seed run stays within ±300 ps (seed 12 at ff_hot next, at 276 ps). Seed 6 keeps −0.110 mV of residual at ff_hot, of which −0.075 mV is its residual at 27 °C and 1.8 V, at the lower edge of the search's rounding with the walk adjustment, and −0.035 mV the drift of its fused code. Its record (build/signoff/cfd/spec/trim/ff_hot_sample_6/channel.dat) shows a clean lobe of FRAC − DEL at 5 mV and a single ZC edge, which rises about 0.4 ns before that of seed 1, and the shortest lobe of the 20 (2.27 ns), the mark of a negative residual. It is the same case as seed 13 of attempt 6 on the other side of the window, so the row stays in signoff/pending.
+
