@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lumped_plots import lobe_depth, shaped_pulse  # noqa: E402
+from plots import figures  # noqa: E402
 
 from cfdmeas.channel import STEPS, amplitude_mv  # noqa: E402
 
@@ -17,7 +18,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 BEGIN = re.compile(r"^<!-- results\.py: (\S+) -->$")
 END = "<!-- results.py: end -->"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 SAMPLE = re.compile(r"\bsample (\d+)\b")
 CORNER = re.compile(r"\w+")
 DRAWN = ["cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_zcc_pre", "cfd_arm_pre", "cfd_trimdac"]
@@ -165,18 +165,9 @@ def verdict(run, config):
 
 
 def printed(folder):
-    """Every "name = number" line of one run folder's logs, the last one of each name."""
     if not folder.is_dir():
         raise ResultsError(f"{folder}: no such folder")
-    found = {}
-    for log in ("run.log", "post.log", "command.log"):
-        path = folder / log
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    found[match[1]] = float(match[2])
-    return found
+    return figures(folder)
 
 
 def need(found, name, folder):
