@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lumped_plots import lobe_depth, shaped_pulse  # noqa: E402
 from plots import figures  # noqa: E402
 
-from cfdmeas.channel import STEPS, amplitude_mv  # noqa: E402
+from cfdmeas import MeasureError  # noqa: E402
+from cfdmeas.walkcurve import curve, read_delays  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -244,7 +245,7 @@ def cell(spec, entries):
     worst = max(entries, key=lambda entry: entry["value"]) if spec.get("min") is None else \
         min(entries, key=lambda entry: entry["value"])
     text = with_unit(number(worst["value"] * scale, decimals), unit)
-    return text if decimals == 0 and not unit else f"{text} (seed {worst['sample']})"
+    return text if not unit else f"{text} (seed {worst['sample']})"
 
 
 def status(config, spec, entries, pending):
@@ -296,18 +297,22 @@ def layout_table(run):
 
 
 def walk_table(run):
-    folder = run / "cfd" / "spec" / "channel" / "tt"
-    found = printed(folder)
-    delays = [need(found, f"delay_k{k}_ns", folder) for k in range(STEPS)]
-    mean = sum(delays) / len(delays)
-    amplitudes = [f"{amplitude_mv(k):.3g}" for k in range(STEPS)]
+    path = run / "cfd" / "spec" / "channel" / "tt" / "post.log"
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such file")
+    try:
+        rows = curve(read_delays(path.read_text()))
+    except MeasureError as error:
+        raise ResultsError(f"{path}: {error}") from None
+    mean = sum(delay for _, delay, _ in rows) / len(rows)
+    amplitudes = [f"{amplitude:.3g}" for amplitude, _, _ in rows]
     amplitudes[0] += " mV"
     amplitudes[-1] += " mV"
     return [f"The mean delay is {mean:.3f} ns.", "",
             "| Amplitude | " + " | ".join(amplitudes) + " |",
-            "|---|" + "---|" * STEPS,
-            "| delay (ns) | " + " | ".join(f"{delay:.3f}" for delay in delays) + " |",
-            "| walk (ps) | " + " | ".join(number((delay - mean) * 1e3, 0, True) for delay in delays) + " |"]
+            "|---|" + "---|" * len(rows),
+            "| delay (ns) | " + " | ".join(f"{delay:.3f}" for _, delay, _ in rows) + " |",
+            "| walk (ps) | " + " | ".join(number(walk, 0, True) for _, _, walk in rows) + " |"]
 
 
 CHANNEL = [
