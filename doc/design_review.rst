@@ -216,7 +216,7 @@ R21 to R26 come from the review of the drawn core (same document, section Review
      - serious
      - the arming path ends in its own output stage, cfd_arm_d2s, whose mirror no longer sits behind a pair in the linear region; shorter cascode gate resistor; Δ a fifth longer (arming mismatch, arming output stage and delay notes)
      - seeds_arm_lead; arming_corners and arming_sigma rows at every corner; `make arming-seeds` on 60 seeds
-     - closed for the lead: at least 0.3 ns on every seed at every corner in the README's run. Sigma 0.27, 0.27 and 0.32 mV at tt, ss_cold and ff_hot on the row's 20 seeds; on 60 seeds 0.35, 0.35 and 0.41 mV, so ff_hot stays above the 0.4 mV budget there (pending, arming mismatch note)
+     - closed: at least 0.3 ns of lead on every seed at every corner in the README's run (least 1.87 ns, at ff_hot). Sigma 0.305, 0.315 and 0.344 mV at tt, ss_cold and ff_hot on the row's 20 seeds there, and 0.319, 0.324 and 0.366 mV on 60 seeds (`make arming-edges` on 61340c9), within the 0.4 mV budget (arming mismatch note)
    * - R27
      - a window budget of rounding and drift alone leaves a seed at the DAC's worst step with +0.035 mV of drift outside a 0.2 mV window, and a seed rounding by −0.0625 mV past two thirds of the shallowest lobe
      - serious

@@ -32,11 +32,11 @@ class ResultsError(Exception):
 # (configuration, row, label); a row's limits, unit and statistic come from its configuration
 SPECIFICATION = [
     ("cfd", "function", "pulse errors, sweep 5 to 500 mV and steady baseline"),
-    ("cfd", "walk", "time walk, nine steps after trim"),
+    ("cfd", "walk", "time walk, nine steps, code found at 27 °C and 1.8 V"),
     ("cfd", "jitter", "rms jitter at 5 mV, σv/K from .noise (estimate)"),
     ("cfd", "offset", "input offset before trim, 30 seeds"),
     ("cfd_zcc_pre", "offset_pre", "first-stage offset alone, 30 seeds"),
-    ("cfd", "residual", "residual offset after the search, 20 seeds"),
+    ("cfd", "residual", "residual offset after the search at 27 °C and 1.8 V, 20 seeds"),
     ("cfd_trimdac", "dac_step", "DAC step error, 20 seeds"),
     ("cfd", "arming", "arming threshold in pulse terms, 20 seeds"),
     ("cfd_arm_pre", "arming_pre", "arming preamplifier threshold alone, 20 seeds"),
@@ -52,20 +52,20 @@ SPECIFICATION = [
     ("cfd_divider", "no_supply", "supply current of the divider"),
     ("cfd_lumped", "no_supply", "supply current of the lumped shaper"),
     ("cfd_lumped_channel", "function", "lumped shaper's channel, pulse errors"),
-    ("cfd_lumped_channel", "walk", "lumped shaper's channel, time walk"),
+    ("cfd_lumped_channel", "walk", "lumped shaper's channel, time walk, code found at 27 °C and 1.8 V"),
     ("cfd_lumped_channel", "jitter", "lumped shaper's channel, rms jitter at 5 mV"),
-    ("cfd", "walk_stretch", "time walk within 150 ps (stretch)"),
+    ("cfd", "walk_stretch", "time walk within 150 ps, code found at 27 °C and 1.8 V (stretch)"),
     ("cfd", "jitter_stretch", "rms jitter within 150 ps (stretch)"),
 ]
 
 PROJECT = [
     ("cfd", "seeds_function", "pulse errors, 20 seeds"),
-    ("cfd", "seeds_walk", "walk, worst seed"),
+    ("cfd", "seeds_walk", "walk, code found at 27 °C and 1.8 V, worst seed"),
     ("cfd", "seeds_arm_lead", "arming lead at 5 mV, worst seed"),
     ("cfd", "seeds_lobe", "ZC low before the 5 mV crossing, worst seed"),
-    ("cfd", "residual_corners", "residual at the corner, walk adjustment included"),
+    ("cfd", "residual_corners", "residual at the corner, code found at 27 °C and 1.8 V, walk adjustment included"),
     ("cfd", "drift", "drift of the fused code from 27 °C and 1.8 V"),
-    ("cfd", "dispersion", "walk of the nominal chip (dispersion)"),
+    ("cfd", "dispersion", "walk of the nominal chip, code found at 27 °C and 1.8 V (dispersion)"),
     ("cfd", "gain_flat", "stage gains against their tt values, nominal chip"),
     ("cfd", "wadj_step", "walk-adjustment step, nominal chip"),
     ("cfd", "search_bias", "search bias at code 32, nominal chip"),
@@ -82,12 +82,12 @@ PROJECT = [
     ("cfd", "arm_edge_function", "pulse errors at the −3σ and +3σ edges"),
     ("cfd", "arm_edge_lead", "arming lead at 5 mV at the −3σ and +3σ edges"),
     ("cfd", "arm_edge_armd", "ARM_D still high after ZCD at 5 mV, −3σ and +3σ edges"),
-    ("cfd", "arm_edge_walk", "walk at the −3σ and +3σ edges"),
-    ("cfd", "keep_kept", "calibration mode, 10 seeds: kept code less the code shifted out"),
-    ("cfd", "keep_function", "calibration mode, 10 seeds: pulse errors"),
-    ("cfd", "keep_walk", "calibration mode, 10 seeds: walk, worst seed"),
-    ("cfd", "keep_arm_lead", "calibration mode, 10 seeds: arming lead at 5 mV, worst seed"),
-    ("cfd", "keep_residual", "calibration mode, 10 seeds: residual at the corner"),
+    ("cfd", "arm_edge_walk", "walk at the −3σ and +3σ edges, code found at 27 °C and 1.8 V"),
+    ("cfd", "keep_kept", "calibration mode, code found at the corner, 10 seeds: kept code less the code shifted out"),
+    ("cfd", "keep_function", "calibration mode, code found at the corner, 10 seeds: pulse errors"),
+    ("cfd", "keep_walk", "calibration mode, code found at the corner, 10 seeds: walk, worst seed"),
+    ("cfd", "keep_arm_lead", "calibration mode, code found at the corner, 10 seeds: arming lead at 5 mV, worst seed"),
+    ("cfd", "keep_residual", "calibration mode, code found at the corner, 10 seeds: residual there"),
     ("cfd", "keep_pulse_code", "calibration mode: kept code after a 50 mV pulse on bit 5's sample, less the quiet code"),
     ("cfd", "logic_noise", "seeded noisy chips within 0.094 mV after the search"),
     ("cfd", "noisy_search_bench", "self-checking failures of the search on those chips"),
@@ -323,7 +323,7 @@ CHANNEL = [
     ("armd_hold_ns", "ARM_D still high after ZCD at 5 mV", "ns", 1.0, 2),
     ("delta_ns", "fixed delay Δ", "ns", 1.0, 2),
     ("pin_fraction", "fraction at the comparator's pins", "", 1.0, 3),
-    ("code", "code found by the search", "", 1.0, 0),
+    ("code", "code found by the search at 27 °C and 1.8 V", "", 1.0, 0),
 ]
 
 
@@ -343,7 +343,7 @@ def shaper_table(run):
     figures = [("jitter_ps", "jitter at 5 mV", "ps", 1.0, 0, "jitter"),
                ("sigma_uv", "σv at the crossing", "µV", 1.0, 1, "jitter"),
                ("slope_mv_ns", "slope at 5 mV", "mV/ns", 1.0, 3, "jitter"),
-               ("walk_ps", "walk", "ps", 1.0, 0, "channel"),
+               ("walk_ps", "walk, code found at 27 °C and 1.8 V", "ps", 1.0, 0, "channel"),
                ("crossing_ns", "crossing at 5 mV", "ns", 1.0, 3, "channel"),
                ("lobe", "negative lobe at 5 mV", "mV", 1e3, 3, "channel")]
     lines = ["| Figure | Shaper | tt | ss_cold | ff_hot |", "|---|---|---|---|---|"]
