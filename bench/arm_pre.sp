@@ -35,8 +35,10 @@ Arming threshold and release in pulse terms, drawn cfd_arm_pre with its later st
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
-Rsup vsup vdd 1
-xbias vbp vbn vbq vbg vdd 0 cfd_bias
+Rsup vsup vddb 1
+.include bench/package.spice
+xpackage vddb vdd vss sgnd cfd_package
+xbias vbp vbn vbq vbg vdd vss cfd_bias
 
 * INPUTS
 Vin sin 0 pwl(0 0.6 0.3u 0.6 {0.3u+depth/rate} {0.6-depth} {0.3u+2*depth/rate} 0.6)
@@ -45,9 +47,9 @@ Vbl sbl 0 0.6
 Rbl sbl vbl 50
 Vtest test 0 0
 
-xshaper in vbl frac del test vdd 0 cfd_shaper
-xarm in vbl arm vbp vbq vdd 0 cfd_arm
-Cload arm 0 60f
+xshaper in vbl frac del test vdd vss sgnd cfd_shaper
+xarm in vbl arm vbp vbq vdd vss sgnd cfd_arm
+Cload arm vss 60f
 Bpin pin 0 v = (v(vbl) - v(in)) * 1000
 
 .tran 2n {0.3u+2*depth/rate} 0 2n

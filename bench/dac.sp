@@ -14,8 +14,10 @@ Trim DAC code steps into the first stage's loads
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
-Rsup vsup vdd 1
-xbias vbp vbn vbq vbg vdd 0 cfd_bias
+Rsup vsup vddb 1
+.include bench/package.spice
+xpackage vddb vdd vss sgnd cfd_package
+xbias vbp vbn vbq vbg vdd vss cfd_bias
 
 * TRIM CODE
 Vc5 c5 0 0
@@ -28,9 +30,9 @@ Vrnd rnd 0 0
 Vwadj wadj 0 0
 
 * DAC AND THE LOADS OF cfd_zcc_pre
-xdac c5 c4 c3 c2 c1 c0 rnd wadj trp trn vbp vdd 0 cfd_trimdac
-XR2B 0 trp 0 sky130_fd_pr__res_high_po W=17.2 L=15.3 mult=1 m=1
-XR1B 0 trn 0 sky130_fd_pr__res_high_po W=17.2 L=15.3 mult=1 m=1
+xdac c5 c4 c3 c2 c1 c0 rnd wadj trp trn vbp vdd vss cfd_trimdac
+XR2B vss trp vss sky130_fd_pr__res_high_po W=17.2 L=15.3 mult=1 m=1
+XR1B vss trn vss sky130_fd_pr__res_high_po W=17.2 L=15.3 mult=1 m=1
 
 .control
 let supply = vcorner

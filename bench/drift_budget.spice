@@ -9,8 +9,10 @@
 
 * SUPPLY AND BIAS
 Vsup vsup 0 1.8
-Rsup vsup vdd 1
-xbias vbp vbn vbq vbg vdd 0 cfd_bias
+Rsup vsup vddb 1
+.include bench/package.spice
+xpackage vddb vdd vss sgnd cfd_package
+xbias vbp vbn vbq vbg vdd vss cfd_bias
 
 * INPUTS
 Vin sin 0 0.6
@@ -30,6 +32,6 @@ Vc0 c0 0 0
 Vrnd rnd 0 0
 Vwadj wadj 0 0
 
-xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd 0 cfd_zcc
-Cload zc 0 60f
+xshaper in vbl frac del test vdd vss sgnd cfd_shaper
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd vss cfd_zcc
+Cload zc vss 60f

@@ -8,8 +8,10 @@ Small-signal gain of every resistor-loaded stage of the zero-crossing chain
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
-Rsup vsup vdd 1
-xbias vbp vbn vbq vbg vdd 0 cfd_bias
+Rsup vsup vddb 1
+.include bench/package.spice
+xpackage vddb vdd vss sgnd cfd_package
+xbias vbp vbn vbq vbg vdd vss cfd_bias
 
 * INPUTS AT THE BASELINE, BALANCED BY THE BENCH LOOP
 Vcm cm 0 0.6
@@ -31,8 +33,8 @@ Vc0 c0 0 0
 Vrnd rnd 0 0
 Vwadj wadj 0 0
 
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd 0 cfd_zcc
-Cload zc 0 60f
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd vss cfd_zcc
+Cload zc vss 60f
 
 .control
 op

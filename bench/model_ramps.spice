@@ -9,8 +9,10 @@
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
-Rsup vsup vdd 1
-xbias vbp vbn vbq vbg vdd 0 cfd_bias
+Rsup vsup vddb 1
+.include bench/package.spice
+xpackage vddb vdd vss sgnd cfd_package
+xbias vbp vbn vbq vbg vdd vss cfd_bias
 
 * RAMPS
 Vin sin 0 pwl(0 0.6 1.7u 0.6 2.5u 0.596 3.3u 0.6)
@@ -31,11 +33,11 @@ Vc0 c0 0 0
 Vrnd rnd 0 0
 Vwadj wadj 0 pwl(0 0 3.4u 0 3.401u {vdd})
 
-xshaper in vbl frac del test vdd 0 cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd 0 cfd_zcc
-xarm in vbl arm vbp vbq vdd 0 cfd_arm
-Cload_zc zc 0 60f
-Cload_arm arm 0 60f
+xshaper in vbl frac del test vdd vss sgnd cfd_shaper
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd vss cfd_zcc
+xarm in vbl arm vbp vbq vdd vss sgnd cfd_arm
+Cload_zc zc vss 60f
+Cload_arm arm vss 60f
 
 .save v(sin) v(in) v(vbl) v(frac) v(del) v(zc) v(arm)
 + v(xzcc.o1p) v(xzcc.o1n) v(xzcc.o2p) v(xzcc.o2n) v(xzcc.o3p) v(xzcc.o3n)

@@ -17,8 +17,10 @@ First-stage input offset, drawn cfd_zcc_pre loaded by one cfd_gain
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
-Rsup vsup vdd 1
-xbias vbp vbn vbq vbg vdd 0 cfd_bias
+Rsup vsup vddb 1
+.include bench/package.spice
+xpackage vddb vdd vss sgnd cfd_package
+xbias vbp vbn vbq vbg vdd vss cfd_bias
 
 * INPUTS
 Vcm cm 0 {vcm}
@@ -29,8 +31,8 @@ Rp sp inp {rsource}
 Rn sn inn {rsource}
 
 * FIRST STAGE AND ITS LOAD
-xpre inp inn o1p o1n trp trn vbq vdd 0 cfd_zcc_pre
-xgain o1p o1n o2p o2n vbg vdd 0 cfd_gain
+xpre inp inn o1p o1n trp trn vbq vdd vss cfd_zcc_pre
+xgain o1p o1n o2p o2n vbg vdd vss cfd_gain
 
 .control
 * cfd_bias takes gmin stepping at every DC point, so the sweep is coarse. The

@@ -14,7 +14,9 @@
 
 * SUPPLY
 Vsup vsup 0 {vsup}
-Rsup vsup vdd 1
+Rsup vsup vddb 1
+.include bench/package.spice
+xpackage vddb vdd vss sgnd cfd_package
 
 * TEST CLOCK AND MODE
 Vclk sclk 0 pulse(0 {vdd} {tclock} 1n 1n 49n 100n)
@@ -33,4 +35,4 @@ Vt1 trim1 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {b1*vdd})
 Vt0 trim0 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {b0*vdd})
 
 * TESTER
-xtester clk test sdo fuse5 fuse4 fuse3 fuse2 fuse1 fuse0 vdd 0 cfd_tester
+xtester clk test sdo fuse5 fuse4 fuse3 fuse2 fuse1 fuse0 vddb 0 cfd_tester

@@ -4,30 +4,32 @@ cfd_bias start-up from a supply ramp
 
 * RAMPED BIAS
 Vramp vsup 0 PWL(0 0 {tramp} {vdd})
-Rsup vsup VDD 1
-xbias VBP VBN VBQ VBG VDD 0 cfd_bias
+Rsup vsup VDDB 1
+.include bench/package.spice
+xpackage VDDB VDD VSS SGND cfd_package
+xbias VBP VBN VBQ VBG VDD VSS cfd_bias
 
 Vload VDD vddl 0
 xpload1 dp1 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
 xpload2 dp2 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
 xpload3 dp3 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
 xpload4 dp4 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
-Rpload1 dp1 0 1.1k
-Rpload2 dp2 0 1.1k
-Rpload3 dp3 0 1.1k
-Rpload4 dp4 0 1.1k
-xnload1 dn1 VBN 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
-xnload2 dn2 VBN 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
+Rpload1 dp1 VSS 1.1k
+Rpload2 dp2 VSS 1.1k
+Rpload3 dp3 VSS 1.1k
+Rpload4 dp4 VSS 1.1k
+xnload1 dn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
+xnload2 dn2 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
 Rnload1 vddl dn1 4.5k
 Rnload2 vddl dn2 4.5k
 
 * first-stage tail on VBQ
 xqload dq VBQ vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=120 m=120
-Rqload dq 0 450
+Rqload dq VSS 450
 
 * the five gain-stage tails on VBG
 xgload dg VBG vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=125 m=125
-Rgload dg 0 450
+Rgload dg VSS 450
 
 * unit probes held at 0.25 V from their rail
 Vpprobe vddl pp 0.25
@@ -36,36 +38,37 @@ Vqprobe vddl qp 0.25
 xqprobe qp VBQ vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vgprobe vddl gp 0.25
 xgprobe gp VBG vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vnprobe np 0 0.25
-xnprobe np VBN 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vnprobe np VSS 0.25
+xnprobe np VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FORCED-START BIAS
 * The copy below runs from a steady supply and gets a 20 uA kick into VBNF that
 * does not depend on the start-up branch, so a bias stuck at zero current in the
 * ramped copy never matches its reference.
 Vsteady vsupf 0 {vdd}
-Rsupf vsupf VDDF 1
-xforced VBPF VBNF VBQF VBGF VDDF 0 cfd_bias
-Ikick 0 VBNF PULSE(0 20u 0 10n 10n 500n 1)
+Rsupf vsupf VDDBF 1
+xpackagef VDDBF VDDF VSSF SGNDF cfd_package
+xforced VBPF VBNF VBQF VBGF VDDF VSSF cfd_bias
+Ikick VSSF VBNF PULSE(0 20u 0 10n 10n 500n 1)
 
 Vloadf VDDF vddlf 0
 xpforce1 dpf1 VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
 xpforce2 dpf2 VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
 xpforce3 dpf3 VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
 xpforce4 dpf4 VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
-Rpforce1 dpf1 0 1.1k
-Rpforce2 dpf2 0 1.1k
-Rpforce3 dpf3 0 1.1k
-Rpforce4 dpf4 0 1.1k
-xnforce1 dnf1 VBNF 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
-xnforce2 dnf2 VBNF 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
+Rpforce1 dpf1 VSSF 1.1k
+Rpforce2 dpf2 VSSF 1.1k
+Rpforce3 dpf3 VSSF 1.1k
+Rpforce4 dpf4 VSSF 1.1k
+xnforce1 dnf1 VBNF VSSF VSSF sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
+xnforce2 dnf2 VBNF VSSF VSSF sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
 Rnforce1 vddlf dnf1 4.5k
 Rnforce2 vddlf dnf2 4.5k
 
 xqforce dqf VBQF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=120 m=120
-Rqforce dqf 0 450
+Rqforce dqf VSSF 450
 xgforce dgf VBGF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=125 m=125
-Rgforce dgf 0 450
+Rgforce dgf VSSF 450
 
 Vppforce vddlf ppf 0.25
 xppforce ppf VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -73,8 +76,8 @@ Vqpforce vddlf qpf 0.25
 xqpforce qpf VBQF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vgpforce vddlf gpf 0.25
 xgpforce gpf VBGF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vnpforce npf 0 0.25
-xnpforce npf VBNF 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vnpforce npf VSSF 0.25
+xnpforce npf VBNF VSSF VSSF sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ramp end as a node voltage for the control block
 Vtramp ntramp 0 {tramp}

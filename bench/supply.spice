@@ -5,7 +5,9 @@
 
 * SUPPLY
 Vsup vsup 0 pwl(0 0 100n {vdd})
-Rsup vsup vdd 1
+Rsup vsup vddb 1
+.include bench/package.spice
+xpackage vddb vdd vss sgnd cfd_package
 
 * INPUTS AT REST, FUSED CODE 32
 Vin sin 0 0.6
@@ -24,18 +26,19 @@ Vt2 trim2 0 0
 Vt1 trim1 0 0
 Vt0 trim0 0 0
 
-xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd 0 cfd_channel
+xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd vss sgnd cfd_channel
 Cout out 0 0.2p
 
 * BIAS PROBES, ONE FOR EACH REFERENCE
-Ecopy pgate 0 xdut.vbp 0 1
+* each probe's gate sits below its ideal source as the reference sits below the channel's VDD pin
+Ecopy pgate vprobe xdut.vbp vdd 1
 Vprobe vprobe 0 {vdd}
 Vdrop vprobe pdrain 0.25
 xprobe pdrain pgate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ecopyq qgate 0 xdut.vbq 0 1
+Ecopyq qgate vprobe xdut.vbq vdd 1
 Vdropq vprobe qdrain 0.25
 xprobeq qdrain qgate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ecopyg ggate 0 xdut.vbg 0 1
+Ecopyg ggate vprobe xdut.vbg vdd 1
 Vdropg vprobe gdrain 0.25
 xprobeg gdrain ggate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

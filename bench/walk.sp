@@ -46,11 +46,11 @@ Rbl sbl vbl 50
 
 * CHANNEL
 xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo rnd_logic wadj_logic
-+ rnd_dac wadj_dac vdd 0 walk_channel
++ rnd_dac wadj_dac vdd vss sgnd walk_channel
 Cout out 0 0.2p
 
 .save v(out) v(xdut.zc) v(xdut.zcd) v(xdut.xlatch.armd) v(xdut.xlatch.arms) v(xdut.frac) v(xdut.del) v(in) v(vbl)
-+ v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0) v(vdd) v(rnd_dac) v(wadj_dac)
++ v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0) v(vdd) v(vddb) v(vss) v(sgnd) v(rnd_dac) v(wadj_dac)
 + v(xdut.xzcc.xpre.tail) v(xdut.xzcc.o1p) v(xdut.xzcc.o1n)
 .control
 .include bench/search.control

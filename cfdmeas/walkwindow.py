@@ -25,10 +25,10 @@ def walk_channel(text):
     for line in text.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "cfd_channel"]:
-            if words[-2:] != ["VDD", "VSS"] or "RND" in words or "WADJ" in words:
-                raise MeasureError("cfd_channel does not end its ports with VDD VSS, or has RND or WADJ as a port")
-            line = " ".join([".subckt", "walk_channel"] + words[2:-2] + ["RND", "WADJ", "RND_DAC", "WADJ_DAC"]
-                            + words[-2:])
+            if words[-3:] != ["VDD", "VSS", "SGND"] or "RND" in words or "WADJ" in words:
+                raise MeasureError("cfd_channel does not end its ports with VDD VSS SGND, or has RND or WADJ as a port")
+            line = " ".join([".subckt", "walk_channel"] + words[2:-3] + ["RND", "WADJ", "RND_DAC", "WADJ_DAC"]
+                            + words[-3:])
             found["subckt"] += 1
         elif words and words[0].lower() == "xzcc":
             if words.count("RND") != 1 or words.count("WADJ") != 1:

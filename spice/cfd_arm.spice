@@ -1,5 +1,7 @@
-.subckt cfd_arm IN VBL ARM VBP VBQ VDD VSS
-xpre IN VBL a1p a1n ARM VBP VBQ VDD VSS cfd_arm_pre
+.subckt cfd_arm IN VBL ARM VBP VBQ VDD VSS SGND
+* The arming pair returns to the shaper's ground, or VSS's bounce reaches IN and VBL through its
+* gates (real supply note).
+xpre IN VBL a1p a1n ARM VBP VBQ VDD SGND cfd_arm_pre
 xg1 a1p a1n a2p a2n VBP VDD VSS cfd_arm_gain
 xg2 a2p a2n a3p a3n VBP VDD VSS cfd_arm_gain
 xd2s a3p a3n ARM VBP VDD VSS cfd_arm_d2s

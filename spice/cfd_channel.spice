@@ -1,8 +1,8 @@
-.subckt cfd_channel IN VBL OUT CLK TEST KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO VDD VSS
+.subckt cfd_channel IN VBL OUT CLK TEST KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO VDD VSS SGND
 xbias VBP VBN VBQ VBG VDD VSS cfd_bias
-xshaper IN VBL FRAC DEL TEST VDD VSS cfd_shaper
+xshaper IN VBL FRAC DEL TEST VDD VSS SGND cfd_shaper
 xzcc FRAC DEL ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VBP VBQ VBG VDD VSS cfd_zcc
-xarm IN VBL ARM VBP VBQ VDD VSS cfd_arm
+xarm IN VBL ARM VBP VBQ VDD VSS SGND cfd_arm
 xdelay ZC ZCD VDD VSS cfd_delay
 xlatch ARM ZC ZCD TEST OUT VDD VSS cfd_latch
 xlogic CLK TEST KEEP ZC ARM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ SDO VDD VSS cfd_logic
