@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), and R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
+The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name), and R37 to R41 from the review of the drawn channel plan (same document, section of that name). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -293,6 +293,52 @@ R32 to R36 come from the review of the trim span and the arming repairs (same do
      - the first stage's node capacitance budgeted with the next stage's gate; that stage grows only as far as the budget allows
      - jitter row at ff_hot; supply row; gains bench (gain1 to gain6, bw1_mhz) at each corner
      - closed: the stage after the first keeps W/L = 100/0.35 with its bodies on VDD, whose gate takes 84 fF of the first stage's node against 119 fF before, so the pole rose from 382 to 399 MHz at tt and the first stage's own capacitors to VSS could shrink when its pair grew (first-stage gain note); the drift was won by flat gains (stage gains note)
+
+Review of the drawn channel plan
+--------------------------------
+
+R37 to R41 come from the review of the drawn channel plan (same document, section Review of the drawn channel plan), which ran a clean clone's CI on another machine, read the merge script and the worst seed's record, and read the plan to draw every remaining leaf and then the analog core as one macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R37
+     - CI's CPU time is at its budget (142 min on one machine, 211 min on another), and the drawn leaves' own rows and their extractions would add to the channel runs
+     - serious
+     - every drawn cell's own row is one run at tt, the arming cells' rows read 20 seeds of the short arming bench, and the saving that pays for each new configuration is found before the cells are drawn
+     - the CPU time of the final clean-clone run, with the price of each configuration in the bench CPU time note
+     - open, for the issue that draws the remaining leaves
+   * - R38
+     - the ladder's capacitors returned to VSS and the divider to VBL, so a bounce of the shaper's ground landed on DEL alone, and every bench tied VSS to node 0, so no run could show it
+     - serious
+     - every bench that holds the channel or its comparator feeds each supply pin through 1 nH and 0.2 Ω from the board (bench/package.spice); the ladder, the divider and the arming preamplifier return to SGND, a pin of their own, and every other block to VSS
+     - walk, dispersion and the seeds rows at every corner with the package; the split table of the real supply note; planted fault shaper_ground_joined, caught by the walk row
+     - RESULT_R38
+   * - R39
+     - the arming lead at the high edge at ff_hot keeps 0.43 ns against 0.3 ns, and the macro's ARM wire would be seen only by the macro's own row
+     - serious
+     - once the macro is clean, signoff/cfd.toml lists cfd_core with its layout in place of its leaves; the arming output stage is placed next to the latch
+     - arm_edge_lead and the seeds rows on the macro's extraction
+     - open, for the issue that draws the analog core as one macro
+   * - R40
+     - the merged DAC extraction moved the step against the unmerged one, and no row sees placement, since the merge keeps only device sums and the kit's mismatch knows no position
+     - serious
+     - every merged cell compared with its unmerged extraction on the step and offset benches; a test reads each drawn cell's layout and checks that the devices of every matched group share their centroid
+     - the merged-against-unmerged comparison in the merged fingers note; the centroid test on every drawn cell
+     - open: the move of the step came from the merge's summed W and is mended (F7); the centroid test is for the issue that draws the remaining leaves
+   * - R41
+     - FRAC (3 pF from about 40 Ω) and DEL (2 pF at the end of the ladder from 330 Ω or more) recover from equal coupling at different rates, so coupling from a switching net before the crossing shows as walk
+     - serious
+     - FRAC and DEL run between quiet shields from the shaper to the first stage; each switching net's coupling to FRAC, DEL and the first stage's outputs read from the macro's extraction and budgeted at 0.05 fF or less
+     - the coupling table of the macro note; the walk rows on the macro's extraction with the package model
+     - open, for the issue that draws the analog core as one macro
 
 Faults found while building
 ---------------------------
