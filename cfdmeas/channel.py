@@ -5,7 +5,8 @@ import numpy as np
 
 from cfdmeas import MeasureError
 from cfdmeas.cli import data_file, run, seconds, seconds_pair, supply_voltage
-from cfdmeas.edges import as_waveform, crossings, first_crossing, value_at
+from cfdmeas.edges import (as_waveform, crossings, first_crossing, first_settled, lobe_crossing, settled_crossings,
+                            settled_side)
 from cfdmeas.report import emit
 from cfdmeas.table import read_table
 
@@ -80,20 +81,20 @@ def crossing_time(t, frac, delayed, start, spacing=SPACING):
     shaped = frac - delayed
     check_windows(t, [start], spacing)
 
-    # The negative lobe comes first, so the crossing is looked for after the minimum
-    window = np.flatnonzero((t >= start) & (t < start + spacing))
-    lowest = window[np.argmin(shaped[window])]
-    if lowest == t.size - 1:
-        return None
-    when = first_crossing(t[lowest:], shaped[lowest:], 0.0, "rise", before=start + spacing)
+    # The switching of ZC, ZCD, ARM_D and OUT kicks FRAC - DEL through the supplies by more
+    # than the 5 mV lobe's depth, so neither its minimum nor its first crossing is the pulse's
+    when = lobe_crossing(t, shaped, start, start + spacing)
     return None if when is None else when - start
 
+
+# ZC, ZCD, ARM_D and ARMS are read by their edges held for LOGIC_HOLD, so a supply glitch is no
+# edge. OUT is the product's output, and every one of its rises counts.
 
 def arm_lead(t, zcd, armd, threshold, start, spacing=SPACING):
     t, zcd = as_waveform(t, zcd)
     check_windows(t, [start], spacing)
-    zcd_rise = first_crossing(t, zcd, threshold, "rise", after=start, before=start + spacing)
-    armd_rise = first_crossing(t, armd, threshold, "rise", after=start, before=start + spacing)
+    zcd_rise = first_settled(t, zcd, threshold, "rise", after=start, before=start + spacing)
+    armd_rise = first_settled(t, armd, threshold, "rise", after=start, before=start + spacing)
     if zcd_rise is None or armd_rise is None:
         return None
     return zcd_rise - armd_rise
@@ -107,13 +108,13 @@ def armd_hold(t, zcd, armd, threshold, start, spacing=SPACING):
     t, armd = as_waveform(t, armd)
     check_windows(t, [start], spacing)
     end = start + spacing
-    zcd_rise = first_crossing(t, zcd, threshold, "rise", after=start, before=end)
+    zcd_rise = first_settled(t, zcd, threshold, "rise", after=start, before=end)
     if zcd_rise is None:
         return None
-    if value_at(t, armd, zcd_rise) >= threshold:
-        fall = first_crossing(t, armd, threshold, "fall", after=zcd_rise, before=end)
+    if settled_side(t, armd, threshold, zcd_rise):
+        fall = first_settled(t, armd, threshold, "fall", after=zcd_rise, before=end)
         return (end if fall is None else fall) - zcd_rise
-    falls = crossings(t, armd, threshold, "fall")
+    falls = settled_crossings(t, armd, threshold, "fall")
     falls = falls[(falls >= start) & (falls < zcd_rise)]
     return -(zcd_rise - (float(falls[-1]) if falls.size else start))
 
@@ -123,10 +124,10 @@ def zcd_delay(t, zc, zcd, threshold, start, spacing=SPACING):
     t, zc = as_waveform(t, zc)
     t, zcd = as_waveform(t, zcd)
     check_windows(t, [start], spacing)
-    zcd_rise = first_crossing(t, zcd, threshold, "rise", after=start, before=start + spacing)
+    zcd_rise = first_settled(t, zcd, threshold, "rise", after=start, before=start + spacing)
     if zcd_rise is None:
         return None
-    rises = crossings(t, zc, threshold, "rise")
+    rises = settled_crossings(t, zc, threshold, "rise")
     rises = rises[(rises >= start) & (rises < zcd_rise)]
     return zcd_rise - float(rises[-1]) if rises.size else None
 
@@ -138,12 +139,12 @@ def lobe_time(t, zc, out, threshold, start, spacing=SPACING):
     out_rise = first_crossing(t, out, threshold, "rise", after=start, before=start + spacing)
     if out_rise is None:
         return None
-    rises = crossings(t, zc, threshold, "rise")
+    rises = settled_crossings(t, zc, threshold, "rise")
     rises = rises[(rises >= start) & (rises <= out_rise)]
     if not rises.size:
         return 0.0
     timing_rise = float(rises[-1])
-    falls = crossings(t, zc, threshold, "fall")
+    falls = settled_crossings(t, zc, threshold, "fall")
     falls = falls[falls < timing_rise]
     low_from = max(float(falls[-1]), start) if falls.size else start
     return timing_rise - low_from

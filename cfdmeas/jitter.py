@@ -14,7 +14,14 @@ def slope_at(t, y, level, edge, span):
     when = first_crossing(t, y, level, edge)
     if when is None:
         raise MeasureError(f"signal never crosses {level:.6g} on a {edge}")
+    return slope_near(t, y, when, span)
 
+
+def slope_near(t, y, when, span):
+    """Slope of a line fitted to y within span of when."""
+    t, y = as_waveform(t, y)
+    if not (math.isfinite(span) and span > 0):
+        raise MeasureError("fit span must be positive")
     near = np.abs(t - when) <= span
     if np.count_nonzero(near) < 3:
         raise MeasureError("fewer than three samples within the fit span")

@@ -1,31 +1,21 @@
 import argparse
 
-import numpy as np
-
 from cfdmeas import MeasureError
 from cfdmeas.cli import data_file, run, supply_voltage
-from cfdmeas.edges import crossings, first_crossing, value_at
+from cfdmeas.edges import first_settled, settled_crossings, trend_at
 from cfdmeas.report import emit
 from cfdmeas.table import read_table
 
 
+# The input is read as the ramp's own trend at the output's edge, not as its value there,
+# because the comparator's switching kicks the input at the edge itself by more than the
+# residual's resolution once the supplies go through the package
+
 def level_at_edge(t, x, y, threshold, edge):
-    when = first_crossing(t, y, threshold, edge)
+    when = first_settled(t, y, threshold, edge)
     if when is None:
         raise MeasureError(f"output never crosses {threshold:.6g} on a {edge}")
-    return value_at(t, x, when)
-
-
-SLOPE_WINDOW = 20e-9
-
-
-def input_slope(t, x, when, window=SLOPE_WINDOW):
-    """Secant slope of the input from window before to window after a moment (V/s)."""
-    t = np.asarray(t, dtype=float)
-    before, after = max(when - window, t[0]), min(when + window, t[-1])
-    if not after > before:
-        raise MeasureError(f"no record around {when:.6g} s to read the ramp's direction")
-    return (value_at(t, x, after) - value_at(t, x, before)) / (after - before)
+    return trend_at(t, x, when)[0]
 
 
 def level_both_ways(t, x, y, threshold):
@@ -35,22 +25,22 @@ def level_both_ways(t, x, y, threshold):
     amount, so the mean of the two is the static balance.
     """
     edges = sorted((float(when), edge) for edge in ("rise", "fall")
-                   for when in crossings(t, y, threshold, edge)[:1])
+                   for when in settled_crossings(t, y, threshold, edge)[:1])
     if not edges:
         raise MeasureError(f"output never crosses {threshold:.6g}")
     first, edge = edges[0]
     other = "fall" if edge == "rise" else "rise"
-    second = first_crossing(t, y, threshold, other, after=first)
+    second = first_settled(t, y, threshold, other, after=first)
     if second is None:
         raise MeasureError(f"no {other} after the {edge} at {first:.6g} s, so the ramp was read one way")
 
-    # Both edges on one direction of the input are chatter, not a ramp read both ways. The
-    # direction is the input's secant over SLOPE_WINDOW each side of the edge, since the
-    # comparator's own switching kicks the input for about a nanosecond at the edge itself
-    if input_slope(t, x, first) * input_slope(t, x, second) >= 0:
+    # Both edges on one direction of the input are chatter, not a ramp read both ways
+    level_first, slope_first = trend_at(t, x, first)
+    level_second, slope_second = trend_at(t, x, second)
+    if slope_first * slope_second >= 0:
         raise MeasureError(f"the {edge} at {first:.6g} s and the {other} at {second:.6g} s "
                            "are not on opposite ramps")
-    return 0.5 * (value_at(t, x, first) + value_at(t, x, second))
+    return 0.5 * (level_first + level_second)
 
 
 def record_balance(stem, input_column, output_column, threshold):

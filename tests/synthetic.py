@@ -47,3 +47,16 @@ def delayed_comparator(balance, delay, rate=2.5e3, low=-0.4e-3, high=0.4e-3, up_
     seen = np.interp(t - delay, t, x, left=x[0])
     y = VDD * np.clip((seen - balance) / 1e-6 + 0.5, 0.0, 1.0)
     return t, x, y
+
+
+def ring(t, at, amplitude, period=0.45e-9, cycles=3):
+    """A supply kick: a sine burst of whole periods from at, first swinging by +amplitude, zero outside."""
+    phase = (np.asarray(t) - at) / period
+    inside = (phase >= 0) & (phase <= cycles)
+    return np.where(inside, amplitude * np.sin(2 * np.pi * phase), 0.0)
+
+
+def glitch(t, at, width, height=VDD, edge=20e-12):
+    """A logic glitch of width at its half height, from at, of height (negative to pull down)."""
+    return height * np.interp(t, [at - edge / 2, at + edge / 2, at + width - edge / 2, at + width + edge / 2],
+                              [0.0, 1.0, 1.0, 0.0], left=0.0, right=0.0)

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
-from synthetic import BASELINE, END, FIRST, VDD, grid, logic, out_edges, pulse
+from synthetic import BASELINE, END, FIRST, VDD, glitch, grid, logic, out_edges, pulse, ring
 
 from cfdmeas import MeasureError
+from cfdmeas.edges import crossings
 from cfdmeas.channel import (RUN_ORDER, SMALLEST, SPACING, amplitude_mv, arm_lead, armd_hold, crossing_time,
                              lobe_time, pin_fraction, pulse_starts, pulse_timing, zcd_delay)
 
@@ -274,3 +275,99 @@ def test_pin_fraction_of_a_short_record_fails():
     t = grid(end=start + 50e-9)
     with pytest.raises(MeasureError, match="last window"):
         pin_fraction(t, pulse(t, start, 5e-3), start, 5e-3)
+
+
+# SUPPLY KICKS AND GLITCHES
+# Each case holds a kick or glitch of known size and place, as the package's supply bounce
+# gives them, and the reading that the pulse itself gives
+
+def test_an_extra_out_pulse_still_counts():
+    edges = out_edges(BASE_DELAY + OFFSETS_FIRST)
+    t, out = logic(edges)
+    t_fine = grid()
+    out = np.interp(t_fine, t, out) + glitch(t_fine, edges[4] + 30e-9, 0.15e-9)
+    timing = pulse_timing(t_fine, out, VDD / 2, pulse_starts(FIRST), BASELINE)
+    assert timing.edge_counts[4] == 2
+    assert timing.errors == 1
+
+
+def test_crossing_passes_over_a_kick_after_the_pulse():
+    # OUT and ARM falling 26 ns after the start kick FRAC - DEL by 4 mV, far below the lobe
+    t = grid()
+    start = pulse_starts(FIRST)[SMALLEST]
+    frac, delayed = shaper(t, start)
+    frac = frac + ring(t, start + 26e-9, -4e-3)
+    assert crossing_time(t, frac, delayed, start) == pytest.approx(3.2e-9, abs=1e-15)
+
+
+def test_crossing_passes_over_the_ring_of_zc_falling():
+    # ZC's fall inside the lobe rings FRAC - DEL by 2 mV, seven times the lobe's depth, and
+    # the ring ends before the pulse's own crossing
+    t = grid()
+    start = pulse_starts(FIRST)[SMALLEST]
+    frac, delayed = shaper(t, start)
+    frac = frac + ring(t, start + 1.8e-9, 2e-3, cycles=2)
+    assert crossing_time(t, frac, delayed, start) == pytest.approx(3.2e-9, abs=1e-15)
+
+
+def test_crossing_inside_a_ring_is_the_ring_s_last_rise():
+    # A kick 0.3 ns after the crossing swings FRAC - DEL back below zero, so the node's own
+    # crossing is the ring's last rise, within its one period, and not a later kick's
+    t = grid()
+    start = pulse_starts(FIRST)[SMALLEST]
+    frac, delayed = shaper(t, start)
+    frac = frac + ring(t, start + 3.5e-9, -1.5e-3, cycles=1) + ring(t, start + 26e-9, -4e-3)
+    rises = crossings(t, frac - delayed, 0.0, "rise") - start
+    last = rises[(rises > 3.5e-9) & (rises < 3.95e-9)]
+    assert last.size == 1
+    assert crossing_time(t, frac, delayed, start) == pytest.approx(last[0], abs=1e-15)
+
+
+def test_arm_lead_passes_over_glitches_of_armd_and_zcd():
+    starts = pulse_starts(FIRST)
+    t = grid()
+    zcd = np.interp(t, *logic([starts[0] + 6e-9])) + glitch(t, starts[0] + 3e-9, 0.15e-9)
+    armd = np.interp(t, *logic([starts[0] + 4.5e-9])) + glitch(t, starts[0] + 2e-9, 0.2e-9)
+    assert arm_lead(t, zcd, armd, VDD / 2, starts[0]) == pytest.approx(1.5e-9, abs=1e-15)
+
+
+def test_armd_hold_passes_over_a_low_glitch_of_armd():
+    start = pulse_starts(FIRST)[0]
+    t = grid()
+    zcd = np.interp(t, *logic([start + 6e-9]))
+    armd = np.interp(t, *logic([start + 4.5e-9], width=20e-9)) + glitch(t, start + 10e-9, 0.2e-9, -VDD)
+    assert armd_hold(t, zcd, armd, VDD / 2, start) == pytest.approx(18.55e-9, abs=1e-15)
+
+
+def test_armd_hold_reads_armd_low_through_a_high_glitch_at_zcd():
+    # ARM_D fell at 3.05 ns and glitches high across ZCD's rise at 6 ns
+    start = pulse_starts(FIRST)[0]
+    t = grid()
+    zcd = np.interp(t, *logic([start + 6e-9]))
+    armd = np.interp(t, *logic([start + 2e-9], width=1e-9)) + glitch(t, start + 5.9e-9, 0.2e-9)
+    assert armd_hold(t, zcd, armd, VDD / 2, start) == pytest.approx(-2.95e-9, abs=1e-15)
+
+
+def test_zcd_delay_passes_over_a_low_glitch_of_zc():
+    starts = pulse_starts(FIRST)
+    t = grid()
+    zc = np.interp(t, *logic([starts[0] + 5e-9])) + glitch(t, starts[0] + 6e-9, 0.15e-9, -VDD)
+    zcd = np.interp(t, *logic([starts[0] + 7.2e-9]))
+    assert zcd_delay(t, zc, zcd, VDD / 2, starts[0]) == pytest.approx(2.2e-9, abs=1e-15)
+
+
+def test_lobe_passes_over_a_high_glitch_of_zc():
+    start = pulse_starts(FIRST)[SMALLEST]
+    t = grid()
+    zc = low_between(t, [(start + 2.0e-9, start + 5.0e-9)]) + glitch(t, start + 3.0e-9, 0.1e-9)
+    out = np.interp(t, *logic([start + 8e-9]))
+    assert lobe_time(t, zc, out, VDD / 2, start) == pytest.approx(3.0e-9, abs=1e-15)
+
+
+def test_lobe_shorter_than_a_glitch_reads_as_none():
+    # The row needs 0.5 ns, so a low time that the hold takes for a glitch still fails it
+    start = pulse_starts(FIRST)[SMALLEST]
+    t = grid()
+    zc = low_between(t, [(start + 2.0e-9, start + 2.2e-9)])
+    out = np.interp(t, *logic([start + 8e-9]))
+    assert lobe_time(t, zc, out, VDD / 2, start) == 0.0

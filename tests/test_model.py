@@ -412,3 +412,76 @@ def test_jitter_is_sigma_over_the_model_slope(tmp_path, capsys):
     noise.write_text("no figures\n")
     with pytest.raises(MeasureError):
         main(["jitter", "--walk", str(walk), "--noise", str(noise), "--csv", str(out)])
+
+
+# SUPPLY KICKS AND GLITCHES
+
+def burst(t, at, amplitude, period=0.45e-9, cycles=3):
+    phase = (t - at) / period
+    return np.where((phase >= 0) & (phase <= cycles), amplitude * np.sin(2 * np.pi * phase), 0.0)
+
+
+def test_zero_rise_passes_over_kicks_larger_than_the_lobe():
+    t = np.arange(0, 60e-9, STEP)
+    shaped = np.interp(t, [0, 1e-9, 3e-9, 5e-9, 20e-9], [0, 0, -1e-3, 2e-3, 0])
+    shaped = shaped + burst(t, 1.5e-9, 3e-3, cycles=2) + burst(t, 26e-9, -5e-3)
+    assert fit.zero_rise(t, shaped, 0.0) == pytest.approx(3e-9 + 2e-9 / 3, abs=1e-13)
+
+
+def test_pulse_edges_pass_over_glitches():
+    t = np.arange(0, 200e-9, STEP)
+    y = logic(t, [7e-9, 107e-9], [2e-9, 101e-9], start=VDD)
+    y = y - VDD * ((t > 1.2e-9) & (t < 1.4e-9)) + VDD * ((t > 4e-9) & (t < 4.2e-9))
+    edges = fit.pulse_edges(t, y, VDD / 2, [0.5e-9, 100e-9])
+    assert edges[:, 0] == pytest.approx([2e-9, 101e-9], abs=STEP)
+    assert edges[:, 1] == pytest.approx([7e-9, 107e-9], abs=STEP)
+
+
+def test_arm_edges_pass_over_glitches():
+    t = np.arange(0, 200e-9, STEP)
+    arm = logic(t, [5e-9, 106e-9], [30e-9, 131e-9])
+    arm = arm + VDD * ((t > 2e-9) & (t < 2.2e-9)) - VDD * ((t > 10e-9) & (t < 10.2e-9))
+    edges = fit.arm_edges(t, arm, VDD / 2, [1e-9, 101e-9])
+    assert edges[:, 0] == pytest.approx([5e-9, 106e-9], abs=STEP)
+    assert edges[:, 1] == pytest.approx([30e-9, 131e-9], abs=STEP)
+
+
+def test_static_points_pass_over_kicks_at_the_edges():
+    # ZC's switching kicks FRAC - DEL by 50 uV from 1.5 ns before each of its edges
+    data = ramps_record()
+    t = data["time"]
+    edges = [when for edge in ("rise", "fall") for when in crossings(t, data["zc"], VDD / 2, edge)]
+    for when in edges:
+        data["frac"] = data["frac"] + burst(t, when - 1.5e-9, 50e-6, period=4e-9, cycles=1)
+    points = fit.static_points(data, VDD)
+    assert points["code32"] == pytest.approx(-1.2e-6, abs=2e-8)
+    assert points["wadj"] - points["code32"] == pytest.approx(-36.2e-6, abs=2e-8)
+
+
+def channel_record(kicks=True):
+    """A channel run of one 5 mV pulse at FIRST with ideal edges, kicked where the blocks switch."""
+    t = np.arange(0, runs.FIRST + 9 * runs.SPACING, STEP)
+    start = runs.FIRST
+    pulse = np.interp(t - start, [0, 5e-9, 20e-9], [0, -5e-3, 0], left=0, right=0)
+    delayed = np.interp(t - start - 2.4e-9, [0, 5e-9, 20e-9], [0, -5e-3, 0], left=0, right=0)
+    frac = 0.6 + 0.25 * pulse
+    data = {"time": t, "frac": frac, "del": 0.6 + delayed, "pin": 0.6 + pulse, "vbl": np.full_like(t, 0.6),
+            "zc": logic(t, [start + 6e-9], [start + 2e-9], start=VDD),
+            "zcd": logic(t, [start + 15e-9], [start + 3e-9], start=VDD),
+            "armd": logic(t, [start + 10e-9], [start + 26e-9]),
+            "out": logic(t, [start + 15.5e-9], [start + 26.5e-9])}
+    if kicks:
+        data["frac"] = frac + burst(t, start + 2e-9, 2e-3, cycles=2) + burst(t, start + 26e-9, -4e-3)
+        data["zcd"] = data["zcd"] - VDD * ((t > start + 1e-9) & (t < start + 1.2e-9))
+        data["armd"] = data["armd"] + VDD * ((t > start + 2e-9) & (t < start + 2.2e-9))
+        data["zc"] = data["zc"] - VDD * ((t > start + 7e-9) & (t < start + 7.2e-9))
+    return data
+
+
+def test_channel_edges_pass_over_kicks_and_glitches():
+    clean = runs.channel_edges(channel_record(kicks=False), VDD, count=1)[1][0]
+    row = runs.channel_edges(channel_record(), VDD, count=1)[1][0]
+    assert clean["crossing"] == pytest.approx(3.2e-9, abs=1e-13)
+    assert clean["lead"] == pytest.approx(5e-9, abs=STEP)
+    for key in ("out", "zc", "crossing", "lead"):
+        assert row[key] == pytest.approx(clean[key], abs=1e-13)

@@ -3,7 +3,7 @@ import pytest
 
 from cfdmeas import MeasureError
 from cfdmeas.ramp import level_at_edge, level_both_ways, main
-from synthetic import delayed_comparator
+from synthetic import delayed_comparator, glitch, ring
 
 VDD = 1.8
 
@@ -148,3 +148,42 @@ def test_drift_without_its_reference_record_fails(tmp_path, monkeypatch):
 def test_drift_needs_its_reference(tmp_path, monkeypatch):
     with pytest.raises(SystemExit):
         main(["--input", "vdiff", "--output", "zcout", "--drift", "drift_mv"])
+
+
+# SUPPLY KICKS AT THE EDGE
+# Through the package the comparator's switching kicks its input from about 1.5 ns before
+# the output's edge, by 40 uV on the rising ramp and 180 uV on the falling one
+
+def kicked(t, x, y, before=1.5e-9, rise_kick=40e-6, fall_kick=180e-6):
+    edges = np.flatnonzero(np.diff(y > VDD / 2))[:2]
+    for index, size in zip(edges, (rise_kick, fall_kick)):
+        x = x + ring(t, t[index] - before, size, period=1e-9, cycles=4)
+    return x
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_kicks_at_the_edges_are_not_read(up_first):
+    balance, delay, rate = 0.02e-3, 3.5e-9, 2.5e3
+    t, x, y = delayed_comparator(balance, delay, rate, up_first=up_first)
+    x = kicked(t, x, y)
+    assert level_both_ways(t, x, y, VDD / 2) == pytest.approx(balance, abs=0.01e-6)
+    late = rate * delay
+    assert level_at_edge(t, x, y, VDD / 2, "rise") == pytest.approx(balance + late, abs=0.01e-6)
+    assert level_at_edge(t, x, y, VDD / 2, "fall") == pytest.approx(balance - late, abs=0.01e-6)
+
+
+def test_a_glitch_of_the_output_before_its_edge_is_not_read():
+    # A 0.2 ns glitch of ZC 100 ns before the rising ramp reaches the balance
+    balance, delay, rate = -0.05e-3, 3.5e-9, 2.5e3
+    t, x, y = delayed_comparator(balance, delay, rate)
+    rise = t[np.flatnonzero(np.diff(y > VDD / 2))[0]]
+    y = y + glitch(t, rise - 100e-9, 0.2e-9)
+    assert level_at_edge(t, x, y, VDD / 2, "rise") == pytest.approx(balance + rate * delay, abs=0.01e-6)
+    assert level_both_ways(t, x, y, VDD / 2) == pytest.approx(balance, abs=0.01e-6)
+
+
+def test_trend_starts_at_the_ramp_s_turn():
+    # The balance lies 0.05 mV below the peak, so the falling edge comes 20 ns after the turn
+    balance, delay, rate = 0.35e-3, 3.5e-9, 2.5e3
+    t, x, y = delayed_comparator(balance, delay, rate)
+    assert level_both_ways(t, x, y, VDD / 2) == pytest.approx(balance, abs=0.01e-6)

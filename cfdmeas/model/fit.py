@@ -7,7 +7,7 @@ from scipy.signal import lfilter
 
 from cfdmeas import MeasureError
 from cfdmeas.channel import RUN_ORDER
-from cfdmeas.edges import crossings, first_crossing
+from cfdmeas.edges import crossings, lobe_crossing, settled_crossings, settled_side, trend_at
 from cfdmeas.model.runs import ARM_WINDOW, FIRST, SPACING, fit_amplitudes, source_waveform, starts
 
 GRID = 10e-12       # uniform step on which waveforms are fitted
@@ -215,7 +215,7 @@ def chain(u, stages, scale=1.0):
 
 
 def rise_after(t, y, level, begin, end):
-    times = crossings(t, y, level, "rise")
+    times = settled_crossings(t, y, level, "rise")
     times = times[(times >= begin) & (times < end)]
     return float(times[0]) if times.size else None
 
@@ -224,14 +224,14 @@ def pulse_edges(t, y, level, pulse_starts, settle=60e-9):
     """First fall after each start and the first rise after it (the timing edge).
 
     An output that idles below the level at the start has no fall, given as NaN, and its
-    timing edge is the first rise after the start.
+    timing edge is the first rise after the start. Both are edges held for LOGIC_HOLD.
     """
-    falls = crossings(t, y, level, "fall")
-    rises = crossings(t, y, level, "rise")
+    falls = settled_crossings(t, y, level, "fall")
+    rises = settled_crossings(t, y, level, "rise")
     edges = []
     for start in pulse_starts:
         fall = falls[(falls >= start) & (falls < start + settle)]
-        low = np.interp(start, t, y) <= level
+        low = not settled_side(t, y, level, start)
         if not (fall.size or low):
             raise MeasureError(f"no falling edge after the pulse at {start:.6g} s")
         after = start if low else fall[0]
@@ -243,9 +243,9 @@ def pulse_edges(t, y, level, pulse_starts, settle=60e-9):
 
 
 def arm_edges(t, arm, level, pulse_starts, settle=ARM_WINDOW):
-    """First ARM rise after each start and the first fall after it."""
-    rises = crossings(t, arm, level, "rise")
-    falls = crossings(t, arm, level, "fall")
+    """First ARM rise after each start and the first fall after it, both held for LOGIC_HOLD."""
+    rises = settled_crossings(t, arm, level, "rise")
+    falls = settled_crossings(t, arm, level, "fall")
     edges = []
     for start in pulse_starts:
         rise = rises[(rises >= start) & (rises < start + settle)]
@@ -404,13 +404,13 @@ def simulate_delay(t, a, vdd, p, step=GRID):
 
 def delay_start(t, a, node, y, vdd):
     """Starting values: the node's decay after the first rise of A, and the node at the Y edge."""
-    rise = crossings(t, a, 0.5 * vdd, "rise")[0]
-    fall = crossings(t, a, 0.5 * vdd, "fall")[0]
+    rise = settled_crossings(t, a, 0.5 * vdd, "rise")[0]
+    fall = settled_crossings(t, a, 0.5 * vdd, "fall")[0]
     decay = (t > rise) & (t < fall) & (node < 0.8 * vdd) & (node > 0.2 * vdd)
     if np.count_nonzero(decay) < 10:
         raise MeasureError("the delay node does not decay after A rises")
     tau = -1.0 / np.polyfit(t[decay], np.log(node[decay]), 1)[0]
-    edge = crossings(t, y, 0.5 * vdd, "rise")[0]
+    edge = settled_crossings(t, y, 0.5 * vdd, "rise")[0]
     threshold = float(np.interp(edge - 0.1e-9, t, node)) / vdd
     return tau, threshold
 
@@ -418,10 +418,10 @@ def delay_start(t, a, node, y, vdd):
 def fit_delay(t, a, node, y, vdd, fall_weight=0.5):
     """The node's time constant from its decay, then the threshold, recharge and output pole from
     the Y edges, the rising ones first because they time OUT."""
-    rises = crossings(t, a, 0.5 * vdd, "rise")
-    falls = crossings(t, a, 0.5 * vdd, "fall")
-    measured_rise = crossings(t, y, 0.5 * vdd, "rise")
-    measured_fall = crossings(t, y, 0.5 * vdd, "fall")
+    rises = settled_crossings(t, a, 0.5 * vdd, "rise")
+    falls = settled_crossings(t, a, 0.5 * vdd, "fall")
+    measured_rise = settled_crossings(t, y, 0.5 * vdd, "rise")
+    measured_fall = settled_crossings(t, y, 0.5 * vdd, "fall")
     if not (rises.size and falls.size) or measured_rise.size != rises.size or measured_fall.size != falls.size:
         raise MeasureError("the delay run does not give one Y edge for every A edge")
     count = rises.size + falls.size
@@ -493,7 +493,7 @@ def simulate_latch(t, arm, zc, zcd, test, vdd, p, step=GRID):
 
 
 def fit_latch(t, arm, zc, zcd, test, armd, out, vdd):
-    measured = {"armd": [crossings(t, armd, 0.5 * vdd, edge) for edge in ("rise", "fall")],
+    measured = {"armd": [settled_crossings(t, armd, 0.5 * vdd, edge) for edge in ("rise", "fall")],
                 "out": [crossings(t, out, level * vdd, edge) for level in (0.2, 0.5, 0.8) for edge in ("rise", "fall")]}
     if any(not times.size for times in measured["armd"] + measured["out"]):
         raise MeasureError("the latch run does not give ARM_D and OUT edges")
@@ -544,18 +544,23 @@ def stage_cards(stages, names):
 
 
 def static_points(data, vdd):
-    """Balances of the comparators from the slow ramps of bench/model_ramps.spice."""
+    """Balances of the comparators from the slow ramps of bench/model_ramps.spice.
+
+    The comparators' inputs are read as their ramps' trends at the output edges, as in
+    cfdmeas.ramp. The stage outputs are read at the edges themselves, since a stage past the
+    first leaves its linear range within the tens of ns that a trend needs.
+    """
     t = data["time"]
     shaped = data["frac"] - data["del"]
     half = 0.5 * vdd
     points = {}
     for name, begin, end in (("code32", 0.3e-6, 0.9e-6), ("code40", 1.0e-6, 1.6e-6), ("wadj", 3.45e-6, 4.05e-6)):
         window = (t >= begin) & (t < end)
-        rises = crossings(t[window], data["zc"][window], half, "rise")
-        falls = crossings(t[window], data["zc"][window], half, "fall")
+        rises = settled_crossings(t[window], data["zc"][window], half, "rise")
+        falls = settled_crossings(t[window], data["zc"][window], half, "fall")
         if rises.size != 1 or falls.size != 1:
             raise MeasureError(f"ZC does not switch once each way on the {name} ramps")
-        points[name] = 0.5 * (np.interp(rises[0], t, shaped) + np.interp(falls[0], t, shaped))
+        points[name] = 0.5 * (trend_at(t, shaped, rises[0])[0] + trend_at(t, shaped, falls[0])[0])
         if name in ("code32", "wadj"):
             prefix = "" if name == "code32" else "wadj_"
             for stage_name in [f"o{i}" for i in range(1, 7)]:
@@ -563,17 +568,17 @@ def static_points(data, vdd):
                                                      + np.interp(falls[0], t, data[stage_name]))
     window = (t >= 1.7e-6) & (t < 3.4e-6)
     pin = data["vbl"] - data["pin"]
-    rises = crossings(t[window], data["arm"][window], half, "rise")
-    falls = crossings(t[window], data["arm"][window], half, "fall")
+    rises = settled_crossings(t[window], data["arm"][window], half, "rise")
+    falls = settled_crossings(t[window], data["arm"][window], half, "fall")
     if rises.size != 1 or falls.size != 1:
         raise MeasureError("ARM does not switch once each way on the arming ramp")
-    points["threshold"] = float(np.interp(rises[0], t, pin))
-    points["release"] = float(np.interp(falls[0], t, pin))
+    points["threshold"] = trend_at(t, pin, rises[0])[0]
+    points["release"] = trend_at(t, pin, falls[0])[0]
     common = 0.5 * (data["vbl"] + data["pin"])
-    points["common_threshold"] = float(np.interp(rises[0], t, common))
-    points["common_release"] = float(np.interp(falls[0], t, common))
-    points["threshold_source"] = float(0.6 - np.interp(rises[0], t, data["source"]))
-    points["release_source"] = float(0.6 - np.interp(falls[0], t, data["source"]))
+    points["common_threshold"] = trend_at(t, common, rises[0])[0]
+    points["common_release"] = trend_at(t, common, falls[0])[0]
+    points["threshold_source"] = 0.6 - trend_at(t, data["source"], rises[0])[0]
+    points["release_source"] = 0.6 - trend_at(t, data["source"], falls[0])[0]
     for stage_name in ("a1", "a2", "a3"):
         points[stage_name] = 0.5 * (np.interp(rises[0], t, data[stage_name]) + np.interp(falls[0], t, data[stage_name]))
     if not points["release"] < points["threshold"]:
@@ -581,13 +586,11 @@ def static_points(data, vdd):
     return points
 
 
-def zero_rise(t, y, start, lobe=30e-9, settle=60e-9):
-    """First rise through zero after the negative lobe, whose minimum comes within lobe of the start."""
-    window = np.flatnonzero((t >= start) & (t < start + lobe))
-    if not window.size:
+def zero_rise(t, y, start, settle=60e-9):
+    """Rise through zero that ends the negative lobe, by the rule of cfdmeas.edges.lobe_crossing."""
+    if not np.any((t >= start) & (t < start + settle)):
         raise MeasureError(f"no samples after the pulse at {start:.6g} s")
-    lowest = window[np.argmin(y[window])]
-    when = first_crossing(t[lowest:], y[lowest:], 0.0, "rise", before=start + settle)
+    when = lobe_crossing(t, y, start, start + settle)
     if when is None:
         raise MeasureError(f"no rise through zero after the lobe of the pulse at {start:.6g} s")
     return when

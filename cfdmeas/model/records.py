@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from cfdmeas import MeasureError
-from cfdmeas.jitter import jitter_ps, slope_at
+from cfdmeas.jitter import jitter_ps, slope_near
 from cfdmeas.model.runs import (CHANNEL_COLUMNS, FIRST, OSDI, SPACING, Simulator, channel_edges, model_cards,
                                 pulse_source, starts)
 from cfdmeas.table import read_table
@@ -45,8 +45,7 @@ def walk_rows(data, amplitudes, vdd):
     for start, amplitude, row in zip(starts(len(amplitudes)), amplitudes, rows):
         if row["crossing"] is None or row["lead"] is None or row["zc"] is None:
             raise MeasureError(f"an edge is missing at {amplitude * 1e3:.4g} mV")
-        window = (data["time"] >= start + row["crossing"] - 1e-9) & (data["time"] < start + row["crossing"] + 1e-9)
-        slope = slope_at(data["time"][window], shaped[window], 0.0, "rise", 0.1e-9)
+        slope = slope_near(data["time"], shaped, start + row["crossing"], 0.1e-9)
         records.append({"amplitude_mv": amplitude * 1e3, "delay_ns": row["out"] * 1e9,
                         "walk_ps": (row["out"] - mean) * 1e12, "crossing_ns": row["crossing"] * 1e9,
                         "comparator_ns": (row["zc"] - row["crossing"]) * 1e9, "arm_lead_ns": row["lead"] * 1e9,

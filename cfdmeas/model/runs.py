@@ -7,7 +7,7 @@ import numpy as np
 
 from cfdmeas import MeasureError
 from cfdmeas.channel import STEPS, amplitude_mv, pulse_timing
-from cfdmeas.edges import crossings, first_crossing
+from cfdmeas.edges import first_settled, lobe_crossing, settled_crossings
 
 FIRST = 0.3e-6      # first pulse of a channel run, 0.2 us after TEST clears the latch
 SPACING = 100e-9
@@ -126,7 +126,7 @@ def channel_edges(data, vdd, count=STEPS, first=FIRST, spacing=SPACING):
     t = data["time"]
     pulse_starts = starts(count, first, spacing)
     timing = pulse_timing(t, data["out"], 0.5 * vdd, pulse_starts, BASELINE, spacing)
-    rises = crossings(t, data["zc"], 0.5 * vdd, "rise")
+    rises = settled_crossings(t, data["zc"], 0.5 * vdd, "rise")
     shaped = data["frac"] - data["del"]
     rows = []
     for start, delay in zip(pulse_starts, timing.delays):
@@ -134,12 +134,10 @@ def channel_edges(data, vdd, count=STEPS, first=FIRST, spacing=SPACING):
         if delay is not None:
             before = rises[(rises >= start) & (rises <= start + delay)]
             row["zc"] = float(before[-1] - start) if before.size else None
-        window = np.flatnonzero((t >= start) & (t < start + spacing))
-        lowest = window[np.argmin(shaped[window])]
-        when = first_crossing(t[lowest:], shaped[lowest:], 0.0, "rise", before=start + spacing)
+        when = lobe_crossing(t, shaped, start, start + spacing)
         row["crossing"] = None if when is None else when - start
-        zcd = first_crossing(t, data["zcd"], 0.5 * vdd, "rise", after=start, before=start + spacing)
-        armd = first_crossing(t, data["armd"], 0.5 * vdd, "rise", after=start, before=start + spacing)
+        zcd = first_settled(t, data["zcd"], 0.5 * vdd, "rise", after=start, before=start + spacing)
+        armd = first_settled(t, data["armd"], 0.5 * vdd, "rise", after=start, before=start + spacing)
         row["lead"] = None if zcd is None or armd is None else zcd - armd
         rows.append(row)
     return timing, rows
