@@ -193,7 +193,7 @@ def main(argv=None):
     # SMALLEST PULSE
     start = starts[SMALLEST]
     emit("crossing_ns", crossing_time(t, data["frac"], data["del"], start, spacing), 1e9,
-         reason="FRAC - DEL has no rising zero crossing after its minimum")
+         reason="FRAC - DEL has no rising zero crossing held for 1 ns after a negative lobe")
     emit("arm_lead_ns", arm_lead(t, data["zcd"], data["armd"], threshold, start, spacing), 1e9,
          reason="ZCD or ARM_D does not rise after the 5 mV pulse")
     # The latch sets only while ARM_D and the held arming ARMS are both high
