@@ -2,10 +2,12 @@
 .include model/cfd_channel_model.spice
 
 * SUPPLY
+* The model's blocks draw no supply current, and its output limiter switches within picoseconds,
+* so a package inductance only stops the step (timestep too small on OUT's current into VSS).
+* The model runs on the board's supply, and the transistor runs that it is compared with carry
+* the package.
 Vsup vsup 0 {vdd}
-Rsup vsup vddb 1
-.include bench/package.spice
-xpackage vddb vdd vss sgnd cfd_package
+Rsup vsup vdd 1
 
 * TEST, CODE 32 AND NORMAL OPERATION
 Vtest stest 0 pwl(0 0 50n 0 51n {vdd} 100n {vdd} 101n 0)
@@ -24,7 +26,7 @@ Rin pulse in 50
 Vbl sbl 0 0.6
 Rbl sbl vbl 50
 
-xdut in vbl out test c5 c4 c3 c2 c1 c0 rnd wadj vdd vss sgnd cfd_channel_model
+xdut in vbl out test c5 c4 c3 c2 c1 c0 rnd wadj vdd 0 0 cfd_channel_model
 Cout out 0 0.2p
 .csparam tstop={tstop}
 

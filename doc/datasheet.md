@@ -34,6 +34,20 @@ The references need up to 2 µs after the supply ramp to settle, so the tester m
 | VSS | supply | ground of the bias, the first stage, the DAC, the gain and output stages, the delay, the latch and the logic |
 | SGND | supply | the shaper's ground: the ladder, the divider and the arming preamplifier, on a bond of its own apart from VSS (section Supplies) |
 
+## Supplies
+
+Every figure of this datasheet holds with each of the three supply pins fed from the board through 1 nH and 0.2 Ω, a bond wire and a package lead, with the board's supply 1 Ω from its source and the signal, baseline, clock, trim and tester sources returned to the board's ground (bench/package.spice). More inductance or resistance in a pin is outside what the benches ran.
+
+| Pin | Carries | Bonding |
+|---|---|---|
+| VDD | every block's supply current, about 4.1 mA at tt | its own bond |
+| VSS | the return of the bias, the first stage, the DAC, the gain and output stages, the delay, the latch and the logic, with their switching edges | its own bond, apart from SGND |
+| SGND | the ladder's and the divider's capacitor currents and the arming preamplifier's return, all linear in the input pulse | its own bond to the board's ground, apart from VSS |
+
+VSS carries the switching current of the comparators' output stages, the delay and the latch. With the shaper on VSS the bounce of its bond lands on DEL alone, since FRAC is referred to VBL, and the nominal chip walks 402 ps at tt. The ladder, the divider and the arming preamplifier, whose gates sit on IN and VBL, therefore return to SGND (real supply note).
+
+BONDING_RULE
+
 ## Results
 
 The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit ccf8180 with an empty HOME, run alone on 8 cores, in 28.3 minutes of wall time and 138.7 minutes of user CPU time. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the six drawn cells and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). cfd_ladder, cfd_divider, cfd_zcc_pre, cfd_arm_pre and cfd_trimdac are simulated from their extracted layout, the last three with their parallel fingers merged (merged fingers note), and every other block from its schematic with estimated wire loads. The Netlist column is signoff's label, which reads "schematic" while any block of a bench is a schematic (README, Results). The tables are written by doc/results.py from the run's own values.

@@ -5,7 +5,7 @@ With the package model on the supply pins (1 nH and 0.2 Ω on each pin), the swi
 - crossing_ns read 26.5 ns at tt on the channel bench, where the true crossing is near 4.1 ns. The minimum of FRAC − DEL in the 100 ns window was the kick at 26 ns, when OUT and ARM fall, and the crossing was looked for after it.
 - On the trim bench's residual ramps, the value of FRAC − DEL at ZC's edge took ZC's own kick, which starts about 1.5 ns before the edge. It moved residual_up_mv by 0.041 mV and residual_down_mv by 0.183 mV on tt sample 1.
 
-We changed the readings, not the circuit. The supply bounce itself is being fixed in the circuit.
+These records come from a state of the design with only the ladder and the divider on the shaper's ground. Moving the arming preamplifier there too took most of the kicks off FRAC − DEL (real supply note), but the readings must not depend on it, so we changed them as well.
 
 ## Rules
 
