@@ -61,9 +61,7 @@ set numdgt=12
 run
 let vth = 0.6 - v(sin)
 let armout = v(arm)
-wrdata ramp.dat vth armout
+let pin_mv = v(pin)
+wrdata ramp.dat vth armout pin_mv
 .endc
-
-* pin difference at the rising edge
-.meas tran threshold_pin_mv find v(pin) when v(arm)='vdd/2' rise=1
 .end

@@ -79,22 +79,15 @@ noise v(xzcc.o6p, xzcc.o6n) vin dec 20 10k 10G
 let sigma_out = onoise_total
 set sigma_text = "$&sigma_out"
 
-* SLOPE AT THE CROSSING
-* The stage is timed over +-5 mV: at ff_hot a +-20 mV secant spans 1 ns of a curving
-* waveform and reads the slope low.
+* WAVEFORMS AROUND THE CROSSING
+* cfdmeas.jitter reads the slopes on the rises around the pulse's own crossing, because the
+* package's supply kicks cross the same levels during the lobe.
 tran 10p 130n 95n 10p
 let shaped = v(frac) - v(del)
 let stage = v(xzcc.o6p) - v(xzcc.o6n)
-meas tran tin1 when shaped=-20u rise=1 from=101n
-meas tran tin2 when shaped=20u rise=1 from=101n
-meas tran tout1 when stage=-5m rise=1 from=102n
-meas tran tout2 when stage=5m rise=1 from=102n
-let sigma_out = $sigma_text
-let slope_in = 40u / (tin2 - tin1)
-let slope_out = 10m / (tout2 - tout1)
-let jitter_ps = sigma_out / slope_out * 1e12
-let sigma_uv = sigma_out * slope_in / slope_out * 1e6
-let slope_mv_ns = slope_in * 1e-6
-let sigma_out_uv = sigma_out * 1e6
-print jitter_ps sigma_uv slope_mv_ns sigma_out_uv
+let sigma_out = stage * 0 + $sigma_text
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata jitter.dat shaped stage sigma_out
 .endc

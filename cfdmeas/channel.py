@@ -6,7 +6,7 @@ import numpy as np
 from cfdmeas import MeasureError
 from cfdmeas.cli import data_file, run, seconds, seconds_pair, supply_voltage
 from cfdmeas.edges import (as_waveform, crossings, first_crossing, first_settled, lobe_crossing, settled_crossings,
-                            settled_side)
+                            settled_side, value_at)
 from cfdmeas.report import emit
 from cfdmeas.table import read_table
 
@@ -85,6 +85,21 @@ def crossing_time(t, frac, delayed, start, spacing=SPACING):
     # than the 5 mV lobe's depth, so neither its minimum nor its first crossing is the pulse's
     when = lobe_crossing(t, shaped, start, start + spacing)
     return None if when is None else when - start
+
+
+def lobe_depth(t, frac, delayed, start, spacing=SPACING):
+    """Depth of the negative lobe of FRAC - DEL below its value at the start, up to the lobe's
+    own crossing; None without that crossing."""
+    t, frac = as_waveform(t, frac)
+    t, delayed = as_waveform(t, delayed)
+    shaped = frac - delayed
+    check_windows(t, [start], spacing)
+    when = lobe_crossing(t, shaped, start, start + spacing)
+    if when is None:
+        return None
+    inside = (t > start) & (t < when)
+    low = min(shaped[inside].min(initial=np.inf), value_at(t, shaped, when))
+    return value_at(t, shaped, start) - low
 
 
 # ZC, ZCD, ARM_D and ARMS are read by their edges held for LOGIC_HOLD, so a supply glitch is no
@@ -193,6 +208,8 @@ def main(argv=None):
     # SMALLEST PULSE
     start = starts[SMALLEST]
     emit("crossing_ns", crossing_time(t, data["frac"], data["del"], start, spacing), 1e9,
+         reason="FRAC - DEL has no rising zero crossing held for 1 ns after a negative lobe")
+    emit("lobe_mv", lobe_depth(t, data["frac"], data["del"], start, spacing), 1e3,
          reason="FRAC - DEL has no rising zero crossing held for 1 ns after a negative lobe")
     emit("arm_lead_ns", arm_lead(t, data["zcd"], data["armd"], threshold, start, spacing), 1e9,
          reason="ZCD or ARM_D does not rise after the 5 mV pulse")

@@ -5,7 +5,7 @@ from synthetic import BASELINE, END, FIRST, VDD, glitch, grid, logic, out_edges,
 from cfdmeas import MeasureError
 from cfdmeas.edges import crossings
 from cfdmeas.channel import (RUN_ORDER, SMALLEST, SPACING, amplitude_mv, arm_lead, armd_hold, crossing_time,
-                             lobe_time, pin_fraction, pulse_starts, pulse_timing, zcd_delay)
+                             lobe_depth, lobe_time, pin_fraction, pulse_starts, pulse_timing, zcd_delay)
 
 BASE_DELAY = 10e-9
 # Offsets with zero mean, the largest deviation first and positive, then last and negative
@@ -371,3 +371,45 @@ def test_lobe_shorter_than_a_glitch_reads_as_none():
     zc = low_between(t, [(start + 2.0e-9, start + 2.2e-9)])
     out = np.interp(t, *logic([start + 8e-9]))
     assert lobe_time(t, zc, out, VDD / 2, start) == 0.0
+
+
+# LOBE DEPTH
+# The deck's old reading, the value at the start less the minimum over the whole window
+
+def old_lobe_depth(t, frac, delayed, start, spacing=SPACING):
+    shaped = frac - delayed
+    window = (t >= start) & (t <= start + spacing)
+    return np.interp(start, t, shaped) - shaped[window].min()
+
+
+def test_lobe_depth_of_ideal_shaper():
+    # FRAC alone falls for the 2.4 ns before DEL follows, by a quarter of 5 mV over 5 ns
+    t = grid()
+    start = pulse_starts(FIRST)[SMALLEST]
+    frac, delayed = shaper(t, start)
+    assert lobe_depth(t, frac, delayed, start) == pytest.approx(0.6e-3, abs=1e-12)
+    assert old_lobe_depth(t, frac, delayed, start) == pytest.approx(0.6e-3, abs=1e-12)
+
+
+def test_lobe_depth_below_a_baseline_offset():
+    t = grid()
+    start = pulse_starts(FIRST)[SMALLEST]
+    frac, delayed = shaper(t, start)
+    assert lobe_depth(t, frac + 0.1e-3, delayed, start) == pytest.approx(0.6e-3, abs=1e-12)
+
+
+def test_lobe_depth_passes_over_a_kick_after_the_crossing():
+    # OUT and ARM falling 26 ns after the start kick FRAC - DEL by 4 mV
+    t = grid()
+    start = pulse_starts(FIRST)[SMALLEST]
+    frac, delayed = shaper(t, start)
+    frac = frac + ring(t, start + 26e-9, -4e-3)
+    assert lobe_depth(t, frac, delayed, start) == pytest.approx(0.6e-3, abs=1e-12)
+    assert old_lobe_depth(t, frac, delayed, start) == pytest.approx(4e-3, abs=0.01e-3)
+
+
+def test_lobe_depth_without_a_crossing_has_no_value():
+    t = grid()
+    start = pulse_starts(FIRST)[SMALLEST]
+    frac, delayed = shaper(t, start)
+    assert lobe_depth(t, 0.6 + 0 * t, delayed, start) is None

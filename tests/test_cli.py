@@ -80,6 +80,7 @@ def test_channel_figures(bench, capsys):
     assert found["arm_lead_ns"] == pytest.approx(1.5, abs=1e-5)
     assert found["pin_fraction"] == pytest.approx(0.62, abs=1e-6)
     assert found["lobe_ns"] == pytest.approx(6.0, abs=1e-5)
+    assert found["lobe_mv"] == pytest.approx(0.6, abs=1e-6)
     # ZCD at 6 ns, ARM_D falling at 24.55 ns before ARMS does
     assert found["armd_hold_ns"] == pytest.approx(18.55, abs=1e-5)
 

@@ -187,3 +187,32 @@ def test_trend_starts_at_the_ramp_s_turn():
     balance, delay, rate = 0.35e-3, 3.5e-9, 2.5e3
     t, x, y = delayed_comparator(balance, delay, rate)
     assert level_both_ways(t, x, y, VDD / 2) == pytest.approx(balance, abs=0.01e-6)
+
+
+# ARMING THRESHOLD AT THE PINS
+# The arming bench writes VBL - V(IN) in mV beside the source's step, and ARM's own edge kicks it
+
+PIN_RATIO = 0.57
+
+
+def old_pin_threshold(t, pin, arm):
+    """The deck's old meas line: VBL - V(IN) at the first rise of ARM through VDD/2."""
+    rise = np.flatnonzero((arm[:-1] <= VDD / 2) & (arm[1:] > VDD / 2))[0]
+    when = t[rise] + (VDD / 2 - arm[rise]) / (arm[rise + 1] - arm[rise]) * (t[rise + 1] - t[rise])
+    return float(np.interp(when, t, pin))
+
+
+def test_pin_threshold_passes_over_the_kick_at_arm_s_edge(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    t, x, y = comparator_on_ramp()
+    edge = 2.5e-3 / 5e3
+    pin = PIN_RATIO * x * 1e3 + np.interp(t, [edge - 2e-9, edge, edge + 2e-9], [0.0, 0.1, 0.0])
+    np.savetxt(tmp_path / "ramp.dat", np.column_stack([t, x, y, pin]), fmt="%.12e", comments="",
+               header=" time                 vth                  armout               pin_mv")
+    assert main(["--input", "vth", "--output", "armout", "--scale", "1000", "--rise", "threshold_mv"]) == 0
+    assert main(["--input", "pin_mv", "--output", "armout", "--rise", "threshold_pin_mv"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["threshold_mv"]) == pytest.approx(2.5, abs=1e-6)
+    assert float(printed["threshold_pin_mv"]) == pytest.approx(PIN_RATIO * 2.5, abs=1e-6)
+    assert old_pin_threshold(t, pin, y) == pytest.approx(PIN_RATIO * 2.5 + 0.1, abs=1e-6)

@@ -149,7 +149,13 @@ def jitter(argv):
     path = Path(args.noise)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    sigma = noise_sigma(path.read_text())
+
+    # The bench's post command prints the figures, so the post.log beside run.log is read too
+    texts = [path.read_text()]
+    beside = path.with_name("post.log")
+    if beside != path and beside.is_file():
+        texts.append(beside.read_text())
+    sigma = noise_sigma("\n".join(texts))
     table = read_csv(args.walk, ["amplitude_mv", "slope_mv_ns"])
     records = []
     for amplitude, slope in zip(table["amplitude_mv"], table["slope_mv_ns"]):
