@@ -69,3 +69,52 @@ Without the package the same chips read, in the order of the table, crossing_ns 
 ## Tests
 
 Each changed reading has a case in tests/ with a kick or glitch of known size and place: kicks of 1.5 to 5 mV on FRAC − DEL before, inside and after the pulse's crossing, glitches of 0.1 to 0.2 ns on ZC, ZCD, ARM and ARM_D, and kicks of 40 to 180 µV on a ramp from 1.5 ns before the comparator's edge. Every one of them fails when the new test files run against the cfdmeas of 436d66f. Two cases pass with both: a 0.15 ns glitch of OUT still counts as a pulse error, and a ramp's trend is read correctly 20 ns after the ramp turns.
+
+## Readings taken out of the decks
+
+Three readings were still .meas lines of the decks, which take the first or deepest point of a window. They are now read in cfdmeas from the waveforms that the decks write.
+
+| Figure | Bench | Old reading in the deck | Rule in cfdmeas |
+|---|---|---|---|
+| lobe_mv | channel (every channel run) | FRAC − DEL at the pulse start less its minimum over the whole 100 ns window | the same depth, with the minimum taken from the start to the lobe's own crossing (cfdmeas.channel, lobe_depth) |
+| tin1, tin2, slope_mv_ns | jitter | the first rises of FRAC − DEL through −20 and +20 µV from 101 ns | the last rise through −20 µV at or before the lobe's own crossing and the first rise through +20 µV after it (cfdmeas.jitter, slope_times) |
+| tout1, tout2, jitter_ps, sigma_uv | jitter | the first rises of the last resistor-loaded stage through −5 and +5 mV from 102 ns | the same bracket around the stage's first zero crossing after FRAC − DEL's, held for 1 ns |
+| threshold_pin_mv | arming, arm_pre | VBL − V(IN) at the first rise of ARM through VDD/2 | the ramp's trend of VBL − V(IN) at ARM's settled rise, by a second cfdmeas.ramp call on the pin_mv column |
+
+The jitter deck writes FRAC − DEL, the stage and the .noise sigma (a constant column) to jitter.dat, and the figures keep their names. cfdmeas.model jitter reads sigma_uv from the post.log beside the bench's run.log.
+
+The lobe's own crossing does not leave out a kick that falls inside the lobe. On the package records ZC falls 2.3 ns into the 5 mV pulse and ZCD 3.1 ns into it, both before the crossing near 3.8 ns, and their ring deepens lobe_mv from 0.264 mV (the minimum before ZC falls, at 1.85 ns) to 0.355 mV at 2.95 ns. Without the package the same rule reads 0.288 mV, of which 0.020 mV is ZC's own kick at 2.42 ns. We kept the rule that matches the old figure without the package, and lobe_mv is a stretch row with no limit.
+
+### Records without the package
+
+The channel records are those of the last clean-clone CI run (commit 06768f6), read by `python3 -m cfdmeas.channel` of 3caf24d. The jitter and arming records of that CI hold no waveform of the readings, so their own run.sp were run again, with signoff's .spiceinit, after a wrdata line that writes them and with the meas lines kept. Every rerun printed the CI's own figures exactly.
+
+| Figure | Folders | Largest difference | Resolution of the row |
+|---|---|---|---|
+| lobe_mv, against the printed figure | 3 (cfd_lumped_channel channel) | 0.00000001 mV | 0.001 mV |
+| lobe_mv, against the old rule in Python | 95 (every channel.dat) | below 0.00001 mV | 0.001 mV |
+| jitter_ps | 6 (jitter of cfd and cfd_lumped_channel) | 0.40 ps (cfd, ff_hot, 195.005 to 195.407 ps) | 1 ps |
+| slope_mv_ns | 6 | 0.00008 mV/ns | 0.001 mV/ns |
+| sigma_uv | 6 | 0.084 µV | |
+| threshold_pin_mv | 69 (cfd arming) | 0.0032 mV (tt sample 18), the new reading higher on every record by 0.0008 mV at least | 0.005 mV |
+
+Both rules take the same crossings of every jitter record. The difference comes from ngspice, which keeps each meas result to 7 significant digits, so each time was rounded by up to 0.05 ps against a secant of 18.5 ps on the stage. The new times rounded to 7 digits give the printed jitter_ps exactly on all six records. VBL − V(IN) on the arming records falls by 0.8 to 3.2 µV below its trend at ARM's own edge, and the new reading leaves that kick out.
+
+### Records with the package
+
+The runs are `signoff sim signoff/cfd.toml jitter --corner tt -j 1 --out build/sim-jitter`, `signoff sim signoff/cfd.toml arming --corner tt -j 1 --out build/sim-arming`, `signoff sim signoff/cfd_lumped_channel.toml channel --corner tt -j 1 --out build/sim-lumped`, `signoff sim signoff/cfd_lumped_channel.toml jitter --corner tt -j 1 --out build/sim-lumped-jitter` and `signoff sim signoff/cfd_arm_pre.toml arm_pre --corner tt -j 1 --out build/sim-arm-pre`, all at 3caf24d. The old readings are the meas rules reproduced in Python on the same records (with the 7-digit rounding for the jitter times), and for lobe_mv the old deck's own meas line in `signoff sim signoff/cfd_lumped_channel.toml channel --corner tt -j 1 --out build/sim-lumped-olddeck` with the deck of f9d921a.
+
+| Record | Figure | Old | New |
+|---|---|---|---|
+| lumped channel, tt | lobe_mv | 1.767 mV (at 26.2 ns, when OUT and ARM fall) | 0.355 mV |
+| jitter, tt | jitter_ps, slope_mv_ns | 163.44 ps, 0.2508 mV/ns | 163.91 ps, 0.2509 mV/ns |
+| lumped jitter, tt | jitter_ps, slope_mv_ns | 166.97 ps, 0.2215 mV/ns | 167.00 ps, 0.2214 mV/ns |
+| arming, tt nominal | threshold_pin_mv | 1.6089 mV | 1.6121 mV |
+| arming, tt, 22 other runs (20 seeds, both edges) | threshold_pin_mv, new less old | | +0.0018 to +0.0049 mV |
+| arm_pre, tt, 20 seeds | threshold_pin_mv, new less old | | +0.0019 to +0.0044 mV |
+
+At tt no kick crosses the slope's levels before the crossing, so the jitter figures move only by the rounding.
+
+### Tests
+
+Each reading has cases with a kick of known size and place, against the old meas rule written as a small function in the test: a 4 mV ring 26 ns after the pulse for lobe_mv, a 2 mV ring of ZC's fall 1.8 ns into the pulse and a 0.3 V spike of the stage 0.8 ns before its crossing for the jitter times, and a 0.1 mV kick of VBL − V(IN) at ARM's edge for threshold_pin_mv. The old rule reads each kick, and the new one reads the pulse or the ramp. The Python copies of the old rules give ngspice's own figures on the records without the package (jitter times within the 7-digit print, threshold_pin_mv within 0.00001 mV on all 69 arming records).
