@@ -37,7 +37,16 @@ def test_lobe_depth_from_the_start_value(tmp_path, lobe):
 def test_lobe_before_the_start_is_not_counted(tmp_path):
     write_channel(tmp_path, lobe=0.3e-3, dip_at=-20e-9)
     t, shaped = shaped_pulse(tmp_path)
-    assert lobe_depth(t, shaped) < 0.3e-3 * 0.01
+    with pytest.raises(MeasureError):
+        lobe_depth(t, shaped)
+
+
+def test_a_later_kick_is_not_the_lobe(tmp_path):
+    # a kick of 2 mV at 26 ns, when OUT and ARM fall, ten times the lobe's depth
+    write_channel(tmp_path, lobe=0.2e-3)
+    t, shaped = shaped_pulse(tmp_path)
+    shaped = shaped - 2e-3 * np.exp(-(((t - 26e-9) / 0.1e-9) ** 2))
+    assert lobe_depth(t, shaped) == pytest.approx(0.2e-3, rel=1e-3)
 
 
 def test_short_record_fails(tmp_path):
