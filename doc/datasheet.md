@@ -42,11 +42,11 @@ Every figure of this datasheet holds with each of the three supply pins fed from
 |---|---|---|
 | VDD | every block's supply current, about 4.1 mA at tt | its own bond |
 | VSS | the return of the bias, the first stage, the DAC, the gain and output stages, the delay, the latch and the logic, with their switching edges | its own bond, apart from SGND |
-| SGND | the ladder's and the divider's capacitor currents and the arming preamplifier's return, all linear in the input pulse | its own bond to the board's ground, apart from VSS |
+| SGND | the ladder's and the divider's capacitor currents, linear in the input pulse, and the arming preamplifier's nearly steady return | its own bond to the board's ground, apart from VSS |
 
-VSS carries the switching current of the comparators' output stages, the delay and the latch. With the shaper on VSS the bounce of its bond lands on DEL alone, since FRAC is referred to VBL, and the nominal chip walks 402 ps at tt. The ladder, the divider and the arming preamplifier, whose gates sit on IN and VBL, therefore return to SGND (real supply note).
+VSS carries the switching current of the comparators' output stages, the delay and the latch. With the shaper on VSS the bounce of its bond lands on DEL alone, since FRAC is referred to VBL, and the nominal chip walks 552 ps at tt with a single ground pin. The ladder, the divider and the arming preamplifier, whose gates sit on IN and VBL, therefore return to SGND (real supply note).
 
-BONDING_RULE
+In an array every channel needs an SGND bond wire of its own, and no two channels may share one. A shared bond carries each channel's ladder current, up to 1.25 mA during the rise of a 500 mV pulse, into its neighbours' DEL and FRAC. With a neighbour's 500 mV pulse 4 ns before a channel's own, that channel's walk was 310 ps, and 1.1 ns with the neighbour 2 ns after it (real supply note). The benches ran one channel with its own VDD and VSS bonds, and what VDD or VSS shared between channels does was not run.
 
 ## Results
 

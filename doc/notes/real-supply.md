@@ -38,26 +38,26 @@ The nominal chip's walk on the channel bench, in ps, with the split changed in a
 | chosen, 100 pF from VDD to VSS on the die | 45.6 | 71.8 | 22.3 |
 | chosen, 100 pF in series with 5 Ω from VDD to VSS | 20.8 | 81.8 | 28.9 |
 
-Each extra pin has its own 1 nH and 0.2 Ω. The trim bench's residual on the nominal chip at tt shows that the balance moves only while the arming pair is on VSS.
+Each extra pin has its own 1 nH and 0.2 Ω. The trim bench's residual on the nominal chip at tt is the same for every split, −0.0147 mV within 0.0001 mV, read by the ramp readings of the edge readings note on the runs' own ramp.dat. The old reading, which took FRAC − DEL at ZC's edge, also caught the kick that ZC's own switching puts on its input, and that kick is what the splits change.
 
-| Split | Residual | Rising ramp | Falling ramp |
-|---|---|---|---|
-| ideal supply | −0.0158 mV | −0.0048 mV | −0.0267 mV |
-| ladder and divider on SGND | +0.0822 mV | +0.0248 mV | +0.1396 mV |
-| + first stage on SGND | +0.0838 mV | +0.0276 mV | +0.1400 mV |
-| + test switches + first stage + arming preamplifier | −0.0142 mV | −0.0040 mV | −0.0244 mV |
-| chosen | −0.0173 mV | −0.0072 mV | −0.0273 mV |
-| chosen, first stage and bias on a ground pin of their own | −0.0167 mV | −0.0039 mV | −0.0295 mV |
-| chosen, first stage's and arming preamplifier's VDD on a pin of their own | −0.0124 mV | −0.0062 mV | −0.0186 mV |
-| chosen, 100 pF in series with 5 Ω | −0.0151 mV | −0.0055 mV | −0.0246 mV |
+| Split | Residual | ZC's kick on its own input, old reading less new |
+|---|---|---|
+| ideal supply | −0.0147 mV | −0.001 mV |
+| ladder and divider on SGND | −0.0147 mV | +0.097 mV |
+| + first stage on SGND | −0.0147 mV | +0.099 mV |
+| + test switches + first stage + arming preamplifier | −0.0147 mV | +0.001 mV |
+| chosen | −0.0147 mV | −0.003 mV |
+| chosen, first stage and bias on a ground pin of their own | −0.0147 mV | −0.002 mV |
+| chosen, first stage's and arming preamplifier's VDD on a pin of their own | −0.0146 mV | +0.002 mV |
+| chosen, 100 pF in series with 5 Ω | −0.0147 mV | 0 |
 
-Where the arming pair is on SGND the balance is within 5 µV of the ideal supply's, so the differences in walk there are dynamic. A disturbance of about 0.01 mV near the crossing still moves the smallest pulses' delays by tens of picoseconds either way, so differences in walk below about 20 ps do not rank two splits, and the chosen split walks less than the ideal supply. The shaped signal is the better measure, and FRAC − DEL of the 5 mV pulse is shown below for four splits.
+The balance does not move, so the differences in walk are dynamic. A disturbance of about 0.01 mV near the crossing still moves the smallest pulses' delays by tens of picoseconds either way, so differences in walk below about 20 ps do not rank two splits, and the chosen split walks less than the ideal supply. The shaped signal is the better measure, and FRAC − DEL of the 5 mV pulse is shown below for four splits.
 
 ![FRAC − DEL of the 5 mV pulse at tt](real-supply-frac-del.png)
 
 ## Why this split
 
-With the ladder on VSS the bounce of VSS after ZC's fall lands on DEL around the 5 mV crossing, up to 1.3 mV against the ideal supply between 3.5 and 6.6 ns from the pulse start, and with a single ground pin for everything the walk passes the row's 300 ps at every corner. Moving the ladder and the divider to SGND takes the walk back to the ideal supply's, but the arming pair on VSS still puts spikes on FRAC − DEL, −1.8 mV after ZC's fall and −3.1 to −4.7 mV at ARM_D's rise, OUT's rise and OUT's fall. Its 192 fingers of lvt pfet sit on IN and VBL, and their loads on VSS move with VSS's bounce. The large ones come after ZC has risen, so the walk hardly sees them, but they move the balance. The trim bench's residual on the nominal chip at tt reads +0.082 mV with the arming pair on VSS, outside the walk window's upper edge of +0.035 mV, against −0.017 mV with the pair on SGND and −0.016 mV with the ideal supply. The arming pair on SGND is therefore the chosen split.
+With the ladder on VSS the bounce of VSS after ZC's fall lands on DEL around the 5 mV crossing, up to 1.3 mV against the ideal supply between 3.5 and 6.6 ns from the pulse start, and with a single ground pin for everything the walk passes the row's 300 ps at every corner. Moving the ladder and the divider to SGND takes the walk back to the ideal supply's, but the arming pair on VSS still puts spikes on FRAC − DEL, −1.8 mV after ZC's fall and −3.1 to −4.7 mV at ARM_D's rise, OUT's rise and OUT's fall. Its 192 fingers of lvt pfet sit on IN and VBL, and their loads on VSS move with VSS's bounce. The large ones come after ZC has risen, so the walk hardly sees them, but the one after ZC's fall is six times the lobe's depth and comes before the crossing, and ZC's own switching kicks its input by about 0.1 mV, a hundred times the kick with the ideal supply. On the trim bench's slow ramps that kick follows every edge of ZC, a path from the comparator's output back to its input that only the walk's margin keeps harmless. With the arming pair on SGND the spikes fall to −0.7 mV at most, all but two of them after ZC has risen, and ZC's kick on its input to 0.003 mV. The arming pair on SGND is therefore the chosen split.
 
 The first stage does not belong on SGND. Its 1.2 mA then shares the shaper's bond wire, the balance stays where it was, FRAC − DEL departs from the ideal run by +0.12 mV at 4.5 ns and +0.06 mV at 5 ns (+0.075 and +0.018 mV with the ladder and the divider alone), and the walk doubles at tt. The test switches, the bias and the DAC make no difference on either pin.
 
@@ -116,4 +116,4 @@ Every figure above comes from `signoff sim signoff/cfd.toml channel --corner COR
 - a buffered kickback: voltage-controlled voltage sources of gain 1 between IN and VBL and the arming pair's gates, or between FRAC and DEL and the first stage's
 - a neighbour on the same bond: a current source from SGND to node 0 carrying the SGND lead current of the chosen split's run after its 500 mV pulse, less its baseline value, repeated at the same offset after each of the nine pulses
 
-The scratch copies also wrote VDD, VSS, SGND, ARM and the three lead currents into channel.dat. The residuals come from `signoff sim signoff/cfd.toml trim --corner tt --samples 0 -j 1` in the same copies. The plot is made by `PYTHONPATH=. python3 doc/real_supply_plot.py "ideal supply=IDEAL" "all on VSS=ALLVSS" "ladder and divider on SGND=LADDER" "chosen: + arming preamplifier on SGND=CHOSEN"`, where each argument names the channel.dat of that split's run at tt.
+The scratch copies also wrote VDD, VSS, SGND, ARM and the three lead currents into channel.dat. The residuals come from `signoff sim signoff/cfd.toml trim --corner tt --samples 0 -j 1` in the same copies, read again from each run's ramp.dat by cfdmeas.ramp of 5f7f896, which holds the ramp readings of the edge readings note. The plot is made by `PYTHONPATH=. python3 doc/real_supply_plot.py "ideal supply=IDEAL" "all on VSS=ALLVSS" "ladder and divider on SGND=LADDER" "chosen: + arming preamplifier on SGND=CHOSEN"`, where each argument names the channel.dat of that split's run at tt.
