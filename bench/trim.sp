@@ -24,6 +24,8 @@ Vnoise sbl nbl pwl(0 0 {tramp} 0 {tramp+1n} {span/0.75} {tramp+0.2u} {span/0.75}
 .include bench/sweep.control
 
 * RAMP ANALYSES: no pulse, the code fused at 350 ns after a TEST pulse, the ramp from 0.4 us
+* The step is at most 1 ns from 0.55 us on, where the balance ramps, and the truncation
+* error's before it (bench CPU time note).
 alterparam tp = 100u
 alterparam ttrim = 350n
 alterparam test_on = 200n
@@ -44,7 +46,12 @@ if $at_search = 0
   alterparam vsup = 1.8
   reset
   option temp=27
-  tran 1n $&tstop 0 1n
+  stop when time > 0.55u
+  set nostepsizelimit
+  tran 1n $&tstop
+  unset nostepsizelimit
+  delete all
+  resume
   let vdiff = v(xdut.frac) - v(xdut.del)
   let zcout = v(xdut.zc) * (time gt 0.6u)
   wrdata ramp27.dat vdiff zcout
@@ -56,7 +63,12 @@ alterparam vsup = $corner_supply
 reset
 option temp=$corner_temp
 let tstop = tramp_end + 10n
-tran 1n $&tstop 0 1n
+stop when time > 0.55u
+set nostepsizelimit
+tran 1n $&tstop
+unset nostepsizelimit
+delete all
+resume
 let vdiff = v(xdut.frac) - v(xdut.del)
 let zcout = v(xdut.zc) * (time gt 0.6u)
 wrdata ramp.dat vdiff zcout
