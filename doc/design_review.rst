@@ -104,7 +104,7 @@ Review of the first cut
      - serious
      - walk judged on 20 seeds at every corner with the code found at 27 °C; Δ sized for the latest-arming seed
      - seeds_walk and seeds_arm_lead rows
-     - open: with flat gain stages and the walk adjustment 59 of 60 seed runs meet ±300 ps and every seed leads by at least 0.3 ns; in the README's run seed 6 at ff_hot walks 338 ps (seeds_walk, pending, seeds note; R21)
+     - closed: with flat gain stages, the walk adjustment and the shaper on its own ground pin every one of the 60 seed runs meets ±300 ps in the README's run (276 ps at most, seed 12 at ff_hot) and every seed leads by at least 0.3 ns; the margin is the walk window's, and drift stays pending (seeds note; R21)
    * - R14
      - the DAC step came from the flat VBP current while the pair's gm falls as 1/T, so the correction grew by about 19 % at 85 °C, and every bench searched at its own temperature
      - serious
@@ -186,7 +186,7 @@ R21 to R26 come from the review of the drawn core (same document, section Review
      - critical
      - walk adjustment centring the rounding interval in normal operation; stage gains flat over the corners; drift budgeted term by term; calibration mode at the operating temperature
      - seeds rows at every corner; dispersion, drift and wadj_step rows; gain_flat row from the gains bench; walk window table of the final design (`make walk-window`)
-     - open: flat gains and the walk adjustment brought 59 of 60 seed runs within ±300 ps in the README's run, and seed 6 at ff_hot walks 338 ps with −0.035 mV of drift (seeds note, attempt 6); seeds_walk, dispersion and drift stay pending after three attempts (seeds, walk dispersion, stage gains, walk window and drift budget notes)
+     - open: flat gains, the walk adjustment and the package's split of the supplies bring every one of the 60 seed runs within ±300 ps in the README's run (seeds note); dispersion (85 ps at ss_cold) and drift (6 of 40 values beyond ±0.035 mV) stay pending after three attempts (seeds, walk dispersion, stage gains, walk window and drift budget notes), so a fused code keeps the walk only within about half a sigma of its drift
    * - R22
      - the shaper's slope at 5 mV stays between 0.20 and 0.29 mV/ns over every network variant retuned to one crossing, so no change of the network wins back the residual
      - serious
@@ -280,7 +280,7 @@ R32 to R36 come from the review of the trim span and the arming repairs (same do
      - serious
      - lead and release held with the threshold at the centre ± 3σ of the 60-seed spread at every corner
      - arm_edge bench (the channel deck with a source in series with the arming input, bench/arm_edges.spice from `make arming-edges` on 60 seeds) and the arming bench with the same source, at both edges at every corner: arm_edge_threshold, arm_edge_release, arm_edge_function, arm_edge_lead, arm_edge_armd and arm_edge_walk rows; `make arming-sweep` for the table of the arming edges note
-     - closed: an arming hold in cfd_latch keeps ARM_D and the set's ARM a hold time past ARM's fall, and Δ is set by ff_hot alone (R1 L = 50 µm); at the high edge the lead is 4.20, 7.96 and 0.46 ns at tt, ss_cold and ff_hot in the README's run, and the 5 mV pulse is timed with 0.3 ns of lead up to 3.80, 3.81 and 3.46 mV (`make arming-sweep` on d99d140, arming edges note; planted fault arm_hold_short)
+     - closed: an arming hold in cfd_latch keeps ARM_D and the set's ARM a hold time past ARM's fall, and Δ is set by ff_hot alone (R1 L = 50 µm); at the high edge the lead is 4.14, 7.94 and 0.32 ns at tt, ss_cold and ff_hot in the README's run with the package on the supply pins (0.46 ns at ff_hot on the ideal supply), and on the ideal supply the 5 mV pulse was timed with 0.3 ns of lead up to 3.80, 3.81 and 3.46 mV (`make arming-sweep` on d99d140, arming edges note; planted fault arm_hold_short)
    * - R35
      - in calibration mode a photomultiplier pulse during the search reaches the comparator almost whole, and bits 5 and 4 take one sample each, so it keeps an error of 2 to 4 mV with the valid flag set
      - serious
@@ -320,7 +320,7 @@ R37 to R41 come from the review of the drawn channel plan (same document, sectio
      - serious
      - every bench that holds the channel or its comparator feeds each supply pin through 1 nH and 0.2 Ω from the board (bench/package.spice); the ladder, the divider and the arming preamplifier return to SGND, a pin of their own, and every other block to VSS
      - walk, dispersion and the seeds rows at every corner with the package; the split table of the real supply note; planted fault shaper_ground_joined, caught by the walk row
-     - closed: with the package on every bench the nominal chip walks 28.5, 84.9 and 34.4 ps at tt, ss_cold and ff_hot in the README's run, against 44.4, 93.0 and 47.3 ps on the ideal supply and 552, 434 and 562 ps with every block on VSS; the walk of every split tried is in the real supply note's table, and the planted fault shaper_ground_joined fails the walk row
+     - closed: with the package on every bench the nominal chip walks 28.5, 84.8 and 33.9 ps at tt, ss_cold and ff_hot in the README's run, against 44.4, 93.0 and 47.3 ps on the ideal supply and 552, 434 and 562 ps with every block on VSS; the walk of every split tried is in the real supply note's table, and the planted fault shaper_ground_joined fails the walk row
    * - R39
      - the arming lead at the high edge at ff_hot keeps 0.43 ns against 0.3 ns, and the macro's ARM wire would be seen only by the macro's own row
      - serious

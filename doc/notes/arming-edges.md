@@ -87,3 +87,7 @@ What the change costs:
 The supply current does not change, because the latch and the delay are static CMOS.
 
 The clean-clone run of 5a2c16e (`.ci/run` with an empty HOME, 8 cores) gives the same edge figures, with every planted fault caught, arm_hold_short among them, in 20.5 minutes of wall time and 96.5 minutes of user CPU time.
+
+## On the package
+
+With every supply pin through 1 nH and 0.2 Ω (real supply note), the nominal chip with its threshold at the high edge at ff_hot leads by 0.32 ns, against 0.46 ns on the ideal supply, so the row keeps 0.02 ns of margin there (`signoff sim signoff/cfd.toml arm_edge --corner ff_hot` on aa9b6b7, and the README's run). The other edges move by less than 0.1 ns. The edges of bench/arm_edges.spice and the sweep above were taken on the ideal supply and were not repeated, so the largest threshold timed with 0.3 ns of lead at ff_hot now lies just above the +3σ edge of 3.44 mV rather than at 3.46 mV.

@@ -111,3 +111,23 @@ The channel benches now simulate cfd_trimdac from its merged extraction in place
 | trim, tt, four seeds (`--samples 4`) | 60 | 204.4 s, 51.1 s a seed | 205.4 s, 51.3 s a seed |
 
 CI runs the whole channel 106 times: 60 trim runs, 20 keep, 6 arm_edge, 3 each of channel, noise and keep_pulse, and the model bench, and the planted faults arm_hold_short, arm_restart_open and delay_cap_tenth rerun 6, 3 and 1 of them. At 0.25 s a run that is under half a minute. The offset bench's 2.0 s holds the DAC's matching, which a whole run pays once, so its 30 runs and the eleven other short runs with the DAC (step, interval, wadj, supply, gains and jitter) add at most about 1.4 minutes. Together that is under 2 minutes on the 142.0 minutes of the clean-clone run of 8b80585, within the 150 minutes, and below this measurement's spread of up to 20 %. Magic's netlist without the merge took the step bench at tt from 1.9 to about 4.0 minutes, which is why the channel kept the schematic until the merge was mended.
+
+## The package on the supply pins
+
+Every bench of the channel now feeds its supply pins through 1 nH and 0.2 Ω each (real supply note). User CPU time of trim ff_hot sample 1 alone on the machine, repeating each run's own deck with signoff's .spiceinit and ngspice's rusage after each analysis:
+
+| Deck | Search | Sweep | Ramp at 27 °C | Ramp at the corner | User CPU |
+|---|---|---|---|---|---|
+| ccf8180, ideal supply | 1994 points | 7263 | 1614 | 1593 | 46.9 s |
+| package (the state of 11515de) | 2067 | 7739 | 1675 | 1684 | 51.5 s |
+| package, with the cuts below (84914c4) | 2067 | 6757 | 1237 | 1247 | 42.2 s |
+
+The clean-clone CI of the state of 11515de, which then also held a stray channel.dat in its root, took 31.6 minutes of wall time and 168.1 minutes of user CPU time, over the 150 minutes. Besides the package's 10 % on every channel run, its planted fault shaper_ground_joined put every block on one ground pin, whose ringing took each of its three channel runs to about 175 s. Three changes paid for it:
+
+- The sweep keeps its 100 ps step from 5 ns before each pulse to 30 ns after it, and to 50 ns after the first, 5 mV pulse, whose ARM_D fall the hold reads (bench/windows.control). Every OUT rise of every seed came within 21.6 ns of its pulse.
+- The trim bench's ramps take their 1 ns step only from 0.55 µs on, where the balance ramps, and the truncation error's step before it (bench/trim.sp).
+- The planted fault joins SGND to VSS by a strap in the channel level, as its slip would, with both pins still bonded. It fails the walk row at tt and ff_hot (405 and 350 ps), and each of its runs costs what a channel run does.
+
+A search with no step limit between CLK's edges, or with 10 ns in place of 5 ns, cost as much or more (4 seeds at ff_hot: 252 s against 247 s), because its points come from the clock's breakpoints, so it stays.
+
+On the same seeds, the trim bench after the cuts against before (`signoff sim signoff/cfd.toml trim --corner C -j 8` at each corner): the code, the pulse errors, the crossing, the lead, the hold, Δ, the lobe and the pin fraction are the same to every printed digit, the walk moves by at most 0.59 ps, a single delay by at most 6.2 ps (all delays of a window move together), the residual and the drift by at most 0.00001 mV, and the input pairs' headroom by at most 0.03 mV. Over the whole run, 84914c4 against the state of 11515de, no value of any configuration moved by more than 1.6 ps of walk (the lumped shaper's channel at tt) or 0.00001 mV. The clean-clone CI of 84914c4 took 28.6 minutes of wall time and 142.8 minutes of user CPU time.

@@ -98,4 +98,4 @@ The clean-clone run of ccf8180 named in the README, with the mended finger merge
 
 The transistor runs of the model bench (pulses, ramps, delay and the nine steps) now feed each supply pin through the package of bench/package.spice, like every other bench of the channel. The Verilog-A channel does not. Its blocks draw no supply current, and its output limiter switches within picoseconds, so with the package on its pins ngspice stopped with "timestep too small", first on SGND's lead and then, with SGND on the board, on OUT's current into VSS (`signoff sim signoff/cfd.toml model --corner tt` on ce84e48). The model therefore runs on the board's supply, and what the package does to the transistors counts as model error.
 
-At tt the bench then gives error_ps = 78.5 ps against 25.9 ps on the ideal supply, inside the row's 80 ps but with little margin (`signoff sim signoff/cfd.toml model --corner tt` on 5f7f896, and the README's run). Most of it is at 5 mV (78.5 ps, against 41 ps at the next step). The comparator's own switching kicks FRAC − DEL through the supplies while the 5 mV lobe runs out (real supply note, section Spikes that remain), and the transistors' 5 mV edge comes 42 ps earlier than on the ideal supply. The model has no such path. The fits see the kicks too. On the first fit pulse the ring after ZC's fall lifts FRAC − DEL through zero at 3.72 ns against 4.13 ns without the package, so the shaper fit's crossing residual there reads 394 ps, and the comparator fit's ZC error grows from 19.7 to 63.7 ps. A robust loss in the shaper fit (soft L1 or Cauchy) left that residual at about 400 ps, because the transistors' FRAC − DEL really crosses there, so no change was made. A model of the channel on its package would need the supply pins' currents and the kick paths of that note, which the plan's model does not hold.
+At tt the bench then gives error_ps = 78.5 ps against 25.9 ps on the ideal supply, inside the row's 80 ps but with little margin (`signoff sim signoff/cfd.toml model --corner tt` on aa9b6b7, and the README's run). Most of it is at 5 mV (78.5 ps, against 41 ps at the next step). The comparator's own switching kicks FRAC − DEL through the supplies while the 5 mV lobe runs out (real supply note, section Spikes that remain), and the transistors' 5 mV edge comes 42 ps earlier than on the ideal supply. The model has no such path. The fits see the kicks too. On the first fit pulse the ring after ZC's fall lifts FRAC − DEL through zero at 3.72 ns against 4.13 ns without the package, so the shaper fit's crossing residual there reads 394 ps, and the comparator fit's ZC error grows from 19.7 to 63.7 ps. A robust loss in the shaper fit (soft L1 or Cauchy) left that residual at about 400 ps, because the transistors' FRAC − DEL really crosses there, so no change was made. A model of the channel on its package would need the supply pins' currents and the kick paths of that note, which the plan's model does not hold.

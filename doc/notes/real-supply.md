@@ -38,7 +38,7 @@ The nominal chip's walk on the channel bench, in ps, with the split changed in a
 | chosen, 100 pF from VDD to VSS on the die | 45.6 | 71.8 | 22.3 |
 | chosen, 100 pF in series with 5 Ω from VDD to VSS | 20.8 | 81.8 | 28.9 |
 
-Each extra pin has its own 1 nH and 0.2 Ω. The trim bench's residual on the nominal chip at tt is the same for every split, −0.0147 mV within 0.0001 mV, read by the ramp readings of the edge readings note on the runs' own ramp.dat. The old reading, which took FRAC − DEL at ZC's edge, also caught the kick that ZC's own switching puts on its input, and that kick is what the splits change.
+Each extra pin has its own 1 nH and 0.2 Ω. In the README's run of 84914c4, whose sweeps keep the 100 ps step for a shorter span after each pulse (bench CPU time note), the chosen split walks 28.5, 84.8 and 33.9 ps. The trim bench's residual on the nominal chip at tt is the same for every split, −0.0147 mV within 0.0001 mV, read by the ramp readings of the edge readings note on the runs' own ramp.dat. The old reading, which took FRAC − DEL at ZC's edge, also caught the kick that ZC's own switching puts on its input, and that kick is what the splits change.
 
 | Split | Residual | ZC's kick on its own input, old reading less new |
 |---|---|---|
@@ -62,6 +62,8 @@ With the ladder on VSS the bounce of VSS after ZC's fall lands on DEL around the
 The first stage does not belong on SGND. Its 1.2 mA then shares the shaper's bond wire, the balance stays where it was, FRAC − DEL departs from the ideal run by +0.12 mV at 4.5 ns and +0.06 mV at 5 ns (+0.075 and +0.018 mV with the ladder and the divider alone), and the walk doubles at tt. The test switches, the bias and the DAC make no difference on either pin.
 
 The two splits with more pins are worse than the chosen split at tt and ff_hot. With the first stage's and the arming pair's VDD on a pin of their own, FRAC − DEL departs from the ideal run by up to 0.32 mV between 3.5 and 6.6 ns. The bias lines are held to the pins of cfd_bias, so a block on a pin of its own likely sees the bounce between that pin and the bias's pins as a change of its bias. With the first stage and the bias on a ground pin of their own, FRAC − DEL stays within 0.036 mV of the ideal supply run over the same window, yet the walk rises to 51 ps at tt. The gain stages on VSS then take VBG from a bias on the other ground, which may move the comparator's own delay, but this was not isolated.
+
+The planted fault tests/faults/shaper_ground_joined.patch straps SGND to VSS inside the channel level with 10 mΩ, with both pins still bonded, as a tie left between the two nets would. The walk row catches it: the nominal chip walks 405, 233 and 350 ps at tt, ss_cold and ff_hot in the README's run.
 
 ## Spikes that remain
 
@@ -116,4 +118,4 @@ Every figure above comes from `signoff sim signoff/cfd.toml channel --corner COR
 - a buffered kickback: voltage-controlled voltage sources of gain 1 between IN and VBL and the arming pair's gates, or between FRAC and DEL and the first stage's
 - a neighbour on the same bond: a current source from SGND to node 0 carrying the SGND lead current of the chosen split's run after its 500 mV pulse, less its baseline value, repeated at the same offset after each of the nine pulses
 
-The scratch copies also wrote VDD, VSS, SGND, ARM and the three lead currents into channel.dat. The residuals come from `signoff sim signoff/cfd.toml trim --corner tt --samples 0 -j 1` in the same copies, read again from each run's ramp.dat by cfdmeas.ramp of 5f7f896, which holds the ramp readings of the edge readings note. The plot is made by `PYTHONPATH=. python3 doc/real_supply_plot.py "ideal supply=IDEAL" "all on VSS=ALLVSS" "ladder and divider on SGND=LADDER" "chosen: + arming preamplifier on SGND=CHOSEN"`, where each argument names the channel.dat of that split's run at tt.
+The scratch copies also wrote VDD, VSS, SGND, ARM and the three lead currents into channel.dat. The residuals come from `signoff sim signoff/cfd.toml trim --corner tt --samples 0 -j 1` in the same copies, read again from each run's ramp.dat by cfdmeas.ramp of aa9b6b7, which holds the ramp readings of the edge readings note. The plot is made by `PYTHONPATH=. python3 doc/real_supply_plot.py "ideal supply=IDEAL" "all on VSS=ALLVSS" "ladder and divider on SGND=LADDER" "chosen: + arming preamplifier on SGND=CHOSEN"`, where each argument names the channel.dat of that split's run at tt.
