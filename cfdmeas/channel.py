@@ -6,7 +6,8 @@ import numpy as np
 from cfdmeas import MeasureError
 from cfdmeas.cli import data_file, run, seconds, seconds_pair, supply_voltage
 from cfdmeas.edges import (as_waveform, crossings, first_crossing, first_settled, lobe_crossing, settled_crossings,
-                            settled_side, value_at)
+                            settled_side)
+from cfdmeas import edges
 from cfdmeas.report import emit
 from cfdmeas.table import read_table
 
@@ -94,12 +95,7 @@ def lobe_depth(t, frac, delayed, start, spacing=SPACING):
     t, delayed = as_waveform(t, delayed)
     shaped = frac - delayed
     check_windows(t, [start], spacing)
-    when = lobe_crossing(t, shaped, start, start + spacing)
-    if when is None:
-        return None
-    inside = (t > start) & (t < when)
-    low = min(shaped[inside].min(initial=np.inf), value_at(t, shaped, when))
-    return value_at(t, shaped, start) - low
+    return edges.lobe_depth(t, shaped, start, start + spacing)
 
 
 # ZC, ZCD, ARM_D and ARMS are read by their edges held for LOGIC_HOLD, so a supply glitch is no

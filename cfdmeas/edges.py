@@ -76,11 +76,10 @@ TREND_SPAN = 30e-9
 TREND_GUARD = 5e-9
 
 
-def settled_crossings(t, y, level, edge, hold=LOGIC_HOLD):
-    """Crossings after which y stays on the new side for hold, each one a change of the side
-    that y last held for hold; a glitch shorter than hold is no edge."""
-    if edge not in EDGES:
-        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+def settled_edges(t, y, level, hold=LOGIC_HOLD):
+    """Times and directions (True for a rise) of the crossings after which y stays on the new
+    side for hold, each one a change of the side that y last held for hold; a glitch shorter
+    than hold is no edge."""
     if not (np.isfinite(hold) and hold >= 0):
         raise MeasureError("hold time must be finite and not negative")
     t, y = as_waveform(t, y)
@@ -94,13 +93,21 @@ def settled_crossings(t, y, level, edge, hold=LOGIC_HOLD):
     # Crossings alternate, so a crossing is held when the next one comes hold later or never
     held = np.diff(np.append(times, np.inf)) >= hold
     high = bool(y[0] > level)
-    found = []
+    found, ups = [], []
     for when, up in zip(times[held], rising[held]):
         if up != high:
             high = up
-            if up == (edge == "rise"):
-                found.append(when)
-    return np.array(found, dtype=float)
+            found.append(when)
+            ups.append(up)
+    return np.array(found, dtype=float), np.array(ups, dtype=bool)
+
+
+def settled_crossings(t, y, level, edge, hold=LOGIC_HOLD):
+    """The rises or the falls among settled_edges."""
+    if edge not in EDGES:
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    times, rising = settled_edges(t, y, level, hold)
+    return times[rising == (edge == "rise")]
 
 
 def first_settled(t, y, level, edge, after=None, before=None, hold=LOGIC_HOLD):
@@ -115,13 +122,11 @@ def first_settled(t, y, level, edge, after=None, before=None, hold=LOGIC_HOLD):
 def settled_side(t, y, level, when, hold=LOGIC_HOLD):
     """True when y last settled above level at or before when."""
     t, y = as_waveform(t, y)
-    rises = settled_crossings(t, y, level, "rise", hold)
-    falls = settled_crossings(t, y, level, "fall", hold)
-    rise = rises[rises <= when]
-    fall = falls[falls <= when]
-    if not (rise.size or fall.size):
+    times, rising = settled_edges(t, y, level, hold)
+    before = times <= when
+    if not np.any(before):
         return bool(y[0] > level)
-    return bool(rise.size and (not fall.size or rise[-1] > fall[-1]))
+    return bool(rising[before][-1])
 
 
 def lobe_crossing(t, shaped, start, stop, hold=SHAPED_HOLD, lobe=LOBE_HOLD):
@@ -146,6 +151,18 @@ def lobe_crossing(t, shaped, start, stop, hold=SHAPED_HOLD, lobe=LOBE_HOLD):
         if lobe_seen and (not later.size or later[0] - rise >= hold):
             return float(rise)
     return None
+
+
+def lobe_depth(t, shaped, start, stop):
+    """How far FRAC - DEL falls below its value at start before the lobe's own crossing in
+    [start, stop); None without that crossing."""
+    t, shaped = as_waveform(t, shaped)
+    when = lobe_crossing(t, shaped, start, stop)
+    if when is None:
+        return None
+    inside = (t > start) & (t < when)
+    low = min(shaped[inside].min(initial=np.inf), value_at(t, shaped, when))
+    return value_at(t, shaped, start) - low
 
 
 def trend_at(t, x, when, span=TREND_SPAN, guard=TREND_GUARD):

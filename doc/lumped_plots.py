@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from cfdmeas import MeasureError  # noqa: E402
-from cfdmeas.edges import lobe_crossing  # noqa: E402
+from cfdmeas import edges  # noqa: E402
 from cfdmeas.table import read_table  # noqa: E402
 from cfdmeas.walkcurve import curve, read_delays  # noqa: E402
 
@@ -44,11 +44,10 @@ def lobe_depth(t, shaped):
     crossing, so that a kick of the channel's later edges is not read as the lobe."""
     if t[0] > 0 or t[-1] <= 0:
         raise MeasureError("the pulse start is outside the record")
-    when = lobe_crossing(t, shaped, 0.0, float(t[-1]))
-    if when is None:
+    depth = edges.lobe_depth(t, shaped, 0.0, float(t[-1]))
+    if depth is None:
         raise MeasureError("FRAC - DEL has no lobe that ends in a crossing after the pulse start")
-    inside = (t >= 0) & (t <= when)
-    return float(np.interp(0.0, t, shaped) - shaped[inside].min())
+    return depth
 
 
 # PLOTS

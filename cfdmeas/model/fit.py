@@ -7,7 +7,7 @@ from scipy.signal import lfilter
 
 from cfdmeas import MeasureError
 from cfdmeas.channel import RUN_ORDER
-from cfdmeas.edges import crossings, lobe_crossing, settled_crossings, settled_side, trend_at
+from cfdmeas.edges import crossings, first_settled, lobe_crossing, settled_crossings, settled_side, trend_at
 from cfdmeas.model.runs import ARM_WINDOW, FIRST, SPACING, fit_amplitudes, source_waveform, starts
 
 GRID = 10e-12       # uniform step on which waveforms are fitted
@@ -215,9 +215,7 @@ def chain(u, stages, scale=1.0):
 
 
 def rise_after(t, y, level, begin, end):
-    times = settled_crossings(t, y, level, "rise")
-    times = times[(times >= begin) & (times < end)]
-    return float(times[0]) if times.size else None
+    return first_settled(t, y, level, "rise", after=begin, before=end)
 
 
 def pulse_edges(t, y, level, pulse_starts, settle=60e-9):

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from cfdmeas import MeasureError
-from cfdmeas.channel import STEPS, amplitude_mv, pulse_timing
-from cfdmeas.edges import first_settled, lobe_crossing, settled_crossings
+from cfdmeas.channel import STEPS, amplitude_mv, arm_lead, crossing_time, pulse_timing
+from cfdmeas.edges import settled_crossings
 
 FIRST = 0.3e-6      # first pulse of a channel run, 0.2 us after TEST clears the latch
 SPACING = 100e-9
@@ -127,17 +127,13 @@ def channel_edges(data, vdd, count=STEPS, first=FIRST, spacing=SPACING):
     pulse_starts = starts(count, first, spacing)
     timing = pulse_timing(t, data["out"], 0.5 * vdd, pulse_starts, BASELINE, spacing)
     rises = settled_crossings(t, data["zc"], 0.5 * vdd, "rise")
-    shaped = data["frac"] - data["del"]
     rows = []
     for start, delay in zip(pulse_starts, timing.delays):
         row = {"out": delay, "zc": None, "crossing": None, "lead": None}
         if delay is not None:
             before = rises[(rises >= start) & (rises <= start + delay)]
             row["zc"] = float(before[-1] - start) if before.size else None
-        when = lobe_crossing(t, shaped, start, start + spacing)
-        row["crossing"] = None if when is None else when - start
-        zcd = first_settled(t, data["zcd"], 0.5 * vdd, "rise", after=start, before=start + spacing)
-        armd = first_settled(t, data["armd"], 0.5 * vdd, "rise", after=start, before=start + spacing)
-        row["lead"] = None if zcd is None or armd is None else zcd - armd
+        row["crossing"] = crossing_time(t, data["frac"], data["del"], start, spacing)
+        row["lead"] = arm_lead(t, data["zcd"], data["armd"], 0.5 * vdd, start, spacing)
         rows.append(row)
     return timing, rows
