@@ -104,7 +104,7 @@ Review of the first cut
      - serious
      - walk judged on 20 seeds at every corner with the code found at 27 °C; Δ sized for the latest-arming seed
      - seeds_walk and seeds_arm_lead rows
-     - closed: with flat gain stages, the walk adjustment and the shaper on its own ground pin every one of the 60 seed runs meets ±300 ps in the README's run (276 ps at most, seed 12 at ff_hot) and every seed leads by at least 0.3 ns; the margin is the walk window's, and drift stays pending (seeds note; R21)
+     - closed: with flat gain stages, the walk adjustment and the shaper on its own ground pin every one of the 60 seed runs, with its code found at 27 °C and 1.8 V, meets ±300 ps in the README's run (276 ps at most, seed 12 at ff_hot) and every seed leads by at least 0.3 ns; the margin is the walk window's, and drift stays pending (seeds note; R21)
    * - R14
      - the DAC step came from the flat VBP current while the pair's gm falls as 1/T, so the correction grew by about 19 % at 85 °C, and every bench searched at its own temperature
      - serious

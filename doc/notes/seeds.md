@@ -55,6 +55,6 @@ The channel benches now simulate the trim DAC from its merged extraction (merged
 
 ## On the package
 
-With each supply pin through 1 nH and 0.2 Ω and the shaper on its own ground pin (real supply note), the draw is the same as in the run of ccf8180, since the channel's devices keep their order. In the clean-clone run of 84914c4 named in the README every seed run stays within ±300 ps, at most 204, 253 and 276 ps at tt, ss_cold and ff_hot, so seeds_walk is met and has left signoff/pending. Seed 6 at ff_hot keeps its residual of −0.110 mV and walks 264 ps, against 338 ps on the ideal supply. The nominal chip's walk at ff_hot fell from 47 to 34 ps, and the walk window, which is the band of residuals that that walk leaves within ±300 ps, moved with it.
+With each supply pin through 1 nH and 0.2 Ω and the shaper on its own ground pin (real supply note), the draw is the same as in the run of ccf8180, since the channel's devices keep their order. In the clean-clone run of 84914c4 named in the README every seed run, with its code found at 27 °C and 1.8 V, stays within ±300 ps, at most 204, 253 and 276 ps at tt, ss_cold and ff_hot, so seeds_walk is met and has left signoff/pending. Seed 6 at ff_hot keeps its residual of −0.110 mV and walks 264 ps, against 338 ps on the ideal supply. The nominal chip's walk at ff_hot fell from 47 to 34 ps, and the walk window, which is the band of residuals that that walk leaves within ±300 ps, moved with it.
 
 The worst is now seed 12 at ff_hot, with 276 ps and a residual of +0.058 mV there. Its record (build/signoff/cfd/spec/trim/ff_hot_sample_12/channel.dat) shows ZC low from before the 5 mV pulse and one rise, 6.4 ns into it, after a clean lobe of FRAC − DEL, which is the mark of a positive residual near the window's upper edge. Nothing in the package changed the budget of the walk window, and the drift of 6 of the 40 seed runs at ss_cold and ff_hot still lies beyond ±0.035 mV, so a fused code keeps this walk only within about half a sigma of its drift (walk window and drift budget notes).
