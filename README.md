@@ -12,7 +12,7 @@ cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND WADJ SDO     cf
 
 ## Results
 
-All figures in this section come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit 84914c4 with an empty HOME, run alone on 8 cores, in 28.6 minutes of wall time and 142.8 minutes of user CPU time. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider, cfd_zcc_pre, cfd_arm_pre, cfd_trimdac, cfd_lumped and cfd_lumped_channel. Nothing here is signed off. The tables are written by doc/results.py from that run's own values (build/signoff/CONFIG/spec/values.csv, the channel bench's printed figures and each configuration's report.json), and doc/datasheet.md has the same tables with the curves.
+All figures in this section come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit 84914c4 with an empty HOME, run alone on 8 cores, in 28.6 minutes of wall time and 142.8 minutes of user CPU time. A second clean-clone run of 2e377d7, whose only change to the code is a tidier form of the same edge readings, wrote the same values for every configuration in 28.7 minutes of wall time and 147.7 minutes of user CPU time. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). The run ended SIGNOFF OPEN for signoff/cfd.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for cfd_ladder, cfd_divider, cfd_zcc_pre, cfd_arm_pre, cfd_trimdac, cfd_lumped and cfd_lumped_channel. Nothing here is signed off. The tables are written by doc/results.py from that run's own values (build/signoff/CONFIG/spec/values.csv, the channel bench's printed figures and each configuration's report.json), and doc/datasheet.md has the same tables with the curves.
 
 The ladder, the divider, the first stage of the zero-crossing comparator, the arming preamplifier and the trim DAC are drawn, and every channel bench simulates them from their extraction, with the parallel fingers of the last three merged by layout/merge_parallel.py (merged fingers note). Every other block is simulated from its schematic with estimated wire loads. The Netlist column is signoff's own label: "schematic" while any block of the bench is simulated from its schematic, "layout" where every block is extracted, and "configured" for a command bench of the logic or the flow. The channel rows therefore read "schematic" with five of their blocks extracted.
 

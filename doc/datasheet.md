@@ -50,7 +50,7 @@ In an array every channel needs an SGND bond wire of its own, and no two channel
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 84914c4 with an empty HOME, run alone on 8 cores, in 28.6 minutes of wall time and 142.8 minutes of user CPU time. That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the six drawn cells and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). cfd_ladder, cfd_divider, cfd_zcc_pre, cfd_arm_pre and cfd_trimdac are simulated from their extracted layout, the last three with their parallel fingers merged (merged fingers note), and every other block from its schematic with estimated wire loads. The Netlist column is signoff's label, which reads "schematic" while any block of a bench is a schematic (README, Results). The tables are written by doc/results.py from the run's own values.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 84914c4 with an empty HOME, run alone on 8 cores, in 28.6 minutes of wall time and 142.8 minutes of user CPU time (a second run of 2e377d7, with the same readings in a tidier form, gave the same values in 147.7 minutes). That is within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the six drawn cells and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). cfd_ladder, cfd_divider, cfd_zcc_pre, cfd_arm_pre and cfd_trimdac are simulated from their extracted layout, the last three with their parallel fingers merged (merged fingers note), and every other block from its schematic with estimated wire loads. The Netlist column is signoff's label, which reads "schematic" while any block of a bench is a schematic (README, Results). The tables are written by doc/results.py from the run's own values.
 
 <!-- results.py: specification -->
 

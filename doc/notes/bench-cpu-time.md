@@ -130,4 +130,4 @@ The clean-clone CI of the state of 11515de, which then also held a stray channel
 
 A search with no step limit between CLK's edges, or with 10 ns in place of 5 ns, cost as much or more (4 seeds at ff_hot: 252 s against 247 s), because its points come from the clock's breakpoints, so it stays.
 
-On the same seeds, the trim bench after the cuts against before (`signoff sim signoff/cfd.toml trim --corner C -j 8` at each corner): the code, the pulse errors, the crossing, the lead, the hold, Δ, the lobe and the pin fraction are the same to every printed digit, the walk moves by at most 0.59 ps, a single delay by at most 6.2 ps (all delays of a window move together), the residual and the drift by at most 0.00001 mV, and the input pairs' headroom by at most 0.03 mV. Over the whole run, 84914c4 against the state of 11515de, no value of any configuration moved by more than 1.6 ps of walk (the lumped shaper's channel at tt) or 0.00001 mV. The clean-clone CI of 84914c4 took 28.6 minutes of wall time and 142.8 minutes of user CPU time.
+On the same seeds, the trim bench after the cuts against before (`signoff sim signoff/cfd.toml trim --corner C -j 8` at each corner): the code, the pulse errors, the crossing, the lead, the hold, Δ, the lobe and the pin fraction are the same to every printed digit, the walk moves by at most 0.59 ps, a single delay by at most 6.2 ps (all delays of a window move together), the residual and the drift by at most 0.00001 mV, and the input pairs' headroom by at most 0.03 mV. Over the whole run, 84914c4 against the state of 11515de, no value of any configuration moved by more than 1.6 ps of walk (the lumped shaper's channel at tt) or 0.00001 mV. The clean-clone CI of 84914c4 took 28.6 minutes of wall time and 142.8 minutes of user CPU time, and that of 2e377d7, with the same benches and the same values, 28.7 and 147.7 minutes, so the budget now has only about 2 to 7 minutes of margin on this machine, and the drawn leaves need the saving that the plan asks for first.
