@@ -178,10 +178,10 @@ layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 $(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_lumped.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
 $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/layout/cfd_trimdac.gds: layout/device_procs.tcl
 
-# The trim DAC's script writes its LEF abstract beside the GDS
-layout: $(BUILD)/layout/cfd_trimdac.lef
+# Every script writes its LEF abstract beside the GDS
+layout: $(patsubst %,$(BUILD)/layout/%.lef,$(LAYOUTS))
 
-$(BUILD)/layout/cfd_trimdac.lef: $(BUILD)/layout/cfd_trimdac.gds
+$(BUILD)/layout/%.lef: $(BUILD)/layout/%.gds
 	@test -s $@
 
 $(BUILD)/layout/%.gds: layout/%.tcl
@@ -190,25 +190,20 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1 || (tail -20 $(BUILD)/layout/$*.log; exit 1)
 	@test -s $@ || (tail -20 $(BUILD)/layout/$*.log; exit 1)
 
-# The channel benches simulate both first stages and the trim DAC from Magic's extraction with
-# their parallel fingers merged, which keeps every capacitor and runs several times faster.
-MERGED := $(BUILD)/extracted/cfd_zcc_pre.merged.spice
-ARM_MERGED := $(BUILD)/extracted/cfd_arm_pre.merged.spice
-DAC_MERGED := $(BUILD)/extracted/cfd_trimdac.merged.spice
+# The channel benches simulate every drawn cell with transistors from Magic's extraction with its
+# parallel fingers merged, which keeps every capacitor and runs several times faster. Each cell
+# is extracted through its own configuration.
+MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac
 
-layout: $(MERGED) $(ARM_MERGED) $(DAC_MERGED)
+layout: $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
 
-$(MERGED): $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/xschem/cfd_zcc_pre.spice layout/merge_parallel.py
-	signoff extract signoff/cfd_zcc_pre.toml cfd_zcc_pre
-	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_zcc_pre.spice $@
-
-$(DAC_MERGED): $(BUILD)/layout/cfd_trimdac.gds $(BUILD)/xschem/cfd_trimdac.spice layout/merge_parallel.py
-	signoff extract signoff/cfd_trimdac.toml cfd_trimdac
-	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_trimdac.spice $@
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_parallel.py $(BUILD)/extracted/$*.spice $@
 
 # bench/sweep.control prints the arming pair's headroom from its devices XMA and XMB, so the
 # merged pair takes those names back, and the rule fails if either is not found
-$(ARM_MERGED): $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/xschem/cfd_arm_pre.spice layout/merge_parallel.py
+$(BUILD)/extracted/cfd_arm_pre.merged.spice: $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/xschem/cfd_arm_pre.spice layout/merge_parallel.py
 	signoff extract -D netlist= signoff/cfd_arm_pre.toml cfd_arm_pre
 	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_arm_pre.spice $@
 	sed -i -E 's/^XM[0-9]+ (dp IN tail tail|tail IN dp tail) /XMA \1 /; s/^XM[0-9]+ (dn VBL tail tail|tail VBL dn tail) /XMB \1 /' $@
