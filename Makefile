@@ -231,7 +231,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration runs whole; the pending list is printed before the verdict counts
 test: $(PIP_STAMP) all
-	python3 -m pytest -q tests
+	python3 -m pytest -q -rx tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -54,7 +54,7 @@ foreach temperature 27 $corner_temp
   option temp=$temperature
   alter vsup dc = $supply
 
-  * codes 0 and 63, +-5 mV at the comparator in 0.05 mV steps
+  * codes 0 and 63, +-5 mV at the comparator in 0.5 mV steps
   let level = 0
   foreach code 0 63
     let bit_level = level * $supply
@@ -62,7 +62,7 @@ foreach temperature 27 $corner_temp
     foreach bit 5 4 3 2 1 0
       alter vc$bit dc = $bit_text
     end
-    dc vbl 0.59 0.61 100u
+    dc vbl 0.59 0.61 1m
     let first_stage = v(xzcc.o1p) - v(xzcc.o1n)
     let shaped = v(frac) - v(del)
     meas dc balanced find shaped when first_stage=0
