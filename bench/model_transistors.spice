@@ -41,7 +41,15 @@ Cout out 0 0.2p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 5p $&tstop 0 25p
+* The fit reads the records from 50 ns before the first pulse on, so the settling after TEST
+* takes the truncation error's step and the 25 ps limit starts there
+set nostepsizelimit
+let fine_from = 250n
+stop when time > $&fine_from
+tran 25p $&tstop
+unset nostepsizelimit
+delete all
+resume
 let pin = v(in)
 let vbl = v(vbl)
 let out = v(out)
