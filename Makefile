@@ -177,6 +177,7 @@ layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 
 $(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_lumped.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
 $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/layout/cfd_trimdac.gds: layout/device_procs.tcl
+$(BUILD)/layout/cfd_bias.gds: layout/device_procs.tcl layout/bias_procs.tcl
 
 # Every script writes its LEF abstract beside the GDS
 layout: $(patsubst %,$(BUILD)/layout/%.lef,$(LAYOUTS))
@@ -193,7 +194,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # The channel benches simulate every drawn cell with transistors from Magic's extraction with its
 # parallel fingers merged, which keeps every capacitor and runs several times faster. Each cell
 # is extracted through its own configuration.
-MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac
+MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac cfd_bias
 
 layout: $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
 
@@ -209,6 +210,11 @@ $(BUILD)/extracted/cfd_arm_pre.merged.spice: $(BUILD)/layout/cfd_arm_pre.gds $(B
 	sed -i -E 's/^XM[0-9]+ (dp IN tail tail|tail IN dp tail) /XMA \1 /; s/^XM[0-9]+ (dn VBL tail tail|tail VBL dn tail) /XMB \1 /' $@
 	grep -q '^XMA dp IN tail tail \|^XMA tail IN dp tail ' $@
 	grep -q '^XMB dn VBL tail tail \|^XMB tail VBL dn tail ' $@
+
+# cfd_bias's own configuration simulates the merged netlist, which is cleared to extract the layout
+$(BUILD)/extracted/cfd_bias.merged.spice: $(BUILD)/layout/cfd_bias.gds $(BUILD)/xschem/cfd_bias.spice layout/merge_parallel.py
+	signoff extract -D netlist= signoff/cfd_bias.toml cfd_bias
+	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_bias.spice $@
 
 # the committed pictures of the layouts, remade by hand after a layout change
 pictures: $(patsubst %,doc/layout/%.png,$(LAYOUTS))
