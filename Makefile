@@ -177,6 +177,7 @@ layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 
 $(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_lumped.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
 $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/layout/cfd_trimdac.gds: layout/device_procs.tcl
+$(BUILD)/layout/cfd_delay.gds: layout/device_procs.tcl layout/logic_procs.tcl
 
 # Every script writes its LEF abstract beside the GDS
 layout: $(patsubst %,$(BUILD)/layout/%.lef,$(LAYOUTS))
@@ -193,12 +194,19 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # The channel benches simulate every drawn cell with transistors from Magic's extraction with its
 # parallel fingers merged, which keeps every capacitor and runs several times faster. Each cell
 # is extracted through its own configuration.
-MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac
+MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac cfd_delay
 
 layout: $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
 
 $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/merge_parallel.py
 	signoff extract signoff/$*.toml $*
+	python3 layout/merge_parallel.py $(BUILD)/extracted/$*.spice $@
+
+# These configurations simulate their cell from the merged netlist, so it is cleared for the extraction
+SELF_MERGED := cfd_delay
+
+$(patsubst %,$(BUILD)/extracted/%.merged.spice,$(SELF_MERGED)): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/merge_parallel.py
+	signoff extract -D netlist= signoff/$*.toml $*
 	python3 layout/merge_parallel.py $(BUILD)/extracted/$*.spice $@
 
 # bench/sweep.control prints the arming pair's headroom from its devices XMA and XMB, so the

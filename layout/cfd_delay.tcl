@@ -1,0 +1,94 @@
+# SIZES (xschem/cfd_delay.sch)
+set res_w 1
+set res_l 50
+set cap_side 19
+set fold_w 5           ;# widest finger; MB is drawn as two of 5 um
+
+# PLAN
+set out_file build/layout/cfd_delay.gds
+set head_x -2.0        ;# R1's N1 head, left of the rows
+set plate_gap 1.9      ;# metal3 beside the MIM's bottom plate
+
+# HELPERS
+source layout/device_procs.tcl
+source layout/logic_procs.tcl
+
+cellname rename (UNNAMED) cfd_delay
+load cfd_delay
+units microns
+drc off
+snap internal
+
+# ROWS
+# The first inverter, the bypass and the three stages after the R-C, left to
+# right. R1's head column comes up left of the rows.
+reserve N1 $head_x
+fet mn1 n 2 0.15 VSS A N1
+fet mn2 n 0.5 0.15 VSS N2 N3
+fet mn3 n 0.5 0.15 VSS N3 N4
+fet mn4 n 1 0.15 VSS N4 Y
+fet mp1 p 4 0.15 VDD A N1
+fet mba p $fold_w 0.15 VDD A N2
+fet mbb p $fold_w 0.15 VDD A N2
+fet mp2 p 1 0.15 VDD N2 N3
+fet mp3 p 1 0.15 VDD N3 N4
+fet mp4 p 2 0.15 VDD N4 Y
+set rows_right [expr {max($row_cursor(n), $row_cursor(p)) - $fet_gap}]
+
+# R1 spans the cell under the VSS rail, and C1 sits right of the rows with
+# its N2 head under the top plate
+set res_y -2.0
+set right_head_x [expr {$head_x + $res_l + 2.5}]
+set cap_w [expr {$cap_side + 0.4}]
+set cap_h [expr {$cap_side + 1.86}]
+set cap_x [expr {max($right_head_x - 8.0, $rows_right + 2 * $plate_gap + 1.0 + $cap_w / 2)}]
+set n2_x [expr {$cap_x - $cap_w / 2 - $plate_gap}]
+reserve N2 $n2_x
+
+plan_rows 0.0
+draw_rows
+
+# R-C
+lassign [res_along_x r1 [expr {$head_x + $res_l / 2 + 1.25}] $res_y $res_w $res_l] left_head right_head
+contacts $left_head $res_y 0.4 0.4 1 3
+lappend drops N1 $left_head $res_y
+contacts $right_head $res_y 0.4 0.4 1 4
+
+set cap_y [expr {$vss_y1 + 1.5 + $cap_h / 2}]
+put c1 0 0 sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_side l $cap_side
+clockwise 270
+select cell c1
+move to [on_grid [expr {$cap_x - $cap_w / 2 - 0.2}]] [on_grid [expr {$cap_y - $cap_h / 2}]]
+select cell c1
+lassign [box values] cap_x0 cap_y0 cap_x1 cap_y1
+
+# top plate to R1's head below and to the N2 track on the left
+set plate_y0 [expr {$cap_y0 + 1.0}]
+draw m4 [expr {$right_head - 0.4}] [expr {$res_y - 0.4}] [expr {$right_head + 0.4}] [expr {$plate_y0 + 1.5}]
+contacts $n2_x [track_y N2] 0.4 0.4 2 4
+lappend drops N2 $n2_x [track_y N2]
+draw m4 [expr {$n2_x - 0.4}] [expr {[track_y N2] - 0.4}] [expr {$cap_x0 + 2.0}] [expr {[track_y N2] + 0.4}]
+
+# bottom plate from its contact strip along the top down to the VSS rail on the right
+set strap_x [expr {$cap_x1 + $plate_gap}]
+set strip_y [expr {$cap_y1 - 0.25}]
+draw m4 [expr {$cap_x1 - 3.0}] [expr {$strip_y - 0.24}] [expr {$strap_x + 0.4}] [expr {$strip_y + 0.24}]
+draw m4 [expr {$strap_x - 0.4}] $vss_y0 [expr {$strap_x + 0.4}] [expr {$strip_y + 0.24}]
+set edge_x [expr {$strap_x + 1.0}]
+contacts $strap_x [expr {($vss_y0 + $vss_y1) / 2}] 0.4 0.4 1 4
+
+# RAILS AND TRACKS
+draw_rails [expr {$head_x - 1.0}] $rows_right
+tap_strip psd psc $rows_right $vss_y0 $edge_x $vss_y1
+draw_tracks
+
+# PORTS
+track_pin A left
+track_pin Y right
+port_pin VDD m1 0 $vdd_y0 2 $vdd_y1
+port_pin VSS m1 0 $vss_y0 2 $vss_y1
+
+select top cell
+gds write $out_file
+lef write [file rootname $out_file].lef -hide
+quit -noprompt
