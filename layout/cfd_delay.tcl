@@ -29,11 +29,11 @@ fet mn3 n 0.5 0.15 VSS N3 N4
 fet mn4 n 1 0.15 VSS N4 Y
 fet mp1 p 4 0.15 VDD A N1
 fet mba p $fold_w 0.15 VDD A N2
-fet mbb p $fold_w 0.15 VDD A N2
+fet mbb p $fold_w 0.15 N2 A VDD
 fet mp2 p 1 0.15 VDD N2 N3
 fet mp3 p 1 0.15 VDD N3 N4
 fet mp4 p 2 0.15 VDD N4 Y
-set rows_right [expr {max($row_cursor(n), $row_cursor(p)) - $fet_gap}]
+set rows_right [expr {max($row_cursor(n), $row_cursor(p)) + 1.2}]
 
 # R1 spans the cell under the VSS rail, and C1 sits right of the rows with
 # its N2 head under the top plate

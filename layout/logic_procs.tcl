@@ -5,28 +5,31 @@
 # row with theirs below, so every gate faces the channel. A source or drain on
 # its row's rail runs straight to it on metal1. Every other terminal gets a
 # landing up to metal3 beside its device, and a metal3 column joins the
-# landing to its net's metal2 track. Tracks are packed left edge first, so
-# short local nets share a level.
+# landing to its net's metal2 track. Columns of the two rows may share an x,
+# so a net whose column comes up from below at the x of another's coming down
+# from above takes the lower track. Tracks are packed left edge first within
+# that order, so short local nets share a level.
 
-set fet_gap 2.7        ;# diffusion to diffusion in a row, for the landings between
 set column_room 0.95   ;# metal3 column to column of another net
 set track_pitch 1.0
 set track_h 0.6
 set rail_w 0.8
 set fets {}
-set columns {}         ;# net x, for every column of both rows
+set columns {}         ;# net x row, for every column of both rows
 set drops {}           ;# net x y, every landing to join to its track
-set row_cursor(n) 0.0
-set row_cursor(p) 0.0
+foreach row {n p} {
+    set row_cursor($row) {}    ;# right edge of the row's last diffusion
+    set row_last($row) {}      ;# net of its right landing, none on the rail
+}
 
 # COLUMN PLANNING
-# Two columns of one net either line up or keep the same room as two nets,
-# because a metal3 notch narrower than the spacing rule is an error too.
-proc column_clear {net x} {
+# Two columns of one net in a row either line up or keep the same room as two
+# nets, because a metal3 notch narrower than the spacing rule is an error too.
+proc column_clear {net x row} {
     global columns column_room
-    foreach {other_net other_x} $columns {
+    foreach {other_net other_x other_row} $columns {
         set distance [expr {abs($x - $other_x)}]
-        if {$distance >= $column_room} {
+        if {$other_row ne $row || $distance >= $column_room} {
             continue
         }
         if {$other_net ne $net || $distance > 0.005} {
@@ -36,12 +39,13 @@ proc column_clear {net x} {
     return 1
 }
 
+# a column up from below the lower row, such as a resistor head's
 proc reserve {net x} {
     global columns
-    if {![column_clear $net $x]} {
+    if {![column_clear $net $x n]} {
         error "column of $net at $x meets another"
     }
-    lappend columns $net $x
+    lappend columns $net $x n
 }
 
 # the columns of one device at diffusion left edge "left": net and x of each
@@ -59,65 +63,182 @@ proc fet_columns {row left l source gate drain} {
     return $result
 }
 
-# Place one device at the row's cursor, moved on until none of its columns
-# meets a column already planned in either row. Drawn later by draw_rows.
+# Place one device after the last of its row, moved on until none of its
+# columns meets another in the row. The room between diffusions is 1.71 um
+# where the two share a landing, 2.7 um for two landings, 1.45 um for a
+# landing beside a rail strip and 1.0 um for two rail strips. Drawn later by
+# draw_rows.
 proc fet {name row w l source gate drain} {
-    global row_cursor fet_gap fets columns
-    set left $row_cursor($row)
+    global row_cursor row_last fets columns
+    set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
+    set left_net [expr {$source eq $rail ? "" : $source}]
+    set previous $row_last($row)
+    if {$row_cursor($row) eq ""} {
+        set left 0.0
+    } elseif {$previous ne "" && $left_net eq $previous} {
+        set left [expr {$row_cursor($row) + 1.71}]
+    } elseif {$previous ne "" && $left_net ne ""} {
+        set left [expr {$row_cursor($row) + 2.7}]
+    } elseif {$previous ne "" || $left_net ne ""} {
+        set left [expr {$row_cursor($row) + 1.45}]
+    } else {
+        set left [expr {$row_cursor($row) + 1.0}]
+    }
     while 1 {
         set clear 1
-        foreach {net x} [fet_columns $row $left $l $source $gate $drain] {
-            if {![column_clear $net $x]} {
+        set device_columns [fet_columns $row $left $l $source $gate $drain]
+        foreach {net x} $device_columns {
+            if {![column_clear $net $x $row]} {
                 set clear 0
                 break
             }
+        }
+        if {$clear && $row eq "p" && ![acyclic [concat [track_order] [track_order $device_columns]]]} {
+            set clear 0
         }
         if {$clear} {
             break
         }
         set left [expr {$left + 0.05}]
     }
-    set left [on_grid $left]
-    foreach {net x} [fet_columns $row $left $l $source $gate $drain] {
-        lappend columns $net $x
+    return [fet_at $name $row [on_grid $left] $w $l $source $gate $drain]
+}
+
+# one device at a given diffusion left edge, as for a mirrored pair
+proc fet_at {name row left w l source gate drain} {
+    global row_cursor row_last fets columns
+    set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
+    set device_columns [fet_columns $row $left $l $source $gate $drain]
+    foreach {net x} $device_columns {
+        if {![column_clear $net $x $row]} {
+            error "column of $net at $x of $name meets another"
+        }
+    }
+    if {$row eq "p" && ![acyclic [concat [track_order] [track_order $device_columns]]]} {
+        error "$name leaves no order for the tracks"
+    }
+    foreach {net x} $device_columns {
+        lappend columns $net $x $row
     }
     lappend fets [list $name $row $w $l $left $source $gate $drain]
-    set row_cursor($row) [expr {$left + $l + 0.58 + $fet_gap}]
+    set right [expr {$left + $l + 0.58}]
+    if {$row_cursor($row) eq "" || $right > $row_cursor($row)} {
+        set row_cursor($row) $right
+        set row_last($row) [expr {$drain eq $rail ? "" : $drain}]
+    }
     return $left
+}
+
+# TRACK ORDER
+# Pairs of nets "lower upper" where a lower-row column of the first meets an
+# upper-row column of the second: of the planned columns, or of the given
+# upper-row columns (net x ...) against the planned lower row.
+proc track_order {{upper {}}} {
+    global columns column_room
+    if {$upper eq ""} {
+        foreach {net x row} $columns {
+            if {$row eq "p"} {
+                lappend upper $net $x
+            }
+        }
+    }
+    set pairs {}
+    foreach {up_net up_x up_row} $columns {
+        if {$up_row ne "n"} {
+            continue
+        }
+        foreach {down_net down_x} $upper {
+            if {$down_net ne $up_net && abs($up_x - $down_x) < $column_room} {
+                lappend pairs $up_net $down_net
+            }
+        }
+    }
+    return $pairs
+}
+
+# whether the pairs allow an order, by taking away nets with nothing under them
+proc acyclic {pairs} {
+    while {[llength $pairs] > 0} {
+        set uppers {}
+        foreach {lower upper} $pairs {
+            lappend uppers $upper
+        }
+        set kept {}
+        foreach {lower upper} $pairs {
+            if {[lsearch -exact $uppers $lower] >= 0} {
+                lappend kept $lower $upper
+            }
+        }
+        if {[llength $kept] == [llength $pairs]} {
+            return 0
+        }
+        set pairs $kept
+    }
+    return 1
 }
 
 # TRACK PACKING
 # Each net's track spans its outermost columns. Returns the number of levels.
 proc plan_tracks {} {
-    global columns track_level track_span
+    global columns track_level track_span column_room
     array unset track_span
-    foreach {net x} $columns {
+    array unset track_level
+    array unset lower
+    foreach {net x row} $columns {
         if {[info exists track_span($net)]} {
             lassign $track_span($net) low high
             set track_span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
         } else {
             set track_span($net) [list $x $x]
         }
+        set lower($net) {}
     }
-    set order {}
-    foreach net [array names track_span] {
-        lappend order [list $net {*}$track_span($net)]
+    foreach {under over} [track_order] {
+        lappend lower($over) $under
     }
-    set ends {}
-    foreach entry [lsort -real -index 1 $order] {
-        lassign $entry net low high
+
+    # leftmost ready net first, each at the lowest free level above all that must lie under it
+    set remaining [array names track_span]
+    set levels 0
+    while {[llength $remaining] > 0} {
+        set best ""
+        foreach net $remaining {
+            set ready 1
+            foreach under $lower($net) {
+                if {![info exists track_level($under)]} {
+                    set ready 0
+                }
+            }
+            if {$ready && ($best eq "" || [lindex $track_span($net) 0] < [lindex $track_span($best) 0])} {
+                set best $net
+            }
+        }
+        if {$best eq ""} {
+            error "the tracks of $remaining must each lie under another"
+        }
         set level 0
-        while {$level < [llength $ends] && [lindex $ends $level] > $low - 0.9} {
+        foreach under $lower($best) {
+            set level [expr {max($level, $track_level($under) + 1)}]
+        }
+        lassign $track_span($best) low high
+        while 1 {
+            set free 1
+            foreach other [array names track_level] {
+                lassign $track_span($other) other_low other_high
+                if {$track_level($other) == $level && $low < $other_high + 0.9 && $high > $other_low - 0.9} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                break
+            }
             incr level
         }
-        if {$level == [llength $ends]} {
-            lappend ends $high
-        } else {
-            lset ends $level $high
-        }
-        set track_level($net) $level
+        set track_level($best) $level
+        set levels [expr {max($levels, $level + 1)}]
+        set remaining [lsearch -all -inline -not -exact $remaining $best]
     }
-    return [llength $ends]
+    return $levels
 }
 
 proc track_y {net} {

@@ -34,7 +34,7 @@ C {lab_pin.sym} 180 150 0 0 {name=l13 lab=ARMS}
 C {lab_pin.sym} 220 120 0 0 {name=l14 lab=AD1}
 C {lab_pin.sym} 220 180 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 150 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=RD W=1 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=RD W=1 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 270 0 0 {name=l17 lab=AD1}
 C {lab_pin.sym} 300 330 0 0 {name=l18 lab=AD2}
 C {lab_pin.sym} 280 300 0 0 {name=l19 lab=VSS}
