@@ -177,7 +177,7 @@ layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 
 $(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_lumped.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
 $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/layout/cfd_trimdac.gds: layout/device_procs.tcl
-$(BUILD)/layout/cfd_delay.gds $(BUILD)/layout/cfd_latch.gds: layout/device_procs.tcl layout/logic_procs.tcl
+$(BUILD)/layout/cfd_delay.gds $(BUILD)/layout/cfd_latch.gds $(BUILD)/layout/cfd_testsw.gds: layout/device_procs.tcl layout/logic_procs.tcl
 
 # Every script writes its LEF abstract beside the GDS
 layout: $(patsubst %,$(BUILD)/layout/%.lef,$(LAYOUTS))
@@ -194,7 +194,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # The channel benches simulate every drawn cell with transistors from Magic's extraction with its
 # parallel fingers merged, which keeps every capacitor and runs several times faster. Each cell
 # is extracted through its own configuration.
-MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac cfd_delay cfd_latch
+MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac cfd_delay cfd_latch cfd_testsw
 
 layout: $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
 
@@ -203,7 +203,7 @@ $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
 	python3 layout/merge_parallel.py $(BUILD)/extracted/$*.spice $@
 
 # These configurations simulate their cell from the merged netlist, so it is cleared for the extraction
-SELF_MERGED := cfd_delay cfd_latch
+SELF_MERGED := cfd_delay cfd_latch cfd_testsw
 
 $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(SELF_MERGED)): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/merge_parallel.py
 	signoff extract -D netlist= signoff/$*.toml $*
