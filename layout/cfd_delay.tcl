@@ -1,7 +1,8 @@
 # SIZES (xschem/cfd_delay.sch)
 set res_w 1
 set res_l 50
-set cap_side 19
+set cap_w 19          ;# C1
+set cap_l 19
 set fold_w 5           ;# widest finger; MB is drawn as two of 5 um
 
 # PLAN
@@ -35,15 +36,18 @@ fet mp3 p 1 0.15 VDD N3 N4
 fet mp4 p 2 0.15 VDD N4 Y
 set rows_right [expr {max($row_cursor(n), $row_cursor(p)) + 1.2}]
 
-# R1 spans the cell under the VSS rail, and C1 sits right of the rows with
-# its N2 head under the top plate
+# R1 spans the cell under the VSS rail. Its N2 head rises on a column to the
+# track and on metal4 into C1's top plate, and C1 sits between the rows and
+# that column with its bottom plate's contact strip along the top.
 set res_y -2.0
 set right_head_x [expr {$head_x + $res_l + 2.5}]
-set cap_w [expr {$cap_side + 0.4}]
-set cap_h [expr {$cap_side + 1.86}]
-set cap_x [expr {max($right_head_x - 8.0, $rows_right + 2 * $plate_gap + 1.0 + $cap_w / 2)}]
-set n2_x [expr {$cap_x - $cap_w / 2 - $plate_gap}]
-reserve N2 $n2_x
+reserve N2 $right_head_x
+set cap_x1 [expr {$right_head_x - $plate_gap}]
+set cap_x0 [expr {$cap_x1 - $cap_l - 0.4}]
+set strap_x [expr {$cap_x0 - $plate_gap}]
+if {$strap_x < $rows_right + 1.0} {
+    error "C1's VSS strap at $strap_x meets the rows"
+}
 
 plan_rows 0.0
 draw_rows
@@ -53,29 +57,26 @@ lassign [res_along_x r1 [expr {$head_x + $res_l / 2 + 1.25}] $res_y $res_w $res_
 contacts $left_head $res_y 0.4 0.4 1 3
 lappend drops N1 $left_head $res_y
 contacts $right_head $res_y 0.4 0.4 1 4
+lappend drops N2 $right_head $res_y
 
-set cap_y [expr {$vss_y1 + 1.5 + $cap_h / 2}]
-put c1 0 0 sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_side l $cap_side
+put c1 0 0 sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l
 clockwise 270
 select cell c1
-move to [on_grid [expr {$cap_x - $cap_w / 2 - 0.2}]] [on_grid [expr {$cap_y - $cap_h / 2}]]
+move to [on_grid $cap_x0] [on_grid [expr {$vss_y1 + 1.5}]]
 select cell c1
 lassign [box values] cap_x0 cap_y0 cap_x1 cap_y1
 
-# top plate to R1's head below and to the N2 track on the left
-set plate_y0 [expr {$cap_y0 + 1.0}]
-draw m4 [expr {$right_head - 0.4}] [expr {$res_y - 0.4}] [expr {$right_head + 0.4}] [expr {$plate_y0 + 1.5}]
-contacts $n2_x [track_y N2] 0.4 0.4 2 4
-lappend drops N2 $n2_x [track_y N2]
-draw m4 [expr {$n2_x - 0.4}] [expr {[track_y N2] - 0.4}] [expr {$cap_x0 + 2.0}] [expr {[track_y N2] + 0.4}]
+# top plate from the head, entering near its lower edge
+set plate_y [expr {$cap_y0 + 1.2}]
+draw m4 [expr {$right_head - 0.4}] [expr {$res_y - 0.4}] [expr {$right_head + 0.4}] [expr {$plate_y + 0.4}]
+draw m4 [expr {$cap_x1 - 2.0}] [expr {$plate_y - 0.4}] [expr {$right_head + 0.4}] [expr {$plate_y + 0.4}]
 
-# bottom plate from its contact strip along the top down to the VSS rail on the right
-set strap_x [expr {$cap_x1 + $plate_gap}]
+# bottom plate from its contact strip down to the VSS rail on the left
 set strip_y [expr {$cap_y1 - 0.25}]
-draw m4 [expr {$cap_x1 - 3.0}] [expr {$strip_y - 0.24}] [expr {$strap_x + 0.4}] [expr {$strip_y + 0.24}]
+draw m4 [expr {$strap_x - 0.4}] [expr {$strip_y - 0.24}] [expr {$cap_x0 + 3.0}] [expr {$strip_y + 0.24}]
 draw m4 [expr {$strap_x - 0.4}] $vss_y0 [expr {$strap_x + 0.4}] [expr {$strip_y + 0.24}]
-set edge_x [expr {$strap_x + 1.0}]
 contacts $strap_x [expr {($vss_y0 + $vss_y1) / 2}] 0.4 0.4 1 4
+set edge_x [expr {$right_head + 1.5}]
 
 # RAILS AND TRACKS
 draw_rails [expr {$head_x - 1.0}] $rows_right
