@@ -1,0 +1,56 @@
+# Fixed delay layout
+
+cfd_delay is drawn by layout/cfd_delay.tcl from xschem/cfd_delay.sch, which needed no change. The cell measures 55.4 × 25.56 µm (1419 µm² by signoff's count), set by the length of R1. `signoff run signoff/cfd_delay.toml -j 2` on the layout of commit 5fb2edb passes DRC (KLayout deck and Magic's full rules), LVS (11 devices, 4 ports), extraction and the LEF check, and meets function_delay with no pulse error at tt. It ends SIGNOFF PASS in 45.5 s of user CPU time.
+
+![cfd_delay](../layout/cfd_delay.png)
+
+## Floor plan
+
+From the bottom up:
+
+- R1 (res_high_po, 1 × 50 µm) along x under the whole cell. Its N1 head is at the left edge and its N2 head at the right edge.
+- The VSS rail on a p-tap strip, across the whole cell.
+- The nfet row: MN1, MN2, MN3 and MN4.
+- The track channel, five levels of metal2 tracks.
+- The pfet row in its n-well: MP1, MB as two fingers of 5 µm, MP2, MP3 and MP4.
+- The VDD rail on an n-tap strip over the rows.
+
+C1 (cap_mim_m3_1, 19 × 19 µm) stands right of the rows on the VSS rail, between the rows and R1's N2 head. Its bottom plate's contact strip runs along its top edge and reaches the VSS rail on metal4 down its left side. The N2 head rises on a metal3 column to the N2 track and on metal4 into the top plate near its lower edge, so C1's position and its strap follow from its W and L.
+
+The rows and the channel come from layout/logic_procs.tcl (shared drawing procs below). The pins are on metal2 at the ends of their tracks (A on the left, Y on the right), and on metal1 for VDD and VSS on the rails.
+
+## Matching
+
+No device of cfd_delay is matched. R1 and C1 are of the ladder's own types (res_high_po and cap_mim_m3_1), so the delay follows the shaper's R-C over the corners.
+
+| Part | Drawn as | Why |
+|---|---|---|
+| MB | two fingers of W = 5 µm side by side, one landing shared | keeps the pfet row 5 µm high; LVS merges the two |
+| R1 | one piece of 1 × 50 µm | series pieces would add a head each |
+| C1 | one 19 × 19 µm MIM | the schematic's size |
+
+## Figures on the extraction
+
+The channel bench of the cell's own configuration at tt, with every other leaf from its schematic (`signoff run signoff/cfd_delay.toml -j 2`, layout of 5fb2edb): no pulse error, walk 39.6 ps, arming lead 7.08 ns, Δ 10.78 ns.
+
+## Configuration
+
+signoff/cfd_delay.toml lists cfd_delay alone in [library], and its channel bench is bench/channel_leaf.sp. That deck is bench/channel.sp with every leaf wrapped around its schematic netlist. signoff drops the wrapper of the drawn cell and supplies the merged extraction, so every other leaf is simulated from its schematic. The same deck serves cfd_latch and cfd_testsw.
+
+The first form listed all thirteen leaves in [library] with `layout = ""`, and the run ended SIGNOFF FAIL with "has no layout yet; met on the schematic" on function_delay, because an analog row must hold on extracted netlists of every listed cell. Dropping `layout = ""` alone gave the same failure.
+
+The extraction names the merged netlist through [vars] netlist, as signoff/cfd_arm_pre.toml does. `signoff extract` refuses to run while `extracted` points at a file that does not exist yet, so the Makefile clears the variable for the extraction of the three cells (SELF_MERGED).
+
+## Planted fault
+
+tests/faults/delay_cap_tenth.patch enters C1 as W = 2 instead of W = 19 in the schematic and in the layout script alike. The earlier fault entered W = 1.9 in the schematic alone, which no longer reaches a simulation of the drawn cell. The kit's MIM cell draws W = 1.9 at its minimum of 2 µm, which LVS would not match to a schematic of W = 1.9 (signoff allows 1 %), so the patch uses W = 2.
+
+## Shared drawing procs
+
+layout/logic_procs.tcl holds the row and channel procs of cfd_delay, cfd_latch and cfd_testsw. It is sourced after layout/device_procs.tcl, whose procs it uses and does not change.
+
+- Every FET is one finger of the kit's cell, nfets with the gate pad on top and pfets with it below, so every gate faces the channel.
+- A source or drain on its row's rail runs straight to it on metal1. Every other terminal gets a landing up to metal3 beside its device, and a metal3 column joins it to its net's metal2 track.
+- Two neighbours in a row share a landing where the same net meets. The room between diffusions is 1.71 µm then, 2.7 µm for two landings, 1.45 µm beside a rail strip and 1.0 µm between two rail strips.
+- Columns of the two rows may share an x. The net whose column comes up from the lower row then takes the lower track, and a pfet is moved on until the tracks still have an order.
+- Tracks are packed left edge first in that order, so short nets share a level.
