@@ -53,7 +53,7 @@ plan_rows 0.0
 draw_rows
 
 # R-C
-lassign [res_along_x r1 [expr {$head_x + $res_l / 2 + 1.25}] $res_y $res_w $res_l] left_head right_head
+lassign [res_along_x r1 [expr {$head_x + $res_l / 2.0 + 1.25}] $res_y $res_w $res_l] left_head right_head
 contacts $left_head $res_y 0.4 0.4 1 3
 lappend drops N1 $left_head $res_y
 contacts $right_head $res_y 0.4 0.4 1 4

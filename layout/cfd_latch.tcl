@@ -7,7 +7,6 @@ set arm_cap 2          ;# CD
 # PLAN
 set out_file build/layout/cfd_latch.gds
 set hold_head_x -2.0   ;# RH's H1 head, left of the rows
-set arm_head_x 55.0    ;# RD's AD1 head, past CH's VSS strap
 
 # HELPERS
 source layout/device_procs.tcl
@@ -20,23 +19,27 @@ drc off
 snap internal
 
 # ROWS
-# Left to right: the arming hold, the ARM_D delay, the test inverter, the
-# set and reset gates, RSTB, the NAND latch and the output buffer. The four
-# head columns of RH and RD come up through the lower row.
+# Left to right: the arming hold, the reset gate and RSTB, the ARM_D delay,
+# the test inverter, the set gate, the NAND latch and the output buffer. RH's
+# head columns come up through the lower row at both ends of the hold, and
+# RD's heads lie on the columns of MND1's drain and MND2's gate, so AD1 and
+# AD2 take no track of their own beyond their devices.
 set hold_tail_x [expr {$hold_head_x + $hold_res_l + 2.5}]
-set arm_tail_x [expr {$arm_head_x + $arm_res_l + 2.5}]
 reserve H1 $hold_head_x
 reserve H2 $hold_tail_x
-reserve AD1 $arm_head_x
-reserve AD2 $arm_tail_x
 
 fet mnh1 n 0.5 0.15 VSS ARM HB
 fet mnh2 n 2 0.15 VSS HB H1
 fet mnh3 n 0.5 0.15 VSS H2 H3
 fet mnh4 n 1 0.15 ARMS HB HN
 fet mnh5 n 1 0.15 HN H3 VSS
-fet mnd1 n 0.5 0.15 VSS ARMS AD1
-fet mnd2 n 0.5 0.15 VSS AD2 AD3
+fet mnr0 n 1 0.15 RST ARMS R1
+fet mnr1 n 1 0.15 R1 TESTB VSS
+fet mnr n 0.5 0.15 VSS RST RSTB
+set arm_head_x [expr {[fet mnd1 n 0.5 0.15 VSS ARMS AD1] + 1.585}]
+set arm_tail_x [expr {$arm_head_x + $arm_res_l + 2.5}]
+reserve AD2 $arm_tail_x
+fet_at mnd2 n [expr {$arm_tail_x - 0.365}] 0.5 0.15 VSS AD2 AD3
 fet mnd3 n 0.5 0.15 VSS AD3 AD4
 fet mnd4 n 0.5 0.15 VSS AD4 ARMD
 fet mnt n 0.5 0.15 VSS TEST TESTB
@@ -45,9 +48,6 @@ fet mns1 n 2 0.15 S1 ZC S2
 fet mns2 n 2 0.15 S2 ZCD S3
 fet mns3 n 2 0.15 S3 ARMS S4
 fet mns4 n 2 0.15 S4 TESTB VSS
-fet mnr0 n 1 0.15 RST ARMS R1
-fet mnr1 n 1 0.15 R1 TESTB VSS
-fet mnr n 0.5 0.15 VSS RST RSTB
 fet mnq0 n 1 0.15 Q SETB Q1
 fet mnq1 n 1 0.15 Q1 QB VSS
 fet mnb0 n 1 0.15 QB RSTB B1
@@ -63,6 +63,9 @@ fet mbhb p 5 0.15 H2 HB VDD
 fet mph3 p 1 0.15 VDD H2 H3
 fet mph4 p 1 0.15 VDD HB ARMS
 fet mph5 p 1 0.15 ARMS H3 VDD
+fet mpr0 p 1 0.15 VDD ARMS RST
+fet mpr1 p 1 0.15 RST TESTB VDD
+fet mpr p 1 0.15 VDD RST RSTB
 fet mpd1 p 1 0.15 VDD ARMS AD1
 fet mpd2 p 1 0.15 VDD AD2 AD3
 fet mpd3 p 1 0.15 VDD AD3 AD4
@@ -73,9 +76,6 @@ fet mps1 p 1 0.15 SETB ZC VDD
 fet mps2 p 1 0.15 VDD ZCD SETB
 fet mps3 p 1 0.15 SETB ARMS VDD
 fet mps4 p 1 0.15 VDD TESTB SETB
-fet mpr0 p 1 0.15 VDD ARMS RST
-fet mpr1 p 1 0.15 RST TESTB VDD
-fet mpr p 1 0.15 VDD RST RSTB
 fet mpq0 p 1 0.15 VDD SETB Q
 fet mpq1 p 1 0.15 Q QB VDD
 fet mpb0 p 1 0.15 VDD RSTB QB
@@ -90,12 +90,10 @@ plan_rows 0.0
 draw_rows
 
 # R-C UNDER THE VSS RAIL
+# RD and CD on a second line under RH, clear of CH
 set res_y [expr {$vss_y0 - 2.0}]
 set hold_strap [rc_under rh ch $hold_head_x $res_y 1 $hold_res_l $hold_cap -2.0 H1 H2]
-if {$arm_head_x < $hold_strap + 2.0} {
-    error "RD's head at $arm_head_x meets CH's VSS strap at $hold_strap"
-}
-set arm_strap [rc_under rd cd $arm_head_x $res_y 1 $arm_res_l $arm_cap 0.0 AD1 AD2]
+set arm_strap [rc_under rd cd $arm_head_x [expr {$res_y - 2.5}] 1 $arm_res_l $arm_cap 0.0 AD1 AD2]
 
 # RAILS AND TRACKS
 draw_rails [expr {$hold_head_x - 1.0}] [expr {max($rows_right, $arm_strap + 1.0)}]

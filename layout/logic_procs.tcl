@@ -23,13 +23,15 @@ foreach row {n p} {
 }
 
 # COLUMN PLANNING
-# Two columns of one net in a row either line up or keep the same room as two
-# nets, because a metal3 notch narrower than the spacing rule is an error too.
+# Two columns of one net either line up or keep the same room as two nets,
+# in a row or across the rows, because their track pads would leave a gap
+# under the metal3 spacing. Columns of two nets across the rows are ordered
+# by the tracks instead.
 proc column_clear {net x row} {
     global columns column_room
     foreach {other_net other_x other_row} $columns {
         set distance [expr {abs($x - $other_x)}]
-        if {$other_row ne $row || $distance >= $column_room} {
+        if {$distance >= $column_room || ($other_row ne $row && $other_net ne $net)} {
             continue
         }
         if {$other_net ne $net || $distance > 0.005} {
@@ -368,9 +370,9 @@ proc res_along_x {name x y w l} {
     put $name 0 0 sky130::sky130_fd_pr__res_high_po_0p69 w $w l $l wmax $w guard 0
     clockwise 90
     select cell $name
-    set half [expr {($l + 4.16) / 2}]
-    move to [on_grid [expr {$x - $half}]] [on_grid [expr {$y - $w / 2}]]
-    set head [expr {$l / 2 + 1.25}]
+    set half [expr {($l + 4.16) / 2.0}]
+    move to [on_grid [expr {$x - $half}]] [on_grid [expr {$y - $w / 2.0}]]
+    set head [expr {$l / 2.0 + 1.25}]
     return [list [expr {$x - $head}] [expr {$x + $head}]]
 }
 
@@ -393,7 +395,7 @@ proc mim_under {name x y_top side} {
 # Returns the x of the VSS strap.
 proc rc_under {res_name cap_name left_x y w l cap_side cap_shift left_net right_net} {
     global drops vss_y0 vss_y1
-    set centre [expr {$left_x + $l / 2 + 1.25}]
+    set centre [expr {$left_x + $l / 2.0 + 1.25}]
     lassign [res_along_x $res_name $centre $y $w $l] left_head right_head
     contacts $left_head $y 0.4 0.4 1 3
     lappend drops $left_net $left_head $y
