@@ -1,6 +1,6 @@
 # Fixed delay layout
 
-cfd_delay is drawn by layout/cfd_delay.tcl from xschem/cfd_delay.sch, which needed no change. The cell measures 55.4 × 25.56 µm (1419 µm² by signoff's count), set by the length of R1. `signoff run signoff/cfd_delay.toml -j 2` on the layout of commit 5fb2edb passes DRC (KLayout deck and Magic's full rules), LVS (11 devices, 4 ports), extraction and the LEF check, and meets function_delay with no pulse error at tt. It ends SIGNOFF PASS in 45.5 s of user CPU time.
+cfd_delay is drawn by layout/cfd_delay.tcl from xschem/cfd_delay.sch, which needed no change. The cell measures 55.4 × 25.66 µm (1436 µm² by signoff's count), set by the length of R1. `signoff run signoff/cfd_delay.toml -j 2` on the layout of commit 65fe933 passes DRC (KLayout deck and Magic's full rules), LVS (11 devices, 4 ports), extraction and the LEF check, and meets function_delay with no pulse error at tt. It ends SIGNOFF PASS in 46.4 s of user CPU time.
 
 ![cfd_delay](../layout/cfd_delay.png)
 
@@ -15,7 +15,7 @@ From the bottom up:
 - The pfet row in its n-well: MP1, MB as two fingers of 5 µm, MP2, MP3 and MP4.
 - The VDD rail on an n-tap strip over the rows.
 
-C1 (cap_mim_m3_1, 19 × 19 µm) stands right of the rows on the VSS rail, between the rows and R1's N2 head. Its bottom plate's contact strip runs along its top edge and reaches the VSS rail on metal4 down its left side. The N2 head rises on a metal3 column to the N2 track and on metal4 into the top plate near its lower edge, so C1's position and its strap follow from its W and L.
+C1 (cap_mim_m3_1, 19 × 19 µm) stands above the VSS rail right of the rows, between the rows and R1's N2 head. Its bottom plate's contact strip runs along its top edge and reaches the VSS rail on metal4 down its left side. The N2 head rises on a metal3 column to the N2 track and on metal4 into the top plate near its lower edge, so C1's position and its strap follow from its W and L.
 
 The rows and the channel come from layout/logic_procs.tcl (shared drawing procs below). The pins are on metal2 at the ends of their tracks (A on the left, Y on the right), and on metal1 for VDD and VSS on the rails.
 
@@ -31,7 +31,21 @@ No device of cfd_delay is matched. R1 and C1 are of the ladder's own types (res_
 
 ## Figures on the extraction
 
-The channel bench of the cell's own configuration at tt, with every other leaf from its schematic (`signoff run signoff/cfd_delay.toml -j 2`, layout of 5fb2edb): no pulse error, walk 39.6 ps, arming lead 7.08 ns, Δ 10.78 ns.
+The channel bench of the cell's own configuration at tt, with every other leaf from its schematic (`signoff run signoff/cfd_delay.toml -j 2`, layout of 65fe933): no pulse error, walk 39.7 ps, arming lead 7.15 ns, Δ 10.85 ns.
+
+The channel bench of signoff/cfd.toml at each corner, nominal chip, with a local [[cell]] entry for cfd_delay in that configuration and without it (`signoff sim signoff/cfd.toml channel --corner tt,ss_cold,ff_hot --out build/sim-cfd_delay-channel`, and `--out build/sim-schematic-channel` without the entry; the other drawn cells of main are extracted in both, layout of 65fe933):
+
+| Channel, nominal chip | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pulse errors, schematic and extraction | 0 and 0 | 0 and 0 | 0 and 0 |
+| walk (ps), schematic and extraction | 26.4 and 26.1 | 84.6 and 85.8 | 33.9 and 39.7 |
+| crossing (ns), schematic and extraction | 3.97 and 3.90 | 4.59 and 4.56 | 3.31 and 3.22 |
+| arming lead (ns), schematic and extraction | 5.88 and 7.05 | 9.56 and 11.56 | 2.85 and 3.73 |
+| ARM_D past ZCD (ns), schematic and extraction | 9.39 and 8.21 | 6.89 and 4.90 | 11.88 and 11.00 |
+| Δ (ns), schematic and extraction | 9.68 and 10.85 | 12.83 and 14.82 | 7.45 and 8.32 |
+| lobe (ns), schematic and extraction | 4.25 and 4.25 | 4.83 and 4.83 | 3.62 and 3.61 |
+
+The drawn delay is 12 % longer at tt and ff_hot and 15 % at ss_cold. The extraction adds 51.5 fF of wiring to N2, 44 fF of it to VSS, against C1's 0.72 pF, and 5 to 6 fF each to N3 and N4, which the inverters of W = 1 and 0.5 µm drive. The arming lead grows by the same amount and ARM_D's hold past ZCD shrinks by it. The drawn latch takes back a half to two thirds of that lead (output latch layout note), so the two must be simulated from their layouts together.
 
 ## Configuration
 
@@ -43,7 +57,7 @@ The extraction names the merged netlist through [vars] netlist, as signoff/cfd_a
 
 ## Planted fault
 
-tests/faults/delay_cap_tenth.patch enters C1 as W = 2 instead of W = 19 in the schematic and in the layout script alike. The earlier fault entered W = 1.9 in the schematic alone, which no longer reaches a simulation of the drawn cell. The kit's MIM cell draws W = 1.9 at its minimum of 2 µm, which LVS would not match to a schematic of W = 1.9 (signoff allows 1 %), so the patch uses W = 2.
+tests/faults/delay_cap_tenth.patch enters C1 as W = 2 instead of W = 19 in the schematic and in the layout script alike. The earlier fault entered W = 1.9 in the schematic alone, which no longer reaches a simulation of the drawn cell. The kit's MIM cell draws W = 1.9 at its minimum of 2 µm, which LVS would not match to a schematic of W = 1.9 (signoff allows 1 %), so the patch uses W = 2. In a scratch copy with the patch and a local [[cell]] entry for cfd_delay in signoff/cfd.toml, `signoff sim signoff/cfd.toml model --corner tt -j 1` on the layout of 5fb2edb reads a model arming lead of −1.44 ns, against the row's 0.3 ns, in 392 s of user CPU time.
 
 ## Shared drawing procs
 

@@ -29,3 +29,17 @@ The TEST pin sits at the left end of its track, so the TEST wire to XM5 is about
 ## Figures on the extraction
 
 The channel bench of the cell's own configuration at tt, with every other leaf from its schematic (`signoff run signoff/cfd_testsw.toml -j 2`, layout of 514d2f0): no pulse error, code 32, walk 42.4 ps, crossing 3.62 ns, arming lead 5.97 ns.
+
+The channel bench of signoff/cfd.toml at each corner, nominal chip, with a local [[cell]] entry for cfd_testsw in that configuration and without it (`signoff sim signoff/cfd.toml channel --corner tt,ss_cold,ff_hot --out build/sim-cfd_testsw-channel`, and `--out build/sim-schematic-channel` without the entry; the other drawn cells of main are extracted in both, layout of 514d2f0):
+
+| Channel, nominal chip | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pulse errors, schematic and extraction | 0 and 0 | 0 and 0 | 0 and 0 |
+| walk (ps), schematic and extraction | 26.4 and 29.1 | 84.6 and 84.3 | 33.9 and 34.9 |
+| crossing (ns), schematic and extraction | 3.97 and 3.97 | 4.59 and 4.59 | 3.31 and 3.31 |
+| arming lead (ns), schematic and extraction | 5.88 and 5.88 | 9.56 and 9.56 | 2.85 and 2.85 |
+| ARM_D past ZCD (ns), schematic and extraction | 9.39 and 9.39 | 6.89 and 6.89 | 11.88 and 11.88 |
+| Δ (ns), schematic and extraction | 9.68 and 9.68 | 12.83 and 12.83 | 7.45 and 7.45 |
+| lobe (ns), schematic and extraction | 4.25 and 4.25 | 4.83 and 4.83 | 3.62 and 3.62 |
+
+The search finds code 32 at every corner either way, and the drawn switches move every figure by less than 3 ps.
