@@ -17,7 +17,15 @@ all: netlists cosim layout model
 # and the arming-edge bench's copy of the channel level, with a source on the arming input
 EDGE_CHANNEL := $(BUILD)/bench/cfd_channel_edge.spice
 
-netlists: $(NETLISTS) $(EDGE_CHANNEL)
+# and each leaf as a subcircuit file of its own, which a drawn cell's configuration includes
+# for every other leaf, so that its rows stand on the drawn cell alone
+SUBCIRCUITS := $(patsubst %,$(BUILD)/xschem/%.subckt.spice,$(CELLS))
+
+netlists: $(NETLISTS) $(EDGE_CHANNEL) $(SUBCIRCUITS)
+
+$(BUILD)/xschem/%.subckt.spice: $(BUILD)/xschem/%.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@
+	grep -q '^\.subckt ' $@ && grep -q '^\.ends$$' $@
 
 $(EDGE_CHANNEL): spice/cfd_channel.spice cfdmeas/armedge.py
 	python3 -m cfdmeas.armedge channel $< $@
@@ -177,6 +185,7 @@ layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 
 $(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_lumped.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
 $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/layout/cfd_trimdac.gds: layout/device_procs.tcl
+$(BUILD)/layout/cfd_gain.gds: layout/device_procs.tcl layout/stage_procs.tcl
 
 # Every script writes its LEF abstract beside the GDS
 layout: $(patsubst %,$(BUILD)/layout/%.lef,$(LAYOUTS))
@@ -193,12 +202,20 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # The channel benches simulate every drawn cell with transistors from Magic's extraction with its
 # parallel fingers merged, which keeps every capacitor and runs several times faster. Each cell
 # is extracted through its own configuration.
-MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac
+MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac cfd_gain
 
 layout: $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
 
 $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/merge_parallel.py
 	signoff extract signoff/$*.toml $*
+	python3 layout/merge_parallel.py $(BUILD)/extracted/$*.spice $@
+
+# The stages' configurations take their merged netlist through $netlist, which is cleared here so
+# that signoff extracts the layout itself
+STAGE_CELLS := cfd_gain
+
+$(patsubst %,$(BUILD)/extracted/%.merged.spice,$(STAGE_CELLS)): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/merge_parallel.py
+	signoff extract -D netlist= signoff/$*.toml $*
 	python3 layout/merge_parallel.py $(BUILD)/extracted/$*.spice $@
 
 # bench/sweep.control prints the arming pair's headroom from its devices XMA and XMB, so the
