@@ -143,12 +143,12 @@ proc abba {a b source a_drain b_drain a_gate b_gate nf} {
     }
     set dummy [lrepeat [expr {$nf + 1}] $source]
     return [list \
-        ${a}_dummy_l $dummy tie \
+        dummy_${a}_l $dummy tie \
         ${a}a $first_a $a_gate \
         ${b}a $first_b $b_gate \
         ${b}b $second_b $b_gate \
         ${a}b $second_a $a_gate \
-        ${b}_dummy_r $dummy tie]
+        dummy_${b}_r $dummy tie]
 }
 
 proc abba_width {l nf} {
