@@ -185,7 +185,7 @@ layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 
 $(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_lumped.gds $(BUILD)/layout/cfd_divider.gds: layout/shaper_procs.tcl
 $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/layout/cfd_trimdac.gds: layout/device_procs.tcl
-$(BUILD)/layout/cfd_gain.gds $(BUILD)/layout/cfd_d2s.gds $(BUILD)/layout/cfd_arm_gain.gds: layout/device_procs.tcl layout/stage_procs.tcl
+$(BUILD)/layout/cfd_gain.gds $(BUILD)/layout/cfd_d2s.gds $(BUILD)/layout/cfd_arm_gain.gds $(BUILD)/layout/cfd_arm_d2s.gds: layout/device_procs.tcl layout/stage_procs.tcl
 
 # Every script writes its LEF abstract beside the GDS
 layout: $(patsubst %,$(BUILD)/layout/%.lef,$(LAYOUTS))
@@ -202,7 +202,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # The channel benches simulate every drawn cell with transistors from Magic's extraction with its
 # parallel fingers merged, which keeps every capacitor and runs several times faster. Each cell
 # is extracted through its own configuration.
-MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac cfd_gain cfd_d2s cfd_arm_gain
+MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac cfd_gain cfd_d2s cfd_arm_gain cfd_arm_d2s
 
 layout: $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
 
@@ -212,7 +212,7 @@ $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
 
 # The stages' configurations take their merged netlist through $netlist, which is cleared here so
 # that signoff extracts the layout itself
-STAGE_CELLS := cfd_gain cfd_d2s cfd_arm_gain
+STAGE_CELLS := cfd_gain cfd_d2s cfd_arm_gain cfd_arm_d2s
 
 $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(STAGE_CELLS)): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/merge_parallel.py
 	signoff extract -D netlist= signoff/$*.toml $*
