@@ -15,7 +15,12 @@ set ring_w 0.6
 set ring_gap 1.2       ;# device to well tie
 set sub_gap 2.0        ;# clearance inside the substrate ring
 set line_h 0.5         ;# gate lines
-set strap_h 1.0        ;# source and drain lines
+set strap_h 1.0        ;# source and tail lines
+set out_h 0.8          ;# OUTN and OUTP lines
+# Metal1 covers only the middle of each drain strip, where the OUT lines land,
+# which takes part of the outputs' coupling to TAIL and to the gates away.
+# The generator counts these odd strips as sources (viasrc).
+set drain_metal 20     ;# percent of a drain strip under metal1
 
 source layout/device_procs.tcl
 source layout/stage_procs.tcl
@@ -71,7 +76,7 @@ for {set g 0} {$g < $pair_groups} {incr g} {
         mb_$second {TAIL OUTP TAIL} INN ma_$second {TAIL OUTN TAIL} INP
 }
 lappend cells dummy_r {TAIL TAIL TAIL} tie
-set pair [fet_row $cells pfet_01v8_lvt [expr {-$pair_row_w / 2}] [expr {$pair_bottom - 0.5}] $pair_w $pair_l 2 bottom]
+set pair [fet_row $cells pfet_01v8_lvt [expr {-$pair_row_w / 2}] [expr {$pair_bottom - 0.5}] $pair_w $pair_l 2 bottom viasrc $drain_metal]
 
 gate_lines $pair [dict create \
     INP [list [expr {$inp_y - $line_h / 2}] [expr {$inp_y + $line_h / 2}]] \
@@ -80,14 +85,22 @@ set pair_left [expr {-$pair_row_w / 2}]
 draw m2 [expr {-$edge}] [expr {$inp_y - $line_h / 2}] [expr {-$pair_left}] [expr {$inp_y + $line_h / 2}]
 draw m2 $pair_left [expr {$inn_y - $line_h / 2}] $edge [expr {$inn_y + $line_h / 2}]
 
-set outn_y [expr {$pair_bottom + 2.0}]
-set outp_y [expr {$pair_bottom + 4.0}]
+# OUTN and OUTP at the edges of the metal1 window, the dummies' middle
+# strips tied to TAIL between them
+set window [expr {$pair_w * $drain_metal / 100.0}]
+set outn_y [expr {$pair_bottom + ($pair_w - $window) / 2 + $out_h / 2 + 0.2}]
+set outp_y [expr {$pair_bottom + ($pair_w + $window) / 2 - $out_h / 2 - 0.2}]
 set tail_pair_y [expr {$pair_top - 1.5}]
 lassign [strip_span $pair OUTN] low high
-strip_line $pair OUTN [expr {$low - 0.3}] $edge $outn_y $strap_h
+strip_line $pair OUTN [expr {$low - 0.3}] $edge $outn_y $out_h
 lassign [strip_span $pair OUTP] low high
-strip_line $pair OUTP [expr {-$edge}] [expr {$high + 0.3}] $outp_y $strap_h
+strip_line $pair OUTP [expr {-$edge}] [expr {$high + 0.3}] $outp_y $out_h
 strip_line $pair TAIL [expr {-$pair_ring_x}] $pair_ring_x $tail_pair_y $strap_h
+foreach name {dummy_l dummy_r} {
+    set dummy [dict create $name [dict get $pair $name]]
+    lassign [strip_span $dummy TAIL] low high
+    strip_line $dummy TAIL [expr {$low - 0.3}] [expr {$high + 0.3}] [expr {$pair_bottom + $pair_w / 2}] $out_h
+}
 foreach side {-1 1} {
     set x [expr {$side * ($pair_ring_x - $ring_w / 2)}]
     draw via1 [expr {$x - 0.15}] [expr {$tail_pair_y - 0.38}] [expr {$x + 0.15}] [expr {$tail_pair_y + 0.38}]
@@ -164,8 +177,8 @@ tap_ring psd psc [expr {-$sub_x}] $sub_bottom $sub_x $sub_top $ring_w
 # PORTS
 port_pin INP m2 [expr {-$edge}] [expr {$inp_y - $line_h / 2}] [expr {-$edge + 1.0}] [expr {$inp_y + $line_h / 2}]
 port_pin INN m2 [expr {$edge - 1.0}] [expr {$inn_y - $line_h / 2}] $edge [expr {$inn_y + $line_h / 2}]
-port_pin OUTP m2 [expr {-$edge}] [expr {$outp_y - $strap_h / 2}] [expr {-$edge + 1.0}] [expr {$outp_y + $strap_h / 2}]
-port_pin OUTN m2 [expr {$edge - 1.0}] [expr {$outn_y - $strap_h / 2}] $edge [expr {$outn_y + $strap_h / 2}]
+port_pin OUTP m2 [expr {-$edge}] [expr {$outp_y - $out_h / 2}] [expr {-$edge + 1.0}] [expr {$outp_y + $out_h / 2}]
+port_pin OUTN m2 [expr {$edge - 1.0}] [expr {$outn_y - $out_h / 2}] $edge [expr {$outn_y + $out_h / 2}]
 set vbp_y [expr {$tail_top + 0.6}]
 draw m1 -0.3 [expr {$tail_top + 0.16}] 0.3 [expr {$vbp_y + 0.3}]
 contacts 0 $vbp_y 0.3 0.3 1 2

@@ -15,6 +15,11 @@ set sub_gap 2.0        ;# clearance inside the substrate ring
 set load_gap 2.0       ;# between the two load bodies
 set line_h 0.5         ;# gate lines
 set strap_h 1.0        ;# source and drain lines
+set run_h 0.5          ;# OUTN and OUTP from the pair to the loads
+# Metal1 covers only the middle of each drain strip, where the OUT and VDD
+# lines land, which takes part of the outputs' coupling to TAIL away. The
+# generator counts these odd strips as sources (viasrc).
+set drain_metal 40     ;# percent of a drain strip under metal1
 
 source layout/device_procs.tcl
 source layout/stage_procs.tcl
@@ -63,7 +68,7 @@ set pair [fet_row {
     m2b {TAIL OUTP TAIL} INN
     m1b {TAIL OUTN TAIL} INP
     dummy_r {VDD VDD VDD} tie
-} pfet_01v8_lvt [expr {-$pair_row_w / 2}] [expr {$pair_bottom - 0.5}] $pair_w $pair_l 2 bottom]
+} pfet_01v8_lvt [expr {-$pair_row_w / 2}] [expr {$pair_bottom - 0.5}] $pair_w $pair_l 2 bottom viasrc $drain_metal]
 
 set gates [dict create \
     INP [list [expr {$inp_y - $line_h / 2}] [expr {$inp_y + $line_h / 2}]] \
@@ -73,14 +78,16 @@ set pair_left [expr {-$pair_row_w / 2}]
 draw m2 $pair_left [expr {$inp_y - $line_h / 2}] $edge [expr {$inp_y + $line_h / 2}]
 draw m2 $pair_left [expr {$inn_y - $line_h / 2}] $edge [expr {$inn_y + $line_h / 2}]
 
-set outn_y [expr {$pair_bottom + 2.0}]
-set outp_y [expr {$pair_bottom + 4.0}]
+# OUTN and OUTP apart, with the dummies' VDD line between them
+set outn_y [expr {$pair_bottom + $pair_w / 2 - 4.0}]
+set outp_y [expr {$pair_bottom + $pair_w / 2 + 4.0}]
 set vdd_pair_y [expr {$pair_bottom + $pair_w / 2}]
 set tail_pair_y [expr {$pair_top - 1.5}]
-lassign [strip_span $pair OUTN] low high
-strip_line $pair OUTN [expr {-$edge}] [expr {$high + 0.3}] $outn_y $strap_h
-lassign [strip_span $pair OUTP] low high
-strip_line $pair OUTP [expr {-$edge}] [expr {$high + 0.3}] $outp_y $strap_h
+foreach {net y} [list OUTN $outn_y OUTP $outp_y] {
+    lassign [strip_span $pair $net] low high
+    strip_line $pair $net [expr {$low - 0.3}] [expr {$high + 0.3}] $y $strap_h
+    draw m2 [expr {-$edge}] [expr {$y - $run_h / 2}] [expr {$low - 0.3}] [expr {$y + $run_h / 2}]
+}
 lassign [strip_span $pair TAIL] low high
 strip_line $pair TAIL [expr {$low - 0.3}] [expr {$high + 0.3}] $tail_pair_y $strap_h
 strip_line $pair VDD [expr {-$well_x}] $well_x $vdd_pair_y $strap_h
@@ -145,8 +152,8 @@ tap_ring psd psc [expr {-$sub_x}] $sub_bottom $sub_x $sub_top $ring_w
 # PORTS
 port_pin INP m2 [expr {$edge - 1.0}] [expr {$inp_y - $line_h / 2}] $edge [expr {$inp_y + $line_h / 2}]
 port_pin INN m2 [expr {$edge - 1.0}] [expr {$inn_y - $line_h / 2}] $edge [expr {$inn_y + $line_h / 2}]
-port_pin OUTN m2 [expr {-$edge}] [expr {$outn_y - $strap_h / 2}] [expr {-$edge + 1.0}] [expr {$outn_y + $strap_h / 2}]
-port_pin OUTP m2 [expr {-$edge}] [expr {$outp_y - $strap_h / 2}] [expr {-$edge + 1.0}] [expr {$outp_y + $strap_h / 2}]
+port_pin OUTN m2 [expr {-$edge}] [expr {$outn_y - $run_h / 2}] [expr {-$edge + 1.0}] [expr {$outn_y + $run_h / 2}]
+port_pin OUTP m2 [expr {-$edge}] [expr {$outp_y - $run_h / 2}] [expr {-$edge + 1.0}] [expr {$outp_y + $run_h / 2}]
 set vbg_y [expr {$tail_top + 0.6}]
 draw m1 -0.3 [expr {$tail_top + 0.16}] 0.3 [expr {$vbg_y + 0.3}]
 contacts 0 $vbg_y 0.3 0.3 1 2

@@ -1,14 +1,14 @@
 # KIT FETS
 # A FET cell of the kit's generator with its gate pads above (top) or below
-# (bottom) the diffusion. Returns the diffusion's left, bottom, right and top
-# and the strip pitch. An nfet cell has no n-well, so its diffusion starts
-# 0.18 um further in.
-proc fet {name model x y w l nf {pads top}} {
+# (bottom) the diffusion, and any further generator arguments. Returns the
+# diffusion's left, bottom, right and top and the strip pitch. An nfet cell
+# has no n-well, so its diffusion starts 0.18 um further in.
+proc fet {name model x y w l nf {pads top} args} {
     set contacts {topc 1 botc 0}
     if {$pads ne "top"} {
         set contacts {topc 0 botc 1}
     }
-    put $name $x $y sky130::sky130_fd_pr__$model w $w l $l nf $nf guard 0 {*}$contacts
+    put $name $x $y sky130::sky130_fd_pr__$model w $w l $l nf $nf guard 0 {*}$contacts {*}$args
     set inset [expr {[string match pfet* $model] ? 0.18 : 0.0}]
     set left [expr {$x + $inset}]
     set bottom [expr {$y + $inset + ($pads eq "top" ? 0.13 : 0.32)}]
@@ -28,11 +28,11 @@ proc strip {geometry k} {
 
 # Row of cells, each as {name nets gate}, where nets lists the strips' nets
 # from left to right. Returns the geometry of each cell by name.
-proc fet_row {cells model x y w l nf {pads top}} {
+proc fet_row {cells model x y w l nf {pads top} args} {
     set row {}
     set step [fet_step $l $nf]
     foreach {name nets gate} $cells {
-        dict set row $name [list [fet $name $model $x $y $w $l $nf $pads] $nets $gate]
+        dict set row $name [list [fet $name $model $x $y $w $l $nf $pads {*}$args] $nets $gate]
         set x [expr {$x + $step}]
     }
     return $row
@@ -104,9 +104,13 @@ proc gate_lines {row lines {pads top}} {
                 stub $x $line_y0 $bar_y1 $line_y0 $line_y1
             }
         } elseif {$gate eq "tie"} {
+            # on li as well, since metal1 may cover only the middle of a strip
+            set sign [expr {$pads eq "top" ? 1 : -1}]
             set edge_y [expr {$pads eq "top" ? $top : $bottom}]
             set end_y [expr {$pads eq "top" ? $bar_y1 : $bar_y0}]
             draw m1 [expr {$left + 0.03}] $edge_y [expr {$left + 0.3}] $end_y
+            draw li [expr {$left + 0.06}] $edge_y [expr {$left + 0.3}] [expr {$edge_y + $sign * 0.405}]
+            draw li [expr {$left + 0.06}] [expr {$edge_y + $sign * 0.235}] [expr {$left + 0.45}] [expr {$edge_y + $sign * 0.405}]
         }
     }
 }
@@ -239,8 +243,10 @@ proc d2s_stage {sizes_name} {
     set pair_b [expr {$inp_y + 1.3}]
     set pair_step [fet_step $size(pair_l) $size(pair_nf)]
     set pair_x0 [expr {$centre - 3 * $pair_step}]
+    # Metal1 covers only the middle 40 % of every strip, where the lines land,
+    # which takes part of X's and Y's coupling to TAIL and its well away
     set pair [fet_row [abba m1 m2 TAIL X Y INP INN $size(pair_nf)] pfet_01v8_lvt \
-        $pair_x0 [expr {$pair_b - 0.5}] $size(pair_w) $size(pair_l) $size(pair_nf) bottom]
+        $pair_x0 [expr {$pair_b - 0.5}] $size(pair_w) $size(pair_l) $size(pair_nf) bottom viasrc 40 viadrn 40]
     set pair_top [expr {$pair_b + $size(pair_w)}]
     set pair_ring_top [expr {$pair_top + $ring_gap + $ring_w}]
     set pair_ring_x0 [expr {$pair_x0 + 0.18 - $ring_gap - $ring_w}]
@@ -253,12 +259,12 @@ proc d2s_stage {sizes_name} {
     foreach y [list $inp_y $inn_y] {
         draw m2 $edge_x0 [expr {$y - $line_h / 2}] [expr {$pair_right - 0.3}] [expr {$y + $line_h / 2}]
     }
-    set px_y [expr {$pair_b + 0.2 * $size(pair_w)}]
-    set py_y [expr {$pair_b + 0.4 * $size(pair_w)}]
-    set ptail_y [expr {$pair_b + 0.8 * $size(pair_w)}]
-    strip_line $pair X [expr {$x_left - 0.3}] [expr {[lindex [strip_span $pair X] 1] + 0.3}] $px_y 1.0
-    strip_line $pair Y [expr {[lindex [strip_span $pair Y] 0] - 0.3}] [expr {$x_y + 0.3}] $py_y 1.0
-    strip_line $pair TAIL $pair_ring_x0 $pair_ring_x1 $ptail_y 1.0
+    set px_y [expr {$pair_b + 0.35 * $size(pair_w)}]
+    set py_y [expr {$pair_b + 0.5 * $size(pair_w)}]
+    set ptail_y [expr {$pair_b + 0.65 * $size(pair_w)}]
+    strip_line $pair X [expr {$x_left - 0.3}] [expr {[lindex [strip_span $pair X] 1] + 0.3}] $px_y 0.8
+    strip_line $pair Y [expr {[lindex [strip_span $pair Y] 0] - 0.3}] [expr {$x_y + 0.3}] $py_y 0.8
+    strip_line $pair TAIL $pair_ring_x0 $pair_ring_x1 $ptail_y 0.8
     foreach x [list [expr {$pair_ring_x0 + $ring_w / 2}] [expr {$pair_ring_x1 - $ring_w / 2}]] {
         draw via1 [expr {$x - 0.15}] [expr {$ptail_y - 0.38}] [expr {$x + 0.15}] [expr {$ptail_y + 0.38}]
     }
@@ -273,11 +279,12 @@ proc d2s_stage {sizes_name} {
         draw m3 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
     }
 
-    # CHANNEL: VBPL, Z and OUT from the top down
-    set top_ring_bottom [expr {$pair_ring_top + 3.0}]
-    set vbpl_y [expr {$pair_ring_top + 2.4}]
-    set z_y [expr {$pair_ring_top + 1.5}]
-    set out_y [expr {$pair_ring_top + 0.6}]
+    # CHANNEL: Z, VBPL and OUT from the top down. Z and OUT are kept apart,
+    # since their coupling is the output inverter's Miller capacitance.
+    set top_ring_bottom [expr {$pair_ring_top + 5.0}]
+    set z_y [expr {$pair_ring_top + 4.2}]
+    set vbpl_y [expr {$pair_ring_top + 2.5}]
+    set out_y [expr {$pair_ring_top + 0.8}]
 
     # VDD WELL: XM0, XMC1, XM5 and XM7, gates below
     set top_b [expr {$top_ring_bottom + $ring_w + $ring_gap + 0.44}]
@@ -316,14 +323,15 @@ proc d2s_stage {sizes_name} {
         }
     }
 
-    # VBPL bar over XM0, XMC1 and XM5, down to the channel over XMC1
+    # VBPL bar over XM0, XMC1 and XM5, down to the channel on metal3 over XMC1
     set bar_y0 [expr {$top_b - 0.44}]
     set bar_y1 [expr {$top_b - 0.16}]
     draw m1 [expr {$top_x0 + 0.4}] $bar_y0 [expr {[lindex [dict get $source_row m5_4] 0 2] - 0.22}] $bar_y1
     set vbpl_x [expr {([lindex $mc1 0] + [lindex $mc1 2]) / 2}]
     draw m1 [expr {$vbpl_x - 0.3}] [expr {$bar_y0 - 0.5}] [expr {$vbpl_x + 0.3}] $bar_y1
-    contacts $vbpl_x [expr {$bar_y0 - 0.3}] 0.3 0.3 1 2
-    draw m2 [expr {$vbpl_x - 0.25}] [expr {$vbpl_y - 0.25}] [expr {$vbpl_x + 0.25}] [expr {$bar_y0 - 0.2}]
+    contacts $vbpl_x [expr {$bar_y0 - 0.3}] 0.3 0.3 1 3
+    contacts $vbpl_x $vbpl_y 0.4 0.4 2 3
+    draw m3 [expr {$vbpl_x - 0.3}] $vbpl_y [expr {$vbpl_x + 0.3}] [expr {$bar_y0 - 0.3}]
 
     # TAIL line over XM0 and down to the pair
     set tail_y [expr {$top_b + 2.0}]
@@ -348,8 +356,8 @@ proc d2s_stage {sizes_name} {
 
     # OUT from XM7's drain to the right of the well
     set x_out_top [expr {$top_ring_x1 + 1.4}]
-    set out7_y [expr {$top_b + 1.0}]
-    strip_line [dict create m7 [list $m7 {VDD OUT} Z]] OUT [expr {[strip $m7 1] - 0.3}] [expr {$x_out_top + 0.3}] $out7_y 0.6
+    set out7_y [expr {$top_b + 0.5}]
+    strip_line [dict create m7 [list $m7 {VDD OUT} Z]] OUT [expr {[strip $m7 1] - 0.3}] [expr {$x_out_top + 0.3}] $out7_y 0.5
     contacts $x_out_top $out7_y 0.4 0.4 2 3
     contacts $x_out_top $out_y 0.4 0.4 2 3
     draw m3 [expr {$x_out_top - 0.3}] $out_y [expr {$x_out_top + 0.3}] $out7_y
