@@ -15,7 +15,7 @@ set sub_gap 2.0        ;# clearance inside the substrate ring
 set load_gap 2.0       ;# between the two load bodies
 set line_h 0.5         ;# gate lines
 set strap_h 1.0        ;# source and drain lines
-set run_h 0.5          ;# OUTN and OUTP from the pair to the loads
+set run_h 0.3          ;# OUTN and OUTP from the pair to the loads
 # Metal1 covers only the middle of each drain strip, where the OUT and VDD
 # lines land, which takes part of the outputs' coupling to TAIL away. The
 # generator counts these odd strips as sources (viasrc).
@@ -42,9 +42,11 @@ set sub_bottom 0.0
 set load_low_y [expr {$sub_bottom + $ring_w + $sub_gap + 0.2 + $load_w / 2}]
 set load_high_y [expr {$load_low_y + $load_w + $load_gap}]
 set well_ring_bottom [expr {$load_high_y + $load_w / 2 + 3.0}]
-set inn_y [expr {$well_ring_bottom + $ring_w + 0.6}]
-set inp_y [expr {$inn_y + 0.9}]
-set pair_bottom [expr {$inp_y + 1.3}]
+# INP and INN 1.0 um apart, since their coupling counts twice on a
+# differential input
+set inn_y [expr {$well_ring_bottom + $ring_w + 0.45}]
+set inp_y [expr {$inn_y + 1.5}]
+set pair_bottom [expr {$inp_y + 0.9}]
 set pair_top [expr {$pair_bottom + $pair_w}]
 set tie_y0 [expr {$pair_top + $ring_gap}]
 set tail_bottom [expr {$tie_y0 + $ring_w + $ring_gap}]
