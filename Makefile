@@ -17,7 +17,15 @@ all: netlists cosim layout model
 # and the arming-edge bench's copy of the channel level, with a source on the arming input
 EDGE_CHANNEL := $(BUILD)/bench/cfd_channel_edge.spice
 
-netlists: $(NETLISTS) $(EDGE_CHANNEL)
+# and each leaf as a subcircuit file of its own, which a drawn cell's configuration includes
+# for every other leaf, so that its rows stand on the drawn cell alone
+SUBCIRCUITS := $(patsubst %,$(BUILD)/xschem/%.subckt.spice,$(CELLS))
+
+netlists: $(NETLISTS) $(EDGE_CHANNEL) $(SUBCIRCUITS)
+
+$(BUILD)/xschem/%.subckt.spice: $(BUILD)/xschem/%.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@
+	grep -q '^\.subckt ' $@ && grep -q '^\.ends$$' $@
 
 $(EDGE_CHANNEL): spice/cfd_channel.spice cfdmeas/armedge.py
 	python3 -m cfdmeas.armedge channel $< $@
@@ -179,6 +187,7 @@ $(BUILD)/layout/cfd_ladder.gds $(BUILD)/layout/cfd_lumped.gds $(BUILD)/layout/cf
 $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/layout/cfd_trimdac.gds: layout/device_procs.tcl
 $(BUILD)/layout/cfd_bias.gds: layout/device_procs.tcl layout/bias_procs.tcl
 $(BUILD)/layout/cfd_delay.gds $(BUILD)/layout/cfd_latch.gds $(BUILD)/layout/cfd_testsw.gds: layout/device_procs.tcl layout/logic_procs.tcl
+$(BUILD)/layout/cfd_gain.gds $(BUILD)/layout/cfd_d2s.gds $(BUILD)/layout/cfd_arm_gain.gds $(BUILD)/layout/cfd_arm_d2s.gds: layout/device_procs.tcl layout/stage_procs.tcl
 
 # Every script writes its LEF abstract beside the GDS
 layout: $(patsubst %,$(BUILD)/layout/%.lef,$(LAYOUTS))
@@ -198,7 +207,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 # Cells whose own configuration simulates the merged netlist through $netlist, which is cleared
 # here so that signoff extracts the layout itself
-NETLIST_CELLS := cfd_bias cfd_delay cfd_latch cfd_testsw
+NETLIST_CELLS := cfd_bias cfd_delay cfd_latch cfd_testsw cfd_gain cfd_d2s cfd_arm_gain cfd_arm_d2s
 MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac $(NETLIST_CELLS)
 
 layout: $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
