@@ -7,11 +7,12 @@ xg2 a2p a2n a3p a3n VBP VDD VSS cfd_arm_gain
 xd2s a3p a3n ARM VBP VDD VSS cfd_arm_d2s
 
 * ESTIMATED WIRE LOADS
+* Wires between the stages, until the core's macro draws them. The stages' own output nodes,
+* ARM among them, come from their extraction.
 CW_arm_a1p a1p VSS 30f
 CW_arm_a1n a1n VSS 30f
 CW_arm_a2p a2p VSS 15f
 CW_arm_a2n a2n VSS 15f
 CW_arm_a3p a3p VSS 15f
 CW_arm_a3n a3n VSS 15f
-CW_arm_arm ARM VSS 30f
 .ends cfd_arm

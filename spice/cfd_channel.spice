@@ -8,6 +8,7 @@ xlatch ARM ZC ZCD TEST OUT VDD VSS cfd_latch
 xlogic CLK TEST KEEP ZC ARM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ SDO VDD VSS cfd_logic
 
 * ESTIMATED WIRE LOADS
+* Wires between the blocks, until the core's macro draws them
 CW_channel_vbp VBP VSS 100f
 CW_channel_vbq VBQ VSS 60f
 CW_channel_vbg VBG VSS 60f

@@ -11,6 +11,8 @@ xg5 o5p o5n o6p o6n VBG VDD VSS cfd_gain
 xd2s o6p o6n ZC VBP VDD VSS cfd_d2s
 
 * ESTIMATED WIRE LOADS
+* Wires between the stages, until the core's macro draws them. The stages' own output nodes,
+* ZC among them, come from their extraction.
 CW_zcc_o2p o2p VSS 15f
 CW_zcc_o2n o2n VSS 15f
 CW_zcc_o3p o3p VSS 15f
@@ -21,5 +23,4 @@ CW_zcc_o5p o5p VSS 15f
 CW_zcc_o5n o5n VSS 15f
 CW_zcc_o6p o6p VSS 15f
 CW_zcc_o6n o6n VSS 15f
-CW_zcc_zc ZC VSS 20f
 .ends cfd_zcc
