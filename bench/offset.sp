@@ -38,7 +38,8 @@ xshaper in vbl frac del test vdd vss sgnd cfd_shaper
 xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd vss cfd_zcc
 Cload zc vss 60f
 
-.tran 2n {0.4u+4*span/0.75/rate} 0 2n
+* A 5 ns step reads each switching point to 5 uV, well inside a row on a sigma of 1 mV
+.tran 5n {0.4u+4*span/0.75/rate} 0 5n
 .control
 set wr_singlescale
 set wr_vecnames
