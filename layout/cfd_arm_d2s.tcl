@@ -2,6 +2,7 @@
 array set size {
     pair_w 10   pair_l 0.35  pair_nf 2
     mirror_w 6  mirror_l 0.5  mirror_nf 2
+    m7_w 4
     m6_w 6
     res_l 30
 }

@@ -2,6 +2,7 @@
 array set size {
     pair_w 10   pair_l 0.35  pair_nf 1
     mirror_w 3  mirror_l 0.15  mirror_nf 1
+    m7_w 2
     m6_w 3.7
     res_l 30
 }

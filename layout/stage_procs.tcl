@@ -303,7 +303,7 @@ proc d2s_stage {sizes_name} {
     }
     set source_row [fet_row $cells pfet_01v8 $x [expr {$top_b - 0.5}] 4 1 1 bottom]
     set x [expr {$x + 4 * [fet_step 1 1]}]
-    set m7 [fet m7 pfet_01v8 $x [expr {$top_b - 0.5}] 2 0.15 1 bottom]
+    set m7 [fet m7 pfet_01v8 $x [expr {$top_b - 0.5}] $size(m7_w) 0.15 1 bottom]
     set top_right [expr {$x + [fet_step 0.15 1]}]
     set top_ring_top [expr {$top_b + 10 + $ring_gap + $ring_w}]
     set top_ring_x0 [expr {$top_x0 + 0.18 - $ring_gap - $ring_w}]

@@ -50,7 +50,7 @@ C {lab_pin.sym} 380 150 0 0 {name=l25 lab=Y}
 C {lab_pin.sym} 420 120 0 0 {name=l26 lab=Z}
 C {lab_pin.sym} 420 180 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 420 150 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M7 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -100 0 0 {name=l29 lab=Z}
 C {lab_pin.sym} 620 -130 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 620 -70 0 0 {name=l31 lab=OUT}
@@ -70,3 +70,4 @@ C {lab_pin.sym} -270 -350 0 0 {name=l43 lab=VBPL}
 C {lab_pin.sym} -230 -380 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} -230 -320 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} -230 -350 0 0 {name=l46 lab=VDD}
+T {output pfet W=4: ARM rises into the latch, the logic and the wire to them, and the arming lead at the high edge at ff_hot is set here} 400 280 0 0 0.3 0.3 {}
