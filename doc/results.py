@@ -21,7 +21,8 @@ BEGIN = re.compile(r"^<!-- results\.py: (\S+) -->$")
 END = "<!-- results.py: end -->"
 SAMPLE = re.compile(r"\bsample (\d+)\b")
 CORNER = re.compile(r"\w+")
-DRAWN = ["cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_zcc_pre", "cfd_arm_pre", "cfd_trimdac"]
+DRAWN = ["cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_zcc_pre", "cfd_arm_pre", "cfd_trimdac", "cfd_gain", "cfd_d2s",
+         "cfd_arm_gain", "cfd_arm_d2s", "cfd_delay", "cfd_latch", "cfd_testsw", "cfd_bias"]
 
 
 class ResultsError(Exception):
@@ -40,6 +41,14 @@ SPECIFICATION = [
     ("cfd_trimdac", "dac_step", "DAC step error, 20 seeds"),
     ("cfd", "arming", "arming threshold in pulse terms, 20 seeds"),
     ("cfd_arm_pre", "arming_pre", "arming preamplifier threshold alone, 20 seeds"),
+    ("cfd_gain", "function_gain", "pulse errors with the drawn gain stage alone"),
+    ("cfd_d2s", "function_d2s", "pulse errors with the drawn d2s stage alone"),
+    ("cfd_arm_gain", "arming_gain", "arming threshold with the drawn arming gain stage alone, 20 seeds"),
+    ("cfd_arm_d2s", "arming_d2s", "arming threshold with the drawn arming d2s stage alone, 20 seeds"),
+    ("cfd_delay", "function_delay", "pulse errors with the drawn fixed delay alone"),
+    ("cfd_latch", "function_latch", "pulse errors with the drawn latch alone"),
+    ("cfd_testsw", "function_testsw", "pulse errors after the search through the drawn test switches alone"),
+    ("cfd_bias", "startup_bias", "start-up of the drawn bias alone, ramps of 100 ns and 10 µs"),
     ("cfd", "supply", "supply current at a steady baseline"),
     ("cfd", "startup", "bias start-up, ramps of 100 ns and 10 µs"),
     ("cfd", "model", "model against transistors, OUT edge over the nine steps"),

@@ -23,3 +23,9 @@ M6 is short again (L=0.15), and its width sets a small designed offset of the st
 The first line is with the cascode gate lowered and the offset source at W=12.1, as kept. The table was run with the earlier neutralization capacitors of the gain stages. With the smaller ones of the arming ringing note the kept design reads 2.41, 2.40 and 2.39 mV and arms at 9.58 ns at ff_hot. Unlike the offset of cfd_d2s, this one comes from the stage's geometry and not from a pair in the linear region, and the mismatch of the short M6 stays below 0.01 mV in pulse terms at ff_hot.
 
 The thresholds come from `signoff sim signoff/cfd.toml arming --samples 0` at each corner, on the schematic, and the delays from a transient of the arming bench's circuit with one 5 mV pulse (5 ns fall, 15 ns return), outside the project's configurations.
+
+## Output pfet on the drawn arming path
+
+With every leaf drawn and the channel simulated from their extractions, the arming lead at the high edge at ff_hot (arm_edge_lead at edge = 1) read 0.28 ns against its 0.3 ns limit, with the arming edges taken again from the spread of the drawn arming path (make arming-edges SEEDS=60 on ec028b3). The drawn arming gain stages had taken about 0.6 ns of lead and the drawn cfd_arm_d2s about 0.3 ns (their layout notes), and the drawn latch and delay gave some of it back. ARM rises through the output inverter's pfet M7 into the latch, the logic and the estimated wire between them, and at W=2 µm that edge was the slowest part left.
+
+M7 is now W=4 µm (L=0.15) in the schematic and in the layout of cfd_arm_d2s, while cfd_d2s keeps W=2 µm. With the arming edges taken again on the new stage (make arming-edges SEEDS=60 on 4c1bf06), arm_edge_lead reads 0.68 ns at ff_hot and edge = 1 (`signoff sim signoff/cfd.toml arm_edge --corner tt,ss_cold,ff_hot` on 5e17b52), and every arm_edge row is met. The larger M7 moves the stage's trip point, so the threshold's centre at ff_hot falls from 2.31 to 2.25 mV and its sigma stays at 0.34 mV on 60 seeds; the lowest seed reads 1.48 mV and the release 0.96 mV.

@@ -131,3 +131,29 @@ The clean-clone CI of the state of 11515de, which then also held a stray channel
 A search with no step limit between CLK's edges, or with 10 ns in place of 5 ns, cost as much or more (4 seeds at ff_hot: 252 s against 247 s), because its points come from the clock's breakpoints, so it stays.
 
 On the same seeds, the trim bench after the cuts against before (`signoff sim signoff/cfd.toml trim --corner C -j 8` at each corner): the code, the pulse errors, the crossing, the lead, the hold, Δ, the lobe and the pin fraction are the same to every printed digit, the walk moves by at most 0.59 ps, a single delay by at most 6.2 ps (all delays of a window move together), the residual and the drift by at most 0.00001 mV, and the input pairs' headroom by at most 0.03 mV. Over the whole run, 84914c4 against the state of 11515de, no value of any configuration moved by more than 1.6 ps of walk (the lumped shaper's channel at tt) or 0.00001 mV. The clean-clone CI of 84914c4 took 28.6 minutes of wall time and 142.8 minutes of user CPU time, and that of 2e377d7, with the same benches and the same values, 28.7 and 147.7 minutes, so the budget now has only about 2 to 7 minutes of margin on this machine, and the drawn leaves need the saving that the plan asks for first.
+
+## The price of the drawn leaves, and the saving that pays for it
+
+Drawing the eight remaining leaves adds eight configurations of kind analog and slows every channel run by their extraction. Each was priced before the cells joined the channel, from one-run CPU times:
+
+| Item | Runs in CI | User CPU |
+|---|---|---|
+| cfd_gain, cfd_d2s, cfd_delay, cfd_latch, cfd_testsw: drawn checks and one channel run at tt each | 5 | 52.9, 43.8, 46.4, 48.0 and 42.7 s |
+| cfd_arm_gain, cfd_arm_d2s: drawn checks and 20 seeds of the arming bench | 40 | 67.2 and 61.3 s |
+| cfd_bias: drawn checks and the start-up bench at both ramps and three corners | 6 | 41.2 s |
+| the eight cells' drawn checks in signoff/cfd.toml and signoff/cfd_lumped_channel.toml | | about 3 min |
+| the extraction on every channel run (38.8 s against 41.1 s for one channel run at tt, each deck alone with rusage: 1324 equations against 1292, the same 6850 time points) | about 110 | 6 %, about 7 min |
+
+The configurations' own runs are each configuration's `signoff run -j 2` under `time`, made on loaded machines by the runs that drew them. That is about 17 minutes in all, on the 142.8 to 147.7 minutes of the clean-clone runs of 84914c4 and 2e377d7. The planted faults that patch a drawn cell now rebuild its layout too (`make netlists layout`), which in signoff's copy of the project remakes only the patched cell.
+
+Five cuts pay for it, none of them in a row or a seed:
+
+| Change | Before | After | Figures on the same chips |
+|---|---|---|---|
+| step bench: ±5 mV at the comparator in 0.5 mV steps, not 0.05 mV | 166.1 and 51.4 s at ss_cold and ff_hot | 19.2 and 5.7 s | step drift +2.72984 and +1.27162 % against +2.72975 and +1.27156 %, steps within 0.0000004 mV |
+| first stage's offset bench (cfd_zcc_pre): 1 mV steps, not 0.5 mV | 7.3 s a seed, 30 seeds | 4.8 s | offset −0.3494223 against −0.3494219 mV (seed 1) |
+| offset bench: a 5 ns step on its ramps, not 2 ns | 7.7 s a seed, 30 seeds | 3.9 s | on seeds 1 to 4 the mean moves by at most 0.0012 mV and an edge by at most 0.0050 mV, a two-hundredth of the row's 1 mV |
+| model bench: the settling after TEST at the truncation error's step, the 25 ps limit from 50 ns before the first pulse, where the fit's records begin | 439.0 s | 382.7 s | error_ps 78.51 against 78.26 ps, every edge difference within 0.83 ps, the transistors' walk within 0.002 ps |
+| the fixed delay's planted fault (delay_cap_tenth) on the walk row, which reads it in three channel runs, not on model_arm_lead, which rerun the whole model bench | about 383 s | about 125 s | caught at every corner: the walk reads 1.3 to 3.0 ns on the extracted channel (5e17b52) |
+
+The step and first-stage offset sweeps read a linear interpolation of the first stage's output through its zero, where its curve is straight, so the coarser grid moves nothing that a row reads. The offset bench's ramp moves 5 µV a nanosecond, and its edges are read at the input's trend, so a 5 ns step moves an edge by a few microvolts. The step-bench pairs ran side by side from the runs of the clean-clone CI of 2e377d7 with signoff's .spiceinit, the model pair side by side in two clones of 93ff60d, one with the change of df78dbb (`signoff sim signoff/cfd.toml model --corner tt -j 1`). Together the cuts give back about 11 minutes.
