@@ -266,8 +266,21 @@ def status(config, spec, entries, pending):
     return f"stretch, {state}" if spec.get("stretch") else state
 
 
-def source(entries):
-    return ", ".join(sorted({entry["netlist"] for entry in entries}))
+CHANNELS = ("cfd", "cfd_lumped_channel")
+COMMAND_BENCHES = ("logic", "noisy_search", "flow", "model")
+
+
+def source(config, spec, entries):
+    """Where the figure comes from, from signoff's own netlist label: the channel configurations
+    name every leaf's merged extraction, which signoff labels "configured", and a drawn cell's
+    own configuration holds that cell's extraction alone."""
+    labels = sorted({entry["netlist"] for entry in entries})
+    bench = spec["figure"].split(".")[0]
+    if labels == ["configured"] and config in CHANNELS and bench not in COMMAND_BENCHES:
+        return "extracted channel"
+    if labels == ["layout"] and config in DRAWN and config not in CHANNELS:
+        return f"{config} extracted" + (", other leaves schematic" if bench in ("channel", "arming") else "")
+    return ", ".join(labels)
 
 
 # TABLES
@@ -286,7 +299,7 @@ def row_table(run, rows, pending):
             raise ResultsError(f"{run / config}: no value of row {name}")
         corners = [cell(spec, [entry for entry in entries if entry["corner"] == corner]) for corner in CORNERS]
         lines.append(f"| {label} | {limit_text(spec)} | " + " | ".join(corners)
-                     + f" | {source(entries)} | {status(config, spec, entries, pending)} |")
+                     + f" | {source(config, spec, entries)} | {status(config, spec, entries, pending)} |")
     return lines
 
 

@@ -115,3 +115,28 @@ def test_fill_fails_without_end_marker(tmp_path):
 def test_fill_fails_on_unknown_table(tmp_path):
     with pytest.raises(results.ResultsError, match="unknown table"):
         results.fill("<!-- results.py: other -->\n<!-- results.py: end -->\n", tmp_path, "run", [])
+
+
+# SOURCES
+
+def labelled(label):
+    return [dict(entry, netlist=label) for entry in entries([1.0])]
+
+
+def test_channel_rows_on_merged_extractions_read_extracted_channel():
+    assert results.source("cfd", {"figure": "trim.walk_ps"}, labelled("configured")) == "extracted channel"
+
+
+def test_logic_rows_keep_signoff_label():
+    assert results.source("cfd", {"figure": "logic.failures"}, labelled("configured")) == "configured"
+
+
+def test_drawn_cell_row_names_its_cell():
+    assert results.source("cfd_gain", {"figure": "channel.pulse_errors"}, labelled("layout")) == \
+        "cfd_gain extracted, other leaves schematic"
+    assert results.source("cfd_trimdac", {"figure": "dac.dnl_lsb"}, labelled("layout")) == "cfd_trimdac extracted"
+
+
+def test_mixed_labels_are_listed():
+    mixed = labelled("schematic") + labelled("layout")
+    assert results.source("cfd", {"figure": "channel.walk_ps"}, mixed) == "layout, schematic"
