@@ -15,11 +15,14 @@ set sub_gap 2.0        ;# clearance inside the substrate ring
 set load_gap 2.0       ;# between the two load bodies
 set line_h 0.5         ;# gate lines
 set strap_h 1.0        ;# source and drain lines
-set run_h 0.3          ;# OUTN and OUTP from the pair to the loads
-# Metal1 covers only the middle of each drain strip, where the OUT and VDD
-# lines land, which takes part of the outputs' coupling to TAIL away. The
-# generator counts these odd strips as sources (viasrc).
-set drain_metal 40     ;# percent of a drain strip under metal1
+set run_h 0.5          ;# OUTN and OUTP on metal3
+set run_gap 5.0        ;# between the OUTN and OUTP lines over the pair
+set trunk_gap 3.0      ;# between the OUTN and OUTP trunks down to the loads
+# The drain strips carry no metal1 of the generator's, only a pad under
+# their own output line, since a full strip of metal1 beside the TAIL strips
+# doubles the drain's coupling to TAIL. The generator counts these odd
+# strips as sources (viasrc).
+set drain_metal 0      ;# percent of a drain strip under metal1
 
 source layout/device_procs.tcl
 source layout/stage_procs.tcl
@@ -57,8 +60,11 @@ set sub_top [expr {$well_ring_top + 0.4 + $sub_gap + $ring_w}]
 set sub_x [expr {$well_x + 0.4 + $sub_gap + $ring_w}]
 set edge [expr {$sub_x + 1.0}]
 
-set outn_x [expr {-$well_x + 0.3}]
-set outp_x [expr {-$well_x - 0.7}]
+# output trunks outside the well, apart, with the substrate ring widened on
+# the left to make room
+set outn_x [expr {-$well_x - 1.2}]
+set outp_x [expr {$outn_x - $trunk_gap}]
+set sub_left [expr {$outp_x - 0.3 - $sub_gap - $ring_w}]
 
 # PAIR
 # XM1 and XM2 as two cells of two fingers each, M1 M2 M2 M1 about the axis,
@@ -78,21 +84,40 @@ set gates [dict create \
 gate_lines $pair $gates bottom
 set pair_left [expr {-$pair_row_w / 2}]
 draw m2 $pair_left [expr {$inp_y - $line_h / 2}] $edge [expr {$inp_y + $line_h / 2}]
-draw m2 $pair_left [expr {$inn_y - $line_h / 2}] $edge [expr {$inn_y + $line_h / 2}]
+# INN drops below the well ring beside the pair, away from INP
+set inn_out_y [expr {$well_ring_bottom - 1.4}]
+set inn_drop_x [expr {-$pair_left + 1.0}]
+draw m2 $pair_left [expr {$inn_y - $line_h / 2}] [expr {$inn_drop_x + $line_h / 2}] [expr {$inn_y + $line_h / 2}]
+draw m2 [expr {$inn_drop_x - $line_h / 2}] [expr {$inn_out_y - $line_h / 2}] [expr {$inn_drop_x + $line_h / 2}] [expr {$inn_y + $line_h / 2}]
+draw m2 [expr {$inn_drop_x - $line_h / 2}] [expr {$inn_out_y - $line_h / 2}] $edge [expr {$inn_out_y + $line_h / 2}]
 
-# OUTN and OUTP apart, with the dummies' VDD line between them
-set outn_y [expr {$pair_bottom + $pair_w / 2 - 4.0}]
-set outp_y [expr {$pair_bottom + $pair_w / 2 + 4.0}]
+# OUTN and OUTP on metal3 about the middle of the strips, each drain strip
+# joined to its line by one stack. OUTP lies above OUTN, so that neither
+# line crosses the other net's trunk.
+set outn_y [expr {$pair_bottom + ($pair_w - $run_gap) / 2}]
+set outp_y [expr {$pair_bottom + ($pair_w + $run_gap) / 2}]
 set vdd_pair_y [expr {$pair_bottom + $pair_w / 2}]
 set tail_pair_y [expr {$pair_top - 1.5}]
-foreach {net y} [list OUTN $outn_y OUTP $outp_y] {
-    lassign [strip_span $pair $net] low high
-    strip_line $pair $net [expr {$low - 0.3}] [expr {$high + 0.3}] $y $strap_h
-    draw m2 [expr {-$edge}] [expr {$y - $run_h / 2}] [expr {$low - 0.3}] [expr {$y + $run_h / 2}]
+foreach {net y trunk_x} [list OUTN $outn_y $outn_x OUTP $outp_y $outp_x] {
+    set xs [strip_xs $pair $net]
+    foreach x $xs {
+        draw mcon [expr {$x - 0.085}] [expr {$y - 0.17}] [expr {$x + 0.085}] [expr {$y + 0.17}]
+        contacts $x $y 0.3 0.3 1 3
+    }
+    draw m3 [expr {$trunk_x - 0.3}] [expr {$y - $run_h / 2}] [expr {[lindex $xs end] + 0.25}] [expr {$y + $run_h / 2}]
 }
 lassign [strip_span $pair TAIL] low high
 strip_line $pair TAIL [expr {$low - 0.3}] [expr {$high + 0.3}] $tail_pair_y $strap_h
-strip_line $pair VDD [expr {-$well_x}] $well_x $vdd_pair_y $strap_h
+
+# the dummies' VDD line stops short of the active cells, with a contact on
+# the middle strip, which has no metal1 of its own
+foreach {name side} {dummy_l -1 dummy_r 1} {
+    lassign [lindex [dict get $pair $name] 0] left bottom right
+    set inner [expr {$side < 0 ? $right - 0.2 : $left + 0.2}]
+    strip_line [dict create $name [dict get $pair $name]] VDD [expr {$side * $well_x}] $inner $vdd_pair_y $strap_h
+    set x [strip [lindex [dict get $pair $name] 0] 1]
+    draw mcon [expr {$x - 0.085}] [expr {$vdd_pair_y - 0.17}] [expr {$x + 0.085}] [expr {$vdd_pair_y + 0.17}]
+}
 
 # TIE
 # n-tap strip across the well between the pair and the tail, so that the
@@ -149,13 +174,13 @@ foreach {head_x y} [list $r1_vss $load_high_y $r2_vss $load_low_y] {
 }
 
 # SUBSTRATE RING
-tap_ring psd psc [expr {-$sub_x}] $sub_bottom $sub_x $sub_top $ring_w
+tap_ring psd psc $sub_left $sub_bottom $sub_x $sub_top $ring_w
 
 # PORTS
 port_pin INP m2 [expr {$edge - 1.0}] [expr {$inp_y - $line_h / 2}] $edge [expr {$inp_y + $line_h / 2}]
-port_pin INN m2 [expr {$edge - 1.0}] [expr {$inn_y - $line_h / 2}] $edge [expr {$inn_y + $line_h / 2}]
-port_pin OUTN m2 [expr {-$edge}] [expr {$outn_y - $run_h / 2}] [expr {-$edge + 1.0}] [expr {$outn_y + $run_h / 2}]
-port_pin OUTP m2 [expr {-$edge}] [expr {$outp_y - $run_h / 2}] [expr {-$edge + 1.0}] [expr {$outp_y + $run_h / 2}]
+port_pin INN m2 [expr {$edge - 1.0}] [expr {$inn_out_y - $line_h / 2}] $edge [expr {$inn_out_y + $line_h / 2}]
+port_pin OUTN m3 [expr {$outn_x - 0.3}] [expr {$outn_y - $run_h / 2}] [expr {$outn_x + 0.3}] [expr {$outn_y + $run_h / 2}]
+port_pin OUTP m3 [expr {$outp_x - 0.3}] [expr {$outp_y - $run_h / 2}] [expr {$outp_x + 0.3}] [expr {$outp_y + $run_h / 2}]
 set vbg_y [expr {$tail_top + 0.6}]
 draw m1 -0.3 [expr {$tail_top + 0.16}] 0.3 [expr {$vbg_y + 0.3}]
 contacts 0 $vbg_y 0.3 0.3 1 2

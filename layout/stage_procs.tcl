@@ -56,6 +56,22 @@ proc strip_line {row net x0 x1 y h} {
     }
 }
 
+# x of every strip of net in a row, left to right
+proc strip_xs {row net} {
+    set xs {}
+    dict for {name cell} $row {
+        lassign $cell geometry nets
+        set k 0
+        foreach strip_net $nets {
+            if {$strip_net eq $net} {
+                lappend xs [strip $geometry $k]
+            }
+            incr k
+        }
+    }
+    return [lsort -real $xs]
+}
+
 # x of the first and last strip of net in a row
 proc strip_span {row net} {
     set low 1e9
