@@ -90,7 +90,7 @@ Channel bench, nominal chip, every leaf drawn, 56eb7a6 and this layout:
 | delta, ns | 10.85, 10.85 | 14.83, 14.83 | 8.33, 8.33 |
 | lobe, ns | 4.12, 4.10 | 4.62, 4.60 | 3.59, 3.57 |
 
-Every step of the sweep comes 60 to 80 ps earlier, and the walk drops by about 6 ps at tt and ss_cold. At ff_hot it rises by 2.9 ps, which is within the nominal walk's scatter under any change of the circuit. The arming lead falls by 60 to 80 ps, as the zero crossing it is measured against comes earlier.
+Every step of the sweep comes 60 to 85 ps earlier, and the walk drops by about 6 ps at tt and ss_cold. At ff_hot it rises by 2.9 ps, which is within the nominal walk's scatter under any change of the circuit. The arming lead falls by 60 to 80 ps, as the zero crossing it is measured against comes earlier.
 
 The trimmed seeds at ff_hot still miss seeds_walk: seed 12 walks 316.2 ps against 300 ps, and the other 19 seeds stay within 265 ps (seed 7). The capacitance taken off moves the worst seed by a few picoseconds at most, so the rest of its walk has to come from the circuit.
 
