@@ -9,6 +9,7 @@ devices = {ma = ["ma_*"], mb = ["mb_*"]}
 name = "loads"
 kind = "mirror"
 axis = "vertical"
+at_um = 0.0
 tolerance_um = 0.05
 devices = {rp = ["rp"], rn = ["rn"]}
 
@@ -16,5 +17,6 @@ devices = {rp = ["rp"], rn = ["rn"]}
 name = "neutralization capacitors"
 kind = "mirror"
 axis = "vertical"
+at_um = 0.0
 tolerance_um = 0.05
 devices = {cnp = ["cnp"], cnn = ["cnn"]}

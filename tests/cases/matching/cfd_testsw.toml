@@ -3,6 +3,7 @@
 name = "FRAC and DEL nfet switches"
 kind = "mirror"
 axis = "vertical"
+at_um = 0.0
 tolerance_um = 0.05
 devices = {m3 = ["m3"], m5 = ["m5"]}
 
@@ -10,5 +11,6 @@ devices = {m3 = ["m3"], m5 = ["m5"]}
 name = "FRAC and DEL pfet switches"
 kind = "mirror"
 axis = "vertical"
+at_um = 0.0
 tolerance_um = 0.05
 devices = {m4 = ["m4"], m6 = ["m6"]}
