@@ -314,7 +314,7 @@ R37 to R41 come from the review of the drawn channel plan (same document, sectio
      - serious
      - every drawn cell's own row is one run at tt, the arming cells' rows read 20 seeds of the short arming bench, and the saving that pays for each new configuration is found before the cells are drawn
      - the CPU time of the final clean-clone run, with the price of each configuration in the bench CPU time note
-     - open, for the issue that draws the remaining leaves
+     - closed: the bench CPU time note prices the eight configurations and the extraction at about 17 min and makes five cuts worth about 11 min before the cells joined the channel (the step and first-stage offset sweeps in 1 mV steps, the offset bench's 5 ns step, the model bench's settling at the truncation error's step, the fixed delay's fault on the walk row), each shown to move no figure beyond its resolution on the same chips; the final clean-clone run named in the README gives the CPU time
    * - R38
      - the ladder's capacitors returned to VSS and the divider to VBL, so a bounce of the shaper's ground landed on DEL alone, and every bench tied VSS to node 0, so no run could show it
      - serious
@@ -331,8 +331,8 @@ R37 to R41 come from the review of the drawn channel plan (same document, sectio
      - the merged DAC extraction moved the step against the unmerged one, and no row sees placement, since the merge keeps only device sums and the kit's mismatch knows no position
      - serious
      - every merged cell compared with its unmerged extraction on the step and offset benches; a test reads each drawn cell's layout and checks that the devices of every matched group share their centroid
-     - the merged-against-unmerged comparison in the merged fingers note; the centroid test on every drawn cell
-     - open: the move of the step came from the merge's summed W and is mended (F7); the centroid test is for the issue that draws the remaining leaves
+     - the merged-against-unmerged comparison in the merged fingers note and the extracted channel note; tests/test_matching.py on every drawn cell
+     - closed: the move of the step came from the merge's summed W and is mended (F7); with all eleven merged cells, the step bench at ss_cold and ff_hot and the offset bench of the nominal chip at three corners read the same to every printed digit on the merged and on Magic's own netlists; layout/matching.py reads each drawn cell's GDS with KLayout and finds every matched group's centroid from its gates, resistor bodies or MIM plates, tests/test_matching.py holds every group of the nine drawn cells that have one within its layout note's tolerance and fails each group with one device moved by one of its finger pitches; one group misses and is listed: the offset sinks of cfd_arm_pre sit 0.40 µm from the mirror's centroid
    * - R41
      - FRAC (3 pF from about 40 Ω) and DEL (2 pF at the end of the ladder from 330 Ω or more) recover from equal coupling at different rates, so coupling from a switching net before the crossing shows as walk
      - serious

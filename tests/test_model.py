@@ -500,3 +500,17 @@ def test_channel_edges_pass_over_kicks_and_glitches():
     assert clean["lead"] == pytest.approx(5e-9, abs=STEP)
     for key in ("out", "zc", "crossing", "lead"):
         assert row[key] == pytest.approx(clean[key], abs=1e-13)
+
+
+def test_trial_edge_counts_a_missing_rise_as_late():
+    t = np.arange(0, 100e-9, STEP)
+    rising = np.where(t > 30e-9, 1.0, -1.0)
+
+    def last_edge(tt, y, start):
+        when = fit.rise_after(tt, y, 0.0, start, start + 60e-9)
+        if when is None:
+            raise MeasureError("no rise")
+        return when
+
+    assert fit.trial_edge(last_edge, t, rising, 10e-9) == pytest.approx(30e-9, abs=2 * STEP)
+    assert fit.trial_edge(last_edge, t, -np.ones_like(t), 10e-9) == pytest.approx(10e-9 + 1e-6)

@@ -8,7 +8,7 @@ T {unit source W=1.585 L=4 from VBP, 1.09 uA: one code step is 0.125 mV at the Z
 T {binary groups drawn with mult, whose mismatch draw scales as 1/sqrt(mult) like 2^k separate units} 0 -390 0 0 0.3 0.3 {}
 T {fixed unit on TRN makes code 32 exactly zero} 1300 -360 0 0 0.3 0.3 {}
 T {rounding unit: on TRN while RND is high, parked on VSS otherwise so the source never starves} 1500 -330 0 0 0.3 0.3 {}
-T {walk-adjustment unit: on TRP while WADJ is high, parked on VSS like the rounding unit. A unit's width at L=19 gives about 0.2 of a unit current, -0.0126 mV (0.10 LSB) at tt, the centre of the walk window (walk window note). A longer device rather than a narrower one, so its area and matching beat a unit's. L is the one size to change with the walk window} 1800 -300 0 0 0.3 0.3 {}
+T {walk-adjustment unit: on TRP while WADJ is high, parked on VSS like the rounding unit. A unit's width at L=9 gives about 0.42 of a unit current, near -0.027 mV (0.21 LSB) at tt, the centre of the extracted channel's walk window (walk window note). A longer device rather than a narrower one, so its area and matching beat a unit's. L is the one size to change with the walk window} 1800 -300 0 0 0.3 0.3 {}
 T {nfet steering switches: TRP and TRN sit near 0.2 V, where a pfet switch would not turn on} 0 360 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=CODE5}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=CODE4}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1480 250 0 0 {name=l141 lab=RND}
 C {lab_pin.sym} 1520 220 0 0 {name=l142 lab=RNDB}
 C {lab_pin.sym} 1520 280 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 1520 250 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MUW L=19 W=1.585 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MUW L=9 W=1.585 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -200 0 0 {name=l145 lab=VBP}
 C {lab_pin.sym} 1820 -230 0 0 {name=l146 lab=VDD}
 C {lab_pin.sym} 1820 -170 0 0 {name=l147 lab=DW}

@@ -318,6 +318,16 @@ def fit_output(t, last, measured_edges, edge_finder, vdd, pulse_starts, before=1
     return parameters(best.x), edges(best.x) - measured_edges
 
 
+def trial_edge(last_edge, t, y, start):
+    """The last stage's edge for a trial time scale. A scale at the slow end of the bracket can
+    leave the smallest pulse's last stage short of its crossing, and that edge then counts as a
+    microsecond late."""
+    try:
+        return last_edge(t, y, start)
+    except MeasureError:
+        return start + 1e-6
+
+
 def fit_comparator(t, signals, last_edge, output, edge_finder, vdd, pulse_starts, first_start, output_start,
                    windows=None, fall_weight=0.5, fitted=(), thresholds=(-0.5, 0.0, 0.5)):
     """Stages from their waveforms, one time scale from the last stage's timing edges, then the output.
@@ -336,7 +346,7 @@ def fit_comparator(t, signals, last_edge, output, edge_finder, vdd, pulse_starts
 
     def lateness(scale):
         last = chain(signals[0], stages, scale)[-1]
-        return float(np.median([last_edge(t, last, start) for start in pulse_starts] - measured))
+        return float(np.median([trial_edge(last_edge, t, last, start) for start in pulse_starts] - measured))
 
     try:
         scale = brentq(lateness, 0.5, 1.5, xtol=1e-5)

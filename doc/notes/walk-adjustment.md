@@ -25,14 +25,14 @@ The fraction of a unit current is set by the length alone. A longer device keeps
 | 9.5 µm (second cut) | 0.400 | −0.0253 mV |
 | 10 µm | 0.380 | |
 | 18 µm | | −0.0135 mV |
-| 19 µm (now) | | −0.0126 mV |
+| 19 µm (with the leaves from their schematics) | | −0.0126 mV |
 | 20 µm | | −0.0120 mV |
 
-The current ratios come from an operating point of cfd_bias and cfd_trimdac at tt with TRP and TRN held at 0.2 V and the length edited in the netlist. The first cut took the −0.036 mV of the architecture's window. The walk window note then chose −0.025 mV, because the window must hold the rounding interval at every corner after each corner's own residual of the nominal chip, which every chip shares, and the ff_hot residual of −0.020 mV moved the centre by that much. With the flat gain stages the window moved, and the same note chooses −0.0125 mV on that design. The steps at 18 to 20 µm come from the wadj bench at tt.
+The current ratios come from an operating point of cfd_bias and cfd_trimdac at tt with TRP and TRN held at 0.2 V and the length edited in the netlist. The first cut took the −0.036 mV of the architecture's window. The walk window note then chose −0.025 mV, because the window must hold the rounding interval at every corner after each corner's own residual of the nominal chip, which every chip shares, and the ff_hot residual of −0.020 mV moved the centre by that much. With the flat gain stages the window moved, and the same note chooses −0.0125 mV on that design. The steps at 18 to 20 µm come from the wadj bench at tt. With every leaf drawn and extracted the window moved again, and MUW is now L = 9 µm (section On the extracted channel).
 
 ## Step
 
-The wadj bench reads the balance of the nominal chip at code 32 with WADJ low and with WADJ high, each ramped up and down through the shaper's impedance and taken as the mean of both edges (cfdmeas.ramp's reading, here through cfdmeas.wadj). It prints wadj_step_mv, the second less the first, and the row wadj_step holds it at tt within ±10 % of −0.0125 mV.
+The wadj bench reads the balance of the nominal chip at code 32 with WADJ low and with WADJ high, each ramped up and down through the shaper's impedance and taken as the mean of both edges (cfdmeas.ramp's reading, here through cfdmeas.wadj). It prints wadj_step_mv, the second less the first, and the row wadj_step holds it at tt within ±10 % of the window's centre, now −0.0268 mV.
 
 | Corner | WADJ low | WADJ high | wadj_step_mv | Over the code step |
 |---|---|---|---|---|
@@ -43,6 +43,20 @@ The wadj bench reads the balance of the nominal chip at code 32 with WADJ low an
 These come from `signoff sim signoff/cfd.toml wadj --corner tt,ss_cold,ff_hot` on the circuits of the commit that sets L = 19 µm, with the flat gain stages. The second cut (L = 9.5 µm, before the flat gains) gave −0.0253, −0.0258 and −0.0263 mV, 0.20 of a code step.
 
 The step is a fixed share of a code step at every corner, because the unit and MUW sit on the same VBP, so it moves with the step as the rounding does. On 10 mismatch seeds at tt the second cut ran from −0.0261 to −0.0228 mV (σ 0.0012 mV, 4.7 % of the step), read with the offset bench's span of ±10.7 mV at the source so that the untrimmed seeds switch. That spread is below the code step's own σ of 5.7 % (search bias note) and small against the window's margin (walk window note).
+
+## On the extracted channel
+
+With every leaf simulated from its extraction, the walk window of the nominal chip (`make walk-window JOBS=7` on commit b4a0f39, walk window note) runs from −0.107 to +0.044 mV over the three corners, and its centre for the rounding interval is an adjustment of −0.0268 mV, where the leaves' schematics had put it at −0.0125 mV. The chain behind the first stage is slower on its extraction, so a positive residual loses the lobe's help sooner: at ff_hot the walk of the nominal chip reaches 300 ps at b = +0.044 mV, where it read 290 ps at +0.061 mV before. With the old step, the 20 seeds at ff_hot sat between −0.060 and +0.046 mV, and the one at +0.046 mV walked 318 ps.
+
+MUW is therefore L = 9 µm in the schematic and in the DAC's layout, and the wadj_step row holds −0.0268 mV within ±10 %:
+
+| Corner | WADJ low | WADJ high | wadj_step_mv |
+|---|---|---|---|
+| tt | −0.0019 mV | −0.0288 mV | −0.0269 mV |
+| ss_cold | −0.0013 mV | −0.0282 mV | −0.0269 mV |
+| ff_hot | −0.0045 mV | −0.0326 mV | −0.0280 mV |
+
+These come from `signoff sim signoff/cfd.toml wadj --corner tt,ss_cold,ff_hot` on the extracted channel with L = 9 µm.
 
 ## Effect on the other rows
 

@@ -76,6 +76,27 @@ Every term of a trimmed chip's residual beyond the rounding must fit in the 0.01
 
 The terms beyond the rounding add to about σ 0.039 mV, against a margin of 0.017 to 0.020 mV, so a fused code keeps the walk within ±300 ps at every corner only on a chip whose drift and search noise together stay within about half a sigma. The seeds rows see the drift but not the search noise, because the transistor benches run noiseless, and they pass on the 20 seeds. A chip calibrated at its operating temperature keeps only the rounding, the step error and the search noise, whose σ of 0.030 mV is still about 1.6 times the margin, so the search's own noise must fall too (more samples a bit) before every chip fits.
 
+## On the extracted channel
+
+With every leaf drawn, the same target on the channel from the leaves' merged extractions (`make walk-window JOBS=7` on commit b4a0f39, the walk adjustment still −0.0127 mV) gives the window below. The states run in the order of the table above, from code 33 with RND low and WADJ high down to code 31 with RND high and WADJ low, and no state gives a pulse error.
+
+| b, tt | walk, tt | b, ss_cold | walk, ss_cold | b, ff_hot | walk, ff_hot |
+|---|---|---|---|---|---|
+| −0.141 mV | 477 ps | −0.140 mV | 399 ps | −0.150 mV | 1257 ps |
+| −0.128 mV | 361 ps | −0.127 mV | 283 ps | −0.137 mV | 553 ps |
+| −0.078 mV | 121 ps | −0.077 mV | 48 ps | −0.084 mV | 105 ps |
+| −0.065 mV | 82 ps | −0.064 mV | 58 ps | −0.071 mV | 58 ps |
+| −0.015 mV | 60 ps | −0.014 mV | 106 ps | −0.018 mV | 58 ps |
+| −0.002 mV | 89 ps | −0.001 mV | 142 ps | −0.004 mV | 102 ps |
+| +0.048 mV | 251 ps | +0.049 mV | 278 ps | +0.049 mV | 317 ps |
+| +0.061 mV | 285 ps | +0.062 mV | 307 ps | +0.062 mV | 356 ps |
+| +0.111 mV | 403 ps | +0.112 mV | 410 ps | +0.115 mV | 499 ps |
+| +0.124 mV | 431 ps | +0.124 mV | 434 ps | +0.128 mV | 533 ps |
+| +0.174 mV | 537 ps | +0.175 mV | 536 ps | +0.181 mV | 656 ps |
+| +0.186 mV | 561 ps | +0.188 mV | 557 ps | +0.194 mV | 685 ps |
+
+The windows are −0.1151 to +0.0672 mV at tt, −0.1290 to +0.0586 mV at ss_cold and −0.1070 to +0.0444 mV at ff_hot, so −0.1070 to +0.0444 mV at every corner. The rounding interval with the adjustment at the centre of that window is −0.1025 to +0.0489 mV with an adjustment of −0.0268 mV, which leaves 0.0128 mV either side. The walk adjustment note takes that step. The lobe is at least 1.01 ns (ff_hot, b = −0.150 mV) and the arming lead at least 1.47 ns at the same point.
+
 ## Runs
 
 - `make walk-window JOBS=6` on commit 9030cbc: the table of the final design and its edges.
