@@ -52,13 +52,19 @@ xarm in vbl arm vbp vbq vdd vss sgnd cfd_arm
 Cload arm vss 60f
 Bpin pin 0 v = (v(vbl) - v(in)) * 1000
 
-.tran 2n {0.3u+2*depth/rate} 0 2n
+.csparam arm_stop={0.3u+2*depth/rate}
 .save v(sin) v(arm) v(pin)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-run
+* the input holds the baseline until 0.3 us, so the 2 ns step starts there
+set nostepsizelimit
+stop when time > 0.29u
+tran 2n $&arm_stop
+unset nostepsizelimit
+delete all
+resume
 let vth = 0.6 - v(sin)
 let armout = v(arm)
 let pin_mv = v(pin)

@@ -82,7 +82,13 @@ set sigma_text = "$&sigma_out"
 * WAVEFORMS AROUND THE CROSSING
 * cfdmeas.jitter reads the slopes on the rises around the pulse's own crossing, because the
 * package's supply kicks cross the same levels during the lobe.
-tran 10p 130n 95n 10p
+* The channel holds its operating point until the pulse at 100 ns, so the 10 ps step starts at 99 ns
+set nostepsizelimit
+stop when time > 99n
+tran 10p 130n 95n
+unset nostepsizelimit
+delete all
+resume
 let shaped = v(frac) - v(del)
 let stage = v(xzcc.o6p) - v(xzcc.o6n)
 let sigma_out = stage * 0 + $sigma_text

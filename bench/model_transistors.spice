@@ -41,15 +41,30 @@ Cout out 0 0.2p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-* The fit reads the records from 50 ns before the first pulse on, so the settling after TEST
-* takes the truncation error's step and the 25 ps limit starts there
+* The fit reads the records from 1 ns before each pulse to 60 ns after it, and the edges fall
+* within that, so the settling after TEST and the quiet end of each window take the truncation
+* error's step and the 25 ps limit holds from 5 ns before each pulse to 65 ns after it
 set nostepsizelimit
-let fine_from = 250n
+let fine_from = 295n
 stop when time > $&fine_from
 tran 25p $&tstop
+let pulse = 0
+while fine_from < tstop
+  unset nostepsizelimit
+  delete all
+  let coarse_from = fine_from + 70n
+  stop when time > $&coarse_from
+  resume
+  set nostepsizelimit
+  delete all
+  let pulse = pulse + 1
+  let fine_from = 295n + pulse * 100n
+  if fine_from < tstop
+    stop when time > $&fine_from
+  end
+  resume
+end
 unset nostepsizelimit
-delete all
-resume
 let pin = v(in)
 let vbl = v(vbl)
 let out = v(out)

@@ -37,7 +37,7 @@ xgain o1p o1n o2p o2n vbg vdd vss cfd_gain
 .control
 * cfd_bias takes gmin stepping at every DC point, so the sweep is coarse. The
 * stage is linear enough that interpolating 0.5 mV steps is good to 1 uV.
-dc Vdiff -10m 10m 1m
+dc Vdiff -10m 10m 2m
 let vin = v(inp) - v(inn)
 let vout = v(o1p) - v(o1n)
 meas dc vbal find vin when vout=0

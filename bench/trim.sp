@@ -46,12 +46,7 @@ if $at_search = 0
   alterparam vsup = 1.8
   reset
   option temp=27
-  stop when time > 0.55u
-  set nostepsizelimit
-  tran 1n $&tstop
-  unset nostepsizelimit
-  delete all
-  resume
+.include bench/ramp_steps.control
   let vdiff = v(xdut.frac) - v(xdut.del)
   let zcout = v(xdut.zc) * (time gt 0.6u)
   wrdata ramp27.dat vdiff zcout
@@ -63,12 +58,7 @@ alterparam vsup = $corner_supply
 reset
 option temp=$corner_temp
 let tstop = tramp_end + 10n
-stop when time > 0.55u
-set nostepsizelimit
-tran 1n $&tstop
-unset nostepsizelimit
-delete all
-resume
+.include bench/ramp_steps.control
 let vdiff = v(xdut.frac) - v(xdut.del)
 let zcout = v(xdut.zc) * (time gt 0.6u)
 wrdata ramp.dat vdiff zcout

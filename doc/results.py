@@ -267,7 +267,7 @@ def status(config, spec, entries, pending):
 
 
 CHANNELS = ("cfd", "cfd_lumped_channel")
-COMMAND_BENCHES = ("logic", "noisy_search", "flow", "model")
+COMMAND_BENCHES = ("logic", "noisy_search", "flow")
 
 
 def source(config, spec, entries):
@@ -276,6 +276,8 @@ def source(config, spec, entries):
     own configuration holds that cell's extraction alone."""
     labels = sorted({entry["netlist"] for entry in entries})
     bench = spec["figure"].split(".")[0]
+    if labels == ["configured"] and config in CHANNELS and bench == "model":
+        return "extracted channel, model"
     if labels == ["configured"] and config in CHANNELS and bench not in COMMAND_BENCHES:
         return "extracted channel"
     if labels == ["layout"] and config in DRAWN and config not in CHANNELS:

@@ -127,6 +127,10 @@ def test_channel_rows_on_merged_extractions_read_extracted_channel():
     assert results.source("cfd", {"figure": "trim.walk_ps"}, labelled("configured")) == "extracted channel"
 
 
+def test_model_rows_name_the_model_beside_the_channel():
+    assert results.source("cfd", {"figure": "model.error_ps"}, labelled("configured")) == "extracted channel, model"
+
+
 def test_logic_rows_keep_signoff_label():
     assert results.source("cfd", {"figure": "logic.failures"}, labelled("configured")) == "configured"
 
