@@ -49,3 +49,7 @@ With code 32 the nominal chip at ss_cold balances within 0.34 µV of zero input,
 ## Pulse above the range
 
 A tenth fit pulse half a step above 500 mV (667 mV) was tried for the largest step. The error on the steps rose to 41 ps at tt, from 36 ps without it, and the fit is made without it.
+
+## Time scale on the extracted channel
+
+With every leaf simulated from its extraction, the model bench stopped in the arming fit with "the last arming stage does not rise after the pulse at 3e-07 s", on ec028b3 as on 4c1bf06 (`signoff sim signoff/cfd.toml model --corner tt -j 1`). The transistors' own stages were fine: the last arming stage crosses its balance 11 ns into the 3.75 mV pulse and ARM rises 1.2 ns later. The bracket of the time scale runs from 0.5 to 1.5, and at its slow end the fitted chain on the extracted stages no longer reaches its crossing for the smallest pulse, so the search stopped on that trial instead of reading it as late. A trial scale's missing edge now counts as a microsecond late (cfdmeas.model.fit.trial_edge), which keeps the bracket's sign, and the fit ends at a scale of 0.997. The bench then gives error_ps 68.7 ps and model_arm_lead_ns 6.06 ns on 9f32cb9, where the leaves' schematics gave 78.5 ps.
