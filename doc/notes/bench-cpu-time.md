@@ -157,3 +157,15 @@ Five cuts pay for it, none of them in a row or a seed:
 | the fixed delay's planted fault (delay_cap_tenth) on the walk row, which reads it in three channel runs, not on model_arm_lead, which rerun the whole model bench | about 383 s | about 125 s | caught at every corner: the walk reads 1.3 to 3.0 ns on the extracted channel (5e17b52) |
 
 The step and first-stage offset sweeps read a linear interpolation of the first stage's output through its zero, where its curve is straight, so the coarser grid moves nothing that a row reads. The offset bench's ramp moves 5 µV a nanosecond, and its edges are read at the input's trend, so a 5 ns step moves an edge by a few microvolts. The step-bench pairs ran side by side from the runs of the clean-clone CI of 2e377d7 with signoff's .spiceinit, the model pair side by side in two clones of 93ff60d, one with the change of df78dbb (`signoff sim signoff/cfd.toml model --corner tt -j 1`). Together the cuts give back about 11 minutes.
+
+The first clean-clone CI with every leaf drawn, of 049f8e0, took 32.3 minutes of wall time and 152.0 minutes of user CPU time, over the budget. The channel runs of the trim bench came to 62 s a run against 56 s, the keep bench to 46 s against 41 s, and the two planted faults on the channel (the fixed delay's and the shaper ground's) to 69 s a run. Five more cuts, each again against the same chips:
+
+| Change | Before | After | Figures on the same chips |
+|---|---|---|---|
+| jitter bench: the 10 ps step of its transient from 99 ns, where the pulse starts at 100 ns, and the operating point's own step before | 38.6 s at tt | 18.0 s | jitter 155.709 against 155.691 ps at tt, 122.153 against 122.14 at ss_cold, 195.835 against 195.90 at ff_hot |
+| trim bench: the ramps' 1 ns step from 40 ns before each edge to 10 ns after it for a residual within ±0.25 mV (bench/ramp_steps.control), the truncation error's step elsewhere | 0.55 to 1.25 µs at 1 ns | 0.62 to 0.87 and 0.95 to 1.19 µs | on the 60 seed runs the residual moves by at most 0.00004 mV and the drift by at most 0.00005 mV |
+| model bench: the 25 ps step from 5 ns before each pulse to 65 ns after it, where the fit's windows (1 ns before to 60 ns after) and every edge lie | 25 ps from 0.25 µs on | 25 ps in nine windows of 70 ns | error_ps 68.73 against 68.59 ps, model_arm_lead_ns 6.0556 against 6.0557 ns |
+| first stage's offset bench: 2 mV steps | 4.7, 6.0 and 10.8 s on seeds 1 to 3 | 2.8, 2.8 and 7.0 s | offsets within 0.000005 mV |
+| arming preamplifier's bench: its 2 ns step from 0.29 µs, where the input ramp starts at 0.3 µs | | | thresholds and releases of seeds 1 to 3 the same to every printed digit |
+
+Two more were tried and not taken. The sweep's 100 ps step from 1 ns before each pulse, in place of 5 ns, moved the walk of seed 8 at ss_cold by 3.5 ps, over the 2 ps of the walk's resolution. The same start of the step for the whole arming bench moved the threshold of seed 2 at tt by 0.0065 mV, over its 0.005 mV. The trim-bench pair ran as `signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20 -j 7` against the seed runs of the clean-clone CI of 049f8e0, the model pair and the jitter pairs the same way, on the same machine.

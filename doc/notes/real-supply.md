@@ -63,7 +63,7 @@ The first stage does not belong on SGND. Its 1.2 mA then shares the shaper's bon
 
 The two splits with more pins are worse than the chosen split at tt and ff_hot. With the first stage's and the arming pair's VDD on a pin of their own, FRAC − DEL departs from the ideal run by up to 0.32 mV between 3.5 and 6.6 ns. The bias lines are held to the pins of cfd_bias, so a block on a pin of its own likely sees the bounce between that pin and the bias's pins as a change of its bias. With the first stage and the bias on a ground pin of their own, FRAC − DEL stays within 0.036 mV of the ideal supply run over the same window, yet the walk rises to 51 ps at tt. The gain stages on VSS then take VBG from a bias on the other ground, which may move the comparator's own delay, but this was not isolated.
 
-The planted fault tests/faults/shaper_ground_joined.patch straps SGND to VSS inside the channel level with 10 mΩ, with both pins still bonded, as a tie left between the two nets would. With the eight other leaves from their schematics the walk row caught it: the nominal chip walked 405, 233 and 350 ps at tt, ss_cold and ff_hot in the clean-clone run of 84914c4. On the channel from every leaf's extraction it walks 71, 103 and 58 ps against 46, 86 and 43 ps without it (the clean-clone run of 049f8e0), and the lobe of FRAC − DEL at 5 mV reads 1.85, 1.59 and 1.93 mV against 0.28, 0.33 and 0.24 mV. The drawn cells hold about 2.3 pF between VDD and VSS in wells and wiring that the schematics did not (their merged extractions), which likely keeps the switching current local, though no run isolated that path. The fault now fails the dispersion row, whose 60 ps the nominal chip passes at tt without it and misses with it.
+The planted fault tests/faults/shaper_ground_joined.patch straps SGND to VSS inside the channel level with 10 mΩ, with both pins still bonded, as a tie left between the two nets would. With the eight other leaves from their schematics the walk row caught it: the nominal chip walked 405, 233 and 350 ps at tt, ss_cold and ff_hot in the clean-clone run of 84914c4. On the channel from every leaf's extraction it walks 71, 103 and 58 ps against 46, 86 and 43 ps without it (the clean-clone run of 049f8e0), and the lobe of FRAC − DEL at 5 mV reads 1.85, 1.59 and 1.93 mV against 0.28, 0.33 and 0.24 mV. The drawn cells hold about 2.3 pF between VDD and VSS in wells and wiring that the schematics did not (their merged extractions), which likely keeps the switching current local, though no run isolated that path. The fault now points at the dispersion row, whose 60 ps the nominal chip passes at tt without it and misses with it. signoff takes no fault on a row that fails without it, and dispersion misses at ss_cold (pending), so the fault stands in signoff/pending until that row is met.
 
 ## Spikes that remain
 
