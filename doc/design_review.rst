@@ -320,7 +320,7 @@ R37 to R41 come from the review of the drawn channel plan (same document, sectio
      - serious
      - every bench that holds the channel or its comparator feeds each supply pin through 1 nH and 0.2 Ω from the board (bench/package.spice); the ladder, the divider and the arming preamplifier return to SGND, a pin of their own, and every other block to VSS
      - walk, dispersion and the seeds rows at every corner with the package; the split table of the real supply note; planted fault shaper_ground_joined, caught by the walk row on the schematics; on the extracted channel only the dispersion row reads it, and the fault stands in signoff/pending with that row
-     - closed: with the package on every bench the nominal chip walked 28.5, 84.8 and 33.9 ps at tt, ss_cold and ff_hot in the clean-clone run of 84914c4 (45.6, 86.0 and 43.0 ps on the extracted channel in the README's run), against 44.4, 93.0 and 47.3 ps on the ideal supply and 552, 434 and 562 ps with every block on VSS; the walk of every split tried is in the real supply note's table, and the planted fault shaper_ground_joined failed the walk row on the schematics; on the extracted channel it walks 71, 103 and 58 ps and stands in signoff/pending beside the dispersion row (real supply note)
+     - closed: with the package on every bench the nominal chip walked 28.5, 84.8 and 33.9 ps at tt, ss_cold and ff_hot in the clean-clone run of 84914c4 (45.7, 86.0 and 42.9 ps on the extracted channel in the README's run), against 44.4, 93.0 and 47.3 ps on the ideal supply and 552, 434 and 562 ps with every block on VSS; the walk of every split tried is in the real supply note's table, and the planted fault shaper_ground_joined failed the walk row on the schematics; on the extracted channel it walks 71, 103 and 58 ps and stands in signoff/pending beside the dispersion row (real supply note)
    * - R39
      - the arming lead at the high edge at ff_hot keeps 0.43 ns against 0.3 ns, and the macro's ARM wire would be seen only by the macro's own row
      - serious

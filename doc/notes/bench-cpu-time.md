@@ -169,3 +169,7 @@ The first clean-clone CI with every leaf drawn, of 049f8e0, took 32.3 minutes of
 | arming preamplifier's bench: its 2 ns step from 0.29 µs, where the input ramp starts at 0.3 µs | | | thresholds and releases of seeds 1 to 3 the same to every printed digit |
 
 Two more were tried and not taken. The sweep's 100 ps step from 1 ns before each pulse, in place of 5 ns, moved the walk of seed 8 at ss_cold by 3.5 ps, over the 2 ps of the walk's resolution. The same start of the step for the whole arming bench moved the threshold of seed 2 at tt by 0.0065 mV, over its 0.005 mV. The trim-bench pair ran as `signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20 -j 7` against the seed runs of the clean-clone CI of 049f8e0, the model pair and the jitter pairs the same way, on the same machine.
+
+The clean-clone CI of eedcd61, with those cuts, took 35.8 minutes of wall time and 149.9 minutes of user CPU time, too close to the budget. One more cut: every sweep window now ends 27 ns after its pulse, in place of 30 ns, and 42 ns after the first pulse, in place of 50 ns. In every run of that CI the last OUT edge came 24.2 ns into its pulse (ss_cold) and the last ARM_D fall that the hold reads 34.5 ns into the first one, so every edge that a row reads still falls under the 100 ps step. The time points after each window's end change, and with them the tails that the next pulse starts from, so the delays move by up to 1 ps: the nominal chip's walk reads 45.72, 85.98 and 42.85 ps against 45.61, 86.00 and 42.96 ps, and seeds 1 to 3 at ss_cold walk within 0.04 ps of before with every other figure the same to every printed digit (`signoff sim signoff/cfd.toml channel --corner tt,ss_cold,ff_hot` and `trim --corner ss_cold --samples 3` on 1368d11 against that CI).
+
+The clean-clone CI of 1368d11, with every cut above, took 36.3 minutes of wall time and 147.4 minutes of user CPU time (`.ci/run` with an empty HOME, run alone on 8 cores), and ended as the README says.
