@@ -280,7 +280,7 @@ def source(config, spec, entries):
         return "extracted channel, model"
     if labels == ["configured"] and config in CHANNELS and bench not in COMMAND_BENCHES:
         return "extracted channel"
-    if labels == ["layout"] and config in DRAWN and config not in CHANNELS:
+    if labels == ["layout"] and config in DRAWN:
         return f"{config} extracted" + (", other leaves schematic" if bench in ("channel", "arming") else "")
     return ", ".join(labels)
 

@@ -43,7 +43,6 @@ class Element:
         self.x = x / weight * 1e-3
         self.y = y / weight * 1e-3
         self.width = box.width() * 1e-3
-        self.height = box.height() * 1e-3
         self.instance = instance
         self.gate = gate
         self.diffusion = set(diffusion)

@@ -49,7 +49,7 @@ The drawn delay is 12 % longer at tt and ff_hot and 15 % at ss_cold. The extract
 
 ## Configuration
 
-signoff/cfd_delay.toml lists cfd_delay alone in [library], and its channel bench is bench/channel_leaf.sp. That deck is bench/channel.sp with every leaf wrapped around its schematic netlist. signoff drops the wrapper of the drawn cell and supplies the merged extraction, so every other leaf is simulated from its schematic. The same deck serves cfd_latch and cfd_testsw.
+signoff/cfd_delay.toml lists cfd_delay alone in [library], runs the channel bench (bench/channel.sp), and includes every other leaf as a subcircuit of its schematic netlist (build/xschem/CELL.subckt.spice, `make netlists`), as the stages' configurations do, so every other leaf is simulated from its schematic. cfd_latch and cfd_testsw are set up the same way.
 
 The first form listed all thirteen leaves in [library] with `layout = ""`, and the run ended SIGNOFF FAIL with "has no layout yet; met on the schematic" on function_delay, because an analog row must hold on extracted netlists of every listed cell. Dropping `layout = ""` alone gave the same failure.
 
