@@ -40,7 +40,7 @@ Most figures move by less than a tenth of their row's margin. Those that move mo
 
 ## Seeds
 
-Worst seed of each row on the same 20 seeds, before (the clean-clone run of 2e377d7, the eight leaves from their schematics) and after (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20 -j 7` on the circuits of 9f32cb9):
+Worst seed of each row on the same 20 seeds, each with its code found at 27 °C and 1.8 V and read at the corner, before (the clean-clone run of 2e377d7, the eight leaves from their schematics) and after (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20 -j 7` on the circuits of 9f32cb9):
 
 | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|
