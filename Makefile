@@ -14,14 +14,16 @@ NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 all: netlists cosim layout model
 
 # NETLISTS
-# and the arming-edge bench's copy of the channel level, with a source on the arming input
+# and the arming-edge bench's copy of the channel level, with a source on the arming input,
+# and the noise bench's, with the comparator's positive input apart from FRAC
 EDGE_CHANNEL := $(BUILD)/bench/cfd_channel_edge.spice
+NOISE_CHANNEL := $(BUILD)/bench/noise_channel.spice
 
 # and each leaf as a subcircuit file of its own, which a drawn cell's configuration includes
 # for every other leaf, so that its rows stand on the drawn cell alone
 SUBCIRCUITS := $(patsubst %,$(BUILD)/xschem/%.subckt.spice,$(CELLS))
 
-netlists: $(NETLISTS) $(EDGE_CHANNEL) $(SUBCIRCUITS)
+netlists: $(NETLISTS) $(EDGE_CHANNEL) $(NOISE_CHANNEL) $(SUBCIRCUITS)
 
 $(BUILD)/xschem/%.subckt.spice: $(BUILD)/xschem/%.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@
@@ -29,6 +31,9 @@ $(BUILD)/xschem/%.subckt.spice: $(BUILD)/xschem/%.spice
 
 $(EDGE_CHANNEL): spice/cfd_channel.spice cfdmeas/armedge.py
 	python3 -m cfdmeas.armedge channel $< $@
+
+$(NOISE_CHANNEL): spice/cfd_channel.spice cfdmeas/noise.py cfdmeas/model/bench.py
+	python3 -m cfdmeas.noise channel $< $@
 
 # xschem needs its own folder under HOME, or parallel runs can exit with no netlist.
 # It takes a cell's .subckt pin order from the symbol beside the schematic.
@@ -148,6 +153,37 @@ arming-sweep: netlists
 
 drift-budget: netlists
 	signoff sim bench/drift_budget.toml drift_budget --corner ss_cold,ff_hot --schematic -j 2 --out $(BUILD)/drift-budget
+
+# NOISE LEVELS
+# The jitter bench at each corner, whose ratio of noise at FRAC - DEL to its .noise output the
+# noise bench takes: bench/noise_levels.spice, committed
+.PHONY: noise-levels
+
+NOISE_LEVELS := $(BUILD)/noise-levels
+
+noise-levels: netlists
+	signoff sim signoff/cfd.toml jitter --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(NOISE_LEVELS)
+	python3 -m cfdmeas.noise levels $(NOISE_LEVELS)/spec/jitter bench/noise_levels.spice \
+	  --run "make noise-levels on commit $$(git rev-parse --short HEAD)"
+
+# BLOCK CURRENTS
+# The mean VDD current of every leaf at a steady baseline at each corner, and at tt at both
+# ends of the supply range, into the table of doc/datasheet.md, outside CI
+.PHONY: currents
+
+CURRENTS_CHANNEL := $(BUILD)/bench/currents_channel.spice
+CURRENT_RUNS := $(BUILD)/currents
+CHANNEL_LEVELS := spice/cfd_channel.spice spice/cfd_shaper.spice spice/cfd_zcc.spice spice/cfd_arm.spice
+
+$(CURRENTS_CHANNEL): $(CHANNEL_LEVELS) cfdmeas/currents.py
+	python3 -m cfdmeas.currents channel $(CHANNEL_LEVELS) --output $@
+
+currents: all $(CURRENTS_CHANNEL)
+	rm -rf $(CURRENT_RUNS)
+	signoff sim bench/currents.toml currents --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(CURRENT_RUNS)/corners
+	signoff sim bench/currents.toml currents --corner tt --at vdd=1.71,1.89 -j $(JOBS) --out $(CURRENT_RUNS)/supplies
+	python3 -m cfdmeas.currents table $(CURRENT_RUNS) $(CURRENTS_CHANNEL) doc/datasheet.md --limit-ma 4.4 \
+	  --run "The table comes from \`make currents\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice xschem layout bench cfdmeas || echo ' with local changes'), every drawn leaf from its merged extraction."
 
 # WALK WINDOW
 # The nominal chip's walk against the residual at each corner, the residual injected after
