@@ -4,5 +4,8 @@ Supply current of the whole channel at a steady baseline
 .options num_threads=1
 .include spice/cfd_shaper.spice
 .include spice/cfd_channel.spice
+.include spice/cfd_zcc.spice
+.include spice/cfd_arm.spice
+.include spice/cfd_logic.spice
 .include bench/supply.spice
 .end

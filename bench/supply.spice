@@ -1,7 +1,4 @@
-* The supply bench after its shaper and channel levels, which the deck includes first
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
-.include spice/cfd_logic.spice
+* The supply bench after the channel's levels and the logic, which the deck includes first
 
 * SUPPLY
 Vsup vsup 0 pwl(0 0 100n {vdd})

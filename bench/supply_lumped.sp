@@ -2,5 +2,8 @@ Supply current of the whole channel with the lumped R-C shaper at a steady basel
 * The supply bench of the ladder on the channel level over the lumped shaper
 .options num_threads=1
 .include spice/cfd_channel_lumped.spice
+.include spice/cfd_zcc.spice
+.include spice/cfd_arm.spice
+.include spice/cfd_logic.spice
 .include bench/supply.spice
 .end

@@ -1,0 +1,292 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from cfdmeas import MeasureError
+from cfdmeas.armedge import printed_figures
+from cfdmeas.cli import data_file
+from cfdmeas.report import emit
+from cfdmeas.supply import bias_pair, mean_over
+from cfdmeas.table import read_table
+
+TOP = "cfd_channel"
+NAMES = {
+    "cfd_bias": "bias",
+    "cfd_zcc_pre": "first stage",
+    "cfd_trimdac": "DAC",
+    "cfd_gain": "gain stage",
+    "cfd_d2s": "d2s",
+    "cfd_arm_pre": "arming preamplifier",
+    "cfd_arm_gain": "arming gain stage",
+    "cfd_arm_d2s": "arming d2s",
+    "cfd_delay": "delay",
+    "cfd_latch": "latch",
+    "cfd_testsw": "test switches",
+    "cfd_logic": "logic",
+}
+SUPPLY = "VDD"
+
+
+# PROBED LEVELS
+
+def subcircuits(text):
+    """Each .subckt of a level file as (name, ports, body lines), in file order."""
+    found, current = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            if current is not None:
+                raise MeasureError(f".subckt {words[1]} inside .subckt {current[0]}")
+            current = (words[1], words[2:], [])
+        elif words[:1] == [".ends"]:
+            if current is None:
+                raise MeasureError(".ends outside a .subckt")
+            found.append(current)
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise MeasureError(f".subckt {current[0]} has no .ends")
+    return found
+
+
+def instance(line):
+    """(name, nodes, cell) of an X line, or None."""
+    words = line.split()
+    if not words or words[0][0].lower() != "x":
+        return None
+    nodes = [word for word in words[1:] if "=" not in word]
+    if len(nodes) < 2:
+        raise MeasureError(f"instance {words[0]} names no cell")
+    return words[0], nodes[:-1], nodes[-1]
+
+
+def probed_levels(texts):
+    """The channel's levels with every leaf's VDD pin through a 0 V source of its own, and the
+    probes in netlist order as (path, cell), path being the instance path below the channel."""
+    levels = {}
+    for text in texts:
+        for name, ports, body in subcircuits(text):
+            if name in levels:
+                raise MeasureError(f".subckt {name} is defined twice")
+            levels[name] = (ports, body)
+    if TOP not in levels:
+        raise MeasureError(f"no .subckt {TOP} among the levels")
+
+    written, probes = [], []
+
+    def walk(name, path):
+        ports, body = levels[name]
+        if SUPPLY not in ports:
+            raise MeasureError(f".subckt {name} has no {SUPPLY} port")
+        lines = [f".subckt {name} {' '.join(ports)}"]
+        for line in body:
+            found = instance(line)
+            if found is None or found[2] in levels or SUPPLY not in found[1]:
+                lines.append(line)
+                if found is not None and found[2] in levels:
+                    walk(found[2], path + [found[0].lower()])
+                continue
+            inst, _, cell = found
+            net = f"{SUPPLY}_{inst}"
+            lines.append(f"Vprobe_{inst} {SUPPLY} {net} 0")
+            lines.append(" ".join(net if word == SUPPLY else word for word in line.split()))
+            probes.append((".".join(path + [inst.lower()]), cell))
+        lines.append(f".ends {name}")
+        written.append("\n".join(lines))
+
+    walk(TOP, [])
+    if not probes:
+        raise MeasureError("no leaf of the channel has a VDD pin")
+    return written, probes
+
+
+def probe_key(path):
+    return "i_" + path.replace(".", "_")
+
+
+def probe_vector(path):
+    *levels, inst = path.split(".")
+    return "i(v." + ".".join(["xdut"] + levels + [f"vprobe_{inst}"]) + ")"
+
+
+def labels(probes):
+    """Readable name of each probe, numbered where a cell is used more than once."""
+    counts = {}
+    for _, cell in probes:
+        counts[cell] = counts.get(cell, 0) + 1
+    seen, named = {}, []
+    for path, cell in probes:
+        name = NAMES.get(cell, cell)
+        if counts[cell] > 1:
+            seen[cell] = seen.get(cell, 0) + 1
+            name = f"{name} {seen[cell]}"
+        named.append((path, name))
+    return named
+
+
+def probe_file(texts):
+    """The bench's level file: the probed levels, a .save of the probes and a control block
+    that writes them to blocks.dat."""
+    written, probes = probed_levels(texts)
+    keys = [probe_key(path) for path, _ in probes]
+    head = ["* Written by python3 -m cfdmeas.currents channel from spice/cfd_channel.spice and the levels",
+            "* below it: every leaf's VDD pin through a 0 V source of its own"]
+    lines = head + written
+    lines.append(".save " + " ".join(probe_vector(path) for path, _ in probes))
+    lines.append(".control")
+    for key, (path, _) in zip(keys, probes):
+        lines.append(f"let {key} = {probe_vector(path)}")
+    lines.append("wrdata blocks.dat " + " ".join(keys))
+    lines.append(".endc")
+    lines.append("* probes: " + ", ".join(f"{key}={name}" for key, (_, name) in zip(keys, labels(probes))))
+    return "\n".join(lines) + "\n"
+
+
+PROBES = re.compile(r"^\* probes: (.*)$", re.MULTILINE)
+
+
+def probe_names(text):
+    """key: name of every probe, from the probes line of a probe file."""
+    match = PROBES.search(text)
+    if not match:
+        raise MeasureError("the probe file has no probes line")
+    names = {}
+    for item in match[1].split(", "):
+        key, separator, name = item.partition("=")
+        if not (separator and key.startswith("i_") and name):
+            raise MeasureError(f"probe {item!r} is not KEY=NAME")
+        names[key] = name
+    return names
+
+
+# MEAN CURRENTS AT REST
+
+def measure(supply, blocks, t1, t2, biases, tolerance):
+    """Mean supply and block currents over t1 to t2 (A) by name, or a reason for none."""
+    for name, target in biases:
+        bias = mean_over(supply["time"], supply[name], t1, t2)
+        if abs(bias - target) > tolerance * abs(target):
+            return None, f"{name} averages {bias:.4g}, not within {tolerance:.0%} of {target:.4g}"
+    means = {"idd": mean_over(supply["time"], supply["idd"], t1, t2)}
+    for key, values in blocks.items():
+        if key != "time":
+            means[key] = mean_over(blocks["time"], values, t1, t2)
+    return means, None
+
+
+# TABLE
+
+FOLDER = re.compile(r"^(tt|ss_cold|ff_hot)(?:_vdd_([0-9.]+))?$")
+COLUMNS = (("tt", None), ("ss_cold", None), ("ff_hot", None), ("tt", 1.71), ("tt", 1.89))
+START = "<!-- cfdmeas.currents: blocks -->"
+END = "<!-- cfdmeas.currents: end -->"
+
+
+def run_figures(folder):
+    """Printed figures of each run under a bench folder, by (corner, supply or None)."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such folder")
+    runs = {}
+    for run in sorted(folder.glob("**/spec/currents/*")):
+        match = FOLDER.match(run.name)
+        if not match:
+            continue
+        log = run / "post.log"
+        if not log.is_file():
+            raise MeasureError(f"{log}: no such file")
+        key = (match[1], float(match[2]) if match[2] else None)
+        if key in runs:
+            raise MeasureError(f"two runs at {run.name} under {folder}")
+        runs[key] = printed_figures(log.read_text())
+    if not runs:
+        raise MeasureError(f"{folder} holds no runs of the current bench")
+    return runs
+
+
+def table_text(runs, names, limit_ma, run_name):
+    for column in COLUMNS:
+        if column not in runs:
+            corner, supply = column
+            raise MeasureError(f"no run at {corner}" + (f", {supply} V" if supply else ""))
+        figures = runs[column]
+        missing = [key for key in list(names) + ["idd"] if f"{key}_ua" not in figures]
+        if missing:
+            raise MeasureError(f"the run at {column[0]} printed no {missing[0]}_ua")
+
+    def cells(key):
+        return [f"{runs[column][f'{key}_ua']:.1f}" for column in COLUMNS]
+
+    lines = [START, "",
+             "| Block, mean VDD current at a steady baseline (µA) | tt | ss_cold | ff_hot | tt at 1.71 V | tt at 1.89 V |",
+             "|---|---|---|---|---|---|"]
+    for key, name in names.items():
+        lines.append(f"| {name} | " + " | ".join(cells(key)) + " |")
+    total = [sum(runs[column][f"{key}_ua"] for key in names) for column in COLUMNS]
+    lines.append("| sum of the blocks | " + " | ".join(f"{value:.1f}" for value in total) + " |")
+    lines.append("| VDD pin | " + " | ".join(cells("idd")) + " |")
+    lines.append(f"| the specification's supply current | ≤ {limit_ma * 1000:.0f} at tt | | | | |")
+    lines.append("")
+    lines.append(run_name)
+    lines.append("")
+    lines.append(END)
+    return "\n".join(lines)
+
+
+def replace_between(document, table):
+    if document.count(START) != 1 or document.count(END) != 1:
+        raise MeasureError("the document must hold the block-current markers once each")
+    head, rest = document.split(START)
+    _, tail = rest.split(END)
+    return head + table + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cfdmeas.currents")
+    sub = parser.add_subparsers(dest="command", required=True)
+    channel = sub.add_parser("channel", help="write the probed levels of the current bench")
+    channel.add_argument("levels", type=Path, nargs="+", help="spice/cfd_channel.spice and the levels below it")
+    channel.add_argument("--output", type=Path, required=True)
+    post = sub.add_parser("measure", help="mean currents of a run of the current bench")
+    post.add_argument("probes", type=Path, help="the probe file that the run included")
+    post.add_argument("--from", dest="t1", type=float, required=True, help="window start (s)")
+    post.add_argument("--to", dest="t2", type=float, required=True, help="window end (s)")
+    post.add_argument("--bias", metavar="COLUMN=TARGET", type=bias_pair, action="append", default=[])
+    post.add_argument("--bias-tolerance", type=float, default=0.2)
+    table = sub.add_parser("table", help="put the block currents into a document")
+    table.add_argument("runs", type=Path, help="a folder over the signoff sim runs of the current bench")
+    table.add_argument("probes", type=Path, help="the probe file that the runs included")
+    table.add_argument("document", type=Path)
+    table.add_argument("--limit-ma", type=float, required=True, help="the specification's supply current at tt")
+    table.add_argument("--run", required=True, help="the run, named under the table")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "channel":
+            args.output.parent.mkdir(parents=True, exist_ok=True)
+            args.output.write_text(probe_file([path.read_text() for path in args.levels]))
+        elif args.command == "measure":
+            names = probe_names(args.probes.read_text())
+            supply = read_table(data_file("supply"), ["idd"] + [name for name, _ in args.bias])
+            blocks = read_table(data_file("blocks"), list(names))
+            means, reason = measure(supply, blocks, args.t1, args.t2, args.bias, args.bias_tolerance)
+            if means is None:
+                for key in ["idd"] + list(names):
+                    emit(f"{key}_ua", None, reason=reason)
+                return 0
+            for key in ["idd"] + list(names):
+                emit(f"{key}_ua", means[key], 1e6)
+            emit("blocks_ua", sum(means[key] for key in names), 1e6)
+        else:
+            names = probe_names(args.probes.read_text())
+            text = table_text(run_figures(args.runs), names, args.limit_ma, args.run)
+            args.document.write_text(replace_between(args.document.read_text(), text))
+    except (OSError, MeasureError) as error:
+        print(f"cfdmeas.currents: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

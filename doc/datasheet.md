@@ -48,6 +48,13 @@ VSS carries the switching current of the comparators' output stages, the delay a
 
 In an array every channel needs an SGND bond wire of its own, and no two channels may share one. A shared bond carries each channel's ladder current, up to 1.25 mA during the rise of a 500 mV pulse, into its neighbours' DEL and FRAC. With a neighbour's 500 mV pulse 4 ns before a channel's own, that channel's walk was 310 ps, and 1.1 ns with the neighbour 2 ns after it (real supply note). The benches ran one channel with its own VDD and VSS bonds, and what VDD or VSS shared between channels does was not run.
 
+### Supply current of each block
+
+Each leaf's mean VDD current over 2 to 3 µs of a steady baseline after the supply ramp, with code 32 fused and TEST low, from bench/currents.sp. That is the supply bench with every leaf's VDD pin through a 0 V source of its own, in a copy of the channel's levels that python3 -m cfdmeas.currents writes from spice/. The ladder and the divider have no VDD pin. The logic runs in Verilator behind ideal bridges, which draw nothing from VDD, so its row reads zero and is no estimate of the logic's current. `make currents` runs the bench and writes this table.
+
+<!-- cfdmeas.currents: blocks -->
+<!-- cfdmeas.currents: end -->
+
 ## Results
 
 The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 1368d11 with an empty HOME, run alone on 8 cores, in 36.3 minutes of wall time and 147.4 minutes of user CPU time, within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the fourteen drawn cells and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). Every leaf is drawn and every channel bench simulates them from their extracted layouts, every cell with transistors with its parallel fingers merged (merged fingers and extracted channel notes); only the wires between blocks are still estimated. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
