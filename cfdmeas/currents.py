@@ -140,7 +140,11 @@ def probe_file(texts):
         lines.append(f"let {key} = {probe_vector(path)}")
     lines.append("wrdata blocks.dat " + " ".join(keys))
     lines.append(".endc")
-    lines.append("* probes: " + ", ".join(f"{key}={name}" for key, (_, name) in zip(keys, labels(probes))))
+    # the table lists the blocks in signal order, then any cell that NAMES does not know
+    order = list(NAMES)
+    named = sorted(zip(keys, labels(probes), probes),
+                   key=lambda item: order.index(item[2][1]) if item[2][1] in order else len(order))
+    lines.append("* probes: " + ", ".join(f"{key}={name}" for key, (_, name), _ in named))
     return "\n".join(lines) + "\n"
 
 
@@ -216,8 +220,12 @@ def table_text(runs, names, limit_ma, run_name):
         if missing:
             raise MeasureError(f"the run at {column[0]} printed no {missing[0]}_ua")
 
+    def microamperes(value):
+        text = f"{value:.1f}"
+        return "0.0" if text == "-0.0" else text
+
     def cells(key):
-        return [f"{runs[column][f'{key}_ua']:.1f}" for column in COLUMNS]
+        return [microamperes(runs[column][f"{key}_ua"]) for column in COLUMNS]
 
     lines = [START, "",
              "| Block, mean VDD current at a steady baseline (µA) | tt | ss_cold | ff_hot | tt at 1.71 V | tt at 1.89 V |",
@@ -225,7 +233,7 @@ def table_text(runs, names, limit_ma, run_name):
     for key, name in names.items():
         lines.append(f"| {name} | " + " | ".join(cells(key)) + " |")
     total = [sum(runs[column][f"{key}_ua"] for key in names) for column in COLUMNS]
-    lines.append("| sum of the blocks | " + " | ".join(f"{value:.1f}" for value in total) + " |")
+    lines.append("| sum of the blocks | " + " | ".join(microamperes(value) for value in total) + " |")
     lines.append("| VDD pin | " + " | ".join(cells("idd")) + " |")
     lines.append(f"| the specification's supply current | ≤ {limit_ma * 1000:.0f} at tt | | | | |")
     lines.append("")

@@ -40,6 +40,19 @@ def test_repeated_cells_are_numbered_and_unknown_cells_keep_their_name():
     assert [name for _, name in named] == ["bias", "gain stage 1", "gain stage 2", "cfd_bandgap"]
 
 
+def test_probes_are_listed_in_signal_order():
+    channel = CHANNEL.replace("xbias VBP VDD VSS cfd_bias", "xlatch A B VDD VSS cfd_latch\nxbias VBP VDD VSS cfd_bias")
+    assert list(probe_names(probe_file([channel, ZCC])).values()) == ["bias", "first stage", "gain stage 1",
+                                                                       "gain stage 2", "latch"]
+
+
+def test_a_tiny_negative_current_reads_zero(tmp_path):
+    folder = runs_folder(tmp_path)
+    log = folder / "corners" / "spec" / "currents" / "ss_cold" / "post.log"
+    log.write_text(log.read_text().replace("i_xbias_ua = 90.0", "i_xbias_ua = -0.004"))
+    assert "| bias | 100.0 | 0.0 | 120.0 |" in table_text(run_figures(folder), NAMES, 4.4, "run")
+
+
 def test_probe_file_saves_and_writes_every_probe():
     text = probe_file([CHANNEL, ZCC])
     assert ".save i(v.xdut.vprobe_xbias) i(v.xdut.xzcc.vprobe_xpre)" in text

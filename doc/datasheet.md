@@ -53,6 +53,32 @@ In an array every channel needs an SGND bond wire of its own, and no two channel
 Each leaf's mean VDD current over 2 to 3 µs of a steady baseline after the supply ramp, with code 32 fused and TEST low, from bench/currents.sp. That is the supply bench with every leaf's VDD pin through a 0 V source of its own, in a copy of the channel's levels that python3 -m cfdmeas.currents writes from spice/. The ladder and the divider have no VDD pin. The logic runs in Verilator behind ideal bridges, which draw nothing from VDD, so its row reads zero and is no estimate of the logic's current. `make currents` runs the bench and writes this table.
 
 <!-- cfdmeas.currents: blocks -->
+
+| Block, mean VDD current at a steady baseline (µA) | tt | ss_cold | ff_hot | tt at 1.71 V | tt at 1.89 V |
+|---|---|---|---|---|---|
+| bias | 137.6 | 102.7 | 189.1 | 133.1 | 141.9 |
+| first stage | 1388.8 | 974.0 | 1996.6 | 1331.8 | 1443.1 |
+| DAC | 71.2 | 60.9 | 85.8 | 69.9 | 72.2 |
+| gain stage 1 | 212.0 | 131.0 | 341.1 | 199.9 | 223.7 |
+| gain stage 2 | 212.4 | 131.3 | 341.2 | 200.3 | 224.0 |
+| gain stage 3 | 212.4 | 131.3 | 341.2 | 200.3 | 224.0 |
+| gain stage 4 | 212.4 | 131.3 | 341.2 | 200.3 | 224.0 |
+| gain stage 5 | 212.4 | 131.3 | 341.2 | 200.3 | 224.0 |
+| d2s | 184.4 | 154.6 | 223.8 | 180.7 | 187.5 |
+| arming preamplifier | 559.2 | 394.9 | 800.1 | 536.9 | 580.5 |
+| arming gain stage 1 | 271.2 | 227.0 | 329.8 | 265.9 | 275.8 |
+| arming gain stage 2 | 271.4 | 226.9 | 330.6 | 266.0 | 276.0 |
+| arming d2s | 141.0 | 117.9 | 171.8 | 138.2 | 143.4 |
+| delay | 0.0 | 0.0 | 0.4 | 0.0 | 0.0 |
+| latch | 0.0 | 0.0 | 1.0 | 0.0 | 0.0 |
+| test switches | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| logic | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| sum of the blocks | 4086.3 | 2915.2 | 5835.2 | 3923.6 | 4240.1 |
+| VDD pin | 4086.2 | 2915.2 | 5835.2 | 3923.6 | 4240.1 |
+| the specification's supply current | ≤ 4400 at tt | | | | |
+
+The table comes from `make currents` on commit 844ef1e, every drawn leaf from its merged extraction.
+
 <!-- cfdmeas.currents: end -->
 
 ## Results
