@@ -1,16 +1,14 @@
 Whole channel with noise at the comparator input: one pulse per input pulse
-* The channel runs in normal operation with code 32 held by sources in place of the logic,
-* whose outputs are 0 at the operating point, and TEST low, so the run starts from the
-* operating point with the latch held clear by ARM. The deck first centres the last resistor-loaded stage with a shift in
-* series with the comparator's positive input and integrates the .noise output there from
-* 10 kHz to 10 GHz, as the jitter bench does, and refers it to the input by the chain's gain.
-* That level, noise_target_uv, then drives Gaussian samples of 1 ns in the same place.
+* Gaussian samples of 1 ns in series with the comparator's positive input, at the level that
+* .noise gives there at the run's corner (noise levels note). The channel starts from its
+* operating point in normal operation, code 32 and WADJ held by sources in place of the logic
+* and TEST low, where ARM holds the latch clear. The samples start at 0.1 us, so the baseline
+* before them is the quiet reference for the current that ZC's toggles cost at rest.
 .param first=0.35u spacing=100n tp={first}
 .param noise_sigma=0 noise_from=0.1u
 .csparam sweep_first={first}
 .csparam sweep_spacing={spacing}
 .csparam tsweep={first+9*spacing}
-.csparam noise_start={noise_from}
 .options num_threads=1
 .include spice/cfd_shaper.spice
 .include bench/noise_levels.spice
