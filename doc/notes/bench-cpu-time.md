@@ -173,3 +173,7 @@ Two more were tried and not taken. The sweep's 100 ps step from 1 ns before each
 The clean-clone CI of eedcd61, with those cuts, took 35.8 minutes of wall time and 149.9 minutes of user CPU time, too close to the budget. One more cut: every sweep window now ends 27 ns after its pulse, in place of 30 ns, and 42 ns after the first pulse, in place of 50 ns. In every run of that CI the last OUT edge came 24.2 ns into its pulse (ss_cold) and the last ARM_D fall that the hold reads 34.5 ns into the first one, so every edge that a row reads still falls under the 100 ps step. The time points after each window's end change, and with them the tails that the next pulse starts from, so the delays move by up to 1 ps: the nominal chip's walk reads 45.72, 85.98 and 42.85 ps against 45.61, 86.00 and 42.96 ps, and seeds 1 to 3 at ss_cold walk within 0.04 ps of before with every other figure the same to every printed digit (`signoff sim signoff/cfd.toml channel --corner tt,ss_cold,ff_hot` and `trim --corner ss_cold --samples 3` on 1368d11 against that CI).
 
 The clean-clone CI of 1368d11, with every cut above, took 36.3 minutes of wall time and 147.4 minutes of user CPU time (`.ci/run` with an empty HOME, run alone on 8 cores), and ended as the README says.
+
+## The noise bench at the chip's own noise
+
+The noise bench now starts from the operating point with code 32 held, in place of the search, and puts its samples in series with the comparator input (noise levels note). Its first pulse comes at 0.35 µs, since no DAC kick has to settle. One run at tt took 56.3 s of user CPU time on c87e709 against 57.9 s for the old bench on 28cdec5 (`time signoff sim signoff/cfd.toml noise --corner tt -j 1`, each alone on a machine about twice as fast as the one of the table above). The centring, .noise and AC analyses take about 7 s of it, and 1.23 µs of noisy baseline with no pulses about 20 s, so the nine pulse windows at 100 ps are still most of the run. The block current bench (make currents) runs outside CI.

@@ -7,7 +7,7 @@ The datasheet's table of block currents (section Supplies) comes from bench/curr
 - The current is the mean over 2 to 3 µs after the supply ramp, as in the supply bench, with code 32 on TRIM and TEST low. A transient is used because an operating point can leave the latch metastable.
 - The sum of the blocks equals the current of the VDD pin within 0.1 µA at every corner, so no current reaches VDD by another path.
 - The ladder and the divider have no VDD pin. The arming preamplifier returns its current to SGND, and its VDD figure is the current that it draws.
-- The logic runs in Verilator behind ideal XSPICE bridges, which draw nothing from VDD, so its row reads zero. The delay, the latch and the test switches are static CMOS at rest and read under 1 µA.
+- The logic runs in Verilator behind ideal XSPICE bridges, which draw nothing from VDD, so its row reads zero. The delay, the latch and the test switches are static CMOS at rest and read 1 µA or less.
 - The VDD figures at rest hold no switching. ZC's toggles at rest with the chip's own noise add 22 to 64 µA (ZCC chatter note).
 
 ## The references' guard

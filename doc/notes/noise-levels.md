@@ -44,4 +44,4 @@ function_noise holds at every corner at the chip's own noise. The balance of the
 
 ## CPU time
 
-User CPU time of one run at tt (`time signoff sim signoff/cfd.toml noise --corner tt -j 1`, alone on this machine): 57.9 s for the old bench on 28cdec5, 56.3 s for the new one on c87e709. The operating points, .noise and the AC analysis cost about 7 s, and the search that they replace cost more. This machine ran CI in half the time of the one where the old bench took 115 s, so the figures compare only with each other.
+User CPU time of one run at tt (`time signoff sim signoff/cfd.toml noise --corner tt -j 1`, alone on this machine): 57.9 s for the old bench on 28cdec5, 56.3 s for the new one on c87e709. The operating points, .noise and the AC analysis cost about 7 s, and the search that they replace cost more. The bench CPU time note gives 115 s for the old bench on a machine about twice as slow, so these figures compare only with each other.
