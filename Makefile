@@ -166,6 +166,14 @@ noise-levels: netlists
 	python3 -m cfdmeas.noise levels $(NOISE_LEVELS)/spec/jitter bench/noise_levels.spice \
 	  --run "make noise-levels on commit $$(git rev-parse --short HEAD)"
 
+# ZC AT REST
+# The noise bench with its first pulse at 1.35 us, so 1.23 us of noisy baseline give ZC's
+# toggles at rest and the current that they cost at each corner, outside CI
+.PHONY: noise-rest
+
+noise-rest: netlists
+	signoff sim signoff/cfd.toml noise --corner tt,ss_cold,ff_hot --at first=1.35e-6 -j $(JOBS) --out $(BUILD)/noise-rest
+
 # BLOCK CURRENTS
 # The mean VDD current of every leaf at a steady baseline at each corner, and at tt at both
 # ends of the supply range, into the table of doc/datasheet.md, outside CI
