@@ -35,6 +35,10 @@ From `signoff sim signoff/cfd.toml noise --corner tt -j 1` and `--corner ss_cold
 
 function_noise holds at every corner at the chip's own noise. The balance of the nominal chip sits 26.6, 26.7 and 27.7 µV from zero at tt, ss_cold and ff_hot, the walk adjustment's step and the chain's own offset, so the noise crosses it often and ZC toggles at rest (ZCC chatter note). The latch needs ZC, ZCD and ARM_D together, and ARM stays low at rest, so no toggle reaches OUT.
 
+## The arming comparator
+
+The old samples on VBL also reached the arming pair, while the new source acts on the zero-crossing comparator alone, so the arming comparator now runs noiseless. Its own noise is small against its hysteresis. In copies of the bench's run decks at tt and ss_cold with a source in series with the arming input, centred by bisection at 1.51 and 1.55 mV below VBL at the pins, .noise at the last arming gain stage over the DC gain there (131 and 134) gives 23.6 and 24.1 µV at the pins, about a thirteenth of the 0.3 mV of hysteresis that the pins see. At ff_hot the regeneration of the hysteresis made that gain meaningless (8120), so no figure was read there.
+
 ## What did not work
 
 - **Slopes on the whole channel.** The jitter bench's slope ratio, read in the deck on a 5 mV pulse, gave 0.75 mV/ns at FRAC − DEL with the stage off balance and 0.34 mV/ns with it centred, against 0.25 mV/ns in the jitter bench, and so targets of 121 and 56 µV at tt. On the whole channel the edges of ZC, ARM, the delay and the latch ring through the crossing by some 50 to 100 µV, which the jitter bench's smaller circuit does not carry. The ratio is therefore copied from the jitter bench.
