@@ -75,6 +75,14 @@ alter vshift dc = $low
 op
 let side = pos(v(xdut.xzcc.o6p) - v(xdut.xzcc.o6n))
 set low_side = "$&side"
+alter vshift dc = $high_shift
+op
+let side = pos(v(xdut.xzcc.o6p) - v(xdut.xzcc.o6n))
+* A balance outside the range would leave the stage at a limit, where .noise reads low
+if side = $low_side
+  echo "noise bench: no balance of the last stage within 250 uV"
+  quit 1
+end
 repeat 14
   let middle = ($low + $high_shift) / 2
   set shift = "$&middle"
