@@ -176,4 +176,4 @@ The clean-clone CI of 1368d11, with every cut above, took 36.3 minutes of wall t
 
 ## The noise bench at the chip's own noise
 
-The noise bench now starts from the operating point with code 32 held, in place of the search, and puts its samples in series with the comparator input (noise levels note). Its first pulse comes at 0.35 µs, since no DAC kick has to settle. One run at tt took 56.3 s of user CPU time on c87e709 against 57.9 s for the old bench on 28cdec5 (`time signoff sim signoff/cfd.toml noise --corner tt -j 1`, each alone on a machine about twice as fast as the one of the table above). The centring, .noise and AC analyses take about 7 s of it, and 1.23 µs of noisy baseline with no pulses about 20 s, so the nine pulse windows at 100 ps are still most of the run. The block current bench (make currents) runs outside CI.
+The noise bench now starts from the operating point with code 32 held, in place of the search, and puts its samples in series with the comparator input (noise levels note). Its first pulse comes at 0.35 µs, since no DAC kick has to settle. One run at tt took 52.2 s of user CPU time on aa059df against 51.7 s for the old deck of 28cdec5, run back to back (`time signoff sim ... --corner tt -j 1`, alone on a machine about twice as fast as the one of the table above), and an earlier pair gave 56.3 s against 57.9 s. The centring, .noise and AC analyses take about 4 s, and 1.23 µs of noisy baseline with no pulses about 20 s, so the nine pulse windows at 100 ps are still most of the run. The block current bench (make currents) runs outside CI.

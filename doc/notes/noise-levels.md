@@ -48,4 +48,4 @@ The old samples on VBL also reached the arming pair, while the new source acts o
 
 ## CPU time
 
-User CPU time of one run at tt (`time signoff sim signoff/cfd.toml noise --corner tt -j 1`, alone on this machine): 57.9 s for the old bench on 28cdec5, 56.3 s for the new one on c87e709. The operating points, .noise and the AC analysis cost about 7 s, and the search that they replace cost more. The bench CPU time note gives 115 s for the old bench on a machine about twice as slow, so these figures compare only with each other.
+User CPU time of one run at tt (`time signoff sim ... --corner tt -j 1`, alone on this machine): the old deck of 28cdec5 took 57.9 s and the new one 56.3 s on c87e709 in runs a few minutes apart, and 51.7 s against 52.2 s on aa059df in two runs back to back, the old deck through a scratch configuration. The new bench therefore costs what the old one did, within the spread of the measurement. The operating points, .noise and the AC analysis take about 4 s, less than the search that they replace. The bench CPU time note gives 115 s for the old bench on a machine about twice as slow, so these figures compare only with each other.
