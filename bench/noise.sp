@@ -122,7 +122,7 @@ print noise_target_uv
 * FRAC's own impedance takes part of a fast sample of the series source, so the source is
 * scaled by its rms transfer to the comparator input for samples held 1 ns, whose power falls
 * as sinc squared. The samples are drawn 10 % above the target, so that the rms of a record
-* of some 500 samples stays above it.
+* of some 230 samples at rest stays above it.
 ac lin 300 10Meg 3G
 let transfer = mag(v(zin) - v(xdut.del)) ^ 2
 let held = (sin(pi * real(frequency) * 1n) / (pi * real(frequency) * 1n)) ^ 2

@@ -15,8 +15,8 @@ FRAC − DEL then carried 17.1 µV rms at rest at tt (0.15 to 0.6 µs of `signof
 
 python3 -m cfdmeas.noise channel writes the bench's level, build/bench/noise_channel.spice, from spice/cfd_channel.spice (make netlists). It leaves the logic out and brings the code nets out as ports, as the model bench does, and brings out the comparator's positive input ZIN apart from FRAC. The deck places two sources between FRAC and ZIN, a DC shift and the noise.
 
-- The channel starts from its operating point with code 32, WADJ high, RND low and TEST low. The search finds code 32 on the nominal chip at every corner (the old noise bench at tt, `signoff sim signoff/cfd.toml channel --corner ss_cold,ff_hot -j 2` on 1aa5b43), so it added nothing here. ARM holds the latch clear there. d_cosim's outputs are 0 at an operating point, so with the logic in place the DAC sat at code 0 and the centring below ran into its end.
-- A bisection of 14 operating points on the shift centres the last resistor-loaded stage, and .noise integrates its output from 10 kHz to 10 GHz, as the jitter bench does.
+- The channel starts from its operating point with code 32, WADJ high, RND low and TEST low, where ARM holds the latch clear. The search finds code 32 on the nominal chip at every corner (the old noise bench at tt, `signoff sim signoff/cfd.toml channel --corner ss_cold,ff_hot -j 2` on 1aa5b43), so it added nothing here. d_cosim's outputs are 0 at an operating point, so with the logic in place the DAC sat at code 0 and the centring below ran into its end.
+- A bisection of 14 operating points on the shift, after one at each end of its ±250 µV range, centres the last resistor-loaded stage, and .noise integrates its output from 10 kHz to 10 GHz, as the jitter bench does. A stage with no balance in that range stops the run.
 - The jitter bench refers that output to FRAC − DEL by the ratio of the slopes of FRAC − DEL and of the stage at its 5 mV crossing. bench/noise_levels.spice holds that ratio for each corner, written by `make noise-levels` from the jitter bench's runs. The deck prints the product as noise_target_uv.
 - FRAC's own impedance takes part of each fast step of a series source. An AC analysis gives the transfer from the source to ZIN − DEL, weighted by the sinc² spectrum of samples held 1 ns, and the source is set 10 % above the target over that transfer. The 10 % keeps the rms of the bench's 230 ns of noisy baseline above the target.
 - The samples start at 0.1 µs. The baseline before them gives the quiet supply current, and 0.12 to 0.35 µs the noisy one. The first pulse comes at 0.35 µs, since no DAC kick has to settle.
