@@ -25,7 +25,7 @@ The deck's own .noise output matches the jitter bench's within 0.1 % at every co
 
 ## Results
 
-From `signoff sim signoff/cfd.toml noise --corner tt -j 1` and `--corner ss_cold,ff_hot -j 2` on c87e709, extracted channel:
+From `signoff sim signoff/cfd.toml noise --corner tt -j 1` and `--corner ss_cold,ff_hot -j 2` on c87e709, and the same figures from `signoff sim signoff/cfd.toml noise --corner tt,ss_cold,ff_hot -j 2` on 0e3fd05, extracted channel:
 
 | Corner | Target | Achieved at rest | Ratio | Series transfer | Pulse errors |
 |---|---|---|---|---|---|
