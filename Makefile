@@ -162,6 +162,7 @@ drift-budget: netlists
 NOISE_LEVELS := $(BUILD)/noise-levels
 
 noise-levels: netlists
+	rm -rf $(NOISE_LEVELS)
 	signoff sim signoff/cfd.toml jitter --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(NOISE_LEVELS)
 	python3 -m cfdmeas.noise levels $(NOISE_LEVELS)/spec/jitter bench/noise_levels.spice \
 	  --run "make noise-levels on commit $$(git rev-parse --short HEAD)"
@@ -172,6 +173,7 @@ noise-levels: netlists
 .PHONY: noise-rest
 
 noise-rest: netlists
+	rm -rf $(BUILD)/noise-rest
 	signoff sim signoff/cfd.toml noise --corner tt,ss_cold,ff_hot --at first=1.35e-6 -j $(JOBS) --out $(BUILD)/noise-rest
 
 # BLOCK CURRENTS
