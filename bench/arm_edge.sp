@@ -5,6 +5,7 @@ Whole channel with the arming threshold at an edge of its spread
 * this bench's copy of the channel level only, written from spice/cfd_channel.spice by make
 * netlists, and moves nothing but the arming threshold. The arming bench reads the threshold
 * that the same source gives.
+.include bench/flavour.spice
 .param first=0.6u spacing=100n
 Vnoise sbl nbl 0
 .include bench/arm_edges.spice

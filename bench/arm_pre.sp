@@ -2,6 +2,7 @@ Arming threshold and release in pulse terms, drawn cfd_arm_pre with its later st
 * The arming bench (bench/arming.sp) with the first stage from its extraction: the source
 * falls below the 0.6 V baseline at 5 mV/us and returns at the same rate, the shaper loads
 * IN and VBL as in the channel, and vth is the step of the IN source below the baseline.
+.include bench/flavour.spice
 .param rate=5e3 depth=6m
 .options num_threads=1
 .include spice/cfd_shaper.spice

@@ -4,6 +4,7 @@ Arming comparator threshold and release in pulse terms
 * itself, with no low-pass, so no node of the path has a time constant near the ramp's and
 * the slow ramp meets the same reference that a 5 to 20 ns pulse meets. The columns are in pulse
 * terms: vth is the step of the IN source below the baseline, not VBL - V(IN) at the pins.
+.include bench/flavour.spice
 .param rate=5e3 depth=6m
 .options num_threads=1
 .include spice/cfd_shaper.spice

@@ -4,6 +4,7 @@ Trim DAC code steps into the first stage's loads
 * v(trp) - v(trn), which the load mismatch only scales. The pair's own current is left out,
 * so the taps sit near 10 mV rather than 0.2 V, which moves a unit by its output
 * conductance alone.
+.include bench/flavour.spice
 .options num_threads=1
 .csparam vcorner={vdd}
 

@@ -3,6 +3,7 @@ Small-signal gain of every resistor-loaded stage of the zero-crossing chain
 * with code 32. The bench's own loop holds the last resistor-loaded stage at its balance at
 * DC. Its 1 F capacitor opens the loop at the AC frequencies, so the AC source drives the
 * chain alone and each gain is the ratio of two differential outputs at 100 kHz.
+.include bench/flavour.spice
 .options num_threads=1
 .include spice/cfd_zcc.spice
 

@@ -4,6 +4,7 @@ Decision interval of the search around code 32, nominal chip
 * in normal operation (code 32, RND low) at the centre of that interval is the search's own
 * bias. Each balance is read as in the offset bench, ramped up and down through the shaper's
 * impedance, with the codes and RND held by sources in place of the logic.
+.include bench/flavour.spice
 .param rate=5e3 span=0.3m
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 round=0
 .csparam tramp={0.2u+4*span/0.75/rate}

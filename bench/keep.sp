@@ -4,6 +4,7 @@ Calibration mode: search at the corner with KEEP high, sweep and residual with t
 * falls CODE takes the kept code. Nine pulses follow 0.5 us later, and then the baseline is
 * ramped against the signal pin up and down again, read as in the trim bench. ZC is masked
 * until the ramp starts.
+.include bench/flavour.spice
 .param first=4.6u spacing=100n
 .param rate=5e3 span=0.6m tramp=100u
 .csparam ramp_from={first+9*spacing+0.1u}

@@ -4,6 +4,7 @@ Calibration mode: a pulse during the search with KEEP high
 * falls on the single sample of bit 5. ARM restarts the search, so the kept code on CODE
 * after TEST falls must be the quiet one. TEST stays high long enough for the restarted
 * search to complete.
+.include bench/flavour.spice
 .param tpulse=380n amplitude=0
 .options num_threads=1
 .include spice/cfd_shaper.spice

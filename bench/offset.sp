@@ -4,6 +4,7 @@ ZCC input offset before trim, code 32
 * the pins see two thirds of the source ramp: the baseline source sweeps +-10.7 mV, which
 * spans +-5.3 mV at the ZCC. It ramps up and down again, and the offset is the mean of the
 * two switching points, which takes out the chain's delay.
+.include bench/flavour.spice
 .param rate=5e3 span=8m
 .options num_threads=1
 .include spice/cfd_shaper.spice

@@ -2,6 +2,7 @@ First-stage input offset, drawn cfd_zcc_pre loaded by one cfd_gain
 * The inputs sweep differentially about the 0.6 V baseline through the shaper's
 * 50 Ohm source impedance. The DAC taps carry no current at code 32, so TRP and TRN
 * are left to the loads.
+.include bench/flavour.spice
 .options num_threads=1
 .param vcm=0.6 rsource=50
 

@@ -1,4 +1,5 @@
 cfd_bias start-up from a supply ramp
+.include bench/flavour.spice
 .param tramp=100n
 .param tspan=6u
 

@@ -3,6 +3,7 @@ DAC code step at 27 C and 1.8 V and at the corner's temperature and supply
 * input at which o1p - o1n balances with code 0 and with code 63, from DC sweeps of the
 * baseline against the signal pin through the shaper. The same circuit is read where the
 * tester searches and at the corner, and the drift is the corner's step against that one.
+.include bench/flavour.spice
 .options num_threads=1
 .include spice/cfd_shaper.spice
 .include spice/cfd_zcc.spice

@@ -7,6 +7,7 @@ Trimmed chip: test-mode search, amplitude sweep and residual offset on one circu
 * 1.8 V the corner's own reading is the reference. ZC is masked until the ramp starts, so the
 * latch reset is not read. The seeds rows read the sweep and the residual rows the ramps, so
 * each seed is searched once (bench CPU time note).
+.include bench/flavour.spice
 .param first=0.6u spacing=100n
 .param rate=5e3 span=0.6m tramp=100u
 * end of both ramps, where tramp is 0.4u

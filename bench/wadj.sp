@@ -2,6 +2,7 @@ Walk-adjustment step at code 32, nominal chip
 * The balance is read with WADJ low, as in test mode, and with WADJ high, as in normal
 * operation, each ramped up and down through the shaper's impedance as in the offset bench.
 * The step is the second less the first.
+.include bench/flavour.spice
 .param rate=5e3 span=0.3m adjust=0
 .csparam tramp={0.2u+4*span/0.75/rate}
 .options num_threads=1

@@ -4,6 +4,7 @@ Whole channel with a residual injected through the DAC after the search
 * driven from the bench in the sweep. Nothing moves IN, VBL or the arming path.
 * state 0 to 11 picks shift 1, 0, -1 (four states each), RND high in states 2, 3 of each
 * four, and WADJ high in the odd states.
+.include bench/flavour.spice
 .param first=0.6u spacing=100n state=0
 .param shift={1-floor(state/4)} round={floor(state/2)-2*floor(state/4)}
 + adjust={state-2*floor(state/2)}
