@@ -42,7 +42,9 @@ set corner_temp = $temp
 let corner_vdd = vcorner
 set corner_supply = "$&corner_vdd"
 let step_mv = vector(2)
-let balance = vector(2)
+let low_mv = vector(2)
+let high_mv = vector(2)
+let balance = vector(3)
 
 * SEARCH CONDITIONS, THEN THE CORNER
 let case = 0
@@ -55,23 +57,31 @@ foreach temperature 27 $corner_temp
   option temp=$temperature
   alter vsup dc = $supply
 
-  * codes 0 and 63, +-5 mV at the comparator in 0.5 mV steps
-  let level = 0
-  foreach code 0 63
-    let bit_level = level * $supply
-    set bit_text = "$&bit_level"
+  * codes 0, 63 and 32, +-5 mV at the comparator in 0.5 mV steps
+  let index = 0
+  foreach code 0 63 32
+    let code_left = $code
     foreach bit 5 4 3 2 1 0
+      let weight = 2 ^ $bit
+      let bit_level = 0
+      if code_left >= weight
+        let bit_level = $supply
+        let code_left = code_left - weight
+      end
+      set bit_text = "$&bit_level"
       alter vc$bit dc = $bit_text
     end
     dc vbl 0.59 0.61 1m
     let first_stage = v(xzcc.o1p) - v(xzcc.o1n)
     let shaped = v(frac) - v(del)
     meas dc balanced find shaped when first_stage=0
-    let balance[level] = balanced
+    let balance[index] = balanced
     destroy
-    let level = level + 1
+    let index = index + 1
   end
   let step_mv[case] = abs(balance[0] - balance[1]) / 63 * 1000
+  let low_mv[case] = (min(balance[0], balance[1]) - balance[2]) * 1000
+  let high_mv[case] = (max(balance[0], balance[1]) - balance[2]) * 1000
   let case = case + 1
 end
 
@@ -79,5 +89,12 @@ let step_search_mv = step_mv[0]
 let step_corner_mv = step_mv[1]
 let step_drift_pct = (step_mv[1] / step_mv[0] - 1) * 100
 print step_search_mv step_corner_mv step_drift_pct
+
+* reach of the code from code 32, both ends
+let span_low_search_mv = low_mv[0]
+let span_high_search_mv = high_mv[0]
+let span_low_corner_mv = low_mv[1]
+let span_high_corner_mv = high_mv[1]
+print span_low_search_mv span_high_search_mv span_low_corner_mv span_high_corner_mv
 .endc
 .end
