@@ -117,15 +117,19 @@ arming-seeds: netlists
 	python3 -m cfdmeas.spread $(ARMING_SEEDS)/spec/values.csv tt,ss_cold,ff_hot
 
 # The source on the arming input that puts the nominal chip's threshold at the centre plus and
-# minus three sigma of each corner's spread on SEEDS seeds: bench/arm_edges.spice, committed
+# minus three sigma of each corner's spread on SEEDS seeds, with the flavour steps' sigma added
+# on each side from the nominal chip at flavour = 1 to 4: bench/arm_edges.spice, committed
 .PHONY: arming-edges
 
 ARMING_NOMINAL := $(BUILD)/arming-nominal
+ARMING_FLAVOUR := $(BUILD)/arming-flavour
 
 arming-edges: arming-seeds
 	signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(ARMING_NOMINAL)
+	signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 0 --at flavour=1,2,3,4 -j $(JOBS) --out $(ARMING_FLAVOUR)
 	python3 -m cfdmeas.armedge table $(ARMING_SEEDS)/spec/values.csv $(ARMING_NOMINAL) \
-	  bench/arm_edges.spice --run "make arming-edges SEEDS=$(SEEDS) on commit $$(git rev-parse --short HEAD)"
+	  bench/arm_edges.spice --flavour $(ARMING_FLAVOUR)/spec/arming \
+	  --run "make arming-edges SEEDS=$(SEEDS) on commit $$(git rev-parse --short HEAD)"
 
 # The nominal chip's arming lead, hold and walk against its threshold, moved by the
 # arming-edge source to EDGES times the distance to each corner's three-sigma edge, outside CI

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -63,12 +64,38 @@ def nominal_values(folder, corners):
     return values
 
 
-def edges(seed_lines, nominal_folder, corners, sigmas=SIGMAS):
+# flavour cases of bench/flavour.spice: each step between flavours at -3 and +3 sigma
+STEP_CASES = {"nfet": (1, 2), "pfet": (3, 4)}
+
+
+def flavour_sigmas(cases, nominal, corner, sigmas=SIGMAS):
+    """Sigma of the threshold from the flavour steps at one corner, below and above: every step
+    adds the move of its run that goes furthest to that side, over sigmas, in root sum of
+    squares. cases maps (corner, flavour) to the run's threshold_mv."""
+    low = high = 0.0
+    for step, numbers in STEP_CASES.items():
+        runs = []
+        for number in numbers:
+            if (corner, float(number)) not in cases:
+                raise MeasureError(f"no arming run at {corner} with flavour = {number} ({step} step)")
+            runs.append(cases[(corner, float(number))] - nominal)
+        high += (max(0.0, *runs) / sigmas) ** 2
+        low += (min(0.0, *runs) / sigmas) ** 2
+    return math.sqrt(low), math.sqrt(high)
+
+
+def edges(seed_lines, nominal_folder, corners, sigmas=SIGMAS, flavour_folder=None):
     """Per corner: centre, sigma, seed count, nominal threshold, pin ratio, both edges and the
     shift at the pins that reaches each. The threshold is linear in the shift at the slow
-    ramp's pin ratio, the nominal chip's threshold_pin_mv over threshold_mv."""
+    ramp's pin ratio, the nominal chip's threshold_pin_mv over threshold_mv. With the arming
+    runs of the flavour cases, each edge's sigma is the seeds' and that side's flavour sigma
+    in root sum of squares."""
     thresholds = read_samples(seed_lines, "arming")
     nominal = nominal_values(nominal_folder, corners)
+    cases = None
+    if flavour_folder is not None:
+        cases = {key: figures["threshold_mv"] for key, figures in case_figures(flavour_folder, "flavour").items()
+                 if "threshold_mv" in figures}
     rows = {}
     for corner in corners:
         if corner not in thresholds:
@@ -78,9 +105,13 @@ def edges(seed_lines, nominal_folder, corners, sigmas=SIGMAS):
         ratio = nominal[corner]["threshold_pin_mv"] / threshold
         if not 0.3 < ratio < 1.0:
             raise MeasureError(f"pin ratio {ratio:.3f} at {corner} is not a divider's")
-        targets = {"low": spread_.mean - sigmas * spread_.sigma, "high": spread_.mean + sigmas * spread_.sigma}
+        flavour = (0.0, 0.0) if cases is None else flavour_sigmas(cases, threshold, corner, sigmas)
+        sigma_low = math.hypot(spread_.sigma, flavour[0])
+        sigma_high = math.hypot(spread_.sigma, flavour[1])
+        targets = {"low": spread_.mean - sigmas * sigma_low, "high": spread_.mean + sigmas * sigma_high}
         rows[corner] = {
             "count": spread_.count, "centre": spread_.mean, "sigma": spread_.sigma,
+            "flavour": {"low": flavour[0], "high": flavour[1]},
             "nominal": threshold, "ratio": ratio, "targets": targets,
             "shifts": {edge: (target - threshold) * ratio for edge, target in targets.items()},
         }
@@ -93,13 +124,16 @@ def table_text(rows, run):
         f"* Arming spread: {run}.",
         "* The source in series with the arming input that puts the nominal chip's threshold at",
         f"* the centre plus (edge = 1) or minus (edge = -1) {SIGMAS:g} sigma of its corner's spread;",
-        "* other values of edge scale the distance to the edge on their side.",
+        "* other values of edge scale the distance to the edge on their side. Each side's sigma is",
+        "* the seeds' and that side's flavour-step sigma in root sum of squares.",
         "* Each corner is told by its supply, 1.8, 1.71 and 1.89 V.",
         "*",
-        "* corner   seeds  centre_mv  sigma_mv  nominal_mv  pin_ratio  low_mv  high_mv",
+        "* corner   seeds  centre_mv  sigma_mv  flavour_low_mv  flavour_high_mv  nominal_mv  pin_ratio  low_mv  high_mv",
     ]
     for corner, row in rows.items():
-        lines.append(f"* {corner:8} {row['count']:5d} {row['centre']:10.4f} {row['sigma']:9.4f} {row['nominal']:11.4f}"
+        flavour = row.get("flavour", {"low": 0.0, "high": 0.0})
+        lines.append(f"* {corner:8} {row['count']:5d} {row['centre']:10.4f} {row['sigma']:9.4f}"
+                     f" {flavour['low']:15.4f} {flavour['high']:16.4f} {row['nominal']:11.4f}"
                      f" {row['ratio']:10.4f} {row['targets']['low']:7.4f} {row['targets']['high']:8.4f}")
     lines.append(".param edge=0")
     for corner, row in rows.items():
@@ -115,22 +149,20 @@ def table_text(rows, run):
     return "\n".join(lines) + "\n"
 
 
-FOLDER = re.compile(r"^(\w+?)_edge_(-?[0-9.]+)$")
-
-
-def case_figures(folder):
-    """Printed figures of each (corner, edge) run of a bench under --at edge=..."""
+def case_figures(folder, parameter="edge"):
+    """Printed figures of each (corner, value) run of a bench under --at PARAMETER=..."""
+    pattern = re.compile(rf"^(\w+?)_{parameter}_(-?[0-9.]+)$")
     cases = {}
     if not Path(folder).is_dir():
         raise MeasureError(f"{folder}: no such folder")
     for run in sorted(Path(folder).iterdir()):
-        match = FOLDER.match(run.name)
+        match = pattern.match(run.name)
         if not match:
             continue
         texts = [(run / name).read_text() for name in ("run.log", "post.log") if (run / name).is_file()]
         cases[(match[1], float(match[2]))] = printed_figures(*texts)
     if not cases:
-        raise MeasureError(f"{folder} holds no CORNER_edge_VALUE runs")
+        raise MeasureError(f"{folder} holds no CORNER_{parameter}_VALUE runs")
     return cases
 
 
@@ -190,6 +222,7 @@ def main(argv=None):
     table.add_argument("nominal", type=Path, help="run folder of the arming bench on the nominal chip")
     table.add_argument("output", type=Path)
     table.add_argument("--run", required=True, help="the run that gave the spread, for the header")
+    table.add_argument("--flavour", type=Path, help="spec/arming folder of the nominal chip under --at flavour=1,2,3,4")
     sweep = sub.add_parser("sweep", help="table of the arming-edge runs at several edges")
     sweep.add_argument("arming", type=Path, help="spec/arming folder of the arming bench under --at edge=...")
     sweep.add_argument("channel", type=Path, help="spec/arm_edge folder of the arming-edge bench under the same")
@@ -202,10 +235,11 @@ def main(argv=None):
             args.output.write_text(edge_channel(args.source.read_text()))
         else:
             corners = list(CORNER_SUPPLY)
-            rows = edges(args.seeds.read_text().splitlines(), args.nominal, corners)
+            rows = edges(args.seeds.read_text().splitlines(), args.nominal, corners, flavour_folder=args.flavour)
             args.output.write_text(table_text(rows, args.run))
             for corner, row in rows.items():
                 print(f"{corner}: centre {row['centre']:.3f} mV, sigma {row['sigma']:.3f} mV on {row['count']} seeds,"
+                      f" flavour sigma {row['flavour']['low']:.3f} below and {row['flavour']['high']:.3f} mV above,"
                       f" edges {row['targets']['low']:.3f} and {row['targets']['high']:.3f} mV")
     except (OSError, MeasureError) as error:
         print(f"cfdmeas.armedge: {error}", file=sys.stderr)

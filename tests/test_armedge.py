@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from cfdmeas import MeasureError
@@ -88,3 +90,37 @@ def test_largest_timed_stops_at_the_last_timed_run():
     # the run at 3.5 mV misses the 5 mV pulse, so it has no lead
     assert largest_timed([(2.0, 2.0, True), (3.0, 1.0, True), (3.5, None, False)]) == pytest.approx(3.0)
     assert largest_timed([(2.0, 2.0, True), (3.0, 1.0, True)]) is None
+
+
+def flavour_folder(tmp_path, thresholds_by_case):
+    folder = tmp_path / "flavour"
+    for (corner, case), threshold in thresholds_by_case.items():
+        run = folder / f"{corner}_flavour_{case:.1f}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("threshold_pin_mv    =  1.0e+00\n")
+        (run / "post.log").write_text(f"threshold_mv = {threshold}\nrelease_mv = 1.0\n")
+    return folder
+
+
+def test_edges_add_each_side_of_the_flavour_steps_in_root_sum_of_squares(tmp_path):
+    # seeds sigma 0.5 about 2.0, nominal 2.2 mV; the nfet step's runs move the threshold by
+    # +1.2 and -0.3 mV, the pfet step's by +0.9 and +0.3 mV, so at three sigma the flavour
+    # sigma is sqrt(0.4^2 + 0.3^2) = 0.5 above and 0.1 below
+    lines = seeds_csv({"tt": [1.5, 2.0, 2.5]})
+    nominal = nominal_folder(tmp_path, {"tt": (2.2, 1.32)})
+    flavour = flavour_folder(tmp_path, {("tt", 1): 3.4, ("tt", 2): 1.9, ("tt", 3): 3.1, ("tt", 4): 2.5})
+    row = edges(lines, nominal, ["tt"], flavour_folder=flavour)["tt"]
+    assert row["flavour"] == pytest.approx({"low": 0.1, "high": 0.5})
+    assert row["targets"]["high"] == pytest.approx(2.0 + 3 * math.sqrt(0.5 ** 2 + 0.5 ** 2))
+    assert row["targets"]["low"] == pytest.approx(2.0 - 3 * math.sqrt(0.5 ** 2 + 0.1 ** 2))
+    assert row["shifts"]["high"] == pytest.approx((row["targets"]["high"] - 2.2) * 0.6)
+    # without the flavour runs the edges are the seeds' alone
+    assert edges(lines, nominal, ["tt"])["tt"]["targets"]["high"] == pytest.approx(3.5)
+
+
+def test_edges_fail_without_a_flavour_case(tmp_path):
+    lines = seeds_csv({"tt": [1.5, 2.0, 2.5]})
+    nominal = nominal_folder(tmp_path, {"tt": (2.2, 1.32)})
+    flavour = flavour_folder(tmp_path, {("tt", 1): 3.4, ("tt", 2): 1.9, ("tt", 3): 3.1})
+    with pytest.raises(MeasureError, match="flavour = 4"):
+        edges(lines, nominal, ["tt"], flavour_folder=flavour)
