@@ -57,7 +57,7 @@ foreach temperature 27 $corner_temp
   option temp=$temperature
   alter vsup dc = $supply
 
-  * codes 0, 63 and 32, +-5 mV at the comparator in 0.5 mV steps
+  * codes 0, 63 and 32, +-10 mV at the comparator in 1 mV steps
   let index = 0
   foreach code 0 63 32
     let code_left = $code
@@ -71,7 +71,7 @@ foreach temperature 27 $corner_temp
       set bit_text = "$&bit_level"
       alter vc$bit dc = $bit_text
     end
-    dc vbl 0.59 0.61 1m
+    dc vbl 0.58 0.62 2m
     let first_stage = v(xzcc.o1p) - v(xzcc.o1n)
     let shaped = v(frac) - v(del)
     meas dc balanced find shaped when first_stage=0
