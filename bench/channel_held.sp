@@ -11,12 +11,7 @@ Vnoise sbl nbl 0
 .include bench/sweep.spice
 .param b5=1
 .control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-set corner_temp = $temp
-let corner_vdd = vcorner
-set corner_supply = "$&corner_vdd"
+.include bench/held.control
 .include bench/sweep.control
 .endc
 .end
