@@ -47,41 +47,58 @@ let high_mv = vector(2)
 let balance = vector(3)
 
 * SEARCH CONDITIONS, THEN THE CORNER
+* at tt the corner is the search's own temperature and supply, so its pass is not run again
+set at_search = 0
+if $corner_temp = 27
+  if $corner_supply = 1.8
+    set at_search = 1
+  end
+end
 let case = 0
 foreach temperature 27 $corner_temp
-  if case = 0
-    set supply = 1.8
+  set same_pass = 0
+  if case = 1
+    set same_pass = $at_search
+  end
+  if $same_pass = 1
+    let step_mv[1] = step_mv[0]
+    let low_mv[1] = low_mv[0]
+    let high_mv[1] = high_mv[0]
   else
-    set supply = $corner_supply
-  end
-  option temp=$temperature
-  alter vsup dc = $supply
-
-  * codes 0, 63 and 32, +-10 mV at the comparator in 1 mV steps
-  let index = 0
-  foreach code 0 63 32
-    let code_left = $code
-    foreach bit 5 4 3 2 1 0
-      let weight = 2 ^ $bit
-      let bit_level = 0
-      if code_left >= weight
-        let bit_level = $supply
-        let code_left = code_left - weight
-      end
-      set bit_text = "$&bit_level"
-      alter vc$bit dc = $bit_text
+    if case = 0
+      set supply = 1.8
+    else
+      set supply = $corner_supply
     end
-    dc vbl 0.58 0.62 2m
-    let first_stage = v(xzcc.o1p) - v(xzcc.o1n)
-    let shaped = v(frac) - v(del)
-    meas dc balanced find shaped when first_stage=0
-    let balance[index] = balanced
-    destroy
-    let index = index + 1
+    option temp=$temperature
+    alter vsup dc = $supply
+
+    * codes 0, 63 and 32, +-10 mV at the comparator in 1 mV steps
+    let index = 0
+    foreach code 0 63 32
+      let code_left = $code
+      foreach bit 5 4 3 2 1 0
+        let weight = 2 ^ $bit
+        let bit_level = 0
+        if code_left >= weight
+          let bit_level = $supply
+          let code_left = code_left - weight
+        end
+        set bit_text = "$&bit_level"
+        alter vc$bit dc = $bit_text
+      end
+      dc vbl 0.58 0.62 2m
+      let first_stage = v(xzcc.o1p) - v(xzcc.o1n)
+      let shaped = v(frac) - v(del)
+      meas dc balanced find shaped when first_stage=0
+      let balance[index] = balanced
+      destroy
+      let index = index + 1
+    end
+    let step_mv[case] = abs(balance[0] - balance[1]) / 63 * 1000
+    let low_mv[case] = (min(balance[0], balance[1]) - balance[2]) * 1000
+    let high_mv[case] = (max(balance[0], balance[1]) - balance[2]) * 1000
   end
-  let step_mv[case] = abs(balance[0] - balance[1]) / 63 * 1000
-  let low_mv[case] = (min(balance[0], balance[1]) - balance[2]) * 1000
-  let high_mv[case] = (max(balance[0], balance[1]) - balance[2]) * 1000
   let case = case + 1
 end
 
