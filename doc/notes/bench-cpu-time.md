@@ -173,3 +173,13 @@ Two more were tried and not taken. The sweep's 100 ps step from 1 ns before each
 The clean-clone CI of eedcd61, with those cuts, took 35.8 minutes of wall time and 149.9 minutes of user CPU time, too close to the budget. One more cut: every sweep window now ends 27 ns after its pulse, in place of 30 ns, and 42 ns after the first pulse, in place of 50 ns. In every run of that CI the last OUT edge came 24.2 ns into its pulse (ss_cold) and the last ARM_D fall that the hold reads 34.5 ns into the first one, so every edge that a row reads still falls under the 100 ps step. The time points after each window's end change, and with them the tails that the next pulse starts from, so the delays move by up to 1 ps: the nominal chip's walk reads 45.72, 85.98 and 42.85 ps against 45.61, 86.00 and 42.96 ps, and seeds 1 to 3 at ss_cold walk within 0.04 ps of before with every other figure the same to every printed digit (`signoff sim signoff/cfd.toml channel --corner tt,ss_cold,ff_hot` and `trim --corner ss_cold --samples 3` on 1368d11 against that CI).
 
 The clean-clone CI of 1368d11, with every cut above, took 36.3 minutes of wall time and 147.4 minutes of user CPU time (`.ci/run` with an empty HOME, run alone on 8 cores), and ended as the README says.
+
+## The flavour-step rows and the held code
+
+The flavour-step rows (process spread note) add 48 runs: 12 each of the arming, step, gains and held-code channel benches, 362 s of user CPU time on the faster machine (`signoff sim ... -j 1` under `time`). They are paid for by runs that no longer search and by faults aimed at the one corner where each is caught, 354 s on the same machine, with every printed figure of the changed benches the same to every digit:
+
+- The arm-edge bench, the five drawn cells' channel runs and the lumped channel's channel bench hold code 32 on TRIM and run the sweep alone (bench/held.control). The nominal chip's search finds 32 in each of them.
+- The hold, restart, shaper ground and delay faults point at arm_edge_armd_cold, keep_pulse_code_tt, dispersion_tt and walk_tt, each one run, in place of rows of six, three, three and three runs.
+- The step bench takes the tt corner's pass from its first pass, which is the same analysis.
+
+CI therefore grows by about 8 s on the faster machine, about 16 s on the slower one. The noise bench and the channel bench could hold the code the same way for about 55 s more.
