@@ -4,6 +4,7 @@ Whole channel with noise at the comparator input: one pulse per input pulse
 * operating point in normal operation, code 32 and WADJ held by sources in place of the logic
 * and TEST low, where ARM holds the latch clear. The samples start at 0.1 us, so the baseline
 * before them is the quiet reference for the current that ZC's toggles cost at rest.
+.include bench/flavour.spice
 .param first=0.35u spacing=100n tp={first}
 .param noise_sigma=0 noise_from=0.1u
 .csparam sweep_first={first}

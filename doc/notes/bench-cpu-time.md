@@ -177,3 +177,13 @@ The clean-clone CI of 1368d11, with every cut above, took 36.3 minutes of wall t
 ## The noise bench at the chip's own noise
 
 The noise bench now starts from the operating point with code 32 held, in place of the search, and puts its samples in series with the comparator input (noise levels note). Its first pulse comes at 0.35 µs, since no DAC kick has to settle. One run at tt took 52.2 s of user CPU time on aa059df against 51.7 s for the old deck of 28cdec5, run back to back (`time signoff sim ... --corner tt -j 1`, alone on a machine about twice as fast as the one of the table above), and an earlier pair gave 56.3 s against 57.9 s. The centring, .noise and AC analyses take about 4 s, and 1.23 µs of noisy baseline with no pulses about 20 s, so the nine pulse windows at 100 ps are still most of the run. The block current bench (make currents) runs outside CI.
+
+## The flavour-step rows and the held code
+
+The flavour-step rows (process spread note) add 48 runs: 12 each of the arming, step, gains and held-code channel benches, 362 s of user CPU time on the faster machine (`signoff sim ... -j 1` under `time`). They are paid for by runs that no longer search and by faults aimed at the one corner where each is caught, 354 s on the same machine, with every printed figure of the changed benches the same to every digit:
+
+- The arm-edge bench, the five drawn cells' channel runs and the lumped channel's channel bench hold code 32 on TRIM and run the sweep alone (bench/held.control). The nominal chip's search finds 32 in each of them.
+- The hold, restart, shaper ground and delay faults point at arm_edge_armd_cold, keep_pulse_code_tt, dispersion_tt and walk_tt, each one run, in place of rows of six, three, three and three runs.
+- The step bench takes the tt corner's pass from its first pass, which is the same analysis.
+
+CI therefore grows by about 8 s on the faster machine, about 16 s on the slower one. The noise bench and the channel bench could hold the code the same way for about 55 s more.
