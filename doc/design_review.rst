@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name), and R37 to R41 from the review of the drawn channel plan (same document, section of that name). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
+The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name), R37 to R41 from the review of the drawn channel plan (same document, section of that name), R42 to R49 from the review of the drawn leaves on a readout chip and R50 to R54 from the review of the readout-chip plan (same document, sections of those names). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +339,116 @@ R37 to R41 come from the review of the drawn channel plan (same document, sectio
      - FRAC and DEL run between quiet shields from the shaper to the first stage; each switching net's coupling to FRAC, DEL and the first stage's outputs read from the macro's extraction and budgeted at 0.05 fF or less
      - the coupling table of the macro note; the walk rows on the macro's extraction with the package model
      - open, for the issue that draws the analog core as one macro
+
+Review of the drawn leaves on a readout chip
+--------------------------------------------
+
+R42 to R49 come from the review of the drawn leaves on a readout chip (same document, section of that name), which ran a clean clone's CI on another machine, ran seeds of its own draw on the extracted channel with the package, read the worst seed's waveforms, probed four channels on shared bonds and read the leaves' netlists, benches and notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R42
+     - VBP's current was the threshold step between nfet_01v8 and nfet_01v8_lvt over R1, about 90 mV, and the kit's statistics give each flavour a global shift of its own (σ 6 mV for each nfet flavour, 9 mV for pfet_01v8, 23 mV for pfet_01v8_lvt) that no corner shows; at ff_hot an nfet_01v8_lvt shift of −18 mV took the arming threshold to 3.47 mV with 0.68 ns of lead, −25.5 mV missed the 5 mV pulse, and ±3σ of the step moved the code step by about ±28 %
+     - serious
+     - each flavour's global shift is a bench parameter; the project's rows hold the arming threshold, release and lead, the code step and span, the stage gains, the pulse count and the walk with each step at ±3σ at every corner; the arming edges take their sigma from mismatch and the step together; VBP comes from a reference free of any step between flavours
+     - R42_TEST
+     - R42_STATUS
+   * - R43
+     - bench/noise.sp put 71 µV on VBL through its 50 Ω source, but the arming pair's gates on VBL filter the samples, so FRAC − DEL carried 16.7, 17.9 and 15.3 µV rms at rest at tt, ss_cold and ff_hot against 39, 32 and 46 µV from .noise, and function_noise held a chip at about 0.4 of its own noise
+     - serious
+     - the noise acts at FRAC − DEL at the .noise level of each corner, which the bench reads from its own .noise analysis and prints with the rms that it achieved
+     - R43_TEST
+     - R43_STATUS
+   * - R44
+     - VBL returns the divider's lower unit and drives the arming pair's other gate, so two channels on one baseline source give the quiet one −46 mV of FRAC − DEL and +59 mV of IN − VBL for the length of the other's 500 mV pulse, and its 5 mV pulse is lost; the datasheet says nothing of VBL
+     - serious
+     - one baseline source a channel, its impedance in the datasheet with the input capacitance of IN and VBL
+     - the array bench with a baseline source a channel; the datasheet's input table
+     - open, for the work on four channels on shared bonds
+   * - R45
+     - IN and VBL reach the arming gates and the shaper's diffusions with no pad or ESD in any bench, and no document says that the core has none; the kit's analog pad netlist gives its diodes in units that its diode model does not take
+     - moderate
+     - the datasheet says that the core has no protection and names the pad meant for IN and VBL; the channel benches carry its capacitance once it is known from the pad's layout
+     - the datasheet's input table; the channel rows with the pad's capacitance
+     - open, for the work on four channels on shared bonds
+   * - R46
+     - on the review's own seed draw the extracted channel with the code found at 27 °C and 1.8 V walks 384 ps (ff_hot) and 305 ps (ss_cold), 2 of 60 over 300 ps, because rounding and the fused code's drift fill the walk window
+     - serious
+     - a fine calibration that keeps a seventh, half-LSB bit from the search's last RND decision for systems that calibrate at their temperature; fused chips keep the drift row
+     - the review's seeds; calibration-mode rows with the seventh bit
+     - open: no work has taken it up; the drift row stays in signoff/pending
+   * - R47
+     - four nominal channels on one VDD and one VSS bond move a 5 mV edge by up to 17, 134 and 218 ps at tt, ss_cold and ff_hot when the three neighbours take 500 mV pulses 1 ns before to 2 ns after it
+     - serious
+     - the supplies split by what switches across channels, damped local decoupling, and a crosstalk row on four channels that share each bond
+     - the array bench's crosstalk row at every corner; the shaper-ground fault aimed at it
+     - open, for the work on four channels on shared bonds
+   * - R48
+     - one channel's own VDD − VSS rings ±15 mV at about 1 GHz after each of its edges, ±40 mV with three neighbours, with the cells' 2.3 pF of well and wiring capacitance as the only decoupling
+     - serious
+     - damped decoupling on the chip, sized with the array bench
+     - the array bench's supply record; the walk rows
+     - open, for the work on four channels on shared bonds
+   * - R49
+     - pyproject.toml pinned no package, and the same commit's model bench read 68.2 ps on one machine and 68.6 ps on another, every other figure equal
+     - minor
+     - numpy, scipy, matplotlib and pytest pinned in pyproject.toml to the versions that CI installs
+     - two clean-clone runs give the same values.csv
+     - R49_STATUS
+
+Review of the readout-chip plan
+-------------------------------
+
+R50 to R54 come from one more reading of the plan's section The channel on a readout chip (same document, section Review of the readout-chip plan), checked against the files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R50
+     - CI's CPU time is at 147.4 of 150 min on the slower machine, and the plan adds the array bench, its planted fault, the flavour-step rows (each separate step parameter multiplies its rows) and the macro's wires in every channel run, about 240 min in all
+     - serious
+     - every new bench priced at the slower machine's rate before it joins, and paid for by cheaper runs, never by fewer rows
+     - the final clean-clone run's CPU time, with each bench priced in the bench CPU time note
+     - R50_STATUS
+   * - R51
+     - a row that the supply split breaks could have gone to signoff/pending, while a row once met fails CI when missed; two splits with more pins moved the nominal walk by 13 to 41 ps because bias lines crossed between domains
+     - serious
+     - each candidate split is held first to the single channel's met rows, then ranked by crosstalk; a bias crosses into the switching domain as a current into a local diode
+     - the seeds rows on the chosen split
+     - open, for the work on four channels on shared bonds
+   * - R52
+     - VBP was the design's only flat reference, and a one-flavour loop or a constant-gm copy in its place goes as 1/(µCox·R²), about +30 % of code step from 27 to 85 °C, while an offset made as a ratio of the pair's bias moves with n·UT; four things hang on the VBP loop's start-up
+     - serious
+     - the DAC's unit, the walk adjustment's and the arming offset from a flat voltage across a res_high_po matched to the constant-gm loop's resistor, from a bandgap core on the kit's vertical PNP; the tails on a loop of one flavour; each new loop with its start-up branch, forced start, row and planted fault
+     - R52_TEST
+     - R52_STATUS
+   * - R53
+     - a 30 ps crosstalk row had no budget, though the shift lands on the 5 mV edge and adds to the walk, is about 8 µV of balance, below the 100 ps step's reading, and was read against reference windows whose breakpoints differ from the aggressors'
+     - serious
+     - a crosstalk budget (the worst seed's walk plus the worst shift within 300 ps at each corner), the crossing read with a fine step, reference windows with the neighbours' sources at zero amplitude
+     - the array bench's readings and its row
+     - open, for the work on four channels on shared bonds
+   * - R54
+     - the macro's drafted abutment joined every channel's straps along a row, while the bonding rule gives each supply pair to four channels, and a shared SGND strap would move a 5 mV edge by hundreds of picoseconds
+     - serious
+     - the macro's straps stop short of the abutting edges; SGND and VBL never reach an abutting edge
+     - the macro's LEF; the array bench on the macro's extraction
+     - open, for the work that draws the analog core as one macro
 
 Faults found while building
 ---------------------------

@@ -160,7 +160,7 @@ The saving comes from benches that now skip the search and from faults aimed at 
 | shaper_ground_joined on dispersion_tt in place of dispersion | 3 to 1 | | the same | 56 s |
 | arm_restart_open on keep_pulse_code_tt in place of keep_pulse_code | 3 to 1 | | 2 × 16 s of keep_pulse | 32 s |
 | cfd_gain, cfd_d2s, cfd_delay, cfd_latch and cfd_testsw on the held-code channel bench | 5 | 110.7 s | 82.3 s (same commands) | 28 s |
-| the lumped channel's channel bench on the held code (bench/channel_lumped_held.sp) | 3 | 83.8 s | 77.4 s (same command) | 6 s |
+| the lumped channel's channel bench on the held code, not taken, since its locked walk row is after trim | 3 | 83.8 s | 77.4 s (same command) | 0 s |
 | total | | | | 354 s |
 
 The hold fault fails at ss_cold on the high edge, with ARM_D 0.93 to 0.96 ns after ZCD against the row's 1 ns (latch layout note), the restart fault keeps code 31 at every corner (calibration mode note), the delay fault walks 1.3 to 3.0 ns at every corner (bench CPU time note) and the ground fault 71 ps at tt against the dispersion row's 60 ps (real supply note), so each new row catches its fault in its one run. Those figures are the notes' own; the faults were not rerun here, because `signoff run --only faults` reruns every row. The ground fault was pending only because the dispersion row misses at ss_cold, and dispersion_tt is met without it (45.7 ps).
