@@ -93,6 +93,18 @@ PROJECT = [
     ("cfd", "arm_edge_lead", "arming lead at 5 mV at the −3σ and +3σ edges"),
     ("cfd", "arm_edge_armd", "ARM_D still high after ZCD at 5 mV, −3σ and +3σ edges"),
     ("cfd", "arm_edge_walk", "walk at the −3σ and +3σ edges, code found at 27 °C and 1.8 V"),
+    ("cfd", "flavour_threshold", "arming threshold, nominal chip, flavour cases 1 to 4"),
+    ("cfd", "flavour_release", "arming release, flavour cases 1 to 4"),
+    ("cfd", "flavour_step", "code step at 27 °C and 1.8 V, flavour cases 1 to 4"),
+    ("cfd", "flavour_step_corner", "code step at the corner, flavour cases 1 to 4"),
+    ("cfd", "flavour_span_low", "code 0 against code 32 at 27 °C and 1.8 V, flavour cases 1 to 4"),
+    ("cfd", "flavour_span_high", "code 63 against code 32 at 27 °C and 1.8 V, flavour cases 1 to 4"),
+    ("cfd", "flavour_span_low_corner", "code 0 against code 32 at the corner, flavour cases 1 to 4"),
+    ("cfd", "flavour_span_high_corner", "code 63 against code 32 at the corner, flavour cases 1 to 4"),
+    ("cfd", "flavour_gain", "stage gains against their tt values, flavour cases 1 to 4"),
+    ("cfd", "flavour_function", "pulse errors, code 32 held, flavour cases 1 to 4"),
+    ("cfd", "flavour_lead", "arming lead at 5 mV, code 32 held, flavour cases 1 to 4"),
+    ("cfd", "flavour_walk", "walk of the nominal chip, code 32 held, flavour cases 1 to 4"),
     ("cfd", "keep_kept", "calibration mode, code found at the corner, 10 seeds: kept code less the code shifted out"),
     ("cfd", "keep_function", "calibration mode, code found at the corner, 10 seeds: pulse errors"),
     ("cfd", "keep_walk", "calibration mode, code found at the corner, 10 seeds: walk, worst seed"),
@@ -121,6 +133,8 @@ DIGITS = {
     "offset": 2, "offset_pre": 2, "step_corners": 2, "gain_flat": 1, "model": 1,
     "arming": 2, "arming_corners": 2, "arming_pre": 2, "arming_pre_corners": 2, "threshold_corners": 2,
     "release": 2, "arming_pre_release": 2, "arm_edge_threshold": 2, "arm_edge_release": 2,
+    "noise_level": 3, "flavour_threshold": 2, "flavour_release": 2, "flavour_step": 4, "flavour_step_corner": 4,
+    "flavour_span_low": 2, "flavour_span_high": 2, "flavour_span_low_corner": 2, "flavour_span_high_corner": 2,
 }
 DISPLAY = {"search_bias": ("µV", 1e3, 4)}
 
@@ -298,8 +312,11 @@ def row_table(run, rows, pending):
             raise ResultsError(f"signoff/{config}.toml has no row {name}")
         spec = specs[config][name]
         entries = values[config].get(name)
-        if not entries:
+        if not entries and status(config, spec, [], pending) != "pending":
             raise ResultsError(f"{run / config}: no value of row {name}")
+        if not entries:
+            lines.append(f"| {label} | {limit_text(spec)} | no value | no value | no value | none | pending |")
+            continue
         corners = [cell(spec, [entry for entry in entries if entry["corner"] == corner]) for corner in CORNERS]
         lines.append(f"| {label} | {limit_text(spec)} | " + " | ".join(corners)
                      + f" | {source(config, spec, entries)} | {status(config, spec, entries, pending)} |")

@@ -98,6 +98,12 @@ def test_row_without_a_value_fails(tmp_path):
         results.row_table(tmp_path, [("cfd", "seeds_walk", "walk")], [])
 
 
+def test_pending_row_without_a_value_says_so(tmp_path):
+    write_values(tmp_path / "cfd" / "spec", [("walk", "tt", 46.0, "ps", "schematic")])
+    lines = results.row_table(tmp_path, [("cfd", "seeds_walk", "walk")], ["cfd:spec:seeds_walk"])
+    assert lines[-1] == "| walk | ≤ 300 ps | no value | no value | no value | none | pending |"
+
+
 def test_fill_writes_the_block_anew(tmp_path, monkeypatch):
     monkeypatch.setitem(results.TABLES, "specification", lambda run, pending: ["| a |", "|---|"])
     text = "before\n<!-- results.py: specification -->\nold table\n<!-- results.py: end -->\nafter\n"

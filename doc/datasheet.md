@@ -12,7 +12,7 @@ TEST high shorts FRAC and DEL to VBL, clears the latch and starts the search aft
 
 Calibration mode. With KEEP high, the code of a completed search stays on the DAC after TEST falls, in place of TRIM[5:0], until KEEP falls. A system can then raise TEST at the temperature at which it takes data, wait for the search, and run with that code. A valid flag goes with the kept code. KEEP low clears the flag and the kept code at once, a search clears the flag while it runs, and only the decision of its last bit sets it, so a search that TEST cuts short keeps nothing. An ARM edge while TEST is high, from a pulse that reaches the channel during a search, restarts the search from its MSB trial. Only a search on a quiet input completes, and at a pulse rate at which none completes, CODE follows TRIM[5:0]. KEEP must be low at power-up, as TEST must. With KEEP low the logic behaves as in the fused mode.
 
-In normal operation the logic's WADJ output, the inverse of TEST, steers a walk-adjustment source of about a tenth of a DAC unit onto the first stage's loads and moves the comparator balance by −0.0125 mV. That puts the search's rounding interval in the middle of the walk window of the nominal chip at every corner (walk window note). In test mode the source is parked, so the search still ends on the nearest code and the fused code means what it did.
+In normal operation the logic's WADJ output, the inverse of TEST, steers a walk-adjustment source of about a fifth of a DAC unit onto the first stage's loads and moves the comparator balance by −0.0269 mV at tt. That puts the search's rounding interval in the middle of the walk window of the nominal chip at every corner (walk window note). In test mode the source is parked, so the search still ends on the nearest code and the fused code means what it did.
 
 The first stage takes its tail from a constant-gm reference (VBQ), and the five gain stages from a second one of their own (VBG) whose units are the gain pair's own device against a load-type resistor, so that every stage's gain holds within 5 % of its tt value over the corners (stage gains and first-stage gain notes). Offsets behind the first stage, and the chain's speed at 5 mV, then move little with temperature.
 
