@@ -116,6 +116,21 @@ The largest move is the pfet_01v8_lvt mirror's at ±3σ (23 mV each). A shift ch
 
 On the nominal chip at ff_hot with the extracted cell, an nfet_01v8_lvt shift of −18 mV now takes the arming threshold from 2.131 to 2.084 mV, −25.5 mV to 2.075 mV and +25.5 mV to 2.299 mV. What is left comes from the three nfet_01v8_lvt devices of cfd_arm_d2s, not from the reference.
 
+### Every row of the channel configuration
+
+`signoff run signoff/cfd.toml --only spec -j 2` on 597ece3 and on 28cdec5, one after the other:
+
+| | before (28cdec5) | after (597ece3) |
+|---|---|---|
+| rows passed | 44 of 47 | 44 of 48 |
+| rows failed | drift, step_corners, dispersion (all pending) | seeds_walk (329 ps, ff_hot seed 19); drift and dispersion (pending); the pending row of step_corners, which is met now |
+| jitter at 5 mV, worst corner | 195.9 ps | 195.7 ps |
+| input offset before trim, 30 seeds | σ 0.705 mV | σ 0.636 mV |
+| model against transistors | 68.2 ps | 71.4 ps |
+| user CPU time | 3883.9 s | 3664.5 s |
+
+The CPU time does not grow with the larger cell within what this shared machine repeats. The configurations of cfd_trimdac, cfd_zcc_pre and cfd_arm_pre, whose benches carry the new port, meet their rows with `signoff run signoff/CELL.toml --only spec -j 2` on 597ece3 (228.1, 85.4 and 144.9 s).
+
 ## Step drift and the drift budget
 
 The step now moves +0.59 % at ss_cold and +0.63 % at ff_hot from its 27 °C, 1.8 V value on the extracted cell, against +2.72 % and +1.26 % before, so the row step_corners is met. The step's change times the chip's correction (c − 32) is the first-stage pair's term of the drift budget. It scales with the step's change, so on the codes of the budget's 20 seeds it falls from σ 0.029 to about 0.006 mV at ss_cold and from 0.010 to about 0.005 mV at ff_hot. That estimate is the old share scaled by the ratio of the step's changes and was not run on its own.
