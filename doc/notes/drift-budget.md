@@ -63,3 +63,7 @@ A sigma of 0.0175 mV would put two sigma at the row's 0.035 mV, which is about w
 - The later stages are small once their gains are flat.
 
 With the step held within 1 %, the first stage flat and the loads at four times their area, the sum would be near 0.012 mV at both corners. Each of those three is a change of the drawn first stage or of the references, and only the first stage's gain was attempted here (first-stage gain note). A code fused at 27 °C therefore keeps a drift of about σ 0.02 mV, and the chips beyond ±0.035 mV are the calibration mode's, which searches at the operating temperature.
+
+## With a flat reference
+
+The bandgap core of the flat reference note holds the code step within +0.59 % at ss_cold and +0.63 % at ff_hot of its 27 °C, 1.8 V value, against +2.72 % and +1.26 % with the threshold-step reference. The pair's term scales with that change, so on the codes of the 20 seeds above it would fall from σ 0.029 to about 0.006 mV at ss_cold and from 0.010 to about 0.005 mV at ff_hot (the old share scaled by the ratio of the step's changes, not run on its own). On that branch's trim bench (commit 626d543, other chips than above, because the larger cell changes the mismatch draw) the drift is −0.065 to +0.044 mV at ss_cold, 5 of 20 seeds beyond ±0.035 mV, and −0.033 to +0.021 mV at ff_hot, every seed within. The loads' and the first gain stage's terms are untouched, so the drift row at ss_cold still misses with the flat step. The cell is not in the channel (flat reference note).

@@ -26,3 +26,7 @@ The step row stays in signoff/pending. Holding the step within ±1 % needs a ref
 
 - Today's design: `signoff sim signoff/cfd.toml step --corner tt,ss_cold,ff_hot` on the schematic of cfd_bias and the extracted first stage.
 - Attempts and the single-condition columns: scratch copies of those runs' decks with cfd_bias edited as in the table, and the same sweeps at one temperature or supply at a time. They are not committed.
+
+## A flat reference
+
+The bandgap core of the flat reference note gives the DAC unit VBE/R2 + UT ln 8/R1, with R1 and R2 of RQ's width in one array, so the step follows a bandgap voltage over like resistors. With R2/R1 chosen on this bench, the step moved +0.589 % at ss_cold and +0.633 % at ff_hot (`signoff sim signoff/cfd.toml step --corner tt,ss_cold,ff_hot -j 2` on commit 5d0f243, cfd_bias from its extraction), within the ±1 % of step_corners. What is left has the same sign at both corners, about +0.6 %, and no ratio of R2 to R1 moved it. The cell is not in the channel yet, because its new mismatch draw misses seeds_walk on one seed at ff_hot (flat reference note), so step_corners stays in signoff/pending.

@@ -1,0 +1,171 @@
+# Flat reference for VBP
+
+VBP sets the DAC's unit, the walk adjustment's unit and the arming preamplifier's designed offset, hysteresis and cascode bias. Its current is the threshold step between nfet_01v8 and nfet_01v8_lvt across R1, which moves with each flavour's own global threshold shift, and the kit's statistics draw that shift with σ 6 mV for either nfet while no corner shows it: ±3σ of the step moved VBP's current by −18 % and +18 % on the nominal chip, and with it the code step and the arming threshold (process spread note). This note describes a current-mode bandgap core on the kit's vertical PNP that takes its place, with the tails of cfd_arm_gain, cfd_d2s and cfd_arm_d2s on a new output VBT.
+
+The cell is drawn and meets its own configuration, and on the channel it met every row but one. Its larger netlist changes the order in which mismatch is drawn, so the trim bench's seeds are other chips, and seed 19 at ff_hot walks 329 ps against seeds_walk's 300 ps (section Seed 19 at ff_hot). A row once met must stay met, so the channel keeps the threshold-step cell until the walk window at ff_hot is wider. The bandgap cell, its layout, the VBT wiring of every level and bench, the start-up bench and fault, and the regenerated arming edges are at commit 01e3d81, which is recorded in the history of main without its tree. Every figure below is from that branch, with cfd_bias from its extraction.
+
+## Circuit
+
+Two branches share one pfet_01v8_lvt mirror (MPA1 and MPA2 in branch A, the diode MPB1 and MPB2 in branch B) and one nfet_01v8_lvt pair (the diode MNA1 and MNA2, with MNB1 and MNB2 on its gate). The pair's sources sit on the two emitter nodes:
+
+- EA carries QA, one PNP, and R2A to VSS.
+- EB carries R1 in series with QB1 to QB8 (node EB1), and R2B to VSS.
+
+With equal branch currents and a matched pair, EA and EB sit at one voltage, so QA and the eight QB run at equal current with UT ln 8 across R1, and each branch carries
+
+I = VBE/R2 + UT ln 8 / R1.
+
+MPO1 and MPO2 copy one branch into MN1, the VBN diode. MN2 to MN5 sink VBP's four diode units MP1 to MP4, which are kept as before (pfet_01v8 W = 4 µm, L = 1 µm, about 10 µA each at tt), and MNT1 to MNT4 sink VBT's four units MT1 to MT4 of the same size. Every mirror is of one flavour, so a global threshold shift of any flavour moves both sides of it alike.
+
+The input-referred code step is the DAC unit over the first stage's gm. The VBQ loop makes that gm follow 1/RQ, and the unit follows VBE/R2 + UT ln 8 / R1. R1, R2A, R2B and RQ are res_high_po strips of one width (1.41 µm), in one array, so the step goes as (VBE + (R2/R1) UT ln 8) times a ratio of like resistors, a bandgap voltage that R2/R1 sets flat.
+
+### Loop gain and the low state
+
+The loop closes through the nfet diode in branch A and the pfet diode in branch B. Its gain is (ZA + 1/gm)/(ZB + 1/gm), with ZA = R2A ∥ re at EA and ZB = R2B ∥ (R1 + re) at EB, and re the emitter resistance of one side. At the working point ZB > ZA, so the gain is below one and the point is stable. While the PNPs carry nothing, both nodes see only R2, and with R2A = R2B the gain is one and the operating point solver found states with EA at 0.35 to 0.56 V and no current in the PNPs. R2B is therefore drawn 4 % shorter than R2A. Wherever the PNPs are off the gain is then R2A/R2B = 1.04, the loop leaves that region by itself, and only the zero state needs the start-up branch.
+
+### Start-up
+
+MS3 (pfet_01v8 W = 0.42 µm, L = 8 µm, gate on VSS) pulls ST up with about 1 µA. MS2 (nfet_01v8 W = 4 µm, L = 1 µm) senses EA and holds ST low once EA carries a VBE. Until then MS1 pulls PG low, which turns the whole mirror on. At EA's working voltage (0.62 V at 85 °C on ff to 0.80 V at −20 °C on ss) MS2 is well above its threshold, so ST sits within a few millivolts of VSS and MS1 is off.
+
+The forced-start copy in bench/startup.sp gets its 20 µA kick out of xforced.pg, the core's mirror gate. The extracted netlist keeps the net's name from its label, so the same line serves the schematic and the extraction. The locked startup row keeps reading VBP's unit current.
+
+## Sizes
+
+| Part | Size | Why |
+|---|---|---|
+| MPA, MPB, MPO | pfet_01v8_lvt W = 40 µm (two fingers of 20), L = 4 µm, two of each | low VSG for the headroom at ss_cold; L = 4 µm keeps the supply term of the loop within about ±1 % over ±5 % of VDD |
+| MNA, MNB | nfet_01v8_lvt W = 40 µm (two fingers of 20), L = 4 µm, two of each | near weak inversion, so MNB still saturates with its drain 0.16 V above its source at ss_cold |
+| QA, QB1 to QB8 | pnp_05v5_W3p40L3p40, one against eight | UT ln 8 = 53.8 mV at 27 °C; the larger emitter keeps the current density moderate |
+| R1 | res_high_po 1.41 × 60.7 µm | sets the UT ln 8 term |
+| R2A, R2B | eight segments of 1.41 × 55.0 µm and of 1.41 × 52.8 µm | VBE term; R2/R1 sets the step's temperature slope, and the 4 % is the loop-gain margin above |
+| MN1 to MN5, MNT1 to MNT4 | nfet_01v8 W = 2 µm, L = 1 µm | their output conductance adds a positive supply term that cancels part of the VBQ loop's negative one in the code step |
+| MS1, MS2, MS3 | W/L = 1/1, 4/1 and 0.42/8 µm | start-up comparator on EA |
+| MCT | pfet_01v8 W = L = 20 µm, three units | decap on VBT, as MC1 on VBP, against the kick of the d2s stages |
+
+The core runs about 10 µA in each branch at tt, and the cell draws 205 µA from the ramped supply against 137 µA before (startup bench, ibias_ua).
+
+### Choosing R2/R1
+
+R1 and R2 were scaled together to put the step at tt back on its old value, and their ratio was set on the step bench, which reads the step at 27 °C and 1.8 V and at the corner in one deck. On the schematic the step moves with temperature at tt by −1.73 % at −20 °C and +1.26 % at 85 °C, and with supply by +1.70 % at 1.71 V and −1.57 % at 1.89 V. The supply term is the VBQ loop's (the step drift note found it in the L = 0.5 µm units). The corners pair a low supply with cold and a high one with heat, so a small positive temperature slope cancels most of the supply term at both ends. What is left is the same sign at both corners, about +0.6 %, and no ratio of R2 to R1 moves it. In these runs it was smallest (+0.5 to +0.8 %) with the short sinks and L = 4 µm core devices, and +0.9 to +1.1 % with L = 8 µm devices of twice the width.
+
+## Figures
+
+Before: commit 28cdec5 (threshold-step VBP on the extracted cell). After: commits 5d0f243 and 626d543 (the same circuits), with cfd_bias from its extraction in both. Nominal chip unless a row says seeds.
+
+| Figure | Bench | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|---|
+| code step at 27 °C, 1.8 V | step | 0.12576 mV | 0.12575 mV | 0.12253 mV | 0.12756 mV | 0.13088 mV | 0.12607 mV |
+| code step at the corner | step | 0.12576 mV | 0.12575 mV | 0.12586 mV | 0.12831 mV | 0.13253 mV | 0.12687 mV |
+| step_drift_pct (row step_corners, ±1 %) | step | 0 | 0 | +2.716 % | +0.589 % | +1.261 % | +0.633 % |
+| walk_ps | channel | 45.7 | 38.8 | 86.0 | 81.3 | 42.9 | 39.4 |
+| arm_lead_ns | channel | 5.919 | 5.918 | 10.223 | 10.168 | 2.999 | 3.249 |
+| pulse_errors | channel | 0 | 0 | 0 | 0 | 0 | 0 |
+| gain_dev_pct | gains | −0.52 | −0.53 | −4.32 | −4.32 | −4.01 | −4.03 |
+| arming threshold | arming | 2.412 mV | 2.402 mV | 2.401 mV | 2.440 mV | 2.328 mV | 2.131 mV |
+| arming release | arming | 1.841 mV | 1.843 mV | 1.770 mV | 1.811 mV | 1.807 mV | 1.651 mV |
+| arming threshold, 20 seeds | arming | 1.721 to 2.971 mV, σ 0.309 | 1.580 to 2.773 mV, σ 0.301 | 1.721 to 2.969 mV, σ 0.319 | 1.601 to 2.850 mV, σ 0.311 | 1.478 to 3.002 mV, σ 0.348 | 1.264 to 2.512 mV, σ 0.293 |
+| arming release, 20 seeds | arming | 1.142 to 2.360 mV | 1.044 to 2.205 mV | 1.081 to 2.301 mV | 1.004 to 2.210 mV | 0.960 to 2.425 mV | 0.804 to 2.004 mV |
+| settle_us, 100 ns ramp | startup | 0.62 µs | 0.47 µs | 0.67 µs | 0.51 µs | 0.56 µs | 0.48 µs |
+| settle_us, 10 µs ramp | startup | 0 | 0 | 0 | 0.07 µs | 0 | 0 |
+| VBP unit current | startup | 10.00 µA | 9.99 µA | 8.59 µA | 8.75 µA | 11.60 µA | 11.16 µA |
+| idd_ma (row supply, 4.4 mA) | supply | 4.086 | 4.153 | | | | |
+| wadj_step_mv (row −0.0295 to −0.0241) | wadj | −0.0269 | −0.0269 | | | | |
+| search bias | interval | 0.00004 mV | 0.00003 mV | | | | |
+
+The figures of the trimmed seeds are in the section below.
+
+### Trimmed seeds
+
+The trim bench on 20 seeds at ss_cold and ff_hot, code found at 27 °C and 1.8 V. Before: the clean-clone run of 1368d11 named in the README. After: `signoff sim signoff/cfd.toml trim --corner ss_cold,ff_hot --samples 20 -j 2` on 626d543. The new cell changes the order of the netlist, so the seeds are other chips than before.
+
+| Figure | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| pulse errors | 0 | 0 | 0 | 0 |
+| walk, worst seed (row seeds_walk, 300 ps) | 295 ps (seed 6) | 284 ps (seed 3) | 265 ps (seed 12) | 329 ps (seed 19) |
+| arming lead, worst seed | 9.03 ns | 8.01 ns | 1.37 ns | 1.74 ns |
+| lobe, worst seed | 3.14 ns | 3.34 ns | 2.59 ns | 2.45 ns |
+| residual at the corner | −0.108 to +0.047 mV | −0.090 to +0.049 mV | −0.076 to +0.031 mV | −0.081 to +0.049 mV |
+| drift (row drift, ±0.035 mV) | −0.086 to +0.049 mV | −0.065 to +0.044 mV | −0.036 to +0.054 mV | −0.033 to +0.021 mV |
+| seeds beyond ±0.035 mV of drift | | 5 | | 0 |
+
+Seed 19 at ff_hot misses seeds_walk with 329 ps, and seed 11 there walks 277 ps. Both keep a positive residual at ff_hot (+0.049 and +0.036 mV). Seed 19's drift is +0.021 mV, inside the drift row, and its residual at 27 °C +0.028 mV, near the top of the rounding interval that the walk adjustment places at −0.090 to +0.036 mV. The walk window's upper edge at ff_hot is +0.044 mV (walk window note), and on the old nominal chip a residual of +0.049 mV there walked 317 ps. The window leaves 0.0128 mV above the rounding interval, less than the drift that the drift row allows, so any chip near the top of its interval with a positive drift of that size misses at ff_hot, with either reference. The drift at ff_hot is smaller than before on every seed.
+
+### Arming over its spread
+
+`make arming-edges SEEDS=60` on 626d543 rewrote bench/arm_edges.spice from the new spread:
+
+| Corner | centre before | centre after | sigma before | sigma after | low edge after | high edge after |
+|---|---|---|---|---|---|---|
+| tt | 2.348 mV | 2.331 mV | 0.297 mV | 0.321 mV | 1.368 mV | 3.294 mV |
+| ss_cold | 2.336 mV | 2.367 mV | 0.304 mV | 0.332 mV | 1.370 mV | 3.363 mV |
+| ff_hot | 2.247 mV | 2.042 mV | 0.344 mV | 0.339 mV | 1.026 mV | 3.059 mV |
+
+With the new file the arming bench gives 1.028 mV and a release of 0.546 mV at ff_hot's low edge (rows 1 mV and 0.5 mV), and the arm_edge bench meets its rows at both edges of every corner: no pulse error, lead at least 1.12 ns (ff_hot, high edge), ARM_D hold at least 3.92 ns (ss_cold, high edge), walk at most 86 ps. The ff_hot centre fell by 0.21 mV, partly because VBP's current at ff_hot is 3.8 % below the old one, and the low edge's margin is now thin.
+
+### Flavour shifts
+
+Each flavour's global threshold shift set to ±3σ through its sw_vth0_..._mc parameter, VBP's unit current at tt on the schematic of ec4c3b5 (the sizes of the drawn cell), against the old cell in the same deck:
+
+| Shift | New VBP unit | Old VBP unit |
+|---|---|---|
+| none | 10.064 µA | 10.063 µA |
+| nfet_01v8 +18 mV, −18 mV | −0.23 %, +0.22 % | +17.0 %, −17.8 % |
+| nfet_01v8_lvt +18 mV, −18 mV | −0.13 %, +0.12 % | −18.6 %, +17.6 % |
+| pfet_01v8 +27 mV, −27 mV | +0.45 %, −0.49 % | +0.59 %, −0.62 % |
+| pfet_01v8_lvt +69 mV, −69 mV | +1.10 %, −1.12 % | 0 |
+
+The largest move is the pfet_01v8_lvt mirror's at ±3σ (23 mV each). A shift changes the diode's VSG and so the VSD of MPA against MPB, and L = 4 µm leaves about 1.1 %. Core devices of L = 8 µm at twice the width took it to ±0.77 %, but they cost four times the gate area and moved the step drift to +0.85 % at both corners.
+
+On the nominal chip at ff_hot with the extracted cell, an nfet_01v8_lvt shift of −18 mV now takes the arming threshold from 2.131 to 2.084 mV, −25.5 mV to 2.075 mV and +25.5 mV to 2.299 mV. What is left comes from the three nfet_01v8_lvt devices of cfd_arm_d2s, not from the reference.
+
+### Every row of the channel configuration
+
+`signoff run signoff/cfd.toml --only spec -j 2` on 597ece3 and on 28cdec5, one after the other:
+
+| | before (28cdec5) | after (597ece3) |
+|---|---|---|
+| rows passed | 44 of 47 | 44 of 48 |
+| rows failed | drift, step_corners, dispersion (all pending) | seeds_walk (329 ps, ff_hot seed 19); drift and dispersion (pending); the pending row of step_corners, which is met now |
+| jitter at 5 mV, worst corner | 195.9 ps | 195.7 ps |
+| input offset before trim, 30 seeds | σ 0.705 mV | σ 0.636 mV |
+| model against transistors | 68.2 ps | 71.4 ps |
+| user CPU time | 3883.9 s | 3664.5 s |
+
+The CPU time does not grow with the larger cell within what this shared machine repeats. The configurations of cfd_trimdac, cfd_zcc_pre and cfd_arm_pre, whose benches carry the new port, meet their rows with `signoff run signoff/CELL.toml --only spec -j 2` on 597ece3 (228.1, 85.4 and 144.9 s).
+
+## Step drift and the drift budget
+
+The step now moves +0.59 % at ss_cold and +0.63 % at ff_hot from its 27 °C, 1.8 V value on the extracted cell, against +2.72 % and +1.26 % before, so the row step_corners is met. The step's change times the chip's correction (c − 32) is the first-stage pair's term of the drift budget. It scales with the step's change, so on the codes of the budget's 20 seeds it falls from σ 0.029 to about 0.006 mV at ss_cold and from 0.010 to about 0.005 mV at ff_hot. That estimate is the old share scaled by the ratio of the step's changes and was not run on its own.
+
+VBT carries the same current as VBP, because its sinks mirror MN1 as VBP's do. The arming gain stages and both d2s stages therefore see the same current over the corners as before within the old and new VBP's difference (−3.8 % at ff_hot, +1.9 % at ss_cold).
+
+## Design failures
+
+### Headroom at ss_cold
+
+The first core had pfet_01v8_lvt units of 4 × 2 µm and nfet_01v8_lvt units of 10 × 2 µm at 20 µA a branch. At ss_cold the stack of VBE (0.79 V), MNB's drain to source and the pfet diode's VSG (0.84 V) left MNB 0.09 V, it left saturation, and the loop's current at −20 °C and 1.71 V fell 11 % below its 27 °C value in the operating-point runs. Half the current, L = 4 µm and ten times the width took MNB's VDS at ss_cold to 0.16 to 0.18 V and the pfet's VSG to 0.74 V.
+
+### Low states of the operating point
+
+With R2A = R2B the operating point of the same runs sat with EA and EB1 equal and the PNPs off at −20 °C (EA 0.51 to 0.56 V), because the loop gain there is exactly one. R2B 4 % shorter makes that region regenerative (section Loop gain).
+
+### Seed 19 at ff_hot
+
+The first trim run of the drawn cell missed seeds_walk on one seed of 40, seed 19 at ff_hot with 329 ps. Its drift is inside the drift row, and its residual at ff_hot lies above the walk window's upper edge (section Trimmed seeds). No change of the reference moves that edge, and the walk adjustment's own row leaves it at most 0.0026 mV more negative, which is not enough. With MUW widened from 1.585 to 2.2 µm, which makes the adjustment about −0.0374 mV at every corner, seed 19 still walks 310 ps at ff_hot (its residual there +0.0425 mV). An adjustment from the gain stages' constant-gm loop would grow with temperature by about 1.44 times from tt to ff_hot, and at the top of its row that is about −0.0425 mV there, so it would not bring the seed within 300 ps either. The window at ff_hot is 0.151 mV wide against the rounding interval's 0.126 mV, which leaves 0.0128 mV of drift each side, while the drift row allows 0.035 mV, so a fused chip near the top of its interval with a positive drift of 0.02 mV misses at ff_hot with either reference (R46). The cell therefore waits for a wider walk window at ff_hot before it joins the channel.
+
+### Supply term against the flavour shift
+
+Core devices of L = 8 µm and 80 µm width halved the supply term of the core, and with sinks of L = 4 µm the step drift went to +2.05 % at ss_cold and −0.15 % at ff_hot, because the core's own positive supply term no longer cancelled part of the VBQ loop's. Short sinks (W = 2 µm, L = 1 µm) put that term back in a flavour that moves nothing else.
+
+## Runs
+
+- Step bench: `signoff sim signoff/cfd.toml step --corner tt,ss_cold,ff_hot -j 2` on 5d0f243 (after) and on 28cdec5 (before); 32.7 s of user CPU time with -j 1 before.
+- Channel, gains, supply, arming and startup: `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot -j 2` (supply at tt), startup with `--at tramp=100n` and `--at tramp=10u`, on 626d543 (after) and with -j 1 on 28cdec5 (before). User CPU time after: channel 99.0 s, arming 154.1 s (its 20 seeds and both edges included), gains 11.0 s, supply 30.4 s, startup 9.3 and 12.2 s; before: 94.6, 146.7, 11.4, 29.6, 7.6 and 10.1 s.
+- wadj and interval: `signoff sim signoff/cfd.toml wadj --corner tt -j 2` and `interval`, on 626d543 (14.2 and 14.9 s).
+- Single conditions of the step (one temperature or one supply at a time) and the choice of R2/R1: a scratch copy of bench/step.sp with the corner's temperature and supply as deck parameters, on the schematic, through a scratch copy of signoff/cfd.toml without the drawn cfd_bias. Not committed.
+- Flavour shifts: a scratch deck with both cells, each flavour's sw_vth0_..._mc set by `--at`, on the schematic of ec4c3b5; the arming threshold under a shift from a scratch copy of bench/arming.sp with the parameter, on 9fbdee5. Not committed.
+- Trim seeds: `signoff sim signoff/cfd.toml trim --corner ss_cold,ff_hot --samples 20 -j 2` on 626d543, 1194.6 s of user CPU time for the 40 runs.
+- Arming spread: `make arming-edges SEEDS=60` on 626d543 (415.6 s), then `signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 0 --at edge=-1,1 -j 2` (29.6 s) and `signoff sim signoff/cfd.toml arm_edge --corner tt,ss_cold,ff_hot -j 2` (181.6 s) on 9fbdee5.
+- CPU time of the channel with the larger cell: `signoff sim signoff/cfd.toml channel --corner tt -j 1`, twice on 28cdec5 (45.4 and 56.4 s) and twice on 626d543 (54.8 and 57.1 s), one after the other on a shared machine. The cell's merged extraction holds 76 devices and 225 capacitors against 38 and 116, and the difference lies within the spread of the runs.
+- Core sizing and the low states: operating-point runs of the core alone on the corners' model files, in a scratch folder. Not committed.
+- Walk adjustment widened: `signoff sim signoff/cfd.toml trim --corner ff_hot --samples 20 -j 4` on a scratch copy of 597ece3 with MUW at W = 2.2 µm in the schematic and in the merged extraction, not committed.
