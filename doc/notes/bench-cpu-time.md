@@ -180,10 +180,10 @@ The noise bench now starts from the operating point with code 32 held, in place 
 
 ## The flavour-step rows and the held code
 
-The flavour-step rows (process spread note) add 48 runs: 12 each of the arming, step, gains and held-code channel benches, 362 s of user CPU time on the faster machine (`signoff sim ... -j 1` under `time`). They are paid for by runs that no longer search and by faults aimed at the one corner where each is caught, 354 s on the same machine, with every printed figure of the changed benches the same to every digit:
+The flavour-step rows (process spread note) add 48 runs: 12 each of the arming, step, gains and held-code channel benches, 362 s of user CPU time on the machine of that note (`signoff sim ... -j 1` under `time`). They are paid for by runs that no longer search and by faults aimed at the one corner where each is caught, about 343 s on the same machine, with every printed figure of the changed benches the same to every digit:
 
-- The arm-edge bench, the five drawn cells' channel runs and the lumped channel's channel bench hold code 32 on TRIM and run the sweep alone (bench/held.control). The nominal chip's search finds 32 in each of them.
+- The arm-edge bench and the channel runs of cfd_gain, cfd_d2s, cfd_delay and cfd_latch hold code 32 on TRIM and run the sweep alone (bench/held.control). The test switches' configuration and the lumped channel keep the search, which their locked rows name (the code found through the drawn switches, the walk after trim). The nominal chip's search finds 32 in each of them.
 - The hold, restart, shaper ground and delay faults point at arm_edge_armd_cold, keep_pulse_code_tt, dispersion_tt and walk_tt, each one run, in place of rows of six, three, three and three runs.
 - The step bench takes the tt corner's pass from its first pass, which is the same analysis.
 
-CI therefore grows by about 8 s on the faster machine, about 16 s on the slower one. The noise bench and the channel bench could hold the code the same way for about 55 s more.
+CI therefore grows by about 19 s on that machine. The noise bench now starts from the operating point too, and the channel bench keeps its search, which the walk row's "after trim" names.

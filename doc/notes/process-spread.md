@@ -159,12 +159,12 @@ The saving comes from benches that now skip the search and from faults aimed at 
 | delay_cap_tenth on walk_tt in place of walk | 3 to 1 | | the ss_cold and ff_hot runs, 2 × 28.1 s | 56 s |
 | shaper_ground_joined on dispersion_tt in place of dispersion | 3 to 1 | | the same | 56 s |
 | arm_restart_open on keep_pulse_code_tt in place of keep_pulse_code | 3 to 1 | | 2 × 16 s of keep_pulse | 32 s |
-| cfd_gain, cfd_d2s, cfd_delay, cfd_latch and cfd_testsw on the held-code channel bench | 5 | 110.7 s | 82.3 s (same commands) | 28 s |
+| cfd_gain, cfd_d2s, cfd_delay and cfd_latch on the held-code channel bench; cfd_testsw keeps the search, which its locked row names | 4 of 5 | 110.7 s for the five | 82.3 s for the five (same commands) | about 23 s |
 | the lumped channel's channel bench on the held code, not taken, since its locked walk row is after trim | 3 | 83.8 s | 77.4 s (same command) | 0 s |
-| total | | | | 354 s |
+| total | | | | about 343 s |
 
 The hold fault fails at ss_cold on the high edge, with ARM_D 0.93 to 0.96 ns after ZCD against the row's 1 ns (latch layout note), the restart fault keeps code 31 at every corner (calibration mode note), the delay fault walks 1.3 to 3.0 ns at every corner (bench CPU time note) and the ground fault 71 ps at tt against the dispersion row's 60 ps (real supply note), so each new row catches its fault in its one run. Those figures are the notes' own; the faults were not rerun here, because `signoff run --only faults` reruns every row. The ground fault was pending only because the dispersion row misses at ss_cold, and dispersion_tt is met without it (45.7 ps).
 
-The new rows cost 362 s and the changes save 354 s, so CI grows by about 8 s on this machine (about 16 s on the slower one), 2 % of the new rows' price and within the spread of these measurements. The noise bench's search is the next such saving (about 7 s a run, 3 runs), and the channel bench itself could run on the held code with the same figures, with its tt runs under the delay and ground faults, for about 35 s more; neither was changed here.
+The new rows cost 362 s and the changes save about 343 s, so CI grows by about 19 s on this machine (about 30 s on the slower one), 5 % of the new rows' price and within the spread of these measurements. The noise bench's search is the next such saving (about 7 s a run, 3 runs), and the channel bench itself could run on the held code with the same figures, with its tt runs under the delay and ground faults, for about 35 s more; neither was changed here.
 
 Two more cuts were tried and not taken. Sweeping VBL in the step bench in 5 mV steps in place of 2 mV took 12 runs from 178.1 s to 68.0 s, but moved the step drift by up to 0.0068 % and the spans by up to 0.0026 mV, beyond their printed digits. itl2 = 200 made the step bench slower (211.5 s against 178.1 s for 12 runs).
