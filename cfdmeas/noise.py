@@ -10,10 +10,10 @@ from scipy.integrate import trapezoid
 from cfdmeas import MeasureError
 from cfdmeas.armedge import CORNER_SUPPLY, printed_figures
 from cfdmeas.cli import data_file, seconds_pair, supply_voltage
-from cfdmeas.edges import as_waveform, crossings
+from cfdmeas.edges import crossings
 from cfdmeas.model.bench import held_channel
 from cfdmeas.report import emit
-from cfdmeas.supply import mean_over
+from cfdmeas.supply import mean_over, window
 from cfdmeas.table import read_table
 
 ZCC_LINE = re.compile(r"^(xzcc\s+)FRAC(\s+DEL\s+ZC\b.*)$", re.IGNORECASE)
@@ -85,15 +85,6 @@ def levels_text(readings, run):
 
 
 # READINGS AT REST
-
-def window(t, y, t1, t2):
-    t, y = as_waveform(t, y)
-    if not t1 < t2:
-        raise MeasureError("window is empty")
-    if t1 < t[0] or t2 > t[-1]:
-        raise MeasureError(f"record {t[0]:.6g} to {t[-1]:.6g} s does not span {t1:.6g} to {t2:.6g} s")
-    return t, y
-
 
 def rms_about_mean(t, y, t1, t2):
     """Time-weighted rms of y about its own mean over t1 to t2."""

@@ -11,13 +11,17 @@ from cfdmeas.report import emit
 from cfdmeas.table import read_table
 
 
-def mean_over(t, y, t1, t2):
+def window(t, y, t1, t2):
     t, y = as_waveform(t, y)
     if not t1 < t2:
-        raise MeasureError("averaging window is empty")
+        raise MeasureError("window is empty")
     if t1 < t[0] or t2 > t[-1]:
         raise MeasureError(f"record {t[0]:.6g} to {t[-1]:.6g} s does not span {t1:.6g} to {t2:.6g} s")
+    return t, y
 
+
+def mean_over(t, y, t1, t2):
+    t, y = window(t, y, t1, t2)
     inside = (t > t1) & (t < t2)
     times = np.concatenate(([t1], t[inside], [t2]))
     values = np.concatenate(([value_at(t, y, t1)], y[inside], [value_at(t, y, t2)]))
