@@ -359,14 +359,14 @@ R42 to R49 come from the review of the drawn leaves on a readout chip (same docu
      - VBP's current was the threshold step between nfet_01v8 and nfet_01v8_lvt over R1, about 90 mV, and the kit's statistics give each flavour a global shift of its own (σ 6 mV for each nfet flavour, 9 mV for pfet_01v8, 23 mV for pfet_01v8_lvt) that no corner shows; at ff_hot an nfet_01v8_lvt shift of −18 mV took the arming threshold to 3.47 mV with 0.68 ns of lead, −25.5 mV missed the 5 mV pulse, and ±3σ of the step moved the code step by about ±28 %
      - serious
      - each flavour's global shift is a bench parameter; the project's rows hold the arming threshold, release and lead, the code step and span, the stage gains, the pulse count and the walk with each step at ±3σ at every corner; the arming edges take their sigma from mismatch and the step together; VBP comes from a reference free of any step between flavours
-     - R42_TEST
-     - R42_STATUS
+     - bench/flavour.spice in every bench that holds the circuit; the project's flavour rows at flavour cases 1 to 4 on the arming, step, gains and held-code channel benches at every corner (process spread note); the bandgap cell of the flat reference note on its own configuration and on the channel at commit 01e3d81
+     - open: the parameters and the rows are built, and in the README's run the nfet step still moves the code step to 0.088 to 0.166 mV and the arming threshold at ff_hot to 4.45 mV, where the 5 mV pulse is lost, and the pfet step takes a stage's gain 23.9 % below tt at ff_hot; these rows stand in signoff/pending. The bandgap cell holds VBP within 1.1 % at three sigma of every flavour, but its new mismatch draw walks 329 ps on one seed at ff_hot, so it is not in the channel (flat reference note); the arming edges keep the seeds' sigma alone until the circuit holds the steps
    * - R43
      - bench/noise.sp put 71 µV on VBL through its 50 Ω source, but the arming pair's gates on VBL filter the samples, so FRAC − DEL carried 16.7, 17.9 and 15.3 µV rms at rest at tt, ss_cold and ff_hot against 39, 32 and 46 µV from .noise, and function_noise held a chip at about 0.4 of its own noise
      - serious
      - the noise acts at FRAC − DEL at the .noise level of each corner, which the bench reads from its own .noise analysis and prints with the rms that it achieved
-     - R43_TEST
-     - R43_STATUS
+     - the noise bench with its own .noise level and the achieved rms (noise levels note); rows function_noise and noise_level at every corner
+     - closed: the bench drives FRAC − DEL with 42.3, 33.8 and 50.3 µV rms at rest against .noise levels of 39.0, 31.5 and 46.4 µV at tt, ss_cold and ff_hot, and gives no pulse error at any corner; ZC toggles at rest 73, 33 and 98 times a microsecond for 42, 22 and 64 µA (ZCC baseline chatter note). The arming comparator's own noise, about 24 µV at its pins against its 0.3 mV hysteresis, is not injected
    * - R44
      - VBL returns the divider's lower unit and drives the arming pair's other gate, so two channels on one baseline source give the quiet one −46 mV of FRAC − DEL and +59 mV of IN − VBL for the length of the other's 500 mV pulse, and its 5 mV pulse is lost; the datasheet says nothing of VBL
      - serious
@@ -402,7 +402,7 @@ R42 to R49 come from the review of the drawn leaves on a readout chip (same docu
      - minor
      - numpy, scipy, matplotlib and pytest pinned in pyproject.toml to the versions that CI installs
      - two clean-clone runs give the same values.csv
-     - R49_STATUS
+     - R49_FINAL
 
 Review of the readout-chip plan
 -------------------------------
@@ -424,7 +424,7 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - serious
      - every new bench priced at the slower machine's rate before it joins, and paid for by cheaper runs, never by fewer rows
      - the final clean-clone run's CPU time, with each bench priced in the bench CPU time note
-     - R50_STATUS
+     - R50_FINAL
    * - R51
      - a row that the supply split breaks could have gone to signoff/pending, while a row once met fails CI when missed; two splits with more pins moved the nominal walk by 13 to 41 ps because bias lines crossed between domains
      - serious
@@ -435,8 +435,8 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - VBP was the design's only flat reference, and a one-flavour loop or a constant-gm copy in its place goes as 1/(µCox·R²), about +30 % of code step from 27 to 85 °C, while an offset made as a ratio of the pair's bias moves with n·UT; four things hang on the VBP loop's start-up
      - serious
      - the DAC's unit, the walk adjustment's and the arming offset from a flat voltage across a res_high_po matched to the constant-gm loop's resistor, from a bandgap core on the kit's vertical PNP; the tails on a loop of one flavour; each new loop with its start-up branch, forced start, row and planted fault
-     - R52_TEST
-     - R52_STATUS
+     - the bandgap cell's own configuration (start-up at both ramps, DRC, LVS, LEF), its start-up bench with a forced copy and the rewritten no_startup fault, and its channel rows, at commit 01e3d81
+     - open: the bandgap core (VBE/R2 + UT ln 8/R1 over res_high_po of RQ's width) with the tails on VBT is drawn and meets its own rows, and on the channel it met step_corners (+0.59 and +0.63 %) and every row but seeds_walk, whose new draw walks 329 ps on seed 19 at ff_hot; the walk window at ff_hot leaves 0.0128 mV of drift either side of the rounding interval, so the cell waits for a wider window (flat reference note)
    * - R53
      - a 30 ps crosstalk row had no budget, though the shift lands on the 5 mV edge and adds to the walk, is about 8 µV of balance, below the 100 ps step's reading, and was read against reference windows whose breakpoints differ from the aggressors'
      - serious
