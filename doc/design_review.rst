@@ -402,7 +402,7 @@ R42 to R49 come from the review of the drawn leaves on a readout chip (same docu
      - minor
      - numpy, scipy, matplotlib and pytest pinned in pyproject.toml to the versions that CI installs
      - two clean-clone runs give the same values.csv
-     - R49_FINAL
+     - closed: the clean-clone runs of fe8c82d and e994ae3 on one machine give the same values.csv for every configuration, 1157 values; 1368d11 gives the model 68.2435 ps on that machine too, against 68.6 ps on the slower machine, and whether that step came from the packages or the hardware was not found
 
 Review of the readout-chip plan
 -------------------------------
@@ -424,7 +424,7 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - serious
      - every new bench priced at the slower machine's rate before it joins, and paid for by cheaper runs, never by fewer rows
      - the final clean-clone run's CPU time, with each bench priced in the bench CPU time note
-     - R50_FINAL
+     - closed for the flavour rows and the noise bench: they are priced in the process spread and bench CPU time notes and paid for by the held-code benches and the faults aimed at one corner; the run of e994ae3 took 91.1 min of user CPU time on a machine where 1368d11 took 98.6 min, about 136 min at the slower machine's rate; the array bench and the macro's wires are priced with their own work
    * - R51
      - a row that the supply split breaks could have gone to signoff/pending, while a row once met fails CI when missed; two splits with more pins moved the nominal walk by 13 to 41 ps because bias lines crossed between domains
      - serious

@@ -187,3 +187,5 @@ The flavour-step rows (process spread note) add 48 runs: 12 each of the arming, 
 - The step bench takes the tt corner's pass from its first pass, which is the same analysis.
 
 CI therefore grows by about 19 s on that machine. The noise bench now starts from the operating point too, and the channel bench keeps its search, which the walk row's "after trim" names.
+
+The clean-clone CI of e994ae3 (`.ci/run` with an empty HOME, run alone on 8 cores) took 18.4 minutes of wall time and 91.1 minutes of user CPU time on the machine of the flavour rows. That machine is faster than the one of the runs above. A clean clone of 1368d11 took 98.6 minutes there, against 147.4 minutes on the slower machine, and a clean clone of fe8c82d, with the flavour rows and the new noise bench, 97.3 minutes. Both of those ran while a two-thread signoff run shared the machine for part of their time. At the slower machine's rate the run of e994ae3 stands for about 136 minutes. Every value of every configuration in it equals the run of fe8c82d, and every value that the run of 1368d11 also has equals that run's, except step_corners, which moved by 0.0002 % with the step bench's wider sweep.
