@@ -133,6 +133,25 @@ On the nominal chip at ff_hot with the extracted cell, an nfet_01v8_lvt shift of
 
 The CPU time does not grow with the larger cell within what this shared machine repeats. The configurations of cfd_trimdac, cfd_zcc_pre and cfd_arm_pre, whose benches carry the new port, meet their rows with `signoff run signoff/CELL.toml --only spec -j 2` on 597ece3 (228.1, 85.4 and 144.9 s).
 
+### The flavour rows
+
+The flavour rows of the process spread note on this cell, on the nominal chip, flavour cases 1 to 4 in that order (nfet_01v8 less nfet_01v8_lvt at −3σ and +3σ, then pfet_01v8_lvt less pfet_01v8 at −3σ and +3σ). Every row is met but the stage gains, which come from the lvt pairs' headroom against their loads and not from the reference.
+
+| Row (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| arming threshold (1 to 4 mV) | 2.44, 2.38, 2.43, 2.52 | 2.44, 2.44, 2.45, 2.43 | 2.21, 2.09, 2.31, 1.10 |
+| release (≥ 0.5 mV) | 1.88, 1.81, 1.84, 2.00 | 1.82, 1.80, 1.79, 1.82 | 1.74, 1.59, 1.78, 0.73 |
+| code step at 27 °C and 1.8 V (0.115 to 0.135 mV) | 0.1254, 0.1262, 0.1282, 0.1250 | 0.1271, 0.1280, 0.1314, 0.1254 | 0.1257, 0.1264, 0.1269, 0.1268 |
+| code step at the corner (0.115 to 0.135 mV) | 0.1254, 0.1262, 0.1282, 0.1250 | 0.1276, 0.1290, 0.1300, 0.1252 | 0.1266, 0.1271, 0.1265, 0.1322 |
+| code 0 against code 32 at 27 °C (≤ −3.5 mV) | −3.89, −3.91, −3.97, −3.88 | −3.94, −3.97, −4.07, −3.89 | −3.90, −3.92, −3.93, −3.93 |
+| code 63 against code 32 at 27 °C (≥ 3.5 mV) | 4.01, 4.04, 4.10, 4.00 | 4.07, 4.10, 4.21, 4.01 | 4.02, 4.05, 4.06, 4.06 |
+| stage gains against tt (±5 %) | +0.6, −0.9, −3.0, +0.7 | −3.7, −4.9, −10.3, −0.5 | −3.8, −4.2, −2.1, −23.8 |
+| pulse errors, code 32 held (0) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| arming lead at 5 mV (≥ 0.3 ns) | 6.25, 5.59, 5.90, 5.51 | 10.43, 9.98, 9.80, 10.45 | 3.40, 3.03, 3.17, 4.52 |
+| walk of the nominal chip (≤ 300 ps) | 40, 38, 103, 27 | 82, 82, 86, 70 | 43, 37, 47, 89 |
+
+The spans at the corner differ from those at 27 °C by up to 0.18 mV (ff_hot, flavour case 4) and reach at least −3.88 and +4.00 mV. The arming threshold at ff_hot with the pfet step at +3σ (1.10 mV) keeps only 0.10 mV above its row, because the lower |VT| of the lvt devices moves the arming path's trip points.
+
 ## Step drift and the drift budget
 
 The step now moves +0.59 % at ss_cold and +0.63 % at ff_hot from its 27 °C, 1.8 V value on the extracted cell, against +2.72 % and +1.26 % before, so the row step_corners is met. The step's change times the chip's correction (c − 32) is the first-stage pair's term of the drift budget. It scales with the step's change, so on the codes of the budget's 20 seeds it falls from σ 0.029 to about 0.006 mV at ss_cold and from 0.010 to about 0.005 mV at ff_hot. That estimate is the old share scaled by the ratio of the step's changes and was not run on its own.
@@ -169,3 +188,4 @@ Core devices of L = 8 µm and 80 µm width halved the supply term of the core, a
 - CPU time of the channel with the larger cell: `signoff sim signoff/cfd.toml channel --corner tt -j 1`, twice on 28cdec5 (45.4 and 56.4 s) and twice on 626d543 (54.8 and 57.1 s), one after the other on a shared machine. The cell's merged extraction holds 76 devices and 225 capacitors against 38 and 116, and the difference lies within the spread of the runs.
 - Core sizing and the low states: operating-point runs of the core alone on the corners' model files, in a scratch folder. Not committed.
 - Walk adjustment widened: `signoff sim signoff/cfd.toml trim --corner ff_hot --samples 20 -j 4` on a scratch copy of 597ece3 with MUW at W = 2.2 µm in the schematic and in the merged extraction, not committed.
+- Flavour rows: `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 --at flavour=1,2,3,4 -j 8` for the arming, step, gains and channel_held benches, on a scratch merge of 01e3d81 with the flavour parameters of 4e9c18a, not committed.
