@@ -131,9 +131,8 @@ def table_text(rows, run):
         "* corner   seeds  centre_mv  sigma_mv  flavour_low_mv  flavour_high_mv  nominal_mv  pin_ratio  low_mv  high_mv",
     ]
     for corner, row in rows.items():
-        flavour = row.get("flavour", {"low": 0.0, "high": 0.0})
         lines.append(f"* {corner:8} {row['count']:5d} {row['centre']:10.4f} {row['sigma']:9.4f}"
-                     f" {flavour['low']:15.4f} {flavour['high']:16.4f} {row['nominal']:11.4f}"
+                     f" {row['flavour']['low']:15.4f} {row['flavour']['high']:16.4f} {row['nominal']:11.4f}"
                      f" {row['ratio']:10.4f} {row['targets']['low']:7.4f} {row['targets']['high']:8.4f}")
     lines.append(".param edge=0")
     for corner, row in rows.items():
