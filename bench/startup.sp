@@ -8,7 +8,7 @@ Vramp vsup 0 PWL(0 0 {tramp} {vdd})
 Rsup vsup VDDB 1
 .include bench/package.spice
 xpackage VDDB VDD VSS SGND cfd_package
-xbias VBP VBN VBQ VBG VDD VSS cfd_bias
+xbias VBP VBN VBQ VBG VBT VDD VSS cfd_bias
 
 Vload VDD vddl 0
 xpload1 dp1 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
@@ -23,6 +23,12 @@ xnload1 dn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=
 xnload2 dn2 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
 Rnload1 vddl dn1 4.5k
 Rnload2 vddl dn2 4.5k
+
+* the tails of the arming gain stages and both d2s stages on VBT
+xtload1 dt1 VBT vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40
+xtload2 dt2 VBT vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40
+Rtload1 dt1 VSS 2.2k
+Rtload2 dt2 VSS 2.2k
 
 * first-stage tail on VBQ
 xqload dq VBQ vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=120 m=120
@@ -43,14 +49,14 @@ Vnprobe np VSS 0.25
 xnprobe np VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FORCED-START BIAS
-* The copy below runs from a steady supply and gets a 20 uA kick into VBNF that
-* does not depend on the start-up branch, so a bias stuck at zero current in the
-* ramped copy never matches its reference.
+* The copy below runs from a steady supply and gets a 20 uA kick out of its bandgap
+* core's mirror gate (PG) that does not depend on the start-up branch, so a bias
+* stuck at zero current in the ramped copy never matches its reference.
 Vsteady vsupf 0 {vdd}
 Rsupf vsupf VDDBF 1
 xpackagef VDDBF VDDF VSSF SGNDF cfd_package
-xforced VBPF VBNF VBQF VBGF VDDF VSSF cfd_bias
-Ikick VSSF VBNF PULSE(0 20u 0 10n 10n 500n 1)
+xforced VBPF VBNF VBQF VBGF VBTF VDDF VSSF cfd_bias
+Ikick xforced.pg VSSF PULSE(0 20u 0 10n 10n 500n 1)
 
 Vloadf VDDF vddlf 0
 xpforce1 dpf1 VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
@@ -65,6 +71,10 @@ xnforce1 dnf1 VBNF VSSF VSSF sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.5
 xnforce2 dnf2 VBNF VSSF VSSF sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
 Rnforce1 vddlf dnf1 4.5k
 Rnforce2 vddlf dnf2 4.5k
+xtforce1 dtf1 VBTF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40
+xtforce2 dtf2 VBTF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40
+Rtforce1 dtf1 VSSF 2.2k
+Rtforce2 dtf2 VSSF 2.2k
 
 xqforce dqf VBQF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=120 m=120
 Rqforce dqf VSSF 450
