@@ -45,6 +45,8 @@ Vqprobe vddl qp 0.25
 xqprobe qp VBQ vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vgprobe vddl gp 0.25
 xgprobe gp VBG vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vtprobe vddl tp 0.25
+xtprobe tp VBT vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vnprobe np VSS 0.25
 xnprobe np VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -87,6 +89,8 @@ Vqpforce vddlf qpf 0.25
 xqpforce qpf VBQF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vgpforce vddlf gpf 0.25
 xgpforce gpf VBGF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vtpforce vddlf tpf 0.25
+xtpforce tpf VBTF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vnpforce npf VSSF 0.25
 xnpforce npf VBNF VSSF VSSF sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -95,7 +99,7 @@ Vtramp ntramp 0 {tramp}
 
 .options num_threads=1
 .tran 5n {tramp+tspan} 0 10n
-.save i(Vpprobe) i(Vnprobe) i(Vppforce) i(Vnpforce) i(Vqprobe) i(Vqpforce) i(Vgprobe) i(Vgpforce) i(Vramp) i(Vload) v(ntramp)
+.save i(Vpprobe) i(Vnprobe) i(Vppforce) i(Vnpforce) i(Vqprobe) i(Vqpforce) i(Vgprobe) i(Vgpforce) i(Vtprobe) i(Vtpforce) i(Vramp) i(Vload) v(ntramp)
 
 .control
 set wr_singlescale
@@ -110,7 +114,9 @@ let tail_unit = -i(Vqprobe)
 let tail_forced = -i(Vqpforce)
 let gain_unit = -i(Vgprobe)
 let gain_forced = -i(Vgpforce)
-wrdata settle.dat ramp_end tail_unit tail_forced gain_unit gain_forced
+let vbt_unit = -i(Vtprobe)
+let vbt_forced = -i(Vtpforce)
+wrdata settle.dat ramp_end tail_unit tail_forced gain_unit gain_forced vbt_unit vbt_forced
 
 * SETTLING
 let tend = v(ntramp)[0]
