@@ -8,8 +8,8 @@ set tail_w 4
 set tail_l 1
 set tail_units 126
 set tail_rows 3
-set load_w 17.2
-set load_l 15.3
+set load_w 34.4
+set load_l 31.9
 set cap_across 4       ;# C1 side
 set cap_ground 3.0     ;# C2 and C3 side
 

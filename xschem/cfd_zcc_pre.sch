@@ -43,19 +43,19 @@ C {lab_pin.sym} 430 0 0 0 {name=l17 lab=INP}
 C {lab_pin.sym} 470 -30 0 0 {name=l18 lab=TAIL}
 C {lab_pin.sym} 470 30 0 0 {name=l19 lab=OUTN}
 C {lab_pin.sym} 470 0 0 0 {name=l20 lab=TAIL}
-C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R1A W=17.2 L=15.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R1A W=34.4 L=31.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 120 0 0 {name=l21 lab=OUTN}
 C {lab_pin.sym} 0 180 0 0 {name=l22 lab=TRN}
 C {lab_pin.sym} -20 150 0 0 {name=l23 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 100 150 0 0 {name=R1B W=17.2 L=15.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 150 0 0 {name=R1B W=34.4 L=31.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 120 0 0 {name=l24 lab=TRN}
 C {lab_pin.sym} 100 180 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 80 150 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 150 0 0 {name=R2A W=17.2 L=15.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 150 0 0 {name=R2A W=34.4 L=31.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 120 0 0 {name=l27 lab=OUTP}
 C {lab_pin.sym} 300 180 0 0 {name=l28 lab=TRP}
 C {lab_pin.sym} 280 150 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 150 0 0 {name=R2B W=17.2 L=15.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 150 0 0 {name=R2B W=34.4 L=31.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 120 0 0 {name=l30 lab=TRP}
 C {lab_pin.sym} 400 180 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 380 150 0 0 {name=l32 lab=VSS}
