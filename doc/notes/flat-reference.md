@@ -2,7 +2,7 @@
 
 VBP sets the DAC's unit, the walk adjustment's unit and the arming preamplifier's designed offset, hysteresis and cascode bias. Its current is the threshold step between nfet_01v8 and nfet_01v8_lvt across R1, which moves with each flavour's own global threshold shift, and the kit's statistics draw that shift with σ 6 mV for either nfet while no corner shows it: ±3σ of the step moved VBP's current by −18 % and +18 % on the nominal chip, and with it the code step and the arming threshold (process spread note). This note describes a current-mode bandgap core on the kit's vertical PNP that takes its place, with the tails of cfd_arm_gain, cfd_d2s and cfd_arm_d2s on a new output VBT.
 
-The cell is drawn and meets its own configuration, and on the channel it met every row but one. Its larger netlist changes the order in which mismatch is drawn, so the trim bench's seeds are other chips, and seed 19 at ff_hot walks 329 ps against seeds_walk's 300 ps (section Seed 19 at ff_hot). A row once met must stay met, so the channel keeps the threshold-step cell until the walk window at ff_hot is wider. The bandgap cell, its layout, the VBT wiring of every level and bench, the start-up bench and fault, and the regenerated arming edges are at commit 01e3d81, which is recorded in the history of main without its tree. Every figure below is from that branch, with cfd_bias from its extraction.
+The cell is drawn and meets its own configuration, and on the channel it met every row but one. Its larger netlist changes the order in which mismatch is drawn, so the trim bench's seeds are other chips, and seed 19 at ff_hot walks 329 ps against seeds_walk's 300 ps (section Seed 19 at ff_hot). A second attempt with the first stage's loads at four times their area and the walk adjustment at the new window's centre met ff_hot but missed at ss_cold, on a draw that the larger loads changed again (section Second attempt). The same trim bench on the channel of today, on another draw of 20 seeds, walks past 300 ps on 3 of 40 (section A fused chip over other draws). So seeds_walk is met today by its draw, and the fused chip's walk window (R46) decides whether any change that draws the seeds again keeps it. A row once met must stay met, so the channel keeps the threshold-step cell. The bandgap cell, its layout, the VBT wiring of every level and bench, the start-up bench and fault, and the regenerated arming edges are at commit 01e3d81, and the same cell on the present benches, with VBT's start-up row and the second attempt, at commit 2c8e73e. Both are recorded in the history of main without their trees. Every figure below is from those branches, with cfd_bias from its extraction.
 
 ## Circuit
 
@@ -152,6 +152,49 @@ The flavour rows of the process spread note on this cell, on the nominal chip, f
 
 The spans at the corner differ from those at 27 °C by up to 0.18 mV (ff_hot, flavour case 4) and reach at least −3.88 and +4.00 mV. The arming threshold at ff_hot with the pfet step at +3σ (1.10 mV) keeps only 0.10 mV above its row, because the lower |VT| of the lvt devices moves the arming path's trip points.
 
+### Second attempt: larger loads and a centred adjustment
+
+The bandgap cell lowers the step's part of the drift, and the first stage's loads are the largest term left in the drift budget. Commit 0802783 draws the four loads at W = 34.4 µm and L = 31.9 µm (1097 µm² against 263 µm², the same resistance, since the head resistance halves with the width), which halves the body's mismatch and takes the heads' by the root of two. cfd_zcc_pre grows from 12626 to 16030 µm² and meets its configuration. The walk window of the bandgap-biased channel (`make walk-window JOBS=8` on d27790f, and `JOBS=4` on 0802783 with the new loads) is:
+
+| Design | tt | ss_cold | ff_hot | Adjustment at the centre | Margin beyond the rounding |
+|---|---|---|---|---|---|
+| bandgap, loads of 263 µm² | −0.1177 to +0.0674 mV | −0.1301 to +0.0571 mV | −0.1121 to +0.0433 mV | −0.0298 mV | 0.0148 mV |
+| bandgap, loads of 1097 µm² | −0.1164 to +0.0676 mV | −0.1283 to +0.0581 mV | −0.1112 to +0.0431 mV | −0.0295 mV | 0.0143 mV |
+
+The loads' larger capacitance costs 0.001 mV of the window. MUW at L = 8.2 µm puts the walk adjustment at −0.0295 mV at tt (wadj bench), the centre of the second window. On 20 seeds at every corner (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20 -j 6` on 0802783):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| walk, worst seed | 254 ps (seed 18) | 313 ps (seed 3), 303 ps (seed 15) | 253 ps (seed 3) |
+| residual at the corner | −0.083 to +0.050 mV | −0.106 to +0.058 mV | −0.095 to +0.023 mV |
+| drift, σ | | 0.030 mV | 0.018 mV |
+
+The extraction of the larger loads numbers the first stage's devices in another order, so their mismatch is drawn again and every chip's code and rounding move. Seeds 3 and 15 at ss_cold keep +0.031 and +0.030 mV at 27 °C and drift +0.025 and +0.028 mV, which puts them at the window's upper edge. The drift at ss_cold did not fall on these seeds (σ 0.030 mV against 0.027 mV on the first attempt's), so the loads are not what sets it there, and the budget's sum (0.022 mV) is below what both draws read.
+
+### A fused chip over other draws
+
+The trim bench on the channel of today (commit e994ae3, clean clone's build), on another draw (`signoff sim signoff/cfd.toml trim --corner ss_cold,ff_hot --samples 20 --seed 2 -j 6`), gives:
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| walk, worst seeds | 329 ps (residual +0.071 mV) | 361 and 346 ps (+0.062 and +0.058 mV) |
+| seeds over 300 ps | 1 of 20 | 2 of 20 |
+| drift, σ | 0.026 mV | 0.026 mV |
+
+So today's chip misses seeds_walk on 3 of 40 fused chips of another draw, as the design review's own draw found (R46), while the committed draw passes with 295 ps. The rounding takes ±0.063 mV of a window about 0.155 mV wide at ff_hot, and the drift's σ of 0.02 to 0.03 mV is larger than what is left. Over the three draws of this note, 6 of 120 fused chips at ss_cold and ff_hot walk past 300 ps. If each chip misses with about 5 %, the row's 40 chips all pass on about one draw in eight. Every change that draws the mismatch again (a new cell, a layout that extracts its devices in another order, the supply split or the core's macro) therefore most likely misses the row, whatever it does to the circuit. The reference joins the channel once the fused chip's margin at the temperature extremes holds, which takes the drift down by about four times, or a window about 0.05 mV wider.
+
+### What sets the drift at ss_cold
+
+The drift of the fused seeds at ss_cold follows their code. A straight line through drift against c − 32 on each draw gives:
+
+| Channel | Draw | Slope at ss_cold | Correlation | σ of drift, all and about the line | Slope at ff_hot |
+|---|---|---|---|---|---|
+| threshold-step reference (e994ae3) | seed 2 | +0.0024 mV a code | 0.35 | 0.026, 0.025 mV | −0.0005 mV a code |
+| bandgap (d27790f) | committed | +0.0042 mV a code | 0.78 | 0.027, 0.018 mV | −0.0010 mV a code |
+| bandgap, larger loads (0802783) | committed | +0.0039 mV a code | 0.65 | 0.030, 0.024 mV | −0.0007 mV a code |
+
+One code more lowers the balance by a step, so the step's own change gives −(c − 32) times that change: −0.0033 mV a code at ss_cold with the threshold-step reference (+2.72 %) and −0.0008 mV with the bandgap (+0.59 %). What is left is a term near +0.005 mV a code with either reference, about 4 % of the chip's offset at 27 °C, which moves with the offset as a term of the chain's own gain would. The offsets behind the first stage reach the input divided by its gain, and the loop's gm·RQ is 4.4 % low at −20 °C (first-stage gain note), which is the size and sign of that term. The threshold-step reference's rising step cancelled most of it, and the flat step leaves it, so the drift at ss_cold is larger with the bandgap. These are correlations on 20 seeds each, not a run of that term on its own. A flat step holds the fused chip at ss_cold only with a first stage whose gain holds within about 1 % from 27 °C to each corner, or with a first gain stage of smaller offset.
+
 ## Step drift and the drift budget
 
 The step now moves +0.59 % at ss_cold and +0.63 % at ff_hot from its 27 °C, 1.8 V value on the extracted cell, against +2.72 % and +1.26 % before, so the row step_corners is met. The step's change times the chip's correction (c − 32) is the first-stage pair's term of the drift budget. It scales with the step's change, so on the codes of the budget's 20 seeds it falls from σ 0.029 to about 0.006 mV at ss_cold and from 0.010 to about 0.005 mV at ff_hot. That estimate is the old share scaled by the ratio of the step's changes and was not run on its own.
@@ -190,3 +233,7 @@ Core devices of L = 8 µm and 80 µm width halved the supply term of the core, a
 - Walk adjustment widened: `signoff sim signoff/cfd.toml trim --corner ff_hot --samples 20 -j 4` on a scratch copy of 597ece3 with MUW at W = 2.2 µm in the schematic and in the merged extraction, not committed.
 - Flavour rows: `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 --at flavour=1,2,3,4 -j 8` for the arming, step, gains and channel_held benches, on a scratch merge of 01e3d81 with the flavour parameters of 4e9c18a, not committed.
 - Adjustment of a constant-gm unit at ff_hot: the same command on a scratch merge of 01e3d81 with the flavour parameters of 4e9c18a, MUW at W = 2.503 µm in the schematic and in the merged extraction, not committed.
+- The bandgap cell on the present benches (d27790f): `make walk-window JOBS=8` (4.4 min of wall time, 20.7 min of user CPU time) and `signoff sim signoff/cfd.toml trim --corner ff_hot,ss_cold --samples 20 -j 6` (25.1 min of user CPU time), which reads seed 19 at ff_hot at 329.2 ps as on 626d543.
+- VBT's start-up row: `signoff sim signoff/cfd.toml startup --corner tt,ss_cold,ff_hot --at tramp=100n,10u -j 2` on 9c02a94, settle_vbt_us at most 0.48 µs (ss_cold, 100 ns ramp) against 2 µs, 20.3 s of user CPU time.
+- Second attempt (0802783): `make walk-window JOBS=4`, `signoff sim signoff/cfd.toml wadj --corner tt,ss_cold,ff_hot -j 3` (−0.0295, −0.0300 and −0.0294 mV), `signoff run signoff/cfd_zcc_pre.toml -j 2` and `signoff run signoff/cfd_trimdac.toml -j 2` (both SIGNOFF PASS), and the trim bench above (35.2 min of user CPU time for 60 runs).
+- Another draw of today's channel: the trim bench with `--seed 2` in a clean clone of e994ae3 (24.0 min of user CPU time for 40 runs).
