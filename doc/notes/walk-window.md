@@ -97,6 +97,17 @@ With every leaf drawn, the same target on the channel from the leaves' merged ex
 
 The windows are −0.1151 to +0.0672 mV at tt, −0.1290 to +0.0586 mV at ss_cold and −0.1070 to +0.0444 mV at ff_hot, so −0.1070 to +0.0444 mV at every corner. The rounding interval with the adjustment at the centre of that window is −0.1025 to +0.0489 mV with an adjustment of −0.0268 mV, which leaves 0.0128 mV either side. The walk adjustment note takes that step. The lobe is at least 1.01 ns (ff_hot, b = −0.150 mV) and the arming lead at least 1.47 ns at the same point.
 
+## With the flat reference
+
+On the channel with VBP from the bandgap core (flat reference note), the same target gives the windows below. Against the extracted channel's windows above, the edges moved by 0.005 mV at most (the lower edge at ff_hot).
+
+| Design | tt | ss_cold | ff_hot | Adjustment at the centre | Margin |
+|---|---|---|---|---|---|
+| bandgap (commit d27790f) | −0.1177 to +0.0674 mV | −0.1301 to +0.0571 mV | −0.1121 to +0.0433 mV | −0.0298 mV | 0.0148 mV |
+| bandgap, first-stage loads of 1097 µm² (commit 0802783) | −0.1164 to +0.0676 mV | −0.1283 to +0.0581 mV | −0.1112 to +0.0431 mV | −0.0295 mV | 0.0143 mV |
+
+At ff_hot the 5 mV edge's delay rises with b by 3 to 4 ns a millivolt away from zero and by 6 ns a millivolt across it, where ZC stops resting on the lobe's side before the pulse (lobe_ns from 4.1 to 6.6 ns). The window is therefore narrowest at ff_hot on both references, and a fused chip there keeps about 0.015 mV beyond its rounding against a drift of σ 0.015 to 0.026 mV. These come from `make walk-window JOBS=8` on d27790f and `make walk-window JOBS=4` on 0802783, neither in the channel today.
+
 ## Runs
 
 - `make walk-window JOBS=6` on commit 9030cbc: the table of the final design and its edges.
