@@ -193,7 +193,9 @@ The drift of the fused seeds at ss_cold follows their code. A straight line thro
 | bandgap (d27790f) | committed | +0.0042 mV a code | 0.78 | 0.027, 0.018 mV | −0.0010 mV a code |
 | bandgap, larger loads (0802783) | committed | +0.0039 mV a code | 0.65 | 0.030, 0.024 mV | −0.0007 mV a code |
 
-One code more lowers the balance by a step, so the step's own change gives −(c − 32) times that change: −0.0033 mV a code at ss_cold with the threshold-step reference (+2.72 %) and −0.0008 mV with the bandgap (+0.59 %). What is left is a term near +0.005 mV a code with either reference, about 4 % of the chip's offset at 27 °C, which moves with the offset as a term of the chain's own gain would. The offsets behind the first stage reach the input divided by its gain, and the loop's gm·RQ is 4.4 % low at −20 °C (first-stage gain note), which is the size and sign of that term. The threshold-step reference's rising step cancelled most of it, and the flat step leaves it, so the drift at ss_cold is larger with the bandgap. These are correlations on 20 seeds each, not a run of that term on its own. A flat step holds the fused chip at ss_cold only with a first stage whose gain holds within about 1 % from 27 °C to each corner, or with a first gain stage of smaller offset.
+One code more lowers the balance by a step, so the step's own change gives −(c − 32) times that change: −0.0033 mV a code at ss_cold with the threshold-step reference (+2.72 %) and −0.0008 mV with the bandgap (+0.59 %). What is left is a term near +0.005 mV a code with either reference, about 4 % of the chip's offset at 27 °C, which moves with the offset as a term of the chain's own gain would. The offsets behind the first stage reach the input divided by its gain, and the loop's gm·RQ is 4.4 % low at −20 °C (first-stage gain note), which is the size and sign of that term. The threshold-step reference's rising step cancelled most of it, and the flat step leaves it, so the drift at ss_cold is larger with the bandgap. These are correlations on 20 seeds each, not a run of that term on its own.
+
+The gains bench with temperature and supply set apart (`--at temp=-20,27,85 --at vdd=1.71,1.8,1.89` at ss_cold and ff_hot, on the extraction of e994ae3) puts that change of the first stage's gain in the supply. At ss and −20 °C its gain rises 3.7 % from 1.71 to 1.8 V and moves 0.4 % from 27 to −20 °C at 1.8 V, so from the search's conditions to ss_cold it falls 3.2 %. At ff it falls 2.7 % from 27 to 85 °C at 1.8 V, and 1.89 V gives back 1.4 %, so ff_hot loses 1.3 %. The supply term is the VBQ loop's short units (step drift note). With those units at L = 2 µm and W = 120 µm and RQ at L = 23.1 µm (attempt 1 of the step drift note), the schematic of the bandgap-biased channel (commit 9c02a94 with that edit, not committed) halves the gain's supply term and falls only 1.0 % to ss_cold, but 2.8 % to ff_hot, where the first stage's gain is then 5.2 % below tt against gain_flat's 5 %, and ff_hot has the narrowest walk window. The supply term that drives the drift at ss_cold is therefore what holds the gains at ff_hot, and a flat step holds the fused chip at both extremes only with a first stage whose gain holds within about 1 % over temperature on its own (the pair's output resistance at ff_hot, first-stage gain note), or with a first gain stage of smaller offset.
 
 ## Step drift and the drift budget
 
@@ -237,3 +239,4 @@ Core devices of L = 8 µm and 80 µm width halved the supply term of the core, a
 - VBT's start-up row: `signoff sim signoff/cfd.toml startup --corner tt,ss_cold,ff_hot --at tramp=100n,10u -j 2` on 9c02a94, settle_vbt_us at most 0.48 µs (ss_cold, 100 ns ramp) against 2 µs, 20.3 s of user CPU time.
 - Second attempt (0802783): `make walk-window JOBS=4`, `signoff sim signoff/cfd.toml wadj --corner tt,ss_cold,ff_hot -j 3` (−0.0295, −0.0300 and −0.0294 mV), `signoff run signoff/cfd_zcc_pre.toml -j 2` and `signoff run signoff/cfd_trimdac.toml -j 2` (both SIGNOFF PASS), and the trim bench above (35.2 min of user CPU time for 60 runs).
 - Another draw of today's channel: the trim bench with `--seed 2` in a clean clone of e994ae3 (24.0 min of user CPU time for 40 runs).
+- Gains over temperature and supply apart: `signoff sim signoff/cfd.toml gains --corner ss_cold,ff_hot --samples 0 --at temp=-20,27,85 --at vdd=1.71,1.8,1.89 -j 4` in the same clone, and with `--schematic --corner ss_cold,ff_hot,tt` on the scratch edit of the VBQ loop's units.
