@@ -87,15 +87,14 @@ let bw_gain_mhz = min(f2, min(f3, min(f4, f5))) / 1e6
 
 * DESIGN VALUES
 * The stage gains at tt on the nominal chip, from this bench on the designs of the stage gains
-* and first-stage gain notes (every stage from the schematic of lvt headroom attempt 2);
-* every corner is judged against them.
+* and first-stage gain notes; every corner is judged against them.
 let design = vector(6)
-let design[0] = 3.940
-let design[1] = 3.272
-let design[2] = 3.260
-let design[3] = 3.260
-let design[4] = 3.260
-let design[5] = 3.260
+let design[0] = 4.714
+let design[1] = 3.510
+let design[2] = 3.460
+let design[3] = 3.461
+let design[4] = 3.461
+let design[5] = 3.461
 
 let gains = vector(6)
 let gains[0] = gain1
