@@ -6,7 +6,7 @@ S {}
 E {}
 T {tail 130 uA, 13 bias units} -200 -140 0 0 0.3 0.3 {}
 T {arming copy of cfd_d2s with larger devices: the 0.9 um2 mirror of cfd_d2s gave most of the arming threshold spread at ff_hot,} 0 -240 0 0 0.3 0.3 {}
-T {where the gain ahead is lowest; lvt pair 14 um2 a side} 0 -180 0 0 0.3 0.3 {}
+T {where the gain ahead is lowest; lvt pair 14 um2 a side, bodies on VDD so that its VSD over the mirror holds at ff_hot with a low pfet_01v8_lvt threshold} 0 -180 0 0 0.3 0.3 {}
 T {lvt nfet mirror of 12 um2 a side at L=0.5, which also sits lower and leaves the pair in saturation at ff_hot; diode on the INP side so Y rises with INP - INN} 0 220 0 0 0.3 0.3 {}
 T {common-source nfet with a 40 uA load from VBP gives the rail-to-rail swing; M6 has the mirror's current density at the trip point, so the stage has no systematic offset; the inverter restores the sense} 400 220 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=INP}
@@ -24,12 +24,12 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=40 nf=4 mult=1 mode
 C {lab_pin.sym} -20 0 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 20 -30 0 0 {name=l6 lab=TAIL}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=X}
-C {lab_pin.sym} 20 0 0 0 {name=l8 lab=TAIL}
+C {lab_pin.sym} 20 0 0 0 {name=l8 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 0 0 0 {name=M2 L=0.35 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 130 0 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} 170 -30 0 0 {name=l10 lab=TAIL}
 C {lab_pin.sym} 170 30 0 0 {name=l11 lab=Y}
-C {lab_pin.sym} 170 0 0 0 {name=l12 lab=TAIL}
+C {lab_pin.sym} 170 0 0 0 {name=l12 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=M3 L=0.5 W=24 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l13 lab=X}
 C {lab_pin.sym} 20 120 0 0 {name=l14 lab=X}
