@@ -18,17 +18,16 @@ C {lab_pin.sym} -580 -330 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -580 -270 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} -580 -300 0 0 {name=l4 lab=VDD}
 T {300 um2 a side in 24 fingers, so that this stage adds under 0.1 mV at the arming input} 0 -620 0 0 0.25 0.25 {}
-T {bodies on VDD: the body effect lifts the source, so the pair keeps its VSD at ff_hot when the pfet_01v8_lvt threshold is low} 0 -590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=MA L=0.5 W=600 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -480 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 20 -510 0 0 {name=l6 lab=TAIL}
 C {lab_pin.sym} 20 -450 0 0 {name=l7 lab=OUTN}
-C {lab_pin.sym} 20 -480 0 0 {name=l8 lab=VDD}
+C {lab_pin.sym} 20 -480 0 0 {name=l8 lab=TAIL}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MB L=0.5 W=600 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} 20 -330 0 0 {name=l10 lab=TAIL}
 C {lab_pin.sym} 20 -270 0 0 {name=l11 lab=OUTP}
-C {lab_pin.sym} 20 -300 0 0 {name=l12 lab=VDD}
+C {lab_pin.sym} 20 -300 0 0 {name=l12 lab=TAIL}
 C {sky130_fd_pr/res_high_po.sym} 0 -60 0 0 {name=RP W=4 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -90 0 0 {name=l13 lab=OUTP}
 C {lab_pin.sym} 0 -30 0 0 {name=l14 lab=VSS}
