@@ -360,7 +360,7 @@ R42 to R49 come from the review of the drawn leaves on a readout chip (same docu
      - serious
      - each flavour's global shift is a bench parameter; the project's rows hold the arming threshold, release and lead, the code step and span, the stage gains, the pulse count and the walk with each step at ±3σ at every corner; the arming edges take their sigma from mismatch and the step together; VBP comes from a reference free of any step between flavours
      - bench/flavour.spice in every bench that holds the circuit; the project's flavour rows at flavour cases 1 to 4 on the arming, step, gains and held-code channel benches at every corner (process spread note); the bandgap cell of the flat reference note on its own configuration and on the channel at commit 01e3d81
-     - open: the parameters and the rows are built, and in the README's run the nfet step still moves the code step to 0.088 to 0.166 mV and the arming threshold at ff_hot to 4.45 mV, where the 5 mV pulse is lost, and the pfet step takes a stage's gain 23.9 % below tt at ff_hot; these rows stand in signoff/pending. The bandgap cell holds VBP within 1.1 % at three sigma of every flavour and meets every flavour row but the stage gains, but its new mismatch draw walks 329 ps on one seed at ff_hot, and a second attempt with larger first-stage loads and the adjustment at the window's centre walks 313 ps on one seed at ss_cold, so it is not in the channel (flat reference note, R46); the arming edges keep the seeds' sigma alone until the circuit holds the steps
+     - open: the parameters and the rows are built, and in the README's run the nfet step still moves the code step to 0.088 to 0.166 mV and the arming threshold at ff_hot to 4.45 mV, where the 5 mV pulse is lost, and the pfet step takes a stage's gain 23.9 % below tt at ff_hot, which three attempts on the schematics took to −8.5 % at best at the cost of the walk at tt (lvt headroom note); these rows stand in signoff/pending. The bandgap cell holds VBP within 1.1 % at three sigma of every flavour and meets every flavour row but the stage gains, but its new mismatch draw walks 329 ps on one seed at ff_hot, and a second attempt with larger first-stage loads and the adjustment at the window's centre walks 313 ps on one seed at ss_cold, so it is not in the channel (flat reference note, R46); the arming edges keep the seeds' sigma alone until the circuit holds the steps
    * - R43
      - bench/noise.sp put 71 µV on VBL through its 50 Ω source, but the arming pair's gates on VBL filter the samples, so FRAC − DEL carried 16.7, 17.9 and 15.3 µV rms at rest at tt, ss_cold and ff_hot against 39, 32 and 46 µV from .noise, and function_noise held a chip at about 0.4 of its own noise
      - serious

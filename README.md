@@ -131,7 +131,7 @@ On 60 seeds of the drawn arming path (`make arming-edges` on 4c1bf06, outside CI
 
 The trim DAC steps 0.1257 mV at tt (DAC layout note), so it spans about 4 mV either side of its untrimmed code (trim span note). The trim and offset benches ramp the balance up and down and take the mean of both edges, which removes the 0.009 mV that a rising ramp alone reads late (ramp error note). The search shows no bias of its own (search bias note). It takes 37 cycles, with bits 1 and 0 decided by a majority of five samples and bits 3 and 2 by a majority of three (search noise note). The search benches start from the settled operating point and raise TEST at 0.2 µs, since the start-up rows cover the supply ramp (search start note), and the channel sweeps space their pulses 100 ns apart (bench CPU time note). The jitter bench carries the arming comparator on IN and VBL as the channel does (jitter note). Its σv and slope at 5 mV are in the datasheet's comparison of the two shapers. The input offset before trim reads σ 0.70 mV on the 30 seeds of this run, where 0.52 mV with the eight later leaves from their schematics, because every extracted cell changes the order in which mismatch is drawn. On 100 seeds the DAC from its schematic and from its extraction both read about 0.7 mV (0.66 and 0.70 mV, merged fingers note).
 
-The kit's corners move every device flavour together, while its statistics give each flavour a global threshold shift of its own (σ 6 mV for nfet_01v8 and nfet_01v8_lvt, 9 mV for pfet_01v8, 23 mV for pfet_01v8_lvt), which its continuous models set to zero. Every bench that holds the circuit includes bench/flavour.spice, which sets each shift from a deck parameter, zero by default. The flavour rows run the nominal chip with one step between two flavours at its −3σ and +3σ point: flavour cases 1 and 2 put nfet_01v8 less nfet_01v8_lvt (σ 8.5 mV) at −3σ and +3σ, and cases 3 and 4 pfet_01v8_lvt less pfet_01v8 (σ 24.7 mV). Note that the kit's pfet_01v8_lvt counts its shift twice, so its threshold moves about 1.75 times the parameter (process spread note). The arming, step and gains benches run every case, and the lead, the pulse count and the walk come from the channel bench's sweep with code 32 held on TRIM (bench/channel_held.sp), which the search finds on the nominal chip in every case. Most of these rows miss today and stand in signoff/pending. VBP's current is still the threshold step between nfet_01v8 and nfet_01v8_lvt across R1, so the nfet step moves the code step to 0.088 to 0.166 mV and the arming threshold at ff_hot to 4.45 mV, where the 5 mV pulse is lost, and the pfet step takes a stage's gain at ff_hot 23.9 % below its tt value. A bandgap core on the kit's vertical PNP that gives VBP a flat current free of any step is drawn and meets its own configuration (commit 01e3d81), and on the channel it met step_corners and every flavour row but the stage gains, but its new mismatch draw walks 329 ps on one seed at ff_hot, and a second attempt with larger first-stage loads 313 ps on one seed at ss_cold, so it is not in the channel. Today's channel itself walks past 300 ps on 3 of 40 fused chips of another draw (`--seed 2`), so seeds_walk holds by its draw, and a change that draws the seeds again waits for a wider margin of the fused chip at the temperature extremes (flat reference note, design review R46).
+The kit's corners move every device flavour together, while its statistics give each flavour a global threshold shift of its own (σ 6 mV for nfet_01v8 and nfet_01v8_lvt, 9 mV for pfet_01v8, 23 mV for pfet_01v8_lvt), which its continuous models set to zero. Every bench that holds the circuit includes bench/flavour.spice, which sets each shift from a deck parameter, zero by default. The flavour rows run the nominal chip with one step between two flavours at its −3σ and +3σ point: flavour cases 1 and 2 put nfet_01v8 less nfet_01v8_lvt (σ 8.5 mV) at −3σ and +3σ, and cases 3 and 4 pfet_01v8_lvt less pfet_01v8 (σ 24.7 mV). Note that the kit's pfet_01v8_lvt counts its shift twice, so its threshold moves about 1.75 times the parameter (process spread note). The arming, step and gains benches run every case, and the lead, the pulse count and the walk come from the channel bench's sweep with code 32 held on TRIM (bench/channel_held.sp), which the search finds on the nominal chip in every case. Most of these rows miss today and stand in signoff/pending. VBP's current is still the threshold step between nfet_01v8 and nfet_01v8_lvt across R1, so the nfet step moves the code step to 0.088 to 0.166 mV and the arming threshold at ff_hot to 4.45 mV, where the 5 mV pulse is lost, and the pfet step takes a stage's gain at ff_hot 23.9 % below its tt value. Three attempts on the schematics reached −8.5 % at best, at the cost of the nominal chip's walk at tt, because in a chain of equal stages each pair's VSD is its own VSG (lvt headroom note). A bandgap core on the kit's vertical PNP that gives VBP a flat current free of any step is drawn and meets its own configuration (commit 01e3d81), and on the channel it met step_corners and every flavour row but the stage gains, but its new mismatch draw walks 329 ps on one seed at ff_hot, and a second attempt with larger first-stage loads 313 ps on one seed at ss_cold, so it is not in the channel. Today's channel itself walks past 300 ps on 3 of 40 fused chips of another draw (`--seed 2`), so seeds_walk holds by its draw, and a change that draws the seeds again waits for a wider margin of the fused chip at the temperature extremes (flat reference note, design review R46).
 
 The noise bench drives FRAC − DEL at the level that .noise gives at the comparator input at each corner, about 39, 32 and 46 µV at tt, ss_cold and ff_hot, through a seeded source in series with the comparator's input, and prints that target and the rms that it reached at rest (noise levels note). The row noise_level holds the rms at or above the target, and function_noise counts no pulse error there at any corner. At that level ZC toggles at rest 73, 33 and 98 times a microsecond at tt, ss_cold and ff_hot, for 42, 22 and 64 µA of supply current, while ARM holds the latch clear (ZCC baseline chatter note). The supply current of every block at every corner is in the datasheet (`make currents`).
 
