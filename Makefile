@@ -129,12 +129,16 @@ arming-seeds: netlists
 ARMING_NOMINAL := $(BUILD)/arming-nominal
 ARMING_FLAVOUR := $(BUILD)/arming-flavour
 
+# FLAVOUR_TERM=no leaves the flavour steps out, for the seeds' spread alone
+FLAVOUR_TERM ?= yes
+FLAVOUR_CASES = signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 0 --at flavour=1,2,3,4 -j $(JOBS) --out $(ARMING_FLAVOUR)
+
 arming-edges: arming-seeds
 	signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(ARMING_NOMINAL)
-	signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 0 --at flavour=1,2,3,4 -j $(JOBS) --out $(ARMING_FLAVOUR)
+	$(if $(filter yes,$(FLAVOUR_TERM)),$(FLAVOUR_CASES))
 	python3 -m cfdmeas.armedge table $(ARMING_SEEDS)/spec/values.csv $(ARMING_NOMINAL) \
-	  bench/arm_edges.spice --flavour $(ARMING_FLAVOUR)/spec/arming \
-	  --run "make arming-edges SEEDS=$(SEEDS) on commit $$(git rev-parse --short HEAD)"
+	  bench/arm_edges.spice $(if $(filter yes,$(FLAVOUR_TERM)),--flavour $(ARMING_FLAVOUR)/spec/arming) \
+	  --run "make arming-edges SEEDS=$(SEEDS) FLAVOUR_TERM=$(FLAVOUR_TERM) on commit $$(git rev-parse --short HEAD)"
 
 # The nominal chip's arming lead, hold and walk against its threshold, moved by the
 # arming-edge source to EDGES times the distance to each corner's three-sigma edge, outside CI

@@ -30,7 +30,7 @@ Arming threshold and release in pulse terms, drawn cfd_arm_pre with its later st
 .include build/xschem/cfd_arm_d2s.spice
 .ends cfd_arm_d2s
 
-.subckt cfd_bias VBP VBN VBQ VBG VDD VSS
+.subckt cfd_bias VBP VBN VBQ VBG VBT VDD VSS
 .include build/xschem/cfd_bias.spice
 .ends cfd_bias
 
@@ -39,7 +39,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
 xpackage vddb vdd vss sgnd cfd_package
-xbias vbp vbn vbq vbg vdd vss cfd_bias
+xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * INPUTS
 Vin sin 0 pwl(0 0.6 0.3u 0.6 {0.3u+depth/rate} {0.6-depth} {0.3u+2*depth/rate} 0.6)
@@ -49,7 +49,7 @@ Rbl sbl vbl 50
 Vtest test 0 0
 
 xshaper in vbl frac del test vdd vss sgnd cfd_shaper
-xarm in vbl arm vbp vbq vdd vss sgnd cfd_arm
+xarm in vbl arm vbp vbq vbt vdd vss sgnd cfd_arm
 Cload arm vss 60f
 Bpin pin 0 v = (v(vbl) - v(in)) * 1000
 

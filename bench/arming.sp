@@ -15,7 +15,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
 xpackage vddb vdd vss sgnd cfd_package
-xbias vbp vbn vbq vbg vdd vss cfd_bias
+xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * INPUTS
 Vin sin 0 pwl(0 0.6 0.3u 0.6 {0.3u+depth/rate} {0.6-depth} {0.3u+2*depth/rate} 0.6)
@@ -29,7 +29,7 @@ xshaper in vbl frac del test vdd vss sgnd cfd_shaper
 * (bench/arm_edges.spice, zero unless edge is set)
 .include bench/arm_edges.spice
 Varm_edge ina in {arm_shift}
-xarm ina vbl arm vbp vbq vdd vss sgnd cfd_arm
+xarm ina vbl arm vbp vbq vbt vdd vss sgnd cfd_arm
 Cload arm vss 60f
 Bpin pin 0 v = (v(vbl) - v(in)) * 1000
 

@@ -9,7 +9,7 @@ Trim DAC code steps into the first stage's loads
 .csparam vcorner={vdd}
 
 * CELLS NOT DRAWN
-.subckt cfd_bias VBP VBN VBQ VBG VDD VSS
+.subckt cfd_bias VBP VBN VBQ VBG VBT VDD VSS
 .include build/xschem/cfd_bias.spice
 .ends cfd_bias
 
@@ -18,7 +18,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
 xpackage vddb vdd vss sgnd cfd_package
-xbias vbp vbn vbq vbg vdd vss cfd_bias
+xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * TRIM CODE
 Vc5 c5 0 0

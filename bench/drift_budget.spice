@@ -12,7 +12,7 @@ Vsup vsup 0 1.8
 Rsup vsup vddb 1
 .include bench/package.spice
 xpackage vddb vdd vss sgnd cfd_package
-xbias vbp vbn vbq vbg vdd vss cfd_bias
+xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * INPUTS
 Vin sin 0 0.6
@@ -33,5 +33,5 @@ Vrnd rnd 0 0
 Vwadj wadj 0 0
 
 xshaper in vbl frac del test vdd vss sgnd cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd vss cfd_zcc
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vbt vdd vss cfd_zcc
 Cload zc vss 60f

@@ -7,7 +7,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
 xpackage vddb vdd vss sgnd cfd_package
-xbias vbp vbn vbq vbg vdd vss cfd_bias
+xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * 5 mV PULSE
 Vin sin 0 dc 0.6 ac 1 pwl(0 0.6 100n 0.6 105n 0.595 120n 0.6)
@@ -28,11 +28,11 @@ Vrnd rnd 0 0
 Vwadj wadj 0 0
 
 xshaper in vbl frac del test vdd vss sgnd cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd vss cfd_zcc
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vbt vdd vss cfd_zcc
 Cload zc vss 60f
 
 * The arming pair loads IN and VBL as in the channel, which moves the crossing and the slope
-xarm in vbl arm vbp vbq vdd vss sgnd cfd_arm
+xarm in vbl arm vbp vbq vbt vdd vss sgnd cfd_arm
 Carm arm 0 10f
 
 .control

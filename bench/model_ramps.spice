@@ -12,7 +12,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
 xpackage vddb vdd vss sgnd cfd_package
-xbias vbp vbn vbq vbg vdd vss cfd_bias
+xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * RAMPS
 Vin sin 0 pwl(0 0.6 1.7u 0.6 2.5u 0.596 3.3u 0.6)
@@ -34,8 +34,8 @@ Vrnd rnd 0 0
 Vwadj wadj 0 pwl(0 0 3.4u 0 3.401u {vdd})
 
 xshaper in vbl frac del test vdd vss sgnd cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vdd vss cfd_zcc
-xarm in vbl arm vbp vbq vdd vss sgnd cfd_arm
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vbt vdd vss cfd_zcc
+xarm in vbl arm vbp vbq vbt vdd vss sgnd cfd_arm
 Cload_zc zc vss 60f
 Cload_arm arm vss 60f
 

@@ -12,7 +12,7 @@ First-stage input offset, drawn cfd_zcc_pre loaded by one cfd_gain
 .include build/xschem/cfd_gain.spice
 .ends cfd_gain
 
-.subckt cfd_bias VBP VBN VBQ VBG VDD VSS
+.subckt cfd_bias VBP VBN VBQ VBG VBT VDD VSS
 .include build/xschem/cfd_bias.spice
 .ends cfd_bias
 
@@ -21,7 +21,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
 xpackage vddb vdd vss sgnd cfd_package
-xbias vbp vbn vbq vbg vdd vss cfd_bias
+xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * INPUTS
 Vcm cm 0 {vcm}

@@ -8,7 +8,7 @@ Vramp vsup 0 PWL(0 0 {tramp} {vdd})
 Rsup vsup VDDB 1
 .include bench/package.spice
 xpackage VDDB VDD VSS SGND cfd_package
-xbias VBP VBN VBQ VBG VDD VSS cfd_bias
+xbias VBP VBN VBQ VBG VBT VDD VSS cfd_bias
 
 Vload VDD vddl 0
 xpload1 dp1 VBP vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
@@ -23,6 +23,12 @@ xnload1 dn1 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=
 xnload2 dn2 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
 Rnload1 vddl dn1 4.5k
 Rnload2 vddl dn2 4.5k
+
+* the tails of the arming gain stages and both d2s stages on VBT
+xtload1 dt1 VBT vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40
+xtload2 dt2 VBT vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40
+Rtload1 dt1 VSS 2.2k
+Rtload2 dt2 VSS 2.2k
 
 * first-stage tail on VBQ
 xqload dq VBQ vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=120 m=120
@@ -39,18 +45,20 @@ Vqprobe vddl qp 0.25
 xqprobe qp VBQ vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vgprobe vddl gp 0.25
 xgprobe gp VBG vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vtprobe vddl tp 0.25
+xtprobe tp VBT vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vnprobe np VSS 0.25
 xnprobe np VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FORCED-START BIAS
-* The copy below runs from a steady supply and gets a 20 uA kick into VBNF that
-* does not depend on the start-up branch, so a bias stuck at zero current in the
-* ramped copy never matches its reference.
+* The copy below runs from a steady supply and gets a 20 uA kick out of its bandgap
+* core's mirror gate (PG) that does not depend on the start-up branch, so a bias
+* stuck at zero current in the ramped copy never matches its reference.
 Vsteady vsupf 0 {vdd}
 Rsupf vsupf VDDBF 1
 xpackagef VDDBF VDDF VSSF SGNDF cfd_package
-xforced VBPF VBNF VBQF VBGF VDDF VSSF cfd_bias
-Ikick VSSF VBNF PULSE(0 20u 0 10n 10n 500n 1)
+xforced VBPF VBNF VBQF VBGF VBTF VDDF VSSF cfd_bias
+Ikick xforced.pg VSSF PULSE(0 20u 0 10n 10n 500n 1)
 
 Vloadf VDDF vddlf 0
 xpforce1 dpf1 VBPF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
@@ -65,6 +73,10 @@ xnforce1 dnf1 VBNF VSSF VSSF sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.5
 xnforce2 dnf2 VBNF VSSF VSSF sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20
 Rnforce1 vddlf dnf1 4.5k
 Rnforce2 vddlf dnf2 4.5k
+xtforce1 dtf1 VBTF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40
+xtforce2 dtf2 VBTF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40
+Rtforce1 dtf1 VSSF 2.2k
+Rtforce2 dtf2 VSSF 2.2k
 
 xqforce dqf VBQF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=120 m=120
 Rqforce dqf VSSF 450
@@ -77,6 +89,8 @@ Vqpforce vddlf qpf 0.25
 xqpforce qpf VBQF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vgpforce vddlf gpf 0.25
 xgpforce gpf VBGF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vtpforce vddlf tpf 0.25
+xtpforce tpf VBTF vddlf vddlf sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vnpforce npf VSSF 0.25
 xnpforce npf VBNF VSSF VSSF sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -85,7 +99,7 @@ Vtramp ntramp 0 {tramp}
 
 .options num_threads=1
 .tran 5n {tramp+tspan} 0 10n
-.save i(Vpprobe) i(Vnprobe) i(Vppforce) i(Vnpforce) i(Vqprobe) i(Vqpforce) i(Vgprobe) i(Vgpforce) i(Vramp) i(Vload) v(ntramp)
+.save i(Vpprobe) i(Vnprobe) i(Vppforce) i(Vnpforce) i(Vqprobe) i(Vqpforce) i(Vgprobe) i(Vgpforce) i(Vtprobe) i(Vtpforce) i(Vramp) i(Vload) v(ntramp)
 
 .control
 set wr_singlescale
@@ -100,7 +114,9 @@ let tail_unit = -i(Vqprobe)
 let tail_forced = -i(Vqpforce)
 let gain_unit = -i(Vgprobe)
 let gain_forced = -i(Vgpforce)
-wrdata settle.dat ramp_end tail_unit tail_forced gain_unit gain_forced
+let vbt_unit = -i(Vtprobe)
+let vbt_forced = -i(Vtpforce)
+wrdata settle.dat ramp_end tail_unit tail_forced gain_unit gain_forced vbt_unit vbt_forced
 
 * SETTLING
 let tend = v(ntramp)[0]

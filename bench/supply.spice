@@ -38,9 +38,12 @@ xprobeq qdrain qgate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 
 Ecopyg ggate vprobe xdut.vbg vdd 1
 Vdropg vprobe gdrain 0.25
 xprobeg gdrain ggate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ecopyt tgate vprobe xdut.vbt vdd 1
+Vdropt vprobe tdrain 0.25
+xprobet tdrain tgate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .tran 2n 3u 0 2n
-.save i(vsup) i(vdrop) i(vdropq) i(vdropg)
+.save i(vsup) i(vdrop) i(vdropq) i(vdropg) i(vdropt)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -50,5 +53,6 @@ let idd = -i(vsup)
 let iref = -i(vdrop)
 let itail = -i(vdropq)
 let igain = -i(vdropg)
-wrdata supply.dat idd iref itail igain
+let ivbt = -i(vdropt)
+wrdata supply.dat idd iref itail igain ivbt
 .endc

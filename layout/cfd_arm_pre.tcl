@@ -215,7 +215,7 @@ proc place_small {name model w l nf source gate drain} {
 set pmos_left [expr {$row_cursor - 2.5}]
 place_small mv pfet_01v8 4 1 1 VDD VBP VC
 place_small mq pfet_01v8 4 1 1 VDD VBQ SB
-place_small mo pfet_01v8 12.1 4 1 VDD VBP OUTN
+place_small mo pfet_01v8 12.1 3.7 1 VDD VBP OUTN
 place_small mh pfet_01v8 0.42 2.9 1 VDD VBP HD
 place_small mip pfet_01v8 1 0.15 1 VDD HYS HYSB
 set pmos_right [expr {$row_cursor - 1.0}]

@@ -88,7 +88,7 @@ C {lab_pin.sym} 2020 250 0 0 {name=l51 lab=OUTN}
 C {lab_pin.sym} 2020 310 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 2020 280 0 0 {name=l53 lab=VSS}
 T {designed offset: a VBP current into OUTN over the pair's gm, flat over the corners; W=12.1 centres the threshold near 2.4 mV with cfd_arm_d2s} 2000 400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 520 0 0 {name=MO L=4 W=12.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 520 0 0 {name=MO L=3.7 W=12.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 520 0 0 {name=l54 lab=VBP}
 C {lab_pin.sym} 2020 490 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 2020 550 0 0 {name=l56 lab=OUTN}

@@ -8,16 +8,15 @@ C {opin.sym} -300 -200 0 0 {name=p1 lab=VBP}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=VBN}
 C {opin.sym} -300 -140 0 0 {name=p5 lab=VBQ}
 C {opin.sym} -300 -120 0 0 {name=p6 lab=VBG}
+C {opin.sym} -300 -100 0 0 {name=p7 lab=VBT}
 C {iopin.sym} -300 -110 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSS}
-T {beta multiplier on a threshold step:
-MN1 (standard) against MN2 to MN5 (lvt) over R1} 0 -300 0 0 0.2 0.2 {}
 T {VBP diode, four channel units (W=4 L=1,
 10 uA each) as separate instances for matching;
 four units give the gm that settles
 the 10 pF of gate load on VBP} 0 -170 0 0 0.2 0.2 {}
-T {VBP decap, 1200 um2 of gate to VDD (about 10 pF): without it the d2s kick on VBP
-reached the ZCC inputs as a differential step and the comparator chattered at balance} -700 -420 0 0 0.2 0.2 {}
+T {VBP decap, 1200 um2 of gate to VDD (about 10 pF), against the DAC's switching kicks;
+the d2s kick, which once made the comparator chatter at balance, now lands on VBT} -700 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -300 0 0 {name=MC1 L=20 W=20 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -620 -300 0 0 {name=l91 lab=VBP}
 C {lab_pin.sym} -580 -330 0 1 {name=l92 lab=VDD}
@@ -49,106 +48,37 @@ C {lab_pin.sym} 380 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 380 30 0 1 {name=l14 lab=VBP}
 C {lab_pin.sym} 340 0 0 0 {name=l15 lab=VBP}
 C {lab_pin.sym} 380 0 0 1 {name=l16 lab=VDD}
-T {one channel unit,
-mirrors 10 uA into MN1} 460 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MP5 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 500 30 0 1 {name=l18 lab=VBN}
-C {lab_pin.sym} 460 0 0 0 {name=l19 lab=VBP}
-C {lab_pin.sym} 500 0 0 1 {name=l20 lab=VDD}
-T {nfet_01v8_lvt, four channel sink units
-at 10 uA each; the threshold step to MN1
-(about 90 mV) stands across R1, so the current
-follows R1 rather than mobility or temperature} 0 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN2 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l21 lab=VBP}
-C {lab_pin.sym} 20 330 0 1 {name=l22 lab=SRC}
-C {lab_pin.sym} -20 300 0 0 {name=l23 lab=VBN}
-C {lab_pin.sym} 20 300 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 300 0 0 {name=MN3 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 140 270 0 1 {name=l25 lab=VBP}
-C {lab_pin.sym} 140 330 0 1 {name=l26 lab=SRC}
-C {lab_pin.sym} 100 300 0 0 {name=l27 lab=VBN}
-C {lab_pin.sym} 140 300 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 300 0 0 {name=MN4 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 260 270 0 1 {name=l29 lab=VBP}
-C {lab_pin.sym} 260 330 0 1 {name=l30 lab=SRC}
-C {lab_pin.sym} 220 300 0 0 {name=l31 lab=VBN}
-C {lab_pin.sym} 260 300 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 300 0 0 {name=MN5 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 270 0 1 {name=l33 lab=VBP}
-C {lab_pin.sym} 380 330 0 1 {name=l34 lab=SRC}
-C {lab_pin.sym} 340 300 0 0 {name=l35 lab=VBN}
-C {lab_pin.sym} 380 300 0 1 {name=l36 lab=VSS}
-T {VBN diode, one channel sink
-unit (W=2 L=1) at 10 uA} 460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=MN1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 270 0 1 {name=l37 lab=VBN}
-C {lab_pin.sym} 500 330 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 460 300 0 0 {name=l39 lab=VBN}
-C {lab_pin.sym} 500 300 0 1 {name=l40 lab=VSS}
-T {2.05 kohm with 44 uA in the lvt branch,
-set for 10.0 uA a unit at VSD 0.25 V, tt;
-kit width 1.41 um keeps the heads near 10 %} 230 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=R1 W=1.41 L=7.7 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 470 0 1 {name=l41 lab=SRC}
-C {lab_pin.sym} 200 530 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 180 500 0 0 {name=l43 lab=VSS}
-T {start-up pull-up, W=0.42 L=8 so it is weak;
-its gate on VBN leaves it almost off
-once the loop runs (30 nA at tt)} 700 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MS3 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l44 lab=VDD}
-C {lab_pin.sym} 740 30 0 1 {name=l45 lab=ST}
-C {lab_pin.sym} 700 0 0 0 {name=l46 lab=VBN}
-C {lab_pin.sym} 740 0 0 1 {name=l47 lab=VDD}
-T {senses VBN, W=1 L=1;
-holds ST low against MS3
-at the working VBN} 680 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=MS2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 270 0 1 {name=l48 lab=ST}
-C {lab_pin.sym} 740 330 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 700 300 0 0 {name=l50 lab=VBN}
-C {lab_pin.sym} 740 300 0 1 {name=l51 lab=VSS}
-T {W=1 L=1 pulls VBP toward VSS
-while ST is high, so the 10 pF
-of VBP load slews in under 0.1 us} 880 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 270 0 1 {name=l52 lab=VBP}
-C {lab_pin.sym} 920 330 0 1 {name=l53 lab=VSS}
-C {lab_pin.sym} 880 300 0 0 {name=l54 lab=ST}
-C {lab_pin.sym} 920 300 0 1 {name=l55 lab=VSS}
 T {constant-gm reference for the first-stage tail: MQ1 and MQ2 to MQ5 are
 pair fingers of the ZCC input (pfet_01v8_lvt W=30 L=0.5, bodies on their sources)
 at the pair's own current density, so the pair's gm follows 1/RQ, and the DAC
 unit from VBP (threshold step over R1) over that gm holds within 2 % from -20 to 85 C} 1100 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=MQ1 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=MQ1 L=2 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 1120 -170 0 1 {name=l102 lab=QA}
 C {lab_pin.sym} 1080 -200 0 0 {name=l103 lab=QA}
 C {lab_pin.sym} 1120 -200 0 1 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -200 0 0 {name=MQ2 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -200 0 0 {name=MQ2 L=2 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 -230 0 1 {name=l105 lab=QS}
 C {lab_pin.sym} 1240 -170 0 1 {name=l106 lab=VBNQ}
 C {lab_pin.sym} 1200 -200 0 0 {name=l107 lab=QA}
 C {lab_pin.sym} 1240 -200 0 1 {name=l108 lab=QS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -200 0 0 {name=MQ3 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -200 0 0 {name=MQ3 L=2 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 -230 0 1 {name=l109 lab=QS}
 C {lab_pin.sym} 1360 -170 0 1 {name=l110 lab=VBNQ}
 C {lab_pin.sym} 1320 -200 0 0 {name=l111 lab=QA}
 C {lab_pin.sym} 1360 -200 0 1 {name=l112 lab=QS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -200 0 0 {name=MQ4 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -200 0 0 {name=MQ4 L=2 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 -230 0 1 {name=l113 lab=QS}
 C {lab_pin.sym} 1480 -170 0 1 {name=l114 lab=VBNQ}
 C {lab_pin.sym} 1440 -200 0 0 {name=l115 lab=QA}
 C {lab_pin.sym} 1480 -200 0 1 {name=l116 lab=QS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -200 0 0 {name=MQ5 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -200 0 0 {name=MQ5 L=2 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1600 -230 0 1 {name=l117 lab=QS}
 C {lab_pin.sym} 1600 -170 0 1 {name=l118 lab=VBNQ}
 C {lab_pin.sym} 1560 -200 0 0 {name=l119 lab=QA}
 C {lab_pin.sym} 1600 -200 0 1 {name=l120 lab=QS}
 T {11 kohm sets 16 uA in each branch at tt, 0.53 uA per um of width as in the pair} 1700 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RQ W=1.41 L=29.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RQ W=1.41 L=23.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 -330 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1700 -270 0 1 {name=l122 lab=QS}
 C {lab_pin.sym} 1680 -300 0 0 {name=l123 lab=VSS}
@@ -267,3 +197,262 @@ C {lab_pin.sym} 2620 270 0 1 {name=l240 lab=GA}
 C {lab_pin.sym} 2620 330 0 1 {name=l241 lab=VSS}
 C {lab_pin.sym} 2580 300 0 0 {name=l242 lab=STG}
 C {lab_pin.sym} 2620 300 0 1 {name=l243 lab=VSS}
+T {bandgap core, current mode: the lvt nfet pair holds EA and EB at one voltage,
+so each branch carries VBE/R2 plus UT ln 8 / R1, a flat voltage over res_high_po
+of RQ's width; the VBQ loop makes the first-stage gm follow 1/RQ, so the code step
+holds over temperature. One flavour a mirror, so no global threshold shift sets it} 0 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MPA1 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 670 0 1 {name=lb1 lab=VDD}
+C {lab_pin.sym} 20 730 0 1 {name=lb2 lab=DA}
+C {lab_pin.sym} -20 700 0 0 {name=lb3 lab=PG}
+C {lab_pin.sym} 20 700 0 1 {name=lb4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 700 0 0 {name=MPA2 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 140 670 0 1 {name=lb5 lab=VDD}
+C {lab_pin.sym} 140 730 0 1 {name=lb6 lab=DA}
+C {lab_pin.sym} 100 700 0 0 {name=lb7 lab=PG}
+C {lab_pin.sym} 140 700 0 1 {name=lb8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 700 0 0 {name=MPB1 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 670 0 1 {name=lb9 lab=VDD}
+C {lab_pin.sym} 260 730 0 1 {name=lb10 lab=PG}
+C {lab_pin.sym} 220 700 0 0 {name=lb11 lab=PG}
+C {lab_pin.sym} 260 700 0 1 {name=lb12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 700 0 0 {name=MPB2 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 670 0 1 {name=lb13 lab=VDD}
+C {lab_pin.sym} 380 730 0 1 {name=lb14 lab=PG}
+C {lab_pin.sym} 340 700 0 0 {name=lb15 lab=PG}
+C {lab_pin.sym} 380 700 0 1 {name=lb16 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 700 0 0 {name=MPO1 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 670 0 1 {name=lb17 lab=VDD}
+C {lab_pin.sym} 500 730 0 1 {name=lb18 lab=VBN}
+C {lab_pin.sym} 460 700 0 0 {name=lb19 lab=PG}
+C {lab_pin.sym} 500 700 0 1 {name=lb20 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 700 0 0 {name=MPO2 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 670 0 1 {name=lb21 lab=VDD}
+C {lab_pin.sym} 620 730 0 1 {name=lb22 lab=VBN}
+C {lab_pin.sym} 580 700 0 0 {name=lb23 lab=PG}
+C {lab_pin.sym} 620 700 0 1 {name=lb24 lab=VDD}
+T {MPO1 and MPO2 copy one branch into the VBN diode} 720 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNA1 L=4 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=lb25 lab=DA}
+C {lab_pin.sym} 20 930 0 1 {name=lb26 lab=EA}
+C {lab_pin.sym} -20 900 0 0 {name=lb27 lab=DA}
+C {lab_pin.sym} 20 900 0 1 {name=lb28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 900 0 0 {name=MNA2 L=4 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 140 870 0 1 {name=lb29 lab=DA}
+C {lab_pin.sym} 140 930 0 1 {name=lb30 lab=EA}
+C {lab_pin.sym} 100 900 0 0 {name=lb31 lab=DA}
+C {lab_pin.sym} 140 900 0 1 {name=lb32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 900 0 0 {name=MNB1 L=4 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 870 0 1 {name=lb33 lab=PG}
+C {lab_pin.sym} 260 930 0 1 {name=lb34 lab=EB}
+C {lab_pin.sym} 220 900 0 0 {name=lb35 lab=DA}
+C {lab_pin.sym} 260 900 0 1 {name=lb36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 900 0 0 {name=MNB2 L=4 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 870 0 1 {name=lb37 lab=PG}
+C {lab_pin.sym} 380 930 0 1 {name=lb38 lab=EB}
+C {lab_pin.sym} 340 900 0 0 {name=lb39 lab=DA}
+C {lab_pin.sym} 380 900 0 1 {name=lb40 lab=VSS}
+T {pair in weak inversion, so MNB1 and MNB2 can
+sit with their drains below their gates at ss_cold} 500 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 0 1100 0 0 {name=QA model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=lb41 lab=EA}
+C {lab_pin.sym} 20 1130 0 1 {name=lb42 lab=VSS}
+C {lab_pin.sym} -20 1100 0 0 {name=lb43 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 120 1100 0 0 {name=QB1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 140 1070 0 1 {name=lb44 lab=EB1}
+C {lab_pin.sym} 140 1130 0 1 {name=lb45 lab=VSS}
+C {lab_pin.sym} 100 1100 0 0 {name=lb46 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 240 1100 0 0 {name=QB2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1070 0 1 {name=lb47 lab=EB1}
+C {lab_pin.sym} 260 1130 0 1 {name=lb48 lab=VSS}
+C {lab_pin.sym} 220 1100 0 0 {name=lb49 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 360 1100 0 0 {name=QB3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 380 1070 0 1 {name=lb50 lab=EB1}
+C {lab_pin.sym} 380 1130 0 1 {name=lb51 lab=VSS}
+C {lab_pin.sym} 340 1100 0 0 {name=lb52 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 480 1100 0 0 {name=QB4 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 1070 0 1 {name=lb53 lab=EB1}
+C {lab_pin.sym} 500 1130 0 1 {name=lb54 lab=VSS}
+C {lab_pin.sym} 460 1100 0 0 {name=lb55 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 600 1100 0 0 {name=QB5 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 1 {name=lb56 lab=EB1}
+C {lab_pin.sym} 620 1130 0 1 {name=lb57 lab=VSS}
+C {lab_pin.sym} 580 1100 0 0 {name=lb58 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 720 1100 0 0 {name=QB6 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 740 1070 0 1 {name=lb59 lab=EB1}
+C {lab_pin.sym} 740 1130 0 1 {name=lb60 lab=VSS}
+C {lab_pin.sym} 700 1100 0 0 {name=lb61 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 840 1100 0 0 {name=QB7 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 1070 0 1 {name=lb62 lab=EB1}
+C {lab_pin.sym} 860 1130 0 1 {name=lb63 lab=VSS}
+C {lab_pin.sym} 820 1100 0 0 {name=lb64 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 960 1100 0 0 {name=QB8 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 1070 0 1 {name=lb65 lab=EB1}
+C {lab_pin.sym} 980 1130 0 1 {name=lb66 lab=VSS}
+C {lab_pin.sym} 940 1100 0 0 {name=lb67 lab=VSS}
+T {vertical PNPs W=L=3.4 um, one against eight, collector and base on VSS} 0 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R1 W=1.41 L=76.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1270 0 1 {name=lb68 lab=EB}
+C {lab_pin.sym} 0 1330 0 1 {name=lb69 lab=EB1}
+C {lab_pin.sym} -20 1300 0 0 {name=lb70 lab=VSS}
+T {R1 sets UT ln 8 in the N branch} 40 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=R2A1 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1270 0 1 {name=lb71 lab=EA}
+C {lab_pin.sym} 200 1330 0 1 {name=lb72 lab=RA1}
+C {lab_pin.sym} 180 1300 0 0 {name=lb73 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 1300 0 0 {name=R2A2 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1270 0 1 {name=lb74 lab=RA1}
+C {lab_pin.sym} 300 1330 0 1 {name=lb75 lab=RA2}
+C {lab_pin.sym} 280 1300 0 0 {name=lb76 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 1300 0 0 {name=R2A3 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1270 0 1 {name=lb77 lab=RA2}
+C {lab_pin.sym} 400 1330 0 1 {name=lb78 lab=RA3}
+C {lab_pin.sym} 380 1300 0 0 {name=lb79 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 500 1300 0 0 {name=R2A4 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 500 1270 0 1 {name=lb80 lab=RA3}
+C {lab_pin.sym} 500 1330 0 1 {name=lb81 lab=RA4}
+C {lab_pin.sym} 480 1300 0 0 {name=lb82 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 1300 0 0 {name=R2A5 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1270 0 1 {name=lb83 lab=RA4}
+C {lab_pin.sym} 600 1330 0 1 {name=lb84 lab=RA5}
+C {lab_pin.sym} 580 1300 0 0 {name=lb85 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1300 0 0 {name=R2A6 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1270 0 1 {name=lb86 lab=RA5}
+C {lab_pin.sym} 700 1330 0 1 {name=lb87 lab=RA6}
+C {lab_pin.sym} 680 1300 0 0 {name=lb88 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 1300 0 0 {name=R2A7 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1270 0 1 {name=lb89 lab=RA6}
+C {lab_pin.sym} 800 1330 0 1 {name=lb90 lab=RA7}
+C {lab_pin.sym} 780 1300 0 0 {name=lb91 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R2A8 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1270 0 1 {name=lb92 lab=RA7}
+C {lab_pin.sym} 900 1330 0 1 {name=lb93 lab=VSS}
+C {lab_pin.sym} 880 1300 0 0 {name=lb94 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 200 1450 0 0 {name=R2B1 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1420 0 1 {name=lb95 lab=EB}
+C {lab_pin.sym} 200 1480 0 1 {name=lb96 lab=RB1}
+C {lab_pin.sym} 180 1450 0 0 {name=lb97 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 1450 0 0 {name=R2B2 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1420 0 1 {name=lb98 lab=RB1}
+C {lab_pin.sym} 300 1480 0 1 {name=lb99 lab=RB2}
+C {lab_pin.sym} 280 1450 0 0 {name=lb100 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 1450 0 0 {name=R2B3 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1420 0 1 {name=lb101 lab=RB2}
+C {lab_pin.sym} 400 1480 0 1 {name=lb102 lab=RB3}
+C {lab_pin.sym} 380 1450 0 0 {name=lb103 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 500 1450 0 0 {name=R2B4 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 500 1420 0 1 {name=lb104 lab=RB3}
+C {lab_pin.sym} 500 1480 0 1 {name=lb105 lab=RB4}
+C {lab_pin.sym} 480 1450 0 0 {name=lb106 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 1450 0 0 {name=R2B5 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1420 0 1 {name=lb107 lab=RB4}
+C {lab_pin.sym} 600 1480 0 1 {name=lb108 lab=RB5}
+C {lab_pin.sym} 580 1450 0 0 {name=lb109 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1450 0 0 {name=R2B6 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1420 0 1 {name=lb110 lab=RB5}
+C {lab_pin.sym} 700 1480 0 1 {name=lb111 lab=RB6}
+C {lab_pin.sym} 680 1450 0 0 {name=lb112 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 1450 0 0 {name=R2B7 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1420 0 1 {name=lb113 lab=RB6}
+C {lab_pin.sym} 800 1480 0 1 {name=lb114 lab=RB7}
+C {lab_pin.sym} 780 1450 0 0 {name=lb115 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 1450 0 0 {name=R2B8 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1420 0 1 {name=lb116 lab=RB7}
+C {lab_pin.sym} 900 1480 0 1 {name=lb117 lab=VSS}
+C {lab_pin.sym} 880 1450 0 0 {name=lb118 lab=VSS}
+T {R2A and R2B, 8 segments each; R2B is 4 % shorter, which keeps
+the loop regenerative below its working point, so no low state with the
+PNPs off can hold} 1050 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=MN1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 1 {name=lb119 lab=VBN}
+C {lab_pin.sym} 20 1730 0 1 {name=lb120 lab=VSS}
+C {lab_pin.sym} -20 1700 0 0 {name=lb121 lab=VBN}
+C {lab_pin.sym} 20 1700 0 1 {name=lb122 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1700 0 0 {name=MN2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 140 1670 0 1 {name=lb123 lab=VBP}
+C {lab_pin.sym} 140 1730 0 1 {name=lb124 lab=VSS}
+C {lab_pin.sym} 100 1700 0 0 {name=lb125 lab=VBN}
+C {lab_pin.sym} 140 1700 0 1 {name=lb126 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1700 0 0 {name=MN3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 1670 0 1 {name=lb127 lab=VBP}
+C {lab_pin.sym} 260 1730 0 1 {name=lb128 lab=VSS}
+C {lab_pin.sym} 220 1700 0 0 {name=lb129 lab=VBN}
+C {lab_pin.sym} 260 1700 0 1 {name=lb130 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1700 0 0 {name=MN4 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1670 0 1 {name=lb131 lab=VBP}
+C {lab_pin.sym} 380 1730 0 1 {name=lb132 lab=VSS}
+C {lab_pin.sym} 340 1700 0 0 {name=lb133 lab=VBN}
+C {lab_pin.sym} 380 1700 0 1 {name=lb134 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1700 0 0 {name=MN5 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1670 0 1 {name=lb135 lab=VBP}
+C {lab_pin.sym} 500 1730 0 1 {name=lb136 lab=VSS}
+C {lab_pin.sym} 460 1700 0 0 {name=lb137 lab=VBN}
+C {lab_pin.sym} 500 1700 0 1 {name=lb138 lab=VSS}
+T {VBN diode MN1 and the VBP sinks MN2 to MN5, one flavour, 10 uA a unit at tt} 0 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1700 0 0 {name=MNT1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1670 0 1 {name=lb139 lab=VBT}
+C {lab_pin.sym} 620 1730 0 1 {name=lb140 lab=VSS}
+C {lab_pin.sym} 580 1700 0 0 {name=lb141 lab=VBN}
+C {lab_pin.sym} 620 1700 0 1 {name=lb142 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1700 0 0 {name=MNT2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1670 0 1 {name=lb143 lab=VBT}
+C {lab_pin.sym} 740 1730 0 1 {name=lb144 lab=VSS}
+C {lab_pin.sym} 700 1700 0 0 {name=lb145 lab=VBN}
+C {lab_pin.sym} 740 1700 0 1 {name=lb146 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1700 0 0 {name=MNT3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1670 0 1 {name=lb147 lab=VBT}
+C {lab_pin.sym} 860 1730 0 1 {name=lb148 lab=VSS}
+C {lab_pin.sym} 820 1700 0 0 {name=lb149 lab=VBN}
+C {lab_pin.sym} 860 1700 0 1 {name=lb150 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1700 0 0 {name=MNT4 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1670 0 1 {name=lb151 lab=VBT}
+C {lab_pin.sym} 980 1730 0 1 {name=lb152 lab=VSS}
+C {lab_pin.sym} 940 1700 0 0 {name=lb153 lab=VBN}
+C {lab_pin.sym} 980 1700 0 1 {name=lb154 lab=VSS}
+T {VBT sinks, as MN2 to MN5} 600 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1900 0 0 {name=MT1 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1870 0 1 {name=lb155 lab=VDD}
+C {lab_pin.sym} 620 1930 0 1 {name=lb156 lab=VBT}
+C {lab_pin.sym} 580 1900 0 0 {name=lb157 lab=VBT}
+C {lab_pin.sym} 620 1900 0 1 {name=lb158 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1900 0 0 {name=MT2 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1870 0 1 {name=lb159 lab=VDD}
+C {lab_pin.sym} 740 1930 0 1 {name=lb160 lab=VBT}
+C {lab_pin.sym} 700 1900 0 0 {name=lb161 lab=VBT}
+C {lab_pin.sym} 740 1900 0 1 {name=lb162 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1900 0 0 {name=MT3 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1870 0 1 {name=lb163 lab=VDD}
+C {lab_pin.sym} 860 1930 0 1 {name=lb164 lab=VBT}
+C {lab_pin.sym} 820 1900 0 0 {name=lb165 lab=VBT}
+C {lab_pin.sym} 860 1900 0 1 {name=lb166 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1900 0 0 {name=MT4 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1870 0 1 {name=lb167 lab=VDD}
+C {lab_pin.sym} 980 1930 0 1 {name=lb168 lab=VBT}
+C {lab_pin.sym} 940 1900 0 0 {name=lb169 lab=VBT}
+C {lab_pin.sym} 980 1900 0 1 {name=lb170 lab=VDD}
+T {VBT diode for the tails of cfd_arm_gain, cfd_d2s and cfd_arm_d2s,
+four units as on VBP} 600 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1900 0 0 {name=MCT L=20 W=20 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1870 0 1 {name=lb171 lab=VDD}
+C {lab_pin.sym} 1220 1930 0 1 {name=lb172 lab=VDD}
+C {lab_pin.sym} 1180 1900 0 0 {name=lb173 lab=VBT}
+C {lab_pin.sym} 1220 1900 0 1 {name=lb174 lab=VDD}
+T {VBT decap, 1200 um2 of gate as on VBP,
+against the d2s kick} 1200 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MS3 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=lb175 lab=VDD}
+C {lab_pin.sym} 20 2230 0 1 {name=lb176 lab=ST}
+C {lab_pin.sym} -20 2200 0 0 {name=lb177 lab=VSS}
+C {lab_pin.sym} 20 2200 0 1 {name=lb178 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 120 2200 0 0 {name=MS2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 140 2170 0 1 {name=lb179 lab=ST}
+C {lab_pin.sym} 140 2230 0 1 {name=lb180 lab=VSS}
+C {lab_pin.sym} 100 2200 0 0 {name=lb181 lab=EA}
+C {lab_pin.sym} 140 2200 0 1 {name=lb182 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2200 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 2170 0 1 {name=lb183 lab=PG}
+C {lab_pin.sym} 260 2230 0 1 {name=lb184 lab=VSS}
+C {lab_pin.sym} 220 2200 0 0 {name=lb185 lab=ST}
+C {lab_pin.sym} 260 2200 0 1 {name=lb186 lab=VSS}
+T {start-up: MS3 is a weak pull-up (about 1 uA); MS2 holds ST low once EA
+carries a VBE, and until then MS1 pulls PG low and turns the core on} 0 2260 0 0 0.2 0.2 {}

@@ -1,15 +1,21 @@
 # Matched groups of cfd_bias, with the tolerance from the layout note
 [[group]]
-name = "VBP mirror"
+name = "bandgap mirror"
 kind = "centroid"
 tolerance_um = 0.05
-devices = {mp5 = ["mp5"], diodes = ["mp1", "mp2", "mp3", "mp4"]}
+devices = {mpa = ["mpa1", "mpa2"], mpb = ["mpb1", "mpb2"], mpo = ["mpo1", "mpo2"]}
 
 [[group]]
-name = "VBN sinks"
+name = "bandgap pair"
 kind = "centroid"
 tolerance_um = 0.05
-devices = {mn1 = ["mn1"], sinks = ["mn2", "mn3", "mn4", "mn5"]}
+devices = {mna = ["mna1", "mna2"], mnb = ["mnb1", "mnb2"]}
+
+[[group]]
+name = "VBP and VBT sinks"
+kind = "centroid"
+tolerance_um = 0.05
+devices = {mn1 = ["mn1"], vbp = ["mn2", "mn3", "mn4", "mn5"], vbt = ["mnt1", "mnt2", "mnt3", "mnt4"]}
 
 [[group]]
 name = "QA and QS loop"

@@ -14,6 +14,6 @@ The cause is that in moderate and strong inversion the loop sets the current to 
 
 We replaced the four degenerated units by nfet_01v8_lvt units run at the same current density as the diode. The loop then places the threshold step between the two device types across R1 instead of a difference of overdrives. That step is 90 mV at tt and moves by about 7 % over the corners, so the current follows 1/R1 and temperature nearly drops out. The unit current at VSD 0.25 V is now 8.64, 10.06 and 11.67 µA at ss_cold, tt and ff_hot (−14 % and +16 %).
 
-The step relies on the kit's corners moving the lvt and standard thresholds together. A Monte Carlo run of the global process has not been made.
+The step relied on the kit's corners moving the lvt and standard thresholds together. The kit's statistics give each flavour a global threshold shift of its own, which moved this current by about ±18 % at three sigma, so a bandgap core has since replaced the threshold step (flat reference note).
 
 The figures come from operating-point runs and `signoff sim signoff/cfd.toml startup` on the schematic during design, at states that were not committed.
