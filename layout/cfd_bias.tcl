@@ -3,7 +3,7 @@ set mirror_p {pfet_01v8 4 1 1}       ;# MP1 to MP4, MT1 to MT4, MPQ, MPG
 set sink_n {nfet_01v8 2 1 1}         ;# MN1 to MN5, MNT1 to MNT4
 set core_p {pfet_01v8_lvt 20 4 2}    ;# MPA1, MPA2, MPB1, MPB2, MPO1, MPO2
 set core_n {nfet_01v8_lvt 20 4 2}    ;# MNA1, MNA2, MNB1, MNB2
-set loop_p {pfet_01v8_lvt 15 0.5 2}  ;# MQ1 to MQ5, each 30 um in two fingers (LU.3)
+set loop_p {pfet_01v8_lvt 15 2 8}    ;# MQ1 to MQ5, each 120 um in eight fingers (LU.3)
 set gain_p {pfet_01v8_lvt 7 0.35 1}  ;# MG1, MG2A, MG2B
 set loop_n {nfet_01v8 8 4 1}         ;# units of MNQ1 to MNQ3 and MNG1 to MNG3
 set pull_p {pfet_01v8 0.42 8 1}      ;# MS3, MSQ3, MSG3
@@ -11,11 +11,11 @@ set start_n {nfet_01v8 1 1 1}        ;# MS1, MSQ1, MSQ2, MSG1, MSG2
 set sense_n {nfet_01v8 4 1 1}        ;# MS2
 set decap_p {pfet_01v8 20 20 1}      ;# units of MC1, MCQ and MCT
 set decap_n {nfet_01v8 10 10 1}      ;# units of MC2
-set r1_l 60.7
-set r2a_l 55.0
-set r2b_l 52.8
+set r1_l 76.7
+set r2a_l 48.9
+set r2b_l 46.9
 set r2_segments 8
-set rq_l 29.3
+set rq_l 23.1
 set pnp_size 6.7                     ;# QA and QB1 to QB8, the kit's fixed W=L=3.4 um cell
 set loop_res_w 1.41
 set rg_l 145

@@ -1,7 +1,7 @@
 # SIZES
 set unit_w 1.585       ;# unit source, as the schematic
 set unit_l 4.0
-set walk_l 9.0          ;# MUW
+set walk_l 8.0          ;# MUW
 set switch_w 1.0        ;# steering switches and the inverters' pfets
 set switch_l 0.15
 set inverter_nw 0.5

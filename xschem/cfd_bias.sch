@@ -52,33 +52,33 @@ T {constant-gm reference for the first-stage tail: MQ1 and MQ2 to MQ5 are
 pair fingers of the ZCC input (pfet_01v8_lvt W=30 L=0.5, bodies on their sources)
 at the pair's own current density, so the pair's gm follows 1/RQ, and the DAC
 unit from VBP (threshold step over R1) over that gm holds within 2 % from -20 to 85 C} 1100 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=MQ1 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=MQ1 L=2 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 1120 -170 0 1 {name=l102 lab=QA}
 C {lab_pin.sym} 1080 -200 0 0 {name=l103 lab=QA}
 C {lab_pin.sym} 1120 -200 0 1 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -200 0 0 {name=MQ2 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -200 0 0 {name=MQ2 L=2 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 -230 0 1 {name=l105 lab=QS}
 C {lab_pin.sym} 1240 -170 0 1 {name=l106 lab=VBNQ}
 C {lab_pin.sym} 1200 -200 0 0 {name=l107 lab=QA}
 C {lab_pin.sym} 1240 -200 0 1 {name=l108 lab=QS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -200 0 0 {name=MQ3 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -200 0 0 {name=MQ3 L=2 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 -230 0 1 {name=l109 lab=QS}
 C {lab_pin.sym} 1360 -170 0 1 {name=l110 lab=VBNQ}
 C {lab_pin.sym} 1320 -200 0 0 {name=l111 lab=QA}
 C {lab_pin.sym} 1360 -200 0 1 {name=l112 lab=QS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -200 0 0 {name=MQ4 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -200 0 0 {name=MQ4 L=2 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 -230 0 1 {name=l113 lab=QS}
 C {lab_pin.sym} 1480 -170 0 1 {name=l114 lab=VBNQ}
 C {lab_pin.sym} 1440 -200 0 0 {name=l115 lab=QA}
 C {lab_pin.sym} 1480 -200 0 1 {name=l116 lab=QS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -200 0 0 {name=MQ5 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -200 0 0 {name=MQ5 L=2 W=120 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1600 -230 0 1 {name=l117 lab=QS}
 C {lab_pin.sym} 1600 -170 0 1 {name=l118 lab=VBNQ}
 C {lab_pin.sym} 1560 -200 0 0 {name=l119 lab=QA}
 C {lab_pin.sym} 1600 -200 0 1 {name=l120 lab=QS}
 T {11 kohm sets 16 uA in each branch at tt, 0.53 uA per um of width as in the pair} 1700 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RQ W=1.41 L=29.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RQ W=1.41 L=23.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 -330 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1700 -270 0 1 {name=l122 lab=QS}
 C {lab_pin.sym} 1680 -300 0 0 {name=l123 lab=VSS}
@@ -291,72 +291,72 @@ C {lab_pin.sym} 980 1070 0 1 {name=lb65 lab=EB1}
 C {lab_pin.sym} 980 1130 0 1 {name=lb66 lab=VSS}
 C {lab_pin.sym} 940 1100 0 0 {name=lb67 lab=VSS}
 T {vertical PNPs W=L=3.4 um, one against eight, collector and base on VSS} 0 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R1 W=1.41 L=60.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R1 W=1.41 L=76.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1270 0 1 {name=lb68 lab=EB}
 C {lab_pin.sym} 0 1330 0 1 {name=lb69 lab=EB1}
 C {lab_pin.sym} -20 1300 0 0 {name=lb70 lab=VSS}
 T {R1 sets UT ln 8 in the N branch} 40 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=R2A1 W=1.41 L=55.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=R2A1 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1270 0 1 {name=lb71 lab=EA}
 C {lab_pin.sym} 200 1330 0 1 {name=lb72 lab=RA1}
 C {lab_pin.sym} 180 1300 0 0 {name=lb73 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 1300 0 0 {name=R2A2 W=1.41 L=55.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1300 0 0 {name=R2A2 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1270 0 1 {name=lb74 lab=RA1}
 C {lab_pin.sym} 300 1330 0 1 {name=lb75 lab=RA2}
 C {lab_pin.sym} 280 1300 0 0 {name=lb76 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 1300 0 0 {name=R2A3 W=1.41 L=55.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1300 0 0 {name=R2A3 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1270 0 1 {name=lb77 lab=RA2}
 C {lab_pin.sym} 400 1330 0 1 {name=lb78 lab=RA3}
 C {lab_pin.sym} 380 1300 0 0 {name=lb79 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 500 1300 0 0 {name=R2A4 W=1.41 L=55.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 1300 0 0 {name=R2A4 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1270 0 1 {name=lb80 lab=RA3}
 C {lab_pin.sym} 500 1330 0 1 {name=lb81 lab=RA4}
 C {lab_pin.sym} 480 1300 0 0 {name=lb82 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 1300 0 0 {name=R2A5 W=1.41 L=55.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1300 0 0 {name=R2A5 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1270 0 1 {name=lb83 lab=RA4}
 C {lab_pin.sym} 600 1330 0 1 {name=lb84 lab=RA5}
 C {lab_pin.sym} 580 1300 0 0 {name=lb85 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1300 0 0 {name=R2A6 W=1.41 L=55.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1300 0 0 {name=R2A6 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 1270 0 1 {name=lb86 lab=RA5}
 C {lab_pin.sym} 700 1330 0 1 {name=lb87 lab=RA6}
 C {lab_pin.sym} 680 1300 0 0 {name=lb88 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 1300 0 0 {name=R2A7 W=1.41 L=55.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1300 0 0 {name=R2A7 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1270 0 1 {name=lb89 lab=RA6}
 C {lab_pin.sym} 800 1330 0 1 {name=lb90 lab=RA7}
 C {lab_pin.sym} 780 1300 0 0 {name=lb91 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R2A8 W=1.41 L=55.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R2A8 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1270 0 1 {name=lb92 lab=RA7}
 C {lab_pin.sym} 900 1330 0 1 {name=lb93 lab=VSS}
 C {lab_pin.sym} 880 1300 0 0 {name=lb94 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 1450 0 0 {name=R2B1 W=1.41 L=52.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1450 0 0 {name=R2B1 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1420 0 1 {name=lb95 lab=EB}
 C {lab_pin.sym} 200 1480 0 1 {name=lb96 lab=RB1}
 C {lab_pin.sym} 180 1450 0 0 {name=lb97 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 1450 0 0 {name=R2B2 W=1.41 L=52.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1450 0 0 {name=R2B2 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1420 0 1 {name=lb98 lab=RB1}
 C {lab_pin.sym} 300 1480 0 1 {name=lb99 lab=RB2}
 C {lab_pin.sym} 280 1450 0 0 {name=lb100 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 1450 0 0 {name=R2B3 W=1.41 L=52.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1450 0 0 {name=R2B3 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1420 0 1 {name=lb101 lab=RB2}
 C {lab_pin.sym} 400 1480 0 1 {name=lb102 lab=RB3}
 C {lab_pin.sym} 380 1450 0 0 {name=lb103 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 500 1450 0 0 {name=R2B4 W=1.41 L=52.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 1450 0 0 {name=R2B4 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1420 0 1 {name=lb104 lab=RB3}
 C {lab_pin.sym} 500 1480 0 1 {name=lb105 lab=RB4}
 C {lab_pin.sym} 480 1450 0 0 {name=lb106 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 1450 0 0 {name=R2B5 W=1.41 L=52.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1450 0 0 {name=R2B5 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1420 0 1 {name=lb107 lab=RB4}
 C {lab_pin.sym} 600 1480 0 1 {name=lb108 lab=RB5}
 C {lab_pin.sym} 580 1450 0 0 {name=lb109 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1450 0 0 {name=R2B6 W=1.41 L=52.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1450 0 0 {name=R2B6 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 1420 0 1 {name=lb110 lab=RB5}
 C {lab_pin.sym} 700 1480 0 1 {name=lb111 lab=RB6}
 C {lab_pin.sym} 680 1450 0 0 {name=lb112 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 1450 0 0 {name=R2B7 W=1.41 L=52.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1450 0 0 {name=R2B7 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1420 0 1 {name=lb113 lab=RB6}
 C {lab_pin.sym} 800 1480 0 1 {name=lb114 lab=RB7}
 C {lab_pin.sym} 780 1450 0 0 {name=lb115 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 900 1450 0 0 {name=R2B8 W=1.41 L=52.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1450 0 0 {name=R2B8 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1420 0 1 {name=lb116 lab=RB7}
 C {lab_pin.sym} 900 1480 0 1 {name=lb117 lab=VSS}
 C {lab_pin.sym} 880 1450 0 0 {name=lb118 lab=VSS}

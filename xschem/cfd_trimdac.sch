@@ -203,7 +203,7 @@ C {lab_pin.sym} 1480 250 0 0 {name=l141 lab=RND}
 C {lab_pin.sym} 1520 220 0 0 {name=l142 lab=RNDB}
 C {lab_pin.sym} 1520 280 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 1520 250 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MUW L=9 W=1.585 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MUW L=8.0 W=1.585 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -200 0 0 {name=l145 lab=VBP}
 C {lab_pin.sym} 1820 -230 0 0 {name=l146 lab=VDD}
 C {lab_pin.sym} 1820 -170 0 0 {name=l147 lab=DW}
