@@ -56,28 +56,28 @@ Each leaf's mean VDD current over 2 to 3 µs of a steady baseline after the supp
 
 | Block, mean VDD current at a steady baseline (µA) | tt | ss_cold | ff_hot | tt at 1.71 V | tt at 1.89 V |
 |---|---|---|---|---|---|
-| bias | 137.6 | 102.7 | 189.1 | 133.1 | 141.9 |
-| first stage | 1388.8 | 974.0 | 1996.6 | 1331.8 | 1443.1 |
-| DAC | 71.2 | 60.9 | 85.8 | 69.9 | 72.2 |
-| gain stage 1 | 212.0 | 131.0 | 341.1 | 199.9 | 223.7 |
-| gain stage 2 | 212.4 | 131.3 | 341.2 | 200.3 | 224.0 |
-| gain stage 3 | 212.4 | 131.3 | 341.2 | 200.3 | 224.0 |
-| gain stage 4 | 212.4 | 131.3 | 341.2 | 200.3 | 224.0 |
-| gain stage 5 | 212.4 | 131.3 | 341.2 | 200.3 | 224.0 |
-| d2s | 184.4 | 154.6 | 223.8 | 180.7 | 187.5 |
-| arming preamplifier | 559.2 | 394.9 | 800.1 | 536.9 | 580.5 |
-| arming gain stage 1 | 271.2 | 227.0 | 329.8 | 265.9 | 275.8 |
-| arming gain stage 2 | 271.4 | 226.9 | 330.6 | 266.0 | 276.0 |
-| arming d2s | 141.0 | 117.9 | 171.8 | 138.2 | 143.4 |
+| bias | 206.7 | 167.9 | 258.1 | 201.8 | 211.3 |
+| first stage | 1411.8 | 1040.5 | 1937.8 | 1382.4 | 1439.5 |
+| DAC | 71.6 | 63.9 | 80.4 | 70.0 | 73.0 |
+| gain stage 1 | 211.9 | 130.8 | 341.2 | 199.8 | 223.7 |
+| gain stage 2 | 212.3 | 131.3 | 341.3 | 200.3 | 224.0 |
+| gain stage 3 | 212.3 | 131.3 | 341.3 | 200.3 | 224.0 |
+| gain stage 4 | 212.3 | 131.3 | 341.3 | 200.3 | 224.0 |
+| gain stage 5 | 212.3 | 131.3 | 341.3 | 200.3 | 224.0 |
+| d2s | 185.4 | 162.3 | 209.3 | 180.8 | 189.3 |
+| arming preamplifier | 568.8 | 422.1 | 776.3 | 557.3 | 579.8 |
+| arming gain stage 1 | 272.6 | 238.1 | 308.6 | 265.9 | 278.5 |
+| arming gain stage 2 | 272.9 | 238.0 | 309.3 | 266.2 | 278.8 |
+| arming d2s | 141.8 | 123.8 | 160.8 | 138.3 | 144.8 |
 | delay | 0.0 | 0.0 | 0.4 | 0.0 | 0.0 |
 | latch | 0.0 | 0.0 | 1.0 | 0.0 | 0.0 |
 | test switches | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | logic | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| sum of the blocks | 4086.3 | 2915.2 | 5835.2 | 3923.6 | 4240.1 |
-| VDD pin | 4086.2 | 2915.2 | 5835.2 | 3923.6 | 4240.1 |
+| sum of the blocks | 4192.9 | 3112.5 | 5748.3 | 4063.4 | 4314.6 |
+| VDD pin | 4192.9 | 3112.5 | 5748.3 | 4063.4 | 4314.6 |
 | the specification's supply current | ≤ 4400 at tt | | | | |
 
-The table comes from `make currents` on commit 844ef1e, every drawn leaf from its merged extraction.
+The table comes from `make currents` on commit 8045ded, every drawn leaf from its merged extraction.
 
 <!-- cfdmeas.currents: end -->
 

@@ -29,3 +29,7 @@ The ratio of the VBP current to the pair's gm still rises by about 5 % from tt t
 On 20 mismatch seeds at each corner the threshold runs 2.00 to 2.94 mV with σ 0.268 mV at tt, 1.99 to 2.92 mV with σ 0.267 mV at ss_cold and 1.88 to 2.89 mV with σ 0.316 mV at ff_hot, and the lowest release is 1.39 mV, at ff_hot (arming mismatch note, which also gives the 60-seed run).
 
 The figures come from `signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot` on the schematic, without mismatch (`--samples 0`) and with the row's 20 seeds. The design before the arming output stage read 2.46, 2.47 and 2.55 mV, with σ 0.31, 0.29 and 0.46 mV on the same seeds, and the earlier finger-ratio design (25 and 24 fingers) read 3.69, 3.33 and 2.99 mV in pulse terms at tt, ss_cold and ff_hot.
+
+## With the flat reference
+
+VBP now comes from the bandgap core and the first stage's and the preamplifier's VBQ loop has longer units (flat reference note). The nominal threshold fell to 2.383, 2.361 and 2.086 mV at tt, ss_cold and ff_hot, and the low edge of the spread at ff_hot came within 0.02 mV of 1 mV. MO is now W = 12.1 µm at L = 3.7 µm, 8 % more current, which gives 2.564, 2.539 and 2.268 mV (`signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot -j 8` on 41b5b61). The shorter device keeps MO's footprint, and the wider one shorted VBP to VDD in the layout.

@@ -1,6 +1,6 @@
 # Bias layout
 
-cfd_bias is drawn by layout/cfd_bias.tcl from xschem/cfd_bias.sch. The cell measures 588.2 × 111.2 µm (65 583 µm² by signoff's count), against 353.98 × 84.40 µm before the bandgap core (flat reference note). `signoff run signoff/cfd_bias.toml -j 2` on commit 5d0f243 ends SIGNOFF PASS: DRC (KLayout and Magic), LVS, extraction and LEF are clean, and the locked startup_bias row and the configuration's own rows for the other two loops are met at every corner.
+cfd_bias is drawn by layout/cfd_bias.tcl from xschem/cfd_bias.sch. The cell measures 669.1 × 111.2 µm (74 595 µm² by signoff's count), against 588.2 × 111.2 µm with the VBQ loop's short units (commit 5d0f243) and 353.98 × 84.40 µm before the bandgap core (flat reference note). `signoff run signoff/cfd_bias.toml -j 2` on commit d778b8e ends SIGNOFF PASS: DRC (KLayout and Magic), LVS, extraction and LEF are clean, and the locked startup_bias row and the configuration's own rows for the other two loops are met at every corner.
 
 The script places every unit with the procs of layout/bias_procs.tcl on those of layout/device_procs.tcl. Each unit drops its gate, source and drain on metal3 to a bank of metal2 tracks, one track a net. The nfet row below has bank N and the pfet row above has bank P, so no column of one row can meet a column of the other. The two banks are joined at the right edge for every net that both carry. QS, GS and VDD sit at the top of bank N, where no nfet column reaches, so the columns of the resistors meet nothing on their way.
 
@@ -26,7 +26,7 @@ From the bottom up:
 | QA, QB1 to QB8 | a 3 × 3 array of the kit's W = L = 3.4 µm cells with QA in the middle, no dummies | one against eight about one centre; a ring of dummies would make the array 33.5 µm tall against the 20.6 µm of the nfet band |
 | MN1 to MN5, MNT1 to MNT4 | one row MNT1 MNT2 MN2 MN3 MN1 MN4 MN5 MNT3 MNT4 with a dummy at each end | VBP's and VBT's sinks share MN1's centroid |
 | MP1 to MP4, MT1 to MT4 | two groups of four in the diode row, with dummies | diodes whose partners are in other cells |
-| MQ1 to MQ5 | MQ2 MQ3, MQ1, MQ4 MQ5 in three wells of one row, each device 30 µm in two fingers of 15 µm, a dummy at each end | the bodies sit on their sources (VDD for MQ1, QS for the rest), so MQ1 needs its own well; symmetric wells keep one centroid |
+| MQ1 to MQ5 | MQ2 MQ3, MQ1, MQ4 MQ5 in three wells of one row, each device 120 µm in eight fingers of 15 µm at L = 2 µm, a dummy at each end | the bodies sit on their sources (VDD for MQ1, QS for the rest), so MQ1 needs its own well; symmetric wells keep one centroid |
 | MNQ1, MNQ2, MNQ3 | 3, 3 and 4 units of 8/4 µm in the order B A C C A D B C C B A (A MNQ1, B MNQ2, C MNQ3, D a dummy), a dummy at each end | ten units cannot share a centroid on integer slots for groups of 3, 3 and 4, so the middle slot is a dummy |
 | MNG1, MNG2, MNG3 | 2, 2 and 2 units in the order A B C C B A, a dummy at each end | common centroid of the gain loop's sinks |
 | MG1, MG2A, MG2B | MG2A, MG1, MG2B in three wells, a dummy at each end | as the QA and QS loop |
@@ -40,7 +40,7 @@ The centroid of each group in tests/cases/matching/cfd_bias.toml lies within 0.0
 
 ### Loop resistors
 
-Each chain of R2 is a column of its eight segments, turned at alternate ends on metal1, with its first segment's free end dropped to EA or EB and its last one tied to the bottom dummy, which is on VSS. R1 (60.7 µm) lies over RQ (29.3 µm) in the third column, both centred on one vertical line. The strips of all three columns share width, direction and pitch, so R2 and R1 follow RQ in temperature and process, which is what holds the code step (flat reference note).
+Each chain of R2 is a column of its eight segments, turned at alternate ends on metal1, with its first segment's free end dropped to EA or EB and its last one tied to the bottom dummy, which is on VSS. R1 (76.7 µm) lies over RQ (23.1 µm) in the third column, both centred on one vertical line. The strips of all three columns share width, direction and pitch, so R2 and R1 follow RQ in temperature and process, which is what holds the code step (flat reference note).
 
 Magic extracts a strip of exactly 1.41 µm as sky130_fd_pr__res_high_po_1p41, and LVS matches it to the schematic's res_high_po of W = 1.41 µm. The step bench on the extracted cell reads the same step as on the schematic within 0.03 % at tt and 0.03 % in its drift (flat reference note), because every loop resistor extracts with the same model.
 

@@ -2,7 +2,38 @@
 
 VBP sets the DAC's unit, the walk adjustment's unit and the arming preamplifier's designed offset, hysteresis and cascode bias. Its current is the threshold step between nfet_01v8 and nfet_01v8_lvt across R1, which moves with each flavour's own global threshold shift, and the kit's statistics draw that shift with σ 6 mV for either nfet while no corner shows it: ±3σ of the step moved VBP's current by −18 % and +18 % on the nominal chip, and with it the code step and the arming threshold (process spread note). This note describes a current-mode bandgap core on the kit's vertical PNP that takes its place, with the tails of cfd_arm_gain, cfd_d2s and cfd_arm_d2s on a new output VBT.
 
-The cell is drawn and meets its own configuration, and on the channel it met every row but one. Its larger netlist changes the order in which mismatch is drawn, so the trim bench's seeds are other chips, and seed 19 at ff_hot walks 329 ps against seeds_walk's 300 ps (section Seed 19 at ff_hot). A second attempt with the first stage's loads at four times their area and the walk adjustment at the new window's centre met ff_hot but missed at ss_cold, on a draw that the larger loads changed again (section Second attempt). The same trim bench on the channel of today, on another draw of 20 seeds, walks past 300 ps on 3 of 40 (section A fused chip over other draws). So seeds_walk is met today by its draw, and the fused chip's walk window (R46) decides whether any change that draws the seeds again keeps it. A row once met must stay met, so the channel keeps the threshold-step cell. The bandgap cell, its layout, the VBT wiring of every level and bench, the start-up bench and fault, and the regenerated arming edges are at commit 01e3d81, and the same cell on the present benches, with VBT's start-up row and the second attempt, at commit 2c8e73e. Both are recorded in the history of main without their trees. Every figure below is from those branches, with cfd_bias from its extraction.
+The core is in the channel. It took three attempts, because the trim bench's fused seeds at the temperature extremes sit close to the edge of their walk window (R46), and a flat step exposed a drift that the old reference's rising step had cancelled:
+
+- The first cell (commit 01e3d81) met every row but seeds_walk, where seed 19 walked 329 ps at ff_hot (section Seed 19 at ff_hot).
+- The first stage's loads at four times their area with the adjustment at the window's centre (commit 2c8e73e) met ff_hot and missed at ss_cold (section Second attempt).
+- The VBQ loop's units at L = 2 µm, so that the first stage's gain no longer follows the supply, with R1 and R2 chosen again for a flat step on that loop (section In the channel) holds every row that was met, takes step_corners and every flavour row of the nfet step into the met rows, and halves the drift's code-following term at ss_cold.
+
+Every figure names its commit, and cfd_bias is from its extraction in all of them.
+
+## In the channel
+
+Commit 41b5b61 puts the core in the channel with these changes against the first cell:
+
+| Part | First cell | In the channel | Why |
+|---|---|---|---|
+| MQ1 to MQ5 (VBQ loop units) | pfet_01v8_lvt W = 30 µm, L = 0.5 µm | W = 120 µm in eight fingers, L = 2 µm | the short units' channel-length modulation made the first stage's gm and gain follow the supply (section What sets the drift at ss_cold) |
+| RQ | 1.41 × 29.3 µm | 1.41 × 23.1 µm | keeps the loop's current with the longer units (step drift note, attempt 1) |
+| R1 | 1.41 × 60.7 µm | 1.41 × 76.7 µm | the PTAT share that makes the step flat on the new loop |
+| R2A, R2B | eight of 55.0 and 52.8 µm | eight of 48.9 and 46.9 µm | the same current at tt, R2B still 4 % short |
+| MUW | L = 9 µm | L = 8 µm | the walk adjustment at the window's centre, −0.0301 mV |
+| MO (cfd_arm_pre) | W = 12.1 µm, L = 4 µm | W = 12.1 µm, L = 3.7 µm | 8 % more offset current, which puts the arming threshold back near 2.5 mV at tt and keeps the low edge at ff_hot above 1 mV |
+
+The step moves +0.16 % at ss_cold and +0.27 % at ff_hot from its 27 °C, 1.8 V value (0.1249, 0.1246 and 0.1263 mV at tt, ss_cold and ff_hot), against +0.59 and +0.63 % on the first cell. The walk window (`make walk-window JOBS=8` on the circuits of d778b8e) is −0.1177 to +0.0677 mV at tt, −0.1285 to +0.0600 mV at ss_cold and −0.1122 to +0.0425 mV at ff_hot, centred by an adjustment of −0.0301 mV with 0.0149 mV beyond the rounding, and the wadj bench reads −0.0300 mV at tt. The trim bench on the committed draw (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20 -j 8` on d778b8e, the same circuits but MO):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| walk, worst seed | 191 ps (seed 11) | 270 ps (seed 3) | 253 ps (seed 5) |
+| drift, σ and range | | 0.018 mV, −0.035 to +0.032 mV | 0.015 mV, −0.031 to +0.016 mV |
+| drift against c − 32 | | +0.0024 mV a code (correlation 0.65) | +0.0011 mV a code |
+
+One seed of 40 drifts 0.0002 mV past the drift row's 0.035 mV, against 5 of 40 on the first cell and 8 of 40 on the threshold-step channel. The larger cell draws the mismatch again, so these are other chips than the first cell's. On another draw (`--seed 2`, ss_cold and ff_hot) 1 of 40 fused chips walks past 300 ps (311 ps at ff_hot, residual +0.044 mV), against 3 of 40 for the threshold-step channel on its own second draw, and the drift's σ is 0.021 and 0.018 mV against 0.026 and 0.026 mV.
+
+The arming threshold of the nominal chip was 2.383, 2.361 and 2.086 mV at tt, ss_cold and ff_hot with the longer loop units, 0.02 to 0.08 mV below the first cell's, and the low edge at ff_hot read 0.98 mV against the arm_edge rows' 1 mV. MO at L = 3.7 µm raises it to 2.564, 2.539 and 2.268 mV. On 60 seeds (`make arming-edges SEEDS=60 FLAVOUR_TERM=no` on 41b5b61) the spread is 2.513 ± 0.308, 2.489 ± 0.309 and 2.221 ± 0.335 mV, with edges of 1.217 and 3.225 mV at ff_hot, and the arm_edge bench meets every row at both edges of every corner (threshold at least 1.220 mV, release 0.743 mV, lead 0.44 ns at ff_hot's high edge, ARM_D hold 3.54 ns at ss_cold's high edge, walk at most 91 ps).
 
 ## Circuit
 
@@ -36,8 +67,8 @@ The forced-start copy in bench/startup.sp gets its 20 µA kick out of xforced.pg
 | MPA, MPB, MPO | pfet_01v8_lvt W = 40 µm (two fingers of 20), L = 4 µm, two of each | low VSG for the headroom at ss_cold; L = 4 µm keeps the supply term of the loop within about ±1 % over ±5 % of VDD |
 | MNA, MNB | nfet_01v8_lvt W = 40 µm (two fingers of 20), L = 4 µm, two of each | near weak inversion, so MNB still saturates with its drain 0.16 V above its source at ss_cold |
 | QA, QB1 to QB8 | pnp_05v5_W3p40L3p40, one against eight | UT ln 8 = 53.8 mV at 27 °C; the larger emitter keeps the current density moderate |
-| R1 | res_high_po 1.41 × 60.7 µm | sets the UT ln 8 term |
-| R2A, R2B | eight segments of 1.41 × 55.0 µm and of 1.41 × 52.8 µm | VBE term; R2/R1 sets the step's temperature slope, and the 4 % is the loop-gain margin above |
+| R1 | res_high_po 1.41 × 76.7 µm (60.7 µm on the first cell) | sets the UT ln 8 term |
+| R2A, R2B | eight segments of 1.41 × 48.9 µm and of 1.41 × 46.9 µm (55.0 and 52.8 µm on the first cell) | VBE term; R2/R1 sets the step's temperature slope, and the 4 % is the loop-gain margin above |
 | MN1 to MN5, MNT1 to MNT4 | nfet_01v8 W = 2 µm, L = 1 µm | their output conductance adds a positive supply term that cancels part of the VBQ loop's negative one in the code step |
 | MS1, MS2, MS3 | W/L = 1/1, 4/1 and 0.42/8 µm | start-up comparator on EA |
 | MCT | pfet_01v8 W = L = 20 µm, three units | decap on VBT, as MC1 on VBP, against the kick of the d2s stages |
@@ -195,7 +226,7 @@ The drift of the fused seeds at ss_cold follows their code. A straight line thro
 
 One code more lowers the balance by a step, so the step's own change gives −(c − 32) times that change: −0.0033 mV a code at ss_cold with the threshold-step reference (+2.72 %) and −0.0008 mV with the bandgap (+0.59 %). What is left is a term near +0.005 mV a code with either reference, about 4 % of the chip's offset at 27 °C, which moves with the offset as a term of the chain's own gain would. The offsets behind the first stage reach the input divided by its gain, and the loop's gm·RQ is 4.4 % low at −20 °C (first-stage gain note), which is the size and sign of that term. The threshold-step reference's rising step cancelled most of it, and the flat step leaves it, so the drift at ss_cold is larger with the bandgap. These are correlations on 20 seeds each, not a run of that term on its own.
 
-The gains bench with temperature and supply set apart (`--at temp=-20,27,85 --at vdd=1.71,1.8,1.89` at ss_cold and ff_hot, on the extraction of e994ae3) puts that change of the first stage's gain in the supply. At ss and −20 °C its gain rises 3.7 % from 1.71 to 1.8 V and moves 0.4 % from 27 to −20 °C at 1.8 V, so from the search's conditions to ss_cold it falls 3.2 %. At ff it falls 2.7 % from 27 to 85 °C at 1.8 V, and 1.89 V gives back 1.4 %, so ff_hot loses 1.3 %. The supply term is the VBQ loop's short units (step drift note). With those units at L = 2 µm and W = 120 µm and RQ at L = 23.1 µm (attempt 1 of the step drift note), the schematic of the bandgap-biased channel (commit 9c02a94 with that edit, not committed) halves the gain's supply term and falls only 1.0 % to ss_cold, but 2.8 % to ff_hot, where the first stage's gain is then 5.2 % below tt against gain_flat's 5 %, and ff_hot has the narrowest walk window. The supply term that drives the drift at ss_cold is therefore what holds the gains at ff_hot, and a flat step holds the fused chip at both extremes only with a first stage whose gain holds within about 1 % over temperature on its own (the pair's output resistance at ff_hot, first-stage gain note), or with a first gain stage of smaller offset.
+The gains bench with temperature and supply set apart (`--at temp=-20,27,85 --at vdd=1.71,1.8,1.89` at ss_cold and ff_hot, on the extraction of e994ae3) puts that change of the first stage's gain in the supply. At ss and −20 °C its gain rises 3.7 % from 1.71 to 1.8 V and moves 0.4 % from 27 to −20 °C at 1.8 V, so from the search's conditions to ss_cold it falls 3.2 %. At ff it falls 2.7 % from 27 to 85 °C at 1.8 V, and 1.89 V gives back 1.4 %, so ff_hot loses 1.3 %. The supply term is the VBQ loop's short units (step drift note). With those units at L = 2 µm and W = 120 µm and RQ at L = 23.1 µm (attempt 1 of the step drift note), the schematic of the bandgap-biased channel (commit 9c02a94 with that edit) halves the gain's supply term and falls only 1.0 % to ss_cold, but 2.8 % to ff_hot, where the first stage's gain is 5.2 % below tt on the schematic. On the extraction (commit d778b8e) the largest stage deviation at ff_hot is −4.75 %, within gain_flat's 5 %, and the drift's code-following term at ss_cold falls from +0.0042 to +0.0024 mV a code (section In the channel). The supply term that drove the drift at ss_cold was also what held the gains at ff_hot, so gain_flat keeps only 0.25 % at ff_hot, and a first stage whose gain holds over temperature on its own (the pair's output resistance at ff_hot, first-stage gain note) would take both further.
 
 ## Step drift and the drift budget
 
@@ -240,3 +271,5 @@ Core devices of L = 8 µm and 80 µm width halved the supply term of the core, a
 - Second attempt (0802783): `make walk-window JOBS=4`, `signoff sim signoff/cfd.toml wadj --corner tt,ss_cold,ff_hot -j 3` (−0.0295, −0.0300 and −0.0294 mV), `signoff run signoff/cfd_zcc_pre.toml -j 2` and `signoff run signoff/cfd_trimdac.toml -j 2` (both SIGNOFF PASS), and the trim bench above (35.2 min of user CPU time for 60 runs).
 - Another draw of today's channel: the trim bench with `--seed 2` in a clean clone of e994ae3 (24.0 min of user CPU time for 40 runs).
 - Gains over temperature and supply apart: `signoff sim signoff/cfd.toml gains --corner ss_cold,ff_hot --samples 0 --at temp=-20,27,85 --at vdd=1.71,1.8,1.89 -j 4` in the same clone, and with `--schematic --corner ss_cold,ff_hot,tt` on the scratch edit of the VBQ loop's units.
+- Third attempt: a scratch clone of 9c02a94 with the VBQ loop and R1, R2 edited in schematic and layout, committed as d778b8e; `signoff run signoff/cfd_bias.toml -j 2` (SIGNOFF PASS, 74595 µm²), the step bench at the three corners for each choice of R1 and R2, `make walk-window JOBS=8` (25.1 min of user CPU time), the wadj bench, and the trim bench on the committed draw (38.7 min of user CPU time for 60 runs) and with `--seed 2` at ss_cold and ff_hot (28.5 min for 40 runs).
+- The arming threshold on the final circuits (41b5b61): `signoff sim signoff/cfd.toml arming arm_edge --corner tt,ss_cold,ff_hot -j 8` before and after MO's change and after the new edges, `signoff run signoff/cfd_arm_pre.toml -j 2` (SIGNOFF PASS), and `make arming-edges SEEDS=60 FLAVOUR_TERM=no JOBS=8` (9.8 min of user CPU time).

@@ -29,4 +29,4 @@ The step row stays in signoff/pending. Holding the step within ±1 % needs a ref
 
 ## A flat reference
 
-The bandgap core of the flat reference note gives the DAC unit VBE/R2 + UT ln 8/R1, with R1 and R2 of RQ's width in one array, so the step follows a bandgap voltage over like resistors. With R2/R1 chosen on this bench, the step moved +0.589 % at ss_cold and +0.633 % at ff_hot (`signoff sim signoff/cfd.toml step --corner tt,ss_cold,ff_hot -j 2` on commit 5d0f243, cfd_bias from its extraction), within the ±1 % of step_corners. What is left has the same sign at both corners, about +0.6 %, and no ratio of R2 to R1 moved it. The cell is not in the channel yet, because its new mismatch draw misses seeds_walk on one seed at ff_hot (flat reference note), so step_corners stays in signoff/pending.
+The bandgap core of the flat reference note gives the DAC unit VBE/R2 + UT ln 8/R1, with R1 and R2 of RQ's width in one array, so the step follows a bandgap voltage over like resistors. With R2/R1 chosen on this bench, the step moved +0.589 % at ss_cold and +0.633 % at ff_hot (`signoff sim signoff/cfd.toml step --corner tt,ss_cold,ff_hot -j 2` on commit 5d0f243, cfd_bias from its extraction), within the ±1 % of step_corners. What is left has the same sign at both corners, about +0.6 %, and no ratio of R2 to R1 moved it. With the VBQ loop's units at L = 2 µm (attempt 1 above, now on the bandgap core) and R1 and R2 chosen again, the step moves +0.16 % at ss_cold and +0.27 % at ff_hot (`signoff sim signoff/cfd.toml step --corner tt,ss_cold,ff_hot -j 8` on d778b8e). The supply term that the longer units take out no longer needs a temperature slope to cancel it, so both corners sit near zero. That design is in the channel (flat reference note, section In the channel), and step_corners is met.

@@ -84,3 +84,8 @@ Two attempts failed on the way.
 - The first cut's step of −0.0362 mV: the same wadj command on commit 8e1c69a.
 - Current ratios: a scratch operating-point deck of build/xschem/cfd_bias.spice and cfd_trimdac.spice with the kit's tt library, not committed.
 - Model: `signoff sim signoff/cfd.toml model --corner tt --out build/sim-model` on commit 3e6e03f, and the two attempts with the same command on commits 8c0556b (9300 ps) and a0d1b0e (78.7 ps). The 40.9 ps comes from the same command in a copy of a0d1b0e with WADJ low in the comparison runs of cfdmeas/model.py and bench/model_channel.spice.
+
+## With the flat reference
+
+With VBP from the bandgap core and the VBQ loop's longer units (flat reference note), the window's centre is an adjustment of −0.0301 mV (walk window note). MUW is L = 8 µm, and the wadj bench reads −0.0300, −0.0300 and −0.0302 mV at tt, ss_cold and ff_hot (`signoff sim signoff/cfd.toml wadj --corner tt,ss_cold,ff_hot -j 3` on d778b8e). The row wadj_step holds −0.0301 mV within ±10 % at tt, from −0.0331 to −0.0271 mV.
+

@@ -105,8 +105,9 @@ On the channel with VBP from the bandgap core (flat reference note), the same ta
 |---|---|---|---|---|---|
 | bandgap (commit d27790f) | −0.1177 to +0.0674 mV | −0.1301 to +0.0571 mV | −0.1121 to +0.0433 mV | −0.0298 mV | 0.0148 mV |
 | bandgap, first-stage loads of 1097 µm² (commit 0802783) | −0.1164 to +0.0676 mV | −0.1283 to +0.0581 mV | −0.1112 to +0.0431 mV | −0.0295 mV | 0.0143 mV |
+| bandgap, VBQ loop units at L = 2 µm (commit d778b8e, the channel today) | −0.1177 to +0.0677 mV | −0.1285 to +0.0600 mV | −0.1122 to +0.0425 mV | −0.0301 mV | 0.0149 mV |
 
-At ff_hot the 5 mV edge's delay rises with b by 3 to 4 ns a millivolt away from zero and by 6 ns a millivolt across it, where ZC stops resting on the lobe's side before the pulse (lobe_ns from 4.1 to 6.6 ns). The window is therefore narrowest at ff_hot on both references, and a fused chip there keeps about 0.015 mV beyond its rounding against a drift of σ 0.015 to 0.026 mV. These come from `make walk-window JOBS=8` on d27790f and `make walk-window JOBS=4` on 0802783, neither in the channel today.
+At ff_hot the 5 mV edge's delay rises with b by 3 to 4 ns a millivolt away from zero and by 6 ns a millivolt across it, where ZC stops resting on the lobe's side before the pulse (lobe_ns from 4.1 to 6.6 ns). The window is therefore narrowest at ff_hot on both references, and a fused chip there keeps about 0.015 mV beyond its rounding against a drift of σ 0.015 to 0.026 mV. These come from `make walk-window JOBS=8` on d27790f and on d778b8e and `make walk-window JOBS=4` on 0802783. The last row is the design in the channel, and the walk adjustment sits at its centre (walk adjustment note).
 
 ## Runs
 
