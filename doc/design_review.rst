@@ -360,7 +360,7 @@ R42 to R49 come from the review of the drawn leaves on a readout chip (same docu
      - serious
      - each flavour's global shift is a bench parameter; the project's rows hold the arming threshold, release and lead, the code step and span, the stage gains, the pulse count and the walk with each step at ±3σ at every corner; the arming edges take their sigma from mismatch and the step together; VBP comes from a reference free of any step between flavours
      - bench/flavour.spice in every bench that holds the circuit; the project's flavour rows at flavour cases 1 to 4 on the arming, step, gains and held-code channel benches at every corner (process spread note); the bandgap cell of the flat reference note on its own configuration and on the channel at commit 01e3d81
-     - open: the parameters and the rows are built, and in the README's run the nfet step still moves the code step to 0.088 to 0.166 mV and the arming threshold at ff_hot to 4.45 mV, where the 5 mV pulse is lost, and the pfet step takes a stage's gain 23.9 % below tt at ff_hot, which three attempts on the schematics took to −8.5 % at best at the cost of the walk at tt (lvt headroom note); these rows stand in signoff/pending. The bandgap cell holds VBP within 1.1 % at three sigma of every flavour and meets every flavour row but the stage gains, but its new mismatch draw walks 329 ps on one seed at ff_hot, and a second attempt with larger first-stage loads and the adjustment at the window's centre walks 313 ps on one seed at ss_cold, so it is not in the channel (flat reference note, R46); the arming edges keep the seeds' sigma alone until the circuit holds the steps
+     - closed for the nfet step: VBP and VBT come from the bandgap core, and in the README's run every flavour row is met but the stage gains (the code step 0.1228 to 0.1330 mV, the arming threshold 1.25 to 2.73 mV, lead at least 2.73 ns, walk at most 103 ps, no pulse error). The pfet step takes a stage's gain 10.1 % below tt at ss_cold and 23.3 % at ff_hot, which three attempts on the schematics took to −8.5 % at best at the cost of the walk at tt (lvt headroom note), and it sets the arming edges' flavour term at ff_hot (0.79 mV low edge); flavour_gain and arming_edges_flavour stand in signoff/pending
    * - R43
      - bench/noise.sp put 71 µV on VBL through its 50 Ω source, but the arming pair's gates on VBL filter the samples, so FRAC − DEL carried 16.7, 17.9 and 15.3 µV rms at rest at tt, ss_cold and ff_hot against 39, 32 and 46 µV from .noise, and function_noise held a chip at about 0.4 of its own noise
      - serious
@@ -384,7 +384,7 @@ R42 to R49 come from the review of the drawn leaves on a readout chip (same docu
      - serious
      - a fine calibration that keeps a seventh, half-LSB bit from the search's last RND decision for systems that calibrate at their temperature; fused chips keep the drift row
      - the review's seeds; calibration-mode rows with the seventh bit
-     - open: the seventh bit is not built. The trim bench on the channel of today with another draw (``--seed 2``) walks past 300 ps on 3 of 40 fused chips (329 ps at ss_cold, 361 and 346 ps at ff_hot), while the committed draw passes with 295 ps, so seeds_walk holds by its draw. Two redraws of the bandgap-biased channel missed it too (flat reference note). At ss_cold the drift follows the code by about +0.005 mV a code beyond the step's own change, the first stage's gain falling from 27 °C to −20 °C under the offsets behind it, which the threshold-step reference's rising step partly cancelled (drift budget note). Any change that draws the seeds again most likely misses seeds_walk until that margin is won; the drift row stays in signoff/pending
+     - open: the seventh bit is not built. On the threshold-step channel the trim bench with another draw (``--seed 2``) walked past 300 ps on 3 of 40 fused chips, and its drift at ss_cold followed the code through the first stage's supply term, which the old reference's rising step partly cancelled (drift budget note). With the bandgap core and the VBQ loop's longer units the committed draw walks at most 271 ps, the drift is within ±0.0352 mV with σ 0.018 mV at ss_cold, and another draw walks past 300 ps on 1 of 40 fused chips (311 ps at ff_hot). A fused chip at the extremes still keeps only about 0.015 mV beyond its rounding, so the drift row stays in signoff/pending
    * - R47
      - four nominal channels on one VDD and one VSS bond move a 5 mV edge by up to 17, 134 and 218 ps at tt, ss_cold and ff_hot when the three neighbours take 500 mV pulses 1 ns before to 2 ns after it
      - serious
@@ -436,7 +436,7 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - serious
      - the DAC's unit, the walk adjustment's and the arming offset from a flat voltage across a res_high_po matched to the constant-gm loop's resistor, from a bandgap core on the kit's vertical PNP; the tails on a loop of one flavour; each new loop with its start-up branch, forced start, row and planted fault
      - the bandgap cell's own configuration (start-up at both ramps, DRC, LVS, LEF), its start-up bench with a forced copy and the rewritten no_startup fault, and its channel rows, at commit 01e3d81
-     - open: the bandgap core (VBE/R2 + UT ln 8/R1 over res_high_po of RQ's width) with the tails on VBT is drawn and meets its own rows, and on the channel it met step_corners (+0.59 and +0.63 %) and every row but seeds_walk, whose new draw walks 329 ps on seed 19 at ff_hot; the walk window at ff_hot leaves 0.0128 mV of drift either side of the rounding interval. On the present benches (commit 2c8e73e) VBT has its own start-up row, startup_vbt (0.48 µs at most), and the second attempt meets ff_hot but walks 313 ps at ss_cold on its draw, so the cell waits for the fused chip's margin of R46 (flat reference note)
+     - closed: the bandgap core (VBE/R2 + UT ln 8/R1 over res_high_po of RQ's width) sets the DAC's unit, the walk adjustment's and the arming offset, and VBT from the same core the arming gain and d2s tails, with its start-up branch, forced start, rows startup and startup_vbt and the rewritten no_startup fault. It took three attempts (flat reference note): the VBQ loop's units at L = 2 µm took the first stage's supply term out, and the step moves +0.16 % at ss_cold and +0.27 % at ff_hot, so step_corners is met. The tails are on the core's own mirror rather than a loop of one flavour, because the constant-gm loop's current moves −35 % and +50 % over the corners
    * - R53
      - a 30 ps crosstalk row had no budget, though the shift lands on the 5 mV edge and adds to the walk, is about 8 µV of balance, below the 100 ps step's reading, and was read against reference windows whose breakpoints differ from the aggressors'
      - serious

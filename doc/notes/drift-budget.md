@@ -66,7 +66,7 @@ With the step held within 1 %, the first stage flat and the loads at four times 
 
 ## With a flat reference
 
-The bandgap core of the flat reference note holds the code step within +0.59 % at ss_cold and +0.63 % at ff_hot of its 27 °C, 1.8 V value, against +2.72 % and +1.26 % with the threshold-step reference. The pair's term scales with that change, so on the codes of the 20 seeds above it would fall from σ 0.029 to about 0.006 mV at ss_cold and from 0.010 to about 0.005 mV at ff_hot (the old share scaled by the ratio of the step's changes, not run on its own). On that branch's trim bench (commit 626d543, other chips than above, because the larger cell changes the mismatch draw) the drift is −0.065 to +0.044 mV at ss_cold, 5 of 20 seeds beyond ±0.035 mV, and −0.033 to +0.021 mV at ff_hot, every seed within. The loads' and the first gain stage's terms are untouched, so the drift row at ss_cold still misses with the flat step. The cell is not in the channel (flat reference note).
+The bandgap core of the flat reference note holds the code step within +0.59 % at ss_cold and +0.63 % at ff_hot of its 27 °C, 1.8 V value, against +2.72 % and +1.26 % with the threshold-step reference. The pair's term scales with that change, so on the codes of the 20 seeds above it would fall from σ 0.029 to about 0.006 mV at ss_cold and from 0.010 to about 0.005 mV at ff_hot (the old share scaled by the ratio of the step's changes, not run on its own). On that branch's trim bench (commit 626d543, other chips than above, because the larger cell changes the mismatch draw) the drift is −0.065 to +0.044 mV at ss_cold, 5 of 20 seeds beyond ±0.035 mV, and −0.033 to +0.021 mV at ff_hot, every seed within. The loads' and the first gain stage's terms are untouched, so the drift row at ss_cold still misses with the flat step alone.
 
 The seeds do not show the fall at ss_cold. There the drift follows the chip's code, by +0.0024 mV a code with the threshold-step reference and +0.0039 to +0.0042 mV a code with the bandgap (flat reference note, section What sets the drift at ss_cold). Taking out the step's own change leaves about +0.005 mV a code with either reference, about 4 % of each chip's offset, which is the size and sign of the first stage's gain falling from 27 °C to −20 °C (the VBQ loop's gm·RQ, first-stage gain note) under the offsets of the stages behind it. The threshold-step reference's rising step cancelled most of that term, so the pair's term above and this one are not independent, and the budget's root sum of squares misses their cancellation. The first stage's loads at four times their area (commit 0802783) did not lower the drift at ss_cold on their draw (σ 0.030 mV), which agrees with that term setting it.
 

@@ -246,7 +246,7 @@ With R2A = R2B the operating point of the same runs sat with EA and EB1 equal an
 
 ### Seed 19 at ff_hot
 
-The first trim run of the drawn cell missed seeds_walk on one seed of 40, seed 19 at ff_hot with 329 ps. Its drift is inside the drift row, and its residual at ff_hot lies above the walk window's upper edge (section Trimmed seeds). No change of the reference moves that edge, and the walk adjustment's own row leaves it at most 0.0026 mV more negative, which is not enough. With MUW widened from 1.585 to 2.2 µm, which makes the adjustment about −0.0374 mV at every corner, seed 19 still walks 310 ps at ff_hot (its residual there +0.0425 mV). An adjustment from the gain stages' constant-gm loop would grow by about 1.44 times from tt to ff_hot (the ratio of a gain stage's current to a VBP unit's there), so at the top of its row, −0.0295 mV at tt, it would be about −0.0425 mV at ff_hot. With MUW at W = 2.503 µm, which gives that adjustment at ff_hot, seed 19 walks 299.5 ps, within 0.5 ps of the row and well inside the ±4 ps to which a 100 ps step reads the walk, so that was not taken either. The window at ff_hot is 0.151 mV wide against the rounding interval's 0.126 mV, which leaves 0.0128 mV of drift each side, while the drift row allows 0.035 mV, so a fused chip near the top of its interval with a positive drift of 0.02 mV misses at ff_hot with either reference (R46). The cell therefore waits for a wider walk window at ff_hot before it joins the channel.
+The first trim run of the drawn cell missed seeds_walk on one seed of 40, seed 19 at ff_hot with 329 ps. Its drift is inside the drift row, and its residual at ff_hot lies above the walk window's upper edge (section Trimmed seeds). No change of the reference moves that edge, and the walk adjustment's own row leaves it at most 0.0026 mV more negative, which is not enough. With MUW widened from 1.585 to 2.2 µm, which makes the adjustment about −0.0374 mV at every corner, seed 19 still walks 310 ps at ff_hot (its residual there +0.0425 mV). An adjustment from the gain stages' constant-gm loop would grow by about 1.44 times from tt to ff_hot (the ratio of a gain stage's current to a VBP unit's there), so at the top of its row, −0.0295 mV at tt, it would be about −0.0425 mV at ff_hot. With MUW at W = 2.503 µm, which gives that adjustment at ff_hot, seed 19 walks 299.5 ps, within 0.5 ps of the row and well inside the ±4 ps to which a 100 ps step reads the walk, so that was not taken either. The window at ff_hot is 0.151 mV wide against the rounding interval's 0.126 mV, which leaves 0.0128 mV of drift each side, while the drift row allows 0.035 mV, so a fused chip near the top of its interval with a positive drift of 0.02 mV misses at ff_hot with either reference (R46). The cell therefore waited for a wider margin at ff_hot, which the third attempt gave by taking the first stage's supply term out (section In the channel).
 
 ### Supply term against the flavour shift
 

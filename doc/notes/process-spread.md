@@ -117,7 +117,26 @@ Nominal chip, `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot --s
 |  | |  | ss_cold | 84 | 114 | 92 | 68 |
 |  | |  | ff_hot | 57 | none (5 mV lost) | 48 | 86 |
 
-On today's circuit the nfet step breaks the code step at every corner (0.088 to 0.164 mV), the span at flavour 1 (±2.7 mV at ss_cold) and the arming threshold at ff_hot flavour 2 (4.45 mV), where the 5 mV pulse is lost. The pfet step breaks the stage gains at ss_cold flavour 3 (−10.3 %) and ff_hot flavour 4 (−23.9 %). In the second of these the first gain stage's pair keeps 0.30 V of VSD against 0.42 V at zero, the first stage's gain falls from 4.55 to 3.59 and its bandwidth rises from 438 to 546 MHz, and the arming pair's VSD margin (vsd_arm_mv) falls from 92 to 35 mV. At ff_hot flavour 2 that margin is −7.9 mV, so the arming pair leaves saturation as well as its threshold rising. The release, the lead and the walk hold wherever the pulse is timed, and the walk of the nominal chip moves by up to 65 ps (111 ps at tt flavour 3). The trimmed seeds, whose worst walk keeps 5 ps of margin at ss_cold, were not run at the flavour cases. If the kit's 23 mV were meant as the pfet_01v8_lvt's threshold rather than its parameter, the pfet step's three sigma would put dvt_pfet_lvt at −32.4 mV with dvt_pfet at +15.3 mV, and the opposite. The stage gains still miss there, by −7.1 % at ss_cold (the direction of flavour 3) and −8.5 % at ff_hot (that of flavour 4), while the arming threshold stays within 2.11 to 2.45 mV (`signoff sim ... gains` and `arming` with `--at dvt_pfet=... --at dvt_pfet_lvt=...`). So the double count is not what breaks the gains. The bandgap reference of the flat reference note takes the nfet step out of VBP (the code step and the arming threshold then move by 0.2 % and 0.05 to 0.17 mV at its three sigma), but it is not in the channel, and the gains at the pfet step come from the lvt pairs' VSD against their resistor loads' common mode, which no reference mends. Every row that misses stands in signoff/pending.
+On the threshold-step reference the nfet step broke the code step at every corner (0.088 to 0.164 mV), the span at flavour 1 (±2.7 mV at ss_cold) and the arming threshold at ff_hot flavour 2 (4.45 mV), where the 5 mV pulse is lost. The pfet step breaks the stage gains at ss_cold flavour 3 (−10.3 %) and ff_hot flavour 4 (−23.9 %). In the second of these the first gain stage's pair keeps 0.30 V of VSD against 0.42 V at zero, the first stage's gain falls from 4.55 to 3.59 and its bandwidth rises from 438 to 546 MHz, and the arming pair's VSD margin (vsd_arm_mv) falls from 92 to 35 mV. At ff_hot flavour 2 that margin is −7.9 mV, so the arming pair leaves saturation as well as its threshold rising. The release, the lead and the walk hold wherever the pulse is timed, and the walk of the nominal chip moves by up to 65 ps (111 ps at tt flavour 3). The trimmed seeds, whose worst walk keeps 5 ps of margin at ss_cold, were not run at the flavour cases. If the kit's 23 mV were meant as the pfet_01v8_lvt's threshold rather than its parameter, the pfet step's three sigma would put dvt_pfet_lvt at −32.4 mV with dvt_pfet at +15.3 mV, and the opposite. The stage gains still miss there, by −7.1 % at ss_cold (the direction of flavour 3) and −8.5 % at ff_hot (that of flavour 4), while the arming threshold stays within 2.11 to 2.45 mV (`signoff sim ... gains` and `arming` with `--at dvt_pfet=... --at dvt_pfet_lvt=...`). So the double count is not what breaks the gains. The bandgap reference of the flat reference note takes the nfet step out of VBP (the code step and the arming threshold then move by 0.2 % and 0.05 to 0.17 mV at its three sigma), and it is now in the channel (section On the bandgap channel), while the gains at the pfet step come from the lvt pairs' VSD against their resistor loads' common mode, which no reference mends. The rows that still miss stand in signoff/pending.
+
+## On the bandgap channel
+
+VBP now comes from the bandgap core of the flat reference note, the tails of the arming gain and d2s stages from its VBT output, and the VBQ loop has longer units. The rows above on that channel, flavour cases 1 to 4 in order (`signoff run signoff/cfd.toml --only spec -j 8` on the circuits of 41b5b61 with the arming edges of 04dc471):
+
+| Row (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| arming threshold (1 to 4 mV) | 2.60, 2.53, 2.52, 2.73 | 2.55, 2.53, 2.47, 2.59 | 2.36, 2.21, 2.43, 1.25 |
+| release (≥ 0.5 mV) | 2.05, 1.97, 1.95, 2.20 | 1.94, 1.92, 1.86, 1.99 | 1.89, 1.72, 1.91, 0.85 |
+| code step at 27 °C and 1.8 V (0.115 to 0.135 mV) | 0.1248, 0.1250, 0.1241, 0.1266 | 0.1244, 0.1247, 0.1246, 0.1255 | 0.1262, 0.1264, 0.1248, 0.1291 |
+| code step at the corner (0.115 to 0.135 mV) | 0.1248, 0.1250, 0.1241, 0.1266 | 0.1244, 0.1251, 0.1228, 0.1252 | 0.1266, 0.1267, 0.1242, 0.1330 |
+| code 0 against code 32 at 27 °C (≤ −3.5 mV) | −3.87, −3.87, −3.85, −3.92 | −3.86, −3.87, −3.86, −3.89 | −3.91, −3.92, −3.87, −4.00 |
+| code 63 against code 32 at 27 °C (≥ 3.5 mV) | 3.99, 4.00, 3.97, 4.05 | 3.98, 3.99, 3.99, 4.02 | 4.04, 4.05, 3.99, 4.13 |
+| stage gains against tt (±5 %) | +0.7, +0.4, −2.1, +0.7 | −3.6, −4.8, −10.1, +1.8 | −4.6, −4.9, −2.1, −23.3 |
+| pulse errors, code 32 held (0) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| arming lead at 5 mV (≥ 0.3 ns) | 5.96, 5.32, 5.79, 5.05 | 10.37, 9.95, 9.98, 10.24 | 3.02, 2.73, 2.92, 4.06 |
+| walk of the nominal chip (≤ 300 ps) | 34, 30, 103, 41 | 88, 87, 102, 73 | 47, 43, 43, 86 |
+
+Every row is met but the stage gains, whose cause is the lvt pairs' headroom and the VBG loop's short units (lvt headroom note), not the reference. The spans at the corner reach at least −3.81 and +3.93 mV. The arming threshold at ff_hot with the pfet step at +3σ keeps 0.25 mV above its row, and that case sets the arming edges' flavour term (section below).
 
 ## The held-code channel bench
 
