@@ -424,7 +424,7 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - serious
      - every new bench priced at the slower machine's rate before it joins, and paid for by cheaper runs, never by fewer rows
      - the final clean-clone run's CPU time, with each bench priced in the bench CPU time note
-     - closed for the flavour rows and the noise bench: they are priced in the process spread and bench CPU time notes and paid for by the held-code benches and the faults aimed at one corner; the run of e994ae3 took 91.1 min of user CPU time on a machine where 1368d11 took 98.6 min, about 136 min at the slower machine's rate; the array bench and the macro's wires are priced with their own work
+     - closed for the flavour rows and the noise bench: they are priced in the process spread and bench CPU time notes and paid for by the held-code benches and the faults aimed at one corner; the run of 3ab2718, with the bandgap core in the channel, took 96.3 min of user CPU time on a machine where 1368d11 took 98.6 min, about 144 min at the slower machine's rate; the array bench and the macro's wires are priced with their own work
    * - R51
      - a row that the supply split breaks could have gone to signoff/pending, while a row once met fails CI when missed; two splits with more pins moved the nominal walk by 13 to 41 ps because bias lines crossed between domains
      - serious

@@ -189,3 +189,6 @@ The flavour-step rows (process spread note) add 48 runs: 12 each of the arming, 
 CI therefore grows by about 19 s on that machine. The noise bench now starts from the operating point too, and the channel bench keeps its search, which the walk row's "after trim" names.
 
 The clean-clone CI of e994ae3 (`.ci/run` with an empty HOME, run alone on 8 cores) took 18.4 minutes of wall time and 91.1 minutes of user CPU time on the machine of the flavour rows. That machine is faster than the one of the runs above. A clean clone of 1368d11 took 98.6 minutes there, against 147.4 minutes on the slower machine, and a clean clone of fe8c82d, with the flavour rows and the new noise bench, 97.3 minutes. Both of those ran while a two-thread signoff run shared the machine for part of their time. At the slower machine's rate the run of e994ae3 stands for about 136 minutes. Every value of every configuration in it equals the run of fe8c82d, and every value that the run of 1368d11 also has equals that run's, except step_corners, which moved by 0.0002 % with the step bench's wider sweep.
+
+The clean-clone CI of 3ab2718, with VBP and VBT from the bandgap core, took 19.4 minutes of wall time and 96.3 minutes of user CPU time on the same machine, run alone on 8 cores, about 144 minutes at the slower machine's rate. The 5.2 minutes more than e994ae3 come from the larger cfd_bias in every channel run (its merged extraction holds 76 devices and 225 capacitors against 38 and 116) and the VBT probes of the start-up bench, and were not taken apart further. That leaves about 6 minutes of the 150 at the slower machine's rate, so the array bench and the macro's wires must pay for themselves.
+
