@@ -123,7 +123,8 @@ arming-seeds: netlists
 
 # The source on the arming input that puts the nominal chip's threshold at the centre plus and
 # minus three sigma of each corner's spread on SEEDS seeds, with the flavour steps' sigma added
-# on each side from the nominal chip at flavour = 1 to 4: bench/arm_edges.spice, committed
+# on each side from the nominal chip at flavour = 1 to 4: bench/arm_edges.spice, committed from
+# a FLAVOUR_TERM=no run while the pfet step moves the threshold at ff_hot past its edge
 .PHONY: arming-edges
 
 ARMING_NOMINAL := $(BUILD)/arming-nominal
