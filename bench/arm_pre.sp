@@ -38,7 +38,7 @@ Arming threshold and release in pulse terms, drawn cfd_arm_pre with its later st
 Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
-xpackage vddb vdd vss sgnd cfd_package
+xpackage vddb vdd vss vddd vssd sgnd cfd_package
 xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * INPUTS

@@ -17,7 +17,7 @@ Trim DAC code steps into the first stage's loads
 Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
-xpackage vddb vdd vss sgnd cfd_package
+xpackage vddb vdd vss vddd vssd sgnd cfd_package
 xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * TRIM CODE

@@ -11,7 +11,7 @@ Small-signal gain of every resistor-loaded stage of the zero-crossing chain
 Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
-xpackage vddb vdd vss sgnd cfd_package
+xpackage vddb vdd vss vddd vssd sgnd cfd_package
 xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * INPUTS AT THE BASELINE, BALANCED BY THE BENCH LOOP

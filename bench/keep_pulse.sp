@@ -22,7 +22,7 @@ Vbl sbl 0 0.6
 Rbl sbl vbl 50
 
 * CHANNEL
-xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd vss sgnd cfd_channel
+xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd vss vddd vssd sgnd cfd_channel
 Cout out 0 0.2p
 
 .save v(vdd) v(xdut.arm) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1)

@@ -8,7 +8,7 @@
 Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
-xpackage vddb vdd vss sgnd cfd_package
+xpackage vddb vdd vss vddd vssd sgnd cfd_package
 
 * EDGES
 Vtest stest 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0)
@@ -22,8 +22,8 @@ Vzc szc 0 pwl(0 0 50n 0 {50n+slew} {vdd} 90n {vdd} {90n+slew} 0
 + 192n 0 {192n+slew} {vdd})
 Rzc szc zc 4.7k
 
-xdelay zc zcd vdd vss cfd_delay
-xlatch arm zc zcd test out vdd vss cfd_latch
+xdelay zc zcd vddd vssd cfd_delay
+xlatch arm zc zcd test out vddd vssd cfd_latch
 CW_channel_zc zc 0 40f
 CW_channel_zcd zcd 0 20f
 CW_channel_arm arm 0 40f

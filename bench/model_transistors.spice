@@ -9,7 +9,7 @@
 Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
-xpackage vddb vdd vss sgnd cfd_package
+xpackage vddb vdd vss vddd vssd sgnd cfd_package
 
 * TEST, CODE 32 AND WADJ
 * The bench sets adjust, high for normal operation
@@ -29,7 +29,7 @@ Rin pulse in 50
 Vbl sbl 0 0.6
 Rbl sbl vbl 50
 
-xdut in vbl out test c5 c4 c3 c2 c1 c0 rnd wadj vdd vss sgnd cfd_channel_held
+xdut in vbl out test c5 c4 c3 c2 c1 c0 rnd wadj vdd vss vddd vssd sgnd cfd_channel_held
 Cout out 0 0.2p
 .csparam tstop={tstop}
 

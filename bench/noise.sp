@@ -21,7 +21,7 @@ Whole channel with noise at the comparator input: one pulse per input pulse
 Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
-xpackage vddb vdd vss sgnd cfd_package
+xpackage vddb vdd vss vddd vssd sgnd cfd_package
 
 * NORMAL OPERATION, CODE 32, WALK ADJUSTMENT ON
 Vtest stest 0 0
@@ -51,7 +51,7 @@ Vbl sbl 0 0.6
 Rbl sbl vbl 50
 
 * CHANNEL
-xdut in vbl out test c5 c4 c3 c2 c1 c0 rnd wadj frac zin vdd vss sgnd noise_channel
+xdut in vbl out test c5 c4 c3 c2 c1 c0 rnd wadj frac zin vdd vss vddd vssd sgnd noise_channel
 Cout out 0 0.2p
 
 * NOISE AT THE COMPARATOR INPUT

@@ -16,7 +16,7 @@
 Vsup vsup 0 {vsup}
 Rsup vsup vddb 1
 .include bench/package.spice
-xpackage vddb vdd vss sgnd cfd_package
+xpackage vddb vdd vss vddd vssd sgnd cfd_package
 
 * TEST CLOCK AND MODE
 Vclk sclk 0 pulse(0 {vdd} {tclock} 1n 1n 49n 100n)

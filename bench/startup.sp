@@ -7,7 +7,7 @@ cfd_bias start-up from a supply ramp
 Vramp vsup 0 PWL(0 0 {tramp} {vdd})
 Rsup vsup VDDB 1
 .include bench/package.spice
-xpackage VDDB VDD VSS SGND cfd_package
+xpackage VDDB VDD VSS VDDD VSSD SGND cfd_package
 xbias VBP VBN VBQ VBG VBT VDD VSS cfd_bias
 
 Vload VDD vddl 0
@@ -56,7 +56,7 @@ xnprobe np VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 * stuck at zero current in the ramped copy never matches its reference.
 Vsteady vsupf 0 {vdd}
 Rsupf vsupf VDDBF 1
-xpackagef VDDBF VDDF VSSF SGNDF cfd_package
+xpackagef VDDBF VDDF VSSF VDDDF VSSDF SGNDF cfd_package
 xforced VBPF VBNF VBQF VBGF VBTF VDDF VSSF cfd_bias
 Ikick xforced.pg VSSF PULSE(0 20u 0 10n 10n 500n 1)
 

@@ -13,7 +13,7 @@ DAC code step at 27 C and 1.8 V and at the corner's temperature and supply
 Vsup vsup 0 1.8
 Rsup vsup vddb 1
 .include bench/package.spice
-xpackage vddb vdd vss sgnd cfd_package
+xpackage vddb vdd vss vddd vssd sgnd cfd_package
 xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * INPUTS

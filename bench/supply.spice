@@ -4,7 +4,7 @@
 Vsup vsup 0 pwl(0 0 100n {vdd})
 Rsup vsup vddb 1
 .include bench/package.spice
-xpackage vddb vdd vss sgnd cfd_package
+xpackage vddb vdd vss vddd vssd sgnd cfd_package
 
 * INPUTS AT REST, FUSED CODE 32
 Vin sin 0 0.6
@@ -23,7 +23,7 @@ Vt2 trim2 0 0
 Vt1 trim1 0 0
 Vt0 trim0 0 0
 
-xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd vss sgnd cfd_channel
+xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd vss vddd vssd sgnd cfd_channel
 Cout out 0 0.2p
 
 * BIAS PROBES, ONE FOR EACH REFERENCE

@@ -30,7 +30,7 @@ Vbl sbl 0 0.6
 Rbl nbl vbl 50
 
 * CHANNEL
-xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd vss sgnd cfd_channel
+xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd vss vddd vssd sgnd cfd_channel
 Cout out 0 0.2p
 
 .save v(out) v(xdut.zc) v(xdut.zcd) v(xdut.xlatch.armd) v(xdut.xlatch.arms) v(xdut.frac) v(xdut.del) v(in) v(vbl)

@@ -13,7 +13,7 @@ Walk-adjustment step at code 32, nominal chip
 Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
-xpackage vddb vdd vss sgnd cfd_package
+xpackage vddb vdd vss vddd vssd sgnd cfd_package
 xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * INPUTS

@@ -47,7 +47,7 @@ Rbl sbl vbl 50
 
 * CHANNEL
 xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo rnd_logic wadj_logic
-+ rnd_dac wadj_dac vdd vss sgnd walk_channel
++ rnd_dac wadj_dac vdd vss vddd vssd sgnd walk_channel
 Cout out 0 0.2p
 
 .save v(out) v(xdut.zc) v(xdut.zcd) v(xdut.xlatch.armd) v(xdut.xlatch.arms) v(xdut.frac) v(xdut.del) v(in) v(vbl)

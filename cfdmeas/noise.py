@@ -17,7 +17,7 @@ from cfdmeas.supply import mean_over, window
 from cfdmeas.table import read_table
 
 ZCC_LINE = re.compile(r"^(xzcc\s+)FRAC(\s+DEL\s+ZC\b.*)$", re.IGNORECASE)
-SUPPLY_PORTS = ("VDD", "VSS", "SGND")
+SUPPLY_PORTS = ("VDDA", "VSSA", "VDDD", "VSSD", "SGND")
 
 
 # CHANNEL LEVEL
@@ -30,9 +30,9 @@ def noise_channel(text):
     for line in held_channel(text).splitlines():
         words = line.split()
         if words[:2] == [".subckt", "cfd_channel_held"]:
-            if tuple(words[-3:]) != SUPPLY_PORTS or "FRAC" in words or "ZIN" in words:
-                raise MeasureError("cfd_channel does not end its ports with VDD VSS SGND, or has FRAC or ZIN as a port")
-            line = " ".join([".subckt", "noise_channel"] + words[2:-3] + ["FRAC", "ZIN"] + words[-3:])
+            if tuple(words[-5:]) != SUPPLY_PORTS or "FRAC" in words or "ZIN" in words:
+                raise MeasureError("cfd_channel does not end its ports with VDDA VSSA VDDD VSSD SGND, or has FRAC or ZIN as a port")
+            line = " ".join([".subckt", "noise_channel"] + words[2:-5] + ["FRAC", "ZIN"] + words[-5:])
             found["subckt"] += 1
         elif ZCC_LINE.match(line):
             match = ZCC_LINE.match(line)

@@ -12,6 +12,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 STATES = range(12)
 WALK_LIMIT = 300.0
 CHANNEL = "spice/cfd_channel.spice"
+SUPPLY_PORTS = ("VDDA", "VSSA", "VDDD", "VSSD", "SGND")
 FOLDER = Path("build/walk_window")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 STATE_FOLDER = re.compile(r"^(\w+?)_state_([0-9.]+)$")
@@ -25,10 +26,11 @@ def walk_channel(text):
     for line in text.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "cfd_channel"]:
-            if words[-3:] != ["VDD", "VSS", "SGND"] or "RND" in words or "WADJ" in words:
-                raise MeasureError("cfd_channel does not end its ports with VDD VSS SGND, or has RND or WADJ as a port")
-            line = " ".join([".subckt", "walk_channel"] + words[2:-3] + ["RND", "WADJ", "RND_DAC", "WADJ_DAC"]
-                            + words[-3:])
+            if words[-5:] != list(SUPPLY_PORTS) or "RND" in words or "WADJ" in words:
+                raise MeasureError("cfd_channel does not end its ports with VDDA VSSA VDDD VSSD SGND, or has RND or "
+                                   "WADJ as a port")
+            line = " ".join([".subckt", "walk_channel"] + words[2:-5] + ["RND", "WADJ", "RND_DAC", "WADJ_DAC"]
+                            + words[-5:])
             found["subckt"] += 1
         elif words and words[0].lower() == "xzcc":
             if words.count("RND") != 1 or words.count("WADJ") != 1:

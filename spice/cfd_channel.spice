@@ -1,20 +1,26 @@
-.subckt cfd_channel IN VBL OUT CLK TEST KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO VDD VSS SGND
-xbias VBP VBN VBQ VBG VBT VDD VSS cfd_bias
-xshaper IN VBL FRAC DEL TEST VDD VSS SGND cfd_shaper
-xzcc FRAC DEL ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VBP VBQ VBG VBT VDD VSS cfd_zcc
-xarm IN VBL ARM VBP VBQ VBT VDD VSS SGND cfd_arm
-xdelay ZC ZCD VDD VSS cfd_delay
-xlatch ARM ZC ZCD TEST OUT VDD VSS cfd_latch
-xlogic CLK TEST KEEP ZC ARM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ SDO VDD VSS cfd_logic
+.subckt cfd_channel IN VBL OUT CLK TEST KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO VDDA VSSA VDDD VSSD SGND
+* Supplies split by what switches (supply split note): VDDA and VSSA feed the quiet stages,
+* whose currents stay steady through a pulse (bias, test switches, DAC, first stage, gain stages,
+* both comparators' output stages and the arming path); VDDD and VSSD feed the stages that switch
+* their loads rail to rail (delay, latch, logic). SGND returns the ladder, the divider and the
+* arming pair. No bias line reaches the switching domain.
+xbias VBP VBN VBQ VBG VBT VDDA VSSA cfd_bias
+xshaper IN VBL FRAC DEL TEST VDDA VSSA SGND cfd_shaper
+xzcc FRAC DEL ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VBP VBQ VBG VBT VDDA VSSA cfd_zcc
+xarm IN VBL ARM VBP VBQ VBT VDDA VSSA SGND cfd_arm
+xdelay ZC ZCD VDDD VSSD cfd_delay
+xlatch ARM ZC ZCD TEST OUT VDDD VSSD cfd_latch
+xlogic CLK TEST KEEP ZC ARM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ SDO VDDD VSSD cfd_logic
 
 * ESTIMATED WIRE LOADS
-* Wires between the blocks, until the core's macro draws them
-CW_channel_vbp VBP VSS 100f
-CW_channel_vbt VBT VSS 100f
-CW_channel_vbq VBQ VSS 60f
-CW_channel_vbg VBG VSS 60f
-CW_channel_zc ZC VSS 40f
-CW_channel_zcd ZCD VSS 20f
-CW_channel_arm ARM VSS 40f
-CW_channel_out OUT VSS 30f
+* Wires between the blocks, until the core's macro draws them: the bias lines over the quiet
+* domain's ground, the logic nets over the switching domain's
+CW_channel_vbp VBP VSSA 100f
+CW_channel_vbt VBT VSSA 100f
+CW_channel_vbq VBQ VSSA 60f
+CW_channel_vbg VBG VSSA 60f
+CW_channel_zc ZC VSSD 40f
+CW_channel_zcd ZCD VSSD 20f
+CW_channel_arm ARM VSSD 40f
+CW_channel_out OUT VSSD 30f
 .ends cfd_channel

@@ -208,7 +208,7 @@ def test_held_channel_drops_the_logic():
     text = (ROOT / "spice" / "cfd_channel.spice").read_text()
     held = bench.held_channel(text)
     assert "xlogic" not in held.lower()
-    assert ".subckt cfd_channel_held IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VDD VSS SGND" in held
+    assert ".subckt cfd_channel_held IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VDDA VSSA VDDD VSSD SGND" in held
     assert held.count("\n") == text.rstrip("\n").count("\n")
 
 

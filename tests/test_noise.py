@@ -6,7 +6,7 @@ import pytest
 from cfdmeas import MeasureError
 from cfdmeas.noise import jitter_readings, levels_text, main, noise_channel, rms_about_mean, toggles
 
-CHANNEL = """.subckt cfd_channel IN VBL OUT CLK TEST KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO VDD VSS SGND
+CHANNEL = """.subckt cfd_channel IN VBL OUT CLK TEST KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO VDDA VSSA VDDD VSSD SGND
 xshaper IN VBL FRAC DEL TEST VDD VSS SGND cfd_shaper
 xzcc FRAC DEL ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VBP VBQ VBG VDD VSS cfd_zcc
 xlogic CLK TEST KEEP ZC ARM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ SDO VDD VSS cfd_logic
@@ -18,7 +18,7 @@ xlogic CLK TEST KEEP ZC ARM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE
 
 def test_noise_channel_splits_only_the_comparator_input():
     text = noise_channel(CHANNEL)
-    assert (".subckt noise_channel IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ FRAC ZIN VDD VSS SGND"
+    assert (".subckt noise_channel IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ FRAC ZIN VDDA VSSA VDDD VSSD SGND"
             in text)
     assert "xzcc ZIN DEL ZC " in text
     assert "xshaper IN VBL FRAC DEL TEST VDD VSS SGND cfd_shaper" in text

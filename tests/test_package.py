@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # Blocks that draw supply current, with the number of supply pins that end their port list
-POWERED = {"cfd_channel": 3, "walk_channel": 3, "cfd_channel_held": 3, "cfd_shaper": 3, "cfd_arm": 3,
+POWERED = {"cfd_channel": 5, "walk_channel": 5, "cfd_channel_held": 5, "noise_channel": 5, "cfd_shaper": 3, "cfd_arm": 3,
            "cfd_zcc": 2, "cfd_bias": 2, "cfd_zcc_pre": 2, "cfd_gain": 2, "cfd_trimdac": 2,
            "cfd_delay": 2, "cfd_latch": 2}
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -39,7 +39,7 @@ def unpackaged(text):
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
             continue
-        if words[-1] == "cfd_package":
+        if words[-1] in ("cfd_package", "cfd_shared_bonds"):
             packaged = True
         pins = POWERED.get(words[-1])
         if pins and "0" in words[-1 - pins:-1]:
@@ -79,8 +79,8 @@ def test_the_model_channel_alone_runs_on_the_board_supply():
 
 # THE CHECK ITSELF
 def test_a_channel_on_node_0_is_found():
-    text = ".include bench/package.spice\nxpackage vddb vdd vss sgnd cfd_package\n" \
-           "xdut in vbl out clk test keep t5 t4 t3 t2 t1 t0 sdo vdd 0 sgnd cfd_channel\n"
+    text = ".include bench/package.spice\nxpackage vddb vdd vss vddd vssd sgnd cfd_package\n" \
+           "xdut in vbl out clk test keep t5 t4 t3 t2 t1 t0 sdo vdd vss vddd 0 sgnd cfd_channel\n"
     grounded, packaged = unpackaged(text)
     assert packaged and len(grounded) == 1
 
@@ -92,7 +92,15 @@ def test_a_deck_without_the_package_is_found():
 
 def test_the_package_has_each_pin_through_1_nH_and_0_2_ohm():
     text = (ROOT / "bench/package.spice").read_text()
-    assert re.search(r"^\.subckt cfd_package VDDB VDD VSS SGND$", text, re.MULTILINE)
-    for pin in ("vdd", "vss", "sgnd"):
+    assert re.search(r"^\.subckt cfd_package VDDB VDDA VSSA VDDD VSSD SGND$", text, re.MULTILINE)
+    for pin in ("vdda", "vssa", "vddd", "vssd", "sgnd"):
         assert re.search(rf"^L{pin} \S+ {pin}_lead 1n$", text, re.MULTILINE | re.IGNORECASE)
         assert re.search(rf"^R{pin} {pin}_lead {pin.upper()} 0\.2$", text, re.MULTILINE | re.IGNORECASE)
+
+
+def test_the_shared_bonds_have_each_pair_through_1_nH_and_0_2_ohm():
+    text = (ROOT / "bench/package.spice").read_text()
+    body = text.split(".subckt cfd_shared_bonds VDDB VDDA VSSA VDDD VSSD\n")[1].split(".ends")[0]
+    for pin in ("vdda", "vssa", "vddd", "vssd"):
+        assert re.search(rf"^L{pin} \S+ {pin}_lead 1n$", body, re.MULTILINE | re.IGNORECASE)
+        assert re.search(rf"^R{pin} {pin}_lead {pin.upper()} 0\.2$", body, re.MULTILINE | re.IGNORECASE)

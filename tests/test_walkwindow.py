@@ -14,7 +14,7 @@ def test_walk_channel_brings_out_the_dac_steering():
     text = (ROOT / "spice" / "cfd_channel.spice").read_text()
     level = ww.walk_channel(text)
     assert level.splitlines()[0] == (".subckt walk_channel IN VBL OUT CLK TEST KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 "
-                                     "SDO RND WADJ RND_DAC WADJ_DAC VDD VSS SGND")
+                                     "SDO RND WADJ RND_DAC WADJ_DAC VDDA VSSA VDDD VSSD SGND")
     zcc = [line for line in level.splitlines() if line.startswith("xzcc")]
     assert zcc == [line.replace(" RND WADJ ", " RND_DAC WADJ_DAC ")
                    for line in text.splitlines() if line.startswith("xzcc")]

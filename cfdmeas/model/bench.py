@@ -25,9 +25,11 @@ def held_channel(text):
         words = line.split()
         if words[:2] == [".subckt", "cfd_channel"]:
             if words[2:] != ["IN", "VBL", "OUT", "CLK", "TEST", "KEEP", "TRIM5", "TRIM4", "TRIM3", "TRIM2",
-                             "TRIM1", "TRIM0", "SDO", "VDD", "VSS", "SGND"]:
-                raise MeasureError("cfd_channel has other ports than IN VBL OUT CLK TEST KEEP TRIM5..0 SDO VDD VSS SGND")
-            line = ".subckt cfd_channel_held IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VDD VSS SGND"
+                             "TRIM1", "TRIM0", "SDO", "VDDA", "VSSA", "VDDD", "VSSD", "SGND"]:
+                raise MeasureError("cfd_channel has other ports than IN VBL OUT CLK TEST KEEP TRIM5..0 SDO "
+                                   "VDDA VSSA VDDD VSSD SGND")
+            line = (".subckt cfd_channel_held IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ "
+                    "VDDA VSSA VDDD VSSD SGND")
             found["subckt"] += 1
         elif words and words[0].lower() == "xlogic":
             found["logic"] += 1
