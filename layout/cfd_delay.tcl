@@ -38,7 +38,8 @@ set rows_right [expr {max($row_cursor(n), $row_cursor(p)) + 1.2}]
 
 # R1 spans the cell under the VSS rail. Its N2 head rises on a column to the
 # track and on metal4 into C1's top plate, and C1 sits between the rows and
-# that column with its bottom plate's contact strip along the top.
+# that column with its bottom plate's contact strip along the top, strapped
+# on metal4 to the VDD rail.
 set res_y -2.0
 set right_head_x [expr {$head_x + $res_l + 2.5}]
 reserve N2 $right_head_x
@@ -46,7 +47,7 @@ set cap_x1 [expr {$right_head_x - $plate_gap}]
 set cap_x0 [expr {$cap_x1 - $cap_l - 0.4}]
 set strap_x [expr {$cap_x0 - $plate_gap}]
 if {$strap_x < $rows_right + 1.0} {
-    error "C1's VSS strap at $strap_x meets the rows"
+    error "C1 at $strap_x meets the rows"
 }
 
 plan_rows 0.0
@@ -71,11 +72,12 @@ set plate_y [expr {$cap_y0 + 1.2}]
 draw m4 [expr {$right_head - 0.4}] [expr {$res_y - 0.4}] [expr {$right_head + 0.4}] [expr {$plate_y + 0.4}]
 draw m4 [expr {$cap_x1 - 2.0}] [expr {$plate_y - 0.4}] [expr {$right_head + 0.4}] [expr {$plate_y + 0.4}]
 
-# bottom plate from its contact strip down to the VSS rail on the left
+# bottom plate from its contact strip over to the VDD rail's end
 set strip_y [expr {$cap_y1 - 0.25}]
-draw m4 [expr {$strap_x - 0.4}] [expr {$strip_y - 0.24}] [expr {$cap_x0 + 3.0}] [expr {$strip_y + 0.24}]
-draw m4 [expr {$strap_x - 0.4}] $vss_y0 [expr {$strap_x + 0.4}] [expr {$strip_y + 0.24}]
-contacts $strap_x [expr {($vss_y0 + $vss_y1) / 2}] 0.4 0.4 1 4
+set plate_x [expr {$rows_right - 0.8}]
+draw m4 [expr {$plate_x - 0.4}] [expr {$strip_y - 0.24}] [expr {$cap_x0 + 3.0}] [expr {$strip_y + 0.24}]
+draw m4 [expr {$plate_x - 0.4}] $vdd_y0 [expr {$plate_x + 0.4}] [expr {$strip_y + 0.24}]
+contacts $plate_x [expr {($vdd_y0 + $vdd_y1) / 2}] 0.4 0.4 1 4
 set edge_x [expr {$right_head + 1.5}]
 
 # RAILS AND TRACKS

@@ -29,8 +29,8 @@ C {lab_pin.sym} 180 0 0 0 {name=l11 lab=VSS}
 T {W=1 L=50} 230 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 120 0 0 {name=l12 lab=N2}
-C {lab_pin.sym} 300 180 0 0 {name=l13 lab=VSS}
-T {19 x 19 MIM, 0.72 pF} 330 150 0 0 0.25 0.25 {}
+C {lab_pin.sym} 300 180 0 0 {name=l13 lab=VDD}
+T {19 x 19 MIM, 0.72 pF, bottom plate on VDD: MB then shorts it, so the ramp starts from no charge whatever VDD is when A rises, and the refill stays off the bonds} 330 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MB L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=A}
 C {lab_pin.sym} 320 -230 0 0 {name=l15 lab=VDD}
