@@ -111,6 +111,8 @@ PROJECT = [
     ("cfd", "keep_arm_lead", "calibration mode, code found at the corner, 10 seeds: arming lead at 5 mV, worst seed"),
     ("cfd", "keep_residual", "calibration mode, code found at the corner, 10 seeds: residual there"),
     ("cfd", "keep_pulse_code", "calibration mode: kept code after a 50 mV pulse on bit 5's sample, less the quiet code"),
+    ("cfd", "array_function", "four nominal channels on shared supply bonds: pulse errors"),
+    ("cfd", "crosstalk", "four nominal channels on shared supply bonds: shift of a 5 mV edge by three 500 mV neighbours"),
     ("cfd", "logic_noise", "seeded noisy chips within 0.094 mV after the search"),
     ("cfd", "noisy_search_bench", "self-checking failures of the search on those chips"),
     ("cfd", "arm_lead", "arming lead at 5 mV, nominal chip (stretch)"),

@@ -30,9 +30,11 @@ The references need up to 2 µs after the supply ramp to settle, so the tester m
 | KEEP | in | calibration mode when high: the code of the last completed search stays on the DAC after TEST falls, in place of TRIM[5:0]; held low at power-up, as TEST is |
 | TRIM[5:0] | in | fused trim code, used when TEST is low and no kept code is valid |
 | SDO | out | in test mode, a start bit and then the found code, MSB first, one bit a CLK cycle |
-| VDD | supply | 1.71 to 1.89 V, −20 to 85 °C |
-| VSS | supply | ground of the bias, the first stage, the DAC, the gain and output stages, the delay, the latch and the logic |
-| SGND | supply | the shaper's ground: the ladder, the divider and the arming preamplifier, on a bond of its own apart from VSS (section Supplies) |
+| VDDA | supply | the quiet stages' supply, 1.71 to 1.89 V, −20 to 85 °C: bias, test switches, DAC, first stage, gain stages, both comparators' output stages, arming path |
+| VSSA | supply | the quiet stages' ground |
+| VDDD | supply | the switching stages' supply, at the same voltage as VDDA: delay, latch, logic |
+| VSSD | supply | the switching stages' ground |
+| SGND | supply | the shaper's ground: the ladder, the divider and the arming preamplifier, on a bond of its own for each channel (section Supplies) |
 
 ## Supplies
 
