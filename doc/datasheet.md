@@ -81,6 +81,45 @@ The table comes from `make currents` on commit 8045ded, every drawn leaf from it
 
 <!-- cfdmeas.currents: end -->
 
+## Inputs
+
+IN and VBL are the channel's analog inputs and have no buffer of their own. IN drives the ladder, the top of the 200 Ω divider and one gate of the arming pair (pfet, 4800/1.5 µm). VBL is the bottom of the divider and the arming pair's other gate, so it carries the divider's current. The table gives the admittance Y = I/V of each pin as a capacitance and a parallel resistance, with the other pin on its 50 Ω source, at the baseline and with IN's source held at the bottom of a 5 mV and of a 500 mV pulse. At 10 MHz the parallel resistance is close to the divider's 200 Ω in series with the other pin's 50 Ω source.
+
+| Pin | IN source held at | Frequency | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| IN | 0.6 V (baseline) | 10 MHz | 21.4 pF, 245 Ω | 22.3 pF, 266 Ω | 20.8 pF, 223 Ω |
+| IN | 0.6 V (baseline) | 100 MHz | 14.3 pF, 117 Ω | 13.5 pF, 120 Ω | 15.0 pF, 115 Ω |
+| IN | 0.6 V (baseline) | 300 MHz | 9.3 pF, 69 Ω | 8.9 pF, 72 Ω | 9.7 pF, 66 Ω |
+| IN | 0.595 V (5 mV pulse) | 10 MHz | 21.2 pF, 246 Ω | 22.1 pF, 266 Ω | 20.8 pF, 223 Ω |
+| IN | 0.595 V (5 mV pulse) | 100 MHz | 14.4 pF, 119 Ω | 13.7 pF, 122 Ω | 15.0 pF, 114 Ω |
+| IN | 0.595 V (5 mV pulse) | 300 MHz | 9.3 pF, 69 Ω | 8.9 pF, 72 Ω | 9.7 pF, 66 Ω |
+| IN | 0.1 V (500 mV pulse) | 10 MHz | 33.0 pF, 193 Ω | 27.0 pF, 216 Ω | 40.4 pF, 177 Ω |
+| IN | 0.1 V (500 mV pulse) | 100 MHz | 15.4 pF, 103 Ω | 15.9 pF, 102 Ω | 14.3 pF, 99 Ω |
+| IN | 0.1 V (500 mV pulse) | 300 MHz | 10.1 pF, 58 Ω | 9.8 pF, 58 Ω | 10.3 pF, 60 Ω |
+| VBL | 0.6 V (baseline) | 10 MHz | 8.5 pF, 252 Ω | 8.0 pF, 276 Ω | 9.4 pF, 227 Ω |
+| VBL | 0.6 V (baseline) | 100 MHz | 9.1 pF, 215 Ω | 8.6 pF, 235 Ω | 9.6 pF, 193 Ω |
+| VBL | 0.6 V (baseline) | 300 MHz | 8.1 pF, 128 Ω | 7.6 pF, 140 Ω | 8.6 pF, 118 Ω |
+| VBL | 0.595 V (5 mV pulse) | 10 MHz | 8.6 pF, 252 Ω | 8.2 pF, 276 Ω | 9.4 pF, 227 Ω |
+| VBL | 0.595 V (5 mV pulse) | 100 MHz | 9.0 pF, 211 Ω | 8.4 pF, 229 Ω | 9.7 pF, 193 Ω |
+| VBL | 0.595 V (5 mV pulse) | 300 MHz | 8.0 pF, 128 Ω | 7.6 pF, 140 Ω | 8.6 pF, 117 Ω |
+| VBL | 0.1 V (500 mV pulse) | 10 MHz | 10.6 pF, 254 Ω | 11.6 pF, 253 Ω | 6.8 pF, 248 Ω |
+| VBL | 0.1 V (500 mV pulse) | 100 MHz | 9.8 pF, 196 Ω | 9.4 pF, 207 Ω | 11.2 pF, 188 Ω |
+| VBL | 0.1 V (500 mV pulse) | 300 MHz | 8.1 pF, 110 Ω | 7.7 pF, 112 Ω | 9.0 pF, 101 Ω |
+
+The table comes from bench/inputs.sp (`signoff sim signoff/cfd.toml inputs -j 1` on commit c6cb8c2), on the whole channel with every leaf from its merged extraction, the package on every supply pin, code 32 held and TEST low. No pad is included.
+
+### Baseline source
+
+Every channel needs a baseline source of its own, 0.6 V behind 50 Ω, as every bench has it. At the bottom of a 500 mV pulse that source delivers 1.66 mA into VBL at tt (1.54 mA at ss_cold, 1.81 mA at ff_hot), and VBL falls to 0.517 V (0.523 V and 0.510 V), so the source must hold 0.6 V behind its 50 Ω at that current.
+
+An impedance that the baseline sources of two channels have in common carries each channel's divider current into the other's VBL. Two channels on one 50 Ω source lose every 5 mV pulse that meets a 500 mV pulse on the other channel, at tt and at ff_hot (baseline source note). The resistance common to the baseline sources of any two channels must stay below 3 mΩ. That holds the kick of one neighbour's 500 mV pulse near 3 µV of FRAC − DEL, 2 % of the walk window, and the two-channel runs at 3 mΩ moved a 5 mV edge by at most 18 ps more than with separate sources. Kicks from several neighbours add, so with three neighbours pulsing together the limit scales to 1 mΩ (not run). A common inductance steps VBL by about 0.33 mV per nanohenry during the current's 5 ns rise and must stay below about 15 pH for the same kick (an estimate, not run). In practice every channel therefore needs a separate source.
+
+### Protection
+
+The core has no ESD protection of its own. IN and VBL go straight to the arming pair's gates and to the shaper's diffusions, so on a chip each must come in through the kit's analog pad with ESD diodes, sky130_ef_io__analog_esd_pad (five diodes to VSSIO and five to VDDIO, sky130_fd_io library). The pad's capacitance is not in the channel benches yet. The kit's netlist of that pad gives its diodes as area=5e+13 with a pj= that the kit's diode subcircuit does not take, and as written it conducts kiloamperes at 0.6 V, so the capacitance has to come from the pad's drawn diodes.
+
+From the pad's layout and the kit's diode models we estimate that the pad adds about 1.2 pF at IN or at VBL, with VDDIO at 3.3 V (baseline source note). That is about 6 % of IN's and 14 % of VBL's capacitance at 10 MHz. No bench carries it yet.
+
 ## Results
 
 The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 3ab2718 with an empty HOME, run alone on 8 cores, in 19.4 minutes of wall time and 96.3 minutes of user CPU time, about 144 minutes at the rate of the slower machine that the budget counts, within the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the fourteen drawn cells and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). Every leaf is drawn and every channel bench simulates them from their extracted layouts, every cell with transistors with its parallel fingers merged (merged fingers and extracted channel notes); only the wires between blocks are still estimated. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
