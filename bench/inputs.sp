@@ -52,15 +52,15 @@ foreach level base small large
   alter vprobe_vbl acmag = 0
   ac lin 30 10Meg 300Meg
   let y = i(vprobe_in) / v(in)
-  let c = imag(y) / (2 * pi * real(frequency)) * 1e15
+  let c = imag(y) / (2 * pi * real(frequency)) * 1e12
   let r = 1 / real(y)
-  let in_c10_{$level}_ff = c[0]
-  let in_c100_{$level}_ff = c[9]
-  let in_c300_{$level}_ff = c[29]
+  let in_c10_{$level}_pf = c[0]
+  let in_c100_{$level}_pf = c[9]
+  let in_c300_{$level}_pf = c[29]
   let in_r10_{$level}_ohm = r[0]
   let in_r100_{$level}_ohm = r[9]
   let in_r300_{$level}_ohm = r[29]
-  print in_c10_{$level}_ff in_c100_{$level}_ff in_c300_{$level}_ff
+  print in_c10_{$level}_pf in_c100_{$level}_pf in_c300_{$level}_pf
   print in_r10_{$level}_ohm in_r100_{$level}_ohm in_r300_{$level}_ohm
 
   * VBL
@@ -68,15 +68,15 @@ foreach level base small large
   alter vprobe_vbl acmag = 1
   ac lin 30 10Meg 300Meg
   let y = i(vprobe_vbl) / v(vbl)
-  let c = imag(y) / (2 * pi * real(frequency)) * 1e15
+  let c = imag(y) / (2 * pi * real(frequency)) * 1e12
   let r = 1 / real(y)
-  let vbl_c10_{$level}_ff = c[0]
-  let vbl_c100_{$level}_ff = c[9]
-  let vbl_c300_{$level}_ff = c[29]
+  let vbl_c10_{$level}_pf = c[0]
+  let vbl_c100_{$level}_pf = c[9]
+  let vbl_c300_{$level}_pf = c[29]
   let vbl_r10_{$level}_ohm = r[0]
   let vbl_r100_{$level}_ohm = r[9]
   let vbl_r300_{$level}_ohm = r[29]
-  print vbl_c10_{$level}_ff vbl_c100_{$level}_ff vbl_c300_{$level}_ff
+  print vbl_c10_{$level}_pf vbl_c100_{$level}_pf vbl_c300_{$level}_pf
   print vbl_r10_{$level}_ohm vbl_r100_{$level}_ohm vbl_r300_{$level}_ohm
 end
 
