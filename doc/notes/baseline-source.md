@@ -16,7 +16,7 @@ The operating point at the bottom of a 500 mV pulse gives the current that a cha
 | ss_cold | 0.523 | 1.54 |
 | ff_hot | 0.510 | 1.81 |
 
-The bench costs 38.6 s of user CPU time for the three corners with -j 1, most of it signoff's netlist setup, and the ngspice run itself takes 2.8 s at tt.
+The bench costs 34.4 s of user CPU time for the three corners with -j 1, most of it signoff's netlist setup, and the ngspice run itself takes 2.8 s at tt.
 
 ## Two channels on one baseline source
 
@@ -71,6 +71,6 @@ The same diodes with area=5e+13 return about 13 mA of reverse current at 0.6 V a
 
 ## Runs
 
-- The input table and the currents above come from `signoff sim signoff/cfd.toml inputs -j 1 --out build/scratch/inputs_c6cb8c2` on commit c6cb8c2, extracted channel.
+- The input table and the currents above come from `signoff sim signoff/cfd.toml inputs -j 1 --out build/scratch/inputs_pf` on commit 58f530c, extracted channel.
 - The two-channel runs are `signoff sim signoff/cfd.toml share_scratch --corner CORNER -j 1 --at r_common=R`, with `--at single=1 --at r_common=50` for one source, through a temporary [[bench]] entry for the scratch deck. Its pulses come from `python3 -m cfdmeas.array pulses --offsets=-4,-2,0,2,4` and its post is `python3 -m cfdmeas.array read` on that pulse file. A scratch script read the kicks from the victim's written waveforms. They ran on commits 0048837 and c6cb8c2, whose circuits are the same, every leaf from its merged extraction, and each costs 1.8 to 2.3 min of user CPU time with -j 1. The deck, the entry and the script were not committed.
 - The pad's extraction and the diode runs were made in build/scratch with Magic and plain ngspice on the kit's tt, ss and ff model sections, and nothing from them was committed.
