@@ -112,7 +112,7 @@ The table comes from bench/inputs.sp (`signoff sim signoff/cfd.toml inputs -j 1`
 
 Every channel needs a baseline source of its own, 0.6 V behind 50 Ω, as every bench has it. At the bottom of a 500 mV pulse that source delivers 1.66 mA into VBL at tt (1.54 mA at ss_cold, 1.81 mA at ff_hot), and VBL falls to 0.517 V (0.523 V and 0.510 V), so the source must hold 0.6 V behind its 50 Ω at that current.
 
-An impedance that the baseline sources of two channels have in common carries each channel's divider current into the other's VBL. Two channels on one 50 Ω source lose every 5 mV pulse that meets a 500 mV pulse on the other channel, at tt and at ff_hot (baseline source note). The resistance common to the baseline sources of any two channels must stay below 3 mΩ. That holds the kick of one neighbour's 500 mV pulse near 3 µV of FRAC − DEL, 2 % of the walk window, and the two-channel runs at 3 mΩ moved a 5 mV edge by at most 18 ps more than with separate sources. Kicks from several neighbours add, so with three neighbours pulsing together the limit scales to 1 mΩ (not run). A common inductance steps VBL by about 0.33 mV per nanohenry during the current's 5 ns rise and must stay below about 15 pH for the same kick (an estimate, not run). In practice every channel therefore needs a separate source.
+An impedance that the baseline sources of two channels have in common carries each channel's divider current into the other's VBL. Two channels on one 50 Ω source lose every 5 mV pulse that meets a 500 mV pulse on the other channel at every corner (baseline source note). The resistance common to the baseline sources of any two channels must stay below 3 mΩ. That holds the kick of one neighbour's 500 mV pulse near 3 µV of FRAC − DEL, 2 % of the walk window, and the two-channel runs at 3 mΩ moved a 5 mV edge by at most 18 ps more than with separate sources. Kicks from several neighbours add, so in a group of four channels the common resistance must stay below 1 mΩ, where four-channel runs moved the edge by at most 12 ps more. A common inductance steps VBL by about 0.33 mV per nanohenry during the current's 5 ns rise and must stay below about 5 pH in a group of four for the same kick (an estimate, not run). In practice every channel therefore needs a separate source.
 
 ### Protection
 
