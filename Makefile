@@ -314,5 +314,13 @@ walk: $(PIP_STAMP) all
 	signoff sim signoff/cfd.toml channel --corner tt
 	python3 -m cfdmeas.walkcurve build/signoff/cfd.sim.channel/spec/channel/tt/post.log
 
+# The array bench over a dense scan of the neighbours' offset at each corner, outside CI
+ARRAY_SCAN_OFFSETS ?= -20,-16,-12,-8,-6,-4,-3,-2,-1,0,0.5,1,1.5,2,2.5,3,3.5,4,5,6,8
+.PHONY: array-scan
+array-scan: $(PIP_STAMP) all
+	@mkdir -p $(BUILD)/bench
+	python3 -m cfdmeas.array pulses $(BUILD)/bench/array_scan_pulses.spice --offsets=$(ARRAY_SCAN_OFFSETS)
+	signoff sim bench/array_scan.toml array_scan --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(BUILD)/array_scan
+
 clean:
 	rm -rf $(BUILD)

@@ -1,109 +1,11 @@
 Four channels on shared supply bonds: the shift of a 5 mV edge by three neighbours' 500 mV pulses
-* Four nominal channels, every leaf from its merged extraction, code 32 held on TRIM from the
-* operating point and TEST low, so that no search runs (the logic is bench/array_logic.spice's
-* stand-in, for the reason written there). The four share each supply bond pair through the
-* package (bench/package.spice, cfd_shared_bonds), and each has its own IN and VBL, each from
-* its own 0.6 V source through 50 ohm, its own SGND bond and its own 0.2 pF on OUT. The board's
-* supply feeds the bonds through 0.25 ohm, a channel bench's 1 ohm for each of the four, so that
-* each channel's DC supply is the one of the channel benches.
-* Channel 1, the victim, takes a 5 mV pulse in every window; channels 2 to 4, the neighbours,
-* take 500 mV pulses at the offsets of bench/array_pulses.spice, or the same sources at zero
-* amplitude in each offset's reference window. The step is at most 100 ps from 5 ns before the
-* victim's pulse to 27 ns after it, about its crossing, its decision and its OUT edge, and the
-* truncation error's elsewhere. cfdmeas.array prints the victim's shift at each offset against
-* its reference window and every channel's pulse errors.
-.include bench/flavour.spice
-.param vsup=1.8
-.options num_threads=1
-.include spice/cfd_shaper.spice
-.include spice/cfd_channel.spice
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
-.include bench/array_logic.spice
-.include bench/package.spice
+* Four nominal channels, every leaf from its merged extraction, with code 32 held on TRIM from
+* the operating point and TEST low, so that no search runs (bench/array_logic.spice stands in
+* for the logic, for the reason written there). The four share each supply bond pair
+* (cfd_shared_bonds), and each has its own IN and VBL sources, SGND bond and 0.2 pF on OUT.
+* Channel 1 takes a 5 mV pulse in every window and channels 2 to 4 take 500 mV pulses at one
+* offset a window, between two reference windows whose neighbour sources carry the same
+* breakpoints at zero amplitude (bench/array_pulses.spice).
 .include bench/array_pulses.spice
-
-* SUPPLY AND SHARED BONDS
-Vsup vsup 0 {vdd}
-Rsup vsup vddb 0.25
-xbonds vddb vdda vssa vddd vssd cfd_shared_bonds
-
-* PULSES, each channel's IN from its own 50 ohm source
-Vbase1 s1 svic 0.6
-Rin1 s1 in1 50
-Vbase2 s2 snb 0.6
-Rin2 s2 in2 50
-Vbase3 s3 snb 0.6
-Rin3 s3 in3 50
-Vbase4 s4 snb 0.6
-Rin4 s4 in4 50
-
-* BASELINES, one source a channel
-Vbl1 sbl1 0 0.6
-Rbl1 sbl1 vbl1 50
-Vbl2 sbl2 0 0.6
-Rbl2 sbl2 vbl2 50
-Vbl3 sbl3 0 0.6
-Rbl3 sbl3 vbl3 50
-Vbl4 sbl4 0 0.6
-Rbl4 sbl4 vbl4 50
-
-* CLOCK STOPPED, TEST AND KEEP LOW, CODE 32 ON TRIM
-Vclk clk 0 0
-Vtest test 0 0
-Vkeep keep 0 0
-Vt5 trim5 0 {vdd}
-Vt0 trim0 0 0
-
-* CHANNELS
-xch1 in1 vbl1 out1 clk test keep trim5 trim0 trim0 trim0 trim0 trim0 sdo1 vdda vssa vddd vssd sgnd1 cfd_channel
-xch2 in2 vbl2 out2 clk test keep trim5 trim0 trim0 trim0 trim0 trim0 sdo2 vdda vssa vddd vssd sgnd2 cfd_channel
-xch3 in3 vbl3 out3 clk test keep trim5 trim0 trim0 trim0 trim0 trim0 sdo3 vdda vssa vddd vssd sgnd3 cfd_channel
-xch4 in4 vbl4 out4 clk test keep trim5 trim0 trim0 trim0 trim0 trim0 sdo4 vdda vssa vddd vssd sgnd4 cfd_channel
-xsg1 sgnd1 cfd_sgnd_bond
-xsg2 sgnd2 cfd_sgnd_bond
-xsg3 sgnd3 cfd_sgnd_bond
-xsg4 sgnd4 cfd_sgnd_bond
-Cout1 out1 0 0.2p
-Cout2 out2 0 0.2p
-Cout3 out3 0 0.2p
-Cout4 out4 0 0.2p
-
-.save v(out1) v(out2) v(out3) v(out4)
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-* the victim's fine step in each window, the truncation error's elsewhere (up to a fiftieth of
-* the run); ngspice reads the limit again at each resume
-set nostepsizelimit
-let fine_from = array_first + array_victim_at - 5n
-stop when time > $&fine_from
-tran 100p $&array_stop
-set window = 0
-let windows = array_windows
-while $window < $&windows
-  unset nostepsizelimit
-  delete all
-  let coarse_from = array_first + $window * array_window + array_victim_at + 27n
-  stop when time > $&coarse_from
-  resume
-  set nostepsizelimit
-  delete all
-  let next = $window + 1
-  set window = "$&next"
-  if $window < $&windows
-    let fine_from = array_first + $window * array_window + array_victim_at - 5n
-    stop when time > $&fine_from
-  end
-  resume
-end
-unset nostepsizelimit
-let out1 = v(out1)
-let out2 = v(out2)
-let out3 = v(out3)
-let out4 = v(out4)
-wrdata array.dat out1 out2 out3 out4
-rusage
-.endc
+.include bench/array.spice
 .end

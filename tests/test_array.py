@@ -111,7 +111,8 @@ def test_every_window_holds_the_same_neighbour_breakpoints(tmp_path):
 def test_the_committed_pulse_deck_is_the_generator_output(tmp_path):
     path = tmp_path / "pulses.spice"
     write_pulses(path, read_offsets(ROOT / "bench/array_pulses.spice"))
-    assert path.read_text() == (ROOT / "bench/array_pulses.spice").read_text()
+    made = path.read_text().replace(str(path), "bench/array_pulses.spice")
+    assert made == (ROOT / "bench/array_pulses.spice").read_text()
     assert read_offsets(ROOT / "bench/array_pulses.spice") == list(OFFSETS_NS)
 
 
