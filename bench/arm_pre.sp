@@ -26,7 +26,7 @@ Arming threshold and release in pulse terms, drawn cfd_arm_pre with its later st
 .include build/xschem/cfd_arm_gain.spice
 .ends cfd_arm_gain
 
-.subckt cfd_arm_d2s INP INN OUT VBP VDD VSS
+.subckt cfd_arm_d2s INP INN OUT VBP VDD VSS VDDO VSSO
 .include build/xschem/cfd_arm_d2s.spice
 .ends cfd_arm_d2s
 
@@ -49,8 +49,8 @@ Rbl sbl vbl 50
 Vtest test 0 0
 
 xshaper in vbl frac del test vdd vss sgnd cfd_shaper
-xarm in vbl arm vbp vbq vbt vdd vss sgnd cfd_arm
-Cload arm vss 60f
+xarm in vbl arm vbp vbq vbt vdd vss vddd vssd sgnd cfd_arm
+Cload arm vssd 60f
 Bpin pin 0 v = (v(vbl) - v(in)) * 1000
 
 .csparam arm_stop={0.3u+2*depth/rate}

@@ -29,8 +29,8 @@ xshaper in vbl frac del test vdd vss sgnd cfd_shaper
 * (bench/arm_edges.spice, zero unless edge is set)
 .include bench/arm_edges.spice
 Varm_edge ina in {arm_shift}
-xarm ina vbl arm vbp vbq vbt vdd vss sgnd cfd_arm
-Cload arm vss 60f
+xarm ina vbl arm vbp vbq vbt vdd vss vddd vssd sgnd cfd_arm
+Cload arm vssd 60f
 Bpin pin 0 v = (v(vbl) - v(in)) * 1000
 
 .tran 2n {0.3u+2*depth/rate} 0 2n

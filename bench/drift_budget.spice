@@ -33,5 +33,5 @@ Vrnd rnd 0 0
 Vwadj wadj 0 0
 
 xshaper in vbl frac del test vdd vss sgnd cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vbt vdd vss cfd_zcc
-Cload zc vss 60f
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vbt vdd vss vddd vssd cfd_zcc
+Cload zc vssd 60f

@@ -34,10 +34,10 @@ Vrnd rnd 0 0
 Vwadj wadj 0 pwl(0 0 3.4u 0 3.401u {vdd})
 
 xshaper in vbl frac del test vdd vss sgnd cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vbt vdd vss cfd_zcc
-xarm in vbl arm vbp vbq vbt vdd vss sgnd cfd_arm
-Cload_zc zc vss 60f
-Cload_arm arm vss 60f
+xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vbt vdd vss vddd vssd cfd_zcc
+xarm in vbl arm vbp vbq vbt vdd vss vddd vssd sgnd cfd_arm
+Cload_zc zc vssd 60f
+Cload_arm arm vssd 60f
 
 .save v(sin) v(in) v(vbl) v(frac) v(del) v(zc) v(arm)
 + v(xzcc.o1p) v(xzcc.o1n) v(xzcc.o2p) v(xzcc.o2n) v(xzcc.o3p) v(xzcc.o3n)

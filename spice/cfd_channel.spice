@@ -1,13 +1,14 @@
 .subckt cfd_channel IN VBL OUT CLK TEST KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO VDDA VSSA VDDD VSSD SGND
 * Supplies split by what switches (supply split note): VDDA and VSSA feed the quiet stages,
 * whose currents stay steady through a pulse (bias, test switches, DAC, first stage, gain stages,
-* both comparators' output stages and the arming path); VDDD and VSSD feed the stages that switch
-* their loads rail to rail (delay, latch, logic). SGND returns the ladder, the divider and the
-* arming pair. No bias line reaches the switching domain.
+* both comparators' output stages up to their inverters, and the arming path); VDDD and VSSD feed
+* what switches its load rail to rail (the inverters that drive ZC and ARM, delay, latch, logic).
+* SGND returns the ladder, the divider and the arming pair. No bias line reaches the switching
+* domain: the inverters take only the logic swing of their d2s stage (d2s split note).
 xbias VBP VBN VBQ VBG VBT VDDA VSSA cfd_bias
 xshaper IN VBL FRAC DEL TEST VDDA VSSA SGND cfd_shaper
-xzcc FRAC DEL ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VBP VBQ VBG VBT VDDA VSSA cfd_zcc
-xarm IN VBL ARM VBP VBQ VBT VDDA VSSA SGND cfd_arm
+xzcc FRAC DEL ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VBP VBQ VBG VBT VDDA VSSA VDDD VSSD cfd_zcc
+xarm IN VBL ARM VBP VBQ VBT VDDA VSSA VDDD VSSD SGND cfd_arm
 xdelay ZC ZCD VDDD VSSD cfd_delay
 xlatch ARM ZC ZCD TEST OUT VDDD VSSD cfd_latch
 xlogic CLK TEST KEEP ZC ARM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ SDO VDDD VSSD cfd_logic

@@ -1,4 +1,4 @@
-.subckt cfd_zcc INP INN ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VBP VBQ VBG VBT VDD VSS
+.subckt cfd_zcc INP INN ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VBP VBQ VBG VBT VDD VSS VDDD VSSD
 xpre INP INN o1p o1n trp trn VBQ VDD VSS cfd_zcc_pre
 xdac CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ trp trn VBP VDD VSS cfd_trimdac
 xg1 o1p o1n o2p o2n VBG VDD VSS cfd_gain
@@ -8,7 +8,8 @@ xg4 o4p o4n o5p o5n VBG VDD VSS cfd_gain
 * A fifth stage divides the systematic offset of the d2s by its gain, which keeps the
 * stages ahead of it centred at balance and flattens the delay over amplitude at ff_hot.
 xg5 o5p o5n o6p o6n VBG VDD VSS cfd_gain
-xd2s o6p o6n ZC VBT VDD VSS cfd_d2s
+* The output inverter alone runs on the switching pair, so ZC's edges return through VDDD and VSSD.
+xd2s o6p o6n ZC VBT VDD VSS VDDD VSSD cfd_d2s
 
 * ESTIMATED WIRE LOADS
 * Wires between the stages, until the core's macro draws them. The stages' own output nodes,

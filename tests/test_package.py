@@ -7,8 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # Blocks that draw supply current, with the number of supply pins that end their port list
-POWERED = {"cfd_channel": 5, "walk_channel": 5, "cfd_channel_held": 5, "noise_channel": 5, "cfd_shaper": 3, "cfd_arm": 3,
-           "cfd_zcc": 2, "cfd_bias": 2, "cfd_zcc_pre": 2, "cfd_gain": 2, "cfd_trimdac": 2,
+POWERED = {"cfd_channel": 5, "walk_channel": 5, "cfd_channel_held": 5, "noise_channel": 5, "cfd_shaper": 3, "cfd_arm": 5,
+           "cfd_zcc": 4, "cfd_bias": 2, "cfd_zcc_pre": 2, "cfd_gain": 2, "cfd_trimdac": 2,
            "cfd_delay": 2, "cfd_latch": 2}
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -104,3 +104,43 @@ def test_the_shared_bonds_have_each_pair_through_1_nH_and_0_2_ohm():
     for pin in ("vdda", "vssa", "vddd", "vssd"):
         assert re.search(rf"^L{pin} \S+ {pin}_lead 1n$", body, re.MULTILINE | re.IGNORECASE)
         assert re.search(rf"^R{pin} {pin}_lead {pin.upper()} 0\.2$", body, re.MULTILINE | re.IGNORECASE)
+
+
+# THE COMPARATORS' OUTPUT INVERTERS ON THE SWITCHING PAIR
+def level_cells():
+    """Each .subckt of the channel's level files as name: (ports, instance lines)."""
+    cells = {}
+    for name in ("cfd_channel", "cfd_zcc", "cfd_arm"):
+        text = (ROOT / "spice" / f"{name}.spice").read_text()
+        for block in text.split(".subckt ")[1:]:
+            lines = block.split(".ends")[0].splitlines()
+            words = lines[0].split()
+            instances = [line.split() for line in lines[1:] if line[:1].lower() == "x"]
+            cells[words[0]] = (words[1:], instances)
+    return cells
+
+
+def symbol_pins(cell):
+    text = (ROOT / "xschem" / f"{cell}.sym").read_text()
+    return re.findall(r"\{name=(\S+) dir=", text)
+
+
+@pytest.mark.parametrize("level, cell", [("cfd_zcc", "cfd_d2s"), ("cfd_arm", "cfd_arm_d2s")])
+def test_the_output_inverter_reaches_vddd_and_vssd(level, cell):
+    cells = level_cells()
+    pins = symbol_pins(cell)
+    assert pins[-4:] == ["VDD", "VSS", "VDDO", "VSSO"]
+    ports, instances = cells[level]
+    (d2s,) = [words for words in instances if words[-1] == cell]
+    nodes = dict(zip(pins, d2s[1:-1]))
+    channel_ports, channel_instances = cells["cfd_channel"]
+    (upper,) = [words for words in channel_instances if words[-1] == level]
+    upper_nodes = dict(zip(ports, upper[1:-1]))
+    assert [upper_nodes[nodes[pin]] for pin in ("VDD", "VSS", "VDDO", "VSSO")] == ["VDDA", "VSSA", "VDDD", "VSSD"]
+
+
+@pytest.mark.parametrize("cell", ["cfd_d2s", "cfd_arm_d2s"])
+def test_only_the_inverter_sits_on_the_output_pair(cell):
+    text = (ROOT / "xschem" / f"{cell}.sch").read_text()
+    labels = re.findall(r"lab=(VDDO|VSSO)\}", text)
+    assert sorted(labels) == ["VDDO", "VDDO", "VDDO", "VSSO", "VSSO"]

@@ -15,6 +15,8 @@ C {opin.sym} -300 -300 0 0 {name=p3 lab=OUT}
 C {ipin.sym} -400 -220 0 0 {name=p4 lab=VBP}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -140 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -400 -100 0 0 {name=p7 lab=VDDO}
+C {iopin.sym} -400 -60 0 0 {name=p8 lab=VSSO}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=M0 L=1 W=4 nf=1 mult=13 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -220 -100 0 0 {name=l1 lab=VBPL}
 C {lab_pin.sym} -180 -130 0 0 {name=l2 lab=VDD}
@@ -52,13 +54,13 @@ C {lab_pin.sym} 420 180 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 420 150 0 0 {name=l28 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M7 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -100 0 0 {name=l29 lab=Z}
-C {lab_pin.sym} 620 -130 0 0 {name=l30 lab=VDD}
+C {lab_pin.sym} 620 -130 0 0 {name=l30 lab=VDDO}
 C {lab_pin.sym} 620 -70 0 0 {name=l31 lab=OUT}
-C {lab_pin.sym} 620 -100 0 0 {name=l32 lab=VDD}
+C {lab_pin.sym} 620 -100 0 0 {name=l32 lab=VDDO}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 150 0 0 {name=l33 lab=Z}
 C {lab_pin.sym} 620 120 0 0 {name=l34 lab=OUT}
-C {lab_pin.sym} 620 180 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 620 180 0 0 {name=l35 lab=VSSO}
 C {lab_pin.sym} 620 150 0 0 {name=l36 lab=VSS}
 T {VBP reaches this stage through 10 kOhm and 0.85 pF, so the full-swing kick of Z and the tail node stays off the shared bias line} -400 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -400 -350 0 0 {name=R1 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
@@ -71,3 +73,4 @@ C {lab_pin.sym} -230 -380 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} -230 -320 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} -230 -350 0 0 {name=l46 lab=VDD}
 T {output pfet W=4: ARM rises into the latch, the logic and the wire to them, and the arming lead at the high edge at ff_hot is set here} 400 280 0 0 0.3 0.3 {}
+T {the output inverter runs on its own pair (VDDO, VSSO, the switching supplies) so that the rail-to-rail edges of OUT return there; Z is a logic swing and no bias crosses; XM8 keeps its body on VSS, the substrate} 400 320 0 0 0.3 0.3 {}
