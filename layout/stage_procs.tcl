@@ -177,9 +177,10 @@ proc abba_width {l nf} {
 
 # DIFFERENTIAL TO SINGLE-ENDED STAGE
 # cfd_d2s and cfd_arm_d2s, from the sizes in the array size: the pair XM1 XM2
-# and the mirror XM3 XM4 as a b b a rows, the tail XM0, the source XM5, the
-# MOS capacitor XMC1 and the output XM7 in one VDD well at the top, XM6 and
-# XM8 beside the mirror, XR1 standing at the right.
+# and the mirror XM3 XM4 as a b b a rows, the tail XM0, the source XM5 and
+# the MOS capacitor XMC1 in one VDD well at the top, XM6 and XM8 beside the
+# mirror, XM7 in a well of its own on VDDO right of the pair, XR1 standing at
+# the right. The inverter XM7 XM8 has its sources on VDDO and VSSO.
 proc d2s_stage {sizes_name} {
     upvar $sizes_name size
     global ring_w
@@ -209,7 +210,7 @@ proc d2s_stage {sizes_name} {
     set x_out [expr {[lindex $m8 2] + 1.2}]
 
     # VSS strips straight down to the ring
-    foreach {row} [list $mirror $m6_row [dict create m8 [list $m8 {VSS OUT} Z]]] {
+    foreach {row} [list $mirror $m6_row] {
         dict for {name cell} $row {
             lassign $cell geometry nets
             set k 0
@@ -247,9 +248,15 @@ proc d2s_stage {sizes_name} {
     draw m1 [expr {$x_z - 0.3}] $bar_y0 [expr {$x_z + 0.3}] [expr {$z8_y + 0.3}]
     contacts $x_z $z8_y 0.4 0.4 1 3
     set out8_y [expr {$mirror_b + 0.5}]
-    strip_line [dict create m8 [list $m8 {VSS OUT} Z]] OUT [expr {[strip $m8 1] - 0.3}] [expr {$x_out + 0.3}] $out8_y 0.5
+    strip_line [dict create m8 [list $m8 {VSSO OUT} Z]] OUT [expr {[strip $m8 1] - 0.3}] [expr {$x_out + 0.3}] $out8_y 0.5
     contacts $x_out $out8_y 0.4 0.4 2 3
     contacts $x_z $z6_y 0.4 0.4 2 3
+
+    # XM8's source stops short of the substrate ring and lands on the VSSO pin
+    set vsso_x [strip $m8 0]
+    set vsso_y [expr {$mirror_b - 0.75}]
+    draw m1 [expr {$vsso_x - 0.115}] $vsso_y [expr {$vsso_x + 0.115}] $mirror_b
+    contacts $vsso_x $vsso_y 0.3 0.3 1 2
     set b_top [expr {max($x_gate_y, $y_gate_y) + $line_h / 2 + 0.6}]
 
     # PAIR, IN ITS OWN WELL ON TAIL
@@ -295,14 +302,41 @@ proc d2s_stage {sizes_name} {
         draw m3 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
     }
 
-    # CHANNEL: Z, VBPL and OUT from the top down. Z and OUT are kept apart,
-    # since their coupling is the output inverter's Miller capacitance.
+    # XM7 IN ITS OWN WELL ON VDDO, between the OUT and Z drops and XR1. OUT
+    # stays short and leaves the channel above, since its coupling to Z is the
+    # inverter's Miller capacitance.
+    set m7_ring_x0 [expr {$x_out + 1.6}]
+    set m7_ring_bottom $pair_ring_bottom
+    set m7_b [expr {$m7_ring_bottom + $ring_w + $ring_gap + 0.44}]
+    set m7 [fet m7 pfet_01v8 [expr {$m7_ring_x0 + $ring_w + $ring_gap - 0.18}] [expr {$m7_b - 0.5}] $size(m7_w) 0.15 1 bottom]
+    set m7_row [dict create m7 [list $m7 {OUT VDDO} Z]]
+    set m7_ring_x1 [expr {[lindex $m7 2] + $ring_gap + $ring_w}]
+    set m7_ring_top [expr {$m7_b + $size(m7_w) + $ring_gap + $ring_w}]
+    set vddo_x [strip $m7 1]
+    draw m1 [expr {$vddo_x - 0.115}] [lindex $m7 3] [expr {$vddo_x + 0.115}] [expr {$m7_ring_top - 0.3}]
+    draw nwell [expr {$m7_ring_x0 - 0.4}] [expr {$m7_ring_bottom - 0.4}] [expr {$m7_ring_x1 + 0.4}] [expr {$m7_ring_top + 0.4}]
+    tap_ring nsd nsc $m7_ring_x0 $m7_ring_bottom $m7_ring_x1 $m7_ring_top $ring_w
+
+    # Z from the drop at the left into XM7's gate from below
+    set m7_x [expr {([lindex $m7 0] + [lindex $m7 2]) / 2}]
+    lassign [gate_bar $m7 bottom] m7_y0 m7_y1
+    set z7_y [expr {$m7_y0 - 0.4}]
+    draw m1 [expr {$m7_x - 0.3}] [expr {$m7_y0 - 0.7}] [expr {$m7_x + 0.3}] $m7_y1
+    contacts $m7_x $z7_y 0.4 0.4 1 2
+    draw m2 [expr {$x_z - 0.3}] [expr {$z7_y - 0.25}] [expr {$m7_x + 0.3}] [expr {$z7_y + 0.25}]
+    contacts $x_z $z7_y 0.4 0.4 2 3
+
+    # OUT from XM7's drain to the drop down to XM8
+    set out7_y [expr {$m7_b + 0.5 * $size(m7_w)}]
+    strip_line $m7_row OUT [expr {$x_out - 0.3}] [expr {[strip $m7 0] + 0.3}] $out7_y 0.5
+    contacts $x_out $out7_y 0.4 0.4 2 3
+
+    # CHANNEL: Z and VBPL from the top down
     set top_ring_bottom [expr {$pair_ring_top + 5.0}]
     set z_y [expr {$pair_ring_top + 4.2}]
     set vbpl_y [expr {$pair_ring_top + 2.5}]
-    set out_y [expr {$pair_ring_top + 0.8}]
 
-    # VDD WELL: XM0, XMC1, XM5 and XM7, gates below
+    # VDD WELL: XM0, XMC1 and XM5, gates below
     set top_b [expr {$top_ring_bottom + $ring_w + $ring_gap + 0.44}]
     set top_x0 [expr {$ring_w + $sub_gap + 0.4 + $ring_w + $ring_gap - 0.18}]
     set cells {}
@@ -318,15 +352,13 @@ proc d2s_stage {sizes_name} {
         lappend cells m5_$i {VDD Z} VBPL
     }
     set source_row [fet_row $cells pfet_01v8 $x [expr {$top_b - 0.5}] 4 1 1 bottom]
-    set x [expr {$x + 4 * [fet_step 1 1]}]
-    set m7 [fet m7 pfet_01v8 $x [expr {$top_b - 0.5}] $size(m7_w) 0.15 1 bottom]
-    set top_right [expr {$x + [fet_step 0.15 1]}]
+    set top_right [expr {$x + 4 * [fet_step 1 1]}]
     set top_ring_top [expr {$top_b + 10 + $ring_gap + $ring_w}]
     set top_ring_x0 [expr {$top_x0 + 0.18 - $ring_gap - $ring_w}]
     set top_ring_x1 [expr {$top_right - 0.18 + $ring_gap + $ring_w}]
 
     # VDD strips up to the ring
-    set top_cells [dict merge $tail_row $source_row [dict create mc1 [list $mc1 {VDD VDD} VBPL] m7 [list $m7 {VDD OUT} Z]]]
+    set top_cells [dict merge $tail_row $source_row [dict create mc1 [list $mc1 {VDD VDD} VBPL]]]
     dict for {name cell} $top_cells {
         lassign $cell geometry nets
         set k 0
@@ -359,38 +391,25 @@ proc d2s_stage {sizes_name} {
         draw m3 [expr {$x - 0.3}] $ptail_y [expr {$x + 0.3}] $tail_y
     }
 
-    # Z over XM5 to the middle of XM7, whose gate it takes from below
-    set m7_x [expr {([lindex $m7 0] + [lindex $m7 2]) / 2}]
+    # Z over XM5 and down past its last strip to the channel
     lassign [strip_span $source_row Z] low high
-    strip_line $source_row Z [expr {$low - 0.3}] [expr {$m7_x + 0.3}] $tail_y 1.0
-    lassign [gate_bar $m7 bottom] m7_y0 m7_y1
-    draw m1 [expr {$m7_x - 0.3}] [expr {$m7_y0 - 0.7}] [expr {$m7_x + 0.3}] $m7_y1
-    contacts $m7_x [expr {$m7_y0 - 0.4}] 0.4 0.4 1 3
-    contacts $m7_x $tail_y 0.4 0.4 2 3
-    contacts $m7_x $z_y 0.4 0.4 2 3
-    draw m3 [expr {$m7_x - 0.3}] $z_y [expr {$m7_x + 0.3}] $tail_y
-
-    # OUT from XM7's drain to the right of the well
-    set x_out_top [expr {$top_ring_x1 + 1.4}]
-    set out7_y [expr {$top_b + 0.5}]
-    strip_line [dict create m7 [list $m7 {VDD OUT} Z]] OUT [expr {[strip $m7 1] - 0.3}] [expr {$x_out_top + 0.3}] $out7_y 0.5
-    contacts $x_out_top $out7_y 0.4 0.4 2 3
-    contacts $x_out_top $out_y 0.4 0.4 2 3
-    draw m3 [expr {$x_out_top - 0.3}] $out_y [expr {$x_out_top + 0.3}] $out7_y
+    set z_drop_x [expr {$high + 0.8}]
+    strip_line $source_row Z [expr {$low - 0.3}] [expr {$z_drop_x + 0.3}] $tail_y 1.0
+    contacts $z_drop_x $tail_y 0.4 0.4 2 3
+    contacts $z_drop_x $z_y 0.4 0.4 2 3
+    draw m3 [expr {$z_drop_x - 0.3}] $z_y [expr {$z_drop_x + 0.3}] $tail_y
 
     draw nwell [expr {$top_ring_x0 - 0.4}] [expr {$top_ring_bottom - 0.4}] [expr {$top_ring_x1 + 0.4}] [expr {$top_ring_top + 0.4}]
     tap_ring nsd nsc $top_ring_x0 $top_ring_bottom $top_ring_x1 $top_ring_top $ring_w
 
-    # channel lines and the drops to XM6 and XM8
-    draw m2 [expr {$x_z - 0.3}] [expr {$z_y - 0.25}] [expr {$m7_x + 0.3}] [expr {$z_y + 0.25}]
-    draw m2 [expr {$x_out - 0.3}] [expr {$out_y - 0.25}] [expr {$x_out_top + 0.3}] [expr {$out_y + 0.25}]
+    # channel line and the drops to XM6, XM7 and XM8
+    draw m2 [expr {$x_z - 0.3}] [expr {$z_y - 0.25}] [expr {$z_drop_x + 0.3}] [expr {$z_y + 0.25}]
     contacts $x_z $z_y 0.4 0.4 2 3
-    contacts $x_out $out_y 0.4 0.4 2 3
     draw m3 [expr {$x_z - 0.3}] [expr {min($z6_y, $z8_y)}] [expr {$x_z + 0.3}] $z_y
-    draw m3 [expr {$x_out - 0.3}] $out8_y [expr {$x_out + 0.3}] $out_y
+    draw m3 [expr {$x_out - 0.3}] $out8_y [expr {$x_out + 0.3}] $out7_y
 
     # XR1 STANDING AT THE RIGHT: VBPL at the top, VBP at the bottom
-    set res_x [expr {$x_out_top + 2.5}]
+    set res_x [expr {max($top_ring_x1 + 3.9, $m7_ring_x1 + 3.0)}]
     set res_len [expr {$size(res_l) + 4.16}]
     set res_top [expr {$top_ring_top}]
     set res_bottom [expr {$res_top - $res_len}]
@@ -418,4 +437,6 @@ proc d2s_stage {sizes_name} {
     port_pin OUT m3 [expr {$x_out - 0.3}] [expr {$out8_y - 0.3}] [expr {$x_out + 0.3}] [expr {$out8_y + 0.3}]
     port_pin VDD m1 [expr {$top_ring_x0 + 2}] [expr {$top_ring_top - $ring_w}] [expr {$top_ring_x0 + 6}] $top_ring_top
     port_pin VSS m1 2 $sub_bottom 6 [expr {$sub_bottom + $ring_w}]
+    port_pin VDDO m1 [expr {$m7_ring_x0 + 0.5}] [expr {$m7_ring_top - $ring_w}] [expr {$m7_ring_x1 - 0.5}] $m7_ring_top
+    port_pin VSSO m2 [expr {$vsso_x - 0.25}] [expr {$vsso_y - 0.25}] [expr {$vsso_x + 0.25}] [expr {$vsso_y + 0.25}]
 }
