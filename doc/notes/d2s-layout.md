@@ -1,13 +1,13 @@
 # Differential-to-single-ended stage layouts
 
-cfd_d2s and cfd_arm_d2s share one topology, so both are drawn by the proc d2s_stage in layout/stage_procs.tcl, and each script (layout/cfd_d2s.tcl, layout/cfd_arm_d2s.tcl) gives its own sizes. Neither schematic needed a change.
+cfd_d2s and cfd_arm_d2s share one topology, so both are drawn by the proc d2s_stage in layout/stage_procs.tcl, and each script (layout/cfd_d2s.tcl, layout/cfd_arm_d2s.tcl) gives its own sizes. The output inverter (XM7, XM8) runs on its own pins VDDO and VSSO, which the channel ties to VDDD and VSSD (d2s split note).
 
 | Cell | Size | Area (signoff) | Pair cells | Mirror cells | Verdict |
 |---|---|---|---|---|---|
-| cfd_d2s | 60.45 × 45.84 µm | 2 771 µm² | one finger of 10/0.35 µm | one finger of 3/0.15 µm | SIGNOFF PASS, channel bench |
-| cfd_arm_d2s | 60.45 × 48.14 µm | 2 910 µm² | two fingers of 10/0.35 µm | two fingers of 6/0.5 µm | SIGNOFF PASS, arming bench |
+| cfd_d2s | 59.36 × 45.59 µm | 2 721 µm² | one finger of 10/0.35 µm | one finger of 3/0.15 µm | SIGNOFF PASS, channel bench |
+| cfd_arm_d2s | 59.36 × 47.89 µm | 2 858 µm² | two fingers of 10/0.35 µm | two fingers of 6/0.5 µm | SIGNOFF PASS, arming bench |
 
-Each passes DRC, LVS (6 ports), extraction and the LEF check in `signoff run signoff/CELL.toml -j 2`.
+Each passes DRC, LVS (8 ports), extraction and the LEF check in `signoff run signoff/CELL.toml -j 2`.
 
 ![cfd_d2s](../layout/cfd_d2s.png)
 
@@ -17,13 +17,14 @@ Each passes DRC, LVS (6 ports), extraction and the LEF check in `signoff run sig
 
 From the top down:
 
-- One n-well on VDD with its tap ring: the 13 units of XM0, the MOS capacitor XMC1 (10/10 µm), the 4 units of XM5 and the output pfet XM7, in one row with their gates below. Every VDD strip runs straight up to the ring. One VBPL bar joins the gates of XM0, XMC1 and XM5. TAIL runs on metal2 over XM0 and Z over XM5.
-- A channel of three metal2 lines: Z from XM5 and XM7's gate down to XM6 and XM8, VBPL on to the top of XR1, and OUT from XM7 down to XM8.
+- One n-well on VDD with its tap ring: the 13 units of XM0, the MOS capacitor XMC1 (10/10 µm) and the 4 units of XM5, in one row with their gates below. Every VDD strip runs straight up to the ring. One VBPL bar joins the gates of XM0, XMC1 and XM5. TAIL runs on metal2 over XM0 and Z over XM5.
+- A channel of two metal2 lines: Z from XM5 down to XM6, XM7 and XM8, and VBPL on to the top of XR1.
 - At the left, the pair XM1 XM2 in its own n-well on TAIL, gates below on INP and INN, which leave at the left edge. Two metal3 lines bring TAIL down from XM0.
-- At the bottom left, the mirror XM3 XM4 with XM6 and XM8 beside it, gates above, every VSS strip straight down to the substrate ring. X and Y rise to the pair on metal3 at either side of the mirror.
+- Right of the pair, the output pfet XM7 in an n-well of its own with a tap ring on VDDO. Its gate takes Z from below and its drain meets the OUT line that drops to XM8.
+- At the bottom left, the mirror XM3 XM4 with XM6 and XM8 beside it, gates above, every VSS strip straight down to the substrate ring. XM8's source stops short of the ring on the VSSO pin. X and Y rise to the pair on metal3 at either side of the mirror.
 - XR1 (1 × 30 µm) standing at the right edge, VBPL at its top head and VBP at its bottom head, where the VBP pin leaves on metal2.
 
-A substrate ring on VSS surrounds the cell. OUT is a metal3 pin beside XM8, and VDD and VSS are on metal1 on the VDD ring and the substrate ring.
+A substrate ring on VSS surrounds the cell, so XM8's body stays on VSS. OUT is a metal3 pin beside XM8, VSSO a metal2 pin below it, VDD and VDDO are on metal1 on their wells' rings, and VSS is on metal1 on the substrate ring.
 
 ## Matching
 
@@ -42,9 +43,19 @@ Both groups of each cell are held to 0.05 µm in tests/cases/matching/cfd_d2s.to
 
 ## Output capacitance
 
-ARM is driven by XM7 and XM8 of cfd_arm_d2s, and the arming lead at the high edge at ff_hot has little margin, so OUT and Z are kept short and apart. The extraction of cfd_arm_d2s gives 7.5 fF of wiring on OUT, 14.1 fF on Z (most of it the channel line from XM7's gate down to XM6 and XM8) and under 1 fF between them. X and Y carry 19.1 and 14.3 fF. In cfd_d2s OUT and Z carry 7.8 and 13.9 fF.
+ARM is driven by XM7 and XM8 of cfd_arm_d2s, and the arming lead at the high edge at ff_hot has little margin, so OUT and Z are kept short and apart. With XM7 beside XM8, OUT no longer runs through the channel. The merged extraction of fd93881 gives this wiring capacitance, summed over every capacitor on the net, against the layout of 0048837 with XM7 in the VDD well:
+
+| Net | cfd_d2s, 0048837 | cfd_d2s, fd93881 | cfd_arm_d2s, 0048837 | cfd_arm_d2s, fd93881 |
+|---|---|---|---|---|
+| OUT | 7.8 fF | 2.7 fF | 8.0 fF | 3.5 fF |
+| Z | 13.9 fF | 14.6 fF | 14.2 fF | 14.8 fF |
+| OUT to Z | 1.2 fF | 0.6 fF | 1.2 fF | 0.7 fF |
+
+X and Y carry 11.8 and 8.4 fF in cfd_d2s and 19.1 and 14.3 fF in cfd_arm_d2s, the same in both layouts.
 
 ## In the whole channel
+
+The figures of this section and of Runs below are those of the first layout, with XM7 in the VDD well (bc38b3d). Those of the present one are in the d2s split note.
 
 Each cell was added to signoff/cfd.toml alone, by a local edit that adds its [[cell]] block and nothing else:
 
