@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
 
 CELLS := cfd_ladder cfd_lumped cfd_divider cfd_testsw cfd_zcc_pre cfd_gain cfd_d2s \
-         cfd_delay cfd_arm_pre cfd_arm_gain cfd_arm_d2s cfd_latch cfd_trimdac cfd_bias
+         cfd_delay cfd_arm_pre cfd_arm_gain cfd_arm_d2s cfd_latch cfd_trimdac cfd_bias cfd_decap
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
@@ -243,6 +243,7 @@ $(BUILD)/layout/cfd_zcc_pre.gds $(BUILD)/layout/cfd_arm_pre.gds $(BUILD)/layout/
 $(BUILD)/layout/cfd_bias.gds: layout/device_procs.tcl layout/bias_procs.tcl
 $(BUILD)/layout/cfd_delay.gds $(BUILD)/layout/cfd_latch.gds $(BUILD)/layout/cfd_testsw.gds: layout/device_procs.tcl layout/logic_procs.tcl
 $(BUILD)/layout/cfd_gain.gds $(BUILD)/layout/cfd_d2s.gds $(BUILD)/layout/cfd_arm_gain.gds $(BUILD)/layout/cfd_arm_d2s.gds: layout/device_procs.tcl layout/stage_procs.tcl
+$(BUILD)/layout/cfd_decap.gds: layout/device_procs.tcl layout/stage_procs.tcl
 
 # Every script writes its LEF abstract beside the GDS
 layout: $(patsubst %,$(BUILD)/layout/%.lef,$(LAYOUTS))
@@ -263,7 +264,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # Cells whose own configuration simulates the merged netlist through $netlist, which is cleared
 # here so that signoff extracts the layout itself
 NETLIST_CELLS := cfd_bias cfd_delay cfd_latch cfd_testsw cfd_gain cfd_d2s cfd_arm_gain cfd_arm_d2s
-MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac $(NETLIST_CELLS)
+MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac cfd_decap $(NETLIST_CELLS)
 
 layout: $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
 

@@ -11,8 +11,9 @@ CASES = sorted((ROOT / "tests" / "cases" / "matching").glob("*.toml"))
 PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 
 # Cells whose layout note gives no matched group: the shaper's sections and units only need
-# equal values, since a constant fraction or delay error moves every amplitude alike.
-NO_GROUPS = {"cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_delay", "cfd_latch"}
+# equal values, since a constant fraction or delay error moves every amplitude alike, and the
+# decoupling cell's units only add up.
+NO_GROUPS = {"cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_delay", "cfd_latch", "cfd_decap"}
 
 
 def run(cell, *extra):

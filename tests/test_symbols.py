@@ -15,7 +15,7 @@ XSCHEMRC = PDK_ROOT / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
 
 CELLS = ["cfd_ladder", "cfd_lumped", "cfd_divider", "cfd_testsw", "cfd_zcc_pre", "cfd_gain",
          "cfd_d2s", "cfd_delay", "cfd_arm_pre", "cfd_arm_gain", "cfd_arm_d2s", "cfd_latch",
-         "cfd_trimdac", "cfd_bias"]
+         "cfd_trimdac", "cfd_bias", "cfd_decap"]
 
 # planted symbol faults and the cell each one breaks
 SYMBOL_FAULTS = {
