@@ -22,7 +22,7 @@ FALL = 15e-9
 # Neighbours' pulse starts against the victim's (ns). The shift is flat far from the victim's
 # crossing (about 4 ns in) and its decision (ZC about 7 ns in, ZCD and OUT about 16 ns in):
 # see the supply split note for the scan that chose these.
-OFFSETS_NS = (-16, -8, -4, -2, -1, 0, 1, 2, 3, 4, 6)
+OFFSETS_NS = (-3, -2, -1, 0, 1, 2, 3)
 
 OFFSET_LINE = re.compile(r"^\* offsets_ns:((?:\s+[-+]?\d+(?:\.\d+)?)+)\s*$")
 

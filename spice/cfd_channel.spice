@@ -14,11 +14,13 @@ xlatch ARM ZC ZCD TEST OUT VDDD VSSD cfd_latch
 xlogic CLK TEST KEEP ZC ARM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ SDO VDDD VSSD cfd_logic
 
 * DECOUPLING
-* One damped cell across each pair (decoupling note): 41 pF behind 9.3 ohm, near the
-* characteristic impedance of the capacitor against the pair's two bonds, so that it does not
-* ring with them
-xdecap_a VDDA VSSA cfd_decap
-xdecap_d VDDD VSSD cfd_decap
+* Two damped cells across each pair, 82 pF behind 4.7 ohm, near the characteristic impedance of
+* the capacitor against the pair's two bonds, so that it does not ring with them; one cell a pair
+* left 34 ps of crosstalk at ff_hot on the array bench (supply split and decoupling notes)
+xdecap_a1 VDDA VSSA cfd_decap
+xdecap_a2 VDDA VSSA cfd_decap
+xdecap_d1 VDDD VSSD cfd_decap
+xdecap_d2 VDDD VSSD cfd_decap
 
 * ESTIMATED WIRE LOADS
 * Wires between the blocks, until the core's macro draws them: the bias lines over the quiet
