@@ -38,17 +38,23 @@ The references need up to 2 µs after the supply ramp to settle, so the tester m
 
 ## Supplies
 
-Every figure of this datasheet holds with each of the three supply pins fed from the board through 1 nH and 0.2 Ω, a bond wire and a package lead, with the board's supply 1 Ω from its source and the signal, baseline, clock, trim and tester sources returned to the board's ground (bench/package.spice). More inductance or resistance in a pin is outside what the benches ran.
+Every figure of this datasheet holds with each of the five supply pins fed from the board through 1 nH and 0.2 Ω, a bond wire and a package lead, with the board's supply 1 Ω from its source and the signal, baseline, clock, trim and tester sources returned to the board's ground (bench/package.spice). More inductance or resistance in a pin is outside what the benches ran.
 
 | Pin | Carries | Bonding |
 |---|---|---|
-| VDD | every block's supply current, about 4.1 mA at tt | its own bond |
-| VSS | the return of the bias, the first stage, the DAC, the gain and output stages, the delay, the latch and the logic, with their switching edges | its own bond, apart from SGND |
-| SGND | the ladder's and the divider's capacitor currents, linear in the input pulse, and the arming preamplifier's nearly steady return | its own bond to the board's ground, apart from VSS |
+| VDDA | the quiet stages' current, nearly steady through a pulse, about 4.2 mA at tt | one bond for a group of up to four channels |
+| VSSA | its return | one bond for the same group |
+| VDDD | the switching stages' current, in edges at ZC, ARM, ZCD and OUT and nothing at rest | one bond for the same group |
+| VSSD | its return | one bond for the same group |
+| SGND | the ladder's and the divider's capacitor currents, linear in the input pulse, and the arming preamplifier's nearly steady return | one bond for every channel, to the board's ground |
 
-VSS carries the switching current of the comparators' output stages, the delay and the latch. With the shaper on VSS the bounce of its bond lands on DEL alone, since FRAC is referred to VBL, and the nominal chip walks 552 ps at tt with a single ground pin. The ladder, the divider and the arming preamplifier, whose gates sit on IN and VBL, therefore return to SGND (real supply note).
+Each pair holds 82 pF of damped decoupling inside the channel (two cfd_decap cells, 41 pF behind 9.3 Ω each), so the pair does not ring with its bonds (decoupling note).
 
-In an array every channel needs an SGND bond wire of its own, and no two channels may share one. A shared bond carries each channel's ladder current, up to 1.25 mA during the rise of a 500 mV pulse, into its neighbours' DEL and FRAC. With a neighbour's 500 mV pulse 4 ns before a channel's own, that channel's walk was 310 ps, and 1.1 ns with the neighbour 2 ns after it (real supply note). The benches ran one channel with its own VDD and VSS bonds, and what VDD or VSS shared between channels does was not run.
+### Bonding on a readout chip
+
+Up to four channels may share one bond for each of VDDA, VSSA, VDDD and VSSD, which is what the array bench ran: four nominal channels on shared bonds, each with its own SGND bond, IN, VBL source and 0.2 pF on OUT. A 5 mV pulse whose three neighbours take 500 mV pulses from 3 ns before it to 3 ns after it moves its OUT edge by at most {CROSS} at tt, ss_cold and ff_hot (supply split note). That shift adds to the chip's own walk. More channels on a bond pair were not run.
+
+SGND and VBL are a channel's own. A shared SGND bond carries each channel's ladder current, up to 1.25 mA during the rise of a 500 mV pulse, into its neighbours' DEL and FRAC, and a neighbour's 500 mV pulse 4 ns before a channel's own took that channel's walk to 310 ps (real supply note). The baseline source's rule is in the section Inputs.
 
 ### Supply current of each block
 

@@ -15,7 +15,7 @@ From the bottom up:
 - The pfet row in its n-well: MP1, MB as two fingers of 5 µm, MP2, MP3 and MP4.
 - The VDD rail on an n-tap strip over the rows.
 
-C1 (cap_mim_m3_1, 19 × 19 µm) stands above the VSS rail right of the rows, between the rows and R1's N2 head. Its bottom plate's contact strip runs along its top edge and reaches the VSS rail on metal4 down its left side. The N2 head rises on a metal3 column to the N2 track and on metal4 into the top plate near its lower edge, so C1's position and its strap follow from its W and L.
+C1 (cap_mim_m3_1, 19 × 19 µm) stands above the VSS rail right of the rows, between the rows and R1's N2 head. Its bottom plate's contact strip runs along its top edge and reaches the end of the VDD rail on metal4, over the rows' right edge. The N2 head rises on a metal3 column to the N2 track and on metal4 into the top plate near its lower edge, so C1's position and its strap follow from its W and L.
 
 The rows and the channel come from layout/logic_procs.tcl (shared drawing procs below). The pins are on metal2 at the ends of their tracks (A on the left, Y on the right), and on metal1 for VDD and VSS on the rails.
 
@@ -68,3 +68,7 @@ layout/logic_procs.tcl holds the row and channel procs of cfd_delay, cfd_latch a
 - Two neighbours in a row share a landing where the same net meets. The room between diffusions is 1.71 µm then, 2.7 µm for two landings, 1.45 µm beside a rail strip and 1.0 µm between two rail strips.
 - Columns of the two rows may share an x. The net whose column comes up from the lower row then takes the lower track, and a pfet is moved on until the tracks still have an order.
 - Tracks are packed left edge first in that order, so short nets share a level.
+
+## The bottom plate on VDD
+
+C1's bottom plate went from VSS to VDD when the supplies were split (supply split note). With the plate on VSS, MB charged N2 to whatever VDD was when ZC rose, and the R-C then ran down from there. A neighbour's edge that bounced the switching pair at that moment moved the start of the ramp, and a dip of 30 mV moves the trip by about τ·ΔV/VDD, near 0.2 ns. On the array bench at tt the victim's ZC moved by 5 ps while its OUT moved by 112 ps. With the plate on VDD, MB shorts the capacitor, so every ramp starts from no charge whatever VDD is, and the refill of 1.3 pC when ZC falls stays inside the cell instead of flowing through the bonds. The schematic of the delay with the plate on VDD gave −12.0 ps at +2 ns, against −114.6 ps with the plate on VSS (array bench at tt, neighbours 2 and 4 ns after the victim). The drawn cell with the plate on VDD ends `signoff run signoff/cfd_delay.toml -j 2` with SIGNOFF PASS, and Δ is 10.86 ns at tt as before.

@@ -4,18 +4,53 @@ A readout chip shares its supply bonds between channels, so the channel's suppli
 
 | Pin pair | Blocks |
 |---|---|
-| VDDA, VSSA | cfd_bias, cfd_testsw, cfd_trimdac, cfd_zcc_pre, the five cfd_gain stages, the arming preamplifier's VDD, both cfd_arm_gain stages, and in cfd_d2s and cfd_arm_d2s the pair, the mirror and the second stage |
-| VDDD, VSSD | the output inverters of cfd_d2s and cfd_arm_d2s (pins VDDO and VSSO of those leaves), cfd_delay, cfd_latch, cfd_logic |
+| VDDA, VSSA | cfd_bias, cfd_testsw, cfd_trimdac, cfd_zcc_pre, the five cfd_gain stages, the arming preamplifier's supply, both cfd_arm_gain stages, and in cfd_d2s and cfd_arm_d2s the pair, the mirror and the second stage |
+| VDDD, VSSD | the output inverters of cfd_d2s and cfd_arm_d2s (the leaves' VDDO and VSSO pins), cfd_delay, cfd_latch, cfd_logic |
 | SGND | cfd_ladder, cfd_divider, the arming pair of cfd_arm_pre |
+| each pair | two cfd_decap cells, 82 pF behind 4.7 Ω (decoupling note) |
 
-No bias line crosses into the switching domain. The d2s output inverters take only the logic swing of their own second stage, and the delay, the latch and the logic take no bias at all. Every bench's package (bench/package.spice) feeds each of the five pins through 1 nH and 0.2 Ω from the board. The array bench (bench/array.sp) shares each supply pair between four channels (cfd_shared_bonds) and gives every channel its own SGND bond and baseline source.
+No bias line crosses into the switching domain. The d2s output inverters take only the logic swing of their own second stage (d2s split note), and the delay, the latch and the logic take no bias. Every bench's package (bench/package.spice) feeds each of the five pins through 1 nH and 0.2 Ω from the board, and the array bench shares each supply pair between four channels.
 
 ## The array bench
 
-Four nominal channels from the leaves' merged extractions hold code 32 from the operating point with TEST low. Channel 1, the victim, takes a 5 mV pulse in every window, and channels 2 to 4 take 500 mV pulses at one offset a window. A reference window before the offsets and one after them carry the neighbours' sources with every offset's breakpoints at zero amplitude, and each window of an offset carries the other offsets' breakpoints too, so every window has the same breakpoints. The shift is the victim's OUT delay in a window less the mean of the two references, read with a 100 ps step from 5 ns before the victim's pulse to 27 ns after it. The two references agree within 4 ps in every run below, which is also about the reading's resolution.
+bench/array.sp holds four nominal channels from the leaves' merged extractions, with code 32 held from the operating point and TEST low. Each has its own IN and VBL sources, SGND bond and 0.2 pF on OUT, and the four share one bond for each of VDDA, VSSA, VDDD and VSSD (cfd_shared_bonds). Channel 1, the victim, takes a 5 mV pulse in every window, and channels 2 to 4 take 500 mV pulses at one offset a window. A reference window before the offsets and one after them carry the neighbours' source at zero amplitude. Every window holds the breakpoints of every offset's pulse, so all windows have the same breakpoints. The shift is the victim's OUT delay in a window less the mean of the two references, read with a 100 ps step from 5 ns before the victim's pulse to 27 ns after it. The two references agree within 4 ps in every run below, which is about the reading's resolution.
 
-bench/array_logic.spice stands in for the logic. Four d_cosim instances of one library share one model, so that only the last instance's outputs follow its inputs (checked with four copies of cfd_logic at ranks 1 to 4, where copies of the library under four file names did follow their own TRIM). d_cosim's outputs also start at 0 at the operating point, so the code would reach the DAC during the run. With CLK stopped and TEST low the logic holds its outputs, and the stand-in drives them from TRIM at the logic's own levels.
+bench/array_logic.spice stands in for the logic. Four d_cosim instances of one library share one model, so only the last instance's outputs followed its inputs in a check with four copies of cfd_logic at ranks 1 to 4 (copies of the library under four file names did follow their own TRIM). d_cosim's outputs also start at 0 at the operating point, so the code would reach the DAC during the run. With CLK stopped and TEST low the logic holds its outputs, and the stand-in drives them from TRIM at the levels of the logic's own ground.
 
-## Why the split is where it is
+The CI bench runs seven offsets, from 3 ns before the victim's pulse to 3 ns after it. `make array-scan` runs 21 offsets from −20 to +8 ns at each corner, and on the scan of the circuit before the decoupling every shift beyond that span stayed within 10 ps at tt and ss_cold and within 22 ps at ff_hot.
 
-{RESULTS}
+## What moved the victim
+
+The first split had the comparators' output stages whole on the quiet pair. Its crosstalk was as large as that of the channel before the split. The records of its worst windows show two paths.
+
+- The fixed delay. At tt with the neighbours 2 ns after the victim, the victim's ZC moved by −5 ps and its OUT by −112 ps. The neighbours' edges dipped VDDD − VSSD by 60 mV just as the victim's ZC rose. cfd_delay's bypass MB charged the capacitor to whatever VDD was at that moment, and the R-C ran down from there. The capacitor's bottom plate is now on VDD, so MB shorts it and every ramp starts from no charge (fixed delay layout note).
+- The quiet pair. At ff_hot with the neighbours 1 ns before the victim, the victim's ZC came 28 ps late and its delay was 52 ps longer. The neighbours' d2s inverters switched ZC and ARM on the quiet pair, and their OUT edges rang the switching pair during the victim's trip. The inverters moved to the switching pair, and damped decoupling went on both pairs.
+
+## Splits tried
+
+Every line is the nominal chip. The single channel is the channel bench (`signoff sim signoff/cfd.toml channel --corner CORNER`), the crosstalk the array bench's largest shift over the offsets named. The runs were made in scratch copies of the commits named, with the changes listed.
+
+| Split | Single channel walk, tt / ss_cold / ff_hot | Crosstalk, tt / ss_cold / ff_hot | Offsets |
+|---|---|---|---|
+| before the split: one VDD and one VSS bond for the four (3ab2718's channel, the pairs joined on the die) | 32.5 / 89.4 / 44.0 ps | 87.7 / 156.6 / 250.5 ps | −16 to +6 ns, 11 |
+| quiet and switching pairs, d2s whole on the quiet pair (0048837) | 41.0 / 99.8 / 56.2 ps | 116.9 / 95.8 / 155.7 ps | the same 11 |
+| the same with the delay's plate on VDD (54ba78e) | 41.5 / 101.2 / 60.1 ps | 29.0 / 16.9 / 76.9 ps | −20 to +8 ns, 21 |
+| the same with ideal 100 pF behind 5 Ω on VDDD alone | | ff_hot 39.0 ps | −3, −1, +1, +2.5 ns |
+| the same with ideal 100 pF behind 5 Ω on each pair | | ff_hot 25.5 ps | the same 4 |
+| the same with ideal 200 pF behind 3 Ω on VDDD alone | | ff_hot 42.1 ps | the same 4 |
+| d2s inverters on the switching pair, the delay's plate on VDD, ideal 100 pF behind 5 Ω on each pair | tt 41.7 ps | 14.9 / 7.2 / 16.7 ps | −3 to +3 ns, 7 |
+| the same with one cfd_decap on each pair (41 pF behind 9.3 Ω) | tt 43.1 ps | 17.9 / 11.0 / 34.4 ps | the same 7 |
+| the same with one cfd_decap on VDDD and two on VDDA | | ff_hot 29.1 ps | the same 7 |
+| the same with two cfd_decap on each pair (chosen) | {SINGLE} | {CROSS} | the same 7 |
+
+The d2s split note gives the inverters' move on the circuit with the delay's plate still on VSS. The lines with the plate on VSS all lost more than 90 ps at some corner to the first path, so they were not held to the seeds.
+
+## The chosen split
+
+Two cfd_decap cells on each pair, the d2s inverters and the delay, the latch and the logic on the switching pair, and the delay's plate on VDD. It is the only line that holds the 30 ps row at every corner. {HELD}
+
+{MARGIN}
+
+## Runs
+
+{RUNS}
