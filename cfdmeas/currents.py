@@ -24,8 +24,11 @@ NAMES = {
     "cfd_latch": "latch",
     "cfd_testsw": "test switches",
     "cfd_logic": "logic",
+    "cfd_decap": "decoupling",
 }
-SUPPLY = "VDD"
+# Positive supply nets of the levels: VDD in a leaf's own terms, VDDA and VDDD the channel's
+# quiet and switching pairs (supply split note)
+SUPPLIES = ("VDD", "VDDA", "VDDD")
 
 
 # PROBED LEVELS
@@ -63,8 +66,9 @@ def instance(line):
 
 
 def probed_levels(texts):
-    """The channel's levels with every leaf's VDD pin through a 0 V source of its own, and the
-    probes in netlist order as (path, cell), path being the instance path below the channel."""
+    """The channel's levels with every supply net of every leaf through a 0 V source of its own,
+    and the probes in netlist order as (path, cell), path being the instance path below the
+    channel and, for a leaf's second supply net, that net's name after the instance's."""
     levels = {}
     for text in texts:
         for name, ports, body in subcircuits(text):
@@ -78,27 +82,31 @@ def probed_levels(texts):
 
     def walk(name, path):
         ports, body = levels[name]
-        if SUPPLY not in ports:
-            raise MeasureError(f".subckt {name} has no {SUPPLY} port")
+        if not any(net in ports for net in SUPPLIES):
+            raise MeasureError(f".subckt {name} has no supply port ({', '.join(SUPPLIES)})")
         lines = [f".subckt {name} {' '.join(ports)}"]
         for line in body:
             found = instance(line)
-            if found is None or found[2] in levels or SUPPLY not in found[1]:
+            nets = [] if found is None else [net for net in SUPPLIES if net in found[1]]
+            if found is None or found[2] in levels or not nets:
                 lines.append(line)
                 if found is not None and found[2] in levels:
                     walk(found[2], path + [found[0].lower()])
                 continue
             inst, _, cell = found
-            net = f"{SUPPLY}_{inst}"
-            lines.append(f"Vprobe_{inst} {SUPPLY} {net} 0")
-            lines.append(" ".join(net if word == SUPPLY else word for word in line.split()))
-            probes.append((".".join(path + [inst.lower()]), cell))
+            renamed = {}
+            for number, net in enumerate(nets):
+                probe = inst if number == 0 else f"{inst}_{net.lower()}"
+                renamed[net] = f"{net}_{probe}"
+                lines.append(f"Vprobe_{probe} {net} {renamed[net]} 0")
+                probes.append((".".join(path + [probe.lower()]), cell))
+            lines.append(" ".join(renamed.get(word, word) for word in line.split()))
         lines.append(f".ends {name}")
         written.append("\n".join(lines))
 
     walk(TOP, [])
     if not probes:
-        raise MeasureError("no leaf of the channel has a VDD pin")
+        raise MeasureError("no leaf of the channel has a supply pin")
     return written, probes
 
 
@@ -112,16 +120,27 @@ def probe_vector(path):
 
 
 def labels(probes):
-    """Readable name of each probe, numbered where a cell is used more than once."""
+    """Readable name of each probe, numbered where a cell is used more than once, and a leaf's
+    second supply net named after it."""
+    def second(path):
+        last = path.split(".")[-1]
+        return next((net for net in SUPPLIES[1:] if last.endswith("_" + net.lower())), None)
+
     counts = {}
-    for _, cell in probes:
-        counts[cell] = counts.get(cell, 0) + 1
-    seen, named = {}, []
     for path, cell in probes:
+        if second(path) is None:
+            counts[cell] = counts.get(cell, 0) + 1
+    seen, named, last_name = {}, [], {}
+    for path, cell in probes:
+        net = second(path)
+        if net is not None:
+            named.append((path, f"{last_name[path.rsplit('_', 1)[0]]} on {net}"))
+            continue
         name = NAMES.get(cell, cell)
         if counts[cell] > 1:
             seen[cell] = seen.get(cell, 0) + 1
             name = f"{name} {seen[cell]}"
+        last_name[path] = name
         named.append((path, name))
     return named
 
@@ -132,7 +151,7 @@ def probe_file(texts):
     written, probes = probed_levels(texts)
     keys = [probe_key(path) for path, _ in probes]
     head = ["* Written by python3 -m cfdmeas.currents channel from spice/cfd_channel.spice and the levels",
-            "* below it: every leaf's VDD pin through a 0 V source of its own"]
+            "* below it: every supply net of every leaf through a 0 V source of its own"]
     lines = head + written
     lines.append(".save " + " ".join(probe_vector(path) for path, _ in probes))
     lines.append(".control")
@@ -228,13 +247,13 @@ def table_text(runs, names, limit_ma, run_name):
         return [microamperes(runs[column][f"{key}_ua"]) for column in COLUMNS]
 
     lines = [START, "",
-             "| Block, mean VDD current at a steady baseline (µA) | tt | ss_cold | ff_hot | tt at 1.71 V | tt at 1.89 V |",
+             "| Block, mean supply current at a steady baseline (µA) | tt | ss_cold | ff_hot | tt at 1.71 V | tt at 1.89 V |",
              "|---|---|---|---|---|---|"]
     for key, name in names.items():
         lines.append(f"| {name} | " + " | ".join(cells(key)) + " |")
     total = [sum(runs[column][f"{key}_ua"] for key in names) for column in COLUMNS]
     lines.append("| sum of the blocks | " + " | ".join(microamperes(value) for value in total) + " |")
-    lines.append("| VDD pin | " + " | ".join(cells("idd")) + " |")
+    lines.append("| VDDA and VDDD pins | " + " | ".join(cells("idd")) + " |")
     lines.append(f"| the specification's supply current | ≤ {limit_ma * 1000:.0f} at tt | | | | |")
     lines.append("")
     lines.append(run_name)

@@ -66,7 +66,7 @@ def test_probe_file_saves_and_writes_every_probe():
     ([ZCC], "no .subckt cfd_channel"),
     ([CHANNEL, ZCC, ZCC], "defined twice"),
     ([CHANNEL.replace(".ends cfd_channel\n", ""), ZCC], "inside|no .ends"),
-    ([CHANNEL.replace("IN OUT VDD VSS\n", "IN OUT VSS\n", 1), ZCC], "no VDD port"),
+    ([CHANNEL.replace("IN OUT VDD VSS\n", "IN OUT VSS\n", 1), ZCC], "no supply port"),
 ])
 def test_garbled_levels_fail(texts, message):
     with pytest.raises(MeasureError, match=message):
@@ -127,7 +127,7 @@ def test_table_puts_each_block_in_its_column(tmp_path):
     assert "| bias | 100.0 | 90.0 | 120.0 | 95.0 | 105.0 |" in text
     assert "| gain stage 1 | 300.0 | 250.0 | 350.0 | 290.0 | 310.0 |" in text
     assert "| sum of the blocks | 400.0 | 340.0 | 470.0 | 385.0 | 415.0 |" in text
-    assert "| VDD pin | 401.0 | 341.0 | 471.0 | 386.0 | 416.0 |" in text
+    assert "| VDDA and VDDD pins | 401.0 | 341.0 | 471.0 | 386.0 | 416.0 |" in text
     assert "≤ 4400 at tt" in text
     assert text.startswith(START) and text.endswith(END) and "From a run." in text
 
@@ -147,3 +147,16 @@ def test_table_replaces_only_between_the_markers():
     assert replace_between(document, f"{START}\nnew\n{END}") == f"# Head\n\n{START}\nnew\n{END}\n\n## Tail\n"
     with pytest.raises(MeasureError, match="markers"):
         replace_between("# no markers\n", "table")
+
+
+def test_a_leaf_on_two_supplies_gets_a_probe_on_each():
+    channel = """.subckt cfd_channel IN OUT VDDA VSSA VDDD VSSD
+xd2s IN OUT VBP VDDA VSSA VDDD VSSD cfd_d2s
+xdelay OUT OUT2 VDDD VSSD cfd_delay
+.ends cfd_channel
+"""
+    written, probes = probed_levels([channel])
+    text = "\n".join(written)
+    assert "Vprobe_xd2s VDDA VDDA_xd2s 0\nVprobe_xd2s_vddd VDDD VDDD_xd2s_vddd 0" in text
+    assert "xd2s IN OUT VBP VDDA_xd2s VSSA VDDD_xd2s_vddd VSSD cfd_d2s" in text
+    assert probes == [("xd2s", "cfd_d2s"), ("xd2s_vddd", "cfd_d2s"), ("xdelay", "cfd_delay")]

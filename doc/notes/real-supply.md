@@ -1,5 +1,7 @@
 # Real supply
 
+The channel described here had three supply pins. Its VDD and VSS have since been split into a quiet pair and a switching pair for channels that share bonds (supply split note), and the shaper ground fault now points at the array bench's crosstalk row. The figures below are those of the three-pin channel.
+
 The channel has three supply pins. VDD feeds every block that has a supply. VSS returns the switching and biased blocks. SGND, the shaper's ground, returns only the ladder's capacitors, the divider and the arming preamplifier, so the currents that flow in its bond wire are the ladder's own linear currents and the nearly steady current of the arming pair.
 
 | Pin | Blocks returned there | Reason |
