@@ -17,7 +17,9 @@ bench/array.sp holds four nominal channels from the leaves' merged extractions, 
 
 bench/array_logic.spice stands in for the logic. Four d_cosim instances of one library share one model, so only the last instance's outputs followed its inputs in a check with four copies of cfd_logic at ranks 1 to 4 (copies of the library under four file names did follow their own TRIM). d_cosim's outputs also start at 0 at the operating point, so the code would reach the DAC during the run. With CLK stopped and TEST low the logic holds its outputs, and the stand-in drives them from TRIM at the levels of the logic's own ground.
 
-The CI bench runs seven offsets, from 3 ns before the victim's pulse to 3 ns after it. `make array-scan` runs 21 offsets from −20 to +8 ns at each corner, and on the scan of the circuit before the decoupling every shift beyond that span stayed within 10 ps at tt and ss_cold and within 22 ps at ff_hot.
+The CI bench runs seven offsets, from 3 ns before the victim's pulse to 3 ns after it, where the neighbours' first edges meet the victim's crossing and decision and their OUT edges meet its delay's trip. `make array-scan` runs 21 offsets from −20 to +8 ns at each corner. On the chosen circuit its worst shifts are 17.1, 15.5 and 22.1 ps at tt, ss_cold and ff_hot, the one at ss_cold at −16 ns, outside the CI bench's span, where the CI bench reads 5.6 ps.
+
+The reading's own resolution is coarser than the references suggest. At ff_hot a 50 ps step in place of 100 ps moved single offsets by up to 9 ps (−6.4 against −15.4 ps at −3 ns, 22.8 against 15.7 ps at −2 ns), for 2.3 times the CPU time, so the CI bench's figures carry about ±9 ps.
 
 ## What moved the victim
 
@@ -41,16 +43,25 @@ Every line is the nominal chip. The single channel is the channel bench (`signof
 | d2s inverters on the switching pair, the delay's plate on VDD, ideal 100 pF behind 5 Ω on each pair | tt 41.7 ps | 14.9 / 7.2 / 16.7 ps | −3 to +3 ns, 7 |
 | the same with one cfd_decap on each pair (41 pF behind 9.3 Ω) | tt 43.1 ps | 17.9 / 11.0 / 34.4 ps | the same 7 |
 | the same with one cfd_decap on VDDD and two on VDDA | | ff_hot 29.1 ps | the same 7 |
-| the same with two cfd_decap on each pair (chosen) | {SINGLE} | {CROSS} | the same 7 |
+| the same with two cfd_decap on each pair (chosen, 9548885) | 42.1 / 98.6 / 60.7 ps | 16.7 / 5.6 / 22.8 ps | the same 7 |
+| the chosen split, scan | | 17.1 / 15.5 / 22.1 ps | −20 to +8 ns, 21 |
 
 The d2s split note gives the inverters' move on the circuit with the delay's plate still on VSS. The lines with the plate on VSS all lost more than 90 ps at some corner to the first path, so they were not held to the seeds.
 
 ## The chosen split
 
-Two cfd_decap cells on each pair, the d2s inverters and the delay, the latch and the logic on the switching pair, and the delay's plate on VDD. It is the only line that holds the 30 ps row at every corner. {HELD}
+Two cfd_decap cells on each pair, the d2s inverters and the delay, the latch and the logic on the switching pair, and the delay's plate on VDD. It is the only line that holds the 30 ps row at every corner. It was held to every row of signoff/cfd.toml on the single channel with the package on every pin (`signoff run signoff/cfd.toml --only spec -j 6` on 9548885, with the model bench rerun after its cell list gained cfd_decap). Every row met before is met, and the rows that fail are those of signoff/pending. On the trim bench's 20 seeds the worst walk is 219.3, 259.1 and 251.3 ps at tt, ss_cold and ff_hot, against 271.3 ps at ss_cold before the split, and the worst arming lead at 5 mV is 0.50 ns against 0.92 ns. The nominal chip's walk grew from 32.5, 89.4 and 44.0 ps to 42.1, 98.6 and 60.7 ps, which the dispersion row in signoff/pending now gives. At ff_hot its delays fall with amplitude, 112 ps from the slowest step (8.89 mV) to the fastest (500 mV) against 77 ps before.
 
-{MARGIN}
+The crosstalk adds to the walk of the same chip. With the worst seed's walk and the worst shift of the scan at each corner the margin is:
+
+| Corner | Worst seed's walk | Worst shift | Sum, against 300 ps |
+|---|---|---|---|
+| tt | 219.3 ps | 17.1 ps | 236.4 ps |
+| ss_cold | 259.1 ps | 15.5 ps | 274.6 ps |
+| ff_hot | 251.3 ps | 22.1 ps | 273.4 ps |
+
+The planted fault that straps SGND to VSSA inside the channel moves the victim's edge by 642, 563 and 769 ps at tt, ss_cold and ff_hot on the array bench, since the neighbours' ladder currents then reach the victim's shaper through the shared VSSA bond, while the single channel's walk at tt is 27.5 ps with it. It points at crosstalk_ff_hot, the crosstalk row at the corner where its shift is largest.
 
 ## Runs
 
-{RUNS}
+Every array figure is `signoff sim signoff/cfd.toml array --corner CORNER -j 1` (or the scan's bench/array_scan.toml) on the nominal chip, with every leaf from its merged extraction, in scratch copies of the commits named above with the changes of each line. The candidates with ideal decoupling had `R VDDx nd 5` and `C nd VSSx 100p` in cfd_channel. The scans of 21 offsets ran `python3 -m cfdmeas.array pulses` with the offsets named, as `make array-scan` does. The single channel's figures are the channel bench's on the same trees, and the chosen split's come from the whole run named above. The inverters' move on its own is in the d2s split note, and the decoupling's design in the decoupling note.
