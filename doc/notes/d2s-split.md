@@ -23,15 +23,15 @@ Both come from `signoff run signoff/CELL.toml -j 2` on fd93881 (DRC, LVS with 8 
 
 The array bench, `signoff sim CONFIG array --corner CORNER -j 1 --out build/scratch/NAME`, gives the victim's largest shift over the neighbours' offsets (shift_ps), here with the offset where it occurs. No channel lost or added a pulse in any run.
 
-For the schematic runs, CONFIG is a scratch copy of signoff/cfd.toml without the [[cell]] entries of cfd_d2s and cfd_arm_d2s, so those two cells simulate from their schematics and every other leaf from its merged extraction. The split's copy ran in a worktree at 0048837 and the candidate's at fdd4142, so the two differ only in the split. For the extracted runs, CONFIG is signoff/cfd.toml, on 0048837 and on fd93881.
+For the schematic runs, CONFIG is a scratch copy of signoff/cfd.toml without the [[cell]] entries of cfd_d2s and cfd_arm_d2s, so those two cells simulate from their schematics and every other leaf from its merged extraction. The split's copy ran in a worktree at 0048837 and the candidate's at fdd4142 (its channel runs at e3d331b, whose schematics and the other leaves' extractions are the same), so the two differ only in the split. For the extracted runs, CONFIG is signoff/cfd.toml, on 0048837 and on fd93881.
 
 | Corner | Schematic, 0048837 | Schematic, fdd4142 | Extracted, 0048837 | Extracted, fd93881 |
 |---|---|---|---|---|
-| tt | 141.4 ps (+2 ns) | 120.4 ps (+2 ns) | TT_SPLIT_EXT | 103.8 ps (+2 ns) |
+| tt | 141.4 ps (+2 ns) | 120.4 ps (+2 ns) | 116.9 ps (+2 ns) | 103.8 ps (+2 ns) |
 | ss_cold | 112.2 ps (+3 ns) | 97.5 ps (+3 ns) | 95.8 ps (+3 ns) | 95.3 ps (+3 ns) |
 | ff_hot | 67.9 ps (+1 ns) | 27.2 ps (+4 ns) | 155.7 ps (+4 ns) | 147.4 ps (+4 ns) |
 
-On the schematic the candidate lowers the worst shift at every corner. On the extracted leaves each circuit's worst shift sits at the same offset in both (+2 ns at tt, +3 ns at ss_cold, +4 ns at ff_hot), and the candidate changes it little at ss_cold and ff_hot. What the inverter split removes is the shift at other offsets, for example at +1 ns at ff_hot, where it falls from −93.1 to −18.8 ps. The peaks that are left come by another path. The neighbours' delay outputs and latches switch on VDDD and VSSD at about the time that the victim's ZCD reaches its latch, so that path may lie in the switching domain itself, but it was not traced here.
+On the schematic the candidate lowers the worst shift at every corner. On the extracted leaves each circuit's worst shift sits at the same offset in both (+2 ns at tt, +3 ns at ss_cold, +4 ns at ff_hot), and the candidate lowers it by 13 ps at tt, 8 ps at ff_hot and 0.5 ps at ss_cold. What the inverter split removes is the shift at other offsets, for example at +1 ns at ff_hot, where it falls from −93.1 to −18.8 ps. The peaks that are left come by another path. The neighbours' delay outputs and latches switch on VDDD and VSSD at about the time that the victim's ZCD reaches its latch, so that path may lie in the switching domain itself, but it was not traced here.
 
 The reference windows of a run read within 4.4 to 22.9 ps of each other, the widest spread being that of the candidate's schematic run at tt.
 
@@ -71,6 +71,6 @@ Every trim row that is met today stays met. The lead at ff_hot's high arming edg
 
 ## Verdict
 
-We keep the split inside the leaves. Its worst shift is lower than the split branch's at every corner on the schematic, by 21, 15 and 41 ps at tt, ss_cold and ff_hot, and no higher on the extracted leaves. The single channel's walk and arming lead move by less than the bench reads, and every trim, arming and arm_edge row that is met today stays met. No bench is added, and the channel run costs the same (163.7 against 161.6 s), so CI's time does not grow. The third candidate, the whole d2s on the switching pair with its tail bias as a current into a diode on VDDD, was not tried, because the inverter split works.
+We keep the split inside the leaves. Its worst shift is lower than the split branch's at every corner on the schematic, by 21, 15 and 41 ps at tt, ss_cold and ff_hot, and lower by 13, 0.5 and 8 ps on the extracted leaves. The single channel's walk and arming lead move by less than the bench reads, and every trim, arming and arm_edge row that is met today stays met. No bench is added, and the channel run costs the same (163.7 against 161.6 s), so CI's time does not grow. The third candidate, the whole d2s on the switching pair with its tail bias as a current into a diode on VDDD, was not tried, because the inverter split works.
 
 The crosstalk of the extracted array is still far above the 30 ps that the planned row allows, at every corner. The single-offset peaks that both circuits share (+2 ns at tt, +3 ns at ss_cold, +4 ns at ff_hot) must be traced before decoupling is sized.
