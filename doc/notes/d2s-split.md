@@ -71,6 +71,6 @@ Every trim row that is met today stays met. The lead at ff_hot's high arming edg
 
 ## Verdict
 
-We keep the split inside the leaves. Its worst shift is lower than the split branch's at every corner on the schematic, by 21, 15 and 41 ps at tt, ss_cold and ff_hot, and lower by 13, 0.5 and 8 ps on the extracted leaves. The single channel's walk and arming lead move by less than the bench reads, and every trim, arming and arm_edge row that is met today stays met. No bench is added, and the channel run costs the same (163.7 against 161.6 s), so CI's time does not grow. The third candidate, the whole d2s on the switching pair with its tail bias as a current into a diode on VDDD, was not tried, because the inverter split works.
+We keep the split inside the leaves. Its worst shift is lower than the split branch's at every corner on the schematic, by 21, 15 and 41 ps at tt, ss_cold and ff_hot, and lower by 13, 0.5 and 8 ps on the extracted leaves. The single channel's walk moves by at most 3 ps and its arming lead by at most 18 ps, and every trim, arming and arm_edge row that is met today stays met. The crossing's stretch row, already missed at ss_cold, is now missed at tt as well (4.049 ns against 4 ns). No bench is added, and the channel run costs the same (163.7 against 161.6 s), so CI's time does not grow. The third candidate, the whole d2s on the switching pair with its tail bias as a current into a diode on VDDD, was not tried, because the inverter split works.
 
 The crosstalk of the extracted array is still far above the 30 ps that the planned row allows, at every corner. The single-offset peaks that both circuits share (+2 ns at tt, +3 ns at ss_cold, +4 ns at ff_hot) must be traced before decoupling is sized.
