@@ -74,3 +74,7 @@ Every trim row that is met today stays met. The lead at ff_hot's high arming edg
 We keep the split inside the leaves. Its worst shift is lower than the split branch's at every corner on the schematic, by 21, 15 and 41 ps at tt, ss_cold and ff_hot, and lower by 13, 0.5 and 8 ps on the extracted leaves. The single channel's walk moves by at most 3 ps and its arming lead by at most 18 ps, and every trim, arming and arm_edge row that is met today stays met. The crossing's stretch row, already missed at ss_cold, is now missed at tt as well (4.049 ns against 4 ns). No bench is added, and the channel run costs the same (163.7 against 161.6 s), so CI's time does not grow. The third candidate, the whole d2s on the switching pair with its tail bias as a current into a diode on VDDD, was not tried, because the inverter split works.
 
 The crosstalk of the extracted array is still far above the 30 ps that the planned row allows, at every corner. The single-offset peaks that both circuits share (+2 ns at tt, +3 ns at ss_cold, +4 ns at ff_hot) must be traced before decoupling is sized.
+
+## The path that was left
+
+The peaks at +2, +3 and +4 ns came through cfd_delay. Its bypass charged the capacitor to whatever VDD was when ZC rose, and the neighbours' edges bounced VDDD at that moment. With the capacitor's bottom plate on VDD, the inverter split and damped decoupling on both pairs, the largest shift is 16.7, 5.6 and 22.8 ps at tt, ss_cold and ff_hot (supply split and fixed delay layout notes).
