@@ -372,13 +372,13 @@ R42 to R49 come from the review of the drawn leaves on a readout chip (same docu
      - serious
      - one baseline source a channel, its impedance in the datasheet with the input capacitance of IN and VBL
      - the array bench with a baseline source a channel; the datasheet's input table
-     - open, for the work on four channels on shared bonds
+     - closed: every channel has its own baseline source in the array bench and the datasheet. Two channels on one 50 Ω source lose every 5 mV pulse that meets a 500 mV pulse on the other at every corner (VBL at 0.521 to 0.526 V, FRAC − DEL −45.4 to −46.0 mV), and the datasheet holds the resistance common to two channels' sources below 3 mΩ, 1 mΩ in a group of four (baseline source note). bench/inputs.sp gives IN's and VBL's capacitance and resistance at the baseline and at both pulse extremes for the datasheet's input table
    * - R45
      - IN and VBL reach the arming gates and the shaper's diffusions with no pad or ESD in any bench, and no document says that the core has none; the kit's analog pad netlist gives its diodes in units that its diode model does not take
      - moderate
      - the datasheet says that the core has no protection and names the pad meant for IN and VBL; the channel benches carry its capacitance once it is known from the pad's layout
      - the datasheet's input table; the channel rows with the pad's capacitance
-     - open, for the work on four channels on shared bonds
+     - closed as far as the datasheet goes: it says that the core has no protection, names sky130_ef_io__analog_esd_pad for IN and VBL and gives about 1.2 pF estimated from the pad's drawn diodes (baseline source note). The channel benches do not carry that capacitance yet, which stands in signoff/pending (pad_capacitance)
    * - R46
      - on the review's own seed draw the extracted channel with the code found at 27 °C and 1.8 V walks 384 ps (ff_hot) and 305 ps (ss_cold), 2 of 60 over 300 ps, because rounding and the fused code's drift fill the walk window
      - serious
@@ -390,13 +390,13 @@ R42 to R49 come from the review of the drawn leaves on a readout chip (same docu
      - serious
      - the supplies split by what switches across channels, damped local decoupling, and a crosstalk row on four channels that share each bond
      - the array bench's crosstalk row at every corner; the shaper-ground fault aimed at it
-     - open, for the work on four channels on shared bonds
+     - closed: the supplies are split into a quiet and a switching pair, each shared by four channels on the array bench, with the d2s output inverters, the delay, the latch and the logic on the switching pair, the delay's capacitor plate on VDD and two damped cfd_decap cells on each pair. The victim's shift is 16.7, 5.6 and 22.8 ps at tt, ss_cold and ff_hot on the CI bench and at most 17.1, 15.5 and 22.1 ps on the 21-offset scan, against 87.7, 156.6 and 250.5 ps with one bond pair for everything (supply split note). The shaper ground fault moves it by 769 ps at ff_hot and is caught by crosstalk_ff_hot
    * - R48
      - one channel's own VDD − VSS rings ±15 mV at about 1 GHz after each of its edges, ±40 mV with three neighbours, with the cells' 2.3 pF of well and wiring capacitance as the only decoupling
      - serious
      - damped decoupling on the chip, sized with the array bench
      - the array bench's supply record; the walk rows
-     - open, for the work on four channels on shared bonds
+     - closed: two cfd_decap cells on each pair, 82 pF behind 4.7 Ω, a Q near 1 against one channel's bonds and near 1.6 against four channels' shared bonds (decoupling note). One cell a pair left 34.4 ps at ff_hot on the array bench, two cells 22.8 ps. The damped supply also takes about 29 % of the time points out of a channel sweep (bench CPU time note)
    * - R49
      - pyproject.toml pinned no package, and the same commit's model bench read 68.2 ps on one machine and 68.6 ps on another, every other figure equal
      - minor
@@ -430,7 +430,7 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - serious
      - each candidate split is held first to the single channel's met rows, then ranked by crosstalk; a bias crosses into the switching domain as a current into a local diode
      - the seeds rows on the chosen split
-     - open, for the work on four channels on shared bonds
+     - closed: the bias lines stay on the quiet pair, and the only signals that cross into the switching pair are logic swings (the d2s stages' Z into their output inverters, ZC, ARM, the code). On the chosen split every row of signoff/cfd.toml met before is met, the trim bench's seeds walking at most 219.3, 259.1 and 251.3 ps at tt, ss_cold and ff_hot (supply split note). The candidates were ranked by crosstalk and checked on the single channel's walk, and only the chosen one was held to the seeds
    * - R52
      - VBP was the design's only flat reference, and a one-flavour loop or a constant-gm copy in its place goes as 1/(µCox·R²), about +30 % of code step from 27 to 85 °C, while an offset made as a ratio of the pair's bias moves with n·UT; four things hang on the VBP loop's start-up
      - serious
@@ -442,7 +442,7 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - serious
      - a crosstalk budget (the worst seed's walk plus the worst shift within 300 ps at each corner), the crossing read with a fine step, reference windows with the neighbours' sources at zero amplitude
      - the array bench's readings and its row
-     - open, for the work on four channels on shared bonds
+     - closed: the Budgets' crosstalk line holds the worst seed's walk plus the worst shift within 300 ps, which leaves 236.4, 274.6 and 273.4 ps at tt, ss_cold and ff_hot. Every window carries every offset's breakpoints and two reference windows carry the neighbours' sources at zero amplitude; the references agree within 4 ps. The step is 100 ps about the victim's crossing, decision and OUT edge, and a 50 ps step moved single offsets by up to 9 ps at ff_hot for 2.3 times the CPU time, so the row's figures carry about ±9 ps (supply split note)
    * - R54
      - the macro's drafted abutment joined every channel's straps along a row, while the bonding rule gives each supply pair to four channels, and a shared SGND strap would move a 5 mV edge by hundreds of picoseconds
      - serious

@@ -58,11 +58,11 @@ SGND and VBL are a channel's own. A shared SGND bond carries each channel's ladd
 
 ### Supply current of each block
 
-Each leaf's mean VDD current over 2 to 3 µs of a steady baseline after the supply ramp, with code 32 fused and TEST low, from bench/currents.sp. That is the supply bench with every leaf's VDD pin through a 0 V source of its own, in a copy of the channel's levels that python3 -m cfdmeas.currents writes from spice/. The ladder and the divider have no VDD pin. The logic runs in Verilator behind ideal bridges, which draw nothing from VDD, so its row reads zero and is no estimate of the logic's current. `make currents` runs the bench and writes this table.
+Each leaf's mean supply current over 2 to 3 µs of a steady baseline after the supply ramp, with code 32 fused and TEST low, from bench/currents.sp. That is the supply bench with every supply net of every leaf (VDDA, and VDDD for the leaves on the switching pair) through a 0 V source of its own, in a copy of the channel's levels that python3 -m cfdmeas.currents writes from spice/. The rows on VDDD read the d2s stages' output inverters. The ladder and the divider have no supply pin. The logic runs in Verilator behind ideal bridges, which draw nothing from VDD, so its row reads zero and is no estimate of the logic's current. `make currents` runs the bench and writes this table.
 
 <!-- cfdmeas.currents: blocks -->
 
-| Block, mean VDD current at a steady baseline (µA) | tt | ss_cold | ff_hot | tt at 1.71 V | tt at 1.89 V |
+| Block, mean supply current at a steady baseline (µA) | tt | ss_cold | ff_hot | tt at 1.71 V | tt at 1.89 V |
 |---|---|---|---|---|---|
 | bias | 206.7 | 167.9 | 258.1 | 201.8 | 211.3 |
 | first stage | 1411.8 | 1040.5 | 1937.8 | 1382.4 | 1439.5 |
@@ -73,19 +73,25 @@ Each leaf's mean VDD current over 2 to 3 µs of a steady baseline after the supp
 | gain stage 4 | 212.3 | 131.3 | 341.3 | 200.3 | 224.0 |
 | gain stage 5 | 212.3 | 131.3 | 341.3 | 200.3 | 224.0 |
 | d2s | 185.4 | 162.3 | 209.3 | 180.8 | 189.3 |
+| d2s on VDDD | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | arming preamplifier | 568.8 | 422.1 | 776.3 | 557.3 | 579.8 |
 | arming gain stage 1 | 272.6 | 238.1 | 308.6 | 265.9 | 278.5 |
 | arming gain stage 2 | 272.9 | 238.0 | 309.3 | 266.2 | 278.8 |
-| arming d2s | 141.8 | 123.8 | 160.8 | 138.3 | 144.8 |
+| arming d2s | 141.8 | 123.8 | 160.6 | 138.3 | 144.8 |
+| arming d2s on VDDD | 0.0 | 0.0 | 0.1 | 0.0 | 0.0 |
 | delay | 0.0 | 0.0 | 0.4 | 0.0 | 0.0 |
-| latch | 0.0 | 0.0 | 1.0 | 0.0 | 0.0 |
+| latch | 0.0 | 0.0 | 1.1 | 0.0 | 0.0 |
 | test switches | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | logic | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| decoupling 1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| decoupling 2 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| decoupling 3 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| decoupling 4 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | sum of the blocks | 4192.9 | 3112.5 | 5748.3 | 4063.4 | 4314.6 |
-| VDD pin | 4192.9 | 3112.5 | 5748.3 | 4063.4 | 4314.6 |
+| VDDA and VDDD pins | 4192.9 | 3112.5 | 5748.3 | 4063.4 | 4314.6 |
 | the specification's supply current | ≤ 4400 at tt | | | | |
 
-The table comes from `make currents` on commit 8045ded, every drawn leaf from its merged extraction.
+The table comes from `make currents` on commit a3b99e3, every drawn leaf from its merged extraction.
 
 <!-- cfdmeas.currents: end -->
 
