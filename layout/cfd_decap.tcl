@@ -11,7 +11,7 @@ set out_file build/layout/cfd_decap.gds
 set ring_w 0.6
 set sub_gap 1.5          ;# clearance inside the substrate ring
 set res_gap 2.5          ;# gate pads to the resistor
-set row_gap 1.2          ;# VSS bar to the gate bar of the row below
+set row_gap 1.2          ;# gate bar to the tap of the row above
 set bar_h 0.6            ;# substrate tap under each row
 set tap_gap 0.4          ;# tap to the nfet's diffusion
 set trunk_w 1.0          ;# VDD trunk on metal2
