@@ -78,6 +78,12 @@ The trim bench's 20 seeds at ss_cold and ff_hot (`signoff sim signoff/cfd.toml t
 
 Every row met without the cell is met with it. The drift at ss_cold misses by the same 0.0002 mV on seed 19 in both, as signoff/pending records for that row. The figures moved by at most 2 ps of walk and 11 ps of arming lead.
 
+Other rows on 0a1c666 that include the channel level, each met:
+
+- arm_edge at the three corners and both edges (`signoff sim signoff/cfd.toml arm_edge --corner tt,ss_cold,ff_hot -j 1`): no pulse error, least lead 0.450 ns at ff_hot's high edge, least hold 3.54 ns, worst walk 98.7 ps.
+- supply at tt: 4.19 mA against 4.4 mA.
+- The spec rows of signoff/cfd_d2s.toml, cfd_delay.toml, cfd_gain.toml, cfd_latch.toml and cfd_testsw.toml (`signoff run CONFIG -j 1 --only spec`, 20 to 27 s each), where cfd_decap comes from its schematic, and the three rows of signoff/cfd_lumped_channel.toml (149 s).
+
 ## What was tried and not kept
 
 The same cell on one pair alone, in scratch copies of the array and channel decks of 0048837 with the extracted cell added to the channel level:
