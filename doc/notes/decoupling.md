@@ -1,13 +1,13 @@
 # Damped decoupling in the channel
 
-Before this change the only capacitance between a pair's rails was the 2.3 pF that the drawn cells hold in wells and wiring. Against the two bonds of a pair (2 nH) it rang near 1 GHz after each of the channel's own edges (design review R48). The real supply note had shown that a bare capacitor on the die rings with the bonds, and that one damped near the characteristic impedance helps at every corner. The channel now holds one damped cell, cfd_decap, across each pair:
+Before this change the only capacitance between a pair's rails was the 2.3 pF that the drawn cells hold in wells and wiring. Against the two bonds of a pair (2 nH) it rang near 1 GHz after each of the channel's own edges (design review R48). The real supply note had shown that a bare capacitor on the die rings with the bonds, and that one damped near the characteristic impedance helps at every corner. The channel now holds two damped cells, cfd_decap, across each pair:
 
 | Instance | Across | Capacitance | Series resistance | Area |
 |---|---|---|---|---|
-| xdecap_a | VDDA, VSSA | 41.0 pF | 9.3 Ω | 8555 µm² |
-| xdecap_d | VDDD, VSSD | 41.0 pF | 9.3 Ω | 8555 µm² |
+| xdecap_a1, xdecap_a2 | VDDA, VSSA | 82.0 pF | 4.7 Ω | 17 110 µm² |
+| xdecap_d1, xdecap_d2 | VDDD, VSSD | 82.0 pF | 4.7 Ω | 17 110 µm² |
 
-The two instances take 0.017 mm², about a fifth of the drawn leaves' 0.087 mm².
+The four cells take 0.034 mm², about two fifths of the drawn leaves' 0.087 mm². The first cut had one cell a pair. The sections below are that cut's, on the split of 0048837 with the delay's capacitor plate still on VSS, and the last section gives the second cell.
 
 ## The cell
 
@@ -112,3 +112,16 @@ User CPU time at -j 1, without and with the cells, on a machine shared with othe
 | trim bench, 20 seeds at ff_hot | 1001.9 s | 972.2 s |
 
 The cells add 16 devices to each channel and cost no time that these runs can see. The cell's own configuration takes 15.9 s.
+
+## Two cells a pair
+
+With the d2s inverters on the switching pair and the delay's capacitor plate on VDD (supply split note), one cell a pair left 34.4 ps at ff_hot on the array bench's seven offsets, against 17.9 and 11.0 ps at tt and ss_cold. Ideal 100 pF behind 5 Ω on each pair gave 16.7 ps there. A second cell on each pair, 82 pF behind 4.7 Ω, gave 22.8 ps, and a second cell on VDDA alone 29.1 ps, so both pairs got two. With four channels on a pair's bonds that is 328 pF behind 1.2 Ω, a characteristic impedance of 2.5 Ω, so Q is near 1.6, and one channel alone sees Q near 1.0.
+
+| Cells on each pair | array shift_ps, tt | ss_cold | ff_hot |
+|---|---|---|---|
+| one | 17.9 ps | 11.0 ps | 34.4 ps |
+| two on VDDA, one on VDDD | | | 29.1 ps |
+| two (chosen) | 16.7 ps | 5.6 ps | 22.8 ps |
+
+The runs are `signoff sim signoff/cfd.toml array --corner CORNER -j 1` in scratch copies of 9548885 with the channel level's cells changed, the chosen line that commit's whole run. The cells damp the supply after every edge, so ngspice takes fewer time points: the channel bench's sweep at tt took 6253 points against 8791 without the cells (bench CPU time note). The channel's walk with two cells is 42.1, 98.6 and 60.7 ps at tt, ss_cold and ff_hot.
+

@@ -85,7 +85,7 @@ The test switches are not a path. With cfd_testsw and its inverter on an ideal s
 
 An ideal 100 pF from VDD to VSS on the die makes the walk worse at tt (45.6 ps) and better at ss_cold and ff_hot. With the ladder and the divider alone on SGND it made the walk 129.8 ps at tt against 31.7 ps without it. The capacitor and the two bond wires form a series resonance near 360 MHz (2 nH and 100 pF, 4.5 Ω of characteristic impedance against 0.4 Ω of lead resistance, so a Q near 11). Without the capacitor the bounce after ZC's fall is a burst of +5.6 and −3.9 mV on VSS that is over by 4 ns. With it VSS rings with a period of 2.8 ns, +2.6, −2.8 and +1.7 mV at 3.0, 4.3 and 5.8 ns, so the ring from ZC's fall is still there during the crossing and the comparator's decision. With the ladder and the divider alone on SGND that ring puts +0.21 mV on FRAC − DEL at 5 ns, after a crossing at 4.1 ns with a slope of 0.26 mV/ns. Whether it speeds or slows ZC depends on the ring's phase at the crossing, which is why the ideal capacitor helps at two corners and hurts at the third.
 
-With 5 Ω in series the ring is damped within one period, and the walk is 20.8, 81.8 and 28.9 ps against the chosen split's 28.5, 84.9 and 34.4 ps. Local decoupling is therefore useful only with a series resistance near the resonance's characteristic impedance. It is not needed for the walk row, so it is not added to the design. After the supply split, the channel carries one damped cell across each pair (decoupling note).
+With 5 Ω in series the ring is damped within one period, and the walk is 20.8, 81.8 and 28.9 ps against the chosen split's 28.5, 84.9 and 34.4 ps. Local decoupling is therefore useful only with a series resistance near the resonance's characteristic impedance. It is not needed for the walk row, so it is not added to the design. After the supply split, the channel carries two damped cells across each pair (decoupling note).
 
 ## Bonding SGND in an array
 
