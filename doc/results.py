@@ -22,7 +22,7 @@ END = "<!-- results.py: end -->"
 SAMPLE = re.compile(r"\bsample (\d+)\b")
 CORNER = re.compile(r"\w+")
 DRAWN = ["cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_zcc_pre", "cfd_arm_pre", "cfd_trimdac", "cfd_gain", "cfd_d2s",
-         "cfd_arm_gain", "cfd_arm_d2s", "cfd_delay", "cfd_latch", "cfd_testsw", "cfd_bias"]
+         "cfd_arm_gain", "cfd_arm_d2s", "cfd_delay", "cfd_latch", "cfd_testsw", "cfd_bias", "cfd_decap"]
 
 
 class ResultsError(Exception):
@@ -122,13 +122,15 @@ PROJECT = [
     ("cfd_arm_pre", "arming_pre_corners", "arming preamplifier threshold at every corner, 20 seeds"),
     ("cfd_arm_pre", "arming_pre_sigma", "arming preamplifier threshold sigma"),
     ("cfd_arm_pre", "arming_pre_release", "arming preamplifier release"),
+    ("cfd_decap", "decap_capacitance", "decoupling cell's capacitance at 10 MHz"),
+    ("cfd_decap", "decap_resistance", "decoupling cell's series resistance at 300 MHz"),
 ]
 
 # Digits and display unit of a figure: (unit shown, scale, decimals)
 UNITS = {
     "ps": ("ps", 1.0, 0), "ns": ("ns", 1.0, 2), "us": ("µs", 1.0, 2), "mA": ("mA", 1.0, 2),
     "%": ("%", 1.0, 1), "LSB": ("LSB", 1.0, 3), "nA": ("nA", 1.0, 3), "uV": ("µV", 1.0, 1),
-    "mV/ns": ("mV/ns", 1.0, 3), None: ("", 1.0, 0),
+    "mV/ns": ("mV/ns", 1.0, 3), "pF": ("pF", 1.0, 1), "ohm": ("Ω", 1.0, 2), None: ("", 1.0, 0),
 }
 DIGITS = {
     "residual": 3, "residual_corners": 3, "drift": 3, "keep_residual": 3, "wadj_step": 4,

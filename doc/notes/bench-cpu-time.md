@@ -192,3 +192,18 @@ The clean-clone CI of e994ae3 (`.ci/run` with an empty HOME, run alone on 8 core
 
 The clean-clone CI of 3ab2718, with VBP and VBT from the bandgap core, took 19.4 minutes of wall time and 96.3 minutes of user CPU time on the same machine, run alone on 8 cores, about 144 minutes at the slower machine's rate. The 5.2 minutes more than e994ae3 come from the larger cfd_bias in every channel run (its merged extraction holds 76 devices and 225 capacitors against 38 and 116) and the VBT probes of the start-up bench, and were not taken apart further. That leaves about 6 minutes of the 150 at the slower machine's rate, so the array bench and the macro's wires must pay for themselves.
 
+
+## The array bench, paid for by the damped supply
+
+The array bench (supply split note) simulates four whole channels, every leaf from its merged extraction, and a fault run on top of it. A scratch copy at a fixed 100 ps step over 1.6 µs had taken about 6.6 minutes of CPU a corner on this machine. The bench keeps that cost down as the budget asks:
+
+- it starts from the operating point with code 32 held and TEST low, so no search runs and no DAC kick has to settle, and its first window starts at 0.3 µs;
+- each window keeps the 100 ps step only from 5 ns before the victim's pulse to 27 ns after it, as the sweep does, and the truncation error's step elsewhere;
+- it runs seven offsets from −3 to +3 ns, where the shift is not flat, between two reference windows shared by all offsets, nine windows in all in place of two for every offset;
+- the shaper ground fault points at crosstalk_ff_hot, one run at the corner where its shift is largest.
+
+Its three runs in the whole run of 9548885 (`signoff run signoff/cfd.toml --only spec -j 6`, beside other runs on the same 8 cores) took 189, 205 and 171 s of ngspice's analysis time at tt, ss_cold and ff_hot, 4409 to 4701 time points each. With the fault's run that is about 15 minutes of CPU at the slower machine's rate.
+
+The damped decoupling pays for most of it. Without it the supply rang for several nanoseconds after every edge of ZC, ARM, ZCD and OUT, and ngspice followed every ring with short steps. The channel bench's sweep at tt took 8791 time points on the split without the cells and 6253 points with them (the whole run above), 29 % fewer, and most of the points it lost sat in the 20 ns after OUT's fall. Every channel run of CI (60 of the trim bench, 20 of keep, 12 held-code flavour runs, 6 arm_edge, and the channel, noise, keep_pulse and model runs) runs that sweep.
+
+{CI}
