@@ -193,7 +193,7 @@ The mean delay is 18.572 ns.
 | cfd_decap | 81 × 105 µm | eight nfet gate capacitors of 160/4 µm, each behind its own res_high_po of 10/1 µm, a substrate tap under every row; two cells across each supply pair (decoupling note) |
 | cfd_bias | 354 × 85 µm | each mirror's units in one row about a common centroid with dummies, the loops' resistors in one array, the start-up devices apart, the MOS decoupling at the edge (bias layout note) |
 
-The sizes are the cells' bounding boxes as their scripts draw them.
+The sizes are the cells' bounding boxes as their scripts draw them. The channel holds two cfd_decap cells across each supply pair, 0.034 mm² for the four, about two fifths of the other drawn leaves' area (decoupling note).
 
 Every drawn cell writes a LEF abstract with its layout (build/layout/CELL.lef), which its configuration checks. The channel benches simulate every drawn cell from its extraction, every cell with transistors with its parallel fingers merged, which reads as Magic's own netlist to every printed digit of the step and offset benches (merged fingers and extracted channel notes). tests/test_matching.py reads each drawn cell's GDS with KLayout (layout/matching.py) and holds every matched group that the cell's layout note names about its centroid, or about its mirror axis, within the tolerance in tests/cases/matching/CELL.toml, and each group fails with one device moved by one finger. One group misses and stays listed there: the offset sinks of cfd_arm_pre sit 0.40 µm from the mirror's centroid, against 0.05 µm. The lumped variant's channel (signoff/cfd_lumped_channel.toml) simulates cfd_lumped in place of cfd_ladder. Each cell's configuration in the run named under Results gives:
 
