@@ -430,7 +430,7 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - serious
      - each candidate split is held first to the single channel's met rows, then ranked by crosstalk; a bias crosses into the switching domain as a current into a local diode
      - the seeds rows on the chosen split
-     - closed: the bias lines stay on the quiet pair, and the only signals that cross into the switching pair are logic swings (the d2s stages' Z into their output inverters, ZC, ARM, the code). On the chosen split every row of signoff/cfd.toml met before is met, the trim bench's seeds walking at most 219.3, 259.1 and 251.3 ps at tt, ss_cold and ff_hot (supply split note). The candidates were ranked by crosstalk and checked on the single channel's walk, and only the chosen one was held to the seeds
+     - closed: the bias lines stay on the quiet pair, and the only signals that cross into the switching pair are logic swings (the d2s stages' Z into their output inverters, ZC, ARM, the code). On the chosen split every row of signoff/cfd.toml met before is met, the trim bench's seeds walking at most 219.3, 259.1 and 251.3 ps at tt, ss_cold and ff_hot (supply split note). The first split, the same with one decoupling cell a pair and the inverters' move were each held to the trim bench's seeds at ss_cold and ff_hot and met every row, and the chosen split to every row at every corner
    * - R52
      - VBP was the design's only flat reference, and a one-flavour loop or a constant-gm copy in its place goes as 1/(µCox·R²), about +30 % of code step from 27 to 85 °C, while an offset made as a ratio of the pair's bias moves with n·UT; four things hang on the VBP loop's start-up
      - serious

@@ -46,7 +46,7 @@ Every line is the nominal chip. The single channel is the channel bench (`signof
 | the same with two cfd_decap on each pair (chosen, 9548885) | 42.1 / 98.6 / 60.7 ps | 16.7 / 5.6 / 22.8 ps | the same 7 |
 | the chosen split, scan | | 17.1 / 15.5 / 22.1 ps | −20 to +8 ns, 21 |
 
-The d2s split note gives the inverters' move on the circuit with the delay's plate still on VSS. The lines with the plate on VSS all lost more than 90 ps at some corner to the first path, so they were not held to the seeds.
+The d2s split note gives the inverters' move on the circuit with the delay's plate still on VSS, and the decoupling note the first cell on that circuit. Three of the candidates were held to the trim bench's 20 seeds at ss_cold and ff_hot, and each met every row met before: the first split (worst walk 264.6 and 250.5 ps), the same with one cfd_decap on each pair (262.7 and 248.9 ps, both in the decoupling note) and the inverters' move (264.9 and 251.4 ps, d2s split note). Those three still lost more than 90 ps of crosstalk at some corner to the delay's path, and the lines with ideal decoupling were not held to the seeds.
 
 ## The chosen split
 
