@@ -135,6 +135,8 @@ The kit's corners move every device flavour together, while its statistics give 
 
 The noise bench drives FRAC − DEL at the level that .noise gives at the comparator input at each corner, about 39, 32 and 46 µV at tt, ss_cold and ff_hot, through a seeded source in series with the comparator's input, and prints that target and the rms that it reached at rest (noise levels note). The row noise_level holds the rms at or above the target, and function_noise counts no pulse error there at any corner. At that level ZC toggles at rest 73, 33 and 98 times a microsecond at tt, ss_cold and ff_hot, for 42, 22 and 64 µA of supply current, while ARM holds the latch clear (ZCC baseline chatter note). The supply current of every block at every corner is in the datasheet (`make currents`).
 
+The channel's supplies are split by what switches (supply split note). The quiet pair, VDDA and VSSA, feeds the bias, the test switches, the DAC, the first stage, the gain stages and the arming path, and the switching pair, VDDD and VSSD, the comparators' output inverters, the delay, the latch and the logic, each pair with two damped cfd_decap cells across it (decoupling note). The array bench (bench/array.sp) holds four nominal channels that share one bond for each of the four pins, as a readout chip would, each with its own SGND bond and baseline source. Three neighbours' 500 mV pulses from 3 ns before a 5 mV pulse to 3 ns after it move its OUT edge by at most 16.7, 5.6 and 22.8 ps at tt, ss_cold and ff_hot, against 87.7, 156.6 and 250.5 ps with one bond pair for everything, and no channel loses or adds a pulse. `make array-scan`, over 21 offsets from −20 to +8 ns, reads at most 17.1, 15.5 and 22.1 ps, so the worst seed's walk plus the worst shift is 236, 275 and 273 ps against 300 ps. The fixed delay's capacitor has its bottom plate on VDD, since on VSS the neighbours' bounce at the moment ZC rose set the start of its ramp and moved the victim by over 100 ps (fixed delay layout note). The split moved the nominal chip's walk from 32.5, 89.4 and 44.0 ps to 42.1, 98.6 and 60.7 ps, which the pending dispersion row gives. Every channel needs a baseline source of its own, and the datasheet's Inputs section gives IN's and VBL's capacitance, the baseline source's rule and the pad meant for IN and VBL, since the core has no ESD protection (baseline source note).
+
 The stretch rows: walk within 150 ps is met at every corner on the nominal chip, jitter within 150 ps is met only at ss_cold, and the crossing of FRAC − DEL lies past the 4.0 ns of the project's stretch row at ss_cold, because the longer first-stage pair loads FRAC and DEL (first-stage gain note). With the package the kicks of ZC's and ZCD's falls ring through the end of the lobe (edge readings and real supply notes), and on the extracted channel ZC's fall on the lobe comes within 0.4 ns of the crossing at ff_hot and kicks FRAC − DEL by about −0.09 mV, which moves the crossing there from 3.31 to 3.68 ns (extracted channel note).
 
 ### The nominal chip
