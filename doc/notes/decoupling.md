@@ -82,6 +82,7 @@ Other rows on 0a1c666 that include the channel level, each met:
 
 - arm_edge at the three corners and both edges (`signoff sim signoff/cfd.toml arm_edge --corner tt,ss_cold,ff_hot -j 1`): no pulse error, least lead 0.450 ns at ff_hot's high edge, least hold 3.54 ns, worst walk 98.7 ps.
 - supply at tt: 4.19 mA against 4.4 mA.
+- keep on its rows' 10 seeds at the three corners (`signoff sim signoff/cfd.toml keep --corner tt,ss_cold,ff_hot -j 1`, 918 s): no kept-code error or pulse error, worst walk 263.4 ps, least lead 1.35 ns, residual −0.0895 to +0.0288 mV.
 - The spec rows of signoff/cfd_d2s.toml, cfd_delay.toml, cfd_gain.toml, cfd_latch.toml and cfd_testsw.toml (`signoff run CONFIG -j 1 --only spec`, 20 to 27 s each), where cfd_decap comes from its schematic, and the three rows of signoff/cfd_lumped_channel.toml (149 s).
 
 ## What was tried and not kept
