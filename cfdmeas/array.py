@@ -19,10 +19,9 @@ SMALL = 5e-3
 LARGE = 500e-3
 RISE = 5e-9
 FALL = 15e-9
-# Neighbours' pulse starts against the victim's (ns): their first edges meet the victim's
-# crossing and decision, and their OUT edges the victim's delay as it trips; make array-scan
-# runs -20 to +8 ns (supply split note)
-OFFSETS_NS = (-3, -2, -1, 0, 1, 2, 3)
+# Neighbours' pulse starts against the victim's (ns), where the scan of make array-scan over
+# -20 to +8 ns found the shift largest on the chosen supplies (supply split note)
+OFFSETS_NS = (-4, -3, -2, -1)
 
 OFFSET_LINE = re.compile(r"^\* offsets_ns:((?:\s+[-+]?\d+(?:\.\d+)?)+)\s*$")
 

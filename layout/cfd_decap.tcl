@@ -39,6 +39,7 @@ set y0 [expr {$ring_w + $sub_gap}]
 # A tap under every row keeps each point of the wide diffusion within the
 # 15 um of LU.2.
 set vdd_heads {}
+set gate_heads {}
 for {set k 0} {$k < $units} {incr k} {
     set bar_y0 [expr {$y0 + $k * $row_h}]
     set bar_y1 [expr {$bar_y0 + $bar_h}]
@@ -61,6 +62,17 @@ for {set k 0} {$k < $units} {incr k} {
     draw m1 [expr {$head_gate - 0.3}] $mid_y [expr {$head_gate + 0.3}] $gate_y1
 
     lappend vdd_heads [list $head_vdd $mid_y]
+    lappend gate_heads [list $head_gate $mid_y]
+}
+
+# GATE STRAP
+# The units' gates are joined, so the extraction's parallel units merge into one device
+set strap_x [lindex $gate_heads 0 0]
+draw m2 [expr {$strap_x - 0.3}] [expr {[lindex $gate_heads 0 1] - $res_w / 2 + 0.5}] \
+    [expr {$strap_x + 0.3}] [expr {[lindex $gate_heads end 1] + $res_w / 2 - 0.5}]
+foreach head $gate_heads {
+    lassign $head x y
+    contacts $x $y 0.3 [expr {$res_w - 1.0}] 1 2
 }
 
 # VDD TRUNK

@@ -76,7 +76,7 @@ draw m4 [expr {$cap_x1 - 2.0}] [expr {$plate_y - 0.4}] [expr {$right_head + 0.4}
 set strip_y [expr {$cap_y1 - 0.25}]
 set plate_x [expr {$rows_right - 0.8}]
 draw m4 [expr {$plate_x - 0.4}] [expr {$strip_y - 0.24}] [expr {$cap_x0 + 3.0}] [expr {$strip_y + 0.24}]
-draw m4 [expr {$plate_x - 0.4}] $vdd_y0 [expr {$plate_x + 0.4}] [expr {$strip_y + 0.24}]
+draw m4 [expr {$plate_x - 0.4}] [expr {min($vdd_y0, $strip_y - 0.24)}] [expr {$plate_x + 0.4}] [expr {max($vdd_y1, $strip_y + 0.24)}]
 contacts $plate_x [expr {($vdd_y0 + $vdd_y1) / 2}] 0.4 0.4 1 4
 set edge_x [expr {$right_head + 1.5}]
 
