@@ -17,7 +17,7 @@ bench/array.sp holds four nominal channels from the leaves' merged extractions, 
 
 bench/array_logic.spice stands in for the logic. Four d_cosim instances of one library share one model, so only the last instance's outputs followed its inputs in a check with four copies of cfd_logic at ranks 1 to 4 (copies of the library under four file names did follow their own TRIM). d_cosim's outputs also start at 0 at the operating point, so the code would reach the DAC during the run. With CLK stopped and TEST low the logic holds its outputs, and the stand-in drives them from TRIM at the levels of the logic's own ground.
 
-The CI bench runs seven offsets, from 3 ns before the victim's pulse to 3 ns after it, where the neighbours' first edges meet the victim's crossing and decision and their OUT edges meet its delay's trip. `make array-scan` runs 21 offsets from −20 to +8 ns at each corner. On the chosen circuit its worst shifts are 17.1, 15.5 and 22.1 ps at tt, ss_cold and ff_hot, the one at ss_cold at −16 ns, outside the CI bench's span, where the CI bench reads 5.6 ps.
+`make array-scan` runs 21 offsets from −20 to +8 ns at each corner. On the chosen circuit its worst shifts are 17.1, 15.5 and 22.1 ps at tt, ss_cold and ff_hot, at −3, −16 and −2 ns. From −1 ns on the shift stays within 10 ps at every corner, and before −4 ns it exceeds 10 ps only at −16 ns (15.5 ps at ss_cold), −8 ns (12.2 ps at tt) and −6 ns (12.4 and 17.1 ps at ss_cold and ff_hot). The CI bench therefore runs the four offsets from −4 to −1 ns, where the neighbours' OUT edges ring the switching pair during the victim's crossing and its delay's trip, between the two reference windows, six windows in all. The earlier circuits peaked at +2 to +4 ns instead, so the offsets follow the circuit, and `make array-scan` is the check after any change of the supplies.
 
 The reading's own resolution is coarser than the references suggest. At ff_hot a 50 ps step in place of 100 ps moved single offsets by up to 9 ps (−6.4 against −15.4 ps at −3 ns, 22.8 against 15.7 ps at −2 ns), for 2.3 times the CPU time, so the CI bench's figures carry about ±9 ps.
 
@@ -45,6 +45,7 @@ Every line is the nominal chip. The single channel is the channel bench (`signof
 | the same with one cfd_decap on VDDD and two on VDDA | | ff_hot 29.1 ps | the same 7 |
 | the same with two cfd_decap on each pair (chosen, 9548885) | 42.1 / 98.6 / 60.7 ps | 16.7 / 5.6 / 22.8 ps | the same 7 |
 | the chosen split, scan | | 17.1 / 15.5 / 22.1 ps | −20 to +8 ns, 21 |
+| the chosen split with the decoupling cells' gates joined, the CI bench (71bcd66) | {SINGLE2} | {CROSS2} | −4 to −1 ns, 4 |
 
 The d2s split note gives the inverters' move on the circuit with the delay's plate still on VSS, and the decoupling note the first cell on that circuit. Three of the candidates were held to the trim bench's 20 seeds at ss_cold and ff_hot, and each met every row met before: the first split (worst walk 264.6 and 250.5 ps), the same with one cfd_decap on each pair (262.7 and 248.9 ps, both in the decoupling note) and the inverters' move (264.9 and 251.4 ps, d2s split note). Those three still lost more than 90 ps of crosstalk at some corner to the delay's path, and the lines with ideal decoupling were not held to the seeds.
 
