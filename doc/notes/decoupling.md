@@ -128,5 +128,5 @@ The runs are `signoff sim signoff/cfd.toml array --corner CORNER -j 1` in scratc
 
 ## One device in simulation
 
-Each cell's eight units now have their gates joined by a metal2 strap across the resistors' gate heads. The units are equal, so no current flows in the strap and the cell does the same, but its extraction's eight nfets then sit on the same nets and layout/merge_parallel.py merges them into one device of 128 fingers. The four cells cost four BSIM4 devices a channel in place of 32, and two seeds of the trim bench at ff_hot took 92.4 s of user CPU time against 104.0 s with the separate gates, with the walk within 0.03 ps and the residual within 0.0000003 mV (`signoff sim signoff/cfd.toml trim --corner ff_hot --samples 2 -j 2`, the gates joined in a scratch copy of e7e649f's netlists). The cell's own configuration passes DRC, LVS and its two rows with the strap.
+Each cell's eight units now have their gates joined by a metal2 strap across the resistors' gate heads. The units are equal, so no current flows in the strap and the cell does the same, but its extraction's eight nfets then sit on the same nets and layout/merge_parallel.py merges them into one device of 128 fingers. The four cells cost four BSIM4 devices a channel in place of 32, and two seeds of the trim bench at ff_hot took 92.4 s of user CPU time against 104.0 s with the separate gates, with the walk within 0.03 ps and the residual within 0.0000003 mV (`signoff sim signoff/cfd.toml trim --corner ff_hot --samples 2 -j 2`, the gates joined in a scratch copy of a44431c's netlists, against a44431c itself). The cell's own configuration passes DRC, LVS and its two rows with the strap.
 
