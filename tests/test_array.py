@@ -23,7 +23,7 @@ def outs(victim_shifts, victim_extra=(), neighbour_extra=(), drop_victim=None, r
     neighbour_edges = []
     shifts = iter(victim_shifts)
     for number, (start, live) in enumerate(zip(starts, plan)):
-        shift = reference_shift if number == len(plan) - 1 else 0.0
+        shift = reference_shift if live is None else 0.0
         if live is not None:
             shift = next(shifts)
             neighbour_edges.append(start + VICTIM_AT + live * 1e-9 + 12e-9)
@@ -39,28 +39,27 @@ def outs(victim_shifts, victim_extra=(), neighbour_extra=(), drop_victim=None, r
 
 def test_shift_against_the_references():
     t, traces = outs([12e-12, -31e-12, 4e-12])
-    errors, shifts, references = array_figures(t, traces, VDD / 2, OFFSETS)
+    errors, shifts, reference = array_figures(t, traces, VDD / 2, OFFSETS)
     assert errors == [0, 0, 0, 0]
     np.testing.assert_allclose(shifts, [12e-12, -31e-12, 4e-12], atol=0.2e-12)
-    np.testing.assert_allclose(references, [DELAY, DELAY], atol=0.2e-12)
+    np.testing.assert_allclose(reference, DELAY, atol=0.2e-12)
 
 
-def test_references_are_averaged():
+def test_the_shift_is_read_against_the_reference_window():
     t, traces = outs([10e-12, 0.0, 0.0], reference_shift=4e-12)
-    errors, shifts, references = array_figures(t, traces, VDD / 2, OFFSETS)
-    np.testing.assert_allclose(shifts[0], 8e-12, atol=0.2e-12)
-    np.testing.assert_allclose(references[1] - references[0], 4e-12, atol=0.2e-12)
+    errors, shifts, reference = array_figures(t, traces, VDD / 2, OFFSETS)
+    np.testing.assert_allclose(shifts, [6e-12, -4e-12, -4e-12], atol=0.2e-12)
 
 
 def test_a_lost_victim_pulse_is_an_error_and_has_no_shift():
-    t, traces = outs([0.0, 0.0, 0.0], drop_victim=2)
+    t, traces = outs([0.0, 0.0, 0.0], drop_victim=1)
     errors, shifts, _ = array_figures(t, traces, VDD / 2, OFFSETS)
     assert errors[0] == 1
     assert shifts[1] is None and shifts[0] is not None
 
 
 def test_a_neighbour_edge_in_a_reference_window_is_an_error():
-    extra = [FIRST + VICTIM_AT + 40e-9]
+    extra = [FIRST + 3 * WINDOW + VICTIM_AT + 40e-9]
     t, traces = outs([0.0, 0.0, 0.0], neighbour_extra=extra)
     errors, _, _ = array_figures(t, traces, VDD / 2, OFFSETS)
     assert errors == [0, 1, 1, 1]
