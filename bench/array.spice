@@ -62,11 +62,11 @@ Cout4 out4 0 0.2p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-* At most 100 ps from 5 ns before the victim's pulse to 27 ns after it, about its crossing, its
+* At most 100 ps from 1 ns before the victim's pulse to 25 ns after it, about its crossing, its
 * decision and its OUT edge, and the truncation error's step elsewhere (up to a fiftieth of the
 * run); ngspice reads the limit again at each resume
 set nostepsizelimit
-let fine_from = array_first + array_victim_at - 5n
+let fine_from = array_first + array_victim_at - 1n
 stop when time > $&fine_from
 tran 100p $&array_stop
 set window = 0
@@ -74,7 +74,7 @@ let windows = array_windows
 while $window < $&windows
   unset nostepsizelimit
   delete all
-  let coarse_from = array_first + $window * array_window + array_victim_at + 27n
+  let coarse_from = array_first + $window * array_window + array_victim_at + 25n
   stop when time > $&coarse_from
   resume
   set nostepsizelimit
@@ -82,7 +82,7 @@ while $window < $&windows
   let next = $window + 1
   set window = "$&next"
   if $window < $&windows
-    let fine_from = array_first + $window * array_window + array_victim_at - 5n
+    let fine_from = array_first + $window * array_window + array_victim_at - 1n
     stop when time > $&fine_from
   end
   resume
