@@ -390,7 +390,7 @@ R42 to R49 come from the review of the drawn leaves on a readout chip (same docu
      - serious
      - the supplies split by what switches across channels, damped local decoupling, and a crosstalk row on four channels that share each bond
      - the array bench's crosstalk row at every corner; the shaper-ground fault aimed at it
-     - closed: the supplies are split into a quiet and a switching pair, each shared by four channels on the array bench, with the d2s output inverters, the delay, the latch and the logic on the switching pair, the delay's capacitor plate on VDD and two damped cfd_decap cells on each pair. The victim's shift is 16.7, 5.6 and 22.8 ps at tt, ss_cold and ff_hot on the CI bench and at most 17.1, 15.5 and 22.1 ps on the 21-offset scan, against 87.7, 156.6 and 250.5 ps with one bond pair for everything (supply split note). The shaper ground fault moves it by 769 ps at ff_hot and is caught by crosstalk_ff_hot
+     - closed: the supplies are split into a quiet and a switching pair, each shared by four channels on the array bench, with the d2s output inverters, the delay, the latch and the logic on the switching pair, the delay's capacitor plate on VDD and two damped cfd_decap cells on each pair. The victim's shift is 11.1, 9.0 and 16.3 ps at tt, ss_cold and ff_hot on the CI bench in the README's run and at most 17.1, 15.5 and 22.1 ps on the 21-offset scan, against 87.7, 156.6 and 250.5 ps with one bond pair for everything (supply split note). The shaper ground fault moves it by 769 ps at ff_hot and is caught by crosstalk_ff_hot
    * - R48
      - one channel's own VDD − VSS rings ±15 mV at about 1 GHz after each of its edges, ±40 mV with three neighbours, with the cells' 2.3 pF of well and wiring capacitance as the only decoupling
      - serious
@@ -424,13 +424,13 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - serious
      - every new bench priced at the slower machine's rate before it joins, and paid for by cheaper runs, never by fewer rows
      - the final clean-clone run's CPU time, with each bench priced in the bench CPU time note
-     - closed for the flavour rows and the noise bench: they are priced in the process spread and bench CPU time notes and paid for by the held-code benches and the faults aimed at one corner; the run of 3ab2718, with the bandgap core in the channel, took 96.3 min of user CPU time on a machine where 1368d11 took 98.6 min, about 144 min at the slower machine's rate; the array bench and the macro's wires are priced with their own work
+     - open: the flavour rows and the noise bench are priced and paid for (process spread and bench CPU time notes). The array bench is priced in the bench CPU time note, but the clean-clone run of 7016c0a took 110.5 min of user CPU time on a machine where 1368d11 took 98.6 min, about 165 min at the slower machine's rate, over the 150 min: the split supplies add about a fifth of the time points to every channel run, and the cuts (the decoupling cells' units merged into one device, three offsets and one reference window in the array bench, the sweeps' fine step from 1 ns before each pulse) did not pay for that and the four channels
    * - R51
      - a row that the supply split breaks could have gone to signoff/pending, while a row once met fails CI when missed; two splits with more pins moved the nominal walk by 13 to 41 ps because bias lines crossed between domains
      - serious
      - each candidate split is held first to the single channel's met rows, then ranked by crosstalk; a bias crosses into the switching domain as a current into a local diode
      - the seeds rows on the chosen split
-     - closed: the bias lines stay on the quiet pair, and the only signals that cross into the switching pair are logic swings (the d2s stages' Z into their output inverters, ZC, ARM, the code). On the chosen split every row of signoff/cfd.toml met before is met, the trim bench's seeds walking at most 219.3, 259.1 and 251.3 ps at tt, ss_cold and ff_hot (supply split note). The first split, the same with one decoupling cell a pair and the inverters' move were each held to the trim bench's seeds at ss_cold and ff_hot and met every row, and the chosen split to every row at every corner
+     - closed: the bias lines stay on the quiet pair, and the only signals that cross into the switching pair are logic swings (the d2s stages' Z into their output inverters, ZC, ARM, the code). On the chosen split every row of signoff/cfd.toml met before is met, the trim bench's seeds walking at most 222.3, 258.3 and 250.6 ps at tt, ss_cold and ff_hot in the README's run (supply split note). The first split, the same with one decoupling cell a pair and the inverters' move were each held to the trim bench's seeds at ss_cold and ff_hot and met every row, and the chosen split to every row at every corner
    * - R52
      - VBP was the design's only flat reference, and a one-flavour loop or a constant-gm copy in its place goes as 1/(µCox·R²), about +30 % of code step from 27 to 85 °C, while an offset made as a ratio of the pair's bias moves with n·UT; four things hang on the VBP loop's start-up
      - serious
@@ -442,7 +442,7 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - serious
      - a crosstalk budget (the worst seed's walk plus the worst shift within 300 ps at each corner), the crossing read with a fine step, reference windows with the neighbours' sources at zero amplitude
      - the array bench's readings and its row
-     - closed: the Budgets' crosstalk line holds the worst seed's walk plus the worst shift within 300 ps, which leaves 236.4, 274.6 and 273.4 ps at tt, ss_cold and ff_hot. Every window carries every offset's breakpoints and two reference windows carry the neighbours' sources at zero amplitude; the references agree within 4 ps. The step is 100 ps about the victim's crossing, decision and OUT edge, and a 50 ps step moved single offsets by up to 9 ps at ff_hot for 2.3 times the CPU time, so the row's figures carry about ±9 ps (supply split note)
+     - closed: the Budgets' crosstalk line holds the worst seed's walk plus the worst shift within 300 ps, which gives 239.4, 273.8 and 272.7 ps at tt, ss_cold and ff_hot. Every window carries every offset's breakpoints, and a reference window carries the neighbours' source at zero amplitude; two such references agreed within 2.2 ps on the chosen split. The step is 100 ps about the victim's crossing, decision and OUT edge, and a 50 ps step moved single offsets by up to 9 ps at ff_hot for 2.3 times the CPU time, so the row's figures carry about ±9 ps (supply split note)
    * - R54
      - the macro's drafted abutment joined every channel's straps along a row, while the bonding rule gives each supply pair to four channels, and a shared SGND strap would move a 5 mV edge by hundreds of picoseconds
      - serious

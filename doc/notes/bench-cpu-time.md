@@ -193,17 +193,33 @@ The clean-clone CI of e994ae3 (`.ci/run` with an empty HOME, run alone on 8 core
 The clean-clone CI of 3ab2718, with VBP and VBT from the bandgap core, took 19.4 minutes of wall time and 96.3 minutes of user CPU time on the same machine, run alone on 8 cores, about 144 minutes at the slower machine's rate. The 5.2 minutes more than e994ae3 come from the larger cfd_bias in every channel run (its merged extraction holds 76 devices and 225 capacitors against 38 and 116) and the VBT probes of the start-up bench, and were not taken apart further. That leaves about 6 minutes of the 150 at the slower machine's rate, so the array bench and the macro's wires must pay for themselves.
 
 
-## The array bench, paid for by the damped supply
+## The array bench and the split supplies
 
-The array bench (supply split note) simulates four whole channels, every leaf from its merged extraction, and a fault run on top of it. A scratch copy at a fixed 100 ps step over 1.6 µs had taken about 6.6 minutes of CPU a corner on this machine. The bench keeps that cost down as the budget asks:
+The array bench (supply split note) simulates four whole channels, every leaf from its merged extraction, and a fault run on top of it. A scratch copy at a fixed 100 ps step over 1.6 µs had taken about 6.6 minutes of CPU a corner on this machine. The bench keeps that cost down as the budget asks. It starts from the operating point with code 32 held and TEST low, so no search runs and no DAC kick has to settle, and each window keeps the 100 ps step only about the victim's crossing, decision and OUT edge. Its first cut ran seven offsets from −3 to +3 ns between two shared reference windows, nine windows in place of two for every offset, and took 171 to 205 s of ngspice's analysis time a corner in the whole run of 9548885 (`signoff run signoff/cfd.toml --only spec -j 6`, beside other runs on the same 8 cores).
 
-- it starts from the operating point with code 32 held and TEST low, so no search runs and no DAC kick has to settle, and its first window starts at 0.3 µs;
-- each window keeps the 100 ps step only from 5 ns before the victim's pulse to 27 ns after it, as the sweep does, and the truncation error's step elsewhere;
-- it runs seven offsets from −3 to +3 ns, where the shift is not flat, between two reference windows shared by all offsets, nine windows in all in place of two for every offset;
-- the shaper ground fault points at crosstalk_ff_hot, one run at the corner where its shift is largest.
+The damped decoupling cells took the channel bench's sweep at tt from 8791 time points on the split without them to 6253 with them (the whole run above), because the supply no longer rang for several nanoseconds after every edge of ZC, ARM, ZCD and OUT. That is still more than the channel took before the split, as the table below shows.
 
-Its three runs in the whole run of 9548885 (`signoff run signoff/cfd.toml --only spec -j 6`, beside other runs on the same 8 cores) took 189, 205 and 171 s of ngspice's analysis time at tt, ss_cold and ff_hot, 4409 to 4701 time points each. With the fault's run that is about 15 minutes of CPU at the slower machine's rate.
+Four cuts were made before the final run:
 
-The damped decoupling pays for most of it. Without it the supply rang for several nanoseconds after every edge of ZC, ARM, ZCD and OUT, and ngspice followed every ring with short steps. The channel bench's sweep at tt took 8791 time points on the split without the cells and 6253 points with them (the whole run above), 29 % fewer, and most of the points it lost sat in the 20 ns after OUT's fall. Every channel run of CI (60 of the trim bench, 20 of keep, 12 held-code flavour runs, 6 arm_edge, and the channel, noise, keep_pulse and model runs) runs that sweep.
+- cfd_decap's eight units have their gates joined, so each cell extracts as one merged device in place of eight. Two seeds of the trim bench at ff_hot took 92.4 s of user CPU time against 104.0 s (decoupling note).
+- The array bench runs the three offsets where the scan found the shift largest (−4 to −2 ns) and one reference window after them, four windows where the first cut had 22. Its runs took 71 to 76 s of ngspice's analysis time each in a scratch run of d019408.
+- Every sweep (bench/windows.control) keeps its 100 ps step from 1 ns before each pulse in place of 5 ns, and the array bench from 1 ns before the victim's pulse to 25 ns after it.
+- The shaper ground fault points at crosstalk_ff_hot, one array run.
 
-{CI}
+The clean-clone run of 71bcd66, before the last two cuts, took 21.3 minutes of wall time and 100.9 minutes of user CPU time. The clean-clone run of 7016c0a, with them, took 21.8 minutes and 110.5 minutes. The runs' own benches show why they differ the wrong way. Every bench that neither commit changed ran 15 to 29 % slower per run in the second (the arming bench 2.0 against 2.5 s, the offset bench 3.1 against 3.3 s, the step bench 9.6 against 12.4 s), so the machine itself was slower during the second run. Against the run of 3ab2718 the unchanged benches agree (arming 2.4 s, offset 3.4 s, step 11.8 s), so the second run is the one at the rate of the budget's comparisons, and it stands for about 165 minutes at the slower machine's rate. CI's CPU budget of 150 minutes is therefore not met.
+
+Where the time went, from the runs' own folders (the time from each run's deck to its last file, summed over the runs):
+
+| Bench | Runs | 3ab2718 | 7016c0a |
+|---|---|---|---|
+| trim | 60 | 32.6 min | 42.2 min |
+| keep | 20 | 9.5 min | 10.7 min |
+| array | 3 | | 3.3 min |
+| channel_held | 12 | 4.7 min | 4.8 min |
+| arm_edge | 6 | 2.5 min | 2.4 min |
+| channel | 3 | 1.3 min | 1.6 min |
+| all spec runs | | 62.1 min | 77.2 min |
+
+The channel runs grew most. On two seeds of the trim bench at ff_hot the split channel with the joined cells takes 2548, 6214, 1176 and 1164 time points in the search, the sweep and the two ramps, against 2010, 5369, 951 and 948 for 3ab2718, about a fifth more in every analysis, while a point costs about the same. The extra points come after the channel's own edges, most of them in the first 100 ns of the sweep (the latch's reset by TEST and the code's arrival at the DAC) and in the 20 ns after each pulse's OUT edges. Which node the step follows there was not found. Ideal decoupling in place of the cells (82 pF behind 2.3 Ω, 82 pF behind 4.65 Ω, 200 pF behind 1 Ω) took the search to 2650, 2529 and 2669 points, so the amount of damping is not what sets them.
+
+What the budget still needs, about 15 minutes at the slower machine's rate, is open. The candidates are the switching pair's own high-frequency decoupling, which sets the ring after each edge, a model bench at 50 ps in place of 25 ps (tried once: 115.9 s against 180.6 s, with the model's error 35.3 against 40.5 ps, not taken because it moves the locked row's reading), and the sweeps' fine step only about each edge.

@@ -17,7 +17,7 @@ bench/array.sp holds four nominal channels from the leaves' merged extractions, 
 
 bench/array_logic.spice stands in for the logic. Four d_cosim instances of one library share one model, so only the last instance's outputs followed its inputs in a check with four copies of cfd_logic at ranks 1 to 4 (copies of the library under four file names did follow their own TRIM). d_cosim's outputs also start at 0 at the operating point, so the code would reach the DAC during the run. With CLK stopped and TEST low the logic holds its outputs, and the stand-in drives them from TRIM at the levels of the logic's own ground.
 
-`make array-scan` runs 21 offsets from −20 to +8 ns at each corner. On the chosen circuit its worst shifts are 17.1, 15.5 and 22.1 ps at tt, ss_cold and ff_hot, at −3, −16 and −2 ns. From −1 ns on the shift stays within 10 ps at every corner, and before −4 ns it exceeds 10 ps only at −16 ns (15.5 ps at ss_cold), −8 ns (12.2 ps at tt) and −6 ns (12.4 and 17.1 ps at ss_cold and ff_hot). The CI bench therefore runs the four offsets from −4 to −1 ns, where the neighbours' OUT edges ring the switching pair during the victim's crossing and its delay's trip, between the two reference windows, six windows in all. The earlier circuits peaked at +2 to +4 ns instead, so the offsets follow the circuit, and `make array-scan` is the check after any change of the supplies.
+`make array-scan` runs 21 offsets from −20 to +8 ns at each corner. On the chosen circuit its worst shifts are 17.1, 15.5 and 22.1 ps at tt, ss_cold and ff_hot, at −3, −16 and −2 ns. From −1 ns on the shift stays within 10 ps at every corner, and before −4 ns it exceeds 10 ps only at −16 ns (15.5 ps at ss_cold), −8 ns (12.2 ps at tt) and −6 ns (12.4 and 17.1 ps at ss_cold and ff_hot). The CI bench therefore runs the three offsets from −4 to −2 ns, where the neighbours' OUT edges ring the switching pair during the victim's crossing and its delay's trip, and one reference window after them, four windows in all. The first and last of two reference windows had agreed within 2.2 ps in every run of the chosen split, so one reference serves. The earlier circuits peaked at +2 to +4 ns instead, so the offsets follow the circuit, and `make array-scan` is the check after any change of the supplies.
 
 The reading's own resolution is coarser than the references suggest. At ff_hot a 50 ps step in place of 100 ps moved single offsets by up to 9 ps (−6.4 against −15.4 ps at −3 ns, 22.8 against 15.7 ps at −2 ns), for 2.3 times the CPU time, so the CI bench's figures carry about ±9 ps.
 
@@ -45,7 +45,7 @@ Every line is the nominal chip. The single channel is the channel bench (`signof
 | the same with one cfd_decap on VDDD and two on VDDA | | ff_hot 29.1 ps | the same 7 |
 | the same with two cfd_decap on each pair (chosen, 9548885) | 42.1 / 98.6 / 60.7 ps | 16.7 / 5.6 / 22.8 ps | the same 7 |
 | the chosen split, scan | | 17.1 / 15.5 / 22.1 ps | −20 to +8 ns, 21 |
-| the chosen split with the decoupling cells' gates joined, the CI bench (71bcd66) | {SINGLE2} | {CROSS2} | −4 to −1 ns, 4 |
+| the chosen split with the decoupling cells' gates joined, the CI bench (7016c0a, whole clean-clone run) | 41.1 / 98.2 / 59.8 ps | 11.1 / 9.0 / 16.3 ps | −4 to −2 ns, 3 |
 
 The d2s split note gives the inverters' move on the circuit with the delay's plate still on VSS, and the decoupling note the first cell on that circuit. Three of the candidates were held to the trim bench's 20 seeds at ss_cold and ff_hot, and each met every row met before: the first split (worst walk 264.6 and 250.5 ps), the same with one cfd_decap on each pair (262.7 and 248.9 ps, both in the decoupling note) and the inverters' move (264.9 and 251.4 ps, d2s split note). Those three still lost more than 90 ps of crosstalk at some corner to the delay's path, and the lines with ideal decoupling were not held to the seeds.
 
@@ -55,13 +55,15 @@ Two cfd_decap cells on each pair, the d2s inverters and the delay, the latch and
 
 The crosstalk adds to the walk of the same chip. With the worst seed's walk and the worst shift of the scan at each corner the margin is:
 
-| Corner | Worst seed's walk | Worst shift | Sum, against 300 ps |
+| Corner | Worst seed's walk | Worst shift of the scan | Sum, against 300 ps |
 |---|---|---|---|
-| tt | 219.3 ps | 17.1 ps | 236.4 ps |
-| ss_cold | 259.1 ps | 15.5 ps | 274.6 ps |
-| ff_hot | 251.3 ps | 22.1 ps | 273.4 ps |
+| tt | 222.3 ps | 17.1 ps | 239.4 ps |
+| ss_cold | 258.3 ps | 15.5 ps | 273.8 ps |
+| ff_hot | 250.6 ps | 22.1 ps | 272.7 ps |
 
-The planted fault that straps SGND to VSSA inside the channel moves the victim's edge by 642, 563 and 769 ps at tt, ss_cold and ff_hot on the array bench, since the neighbours' ladder currents then reach the victim's shaper through the shared VSSA bond, while the single channel's walk at tt is 27.5 ps with it. It points at crosstalk_ff_hot, the crosstalk row at the corner where its shift is largest.
+The seeds' walks are those of the clean-clone run of 7016c0a.
+
+The planted fault that straps SGND to VSSA inside the channel moves the victim's edge by 642, 563 and 769 ps at tt, ss_cold and ff_hot on the array bench, since the neighbours' ladder currents then reach the victim's shaper through the shared VSSA bond, while the single channel's walk at tt is 27.5 ps with it. It points at crosstalk_ff_hot, the crosstalk row at the corner where its shift is largest, and the clean-clone run of 7016c0a catches it there (a scratch run of d019408's array bench, the same offsets, read 577 ps).
 
 ## Runs
 
