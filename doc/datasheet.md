@@ -4,7 +4,7 @@ lightpulse-cfd is one constant-fraction timing discriminator channel for the rea
 
 ## Operation
 
-The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referred to VBL and DEL the pulse through an eight-section ladder. It crosses zero 4.11 ns after the pulse starts at tt on an ideal supply (3.65 ns at ff_hot, 4.65 ns at ss_cold), at any amplitude. With the package on the supply pins, the kicks of the comparator's own edges ring through the end of the lobe, and the crossing reads 3.97, 4.59 and 3.31 ns at tt, ss_cold and ff_hot in the run named under Results. The zero-crossing comparator (a resistor-loaded first stage, five gain stages and a differential-to-single-ended stage) turns the crossing into a rising ZC. The arming comparator rises on ARM when the input is about 2.4 mV below the baseline in pulse terms, with about 0.55 mV of hysteresis. ZC delayed by a fixed rising-edge delay Δ (9.7 ns at tt in the run named under Results) gives ZCD. The latch sets OUT when ARM_D, ZC and ZCD are all high, so a slow arming decision at 5 mV still comes before the timing edge, and OUT falls when ARM falls at the end of the pulse.
+The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referred to VBL and DEL the pulse through an eight-section ladder. It crosses zero 4.11 ns after the pulse starts at tt on an ideal supply (3.65 ns at ff_hot, 4.65 ns at ss_cold), at any amplitude. With the package on the supply pins, the kicks of the comparator's own edges ring through the end of the lobe, and the crossing reads 4.09, 4.63 and 3.60 ns at tt, ss_cold and ff_hot in the run named under Results. The zero-crossing comparator (a resistor-loaded first stage, five gain stages and a differential-to-single-ended stage) turns the crossing into a rising ZC. The arming comparator rises on ARM when the input is about 2.4 mV below the baseline in pulse terms, with about 0.55 mV of hysteresis. ZC delayed by a fixed rising-edge delay Δ (10.9 ns at tt in the run named under Results) gives ZCD. The latch sets OUT when ARM_D, ZC and ZCD are all high, so a slow arming decision at 5 mV still comes before the timing edge, and OUT falls when ARM falls at the end of the pulse.
 
 ### Test mode and trim
 
