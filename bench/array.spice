@@ -1,7 +1,6 @@
 * The array bench's circuit and run, after the deck's pulse sources (bench/array_pulses.spice,
 * or a scan's from make array-scan)
 .include bench/flavour.spice
-.param vsup=1.8
 .options num_threads=1
 .include spice/cfd_shaper.spice
 .include spice/cfd_channel.spice
