@@ -222,4 +222,4 @@ Where the time went, from the runs' own folders (the time from each run's deck t
 
 The channel runs grew most. On two seeds of the trim bench at ff_hot the split channel with the joined cells takes 2548, 6214, 1176 and 1164 time points in the search, the sweep and the two ramps, against 2010, 5369, 951 and 948 for 3ab2718, about a fifth more in every analysis, while a point costs about the same. The extra points come after the channel's own edges, most of them in the first 100 ns of the sweep (the latch's reset by TEST and the code's arrival at the DAC) and in the 20 ns after each pulse's OUT edges. Which node the step follows there was not found. Ideal decoupling in place of the cells (82 pF behind 2.3 Ω, 82 pF behind 4.65 Ω, 200 pF behind 1 Ω) took the search to 2650, 2529 and 2669 points, so the amount of damping is not what sets them, and an ideal 2 pF across VDDD and VSSD, or across both pairs, left them at 2552 and 2558 against 2561 (the same seeds on 7016c0a's circuits).
 
-What the budget still needs, about 15 minutes at the slower machine's rate, is open. The nominal chip's trim run at ff_hot shows where the points come from (`signoff sim signoff/cfd.toml trim --corner ff_hot --samples 0 -j 1` in scratch copies of cbfdc93). It takes 2364, 5842, 1153 and 1146 points as committed, 1876, 5369, 938 and 943 on 3ab2718, and 1784, 4607, 847 and 847 with the two pairs joined on the die behind one VDD and one VSS bond. Without the decoupling cells it takes 2707, 7722, 1453 and 1421. So the extra points come from the two pairs' own bonds, the mode in which the quiet and switching pairs move against each other through four bond wires, which no cell across a pair damps. The candidates are a damped path between the two pairs inside the channel, which must be drawn and then held to the array bench, a model bench at 50 ps in place of 25 ps (tried once: 115.9 s against 180.6 s, with the model's error 35.3 against 40.5 ps, not taken because it moves the locked row's reading), and the sweeps' fine step only about each edge.
+What the budget still needs, about 15 minutes at the slower machine's rate, is open. The nominal chip's trim run at ff_hot shows where the points come from (`signoff sim signoff/cfd.toml trim --corner ff_hot --samples 0 -j 1` in scratch copies of cbfdc93). It takes 2364, 5842, 1153 and 1146 points as committed, 1876, 5369, 938 and 943 on 3ab2718, and 1784, 4607, 847 and 847 with the two pairs joined on the die behind one VDD and one VSS bond. Without the decoupling cells it takes 2707, 7722, 1453 and 1421. So the extra points come from the two pairs' own bonds, the mode in which the quiet and switching pairs move against each other through four bond wires, which no cell across a pair damps. Two of the four cells moved across the pairs (VDDA to VSSD and VDDD to VSSA) took the same run to 2006, 5266, 1022 and 995 points, but the array bench's crosstalk to 39.8, 13.3 and 47.1 ps at tt, ss_cold and ff_hot, so they stay across their own pairs. The candidates are a damped path between the two pairs inside the channel, which must be drawn and then held to the array bench, a model bench at 50 ps in place of 25 ps (tried once: 115.9 s against 180.6 s, with the model's error 35.3 against 40.5 ps, not taken because it moves the locked row's reading), and the sweeps' fine step only about each edge.
