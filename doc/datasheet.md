@@ -120,7 +120,7 @@ IN and VBL are the channel's analog inputs and have no buffer of their own. IN d
 | VBL | 0.1 V (500 mV pulse) | 100 MHz | 9.8 pF, 196 Ω | 9.4 pF, 207 Ω | 11.2 pF, 188 Ω |
 | VBL | 0.1 V (500 mV pulse) | 300 MHz | 8.1 pF, 110 Ω | 7.7 pF, 112 Ω | 9.0 pF, 101 Ω |
 
-The table comes from bench/inputs.sp (`signoff sim signoff/cfd.toml inputs -j 1` on commit 58f530c), on the whole channel with every leaf from its merged extraction, the package on every supply pin, code 32 held and TEST low. No pad is included.
+The table comes from bench/inputs.sp (`signoff sim signoff/cfd.toml inputs -j 1` on commit 58f530c, and the same bench on the circuits of the run named under Results gives every figure of the table to its printed digit), on the whole channel with every leaf from its merged extraction, the package on every supply pin, code 32 held and TEST low. No pad is included.
 
 ### Baseline source
 
