@@ -384,7 +384,7 @@ R42 to R49 come from the review of the drawn leaves on a readout chip (same docu
      - serious
      - a fine calibration that keeps a seventh, half-LSB bit from the search's last RND decision for systems that calibrate at their temperature; fused chips keep the drift row
      - the review's seeds; calibration-mode rows with the seventh bit
-     - open: the seventh bit is not built. On the threshold-step channel the trim bench with another draw (``--seed 2``) walked past 300 ps on 3 of 40 fused chips, and its drift at ss_cold followed the code through the first stage's supply term, which the old reference's rising step partly cancelled (drift budget note). With the bandgap core and the VBQ loop's longer units the committed draw walks at most 271 ps, the drift is within ±0.0352 mV with σ 0.018 mV at ss_cold, and another draw walks past 300 ps on 1 of 40 fused chips (311 ps at ff_hot). A fused chip at the extremes still keeps only about 0.015 mV beyond its rounding, so the drift row stays in signoff/pending
+     - open: the seventh bit is not built. On the threshold-step channel the trim bench with another draw (``--seed 2``) walked past 300 ps on 3 of 40 fused chips, and its drift at ss_cold followed the code through the first stage's supply term, which the old reference's rising step partly cancelled (drift budget note). With the bandgap core and the VBQ loop's longer units the committed draw walked at most 271 ps (258.3 ps on the split supplies in the README's run), the drift is within ±0.0352 mV with σ 0.018 mV at ss_cold, and another draw walks past 300 ps on 1 of 40 fused chips (311 ps at ff_hot). A fused chip at the extremes still keeps only about 0.015 mV beyond its rounding, so the drift row stays in signoff/pending
    * - R47
      - four nominal channels on one VDD and one VSS bond move a 5 mV edge by up to 17, 134 and 218 ps at tt, ss_cold and ff_hot when the three neighbours take 500 mV pulses 1 ns before to 2 ns after it
      - serious

@@ -72,3 +72,5 @@ layout/logic_procs.tcl holds the row and channel procs of cfd_delay, cfd_latch a
 ## The bottom plate on VDD
 
 C1's bottom plate went from VSS to VDD when the supplies were split (supply split note). With the plate on VSS, MB charged N2 to whatever VDD was when ZC rose, and the R-C then ran down from there. A neighbour's edge that bounced the switching pair at that moment moved the start of the ramp, and a dip of 30 mV moves the trip by about τ·ΔV/VDD, near 0.2 ns. On the array bench at tt the victim's ZC moved by 5 ps while its OUT moved by 112 ps. With the plate on VDD, MB shorts the capacitor, so every ramp starts from no charge whatever VDD is, and the refill of 1.3 pC when ZC falls stays inside the cell instead of flowing through the bonds. The schematic of the delay with the plate on VDD gave −12.0 ps at +2 ns, against −114.6 ps with the plate on VSS (array bench at tt, neighbours 2 and 4 ns after the victim). The drawn cell with the plate on VDD ends `signoff run signoff/cfd_delay.toml -j 2` with SIGNOFF PASS, and Δ is 10.86 ns at tt as before.
+
+The strap to VDD first ran from the VDD rail down to the plate's strip. With the planted fault's tenth-size capacitor the strip lies below the rail, the rectangle was drawn inverted, the plate stayed unconnected, and the fault's build failed LVS in the clean-clone run of 1a00cac. The strap now spans from the lower to the higher of the two, so it joins the plate at any size.
