@@ -9,9 +9,9 @@ CELLS := cfd_ladder cfd_lumped cfd_divider cfd_testsw cfd_zcc_pre cfd_gain cfd_d
 
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists cosim layout model pictures test walk clean
+.PHONY: all netlists cosim layout model pad pictures test walk clean
 
-all: netlists cosim layout model
+all: netlists cosim layout model pad
 
 # NETLISTS
 # and the arming-edge bench's copy of the channel level, with a source on the arming input,
@@ -41,6 +41,32 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(dir $@) $<
 	@test -s $@
+
+# PAD
+# The kit's analog pad with ESD at IN and VBL of every channel bench, from Magic's extraction of
+# the kit's own layout: its drawn diodes and the pad node's wiring as cfd_pad
+PAD_CELL := sky130_ef_io__analog_esd_pad
+PAD_DIR  := $(BUILD)/pad
+PAD      := $(PAD_DIR)/cfd_pad.spice
+
+pad: $(PAD)
+
+$(PAD_DIR)/$(PAD_CELL).spice: layout/pad_extract.tcl
+	@mkdir -p $(PAD_DIR)
+	rm -f $@
+	cd $(PAD_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >extract.log 2>&1 || (tail -20 extract.log; exit 1)
+	@test -s $@ || (tail -20 $(PAD_DIR)/extract.log; exit 1)
+
+$(PAD): $(PAD_DIR)/$(PAD_CELL).spice cfdmeas/pad.py
+	python3 -m cfdmeas.pad $< $@
+
+# The pad alone at each corner, one corner a run, outside CI
+.PHONY: pad-corners
+
+pad-corners: $(PAD)
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim bench/pad.toml pad --corner $$corner -j 1 --out $(PAD_DIR)/corners/$$corner || exit 1; \
+	done
 
 # COSIM
 COSIM        := $(BUILD)/cosim
@@ -90,13 +116,13 @@ model-walk: $(patsubst %,$(BUILD)/model/walk_%.csv,$(MODEL_CORNERS))
 
 model-jitter: $(patsubst %,$(BUILD)/model/jitter_%.csv,$(MODEL_CORNERS))
 
-$(RECORDS)/fit-%.done: $(OSDI) $(NETLISTS) $(wildcard bench/model_*.spice) $(wildcard cfdmeas/model/*.py) | layout
+$(RECORDS)/fit-%.done: $(OSDI) $(NETLISTS) $(PAD) $(wildcard bench/model_*.spice) $(wildcard cfdmeas/model/*.py) | layout
 	@mkdir -p $(RECORDS)
 	-signoff sim signoff/cfd.toml model --corner $* -j 2 --out $(RECORDS)/fit-$*
 	@test -s $(RECORDS)/fit-$*/spec/model/$*/model_parameters.json
 	touch $@
 
-$(RECORDS)/noise-%.done: $(NETLISTS) bench/jitter.sp bench/jitter.spice | layout
+$(RECORDS)/noise-%.done: $(NETLISTS) $(PAD) bench/jitter.sp bench/jitter.spice | layout
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/cfd.toml jitter --corner $* -j 2 --out $(RECORDS)/noise-$*
 	@test -s $(RECORDS)/noise-$*/spec/jitter/$*/run.log
@@ -117,7 +143,7 @@ SEEDS ?= 60
 JOBS ?= 2
 ARMING_SEEDS := $(BUILD)/arming-seeds
 
-arming-seeds: netlists
+arming-seeds: netlists pad
 	signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples $(SEEDS) $(if $(SEED),--seed $(SEED)) -j $(JOBS) --out $(ARMING_SEEDS)
 	python3 -m cfdmeas.spread $(ARMING_SEEDS)/spec/values.csv tt,ss_cold,ff_hot
 
@@ -150,7 +176,7 @@ ARMING_SWEEP := $(BUILD)/arming-sweep
 
 # The sweep runs past the specification's 4 mV on purpose, so signoff reports rows missed there;
 # the table reads each run's printed figures and fails on a run that printed none
-arming-sweep: netlists
+arming-sweep: netlists pad
 	-signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot --samples 0 --at edge=$(EDGES) -j $(JOBS) --out $(ARMING_SWEEP)/threshold
 	-signoff sim signoff/cfd.toml arm_edge --corner tt,ss_cold,ff_hot --at edge=$(EDGES) -j $(JOBS) --out $(ARMING_SWEEP)/channel
 	python3 -m cfdmeas.armedge sweep $(ARMING_SWEEP)/threshold/spec/arming $(ARMING_SWEEP)/channel/spec/arm_edge
@@ -170,7 +196,7 @@ drift-budget: netlists
 
 NOISE_LEVELS := $(BUILD)/noise-levels
 
-noise-levels: netlists
+noise-levels: netlists pad
 	rm -rf $(NOISE_LEVELS)
 	signoff sim signoff/cfd.toml jitter --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(NOISE_LEVELS)
 	python3 -m cfdmeas.noise levels $(NOISE_LEVELS)/spec/jitter bench/noise_levels.spice \
@@ -181,7 +207,7 @@ noise-levels: netlists
 # toggles at rest and the current that they cost at each corner, outside CI
 .PHONY: noise-rest
 
-noise-rest: netlists
+noise-rest: netlists pad
 	rm -rf $(BUILD)/noise-rest
 	signoff sim signoff/cfd.toml noise --corner tt,ss_cold,ff_hot --at first=1.35e-6 -j $(JOBS) --out $(BUILD)/noise-rest
 
