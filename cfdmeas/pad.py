@@ -180,9 +180,11 @@ def pad_subcircuit(pad, source):
         lines.append(f"* {count} x {model} from {first} to {second}, {area:.6g} um2 and {perim:.6g} um in all")
     lines.append(f"* wiring {total * 1e15:.6g} fF: {to_vddio * 1e15:.6g} to VDDIO, {to_vssio * 1e15:.6g} to VSSIO, "
                  f"{others * 1e15:.6g} to the other rails")
+    lines.append("* rs_int=0 drops the kit's series resistance, a few picoohms at these areas, whose")
+    lines.append("* stiff inner node made a channel run more than ten times slower (pad capacitance note)")
     lines.append(".subckt cfd_pad PAD VDDIO VSSIO")
     for index, (model, first, second, count, area, perim) in enumerate(pad["diodes"], start=1):
-        lines.append(f"XD{index} {first} {second} {model} area={area:.6g} perim={perim:.6g}")
+        lines.append(f"XD{index} {first} {second} {model} area={area:.6g} perim={perim:.6g} rs_int=0")
     lines.append(f"CVDDIO PAD VDDIO {to_vddio * 1e15:.6g}f")
     lines.append(f"CVSSIO PAD VSSIO {(to_vssio + others) * 1e15:.6g}f")
     lines.append(".ends cfd_pad")
