@@ -24,6 +24,11 @@ Vbl sbl 0 0.6
 Rbl sbl vbl 50
 Vtest test 0 0
 
+* ANALOG PADS
+.include bench/pad.spice
+xpad_in in vddio 0 cfd_pad
+xpad_vbl vbl vddio 0 cfd_pad
+
 xshaper in vbl frac del test vdd vss sgnd cfd_shaper
 * The arming-edge rows move the threshold by a source in series with the pair's input
 * (bench/arm_edges.spice, zero unless edge is set)

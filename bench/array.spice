@@ -35,6 +35,17 @@ Rbl3 sbl3 vbl3 50
 Vbl4 sbl4 0 0.6
 Rbl4 sbl4 vbl4 50
 
+* ANALOG PADS, at IN and VBL of every channel
+.include bench/pad.spice
+xpad_in1 in1 vddio 0 cfd_pad
+xpad_vbl1 vbl1 vddio 0 cfd_pad
+xpad_in2 in2 vddio 0 cfd_pad
+xpad_vbl2 vbl2 vddio 0 cfd_pad
+xpad_in3 in3 vddio 0 cfd_pad
+xpad_vbl3 vbl3 vddio 0 cfd_pad
+xpad_in4 in4 vddio 0 cfd_pad
+xpad_vbl4 vbl4 vddio 0 cfd_pad
+
 * CLOCK STOPPED, TEST AND KEEP LOW, CODE 32 ON TRIM
 Vclk clk 0 0
 Vtest test 0 0

@@ -1,8 +1,8 @@
 Whole channel: input capacitance and parallel resistance of IN and VBL
 * A series AC source between each pin and its own 50 ohm source probes that pin, with the other
-* pin on its 50 ohm source, so Y = I/V is the pin's own admittance. The code is held by sources
-* in place of the logic (bench/array_logic.spice), because d_cosim's outputs start at 0 at the
-* operating point.
+* pin on its 50 ohm source, so Y = I/V is the pin's own admittance with its analog pad on the die
+* side of the probe. The code is held by sources in place of the logic (bench/array_logic.spice),
+* because d_cosim's outputs start at 0 at the operating point.
 .include bench/flavour.spice
 .options num_threads=1
 .include spice/cfd_shaper.spice
@@ -24,6 +24,11 @@ Vprobe_in pin_in in dc 0 ac 1
 Vbl sbl 0 0.6
 Rbl sbl pin_vbl 50
 Vprobe_vbl pin_vbl vbl dc 0 ac 0
+
+* ANALOG PADS
+.include bench/pad.spice
+xpad_in in vddio 0 cfd_pad
+xpad_vbl vbl vddio 0 cfd_pad
 
 * CLOCK STOPPED, TEST AND KEEP LOW, CODE 32 ON TRIM
 Vclk clk 0 0

@@ -17,6 +17,11 @@ Vtune sbl tuned 0
 Rbl tuned vbl 50
 Vtest test 0 0
 
+* ANALOG PADS
+.include bench/pad.spice
+xpad_in in vddio 0 cfd_pad
+xpad_vbl vbl vddio 0 cfd_pad
+
 * TRIM CODE
 Vc5 c5 0 0
 Vc4 c4 0 0

@@ -21,6 +21,11 @@ Rin s1 in 50
 Vbl sbl 0 0.6
 Rbl sbl vbl 50
 
+* ANALOG PADS
+.include bench/pad.spice
+xpad_in in vddio 0 cfd_pad
+xpad_vbl vbl vddio 0 cfd_pad
+
 * CHANNEL
 xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd vss vddd vssd sgnd cfd_channel
 Cout out 0 0.2p

@@ -23,6 +23,11 @@ Vbl sbl 0 pwl(0 0.6 0.25u 0.6 0.3u 0.5994 0.6u 0.6006 0.9u 0.5994 0.95u 0.6
 Rbl sbl vbl 50
 Vtest test 0 0
 
+* ANALOG PADS
+.include bench/pad.spice
+xpad_in in vddio 0 cfd_pad
+xpad_vbl vbl vddio 0 cfd_pad
+
 * CODE 32, AND 40 FROM 0.95 TO 1.65 US, WADJ HIGH FROM 3.4 US
 Vc5 c5 0 {vdd}
 Vc4 c4 0 0

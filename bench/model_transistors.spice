@@ -29,6 +29,11 @@ Rin pulse in 50
 Vbl sbl 0 0.6
 Rbl sbl vbl 50
 
+* ANALOG PADS
+.include bench/pad.spice
+xpad_in in vddio 0 cfd_pad
+xpad_vbl vbl vddio 0 cfd_pad
+
 xdut in vbl out test c5 c4 c3 c2 c1 c0 rnd wadj vdd vss vddd vssd sgnd cfd_channel_held
 Cout out 0 0.2p
 .csparam tstop={tstop}

@@ -45,6 +45,11 @@ Rin s9 in 50
 Vbl sbl 0 0.6
 Rbl sbl vbl 50
 
+* ANALOG PADS
+.include bench/pad.spice
+xpad_in in vddio 0 cfd_pad
+xpad_vbl vbl vddio 0 cfd_pad
+
 * CHANNEL
 xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo rnd_logic wadj_logic
 + rnd_dac wadj_dac vdd vss vddd vssd sgnd walk_channel
