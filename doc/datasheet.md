@@ -101,26 +101,26 @@ IN and VBL are the channel's analog inputs and have no buffer of their own. IN d
 
 | Pin | IN source held at | Frequency | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| IN | 0.6 V (baseline) | 10 MHz | 21.4 pF, 245 Ω | 22.3 pF, 266 Ω | 20.8 pF, 223 Ω |
-| IN | 0.6 V (baseline) | 100 MHz | 14.3 pF, 117 Ω | 13.5 pF, 120 Ω | 15.0 pF, 115 Ω |
-| IN | 0.6 V (baseline) | 300 MHz | 9.3 pF, 69 Ω | 8.9 pF, 72 Ω | 9.7 pF, 66 Ω |
-| IN | 0.595 V (5 mV pulse) | 10 MHz | 21.2 pF, 246 Ω | 22.1 pF, 266 Ω | 20.8 pF, 223 Ω |
-| IN | 0.595 V (5 mV pulse) | 100 MHz | 14.4 pF, 119 Ω | 13.7 pF, 122 Ω | 15.0 pF, 114 Ω |
-| IN | 0.595 V (5 mV pulse) | 300 MHz | 9.3 pF, 69 Ω | 8.9 pF, 72 Ω | 9.7 pF, 66 Ω |
-| IN | 0.1 V (500 mV pulse) | 10 MHz | 33.0 pF, 193 Ω | 27.0 pF, 216 Ω | 40.4 pF, 177 Ω |
-| IN | 0.1 V (500 mV pulse) | 100 MHz | 15.4 pF, 103 Ω | 15.9 pF, 102 Ω | 14.3 pF, 99 Ω |
-| IN | 0.1 V (500 mV pulse) | 300 MHz | 10.1 pF, 58 Ω | 9.8 pF, 58 Ω | 10.3 pF, 60 Ω |
-| VBL | 0.6 V (baseline) | 10 MHz | 8.5 pF, 252 Ω | 8.0 pF, 276 Ω | 9.4 pF, 227 Ω |
-| VBL | 0.6 V (baseline) | 100 MHz | 9.1 pF, 215 Ω | 8.6 pF, 235 Ω | 9.6 pF, 193 Ω |
-| VBL | 0.6 V (baseline) | 300 MHz | 8.1 pF, 128 Ω | 7.6 pF, 140 Ω | 8.6 pF, 118 Ω |
-| VBL | 0.595 V (5 mV pulse) | 10 MHz | 8.6 pF, 252 Ω | 8.2 pF, 276 Ω | 9.4 pF, 227 Ω |
-| VBL | 0.595 V (5 mV pulse) | 100 MHz | 9.0 pF, 211 Ω | 8.4 pF, 229 Ω | 9.7 pF, 193 Ω |
-| VBL | 0.595 V (5 mV pulse) | 300 MHz | 8.0 pF, 128 Ω | 7.6 pF, 140 Ω | 8.6 pF, 117 Ω |
-| VBL | 0.1 V (500 mV pulse) | 10 MHz | 10.6 pF, 254 Ω | 11.6 pF, 253 Ω | 6.8 pF, 248 Ω |
-| VBL | 0.1 V (500 mV pulse) | 100 MHz | 9.8 pF, 196 Ω | 9.4 pF, 207 Ω | 11.2 pF, 188 Ω |
-| VBL | 0.1 V (500 mV pulse) | 300 MHz | 8.1 pF, 110 Ω | 7.7 pF, 112 Ω | 9.0 pF, 101 Ω |
+| IN | 0.6 V (baseline) | 10 MHz | 22.6 pF, 245 Ω | 23.6 pF, 266 Ω | 22.0 pF, 223 Ω |
+| IN | 0.6 V (baseline) | 100 MHz | 15.6 pF, 118 Ω | 14.8 pF, 121 Ω | 16.3 pF, 115 Ω |
+| IN | 0.6 V (baseline) | 300 MHz | 10.6 pF, 71 Ω | 10.2 pF, 74 Ω | 11.0 pF, 68 Ω |
+| IN | 0.595 V (5 mV pulse) | 10 MHz | 22.5 pF, 246 Ω | 23.4 pF, 266 Ω | 22.0 pF, 223 Ω |
+| IN | 0.595 V (5 mV pulse) | 100 MHz | 15.7 pF, 120 Ω | 15.0 pF, 123 Ω | 16.2 pF, 115 Ω |
+| IN | 0.595 V (5 mV pulse) | 300 MHz | 10.6 pF, 71 Ω | 10.2 pF, 74 Ω | 11.1 pF, 68 Ω |
+| IN | 0.1 V (500 mV pulse) | 10 MHz | 34.3 pF, 193 Ω | 28.3 pF, 216 Ω | 41.7 pF, 177 Ω |
+| IN | 0.1 V (500 mV pulse) | 100 MHz | 16.7 pF, 103 Ω | 17.2 pF, 103 Ω | 15.6 pF, 100 Ω |
+| IN | 0.1 V (500 mV pulse) | 300 MHz | 11.5 pF, 60 Ω | 11.2 pF, 60 Ω | 11.7 pF, 62 Ω |
+| VBL | 0.6 V (baseline) | 10 MHz | 9.8 pF, 252 Ω | 9.3 pF, 276 Ω | 10.6 pF, 227 Ω |
+| VBL | 0.6 V (baseline) | 100 MHz | 10.4 pF, 217 Ω | 9.9 pF, 237 Ω | 10.8 pF, 194 Ω |
+| VBL | 0.6 V (baseline) | 300 MHz | 9.4 pF, 134 Ω | 8.9 pF, 146 Ω | 9.9 pF, 123 Ω |
+| VBL | 0.595 V (5 mV pulse) | 10 MHz | 9.9 pF, 252 Ω | 9.5 pF, 276 Ω | 10.6 pF, 227 Ω |
+| VBL | 0.595 V (5 mV pulse) | 100 MHz | 10.3 pF, 212 Ω | 9.7 pF, 230 Ω | 10.9 pF, 194 Ω |
+| VBL | 0.595 V (5 mV pulse) | 300 MHz | 9.3 pF, 134 Ω | 8.9 pF, 146 Ω | 9.8 pF, 122 Ω |
+| VBL | 0.1 V (500 mV pulse) | 10 MHz | 11.9 pF, 254 Ω | 12.9 pF, 253 Ω | 8.0 pF, 248 Ω |
+| VBL | 0.1 V (500 mV pulse) | 100 MHz | 11.1 pF, 198 Ω | 10.7 pF, 209 Ω | 12.5 pF, 190 Ω |
+| VBL | 0.1 V (500 mV pulse) | 300 MHz | 9.4 pF, 115 Ω | 9.0 pF, 117 Ω | 10.3 pF, 105 Ω |
 
-The table comes from bench/inputs.sp (`signoff sim signoff/cfd.toml inputs -j 1` on commit 58f530c, and the same bench on the circuits of the run named under Results gives every figure of the table to its printed digit), on the whole channel with every leaf from its merged extraction, the package on every supply pin, code 32 held and TEST low. No pad is included.
+The table comes from bench/inputs.sp (`signoff sim signoff/cfd.toml inputs --corner tt,ss_cold,ff_hot -j 1` on commit a710e19), on the whole channel with every leaf from its merged extraction, the package on every supply pin, code 32 held and TEST low. Each pin carries the kit's analog pad on the die side of the probe (section Protection), which adds about 1.2 pF to IN and to VBL against the same bench without it.
 
 ### Baseline source
 
@@ -130,9 +130,16 @@ An impedance that the baseline sources of two channels have in common carries ea
 
 ### Protection
 
-The core has no ESD protection of its own. IN and VBL go straight to the arming pair's gates and to the shaper's diffusions, so on a chip each must come in through the kit's analog pad with ESD diodes, sky130_ef_io__analog_esd_pad (five diodes to VSSIO and five to VDDIO, sky130_fd_io library). The pad's capacitance is not in the channel benches yet. The kit's netlist of that pad gives its diodes as area=5e+13 with a pj= that the kit's diode subcircuit does not take, and as written it conducts kiloamperes at 0.6 V, so the capacitance has to come from the pad's drawn diodes.
+The core has no ESD protection of its own. IN and VBL go straight to the arming pair's gates and to the shaper's diffusions, so on a chip each must come in through the kit's analog pad with ESD diodes, sky130_ef_io__analog_esd_pad (sky130_fd_io library), and every channel bench carries that pad at IN and at VBL. The benches take it from Magic's extraction of the kit's layout of the pad in the build: five sky130_fd_pr__diode_pw2nd_11v0 from VSSIO and five sky130_fd_pr__diode_pd2nw_11v0 to VDDIO, each of 50 µm² and 102 µm, with the kit's diode models, and 0.85 pF of wiring to the pad's rails (pad capacitance note). The kit's own netlist of the pad gives each diode 1e12 times its area and cannot be used.
 
-From the pad's layout and the kit's diode models we estimate that the pad adds about 1.2 pF at IN or at VBL, with VDDIO at 3.3 V (baseline source note). That is about 6 % of IN's and 14 % of VBL's capacitance at 10 MHz. No bench carries it yet.
+The diodes return to the IO ring's supplies, which the benches take as VDDIO at 3.3 V and VSSIO on the board's ground. The pad alone gives:
+
+| Pad at IN or VBL | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| capacitance at the 0.6 V baseline | 1.22 pF | 1.25 pF | 1.18 pF |
+| capacitance at 0.1 V, the bottom of a 500 mV pulse | 1.24 pF | 1.27 pF | 1.20 pF |
+
+These figures come from bench/pad.sp (`make pad-corners` on commit a710e19, the pad alone at 10 MHz). With VDDIO at 1.8 V the pad reads 1.25 pF at tt.
 
 ## Results
 
