@@ -316,7 +316,7 @@ walk: $(PIP_STAMP) all
 	python3 -m cfdmeas.walkcurve build/signoff/cfd.sim.channel/spec/channel/tt/post.log
 
 # The array bench over a dense scan of the neighbours' offset at each corner, outside CI
-ARRAY_SCAN_OFFSETS ?= -20,-16,-12,-8,-6,-4,-3,-2,-1,0,0.5,1,1.5,2,2.5,3,3.5,4,5,6,8
+ARRAY_SCAN_OFFSETS ?= -25,-20,-18,-16,-12,-10,-8,-6,-5,-4,-3,-2,-1,0,0.5,1,1.5,2,2.5,3,3.5,4,5,6,8
 .PHONY: array-scan
 array-scan: $(PIP_STAMP) all
 	@mkdir -p $(BUILD)/bench

@@ -4,7 +4,7 @@ Four channels on shared supply bonds: the shift of a 5 mV edge by three neighbou
 * for the logic, for the reason written there). The four share each supply bond pair
 * (cfd_shared_bonds), and each has its own IN and VBL sources, SGND bond and 0.2 pF on OUT.
 * Channel 1 takes a 5 mV pulse in every window and channels 2 to 4 take 500 mV pulses at one
-* offset a window, before a reference window whose neighbour source carries the same
+* offset a window, between two reference windows whose neighbour source carries the same
 * breakpoints at zero amplitude (bench/array_pulses.spice).
 .include bench/array_pulses.spice
 .include bench/array.spice

@@ -56,7 +56,7 @@ Cout2 out2 0 0.2p
 Cout3 out3 0 0.2p
 Cout4 out4 0 0.2p
 
-.save v(out1) v(out2) v(out3) v(out4)
+.save v(out1) v(out2) v(out3) v(out4) v(vdda) v(vssa) v(vddd) v(vssd)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -91,6 +91,9 @@ let out1 = v(out1)
 let out2 = v(out2)
 let out3 = v(out3)
 let out4 = v(out4)
-wrdata array.dat out1 out2 out3 out4
+let vdda_vssa = v(vdda) - v(vssa)
+let vddd_vssd = v(vddd) - v(vssd)
+wrdata array.dat out1 out2 out3 out4 vdda_vssa vddd_vssd
 rusage
+rusage tranpoints accept rejected traniter
 .endc
