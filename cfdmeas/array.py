@@ -20,10 +20,11 @@ SMALL = 5e-3
 LARGE = 500e-3
 RISE = 5e-9
 FALL = 15e-9
-# Neighbours' pulse starts against the victim's (ns), where the scan of make array-scan over
-# -20 to +8 ns found the shift largest on the chosen supplies (supply split note); the scan
-# is the check after any change of the supplies
-OFFSETS_NS = (-4, -3, -2)
+# Neighbours' pulse starts against the victim's (ns): the offset of make array-scan's largest
+# shift at each corner (-3, -6 and -2 ns at tt, ss_cold and ff_hot), and +4 ns, after the
+# victim's pulse start, where the delay's plate on VSS peaked (supply split note). The scan is
+# the check after any change of the supplies or the wires.
+OFFSETS_NS = (-6, -3, -2, 4)
 
 OFFSET_LINE = re.compile(r"^\* offsets_ns:((?:\s+[-+]?\d+(?:\.\d+)?)+)\s*$")
 
