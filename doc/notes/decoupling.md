@@ -2,12 +2,12 @@
 
 Before this change the only capacitance between a pair's rails was the 2.3 pF that the drawn cells hold in wells and wiring. Against the two bonds of a pair (2 nH) it rang near 1 GHz after each of the channel's own edges (design review R48). The real supply note had shown that a bare capacitor on the die rings with the bonds, and that one damped near the characteristic impedance helps at every corner. The channel now holds two damped cells, cfd_decap, across each pair:
 
-| Instance | Across | Capacitance | Series resistance | Area |
+| Instance | Across | Capacitance, each | Series resistance, each | Area, each |
 |---|---|---|---|---|
-| xdecap_a1, xdecap_a2 | VDDA, VSSA | 82.0 pF | 4.7 Ω | 17 110 µm² |
-| xdecap_d1, xdecap_d2 | VDDD, VSSD | 82.0 pF | 4.7 Ω | 17 110 µm² |
+| xdecap_a1, xdecap_a2 | VDDA, VSSA | 41.0 pF | 9.3 Ω | 8 555 µm² |
+| xdecap_d1, xdecap_d2 | VDDD, VSSD | 41.0 pF | 9.3 Ω | 8 555 µm² |
 
-The four cells take 0.034 mm², about two fifths of the drawn leaves' 0.087 mm². The first cut had one cell a pair. The sections below are that cut's, on the split of 0048837 with the delay's capacitor plate still on VSS, and the last section gives the second cell.
+The two cells of a pair are in parallel, so each pair holds 82 pF behind 4.7 Ω. The four cells take 0.034 mm², about two fifths of the drawn leaves' 0.087 mm². The first cut had one cell a pair. The sections below are that cut's, on the split of 0048837 with the delay's capacitor plate still on VSS, and the last section gives the second cell.
 
 ## The cell
 
@@ -116,7 +116,7 @@ The cells add 16 devices to each channel and cost no time that these runs can se
 
 ## Two cells a pair
 
-With the d2s inverters on the switching pair and the delay's capacitor plate on VDD (supply split note), one cell a pair left 34.4 ps at ff_hot on the array bench's seven offsets, against 17.9 and 11.0 ps at tt and ss_cold. Ideal 100 pF behind 5 Ω on each pair gave 16.7 ps there. A second cell on each pair, 82 pF behind 4.7 Ω, gave 22.8 ps, and a second cell on VDDA alone 29.1 ps, so both pairs got two. With four channels on a pair's bonds that is 328 pF behind 1.2 Ω, a characteristic impedance of 2.5 Ω, so Q is near 1.6, and one channel alone sees Q near 1.0.
+With the d2s inverters on the switching pair and the delay's capacitor plate on VDD (supply split note), one cell a pair left 34.4 ps at ff_hot on the array bench's seven offsets, against 17.9 and 11.0 ps at tt and ss_cold. Ideal 100 pF behind 5 Ω on each pair gave 16.7 ps there. A second cell on each pair, which makes 82 pF behind 4.7 Ω a pair, gave 22.8 ps, and a second cell on VDDA alone 29.1 ps, so both pairs got two. With four channels on a pair's bonds that is 328 pF behind 1.2 Ω, a characteristic impedance of 2.5 Ω, so Q is near 1.6, and one channel alone sees Q near 1.0.
 
 | Cells on each pair | array shift_ps, tt | ss_cold | ff_hot |
 |---|---|---|---|
