@@ -263,8 +263,8 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 # Cells whose own configuration simulates the merged netlist through $netlist, which is cleared
 # here so that signoff extracts the layout itself
-NETLIST_CELLS := cfd_bias cfd_delay cfd_latch cfd_testsw cfd_gain cfd_d2s cfd_arm_gain cfd_arm_d2s
-MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac cfd_decap $(NETLIST_CELLS)
+NETLIST_CELLS := cfd_delay cfd_latch cfd_testsw cfd_gain cfd_d2s cfd_arm_gain cfd_arm_d2s
+MERGED_CELLS := cfd_zcc_pre cfd_arm_pre cfd_trimdac cfd_decap cfd_bias $(NETLIST_CELLS)
 
 layout: $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
 
@@ -284,6 +284,15 @@ $(BUILD)/extracted/cfd_arm_pre.merged.spice: $(BUILD)/layout/cfd_arm_pre.gds $(B
 	sed -i -E 's/^XM[0-9]+ (dp IN tail tail|tail IN dp tail) /XMA \1 /; s/^XM[0-9]+ (dn VBL tail tail|tail VBL dn tail) /XMB \1 /' $@
 	grep -q '^XMA dp IN tail tail \|^XMA tail IN dp tail ' $@
 	grep -q '^XMB dn VBL tail tail \|^XMB tail VBL dn tail ' $@
+
+# bench/bias_line.sp reads the bandgap core's headroom from its merged devices, so they take
+# names back from their nets, and the rule fails if any is not found
+
+$(BUILD)/extracted/cfd_bias.merged.spice: $(BUILD)/layout/cfd_bias.gds $(BUILD)/xschem/cfd_bias.spice layout/merge_parallel.py
+	signoff extract -D netlist= signoff/cfd_bias.toml cfd_bias
+	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_bias.spice $@
+	sed -i -E 's/^XM[0-9]+ (VDD pg da|da pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPA \1 VDD \2 /; s/^XM[0-9]+ (VDD pg pg|pg pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPB \1 VDD \2 /; s/^XM[0-9]+ (VDD pg VBN|VBN pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPO \1 VDD \2 /; s/^XM[0-9]+ (ea da da|da da ea) VSS (sky130_fd_pr__nfet_01v8_lvt) /XMNA \1 VSS \2 /; s/^XM[0-9]+ (eb da pg|pg da eb) VSS (sky130_fd_pr__nfet_01v8_lvt) /XMNB \1 VSS \2 /' $@
+	for name in XMPA XMPB XMPO XMNA XMNB; do test "$$(grep -c "^$$name " $@)" = 1 || { echo "$@: no single $$name"; exit 1; }; done
 
 # the committed pictures of the layouts, remade by hand after a layout change
 pictures: $(patsubst %,doc/layout/%.png,$(LAYOUTS))
