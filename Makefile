@@ -285,12 +285,13 @@ $(BUILD)/extracted/cfd_arm_pre.merged.spice: $(BUILD)/layout/cfd_arm_pre.gds $(B
 	grep -q '^XMA dp IN tail tail \|^XMA tail IN dp tail ' $@
 	grep -q '^XMB dn VBL tail tail \|^XMB tail VBL dn tail ' $@
 
-# bench/bias_line.sp reads the bandgap core's headroom from its merged devices, so they take
-# names back from their nets, and the rule fails if any is not found
-
-$(BUILD)/extracted/cfd_bias.merged.spice: $(BUILD)/layout/cfd_bias.gds $(BUILD)/xschem/cfd_bias.spice layout/merge_parallel.py
+# The merged devices keep the order of layout/cfd_bias.order, so that Magic's order of a redrawn
+# cell does not draw every seed's mismatch again. bench/bias_line.sp reads the bandgap core's
+# headroom from its merged devices, so they take names back from their nets, and the rule fails
+# if any is not found.
+$(BUILD)/extracted/cfd_bias.merged.spice: $(BUILD)/layout/cfd_bias.gds $(BUILD)/xschem/cfd_bias.spice layout/merge_parallel.py layout/cfd_bias.order
 	signoff extract -D netlist= signoff/cfd_bias.toml cfd_bias
-	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_bias.spice $@
+	python3 layout/merge_parallel.py $(BUILD)/extracted/cfd_bias.spice $@ --order layout/cfd_bias.order
 	sed -i -E 's/^XM[0-9]+ (VDD pg da|da pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPA \1 VDD \2 /; s/^XM[0-9]+ (VDD pg pg|pg pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPB \1 VDD \2 /; s/^XM[0-9]+ (VDD pg VBN|VBN pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPO \1 VDD \2 /; s/^XM[0-9]+ (ea da da|da da ea) VSS (sky130_fd_pr__nfet_01v8_lvt) /XMNA \1 VSS \2 /; s/^XM[0-9]+ (eb da pg|pg da eb) VSS (sky130_fd_pr__nfet_01v8_lvt) /XMNB \1 VSS \2 /' $@
 	for name in XMPA XMPB XMPO XMNA XMNB; do test "$$(grep -c "^$$name " $@)" = 1 || { echo "$@: no single $$name"; exit 1; }; done
 

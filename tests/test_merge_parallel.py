@@ -88,3 +88,71 @@ def test_unknown_parameter_fails(tmp_path):
 def test_netlist_without_subcircuit_fails(tmp_path):
     with pytest.raises(ValueError, match="subckt"):
         merged(tmp_path, "* empty\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+
+
+ORDERED = """* three devices, extracted by Magic
+.subckt three A B VSS
+X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1
+X1 B A VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1
+X2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=8 l=4
+X3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1
+X4 A VSS VSS sky130_fd_pr__res_high_po_1p41 l=10
+X5 VSS VSS B sky130_fd_pr__pnp_05v5_W3p40L3p40
+Cw0 A B 1f
+.ends three
+"""
+
+
+def merged_in_order(tmp_path, order, text=ORDERED):
+    source = tmp_path / "three.spice"
+    source.write_text(text)
+    order_file = tmp_path / "three.order"
+    order_file.write_text("# an order\n" + "\n".join(order) + "\n")
+    target = tmp_path / "merged.spice"
+    merge_parallel.main(str(source), str(target), str(order_file))
+    return [line for line in target.read_text().splitlines() if line.startswith("X")]
+
+
+# Mismatch is drawn in netlist order, so the order list must give back its own order exactly
+def test_order_list_sets_the_device_order(tmp_path):
+    order = ["sky130_fd_pr__pnp_05v5_W3p40L3p40",
+             "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 2 1",
+             "sky130_fd_pr__nfet_01v8 A VSS B VSS 2 1",
+             "sky130_fd_pr__res_high_po_1p41",
+             "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 8 4",
+             "sky130_fd_pr__nfet_01v8 B VSS A VSS 2 1"]
+    devices = merged_in_order(tmp_path, order)
+    assert merge_parallel.write_order(devices) == [
+        "sky130_fd_pr__pnp_05v5_W3p40L3p40",
+        "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 2 1",
+        "sky130_fd_pr__nfet_01v8 A VSS B VSS 2 1",
+        "sky130_fd_pr__res_high_po_1p41",
+        "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 8 4",
+        "sky130_fd_pr__nfet_01v8 B VSS A VSS 2 1"]
+
+
+def test_order_list_keeps_a_resized_device_by_its_nets(tmp_path):
+    order = ["sky130_fd_pr__nfet_01v8 A VSS B VSS 2 1", "sky130_fd_pr__nfet_01v8 B VSS A VSS 2 1",
+             "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 8 4", "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 2 1",
+             "sky130_fd_pr__res_high_po_1p41", "sky130_fd_pr__pnp_05v5_W3p40L3p40"]
+    wider = ORDERED.replace("X1 B A VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1",
+                            "X1 B A VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=6 l=3")
+    devices = merged_in_order(tmp_path, order, wider)
+    assert " w=6 l=3 " in devices[0]
+
+
+def test_device_missing_from_the_order_list_fails(tmp_path):
+    order = ["sky130_fd_pr__nfet_01v8 A VSS B VSS 2 1", "sky130_fd_pr__nfet_01v8 B VSS A VSS 2 1",
+             "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 8 4", "sky130_fd_pr__res_high_po_1p41",
+             "sky130_fd_pr__pnp_05v5_W3p40L3p40"]
+    with pytest.raises(ValueError, match="not in the order list"):
+        merged_in_order(tmp_path, order)
+
+
+def test_order_entry_without_a_device_fails(tmp_path):
+    order = ["sky130_fd_pr__nfet_01v8 A VSS B VSS 2 1", "sky130_fd_pr__nfet_01v8 B VSS A VSS 2 1",
+             "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 8 4", "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 2 1",
+             "sky130_fd_pr__res_high_po_1p41", "sky130_fd_pr__res_high_po_1p41",
+             "sky130_fd_pr__pnp_05v5_W3p40L3p40"]
+    with pytest.raises(ValueError, match="no device"):
+        merged_in_order(tmp_path, order)
