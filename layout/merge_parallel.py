@@ -106,31 +106,30 @@ def write_order(lines):
 def reorder(lines, order):
     """Put the devices of a merged netlist in the order of a list from write_order. A FET takes
     the entry with its model and nets, and where several entries share them, the one with its
-    finger size; every other device takes the next entry of its model in its own order."""
+    finger size; every other device takes the next entry of its model in its own order. Entries
+    with no device are left out and devices with no entry follow in their own order, each with
+    a notice, because a changed set of devices draws the mismatch again whatever its order."""
     fets = [line for line in lines if line.startswith("XM") and "fet_" in line]
     others = [line for line in lines if line.startswith("X") and line not in fets]
     placed = []
     for entry in order:
         fields = entry.split()
         if len(fields) == 1:
-            match = next((line for line in others if model_of(line) == fields[0]), None)
-            if match is None:
-                raise ValueError(f"no device for order entry {entry!r}")
-            others.remove(match)
+            candidates = [line for line in others if model_of(line) == fields[0]][:1]
         else:
             nets = tuple(fields[:5])
             candidates = [line for line in fets if fet_nets(line) == nets]
-            if len(candidates) > 1 or len([e for e in order if tuple(e.split()[:5]) == nets]) > 1:
+            if len(candidates) > 1 or len([other for other in order if tuple(other.split()[:5]) == nets]) > 1:
                 candidates = [line for line in candidates if fet_sizes(line) == tuple(fields[5:7])]
-            if len(candidates) != 1:
-                raise ValueError(f"no single device for order entry {entry!r}")
-            match = candidates[0]
-            fets.remove(match)
-        placed.append(match)
-    if fets or others:
-        raise ValueError(f"device not in the order list: {(fets + others)[0]!r}")
+        if len(candidates) != 1:
+            print(f"notice: no single device for order entry {entry!r}, left out", file=sys.stderr)
+            continue
+        (fets if len(fields) > 1 else others).remove(candidates[0])
+        placed.append(candidates[0])
+    for line in fets + others:
+        print(f"notice: device not in the order list, placed at the end: {line!r}", file=sys.stderr)
     head = [line for line in lines if not line.startswith("X") and not line.startswith(".ends")]
-    return head[:2] + placed + head[2:] + [lines[-1]]
+    return head[:2] + placed + fets + others + head[2:] + [lines[-1]]
 
 
 def main(source, target, order_file=None):

@@ -141,18 +141,23 @@ def test_order_list_keeps_a_resized_device_by_its_nets(tmp_path):
     assert " w=6 l=3 " in devices[0]
 
 
-def test_device_missing_from_the_order_list_fails(tmp_path):
+# A cell with a device more or less (the start-up fault's) still builds, with a notice
+def test_device_missing_from_the_order_list_goes_last(tmp_path, capsys):
     order = ["sky130_fd_pr__nfet_01v8 A VSS B VSS 2 1", "sky130_fd_pr__nfet_01v8 B VSS A VSS 2 1",
              "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 8 4", "sky130_fd_pr__res_high_po_1p41",
              "sky130_fd_pr__pnp_05v5_W3p40L3p40"]
-    with pytest.raises(ValueError, match="not in the order list"):
-        merged_in_order(tmp_path, order)
+    devices = merged_in_order(tmp_path, order)
+    assert len(devices) == 6
+    assert merge_parallel.write_order([devices[2], devices[-1]]) == [
+        "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 8 4", "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 2 1"]
+    assert "not in the order list" in capsys.readouterr().err
 
 
-def test_order_entry_without_a_device_fails(tmp_path):
+def test_order_entry_without_a_device_is_left_out(tmp_path, capsys):
     order = ["sky130_fd_pr__nfet_01v8 A VSS B VSS 2 1", "sky130_fd_pr__nfet_01v8 B VSS A VSS 2 1",
              "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 8 4", "sky130_fd_pr__nfet_01v8 VSS VSS VSS VSS 2 1",
              "sky130_fd_pr__res_high_po_1p41", "sky130_fd_pr__res_high_po_1p41",
              "sky130_fd_pr__pnp_05v5_W3p40L3p40"]
-    with pytest.raises(ValueError, match="no device"):
-        merged_in_order(tmp_path, order)
+    devices = merged_in_order(tmp_path, order)
+    assert len(devices) == 6
+    assert "no single device" in capsys.readouterr().err
