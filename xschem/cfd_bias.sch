@@ -232,6 +232,8 @@ C {lab_pin.sym} 620 730 0 1 {name=lb22 lab=VBN}
 C {lab_pin.sym} 580 700 0 0 {name=lb23 lab=PG}
 C {lab_pin.sym} 620 700 0 1 {name=lb24 lab=VDD}
 T {MPO1 and MPO2 copy one branch into the VBN diode} 720 640 0 0 0.2 0.2 {}
+T {W/L = 50 keeps MPB's VSG low, so MNB saturates at 1.67 V and ss_cold;
+L = 5.5 um trades the mirror's supply term against PG's start-up time} 720 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNA1 L=4 W=320 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=lb25 lab=DA}
 C {lab_pin.sym} 20 930 0 1 {name=lb26 lab=EA}
