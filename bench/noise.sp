@@ -10,6 +10,7 @@ Whole channel with noise at the comparator input: one pulse per input pulse
 .csparam sweep_first={first}
 .csparam sweep_spacing={spacing}
 .csparam tsweep={first+9*spacing}
+.csparam vcorner={vdd}
 .options num_threads=1
 .include spice/cfd_shaper.spice
 .include bench/noise_levels.spice
