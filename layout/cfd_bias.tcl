@@ -1,8 +1,8 @@
 # SIZES (xschem/cfd_bias.sch)
 set mirror_p {pfet_01v8 4 1 1}       ;# MP1 to MP4, MT1 to MT4, MPQ, MPG
 set sink_n {nfet_01v8 2 1 1}         ;# MN1 to MN5, MNT1 to MNT4
-set core_p {pfet_01v8_lvt 25 5.5 11} ;# MPA1, MPA2, MPB1, MPB2, MPO1, MPO2
-set core_n {nfet_01v8_lvt 20 4 16}   ;# MNA1, MNA2, MNB1, MNB2
+set core_p {pfet_01v8_lvt 20 4 2}    ;# MPA1, MPA2, MPB1, MPB2, MPO1, MPO2
+set core_n {nfet_01v8_lvt 20 4 2}    ;# MNA1, MNA2, MNB1, MNB2
 set loop_p {pfet_01v8_lvt 15 2 8}    ;# MQ1 to MQ5, each 120 um in eight fingers (LU.3)
 set gain_p {pfet_01v8_lvt 7 0.35 1}  ;# MG1, MG2A, MG2B
 set loop_n {nfet_01v8 8 4 1}         ;# units of MNQ1 to MNQ3 and MNG1 to MNG3
@@ -11,9 +11,9 @@ set start_n {nfet_01v8 1 1 1}        ;# MS1, MSQ1, MSQ2, MSG1, MSG2
 set sense_n {nfet_01v8 4 1 1}        ;# MS2
 set decap_p {pfet_01v8 20 20 1}      ;# units of MC1, MCQ and MCT
 set decap_n {nfet_01v8 10 10 1}      ;# units of MC2
-set r1_l 82.0
-set r2a_l 49.5
-set r2b_l 47.5
+set r1_l 76.7
+set r2a_l 48.9
+set r2b_l 46.9
 set r2_segments 8
 set rq_l 23.1
 set pnp_size 6.7                     ;# QA and QB1 to QB8, the kit's fixed W=L=3.4 um cell
@@ -249,15 +249,12 @@ lassign [place_units N 1 $n_near $x $n_units] n_right reach
 # PFET ROW
 # Each well is its own group: the start-up pull-ups, the diode mirrors, the QS
 # and GS wells on either side of MQ1 and MG1, and the decaps at the edge.
-# The substrate ring clears the tallest well, which is the bandgap mirror's.
 set x [expr {$sub_x0 + $ring_w + 2.0 + 2.5}]
-set p_top 0.0
 proc p_group {net units} {
-    global x p_near well_gap p_top
+    global x p_near well_gap
     lassign [place_units P -1 $p_near $x $units] right reach
     lassign [well_ring P $net $x $right $p_near $reach] ring_x0 ring_y0 ring_x1 ring_y1
     set x [expr {$ring_x1 + $well_gap + 2.5}]
-    set p_top [expr {max($p_top, $ring_y1)}]
     return [list $ring_x0 $ring_y0 $ring_x1 $ring_y1]
 }
 
@@ -294,7 +291,7 @@ set p_units {}
 foreach {name gate} {mc1_1 VBP mc1_2 VBP mc1_3 VBP mcq_1 VBQ mcq_2 VBQ mcq_3 VBQ mct_1 VBT mct_2 VBT mct_3 VBT} {
     lappend p_units [unit $name $decap_p VDD $gate VDD]
 }
-lassign [p_group VDD $p_units] ring_x0 ring_y0 p_right
+lassign [p_group VDD $p_units] ring_x0 ring_y0 p_right p_top
 
 # GAIN LOOP RESISTOR
 # RG lies along x between the banks, its columns down to the top of bank N

@@ -201,55 +201,53 @@ T {bandgap core, current mode: the lvt nfet pair holds EA and EB at one voltage,
 so each branch carries VBE/R2 plus UT ln 8 / R1, a flat voltage over res_high_po
 of RQ's width; the VBQ loop makes the first-stage gm follow 1/RQ, so the code step
 holds over temperature. One flavour a mirror, so no global threshold shift sets it} 0 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MPA1 L=5.5 W=275 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MPA1 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=lb1 lab=VDD}
 C {lab_pin.sym} 20 730 0 1 {name=lb2 lab=DA}
 C {lab_pin.sym} -20 700 0 0 {name=lb3 lab=PG}
 C {lab_pin.sym} 20 700 0 1 {name=lb4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 700 0 0 {name=MPA2 L=5.5 W=275 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 700 0 0 {name=MPA2 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 140 670 0 1 {name=lb5 lab=VDD}
 C {lab_pin.sym} 140 730 0 1 {name=lb6 lab=DA}
 C {lab_pin.sym} 100 700 0 0 {name=lb7 lab=PG}
 C {lab_pin.sym} 140 700 0 1 {name=lb8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 700 0 0 {name=MPB1 L=5.5 W=275 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 700 0 0 {name=MPB1 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 670 0 1 {name=lb9 lab=VDD}
 C {lab_pin.sym} 260 730 0 1 {name=lb10 lab=PG}
 C {lab_pin.sym} 220 700 0 0 {name=lb11 lab=PG}
 C {lab_pin.sym} 260 700 0 1 {name=lb12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 700 0 0 {name=MPB2 L=5.5 W=275 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 700 0 0 {name=MPB2 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 670 0 1 {name=lb13 lab=VDD}
 C {lab_pin.sym} 380 730 0 1 {name=lb14 lab=PG}
 C {lab_pin.sym} 340 700 0 0 {name=lb15 lab=PG}
 C {lab_pin.sym} 380 700 0 1 {name=lb16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 700 0 0 {name=MPO1 L=5.5 W=275 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 700 0 0 {name=MPO1 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 670 0 1 {name=lb17 lab=VDD}
 C {lab_pin.sym} 500 730 0 1 {name=lb18 lab=VBN}
 C {lab_pin.sym} 460 700 0 0 {name=lb19 lab=PG}
 C {lab_pin.sym} 500 700 0 1 {name=lb20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 700 0 0 {name=MPO2 L=5.5 W=275 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 700 0 0 {name=MPO2 L=4 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 670 0 1 {name=lb21 lab=VDD}
 C {lab_pin.sym} 620 730 0 1 {name=lb22 lab=VBN}
 C {lab_pin.sym} 580 700 0 0 {name=lb23 lab=PG}
 C {lab_pin.sym} 620 700 0 1 {name=lb24 lab=VDD}
 T {MPO1 and MPO2 copy one branch into the VBN diode} 720 640 0 0 0.2 0.2 {}
-T {W/L = 50 keeps MPB's VSG low, so MNB saturates at 1.67 V and ss_cold;
-L = 5.5 um trades the mirror's supply term against PG's start-up time} 720 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNA1 L=4 W=320 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNA1 L=4 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=lb25 lab=DA}
 C {lab_pin.sym} 20 930 0 1 {name=lb26 lab=EA}
 C {lab_pin.sym} -20 900 0 0 {name=lb27 lab=DA}
 C {lab_pin.sym} 20 900 0 1 {name=lb28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 900 0 0 {name=MNA2 L=4 W=320 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 900 0 0 {name=MNA2 L=4 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 140 870 0 1 {name=lb29 lab=DA}
 C {lab_pin.sym} 140 930 0 1 {name=lb30 lab=EA}
 C {lab_pin.sym} 100 900 0 0 {name=lb31 lab=DA}
 C {lab_pin.sym} 140 900 0 1 {name=lb32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 900 0 0 {name=MNB1 L=4 W=320 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 900 0 0 {name=MNB1 L=4 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 870 0 1 {name=lb33 lab=PG}
 C {lab_pin.sym} 260 930 0 1 {name=lb34 lab=EB}
 C {lab_pin.sym} 220 900 0 0 {name=lb35 lab=DA}
 C {lab_pin.sym} 260 900 0 1 {name=lb36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 900 0 0 {name=MNB2 L=4 W=320 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 900 0 0 {name=MNB2 L=4 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 870 0 1 {name=lb37 lab=PG}
 C {lab_pin.sym} 380 930 0 1 {name=lb38 lab=EB}
 C {lab_pin.sym} 340 900 0 0 {name=lb39 lab=DA}
@@ -293,72 +291,72 @@ C {lab_pin.sym} 980 1070 0 1 {name=lb65 lab=EB1}
 C {lab_pin.sym} 980 1130 0 1 {name=lb66 lab=VSS}
 C {lab_pin.sym} 940 1100 0 0 {name=lb67 lab=VSS}
 T {vertical PNPs W=L=3.4 um, one against eight, collector and base on VSS} 0 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R1 W=1.41 L=82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R1 W=1.41 L=76.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1270 0 1 {name=lb68 lab=EB}
 C {lab_pin.sym} 0 1330 0 1 {name=lb69 lab=EB1}
 C {lab_pin.sym} -20 1300 0 0 {name=lb70 lab=VSS}
 T {R1 sets UT ln 8 in the N branch} 40 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=R2A1 W=1.41 L=49.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=R2A1 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1270 0 1 {name=lb71 lab=EA}
 C {lab_pin.sym} 200 1330 0 1 {name=lb72 lab=RA1}
 C {lab_pin.sym} 180 1300 0 0 {name=lb73 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 1300 0 0 {name=R2A2 W=1.41 L=49.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1300 0 0 {name=R2A2 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1270 0 1 {name=lb74 lab=RA1}
 C {lab_pin.sym} 300 1330 0 1 {name=lb75 lab=RA2}
 C {lab_pin.sym} 280 1300 0 0 {name=lb76 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 1300 0 0 {name=R2A3 W=1.41 L=49.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1300 0 0 {name=R2A3 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1270 0 1 {name=lb77 lab=RA2}
 C {lab_pin.sym} 400 1330 0 1 {name=lb78 lab=RA3}
 C {lab_pin.sym} 380 1300 0 0 {name=lb79 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 500 1300 0 0 {name=R2A4 W=1.41 L=49.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 1300 0 0 {name=R2A4 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1270 0 1 {name=lb80 lab=RA3}
 C {lab_pin.sym} 500 1330 0 1 {name=lb81 lab=RA4}
 C {lab_pin.sym} 480 1300 0 0 {name=lb82 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 1300 0 0 {name=R2A5 W=1.41 L=49.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1300 0 0 {name=R2A5 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1270 0 1 {name=lb83 lab=RA4}
 C {lab_pin.sym} 600 1330 0 1 {name=lb84 lab=RA5}
 C {lab_pin.sym} 580 1300 0 0 {name=lb85 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1300 0 0 {name=R2A6 W=1.41 L=49.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1300 0 0 {name=R2A6 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 1270 0 1 {name=lb86 lab=RA5}
 C {lab_pin.sym} 700 1330 0 1 {name=lb87 lab=RA6}
 C {lab_pin.sym} 680 1300 0 0 {name=lb88 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 1300 0 0 {name=R2A7 W=1.41 L=49.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1300 0 0 {name=R2A7 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1270 0 1 {name=lb89 lab=RA6}
 C {lab_pin.sym} 800 1330 0 1 {name=lb90 lab=RA7}
 C {lab_pin.sym} 780 1300 0 0 {name=lb91 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R2A8 W=1.41 L=49.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R2A8 W=1.41 L=48.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1270 0 1 {name=lb92 lab=RA7}
 C {lab_pin.sym} 900 1330 0 1 {name=lb93 lab=VSS}
 C {lab_pin.sym} 880 1300 0 0 {name=lb94 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 1450 0 0 {name=R2B1 W=1.41 L=47.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1450 0 0 {name=R2B1 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1420 0 1 {name=lb95 lab=EB}
 C {lab_pin.sym} 200 1480 0 1 {name=lb96 lab=RB1}
 C {lab_pin.sym} 180 1450 0 0 {name=lb97 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 1450 0 0 {name=R2B2 W=1.41 L=47.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1450 0 0 {name=R2B2 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1420 0 1 {name=lb98 lab=RB1}
 C {lab_pin.sym} 300 1480 0 1 {name=lb99 lab=RB2}
 C {lab_pin.sym} 280 1450 0 0 {name=lb100 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 1450 0 0 {name=R2B3 W=1.41 L=47.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1450 0 0 {name=R2B3 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1420 0 1 {name=lb101 lab=RB2}
 C {lab_pin.sym} 400 1480 0 1 {name=lb102 lab=RB3}
 C {lab_pin.sym} 380 1450 0 0 {name=lb103 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 500 1450 0 0 {name=R2B4 W=1.41 L=47.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 1450 0 0 {name=R2B4 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1420 0 1 {name=lb104 lab=RB3}
 C {lab_pin.sym} 500 1480 0 1 {name=lb105 lab=RB4}
 C {lab_pin.sym} 480 1450 0 0 {name=lb106 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 1450 0 0 {name=R2B5 W=1.41 L=47.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1450 0 0 {name=R2B5 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1420 0 1 {name=lb107 lab=RB4}
 C {lab_pin.sym} 600 1480 0 1 {name=lb108 lab=RB5}
 C {lab_pin.sym} 580 1450 0 0 {name=lb109 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1450 0 0 {name=R2B6 W=1.41 L=47.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1450 0 0 {name=R2B6 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 1420 0 1 {name=lb110 lab=RB5}
 C {lab_pin.sym} 700 1480 0 1 {name=lb111 lab=RB6}
 C {lab_pin.sym} 680 1450 0 0 {name=lb112 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 1450 0 0 {name=R2B7 W=1.41 L=47.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1450 0 0 {name=R2B7 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1420 0 1 {name=lb113 lab=RB6}
 C {lab_pin.sym} 800 1480 0 1 {name=lb114 lab=RB7}
 C {lab_pin.sym} 780 1450 0 0 {name=lb115 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 900 1450 0 0 {name=R2B8 W=1.41 L=47.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1450 0 0 {name=R2B8 W=1.41 L=46.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1420 0 1 {name=lb116 lab=RB7}
 C {lab_pin.sym} 900 1480 0 1 {name=lb117 lab=VSS}
 C {lab_pin.sym} 880 1450 0 0 {name=lb118 lab=VSS}
