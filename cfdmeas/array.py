@@ -20,11 +20,12 @@ SMALL = 5e-3
 LARGE = 500e-3
 RISE = 5e-9
 FALL = 15e-9
-# Neighbours' pulse starts against the victim's (ns): the offset of make array-scan's largest
-# shift at each corner (-3, -6 and -2 ns at tt, ss_cold and ff_hot), and +4 ns, after the
-# victim's pulse start, where the delay's plate on VSS peaked (supply split note). The scan is
-# the check after any change of the supplies or the wires.
-OFFSETS_NS = (-6, -3, -2, 4)
+# Neighbours' pulse starts against the victim's (ns): the offsets of make array-scan's largest
+# shifts with the pads at IN and VBL (-3, -5 and -6 ns at tt, ss_cold and ff_hot, and -2 ns,
+# the next at ff_hot), and +4 ns, after the victim's pulse start, where the delay's plate on
+# VSS peaks (supply split note). The scan is the check after any change of the supplies, the
+# inputs or the wires.
+OFFSETS_NS = (-6, -5, -3, -2, 4)
 
 OFFSET_LINE = re.compile(r"^\* offsets_ns:((?:\s+[-+]?\d+(?:\.\d+)?)+)\s*$")
 
