@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name), R37 to R41 from the review of the drawn channel plan (same document, section of that name), R42 to R49 from the review of the drawn leaves on a readout chip and R50 to R54 from the review of the readout-chip plan (same document, sections of those names). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
+The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name), R37 to R41 from the review of the drawn channel plan (same document, section of that name), R42 to R49 from the review of the drawn leaves on a readout chip, R50 to R54 from the review of the readout-chip plan and R55 to R58 from the review of the channel on shared bonds (same document, sections of those names). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -449,6 +449,46 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - the macro's straps stop short of the abutting edges; SGND and VBL never reach an abutting edge
      - the macro's LEF; the array bench on the macro's extraction
      - open, for the work that draws the analog core as one macro
+
+Review of the channel on shared bonds
+-------------------------------------
+
+R55 to R58 come from the review of the channel on shared bonds (same document, section of that name), which ran a clean clone of e9b5b40, an array probe at eight offsets that CI does not run and one operating point of the extracted bias cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R55
+     - the crosstalk rows read three offsets, all 4 to 2 ns ahead of the victim, with one reference window after them, while the paths found before the split peaked at +1 to +4 ns; a change that moves the peak is seen only by ``make array-scan``, which CI does not run, and the supply split note still described two references
+     - moderate
+     - the scan over 25 offsets from −25 to +8 ns; CI's offsets the scan's worst at each corner and the next at ff_hot (−6, −5, −3 and −2 ns) and +4 ns, after the victim's pulse start, where the delay's plate on VSS peaks; a reference window before the offsets and one after them, the row against their mean and their difference printed; the planted fault delay_plate_vss
+     - the crosstalk rows and crosstalk_tt; the fault; the scan's record in the supply split note
+     - closed: with the pads at IN and VBL the scan's worst shifts are 13.7, 9.9 and 21.8 ps at tt, ss_cold and ff_hot, and CI's seven windows read 13.0, 10.7 and 18.7 ps, the references within 5.6 ps of each other, in the README's run. With the delay's plate back on VSS the CI offsets read 58.6, 42.7 and 48.2 ps, and the scan 57.4, 39.3 and 60.0 ps at its worst offsets (+4, +4 and −1 ns); the fault's row crosstalk_tt catches it at tt (supply split note)
+   * - R56
+     - the bandgap core's MNB, its drain on PG under the pfet diode MPB, leaves triode only with 5 mV to spare at ss_cold and 1.71 V in flavour case 3, and is in triode at 1.69 V; the pair's own offset grows and the unit current falls, and four channels on shared bonds take several millivolts from the die's supply
+     - serious
+     - the core's headroom restored at the cold low-supply corner in every flavour case, with a row on the unit current at 1.67 V against 1.71 V at ss_cold, and the bench printing each core device's VDS − VDSsat
+     - the bias_line bench and row; the seeds rows on the redrawn cell
+     - open: bias_line reads −6.25 % at ss_cold in case 3 (MNB at −23 mV of VDS beyond VDSsat at 1.67 V) and stands in signoff/pending after three attempts (bias headroom note). The first, the pfet mirror at W/L = 50 and the pair at W = 320 µm, met it (−0.57 to −0.82 %, cfd_bias SIGNOFF PASS), but it moved each chip's code step with the core's mismatch, and seed 17 at ff_hot, taken to the edge of its rounding, walked 353.9 ps, so seeds_walk failed; the pfet mirror alone left −1.19 % and took seed 11 at ff_hot to 324.4 ps, and the same area in short devices −3.68 %. The fix waits for a fused code's margin that holds on any draw (R46)
+   * - R57
+     - the decoupling note's table gave 82 pF behind 4.7 Ω for each cfd_decap cell, which is a pair's two cells in parallel; with four channels on a pair's bonds the cells make a Q near 1.6, and no supply record showed whether the pairs ring
+     - minor
+     - the table corrected; the array bench prints the largest departure of VDDA − VSSA and VDDD − VSSD from rest, over the windows with the neighbours' pulses and over the reference windows
+     - the array bench's supply figures
+     - closed: each cell is 41 pF behind 9.3 Ω, two a pair (decoupling note). With the neighbours pulsing VDDD − VSSD departs by at most 6.8, 5.8 and 7.7 mV and VDDA − VSSA by at most 1.9, 1.8 and 1.7 mV at tt, ss_cold and ff_hot, against 2.4, 1.9 and 2.5 mV and 0.25 mV with the victim alone, in the README's run
+   * - R58
+     - CI's CPU time: the clean-clone run of e9b5b40 took 225.9 min of user CPU time on the review's machine, where the developers' machine had taken 110.5 min for the nearly equal 7016c0a; a 2-core machine of that speed could need about 115 of CI's 120 min before the macro's wires and the model's corner rows add theirs, the trim bench's 60 runs about 84 min of it and the keep bench's 20 about 34
+     - serious
+     - the budget counted at the rate of the slowest machine measured; the saving from time points and runs that no figure needs, never from fewer seeds, corners, offsets or rows
+     - the clean-clone run's CPU time in the bench CPU time note
+     - open: three cuts in time points that no figure reads, each compared on the same chips (bench CPU time note): ngspice's default trtol outside the sweeps' fine windows and in the search and ramps, each later window's fine step ending 2 ns after its OUT rise, and a 200 ps step in the fine windows, which reads the walk within 3.1 ps of a 20 ps step. The trim runs' time points fell 30 %, with the same code on all 60 seed runs and the walk within 6.2 ps. On this machine, alone, a clean clone of e9b5b40 took 69.1 min and one of 83461d0 64.4 min, about 210 min at the slowest machine's rate against 150 min, since the pads and the array bench's new windows took back part of it; ci_cpu_time stays in signoff/pending
 
 Faults found while building
 ---------------------------

@@ -78,7 +78,7 @@ The kit's models at tt (an AC run of one diode of each kind with area=50 and per
 | extracted metal | 0.85 pF | 0.85 pF | 0.85 pF |
 | pad at IN or VBL | 1.22 pF | 1.25 pF | 1.18 pF |
 
-The same diodes with area=5e+13 return about 13 mA of reverse current at 0.6 V and a capacitance of about 35 mF, which confirms the unit error of the kit's netlist. The estimate is not in any bench.
+The same diodes with area=5e+13 return about 13 mA of reverse current at 0.6 V and a capacitance of about 35 mF, which confirms the unit error of the kit's netlist. Every channel bench now carries the pad's extracted diodes and wiring at IN and VBL (pad capacitance note), and the pad alone there reads 1.217, 1.252 and 1.175 pF at tt, ss_cold and ff_hot at 0.6 V, within 0.005 pF of the estimate above.
 
 ## Runs
 

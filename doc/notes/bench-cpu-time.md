@@ -223,3 +223,69 @@ Where the time went, from the runs' own folders (the time from each run's deck t
 The channel runs grew most. On two seeds of the trim bench at ff_hot the split channel with the joined cells takes 2548, 6214, 1176 and 1164 time points in the search, the sweep and the two ramps, against 2010, 5369, 951 and 948 for 3ab2718, about a fifth more in every analysis, while a point costs about the same. The extra points come after the channel's own edges, most of them in the first 100 ns of the sweep (the latch's reset by TEST and the code's arrival at the DAC) and in the 20 ns after each pulse's OUT edges. Which node the step follows there was not found. Ideal decoupling in place of the cells (82 pF behind 2.3 Ω, 82 pF behind 4.65 Ω, 200 pF behind 1 Ω) took the search to 2650, 2529 and 2669 points, so the amount of damping is not what sets them, and an ideal 2 pF across VDDD and VSSD, or across both pairs, left them at 2552 and 2558 against 2561 (the same seeds on 7016c0a's circuits).
 
 What the budget still needs, about 15 minutes at the slower machine's rate, is open. The nominal chip's trim run at ff_hot shows where the points come from (`signoff sim signoff/cfd.toml trim --corner ff_hot --samples 0 -j 1` in scratch copies of cbfdc93). It takes 2364, 5842, 1153 and 1146 points as committed, 1876, 5369, 938 and 943 on 3ab2718, and 1784, 4607, 847 and 847 with the two pairs joined on the die behind one VDD and one VSS bond. Without the decoupling cells it takes 2707, 7722, 1453 and 1421. So the extra points come from the two pairs' own bonds, the mode in which the quiet and switching pairs move against each other through four bond wires, which no cell across a pair damps. Two of the four cells moved across the pairs (VDDA to VSSD and VDDD to VSSA) took the same run to 2006, 5266, 1022 and 995 points, but the array bench's crosstalk to 39.8, 13.3 and 47.1 ps at tt, ss_cold and ff_hot, so they stay across their own pairs. The candidates are a damped path between the two pairs inside the channel, which must be drawn and then held to the array bench, a model bench at 50 ps in place of 25 ps (tried once: 115.9 s against 180.6 s, with the model's error 35.3 against 40.5 ps, not taken because it moves the locked row's reading), and the sweeps' fine step only about each edge.
+
+## The slowest machine's rate (design review R58)
+
+The review's machine took 225.9 minutes of user CPU time for a clean clone of e9b5b40. A clean clone of the same commit on the machine of this section (`.ci/run` with an empty HOME, run alone on 8 cores) took 13.7 minutes of wall time and 69.1 minutes of user CPU time, and ended as that review's run did (SIGNOFF OPEN for cfd, SIGNOFF PASS for every other configuration). The slowest machine measured therefore takes about 3.27 times the CPU time of this one, and the budget's 150 minutes there are about 46 minutes here. An earlier clean clone of e9b5b40 on this machine, beside one other signoff run and three single ngspice runs, had taken 25.8 minutes of wall time and 102.7 minutes of user CPU time, half as much again, so CPU times are compared here only between runs made alone.
+
+Where the time of that run went (the time from each run's deck to its last file, summed over the runs):
+
+| Bench | Runs | e9b5b40 |
+|---|---|---|
+| trim | 60 | 26.6 min |
+| keep | 20 | 6.6 min |
+| channel_held | 12 | 2.9 min |
+| model | 1 | 2.2 min |
+| arming | 81 | 2.1 min |
+| array | 3 | 1.8 min |
+| step | 14 | 1.8 min |
+| arm_edge | 6 | 1.5 min |
+| noisy_search, flow, noise, offset, channel, logic, keep_pulse, jitter, startup, gains, supply, interval, wadj | | 8.3 min |
+| all spec runs | | 53.8 min |
+
+The trim bench's 60 runs are half of it. Its nominal chip at ff_hot takes 10 505 time points (`signoff sim signoff/cfd.toml trim --corner ff_hot --samples 0 -j 1` on e9b5b40): 2364 in the search, 5842 in the sweep and 1153 and 1146 in the two ramps. A point costs about the same in every analysis, so the cuts below go after points that no figure reads. Seeds, corners, offsets and rows stay as they are.
+
+### Attempt 1: ngspice's own trtol outside the fine windows
+
+The logic's XSPICE devices make ngspice print "Reducing trtol to 1 for xspice 'A' devices" at every analysis and resume, so every channel run had held the truncation error to a seventh of ngspice's default, over the whole search, the settling and the gaps between the sweep's pulses, where no figure is read. `set xtrtol=N` sets that value, and ngspice reads it again at each resume. The search (bench/search.control), the ramps (bench/ramp_steps.control) and the sweep outside its fine windows (bench/windows.control) now run at 7, and the fine windows at 1. The array bench and the model's transistor runs have no XSPICE device and ran at 7 already.
+
+The same trim run took 8295 points (search 1932, sweep 4744, ramps 805 and 814). Trtol 7 inside the fine windows as well was tried and not taken: it moved the nominal chip's delays by about +24 ps at every amplitude, the walk by 3.4 ps and the arming lead by −23 ps against a reference at a fixed 20 ps step.
+
+### Attempt 2: each later window's fine step ends after its OUT rise (b61064e)
+
+The sweep's windows 1 to 8 feed only their first OUT rise to the figures, so their fine step now ends 2 ns after OUT crosses half the supply (`stop when v(out) > ...`), or 27 ns after the pulse without one. The first window keeps its 42 ns, since the hold row reads its ARM_D fall, and the tail after the last window keeps trtol 1, because the keep bench reads its residual ramp there. The nominal sweep at ff_hot went from 4744 to 4124 points.
+
+On the 60 seeds of the trim bench (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20 -j 4` against the seed runs of the clean-clone CI of e9b5b40): the same code on every seed, no pulse error, the walk within −2.76 to +5.25 ps of before (largest changes at tt, ss_cold and ff_hot −2.76, +5.25 and −2.86 ps), the worst seeds at 219.8, 257.0 and 250.1 ps against 222.3, 258.3 and 250.6 ps, the residual within 0.0002 mV and the drift within 0.00026 mV. The time points of the trim runs fell 24 % in all (619 014 to 471 289), those of the keep bench 20.5 %, of channel_held 24 % and of arm_edge 24 %, and every row of those benches stayed met.
+
+### Attempt 3: a 200 ps step in the fine windows (41f53a4)
+
+With the fine windows at trtol 1, the 100 ps cap no longer set the edges' placement, so it went to 200 ps. To know what a cut costs, six seeds of the CI run of e9b5b40 were run again from their own decks with the sweep at a fixed 20 ps step and trtol 1:
+
+| Seed | 20 ps reference | e9b5b40 | b61064e | 41f53a4 |
+|---|---|---|---|---|
+| tt, seed 15 | 218.04 ps | 222.27 ps | 219.84 ps | 219.93 ps |
+| tt, seed 7 | 58.65 ps | 63.25 ps | 60.49 ps | 60.03 ps |
+| ss_cold, seed 3 | 262.79 ps | 258.27 ps | 257.00 ps | 261.10 ps |
+| ss_cold, seed 4 | 110.90 ps | 106.58 ps | 111.83 ps | 110.21 ps |
+| ff_hot, seed 5 | 252.63 ps | 250.58 ps | 250.08 ps | 249.53 ps |
+| ff_hot, seed 14 | 60.65 ps | 63.90 ps | 61.03 ps | 61.22 ps |
+| nominal chip, ff_hot | 62.08 ps | 59.83 ps | 60.65 ps | 61.24 ps |
+
+The largest error against the reference is 4.6 ps as CI had it, 5.8 ps after attempt 2 and 3.1 ps after attempt 3, so the 200 ps step reads the walk at least as closely as the 100 ps step did. On the 60 seeds the codes stay the same, the walk moves by +3.48, +6.23 and −3.32 ps at most against e9b5b40, and the worst seeds walk 219.9, 261.1 and 249.5 ps. The trim runs' time points fell 30 % in all against e9b5b40 (433 138).
+
+Tried and not taken: the ramps' fine step at 2 ns in place of 1 ns (bench/ramp_steps.control), which took 28 % of the points off each ramp but moved the residual by up to 0.0009 mV and the drift by up to 0.0006 mV on seeds 1 to 6 at every corner (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 6` on a scratch copy of 4446880, against the whole signoff run of that commit), where the ramps' earlier cut had moved them by 0.00005 mV at most; `.option bypass=1` (about 60 000 points in the same trim run, far slower), `method=gear` (more points) and trtol 20 in the search (2057 to 1914 points only). signoff itself adds about 25 s of user CPU time to each invocation for the cells' extraction.
+
+### What the three attempts left
+
+The clean-clone CI of 83461d0, with the three cuts, the analog pads at IN and VBL in every channel bench (pad capacitance note) and the array bench's seven windows, took 13.5 minutes of wall time and 64.4 minutes of user CPU time (`.ci/run` with an empty HOME, run alone on 8 cores, on the machine of the run of e9b5b40 above). Its benches' time, the same way:
+
+| Bench | Runs | e9b5b40 | 83461d0 |
+|---|---|---|---|
+| trim | 60 | 26.6 min | 20.7 min |
+| keep | 20 | 6.6 min | 5.4 min |
+| array | 3 | 1.8 min | 3.2 min |
+| channel_held | 12 | 2.9 min | 2.3 min |
+| arm_edge | 6 | 1.5 min | 1.2 min |
+| all spec runs | | 53.8 min | 46.9 min |
+
+The trim runs lost 22 % of their time and the keep runs 18 %, a little less than their time points (30 % and 20 %), while the array bench's three windows more and its eight pads took back 1.4 minutes and the pads about 7 % more points in every channel run. At the slowest machine's rate the run stands for about 210 minutes (64.4 × 225.9 / 69.1), over the 150 minutes. The budget is not met after three recorded attempts, and ci_cpu_time stays in signoff/pending with that figure. What is left is not in time points that no figure reads: most of the trim run is now its search and the fine windows of its sweep and ramps, which the walk, the code and the residual read, and the 60 seed runs themselves, which stay.

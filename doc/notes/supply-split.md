@@ -17,7 +17,11 @@ bench/array.sp holds four nominal channels from the leaves' merged extractions, 
 
 bench/array_logic.spice stands in for the logic. Four d_cosim instances of one library share one model, so only the last instance's outputs followed its inputs in a check with four copies of cfd_logic at ranks 1 to 4 (copies of the library under four file names did follow their own TRIM). d_cosim's outputs also start at 0 at the operating point, so the code would reach the DAC during the run. With CLK stopped and TEST low the logic holds its outputs, and the stand-in drives them from TRIM at the levels of the logic's own ground.
 
-`make array-scan` runs 21 offsets from −20 to +8 ns at each corner. On the chosen circuit its worst shifts are 17.1, 15.5 and 22.1 ps at tt, ss_cold and ff_hot, at −3, −16 and −2 ns. From −1 ns on the shift stays within 10 ps at every corner, and before −4 ns it exceeds 10 ps only at −16 ns (15.5 ps at ss_cold), −8 ns (12.2 ps at tt) and −6 ns (12.4 and 17.1 ps at ss_cold and ff_hot). The CI bench therefore runs the three offsets from −4 to −2 ns, where the neighbours' OUT edges ring the switching pair during the victim's crossing and its delay's trip, and one reference window after them, four windows in all. The first and last of two reference windows had agreed within 2.2 ps in every run of the chosen split, so one reference serves. The earlier circuits peaked at +2 to +4 ns instead, so the offsets follow the circuit, and `make array-scan` is the check after any change of the supplies.
+`make array-scan` ran 21 offsets from −20 to +8 ns at each corner. On the split as first chosen (e9b5b40) its worst shifts were 17.1, 15.5 and 22.1 ps at tt, ss_cold and ff_hot, at −3, −16 and −2 ns, and the CI bench ran the three offsets from −4 to −2 ns and one reference window after them. The earlier circuits had peaked at +2 to +4 ns instead (the delay's plate on VSS, the d2s inverters on the quiet pair), so offsets on one side of the pulse only see the path of the circuit they were chosen on (design review R55).
+
+The scan now runs 25 offsets from −25 to +8 ns. With the analog pads at IN and VBL (pad capacitance note) and the cell sizes of 4446880, its worst shifts are 13.7, 9.9 and 21.8 ps at tt, ss_cold and ff_hot, at −3, −5 and −6 ns, and 19.8 ps at −2 ns at ff_hot comes next. From the victim's pulse start on, the largest is 11.9 ps (+6 ns at ff_hot), and from −25 to −8 ns 12.6 ps (−8 ns at ff_hot). The CI bench runs those four offsets and +4 ns, where the delay's plate on VSS peaks, between a reference window before them and one after them, seven windows in all, and its row reads the shift against the mean of the two references. Each run prints the two references' difference and the largest departure of VDDA − VSSA and VDDD − VSSD from their rest, over the windows with the neighbours' pulses and over the reference windows. In the scan the references agree within 1.9 ps, and with the neighbours pulsing VDDD − VSSD departs by at most 7.1, 6.1 and 9.9 mV and VDDA − VSSA by at most 2.0, 1.8 and 1.9 mV at tt, ss_cold and ff_hot, against 2.0 to 2.6 mV and about 0.25 mV in the reference windows, where the victim's own edges are all that moves them.
+
+With the delay's plate back on VSS (tests/faults/delay_plate_vss.patch, the path that the split removed) the same scan gives 57.4, 39.3 and 60.0 ps at tt, ss_cold and ff_hot, at +4, +4 and −1 ns, and at +4 ns 57.4, 39.3 and 27.9 ps. On the CI bench's offsets it reads 58.6, 42.7 and 48.2 ps (`signoff sim signoff/cfd.toml array --corner tt,ss_cold,ff_hot` on a patched copy of this tree), against 13.0, 10.7 and 18.7 ps without it, so the fault's row is crosstalk_tt, one array run at tt, where it is largest (+4 ns). `make array-scan` is the check after any change of the supplies, the inputs or the wires, and its worst offsets join CI.
 
 The reading's own resolution is coarser than the references suggest. At ff_hot a 50 ps step in place of 100 ps moved single offsets by up to 9 ps (−6.4 against −15.4 ps at −3 ns, 22.8 against 15.7 ps at −2 ns), for 2.3 times the CPU time, so the CI bench's figures carry about ±9 ps.
 
