@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name), R37 to R41 from the review of the drawn channel plan (same document, section of that name), R42 to R49 from the review of the drawn leaves on a readout chip, R50 to R54 from the review of the readout-chip plan and R55 to R58 from the review of the channel on shared bonds (same document, sections of those names). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README.
+The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name), R37 to R41 from the review of the drawn channel plan (same document, section of that name), R42 to R49 from the review of the drawn leaves on a readout chip, R50 to R54 from the review of the readout-chip plan and R55 to R58 from the review of the channel on shared bonds (same document, sections of those names). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README at the time the row was last closed or updated; R46, R49, R51, R53 and R55 to R58 give the clean-clone run of 93973b8.
 
 .. list-table::
    :header-rows: 1
@@ -384,13 +384,13 @@ R42 to R49 come from the review of the drawn leaves on a readout chip (same docu
      - serious
      - a fine calibration that keeps a seventh, half-LSB bit from the search's last RND decision for systems that calibrate at their temperature; fused chips keep the drift row
      - the review's seeds; calibration-mode rows with the seventh bit
-     - open: the seventh bit is not built. On the threshold-step channel the trim bench with another draw (``--seed 2``) walked past 300 ps on 3 of 40 fused chips, and its drift at ss_cold followed the code through the first stage's supply term, which the old reference's rising step partly cancelled (drift budget note). With the bandgap core and the VBQ loop's longer units the committed draw walked at most 271 ps (258.3 ps on the split supplies in the README's run), the drift is within ±0.0352 mV with σ 0.018 mV at ss_cold, and another draw walks past 300 ps on 1 of 40 fused chips (311 ps at ff_hot). A fused chip at the extremes still keeps only about 0.015 mV beyond its rounding, so the drift row stays in signoff/pending
+     - open: the seventh bit is not built. On the threshold-step channel the trim bench with another draw (``--seed 2``) walked past 300 ps on 3 of 40 fused chips, and its drift at ss_cold followed the code through the first stage's supply term, which the old reference's rising step partly cancelled (drift budget note). With the bandgap core and the VBQ loop's longer units the committed draw walked at most 271 ps (263.6 ps on the split supplies with the pads in the README's run), the drift is within ±0.0354 mV with σ 0.018 mV at ss_cold, and another draw walks past 300 ps on 1 of 40 fused chips (311 ps at ff_hot). A fused chip at the extremes still keeps only about 0.015 mV beyond its rounding, so the drift row stays in signoff/pending
    * - R47
      - four nominal channels on one VDD and one VSS bond move a 5 mV edge by up to 17, 134 and 218 ps at tt, ss_cold and ff_hot when the three neighbours take 500 mV pulses 1 ns before to 2 ns after it
      - serious
      - the supplies split by what switches across channels, damped local decoupling, and a crosstalk row on four channels that share each bond
      - the array bench's crosstalk row at every corner; the shaper-ground fault aimed at it
-     - closed: the supplies are split into a quiet and a switching pair, each shared by four channels on the array bench, with the d2s output inverters, the delay, the latch and the logic on the switching pair, the delay's capacitor plate on VDD and two damped cfd_decap cells on each pair. The victim's shift is 11.1, 9.0 and 16.3 ps at tt, ss_cold and ff_hot on the CI bench in the README's run and at most 17.1, 15.5 and 22.1 ps on the 21-offset scan, against 87.7, 156.6 and 250.5 ps with one bond pair for everything (supply split note). The shaper ground fault moves it by 769 ps at ff_hot and is caught by crosstalk_ff_hot
+     - closed: the supplies are split into a quiet and a switching pair, each shared by four channels on the array bench, with the d2s output inverters, the delay, the latch and the logic on the switching pair, the delay's capacitor plate on VDD and two damped cfd_decap cells on each pair. The victim's shift is 13.0, 10.7 and 18.7 ps at tt, ss_cold and ff_hot on the CI bench in the README's run (five offsets between two references, the pads at IN and VBL) and at most 13.7, 9.9 and 21.8 ps on the 25-offset scan, against 87.7, 156.6 and 250.5 ps with one bond pair for everything (supply split note). The shaper ground fault moves it by 769 ps at ff_hot and is caught by crosstalk_ff_hot
    * - R48
      - one channel's own VDD − VSS rings ±15 mV at about 1 GHz after each of its edges, ±40 mV with three neighbours, with the cells' 2.3 pF of well and wiring capacitance as the only decoupling
      - serious
@@ -430,7 +430,7 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - serious
      - each candidate split is held first to the single channel's met rows, then ranked by crosstalk; a bias crosses into the switching domain as a current into a local diode
      - the seeds rows on the chosen split
-     - closed: the bias lines stay on the quiet pair, and the only signals that cross into the switching pair are logic swings (the d2s stages' Z into their output inverters, ZC, ARM, the code). On the chosen split every row of signoff/cfd.toml met before is met, the trim bench's seeds walking at most 222.3, 258.3 and 250.6 ps at tt, ss_cold and ff_hot in the README's run (supply split note). The first split, the same with one decoupling cell a pair and the inverters' move were each held to the trim bench's seeds at ss_cold and ff_hot and met every row, and the chosen split to every row at every corner
+     - closed: the bias lines stay on the quiet pair, and the only signals that cross into the switching pair are logic swings (the d2s stages' Z into their output inverters, ZC, ARM, the code). On the chosen split every row of signoff/cfd.toml met before is met, the trim bench's seeds walking at most 230.5, 263.6 and 253.1 ps at tt, ss_cold and ff_hot in the README's run, with the pads at IN and VBL (supply split note). The first split, the same with one decoupling cell a pair and the inverters' move were each held to the trim bench's seeds at ss_cold and ff_hot and met every row, and the chosen split to every row at every corner
    * - R52
      - VBP was the design's only flat reference, and a one-flavour loop or a constant-gm copy in its place goes as 1/(µCox·R²), about +30 % of code step from 27 to 85 °C, while an offset made as a ratio of the pair's bias moves with n·UT; four things hang on the VBP loop's start-up
      - serious
@@ -442,7 +442,7 @@ R50 to R54 come from one more reading of the plan's section The channel on a rea
      - serious
      - a crosstalk budget (the worst seed's walk plus the worst shift within 300 ps at each corner), the crossing read with a fine step, reference windows with the neighbours' sources at zero amplitude
      - the array bench's readings and its row
-     - closed: the Budgets' crosstalk line holds the worst seed's walk plus the worst shift within 300 ps, which gives 239.4, 273.8 and 272.7 ps at tt, ss_cold and ff_hot. Every window carries every offset's breakpoints, and a reference window carries the neighbours' source at zero amplitude; two such references agreed within 2.2 ps on the chosen split. The step is 100 ps about the victim's crossing, decision and OUT edge, and a 50 ps step moved single offsets by up to 9 ps at ff_hot for 2.3 times the CPU time, so the row's figures carry about ±9 ps (supply split note)
+     - closed: the Budgets' crosstalk line holds the worst seed's walk plus the worst shift within 300 ps, which gives 244.2, 274.3 and 274.9 ps at tt, ss_cold and ff_hot in the README's run. Every window carries every offset's breakpoints, and a reference window carries the neighbours' source at zero amplitude; two such references agreed within 2.2 ps on the chosen split, and within 5.6 ps on the CI bench in the README's run. The step is 100 ps about the victim's crossing, decision and OUT edge, and a 50 ps step moved single offsets by up to 9 ps at ff_hot for 2.3 times the CPU time, so the row's figures carry about ±9 ps (supply split note)
    * - R54
      - the macro's drafted abutment joined every channel's straps along a row, while the bonding rule gives each supply pair to four channels, and a shared SGND strap would move a 5 mV edge by hundreds of picoseconds
      - serious
@@ -488,7 +488,7 @@ R55 to R58 come from the review of the channel on shared bonds (same document, s
      - serious
      - the budget counted at the rate of the slowest machine measured; the saving from time points and runs that no figure needs, never from fewer seeds, corners, offsets or rows
      - the clean-clone run's CPU time in the bench CPU time note
-     - open: three cuts in time points that no figure reads, each compared on the same chips (bench CPU time note): ngspice's default trtol outside the sweeps' fine windows and in the search and ramps, each later window's fine step ending 2 ns after its OUT rise, and a 200 ps step in the fine windows, which reads the walk within 3.1 ps of a 20 ps step. The trim runs' time points fell 30 %, with the same code on all 60 seed runs and the walk within 6.2 ps. On this machine, alone, a clean clone of e9b5b40 took 69.1 min and one of 83461d0 64.4 min, about 210 min at the slowest machine's rate against 150 min, since the pads and the array bench's new windows took back part of it; ci_cpu_time stays in signoff/pending
+     - open: three cuts in time points that no figure reads, each compared on the same chips (bench CPU time note): ngspice's default trtol outside the sweeps' fine windows and in the search and ramps, each later window's fine step ending 2 ns after its OUT rise, and a 200 ps step in the fine windows, which reads the walk within 3.1 ps of a 20 ps step. The trim runs' time points fell 30 %, with the same code on all 60 seed runs and the walk within 6.2 ps. On this machine, alone, a clean clone of e9b5b40 took 69.1 min and one of 93973b8, the README's run, 62.2 min, about 203 min at the slowest machine's rate against 150 min, since the pads and the array bench's new windows took back part of it; ci_cpu_time stays in signoff/pending
 
 Faults found while building
 ---------------------------

@@ -4,7 +4,7 @@ lightpulse-cfd is one constant-fraction timing discriminator channel for the rea
 
 ## Operation
 
-The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referred to VBL and DEL the pulse through an eight-section ladder. It crosses zero 4.11 ns after the pulse starts at tt on an ideal supply (3.65 ns at ff_hot, 4.65 ns at ss_cold), at any amplitude. With the package on the supply pins, the kicks of the comparator's own edges ring through the end of the lobe, and the crossing reads 4.09, 4.63 and 3.60 ns at tt, ss_cold and ff_hot in the run named under Results. The zero-crossing comparator (a resistor-loaded first stage, five gain stages and a differential-to-single-ended stage) turns the crossing into a rising ZC. The arming comparator rises on ARM when the input is about 2.4 mV below the baseline in pulse terms, with about 0.55 mV of hysteresis. ZC delayed by a fixed rising-edge delay Δ (10.9 ns at tt in the run named under Results) gives ZCD. The latch sets OUT when ARM_D, ZC and ZCD are all high, so a slow arming decision at 5 mV still comes before the timing edge, and OUT falls when ARM falls at the end of the pulse.
+The shaped signal is V(FRAC) − V(DEL), with FRAC a quarter of the pulse referred to VBL and DEL the pulse through an eight-section ladder. It crosses zero 4.11 ns after the pulse starts at tt on an ideal supply (3.65 ns at ff_hot, 4.65 ns at ss_cold), at any amplitude. With the package on the supply pins, the kicks of the comparator's own edges ring through the end of the lobe, and the crossing reads 4.10, 4.65 and 3.62 ns at tt, ss_cold and ff_hot in the run named under Results. The zero-crossing comparator (a resistor-loaded first stage, five gain stages and a differential-to-single-ended stage) turns the crossing into a rising ZC. The arming comparator rises on ARM when the input is about 2.4 mV below the baseline in pulse terms, with about 0.55 mV of hysteresis. ZC delayed by a fixed rising-edge delay Δ (10.9 ns at tt in the run named under Results) gives ZCD. The latch sets OUT when ARM_D, ZC and ZCD are all high, so a slow arming decision at 5 mV still comes before the timing edge, and OUT falls when ARM falls at the end of the pulse.
 
 ### Test mode and trim
 
@@ -52,7 +52,7 @@ Each pair holds 82 pF of damped decoupling inside the channel (two cfd_decap cel
 
 ### Bonding on a readout chip
 
-Up to four channels may share one bond for each of VDDA, VSSA, VDDD and VSSD, which is what the array bench ran: four nominal channels on shared bonds, each with its own SGND bond, IN, VBL source and 0.2 pF on OUT. A 5 mV pulse whose three neighbours take 500 mV pulses 4 to 2 ns before it moves its OUT edge by at most 11.1, 9.0 and 16.3 ps at tt, ss_cold and ff_hot in the run named under Results, and over neighbours from 20 ns before it to 8 ns after it by at most 17.1, 15.5 and 22.1 ps (`make array-scan`, supply split note). That shift adds to the chip's own walk. More channels on a bond pair were not run.
+Up to four channels may share one bond for each of VDDA, VSSA, VDDD and VSSD, which is what the array bench ran: four nominal channels on shared bonds, each with its own SGND bond, IN, VBL source and 0.2 pF on OUT. A 5 mV pulse whose three neighbours take 500 mV pulses at five offsets, from 6 ns before it to 4 ns after its start, moves its OUT edge by at most 13.0, 10.7 and 18.7 ps at tt, ss_cold and ff_hot in the run named under Results, against the mean of a reference window before and one after, and over neighbours from 25 ns before it to 8 ns after it by at most 13.7, 9.9 and 21.8 ps (`make array-scan`, supply split note). With the neighbours pulsing, VDDD − VSSD departs from its rest by at most 6.8, 5.8 and 7.7 mV and VDDA − VSSA by at most 1.9, 1.8 and 1.7 mV on the die side of the shared bonds. That shift adds to the chip's own walk. More channels on a bond pair were not run.
 
 SGND and VBL are a channel's own. A shared SGND bond carries each channel's ladder current, up to 1.25 mA during the rise of a 500 mV pulse, into its neighbours' DEL and FRAC, and a neighbour's 500 mV pulse 4 ns before a channel's own took that channel's walk to 310 ps (real supply note). The baseline source's rule is in the section Inputs.
 
@@ -143,20 +143,20 @@ These figures come from bench/pad.sp (`make pad-corners` on commit a710e19, the 
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 7016c0a with an empty HOME, run alone on 8 cores, in 21.8 minutes of wall time and 110.5 minutes of user CPU time, about 165 minutes at the rate of the slower machine that the budget counts, over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the fifteen drawn cells and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). Every leaf is drawn and every channel bench simulates them from their extracted layouts, every cell with transistors with its parallel fingers merged (merged fingers and extracted channel notes); only the wires between blocks are still estimated. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 93973b8 with an empty HOME, run alone on 8 cores, in 13.0 minutes of wall time and 62.2 minutes of user CPU time, about 203 minutes at the rate of the slowest machine measured, over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the fifteen drawn cells and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). Every leaf is drawn and every channel bench simulates them from their extracted layouts, every cell with transistors with its parallel fingers merged (merged fingers and extracted channel notes); only the wires between blocks are still estimated. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
 
 <!-- results.py: specification -->
 
-Generated by doc/results.py from 7016c0a; edit the script, not the table.
+Generated by doc/results.py from 93973b8; edit the script, not the table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted channel | met |
-| time walk, nine steps, code found at 27 °C and 1.8 V | ≤ 300 ps | 41 ps | 98 ps | 60 ps | extracted channel | met |
-| rms jitter at 5 mV, σv/K from .noise (estimate) | ≤ 300 ps | 154 ps | 120 ps | 194 ps | extracted channel | met |
+| time walk, nine steps, code found at 27 °C and 1.8 V | ≤ 300 ps | 41 ps | 103 ps | 59 ps | extracted channel | met |
+| rms jitter at 5 mV, σv/K from .noise (estimate) | ≤ 300 ps | 158 ps | 123 ps | 198 ps | extracted channel | met |
 | input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.63 mV |  |  | extracted channel | met |
 | first-stage offset alone, 30 seeds | σ ≤ 1 mV | σ 0.48 mV |  |  | cfd_zcc_pre extracted | met |
-| residual offset after the search at 27 °C and 1.8 V, 20 seeds | ±0.15 mV | −0.092 to +0.026 mV |  |  | extracted channel | met |
+| residual offset after the search at 27 °C and 1.8 V, 20 seeds | ±0.15 mV | −0.092 to +0.027 mV |  |  | extracted channel | met |
 | DAC step error, 20 seeds | ≤ 0.7 LSB | 0.266 LSB (seed 5) |  |  | cfd_trimdac extracted | met |
 | arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 1.77 to 3.12 mV |  |  | extracted channel | met |
 | arming preamplifier threshold alone, 20 seeds | 1 to 4 mV | 2.02 to 3.15 mV |  |  | cfd_arm_pre extracted | met |
@@ -170,7 +170,7 @@ Generated by doc/results.py from 7016c0a; edit the script, not the table.
 | start-up of the drawn bias alone, ramps of 100 ns and 10 µs | ≤ 2 µs | 0.46, 0.00 µs | 0.51, 0.06 µs | 0.48, 0.00 µs | cfd_bias extracted | met |
 | supply current at a steady baseline | ≤ 4.4 mA | 4.19 mA |  |  | extracted channel | met |
 | bias start-up, ramps of 100 ns and 10 µs | ≤ 2 µs | 0.46, 0.00 µs | 0.51, 0.06 µs | 0.48, 0.00 µs | extracted channel | met |
-| model against transistors, OUT edge over the nine steps | ≤ 80 ps | 40.5 ps |  |  | extracted channel, model | met |
+| model against transistors, OUT edge over the nine steps | ≤ 80 ps | 39.6 ps |  |  | extracted channel, model | met |
 | logic bench failures, noiseless cases | 0 | 0 |  |  | configured | met |
 | unknown outputs after reset, Icarus | 0 | 0 |  |  | configured | met |
 | routing violations of cfd_trim | 0 | 0 |  |  | configured | met |
@@ -180,10 +180,10 @@ Generated by doc/results.py from 7016c0a; edit the script, not the table.
 | supply current of the divider | ≤ 1 nA | 0.000 nA | 0.000 nA | 0.000 nA | cfd_divider extracted | met |
 | supply current of the lumped shaper | ≤ 1 nA | 0.000 nA | 0.000 nA | 0.000 nA | cfd_lumped extracted | met |
 | lumped shaper's channel, pulse errors | 0 | 0 | 0 | 0 | extracted channel | met |
-| lumped shaper's channel, time walk, code found at 27 °C and 1.8 V | ≤ 300 ps | 41 ps | 93 ps | 68 ps | extracted channel | met |
-| lumped shaper's channel, rms jitter at 5 mV | ≤ 300 ps | 155 ps | 122 ps | 197 ps | extracted channel | met |
-| time walk within 150 ps, code found at 27 °C and 1.8 V (stretch) | ≤ 150 ps | 41 ps | 98 ps | 60 ps | extracted channel | stretch, met |
-| rms jitter within 150 ps (stretch) | ≤ 150 ps | 154 ps | 120 ps | 194 ps | extracted channel | stretch, missed |
+| lumped shaper's channel, time walk, code found at 27 °C and 1.8 V | ≤ 300 ps | 41 ps | 93 ps | 66 ps | extracted channel | met |
+| lumped shaper's channel, rms jitter at 5 mV | ≤ 300 ps | 159 ps | 125 ps | 201 ps | extracted channel | met |
+| time walk within 150 ps, code found at 27 °C and 1.8 V (stretch) | ≤ 150 ps | 41 ps | 103 ps | 59 ps | extracted channel | stretch, met |
+| rms jitter within 150 ps (stretch) | ≤ 150 ps | 158 ps | 123 ps | 198 ps | extracted channel | stretch, missed |
 
 <!-- results.py: end -->
 
@@ -191,17 +191,17 @@ On 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and
 
 <!-- results.py: project -->
 
-Generated by doc/results.py from 7016c0a; edit the script, not the table.
+Generated by doc/results.py from 93973b8; edit the script, not the table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | pulse errors, 20 seeds | 0 | 0 | 0 | 0 | extracted channel | met |
-| walk, code found at 27 °C and 1.8 V, worst seed | ≤ 300 ps | 222 ps (seed 15) | 258 ps (seed 3) | 251 ps (seed 5) | extracted channel | met |
-| arming lead at 5 mV, worst seed | ≥ 0.3 ns | 3.92 ns (seed 3) | 8.88 ns (seed 16) | 0.50 ns (seed 17) | extracted channel | met |
-| ZC low before the 5 mV crossing, worst seed | ≥ 0.5 ns | 2.76 ns (seed 15) | 3.17 ns (seed 12) | 2.21 ns (seed 17) | extracted channel | met |
-| residual at the corner, code found at 27 °C and 1.8 V, walk adjustment included | ±0.15 mV | −0.092 to +0.026 mV | −0.093 to +0.042 mV | −0.096 to +0.024 mV | extracted channel | met |
+| walk, code found at 27 °C and 1.8 V, worst seed | ≤ 300 ps | 231 ps (seed 15) | 264 ps (seed 3) | 253 ps (seed 5) | extracted channel | met |
+| arming lead at 5 mV, worst seed | ≥ 0.3 ns | 3.88 ns (seed 3) | 8.86 ns (seed 16) | 0.44 ns (seed 17) | extracted channel | met |
+| ZC low before the 5 mV crossing, worst seed | ≥ 0.5 ns | 2.69 ns (seed 15) | 3.11 ns (seed 12) | 2.13 ns (seed 17) | extracted channel | met |
+| residual at the corner, code found at 27 °C and 1.8 V, walk adjustment included | ±0.15 mV | −0.092 to +0.027 mV | −0.093 to +0.042 mV | −0.096 to +0.024 mV | extracted channel | met |
 | drift of the fused code from 27 °C and 1.8 V | ±0.035 mV |  | −0.035 to +0.032 mV | −0.031 to +0.016 mV | extracted channel | pending |
-| walk of the nominal chip, code found at 27 °C and 1.8 V (dispersion) | ≤ 60 ps | 41 ps | 98 ps | 60 ps | extracted channel | pending |
+| walk of the nominal chip, code found at 27 °C and 1.8 V (dispersion) | ≤ 60 ps | 41 ps | 103 ps | 59 ps | extracted channel | pending |
 | stage gains against their tt values, nominal chip | ±5 % | +0.5 % | −4.2 % | −4.8 % | extracted channel | met |
 | walk-adjustment step, nominal chip | −0.0331 to −0.0271 mV | −0.0301 mV |  |  | extracted channel | met |
 | search bias at code 32, nominal chip | ±5 µV | +0.0744 µV |  |  | extracted channel | met |
@@ -211,17 +211,18 @@ Generated by doc/results.py from 7016c0a; edit the script, not the table.
 | arming release below the baseline, worst seed | ≥ 0.5 mV | 1.25 mV (seed 19) | 1.18 mV (seed 19) | 0.95 mV (seed 19) | extracted channel | met |
 | start-up of the tails' constant-gm reference | ≤ 2 µs | 0.63, 0.00 µs | 1.19, 0.41 µs | 0.47, 0.00 µs | extracted channel | met |
 | start-up of the gain stages' constant-gm reference | ≤ 2 µs | 0.37, 0.00 µs | 0.56, 0.00 µs | 0.26, 0.00 µs | extracted channel | met |
+| reference's unit current at 1.67 V against 1.71 V, flavour cases 0 to 4 | ±1 % |  | −1.3, −1.4, −1.2, −6.3, −1.1 % |  | extracted channel | pending |
 | pulse errors with seeded noise at the comparator input, at its .noise level | 0 | 0 | 0 | 0 | extracted channel | met |
-| rms of that noise at rest over its .noise level | ≥ 1 | 1.087 | 1.088 | 1.088 | extracted channel | met |
-| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 5.91 ns |  |  | extracted channel, model | met |
+| rms of that noise at rest over its .noise level | ≥ 1 | 1.086 | 1.087 | 1.087 | extracted channel | met |
+| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 5.89 ns |  |  | extracted channel, model | met |
 | arming threshold at the −3σ and +3σ edges, nominal chip | 1 to 4 mV | 1.59, 3.43 mV | 1.57, 3.41 mV | 1.22, 3.23 mV | extracted channel | met |
 | release at the −3σ and +3σ edges | ≥ 0.5 mV | 1.04, 2.87 mV | 0.97, 2.80 mV | 0.75, 2.75 mV | extracted channel | met |
 | pulse errors at the −3σ and +3σ edges | 0 | 0, 0 | 0, 0 | 0, 0 | extracted channel | met |
-| arming lead at 5 mV at the −3σ and +3σ edges | ≥ 0.3 ns | 7.38, 3.38 ns | 11.79, 8.14 ns | 4.86, 0.48 ns | extracted channel | met |
-| ARM_D still high after ZCD at 5 mV, −3σ and +3σ edges | ≥ 1 ns | 12.65, 6.00 ns | 10.04, 3.53 ns | 16.57, 9.23 ns | extracted channel | met |
-| walk at the −3σ and +3σ edges, code found at 27 °C and 1.8 V | ≤ 300 ps | 43, 39 ps | 101, 100 ps | 61, 61 ps | extracted channel | met |
-| arming threshold, nominal chip, flavour cases 1 to 4 | 1 to 4 mV | 2.60, 2.53, 2.52, 2.73 mV | 2.54, 2.53, 2.47, 2.59 mV | 2.36, 2.21, 2.43, 1.25 mV | extracted channel | met |
-| arming release, flavour cases 1 to 4 | ≥ 0.5 mV | 2.05, 1.97, 1.95, 2.20 mV | 1.95, 1.92, 1.86, 1.99 mV | 1.89, 1.72, 1.91, 0.86 mV | extracted channel | met |
+| arming lead at 5 mV at the −3σ and +3σ edges | ≥ 0.3 ns | 7.36, 3.33 ns | 11.78, 8.10 ns | 4.83, 0.44 ns | extracted channel | met |
+| ARM_D still high after ZCD at 5 mV, −3σ and +3σ edges | ≥ 1 ns | 12.68, 6.04 ns | 10.06, 3.50 ns | 16.61, 9.27 ns | extracted channel | met |
+| walk at the −3σ and +3σ edges, code found at 27 °C and 1.8 V | ≤ 300 ps | 43, 39 ps | 105, 101 ps | 60, 61 ps | extracted channel | met |
+| arming threshold, nominal chip, flavour cases 1 to 4 | 1 to 4 mV | 2.60, 2.53, 2.52, 2.73 mV | 2.55, 2.53, 2.47, 2.59 mV | 2.36, 2.21, 2.43, 1.25 mV | extracted channel | met |
+| arming release, flavour cases 1 to 4 | ≥ 0.5 mV | 2.05, 1.97, 1.95, 2.20 mV | 1.94, 1.92, 1.86, 1.99 mV | 1.89, 1.72, 1.92, 0.85 mV | extracted channel | met |
 | code step at 27 °C and 1.8 V, flavour cases 1 to 4 | 0.115 to 0.135 mV | 0.1248, 0.1250, 0.1241, 0.1266 mV | 0.1244, 0.1247, 0.1246, 0.1255 mV | 0.1262, 0.1264, 0.1248, 0.1291 mV | extracted channel | met |
 | code step at the corner, flavour cases 1 to 4 | 0.115 to 0.135 mV | 0.1248, 0.1250, 0.1241, 0.1266 mV | 0.1244, 0.1251, 0.1228, 0.1252 mV | 0.1266, 0.1267, 0.1242, 0.1330 mV | extracted channel | met |
 | code 0 against code 32 at 27 °C and 1.8 V, flavour cases 1 to 4 | ≤ −3.5 mV | −3.87, −3.87, −3.85, −3.92 mV | −3.86, −3.87, −3.86, −3.89 mV | −3.91, −3.92, −3.87, −4.00 mV | extracted channel | met |
@@ -230,20 +231,20 @@ Generated by doc/results.py from 7016c0a; edit the script, not the table.
 | code 63 against code 32 at the corner, flavour cases 1 to 4 | ≥ 3.5 mV | 3.99, 4.00, 3.97, 4.05 mV | 3.98, 4.00, 3.93, 4.01 mV | 4.05, 4.05, 3.97, 4.25 mV | extracted channel | met |
 | stage gains against their tt values, flavour cases 1 to 4 | ±5 % | +0.7, +0.4, −2.1, +0.7 % | −3.6, −4.8, −10.1, +1.8 % | −4.6, −4.9, −2.1, −23.3 % | extracted channel | pending |
 | pulse errors, code 32 held, flavour cases 1 to 4 | 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | extracted channel | met |
-| arming lead at 5 mV, code 32 held, flavour cases 1 to 4 | ≥ 0.3 ns | 5.99, 5.35, 5.82, 5.10 ns | 10.39, 9.96, 10.00, 10.25 ns | 3.07, 2.77, 2.97, 4.12 ns | extracted channel | met |
-| walk of the nominal chip, code 32 held, flavour cases 1 to 4 | ≤ 300 ps | 41, 42, 109, 23 ps | 101, 98, 104, 85 ps | 63, 57, 24, 91 ps | extracted channel | met |
+| arming lead at 5 mV, code 32 held, flavour cases 1 to 4 | ≥ 0.3 ns | 5.96, 5.32, 5.79, 5.07 ns | 10.37, 9.95, 9.99, 10.22 ns | 3.04, 2.74, 2.93, 4.10 ns | extracted channel | met |
+| walk of the nominal chip, code 32 held, flavour cases 1 to 4 | ≤ 300 ps | 40, 40, 108, 24 ps | 104, 100, 105, 88 ps | 62, 56, 23, 92 ps | extracted channel | met |
 | calibration mode, code found at the corner, 10 seeds: kept code less the code shifted out | 0 |  | 0 | 0 | extracted channel | met |
 | calibration mode, code found at the corner, 10 seeds: pulse errors | 0 |  | 0 | 0 | extracted channel | met |
-| calibration mode, code found at the corner, 10 seeds: walk, worst seed | ≤ 300 ps |  | 258 ps (seed 3) | 253 ps (seed 5) | extracted channel | met |
-| calibration mode, code found at the corner, 10 seeds: arming lead at 5 mV, worst seed | ≥ 0.3 ns |  | 9.01 ns (seed 3) | 1.01 ns (seed 3) | extracted channel | met |
+| calibration mode, code found at the corner, 10 seeds: walk, worst seed | ≤ 300 ps |  | 264 ps (seed 3) | 254 ps (seed 5) | extracted channel | met |
+| calibration mode, code found at the corner, 10 seeds: arming lead at 5 mV, worst seed | ≥ 0.3 ns |  | 8.99 ns (seed 3) | 0.98 ns (seed 3) | extracted channel | met |
 | calibration mode, code found at the corner, 10 seeds: residual there | ±0.15 mV |  | −0.088 to +0.029 mV | −0.080 to +0.024 mV | extracted channel | met |
 | calibration mode: kept code after a 50 mV pulse on bit 5's sample, less the quiet code | 0 | 0 | 0 | 0 | extracted channel | met |
 | four nominal channels on shared supply bonds: pulse errors | 0 | 0 | 0 | 0 | extracted channel | met |
-| four nominal channels on shared supply bonds: shift of a 5 mV edge by three 500 mV neighbours | ≤ 30 ps | 11 ps | 9 ps | 16 ps | extracted channel | met |
+| four nominal channels on shared supply bonds: shift of a 5 mV edge by three 500 mV neighbours at five offsets, against two references | ≤ 30 ps | 13 ps | 11 ps | 19 ps | extracted channel | met |
 | seeded noisy chips within 0.094 mV after the search | ≥ 95 % | 96.5 % |  |  | configured | met |
 | self-checking failures of the search on those chips | 0 | 0 |  |  | configured | met |
-| arming lead at 5 mV, nominal chip (stretch) | ≥ 0.3 ns | 5.67 ns | 10.14 ns | 2.96 ns | extracted channel | stretch, met |
-| crossing of FRAC − DEL at 5 mV (stretch) | 2.5 to 4 ns | 4.09 ns | 4.63 ns | 3.60 ns | extracted channel | stretch, missed |
+| arming lead at 5 mV, nominal chip (stretch) | ≥ 0.3 ns | 5.64 ns | 10.12 ns | 2.93 ns | extracted channel | stretch, met |
+| crossing of FRAC − DEL at 5 mV (stretch) | 2.5 to 4 ns | 4.10 ns | 4.65 ns | 3.62 ns | extracted channel | stretch, missed |
 | arming threshold, nominal chip (stretch) | 1 to 4 mV | 2.56 mV | 2.54 mV | 2.27 mV | extracted channel | stretch, met |
 | DAC step error at every corner, 20 seeds | ≤ 0.7 LSB | 0.266 LSB (seed 5) | 0.299 LSB (seed 5) | 0.238 LSB (seed 5) | cfd_trimdac extracted | met |
 | arming preamplifier threshold at every corner, 20 seeds | 1 to 4 mV | 2.02 to 3.15 mV | 2.02 to 3.12 mV | 1.59 to 2.84 mV | cfd_arm_pre extracted | met |
@@ -254,7 +255,7 @@ Generated by doc/results.py from 7016c0a; edit the script, not the table.
 
 <!-- results.py: end -->
 
-With the code found at 27 °C and 1.8 V, every seed of the run walks within ±300 ps at every corner, the worst being seed 3 at ss_cold with 258 ps and a residual of +0.029 mV there. The drift of one of 40 seeds at ss_cold and ff_hot beyond ±0.035 mV (−0.0352 mV) and the nominal chip's walk of 98 ps at ss_cold against the project's 60 ps stand in signoff/pending, with the attempts in the seeds, drift budget, walk window, walk dispersion and flat reference notes. A fused code keeps the walk within ±300 ps only while its drift and search noise stay within about half a sigma of their spread (walk window note). On another draw of 20 seeds (the trim bench with `--seed 2` on d778b8e, the same circuits but the arming offset source, outside CI) one of 40 fused chips at the two ends of the range walks past 300 ps, 311 ps at ff_hot, so a system that runs there calibrates at its temperature (calibration mode below, flat reference note, R46).
+With the code found at 27 °C and 1.8 V, every seed of the run walks within ±300 ps at every corner, the worst being seed 3 at ss_cold with 264 ps and a residual of +0.029 mV there. The drift of one of 40 seeds at ss_cold and ff_hot beyond ±0.035 mV (−0.0354 mV) and the nominal chip's walk of 103 ps at ss_cold against the project's 60 ps stand in signoff/pending, with the attempts in the seeds, drift budget, walk window, walk dispersion and flat reference notes. A fused code keeps the walk within ±300 ps only while its drift and search noise stay within about half a sigma of their spread (walk window note). On another draw of 20 seeds (the trim bench with `--seed 2` on d778b8e, the same circuits but the arming offset source, outside CI) one of 40 fused chips at the two ends of the range walks past 300 ps, 311 ps at ff_hot, so a system that runs there calibrates at its temperature (calibration mode below, flat reference note, R46). The same margin is why the bandgap core's headroom stays short at the cold low-supply corner: a core that holds its unit current within 1 % from 1.71 V to 1.67 V at ss_cold in every flavour case moved each chip's code step with the core's mismatch and took one fused seed at ff_hot to 354 ps, so the project's line row stands pending with −6.3 % in the pfet step's −3σ case (bias headroom note).
 
 The walk within 150 ps (stretch) is met on the nominal chip at every corner. The jitter within 150 ps (stretch) is missed at tt and ff_hot, and the crossing of FRAC − DEL lies past the 4.0 ns of its stretch row at ss_cold. The package's kicks ring through the end of the lobe, so the crossing reads 0.14, 0.06 and 0.34 ns earlier than on the ideal supply at tt, ss_cold and ff_hot (edge readings note).
 
@@ -292,22 +293,22 @@ cfd_lumped is the lumped-element variant of the shaping network: one res_high_po
 
 <!-- results.py: shapers -->
 
-Generated by doc/results.py from 7016c0a; edit the script, not the table.
+Generated by doc/results.py from 93973b8; edit the script, not the table.
 
 | Figure | Shaper | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| jitter at 5 mV | ladder | 154 ps | 120 ps | 194 ps |
-|  | lumped | 155 ps | 122 ps | 197 ps |
-| σv at the crossing | ladder | 38.6 µV | 30.9 µV | 46.9 µV |
-|  | lumped | 34.4 µV | 26.9 µV | 43.4 µV |
-| slope at 5 mV | ladder | 0.250 mV/ns | 0.257 mV/ns | 0.241 mV/ns |
-|  | lumped | 0.222 mV/ns | 0.221 mV/ns | 0.220 mV/ns |
-| walk, code found at 27 °C and 1.8 V | ladder | 41 ps | 98 ps | 60 ps |
-|  | lumped | 41 ps | 93 ps | 68 ps |
-| crossing at 5 mV | ladder | 4.086 ns | 4.635 ns | 3.604 ns |
-|  | lumped | 4.079 ns | 4.602 ns | 3.615 ns |
-| negative lobe at 5 mV | ladder | 0.283 mV | 0.331 mV | 0.240 mV |
-|  | lumped | 0.264 mV | 0.298 mV | 0.230 mV |
+| jitter at 5 mV | ladder | 158 ps | 123 ps | 198 ps |
+|  | lumped | 159 ps | 125 ps | 201 ps |
+| σv at the crossing | ladder | 38.9 µV | 31.2 µV | 47.3 µV |
+|  | lumped | 34.4 µV | 27.0 µV | 45.4 µV |
+| slope at 5 mV | ladder | 0.247 mV/ns | 0.254 mV/ns | 0.239 mV/ns |
+|  | lumped | 0.216 mV/ns | 0.217 mV/ns | 0.226 mV/ns |
+| walk, code found at 27 °C and 1.8 V | ladder | 41 ps | 103 ps | 59 ps |
+|  | lumped | 41 ps | 93 ps | 66 ps |
+| crossing at 5 mV | ladder | 4.101 ns | 4.655 ns | 3.619 ns |
+|  | lumped | 4.081 ns | 4.626 ns | 3.641 ns |
+| negative lobe at 5 mV | ladder | 0.277 mV | 0.326 mV | 0.233 mV |
+|  | lumped | 0.256 mV | 0.294 mV | 0.223 mV |
 | drawn area with the divider | ladder | 14,536 µm² | | |
 |  | lumped | 14,341 µm² | | |
 
@@ -336,7 +337,7 @@ The input offset before trim on 30 seeds at tt, and the residual at each corner 
 
 The codes found on the 20 seeds of the trim bench at each corner.
 
-The four plots are generated by doc/plots.py from the clean-clone run of 84914c4 named under Results, and the two plots of the shapers by doc/lumped_plots.py from the same run. The model's long records below were not run again on this design, so the plots carry no model curves.
+The four plots are generated by doc/plots.py from the clean-clone run of 93973b8 named under Results, and the two plots of the shapers by doc/lumped_plots.py from the same run. The model's long records below were not run again on this design, so the plots carry no model curves.
 
 ## Long records on the model
 
@@ -374,7 +375,7 @@ The sizes are the cells' bounding boxes as their scripts draw them. Every drawn 
 
 <!-- results.py: layout -->
 
-Generated by doc/results.py from 7016c0a; edit the script, not the table.
+Generated by doc/results.py from 93973b8; edit the script, not the table.
 
 | Cell | Area | DRC | LVS | LEF | Verdict |
 |---|---|---|---|---|---|

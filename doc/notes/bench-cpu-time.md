@@ -288,4 +288,4 @@ The clean-clone CI of 83461d0, with the three cuts, the analog pads at IN and VB
 | arm_edge | 6 | 1.5 min | 1.2 min |
 | all spec runs | | 53.8 min | 46.9 min |
 
-The trim runs lost 22 % of their time and the keep runs 18 %, a little less than their time points (30 % and 20 %), while the array bench's three windows more and its eight pads took back 1.4 minutes and the pads about 7 % more points in every channel run. At the slowest machine's rate the run stands for about 210 minutes (64.4 × 225.9 / 69.1), over the 150 minutes. The budget is not met after three recorded attempts, and ci_cpu_time stays in signoff/pending with that figure. What is left is not in time points that no figure reads: most of the trim run is now its search and the fine windows of its sweep and ramps, which the walk, the code and the residual read, and the 60 seed runs themselves, which stay.
+The trim runs lost 22 % of their time and the keep runs 18 %, a little less than their time points (30 % and 20 %), while the array bench's three windows more and its eight pads took back 1.4 minutes and the pads about 7 % more points in every channel run. At the slowest machine's rate the run stands for about 210 minutes (64.4 × 225.9 / 69.1), over the 150 minutes. The clean-clone CI of 93973b8, which changes only the pending list and the notes, took 13.0 minutes of wall time and 62.2 minutes of user CPU time the same way, about 203 minutes at that rate, so two runs of one design alone on this machine differ by about 3 %. The budget is not met after three recorded attempts, and ci_cpu_time stays in signoff/pending with that figure. What is left is not in time points that no figure reads: most of the trim run is now its search and the fine windows of its sweep and ramps, which the walk, the code and the residual read, and the 60 seed runs themselves, which stay.
