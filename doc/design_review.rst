@@ -476,7 +476,7 @@ R55 to R58 come from the review of the channel on shared bonds (same document, s
      - serious
      - the core's headroom restored at the cold low-supply corner in every flavour case, with a row on the unit current at 1.67 V against 1.71 V at ss_cold, and the bench printing each core device's VDS − VDSsat
      - the bias_line bench and row; the seeds rows on the redrawn cell
-     - open: bias_line reads −6.25 % at ss_cold in case 3 (MNB at −23 mV of VDS beyond VDSsat at 1.67 V) and stands in signoff/pending after three attempts (bias headroom note). The first, the pfet mirror at W/L = 50 and the pair at W = 320 µm, met it (−0.57 to −0.82 %, cfd_bias SIGNOFF PASS), but it moved each chip's code step with the core's mismatch, and seed 17 at ff_hot, taken to the edge of its rounding, walked 353.9 ps, so seeds_walk failed; the pfet mirror alone left −1.19 % and took seed 11 at ff_hot to 324.4 ps, and the same area in short devices −3.68 %. The fix waits for a fused code's margin that holds on any draw (R46)
+     - open: bias_line reads −6.25 % at ss_cold in case 3 (MNB at −23 mV of VDS beyond VDSsat at 1.67 V) and stands in signoff/pending after three attempts (bias headroom note). The first, the pfet mirror at W/L = 50 and the pair at W = 320 µm, met it (−0.57 to −0.82 %, cfd_bias SIGNOFF PASS), but it moved each chip's code step with the core's mismatch, and seed 17 at ff_hot, its code found at 27 °C and 1.8 V and taken to the edge of its rounding, walked 353.9 ps, so seeds_walk failed; the pfet mirror alone left −1.19 % and took seed 11 at ff_hot to 324.4 ps, and the same area in short devices −3.68 %. The fix waits for a fused code's margin that holds on any draw (R46)
    * - R57
      - the decoupling note's table gave 82 pF behind 4.7 Ω for each cfd_decap cell, which is a pair's two cells in parallel; with four channels on a pair's bonds the cells make a Q near 1.6, and no supply record showed whether the pairs ring
      - minor

@@ -253,9 +253,11 @@ The same trim run took 8295 points (search 1932, sweep 4744, ramps 805 and 814).
 
 ### Attempt 2: each later window's fine step ends after its OUT rise (b61064e)
 
-The sweep's windows 1 to 8 feed only their first OUT rise to the figures, so their fine step now ends 2 ns after OUT crosses half the supply (`stop when v(out) > ...`), or 27 ns after the pulse without one. The first window keeps its 42 ns, since the hold row reads its ARM_D fall, and the tail after the last window keeps trtol 1, because the keep bench reads its residual ramp there. The nominal sweep at ff_hot went from 4744 to 4124 points.
+The sweep's windows 1 to 8 feed only their first OUT rise to the figures, so their fine step now ends 2 ns after OUT crosses half the supply (`stop when v(out) > ...`), or 27 ns after the pulse without one. The first window keeps its 42 ns, since the hold row reads its ARM_D fall, and the tail after the last window keeps trtol 1, because the keep bench reads its residual ramp there. The nominal sweep at ff_hot went from 4744 to 4124 points. After each later window's OUT rise the truncation error alone sets the step, as it did before in the gaps between windows, so a second OUT pulse late in a window is still counted from a step that ngspice chooses rather than from the fine one; the 60 seed runs and the channel and keep benches gave the same pulse counts as before, and the planted arming restart and hold faults are still caught.
 
-On the 60 seeds of the trim bench (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20 -j 4` against the seed runs of the clean-clone CI of e9b5b40): the same code on every seed, no pulse error, the walk within −2.76 to +5.25 ps of before (largest changes at tt, ss_cold and ff_hot −2.76, +5.25 and −2.86 ps), the worst seeds at 219.8, 257.0 and 250.1 ps against 222.3, 258.3 and 250.6 ps, the residual within 0.0002 mV and the drift within 0.00026 mV. The time points of the trim runs fell 24 % in all (619 014 to 471 289), those of the keep bench 20.5 %, of channel_held 24 % and of arm_edge 24 %, and every row of those benches stayed met.
+The first whole run with this cut failed the noise bench: windows.control reads the corner's supply from vcorner, which every deck that includes the search sets, but the noise bench starts from its operating point without the search and did not, so ngspice stopped with no level for the window's end. The noise bench now sets vcorner itself, and its rows read as before (0 pulse errors, noise level 1.086 to 1.087).
+
+On the 60 seeds of the trim bench, codes found at 27 °C and 1.8 V (`signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20 -j 4` against the seed runs of the clean-clone CI of e9b5b40): the same code on every seed, no pulse error, the walk within −2.76 to +5.25 ps of before (largest changes at tt, ss_cold and ff_hot −2.76, +5.25 and −2.86 ps), the worst seeds at 219.8, 257.0 and 250.1 ps against 222.3, 258.3 and 250.6 ps, the residual within 0.0002 mV and the drift within 0.00026 mV. The time points of the trim runs fell 24 % in all (619 014 to 471 289), those of the keep bench 20.5 %, of channel_held 24 % and of arm_edge 24 %, and every row of those benches stayed met.
 
 ### Attempt 3: a 200 ps step in the fine windows (41f53a4)
 

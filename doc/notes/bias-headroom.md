@@ -18,8 +18,8 @@ In case 3 MNB is in triode at both supplies, the pair's own offset grows to 15 m
 
 Each attempt was redrawn with layout/cfd_bias.tcl and run through the same bench.
 
-1. The core's pfet mirror (MPA, MPB and MPO) at W/L = 50 (W = 275 µm in eleven fingers, L = 5.5 µm), which lowers MPB's overdrive and with it its VSG, and the nfet pair at W = 320 µm (16 fingers), L = 4 µm, in weak inversion. R1 and R2 went to 82.0, 49.5 and 47.5 µm a segment so that the unit current stays near its value at tt. The line was −0.57 to −0.82 % at ss_cold, −0.43 to −0.50 % at tt and −0.35 to −0.41 % at ff_hot, MNB kept 70 mV at 1.67 V in case 3, and the cell was DRC, LVS and LEF clean at 129 280 µm² (`signoff run signoff/cfd_bias.toml`, SIGNOFF PASS, on 1a74e1a). But the whole signoff run of that tree (`make test` on 1a74e1a) failed seeds_walk: seed 17 at ff_hot walked 353.9 ps, with a residual of −0.1153 mV. The same seed on the cell as drawn has −0.0963 mV and walks 227.8 ps (`signoff sim signoff/cfd.toml trim --corner ff_hot --samples 17` on a scratch copy of e9b5b40), and without the pad the first attempt still walks 329.6 ps (the same run with the pad taken out of bench/sweep.spice), so the move is the core's.
-2. The pfet mirror of attempt 1 with the pair and the resistors as drawn: MNB kept 46 mV at 1.67 V in case 3, but the line was −1.19 % there, and the unit current at tt rose to 11.356 µA from 11.170 µA. Seeds 1 to 17 at ff_hot: seed 17 walked 213.3 ps, but seed 11 324.4 ps.
+1. The core's pfet mirror (MPA, MPB and MPO) at W/L = 50 (W = 275 µm in eleven fingers, L = 5.5 µm), which lowers MPB's overdrive and with it its VSG, and the nfet pair at W = 320 µm (16 fingers), L = 4 µm, in weak inversion. R1 and R2 went to 82.0, 49.5 and 47.5 µm a segment so that the unit current stays near its value at tt. The line was −0.57 to −0.82 % at ss_cold, −0.43 to −0.50 % at tt and −0.35 to −0.41 % at ff_hot, MNB kept 70 mV at 1.67 V in case 3, and the cell was DRC, LVS and LEF clean at 129 280 µm² (`signoff run signoff/cfd_bias.toml`, SIGNOFF PASS, on 1a74e1a). But the whole signoff run of that tree (`make test` on 1a74e1a) failed seeds_walk: seed 17 at ff_hot, its code found at 27 °C and 1.8 V, walked 353.9 ps, with a residual of −0.1153 mV at ff_hot. The same seed on the cell as drawn has −0.0963 mV and walks 227.8 ps (`signoff sim signoff/cfd.toml trim --corner ff_hot --samples 17` on a scratch copy of e9b5b40), and without the pad the first attempt still walks 329.6 ps (the same run with the pad taken out of bench/sweep.spice), so the move is the core's.
+2. The pfet mirror of attempt 1 with the pair and the resistors as drawn: MNB kept 46 mV at 1.67 V in case 3, but the line was −1.19 % there, and the unit current at tt rose to 11.356 µA from 11.170 µA. Seeds 1 to 17 at ff_hot, codes found at 27 °C and 1.8 V: seed 17 walked 213.3 ps, but seed 11 324.4 ps.
 3. Both at the area they have now (mirror W = 88 µm, L = 1.8 µm; pair W = 112 µm, L = 1.4 µm), so that each device's mismatch stays as drawn: MNB kept 95 mV, but the short devices' output conductance took the line to −1.64 to −3.68 % at ss_cold and −1.12 to −1.38 % at tt.
 
 ## Why a resize moves the seeds
