@@ -23,7 +23,18 @@ NOISE_CHANNEL := $(BUILD)/bench/noise_channel.spice
 # for every other leaf, so that its rows stand on the drawn cell alone
 SUBCIRCUITS := $(patsubst %,$(BUILD)/xschem/%.subckt.spice,$(CELLS))
 
-netlists: $(NETLISTS) $(EDGE_CHANNEL) $(NOISE_CHANNEL) $(SUBCIRCUITS)
+# and the analog core as one level for the macro's LVS: every leaf's subcircuit, the levels
+# between them and cfd_core, with the estimated wire loads left out, since the macro draws them
+CORE_LEVELS := spice/cfd_shaper.spice spice/cfd_zcc.spice spice/cfd_arm.spice spice/cfd_core.spice
+CORE_SCHEMATIC := $(BUILD)/core/cfd_core.spice
+
+netlists: $(NETLISTS) $(EDGE_CHANNEL) $(NOISE_CHANNEL) $(SUBCIRCUITS) $(CORE_SCHEMATIC)
+
+$(CORE_SCHEMATIC): $(SUBCIRCUITS) $(CORE_LEVELS)
+	@mkdir -p $(dir $@)
+	{ echo '* Written by make from the leaves and the levels of spice/, estimated wire loads left out'; \
+	  cat $(SUBCIRCUITS) $(CORE_LEVELS) | grep -v '^CW_'; } > $@
+	@! grep -q '^CW_' $@
 
 $(BUILD)/xschem/%.subckt.spice: $(BUILD)/xschem/%.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@
