@@ -28,7 +28,21 @@ SUBCIRCUITS := $(patsubst %,$(BUILD)/xschem/%.subckt.spice,$(CELLS))
 CORE_LEVELS := spice/cfd_shaper.spice spice/cfd_zcc.spice spice/cfd_arm.spice spice/cfd_core.spice
 CORE_SCHEMATIC := $(BUILD)/core/cfd_core.spice
 
-netlists: $(NETLISTS) $(EDGE_CHANNEL) $(NOISE_CHANNEL) $(SUBCIRCUITS) $(CORE_SCHEMATIC)
+# and the core as one subcircuit of leaf instances with the estimated wires between them, which
+# the channel benches simulate through their configuration, and the same over the lumped shaper
+CORE_LEAVES := $(BUILD)/core/cfd_core.leaves.spice
+CORE_LUMPED := $(BUILD)/core/cfd_core_lumped.leaves.spice
+
+# the core's netlist that the arming-edge and noise benches' copies are written from
+CORE_VIEW := $(CORE_LEAVES)
+
+netlists: $(NETLISTS) $(EDGE_CHANNEL) $(NOISE_CHANNEL) $(SUBCIRCUITS) $(CORE_SCHEMATIC) $(CORE_LEAVES) $(CORE_LUMPED)
+
+$(CORE_LEAVES): $(CORE_LEVELS) layout/core_netlist.py
+	python3 layout/core_netlist.py leaves $(CORE_LEVELS) --output $@
+
+$(CORE_LUMPED): spice/cfd_shaper_lumped.spice $(filter-out spice/cfd_shaper.spice,$(CORE_LEVELS)) layout/core_netlist.py
+	python3 layout/core_netlist.py leaves $(filter-out layout/%,$^) --output $@
 
 $(CORE_SCHEMATIC): $(SUBCIRCUITS) $(CORE_LEVELS)
 	@mkdir -p $(dir $@)
@@ -40,11 +54,11 @@ $(BUILD)/xschem/%.subckt.spice: $(BUILD)/xschem/%.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@
 	grep -q '^\.subckt ' $@ && grep -q '^\.ends$$' $@
 
-$(EDGE_CHANNEL): spice/cfd_channel.spice cfdmeas/armedge.py
-	python3 -m cfdmeas.armedge channel $< $@
+$(EDGE_CHANNEL): spice/cfd_channel.spice $(CORE_VIEW) cfdmeas/armedge.py cfdmeas/corelevel.py
+	python3 -m cfdmeas.armedge channel spice/cfd_channel.spice $(CORE_VIEW) $@
 
-$(NOISE_CHANNEL): spice/cfd_channel.spice cfdmeas/noise.py cfdmeas/model/bench.py
-	python3 -m cfdmeas.noise channel $< $@
+$(NOISE_CHANNEL): spice/cfd_channel.spice $(CORE_VIEW) cfdmeas/noise.py cfdmeas/corelevel.py cfdmeas/model/bench.py
+	python3 -m cfdmeas.noise channel spice/cfd_channel.spice $(CORE_VIEW) $@
 
 # xschem needs its own folder under HOME, or parallel runs can exit with no netlist.
 # It takes a cell's .subckt pin order from the symbol beside the schematic.
@@ -229,7 +243,7 @@ noise-rest: netlists pad
 
 CURRENTS_CHANNEL := $(BUILD)/bench/currents_channel.spice
 CURRENT_RUNS := $(BUILD)/currents
-CHANNEL_LEVELS := spice/cfd_channel.spice spice/cfd_shaper.spice spice/cfd_zcc.spice spice/cfd_arm.spice
+CHANNEL_LEVELS := spice/cfd_channel.spice $(CORE_VIEW)
 
 $(CURRENTS_CHANNEL): $(CHANNEL_LEVELS) cfdmeas/currents.py
 	python3 -m cfdmeas.currents channel $(CHANNEL_LEVELS) --output $@

@@ -10,7 +10,6 @@ Whole channel with the arming threshold at an edge of its spread
 .param first=0.6u spacing=100n
 Vnoise sbl nbl 0
 .include bench/arm_edges.spice
-.include spice/cfd_shaper.spice
 .include build/bench/cfd_channel_edge.spice
 .include bench/sweep.spice
 .param b5=1

@@ -2,10 +2,8 @@
 * or a scan's from make array-scan)
 .include bench/flavour.spice
 .options num_threads=1
-.include spice/cfd_shaper.spice
+.include build/core/cfd_core.leaves.spice
 .include spice/cfd_channel.spice
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
 .include bench/array_logic.spice
 .include bench/package.spice
 

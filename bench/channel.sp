@@ -5,7 +5,7 @@ Whole channel: test-mode search, fused code, amplitude sweep
 .include bench/flavour.spice
 .param first=0.6u spacing=100n
 Vnoise sbl nbl 0
-.include spice/cfd_shaper.spice
+.include build/core/cfd_core.leaves.spice
 .include spice/cfd_channel.spice
 .include bench/sweep.spice
 .control

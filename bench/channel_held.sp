@@ -6,7 +6,7 @@ Whole channel with code 32 held on TRIM: amplitude sweep from the operating poin
 .include bench/flavour.spice
 .param first=0.6u spacing=100n
 Vnoise sbl nbl 0
-.include spice/cfd_shaper.spice
+.include build/core/cfd_core.leaves.spice
 .include spice/cfd_channel.spice
 .include bench/sweep.spice
 .param b5=1

@@ -5,10 +5,8 @@ Whole channel: input capacitance and parallel resistance of IN and VBL
 * because d_cosim's outputs start at 0 at the operating point.
 .include bench/flavour.spice
 .options num_threads=1
-.include spice/cfd_shaper.spice
+.include build/core/cfd_core.leaves.spice
 .include spice/cfd_channel.spice
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
 .include bench/array_logic.spice
 .include bench/package.spice
 

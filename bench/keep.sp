@@ -13,7 +13,7 @@ Calibration mode: search at the corner with KEEP high, sweep and residual with t
 * BASELINE RAMP, between the baseline source and VBL: v(vbl) = 0.6 V - v(sbl, nbl)
 Vnoise sbl nbl pwl(0 0 {tramp} 0 {tramp+1n} {span/0.75} {tramp+0.2u} {span/0.75}
 + {tramp+0.2u+2*span/0.75/rate} {-span/0.75} {tramp+0.2u+4*span/0.75/rate} {span/0.75})
-.include spice/cfd_shaper.spice
+.include build/core/cfd_core.leaves.spice
 .include spice/cfd_channel.spice
 .include bench/sweep.spice
 .save v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
@@ -37,14 +37,14 @@ let run_stop = keep_stop
 
 let out = v(out)
 let zc = v(xdut.zc)
-let zcd = v(xdut.zcd)
-let armd = v(xdut.xlatch.armd)
-let arms = v(xdut.xlatch.arms)
-let frac = v(xdut.frac)
-let del = v(xdut.del)
+let zcd = v(xdut.xcore.zcd)
+let armd = v(xdut.xcore.xlatch.armd)
+let arms = v(xdut.xcore.xlatch.arms)
+let frac = v(xdut.xcore.frac)
+let del = v(xdut.xcore.del)
 let pin = v(in) - v(vbl)
 wrdata channel.dat out zc zcd armd frac del pin arms
-let vdiff = v(xdut.frac) - v(xdut.del)
+let vdiff = v(xdut.xcore.frac) - v(xdut.xcore.del)
 let zcout = v(xdut.zc) * (time gt ramp_from + 0.2u)
 wrdata ramp.dat vdiff zcout
 

@@ -7,9 +7,7 @@ Calibration mode: a pulse during the search with KEEP high
 .include bench/flavour.spice
 .param tpulse=380n amplitude=0
 .options num_threads=1
-.include spice/cfd_shaper.spice
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
+.include build/core/cfd_core.leaves.spice
 .include spice/cfd_logic.spice
 .include spice/cfd_channel.spice
 .include bench/search.spice

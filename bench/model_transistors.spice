@@ -1,9 +1,7 @@
 * The channel level with its logic left out (written by the bench from spice/cfd_channel.spice),
 * so the code is held at 32 by sources. TEST clears the latch, and the first pulse comes after
 * 0.2 us of steady baseline.
-.include spice/cfd_shaper.spice
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
+.include build/core/cfd_core.leaves.spice
 
 * SUPPLY
 Vsup vsup 0 {vdd}
@@ -38,10 +36,10 @@ xdut in vbl out test c5 c4 c3 c2 c1 c0 rnd wadj vdd vss vddd vssd sgnd cfd_chann
 Cout out 0 0.2p
 .csparam tstop={tstop}
 
-.save v(in) v(vbl) v(out) v(xdut.frac) v(xdut.del) v(xdut.zc) v(xdut.zcd) v(xdut.arm) v(xdut.xlatch.armd)
-+ v(xdut.xzcc.o1p) v(xdut.xzcc.o1n) v(xdut.xzcc.o2p) v(xdut.xzcc.o2n) v(xdut.xzcc.o3p) v(xdut.xzcc.o3n)
-+ v(xdut.xzcc.o4p) v(xdut.xzcc.o4n) v(xdut.xzcc.o5p) v(xdut.xzcc.o5n) v(xdut.xzcc.o6p) v(xdut.xzcc.o6n)
-+ v(xdut.xarm.a1p) v(xdut.xarm.a1n) v(xdut.xarm.a2p) v(xdut.xarm.a2n) v(xdut.xarm.a3p) v(xdut.xarm.a3n)
+.save v(in) v(vbl) v(out) v(xdut.xcore.frac) v(xdut.xcore.del) v(xdut.zc) v(xdut.xcore.zcd) v(xdut.arm) v(xdut.xcore.xlatch.armd)
++ v(xdut.xcore.xzcc_o1p) v(xdut.xcore.xzcc_o1n) v(xdut.xcore.xzcc_o2p) v(xdut.xcore.xzcc_o2n) v(xdut.xcore.xzcc_o3p) v(xdut.xcore.xzcc_o3n)
++ v(xdut.xcore.xzcc_o4p) v(xdut.xcore.xzcc_o4n) v(xdut.xcore.xzcc_o5p) v(xdut.xcore.xzcc_o5n) v(xdut.xcore.xzcc_o6p) v(xdut.xcore.xzcc_o6n)
++ v(xdut.xcore.xarm_a1p) v(xdut.xcore.xarm_a1n) v(xdut.xcore.xarm_a2p) v(xdut.xcore.xarm_a2n) v(xdut.xcore.xarm_a3p) v(xdut.xcore.xarm_a3n)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -73,20 +71,20 @@ unset nostepsizelimit
 let pin = v(in)
 let vbl = v(vbl)
 let out = v(out)
-let frac = v(xdut.frac)
-let del = v(xdut.del)
+let frac = v(xdut.xcore.frac)
+let del = v(xdut.xcore.del)
 let zc = v(xdut.zc)
-let zcd = v(xdut.zcd)
+let zcd = v(xdut.xcore.zcd)
 let arm = v(xdut.arm)
-let armd = v(xdut.xlatch.armd)
-let o1 = v(xdut.xzcc.o1p) - v(xdut.xzcc.o1n)
-let o2 = v(xdut.xzcc.o2p) - v(xdut.xzcc.o2n)
-let o3 = v(xdut.xzcc.o3p) - v(xdut.xzcc.o3n)
-let o4 = v(xdut.xzcc.o4p) - v(xdut.xzcc.o4n)
-let o5 = v(xdut.xzcc.o5p) - v(xdut.xzcc.o5n)
-let o6 = v(xdut.xzcc.o6p) - v(xdut.xzcc.o6n)
-let a1 = v(xdut.xarm.a1p) - v(xdut.xarm.a1n)
-let a2 = v(xdut.xarm.a2p) - v(xdut.xarm.a2n)
-let a3 = v(xdut.xarm.a3p) - v(xdut.xarm.a3n)
+let armd = v(xdut.xcore.xlatch.armd)
+let o1 = v(xdut.xcore.xzcc_o1p) - v(xdut.xcore.xzcc_o1n)
+let o2 = v(xdut.xcore.xzcc_o2p) - v(xdut.xcore.xzcc_o2n)
+let o3 = v(xdut.xcore.xzcc_o3p) - v(xdut.xcore.xzcc_o3n)
+let o4 = v(xdut.xcore.xzcc_o4p) - v(xdut.xcore.xzcc_o4n)
+let o5 = v(xdut.xcore.xzcc_o5p) - v(xdut.xcore.xzcc_o5n)
+let o6 = v(xdut.xcore.xzcc_o6p) - v(xdut.xcore.xzcc_o6n)
+let a1 = v(xdut.xcore.xarm_a1p) - v(xdut.xcore.xarm_a1n)
+let a2 = v(xdut.xcore.xarm_a2p) - v(xdut.xcore.xarm_a2n)
+let a3 = v(xdut.xcore.xarm_a3p) - v(xdut.xcore.xarm_a3n)
 wrdata channel.dat pin vbl out frac del zc zcd arm armd o1 o2 o3 o4 o5 o6 a1 a2 a3
 .endc

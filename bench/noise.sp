@@ -12,11 +12,8 @@ Whole channel with noise at the comparator input: one pulse per input pulse
 .csparam tsweep={first+9*spacing}
 .csparam vcorner={vdd}
 .options num_threads=1
-.include spice/cfd_shaper.spice
 .include bench/noise_levels.spice
 .include build/bench/noise_channel.spice
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
 
 * SUPPLY
 Vsup vsup 0 {vdd}
@@ -66,8 +63,8 @@ Cout out 0 0.2p
 Vnoise zin zshift dc 0 ac 1 trrandom(2 1n {noise_from+0.37n} {noise_sigma} 0)
 Vshift zshift frac 0
 
-.save v(out) v(xdut.zc) v(xdut.zcd) v(xdut.xlatch.armd) v(xdut.xlatch.arms) v(frac) v(zin) v(xdut.del) v(in) v(vbl)
-+ v(xdut.xzcc.o6p) v(xdut.xzcc.o6n) i(vsup) v(vdd)
+.save v(out) v(xdut.zc) v(xdut.xcore.zcd) v(xdut.xcore.xlatch.armd) v(xdut.xcore.xlatch.arms) v(frac) v(zin) v(xdut.xcore.del) v(in) v(vbl)
++ v(xdut.xcore.xzcc_o6p) v(xdut.xcore.xzcc_o6n) i(vsup) v(vdd)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -80,11 +77,11 @@ set low = -250e-6
 set high_shift = 250e-6
 alter vshift dc = $low
 op
-let side = pos(v(xdut.xzcc.o6p) - v(xdut.xzcc.o6n))
+let side = pos(v(xdut.xcore.xzcc_o6p) - v(xdut.xcore.xzcc_o6n))
 set low_side = "$&side"
 alter vshift dc = $high_shift
 op
-let side = pos(v(xdut.xzcc.o6p) - v(xdut.xzcc.o6n))
+let side = pos(v(xdut.xcore.xzcc_o6p) - v(xdut.xcore.xzcc_o6n))
 * A balance outside the range would leave the stage at a limit, where .noise reads low
 if side = $low_side
   echo "noise bench: no balance of the last stage within 250 uV"
@@ -95,7 +92,7 @@ repeat 14
   set shift = "$&middle"
   alter vshift dc = $shift
   op
-  let side = pos(v(xdut.xzcc.o6p) - v(xdut.xzcc.o6n))
+  let side = pos(v(xdut.xcore.xzcc_o6p) - v(xdut.xcore.xzcc_o6n))
   if side = $low_side
     set low = $shift
   else
@@ -110,7 +107,7 @@ print centre_uv
 * NOISE AT THE LAST STAGE
 alter vshift dc = $centre
 save onoise_spectrum onoise_total
-noise v(xdut.xzcc.o6p, xdut.xzcc.o6n) vnoise dec 20 10k 10G
+noise v(xdut.xcore.xzcc_o6p, xdut.xcore.xzcc_o6n) vnoise dec 20 10k 10G
 let sigma_out_uv = onoise_total * 1e6
 set sigma_out = "$&onoise_total"
 print sigma_out_uv
@@ -131,7 +128,7 @@ print noise_target_uv
 * as sinc squared. The samples are drawn 10 % above the target, so that the rms of a record
 * of some 230 samples at rest stays above it.
 ac lin 300 10Meg 3G
-let transfer = mag(v(zin) - v(xdut.del)) ^ 2
+let transfer = mag(v(zin) - v(xdut.xcore.del)) ^ 2
 let held = (sin(pi * real(frequency) * 1n) / (pi * real(frequency) * 1n)) ^ 2
 let noise_transfer = sqrt(mean(transfer * held) / mean(held))
 let noise_sigma = 1.1 * $noise_target / noise_transfer
@@ -147,14 +144,14 @@ let run_stop = tsweep
 .include bench/windows.control
 let out = v(out)
 let zc = v(xdut.zc)
-let zcd = v(xdut.zcd)
-let armd = v(xdut.xlatch.armd)
-let arms = v(xdut.xlatch.arms)
+let zcd = v(xdut.xcore.zcd)
+let armd = v(xdut.xcore.xlatch.armd)
+let arms = v(xdut.xcore.xlatch.arms)
 let frac = v(frac)
-let del = v(xdut.del)
+let del = v(xdut.xcore.del)
 let pin = v(in) - v(vbl)
 wrdata channel.dat out zc zcd armd frac del pin arms
-let shaped = v(zin) - v(xdut.del)
+let shaped = v(zin) - v(xdut.xcore.del)
 let idd = -i(vsup)
 let target = shaped * 0 + $noise_target
 wrdata rest.dat shaped zc idd target

@@ -3,10 +3,8 @@ Supply current of the whole channel at a steady baseline
 * only reported when every reference is within 20 % of its design value.
 .include bench/flavour.spice
 .options num_threads=1
-.include spice/cfd_shaper.spice
+.include build/core/cfd_core.leaves.spice
 .include spice/cfd_channel.spice
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
 .include spice/cfd_logic.spice
 .include bench/supply.spice
 .end

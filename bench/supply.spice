@@ -28,17 +28,17 @@ Cout out 0 0.2p
 
 * BIAS PROBES, ONE FOR EACH REFERENCE
 * each probe's gate sits below its ideal source as the reference sits below the channel's VDD pin
-Ecopy pgate vprobe xdut.vbp vdd 1
+Ecopy pgate vprobe xdut.xcore.vbp vdd 1
 Vprobe vprobe 0 {vdd}
 Vdrop vprobe pdrain 0.25
 xprobe pdrain pgate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ecopyq qgate vprobe xdut.vbq vdd 1
+Ecopyq qgate vprobe xdut.xcore.vbq vdd 1
 Vdropq vprobe qdrain 0.25
 xprobeq qdrain qgate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ecopyg ggate vprobe xdut.vbg vdd 1
+Ecopyg ggate vprobe xdut.xcore.vbg vdd 1
 Vdropg vprobe gdrain 0.25
 xprobeg gdrain ggate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ecopyt tgate vprobe xdut.vbt vdd 1
+Ecopyt tgate vprobe xdut.xcore.vbt vdd 1
 Vdropt vprobe tdrain 0.25
 xprobet tdrain tgate vprobe vprobe sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

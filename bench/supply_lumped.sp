@@ -3,8 +3,6 @@ Supply current of the whole channel with the lumped R-C shaper at a steady basel
 .include bench/flavour.spice
 .options num_threads=1
 .include spice/cfd_channel_lumped.spice
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
 .include spice/cfd_logic.spice
 .include bench/supply.spice
 .end

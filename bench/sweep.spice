@@ -2,14 +2,12 @@
 * bench/search.control and the sweep of bench/sweep.control on one circuit, so that the mismatch
 * draw is the same in both. The sweep runs at the corner's temperature and supply with nine
 * pulses spacing apart from first on, smallest after largest. The deck sets first and spacing,
-* puts its own source Vnoise between sbl and nbl, and includes the shaper and channel levels.
+* puts its own source Vnoise between sbl and nbl, and includes the core and channel levels.
 .param tp=100u
 .csparam sweep_first={first}
 .csparam sweep_spacing={spacing}
 .csparam tsweep={first+9*spacing}
 .options num_threads=1
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
 .include spice/cfd_logic.spice
 
 .include bench/search.spice
@@ -38,6 +36,6 @@ xpad_vbl vbl vddio 0 cfd_pad
 xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo vdd vss vddd vssd sgnd cfd_channel
 Cout out 0 0.2p
 
-.save v(out) v(xdut.zc) v(xdut.zcd) v(xdut.xlatch.armd) v(xdut.xlatch.arms) v(xdut.frac) v(xdut.del) v(in) v(vbl)
+.save v(out) v(xdut.zc) v(xdut.xcore.zcd) v(xdut.xcore.xlatch.armd) v(xdut.xcore.xlatch.arms) v(xdut.xcore.frac) v(xdut.xcore.del) v(in) v(vbl)
 + v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0) v(vdd) v(vddb) v(vss) v(sgnd)
-+ v(xdut.xzcc.xpre.tail) v(xdut.xzcc.o1p) v(xdut.xzcc.o1n)
++ v(xdut.xcore.xzcc_xpre.tail) v(xdut.xcore.xzcc_o1p) v(xdut.xcore.xzcc_o1n)

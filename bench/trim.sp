@@ -16,7 +16,7 @@ Trimmed chip: test-mode search, amplitude sweep and residual offset on one circu
 * BASELINE RAMP, between the baseline source and VBL: v(vbl) = 0.6 V - v(sbl, nbl)
 Vnoise sbl nbl pwl(0 0 {tramp} 0 {tramp+1n} {span/0.75} {tramp+0.2u} {span/0.75}
 + {tramp+0.2u+2*span/0.75/rate} {-span/0.75} {tramp+0.2u+4*span/0.75/rate} {span/0.75})
-.include spice/cfd_shaper.spice
+.include build/core/cfd_core.leaves.spice
 .include spice/cfd_channel.spice
 .include bench/sweep.spice
 
@@ -48,7 +48,7 @@ if $at_search = 0
   reset
   option temp=27
 .include bench/ramp_steps.control
-  let vdiff = v(xdut.frac) - v(xdut.del)
+  let vdiff = v(xdut.xcore.frac) - v(xdut.xcore.del)
   let zcout = v(xdut.zc) * (time gt 0.6u)
   wrdata ramp27.dat vdiff zcout
 end
@@ -60,7 +60,7 @@ reset
 option temp=$corner_temp
 let tstop = tramp_end + 10n
 .include bench/ramp_steps.control
-let vdiff = v(xdut.frac) - v(xdut.del)
+let vdiff = v(xdut.xcore.frac) - v(xdut.xcore.del)
 let zcout = v(xdut.zc) * (time gt 0.6u)
 wrdata ramp.dat vdiff zcout
 if $at_search = 1

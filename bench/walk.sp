@@ -11,7 +11,7 @@ Whole channel with a residual injected through the DAC after the search
 .csparam walk_shift={shift}
 .include bench/search.spice
 
-* The walk-window target writes this level from spice/cfd_channel.spice, with RND and WADJ of
+* The walk-window target writes this level from the channel and core levels, with RND and WADJ of
 * the DAC brought out apart from those of the logic
 .include build/walk_window/walk_channel.spice
 
@@ -25,9 +25,6 @@ Bwadj wadj_dac 0 v = {search} > 0.5 ? v(wadj_logic) : {adjust*vdd}
 .csparam sweep_spacing={spacing}
 .csparam tsweep={first+9*spacing}
 .options num_threads=1
-.include spice/cfd_shaper.spice
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
 .include spice/cfd_logic.spice
 
 * PULSES, 5 mV 10^(k/4) for k = 0, 8, 1, 7, 2, 6, 3, 5, 4
@@ -55,9 +52,9 @@ xdut in vbl out clk test keep trim5 trim4 trim3 trim2 trim1 trim0 sdo rnd_logic 
 + rnd_dac wadj_dac vdd vss vddd vssd sgnd walk_channel
 Cout out 0 0.2p
 
-.save v(out) v(xdut.zc) v(xdut.zcd) v(xdut.xlatch.armd) v(xdut.xlatch.arms) v(xdut.frac) v(xdut.del) v(in) v(vbl)
+.save v(out) v(xdut.zc) v(xdut.xcore.zcd) v(xdut.xcore.xlatch.armd) v(xdut.xcore.xlatch.arms) v(xdut.xcore.frac) v(xdut.xcore.del) v(in) v(vbl)
 + v(fuse5) v(fuse4) v(fuse3) v(fuse2) v(fuse1) v(fuse0) v(vdd) v(vddb) v(vss) v(sgnd) v(rnd_dac) v(wadj_dac)
-+ v(xdut.xzcc.xpre.tail) v(xdut.xzcc.o1p) v(xdut.xzcc.o1n)
++ v(xdut.xcore.xzcc_xpre.tail) v(xdut.xcore.xzcc_o1p) v(xdut.xcore.xzcc_o1n)
 .control
 .include bench/search.control
 

@@ -5,30 +5,30 @@ import sys
 from pathlib import Path
 
 from cfdmeas import MeasureError
+from cfdmeas.corelevel import channel_on, core_variant
 from cfdmeas.spread import read_samples, spread
 
 SIGMAS = 3.0
 # Each corner is told by its supply, which is its own in the limits file
 CORNER_SUPPLY = {"tt": 1.8, "ss_cold": 1.71, "ff_hot": 1.89}
-ARM_LINE = re.compile(r"^(xarm\s+)IN(\s+VBL\s+ARM\b.*)$", re.IGNORECASE)
+ARM_LINE = r"^(xarm_xpre\s+)IN(\s+VBL\s.*\scfd_arm_pre)\s*$"
 
 
-def edge_channel(text):
-    """cfd_channel with the arming comparator's IN through a source of arm_shift volts, so a
-    positive shift raises the threshold by the shift at the pins and nothing else sees it."""
-    lines, found = [], 0
-    for line in text.splitlines():
-        match = ARM_LINE.match(line)
-        if match:
-            found += 1
-            lines.append("* arming input through the bench's source, IN + arm_shift")
-            lines.append("Varm_edge INA IN {arm_shift}")
-            line = f"{match[1]}INA{match[2]}"
-        lines.append(line)
-    if found != 1:
-        raise MeasureError(f"expected one arming comparator on IN and VBL in the channel level, found {found}")
-    head = ["* Written by python3 -m cfdmeas.armedge channel from spice/cfd_channel.spice: the channel",
-            "* level of the arming-edge bench, with a source in series with the arming pair's input"]
+def edge_channel(channel, core):
+    """cfd_channel on a copy of the core whose arming pair takes IN through a source of arm_shift
+    volts, so a positive shift raises the threshold by the shift at the pins and nothing else
+    sees it."""
+    def edit(match):
+        return ["* arming input through the bench's source, IN + arm_shift",
+                "Varm_edge INA IN {arm_shift}",
+                f"{match[1]}INA{match[2]}"]
+    try:
+        lines = core_variant(core, "cfd_core_edge", ARM_LINE, edit)
+    except MeasureError as error:
+        raise MeasureError(f"expected one arming comparator on IN and VBL in the core: {error}") from None
+    lines += channel_on(channel.splitlines(), "cfd_core_edge")
+    head = ["* Written by python3 -m cfdmeas.armedge channel from the channel level and the core's netlist:",
+            "* the levels of the arming-edge bench, with a source in series with the arming pair's input"]
     return "\n".join(head + lines) + "\n"
 
 
@@ -214,7 +214,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="cfdmeas.armedge")
     sub = parser.add_subparsers(dest="command", required=True)
     channel = sub.add_parser("channel", help="write the channel level of the arming-edge bench")
-    channel.add_argument("source", type=Path)
+    channel.add_argument("source", type=Path, help="spice/cfd_channel.spice")
+    channel.add_argument("core", type=Path, help="the core's netlist of leaf instances")
     channel.add_argument("output", type=Path)
     table = sub.add_parser("table", help="write bench/arm_edges.spice from two arming runs")
     table.add_argument("seeds", type=Path, help="values.csv of the arming bench on many seeds")
@@ -231,7 +232,7 @@ def main(argv=None):
             print(sweep_table(args.arming, args.channel))
         elif args.command == "channel":
             args.output.parent.mkdir(parents=True, exist_ok=True)
-            args.output.write_text(edge_channel(args.source.read_text()))
+            args.output.write_text(edge_channel(args.source.read_text(), args.core.read_text()))
         else:
             corners = list(CORNER_SUPPLY)
             rows = edges(args.seeds.read_text().splitlines(), args.nominal, corners, flavour_folder=args.flavour)

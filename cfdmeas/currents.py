@@ -65,6 +65,12 @@ def instance(line):
     return words[0], nodes[:-1], nodes[-1]
 
 
+def probed_name(name):
+    """The levels below the channel take names of their own, so that the core's netlist that the
+    configuration includes does not stand in for the probed copy."""
+    return name if name == TOP else f"{name}_probed"
+
+
 def probed_levels(texts):
     """The channel's levels with every supply net of every leaf through a 0 V source of its own,
     and the probes in netlist order as (path, cell), path being the instance path below the
@@ -84,14 +90,16 @@ def probed_levels(texts):
         ports, body = levels[name]
         if not any(net in ports for net in SUPPLIES):
             raise MeasureError(f".subckt {name} has no supply port ({', '.join(SUPPLIES)})")
-        lines = [f".subckt {name} {' '.join(ports)}"]
+        lines = [f".subckt {probed_name(name)} {' '.join(ports)}"]
         for line in body:
             found = instance(line)
             nets = [] if found is None else [net for net in SUPPLIES if net in found[1]]
-            if found is None or found[2] in levels or not nets:
+            if found is not None and found[2] in levels:
+                lines.append(" ".join(probed_name(word) if word == found[2] else word for word in line.split()))
+                walk(found[2], path + [found[0].lower()])
+                continue
+            if found is None or not nets:
                 lines.append(line)
-                if found is not None and found[2] in levels:
-                    walk(found[2], path + [found[0].lower()])
                 continue
             inst, _, cell = found
             renamed = {}
@@ -101,7 +109,7 @@ def probed_levels(texts):
                 lines.append(f"Vprobe_{probe} {net} {renamed[net]} 0")
                 probes.append((".".join(path + [probe.lower()]), cell))
             lines.append(" ".join(renamed.get(word, word) for word in line.split()))
-        lines.append(f".ends {name}")
+        lines.append(f".ends {probed_name(name)}")
         written.append("\n".join(lines))
 
     walk(TOP, [])

@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ from scipy.integrate import trapezoid
 
 from cfdmeas import MeasureError
 from cfdmeas.armedge import CORNER_SUPPLY, printed_figures
+from cfdmeas.corelevel import channel_on, core_variant
 from cfdmeas.cli import data_file, seconds_pair, supply_voltage
 from cfdmeas.edges import crossings
 from cfdmeas.model.bench import held_channel
@@ -16,36 +16,38 @@ from cfdmeas.report import emit
 from cfdmeas.supply import mean_over, window
 from cfdmeas.table import read_table
 
-ZCC_LINE = re.compile(r"^(xzcc\s+)FRAC(\s+DEL\s+ZC\b.*)$", re.IGNORECASE)
+ZCC_LINE = r"^(xzcc_xpre\s+)FRAC(\s+DEL\s.*\scfd_zcc_pre)\s*$"
 SUPPLY_PORTS = ("VDDA", "VSSA", "VDDD", "VSSD", "SGND")
 
 
 # CHANNEL LEVEL
 
-def noise_channel(text):
+def noise_channel(channel, core):
     """cfd_channel with its logic left out and the code nets brought out as ports, as the model
-    bench holds it, and with FRAC and the comparator's positive input ZIN as ports of their own,
-    so that the bench can put its noise source between them."""
-    lines, found = [], {"subckt": 0, "zcc": 0, "ends": 0}
-    for line in held_channel(text).splitlines():
+    bench holds it, on a copy of the core whose comparator input ZIN is apart from FRAC, both as
+    ports, so that the bench can put its noise source between them."""
+    try:
+        lines = core_variant(core, "noise_core", ZCC_LINE, lambda match: [f"{match[1]}ZIN{match[2]}"],
+                             ports=("FRAC", "ZIN"))
+    except MeasureError as error:
+        raise MeasureError(f"expected one comparator on FRAC and DEL in the core: {error}") from None
+    held, found = [], {"subckt": 0, "ends": 0}
+    for line in held_channel(channel).splitlines():
         words = line.split()
         if words[:2] == [".subckt", "cfd_channel_held"]:
             if tuple(words[-5:]) != SUPPLY_PORTS or "FRAC" in words or "ZIN" in words:
                 raise MeasureError("cfd_channel does not end its ports with VDDA VSSA VDDD VSSD SGND, or has FRAC or ZIN as a port")
             line = " ".join([".subckt", "noise_channel"] + words[2:-5] + ["FRAC", "ZIN"] + words[-5:])
             found["subckt"] += 1
-        elif ZCC_LINE.match(line):
-            match = ZCC_LINE.match(line)
-            line = f"{match[1]}ZIN{match[2]}"
-            found["zcc"] += 1
         elif words[:1] == [".ends"]:
             line = ".ends noise_channel"
             found["ends"] += 1
-        lines.append(line)
-    if found != {"subckt": 1, "zcc": 1, "ends": 1}:
-        raise MeasureError("expected one cfd_channel with one comparator on FRAC and DEL")
-    head = ["* Written by python3 -m cfdmeas.noise channel from spice/cfd_channel.spice: the channel",
-            "* level of the noise bench, with the code held by the bench's sources in place of the",
+        held.append(line)
+    if found != {"subckt": 1, "ends": 1}:
+        raise MeasureError("expected one cfd_channel")
+    lines += channel_on(held, "noise_core", nets=("FRAC", "ZIN"))
+    head = ["* Written by python3 -m cfdmeas.noise channel from the channel level and the core's netlist:",
+            "* the levels of the noise bench, with the code held by the bench's sources in place of the",
             "* logic, and the comparator's positive input ZIN apart from FRAC"]
     return "\n".join(head + lines) + "\n"
 
@@ -107,7 +109,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="cfdmeas.noise")
     sub = parser.add_subparsers(dest="command", required=True)
     channel = sub.add_parser("channel", help="write the channel level of the noise bench")
-    channel.add_argument("source", type=Path)
+    channel.add_argument("source", type=Path, help="spice/cfd_channel.spice")
+    channel.add_argument("core", type=Path, help="the core's netlist of leaf instances")
     channel.add_argument("output", type=Path)
     levels = sub.add_parser("levels", help="write the noise bench's referral from jitter runs")
     levels.add_argument("runs", type=Path, help="the spec/jitter folder of a run at tt, ss_cold and ff_hot")
@@ -120,7 +123,7 @@ def main(argv=None):
     try:
         if args.command == "channel":
             args.output.parent.mkdir(parents=True, exist_ok=True)
-            args.output.write_text(noise_channel(args.source.read_text()))
+            args.output.write_text(noise_channel(args.source.read_text(), args.core.read_text()))
             return 0
         if args.command == "levels":
             args.output.write_text(levels_text(jitter_readings(args.runs), args.run))

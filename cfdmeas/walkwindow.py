@@ -7,11 +7,13 @@ from pathlib import Path
 
 from cfdmeas import MeasureError
 from cfdmeas.cli import run
+from cfdmeas.corelevel import channel_on, core_variant
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STATES = range(12)
 WALK_LIMIT = 300.0
 CHANNEL = "spice/cfd_channel.spice"
+CORE = "build/core/cfd_core.leaves.spice"
 SUPPLY_PORTS = ("VDDA", "VSSA", "VDDD", "VSSD", "SGND")
 FOLDER = Path("build/walk_window")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -20,10 +22,18 @@ STATE_FOLDER = re.compile(r"^(\w+?)_state_([0-9.]+)$")
 
 # CHANNEL LEVEL
 
-def walk_channel(text):
-    """cfd_channel as walk_channel, with RND and WADJ of the logic and of the DAC as ports of their own."""
-    lines, found = [], {"subckt": 0, "zcc": 0, "ends": 0}
-    for line in text.splitlines():
+def walk_channel(channel, core):
+    """cfd_channel as walk_channel on a copy of the core whose DAC takes RND and WADJ apart from
+    the logic's, all four as ports of their own."""
+    def edit(match):
+        words = match[0].split()
+        if words.count("RND") != 1 or words.count("WADJ") != 1:
+            raise MeasureError("the DAC instance does not take RND and WADJ once each")
+        return [" ".join({"RND": "RND_DAC", "WADJ": "WADJ_DAC"}.get(word, word) for word in words)]
+
+    lines = core_variant(core, "walk_core", r"^xzcc_xdac\s.*\scfd_trimdac\s*$", edit, ports=("RND_DAC", "WADJ_DAC"))
+    level, found = [], {"subckt": 0, "ends": 0}
+    for line in channel.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "cfd_channel"]:
             if words[-5:] != list(SUPPLY_PORTS) or "RND" in words or "WADJ" in words:
@@ -32,18 +42,13 @@ def walk_channel(text):
             line = " ".join([".subckt", "walk_channel"] + words[2:-5] + ["RND", "WADJ", "RND_DAC", "WADJ_DAC"]
                             + words[-5:])
             found["subckt"] += 1
-        elif words and words[0].lower() == "xzcc":
-            if words.count("RND") != 1 or words.count("WADJ") != 1:
-                raise MeasureError("the xzcc instance does not take RND and WADJ once each")
-            line = " ".join({"RND": "RND_DAC", "WADJ": "WADJ_DAC"}.get(word, word) for word in words)
-            found["zcc"] += 1
         elif words[:1] == [".ends"]:
             line = ".ends walk_channel"
             found["ends"] += 1
-        lines.append(line)
-    if found != {"subckt": 1, "zcc": 1, "ends": 1}:
-        raise MeasureError(f"{CHANNEL} does not hold one cfd_channel with one xzcc instance")
-    return "\n".join(lines) + "\n"
+        level.append(line)
+    if found != {"subckt": 1, "ends": 1}:
+        raise MeasureError(f"{CHANNEL} does not hold one cfd_channel")
+    return "\n".join(lines + channel_on(level, "walk_core", nets=("RND_DAC", "WADJ_DAC"))) + "\n"
 
 
 # STATES
@@ -300,11 +305,13 @@ def main(argv=None):
     folder = Path(args.folder)
     if not (Path.cwd() / CHANNEL).is_file():
         raise MeasureError(f"{Path.cwd()} is not the project root")
+    if not (Path.cwd() / CORE).is_file():
+        raise MeasureError(f"{CORE} is missing (make netlists)")
     folder.mkdir(parents=True, exist_ok=True)
     reference, walks = folder / "sim-reference", folder / "sim-walk"
 
     if not args.report_only:
-        (folder / "walk_channel.spice").write_text(walk_channel(Path(CHANNEL).read_text()))
+        (folder / "walk_channel.spice").write_text(walk_channel(Path(CHANNEL).read_text(), Path(CORE).read_text()))
         signoff(["step", "wadj", "trim", "--corner", ",".join(corners), "--samples", "0", "-j", str(args.jobs),
                  "--out", str(reference)])
         signoff(["walk_window", "--corner", ",".join(corners), "--at",

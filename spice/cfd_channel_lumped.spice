@@ -1,3 +1,3 @@
-* The channel level over the lumped R-C shaper
-.include spice/cfd_shaper_lumped.spice
+* The channel level over the core with the lumped R-C shaper
+.include build/core/cfd_core_lumped.leaves.spice
 .include spice/cfd_channel.spice

@@ -6,27 +6,40 @@ from cfdmeas import MeasureError
 from cfdmeas.armedge import edge_channel, edges, largest_timed, table_text
 
 CHANNEL = """.subckt cfd_channel IN VBL OUT VDD VSS
-xshaper IN VBL FRAC DEL TEST VDD VSS cfd_shaper
-xarm IN VBL ARM VBP VBQ VDD VSS cfd_arm
-xlatch ARM ZC ZCD TEST OUT VDD VSS cfd_latch
+xcore IN VBL OUT ARM VDD VSS cfd_core
+xlogic ARM VDD VSS cfd_logic
 .ends cfd_channel
+"""
+CORE = """.subckt cfd_core IN VBL OUT ARM VDD VSS
+xshaper_xdivider IN FRAC VBL VSS cfd_divider
+xarm_xpre IN VBL xarm_a1p xarm_a1n ARM VBP VBQ VDD VSS cfd_arm_pre
+xlatch ARM ZC ZCD TEST OUT VDD VSS cfd_latch
+.ends cfd_core
 """
 
 
 def test_edge_channel_moves_only_the_arming_input():
-    text = edge_channel(CHANNEL)
+    text = edge_channel(CHANNEL, CORE)
     assert "Varm_edge INA IN {arm_shift}" in text
-    assert "xarm INA VBL ARM VBP VBQ VDD VSS cfd_arm" in text
-    # the shaper and the latch keep IN and ARM
-    assert "xshaper IN VBL FRAC DEL TEST VDD VSS cfd_shaper" in text
+    assert "xarm_xpre INA VBL xarm_a1p xarm_a1n ARM VBP VBQ VDD VSS cfd_arm_pre" in text
+    # the divider and the latch keep IN and ARM, and the channel takes the bench's core
+    assert "xshaper_xdivider IN FRAC VBL VSS cfd_divider" in text
     assert "xlatch ARM ZC ZCD TEST OUT VDD VSS cfd_latch" in text
+    assert ".subckt cfd_core_edge IN VBL OUT ARM VDD VSS" in text
+    assert "xcore IN VBL OUT ARM VDD VSS cfd_core_edge" in text
+    assert "cfd_core\n" not in text
 
 
-@pytest.mark.parametrize("text", [CHANNEL.replace("xarm IN VBL", "xarm INX VBL"),
-                                  CHANNEL.replace("xlatch", "xarm IN VBL ARM VBP VBQ VDD VSS cfd_arm\nxlatch")])
-def test_edge_channel_needs_exactly_one_arming_comparator_on_in(text):
+@pytest.mark.parametrize("core", [CORE.replace("xarm_xpre IN VBL", "xarm_xpre INX VBL"),
+                                  CORE.replace("xlatch", "xarm_xpre IN VBL A B ARM VBP VBQ VDD VSS cfd_arm_pre\nxlatch")])
+def test_edge_channel_needs_exactly_one_arming_comparator_on_in(core):
     with pytest.raises(MeasureError, match="one arming comparator"):
-        edge_channel(text)
+        edge_channel(CHANNEL, core)
+
+
+def test_edge_channel_needs_the_core_instance():
+    with pytest.raises(MeasureError, match="xcore"):
+        edge_channel(CHANNEL.replace("xcore", "xother"), CORE)
 
 
 def seeds_csv(values_by_corner):

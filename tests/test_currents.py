@@ -28,7 +28,8 @@ def test_every_leaf_with_vdd_gets_its_own_source():
     assert "Vprobe_xbias VDD VDD_xbias 0\nxbias VBP VDD_xbias VSS cfd_bias" in text
     assert "Vprobe_xg2 VDD VDD_xg2 0\nxg2 o2 ZC VBP VDD_xg2 VSS cfd_gain" in text
     # the level instance keeps VDD, and a leaf without VDD gets no source
-    assert "xzcc IN OUT VBP VDD VSS cfd_zcc" in text
+    assert "xzcc IN OUT VBP VDD VSS cfd_zcc_probed" in text
+    assert ".subckt cfd_zcc_probed INP ZC VBP VDD VSS" in text
     assert "xladder INP o3 VSS cfd_ladder" in text
     assert "CW_channel_vbp VBP VSS 100f" in text
     assert probes == [("xbias", "cfd_bias"), ("xzcc.xpre", "cfd_zcc_pre"), ("xzcc.xg1", "cfd_gain"),

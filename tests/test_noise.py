@@ -7,35 +7,41 @@ from cfdmeas import MeasureError
 from cfdmeas.noise import jitter_readings, levels_text, main, noise_channel, rms_about_mean, toggles
 
 CHANNEL = """.subckt cfd_channel IN VBL OUT CLK TEST KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO VDDA VSSA VDDD VSSD SGND
-xshaper IN VBL FRAC DEL TEST VDD VSS SGND cfd_shaper
-xzcc FRAC DEL ZC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VBP VBQ VBG VDD VSS cfd_zcc
+xcore IN VBL SGND OUT ZC ARM TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VDDA VSSA VDDD VSSD cfd_core
 xlogic CLK TEST KEEP ZC ARM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ SDO VDD VSS cfd_logic
 .ends cfd_channel
+"""
+CORE = """.subckt cfd_core IN VBL SGND OUT ZC ARM TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VDDA VSSA VDDD VSSD
+xshaper_xdivider IN FRAC VBL SGND cfd_divider
+xzcc_xpre FRAC DEL xzcc_o1p xzcc_o1n xzcc_trp xzcc_trn VBQ VDDA VSSA cfd_zcc_pre
+.ends cfd_core
 """
 
 
 # CHANNEL LEVEL
 
 def test_noise_channel_splits_only_the_comparator_input():
-    text = noise_channel(CHANNEL)
+    text = noise_channel(CHANNEL, CORE)
     assert (".subckt noise_channel IN VBL OUT TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ FRAC ZIN VDDA VSSA VDDD VSSD SGND"
             in text)
-    assert "xzcc ZIN DEL ZC " in text
-    assert "xshaper IN VBL FRAC DEL TEST VDD VSS SGND cfd_shaper" in text
+    assert "xzcc_xpre ZIN DEL xzcc_o1p" in text
+    assert "xshaper_xdivider IN FRAC VBL SGND cfd_divider" in text
+    assert ".subckt noise_core IN VBL SGND OUT ZC ARM TEST CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ VDDA VSSA VDDD VSSD FRAC ZIN" in text
+    assert "VDDA VSSA VDDD VSSD FRAC ZIN noise_core" in text
     assert "xlogic" not in text
     assert text.rstrip().endswith(".ends noise_channel")
 
 
-@pytest.mark.parametrize("text", [CHANNEL.replace("xzcc FRAC DEL", "xzcc DEL FRAC"),
-                                  CHANNEL.replace("xlogic", "xzcc FRAC DEL ZC VDD cfd_zcc\nxlogic")])
-def test_noise_channel_needs_exactly_one_comparator_on_frac_and_del(text):
+@pytest.mark.parametrize("core", [CORE.replace("xzcc_xpre FRAC DEL", "xzcc_xpre DEL FRAC"),
+                                  CORE.replace(".ends", "xzcc_xpre FRAC DEL A B C D VBQ VDDA VSSA cfd_zcc_pre\n.ends")])
+def test_noise_channel_needs_exactly_one_comparator_on_frac_and_del(core):
     with pytest.raises(MeasureError, match="one comparator"):
-        noise_channel(text)
+        noise_channel(CHANNEL, core)
 
 
 def test_noise_channel_needs_the_logic():
     with pytest.raises(MeasureError, match="xlogic"):
-        noise_channel("\n".join(line for line in CHANNEL.splitlines() if not line.startswith("xlogic")))
+        noise_channel("\n".join(line for line in CHANNEL.splitlines() if not line.startswith("xlogic")), CORE)
 
 
 # RMS AND TOGGLES

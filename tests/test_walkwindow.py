@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -10,24 +11,38 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # CHANNEL LEVEL
 
+def leaf_core():
+    spec = importlib.util.spec_from_file_location("core_netlist", ROOT / "layout" / "core_netlist.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    levels = [(ROOT / "spice" / f"{name}.spice").read_text() for name in ("cfd_shaper", "cfd_zcc", "cfd_arm", "cfd_core")]
+    ports, lines = module.leaf_core(levels)
+    return module.write_core(ports, lines, ["spice"], "the levels")
+
+
 def test_walk_channel_brings_out_the_dac_steering():
-    text = (ROOT / "spice" / "cfd_channel.spice").read_text()
-    level = ww.walk_channel(text)
-    assert level.splitlines()[0] == (".subckt walk_channel IN VBL OUT CLK TEST KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 "
-                                     "SDO RND WADJ RND_DAC WADJ_DAC VDDA VSSA VDDD VSSD SGND")
-    zcc = [line for line in level.splitlines() if line.startswith("xzcc")]
-    assert zcc == [line.replace(" RND WADJ ", " RND_DAC WADJ_DAC ")
-                   for line in text.splitlines() if line.startswith("xzcc")]
+    channel, core = (ROOT / "spice" / "cfd_channel.spice").read_text(), leaf_core()
+    level = ww.walk_channel(channel, core)
+    assert (".subckt walk_channel IN VBL OUT CLK TEST KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 "
+            "SDO RND WADJ RND_DAC WADJ_DAC VDDA VSSA VDDD VSSD SGND") in level.splitlines()
+    dac = [line for line in level.splitlines() if line.startswith("xzcc_xdac")]
+    assert dac == [line.replace(" RND WADJ ", " RND_DAC WADJ_DAC ")
+                   for line in core.splitlines() if line.startswith("xzcc_xdac")]
     assert " RND WADJ SDO " in [line for line in level.splitlines() if line.startswith("xlogic")][0]
+    assert [line for line in level.splitlines() if line.startswith("xcore")][0].endswith(" RND_DAC WADJ_DAC walk_core")
     assert level.rstrip().endswith(".ends walk_channel")
 
 
-@pytest.mark.parametrize("change", [("xzcc", "* no comparator"), (" RND WADJ VBP", " RND VBP"),
-                                    (".ends cfd_channel", ".ends cfd_channel\n.ends")])
-def test_walk_channel_garbled_fails(change):
-    text = (ROOT / "spice" / "cfd_channel.spice").read_text().replace(*change)
+@pytest.mark.parametrize("change", [("xzcc_xdac", "* no DAC"), (" RND WADJ xzcc_trp", " RND xzcc_trp")])
+def test_walk_channel_garbled_core_fails(change):
     with pytest.raises(MeasureError):
-        ww.walk_channel(text)
+        ww.walk_channel((ROOT / "spice" / "cfd_channel.spice").read_text(), leaf_core().replace(*change))
+
+
+def test_walk_channel_garbled_channel_fails():
+    text = (ROOT / "spice" / "cfd_channel.spice").read_text().replace(".ends cfd_channel", ".ends cfd_channel\n.ends")
+    with pytest.raises(MeasureError):
+        ww.walk_channel(text, leaf_core())
 
 
 # STATES

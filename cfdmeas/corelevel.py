@@ -1,0 +1,50 @@
+"""Bench copies of the analog core and of the channel level around it."""
+import re
+
+from cfdmeas import MeasureError
+
+CORE = "cfd_core"
+CORE_LINE = re.compile(r"^(xcore\s.*\s)cfd_core\s*$", re.IGNORECASE)
+
+
+def core_variant(text, name, pattern, edit, ports=()):
+    """The cfd_core of a netlist as NAME, with PORTS added and the one line that matches PATTERN
+    replaced by the lines that EDIT returns for its match."""
+    lines, found = [], {"subckt": 0, "line": 0, "ends": 0}
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", CORE]:
+            if any(port in words[2:] for port in ports):
+                raise MeasureError(f"{CORE} has {' or '.join(ports)} as a port already")
+            line = " ".join([".subckt", name] + words[2:] + list(ports))
+            found["subckt"] += 1
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            line = f".ends {name}"
+            found["ends"] += 1
+            inside = False
+        elif inside and re.match(pattern, line, re.IGNORECASE):
+            found["line"] += 1
+            lines.extend(edit(re.match(pattern, line, re.IGNORECASE)))
+            continue
+        if inside or words[:1] == [".ends"] or words[:2] == [".subckt", CORE]:
+            lines.append(line)
+    if found != {"subckt": 1, "line": 1, "ends": 1}:
+        raise MeasureError(f"expected one {CORE} with one line of {pattern!r}, found {found['subckt']} "
+                           f"subcircuits and {found['line']} lines")
+    return lines
+
+
+def channel_on(lines, name, nets=()):
+    """Channel-level lines with the core instance on subcircuit NAME, NETS added before it."""
+    result, found = [], 0
+    for line in lines:
+        match = CORE_LINE.match(line)
+        if match:
+            found += 1
+            line = match[1] + "".join(f"{net} " for net in nets) + name
+        result.append(line)
+    if found != 1:
+        raise MeasureError(f"expected one xcore instance of {CORE} in the channel level, found {found}")
+    return result
