@@ -5,6 +5,6 @@ Jitter at 5 mV, estimated as noise over slope
 * since ngspice devices are silent in transient.
 .include bench/flavour.spice
 .options num_threads=1
-.include spice/cfd_shaper.spice
+.include build/core/cfd_core.leaves.spice
 .include bench/jitter.spice
 .end

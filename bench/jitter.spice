@@ -1,13 +1,10 @@
-* The jitter bench after its shaper level, which the deck includes first
-.include spice/cfd_zcc.spice
-.include spice/cfd_arm.spice
+* The jitter bench after its core level, which the deck includes first
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
 Rsup vsup vddb 1
 .include bench/package.spice
 xpackage vddb vdd vss vddd vssd sgnd cfd_package
-xbias vbp vbn vbq vbg vbt vdd vss cfd_bias
 
 * 5 mV PULSE
 Vin sin 0 dc 0.6 ac 1 pwl(0 0.6 100n 0.6 105n 0.595 120n 0.6)
@@ -32,13 +29,12 @@ Vc0 c0 0 0
 Vrnd rnd 0 0
 Vwadj wadj 0 0
 
-xshaper in vbl frac del test vdd vss sgnd cfd_shaper
-xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vbt vdd vss vddd vssd cfd_zcc
+* The whole core, whose arming pair loads IN and VBL as in the channel, which moves the
+* crossing and the slope, and whose wires load the chain; ZC, ARM and OUT carry the logic's inputs
+xcore in vbl sgnd out zc arm test c5 c4 c3 c2 c1 c0 rnd wadj vdd vss vddd vssd cfd_core
 Cload zc vssd 60f
-
-* The arming pair loads IN and VBL as in the channel, which moves the crossing and the slope
-xarm in vbl arm vbp vbq vbt vdd vss vddd vssd sgnd cfd_arm
 Carm arm 0 10f
+Cout out 0 200f
 
 .control
 
@@ -49,7 +45,7 @@ set vhigh = "$&high"
 foreach bit 5 4 3 2 1 0
   alter vc$bit dc = $vhigh
   op
-  if v(xzcc.o6p) > v(xzcc.o6n)
+  if v(xcore.xzcc_o6p) > v(xcore.xzcc_o6n)
     alter vc$bit dc = 0
   end
 end
@@ -61,14 +57,14 @@ repeat 16
   set shift = "$&middle"
   alter vtune dc = $shift
   op
-  if v(xzcc.o6p) > v(xzcc.o6n)
+  if v(xcore.xzcc_o6p) > v(xcore.xzcc_o6n)
     set low = $shift
   else
     set high_shift = $shift
   end
 end
 op
-let below = v(xzcc.o6p) - v(xzcc.o6n)
+let below = v(xcore.xzcc_o6p) - v(xcore.xzcc_o6n)
 let code = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0
@@ -80,7 +76,7 @@ end
 print code below
 
 * NOISE AT THE LAST RESISTOR-LOADED STAGE
-noise v(xzcc.o6p, xzcc.o6n) vin dec 20 10k 10G
+noise v(xcore.xzcc_o6p, xcore.xzcc_o6n) vin dec 20 10k 10G
 let sigma_out = onoise_total
 set sigma_text = "$&sigma_out"
 
@@ -94,8 +90,8 @@ tran 10p 130n 95n
 unset nostepsizelimit
 delete all
 resume
-let shaped = v(frac) - v(del)
-let stage = v(xzcc.o6p) - v(xzcc.o6n)
+let shaped = v(xcore.frac) - v(xcore.del)
+let stage = v(xcore.xzcc_o6p) - v(xcore.xzcc_o6n)
 let sigma_out = stage * 0 + $sigma_text
 set wr_singlescale
 set wr_vecnames

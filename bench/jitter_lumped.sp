@@ -3,6 +3,6 @@ Jitter at 5 mV with the lumped R-C shaper, estimated as noise over slope
 * 5 mV transient, an estimate, since ngspice devices are silent in transient.
 .include bench/flavour.spice
 .options num_threads=1
-.include spice/cfd_shaper_lumped.spice
+.include build/core/cfd_core_lumped.leaves.spice
 .include bench/jitter.spice
 .end
