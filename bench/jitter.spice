@@ -80,6 +80,16 @@ noise v(xcore.xzcc_o6p, xcore.xzcc_o6n) vin dec 20 10k 10G
 let sigma_out = onoise_total
 set sigma_text = "$&sigma_out"
 
+* FIRST STAGE'S POLE
+* From FRAC - DEL to its outputs at the same balance, so that its loads and wires are the
+* channel's own
+ac dec 20 100k 20G
+let h1 = mag((v(xcore.xzcc_o1p) - v(xcore.xzcc_o1n)) / (v(xcore.frac) - v(xcore.del)))
+let gain1 = h1[0]
+meas ac f1 when h1 = 0.7071*gain1 fall=1
+let pole1_mhz = f1 / 1e6
+print gain1 pole1_mhz
+
 * WAVEFORMS AROUND THE CROSSING
 * cfdmeas.jitter reads the slopes on the rises around the pulse's own crossing, because the
 * package's supply kicks cross the same levels during the lobe.
