@@ -44,7 +44,9 @@ def rows(leaves, macro, corners):
     """(label, corner, leaves value, macro value, change, margin on the leaves, flagged)."""
     table = []
     for bench, suffix, name, label, limit, sense in FIGURES:
-        for corner in corners:
+        # the supply bench gives its current only where the references are near their typical
+        # values, and its row stands at tt
+        for corner in [c for c in corners if bench != "supply" or c == "tt"]:
             values = []
             for folder in (leaves, macro):
                 figures = run_figures(folder, bench, suffix, corner)
