@@ -108,9 +108,9 @@ def test_the_shared_bonds_have_each_pair_through_1_nH_and_0_2_ohm():
 
 # THE COMPARATORS' OUTPUT INVERTERS ON THE SWITCHING PAIR
 def level_cells():
-    """Each .subckt of the channel's level files as name: (ports, instance lines)."""
+    """Each .subckt of the core's level files as name: (ports, instance lines)."""
     cells = {}
-    for name in ("cfd_channel", "cfd_zcc", "cfd_arm"):
+    for name in ("cfd_core", "cfd_zcc", "cfd_arm"):
         text = (ROOT / "spice" / f"{name}.spice").read_text()
         for block in text.split(".subckt ")[1:]:
             lines = block.split(".ends")[0].splitlines()
@@ -133,8 +133,8 @@ def test_the_output_inverter_reaches_vddd_and_vssd(level, cell):
     ports, instances = cells[level]
     (d2s,) = [words for words in instances if words[-1] == cell]
     nodes = dict(zip(pins, d2s[1:-1]))
-    channel_ports, channel_instances = cells["cfd_channel"]
-    (upper,) = [words for words in channel_instances if words[-1] == level]
+    core_ports, core_instances = cells["cfd_core"]
+    (upper,) = [words for words in core_instances if words[-1] == level]
     upper_nodes = dict(zip(ports, upper[1:-1]))
     assert [upper_nodes[nodes[pin]] for pin in ("VDD", "VSS", "VDDO", "VSSO")] == ["VDDA", "VSSA", "VDDD", "VSSD"]
 

@@ -97,7 +97,7 @@ def test_a_missing_netlist_fails(tmp_path, capsys):
 
 # EVERY CHANNEL BENCH CARRIES THE PAD AT IN AND VBL
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-INPUT_BLOCKS = {"cfd_channel", "cfd_channel_held", "walk_channel", "noise_channel", "cfd_shaper", "cfd_arm"}
+INPUT_BLOCKS = {"cfd_channel", "cfd_channel_held", "walk_channel", "noise_channel", "cfd_shaper", "cfd_arm", "cfd_core"}
 PAD_DECKS = ["bench/channel.sp", "bench/trim.sp", "bench/keep.sp", "bench/keep_pulse.sp", "bench/arm_edge.sp",
              "bench/channel_held.sp", "bench/walk.sp", "bench/noise.sp", "bench/array.sp", "bench/array_scan.sp",
              "bench/arming.sp", "bench/inputs.sp", "bench/jitter.sp", "bench/channel_lumped.sp",
