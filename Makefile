@@ -281,6 +281,7 @@ $(BUILD)/layout/cfd_bias.gds: layout/device_procs.tcl layout/bias_procs.tcl
 $(BUILD)/layout/cfd_delay.gds $(BUILD)/layout/cfd_latch.gds $(BUILD)/layout/cfd_testsw.gds: layout/device_procs.tcl layout/logic_procs.tcl
 $(BUILD)/layout/cfd_gain.gds $(BUILD)/layout/cfd_d2s.gds $(BUILD)/layout/cfd_arm_gain.gds $(BUILD)/layout/cfd_arm_d2s.gds: layout/device_procs.tcl layout/stage_procs.tcl
 $(BUILD)/layout/cfd_decap.gds: layout/device_procs.tcl layout/stage_procs.tcl
+$(BUILD)/layout/cfd_core.gds: layout/core_procs.tcl $(patsubst %,$(BUILD)/layout/%.gds,cfd_bias cfd_ladder cfd_divider cfd_testsw cfd_zcc_pre cfd_trimdac cfd_gain cfd_d2s cfd_arm_pre cfd_arm_gain cfd_arm_d2s cfd_delay cfd_latch cfd_decap)
 
 # Every script writes its LEF abstract beside the GDS
 layout: $(patsubst %,$(BUILD)/layout/%.lef,$(LAYOUTS))
