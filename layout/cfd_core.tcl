@@ -43,6 +43,14 @@ leaf xdecap_d1 cfd_decap 90 430.125 [expr {$row_a + 66.0 + 80.79}]
 leaf xdecap_d2 cfd_decap 90 544.125 [expr {$row_a + 66.0 + 80.79}]
 leaf xbias cfd_bias 0 12.125 [expr {$row_a + 147.46 + 8.0 + 28.125}]
 
+# SUBSTRATE ISLANDS
+# The shaper's cells tap the substrate on SGND and the switching cells on VSSD, while
+# every other cell taps it on VSSA. Each group sits on an island of its own, so the
+# extraction keeps the three grounds apart, as the schematic does; on the die they
+# meet only through the substrate's own resistance.
+island {xshaper_xladder xshaper_xdivider xarm_xpre} 0.5
+island {xdelay xlatch xdecap_d1 xdecap_d2} 0.5
+
 # SUPPLY STRAPS
 # Metal5, east to west over the whole macro, each its own pin; every strap keeps
 # clear of the north and south edges, where the chip's top level joins channels.
@@ -79,13 +87,14 @@ foreach name [lsort [array names straps]] {
 
 # SUPPLY DROPS
 # zero-crossing row
+# The decoupling cells lie turned, their VSS ring's lower edge along the west side.
 foreach id {xdecap_a1 xdecap_a2} {
     foreach fy {20 50 80} {
         lassign [at $id 77.61 $fy] x y
         drop $x $y 2 [strap_y a_decap]
-        lassign [at $id 1.0 $fy] x y
-        drop $x [strap_y a_floor] 1 [strap_y a_floor]
     }
+    lassign [at $id 0 0.3] x y
+    drop $x [strap_y a_floor] 1 [strap_y a_floor] 2.0 y
 }
 foreach fx {-30 0 30} {
     lassign [at xzcc_xpre $fx -2.3] x y
@@ -106,7 +115,7 @@ for {set i 1} {$i <= 5} {incr i} {
         lassign [at xzcc_xg$i $fx 16.1] x y
         drop $x $y 1 [strap_y a_gains_p] 2.0
         lassign [at xzcc_xg$i $fx 53.19] x y
-        drop $x [strap_y a_top_p] 1 [strap_y a_top_p] 2.0
+        drop $x $y 1 [strap_y a_top_p] 2.0
     }
 }
 foreach fx {20 40} {
@@ -175,9 +184,9 @@ foreach id {xdecap_d1 xdecap_d2} {
     foreach fy {20 50 80} {
         lassign [at $id 77.61 $fy] x y
         drop $x $y 2 [strap_y d_decap_p]
-        lassign [at $id 1.0 $fy] x y
-        drop $x $y 1 [strap_y d_decap] 1.0 x
     }
+    lassign [at $id 0 0.3] x y
+    drop $x [strap_y d_decap] 1 [strap_y d_decap] 2.0 y
 }
 
 # bias
@@ -440,7 +449,7 @@ stack $a1p_x $a1p_y 2 4
 seg m4 $m4w $a1p_x $a1p_y 426.0 $a1p_y
 seg m4 $m4w 426.0 $a1p_y 426.0 $g1a_inp_y
 stack 426.0 $g1a_inp_y 2 4
-seg m2 $m2w 426.0 $g1a_inp_y [expr {$g1a_inp_x - 0.5}] $g1a_inp_y
+seg m2 $m2w 426.0 $g1a_inp_y $g1a_inp_x $g1a_inp_y
 name_wire xarm_a1p m4 400.0 $a1p_y
 
 lassign [at xarm_xpre -148.0 27.7] a1n_x a1n_y
@@ -453,7 +462,7 @@ via 3 428.5 $a1n_y
 seg m4 $m4w 428.5 $a1n_y 509.5 $a1n_y
 seg m4 $m4w 509.5 $a1n_y 509.5 $g1a_inn_y
 stack 509.5 $g1a_inn_y 2 4
-seg m2 $m2w 509.5 $g1a_inn_y [expr {$g1a_inn_x + 0.5}] $g1a_inn_y
+seg m2 $m2w 509.5 $g1a_inn_y $g1a_inn_x $g1a_inn_y
 name_wire xarm_a1n m4 470.0 $a1n_y
 
 set a2p_y 198.5
@@ -465,7 +474,7 @@ seg m4 $m4w 428.0 $y 428.0 $a2p_y
 seg m4 $m4w 428.0 $a2p_y 513.5 $a2p_y
 seg m4 $m4w 513.5 $a2p_y 513.5 $g2a_inp_y
 stack 513.5 $g2a_inp_y 2 4
-seg m2 $m2w 513.5 $g2a_inp_y [expr {$g2a_inp_x - 0.5}] $g2a_inp_y
+seg m2 $m2w 513.5 $g2a_inp_y $g2a_inp_x $g2a_inp_y
 name_wire xarm_a2p m4 470.0 $a2p_y
 
 set a2n_y 201.0
@@ -477,7 +486,7 @@ seg m3 $m3w 510.6 $y 510.6 $a2n_y
 seg m3 $m3w 510.6 $a2n_y 596.8 $a2n_y
 seg m3 $m3w 596.8 $a2n_y 596.8 $g2a_inn_y
 via 2 596.8 $g2a_inn_y
-seg m2 $m2w 596.8 $g2a_inn_y [expr {$g2a_inn_x + 0.5}] $g2a_inn_y
+seg m2 $m2w 596.8 $g2a_inn_y $g2a_inn_x $g2a_inn_y
 name_wire xarm_a2n m3 550.0 $a2n_y
 
 lassign [at xarm_xd2s -0.5 12.75] d2sa_inp_x d2sa_inp_y

@@ -25,9 +25,10 @@ array set turn {
 }
 
 proc leaf {id cell orient x y} {
-    global placed
+    global placed outline
     box 0 0 0 0
     getcell $cell $orient child 0 0 parent [snap $x] [snap $y]
+    set outline($id) [box values]
     identify $id
     select clear
     set placed($id) [list $orient [snap $x] [snap $y]]
@@ -47,6 +48,15 @@ proc at_x {id fx fy} {
 
 proc at_y {id fx fy} {
     return [lindex [at $id $fx $fy] 1]
+}
+
+# A substrate island (81/53) over the leaves named, margin um beyond their boxes
+proc island {ids margin} {
+    global outline
+    foreach id $ids {
+        lassign $outline($id) x0 y0 x1 y1
+        rect isosub [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+    }
 }
 
 # WIRES
