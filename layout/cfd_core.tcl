@@ -52,8 +52,13 @@ island {xshaper_xladder xshaper_xdivider xarm_xpre} 0.5
 island {xdelay xlatch xdecap_d1 xdecap_d2} 0.5
 
 # SUPPLY STRAPS
-# Metal5, east to west over the whole macro, each its own pin; every strap keeps
-# clear of the north and south edges, where the chip's top level joins channels.
+# Metal5, east to west, each its own pin; every strap keeps clear of the north and
+# south edges, where the chip's top level joins channels. The quiet and shaper straps
+# span the whole macro. The switching pair's straps start east of the arming
+# preamplifier and the zero-crossing chain's gain stages, so that no VDDD or VSSD strap
+# passes over the shaper, the divider's capacitor, FRAC, DEL or the first stage
+# (design review R41).
+set switching_x0 425.0
 array set straps {
     a_decap   {VDDA   3.5   8.0}
     a_floor   {VSSA  10.0  14.5}
@@ -82,7 +87,8 @@ array set straps {
 foreach name [lsort [array names straps]] {
     lassign $straps($name) net y0 y1
     set use [expr {[string match VDD* $net] ? "power" : "ground"}]
-    pin $net m5 0 $y0 $width $y1 $use
+    set x0 [expr {$net in {VDDD VSSD} ? $switching_x0 : 0}]
+    pin $net m5 $x0 $y0 $width $y1 $use
 }
 
 # SUPPLY DROPS
@@ -320,7 +326,7 @@ name_wire IN m4 40.0 $in_pin_y
 
 # TEST SWITCH CONTROL
 # TEST reaches the switches from the north, away from the pair below them.
-set test_y 147.5
+set test_y 146.6
 lassign [at xshaper_xtestsw 1.17 6.2] test_sw_x test_sw_y
 via 2 $test_sw_x $test_sw_y
 seg m3 $m3w $test_sw_x $test_sw_y $test_sw_x $test_y
@@ -328,7 +334,9 @@ seg m3 $m3w [expr {$test_sw_x - 0.25}] $test_y 605.0 $test_y
 via 3 605.0 $test_y
 seg m4 $m4w 605.0 $test_y 645.0 $test_y
 via 3 645.0 $test_y
-seg m3 $m3w 645.0 $test_y $width $test_y
+seg m3 $m3w 645.0 $test_y 706.0 $test_y
+seg m3 $m3w 706.0 $test_y 706.0 147.5
+seg m3 $m3w 706.0 147.5 $width 147.5
 lassign [at xlatch 31.05 19.2] latch_test_x latch_test_y
 seg m3 $m3w $latch_test_x $test_y $latch_test_x $latch_test_y
 via 2 $latch_test_x $latch_test_y
@@ -550,7 +558,7 @@ via 3 $x 196.0
 seg m3 $m3w $x 196.0 $x $vbp_y
 via 2 $x $vbp_y
 
-set vbg_y 145.0
+set vbg_y 144.6
 set y [bias_tap VBG 300.0]
 seg m4 $m4w 300.0 $y 300.0 $vbg_y
 via 3 300.0 $vbg_y
@@ -575,10 +583,10 @@ seg m4 $m4w 656.425 $y 656.425 $d2sa_vbp_y
 stack 656.425 $d2sa_vbp_y 2 4
 set y [bias_tap VBT 600.0]
 lassign [at xzcc_xd2s 56.0 9.51] d2s_vbp_x d2s_vbp_y
-seg m4 $m4w 600.0 $y 600.0 145.5
-via 3 600.0 145.5
-seg m3 $m3w 600.0 145.5 $d2s_vbp_x 145.5
-seg m3 $m3w $d2s_vbp_x 145.5 $d2s_vbp_x $d2s_vbp_y
+seg m4 $m4w 600.0 $y 600.0 144.9
+via 3 600.0 144.9
+seg m3 $m3w 600.0 144.9 $d2s_vbp_x 144.9
+seg m3 $m3w $d2s_vbp_x 144.9 $d2s_vbp_x $d2s_vbp_y
 via 2 $d2s_vbp_x $d2s_vbp_y
 name_wire VBT m4 600.0 250.0
 
