@@ -54,40 +54,38 @@ island {xdelay xlatch xdecap_d1 xdecap_d2} 0.5
 # SUPPLY STRAPS
 # Metal5, east to west, each its own pin; every strap keeps clear of the north and
 # south edges, where the chip's top level joins channels. The quiet and shaper straps
-# span the whole macro. The switching pair's straps start east of the arming
-# preamplifier and the zero-crossing chain's gain stages, so that no VDDD or VSSD strap
-# passes over the shaper, the divider's capacitor, FRAC, DEL or the first stage
-# (design review R41).
-set switching_x0 425.0
+# span the whole macro. The switching pair's straps start at the x given, east of the
+# gain stages or the arming preamplifier, so that no VDDD or VSSD strap passes over
+# the shaper, the divider's capacitor, FRAC, DEL, the first stage or the two gain
+# chains (design review R41).
 array set straps {
-    a_decap   {VDDA   3.5   8.0}
-    a_floor   {VSSA  10.0  14.5}
-    s_inputs  {SGND  34.5  45.0}
-    a_dac     {VDDA  47.0  51.5}
-    d_delay   {VSSD  70.0  76.0}
-    d_delay_p {VDDD  81.5  88.0}
-    a_gains   {VSSA  89.6  94.4}
-    a_gains_p {VDDA  99.0 103.5}
-    d_latch   {VSSD 112.5 118.0}
-    a_pre_p   {VDDA 119.6 124.4}
-    a_testsw  {VSSA 126.0 131.0}
-    d_out_p   {VDDD 132.6 137.0}
-    a_top_p   {VDDA 138.6 143.2}
-    a_chan    {VSSA 144.8 149.3}
-    d_chan    {VSSD 150.9 155.5}
-    s_arm     {SGND 157.1 161.5}
-    d_arm_p   {VDDD 168.5 176.0}
-    a_arm_p   {VDDA 200.0 205.0}
-    d_decap_p {VDDD 224.5 229.5}
-    d_decap   {VSSD 294.0 300.0}
-    a_arm_top {VDDA 301.6 306.0}
-    a_bias    {VSSA 314.5 319.0}
-    a_bias_p  {VDDA 400.0 405.5}
+    a_decap   {VDDA   3.5   8.0   0}
+    a_floor   {VSSA  10.0  14.5   0}
+    s_inputs  {SGND  34.5  45.0   0}
+    a_dac     {VDDA  47.0  51.5   0}
+    d_delay   {VSSD  70.0  76.0 550}
+    d_delay_p {VDDD  81.5  88.0 550}
+    a_gains   {VSSA  89.6  94.4   0}
+    a_gains_p {VDDA  99.0 103.5   0}
+    d_latch   {VSSD 112.5 118.0 550}
+    a_pre_p   {VDDA 119.6 124.4   0}
+    a_testsw  {VSSA 126.0 131.0   0}
+    d_out_p   {VDDD 132.6 137.0 550}
+    a_top_p   {VDDA 138.6 143.2   0}
+    a_chan    {VSSA 144.8 149.3   0}
+    d_chan    {VSSD 150.9 155.5 550}
+    s_arm     {SGND 157.1 161.5   0}
+    d_arm_p   {VDDD 168.5 176.0 595}
+    a_arm_p   {VDDA 200.0 205.0   0}
+    d_decap_p {VDDD 224.5 229.5 425}
+    d_decap   {VSSD 294.0 300.0 425}
+    a_arm_top {VDDA 301.6 306.0   0}
+    a_bias    {VSSA 314.5 319.0   0}
+    a_bias_p  {VDDA 400.0 405.5   0}
 }
 foreach name [lsort [array names straps]] {
-    lassign $straps($name) net y0 y1
+    lassign $straps($name) net y0 y1 x0
     set use [expr {[string match VDD* $net] ? "power" : "ground"}]
-    set x0 [expr {$net in {VDDD VSSD} ? $switching_x0 : 0}]
     pin $net m5 $x0 $y0 $width $y1 $use
 }
 
