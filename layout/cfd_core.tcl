@@ -198,7 +198,6 @@ foreach fx {100 300 500} {
     lassign [at xbias $fx -27.7] x y
     drop $x $y 1 [strap_y a_bias] 2.0
 }
-
 foreach fx {60 90 120} {
     lassign [at xbias $fx 64.5] x y
     drop $x $y 1 [strap_y a_bias_p] 2.0
@@ -214,7 +213,6 @@ foreach name {s_inputs s_arm} {
 lassign [at xshaper_xdivider 0 13.86] x y
 drop $x $y 1 [strap_y s_inputs] 2.0
 
-
 # SIGNAL WIRES
 # Signal tracks are 0.5 um on metal2 and metal3 and 0.8 um on metal4.
 set m2w 0.5
@@ -223,7 +221,6 @@ set m4w 0.8
 
 # bias taps: a via2 and via3 on the bias cell's own line, then metal4 down to the load
 proc bias_tap {net x} {
-    global m4w
     array set line_y {VBQ 40.4 VBG 41.6 VBP 42.8 VBT 44.0}
     set y [at_y xbias 0 $line_y($net)]
     stack $x $y 2 4

@@ -72,20 +72,6 @@ proc seg {layer w x0 y0 x1 y1} {
     }
 }
 
-# A path through points, each corner squared off by the wire's own width
-proc path {layer w points} {
-    set half [expr {$w / 2.0}]
-    set count [expr {[llength $points] / 2}]
-    for {set i 0} {$i < $count - 1} {incr i} {
-        lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 3}]] x0 y0 x1 y1
-        if {abs($y1 - $y0) < 1e-6} {
-            rect $layer [expr {min($x0, $x1) - $half}] [expr {$y0 - $half}] [expr {max($x0, $x1) + $half}] [expr {$y0 + $half}]
-        } else {
-            rect $layer [expr {$x0 - $half}] [expr {min($y0, $y1) - $half}] [expr {$x0 + $half}] [expr {max($y0, $y1) + $half}]
-        }
-    }
-}
-
 # VIAS
 # One cut of each kind with its landings, centred on x y; level is the lower metal
 # (1 for via1 up to 4 for via4). Supply drops ask for longer cuts along the rail.
@@ -106,7 +92,6 @@ proc via {level x y {long 0} {axis x}} {
     }
     set low_pad [expr {$level == 1 ? 0.06 : ($level == 4 ? 0.0 : 0.09)}]
     set up_pad [expr {($land_size($level) - $cut) / 2.0}]
-    if {$level == 2} {set low_pad 0.09}
     rect $lower [expr {$x - $cw - $low_pad}] [expr {$y - $ch - $low_pad}] [expr {$x + $cw + $low_pad}] [expr {$y + $ch + $low_pad}]
     rect $upper [expr {$x - $cw - $up_pad}] [expr {$y - $ch - $up_pad}] [expr {$x + $cw + $up_pad}] [expr {$y + $ch + $up_pad}]
     rect via$level [expr {$x - $cw}] [expr {$y - $ch}] [expr {$x + $cw}] [expr {$y + $ch}]
