@@ -146,12 +146,12 @@ ARM's wire is 10 fF over its estimate, most of it the 250 µm leg to the preampl
 
 | Check | Verdict | Time |
 |---|---|---|
-| drc (KLayout deck and Magic's full rules) | PASS | 84 s |
-| lvs (netgen, flattened, against build/core/cfd_core.spice) | PASS, with VDDA, VSSA, VDDD and VSSD joined by the level above | 43 s |
+| drc (KLayout deck and Magic's full rules) | PASS | 87 s |
+| lvs (netgen, flattened, against build/core/cfd_core.spice) | PASS, with VDDA, VSSA, VDDD and VSSD joined by the level above | 44 s |
 | pex | PASS | 41 s |
-| lef | PASS, 3 of 3 | 5 s |
+| lef | PASS, 3 of 3 | 7 s |
 
-The run took 85 s of wall time and 162 s of user CPU time on two cores, and ends SIGNOFF PARTIAL, since lock, spec, rebuilt, goals and faults were not run. `signoff extract signoff/cfd_core.toml cfd_core` takes 38 s. Building the macro with `make layout` takes 12 s. The spec group (the channel bench) was not run.
+The run took 88 s of wall time and 161 s of user CPU time on two cores, and ends SIGNOFF PARTIAL, since lock, spec, rebuilt, goals and faults were not run. `signoff extract signoff/cfd_core.toml cfd_core` takes 38 s. Building the macro with `make layout` takes 12 s. The spec group (the channel bench) was not run.
 
 ## Failures met
 
