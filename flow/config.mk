@@ -15,9 +15,16 @@ export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION  = 40
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN       = 4
+# A fixed die, so that the pins of flow/io.tcl land where the channel's wires
+# meet them: 149 sites by 24 rows, two rows clear of the top and bottom edges, about 40 % utilisation
+export DIE_AREA       = 0 0 76.82 76.16
+export CORE_AREA      = 4.14 5.44 72.68 70.72
+export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
+
+# CELLS
+# Magic's rules find the kit's clkdlybuf4s15 poly short of its contacts
+# (licon.8a), twice in every instance, so the channel's DRC would fail on them
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
 
 # TIMING REPAIR
 # The output budgets count from the mean clock arrival, so the SDC is read

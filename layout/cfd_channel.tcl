@@ -1,0 +1,326 @@
+set core_gds build/layout/cfd_core.gds
+set core_lef build/layout/cfd_core.lef
+set logic_gds build/flow/results/sky130hd/cfd_trim/base/6_final.gds
+set logic_def build/flow/results/sky130hd/cfd_trim/base/6_final.def
+set out_file build/layout/cfd_channel.gds
+
+# SPACING IN THE GAP
+set wire_w 0.3           ;# m2 and m3 signal wires
+set pad 0.4              ;# via2 and via3 landings
+set slot_pitch 1.2       ;# m2 jogs, one net each
+set bar_w 3.0            ;# m4 supply bars
+set bar_space 3.0
+set around 3.0           ;# m3 route past the logic's north and south edges
+
+set group {CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ TEST ZC ARM}
+set east_pins {CLK KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO}
+
+drc off
+units microns
+snap internal
+
+source layout/device_procs.tcl
+
+proc metal {level} { return [lindex {li m1 m2 m3 m4 m5} $level] }
+
+# cuts from metal level "from" up to "to", centred on x y; via4 needs a wider landing
+proc via_stack {x y w h from to} {
+    set cuts {mcon via1 via2 via3 via4}
+    for {set level $from} {$level <= $to} {incr level} {
+        set margin [expr {$level == 5 ? 0.35 : 0.1}]
+        draw [metal $level] [expr {$x - $w / 2 - $margin}] [expr {$y - $h / 2 - $margin}] \
+            [expr {$x + $w / 2 + $margin}] [expr {$y + $h / 2 + $margin}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        draw [lindex $cuts $level] [expr {$x - $w / 2}] [expr {$y - $h / 2}] \
+            [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+    }
+}
+
+# Wires run half their width past both ends, so that corners join square
+proc hwire {level x0 x1 y {w 0.3}} {
+    draw [metal $level] [expr {min($x0, $x1) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x0, $x1) + $w / 2}] [expr {$y + $w / 2}]
+}
+proc vwire {level x y0 y1 {w 0.3}} {
+    draw [metal $level] [expr {$x - $w / 2}] [expr {min($y0, $y1) - $w / 2}] [expr {$x + $w / 2}] [expr {max($y0, $y1) + $w / 2}]
+}
+
+proc level_of {layer} { return [string index $layer end] }
+
+# CORE PINS FROM ITS LEF
+proc read_lef {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set pins [dict create]
+    set pin {}
+    set layer {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)} $line -> w h]} { dict set pins @size [list $w $h] }
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} continue
+        if {[regexp {^\s*OBS} $line]} { set pin {} }
+        if {[regexp {^\s*LAYER\s+(\S+)} $line -> layer]} continue
+        if {$pin ne {} && [regexp {^\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)} $line -> x0 y0 x1 y1]} {
+            dict lappend pins $pin [list $layer $x0 $y0 $x1 $y1]
+        }
+    }
+    return $pins
+}
+
+# LOGIC PINS FROM THE FLOW'S DEF, IN UM, BUS BRACKETS DROPPED
+proc read_def {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regexp {UNITS DISTANCE MICRONS (\d+)} $text -> unit
+    regexp {DIEAREA \( (\d+) (\d+) \) \( (\d+) (\d+) \)} $text -> dx0 dy0 dx1 dy1
+    set pins [dict create @die [list [expr {double($dx1) / $unit}] [expr {double($dy1) / $unit}]]]
+    regexp {\nPINS \d+ ;(.*?)\nEND PINS} $text -> section
+    set entries {}
+    foreach line [split $section \n] {
+        if {[regexp {^\s*- (\S+)} $line]} { lappend entries $line } elseif {$entries ne {}} { lset entries end "[lindex $entries end] $line" }
+    }
+    foreach entry $entries {
+        regexp {^\s*- (\S+)} $entry -> name
+        set name [string map {[ {} ] {}} $name]
+        regexp {(?:PLACED|FIXED) \( (-?\d+) (-?\d+) \)} $entry -> ox oy
+        foreach {- layer x0 y0 x1 y1} [regexp -all -inline {LAYER (\S+) \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $entry] {
+            dict lappend pins $name [list $layer [expr {double($ox + $x0) / $unit}] [expr {double($oy + $y0) / $unit}] \
+                [expr {double($ox + $x1) / $unit}] [expr {double($oy + $y1) / $unit}]]
+        }
+    }
+    return $pins
+}
+
+proc centre_y {rect} { return [expr {([lindex $rect 2] + [lindex $rect 4]) / 2.0}] }
+
+set core [read_lef $core_lef]
+set logic [read_def $logic_def]
+lassign [dict get $core @size] core_w core_h
+lassign [dict get $logic @die] logic_w logic_h
+
+# the core's group must run in the logic's order, or the wires would cross
+proc north_first {pins names} {
+    set order {}
+    foreach name $names { lappend order [list $name [centre_y [lindex [dict get $pins $name] 0]]] }
+    return [lmap item [lsort -real -decreasing -index 1 $order] {lindex $item 0}]
+}
+if {[north_first $core $group] ne [north_first $logic $group]} {
+    error "core group [north_first $core $group] against logic [north_first $logic $group]: reorder flow/io.tcl"
+}
+
+# READ BOTH BLOCKS
+# The logic's cells keep the kit's own GDS, because Magic's rewrite of their
+# implants and npc leaves gaps under the spacing rules between shapes that the
+# kit draws merged
+gds read $core_gds
+gds readonly true
+gds read $logic_gds
+gds readonly false
+load cfd_channel -silent
+
+# FLOOR PLAN
+# The logic's pins face the core's group centre to centre. The gap holds one
+# m2 jog for every net that needs one, then the two supply bars.
+set core_mean 0.0
+set logic_mean 0.0
+foreach name $group {
+    set core_mean [expr {$core_mean + [centre_y [lindex [dict get $core $name] 0]] / [llength $group]}]
+    set logic_mean [expr {$logic_mean + [centre_y [lindex [dict get $logic $name] 0]] / [llength $group]}]
+}
+set logic_y [expr {round(($core_mean - $logic_mean) * 100.0) / 100.0}]
+set logic_top [expr {$logic_y + $logic_h}]
+if {$logic_y < 10.0 || $logic_top > $core_h - 10.0} {
+    error "the logic at $logic_y to $logic_top does not fit inside the core's height $core_h"
+}
+
+set jogs {}
+foreach name $group {
+    set core_y [centre_y [lindex [dict get $core $name] 0]]
+    set pin_y [expr {[centre_y [lindex [dict get $logic $name] 0]] + $logic_y}]
+    if {abs($core_y - $pin_y) > 0.001} { lappend jogs [list $name $core_y [expr {$pin_y - $core_y}]] }
+}
+
+# Jogs that go south take their slots from the lowest net up and jogs that go
+# north from the highest down, so that no two m3 runs of one slot order overlap.
+set south [lmap jog $jogs {expr {[lindex $jog 2] < 0 ? $jog : [continue]}}]
+set north [lmap jog $jogs {expr {[lindex $jog 2] > 0 ? $jog : [continue]}}]
+set slot_nets [concat [lmap jog [lsort -real -increasing -index 1 $south] {lindex $jog 0}] \
+    [lmap jog [lsort -real -decreasing -index 1 $north] {lindex $jog 0}]]
+
+set out_y [centre_y [lindex [dict get $core OUT] 0]]
+set out_jog [expr {$out_y > $logic_y - $around && $out_y < $logic_top + $around}]
+if {$out_jog} { lappend slot_nets OUT }
+lappend slot_nets TEST_EAST
+
+set x $core_w
+foreach net $slot_nets {
+    set x [expr {$x + $slot_pitch}]
+    set slot($net) $x
+}
+set bar_x(VSSD) [expr {$x + $bar_space + $bar_w / 2}]
+set bar_x(VDDD) [expr {$bar_x(VSSD) + $bar_w + $bar_space}]
+set logic_x [on_grid [expr {$bar_x(VDDD) + $bar_w / 2 + $bar_space}]]
+set channel_w [expr {$logic_x + $logic_w}]
+
+box 0 0 0 0
+getcell cfd_core child 0 0 parent 0 0
+identify xcore
+box 0 0 0 0
+getcell cfd_trim child 0 0 parent $logic_x $logic_y
+identify xlogic
+
+# NETS BETWEEN THE BLOCKS
+# Each net leaves its core pin on m3 and either runs straight into the logic's
+# pin or jogs in its own slot, on m2 where the landings of two vias fit and on
+# m3 where they would not.
+proc logic_rect {name} {
+    lassign [lindex [dict get $::logic $name] 0] layer x0 y0 x1 y1
+    return [list $layer [expr {$x0 + $::logic_x}] [expr {$y0 + $::logic_y}] \
+        [expr {$x1 + $::logic_x}] [expr {$y1 + $::logic_y}]]
+}
+
+proc leave_core {name} {
+    lassign [lindex [dict get $::core $name] 0] layer x0 y0 x1 y1
+    set y [centre_y [list $layer $x0 $y0 $x1 $y1]]
+    set start [expr {max($x0 + 0.15, $x1 - 0.85)}]
+    if {[level_of $layer] == 4} {
+        hwire 4 $start [expr {$x1 + 0.8}] $y
+        via_stack [expr {$x1 + 0.5}] $y $::pad $::pad 3 4
+    } elseif {[level_of $layer] != 3} {
+        error "core pin $name is on $layer, not on met3 or met4"
+    }
+    return [list $start $y]
+}
+
+foreach name $group {
+    lassign [leave_core $name] start core_y
+    lassign [logic_rect $name] - pin_x0 pin_y0 pin_x1 pin_y1
+    set pin_y [expr {($pin_y0 + $pin_y1) / 2.0}]
+    set end [expr {$pin_x0 + 0.8}]
+    if {[info exists slot($name)] && abs($pin_y - $core_y) < $pad + 0.6} {
+        set x $slot($name)
+        hwire 3 $start $x $core_y
+        vwire 3 $x $core_y $pin_y
+        hwire 3 $x $end $pin_y
+    } elseif {[info exists slot($name)]} {
+        set x $slot($name)
+        hwire 3 $start $x $core_y
+        via_stack $x $core_y $pad $pad 2 3
+        vwire 2 $x $core_y $pin_y
+        via_stack $x $pin_y $pad $pad 2 3
+        hwire 3 $x $end $pin_y
+    } else {
+        hwire 3 $start $end $pin_y
+    }
+    set logic_side_y($name) $pin_y
+}
+
+# OUT AND TEST TO THE EAST EDGE
+# OUT leaves the core apart from the group and passes the logic to its north or
+# south. TEST also reaches the east edge, tapped off its wire in the gap and
+# run past the logic's north edge.
+lassign [leave_core OUT] start out_y
+set out_route $out_y
+if {$out_jog} {
+    set out_route [expr {$out_y < $logic_y + $logic_h / 2 ? $logic_y - $around : $logic_top + $around}]
+    hwire 3 $start $slot(OUT) $out_y
+    via_stack $slot(OUT) $out_y $pad $pad 2 3
+    vwire 2 $slot(OUT) $out_y $out_route
+    via_stack $slot(OUT) $out_route $pad $pad 2 3
+    set start $slot(OUT)
+}
+hwire 3 $start [expr {$channel_w - 0.15}] $out_route
+
+set test_route [expr {$logic_top + $around}]
+if {abs($test_route - $out_route) < 2.0} { set test_route [expr {$test_route + 2.0}] }
+set x $slot(TEST_EAST)
+via_stack $x $logic_side_y(TEST) $pad $pad 2 3
+vwire 2 $x $logic_side_y(TEST) $test_route
+via_stack $x $test_route $pad $pad 2 3
+hwire 3 $x [expr {$channel_w - 0.15}] $test_route
+
+# SWITCHING SUPPLY TO THE LOGIC
+# The core's VDDD and VSSD straps continue east on m5 to one m4 bar each, and
+# the bar feeds the logic's m5 stripes (VDD and VSS of the flow) from their
+# west ends. Every m5 piece is kept for the spacing check below.
+set m5_pieces {}
+proc m5 {net x0 y0 x1 y1} {
+    draw m5 $x0 $y0 $x1 $y1
+    lappend ::m5_pieces [list $net [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
+}
+
+foreach {net flow_net} {VSSD VSS VDDD VDD} {
+    set best {}
+    foreach rect [dict get $core $net] {
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer ni {met4 met5}} continue
+        set distance [expr {abs(($y0 + $y1) / 2.0 - ($logic_y + $logic_h / 2))}]
+        if {$best eq {} || $x1 > [lindex $best 3] + 1.0 || ($x1 > [lindex $best 3] - 1.0 && $distance < $best_distance)} {
+            set best $rect
+            set best_distance $distance
+        }
+    }
+    if {$best eq {}} { error "no m4 or m5 strap of $net in the core's LEF" }
+    lassign $best layer x0 y0 x1 y1
+    set strap_y [expr {($y0 + $y1) / 2.0}]
+    set strap_h [expr {min($y1 - $y0, 6.0)}]
+    set bx $bar_x($net)
+
+    if {$layer eq "met4"} {
+        draw m4 [expr {$x1 - 1.0}] [expr {$strap_y - $strap_h / 2}] [expr {$core_w + 2.0}] [expr {$strap_y + $strap_h / 2}]
+        via_stack [expr {$core_w + 1.0}] $strap_y 1.2 [expr {$strap_h - 0.8}] 4 5
+    }
+    m5 $net [expr {$x1 - 1.0}] [expr {$strap_y - $strap_h / 2}] [expr {$bx + $bar_w / 2}] [expr {$strap_y + $strap_h / 2}]
+    via_stack $bx $strap_y [expr {$bar_w - 0.8}] [expr {$strap_h - 0.8}] 4 5
+    set low $strap_y
+    set high $strap_y
+
+    foreach rect [dict get $logic $flow_net] {
+        lassign $rect layer sx0 sy0 sx1 sy1
+        set y [expr {($sy0 + $sy1) / 2.0 + $logic_y}]
+        set h [expr {$sy1 - $sy0}]
+        m5 $net [expr {$bx - $bar_w / 2}] [expr {$y - $h / 2}] [expr {$sx0 + $logic_x + 1.0}] [expr {$y + $h / 2}]
+        via_stack $bx $y [expr {$bar_w - 0.8}] $h 4 5
+        lappend ::m5_pieces [list $net [expr {$bx - $bar_w / 2 - 0.35}] [expr {$y - $h / 2 - 0.35}] \
+            [expr {$bx + $bar_w / 2 + 0.35}] [expr {$y + $h / 2 + 0.35}]]
+        set low [expr {min($low, $y)}]
+        set high [expr {max($high, $y)}]
+    }
+    draw m4 [expr {$bx - $bar_w / 2}] [expr {$low - 1.5}] [expr {$bx + $bar_w / 2}] [expr {$high + 1.5}]
+}
+
+# m5 of VDDD and VSSD that cross each other's bar keeps 1.6 um
+foreach a $m5_pieces {
+    foreach b $m5_pieces {
+        if {[lindex $a 0] eq [lindex $b 0]} continue
+        lassign $a - ax0 ay0 ax1 ay1
+        lassign $b - bx0 by0 bx1 by1
+        set dx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+        set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+        if {max($dx, $dy) < 1.6} { error "m5 of VDDD and VSSD within 1.6 um: $a $b" }
+    }
+}
+
+# PINS
+# West and supply pins are the core's own shapes, east pins the logic's
+foreach {name use} {IN signal VBL signal SGND ground VDDA power VSSA ground VDDD power VSSD ground} {
+    foreach rect [dict get $core $name] {
+        lassign $rect layer x0 y0 x1 y1
+        set class [expr {$use eq "signal" ? "input" : "inout"}]
+        port_pin $name [string map {met m} $layer] $x0 $y0 $x1 $y1 $class $use
+    }
+}
+foreach name $east_pins {
+    lassign [logic_rect $name] layer x0 y0 x1 y1
+    port_pin $name [string map {met m} $layer] $x0 $y0 $x1 $y1 [expr {$name eq "SDO" ? "output" : "input"}]
+}
+port_pin OUT m3 [expr {$channel_w - 1.0}] [expr {$out_route - 0.15}] $channel_w [expr {$out_route + 0.15}] output
+port_pin TEST m3 [expr {$channel_w - 1.0}] [expr {$test_route - 0.15}] $channel_w [expr {$test_route + 0.15}] input
+
+# WRITE
+puts "CHANNEL size [format %.2f $channel_w] x [format %.2f $core_h] um, logic at [format %.2f $logic_x] [format %.2f $logic_y], jogs [llength $jogs]"
+select top cell
+gds write $out_file
+lef write [file rootname $out_file].lef -hide
+quit -noprompt
