@@ -271,7 +271,8 @@ flow:
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP       := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 PYTHON_EXE ?= /opt/eda/bin/python3
-LAYOUTS   := $(patsubst layout/%.tcl,%,$(wildcard layout/cfd_*.tcl))
+# The channel reads the flow's outputs, which no rule here makes, so it has a target of its own
+LAYOUTS   := $(filter-out cfd_channel,$(patsubst layout/%.tcl,%,$(wildcard layout/cfd_*.tcl)))
 
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 
@@ -332,6 +333,29 @@ $(BUILD)/extracted/cfd_bias.merged.spice: $(BUILD)/layout/cfd_bias.gds $(BUILD)/
 	sed -i -E 's/^XM[0-9]+ (VDD pg da|da pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPA \1 VDD \2 /; s/^XM[0-9]+ (VDD pg pg|pg pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPB \1 VDD \2 /; s/^XM[0-9]+ (VDD pg VBN|VBN pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPO \1 VDD \2 /; s/^XM[0-9]+ (ea da da|da da ea) VSS (sky130_fd_pr__nfet_01v8_lvt) /XMNA \1 VSS \2 /; s/^XM[0-9]+ (eb da pg|pg da eb) VSS (sky130_fd_pr__nfet_01v8_lvt) /XMNB \1 VSS \2 /' $@
 	for name in XMPA XMPB XMPO XMNA XMNB; do test "$$(grep -c "^$$name " $@)" = 1 || { echo "$@: no single $$name"; exit 1; }; done
 
+# CHANNEL
+# The core macro beside the routed logic, with its LEF and its LVS schematic. The flow's
+# outputs come from `make flow` (the flow bench in CI), so make test builds the channel after
+# the configuration that runs that bench.
+.PHONY: floor
+
+FLOW_RESULTS      := $(BUILD)/flow/results/sky130hd/cfd_trim/base
+CHANNEL_SCHEMATIC := $(BUILD)/channel/cfd_channel.spice
+SC_HD_SPICE       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+floor: $(BUILD)/layout/cfd_channel.gds $(BUILD)/layout/cfd_channel.lef $(CHANNEL_SCHEMATIC)
+
+$(BUILD)/layout/cfd_channel.gds: layout/device_procs.tcl $(BUILD)/layout/cfd_core.gds $(BUILD)/layout/cfd_core.lef \
+  $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def
+
+$(CHANNEL_SCHEMATIC): layout/channel_netlist.py $(CORE_SCHEMATIC) $(FLOW_RESULTS)/6_final.v spice/cfd_logic.spice spice/cfd_channel.spice
+	@mkdir -p $(dir $@)
+	python3 layout/channel_netlist.py $(CORE_SCHEMATIC) $(FLOW_RESULTS)/6_final.v $(SC_HD_SPICE) \
+	  spice/cfd_logic.spice spice/cfd_channel.spice --output $@
+
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def $(FLOW_RESULTS)/6_final.v:
+	@echo "$@ is missing: make flow writes it"; exit 1
+
 # the committed pictures of the layouts, remade by hand after a layout change
 pictures: $(patsubst %,doc/layout/%.png,$(LAYOUTS))
 
@@ -349,12 +373,13 @@ $(PIP_STAMP): pyproject.toml
 	touch $@
 
 # TESTS
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/cfd_channel.toml,$(wildcard signoff/*.toml))
 
 # every configuration runs whole; the pending list is printed before the verdict counts
 test: $(PIP_STAMP) all
 	python3 -m pytest -q -rx tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	{ $(MAKE) floor && signoff run signoff/cfd_channel.toml; } || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # channel at the typical corner, with the edge delay at each amplitude step

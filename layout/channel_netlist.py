@@ -53,7 +53,7 @@ def read_cells(path, wanted):
             order[current] = match.group(2).split()
             cells[current] = [line]
         elif current:
-            cells[current].append(KIT_SIZE.sub(lambda m: f"{m.group(1)}={float(m.group(2)):g}", line))
+            cells[current].append(KIT_SIZE.sub(lambda m: f"{m.group(1)}={float(m.group(2)) * 1e-6:g}", line))
             if re.match(r"\.ends", line, re.I):
                 current = None
     missing = wanted - set(cells)
