@@ -10,7 +10,8 @@ set pad 0.4              ;# via2 and via3 landings
 set slot_pitch 1.2       ;# m2 jogs, one net each
 set bar_w 3.0            ;# m4 supply bars
 set bar_space 3.0
-set around 3.0           ;# m3 route past the logic's north and south edges
+set around 3.0           ;# OUT's route past the logic's north or south edge
+set clear 1.5            ;# m3 beside the logic's die edge
 
 set group {CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ TEST ZC ARM}
 set east_pins {CLK KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO}
@@ -149,7 +150,7 @@ set slot_nets [concat [lmap jog [lsort -real -increasing -index 1 $south] {linde
     [lmap jog [lsort -real -decreasing -index 1 $north] {lindex $jog 0}]]
 
 set out_y [centre_y [lindex [dict get $core OUT] 0]]
-set out_jog [expr {$out_y > $logic_y - $around && $out_y < $logic_top + $around}]
+set out_jog [expr {$out_y > $logic_y - $clear && $out_y < $logic_top + $clear}]
 if {$out_jog} { lappend slot_nets OUT }
 lappend slot_nets TEST_EAST
 
@@ -169,6 +170,11 @@ identify xcore
 box 0 0 0 0
 getcell cfd_trim child 0 0 parent $logic_x $logic_y
 identify xlogic
+
+# SUBSTRATE ISLAND
+# The logic's taps are on VSSD, so the logic sits on an island of its own as
+# the core's switching cells do, and the extraction keeps VSSD apart from VSSA
+draw isosub $logic_x $logic_y [expr {$logic_x + $logic_w}] $logic_top
 
 # NETS BETWEEN THE BLOCKS
 # Each net leaves its core pin on m3 and either runs straight into the logic's
@@ -219,7 +225,7 @@ foreach name $group {
 # OUT AND TEST TO THE EAST EDGE
 # OUT leaves the core apart from the group and passes the logic to its north or
 # south. TEST also reaches the east edge, tapped off its wire in the gap and
-# run past the logic's north edge.
+# run past the logic's nearer edge, clear of OUT.
 lassign [leave_core OUT] start out_y
 set out_route $out_y
 if {$out_jog} {
@@ -232,8 +238,14 @@ if {$out_jog} {
 }
 hwire 3 $start [expr {$channel_w - 0.15}] $out_route
 
-set test_route [expr {$logic_top + $around}]
-if {abs($test_route - $out_route) < 2.0} { set test_route [expr {$test_route + 2.0}] }
+if {$logic_side_y(TEST) < $logic_y + $logic_h / 2} {
+    set test_route [expr {$logic_y - $clear}]
+    set step -1.0
+} else {
+    set test_route [expr {$logic_top + $clear}]
+    set step 1.0
+}
+while {abs($test_route - $out_route) < 1.0} { set test_route [expr {$test_route + $step}] }
 set x $slot(TEST_EAST)
 via_stack $x $logic_side_y(TEST) $pad $pad 2 3
 vwire 2 $x $logic_side_y(TEST) $test_route
@@ -241,65 +253,90 @@ via_stack $x $test_route $pad $pad 2 3
 hwire 3 $x [expr {$channel_w - 0.15}] $test_route
 
 # SWITCHING SUPPLY TO THE LOGIC
-# The core's VDDD and VSSD straps continue east on m5 to one m4 bar each, and
-# the bar feeds the logic's m5 stripes (VDD and VSS of the flow) from their
-# west ends. Every m5 piece is kept for the spacing check below.
-set m5_pieces {}
-proc m5 {net x0 y0 x1 y1} {
-    draw m5 $x0 $y0 $x1 $y1
-    lappend ::m5_pieces [list $net [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
+# One of the core's VDDD straps and one of its VSSD straps continue east on m5
+# to an m4 bar each, and each bar feeds the logic's m5 stripes (VDD and VSS of
+# the flow) from their west ends. The m5 of one net crosses the other's bar, so
+# the straps and the order of the bars are chosen, shortest bars first, where
+# no m5 of one net comes within 1.6 um of the other's.
+proc straps_of {net} {
+    set straps {}
+    foreach rect [dict get $::core $net] {
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer in {met4 met5} && $x1 > $::core_w - 1.0} { lappend straps $rect }
+    }
+    if {$straps eq {}} { error "no m4 or m5 strap of $net reaches the core's east edge" }
+    return $straps
 }
 
-foreach {net flow_net} {VSSD VSS VDDD VDD} {
-    set best {}
-    foreach rect [dict get $core $net] {
-        lassign $rect layer x0 y0 x1 y1
-        if {$layer ni {met4 met5}} continue
-        set distance [expr {abs(($y0 + $y1) / 2.0 - ($logic_y + $logic_h / 2))}]
-        if {$best eq {} || $x1 > [lindex $best 3] + 1.0 || ($x1 > [lindex $best 3] - 1.0 && $distance < $best_distance)} {
-            set best $rect
-            set best_distance $distance
+proc supply_plan {net flow_net strap bx} {
+    lassign $strap layer x0 y0 x1 y1
+    set y [expr {($y0 + $y1) / 2.0}]
+    set h [expr {min($y1 - $y0, 6.0)}]
+    set half [expr {$::bar_w / 2}]
+    set start [expr {$layer eq "met5" ? $x1 - 1.0 : $::core_w + 0.3}]
+    set pieces [list [list $start [expr {$y - $h / 2}] [expr {$bx + $half}] [expr {$y + $h / 2}]]]
+    set vias [list [list $y $h]]
+    set low $y
+    set high $y
+    foreach rect [dict get $::logic $flow_net] {
+        lassign $rect - sx0 sy0 sx1 sy1
+        set sy [expr {($sy0 + $sy1) / 2.0 + $::logic_y}]
+        set sh [expr {$sy1 - $sy0}]
+        lappend pieces [list [expr {$bx - $half}] [expr {$sy - $sh / 2}] [expr {$sx0 + $::logic_x + 1.0}] [expr {$sy + $sh / 2}]]
+        lappend pieces [list [expr {$bx - $half - 0.35}] [expr {$sy - $sh / 2 - 0.35}] [expr {$bx + $half + 0.35}] [expr {$sy + $sh / 2 + 0.35}]]
+        lappend vias [list $sy $sh]
+        set low [expr {min($low, $sy)}]
+        set high [expr {max($high, $sy)}]
+    }
+    return [dict create layer $layer y $y h $h x1 $x1 bx $bx pieces $pieces vias $vias low $low high $high]
+}
+
+proc apart {plan_a plan_b} {
+    foreach a [dict get $plan_a pieces] {
+        foreach b [dict get $plan_b pieces] {
+            lassign $a ax0 ay0 ax1 ay1
+            lassign $b bx0 by0 bx1 by1
+            if {max(max($bx0 - $ax1, $ax0 - $bx1), max($by0 - $ay1, $ay0 - $by1)) < 1.6} { return 0 }
         }
     }
-    if {$best eq {}} { error "no m4 or m5 strap of $net in the core's LEF" }
-    lassign $best layer x0 y0 x1 y1
-    set strap_y [expr {($y0 + $y1) / 2.0}]
-    set strap_h [expr {min($y1 - $y0, 6.0)}]
-    set bx $bar_x($net)
-
-    if {$layer eq "met4"} {
-        draw m4 [expr {$x1 - 1.0}] [expr {$strap_y - $strap_h / 2}] [expr {$core_w + 2.0}] [expr {$strap_y + $strap_h / 2}]
-        via_stack [expr {$core_w + 1.0}] $strap_y 1.2 [expr {$strap_h - 0.8}] 4 5
-    }
-    m5 $net [expr {$x1 - 1.0}] [expr {$strap_y - $strap_h / 2}] [expr {$bx + $bar_w / 2}] [expr {$strap_y + $strap_h / 2}]
-    via_stack $bx $strap_y [expr {$bar_w - 0.8}] [expr {$strap_h - 0.8}] 4 5
-    set low $strap_y
-    set high $strap_y
-
-    foreach rect [dict get $logic $flow_net] {
-        lassign $rect layer sx0 sy0 sx1 sy1
-        set y [expr {($sy0 + $sy1) / 2.0 + $logic_y}]
-        set h [expr {$sy1 - $sy0}]
-        m5 $net [expr {$bx - $bar_w / 2}] [expr {$y - $h / 2}] [expr {$sx0 + $logic_x + 1.0}] [expr {$y + $h / 2}]
-        via_stack $bx $y [expr {$bar_w - 0.8}] $h 4 5
-        lappend ::m5_pieces [list $net [expr {$bx - $bar_w / 2 - 0.35}] [expr {$y - $h / 2 - 0.35}] \
-            [expr {$bx + $bar_w / 2 + 0.35}] [expr {$y + $h / 2 + 0.35}]]
-        set low [expr {min($low, $y)}]
-        set high [expr {max($high, $y)}]
-    }
-    draw m4 [expr {$bx - $bar_w / 2}] [expr {$low - 1.5}] [expr {$bx + $bar_w / 2}] [expr {$high + 1.5}]
+    return 1
 }
 
-# m5 of VDDD and VSSD that cross each other's bar keeps 1.6 um
-foreach a $m5_pieces {
-    foreach b $m5_pieces {
-        if {[lindex $a 0] eq [lindex $b 0]} continue
-        lassign $a - ax0 ay0 ax1 ay1
-        lassign $b - bx0 by0 bx1 by1
-        set dx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
-        set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
-        if {max($dx, $dy) < 1.6} { error "m5 of VDDD and VSSD within 1.6 um: $a $b" }
+set west_bar $bar_x(VSSD)
+set east_bar $bar_x(VDDD)
+set best {}
+foreach {ground_x power_x} [list $west_bar $east_bar $east_bar $west_bar] {
+    foreach ground [straps_of VSSD] {
+        foreach power [straps_of VDDD] {
+            set ground_plan [supply_plan VSSD VSS $ground $ground_x]
+            set power_plan [supply_plan VDDD VDD $power $power_x]
+            if {![apart $ground_plan $power_plan]} continue
+            set length 0.0
+            foreach plan [list $ground_plan $power_plan] {
+                set length [expr {$length + [dict get $plan high] - [dict get $plan low]}]
+            }
+            if {$best eq {} || $length < [lindex $best 0] - 0.01} {
+                set best [list $length $ground_plan $power_plan]
+            }
+        }
     }
+}
+if {$best eq {}} { error "no pair of VDDD and VSSD straps keeps their m5 apart" }
+
+foreach plan [lrange $best 1 2] {
+    set bx [dict get $plan bx]
+    set y [dict get $plan y]
+    set h [dict get $plan h]
+    if {[dict get $plan layer] eq "met4"} {
+        draw m4 [expr {[dict get $plan x1] - 1.0}] [expr {$y - $h / 2}] [expr {$core_w + 2.0}] [expr {$y + $h / 2}]
+        via_stack [expr {$core_w + 1.0}] $y 1.2 [expr {$h - 0.8}] 4 5
+    }
+    foreach piece [dict get $plan pieces] { draw m5 {*}$piece }
+    foreach via [dict get $plan vias] {
+        lassign $via vy vh
+        via_stack $bx $vy [expr {$bar_w - 0.8}] [expr {$vh >= 2.6 ? $vh - 0.8 : $vh}] 4 5
+    }
+    draw m4 [expr {$bx - $bar_w / 2}] [expr {[dict get $plan low] - 1.5}] [expr {$bx + $bar_w / 2}] [expr {[dict get $plan high] + 1.5}]
 }
 
 # PINS
