@@ -225,7 +225,7 @@ foreach name $group {
 # OUT AND TEST TO THE EAST EDGE
 # OUT leaves the core apart from the group and passes the logic to its north or
 # south. TEST also reaches the east edge, tapped off its wire in the gap and
-# run past the logic's nearer edge, clear of OUT.
+# run past the logic's nearer edge, 3 um or more from OUT.
 lassign [leave_core OUT] start out_y
 set out_route $out_y
 if {$out_jog} {
@@ -245,7 +245,7 @@ if {$logic_side_y(TEST) < $logic_y + $logic_h / 2} {
     set test_route [expr {$logic_top + $clear}]
     set step 1.0
 }
-while {abs($test_route - $out_route) < 1.0} { set test_route [expr {$test_route + $step}] }
+while {abs($test_route - $out_route) < 3.0} { set test_route [expr {$test_route + $step}] }
 set x $slot(TEST_EAST)
 via_stack $x $logic_side_y(TEST) $pad $pad 2 3
 vwire 2 $x $logic_side_y(TEST) $test_route
@@ -322,6 +322,8 @@ foreach {ground_x power_x} [list $west_bar $east_bar $east_bar $west_bar] {
     }
 }
 if {$best eq {}} { error "no pair of VDDD and VSSD straps keeps their m5 apart" }
+lassign $best - ground_plan power_plan
+puts "SUPPLY VSSD strap at [dict get $ground_plan y] bar at [dict get $ground_plan bx], VDDD strap at [dict get $power_plan y] bar at [dict get $power_plan bx]"
 
 foreach plan [lrange $best 1 2] {
     set bx [dict get $plan bx]
