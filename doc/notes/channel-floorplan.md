@@ -1,0 +1,82 @@
+# Channel floor plan
+
+cfd_channel is the analog core macro with the routed trim logic east of it, drawn by layout/cfd_channel.tcl from the core's GDS and LEF and the flow's final GDS and DEF (`make floor`). Both blocks stay subcells (xcore and xlogic), and every wire between them is drawn as explicit segments in a 28.2 µm gap. The signal flows along x as in the core, from IN at the west edge to OUT at the east edge, and the channel keeps the core's height, which is the channel pitch on a readout chip.
+
+![cfd_channel](../layout/cfd_channel.png)
+
+| Part | Size (µm) | Area (µm²) |
+|---|---|---|
+| channel | 815.02 × 427.50 | 348,421 |
+| core macro (xcore) | 710.00 × 427.50 | 303,525 |
+| logic die (xlogic) | 76.82 × 76.16 | 5,851 |
+| gap between them | 28.20 × 427.50 | 12,056 |
+
+The core takes 87 % of the channel. The strip beside the logic, north and south of it (76.82 × 351.3 µm, about 27,000 µm²), holds only OUT and TEST on their way east. The logic's cells take 2,285 µm², 51 % of its core area. The figures are those of the core macro's layout at commit e3e52f8 and of the flow as configured here.
+
+## Logic pins
+
+cfd_trim's die is fixed at 76.82 × 76.16 µm (flow/config.mk), close to the 76.6 µm square that CORE_UTILIZATION gave, and its pins are placed by flow/io.tcl, sourced as IO_CONSTRAINTS, so that they stay where the channel's wires meet them. Every pin is a met3 rectangle of 1.0 × 0.3 µm at the die edge.
+
+- The pins that face the core (WADJ, RND, CODE5 to CODE0, ZC, ARM, TEST) sit on the west edge, north first in the order of the core's east-edge group, at the core's 3 µm pitch rounded to the nearest met3 track (0.68 µm). The wires between the two blocks never cross, and none jogs by more than 0.28 µm.
+- CLK, SDO, KEEP and TRIM5 to TRIM0 face the readout chip's digital side on the east edge, at 2.72 µm (four tracks) about the die's middle, with SDO and CLK north.
+- The channel's TEST pin is on the east edge too. It is tapped off TEST's wire in the gap and runs south of the logic, because the logic's TEST pin is on the west edge with the group.
+
+layout/cfd_channel.tcl stops with an error when the core's LEF orders its group differently from the flow's DEF, because the wires would then cross. Note that a core pitch of 3.4 µm (five met3 tracks) would let every wire run straight.
+
+## Wires between the blocks
+
+- Each net of the group leaves its core pin on met3 and runs east into the logic's pin. A net whose two pins differ in y jogs in a slot of its own (1.2 µm apart). The jog is on met3 where the two pins are less than 1 µm apart, as all are today, and on met2 with via2 at both ends otherwise. Nets that go south take slots from the lowest up and nets that go north from the highest down, so that no two met3 runs overlap.
+- OUT leaves the core at y = 121.2 µm, apart from the group and 2.9 µm south of the logic's die, so it runs straight to the east edge on met3. A core pin inside the logic's band would take a slot and pass the logic 3 µm north or south of it.
+- TEST's branch drops on met2 in the last slot and runs east 1.5 µm or more past the logic's south edge, kept 3 µm or more from OUT so that OUT's edges do not couple into the asynchronous reset over their 100 µm side by side.
+
+## Supply
+
+The core's straps run east–west on met5 over its whole width, and every strap of one net is a piece that the chip's buses join (`joined` in both configurations). The logic's own grid has met5 stripes (VDD at 32.64 and 59.84 µm, VSS at 19.04 and 46.24 µm from its origin) over met4 stripes.
+
+- One VSSD strap (y = 153.2 µm) and one VDDD strap (y = 134.8 µm) continue east on met5, each to a met4 bar of 3 µm in the gap.
+- Each bar feeds the two logic stripes of its net from their west ends on met5, with via4 at every crossing of its own net.
+- Each net's met5 crosses the other's bar. The script tries every pair of VDDD and VSSD straps in both bar orders, keeps the pairs where no met5 of one net comes within 1.6 µm of the other's, and takes the one with the shortest bars.
+
+The logic taps the substrate on VSSD, so an isosub island covers its die, as the core's islands cover its switching and SGND cells, and the extraction keeps VSSD apart from VSSA.
+
+## Channel pins
+
+| Pin | Edge | Layer | y (µm) |
+|---|---|---|---|
+| IN | west | met4 | 310.8 |
+| VBL | west | met3 | 308.6 |
+| SGND | west | met4, and the core's met5 straps | 39.75 (met4), straps 159.3 and 306.5 |
+| VDDA, VSSA, VDDD, VSSD | west | met5, the core's straps | 3.5 to 405.5 |
+| SDO | east | met3 | 173.38 |
+| CLK | east | met3 | 170.66 |
+| KEEP | east | met3 | 167.94 |
+| TRIM5 to TRIM0 | east | met3 | 165.22 to 151.62, 2.72 µm apart |
+| OUT | east | met3 | 121.20 |
+| TEST | east | met3 | 117.58 |
+
+The supply pins are the core's own straps, which reach the channel's west edge only, since the gap and the logic lie east of them. Every strap stops 3.5 µm or more short of the south edge and 22 µm short of the north edge, and SGND (34.5 to 306.9 µm) and VBL never come near either. The digital pins leave the east edge, where the readout chip's digital side is, and no pin is on the north or south edge, where channels abut.
+
+## LVS schematic
+
+layout/channel_netlist.py writes build/channel/cfd_channel.spice from the core's LVS schematic (build/core/cfd_core.spice), the flow's final netlist as instances of the kit's cells with their subcircuits from the kit's cell netlists, and the channel level spice/cfd_channel.spice. The gates form the level cfd_logic with the pins of the behavioural one, so the channel level is used as it is. The kit's cell netlists give sizes in microns with a stray suffix (w=650000u for 0.65 µm), which the writer takes back to microns. Fill and tap cells are missing from the final netlist and hold no devices.
+
+## Runs
+
+| Command | Verdict | Time |
+|---|---|---|
+| `bash flow/run.sh` | violations 0, slack 0.247 ns slow and 0.098 ns fast | 1 min 34 s wall |
+| `signoff sim signoff/cfd.toml flow` | flow_routed, slack_slow and slack_fast met (0, 0.247 ns and 0.098 ns) | 1 min 42 s wall |
+| `make floor` | GDS, LEF and schematic written | 61 s in Magic |
+| `signoff run signoff/cfd_channel.toml -j 2` | SIGNOFF OPEN: lock, drc, lvs, pex and lef pass, spec open | 1 min 56 s wall, 3 min 33 s user |
+
+DRC (Magic's full rules and the kit's KLayout deck) took 107 s and LVS 115 s. The spec check is open in signoff/pending: the configuration holds the drawn checks alone, because the channel's function stands on the core macro's row and on the flow bench, and no bench simulates the channel's layout yet. The flow's own LVS (`make lvs`) was not run, since it fails as installed and the channel's LVS covers the logic.
+
+`make test` runs `make floor` and this configuration after every other configuration, when the flow bench of signoff/cfd.toml has written the flow's outputs. `make all` leaves the channel out, because no rule of it makes those outputs.
+
+## Failures
+
+- **licon.8a in the kit's delay buffer.** Magic's rules found the poly of sky130_fd_sc_hd__clkdlybuf4s15_1 short of its contacts, twice in each of the 18 port buffers that the flow had taken, 36 markers in all. flow/config.mk now puts clkdlybuf4s15_1 and _2 in DONT_USE_CELLS, and the flow buffers the ports with clkdlybuf4s25_1, which is clean.
+- **Kit cells rewritten by Magic.** With the flow's GDS read and written again by Magic, the KLayout deck found hvtp.2, npc.2 and nsdm.2 inside a dfrtp_1, an o2bb2ai_1 and a fill_1, where Magic redraws implants and npc that the kit draws merged. The script reads the flow's GDS with `gds readonly true`, so the logic keeps the kit's own shapes. The flow's pins are on datatype 16 only, and the channel's own met3 over each of them carries the drawing layer.
+- **Short jogs.** On a stand-in core at a 3 µm pitch against the first 2.72 µm pitch of the logic, via2 landings at both ends of a 0.84 µm jog came 0.24 µm apart (m3.2), and the first met3 jogs left notches under the 0.3 µm width at their corners (m3.1). Jogs under 1 µm are now drawn on met3, and every wire runs half its width past both ends.
+- **Grounds shorted through the substrate.** The first LVS run on the core's layout reported VSSA shorted to VSSD and SGND through the substrate, before either block had an island. The logic's tap cells tie VSSD to the substrate as the core's switching cells do, so the logic got its island, and the next run, with the core's islands, matched.
+- **Group order.** The first pin placement put CODE5 north and ARM south. The core's LEF puts WADJ north and TEST south, and flow/io.tcl now follows it.
