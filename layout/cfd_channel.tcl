@@ -252,43 +252,77 @@ vwire 2 $x $logic_side_y(TEST) $test_route
 via_stack $x $test_route $pad $pad 2 3
 hwire 3 $x [expr {$channel_w - 0.15}] $test_route
 
-# SWITCHING SUPPLY TO THE LOGIC
-# One of the core's VDDD straps and one of its VSSD straps continue east on m5
-# to an m4 bar each, and each bar feeds the logic's m5 stripes (VDD and VSS of
-# the flow) from their west ends. The m5 of one net crosses the other's bar, so
-# the straps and the order of the bars are chosen, shortest bars first, where
-# no m5 of one net comes within 1.6 um of the other's.
+# SWITCHING SUPPLY
+# The core's VDDD and VSSD straps reach its east edge only, and the chip's
+# buses join their pieces from the channel's east edge. A strap that passes
+# north or south of the logic continues on m5 to that edge. The straps in the
+# logic's band end on an m4 bar of their net in the gap, which also takes one
+# strap that reaches the east edge and feeds the logic's m5 stripes (VDD and
+# VSS of the flow) from their west ends; the logic's grid joins its stripes,
+# so one stripe of each net is enough. Each net's m5 crosses the other's bar,
+# so the straps, the stripes fed and the order of the bars are chosen,
+# shortest bars first, where no m5 of one net comes within 1.6 um of the
+# other's.
+proc passes_logic {rect} {
+    lassign $rect - x0 y0 x1 y1
+    return [expr {$y1 < $::logic_y - 1.6 || $y0 > $::logic_top + 1.6}]
+}
+
 proc straps_of {net} {
     set straps {}
     foreach rect [dict get $::core $net] {
         lassign $rect layer x0 y0 x1 y1
         if {$layer in {met4 met5} && $x1 > $::core_w - 1.0} { lappend straps $rect }
     }
-    if {$straps eq {}} { error "no m4 or m5 strap of $net reaches the core's east edge" }
     return $straps
 }
 
-proc supply_plan {net flow_net strap bx} {
-    lassign $strap layer x0 y0 x1 y1
-    set y [expr {($y0 + $y1) / 2.0}]
-    set h [expr {min($y1 - $y0, 6.0)}]
+proc strap_start {rect} {
+    lassign $rect layer x0 y0 x1 y1
+    return [expr {$layer eq "met5" ? $x1 - 1.0 : $::core_w + 0.3}]
+}
+
+# every non-empty subset of a list
+proc subsets {items} {
+    set all {}
+    for {set mask 1} {$mask < (1 << [llength $items])} {incr mask} {
+        set subset {}
+        for {set i 0} {$i < [llength $items]} {incr i} {
+            if {$mask & (1 << $i)} { lappend subset [lindex $items $i] }
+        }
+        lappend all $subset
+    }
+    return $all
+}
+
+proc supply_plan {net joined stripes bx} {
     set half [expr {$::bar_w / 2}]
-    set start [expr {$layer eq "met5" ? $x1 - 1.0 : $::core_w + 0.3}]
-    set pieces [list [list $start [expr {$y - $h / 2}] [expr {$bx + $half}] [expr {$y + $h / 2}]]]
-    set vias [list [list $y $h]]
-    set low $y
-    set high $y
-    foreach rect [dict get $::logic $flow_net] {
+    set pieces {}
+    set vias {}
+    set ys {}
+    foreach rect [straps_of $net] {
+        lassign $rect layer x0 y0 x1 y1
+        if {[passes_logic $rect]} {
+            lappend pieces [list [strap_start $rect] $y0 $::channel_w $y1]
+        } elseif {$rect in $joined} {
+            lappend pieces [list [strap_start $rect] $y0 [expr {$bx + $half}] $y1]
+        }
+        if {$rect in $joined} {
+            lappend vias [list [expr {($y0 + $y1) / 2.0}] [expr {$y1 - $y0}]]
+            lappend ys [expr {($y0 + $y1) / 2.0}]
+        }
+    }
+    foreach rect $stripes {
         lassign $rect - sx0 sy0 sx1 sy1
         set sy [expr {($sy0 + $sy1) / 2.0 + $::logic_y}]
         set sh [expr {$sy1 - $sy0}]
         lappend pieces [list [expr {$bx - $half}] [expr {$sy - $sh / 2}] [expr {$sx0 + $::logic_x + 1.0}] [expr {$sy + $sh / 2}]]
         lappend pieces [list [expr {$bx - $half - 0.35}] [expr {$sy - $sh / 2 - 0.35}] [expr {$bx + $half + 0.35}] [expr {$sy + $sh / 2 + 0.35}]]
         lappend vias [list $sy $sh]
-        set low [expr {min($low, $sy)}]
-        set high [expr {max($high, $sy)}]
+        lappend ys $sy
     }
-    return [dict create layer $layer y $y h $h x1 $x1 bx $bx pieces $pieces vias $vias low $low high $high]
+    set ys [lsort -real $ys]
+    return [dict create net $net bx $bx pieces $pieces vias $vias low [lindex $ys 0] high [lindex $ys end]]
 }
 
 proc apart {plan_a plan_b} {
@@ -302,14 +336,28 @@ proc apart {plan_a plan_b} {
     return 1
 }
 
-set west_bar $bar_x(VSSD)
-set east_bar $bar_x(VDDD)
+# the nets' choices: straps in the band, one strap that reaches the east edge, stripes fed
+foreach {net flow_net} {VSSD VSS VDDD VDD} {
+    set inside {}
+    set outside {}
+    foreach rect [straps_of $net] {
+        if {[passes_logic $rect]} { lappend outside $rect } else { lappend inside $rect }
+    }
+    if {$outside eq {}} { error "no $net strap of the core passes the logic to the east edge" }
+    set choices($net) {}
+    foreach exit $outside {
+        foreach stripes [subsets [dict get $logic $flow_net]] {
+            lappend choices($net) [list [concat $inside [list $exit]] $stripes]
+        }
+    }
+}
+
 set best {}
-foreach {ground_x power_x} [list $west_bar $east_bar $east_bar $west_bar] {
-    foreach ground [straps_of VSSD] {
-        foreach power [straps_of VDDD] {
-            set ground_plan [supply_plan VSSD VSS $ground $ground_x]
-            set power_plan [supply_plan VDDD VDD $power $power_x]
+foreach {ground_x power_x} [list $bar_x(VSSD) $bar_x(VDDD) $bar_x(VDDD) $bar_x(VSSD)] {
+    foreach ground $choices(VSSD) {
+        set ground_plan [supply_plan VSSD {*}$ground $ground_x]
+        foreach power $choices(VDDD) {
+            set power_plan [supply_plan VDDD {*}$power $power_x]
             if {![apart $ground_plan $power_plan]} continue
             set length 0.0
             foreach plan [list $ground_plan $power_plan] {
@@ -321,17 +369,17 @@ foreach {ground_x power_x} [list $west_bar $east_bar $east_bar $west_bar] {
         }
     }
 }
-if {$best eq {}} { error "no pair of VDDD and VSSD straps keeps their m5 apart" }
-lassign $best - ground_plan power_plan
-puts "SUPPLY VSSD strap at [dict get $ground_plan y] bar at [dict get $ground_plan bx], VDDD strap at [dict get $power_plan y] bar at [dict get $power_plan bx]"
+if {$best eq {}} { error "no choice of straps keeps the m5 of VDDD and VSSD apart" }
 
 foreach plan [lrange $best 1 2] {
     set bx [dict get $plan bx]
-    set y [dict get $plan y]
-    set h [dict get $plan h]
-    if {[dict get $plan layer] eq "met4"} {
-        draw m4 [expr {[dict get $plan x1] - 1.0}] [expr {$y - $h / 2}] [expr {$core_w + 2.0}] [expr {$y + $h / 2}]
-        via_stack [expr {$core_w + 1.0}] $y 1.2 [expr {$h - 0.8}] 4 5
+    foreach rect [straps_of [dict get $plan net]] {
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer eq "met4"} {
+            set y [expr {($y0 + $y1) / 2.0}]
+            draw m4 [expr {$x1 - 1.0}] $y0 [expr {$core_w + 2.0}] $y1
+            via_stack [expr {$core_w + 1.0}] $y 1.2 [expr {$y1 - $y0 - 0.8}] 4 5
+        }
     }
     foreach piece [dict get $plan pieces] { draw m5 {*}$piece }
     foreach via [dict get $plan vias] {
@@ -339,15 +387,23 @@ foreach plan [lrange $best 1 2] {
         via_stack $bx $vy [expr {$bar_w - 0.8}] [expr {$vh >= 2.6 ? $vh - 0.8 : $vh}] 4 5
     }
     draw m4 [expr {$bx - $bar_w / 2}] [expr {[dict get $plan low] - 1.5}] [expr {$bx + $bar_w / 2}] [expr {[dict get $plan high] + 1.5}]
+    puts "SUPPLY [dict get $plan net] bar at [format %.2f $bx] from [format %.2f [dict get $plan low]] to [format %.2f [dict get $plan high]]"
 }
 
 # PINS
-# West and supply pins are the core's own shapes, east pins the logic's
+# West and supply pins are the core's own shapes with the switching straps'
+# runs to the east edge, east pins the logic's
 foreach {name use} {IN signal VBL signal SGND ground VDDA power VSSA ground VDDD power VSSD ground} {
     foreach rect [dict get $core $name] {
         lassign $rect layer x0 y0 x1 y1
         set class [expr {$use eq "signal" ? "input" : "inout"}]
         port_pin $name [string map {met m} $layer] $x0 $y0 $x1 $y1 $class $use
+    }
+}
+foreach {net use} {VDDD power VSSD ground} {
+    foreach rect [straps_of $net] {
+        lassign $rect layer x0 y0 x1 y1
+        if {[passes_logic $rect]} { port_pin $net m5 $x1 $y0 $channel_w $y1 inout $use }
     }
 }
 foreach name $east_pins {
