@@ -5,15 +5,14 @@ set logic_def build/flow/results/sky130hd/cfd_trim/base/6_final.def
 set out_file build/layout/cfd_channel.gds
 
 # SPACING IN THE GAP
-set wire_w 0.3           ;# m2 and m3 signal wires
 set pad 0.4              ;# via2 and via3 landings
-set slot_pitch 1.2       ;# m2 jogs, one net each
+set slot_pitch 1.2       ;# jog slots, one net each
 set bar_w 3.0            ;# m4 supply bars
 set bar_space 3.0
 set around 3.0           ;# OUT's route past the logic's north or south edge
 set clear 1.5            ;# m3 beside the logic's die edge
 
-set group {CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RND WADJ TEST ZC ARM}
+set group {WADJ RND CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 ZC ARM TEST}
 set east_pins {CLK KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SDO}
 
 drc off
@@ -121,8 +120,8 @@ gds readonly false
 load cfd_channel -silent
 
 # FLOOR PLAN
-# The logic's pins face the core's group centre to centre. The gap holds one
-# m2 jog for every net that needs one, then the two supply bars.
+# The logic's pins face the core's group centre to centre. The gap holds a
+# jog slot for every net that needs one, then the two supply bars.
 set core_mean 0.0
 set logic_mean 0.0
 foreach name $group {
@@ -143,7 +142,7 @@ foreach name $group {
 }
 
 # Jogs that go south take their slots from the lowest net up and jogs that go
-# north from the highest down, so that no two m3 runs of one slot order overlap.
+# north from the highest down, so that no two m3 runs overlap.
 set south [lmap jog $jogs {expr {[lindex $jog 2] < 0 ? $jog : [continue]}}]
 set north [lmap jog $jogs {expr {[lindex $jog 2] > 0 ? $jog : [continue]}}]
 set slot_nets [concat [lmap jog [lsort -real -increasing -index 1 $south] {lindex $jog 0}] \
