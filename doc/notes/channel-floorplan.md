@@ -11,7 +11,7 @@ cfd_channel is the analog core macro with the routed trim logic east of it, draw
 | logic die (xlogic) | 76.82 × 76.16 | 5,851 |
 | gap between them | 28.20 × 427.50 | 12,056 |
 
-The core takes 87 % of the channel. The strip beside the logic, north and south of it (76.82 × 351.3 µm, about 27,000 µm²), holds only OUT and TEST on their way east. The logic's cells take 2,285 µm², 51 % of its core area. The figures are those of the core macro's layout at commit a082fe5 and of the flow as configured here.
+The core takes 87 % of the channel. The strip beside the logic, north and south of it (76.82 × 351.3 µm, about 27,000 µm²), holds only OUT and TEST on their way east. The logic's cells take 2,285 µm², 51 % of its core area. The figures are those of the core macro's layout at commit b9bbd28 and of the flow as configured here.
 
 ## Logic pins
 
@@ -31,7 +31,7 @@ layout/cfd_channel.tcl stops with an error when the core's LEF orders its group 
 
 ## Supply
 
-The core's straps run east–west on met5, and every strap of one net is a piece that the chip's buses join (`joined` in both configurations). VDDA, VSSA and SGND cross the whole core, while VDDD and VSSD run only east of the arming preamplifier (x = 425 µm) to the core's east edge. The logic's own grid has met5 stripes (VDD at 32.64 and 59.84 µm, VSS at 19.04 and 46.24 µm from its origin) over met4 stripes, which join the stripes of each net.
+The core's straps run east–west on met5, and every strap of one net is a piece that the chip's buses join (`joined` in both configurations). VDDA, VSSA and SGND cross the whole core, while VDDD and VSSD start east of the gain chains (at x = 425 to 595 µm) and end at the core's east edge. The logic's own grid has met5 stripes (VDD at 32.64 and 59.84 µm, VSS at 19.04 and 46.24 µm from its origin) over met4 stripes, which join the stripes of each net.
 
 - A VDDD or VSSD strap that passes north or south of the logic, 1.6 µm or more from its die, continues on met5 to the channel's east edge, where the chip's buses for the switching pair meet it (VDDD at 84.75 and 227.0 µm, VSSD at 73.0, 115.25 and 297.0 µm).
 - The straps in the logic's band (VDDD at 134.8 and 172.25 µm, VSSD at 153.2 µm) would reach no edge, so each ends on a met4 bar of 3 µm in the gap. The bar also takes one strap that reaches the east edge (VDDD at 84.75, VSSD at 115.25 µm) and feeds one logic stripe of its net from its west end on met5, with via4 at every crossing of its own net.
@@ -69,9 +69,9 @@ layout/channel_netlist.py writes build/channel/cfd_channel.spice from the core's
 | `bash flow/run.sh` | violations 0, slack 0.247 ns slow and 0.098 ns fast | 1 min 34 s wall |
 | `signoff sim signoff/cfd.toml flow` | flow_routed, slack_slow and slack_fast met (0, 0.247 ns and 0.098 ns) | 1 min 42 s wall |
 | `make floor` | GDS, LEF and schematic written | 61 s in Magic |
-| `signoff run signoff/cfd_channel.toml -j 2` | SIGNOFF OPEN: lock, drc, lvs, pex and lef pass, spec open | 1 min 34 s wall, 3 min 3 s user |
+| `signoff run signoff/cfd_channel.toml -j 2` | SIGNOFF OPEN: lock, drc, lvs, pex and lef pass, spec open | 2 min 25 s wall, 3 min 23 s user |
 
-DRC (Magic's full rules and the kit's KLayout deck) took 93 s and LVS 55 s, run side by side. The spec check is open in signoff/pending: the configuration holds the drawn checks alone, because the channel's function stands on the core macro's row and on the flow bench, and no bench simulates the channel's layout yet. The flow's own LVS (`make lvs`) was not run, since it fails as installed and the channel's LVS covers the logic.
+DRC (Magic's full rules and the kit's KLayout deck) took 144 s and LVS 56 s, run side by side. The spec check is open in signoff/pending: the configuration holds the drawn checks alone, because the channel's function stands on the core macro's row and on the flow bench, and no bench simulates the channel's layout yet. The flow's own LVS (`make lvs`) was not run, since it fails as installed and the channel's LVS covers the logic.
 
 `make test` runs `make floor` and this configuration after every other configuration, when the flow bench of signoff/cfd.toml has written the flow's outputs. `make all` leaves the channel out, because no rule of it makes those outputs.
 
