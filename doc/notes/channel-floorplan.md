@@ -11,7 +11,7 @@ cfd_channel is the analog core macro with the routed trim logic east of it, draw
 | logic die (xlogic) | 76.82 × 76.16 | 5,851 |
 | gap between them | 28.20 × 427.50 | 12,056 |
 
-The core takes 87 % of the channel. The strip beside the logic, north and south of it (76.82 × 351.3 µm, about 27,000 µm²), holds only OUT and TEST on their way east. The logic's cells take 2,285 µm², 51 % of its core area. The figures are those of the core macro's layout at commit b9bbd28 and of the flow as configured here.
+The core takes 87 % of the channel. The strip beside the logic, north and south of it (76.82 × 351.3 µm, about 27,000 µm²), holds only OUT, TEST and the switching straps on their way east. The logic's cells take 2,285 µm², 51 % of its core area. The figures are those of the core macro's layout at commit b9bbd28 and of the flow as configured here.
 
 ## Logic pins
 
@@ -71,14 +71,14 @@ layout/channel_netlist.py writes build/channel/cfd_channel.spice from the core's
 | `make floor` | GDS, LEF and schematic written | 61 s in Magic |
 | `signoff run signoff/cfd_channel.toml -j 2` | SIGNOFF OPEN: lock, drc, lvs, pex and lef pass, spec open | 2 min 25 s wall, 3 min 23 s user |
 
-DRC (Magic's full rules and the kit's KLayout deck) took 144 s and LVS 56 s, run side by side. The spec check is open in signoff/pending: the configuration holds the drawn checks alone, because the channel's function stands on the core macro's row and on the flow bench, and no bench simulates the channel's layout yet. The flow's own LVS (`make lvs`) was not run, since it fails as installed and the channel's LVS covers the logic.
+DRC (Magic's full rules and the kit's KLayout deck) took 144 s and LVS 56 s, run side by side. The spec check is open in signoff/pending: the configuration holds the drawn checks alone, because the channel's function stands on the core macro's row and on the flow bench, and no bench simulates the channel's layout yet. The flow's own LVS (`make lvs`) was not run, since the channel's LVS covers the logic.
 
 `make test` runs `make floor` and this configuration after every other configuration, when the flow bench of signoff/cfd.toml has written the flow's outputs. `make all` leaves the channel out, because no rule of it makes those outputs.
 
 ## Failures
 
 - **licon.8a in the kit's delay buffer.** Magic's rules found the poly of sky130_fd_sc_hd__clkdlybuf4s15_1 short of its contacts, twice in each of the 18 port buffers that the flow had taken, 36 markers in all. flow/config.mk now puts clkdlybuf4s15_1 and _2 in DONT_USE_CELLS, and the flow buffers the ports with clkdlybuf4s25_1, which is clean.
-- **Kit cells rewritten by Magic.** With the flow's GDS read and written again by Magic, the KLayout deck found hvtp.2, npc.2 and nsdm.2 inside a dfrtp_1, an o2bb2ai_1 and a fill_1, where Magic redraws implants and npc that the kit draws merged. The script reads the flow's GDS with `gds readonly true`, so the logic keeps the kit's own shapes. The flow's pins are on datatype 16 only, and the channel's own met3 over each of them carries the drawing layer.
+- **Kit cells rewritten by Magic.** With the flow's GDS read and written again by Magic, the KLayout deck found hvtp.2, npc.2 and nsdm.2 inside a dfrtp_1, an o2bb2ai_1 and a fill_1, where Magic redraws implants and npc that the kit draws merged. The script reads the flow's GDS with `gds readonly true`, so the logic keeps the kit's own shapes. The flow's pins are on datatype 16 only, and the channel's own met3 wires and pins cover them on the drawing layer.
 - **Short jogs.** On a stand-in core at a 3 µm pitch against the first 2.72 µm pitch of the logic, via2 landings at both ends of a 0.84 µm jog came 0.24 µm apart (m3.2), and the first met3 jogs left notches under the 0.3 µm width at their corners (m3.1). Jogs under 1 µm are now drawn on met3, and every wire runs half its width past both ends.
-- **Grounds shorted through the substrate.** The first LVS run on the core's layout reported VSSA shorted to VSSD and SGND through the substrate, before either block had an island. The logic's tap cells tie VSSD to the substrate as the core's switching cells do, so the logic got its island, and the next run, with the core's islands, matched.
+- **Grounds shorted through the substrate.** The first LVS run on the core's layout reported VSSA shorted to VSSD and SGND through the substrate, before either block had an island. The logic's tap cells tie VSSD to the substrate as the core's switching cells do, so the logic got its island, and the next run, with the core's islands too, found no short.
 - **Group order.** The first pin placement put CODE5 north and ARM south. The core's LEF puts WADJ north and TEST south, and flow/io.tcl now follows it.
