@@ -12,9 +12,9 @@ PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 
 # Cells whose layout note gives no matched group: the shaper's sections and units only need
 # equal values, since a constant fraction or delay error moves every amplitude alike, and the
-# decoupling cell's units only add up. The channel places the core macro and the logic, whose
-# groups are their leaves' own.
-NO_GROUPS = {"cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_delay", "cfd_latch", "cfd_decap", "cfd_channel"}
+# decoupling cell's units only add up. The core and the channel place the leaves and the logic,
+# whose groups are their leaves' own.
+NO_GROUPS = {"cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_delay", "cfd_latch", "cfd_decap", "cfd_core", "cfd_channel"}
 
 
 def run(cell, *extra):
