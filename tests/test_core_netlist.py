@@ -49,3 +49,129 @@ def test_estimated_wires_can_be_left_out():
 def test_garbled_levels_fail(texts, message):
     with pytest.raises(ValueError, match=message):
         core_netlist.leaf_core(texts)
+
+
+# MACRO
+# A stage pair whose flat extraction holds each stage's own capacitors and the wires between
+# them, with one wire over an inner net of the first stage
+STAGE = """* stage, extracted by Magic
+.subckt stage INP OUTP VDD VSS
+X0 OUTP INP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=1 as=1 pd=4 ps=4 mult=1 m=1
+X1 OUTP mid VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=1 as=1 pd=4 ps=4 mult=1 m=1
+Cw0 INP OUTP 1f
+Cw1 OUTP VSS 2f
+Cw2 mid VSS 0.5f
+.ends stage
+"""
+PAIR = """.subckt cfd_core IN OUT VDDA VSSA
+xone IN xmid VDDA VSSA stage
+xtwo xmid OUT VDDA VSSA stage
+CW_estimate xmid VSSA 50f
+.ends cfd_core
+"""
+FLAT = """* cfd_core, extracted by Magic
+.subckt cfd_core IN OUT VDDA VSSA
+X0 xmid IN VSSA VSSA sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=1
+X1 xmid xone_mid VDDA VDDA sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=1
+X2 OUT xmid VSSA VSSA sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=1
+X3 OUT xtwo_mid VDDA VDDA sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=1
+Cw0 IN xmid 1.02e-15
+Cw1 xmid VSSA 9e-15
+Cw2 xmid OUT 1e-15
+Cw3 OUT VSSA 2e-15
+Cw4 xone_mid VSSA 0.5e-15
+Cw5 xtwo_mid VSSA 0.5e-15
+Cw6 xmid xone_mid 0.3e-15
+Cw7 xmid VDDA 4e-15
+Cw8 xone_mid xtwo_mid 0.01e-15
+.ends cfd_core
+"""
+
+
+def macro_split(flat=FLAT):
+    core = core_netlist.Core(PAIR, [STAGE])
+    _, capacitance, _ = core_netlist.flat_extraction(flat)
+    return core, capacitance, core_netlist.split_wires(core, capacitance)
+
+
+def test_wires_are_the_flat_extraction_less_the_leaves():
+    _, _, (wires, inner, between, negative) = macro_split()
+    assert wires.keys() == {("IN", "xmid"), ("VSSA", "xmid"), ("VDDA", "xmid")}
+    assert wires[("VSSA", "xmid")] == pytest.approx(7e-15)
+    assert wires[("IN", "xmid")] == pytest.approx(0.02e-15)
+    assert wires[("VDDA", "xmid")] == pytest.approx(4e-15)
+    assert [entry[:4] for entry in inner] == [("xmid", "xone_mid", "xone", "VSSA")]
+    assert inner[0][4] == pytest.approx(0.3e-15)
+    assert [entry[0] for entry in between] == [("xone_mid", "xtwo_mid")]
+    assert negative == []
+
+
+def test_coupling_into_a_leaf_goes_to_its_ground():
+    _, _, (_, inner, _, _) = macro_split()
+    assert core_netlist.moved_wires(inner) == {("VSSA", "xmid"): pytest.approx(0.3e-15)}
+
+
+def test_a_leaf_shielded_by_a_wire_comes_out_negative():
+    _, _, (wires, _, _, negative) = macro_split(FLAT.replace("Cw4 xone_mid VSSA 0.5e-15", "Cw4 xone_mid VSSA 0.4e-15"))
+    assert [key for key, _ in negative] == [("VSSA", "xone_mid")]
+    assert negative[0][1] == pytest.approx(-0.1e-15)
+    assert ("VSSA", "xone_mid") not in wires
+
+
+def test_macro_netlist_keeps_the_instances_and_holds_the_leaves(tmp_path):
+    for name, text in (("flat.spice", FLAT), ("pair.spice", PAIR), ("stage.spice", STAGE)):
+        (tmp_path / name).write_text(text)
+    output = tmp_path / "macro.spice"
+    assert core_netlist.main(["macro", str(tmp_path / "flat.spice"), str(tmp_path / "pair.spice"),
+                              str(tmp_path / "stage.spice"), "--output", str(output)]) == 0
+    text = output.read_text()
+    lines = text.splitlines()
+    assert lines[1] == ".subckt cfd_core IN OUT VDDA VSSA"
+    assert lines[2:4] == ["xone IN xmid VDDA VSSA stage", "xtwo xmid OUT VDDA VSSA stage"]
+    assert "CW_estimate" not in text
+    assert "Cm2 VSSA xmid 7f" in lines
+    assert "Cl0 VSSA xmid 0.3f" in lines
+    assert text.count(".subckt stage ") == 1
+    assert STAGE.split("\n", 1)[1].rstrip() in text
+
+
+def test_macro_needs_every_leaf():
+    with pytest.raises(ValueError, match="no extraction of stage"):
+        core_netlist.Core(PAIR, [])
+
+
+def test_macro_refuses_other_ports(tmp_path):
+    for name, text in (("flat.spice", FLAT.replace("IN OUT VDDA VSSA\nX0", "IN OUT VDDA\nX0")),
+                       ("pair.spice", PAIR), ("stage.spice", STAGE)):
+        (tmp_path / name).write_text(text)
+    with pytest.raises(ValueError, match="ports"):
+        core_netlist.main(["macro", str(tmp_path / "flat.spice"), str(tmp_path / "pair.spice"),
+                           str(tmp_path / "stage.spice"), "--output", str(tmp_path / "macro.spice")])
+
+
+# COUPLING TABLE
+
+def test_coupling_table_reads_the_flat_extraction():
+    core, capacitance, _ = macro_split()
+    _, _, nets = core_netlist.flat_extraction(FLAT)
+    table, over = core_netlist.coupling_table(core, capacitance, nets, ["xmid", "OUT"], ["IN", "VSSA"], 0.05)
+    rows = table.splitlines()
+    assert rows[0] == "| Net | IN | VSSA | Worst (fF) | Within budget |"
+    assert rows[2] == "| xmid | **1.020** | **9.000** | 9.000 | no |"
+    assert rows[3] == "| OUT | 0.000 | **2.000** | 2.000 | no |"
+    assert "xmid to IN: 1.000 fF" in table
+    assert over
+
+
+def test_coupling_table_within_budget():
+    _, capacitance, _ = macro_split()
+    _, _, nets = core_netlist.flat_extraction(FLAT)
+    table, over = core_netlist.coupling_table(None, capacitance, nets, ["OUT"], ["IN"], 0.05)
+    assert "| OUT | 0.000 | 0.000 | yes |" in table
+    assert not over
+
+
+def test_coupling_table_fails_on_a_missing_net(tmp_path, capsys):
+    (tmp_path / "flat.spice").write_text(FLAT)
+    with pytest.raises(ValueError, match="not in the extraction: ZC"):
+        core_netlist.main(["coupling", str(tmp_path / "flat.spice"), "--switching", "ZC,OUT", "--victims", "IN"])
