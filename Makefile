@@ -346,6 +346,27 @@ $(BUILD)/extracted/cfd_bias.merged.spice: $(BUILD)/layout/cfd_bias.gds $(BUILD)/
 	sed -i -E 's/^XM[0-9]+ (VDD pg da|da pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPA \1 VDD \2 /; s/^XM[0-9]+ (VDD pg pg|pg pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPB \1 VDD \2 /; s/^XM[0-9]+ (VDD pg VBN|VBN pg VDD) VDD (sky130_fd_pr__pfet_01v8_lvt) /XMPO \1 VDD \2 /; s/^XM[0-9]+ (ea da da|da da ea) VSS (sky130_fd_pr__nfet_01v8_lvt) /XMNA \1 VSS \2 /; s/^XM[0-9]+ (eb da pg|pg da eb) VSS (sky130_fd_pr__nfet_01v8_lvt) /XMNB \1 VSS \2 /' $@
 	for name in XMPA XMPB XMPO XMNA XMNB; do test "$$(grep -c "^$$name " $@)" = 1 || { echo "$@: no single $$name"; exit 1; }; done
 
+# The drawn core is simulated as its leaves' instances, each leaf from the netlist that it is
+# simulated from above (the ladder and the divider from signoff's own extraction), with the
+# capacitance that the macro's flat extraction holds beyond the leaves' own, pair of nets by pair
+# of nets, and the coupling table of the switching nets. The flat extraction is kept, since it
+# takes minutes.
+CORE_FLAT   := $(BUILD)/extracted/cfd_core.spice
+CORE_MACRO  := $(BUILD)/extracted/cfd_core.merged.spice
+CORE_PLAIN  := $(BUILD)/extracted/cfd_ladder.spice $(BUILD)/extracted/cfd_divider.spice
+CORE_MERGED := $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
+
+$(CORE_FLAT): $(BUILD)/layout/cfd_core.gds $(CORE_SCHEMATIC)
+	signoff extract -D netlist= signoff/cfd_core.toml cfd_core
+
+$(CORE_PLAIN): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
+	signoff extract signoff/$*.toml $*
+
+$(CORE_MACRO): $(CORE_FLAT) $(CORE_LEAVES) $(CORE_MERGED) $(CORE_PLAIN) layout/core_netlist.py
+	python3 layout/core_netlist.py coupling $(CORE_FLAT) --leaves $(CORE_LEAVES) --cells $(CORE_MERGED) $(CORE_PLAIN) > $(BUILD)/extracted/cfd_core.coupling.md
+	python3 layout/core_netlist.py macro $(CORE_FLAT) $(CORE_LEAVES) $(CORE_MERGED) $(CORE_PLAIN) --output $@ > $(BUILD)/extracted/cfd_core.wires.md
+	cat $(BUILD)/extracted/cfd_core.wires.md $(BUILD)/extracted/cfd_core.coupling.md
+
 # the committed pictures of the layouts, remade by hand after a layout change
 pictures: $(patsubst %,doc/layout/%.png,$(LAYOUTS))
 
