@@ -341,6 +341,13 @@ def macro_report(flat, leaves, wires, inner, between, negative, moved, supplies=
         text = f"{big[0]} {big[2] * 1e15:.3f} fF, to {big[1]}" if big else ""
         out.append(f"| {net} | {entry['supplies'] * 1e15:.3f} | {entry['nets'] * 1e15:.3f} | "
                    f"{into.get(net, 0.0) * 1e15:.3f} | {text} |")
+
+    for title, entries in (("Largest left out between inner nets", [(key, farads) for key, _, farads in between]),
+                           ("Largest negative, left out", negative)):
+        if entries:
+            out += ["", f"| {title} | fF |", "|---|---:|"]
+            ranked = sorted(entries, key=lambda entry: -abs(entry[1]))[:8]
+            out += [f"| {first} to {second} | {farads * 1e15:.3f} |" for (first, second), farads in ranked]
     return "\n".join(out) + "\n"
 
 
