@@ -355,6 +355,7 @@ CORE_FLAT   := $(BUILD)/extracted/cfd_core.spice
 CORE_MACRO  := $(BUILD)/extracted/cfd_core.merged.spice
 CORE_PLAIN  := $(BUILD)/extracted/cfd_ladder.spice $(BUILD)/extracted/cfd_divider.spice
 CORE_MERGED := $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
+CORE_PLACED := --layout $(BUILD)/layout/cfd_core.gds --abstracts $(patsubst %,$(BUILD)/layout/%.lef,$(MERGED_CELLS) cfd_ladder cfd_divider)
 
 $(CORE_FLAT): $(BUILD)/layout/cfd_core.gds $(CORE_SCHEMATIC)
 	signoff extract -D netlist= signoff/cfd_core.toml cfd_core
@@ -363,8 +364,8 @@ $(CORE_PLAIN): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem
 	signoff extract signoff/$*.toml $*
 
 $(CORE_MACRO): $(CORE_FLAT) $(CORE_LEAVES) $(CORE_MERGED) $(CORE_PLAIN) layout/core_netlist.py
-	python3 layout/core_netlist.py coupling $(CORE_FLAT) --leaves $(CORE_LEAVES) --cells $(CORE_MERGED) $(CORE_PLAIN) > $(BUILD)/extracted/cfd_core.coupling.md
-	python3 layout/core_netlist.py macro $(CORE_FLAT) $(CORE_LEAVES) $(CORE_MERGED) $(CORE_PLAIN) --output $@ > $(BUILD)/extracted/cfd_core.wires.md
+	python3 layout/core_netlist.py coupling $(CORE_FLAT) --leaves $(CORE_LEAVES) --cells $(CORE_MERGED) $(CORE_PLAIN) $(CORE_PLACED) > $(BUILD)/extracted/cfd_core.coupling.md
+	python3 layout/core_netlist.py macro $(CORE_FLAT) $(CORE_LEAVES) $(CORE_MERGED) $(CORE_PLAIN) $(CORE_PLACED) --output $@ > $(BUILD)/extracted/cfd_core.wires.md
 	cat $(BUILD)/extracted/cfd_core.wires.md $(BUILD)/extracted/cfd_core.coupling.md
 
 # the committed pictures of the layouts, remade by hand after a layout change

@@ -1,6 +1,7 @@
 """The analog core as one subcircuit of leaf instances, from the levels of spice/."""
 import argparse
 import re
+import struct
 import sys
 from pathlib import Path
 
@@ -208,14 +209,15 @@ class Core:
                 raise ValueError(f"{cell} has no {LEAF_GROUND} port")
             self.top.update(nets)
             self.grounds[name] = nets[ports.index(LEAF_GROUND)]
-        self.names = sorted((name for name, _, _ in self.instances), key=len, reverse=True)
+        self.names = sorted((name.lower() for name, _, _ in self.instances), key=len, reverse=True)
+        self.spelling = {net.lower(): net for net in self.top}
 
     def owner(self, net):
         """None for a net of the core's own level, or the instance whose inner net it is."""
         if net in self.top:
             return None
         for name in self.names:
-            if net.startswith(name + "_"):
+            if net.lower().startswith(name + "_"):
                 return name
         return ""
 
@@ -226,7 +228,7 @@ class Core:
             ports, body = self.cells[cell]
             mapping = dict(zip(ports, nets))
             for (first, second), farads in capacitances(body).items():
-                key = pair(mapping.get(first, f"{name}_{first}"), mapping.get(second, f"{name}_{second}"))
+                key = pair(mapping.get(first, f"{name}_{first}".lower()), mapping.get(second, f"{name}_{second}".lower()))
                 if key[0] != key[1]:
                     total[key] = total.get(key, 0.0) + farads
         return total
@@ -234,41 +236,250 @@ class Core:
     def used_cells(self):
         return list(dict.fromkeys(cell for _, _, cell in self.instances))
 
+    def inner_nets(self, name, cell):
+        ports, body = self.cells[cell]
+        return sorted(f"{name}_{net}".lower() for net in body_nets(body) - set(ports))
+
+    def naming(self, flat_nets, places=None, boxes=None):
+        """Each net of the flat extraction under the name that the leaves give it, and the nets
+        left unnamed. SPICE names are read without case, as netgen writes the core's own nets in
+        lower case. Nets that signoff names by a point (net_X_Y) are named through the placement:
+        a leaf's own point names map through its instance, and a lone unnamed net within an
+        instance takes that instance's lone missing inner net."""
+        names, unknown = {}, []
+        for net in flat_nets:
+            lower = net.lower()
+            if lower in self.spelling:
+                names[net] = self.spelling[lower]
+            elif self.owner(lower):
+                names[net] = lower
+            else:
+                unknown.append(net)
+        if places is None:
+            return names, unknown
+        present = set(names.values())
+        missing = {name: [net for net in self.inner_nets(name, cell) if net not in present]
+                   for name, _, cell in self.instances}
+        for name, nets in missing.items():
+            for net in list(nets):
+                node = net[len(name) + 1:]
+                for x, y in points(node):
+                    placed = point_name(*transform(places[name], x, y))
+                    if placed in unknown:
+                        names[placed] = net
+                        unknown.remove(placed)
+                        nets.remove(net)
+                        break
+        inside = {}
+        for net in unknown:
+            owners = {name for x, y in points(net) for name, _, cell in self.instances
+                      if cell in boxes and contains(placed_box(places[name], boxes[cell]), x, y)}
+            if len(owners) == 1:
+                inside.setdefault(owners.pop(), []).append(net)
+        for name, nets in inside.items():
+            if len(nets) == 1 and len(missing[name]) == 1:
+                names[nets[0]] = missing[name].pop()
+                unknown.remove(nets[0])
+        return names, unknown
+
+
+# PLACEMENT
+
+def real8(data):
+    mantissa = int.from_bytes(bytes([0]) + data[1:], "big") / 2 ** 56
+    return (-1 if data[0] & 0x80 else 1) * mantissa * 16.0 ** ((data[0] & 0x7F) - 64)
+
+
+def placements(data, top=CORE):
+    """Each subcell instance of the top cell of a GDS file: cell, reflection, angle and offset in um,
+    by the instance name that Magic keeps in property 61."""
+    found, current, structure, scale = {}, None, None, 1e-3
+    index = 0
+    while index + 4 <= len(data):
+        length, kind = struct.unpack(">HB", data[index:index + 3])
+        if length < 4:
+            break
+        body = data[index + 4:index + length]
+        index += length
+        if kind == 0x03:
+            scale = real8(body[8:16]) / 1e-6
+        elif kind == 0x06:
+            structure = body.rstrip(b"\0").decode()
+        elif kind == 0x0A and structure == top:
+            current = {"reflect": False, "angle": 0.0}
+        elif current is not None:
+            if kind == 0x12:
+                current["cell"] = body.rstrip(b"\0").decode()
+            elif kind == 0x1A:
+                current["reflect"] = bool(body[0] & 0x80)
+            elif kind == 0x1C:
+                current["angle"] = real8(body)
+            elif kind == 0x10:
+                current["x"], current["y"] = (value * scale for value in struct.unpack(">ii", body[:8]))
+            elif kind == 0x2C:
+                current["name"] = body.rstrip(b"\0").decode()
+            elif kind == 0x11:
+                if "name" in current:
+                    found[current["name"]] = current
+                current = None
+    return found
+
+
+def transform(place, x, y):
+    if place["reflect"]:
+        y = -y
+    turns = round(place["angle"] / 90) % 4
+    for _ in range(turns):
+        x, y = -y, x
+    return place["x"] + x, place["y"] + y
+
+
+def lef_box(text):
+    """A LEF macro's name and box in its own coordinates."""
+    name = re.search(r"^MACRO\s+(\S+)", text, re.MULTILINE)
+    origin = re.search(r"ORIGIN\s+(\S+)\s+(\S+)\s*;", text)
+    size = re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text)
+    if not (name and origin and size):
+        raise ValueError("a LEF file without a macro, an origin and a size")
+    x0, y0 = -float(origin.group(1)), -float(origin.group(2))
+    return name.group(1), (x0, y0, x0 + float(size.group(1)), y0 + float(size.group(2)))
+
+
+def placed_box(place, box):
+    corners = [transform(place, x, y) for x in box[0::2] for y in box[1::2]]
+    xs, ys = [corner[0] for corner in corners], [corner[1] for corner in corners]
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def contains(box, x, y, margin=0.01):
+    return box[0] - margin <= x <= box[2] + margin and box[1] - margin <= y <= box[3] + margin
+
+
+def points(net):
+    """Every point that a net named net_X_Y can stand for, since signoff writes the decimal point
+    of each coordinate as an underscore too (net_0_4_n13_96 is 0.4, -13.96)."""
+    match = re.fullmatch(r"net_((?:n?\d+)(?:_\d+|_n\d+)*)", net.lower())
+    if not match:
+        return []
+    words = match.group(1).split("_")
+    found = []
+    for cut in range(1, len(words)):
+        halves = (words[:cut], words[cut:])
+        if all(1 <= len(half) <= 2 and all(word.isdigit() for word in half[1:]) for half in halves):
+            found.append(tuple(coordinate(half) for half in halves))
+    return found
+
+
+def coordinate(words):
+    sign = -1.0 if words[0].startswith("n") else 1.0
+    return sign * float(".".join([words[0].lstrip("n")] + words[1:]))
+
+
+def point_name(x, y):
+    def part(value):
+        text = f"{abs(value):.3f}".rstrip("0").rstrip(".").replace(".", "_")
+        return ("n" if value < -5e-4 else "") + text
+    return f"net_{part(x)}_{part(y)}"
+
 
 def flat_extraction(text, name=CORE):
     found = subcircuits([text])
     if name not in found:
         raise ValueError(f"no {name} in the extraction")
     ports, body = found[name]
-    nets = set(ports)
+    return ports, capacitances(body), set(ports) | body_nets(body)
+
+
+def body_nets(body):
+    """The nets of a subcircuit's capacitors and devices (up to the model or the first parameter)."""
+    nets = set()
     for line in body:
-        nets.update(word for word in line.split()[1:] if "=" not in word)
-    return ports, capacitances(body), nets
+        words = line.split()
+        if line[0].lower() == "c":
+            nets.update(words[1:3])
+            continue
+        for word in words[1:]:
+            if "=" in word or word.startswith("sky130_fd_pr__"):
+                break
+            nets.add(word)
+    return nets
 
 
-def split_wires(core, flat):
+def renamed(capacitance, names):
+    found = {}
+    for (first, second), farads in capacitance.items():
+        key = pair(names.get(first, first), names.get(second, second))
+        if key[0] != key[1]:
+            found[key] = found.get(key, 0.0) + farads
+    return found
+
+
+def read_flat(core, arguments):
+    """The flat extraction's ports, capacitors and nets under the leaves' names, and the nets
+    that stay unnamed."""
+    ports, capacitance, nets = flat_extraction(arguments.flat.read_text(), arguments.cell)
+    places = boxes = None
+    if arguments.layout:
+        places = placements(arguments.layout.read_bytes(), arguments.cell)
+        boxes = dict(lef_box(path.read_text()) for path in arguments.abstracts)
+        absent = [name for name, _, _ in core.instances if name not in places]
+        if absent:
+            raise ValueError(f"not placed in {arguments.layout}: {', '.join(absent)}")
+    names, unknown = core.naming(nets, places, boxes)
+    nets = {names.get(net, net) for net in nets}
+    return ports, renamed(capacitance, names), nets, unknown
+
+
+def split_wires(core, flat, supplies=SUPPLIES):
     """The flat extraction less the leaves' own: capacitance between the core's own nets, coupling
     from them into a leaf's inner nets (moved to that leaf's ground), what is left between inner
-    nets, and what came out negative."""
+    nets, what came out negative, and the capacitance that the flat extraction puts on another
+    supply than the leaf's own extraction did.
+
+    The macro's substrate islands keep SGND and VSSD apart for LVS, but the flat extraction still
+    writes the substrate capacitance of the leaves on them to VSSA. For every net that is not a
+    supply, what it loses to some supplies is taken off what it gains to others, so the leaf's
+    own ground keeps it."""
     leaves = core.leaf_capacitance()
+    rest = {}
+    for key in set(flat) | set(leaves):
+        farads = flat.get(key, 0.0) - leaves.get(key, 0.0)
+        if abs(farads) > max(RESOLUTION, 1e-5 * max(flat.get(key, 0.0), leaves.get(key, 0.0))):
+            rest[key] = farads
+
+    by_net = {}
+    for key, farads in rest.items():
+        for net, other in (key, key[::-1]):
+            if other in supplies and net not in supplies:
+                by_net.setdefault(net, []).append(key)
+    shifted = {}
+    for net, keys in by_net.items():
+        lost = -sum(rest[key] for key in keys if rest[key] < 0)
+        gained = sum(rest[key] for key in keys if rest[key] > 0)
+        shift = min(lost, gained)
+        if shift <= RESOLUTION:
+            continue
+        for key in keys:
+            rest[key] *= (1 - shift / gained) if rest[key] > 0 else (1 - shift / lost)
+        shifted[net] = shift
+
     wires, inner, between, negative = {}, [], [], []
-    for key in sorted(set(flat) | set(leaves)):
-        rest = flat.get(key, 0.0) - leaves.get(key, 0.0)
-        if abs(rest) <= max(RESOLUTION, 1e-5 * max(flat.get(key, 0.0), leaves.get(key, 0.0))):
+    for key in sorted(rest):
+        farads = rest[key]
+        if abs(farads) <= RESOLUTION:
             continue
         owners = [core.owner(net) for net in key]
-        if rest < 0:
-            negative.append((key, rest))
+        if farads < 0:
+            negative.append((key, farads))
         elif owners == [None, None]:
-            wires[key] = wires.get(key, 0.0) + rest
+            wires[key] = farads
         elif None in owners:
             top, net = key if owners[0] is None else key[::-1]
             leaf = owners[1] if owners[0] is None else owners[0]
-            ground = core.grounds.get(leaf)
-            inner.append((top, net, leaf, ground, rest))
+            inner.append((top, net, leaf, core.grounds.get(leaf), farads))
         else:
-            between.append((key, owners, rest))
-    return wires, inner, between, negative
+            between.append((key, owners, farads))
+    return wires, inner, between, negative, shifted
 
 
 def moved_wires(inner):
@@ -312,8 +523,13 @@ def net_totals(wires, moved, supplies=SUPPLIES):
     return totals
 
 
-def macro_report(flat, leaves, wires, inner, between, negative, moved, supplies=SUPPLIES):
-    out = ["| Part | fF |", "|---|---:|"]
+def macro_report(flat, leaves, wires, inner, between, negative, moved, supplies=SUPPLIES, unknown=(), shifted=None):
+    out = []
+    if unknown:
+        touching = sum(farads for key, farads in flat.items() if set(key) & set(unknown))
+        out += [f"Nets of the extraction that no leaf net matched: {', '.join(sorted(unknown))}, "
+                f"with {touching * 1e15:.2f} fF on them.", ""]
+    out += ["| Part | fF |", "|---|---:|"]
     rows = [("flat extraction", sum(flat.values())),
             ("leaves' own extractions", sum(leaves.values())),
             ("macro wires between the core's nets", sum(wires.values())),
@@ -321,7 +537,8 @@ def macro_report(flat, leaves, wires, inner, between, negative, moved, supplies=
             ("coupling into leaves, left out (onto the leaf's ground itself or an unknown leaf)",
              sum(entry[4] for entry in inner) - sum(moved.values())),
             ("between inner nets, left out", sum(entry[2] for entry in between)),
-            ("negative, left out", sum(entry[1] for entry in negative))]
+            ("negative, left out", sum(entry[1] for entry in negative)),
+            ("put on another supply by the flat extraction, kept on the leaf's own", sum((shifted or {}).values()))]
     out += [f"| {name} | {farads * 1e15:.2f} |" for name, farads in rows]
 
     out += ["", "| Net | To supplies (fF) | To other nets (fF) | Into leaves (fF) | Largest into a leaf |",
@@ -343,7 +560,8 @@ def macro_report(flat, leaves, wires, inner, between, negative, moved, supplies=
                    f"{into.get(net, 0.0) * 1e15:.3f} | {text} |")
 
     for title, entries in (("Largest left out between inner nets", [(key, farads) for key, _, farads in between]),
-                           ("Largest negative, left out", negative)):
+                           ("Largest negative, left out", negative),
+                           ("Largest kept on the leaf's own supply", [((net, "its leaf's supply"), farads) for net, farads in (shifted or {}).items()])):
         if entries:
             out += ["", f"| {title} | fF |", "|---|---:|"]
             ranked = sorted(entries, key=lambda entry: -abs(entry[1]))[:8]
@@ -394,6 +612,8 @@ def main(argv=None):
     macro.add_argument("--output", type=Path, required=True)
     macro.add_argument("--cell", default=CORE)
     macro.add_argument("--supplies", default=",".join(SUPPLIES), help="nets that the report counts as supplies")
+    macro.add_argument("--layout", type=Path, help="the macro's GDS, to name the nets that signoff names by a point")
+    macro.add_argument("--abstracts", type=Path, nargs="*", default=[], help="the leaves' LEF files, with --layout")
     coupling = commands.add_parser("coupling", help="the switching nets' coupling to the quiet nets, as a Markdown table")
     coupling.add_argument("flat", type=Path, help="signoff's flat extraction of the macro")
     coupling.add_argument("--leaves", type=Path, help="the core of leaf instances, to tell the leaves' own share")
@@ -402,27 +622,32 @@ def main(argv=None):
     coupling.add_argument("--victims", default=",".join(VICTIMS))
     coupling.add_argument("--budget", type=float, default=BUDGET_FF, help="fF for each pair")
     coupling.add_argument("--cell", default=CORE)
+    coupling.add_argument("--layout", type=Path, help="the macro's GDS, as for macro")
+    coupling.add_argument("--abstracts", type=Path, nargs="*", default=[])
     arguments = parser.parse_args(argv)
 
     if arguments.command == "macro":
         core = Core(arguments.leaves.read_text(), [path.read_text() for path in arguments.cells], arguments.cell)
-        ports, flat, _ = flat_extraction(arguments.flat.read_text(), arguments.cell)
+        ports, flat, _, unknown = read_flat(core, arguments)
         if sorted(ports) != sorted(core.ports):
             raise ValueError(f"the extraction's ports {' '.join(ports)} are not the core's")
-        wires, inner, between, negative = split_wires(core, flat)
+        supplies = arguments.supplies.split(",")
+        wires, inner, between, negative, shifted = split_wires(core, flat, supplies)
         moved = moved_wires(inner)
         sources = [str(arguments.flat), str(arguments.leaves), "the leaves' extractions"]
         arguments.output.parent.mkdir(parents=True, exist_ok=True)
         arguments.output.write_text(write_macro(core, wires, moved, sources))
         print(macro_report(flat, core.leaf_capacitance(), wires, inner, between, negative, moved,
-                           arguments.supplies.split(",")), end="")
+                           supplies, unknown, shifted), end="")
         return 0
 
     if arguments.command == "coupling":
         core = None
         if arguments.leaves:
             core = Core(arguments.leaves.read_text(), [path.read_text() for path in arguments.cells], arguments.cell)
-        _, flat, nets = flat_extraction(arguments.flat.read_text(), arguments.cell)
+            _, flat, nets, _ = read_flat(core, arguments)
+        else:
+            _, flat, nets = flat_extraction(arguments.flat.read_text(), arguments.cell)
         table, _ = coupling_table(core, flat, nets, arguments.switching.split(","), arguments.victims.split(","), arguments.budget)
         print(table, end="")
         return 0

@@ -1,4 +1,5 @@
 import importlib.util
+import struct
 from pathlib import Path
 
 import pytest
@@ -95,7 +96,7 @@ def macro_split(flat=FLAT):
 
 
 def test_wires_are_the_flat_extraction_less_the_leaves():
-    _, _, (wires, inner, between, negative) = macro_split()
+    _, _, (wires, inner, between, negative, _) = macro_split()
     assert wires.keys() == {("IN", "xmid"), ("VSSA", "xmid"), ("VDDA", "xmid")}
     assert wires[("VSSA", "xmid")] == pytest.approx(7e-15)
     assert wires[("IN", "xmid")] == pytest.approx(0.02e-15)
@@ -107,15 +108,33 @@ def test_wires_are_the_flat_extraction_less_the_leaves():
 
 
 def test_coupling_into_a_leaf_goes_to_its_ground():
-    _, _, (_, inner, _, _) = macro_split()
+    _, _, (_, inner, _, _, _) = macro_split()
     assert core_netlist.moved_wires(inner) == {("VSSA", "xmid"): pytest.approx(0.3e-15)}
 
 
 def test_a_leaf_shielded_by_a_wire_comes_out_negative():
-    _, _, (wires, _, _, negative) = macro_split(FLAT.replace("Cw4 xone_mid VSSA 0.5e-15", "Cw4 xone_mid VSSA 0.4e-15"))
+    _, _, (wires, _, _, negative, _) = macro_split(FLAT.replace("Cw4 xone_mid VSSA 0.5e-15", "Cw4 xone_mid VSSA 0.4e-15"))
     assert [key for key, _ in negative] == [("VSSA", "xone_mid")]
     assert negative[0][1] == pytest.approx(-0.1e-15)
     assert ("VSSA", "xone_mid") not in wires
+
+
+# A leaf's substrate capacitance that the flat extraction puts on another supply stays on the
+# leaf's own, and adds nothing between the two supplies
+def test_a_net_moved_to_another_supply_keeps_its_own():
+    _, _, (wires, inner, _, negative, shifted) = macro_split(FLAT.replace("Cw4 xone_mid VSSA 0.5e-15", "Cw4 xone_mid VDDA 0.5e-15"))
+    assert shifted == {"xone_mid": pytest.approx(0.5e-15)}
+    assert negative == []
+    assert [entry[:2] for entry in inner] == [("xmid", "xone_mid")]
+
+
+def test_net_names_are_read_without_case():
+    core, capacitance, (wires, _, _, _, _) = macro_split(FLAT.replace("xmid", "XMID"))
+    _, _, nets = core_netlist.flat_extraction(FLAT.replace("xmid", "XMID"))
+    names, unknown = core.naming(nets)
+    assert names["XMID"] == "xmid"
+    assert unknown == []
+    assert core_netlist.renamed(capacitance, names)[("VSSA", "xmid")] == pytest.approx(9e-15)
 
 
 def test_macro_netlist_keeps_the_instances_and_holds_the_leaves(tmp_path):
@@ -175,3 +194,66 @@ def test_coupling_table_fails_on_a_missing_net(tmp_path, capsys):
     (tmp_path / "flat.spice").write_text(FLAT)
     with pytest.raises(ValueError, match="not in the extraction: ZC"):
         core_netlist.main(["coupling", str(tmp_path / "flat.spice"), "--switching", "ZC,OUT", "--victims", "IN"])
+
+
+# NETS NAMED BY A POINT
+
+def test_a_point_name_reads_both_ways():
+    assert core_netlist.points("net_0_4_n13_96") == [(0.4, -13.96)]
+    assert core_netlist.point_name(12.525, 327.425) == "net_12_525_327_425"
+    assert core_netlist.point_name(-3.0, 5.5) == "net_n3_5_5"
+    assert sorted(core_netlist.points("net_n3_5_5")) == [(-3.5, 5.0), (-3.0, 5.5)]
+    assert core_netlist.points("xone_mid") == []
+
+
+def gds_record(kind, data=b"", datatype=0):
+    return struct.pack(">HBB", len(data) + 4, kind, datatype) + data
+
+
+def gds_real(value):
+    if value == 0:
+        return bytes(8)
+    exponent = 64
+    while value >= 1:
+        value /= 16
+        exponent += 1
+    while value < 1 / 16:
+        value *= 16
+        exponent -= 1
+    return bytes([exponent]) + int(value * 2 ** 56).to_bytes(7, "big")
+
+
+def test_placements_read_from_a_gds():
+    data = gds_record(0x03, gds_real(1e-3) + gds_real(1e-9), 5)
+    data += gds_record(0x05, bytes(24)) + gds_record(0x06, b"cfd_core")
+    data += gds_record(0x0A) + gds_record(0x12, b"stage\0") + gds_record(0x1A, b"\x80\x00")
+    data += gds_record(0x1C, gds_real(90.0), 5) + gds_record(0x10, struct.pack(">ii", 10000, 2500), 3)
+    data += gds_record(0x2B, struct.pack(">h", 61)) + gds_record(0x2C, b"xone") + gds_record(0x11)
+    data += gds_record(0x07)
+    places = core_netlist.placements(data)
+    assert places["xone"]["cell"] == "stage"
+    assert places["xone"]["reflect"] and places["xone"]["angle"] == pytest.approx(90.0)
+    assert core_netlist.transform(places["xone"], 1.0, 2.0) == pytest.approx((12.0, 3.5))
+
+
+def test_a_net_named_by_a_point_takes_its_leaf_name():
+    place = {"reflect": False, "angle": 0.0, "x": 100.0, "y": 50.0, "cell": "stage"}
+    stage = STAGE.replace("mid", "net_1_5_n2")
+    flat = FLAT.replace("xone_mid", "net_101_5_48").replace("xtwo_mid", "net_301_5_48")
+    core = core_netlist.Core(PAIR, [stage])
+    _, _, nets = core_netlist.flat_extraction(flat)
+    places = {"xone": place, "xtwo": dict(place, x=300.0)}
+    boxes = {"stage": (0.0, -5.0, 10.0, 5.0)}
+    names, unknown = core.naming(nets, places, boxes)
+    assert names["net_101_5_48"] == "xone_net_1_5_n2"
+    assert names["net_301_5_48"] == "xtwo_net_1_5_n2"
+    assert unknown == []
+
+
+def test_a_lone_unnamed_net_in_a_leaf_takes_its_missing_net():
+    place = {"reflect": False, "angle": 0.0, "x": 100.0, "y": 50.0, "cell": "stage"}
+    core = core_netlist.Core(PAIR, [STAGE])
+    _, _, nets = core_netlist.flat_extraction(FLAT.replace("xone_mid", "net_104_51"))
+    names, unknown = core.naming(nets, {"xone": place, "xtwo": dict(place, x=300.0)}, {"stage": (0.0, -5.0, 10.0, 5.0)})
+    assert names["net_104_51"] == "xone_mid"
+    assert unknown == []
