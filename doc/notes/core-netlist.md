@@ -1,0 +1,111 @@
+# The core macro's netlist
+
+The channel benches simulate the analog core as one subcircuit of leaf instances (build/core/cfd_core.leaves.spice). Once the core is drawn as one macro, the same instances stay, in the same order and on the same leaf subcircuits, so every seed draws the same mismatch, and the estimated wire loads (CW_) give way to the capacitance of the drawn wires. `python3 layout/core_netlist.py macro` writes that netlist as build/extracted/cfd_core.merged.spice, and signoff/cfd_core.toml names it as the macro's `extracted` netlist.
+
+## Method
+
+We take signoff's flat extraction of the macro (`signoff extract -D netlist= signoff/cfd_core.toml cfd_core`, capacitance only, coupling included). Its nets carry the schematic's names, so a wire between leaves is named as in cfd_core.leaves.spice (VBP, FRAC, xzcc_o1p) and a leaf's inner net is the instance and the net (xzcc_xg1_tail). Each leaf's own extraction, the one that its subcircuit is simulated from, is mapped through its instance, and its capacitors are summed pair of nets by pair of nets. The macro's wires are the flat extraction less that sum, pair by pair:
+
+- A pair of the core's own nets (ports and wires between leaves) is written as a capacitor. This holds every wire's capacitance to ground and to the supplies, the coupling between wires and the coupling from a wire to a leaf's port net.
+- A pair of one core net and one leaf's inner net cannot be written on a leaf instance. It is written from the core net to the net on that leaf's VSS port, so the wire keeps its load and the inner net loses the coupling.
+- A pair of two inner nets, of one leaf or of two neighbours, is left out.
+- A pair that comes out below the leaves' own sum is left out. Differences within Magic's printed digits (1 aF, or 10 ppm of the pair) count as none.
+
+Three things of the flat extraction need care before the pairs line up:
+
+- netgen writes the core's own nets in lower case (frac, del, vbp, zcd), so every name is read without case and written as the leaves file spells it.
+- signoff names a net that netgen could not tie to one schematic net by a point (net_12_525_327_425). These are the bias cell's nets between series resistors, which its own extraction names by a point in its own frame (net_0_4_n13_96), and the inner node g of the four decoupling cells, which are interchangeable in pairs. The tool reads each instance's placement from the macro's GDS (Magic keeps the instance name in property 61) and each leaf's box from its LEF. A leaf's point maps through its instance onto the macro's point, and a lone unnamed net inside an instance takes that instance's lone missing inner net. All 20 such nets of the first macro are named this way.
+- The macro's substrate islands (81/53) keep SGND and VSSD apart for LVS, but the flat extraction still writes the substrate capacitance of the leaves on them to VSSA, for example 1.97 pF from the arming preamplifier's well (its tail) that its own extraction puts on SGND. For every net that is not a supply, what it loses to some supplies is taken off what it gains to others, so the capacitance stays on the leaf's own ground as before and no capacitor appears between two grounds. This moves 2117 fF in all.
+
+The macro's netlist holds cfd_core with the leaf instances and these capacitors (Cm for the wires, Cl for the coupling moved to a leaf's ground), followed by each leaf's subcircuit copied unchanged from its own netlist (the merged extraction, or signoff's own for cfd_ladder and cfd_divider). signoff's pex check needs the leaves in the same file, and without them reports "xzcc_xg1 has 7 nodes, and cfd_gain is not defined".
+
+Magic's hierarchical extraction (ext2spice hierarchy on) was tried on a two-stage test layout (tests/cases/core_pair). Its top cell gives the same coupling between wires as the flat difference to five digits, but writes the top-level nets' capacitance to the substrate as negative corrections (−18.5 fF on a stage's inner net, −0.29 pF from VDD to VSS), so the flat difference is used.
+
+`make build/extracted/cfd_core.merged.spice` runs the flat extraction (38 s, kept in build/extracted/cfd_core.spice), the leaves' missing extractions and the tool, and prints the totals below (build/extracted/cfd_core.wires.md) and the coupling table (build/extracted/cfd_core.coupling.md).
+
+## Totals
+
+The figures are from the macro of the core layout note's commit (GDS md5 6e1fab5f), with every leaf's netlist as built on this branch.
+
+| Part | fF |
+|---|---:|
+| flat extraction | 20097.2 |
+| leaves' own extractions | 17321.6 |
+| wires between the core's nets, written | 2400.0 |
+| coupling into leaves, written to each leaf's ground | 419.5 |
+| coupling into leaves onto that leaf's ground itself, left out | 53.4 |
+| between inner nets of two leaves, left out | 0.1 |
+| below the leaves' own sum, left out | −97.4 |
+| kept on the leaf's own supply | 2117.0 |
+
+The netlist holds 20141 fF, 44 fF more than the flat extraction, nearly all of it the 94 fF by which VDDD to VSSD comes out below the leaves' own sum while their wells gain as much to VSSA. The only coupling left out between inner nets is 0.13 fF between the gates of the two VDDA decoupling cells.
+
+Wire capacitance per net, in fF:
+
+| Net | To supplies | To other nets | Into leaves | Largest into a leaf |
+|---|---:|---:|---:|---|
+| FRAC | 11.3 | 7.9 | 0 | |
+| DEL | 61.6 | 4.4 | 0.7 | xzcc_xpre_tail 0.72, to VSSA |
+| xzcc_o1p | 16.3 | 6.2 | 0.04 | xzcc_xpre_tail 0.04, to VSSA |
+| xzcc_o1n | 22.9 | 7.0 | 0 | |
+| xzcc_trp | 11.8 | 13.2 | 0 | |
+| xzcc_trn | 14.0 | 13.2 | 0 | |
+| ZC | 38.9 | 5.3 | 1.7 | xlatch_h1 0.71, to VSSD |
+| ZCD | 13.9 | 0.3 | 4.5 | xdelay_n3 0.43, to VSSD |
+| ARM | 40.8 | 9.0 | 0.5 | xarm_xpre_hysb 0.21, to SGND |
+| OUT | 4.3 | 0.5 | 0 | |
+| VBP | 55.8 | 10.1 | 6.9 | xarm_xpre_tail 2.97, to SGND |
+| VBQ | 48.4 | 4.7 | 6.2 | xarm_xpre_tail 3.74, to SGND |
+| VBG | 48.4 | 14.6 | 3.7 | xarm_xpre_tail 1.43, to SGND |
+| VBT | 84.2 | 5.8 | 16.5 | xdecap_d2_g 6.96, to VSSD |
+
+Each net's sum agrees with the wire table of the core layout note to 0.1 fF. The largest coupling into a leaf is from the code bus and WADJ into the VDDA decoupling cells' gate node (2.5 to 3.5 fF a bit) and from VBT into the VDDD cells' (7.0 fF), all of it written to the cells' ground.
+
+## Coupling table (design review R41)
+
+`python3 layout/core_netlist.py coupling` reads the flat extraction and prints each switching net's coupling to the first stage's inputs and outputs and to the DAC's outputs, against 0.05 fF each. It fails when a net is not in the extraction. The switching nets are ZC, ZCD, OUT, ARM, TEST, CODE5 to CODE0, RND and WADJ. The leaves' rail-to-rail outputs that are nets of the core are ZC, ARM, ZCD and OUT, already in the list.
+
+| Net | FRAC | DEL | xzcc_o1p | xzcc_o1n | xzcc_trp | xzcc_trn | Within budget |
+|---|---:|---:|---:|---:|---:|---:|---|
+| ZC | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| ZCD | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| OUT | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| ARM | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| TEST | **0.224** | **0.250** | 0 | 0 | 0 | 0 | no |
+| CODE5 to CODE1 | 0 | 0 | 0 | 0 | 0.034 | **0.348** | no |
+| CODE0 | 0 | 0 | 0 | 0 | 0.034 | **0.344** | no |
+| RND | 0 | 0 | 0 | 0 | 0.001 | 0.037 | yes |
+| WADJ | 0 | 0 | 0 | 0 | 0.034 | 0.002 | yes |
+
+The values are the flat extraction's, so they include coupling through a leaf's own geometry where that leaf's extraction holds the same pair. That is the case for TEST to FRAC (0.224 fF) and to DEL (0.223 fF) inside cfd_testsw, and for every code bit, RND and WADJ to trp and trn inside cfd_trimdac (all of their values above). The macro's wires add 0.027 fF from TEST to DEL and nothing else, so every pair over the budget is a leaf's own. TEST and the code bits are held still while the channel times pulses.
+
+## Checks
+
+| Command | Result |
+|---|---|
+| `signoff run signoff/cfd_core.toml --only lvs,pex` | lvs PASS (373 devices and 19 ports), pex PASS with the macro's netlist, 20141 fF, SIGNOFF PARTIAL, 40 s |
+| `python3 -m pytest -q tests/test_core_netlist.py tests/test_core_lef.py` | every case passes, with build/layout/cfd_core.lef from the macro's build |
+
+With cfd_core added to a scratch copy of signoff/cfd.toml as a [[cell]] with its layout and this netlist, `signoff sim ... inputs --corner tt` dropped the deck's `.include build/core/cfd_core.leaves.spice` and put the macro's netlist in the run's cells.spice, with each leaf defined once, from that file, and no CW_ load left. The input bench moves by about 0.5 %:
+
+| Figure | Leaves with estimated wires | Macro |
+|---|---:|---:|
+| IN, C at 10 MHz | 22.622 pF | 22.742 pF |
+| IN, C at 100 MHz | 15.558 pF | 15.604 pF |
+| VBL, C at 10 MHz | 9.754 pF | 9.832 pF |
+| IN, R at 100 MHz | 118.06 Ω | 117.88 Ω |
+
+A deck that names a leaf itself as well as cfd_core gets that leaf twice in cells.spice, and ngspice keeps the first ("redefinition of .subckt cfd_gain, ignored", seen on the test pair). Both copies come from the same netlist.
+
+## LEF abutment
+
+tests/test_core_lef.py reads build/layout/cfd_core.lef and a small case (tests/cases/core_lef.lef). It checks that no shape of SGND, VBL, VDDA, VSSA, VDDD or VSSD comes within 1 µm of the north or south edge, that CODE5 to CODE0, RND, WADJ, TEST, ZC and ARM touch the east edge and IN, VBL and SGND the west edge. No other test of the project skips on a missing build file, so a missing LEF fails. The macro's LEF passes.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| pex: "xzcc_xg1 has 7 nodes, and cfd_gain is not defined" | signoff reads only the macro's own file, not the leaves' cells | the leaves' subcircuits follow cfd_core in the same file |
+| the coupling table found no FRAC, DEL or ZCD | netgen writes the core's own nets in lower case | names read without case |
+| 20 nets named by a point, and their leaves' capacitance left negative | netgen ties no schematic net to the bias cell's resistor joints or to the interchangeable decoupling cells' gates | named through the macro's placement |
+| 1.97 pF between VSSA and SGND through the arming preamplifier's well | the flat extraction puts the islands' substrate capacitance on VSSA | kept on the leaf's own supply |
