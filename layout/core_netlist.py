@@ -192,11 +192,11 @@ class Core:
         self.instances = [instance(line) for line in body if line[0].lower() == "x"]
         self.cells, self.texts = {}, {}
         for text in cell_texts:
-            for name, (ports, cell_body) in subcircuits([text]).items():
-                if name in self.cells:
-                    raise ValueError(f"{name} is given twice")
-                self.cells[name] = (ports, cell_body)
-                self.texts[name] = blocks(text)[name]
+            for cell, (ports, cell_body) in subcircuits([text]).items():
+                if cell in self.cells:
+                    raise ValueError(f"{cell} is given twice")
+                self.cells[cell] = (ports, cell_body)
+                self.texts[cell] = blocks(text)[cell]
         self.top = set(self.ports)
         self.grounds = {}
         for name, nets, cell in self.instances:
@@ -209,14 +209,14 @@ class Core:
                 raise ValueError(f"{cell} has no {LEAF_GROUND} port")
             self.top.update(nets)
             self.grounds[name] = nets[ports.index(LEAF_GROUND)]
-        self.names = sorted((name.lower() for name, _, _ in self.instances), key=len, reverse=True)
+        self.prefixes = sorted((name.lower() for name, _, _ in self.instances), key=len, reverse=True)
         self.spelling = {net.lower(): net for net in self.top}
 
     def owner(self, net):
         """None for a net of the core's own level, or the instance whose inner net it is."""
         if net in self.top:
             return None
-        for name in self.names:
+        for name in self.prefixes:
             if net.lower().startswith(name + "_"):
                 return name
         return ""
