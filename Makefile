@@ -359,6 +359,8 @@ CORE_PLAIN  := $(BUILD)/extracted/cfd_ladder.spice $(BUILD)/extracted/cfd_divide
 CORE_MERGED := $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
 CORE_PLACED := --layout $(BUILD)/layout/cfd_core.gds --abstracts $(patsubst %,$(BUILD)/layout/%.lef,$(MERGED_CELLS) cfd_ladder cfd_divider)
 
+layout: $(CORE_MACRO)
+
 $(CORE_FLAT): $(BUILD)/layout/cfd_core.gds $(CORE_SCHEMATIC)
 	signoff extract -D netlist= signoff/cfd_core.toml cfd_core
 
