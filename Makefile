@@ -14,12 +14,7 @@ NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 all: netlists cosim layout model pad
 
 # NETLISTS
-# and the arming-edge bench's copy of the channel level, with a source on the arming input,
-# and the noise bench's, with the comparator's positive input apart from FRAC
-EDGE_CHANNEL := $(BUILD)/bench/cfd_channel_edge.spice
-NOISE_CHANNEL := $(BUILD)/bench/noise_channel.spice
-
-# and each leaf as a subcircuit file of its own, which a drawn cell's configuration includes
+# each leaf as a subcircuit file of its own, which a drawn cell's configuration includes
 # for every other leaf, so that its rows stand on the drawn cell alone
 SUBCIRCUITS := $(patsubst %,$(BUILD)/xschem/%.subckt.spice,$(CELLS))
 
@@ -33,10 +28,15 @@ CORE_SCHEMATIC := $(BUILD)/core/cfd_core.spice
 CORE_LEAVES := $(BUILD)/core/cfd_core.leaves.spice
 CORE_LUMPED := $(BUILD)/core/cfd_core_lumped.leaves.spice
 
-# the core's netlist that the arming-edge and noise benches' copies are written from
-CORE_VIEW := $(CORE_LEAVES)
+# The arming-edge bench's copy of the channel level, with a source on the arming input, and the
+# noise bench's, with the comparator's positive input apart from FRAC, are written from the drawn
+# macro's netlist (make layout), so they are built with the layout
+EDGE_CHANNEL  := $(BUILD)/bench/cfd_channel_edge.spice
+NOISE_CHANNEL := $(BUILD)/bench/noise_channel.spice
+CORE_MACRO    := $(BUILD)/extracted/cfd_core.merged.spice
+CORE_VIEW     := $(CORE_MACRO)
 
-netlists: $(NETLISTS) $(EDGE_CHANNEL) $(NOISE_CHANNEL) $(SUBCIRCUITS) $(CORE_SCHEMATIC) $(CORE_LEAVES) $(CORE_LUMPED)
+netlists: $(NETLISTS) $(SUBCIRCUITS) $(CORE_SCHEMATIC) $(CORE_LEAVES) $(CORE_LUMPED)
 
 $(CORE_LEAVES): $(CORE_LEVELS) layout/core_netlist.py
 	python3 layout/core_netlist.py leaves $(CORE_LEVELS) --output $@
@@ -354,12 +354,11 @@ $(BUILD)/extracted/cfd_bias.merged.spice: $(BUILD)/layout/cfd_bias.gds $(BUILD)/
 # of nets, and the coupling table of the switching nets. The flat extraction is kept, since it
 # takes minutes.
 CORE_FLAT   := $(BUILD)/extracted/cfd_core.spice
-CORE_MACRO  := $(BUILD)/extracted/cfd_core.merged.spice
 CORE_PLAIN  := $(BUILD)/extracted/cfd_ladder.spice $(BUILD)/extracted/cfd_divider.spice
 CORE_MERGED := $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
 CORE_PLACED := --layout $(BUILD)/layout/cfd_core.gds --abstracts $(patsubst %,$(BUILD)/layout/%.lef,$(MERGED_CELLS) cfd_ladder cfd_divider)
 
-layout: $(CORE_MACRO)
+layout: $(CORE_MACRO) $(EDGE_CHANNEL) $(NOISE_CHANNEL)
 
 $(CORE_FLAT): $(BUILD)/layout/cfd_core.gds $(CORE_SCHEMATIC)
 	signoff extract -D netlist= signoff/cfd_core.toml cfd_core

@@ -1,7 +1,6 @@
 * The channel level with its logic left out (written by the bench from spice/cfd_channel.spice),
 * so the code is held at 32 by sources. TEST clears the latch, and the first pulse comes after
 * 0.2 us of steady baseline.
-.include build/core/cfd_core.leaves.spice
 
 * SUPPLY
 Vsup vsup 0 {vdd}

@@ -13,7 +13,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 STATES = range(12)
 WALK_LIMIT = 300.0
 CHANNEL = "spice/cfd_channel.spice"
-CORE = "build/core/cfd_core.leaves.spice"
+CORE = "build/extracted/cfd_core.merged.spice"
 SUPPLY_PORTS = ("VDDA", "VSSA", "VDDD", "VSSD", "SGND")
 FOLDER = Path("build/walk_window")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -306,7 +306,7 @@ def main(argv=None):
     if not (Path.cwd() / CHANNEL).is_file():
         raise MeasureError(f"{Path.cwd()} is not the project root")
     if not (Path.cwd() / CORE).is_file():
-        raise MeasureError(f"{CORE} is missing (make netlists)")
+        raise MeasureError(f"{CORE} is missing (make layout)")
     folder.mkdir(parents=True, exist_ok=True)
     reference, walks = folder / "sim-reference", folder / "sim-walk"
 
