@@ -10,6 +10,7 @@ CORE_LINE = re.compile(r"^(xcore\s.*\s)cfd_core\s*$", re.IGNORECASE)
 def core_variant(text, name, pattern, edit, ports=()):
     """The cfd_core of a netlist as NAME, with PORTS added and the one line that matches PATTERN
     replaced by the lines that EDIT returns for its match."""
+    # the leaves' subcircuits that a netlist may hold after the core are left out
     lines, found = [], {"subckt": 0, "line": 0, "ends": 0}
     inside = False
     for line in text.splitlines():
@@ -17,18 +18,19 @@ def core_variant(text, name, pattern, edit, ports=()):
         if words[:2] == [".subckt", CORE]:
             if any(port in words[2:] for port in ports):
                 raise MeasureError(f"{CORE} has {' or '.join(ports)} as a port already")
-            line = " ".join([".subckt", name] + words[2:] + list(ports))
+            lines.append(" ".join([".subckt", name] + words[2:] + list(ports)))
             found["subckt"] += 1
             inside = True
-        elif inside and words[:1] == [".ends"]:
-            line = f".ends {name}"
+        elif not inside:
+            continue
+        elif words[:1] == [".ends"]:
+            lines.append(f".ends {name}")
             found["ends"] += 1
             inside = False
-        elif inside and re.match(pattern, line, re.IGNORECASE):
+        elif re.match(pattern, line, re.IGNORECASE):
             found["line"] += 1
             lines.extend(edit(re.match(pattern, line, re.IGNORECASE)))
-            continue
-        if inside or words[:1] == [".ends"] or words[:2] == [".subckt", CORE]:
+        else:
             lines.append(line)
     if found != {"subckt": 1, "line": 1, "ends": 1}:
         raise MeasureError(f"expected one {CORE} with one line of {pattern!r}, found {found['subckt']} "

@@ -57,11 +57,13 @@ island {xdelay xlatch xdecap_d1 xdecap_d2} 0.5
 # span the whole macro. The switching pair's straps start at the x given, east of the
 # gain stages or the arming preamplifier, so that no VDDD or VSSD strap passes over
 # the shaper, the divider's capacitor, FRAC, DEL, the first stage or the two gain
-# chains (design review R41).
+# chains (design review R41). The shaper's straps end east of the first stage and of the
+# arming preamplifier, since over the quiet stages they coupled 0.27 pF to VSSA and the
+# neighbours' bounce of that bond reached the shaper's ground (core layout note).
 array set straps {
     a_decap   {VDDA   3.5   8.0   0}
     a_floor   {VSSA  10.0  14.5   0}
-    s_inputs  {SGND  34.5  45.0   0}
+    s_inputs  {SGND  34.5  45.0   0 228}
     a_dac     {VDDA  47.0  51.5   0}
     d_delay   {VSSD  70.0  76.0 550}
     d_delay_p {VDDD  81.5  88.0 550}
@@ -74,7 +76,7 @@ array set straps {
     a_top_p   {VDDA 138.6 143.2   0}
     a_chan    {VSSA 144.8 149.3   0}
     d_chan    {VSSD 150.9 155.5 550}
-    s_arm     {SGND 157.1 161.5   0}
+    s_arm     {SGND 157.1 161.5   0 430}
     d_arm_p   {VDDD 168.5 176.0 595}
     a_arm_p   {VDDA 200.0 205.0   0}
     d_decap_p {VDDD 224.5 229.5 425}
@@ -84,9 +86,10 @@ array set straps {
     a_bias_p  {VDDA 400.0 405.5   0}
 }
 foreach name [lsort [array names straps]] {
-    lassign $straps($name) net y0 y1 x0
+    lassign $straps($name) net y0 y1 x0 x1
+    if {$x1 eq ""} { set x1 $width }
     set use [expr {[string match VDD* $net] ? "power" : "ground"}]
-    pin $net m5 $x0 $y0 $width $y1 $use
+    pin $net m5 $x0 $y0 $x1 $y1 $use
 }
 
 # SUPPLY DROPS

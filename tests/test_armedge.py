@@ -137,3 +137,9 @@ def test_edges_fail_without_a_flavour_case(tmp_path):
     flavour = flavour_folder(tmp_path, {("tt", 1): 3.4, ("tt", 2): 1.9, ("tt", 3): 3.1})
     with pytest.raises(MeasureError, match="flavour = 4"):
         edges(lines, nominal, ["tt"], flavour_folder=flavour)
+
+
+def test_edge_channel_leaves_out_the_leaves_after_the_core():
+    text = edge_channel(CHANNEL, CORE + ".subckt cfd_latch ARM ZC ZCD TEST OUT VDD VSS\nR1 ARM VSS 1k\n.ends cfd_latch\n")
+    assert "cfd_latch ARM ZC ZCD TEST OUT VDD VSS\nR1" not in text
+    assert text.count(".ends") == 2
