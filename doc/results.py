@@ -22,7 +22,8 @@ END = "<!-- results.py: end -->"
 SAMPLE = re.compile(r"\bsample (\d+)\b")
 CORNER = re.compile(r"\w+")
 DRAWN = ["cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_zcc_pre", "cfd_arm_pre", "cfd_trimdac", "cfd_gain", "cfd_d2s",
-         "cfd_arm_gain", "cfd_arm_d2s", "cfd_delay", "cfd_latch", "cfd_testsw", "cfd_bias", "cfd_decap"]
+         "cfd_arm_gain", "cfd_arm_d2s", "cfd_delay", "cfd_latch", "cfd_testsw", "cfd_bias", "cfd_decap", "cfd_core",
+         "cfd_channel"]
 
 
 class ResultsError(Exception):
@@ -48,6 +49,7 @@ SPECIFICATION = [
     ("cfd_delay", "function_delay", "pulse errors with the drawn fixed delay alone"),
     ("cfd_latch", "function_latch", "pulse errors with the drawn latch alone"),
     ("cfd_testsw", "function_testsw", "pulse errors after the search through the drawn test switches alone"),
+    ("cfd_core", "function_core", "pulse errors with the analog core drawn as one macro"),
     ("cfd_bias", "startup_bias", "start-up of the drawn bias alone, ramps of 100 ns and 10 µs"),
     ("cfd", "supply", "supply current at a steady baseline"),
     ("cfd", "startup", "bias start-up, ramps of 100 ns and 10 µs"),
@@ -288,18 +290,26 @@ def status(config, spec, entries, pending):
 
 CHANNELS = ("cfd", "cfd_lumped_channel")
 COMMAND_BENCHES = ("logic", "noisy_search", "flow")
+# benches that hold one block on its own pins, from the leaves' extractions with no wire between them
+BLOCK_BENCHES = ("offset", "arming", "step", "interval", "wadj", "gains", "startup", "bias_line")
 
 
 def source(config, spec, entries):
     """Where the figure comes from, from signoff's own netlist label: the channel configurations
-    name every leaf's merged extraction, which signoff labels "configured", and a drawn cell's
-    own configuration holds that cell's extraction alone."""
+    name every leaf's merged extraction and cfd's the core macro's netlist, which signoff labels
+    "configured", and a drawn cell's own configuration holds that cell's extraction alone."""
     labels = sorted({entry["netlist"] for entry in entries})
     bench = spec["figure"].split(".")[0]
-    if labels == ["configured"] and config in CHANNELS and bench == "model":
-        return "extracted channel, model"
+    if labels == ["configured"] and config == "cfd" and bench in BLOCK_BENCHES:
+        return "extracted leaves"
+    if labels == ["configured"] and config == "cfd" and bench == "model":
+        return "extracted macro, model"
+    if labels == ["configured"] and config == "cfd" and bench not in COMMAND_BENCHES:
+        return "extracted macro"
+    if labels == ["configured"] and config == "cfd_core":
+        return "cfd_core macro extracted"
     if labels == ["configured"] and config in CHANNELS and bench not in COMMAND_BENCHES:
-        return "extracted channel"
+        return "extracted leaves, estimated wires"
     if labels == ["layout"] and config in DRAWN:
         return f"{config} extracted" + (", other leaves schematic" if bench in ("channel", "arming") else "")
     return ", ".join(labels)

@@ -129,12 +129,21 @@ def labelled(label):
     return [dict(entry, netlist=label) for entry in entries([1.0])]
 
 
-def test_channel_rows_on_merged_extractions_read_extracted_channel():
-    assert results.source("cfd", {"figure": "trim.walk_ps"}, labelled("configured")) == "extracted channel"
+def test_channel_rows_on_the_macro_read_extracted_macro():
+    assert results.source("cfd", {"figure": "trim.walk_ps"}, labelled("configured")) == "extracted macro"
+
+
+def test_block_bench_rows_read_the_leaves():
+    assert results.source("cfd", {"figure": "offset.offset_mv"}, labelled("configured")) == "extracted leaves"
+
+
+def test_lumped_channel_rows_read_the_leaves_with_estimated_wires():
+    assert results.source("cfd_lumped_channel", {"figure": "channel.walk_ps"}, labelled("configured")) == \
+        "extracted leaves, estimated wires"
 
 
 def test_model_rows_name_the_model_beside_the_channel():
-    assert results.source("cfd", {"figure": "model.error_ps"}, labelled("configured")) == "extracted channel, model"
+    assert results.source("cfd", {"figure": "model.error_ps"}, labelled("configured")) == "extracted macro, model"
 
 
 def test_logic_rows_keep_signoff_label():

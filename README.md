@@ -198,7 +198,7 @@ The mean delay is 18.585 ns.
 | cfd_latch | 73 × 48 µm | static CMOS in a pfet row and an nfet row, the arming hold's and ARM_D delay's R-C under the VSS rail (output latch layout note) |
 | cfd_testsw | 13 × 15 µm | the FRAC and DEL switches mirrored about the cell's axis, the TEST inverter on it (test switch layout note) |
 | cfd_decap | 81 × 105 µm | eight nfet gate capacitors of 160/4 µm, each behind its own res_high_po of 10/1 µm, a substrate tap under every row; two cells across each supply pair (decoupling note) |
-| cfd_bias | 354 × 85 µm | each mirror's units in one row about a common centroid with dummies, the loops' resistors in one array, the start-up devices apart, the MOS decoupling at the edge (bias layout note) |
+| cfd_bias | 669 × 111 µm | each mirror's units in one row about a common centroid with dummies, the loops' resistors in one array, the start-up devices apart, the MOS decoupling at the edge (bias layout note) |
 
 The sizes are the cells' bounding boxes as their scripts draw them. The channel holds two cfd_decap cells across each supply pair, 0.034 mm² for the four, about two fifths of the other drawn leaves' area (decoupling note).
 

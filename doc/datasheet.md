@@ -368,7 +368,7 @@ The fit at ff_hot misses 80 ps, mostly at 500 mV, where the model's gain stages 
 | cfd_delay | 56 × 26 µm |
 | cfd_latch | 73 × 48 µm |
 | cfd_testsw | 13 × 15 µm |
-| cfd_bias | 354 × 85 µm |
+| cfd_bias | 669 × 111 µm |
 | cfd_trim (routed, sky130hd) | 64.3 × 64.3 µm, 155 standard cells |
 
 The sizes are the cells' bounding boxes as their scripts draw them. Every drawn cell comes with a LEF abstract, and its configuration in the run named under Results gives:
