@@ -58,8 +58,8 @@ island {xdelay xlatch xdecap_d1 xdecap_d2} 0.5
 # gain stages or the arming preamplifier, so that no VDDD or VSSD strap passes over
 # the shaper, the divider's capacitor, FRAC, DEL, the first stage or the two gain
 # chains (design review R41). The shaper's straps end east of the first stage and of the
-# arming preamplifier, since over the quiet stages they coupled 0.27 pF to VSSA and the
-# neighbours' bounce of that bond reached the shaper's ground (core layout note).
+# arming preamplifier, over the cells that return to SGND, which takes about 90 fF of
+# coupling to VSSA and 12 fF to VSSD off the shaper's ground (core layout note).
 array set straps {
     a_decap   {VDDA   3.5   8.0   0}
     a_floor   {VSSA  10.0  14.5   0}

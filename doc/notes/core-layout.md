@@ -50,13 +50,13 @@ VBN, the bias cell's output that nothing in the core loads, is left unconnected,
 
 Every supply runs on metal5 straps from east to west, and each strap is a pin of its own. Every leaf's supply pin rises to its strap through a via stack on the leaf's own rail, with a metal4 jog where the rail does not lie under the strap. The straps of one supply are not joined inside the macro, since the chip's top level joins four channels to each bond pair with its own buses. signoff/cfd_core.toml therefore names VDDA, VSSA, VDDD and VSSD as joined. SGND is one piece, because both of its straps land on the ladder's bar.
 
-The quiet and shaper straps span the whole width. The switching pair's straps start east of the gain stages (x = 550 µm in the zero-crossing row and the channel, 595 µm over the arming output stage) or east of the arming preamplifier (x = 425 µm over the VDDD decoupling cells), so that no VDDD or VSSD strap passes over the shaper, the divider's capacitor, FRAC, DEL, the first stage or either gain chain.
+The quiet straps span the whole width. The shaper's two straps end east of the first stage (x = 228 µm) and of the arming preamplifier (x = 430 µm), over the cells that return to SGND. The switching pair's straps start east of the gain stages (x = 550 µm in the zero-crossing row and the channel, 595 µm over the arming output stage) or east of the arming preamplifier (x = 425 µm over the VDDD decoupling cells), so that no VDDD or VSSD strap passes over the shaper, the divider's capacitor, FRAC, DEL, the first stage or either gain chain.
 
 | Strap | Net | y (µm) | Width (µm) | Serves |
 |---|---|---|---|---|
 | a_decap | VDDA | 3.5 to 8.0 | 4.5 | xdecap_a1, xdecap_a2 |
 | a_floor | VSSA | 10.0 to 14.5 | 4.5 | first stage, DAC, VDDA decoupling cells |
-| s_inputs | SGND | 34.5 to 45.0 | 10.5 | ladder, divider, the corridor's SGND track, over FRAC and DEL |
+| s_inputs | SGND | 34.5 to 45.0, x 0 to 228 | 10.5 | ladder, divider, the corridor's SGND track, over FRAC, DEL and the first stage |
 | a_dac | VDDA | 47.0 to 51.5 | 4.5 | DAC |
 | d_delay | VSSD | 70.0 to 76.0 | 6.0 | delay |
 | d_delay_p | VDDD | 81.5 to 88.0 | 6.5 | delay |
@@ -69,7 +69,7 @@ The quiet and shaper straps span the whole width. The switching pair's straps st
 | a_top_p | VDDA | 138.6 to 143.2 | 4.6 | gain stages, test switches |
 | a_chan | VSSA | 144.8 to 149.3 | 4.5 | arming gains, arming d2s |
 | d_chan | VSSD | 150.9 to 155.5 | 4.6 | both output inverters' VSSO |
-| s_arm | SGND | 157.1 to 161.5 | 4.4 | arming preamplifier, ladder |
+| s_arm | SGND | 157.1 to 161.5, x 0 to 430 | 4.4 | arming preamplifier, ladder |
 | d_arm_p | VDDD | 168.5 to 176.0 | 7.5 | arming output inverter |
 | a_arm_p | VDDA | 200.0 to 205.0 | 5.0 | arming gains, arming d2s |
 | d_decap_p | VDDD | 224.5 to 229.5 | 5.0 | xdecap_d1, xdecap_d2 |
@@ -78,7 +78,7 @@ The quiet and shaper straps span the whole width. The switching pair's straps st
 | a_bias | VSSA | 314.5 to 319.0 | 4.5 | bias |
 | a_bias_p | VDDA | 400.0 to 405.5 | 5.5 | bias |
 
-The lowest strap keeps 3.5 µm from the south edge and the highest 22 µm from the north edge. SGND and VBL reach only the west edge (SGND's straps also the east edge).
+The lowest strap keeps 3.5 µm from the south edge and the highest 22 µm from the north edge. SGND and VBL reach only the west edge.
 
 The leaves tap the substrate on three grounds: the ladder, the divider and the arming preamplifier on SGND, the delay, the latch and the VDDD decoupling cells on VSSD, and every other leaf on VSSA. In one flat extraction those taps share the substrate, so the first LVS run found SGND and VSSD shorted to VSSA. The first two groups now sit on substrate islands (81/53, Magic's isosub) 0.5 µm beyond their boxes, and the extraction keeps the three grounds apart, as the schematic does. On the die they still meet through the substrate's own resistance, which no extraction here models (nor did the leaves' own).
 
