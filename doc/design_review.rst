@@ -326,7 +326,7 @@ R37 to R41 come from the review of the drawn channel plan (same document, sectio
      - serious
      - once the macro is clean, signoff/cfd.toml lists cfd_core with its layout in place of its leaves; the arming output stage is placed next to the latch
      - arm_edge_lead and the seeds rows on the macro's extraction
-     - open, for the issue that draws the analog core as one macro
+     - closed: signoff/cfd.toml lists cfd_core with its layout and the macro's netlist, so the arming-edge, seeds, keep and flavour-step rows read the drawn wires; the arming output stage stands above the latch, 48 µm of ARM away, but ARM's leg to the preamplifier's hysteresis input makes its wire 50 fF against the 40 fF estimate, and the lead at the high edge at ff_hot is 0.372 ns on the macro against 0.435 ns on the leaves (a scratch run without ARM's wire read 0.680 ns), and the least seed's lead at ff_hot 0.371 ns, both against 0.3 ns (core layout note)
    * - R40
      - the merged DAC extraction moved the step against the unmerged one, and no row sees placement, since the merge keeps only device sums and the kit's mismatch knows no position
      - serious
@@ -338,7 +338,7 @@ R37 to R41 come from the review of the drawn channel plan (same document, sectio
      - serious
      - FRAC and DEL run between quiet shields from the shaper to the first stage; each switching net's coupling to FRAC, DEL and the first stage's outputs read from the macro's extraction and budgeted at 0.05 fF or less
      - the coupling table of the macro note; the walk rows on the macro's extraction with the package model
-     - open, for the issue that draws the analog core as one macro
+     - closed: FRAC and DEL run from the shaper to the first stage between VBL and SGND tracks under the shaper's ground strap, and no switching net or switching strap runs over, under or beside them, the first stage's outputs or the DAC's outputs; in the macro's flat extraction the drawn wires add at most 0.027 fF of coupling from any switching net to those nets (TEST to DEL), while the test switches' own layout couples TEST to FRAC and DEL by 0.22 fF and the DAC's own layout each code bit to its output trn by 0.35 fF, inside the leaves and held still while the channel times pulses; the nominal chip walks 46.3, 98.0 and 61.1 ps at tt, ss_cold and ff_hot on the macro with the package on every pin, against 41.0, 103.1 and 59.0 ps on the leaves (core layout and core netlist notes)
 
 Review of the drawn leaves on a readout chip
 --------------------------------------------

@@ -138,7 +138,51 @@ The drawn wire of each net between blocks, taken as the macro's extracted capaci
 | xarm_a3p, xarm_a3n | 8.0, 3.9 | 15 each |
 | VBP, VBQ, VBG, VBT | 72.7, 59.4, 66.7, 106.4 | 100, 60, 60, 100 |
 
-ARM's wire is 10 fF over its estimate, most of it the 250 µm leg to the preamplifier's hysteresis input, and should be read against the 0.27 ns that the arming lead keeps at the high edge at ff_hot. DEL carries 47 fF more wire than FRAC, because the ladder's output lies 46 µm further from the first stage than the divider's. The channel bench on the macro's extraction will show what both cost.
+ARM's wire is 10 fF over its estimate, most of it the 250 µm leg to the preamplifier's hysteresis input. DEL carries 47 fF more wire than FRAC, because the ladder's output lies 46 µm further from the first stage than the divider's. What both cost is in the section What the wires cost.
+
+## The rows on the macro
+
+signoff/cfd.toml lists cfd_core with its layout and build/extracted/cfd_core.merged.spice, the netlist of the core macro note: the leaves' instances in the order of the levels, so every seed draws the mismatch that it drew on the leaves, with the capacitance of the drawn wires in place of the estimates. Every channel deck includes build/core/cfd_core.leaves.spice, and signoff replaces that copy with the macro's netlist, so the channel, trim, keep, noise, arming-edge, array, supply, jitter and model benches and the flavour-step runs of the channel read the drawn wires, each supply pin through 1 nH and 0.2 Ω. The arming-edge and noise benches' copies of the core are written from the macro's netlist (make layout).
+
+The block benches (offset, arming, step, interval, wadj, gains, startup, bias_line) keep their blocks from the leaves' own extractions, since each drives a block's own pins. The macro's extraction adds capacitance only, and their figures are static or read on ramps of 5 mV/µs, so the wires cannot move them, but their rows do not read the drawn wires. They make 153 of CI's runs, and the whole core in each would add to a CI that is already over its CPU budget, so they stand in signoff/pending as core_block_benches.
+
+The nominal chip on the macro's extraction, with the two damped decoupling cells across each supply pair where the supply split note put them, in `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot` on commit 2597c37 (trim with `--samples 0`):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| walk | 46.3 ps | 98.0 ps | 61.1 ps |
+| residual | −0.0321 mV | −0.0313 mV | −0.0349 mV |
+| crosstalk on the array bench's offsets, four channels on shared bonds | 16.2 ps | 11.2 ps | 29.2 ps |
+
+The crosstalk at ff_hot is 29.2 ps against the row's 30 ps, at −3 ns, where the leaves with their estimates read 18.7 ps. A scratch run of the array at ff_hot with every capacitance between SGND and VSSA or VDDA taken out of the macro's netlist read 30.3 ps, so the shaper's ground straps are not the path, and the reading's own resolution at ff_hot is about ±9 ps (supply split note). The worst seed's walk plus the worst shift is 246.5 + 29.2 = 276 ps at ff_hot and 264.8 + 11.2 = 276 ps at ss_cold, within 300 ps.
+
+## What the wires cost
+
+The nominal chip on the leaves with the estimated wires (commit 91df4b9) against the macro (commit 2597c37), from `python3 -m cfdmeas.wirecost` on the same benches at every corner. A move is flagged where it is larger than a tenth of the row's margin on the leaves.
+
+| Figure | Corner | Leaves | Macro | Change | Margin on the leaves | Beyond a tenth of it |
+|---|---|---|---|---|---|---|
+| walk (ps) | tt | 40.98 | 46.32 | +5.34 | 259 |  |
+| walk (ps) | ss_cold | 103.1 | 98 | -5.12 | 196.9 |  |
+| walk (ps) | ff_hot | 59 | 61.12 | +2.11 | 241 |  |
+| arming lead at 5 mV (ns) | tt | 5.64 | 5.59 | -0.0498 | 5.34 |  |
+| arming lead at 5 mV (ns) | ss_cold | 10.12 | 10.05 | -0.0656 | 9.819 |  |
+| arming lead at 5 mV (ns) | ff_hot | 2.93 | 2.873 | -0.0573 | 2.63 |  |
+| arming lead, threshold at its high edge (ns) | tt | 3.328 | 3.276 | -0.0519 | 3.028 |  |
+| arming lead, threshold at its high edge (ns) | ss_cold | 8.096 | 8.043 | -0.0529 | 7.796 |  |
+| arming lead, threshold at its high edge (ns) | ff_hot | 0.4354 | 0.3717 | -0.0637 | 0.1354 | yes |
+| residual (mV) | tt | -0.03203 | -0.03205 | -1.79e-05 | 0.118 |  |
+| residual (mV) | ss_cold | -0.03108 | -0.03125 | -0.000168 | 0.1189 |  |
+| residual (mV) | ff_hot | -0.03492 | -0.03492 | -2e-07 | 0.1151 |  |
+| jitter at 5 mV (ps) | tt | 157.8 | 158.4 | +0.538 | 142.2 |  |
+| jitter at 5 mV (ps) | ss_cold | 122.7 | 122.2 | -0.511 | 177.3 |  |
+| jitter at 5 mV (ps) | ff_hot | 198.7 | 198.8 | +0.081 | 101.3 |  |
+| first stage's pole (MHz) | tt | 367.9 | 349.2 | -18.6 |  |  |
+| first stage's pole (MHz) | ss_cold | 324.1 | 308 | -16.1 |  |  |
+| first stage's pole (MHz) | ff_hot | 428.4 | 405.7 | -22.7 |  |  |
+| supply current (mA) | tt | 4.193 | 4.193 | +0 | 0.2071 |  |
+
+The one flagged move is the arming lead with the threshold at its high edge at ff_hot, 0.435 ns on the leaves and 0.372 ns on the macro against the row's 0.3 ns. The wire behind it is ARM: a scratch run of the same bench with ARM's 49.6 fF of wire and coupling taken out of the macro's netlist read 0.680 ns, so the lead loses about 6 ps a femtofarad of ARM, and the drawn wire's 10 fF beyond its estimate cost the 64 ps. The 250 µm leg to the arming preamplifier's hysteresis input is most of it. The first stage's pole falls by 5 %, from the 23 and 30 fF that its outputs' wires carry where the levels held none, and the jitter does not move. The walk moves by 2 to 5 ps, about the 100 ps step's ±4 ps of reading. On the 20 seeds at every corner, the worst seed's walk is 220.1, 264.8 and 246.5 ps at tt, ss_cold and ff_hot (230.5, 263.6 and 253.1 ps on the leaves) and the least arming lead at ff_hot 0.371 ns (0.438 ns), the macro's from the whole signoff run of signoff/cfd.toml on commit 828e526, before the shaper's straps were shortened, and the leaves' from the clean-clone run of 93973b8.
 
 ## Checks
 
