@@ -154,7 +154,7 @@ The nominal chip on the macro's extraction, with the two damped decoupling cells
 | residual | −0.0321 mV | −0.0313 mV | −0.0349 mV |
 | crosstalk on the array bench's offsets, four channels on shared bonds | 16.2 ps | 11.2 ps | 29.2 ps |
 
-The crosstalk at ff_hot is 29.2 ps against the row's 30 ps, at −3 ns, where the leaves with their estimates read 18.7 ps. A scratch run of the array at ff_hot with every capacitance between SGND and VSSA or VDDA taken out of the macro's netlist read 30.3 ps, so the shaper's ground straps are not the path, and the reading's own resolution at ff_hot is about ±9 ps (supply split note). The worst seed's walk plus the worst shift is 246.5 + 29.2 = 276 ps at ff_hot and 264.8 + 11.2 = 276 ps at ss_cold, within 300 ps.
+The crosstalk at ff_hot is 29.2 ps against the row's 30 ps, at −3 ns, where the leaves with their estimates read 18.7 ps, and the scan over 25 offsets reads 31.4 ps at −4 ns, over the row, which stands in signoff/pending as crosstalk_scan. Scratch runs that took out the shaper's ground coupling to the quiet pair, FRAC's and DEL's supply coupling and the bias lines' coupling to the switching pair read 30.3, 27.6 and 26.7 ps at −3 ns, so no one drawn path carries the rise (supply split note), and the reading's own resolution at ff_hot is about ±9 ps. The worst seed's walk plus the worst shift is 246.5 + 29.2 = 276 ps at ff_hot and 264.8 + 11.2 = 276 ps at ss_cold, within 300 ps.
 
 ## What the wires cost
 
