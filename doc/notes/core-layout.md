@@ -207,3 +207,6 @@ The run took 88 s of wall time and 161 s of user CPU time on two cores, and ends
 | gain stages' top VDD drops unconnected | the stacks stood at the strap's height, off the rail | stacks on the rail, with a metal4 jog to the strap |
 | FRAC coupled 8.6 fF to VDDD and 6.4 fF to VSSD | full-width switching straps ran over the divider's capacitor plate and the pair's jog | switching straps start east of the gain stages |
 | ARM coupled 7.8 fF to TEST | parallel tracks 3 µm apart along the channel | TEST moved 0.9 µm south, 3.9 µm from ARM, which leaves 6.0 fF |
+| the shaper's ground coupled 0.38 pF to VSSA and 12 fF to VSSD | its two straps ran the whole width, over the quiet and switching stages | both straps end east of the cells that return to SGND, which leaves 0.29 pF and 0.07 fF |
+| the arming-edge and noise benches' copies of the core failed with a mismatch of .subckt and .ends | the copies kept the .ends lines of the leaves' subcircuits that the macro's netlist holds after the core | cfdmeas/corelevel.py keeps the core's own lines alone, with a test |
+| `make noise-levels` on the macro read FRAC − DEL's slope at the 5 mV crossing as 0.81 mV/ns against 0.244 mV/ns | a ring of about ±0.05 mV on FRAC − DEL around the crossing in the jitter bench, after the delay's output edge, upsets the bench's 49 ps reading of the slope there, while jitter_ps, read at the last stage, moved by 0.5 ps | bench/noise_levels.spice keeps the referral from the leaves (commit 88736af), since the macro's would have put 3.2 times the noise into the noise bench; the ring is open |
