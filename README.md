@@ -284,7 +284,7 @@ A fresh clone needs only `make walk` and `make test`. Both first install the pro
 
 ```
 make walk           # the channel at the typical corner, with its walk curve
-make test           # netlists, layouts, co-simulation libraries, models, pytest, signoff run on every configuration, the pending list
+make test           # netlists, layouts, co-simulation libraries, models, pytest, signoff run on every configuration, the channel's floor plan and its configuration, the pending list
 make logic          # the logic bench, the reset test and the search on seeded noisy chips
 make flow           # cfd_trim through the stock OpenROAD flow into build/flow
 make model-walk     # long record: the model's walk curve at 200 amplitudes at each corner, build/model/walk_CORNER.csv
@@ -297,7 +297,8 @@ make arming-sweep   # the nominal chip's arming lead, hold and walk against its 
 make currents       # every block's supply current at each corner and at both supply ends, into the datasheet, outside CI
 make noise-levels   # the noise bench's ratio of FRAC - DEL to the last stage's .noise output, from the jitter bench, bench/noise_levels.spice
 make noise-rest     # the noise bench with 1.23 us of noisy baseline, for ZC's toggles at rest and their current, outside CI
-make array-scan     # the array bench over 21 offsets of the neighbours' pulses at each corner, outside CI
+make array-scan     # the array bench over 25 offsets of the neighbours' pulses at each corner, outside CI
+make floor          # the channel's floor plan: the core macro beside the flow's routed logic (needs make flow first)
 make pictures       # the layout pictures in doc/layout
 ```
 
