@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name), R37 to R41 from the review of the drawn channel plan (same document, section of that name), R42 to R49 from the review of the drawn leaves on a readout chip, R50 to R54 from the review of the readout-chip plan and R55 to R58 from the review of the channel on shared bonds (same document, sections of those names). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README at the time the row was last closed or updated; R46, R49, R51, R53 and R55 to R58 give the clean-clone run of 93973b8.
+The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name), R37 to R41 from the review of the drawn channel plan (same document, section of that name), R42 to R49 from the review of the drawn leaves on a readout chip, R50 to R54 from the review of the readout-chip plan and R55 to R58 from the review of the channel on shared bonds (same document, sections of those names). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README at the time the row was last closed or updated; R46, R49, R51, R53 and R55 to R58 give the clean-clone run of 93973b8, and R39 and R41 the runs on the core macro named in them, whose figures the clean-clone run of a17f6c4 repeats.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +488,7 @@ R55 to R58 come from the review of the channel on shared bonds (same document, s
      - serious
      - the budget counted at the rate of the slowest machine measured; the saving from time points and runs that no figure needs, never from fewer seeds, corners, offsets or rows
      - the clean-clone run's CPU time in the bench CPU time note
-     - open: three cuts in time points that no figure reads, each compared on the same chips (bench CPU time note): ngspice's default trtol outside the sweeps' fine windows and in the search and ramps, each later window's fine step ending 2 ns after its OUT rise, and a 200 ps step in the fine windows, which reads the walk within 3.1 ps of a 20 ps step. The trim runs' time points fell 30 %, with the same code on all 60 seed runs and the walk within 6.2 ps. On this machine, alone, a clean clone of e9b5b40 took 69.1 min and one of 93973b8, the README's run, 62.2 min, about 203 min at the slowest machine's rate against 150 min, since the pads and the array bench's new windows took back part of it; ci_cpu_time stays in signoff/pending
+     - open: three cuts in time points that no figure reads, each compared on the same chips (bench CPU time note): ngspice's default trtol outside the sweeps' fine windows and in the search and ramps, each later window's fine step ending 2 ns after its OUT rise, and a 200 ps step in the fine windows, which reads the walk within 3.1 ps of a 20 ps step. The trim runs' time points fell 30 %, with the same code on all 60 seed runs and the walk within 6.2 ps. On this machine, alone, a clean clone of e9b5b40 took 69.1 min and one of 93973b8, the README's run, 62.2 min, about 203 min at the slowest machine's rate against 150 min, since the pads and the array bench's new windows took back part of it; ci_cpu_time stays in signoff/pending With the core drawn as one macro, the clean-clone run of a17f6c4 took 113.4 min here, about 371 min at that rate, because the macro's netlist slows each channel run about 1.9 times (bench CPU time note).
 
 Faults found while building
 ---------------------------

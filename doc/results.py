@@ -306,7 +306,7 @@ def source(config, spec, entries):
         return "extracted macro, model"
     if labels == ["configured"] and config == "cfd" and bench not in COMMAND_BENCHES:
         return "extracted macro"
-    if labels == ["configured"] and config == "cfd_core":
+    if config == "cfd_core" and labels in (["configured"], ["layout"]):
         return "cfd_core macro extracted"
     if labels == ["configured"] and config in CHANNELS and bench not in COMMAND_BENCHES:
         return "extracted leaves, estimated wires"

@@ -159,3 +159,7 @@ def test_drawn_cell_row_names_its_cell():
 def test_mixed_labels_are_listed():
     mixed = labelled("schematic") + labelled("layout")
     assert results.source("cfd", {"figure": "channel.walk_ps"}, mixed) == "layout, schematic"
+
+
+def test_the_macro_row_names_the_macro():
+    assert results.source("cfd_core", {"figure": "channel.pulse_errors"}, labelled("layout")) == "cfd_core macro extracted"

@@ -52,7 +52,7 @@ Each pair holds 82 pF of damped decoupling inside the channel (two cfd_decap cel
 
 ### Bonding on a readout chip
 
-Up to four channels may share one bond for each of VDDA, VSSA, VDDD and VSSD, which is what the array bench ran: four nominal channels on shared bonds, each with its own SGND bond, IN, VBL source and 0.2 pF on OUT. A 5 mV pulse whose three neighbours take 500 mV pulses at five offsets, from 6 ns before it to 4 ns after its start, moves its OUT edge by at most 13.0, 10.7 and 18.7 ps at tt, ss_cold and ff_hot in the run named under Results, against the mean of a reference window before and one after, and over neighbours from 25 ns before it to 8 ns after it by at most 13.7, 9.9 and 21.8 ps (`make array-scan`, supply split note). With the neighbours pulsing, VDDD − VSSD departs from its rest by at most 6.8, 5.8 and 7.7 mV and VDDA − VSSA by at most 1.9, 1.8 and 1.7 mV on the die side of the shared bonds. That shift adds to the chip's own walk. More channels on a bond pair were not run.
+Up to four channels may share one bond for each of VDDA, VSSA, VDDD and VSSD, which is what the array bench ran: four nominal channels, each the core macro's extraction with the logic's stand-in, on shared bonds, each with its own SGND bond, IN, VBL source and 0.2 pF on OUT. A 5 mV pulse whose three neighbours take 500 mV pulses at five offsets, from 6 ns before it to 4 ns after its start, moves its OUT edge by at most 16.2, 11.2 and 29.2 ps at tt, ss_cold and ff_hot in the run named under Results, against the mean of a reference window before and one after, and over neighbours from 25 ns before it to 8 ns after it by at most 16.6, 11.0 and 31.4 ps (`make array-scan` on commit 2597c37, supply split note), the last over the crosstalk row's 30 ps and listed in signoff/pending. With the neighbours pulsing, VDDD − VSSD departs from its rest by at most 6.7, 5.7 and 7.8 mV and VDDA − VSSA by at most 1.8, 1.7 and 1.9 mV on the die side of the shared bonds. That shift adds to the chip's own walk. More channels on a bond pair were not run.
 
 SGND and VBL are a channel's own. A shared SGND bond carries each channel's ladder current, up to 1.25 mA during the rise of a 500 mV pulse, into its neighbours' DEL and FRAC, and a neighbour's 500 mV pulse 4 ns before a channel's own took that channel's walk to 310 ps (real supply note). The baseline source's rule is in the section Inputs.
 
@@ -143,22 +143,22 @@ These figures come from bench/pad.sp (`make pad-corners` on commit a710e19, the 
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit 93973b8 with an empty HOME, run alone on 8 cores, in 13.0 minutes of wall time and 62.2 minutes of user CPU time, about 203 minutes at the rate of the slowest machine measured, over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and SIGNOFF PASS for the fifteen drawn cells and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). Every leaf is drawn and every channel bench simulates them from their extracted layouts, every cell with transistors with its parallel fingers merged (merged fingers and extracted channel notes); only the wires between blocks are still estimated. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit a17f6c4 with an empty HOME, run alone on 8 cores, in 27.5 minutes of wall time and 113.4 minutes of user CPU time, about 371 minutes at the rate of the slowest machine measured, over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and for the channel's floor plan, and SIGNOFF PASS for the fifteen drawn leaves, the core macro and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). Every leaf is drawn, the analog core is drawn as one macro, and every channel bench simulates the core from the macro's netlist, each leaf from its extraction with its parallel fingers merged and the drawn wires' capacitance from the macro's extraction (core layout and core netlist notes); the block benches hold their blocks from the leaves' extractions alone. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
 
 <!-- results.py: specification -->
 
-Generated by doc/results.py from 93973b8; edit the script, not the table.
+Generated by doc/results.py from a17f6c4; edit the script, not the table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted channel | met |
-| time walk, nine steps, code found at 27 °C and 1.8 V | ≤ 300 ps | 41 ps | 103 ps | 59 ps | extracted channel | met |
-| rms jitter at 5 mV, σv/K from .noise (estimate) | ≤ 300 ps | 158 ps | 123 ps | 198 ps | extracted channel | met |
-| input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.63 mV |  |  | extracted channel | met |
+| pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted macro | met |
+| time walk, nine steps, code found at 27 °C and 1.8 V | ≤ 300 ps | 46 ps | 98 ps | 61 ps | extracted macro | met |
+| rms jitter at 5 mV, σv/K from .noise (estimate) | ≤ 300 ps | 158 ps | 122 ps | 199 ps | extracted macro | met |
+| input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.63 mV |  |  | extracted leaves | met |
 | first-stage offset alone, 30 seeds | σ ≤ 1 mV | σ 0.48 mV |  |  | cfd_zcc_pre extracted | met |
-| residual offset after the search at 27 °C and 1.8 V, 20 seeds | ±0.15 mV | −0.092 to +0.027 mV |  |  | extracted channel | met |
+| residual offset after the search at 27 °C and 1.8 V, 20 seeds | ±0.15 mV | −0.092 to +0.027 mV |  |  | extracted macro | met |
 | DAC step error, 20 seeds | ≤ 0.7 LSB | 0.266 LSB (seed 5) |  |  | cfd_trimdac extracted | met |
-| arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 1.77 to 3.12 mV |  |  | extracted channel | met |
+| arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 1.77 to 3.12 mV |  |  | extracted leaves | met |
 | arming preamplifier threshold alone, 20 seeds | 1 to 4 mV | 2.02 to 3.15 mV |  |  | cfd_arm_pre extracted | met |
 | pulse errors with the drawn gain stage alone | 0 | 0 |  |  | cfd_gain extracted, other leaves schematic | met |
 | pulse errors with the drawn d2s stage alone | 0 | 0 |  |  | cfd_d2s extracted, other leaves schematic | met |
@@ -167,23 +167,24 @@ Generated by doc/results.py from 93973b8; edit the script, not the table.
 | pulse errors with the drawn fixed delay alone | 0 | 0 |  |  | cfd_delay extracted, other leaves schematic | met |
 | pulse errors with the drawn latch alone | 0 | 0 |  |  | cfd_latch extracted, other leaves schematic | met |
 | pulse errors after the search through the drawn test switches alone | 0 | 0 |  |  | cfd_testsw extracted, other leaves schematic | met |
+| pulse errors with the analog core drawn as one macro | 0 | 0 |  |  | cfd_core macro extracted | met |
 | start-up of the drawn bias alone, ramps of 100 ns and 10 µs | ≤ 2 µs | 0.46, 0.00 µs | 0.51, 0.06 µs | 0.48, 0.00 µs | cfd_bias extracted | met |
-| supply current at a steady baseline | ≤ 4.4 mA | 4.19 mA |  |  | extracted channel | met |
-| bias start-up, ramps of 100 ns and 10 µs | ≤ 2 µs | 0.46, 0.00 µs | 0.51, 0.06 µs | 0.48, 0.00 µs | extracted channel | met |
-| model against transistors, OUT edge over the nine steps | ≤ 80 ps | 39.6 ps |  |  | extracted channel, model | met |
+| supply current at a steady baseline | ≤ 4.4 mA | 4.19 mA |  |  | extracted macro | met |
+| bias start-up, ramps of 100 ns and 10 µs | ≤ 2 µs | 0.46, 0.00 µs | 0.51, 0.06 µs | 0.48, 0.00 µs | extracted leaves | met |
+| model against transistors, OUT edge over the nine steps | ≤ 80 ps | 59.4 ps |  |  | extracted macro, model | met |
 | logic bench failures, noiseless cases | 0 | 0 |  |  | configured | met |
 | unknown outputs after reset, Icarus | 0 | 0 |  |  | configured | met |
 | routing violations of cfd_trim | 0 | 0 |  |  | configured | met |
-| worst slack, slow corner, 5 % derate | ≥ 0 ns | 0.26 ns |  |  | configured | met |
+| worst slack, slow corner, 5 % derate | ≥ 0 ns | 0.25 ns |  |  | configured | met |
 | worst slack, fast corner, 5 % derate | ≥ 0 ns | 0.10 ns |  |  | configured | met |
 | supply current of the ladder | ≤ 1 nA | 0.000 nA | 0.000 nA | 0.000 nA | cfd_ladder extracted | met |
 | supply current of the divider | ≤ 1 nA | 0.000 nA | 0.000 nA | 0.000 nA | cfd_divider extracted | met |
 | supply current of the lumped shaper | ≤ 1 nA | 0.000 nA | 0.000 nA | 0.000 nA | cfd_lumped extracted | met |
-| lumped shaper's channel, pulse errors | 0 | 0 | 0 | 0 | extracted channel | met |
-| lumped shaper's channel, time walk, code found at 27 °C and 1.8 V | ≤ 300 ps | 41 ps | 93 ps | 66 ps | extracted channel | met |
-| lumped shaper's channel, rms jitter at 5 mV | ≤ 300 ps | 159 ps | 125 ps | 201 ps | extracted channel | met |
-| time walk within 150 ps, code found at 27 °C and 1.8 V (stretch) | ≤ 150 ps | 41 ps | 103 ps | 59 ps | extracted channel | stretch, met |
-| rms jitter within 150 ps (stretch) | ≤ 150 ps | 158 ps | 123 ps | 198 ps | extracted channel | stretch, missed |
+| lumped shaper's channel, pulse errors | 0 | 0 | 0 | 0 | extracted leaves, estimated wires | met |
+| lumped shaper's channel, time walk, code found at 27 °C and 1.8 V | ≤ 300 ps | 41 ps | 93 ps | 66 ps | extracted leaves, estimated wires | met |
+| lumped shaper's channel, rms jitter at 5 mV | ≤ 300 ps | 159 ps | 125 ps | 202 ps | extracted leaves, estimated wires | met |
+| time walk within 150 ps, code found at 27 °C and 1.8 V (stretch) | ≤ 150 ps | 46 ps | 98 ps | 61 ps | extracted macro | stretch, met |
+| rms jitter within 150 ps (stretch) | ≤ 150 ps | 158 ps | 122 ps | 199 ps | extracted macro | stretch, missed |
 
 <!-- results.py: end -->
 
@@ -191,61 +192,61 @@ On 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and
 
 <!-- results.py: project -->
 
-Generated by doc/results.py from 93973b8; edit the script, not the table.
+Generated by doc/results.py from a17f6c4; edit the script, not the table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| pulse errors, 20 seeds | 0 | 0 | 0 | 0 | extracted channel | met |
-| walk, code found at 27 °C and 1.8 V, worst seed | ≤ 300 ps | 231 ps (seed 15) | 264 ps (seed 3) | 253 ps (seed 5) | extracted channel | met |
-| arming lead at 5 mV, worst seed | ≥ 0.3 ns | 3.88 ns (seed 3) | 8.86 ns (seed 16) | 0.44 ns (seed 17) | extracted channel | met |
-| ZC low before the 5 mV crossing, worst seed | ≥ 0.5 ns | 2.69 ns (seed 15) | 3.11 ns (seed 12) | 2.13 ns (seed 17) | extracted channel | met |
-| residual at the corner, code found at 27 °C and 1.8 V, walk adjustment included | ±0.15 mV | −0.092 to +0.027 mV | −0.093 to +0.042 mV | −0.096 to +0.024 mV | extracted channel | met |
-| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV |  | −0.035 to +0.032 mV | −0.031 to +0.016 mV | extracted channel | pending |
-| walk of the nominal chip, code found at 27 °C and 1.8 V (dispersion) | ≤ 60 ps | 41 ps | 103 ps | 59 ps | extracted channel | pending |
-| stage gains against their tt values, nominal chip | ±5 % | +0.5 % | −4.2 % | −4.8 % | extracted channel | met |
-| walk-adjustment step, nominal chip | −0.0331 to −0.0271 mV | −0.0301 mV |  |  | extracted channel | met |
-| search bias at code 32, nominal chip | ±5 µV | +0.0744 µV |  |  | extracted channel | met |
-| code step against 27 °C and 1.8 V, nominal chip | ±1 % |  | +0.16 % | +0.27 % | extracted channel | met |
-| arming threshold in pulse terms, every seed | 1 to 4 mV | 1.77 to 3.12 mV | 1.74 to 3.10 mV | 1.39 to 2.87 mV | extracted channel | met |
-| arming threshold sigma in pulse terms | σ ≤ 0.4 mV | σ 0.307 mV | σ 0.306 mV | σ 0.338 mV | extracted channel | met |
-| arming release below the baseline, worst seed | ≥ 0.5 mV | 1.25 mV (seed 19) | 1.18 mV (seed 19) | 0.95 mV (seed 19) | extracted channel | met |
-| start-up of the tails' constant-gm reference | ≤ 2 µs | 0.63, 0.00 µs | 1.19, 0.41 µs | 0.47, 0.00 µs | extracted channel | met |
-| start-up of the gain stages' constant-gm reference | ≤ 2 µs | 0.37, 0.00 µs | 0.56, 0.00 µs | 0.26, 0.00 µs | extracted channel | met |
-| reference's unit current at 1.67 V against 1.71 V, flavour cases 0 to 4 | ±1 % |  | −1.3, −1.4, −1.2, −6.3, −1.1 % |  | extracted channel | pending |
-| pulse errors with seeded noise at the comparator input, at its .noise level | 0 | 0 | 0 | 0 | extracted channel | met |
-| rms of that noise at rest over its .noise level | ≥ 1 | 1.086 | 1.087 | 1.087 | extracted channel | met |
-| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 5.89 ns |  |  | extracted channel, model | met |
-| arming threshold at the −3σ and +3σ edges, nominal chip | 1 to 4 mV | 1.59, 3.43 mV | 1.57, 3.41 mV | 1.22, 3.23 mV | extracted channel | met |
-| release at the −3σ and +3σ edges | ≥ 0.5 mV | 1.04, 2.87 mV | 0.97, 2.80 mV | 0.75, 2.75 mV | extracted channel | met |
-| pulse errors at the −3σ and +3σ edges | 0 | 0, 0 | 0, 0 | 0, 0 | extracted channel | met |
-| arming lead at 5 mV at the −3σ and +3σ edges | ≥ 0.3 ns | 7.36, 3.33 ns | 11.78, 8.10 ns | 4.83, 0.44 ns | extracted channel | met |
-| ARM_D still high after ZCD at 5 mV, −3σ and +3σ edges | ≥ 1 ns | 12.68, 6.04 ns | 10.06, 3.50 ns | 16.61, 9.27 ns | extracted channel | met |
-| walk at the −3σ and +3σ edges, code found at 27 °C and 1.8 V | ≤ 300 ps | 43, 39 ps | 105, 101 ps | 60, 61 ps | extracted channel | met |
-| arming threshold, nominal chip, flavour cases 1 to 4 | 1 to 4 mV | 2.60, 2.53, 2.52, 2.73 mV | 2.55, 2.53, 2.47, 2.59 mV | 2.36, 2.21, 2.43, 1.25 mV | extracted channel | met |
-| arming release, flavour cases 1 to 4 | ≥ 0.5 mV | 2.05, 1.97, 1.95, 2.20 mV | 1.94, 1.92, 1.86, 1.99 mV | 1.89, 1.72, 1.92, 0.85 mV | extracted channel | met |
-| code step at 27 °C and 1.8 V, flavour cases 1 to 4 | 0.115 to 0.135 mV | 0.1248, 0.1250, 0.1241, 0.1266 mV | 0.1244, 0.1247, 0.1246, 0.1255 mV | 0.1262, 0.1264, 0.1248, 0.1291 mV | extracted channel | met |
-| code step at the corner, flavour cases 1 to 4 | 0.115 to 0.135 mV | 0.1248, 0.1250, 0.1241, 0.1266 mV | 0.1244, 0.1251, 0.1228, 0.1252 mV | 0.1266, 0.1267, 0.1242, 0.1330 mV | extracted channel | met |
-| code 0 against code 32 at 27 °C and 1.8 V, flavour cases 1 to 4 | ≤ −3.5 mV | −3.87, −3.87, −3.85, −3.92 mV | −3.86, −3.87, −3.86, −3.89 mV | −3.91, −3.92, −3.87, −4.00 mV | extracted channel | met |
-| code 63 against code 32 at 27 °C and 1.8 V, flavour cases 1 to 4 | ≥ 3.5 mV | 3.99, 4.00, 3.97, 4.05 mV | 3.98, 3.99, 3.99, 4.02 mV | 4.04, 4.05, 3.99, 4.13 mV | extracted channel | met |
-| code 0 against code 32 at the corner, flavour cases 1 to 4 | ≤ −3.5 mV | −3.87, −3.87, −3.85, −3.92 mV | −3.86, −3.88, −3.81, −3.88 mV | −3.93, −3.93, −3.85, −4.13 mV | extracted channel | met |
-| code 63 against code 32 at the corner, flavour cases 1 to 4 | ≥ 3.5 mV | 3.99, 4.00, 3.97, 4.05 mV | 3.98, 4.00, 3.93, 4.01 mV | 4.05, 4.05, 3.97, 4.25 mV | extracted channel | met |
-| stage gains against their tt values, flavour cases 1 to 4 | ±5 % | +0.7, +0.4, −2.1, +0.7 % | −3.6, −4.8, −10.1, +1.8 % | −4.6, −4.9, −2.1, −23.3 % | extracted channel | pending |
-| pulse errors, code 32 held, flavour cases 1 to 4 | 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | extracted channel | met |
-| arming lead at 5 mV, code 32 held, flavour cases 1 to 4 | ≥ 0.3 ns | 5.96, 5.32, 5.79, 5.07 ns | 10.37, 9.95, 9.99, 10.22 ns | 3.04, 2.74, 2.93, 4.10 ns | extracted channel | met |
-| walk of the nominal chip, code 32 held, flavour cases 1 to 4 | ≤ 300 ps | 40, 40, 108, 24 ps | 104, 100, 105, 88 ps | 62, 56, 23, 92 ps | extracted channel | met |
-| calibration mode, code found at the corner, 10 seeds: kept code less the code shifted out | 0 |  | 0 | 0 | extracted channel | met |
-| calibration mode, code found at the corner, 10 seeds: pulse errors | 0 |  | 0 | 0 | extracted channel | met |
-| calibration mode, code found at the corner, 10 seeds: walk, worst seed | ≤ 300 ps |  | 264 ps (seed 3) | 254 ps (seed 5) | extracted channel | met |
-| calibration mode, code found at the corner, 10 seeds: arming lead at 5 mV, worst seed | ≥ 0.3 ns |  | 8.99 ns (seed 3) | 0.98 ns (seed 3) | extracted channel | met |
-| calibration mode, code found at the corner, 10 seeds: residual there | ±0.15 mV |  | −0.088 to +0.029 mV | −0.080 to +0.024 mV | extracted channel | met |
-| calibration mode: kept code after a 50 mV pulse on bit 5's sample, less the quiet code | 0 | 0 | 0 | 0 | extracted channel | met |
-| four nominal channels on shared supply bonds: pulse errors | 0 | 0 | 0 | 0 | extracted channel | met |
-| four nominal channels on shared supply bonds: shift of a 5 mV edge by three 500 mV neighbours at five offsets, against two references | ≤ 30 ps | 13 ps | 11 ps | 19 ps | extracted channel | met |
+| pulse errors, 20 seeds | 0 | 0 | 0 | 0 | extracted macro | met |
+| walk, code found at 27 °C and 1.8 V, worst seed | ≤ 300 ps | 219 ps (seed 15) | 264 ps (seed 3) | 248 ps (seed 5) | extracted macro | met |
+| arming lead at 5 mV, worst seed | ≥ 0.3 ns | 3.83 ns (seed 3) | 8.80 ns (seed 16) | 0.38 ns (seed 17) | extracted macro | met |
+| ZC low before the 5 mV crossing, worst seed | ≥ 0.5 ns | 2.73 ns (seed 15) | 3.14 ns (seed 12) | 2.17 ns (seed 17) | extracted macro | met |
+| residual at the corner, code found at 27 °C and 1.8 V, walk adjustment included | ±0.15 mV | −0.092 to +0.027 mV | −0.093 to +0.042 mV | −0.096 to +0.024 mV | extracted macro | met |
+| drift of the fused code from 27 °C and 1.8 V | ±0.035 mV |  | −0.035 to +0.032 mV | −0.031 to +0.016 mV | extracted macro | pending |
+| walk of the nominal chip, code found at 27 °C and 1.8 V (dispersion) | ≤ 60 ps | 46 ps | 98 ps | 61 ps | extracted macro | pending |
+| stage gains against their tt values, nominal chip | ±5 % | +0.5 % | −4.2 % | −4.8 % | extracted leaves | met |
+| walk-adjustment step, nominal chip | −0.0331 to −0.0271 mV | −0.0301 mV |  |  | extracted leaves | met |
+| search bias at code 32, nominal chip | ±5 µV | +0.0744 µV |  |  | extracted leaves | met |
+| code step against 27 °C and 1.8 V, nominal chip | ±1 % |  | +0.16 % | +0.27 % | extracted leaves | met |
+| arming threshold in pulse terms, every seed | 1 to 4 mV | 1.77 to 3.12 mV | 1.74 to 3.10 mV | 1.39 to 2.87 mV | extracted leaves | met |
+| arming threshold sigma in pulse terms | σ ≤ 0.4 mV | σ 0.307 mV | σ 0.306 mV | σ 0.338 mV | extracted leaves | met |
+| arming release below the baseline, worst seed | ≥ 0.5 mV | 1.25 mV (seed 19) | 1.18 mV (seed 19) | 0.95 mV (seed 19) | extracted leaves | met |
+| start-up of the tails' constant-gm reference | ≤ 2 µs | 0.63, 0.00 µs | 1.19, 0.41 µs | 0.47, 0.00 µs | extracted leaves | met |
+| start-up of the gain stages' constant-gm reference | ≤ 2 µs | 0.37, 0.00 µs | 0.56, 0.00 µs | 0.26, 0.00 µs | extracted leaves | met |
+| reference's unit current at 1.67 V against 1.71 V, flavour cases 0 to 4 | ±1 % |  | −1.3, −1.4, −1.2, −6.3, −1.1 % |  | extracted leaves | pending |
+| pulse errors with seeded noise at the comparator input, at its .noise level | 0 | 0 | 0 | 0 | extracted macro | met |
+| rms of that noise at rest over its .noise level | ≥ 1 | 1.096 | 1.090 | 1.098 | extracted macro | met |
+| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 5.85 ns |  |  | extracted macro, model | met |
+| arming threshold at the −3σ and +3σ edges, nominal chip | 1 to 4 mV | 1.59, 3.43 mV | 1.57, 3.41 mV | 1.22, 3.23 mV | extracted leaves | met |
+| release at the −3σ and +3σ edges | ≥ 0.5 mV | 1.04, 2.87 mV | 0.97, 2.80 mV | 0.75, 2.75 mV | extracted leaves | met |
+| pulse errors at the −3σ and +3σ edges | 0 | 0, 0 | 0, 0 | 0, 0 | extracted macro | met |
+| arming lead at 5 mV at the −3σ and +3σ edges | ≥ 0.3 ns | 7.30, 3.28 ns | 11.70, 8.04 ns | 4.77, 0.37 ns | extracted macro | met |
+| ARM_D still high after ZCD at 5 mV, −3σ and +3σ edges | ≥ 1 ns | 12.75, 6.12 ns | 10.14, 3.66 ns | 16.68, 9.35 ns | extracted macro | met |
+| walk at the −3σ and +3σ edges, code found at 27 °C and 1.8 V | ≤ 300 ps | 49, 45 ps | 100, 100 ps | 60, 61 ps | extracted macro | met |
+| arming threshold, nominal chip, flavour cases 1 to 4 | 1 to 4 mV | 2.60, 2.53, 2.52, 2.73 mV | 2.55, 2.53, 2.47, 2.59 mV | 2.36, 2.21, 2.43, 1.25 mV | extracted leaves | met |
+| arming release, flavour cases 1 to 4 | ≥ 0.5 mV | 2.05, 1.97, 1.95, 2.20 mV | 1.94, 1.92, 1.86, 1.99 mV | 1.89, 1.72, 1.92, 0.85 mV | extracted leaves | met |
+| code step at 27 °C and 1.8 V, flavour cases 1 to 4 | 0.115 to 0.135 mV | 0.1248, 0.1250, 0.1241, 0.1266 mV | 0.1244, 0.1247, 0.1246, 0.1255 mV | 0.1262, 0.1264, 0.1248, 0.1291 mV | extracted leaves | met |
+| code step at the corner, flavour cases 1 to 4 | 0.115 to 0.135 mV | 0.1248, 0.1250, 0.1241, 0.1266 mV | 0.1244, 0.1251, 0.1228, 0.1252 mV | 0.1266, 0.1267, 0.1242, 0.1330 mV | extracted leaves | met |
+| code 0 against code 32 at 27 °C and 1.8 V, flavour cases 1 to 4 | ≤ −3.5 mV | −3.87, −3.87, −3.85, −3.92 mV | −3.86, −3.87, −3.86, −3.89 mV | −3.91, −3.92, −3.87, −4.00 mV | extracted leaves | met |
+| code 63 against code 32 at 27 °C and 1.8 V, flavour cases 1 to 4 | ≥ 3.5 mV | 3.99, 4.00, 3.97, 4.05 mV | 3.98, 3.99, 3.99, 4.02 mV | 4.04, 4.05, 3.99, 4.13 mV | extracted leaves | met |
+| code 0 against code 32 at the corner, flavour cases 1 to 4 | ≤ −3.5 mV | −3.87, −3.87, −3.85, −3.92 mV | −3.86, −3.88, −3.81, −3.88 mV | −3.93, −3.93, −3.85, −4.13 mV | extracted leaves | met |
+| code 63 against code 32 at the corner, flavour cases 1 to 4 | ≥ 3.5 mV | 3.99, 4.00, 3.97, 4.05 mV | 3.98, 4.00, 3.93, 4.01 mV | 4.05, 4.05, 3.97, 4.25 mV | extracted leaves | met |
+| stage gains against their tt values, flavour cases 1 to 4 | ±5 % | +0.7, +0.4, −2.1, +0.7 % | −3.6, −4.8, −10.1, +1.8 % | −4.6, −4.9, −2.1, −23.3 % | extracted leaves | pending |
+| pulse errors, code 32 held, flavour cases 1 to 4 | 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | extracted macro | met |
+| arming lead at 5 mV, code 32 held, flavour cases 1 to 4 | ≥ 0.3 ns | 5.91, 5.27, 5.74, 5.00 ns | 10.30, 9.88, 9.91, 10.16 ns | 2.98, 2.68, 2.88, 4.01 ns | extracted macro | met |
+| walk of the nominal chip, code 32 held, flavour cases 1 to 4 | ≤ 300 ps | 46, 46, 107, 34 ps | 100, 98, 97, 85 ps | 63, 56, 28, 89 ps | extracted macro | met |
+| calibration mode, code found at the corner, 10 seeds: kept code less the code shifted out | 0 |  | 0 | 0 | extracted macro | met |
+| calibration mode, code found at the corner, 10 seeds: pulse errors | 0 |  | 0 | 0 | extracted macro | met |
+| calibration mode, code found at the corner, 10 seeds: walk, worst seed | ≤ 300 ps |  | 261 ps (seed 3) | 248 ps (seed 5) | extracted macro | met |
+| calibration mode, code found at the corner, 10 seeds: arming lead at 5 mV, worst seed | ≥ 0.3 ns |  | 8.92 ns (seed 3) | 0.91 ns (seed 3) | extracted macro | met |
+| calibration mode, code found at the corner, 10 seeds: residual there | ±0.15 mV |  | −0.088 to +0.029 mV | −0.080 to +0.024 mV | extracted macro | met |
+| calibration mode: kept code after a 50 mV pulse on bit 5's sample, less the quiet code | 0 | 0 | 0 | 0 | extracted macro | met |
+| four nominal channels on shared supply bonds: pulse errors | 0 | 0 | 0 | 0 | extracted macro | met |
+| four nominal channels on shared supply bonds: shift of a 5 mV edge by three 500 mV neighbours at five offsets, against two references | ≤ 30 ps | 16 ps | 11 ps | 29 ps | extracted macro | met |
 | seeded noisy chips within 0.094 mV after the search | ≥ 95 % | 96.5 % |  |  | configured | met |
 | self-checking failures of the search on those chips | 0 | 0 |  |  | configured | met |
-| arming lead at 5 mV, nominal chip (stretch) | ≥ 0.3 ns | 5.64 ns | 10.12 ns | 2.93 ns | extracted channel | stretch, met |
-| crossing of FRAC − DEL at 5 mV (stretch) | 2.5 to 4 ns | 4.10 ns | 4.65 ns | 3.62 ns | extracted channel | stretch, missed |
-| arming threshold, nominal chip (stretch) | 1 to 4 mV | 2.56 mV | 2.54 mV | 2.27 mV | extracted channel | stretch, met |
+| arming lead at 5 mV, nominal chip (stretch) | ≥ 0.3 ns | 5.59 ns | 10.05 ns | 2.87 ns | extracted macro | stretch, met |
+| crossing of FRAC − DEL at 5 mV (stretch) | 2.5 to 4 ns | 4.12 ns | 4.70 ns | 3.71 ns | extracted macro | stretch, missed |
+| arming threshold, nominal chip (stretch) | 1 to 4 mV | 2.56 mV | 2.54 mV | 2.27 mV | extracted leaves | stretch, met |
 | DAC step error at every corner, 20 seeds | ≤ 0.7 LSB | 0.266 LSB (seed 5) | 0.299 LSB (seed 5) | 0.238 LSB (seed 5) | cfd_trimdac extracted | met |
 | arming preamplifier threshold at every corner, 20 seeds | 1 to 4 mV | 2.02 to 3.15 mV | 2.02 to 3.12 mV | 1.59 to 2.84 mV | cfd_arm_pre extracted | met |
 | arming preamplifier threshold sigma | σ ≤ 0.4 mV | σ 0.316 mV | σ 0.297 mV | σ 0.361 mV | cfd_arm_pre extracted | met |
@@ -293,21 +294,21 @@ cfd_lumped is the lumped-element variant of the shaping network: one res_high_po
 
 <!-- results.py: shapers -->
 
-Generated by doc/results.py from 93973b8; edit the script, not the table.
+Generated by doc/results.py from a17f6c4; edit the script, not the table.
 
 | Figure | Shaper | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| jitter at 5 mV | ladder | 158 ps | 123 ps | 198 ps |
-|  | lumped | 159 ps | 125 ps | 201 ps |
-| σv at the crossing | ladder | 38.9 µV | 31.2 µV | 47.3 µV |
-|  | lumped | 34.4 µV | 27.0 µV | 45.4 µV |
-| slope at 5 mV | ladder | 0.247 mV/ns | 0.254 mV/ns | 0.239 mV/ns |
-|  | lumped | 0.216 mV/ns | 0.217 mV/ns | 0.226 mV/ns |
-| walk, code found at 27 °C and 1.8 V | ladder | 41 ps | 103 ps | 59 ps |
+| jitter at 5 mV | ladder | 158 ps | 122 ps | 199 ps |
+|  | lumped | 159 ps | 125 ps | 202 ps |
+| σv at the crossing | ladder | 118.2 µV | 99.1 µV | 78.3 µV |
+|  | lumped | 33.8 µV | 27.9 µV | 44.0 µV |
+| slope at 5 mV | ladder | 0.746 mV/ns | 0.811 mV/ns | 0.394 mV/ns |
+|  | lumped | 0.212 mV/ns | 0.224 mV/ns | 0.218 mV/ns |
+| walk, code found at 27 °C and 1.8 V | ladder | 46 ps | 98 ps | 61 ps |
 |  | lumped | 41 ps | 93 ps | 66 ps |
-| crossing at 5 mV | ladder | 4.101 ns | 4.655 ns | 3.619 ns |
+| crossing at 5 mV | ladder | 4.122 ns | 4.697 ns | 3.713 ns |
 |  | lumped | 4.081 ns | 4.626 ns | 3.641 ns |
-| negative lobe at 5 mV | ladder | 0.277 mV | 0.326 mV | 0.233 mV |
+| negative lobe at 5 mV | ladder | 0.277 mV | 0.324 mV | 0.232 mV |
 |  | lumped | 0.256 mV | 0.294 mV | 0.223 mV |
 | drawn area with the divider | ladder | 14,536 µm² | | |
 |  | lumped | 14,341 µm² | | |
@@ -337,7 +338,7 @@ The input offset before trim on 30 seeds at tt, and the residual at each corner 
 
 The codes found on the 20 seeds of the trim bench at each corner.
 
-The four plots are generated by doc/plots.py from the clean-clone run of 93973b8 named under Results, and the two plots of the shapers by doc/lumped_plots.py from the same run. The model's long records below were not run again on this design, so the plots carry no model curves.
+The four plots are generated by doc/plots.py from the clean-clone run of a17f6c4 named under Results, and the two plots of the shapers by doc/lumped_plots.py from the same run. The model's long records below were not run again on this design, so the plots carry no model curves.
 
 ## Long records on the model
 
@@ -377,7 +378,7 @@ The sizes are the cells' bounding boxes as their scripts draw them. Every drawn 
 
 <!-- results.py: layout -->
 
-Generated by doc/results.py from 93973b8; edit the script, not the table.
+Generated by doc/results.py from a17f6c4; edit the script, not the table.
 
 | Cell | Area | DRC | LVS | LEF | Verdict |
 |---|---|---|---|---|---|
@@ -396,6 +397,8 @@ Generated by doc/results.py from 93973b8; edit the script, not the table.
 | cfd_testsw | 199 µm² | clean | clean | clean | SIGNOFF PASS |
 | cfd_bias | 74,595 µm² | clean | clean | clean | SIGNOFF PASS |
 | cfd_decap | 8,555 µm² | clean | clean | clean | SIGNOFF PASS |
+| cfd_core | 303,525 µm² | clean | clean | clean | SIGNOFF PASS |
+| cfd_channel | 348,421 µm² | clean | clean | clean | SIGNOFF OPEN |
 
 <!-- results.py: end -->
 
