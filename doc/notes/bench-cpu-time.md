@@ -296,4 +296,4 @@ The trim runs lost 22 % of their time and the keep runs 18 %, a little less than
 
 The clean-clone run of a17f6c4, where every channel bench simulates the core macro's netlist (core layout and core netlist notes), took 27.5 minutes of wall time and 113.4 minutes of user CPU time here, alone on 8 cores, against 62.2 minutes for 93973b8, so about 371 minutes at the rate of the slowest machine measured. The run folders' own times put the trim bench's 60 runs at 34.6 minutes against 20.7, the keep bench's 20 at 8.7 against 5.4 and the array bench's three at 7.1 against 3.2. The macro's own configuration, its DRC and LVS in signoff/cfd.toml as well, the channel's floor plan and its checks add about 10 minutes more.
 
-Two seeds of the trim bench at ff_hot (`signoff sim signoff/cfd.toml trim --corner ff_hot --samples 2 -j 2`, each run's time from its folder) took 37 and 36 s on the macro's netlist, 19 and 20 s with the leaves and their estimated wires put in the same place, and 24 and 25 s on the macro's netlist without its 15 capacitors between supply nets (1.45 pF in all: VDDA to VSSA 0.72 pF within the quiet pair, and 0.70 pF between different pins' pairs, most of it SGND to VSSA 0.29 pF and VDDD to VSSA 0.18 pF). Those capacitors join the bonds' inductances of different pins, which ring at several gigahertz, so ngspice takes far more time points through every edge. The code is the same on the three netlists and the walk within 2.5 ps. A macro whose straps of one pair do not lie over or beside those of another would give back most of it, and would also keep the switching pair's bounce off the quiet pair, which the array bench's crosstalk on the macro suggests (supply split note).
+Two seeds of the trim bench at ff_hot (`signoff sim signoff/cfd.toml trim --corner ff_hot --samples 2 -j 2`, each run's time from its folder) took 37 and 36 s on the macro's netlist, 19 and 20 s with the leaves and their estimated wires put in the same place, and 24 and 25 s on the macro's netlist without its 15 capacitors between supply nets (1.45 pF in all: VDDA to VSSA 0.72 pF within the quiet pair, and 0.70 pF between different pins' pairs, most of it SGND to VSSA 0.29 pF and VDDD to VSSA 0.18 pF). Without only the 0.70 pF between different pins' pairs, the two runs took 30 and 28 s, so each part costs its share. Those capacitors close loops through the bonds' inductances, which is the likely cause of the extra time; the time points were not counted. The code is the same on the four netlists and the walk within 2.5 ps. An array run at ff_hot on the same netlist without them read 29.0 ps of crosstalk against 29.2 ps, so they are not the crosstalk's path (supply split note).
