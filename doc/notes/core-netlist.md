@@ -40,7 +40,7 @@ The figures are from the macro of the core layout note's commit (GDS md5 6e1fab5
 
 The netlist holds 20141 fF, 44 fF more than the flat extraction, nearly all of it the 94 fF by which VDDD to VSSD comes out below the leaves' own sum while their wells gain as much to VSSA. The only coupling left out between inner nets is 0.13 fF between the gates of the two VDDA decoupling cells.
 
-On the macro as committed, whose shaper's ground straps end east of the first stage and of the arming preamplifier (commit 2597c37), the flat extraction holds 19874.7 fF, the wires between the core's nets 2242.3 fF, the coupling into leaves written to their ground 398.7 fF and the pairs below the leaves' own sum −141.4 fF; the per-net table below is of the first macro, and of its nets only SGND's coupling to the supplies moved by more than 1 fF (core layout note).
+On the macro as committed, whose shaper's ground straps end east of the first stage and of the arming preamplifier (commit 2597c37), the flat extraction holds 19874.7 fF, the wires between the core's nets 2242.3 fF, the coupling into leaves written to their ground 398.7 fF and the pairs below the leaves' own sum −141.4 fF; the per-net table below is of the first macro, and on the committed one each of its nets is within 1 fF of it but xzcc_trn's and VBP's capacitance to the supplies, 1.1 and 1.5 fF less (core layout note).
 
 Wire capacitance per net, in fF:
 
