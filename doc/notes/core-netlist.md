@@ -86,7 +86,24 @@ The values are the flat extraction's, so they include coupling through a leaf's 
 | Command | Result |
 |---|---|
 | `signoff run signoff/cfd_core.toml --only lvs,pex` | lvs PASS (373 devices and 19 ports), pex PASS with the macro's netlist, 20141 fF, SIGNOFF PARTIAL, 40 s |
+| `signoff run signoff/cfd_core.toml --only spec -j 1` | function_core met (no missing or extra pulse at tt), SIGNOFF PARTIAL, 62 s |
 | `python3 -m pytest -q tests/test_core_netlist.py tests/test_core_lef.py` | every case passes, with build/layout/cfd_core.lef from the macro's build |
+
+In both signoff runs of signoff/cfd_core.toml, the channel deck's `.include build/core/cfd_core.leaves.spice` is dropped, and the run's cells.spice holds the macro's netlist with no CW_ load left.
+
+The channel bench at tt on the macro's netlist, against the same bench on the leaves with the estimated wires (`signoff sim signoff/cfd.toml channel --corner tt`), nominal chip:
+
+| Figure | Leaves with estimated wires | Macro |
+|---|---:|---:|
+| found code | 32 | 32 |
+| pulse errors | 0 | 0 |
+| walk | 40.98 ps | 46.79 ps |
+| OUT delay at the first and last step | 18.603, 18.544 ns | 18.538, 18.465 ns |
+| crossing at 5 mV | 4.101 ns | 4.124 ns |
+| arming lead | 5.640 ns | 5.591 ns |
+| arming hold | 9.550 ns | 9.625 ns |
+
+The other corners and the mismatch seeds were not run on the macro.
 
 With cfd_core added to a scratch copy of signoff/cfd.toml as a [[cell]] with its layout and this netlist, `signoff sim ... inputs --corner tt` dropped the deck's `.include build/core/cfd_core.leaves.spice` and put the macro's netlist in the run's cells.spice, with each leaf defined once, from that file, and no CW_ load left. The input bench moves by about 0.5 %:
 
