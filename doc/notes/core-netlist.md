@@ -21,7 +21,7 @@ The macro's netlist holds cfd_core with the leaf instances and these capacitors 
 
 Magic's hierarchical extraction (ext2spice hierarchy on) was tried on a two-stage test layout (tests/cases/core_pair). Its top cell gives the same coupling between wires as the flat difference to five digits, but writes the top-level nets' capacitance to the substrate as negative corrections (−18.5 fF on a stage's inner net, −0.29 pF from VDD to VSS), so the flat difference is used.
 
-`make build/extracted/cfd_core.merged.spice` runs the flat extraction (38 s, kept in build/extracted/cfd_core.spice), the leaves' missing extractions and the tool, and prints the totals below (build/extracted/cfd_core.wires.md) and the coupling table (build/extracted/cfd_core.coupling.md).
+`make build/extracted/cfd_core.merged.spice` runs the flat extraction (39 s, kept in build/extracted/cfd_core.spice), the leaves' missing extractions and the tool, and prints the totals below (build/extracted/cfd_core.wires.md) and the coupling table (build/extracted/cfd_core.coupling.md).
 
 ## Totals
 
