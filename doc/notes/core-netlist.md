@@ -91,7 +91,7 @@ The values are the flat extraction's, so they include coupling through a leaf's 
 
 In both signoff runs of signoff/cfd_core.toml, the channel deck's `.include build/core/cfd_core.leaves.spice` is dropped, and the run's cells.spice holds the macro's netlist with no CW_ load left.
 
-The channel bench at tt on the macro's netlist, against the same bench on the leaves with the estimated wires (`signoff sim signoff/cfd.toml channel --corner tt`), nominal chip:
+The channel bench at tt on the first macro's netlist, against the same bench on the leaves with the estimated wires (`signoff sim signoff/cfd.toml channel --corner tt`), nominal chip:
 
 | Figure | Leaves with estimated wires | Macro |
 |---|---:|---:|
@@ -103,7 +103,7 @@ The channel bench at tt on the macro's netlist, against the same bench on the le
 | arming lead | 5.640 ns | 5.591 ns |
 | arming hold | 9.550 ns | 9.625 ns |
 
-The other corners and the mismatch seeds were not run on the macro.
+The macro as committed at every corner and on the mismatch seeds is in the core layout note.
 
 With cfd_core added to a scratch copy of signoff/cfd.toml as a [[cell]] with its layout and this netlist, `signoff sim ... inputs --corner tt` dropped the deck's `.include build/core/cfd_core.leaves.spice` and put the macro's netlist in the run's cells.spice, with each leaf defined once, from that file, and no CW_ load left. The input bench moves by about 0.5 %:
 
