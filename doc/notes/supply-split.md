@@ -21,7 +21,7 @@ bench/array_logic.spice stands in for the logic. Four d_cosim instances of one l
 
 The scan now runs 25 offsets from −25 to +8 ns. With the analog pads at IN and VBL (pad capacitance note) and the cell sizes of 4446880, its worst shifts are 13.7, 9.9 and 21.8 ps at tt, ss_cold and ff_hot, at −3, −5 and −6 ns, and 19.8 ps at −2 ns at ff_hot comes next. From the victim's pulse start on, the largest is 11.9 ps (+6 ns at ff_hot), and from −25 to −8 ns 12.6 ps (−8 ns at ff_hot). The CI bench runs those four offsets and +4 ns, where the delay's plate on VSS peaks, between a reference window before them and one after them, seven windows in all, and its row reads the shift against the mean of the two references. Each run prints the two references' difference and the largest departure of VDDA − VSSA and VDDD − VSSD from their rest, over the windows with the neighbours' pulses and over the reference windows. In the scan the references agree within 1.9 ps, and with the neighbours pulsing VDDD − VSSD departs by at most 7.1, 6.1 and 9.9 mV and VDDA − VSSA by at most 2.0, 1.8 and 1.9 mV at tt, ss_cold and ff_hot, against 2.0 to 2.6 mV and about 0.25 mV in the reference windows, where the victim's own edges are all that moves them.
 
-On the core drawn as one macro (core layout note; `make array-scan` on the tree of commit 2597c37), the scan's worst shifts are 16.6, 11.0 and 31.4 ps at tt, ss_cold and ff_hot, at −1, +1 and −4 ns, and −29.7 ps at −3 ns at ff_hot comes next. The references agree within 1.9 ps, and with the neighbours pulsing VDDD − VSSD departs by at most 7.0, 5.8 and 9.7 mV and VDDA − VSSA by at most 1.8, 1.8 and 2.0 mV. The shift at −4 ns at ff_hot is over the crosstalk row's 30 ps, while the CI bench's offsets read 16.2, 11.2 and 29.2 ps, so the CI offsets are left as they were and the scan's miss stands in signoff/pending as crosstalk_scan. Three scratch runs of the array bench at ff_hot on the macro's netlist looked for the path at −3 ns, where it read 29.2 ps: with every capacitance between SGND and VSSA or VDDA taken out it read 30.3 ps, with FRAC's and DEL's capacitance to the supplies moved to SGND 27.6 ps, and with the bias lines' capacitance to VDDD and VSSD moved to VSSA 26.7 ps. With all three moved together the scan's two worst offsets read 19.8 ps at −3 ns and 34.8 ps at −4 ns. No single drawn coupling carries the rise from the leaves' 18.7 ps, and these moves are within the reading's own resolution at ff_hot, about ±9 ps (below), so a finer reading comes before a redraw aimed at one path.
+On the core drawn as one macro (core layout note; `make array-scan` on the tree of commit 2597c37), the scan's worst shifts are 16.6, 11.0 and 31.4 ps at tt, ss_cold and ff_hot, at −1, +1 and −4 ns, and −29.7 ps at −3 ns at ff_hot comes next. The references agree within 1.9 ps, and with the neighbours pulsing VDDD − VSSD departs by at most 7.0, 5.8 and 9.7 mV and VDDA − VSSA by at most 1.8, 1.8 and 2.0 mV. The shift at −4 ns at ff_hot is over the crosstalk row's 30 ps, while the CI bench's offsets read 16.2, 11.2 and 29.2 ps, so the CI offsets are left as they were and the scan's miss stands in signoff/pending as crosstalk_scan. Three scratch runs of the array bench at ff_hot on the macro's netlist looked for the path at −3 ns, where it read 29.2 ps: with every capacitance between SGND and VSSA or VDDA taken out it read 30.3 ps, with FRAC's and DEL's capacitance to the supplies moved to SGND 27.6 ps, and with the bias lines' capacitance to VDDD and VSSD moved to VSSA 26.7 ps. With all three moved together the scan's two worst offsets read 19.8 ps at −3 ns and 34.8 ps at −4 ns. No single drawn coupling carries the rise from the leaves' 18.7 ps, and these moves are within the reading's own resolution at ff_hot, about ±9 ps (below), so a finer reading comes before a redraw aimed at one path. A scratch copy of the scan with a 50 ps step in place of 100 ps read 29.0 ps at −4 ns and 30.3 ps at −3 ns at ff_hot, so on the macro the largest shift at ff_hot sits at the row's 30 ps whichever of the two offsets holds it.
 
 With the delay's plate back on VSS (tests/faults/delay_plate_vss.patch, the path that the split removed) the same scan gives 57.4, 39.3 and 60.0 ps at tt, ss_cold and ff_hot, at +4, +4 and −1 ns, and at +4 ns 57.4, 39.3 and 27.9 ps. On the CI bench's offsets it reads 58.6, 42.7 and 48.2 ps (`signoff sim signoff/cfd.toml array --corner tt,ss_cold,ff_hot` on a patched copy of this tree), against 13.0, 10.7 and 18.7 ps without it, so the fault's row is crosstalk_tt, one array run at tt, where it is largest (+4 ns). `make array-scan` is the check after any change of the supplies, the inputs or the wires, and its worst offsets join CI.
 
