@@ -24,7 +24,8 @@ CORE_LEVELS := spice/cfd_shaper.spice spice/cfd_zcc.spice spice/cfd_arm.spice sp
 CORE_SCHEMATIC := $(BUILD)/core/cfd_core.spice
 
 # and the core as one subcircuit of leaf instances with the estimated wires between them, which
-# the channel benches simulate through their configuration, and the same over the lumped shaper
+# every channel deck includes and signoff/cfd.toml replaces with the macro's netlist, and the same
+# over the lumped shaper
 CORE_LEAVES := $(BUILD)/core/cfd_core.leaves.spice
 CORE_LUMPED := $(BUILD)/core/cfd_core_lumped.leaves.spice
 

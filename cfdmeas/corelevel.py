@@ -4,6 +4,7 @@ import re
 from cfdmeas import MeasureError
 
 CORE = "cfd_core"
+SUPPLY_PORTS = ("VDDA", "VSSA", "VDDD", "VSSD", "SGND")
 CORE_LINE = re.compile(r"^(xcore\s.*\s)cfd_core\s*$", re.IGNORECASE)
 
 
@@ -27,9 +28,9 @@ def core_variant(text, name, pattern, edit, ports=()):
             lines.append(f".ends {name}")
             found["ends"] += 1
             inside = False
-        elif re.match(pattern, line, re.IGNORECASE):
+        elif match := re.match(pattern, line, re.IGNORECASE):
             found["line"] += 1
-            lines.extend(edit(re.match(pattern, line, re.IGNORECASE)))
+            lines.extend(edit(match))
         else:
             lines.append(line)
     if found != {"subckt": 1, "line": 1, "ends": 1}:
@@ -49,4 +50,24 @@ def channel_on(lines, name, nets=()):
         result.append(line)
     if found != 1:
         raise MeasureError(f"expected one xcore instance of {CORE} in the channel level, found {found}")
+    return result
+
+
+def channel_level(lines, old, new, ports):
+    """Lines of the channel level OLD as NEW, with PORTS added before its supply ports."""
+    result, found = [], {"subckt": 0, "ends": 0}
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", old]:
+            if tuple(words[-5:]) != SUPPLY_PORTS or any(port in words for port in ports):
+                raise MeasureError(f"{old} does not end its ports with {' '.join(SUPPLY_PORTS)}, or has "
+                                   f"{' or '.join(ports)} as a port")
+            line = " ".join([".subckt", new] + words[2:-5] + list(ports) + words[-5:])
+            found["subckt"] += 1
+        elif words[:1] == [".ends"]:
+            line = f".ends {new}"
+            found["ends"] += 1
+        result.append(line)
+    if found != {"subckt": 1, "ends": 1}:
+        raise MeasureError(f"expected one {old}")
     return result

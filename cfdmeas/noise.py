@@ -8,7 +8,7 @@ from scipy.integrate import trapezoid
 
 from cfdmeas import MeasureError
 from cfdmeas.armedge import CORNER_SUPPLY, printed_figures
-from cfdmeas.corelevel import channel_on, core_variant
+from cfdmeas.corelevel import channel_level, channel_on, core_variant
 from cfdmeas.cli import data_file, seconds_pair, supply_voltage
 from cfdmeas.edges import crossings
 from cfdmeas.model.bench import held_channel
@@ -17,7 +17,6 @@ from cfdmeas.supply import mean_over, window
 from cfdmeas.table import read_table
 
 ZCC_LINE = r"^(xzcc_xpre\s+)FRAC(\s+DEL\s.*\scfd_zcc_pre)\s*$"
-SUPPLY_PORTS = ("VDDA", "VSSA", "VDDD", "VSSD", "SGND")
 
 
 # CHANNEL LEVEL
@@ -31,20 +30,7 @@ def noise_channel(channel, core):
                              ports=("FRAC", "ZIN"))
     except MeasureError as error:
         raise MeasureError(f"expected one comparator on FRAC and DEL in the core: {error}") from None
-    held, found = [], {"subckt": 0, "ends": 0}
-    for line in held_channel(channel).splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "cfd_channel_held"]:
-            if tuple(words[-5:]) != SUPPLY_PORTS or "FRAC" in words or "ZIN" in words:
-                raise MeasureError("cfd_channel does not end its ports with VDDA VSSA VDDD VSSD SGND, or has FRAC or ZIN as a port")
-            line = " ".join([".subckt", "noise_channel"] + words[2:-5] + ["FRAC", "ZIN"] + words[-5:])
-            found["subckt"] += 1
-        elif words[:1] == [".ends"]:
-            line = ".ends noise_channel"
-            found["ends"] += 1
-        held.append(line)
-    if found != {"subckt": 1, "ends": 1}:
-        raise MeasureError("expected one cfd_channel")
+    held = channel_level(held_channel(channel).splitlines(), "cfd_channel_held", "noise_channel", ("FRAC", "ZIN"))
     lines += channel_on(held, "noise_core", nets=("FRAC", "ZIN"))
     head = ["* Written by python3 -m cfdmeas.noise channel from the channel level and the core's netlist:",
             "* the levels of the noise bench, with the code held by the bench's sources in place of the",

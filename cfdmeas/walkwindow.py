@@ -7,14 +7,13 @@ from pathlib import Path
 
 from cfdmeas import MeasureError
 from cfdmeas.cli import run
-from cfdmeas.corelevel import channel_on, core_variant
+from cfdmeas.corelevel import channel_level, channel_on, core_variant
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STATES = range(12)
 WALK_LIMIT = 300.0
 CHANNEL = "spice/cfd_channel.spice"
 CORE = "build/extracted/cfd_core.merged.spice"
-SUPPLY_PORTS = ("VDDA", "VSSA", "VDDD", "VSSD", "SGND")
 FOLDER = Path("build/walk_window")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 STATE_FOLDER = re.compile(r"^(\w+?)_state_([0-9.]+)$")
@@ -32,22 +31,7 @@ def walk_channel(channel, core):
         return [" ".join({"RND": "RND_DAC", "WADJ": "WADJ_DAC"}.get(word, word) for word in words)]
 
     lines = core_variant(core, "walk_core", r"^xzcc_xdac\s.*\scfd_trimdac\s*$", edit, ports=("RND_DAC", "WADJ_DAC"))
-    level, found = [], {"subckt": 0, "ends": 0}
-    for line in channel.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "cfd_channel"]:
-            if words[-5:] != list(SUPPLY_PORTS) or "RND" in words or "WADJ" in words:
-                raise MeasureError("cfd_channel does not end its ports with VDDA VSSA VDDD VSSD SGND, or has RND or "
-                                   "WADJ as a port")
-            line = " ".join([".subckt", "walk_channel"] + words[2:-5] + ["RND", "WADJ", "RND_DAC", "WADJ_DAC"]
-                            + words[-5:])
-            found["subckt"] += 1
-        elif words[:1] == [".ends"]:
-            line = ".ends walk_channel"
-            found["ends"] += 1
-        level.append(line)
-    if found != {"subckt": 1, "ends": 1}:
-        raise MeasureError(f"{CHANNEL} does not hold one cfd_channel")
+    level = channel_level(channel.splitlines(), "cfd_channel", "walk_channel", ("RND", "WADJ", "RND_DAC", "WADJ_DAC"))
     return "\n".join(lines + channel_on(level, "walk_core", nets=("RND_DAC", "WADJ_DAC"))) + "\n"
 
 

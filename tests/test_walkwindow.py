@@ -207,3 +207,9 @@ def test_adjustment_window_takes_out_each_corner_own_residual():
     assert low == pytest.approx(-0.1242 + 0.0200)
     assert high == pytest.approx(0.0334 + 0.0200)
     assert ww.adjustment_window(results, {"tt": (None, 0.0791), "ff_hot": (-0.1242, 0.0334)})[0] is None
+
+
+def test_walk_channel_refuses_a_channel_with_the_dac_ports_already():
+    text = (ROOT / "spice" / "cfd_channel.spice").read_text().replace(" SDO VDDA", " SDO RND_DAC VDDA", 1)
+    with pytest.raises(MeasureError, match="as a port"):
+        ww.walk_channel(text, leaf_core())
