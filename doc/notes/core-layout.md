@@ -182,7 +182,7 @@ The nominal chip on the leaves with the estimated wires (commit 91df4b9) against
 | first stage's pole (MHz) | ff_hot | 428.4 | 405.7 | -22.7 |  |  |
 | supply current (mA) | tt | 4.193 | 4.193 | +0 | 0.2071 |  |
 
-The one flagged move is the arming lead with the threshold at its high edge at ff_hot, 0.435 ns on the leaves and 0.372 ns on the macro against the row's 0.3 ns. The wire behind it is ARM: a scratch run of the same bench with ARM's 49.6 fF of wire and coupling taken out of the macro's netlist read 0.680 ns, so the lead loses about 6 ps a femtofarad of ARM, and the drawn wire's 10 fF beyond its estimate cost the 64 ps. The 250 µm leg to the arming preamplifier's hysteresis input is most of it. The first stage's pole falls by 5 %, from the 23 and 30 fF that its outputs' wires carry where the levels held none, and the jitter does not move. The walk moves by 2 to 5 ps, about the 100 ps step's ±4 ps of reading. On the 20 seeds at every corner, the worst seed's walk is 220.1, 264.8 and 246.5 ps at tt, ss_cold and ff_hot (230.5, 263.6 and 253.1 ps on the leaves) and the least arming lead at ff_hot 0.371 ns (0.438 ns), the macro's from the whole signoff run of signoff/cfd.toml on commit 828e526, before the shaper's straps were shortened, and the leaves' from the clean-clone run of 93973b8.
+The one flagged move is the arming lead with the threshold at its high edge at ff_hot, 0.435 ns on the leaves and 0.372 ns on the macro against the row's 0.3 ns. The wire behind it is ARM: a scratch run of the same bench with ARM's 49.6 fF of wire and coupling taken out of the macro's netlist read 0.680 ns, so the lead loses about 6 ps a femtofarad of ARM, and the drawn wire's 10 fF beyond its estimate cost the 64 ps. The 250 µm leg to the arming preamplifier's hysteresis input is most of it. The first stage's pole falls by 5 %, from the 23 and 30 fF that its outputs' wires carry where the levels held none, and the jitter does not move. The walk moves by 2 to 5 ps, about the 100 ps step's ±4 ps of reading. Outside the table, the model row's error grows from 39.6 ps on the leaves to 59.4 ps on the macro in the clean-clone run of a17f6c4, against 80 ps: the model bench's ramp and delay runs hold the leaves, while its pulse runs and the comparison hold the macro, and the cause of the growth was not looked for. On the 20 seeds at every corner, the worst seed's walk is 220.1, 264.8 and 246.5 ps at tt, ss_cold and ff_hot (230.5, 263.6 and 253.1 ps on the leaves) and the least arming lead at ff_hot 0.371 ns (0.438 ns), the macro's from the whole signoff run of signoff/cfd.toml on commit 828e526, before the shaper's straps were shortened, and the leaves' from the clean-clone run of 93973b8.
 
 ## Checks
 
