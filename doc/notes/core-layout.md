@@ -146,7 +146,7 @@ signoff/cfd.toml lists cfd_core with its layout and build/extracted/cfd_core.mer
 
 The block benches (offset, arming, step, interval, wadj, gains, startup, bias_line) keep their blocks from the leaves' own extractions, since each drives a block's own pins. The macro's extraction adds capacitance only, and their figures are static or read on ramps of 5 mV/µs, so the wires cannot move them, but their rows do not read the drawn wires. They make 153 of CI's runs, and the whole core in each would add to a CI that is already over its CPU budget, so they stand in signoff/pending as core_block_benches.
 
-The nominal chip on the macro's extraction, with the two damped decoupling cells across each supply pair where the supply split note put them, in `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot` on commit 2597c37 (trim with `--samples 0`):
+The nominal chip on the macro's extraction, its code found at 27 °C and 1.8 V, with the two damped decoupling cells across each supply pair where the supply split note put them, in `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot` on commit 2597c37 (trim with `--samples 0`):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -158,7 +158,7 @@ The crosstalk at ff_hot is 29.2 ps against the row's 30 ps, at −3 ns, where th
 
 ## What the wires cost
 
-The nominal chip on the leaves with the estimated wires (commit 91df4b9) against the macro (commit 2597c37), from `python3 -m cfdmeas.wirecost` on the same benches at every corner. A move is flagged where it is larger than a tenth of the row's margin on the leaves.
+The nominal chip, its code found at 27 °C and 1.8 V, on the leaves with the estimated wires (commit 91df4b9) against the macro (commit 2597c37), from `python3 -m cfdmeas.wirecost` on the same benches at every corner. A move is flagged where it is larger than a tenth of the row's margin on the leaves.
 
 | Figure | Corner | Leaves | Macro | Change | Margin on the leaves | Beyond a tenth of it |
 |---|---|---|---|---|---|---|
