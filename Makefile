@@ -37,6 +37,11 @@ NOISE_CHANNEL := $(BUILD)/bench/noise_channel.spice
 CORE_MACRO    := $(BUILD)/extracted/cfd_core.merged.spice
 CORE_VIEW     := $(CORE_MACRO)
 
+# The block benches hold one level of the core, or the bias alone, on their own pins: each level
+# with the macro's wires on its own nets, and the wires between the core's own nets as one
+# subcircuit that a bench places on the nets it has
+CORE_BLOCKS := $(patsubst %,$(BUILD)/core/%.wired.spice,cfd_shaper cfd_zcc cfd_arm) $(BUILD)/core/cfd_core.wires.spice
+
 netlists: $(NETLISTS) $(SUBCIRCUITS) $(CORE_SCHEMATIC) $(CORE_LEAVES) $(CORE_LUMPED)
 
 $(CORE_LEAVES): $(CORE_LEVELS) layout/core_netlist.py
@@ -359,7 +364,7 @@ CORE_PLAIN  := $(BUILD)/extracted/cfd_ladder.spice $(BUILD)/extracted/cfd_divide
 CORE_MERGED := $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(MERGED_CELLS))
 CORE_PLACED := --layout $(BUILD)/layout/cfd_core.gds --abstracts $(patsubst %,$(BUILD)/layout/%.lef,$(MERGED_CELLS) cfd_ladder cfd_divider)
 
-layout: $(CORE_MACRO) $(EDGE_CHANNEL) $(NOISE_CHANNEL)
+layout: $(CORE_MACRO) $(CORE_BLOCKS) $(EDGE_CHANNEL) $(NOISE_CHANNEL)
 
 $(CORE_FLAT): $(BUILD)/layout/cfd_core.gds $(CORE_SCHEMATIC)
 	signoff extract -D netlist= signoff/cfd_core.toml cfd_core
@@ -371,6 +376,10 @@ $(CORE_MACRO): $(CORE_FLAT) $(CORE_LEAVES) $(CORE_MERGED) $(CORE_PLAIN) layout/c
 	python3 layout/core_netlist.py coupling $(CORE_FLAT) --leaves $(CORE_LEAVES) --cells $(CORE_MERGED) $(CORE_PLAIN) $(CORE_PLACED) > $(BUILD)/extracted/cfd_core.coupling.md
 	python3 layout/core_netlist.py macro $(CORE_FLAT) $(CORE_LEAVES) $(CORE_MERGED) $(CORE_PLAIN) $(CORE_PLACED) --output $@ > $(BUILD)/extracted/cfd_core.wires.md
 	cat $(BUILD)/extracted/cfd_core.wires.md $(BUILD)/extracted/cfd_core.coupling.md
+
+# each level of the core with its own wires, and the wires between the core's own nets
+$(CORE_BLOCKS) &: $(CORE_MACRO) $(CORE_LEVELS) layout/core_netlist.py
+	python3 layout/core_netlist.py blocks $(CORE_MACRO) spice/cfd_core.spice $(filter-out spice/cfd_core.spice,$(CORE_LEVELS)) --output $(BUILD)/core
 
 # CHANNEL
 # The core macro beside the routed logic, with its LEF and its LVS schematic. The flow's

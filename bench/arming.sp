@@ -7,8 +7,8 @@ Arming comparator threshold and release in pulse terms
 .include bench/flavour.spice
 .param rate=5e3 depth=6m
 .options num_threads=1
-.include spice/cfd_shaper.spice
-.include spice/cfd_arm.spice
+.include build/core/cfd_shaper.wired.spice
+.include build/core/cfd_arm.wired.spice
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
@@ -35,6 +35,11 @@ xshaper in vbl frac del test vdd vss sgnd cfd_shaper
 .include bench/arm_edges.spice
 Varm_edge ina in {arm_shift}
 xarm ina vbl arm vbp vbq vbt vdd vss vddd vssd sgnd cfd_arm
+* The core macro's wires between the core's own nets (core netlist note); the nets this bench
+* leaves out sit on vssd where a gate drives them and on vss where they are analog
+.include build/core/cfd_core.wires.spice
+xwires in vbl sgnd vssd vssd arm test vssd vssd vssd vssd vssd vssd vssd vssd vdd vss vddd vssd vbp vbn vbq vbg vbt frac del vssd cfd_core_wires
+* the latch's input, which this bench leaves out; the wire is the macro's
 Cload arm vssd 60f
 Bpin pin 0 v = (v(vbl) - v(in)) * 1000
 

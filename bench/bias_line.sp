@@ -12,6 +12,10 @@ Rsup vsup VDDB 1
 .include bench/package.spice
 xpackage VDDB VDD VSS VDDD VSSD SGND cfd_package
 xbias VBP VBN VBQ VBG VBT VDD VSS cfd_bias
+* The core macro's wires between the core's own nets (core netlist note); the nets this bench
+* leaves out sit on vssd where a gate drives them and on vss where they are analog
+.include build/core/cfd_core.wires.spice
+xwires VSS VSS SGND VSSD VSSD VSSD VSSD VSSD VSSD VSSD VSSD VSSD VSSD VSSD VSSD VDD VSS VDDD VSSD VBP VBN VBQ VBG VBT VSS VSS VSSD cfd_core_wires
 
 xpload1 dp1 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80
 xpload2 dp2 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80

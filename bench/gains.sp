@@ -5,7 +5,7 @@ Small-signal gain of every resistor-loaded stage of the zero-crossing chain
 * chain alone and each gain is the ratio of two differential outputs at 100 kHz.
 .include bench/flavour.spice
 .options num_threads=1
-.include spice/cfd_zcc.spice
+.include build/core/cfd_zcc.wired.spice
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
@@ -35,6 +35,11 @@ Vrnd rnd 0 0
 Vwadj wadj 0 0
 
 xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vbt vdd vss vddd vssd cfd_zcc
+* The core macro's wires between the core's own nets (core netlist note); the nets this bench
+* leaves out sit on vssd where a gate drives them and on vss where they are analog
+.include build/core/cfd_core.wires.spice
+xwires vss vss sgnd vssd zc vssd vssd c5 c4 c3 c2 c1 c0 rnd wadj vdd vss vddd vssd vbp vbn vbq vbg vbt frac del vssd cfd_core_wires
+* the inputs of the delay and the latch, which this bench leaves out; the wire is the macro's
 Cload zc vssd 60f
 
 .control

@@ -7,8 +7,8 @@ ZCC input offset before trim, code 32
 .include bench/flavour.spice
 .param rate=5e3 span=8m
 .options num_threads=1
-.include spice/cfd_shaper.spice
-.include spice/cfd_zcc.spice
+.include build/core/cfd_shaper.wired.spice
+.include build/core/cfd_zcc.wired.spice
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
@@ -37,6 +37,11 @@ Vwadj wadj 0 0
 
 xshaper in vbl frac del test vdd vss sgnd cfd_shaper
 xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vbt vdd vss vddd vssd cfd_zcc
+* The core macro's wires between the core's own nets (core netlist note); the nets this bench
+* leaves out sit on vssd where a gate drives them and on vss where they are analog
+.include build/core/cfd_core.wires.spice
+xwires in vbl sgnd vssd zc vssd test c5 c4 c3 c2 c1 c0 rnd wadj vdd vss vddd vssd vbp vbn vbq vbg vbt frac del vssd cfd_core_wires
+* the inputs of the delay and the latch, which this bench leaves out; the wire is the macro's
 Cload zc vssd 60f
 
 * A 5 ns step reads each switching point to 5 uV, well inside a row on a sigma of 1 mV

@@ -6,8 +6,8 @@ Walk-adjustment step at code 32, nominal chip
 .param rate=5e3 span=0.3m adjust=0
 .csparam tramp={0.2u+4*span/0.75/rate}
 .options num_threads=1
-.include spice/cfd_shaper.spice
-.include spice/cfd_zcc.spice
+.include build/core/cfd_shaper.wired.spice
+.include build/core/cfd_zcc.wired.spice
 
 * SUPPLY AND BIAS
 Vsup vsup 0 {vdd}
@@ -36,6 +36,11 @@ Vwadj wadj 0 {adjust*vdd}
 
 xshaper in vbl frac del test vdd vss sgnd cfd_shaper
 xzcc frac del zc c5 c4 c3 c2 c1 c0 rnd wadj vbp vbq vbg vbt vdd vss vddd vssd cfd_zcc
+* The core macro's wires between the core's own nets (core netlist note); the nets this bench
+* leaves out sit on vssd where a gate drives them and on vss where they are analog
+.include build/core/cfd_core.wires.spice
+xwires in vbl sgnd vssd zc vssd test c5 c4 c3 c2 c1 c0 rnd wadj vdd vss vddd vssd vbp vbn vbq vbg vbt frac del vssd cfd_core_wires
+* the inputs of the delay and the latch, which this bench leaves out; the wire is the macro's
 Cload zc vssd 60f
 
 .save v(zc) v(frac) v(del)

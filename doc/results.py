@@ -290,7 +290,7 @@ def status(config, spec, entries, pending):
 
 CHANNELS = ("cfd", "cfd_lumped_channel")
 COMMAND_BENCHES = ("logic", "noisy_search", "flow")
-# benches that hold one block on its own pins, from the leaves' extractions with no wire between them
+# benches that hold one block on its own pins: its leaves' extractions with the macro's wires on its nets
 BLOCK_BENCHES = ("offset", "arming", "step", "interval", "wadj", "gains", "startup", "bias_line")
 
 
@@ -301,7 +301,7 @@ def source(config, spec, entries):
     labels = sorted({entry["netlist"] for entry in entries})
     bench = spec["figure"].split(".")[0]
     if labels == ["configured"] and config == "cfd" and bench in BLOCK_BENCHES:
-        return "extracted leaves"
+        return "extracted leaves, macro wires"
     if labels == ["configured"] and config == "cfd" and bench == "model":
         return "extracted macro, model"
     if labels == ["configured"] and config == "cfd" and bench not in COMMAND_BENCHES:

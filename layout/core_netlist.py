@@ -598,6 +598,130 @@ def coupling_table(core, flat, nets, switching, victims, budget_ff):
     return "\n".join(out) + "\n", over
 
 
+# THE BLOCKS WITH THE MACRO'S WIRES
+# The block benches hold one level of the core (cfd_zcc, cfd_arm, cfd_shaper) or the bias alone,
+# each on its own pins. Their wires come from the macro's netlist: a level's own nets keep what the
+# extraction puts on them, and whatever they meet outside the level goes to the level's port on
+# that net, or to its ground where the level has no such port; the wires between the core's own
+# nets are one subcircuit of their own, which a bench places on the nets it has.
+
+WIRES = "cfd_core_wires"
+
+
+def macro_body(text, name=CORE):
+    """The macro's instances and capacitors, from the netlist that write_macro gives."""
+    found = subcircuits([text])
+    if name not in found:
+        raise ValueError(f"no {name} in the macro's netlist")
+    ports, body = found[name]
+    instances = {}
+    wires = []
+    for line in body:
+        kind = line[0].lower()
+        if kind == "x":
+            child, nets, cell = instance(line)
+            instances[child.lower()] = (nets, cell)
+        elif kind == "c":
+            element, first, second, farads = capacitor(line)
+            wires.append((first, second, farads))
+        else:
+            raise ValueError(f"{name}: not an instance or a wire: {line!r}")
+    return ports, instances, wires
+
+
+def wired_levels(level_texts, macro_text, core_name=CORE):
+    """Each level of the core with the macro's wires on its own nets, and the wires between the
+    core's own nets, as (level texts by cell, the wires' ports, the wires' lines)."""
+    levels = subcircuits(level_texts)
+    if core_name not in levels:
+        raise ValueError(f"no {core_name} in the levels")
+    core_ports, core_body = levels[core_name]
+    ports, instances, wires = macro_body(macro_text, core_name)
+    if ports != core_ports:
+        raise ValueError("the macro's ports are not the core level's")
+    placed = []
+    own = list(core_ports)
+    for line in core_body:
+        if line[0].lower() != "x":
+            continue
+        name, nets, cell = instance(line)
+        own += [net for net in nets if net not in own]
+        if cell in levels:
+            placed.append((name, nets, cell))
+    own_lower = {net.lower(): net for net in own}
+
+    inner = {}
+    for name, nets, cell in placed:
+        formals, body = levels[cell]
+        for line in body:
+            if line[0].lower() != "x":
+                continue
+            child, child_nets, child_cell = instance(line)
+            mapping = dict(zip(formals, nets))
+            expected = [mapping.get(node, f"{name}_{node}").lower() for node in child_nets]
+            found = instances.get(f"{name}_{child}".lower())
+            if not found or [net.lower() for net in found[0]] != expected or found[1] != child_cell:
+                raise ValueError(f"{name}_{child} in the macro is not {name}'s {child} on {' '.join(expected)}")
+        inner[name] = {net.lower() for net in body_nets(body)} - {net.lower() for net in formals}
+
+    def owner(net):
+        lower = net.lower()
+        if lower in own_lower:
+            return None, own_lower[lower]
+        for name, _, _ in placed:
+            if lower.startswith(name.lower() + "_") and lower[len(name) + 1:] in inner[name]:
+                return name, lower[len(name) + 1:]
+        raise ValueError(f"the macro's net {net} is neither the core's nor a level's own")
+
+    texts, between = {}, []
+    level_wires = {name: {} for name, _, _ in placed}
+    for first, second, farads in wires:
+        (first_level, first_net), (second_level, second_net) = owner(first), owner(second)
+        if first_level is None and second_level is None:
+            between.append((first_net, second_net, farads))
+            continue
+        for level, (net_level, net), (other_level, other) in (
+                (first_level, (first_level, first_net), (second_level, second_net)),
+                (second_level, (second_level, second_net), (first_level, first_net))):
+            if level is None or level != net_level:
+                continue
+            if level == other_level and net > other:
+                continue
+            name, nets, cell = next(entry for entry in placed if entry[0] == level)
+            formals = levels[cell][0]
+            back = {actual.lower(): formal for formal, actual in reversed(list(zip(formals, nets)))}
+            if other_level == level:
+                far = other
+            else:
+                far = back.get(other.lower(), LEAF_GROUND if LEAF_GROUND in formals else None)
+                if far is None:
+                    raise ValueError(f"{cell} has no {LEAF_GROUND} port")
+            key = pair(net, far)
+            level_wires[level][key] = level_wires[level].get(key, 0.0) + value(farads)
+    for name, nets, cell in placed:
+        formals, body = levels[cell]
+        lines = [f".subckt {cell} {' '.join(formals)}"]
+        lines += [line for line in body if line[0].lower() == "x"]
+        lines.append(f"* THE MACRO'S WIRES ON {name}'S OWN NETS; WHAT THEY MEET OUTSIDE IT ON ITS PORT, OR ON {LEAF_GROUND}")
+        lines += [f"Cm{index} {first} {second} {femto(farads)}"
+                  for index, ((first, second), farads) in enumerate(sorted(level_wires[name].items()))]
+        lines.append(f".ends {cell}")
+        texts[cell] = "\n".join(lines) + "\n"
+    wire_lines = [f"Cw{index} {first} {second} {farads}" for index, (first, second, farads) in enumerate(between)]
+    return texts, own, wire_lines
+
+
+def write_wired(texts, own, wire_lines, sources, directory):
+    head = f"* Written by layout/core_netlist.py from {', '.join(sources)}"
+    for cell, text in texts.items():
+        (directory / f"{cell}.wired.spice").write_text(
+            f"{head}: {cell} with the macro's wires on its own nets, for the block benches\n" + text)
+    (directory / f"{CORE}.wires.spice").write_text(
+        f"{head}: the macro's wires between the core's own nets, for the block benches; a bench "
+        "places it on the nets it has and ties the others to a quiet net\n"
+        f".subckt {WIRES} {' '.join(own)}\n" + "\n".join(wire_lines) + f"\n.ends {WIRES}\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="core_netlist.py")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -624,7 +748,17 @@ def main(argv=None):
     coupling.add_argument("--cell", default=CORE)
     coupling.add_argument("--layout", type=Path, help="the macro's GDS, as for macro")
     coupling.add_argument("--abstracts", type=Path, nargs="*", default=[])
+    wired = commands.add_parser("blocks", help="the core's levels and its own nets with the macro's wires, for the block benches")
+    wired.add_argument("macro", type=Path, help="the macro's netlist from macro")
+    wired.add_argument("levels", type=Path, nargs="+", help="spice/cfd_core.spice and the levels below it")
+    wired.add_argument("--output", type=Path, required=True, help="a folder")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "blocks":
+        texts, own, wire_lines = wired_levels([path.read_text() for path in arguments.levels], arguments.macro.read_text())
+        arguments.output.mkdir(parents=True, exist_ok=True)
+        write_wired(texts, own, wire_lines, [str(arguments.macro)] + [str(path) for path in arguments.levels], arguments.output)
+        return 0
 
     if arguments.command == "macro":
         core = Core(arguments.leaves.read_text(), [path.read_text() for path in arguments.cells], arguments.cell)

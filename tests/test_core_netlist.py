@@ -257,3 +257,54 @@ def test_a_lone_unnamed_net_in_a_leaf_takes_its_missing_net():
     names, unknown = core.naming(nets, {"xone": place, "xtwo": dict(place, x=300.0)}, {"stage": (0.0, -5.0, 10.0, 5.0)})
     assert names["net_104_51"] == "xone_mid"
     assert unknown == []
+
+
+# THE BLOCKS WITH THE MACRO'S WIRES
+# The core of ZCC and CORE above, as write_macro gives it: a wire from the level's own net o1p
+# to VDDA (the level's VDD port), one to the core's net VBP (its port INP here), one to ZC's
+# neighbour ARM that the level has no port for, and one between two of the core's own nets
+MACRO = """* Written by layout/core_netlist.py
+.subckt cfd_core IN ZC VDDA VSSA
+xbias VBP VDDA VSSA cfd_bias
+xzcc_xpre IN VBP xzcc_o1p xzcc_o1n VDDA VSSA cfd_zcc_pre
+xzcc_xg1 xzcc_o1p xzcc_o1n ZC VDDA VSSA cfd_gain
+* MACRO WIRES
+Cm0 VDDA xzcc_o1p 2f
+Cm1 VBP xzcc_o1p 0.1f
+Cm2 xzcc_o1n xzcc_o1p 1f
+Cm3 VBP VSSA 30f
+* COUPLING INTO THE LEAVES, TO EACH LEAF'S GROUND
+Cl0 IN VSSA 0.5f
+.ends cfd_core
+"""
+
+
+def test_a_level_keeps_the_macros_wires_on_its_own_nets():
+    texts, own, between = core_netlist.wired_levels([ZCC, CORE], MACRO)
+    assert own == ["IN", "ZC", "VDDA", "VSSA", "VBP"]
+    assert between == ["Cw0 VBP VSSA 30f", "Cw1 IN VSSA 0.5f"]
+    lines = texts["cfd_zcc"].splitlines()
+    assert lines[0] == ".subckt cfd_zcc INP INN ZC VDD VSS"
+    assert "xpre INP INN o1p o1n VDD VSS cfd_zcc_pre" in lines
+    assert not any(line.startswith("CW") for line in lines)
+    wires = {tuple(line.split()[1:3]): line.split()[3] for line in lines if line.startswith("Cm")}
+    assert wires == {("VDD", "o1p"): "2f", ("INN", "o1p"): "0.1f", ("o1n", "o1p"): "1f"}
+
+
+def test_a_wire_to_a_net_the_level_lacks_goes_to_its_ground():
+    macro = MACRO.replace("Cm1 VBP xzcc_o1p 0.1f", "Cm1 ARM xzcc_o1p 0.1f")
+    core = CORE.replace("xbias VBP VDDA VSSA cfd_bias", "xbias VBP VDDA VSSA cfd_bias\nxlatch ARM ZC VDDA VSSA cfd_latch")
+    macro = macro.replace("xbias VBP VDDA VSSA cfd_bias", "xbias VBP VDDA VSSA cfd_bias\nxlatch ARM ZC VDDA VSSA cfd_latch")
+    texts, own, _ = core_netlist.wired_levels([ZCC, core], macro)
+    assert "ARM" in own
+    assert "Cm1 VSS o1p 0.1f" in texts["cfd_zcc"].splitlines()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xzcc_xg1 xzcc_o1p xzcc_o1n ZC", "xzcc_xg1 xzcc_o1n xzcc_o1p ZC", "is not xzcc's xg1"),
+    ("Cm2 xzcc_o1n xzcc_o1p 1f", "Cm2 xzcc_nowhere xzcc_o1p 1f", "neither the core's nor a level's own"),
+    (".subckt cfd_core IN ZC VDDA VSSA", ".subckt cfd_core ZC IN VDDA VSSA", "ports are not"),
+])
+def test_a_macro_that_does_not_match_its_levels_fails(old, new, message):
+    with pytest.raises(ValueError, match=message):
+        core_netlist.wired_levels([ZCC, CORE], MACRO.replace(old, new))

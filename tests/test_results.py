@@ -134,7 +134,7 @@ def test_channel_rows_on_the_macro_read_extracted_macro():
 
 
 def test_block_bench_rows_read_the_leaves():
-    assert results.source("cfd", {"figure": "offset.offset_mv"}, labelled("configured")) == "extracted leaves"
+    assert results.source("cfd", {"figure": "offset.offset_mv"}, labelled("configured")) == "extracted leaves, macro wires"
 
 
 def test_lumped_channel_rows_read_the_leaves_with_estimated_wires():

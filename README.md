@@ -14,7 +14,7 @@ cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND WADJ SDO     cf
 
 All figures in this section come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit a17f6c4 with an empty HOME, run alone on 8 cores, in 27.5 minutes of wall time and 113.4 minutes of user CPU time. On the same machine, alone, a clean clone of e9b5b40 took 69.1 minutes, and the slowest machine measured took 225.9 minutes for that commit, so this run stands for about 371 minutes there, far over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes. The budget is not met (bench CPU time note), and ci_cpu_time stands in signoff/pending. The run ended SIGNOFF OPEN for signoff/cfd.toml and signoff/cfd_channel.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for the fifteen drawn leaves' own configurations, for the core macro's (cfd_core) and for cfd_lumped_channel. Nothing here is signed off. The tables are written by doc/results.py from that run's own values (build/signoff/CONFIG/spec/values.csv, the channel bench's printed figures and each configuration's report.json), and doc/datasheet.md has the same tables with the curves.
 
-Every leaf is drawn, and the analog core is drawn as one macro with the wires between its leaves. Every channel bench simulates the core from the macro's netlist, each leaf from its own extraction with its parallel fingers merged by layout/merge_parallel.py and the drawn wires' capacitance from the macro's extraction (merged fingers, extracted channel, core layout and core netlist notes). The block benches (offset, arming, step, interval, wadj, gains, startup, bias_line) hold their blocks from the leaves' extractions alone, which signoff/pending lists as core_block_benches. The Netlist column names each figure's source from signoff's own label: "extracted macro" for the channel benches of signoff/cfd.toml and "extracted leaves" for its block benches (signoff's label "configured"), "extracted macro, model" for the model bench, "extracted leaves, estimated wires" for the lumped variant's channel, "cfd_core macro extracted" for the macro's own row, "CELL extracted" for a drawn cell's own configuration, with "other leaves schematic" where its bench holds the whole channel, and "configured" for the command benches of the logic and the flow.
+Every leaf is drawn, and the analog core is drawn as one macro with the wires between its leaves. Every channel bench simulates the core from the macro's netlist, each leaf from its own extraction with its parallel fingers merged by layout/merge_parallel.py and the drawn wires' capacitance from the macro's extraction (merged fingers, extracted channel, core layout and core netlist notes). The block benches (offset, arming, step, interval, wadj, gains, startup, bias_line) hold one level of the core, or the bias alone, from the leaves' extractions with the macro's wires on that level's nets and between the core's own nets (core netlist note). The Netlist column names each figure's source from signoff's own label: "extracted macro" for the channel benches of signoff/cfd.toml and "extracted leaves, macro wires" for its block benches (signoff's label "configured"), "extracted macro, model" for the model bench, "extracted leaves, estimated wires" for the lumped variant's channel, "cfd_core macro extracted" for the macro's own row, "CELL extracted" for a drawn cell's own configuration, with "other leaves schematic" where its bench holds the whole channel, and "configured" for the command benches of the logic and the flow.
 
 ### The specification's rows
 

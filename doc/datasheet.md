@@ -143,7 +143,7 @@ These figures come from bench/pad.sp (`make pad-corners` on commit a710e19, the 
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit a17f6c4 with an empty HOME, run alone on 8 cores, in 27.5 minutes of wall time and 113.4 minutes of user CPU time, about 371 minutes at the rate of the slowest machine measured, over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and for the channel's floor plan, and SIGNOFF PASS for the fifteen drawn leaves, the core macro and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). Every leaf is drawn, the analog core is drawn as one macro, and every channel bench simulates the core from the macro's netlist, each leaf from its extraction with its parallel fingers merged and the drawn wires' capacitance from the macro's extraction (core layout and core netlist notes); the block benches hold their blocks from the leaves' extractions alone. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit a17f6c4 with an empty HOME, run alone on 8 cores, in 27.5 minutes of wall time and 113.4 minutes of user CPU time, about 371 minutes at the rate of the slowest machine measured, over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and for the channel's floor plan, and SIGNOFF PASS for the fifteen drawn leaves, the core macro and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). Every leaf is drawn, the analog core is drawn as one macro, and every channel bench simulates the core from the macro's netlist, each leaf from its extraction with its parallel fingers merged and the drawn wires' capacitance from the macro's extraction (core layout and core netlist notes); the block benches hold their blocks from the leaves' extractions with the macro's wires on their nets. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
 
 <!-- results.py: specification -->
 

@@ -144,7 +144,7 @@ ARM's wire is 10 fF over its estimate, most of it the 250 µm leg to the preampl
 
 signoff/cfd.toml lists cfd_core with its layout and build/extracted/cfd_core.merged.spice, the netlist of the core macro note: the leaves' instances in the order of the levels, so every seed draws the mismatch that it drew on the leaves, with the capacitance of the drawn wires in place of the estimates. Every channel deck includes build/core/cfd_core.leaves.spice, and signoff replaces that copy with the macro's netlist, so the channel, trim, keep, noise, arming-edge, array, supply, jitter and model benches and the flavour-step runs of the channel read the drawn wires, each supply pin through 1 nH and 0.2 Ω. The arming-edge and noise benches' copies of the core are written from the macro's netlist (make layout).
 
-The block benches (offset, arming, step, interval, wadj, gains, startup, bias_line) keep their blocks from the leaves' own extractions, since each drives a block's own pins. The macro's extraction adds capacitance only, and their figures are static or read on ramps of 5 mV/µs, so the wires cannot move them, but their rows do not read the drawn wires. They make 153 of CI's runs, and the whole core in each would add to a CI that is already over its CPU budget, so they stand in signoff/pending as core_block_benches.
+The block benches (offset, arming, step, interval, wadj, gains, startup, bias_line) drive one block's own pins, so they hold one level of the core (cfd_zcc, cfd_arm, cfd_shaper) or the bias alone. Each level now comes with the macro's wires on its own nets, and the wires between the core's own nets (FRAC, DEL, the bias lines, the supplies, the digital nets) are one subcircuit that each bench places on the nets it has (core netlist note, section The block benches). Their figures moved by a few microvolts (table there).
 
 The nominal chip on the macro's extraction, its code found at 27 °C and 1.8 V, with the two damped decoupling cells across each supply pair where the supply split note put them, in `signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot` on commit 2597c37 (trim with `--samples 0`):
 

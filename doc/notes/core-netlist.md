@@ -116,6 +116,30 @@ With cfd_core added to a scratch copy of signoff/cfd.toml as a [[cell]] with its
 
 A deck that names a leaf itself as well as cfd_core gets that leaf twice in cells.spice, and ngspice keeps the first ("redefinition of .subckt cfd_gain, ignored", seen on the test pair). Both copies come from the same netlist.
 
+## The block benches
+
+The block benches drive one block's own pins, so they cannot hold the whole macro: the gains bench drives the first stage's inputs, and the arming bench puts a source between IN and the arming preamplifier. `layout/core_netlist.py blocks` (make layout) therefore splits the macro's netlist along the levels of spice/:
+
+- build/core/cfd_zcc.wired.spice, cfd_arm.wired.spice and cfd_shaper.wired.spice hold each level's leaf instances in the level's own order, so every seed keeps its draw, with the macro's wires on the level's own nets (o1p to o6n, trp and trn, a1p to a3n) in place of the level's estimates. A wire from such a net to a net that the level has a port on goes to that port, and one to a net it has none on (ARM or ZC beside the other chain, SGND beside the first stage) goes to its VSS. The shaper has no net of its own, so its copy carries no wire.
+- build/core/cfd_core.wires.spice is one subcircuit, cfd_core_wires, with the wires between the core's own nets: the core's pins, the bias lines, FRAC, DEL and ZCD. Each block bench places it on the nets it has, and ties the nets it leaves out to vssd where a gate drives them (OUT, ZCD, ARM or ZC, and the code bits where the bench has none) and to vss where they are analog.
+
+Every femtofarad of the macro's netlist lands in one of the four files (2640.96 fF in, 2640.96 fF out, counted on the netlist of 2597c37). The command checks that each level instance of the macro sits on the level's nets and that no wire names a net that is neither the core's nor a level's, and tests/test_core_netlist.py holds a small case of each. The 60 fF that the benches keep on ZC or ARM now stands for the inputs of the cells that they leave out, the delay and the latch on ZC and the latch on ARM.
+
+The figures of the block benches at tt, seeds 1 and 2 and the nominal chip (`signoff sim signoff/cfd.toml BENCH --corner tt --samples 2 -j 1` on the working tree of this change, against the same runs of the clean-clone CI of a17f6c4, on the leaves with no wire):
+
+| Bench, run | Figure | Leaves alone | With the macro's wires |
+|---|---|---|---|
+| offset, seed 1 | offset | 0.745234 mV | 0.746668 mV |
+| offset, seed 2 | offset | 0.246183 mV | 0.244582 mV |
+| arming, nominal | threshold, release | 2.56342, 2.00504 mV | 2.56546, 2.00131 mV |
+| arming, seed 1 | threshold, release | 2.67406, 2.12850 mV | 2.68207, 2.12334 mV |
+| arming, low edge | threshold, release | 1.59235, 1.03712 mV | 1.59639, 1.03484 mV |
+| interval, nominal | window width, centre | 0.124822 mV, +0.0744 µV | 0.124899 mV, −0.0023 µV |
+| wadj, nominal | step | −0.0300568 mV | −0.0299948 mV |
+| startup, 100 ns ramp | tail, gain, VBT settling | 0.629971, 0.368953, 0.427368 µs | 0.631363, 0.370752, 0.428068 µs |
+
+Every row that these runs read is still met (offset σ 0.355 mV on two seeds, arming 2.40 to 2.68 mV, release 1.84 mV at least, wadj_step −0.0300 mV, search_bias −0.0023 µV, gain_flat +0.54 %, start-up 0.63 µs at most, bias_line −0.58 % at tt). The step bench's flavour runs at tt, operating points, give the same figures to every printed digit (step 0.12475811 mV and spans −3.867006 and +3.992755 mV with pfet_01v8_lvt at −3 σ). The gains bench at tt gives the same stage gains to eight digits, and its bandwidths read the drawn wires: the first stage's 369 MHz falls to 349 MHz, while the later stages rise from 347 to 353 MHz to 372 to 379 MHz, because the drawn wires between gain stages are 3 to 5 fF against the level's estimated 15 fF. The bias_line runs, operating points, stand at ss_cold in CI and were not rerun there.
+
 ## LEF abutment
 
 tests/test_core_lef.py reads build/layout/cfd_core.lef and a small case (tests/cases/core_lef.lef). It checks that no shape of SGND, VBL, VDDA, VSSA, VDDD or VSSD comes within 1 µm of the north or south edge, that CODE5 to CODE0, RND, WADJ, TEST, ZC and ARM touch the east edge and IN, VBL and SGND the west edge. No other test of the project skips on a missing build file, so a missing LEF fails. The macro's LEF passes.
