@@ -297,3 +297,28 @@ The trim runs lost 22 % of their time and the keep runs 18 %, a little less than
 The clean-clone run of a17f6c4, where every channel bench simulates the core macro's netlist (core layout and core netlist notes), took 27.5 minutes of wall time and 113.4 minutes of user CPU time here, alone on 8 cores, against 62.2 minutes for 93973b8, so about 371 minutes at the rate of the slowest machine measured. The run folders' own times put the trim bench's 60 runs at 34.6 minutes against 20.7, the keep bench's 20 at 8.7 against 5.4 and the array bench's three at 7.1 against 3.2. The macro's own configuration, its DRC and LVS in signoff/cfd.toml as well, the channel's floor plan and its checks add about 10 minutes more.
 
 Two seeds of the trim bench at ff_hot (`signoff sim signoff/cfd.toml trim --corner ff_hot --samples 2 -j 2`, each run's time from its folder) took 37 and 36 s on the macro's netlist, 19 and 20 s with the leaves and their estimated wires put in the same place, and 24 and 25 s on the macro's netlist without its 15 capacitors between supply nets (1.45 pF in all: VDDA to VSSA 0.72 pF within the quiet pair, and 0.70 pF between different pins' pairs, most of it SGND to VSSA 0.29 pF and VDDD to VSSA 0.18 pF). Without only the 0.70 pF between different pins' pairs, the two runs took 30 and 28 s, so each part costs its share. Those capacitors close loops through the bonds' inductances, which is the likely cause of the extra time; the time points were not counted. The code is the same on the four netlists and the walk within 2.5 ps. An array run at ff_hot on the same netlist without them read 29.0 ps of crosstalk against 29.2 ps, so they are not the crosstalk's path (supply split note).
+
+Those two-seed runs ran two at a time beside other work, and the clean-clone run of a17f6c4 itself ran on a slower machine than that of 93973b8: benches that neither commit changed took 1.4 to 1.8 times as long in its run folders (arming 2.9 against 2.0 minutes, offset 1.8 against 1.0, step 2.7 against 1.7, noisy_search 1.9 against 1.4, logic 1.1 against 0.8, flow 1.9 against 1.2). So 113.4 minutes overstates what the macro costs, and the macro's share was measured again on one deck alone.
+
+### The macro's cost, one deck alone
+
+The nominal chip's trim run at ff_hot from a signoff run of f6932ad, repeated with `ngspice -b run.sp` in copies of its run folder with only cells.spice changed, the copies run side by side on an otherwise idle machine of 8 cores (user CPU time of each ngspice):
+
+| Batch | Netlist of the core | User CPU |
+|---|---|---|
+| two | macro, as committed | 25.7 s |
+| two | leaves with their estimated wires (build/core/cfd_core.leaves.spice) | 21.5 s |
+| four | macro, as committed | 29.8 s |
+| four | macro without SGND to VSSA (287 fF) | 30.6 s |
+| four | macro without VDDA to VSSA (724 fF) | 28.1 s |
+| four | macro without its eleven other capacitors between supply nets: all that touch VDDD or VSSD, VDDD to VSSD among them, and SGND to VDDA (442 fF) | 24.4 s |
+
+So the macro costs a channel run about a fifth more, not twice as much, and most of that lies in those eleven capacitors, nearly all of which join the switching pair to the quiet pair. The residual ramp at the corner, the last analysis, took 1287 time points on the macro (203 rejected) against 939 on the leaves (90 rejected).
+
+### Attempt on the macro: the islands' wells on their own grounds (not taken)
+
+The flat extraction gives the whole substrate the net VSSA, also under the islands of SGND and VSSD. The latch's and the delay's wells on VDDD sit on the VSSD island, and the arming preamplifier's on VDDA on the SGND island, and each leaf's own extraction puts that capacitance on its island's ground. The macro's netlist is the flat extraction less the leaves' own, so VDDD to VSSD came out 94.4 fF below the leaves' own and VDDA to SGND 46.6 fF below: those negatives were left out, while the same capacitance, gained between VDDD and VSSA and between VDDA and VSSA, stayed in as wires (178.8 and 645.9 fF). A scratch change of layout/core_netlist.py moved what a supply loses to an island's ground back off what it gains on VSSA, which gave VDDD to VSSA 84.4 fF and VDDA to VSSA 599.3 fF and left 0.34 fF of negatives in place of 141.4 fF.
+
+The same trim run took 25.4 s against 28.2 s on the committed macro, side by side. On the working tree of f6932ad with that change (`signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot`), the nominal chip walked 46.2, 96.3 and 59.5 ps against 46.3, 98.0 and 61.1 ps, and the arming lead at the high edge at ff_hot was 0.3715 ns against 0.372 ns, but the array bench read 30.9 ps of crosstalk at ff_hot against 29.2 ps and the row's 30 ps. The crosstalk row was met, so the change was not taken, and the macro's netlist keeps the flat extraction's substrate (crosstalk_scan in signoff/pending says so). Taking VSSA to VSSD (104 fF) out as well, on top of the change, gave 26.8 s against 25.9 s, nothing more.
+
+No other cut of the macro's netlist was found that keeps every row: its wires are the drawn ones, and the rest of a channel run is the time points that the figures read (the three cuts above). The budget stays unmet, and ci_cpu_time stays in signoff/pending with the figure of the final clean-clone run.
