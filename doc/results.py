@@ -89,6 +89,8 @@ PROJECT = [
     ("cfd", "bias_line", "reference's unit current at 1.67 V against 1.71 V, flavour cases 0 to 4"),
     ("cfd", "function_noise", "pulse errors with seeded noise at the comparator input, at its .noise level"),
     ("cfd", "noise_level", "rms of that noise at rest over its .noise level"),
+    ("cfd", "model_error_corners", "model against transistors, OUT edge over the nine steps, at ss_cold and ff_hot"),
+    ("cfd", "model_pulse_errors", "model's pulse errors over the nine steps"),
     ("cfd", "model_arm_lead", "model's arming lead at 5 mV, nominal chip"),
     ("cfd", "arm_edge_threshold", "arming threshold at the −3σ and +3σ edges, nominal chip"),
     ("cfd", "arm_edge_release", "release at the −3σ and +3σ edges"),
@@ -137,7 +139,7 @@ UNITS = {
 }
 DIGITS = {
     "residual": 3, "residual_corners": 3, "drift": 3, "keep_residual": 3, "wadj_step": 4,
-    "offset": 2, "offset_pre": 2, "step_corners": 2, "gain_flat": 1, "model": 1,
+    "offset": 2, "offset_pre": 2, "step_corners": 2, "gain_flat": 1, "model": 1, "model_error_corners": 1,
     "arming": 2, "arming_corners": 2, "arming_pre": 2, "arming_pre_corners": 2, "threshold_corners": 2,
     "release": 2, "arming_pre_release": 2, "arm_edge_threshold": 2, "arm_edge_release": 2,
     "noise_level": 3, "flavour_threshold": 2, "flavour_release": 2, "flavour_step": 4, "flavour_step_corner": 4,

@@ -514,3 +514,68 @@ def test_trial_edge_counts_a_missing_rise_as_late():
 
     assert fit.trial_edge(last_edge, t, rising, 10e-9) == pytest.approx(30e-9, abs=2 * STEP)
     assert fit.trial_edge(last_edge, t, -np.ones_like(t), 10e-9) == pytest.approx(10e-9 + 1e-6)
+
+
+# BOUNDS
+
+def test_bounds_are_factors_of_their_reference():
+    from cfdmeas.model import bounds
+    low, high = bounds.interval("stage_tau", 0.4e-9)
+    assert (low, high) == (pytest.approx(0.2e-9), pytest.approx(0.8e-9))
+    assert bounds.interval("stage_feed", 0.4e-9)[0] == 0.0
+    with pytest.raises(MeasureError):
+        bounds.interval("stage_tau", float("nan"))
+    for rule in bounds.RULES.values():
+        assert rule.low < rule.high and rule.reason
+
+
+def test_a_parameter_on_its_bound_is_named():
+    from cfdmeas.model import bounds
+    assert bounds.ended_on("tau", 0.2e-9, 0.2e-9, 0.8e-9) == "lower"
+    assert bounds.ended_on("tau", 0.7999999e-9, 0.2e-9, 0.8e-9) == "upper"
+    assert bounds.ended_on("tau", 0.4e-9, 0.2e-9, 0.8e-9) is None
+    # a load that sits at a hundredth of its span above the lower bound is off it on a log scale
+    assert bounds.ended_on("c", 3e-15, 1e-16, 2e-11) is None
+    assert bounds.ended_on("feed", 0.0, 0.0, 0.4e-9) == "lower"
+    ledger = bounds.Ledger()
+    ledger.add("zcc_g1_feed", 0.0, 0.0, 0.4e-9, "stage_feed")
+    ledger.add("zcc_g1_tau", 0.4e-9, 0.2e-9, 0.8e-9, "stage_tau")
+    assert [entry[:2] for entry in ledger.on_bound()] == [("zcc_g1_feed", "lower")]
+
+
+def test_fit_stage_holds_a_given_gain_and_keeps_the_feed_a_delay():
+    from cfdmeas.model import bounds
+    t = np.arange(0, 400e-9, STEP)
+    u = sum(0.3 * size * np.interp(t - start, [0, 5e-9, 20e-9], [0, 1, 0], left=0, right=0)
+            for start, size in ((10e-9, 0.02), (110e-9, 0.5), (210e-9, 2.0)))
+    # a stage that leads its drive, which a feed-through cannot be
+    y = fit.stage(u, 3.4, 0.27, 0.45e-9, -0.1e-9)
+    ledger = bounds.Ledger()
+    fitted = fit.fit_stage(u, y, t, [(s, s + 60e-9) for s in (10e-9, 110e-9, 210e-9)], (3.4, 0.3, 0.45e-9),
+                           gain=3.4, ledger=ledger, name="g")
+    assert fitted["gain"] == 3.4
+    assert fitted["feed"] >= 0.0
+    assert ("g_feed", "lower") in [entry[:2] for entry in ledger.on_bound()]
+    assert "g_gain" not in ledger.entries
+
+
+def ramp_record(gains, vdd=VDD):
+    t = np.arange(0, 4.1e-6, 1e-9)
+    x = np.interp(t, [3.45e-6, 4.05e-6], [-1e-3, 1e-3])
+    data = {"time": t, "frac": 0.6 + x / 2, "del": 0.6 - x / 2}
+    level = x
+    for i, gain in enumerate(gains, start=1):
+        level = gain * level
+        data[f"o{i}"] = level
+    data["zc"] = np.where(x > 0, vdd, 0.0)
+    return data
+
+
+def test_ramp_gains_are_the_slope_ratios_at_the_switching_point():
+    gains = [4.7, 3.5, 3.46, 3.46, 3.46, 3.4]
+    assert fit.ramp_gains(ramp_record(gains), VDD, "zcc") == pytest.approx(gains, rel=1e-6)
+
+
+def test_ramp_gains_of_a_dead_stage_fail():
+    with pytest.raises(MeasureError, match="gain of 1 or less"):
+        fit.ramp_gains(ramp_record([4.7, 3.5, 0.5, 3.46, 3.46, 3.4]), VDD, "zcc")

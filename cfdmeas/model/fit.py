@@ -8,6 +8,7 @@ from scipy.signal import lfilter
 from cfdmeas import MeasureError
 from cfdmeas.channel import RUN_ORDER
 from cfdmeas.edges import crossings, first_settled, lobe_crossing, settled_crossings, settled_side, trend_at
+from cfdmeas.model.bounds import Ledger, interval
 from cfdmeas.model.runs import ARM_WINDOW, FIRST, SPACING, fit_amplitudes, source_waveform, starts
 
 GRID = 10e-12       # uniform step on which waveforms are fitted
@@ -94,6 +95,12 @@ def output_pole(target, tau_rise, tau_fall, step=GRID):
 
 SHAPER_PARAMETERS = ("r_section", "c_section", "c_out", "r_unit", "c_frac", "c_zcc", "c_arm", "c_in", "c_vbl")
 SHAPER_START = (35.0, 1.7e-12, 0.2e-12, 50.0, 0.3e-12, 1e-12, 8e-12, 0.1e-12, 0.3e-12)
+# The drawn ladder's section and the divider's unit at tt (about 40 ohm, 1.5 pF and 50 ohm) within a
+# factor of 2.5, beyond the kit's resistor and capacitor corners and the wires' share; each load
+# from a tenth of a femtofarad to 20 pF, beyond the arming pair's gates between IN and VBL (about
+# 8 pF), the largest of them
+SHAPER_BOUNDS = ((14.0, 100.0), (0.6e-12, 4e-12), (1e-16, 20e-12), (20.0, 125.0),
+                 (1e-16, 20e-12), (1e-16, 20e-12), (1e-16, 20e-12), (1e-16, 20e-12), (1e-16, 20e-12))
 IN, VBL, FRAC, DEL = range(4)
 
 
@@ -151,7 +158,7 @@ def simulate_shaper(values, sources, step=GRID):
     return out
 
 
-def fit_shaper(windows):
+def fit_shaper(windows, ledger=None):
     """Shaper parameters from pulse windows (source voltage, measured IN VBL FRAC DEL, amplitude).
 
     Each window starts at a settled baseline, so it is simulated on its own from the DC state.
@@ -170,19 +177,25 @@ def fit_shaper(windows):
             parts += [((nodes - measured) / amplitude).ravel(), 10 * shaped / amplitude]
         return np.concatenate(parts)
 
-    lower = np.log([1.0, 1e-14, 1e-16, 1.0, 1e-16, 1e-16, 1e-16, 1e-16, 1e-16])
-    upper = np.log([1e4, 1e-10, 1e-10, 1e4, 1e-10, 1e-10, 1e-9, 1e-10, 1e-10])
+    lower = np.log([low for low, _ in SHAPER_BOUNDS])
+    upper = np.log([high for _, high in SHAPER_BOUNDS])
     fit = least_squares(residual, np.clip(np.log(SHAPER_START), lower, upper), bounds=(lower, upper),
                         diff_step=1e-3)
     if not fit.success:
         raise MeasureError(f"shaper fit did not converge: {fit.message}")
-    return dict(zip(SHAPER_PARAMETERS, np.exp(fit.x)))
+    values = dict(zip(SHAPER_PARAMETERS, np.exp(fit.x)))
+    if ledger is not None:
+        for name, (low, high) in zip(SHAPER_PARAMETERS, SHAPER_BOUNDS):
+            ledger.add(f"shaper_{name}", values[name], low, high, "shaper")
+    return values
 
 
 # COMPARATORS
 
-def fit_stage(u, y, t, windows, start):
-    """gain, vlim, tau, feed of one stage from its recorded input and output."""
+def fit_stage(u, y, t, windows, reference, gain=None, ledger=None, name="stage"):
+    """vlim, tau and feed of one stage, and its gain where no block run gives it, from its recorded
+    input and output. reference holds the stage's gain, limit and lag at the corner, which set
+    the bounds (cfdmeas.model.bounds); a gain that is given is held."""
     weight = np.zeros_like(t)
     for begin, end in windows:
         inside = (t >= begin) & (t < end)
@@ -191,17 +204,43 @@ def fit_stage(u, y, t, windows, start):
             raise MeasureError("a stage output does not move in its fit window")
         weight[inside] = 1.0 / swing
     chosen = weight > 0
+    gain_ref, vlim_ref, tau_ref = reference
+    spans = [interval("stage_vlim", vlim_ref), interval("stage_tau", tau_ref),
+             tuple(bound * 1e9 for bound in interval("stage_feed", tau_ref))]
+    rules = ["stage_vlim", "stage_tau", "stage_feed"]
+    names = ["vlim", "tau", "feed"]
+    if gain is None:
+        spans.insert(0, interval("stage_gain", gain_ref))
+        rules.insert(0, "stage_gain")
+        names.insert(0, "gain")
+    logs = [name != "feed" for name in names]
+    lower = [math.log(low) if log else low for (low, _), log in zip(spans, logs)]
+    upper = [math.log(high) if log else high for (_, high), log in zip(spans, logs)]
+    starts = {"gain": gain_ref, "vlim": vlim_ref, "tau": tau_ref, "feed": 0.0}
+    begin = np.clip([math.log(starts[key]) if log else starts[key] for key, log in zip(names, logs)],
+                    lower, upper)
+
+    def unpack(x):
+        values = dict(zip(names, x))
+        p = {key: math.exp(values[key]) for key in names if key != "feed"}
+        p["feed"] = values["feed"] * 1e-9
+        if gain is not None:
+            p["gain"] = gain
+        return p
 
     def residual(x):
-        gain, vlim, tau = np.exp(x[:3])
-        return ((stage(u, gain, vlim, tau, x[3] * 1e-9) - y) * weight)[chosen]
+        p = unpack(x)
+        return ((stage(u, p["gain"], p["vlim"], p["tau"], p["feed"]) - y) * weight)[chosen]
 
-    gain, vlim, tau = start
-    fit = least_squares(residual, [math.log(gain), math.log(vlim), math.log(tau), 0.0], diff_step=1e-4)
+    fit = least_squares(residual, begin, bounds=(lower, upper), diff_step=1e-4)
     if not fit.success:
         raise MeasureError(f"stage fit did not converge: {fit.message}")
-    gain, vlim, tau = np.exp(fit.x[:3])
-    return {"gain": float(gain), "vlim": float(vlim), "tau": float(tau), "feed": float(fit.x[3] * 1e-9)}
+    p = {key: float(value) for key, value in unpack(fit.x).items()}
+    if ledger is not None:
+        for key, (low, high), rule in zip(names, spans, rules):
+            scale = 1e-9 if key == "feed" else 1.0
+            ledger.add(f"{name}_{key}", p[key], low * scale, high * scale, rule)
+    return p
 
 
 def chain(u, stages, scale=1.0):
@@ -266,9 +305,12 @@ def output_stage(last, p, vdd):
 
 
 def fit_output(t, last, measured_edges, edge_finder, vdd, pulse_starts, before=1e-9, after=45e-9,
-               fall_weight=0.5, start=(0.1, 0.4e-9, 0.3e-9, 2e-9), thresholds=(-0.5, 0.0, 0.5)):
+               fall_weight=0.5, start=(0.1, 0.4e-9, 0.3e-9, 2e-9), thresholds=(-0.5, 0.0, 0.5),
+               references=None, ledger=None, name="output"):
     """vlim_d2s, tau_d2s, tau_rise, tau_fall and threshold_d2s so that the model output keeps the
-    measured edges, the best of three starting thresholds."""
+    measured edges, the best of three starting thresholds. references holds the output's own
+    figures at the corner (tau_d2s, tau_rise, tau_fall), which set the bounds of those three and
+    their starts (cfdmeas.model.bounds)."""
     length = int(round((before + after) / GRID))
     first = [int(np.searchsorted(t, begin - before)) for begin in pulse_starts]
     if first[-1] + length > t.size:
@@ -301,9 +343,21 @@ def fit_output(t, last, measured_edges, edge_finder, vdd, pulse_starts, before=1
         return np.concatenate([fall_weight * error[:, 0], error[:, 1]])
 
     # Bounds keep the d2s a stage: with a free threshold the arming fit ran to a d2s of 1 ps
-    # that never let ARM fall
-    lower = list(np.log([5e-3, 20e-12, 20e-12, 20e-12])) + [-1.1]
-    upper = list(np.log([1.0, 5e-9, 5e-9, 20e-9])) + [1.1]
+    # that never let ARM fall. The d2s node's input range lies between 5 mV and 1 V, within the
+    # last stage's own swing, and the output switches within 80 % of the node's swing about its
+    # middle; the three time constants stay within their rule of the output's own figures.
+    spans = [interval("output_vlim", 1.0)]
+    if references is None:
+        spans += [(20e-12, 5e-9), (20e-12, 5e-9), (20e-12, 20e-9)]
+        rules = ["output_vlim", "fixed", "fixed", "fixed"]
+    else:
+        spans += [interval("output_d2s", references["tau_d2s"]), interval("output_tau", references["tau_rise"]),
+                  interval("output_tau", references["tau_fall"])]
+        rules = ["output_vlim", "output_d2s", "output_tau", "output_tau"]
+        start = (start[0], references["tau_d2s"], references["tau_rise"], references["tau_fall"])
+    threshold_span = interval("output_threshold", 1.0)
+    lower = list(np.log([low for low, _ in spans])) + [threshold_span[0]]
+    upper = list(np.log([high for _, high in spans])) + [threshold_span[1]]
     if len(thresholds) == 1:
         # one threshold is held: least_squares needs a span, so it gets one and is reset after
         lower[4], upper[4] = thresholds[0] - 1e-9, thresholds[0] + 1e-9
@@ -315,7 +369,14 @@ def fit_output(t, last, measured_edges, edge_finder, vdd, pulse_starts, before=1
             best = fit
     if len(thresholds) == 1:
         best.x[4] = thresholds[0]
-    return parameters(best.x), edges(best.x) - measured_edges
+    p = parameters(best.x)
+    if ledger is not None:
+        for key, (low, high), rule in zip(("vlim_d2s", "tau_d2s", "tau_rise", "tau_fall"), spans, rules):
+            ledger.add(f"{name}_{key}", p[key], low, high, rule)
+        if len(thresholds) > 1:
+            ledger.add(f"{name}_threshold_d2s", p["threshold_d2s"], math.tanh(threshold_span[0]),
+                       math.tanh(threshold_span[1]), "output_threshold")
+    return p, edges(best.x) - measured_edges
 
 
 def trial_edge(last_edge, t, y, start):
@@ -328,19 +389,62 @@ def trial_edge(last_edge, t, y, start):
         return start + 1e-6
 
 
+def lag(t, u, y, edge, pulse_starts):
+    """The median delay from the input's edge to the output's over the pulses where both have one."""
+    found = []
+    for start in pulse_starts:
+        try:
+            found.append(edge(t, y, start) - edge(t, u, start))
+        except MeasureError:
+            continue
+    if not found:
+        raise MeasureError("no pulse gives a stage's input and output edges")
+    return float(np.median(found))
+
+
+def transition(t, y, vdd, times, span=5e-9):
+    """The median 20 to 80 % time of the edges of y nearest each given time."""
+    found = []
+    for when in times:
+        if not math.isfinite(when):
+            continue
+        near = (t > when - span) & (t < when + span)
+        points = []
+        for level in (0.2, 0.8):
+            times_at = np.concatenate([crossings(t[near], y[near], level * vdd, edge) for edge in ("rise", "fall")])
+            if not times_at.size:
+                break
+            points.append(times_at[np.argmin(np.abs(times_at - when))])
+        if len(points) == 2:
+            found.append(abs(points[1] - points[0]))
+    if not found:
+        raise MeasureError("no output edge to time its transition")
+    return float(np.median(found))
+
+
 def fit_comparator(t, signals, last_edge, output, edge_finder, vdd, pulse_starts, first_start, output_start,
-                   windows=None, fall_weight=0.5, fitted=(), thresholds=(-0.5, 0.0, 0.5)):
+                   windows=None, fall_weight=0.5, fitted=(), thresholds=(-0.5, 0.0, 0.5), gains=None,
+                   ledger=None, names=None, block="comparator"):
     """Stages from their waveforms, one time scale from the last stage's timing edges, then the output.
 
-    signals holds the stage input and then every stage output. The scale puts the median
-    crossing of the last stage in place; the median, because the arming stages time a pulse
+    signals holds the stage input and then every stage output. gains holds each stage's gain from
+    the ramps, or None where it is fitted from first_start's. Each stage's limit and time constant
+    are bounded about its largest output over that gain in the whole record and its lag over the fit pulses, and the
+    output's constants about its own delay and edges (cfdmeas.model.bounds). The scale puts the
+    median crossing of the last stage in place; the median, because the arming stages time a pulse
     near their threshold poorly.
     """
     if windows is None:
         windows = [(start - 1e-9, start + 60e-9) for start in pulse_starts]
     stages = [dict(p) for p in fitted]
     for number in range(len(stages), len(signals) - 1):
-        stages.append(fit_stage(signals[number], signals[number + 1], t, windows, first_start[number]))
+        gain = gains[number] if gains is not None else None
+        reference_gain = gain if gain is not None else first_start[number][0]
+        limit = float(np.abs(signals[number + 1]).max()) / reference_gain
+        delay = lag(t, signals[number], signals[number + 1], last_edge, pulse_starts)
+        label = names[number] if names else f"stage{number}"
+        stages.append(fit_stage(signals[number], signals[number + 1], t, windows, (reference_gain, limit, delay),
+                                gain=gain, ledger=ledger, name=f"{block}_{label}"))
 
     measured = np.array([last_edge(t, signals[-1], start) for start in pulse_starts])
 
@@ -358,36 +462,66 @@ def fit_comparator(t, signals, last_edge, output, edge_finder, vdd, pulse_starts
                 p[key] *= scale
     last = chain(signals[0], stages)[-1]
     measured_edges = edge_finder(t, output, 0.5 * vdd, pulse_starts)
+    timing = measured_edges[:, 0] if edge_finder is arm_edges else measured_edges[:, 1]
+    falls = measured_edges[:, 1] if edge_finder is arm_edges else measured_edges[:, 0]
+    references = {"tau_d2s": float(np.median(timing - measured)),
+                  "tau_rise": transition(t, output, vdd, timing) / math.log(4),
+                  "tau_fall": transition(t, output, vdd, falls) / math.log(4)}
     out, errors = fit_output(t, last, measured_edges, edge_finder, vdd, pulse_starts, fall_weight=fall_weight,
-                             start=output_start, thresholds=thresholds)
+                             start=output_start, thresholds=thresholds, references=references, ledger=ledger,
+                             name=f"{block}_output")
     return stages, out, scale, errors
 
 
-def fit_arm_pre(t, data, points, windows, vdd):
-    """The arming preamplifier, with a pole at its cascoded drains and one at its outputs."""
+def fit_arm_pre(t, data, points, windows, vdd, pulse_starts, ledger=None):
+    """The arming preamplifier, with a pole at its cascoded drains and one at its outputs, each
+    bounded about the stage's lag over the fit pulses, its gain about ARM_START's and its limit
+    about its largest output over that gain (cfdmeas.model.bounds)."""
     pin = data["vbl"] - data["pin"]
     armed = logic_level(data["arm"], vdd)
     hysteresis = points["threshold"] - points["release"]
     arm_input = pin - points["threshold"] + hysteresis * armed
     measured = data["a1"] - points["a1"]
     weight = np.zeros_like(t)
+    chosen = np.zeros_like(t, dtype=bool)
     for begin, end in windows:
         inside = (t >= begin) & (t < end)
         weight[inside] = 1.0 / np.abs(measured[inside] - measured[inside][0]).max()
-    chosen = weight > 0
+        chosen |= inside
+    gain_ref, _, _ = ARM_START[0]
+    limit = float(np.abs(measured).max()) / gain_ref
+    delay = lag(t, arm_input, measured, arm_zero_rise, pulse_starts)
+    spans = [interval("stage_gain", gain_ref), interval("stage_vlim", limit), interval("preamp_drain", delay),
+             interval("stage_tau", delay)]
+    feed_span = interval("stage_feed", delay)
+    lower = list(np.log([low for low, _ in spans])) + [feed_span[0] * 1e9]
+    upper = list(np.log([high for _, high in spans])) + [feed_span[1] * 1e9]
 
     def residual(x):
         gain, vlim, drain, tau = np.exp(x[:4])
         return ((stage(arm_input, gain, vlim, tau, x[4] * 1e-9, drain) - measured) * weight)[chosen]
 
-    start = [math.log(8.0), math.log(0.1), math.log(0.8e-9), math.log(1.5e-9), 0.0]
-    fit = least_squares(residual, start, diff_step=1e-4)
+    start = np.clip([math.log(gain_ref), math.log(limit), math.log(0.5 * delay), math.log(0.5 * delay), 0.0],
+                    lower, upper)
+    fit = least_squares(residual, start, bounds=(lower, upper), diff_step=1e-4)
     if not fit.success:
         raise MeasureError(f"arming preamplifier fit did not converge: {fit.message}")
     gain, vlim, drain, tau = np.exp(fit.x[:4])
     pre = {"gain": float(gain), "vlim": float(vlim), "tau": float(tau), "feed": float(fit.x[4] * 1e-9),
            "tau_drain": float(drain)}
+    if ledger is not None:
+        for key, (low, high), rule in zip(("gain", "vlim", "tau_drain", "tau", "feed"), spans + [feed_span],
+                                          ("stage_gain", "stage_vlim", "preamp_drain", "stage_tau", "stage_feed")):
+            ledger.add(f"arm_pre_{key}", pre[key], low, high, rule)
     return pre, {"threshold": points["threshold"], "hysteresis": hysteresis}, arm_input
+
+
+def arm_zero_rise(t, y, start):
+    """The rise through zero of an arming stage after a pulse's start."""
+    when = rise_after(t, y, 0.0, start, start + ARM_WINDOW)
+    if when is None:
+        raise MeasureError(f"the last arming stage does not rise after the pulse at {start:.6g} s")
+    return when
 
 
 # DELAY AND LATCH
@@ -423,7 +557,7 @@ def delay_start(t, a, node, y, vdd):
     return tau, threshold
 
 
-def fit_delay(t, a, node, y, vdd, fall_weight=0.5):
+def fit_delay(t, a, node, y, vdd, fall_weight=0.5, ledger=None):
     """The node's time constant from its decay, then the threshold, recharge and output pole from
     the Y edges, the rising ones first because they time OUT."""
     rises = settled_crossings(t, a, 0.5 * vdd, "rise")
@@ -457,12 +591,22 @@ def fit_delay(t, a, node, y, vdd, fall_weight=0.5):
             return np.full(count, 1e4)
         return found * weights * 1e12
 
-    start = [math.log(0.1e-9), math.log(threshold / (1 - threshold)), math.log(0.5e-9)]
-    fit = least_squares(residual, start, diff_step=1e-3)
+    # The recharge and the chain each take a share of Y's fall after A falls, which bounds both
+    # (bounds, delay_edge); the threshold is a fraction of the supply
+    reference = float(np.median(measured_fall - falls))
+    span = interval("delay_edge", reference)
+    lower = [math.log(span[0]), -np.inf, math.log(span[0])]
+    upper = [math.log(span[1]), np.inf, math.log(span[1])]
+    start = np.clip([math.log(0.1e-9), math.log(threshold / (1 - threshold)), math.log(0.5e-9)], lower, upper)
+    fit = least_squares(residual, start, bounds=(lower, upper), diff_step=1e-3)
     found = errors(fit.x)
     if found is None:
         raise MeasureError("the delay model loses a Y edge")
-    return parameters(fit.x), found
+    p = parameters(fit.x)
+    if ledger is not None:
+        for key in ("tau_recharge", "tau_out"):
+            ledger.add(f"delay_{key}", p[key], span[0], span[1], "delay_edge")
+    return p, found
 
 
 def arm_hold(arm, p, vdd, step=GRID):
@@ -500,7 +644,7 @@ def simulate_latch(t, arm, zc, zcd, test, vdd, p, step=GRID):
     return armd, out
 
 
-def fit_latch(t, arm, zc, zcd, test, armd, out, vdd):
+def fit_latch(t, arm, zc, zcd, test, armd, out, vdd, ledger=None):
     measured = {"armd": [settled_crossings(t, armd, 0.5 * vdd, edge) for edge in ("rise", "fall")],
                 "out": [crossings(t, out, level * vdd, edge) for level in (0.2, 0.5, 0.8) for edge in ("rise", "fall")]}
     if any(not times.size for times in measured["armd"] + measured["out"]):
@@ -526,9 +670,43 @@ def fit_latch(t, arm, zc, zcd, test, armd, out, vdd):
             error.append((found - expected) * 1e12)
         return np.concatenate(error)
 
-    fit = least_squares(residual, np.log([0.44e-9, 4.3e-9, 0.3e-9, 0.3e-9, 0.12e-9]), diff_step=1e-3)
+    references = latch_references(t, arm, zcd, armd, out, vdd)
+    rules = ("latch", "latch", "latch", "latch", "latch_out")
+    spans = [interval(rule, reference) for rule, reference in zip(rules, references)]
+    lower = np.log([low for low, _ in spans])
+    upper = np.log([high for _, high in spans])
+    fit = least_squares(residual, np.log(references), bounds=(lower, upper), diff_step=1e-3)
     p = parameters(fit.x)
+    if ledger is not None:
+        for key, (low, high), rule in zip(("tau_armd", "tau_arm_hold", "tau_set", "tau_reset", "tau_out"), spans, rules):
+            ledger.add(f"latch_{key}", p[key], low, high, rule)
     return p, residual(fit.x) * 1e-12
+
+
+def latch_references(t, arm, zcd, armd, out, vdd):
+    """Each latch constant from the delay it sets in the delay run, through ln 2: ARM_D's rise after
+    ARM's (tau_armd), the hold that ends ARM_D's fall after ARM's less tau_armd's share
+    (tau_arm_hold), OUT's rise after ZCD's (tau_set), OUT's fall after the hold's end (tau_reset),
+    and OUT's 20 to 80 % rise through ln 4 (tau_out)."""
+    half = 0.5 * vdd
+    first = {}
+    for name, wave in (("arm", arm), ("zcd", zcd), ("armd", armd), ("out", out)):
+        first[name] = [settled_crossings(t, wave, half, edge) for edge in ("rise", "fall")]
+        if not (first[name][0].size and first[name][1].size):
+            raise MeasureError(f"the latch run gives no {name} edges both ways")
+    arm_rise, arm_fall = first["arm"][0][0], first["arm"][1][0]
+    armd_rise, armd_fall = first["armd"][0][0], first["armd"][1][0]
+    out_rise, out_fall = first["out"][0][0], first["out"][1][0]
+    zcd_rise = first["zcd"][0][first["zcd"][0] < out_rise]
+    if not zcd_rise.size:
+        raise MeasureError("the latch run gives no ZCD rise ahead of OUT's")
+    ln2 = math.log(2)
+    armd_delay = armd_rise - arm_rise
+    hold = armd_fall - arm_fall - armd_delay
+    delays = (armd_delay, hold, out_rise - zcd_rise[-1], out_fall - (arm_fall + hold))
+    if any(not (delay > 0) for delay in delays):
+        raise MeasureError(f"the latch run's delays are not all positive: {delays}")
+    return [delay / ln2 for delay in delays] + [transition(t, out, vdd, [out_rise]) / math.log(4)]
 
 
 # CHANNEL FIT
@@ -594,6 +772,33 @@ def static_points(data, vdd):
     return points
 
 
+def ramp_gains(data, vdd, comparator, span=10e-9):
+    """Each stage's small-signal gain from the slow ramps of bench/model_ramps.spice: the ratio of
+    its output's slope to its input's where the comparator switches, read over 10 ns each side.
+    The zero-crossing comparator's stages all come from its ramp with WADJ high; of the arming
+    comparator only the two gain stages do, since the hysteresis loop closes around the
+    preamplifier there, whose entry is None."""
+    t = data["time"]
+    half = 0.5 * vdd
+    if comparator == "zcc":
+        window = (t >= 3.45e-6) & (t < 4.05e-6)
+        output, signals = data["zc"], [data["frac"] - data["del"]] + [data[f"o{i}"] for i in range(1, 7)]
+    else:
+        window = (t >= 1.7e-6) & (t < 3.4e-6)
+        output, signals = data["arm"], [data["a1"], data["a2"], data["a3"]]
+    rises = settled_crossings(t[window], output[window], half, "rise")
+    if rises.size != 1:
+        raise MeasureError(f"the {comparator} ramp does not switch once")
+    near = (t > rises[0] - span) & (t < rises[0] + span)
+    slopes = [np.polyfit(t[near], y[near], 1)[0] for y in signals]
+    if any(slope == 0 for slope in slopes):
+        raise MeasureError(f"a stage of the {comparator} ramp does not move where it switches")
+    gains = [float(slopes[k + 1] / slopes[k]) for k in range(len(slopes) - 1)]
+    if any(not (gain > 1) for gain in gains):
+        raise MeasureError(f"the {comparator} ramp gives a stage gain of 1 or less: {gains}")
+    return gains if comparator == "zcc" else [None] + gains
+
+
 def zero_rise(t, y, start, settle=60e-9):
     """Rise through zero that ends the negative lobe, by the rule of cfdmeas.edges.lobe_crossing."""
     if not np.any((t >= start) & (t < start + settle)):
@@ -611,12 +816,13 @@ def fit_channel(pulses, ramps, delay, vdd):
     t, data = uniform(pulses, RECORD + STAGE_RECORD, FIRST - 50e-9, pulse_starts[-1] + SPACING)
     points = static_points(ramps, vdd)
     errors = {}
+    ledger = Ledger()
 
     # SHAPER
     source = source_waveform(t, amplitudes)
     measured = np.column_stack([data["pin"], data["vbl"], data["frac"], data["del"]])
     windows = [np.flatnonzero((t >= s - 1e-9) & (t < s + 40e-9)) for s in pulse_starts]
-    shaper = fit_shaper([(source[index], measured[index], a) for index, a in zip(windows, amplitudes)])
+    shaper = fit_shaper([(source[index], measured[index], a) for index, a in zip(windows, amplitudes)], ledger)
     values = [shaper[name] for name in SHAPER_PARAMETERS]
     errors["crossing"] = []
     for s, index in zip(pulse_starts, windows):
@@ -629,30 +835,25 @@ def fit_channel(pulses, ramps, delay, vdd):
     balance = points["wadj"]
     signals = [data["frac"] - data["del"] - balance] + [data[f"o{i}"] - points[f"wadj_o{i}"] for i in range(1, 7)]
     zcc_stages, zcc_out, zcc_scale, errors["zc"] = fit_comparator(
-        t, signals, zero_rise, data["zc"], pulse_edges, vdd, pulse_starts, ZCC_START, ZCC_OUTPUT)
+        t, signals, zero_rise, data["zc"], pulse_edges, vdd, pulse_starts, ZCC_START, ZCC_OUTPUT,
+        gains=ramp_gains(ramps, vdd, "zcc"), ledger=ledger, names=ZCC_STAGES, block="zcc")
 
     # ARMING COMPARATOR
     # The arming stages are fitted up to the ARM edge: HYS then kicks the first stage's outputs
     rises = arm_edges(t, data["arm"], 0.5 * vdd, pulse_starts)[:, 0]
     windows = [(start - 1e-9, rise + 0.5e-9) for start, rise in zip(pulse_starts, rises)]
-    pre, settings, arm_input = fit_arm_pre(t, data, points, windows, vdd)
+    pre, settings, arm_input = fit_arm_pre(t, data, points, windows, vdd, pulse_starts, ledger)
     signals = [arm_input] + [data[name] - points[name] for name in ("a1", "a2", "a3")]
-
-    def arm_rise(tt, y, s):
-        when = rise_after(tt, y, 0.0, s, s + ARM_WINDOW)
-        if when is None:
-            raise MeasureError(f"the last arming stage does not rise after the pulse at {s:.6g} s")
-        return when
-
     arm_stages, arm_out, arm_scale, errors["arm"] = fit_comparator(
-        t, signals, arm_rise, data["arm"], arm_edges, vdd, pulse_starts, ARM_START, ARM_OUTPUT, windows, 0.1,
-        fitted=[pre], thresholds=(0.0,))
+        t, signals, arm_zero_rise, data["arm"], arm_edges, vdd, pulse_starts, ARM_START, ARM_OUTPUT, windows, 0.1,
+        fitted=[pre], thresholds=(0.0,), gains=ramp_gains(ramps, vdd, "arm"), ledger=ledger, names=ARM_STAGES,
+        block="arm")
 
     # DELAY AND LATCH
     td, block = uniform(delay, ["arm", "zc", "zcd", "out", "armd", "node", "test"], 0.0, delay["time"][-1])
-    delay_fit, errors["delay"] = fit_delay(td, block["zc"], block["node"], block["zcd"], vdd)
+    delay_fit, errors["delay"] = fit_delay(td, block["zc"], block["node"], block["zcd"], vdd, ledger=ledger)
     latch_fit, errors["latch"] = fit_latch(td, block["arm"], block["zc"], block["zcd"], block["test"],
-                                           block["armd"], block["out"], vdd)
+                                           block["armd"], block["out"], vdd, ledger=ledger)
 
     zcc = {"lsb": (points["code32"] - points["code40"]) / 8, "vos": -points["code32"],
            "wadj_step": points["wadj"] - points["code32"], "c_pair": shaper["c_zcc"],
@@ -667,5 +868,5 @@ def fit_channel(pulses, ramps, delay, vdd):
         "cfd_delay_fit": delay_fit,
         "cfd_latch_fit": latch_fit,
     }
-    extras = {"zcc_scale": zcc_scale, "arm_scale": arm_scale, "points": points}
+    extras = {"zcc_scale": zcc_scale, "arm_scale": arm_scale, "points": points, "ledger": ledger}
     return parameters, errors, extras

@@ -53,3 +53,38 @@ A tenth fit pulse half a step above 500 mV (667 mV) was tried for the largest st
 ## Time scale on the extracted channel
 
 With every leaf simulated from its extraction, the model bench stopped in the arming fit with "the last arming stage does not rise after the pulse at 3e-07 s", on ec028b3 as on 4c1bf06 (`signoff sim signoff/cfd.toml model --corner tt -j 1`). The transistors' own stages were fine: the last arming stage crosses its balance 11 ns into the 3.75 mV pulse and ARM rises 1.2 ns later. The bracket of the time scale runs from 0.5 to 1.5, and at its slow end the fitted chain on the extracted stages no longer reaches its crossing for the smallest pulse, so the search stopped on that trial instead of reading it as late. A trial scale's missing edge now counts as a microsecond late (cfdmeas.model.fit.trial_edge), which keeps the bracket's sign, and the fit ends at a scale of 0.997. The bench then gives error_ps 68.7 ps and model_arm_lead_ns 6.06 ns on 9f32cb9, where the leaves' schematics gave 78.5 ps.
+
+## The fit at every corner
+
+On the core macro (working tree of 5698ac5, `signoff sim signoff/cfd.toml model --corner tt,ss_cold,ff_hot -j 3`), the model met its row at tt only:
+
+| Corner | error_ps | model pulse errors | model arming lead | what the fit gave |
+|---|---|---|---|---|
+| tt | 59.4 ps | 0 | 5.85 ns | feed of every gain stage positive, zcc threshold_d2s −0.80 |
+| ss_cold | no value | 9 of 9 | no value | the latch's tau_armd 62 ns and tau_reset 551 ns, its fit's residual 1 ns on every edge; the zcc gain stages' feed −0.16 to −0.28 ns; the zcc tau_fall on its old bound of 20 ps |
+| ff_hot | 80.8 ps | 0 | 2.96 ns | the zcc gain stages' gains 2.6 to 3.3 against 3.34 from the ramp, feeds −0.14 to −0.32 ns, the ladder's c_out 2.3 pF against 0.05 pF at tt |
+
+Causes:
+
+- The latch fit started from constants of an older tt design (0.44, 4.3, 0.3, 0.3 and 0.12 ns). At ss_cold its delays are 1.3 to 1.5 times the tt ones, the start lost an OUT edge, and the fit's residual then stays flat at 1 ns an edge, so least squares ran the constants anywhere. The model's ARM_D then never rose in time and no pulse set OUT.
+- A negative feed-through is a lead, which the gate-drain capacitance cannot make, and the gains, free in every stage, traded with it: at ff_hot the later stages' gains fell a fifth below their small-signal gain, which the transistors do not show.
+
+Fixes (cfdmeas/model/bounds.py holds every bound with its reason; fit.py reads the references at the corner of the run):
+
+- The zero-crossing comparator's six gains and the arming comparator's two gain stages are read from the ramps of the block runs, as the ratio of each stage output's slope to its input's where the comparator switches (fit.ramp_gains), and held. At tt they are 4.75, 3.52, 3.46, 3.46, 3.47 and 3.46, the gains bench's figures (4.74, 3.52, 3.47). The arming preamplifier's gain cannot be read there, because its hysteresis loop closes at the switching point (the ramp gives 74), so it stays fitted within a factor of three of 8.
+- Each stage's time constant stays within a factor of two of its lag over the fit pulses (the median delay from its input's zero crossing to its output's; at tt 0.50, 0.40, 0.39, 0.38, 0.37 and 0.22 ns, where the old fit gave 0.46, 0.41, 0.35, 0.37, 0.41 and 0.25 ns), its limit within a factor of two of its largest output in the record over its gain, and its feed-through between zero and its lag.
+- The output stages' tau_rise and tau_fall stay within a factor of four of the output's own 20 to 80 % time over ln 4, and tau_d2s within a factor of four of the median delay from the last stage's crossing to the timing edge. The d2s node's range keeps its old 5 mV to 1 V and the threshold its ±0.8.
+- The latch's constants start from, and stay within a factor of three of, the delay that each sets in the delay run through ln 2 (at ss_cold ARM to ARM_D 1.80 ns, the hold 5.92 ns, ZCD to OUT 0.94 ns, the hold's end to OUT's fall 2.17 ns); OUT's pole stays within a tenth and four times OUT's 20 to 80 % time over ln 4. The delay's recharge and chain stay within a factor of four of Y's fall after A's. The shaper's resistances stay within a factor of 2.5 of the drawn ladder's and divider's, and its loads between 0.1 fF and 20 pF.
+- The bench prints every parameter that ends on its bound, with the bound and the rule, and their number as fit_on_bound_count.
+
+The same bench on the working tree with these changes (`signoff sim signoff/cfd.toml model --corner tt,ss_cold,ff_hot -j 3`, 493 s of user CPU time for the three corners):
+
+| Corner | error_ps | model pulse errors | model arming lead | transistors' arming lead | on a bound |
+|---|---|---|---|---|---|
+| tt | 58.9 ps | 0 | 5.80 ns | 5.60 ns | 5: the zcc threshold_d2s (−0.80), the arming preamplifier's feed (its lag), both arming gain stages' limits (upper), the arming output's tau_fall (upper) |
+| ss_cold | 44.0 ps | 0 | 10.21 ns | 10.06 ns | 11: the five zcc gain stages' feed and the second arming stage's at zero, the zcc threshold_d2s, the arming preamplifier's limit and feed, both arming gain stages' limits, the arming output's tau_fall |
+| ff_hot | 47.1 ps | 0 | 2.98 ns | 2.88 ns | 6: the zcc first stage's feed at its lag, four zcc gain stages' feed at zero, the arming preamplifier's feed |
+
+The feeds at zero are the bound doing its work: those stages' waveforms would take a lead. The arming stages end on their limits' upper bound because they are fitted only up to ARM's edge, before they saturate; their limit then only sets how linear they stay, and the ARM edges come within the arming rows. The references came out of the same run folders as the fit, so a scratch driver that refits from a run folder's records without rerunning the transistors gave the same figures to every digit, and was used to try the bounds.
+
+A scratch refit of those records with one rule opened at a time: the feed-through's lower bound dropped gave 95.4 ps at ss_cold and 93.0 ps at ff_hot (the planted fault model_feed_unbounded, caught by model_error_ss_cold; the patched copy's own bench run read 95.4 ps at ss_cold); the latch's bounds dropped gave 43.9 and 47.3 ps, because the start from the delay run already puts the fit in place; the output poles' bounds dropped gave 44.1 and 48.3 ps; the stage time constants' bounds dropped stopped the fit with a math domain error.

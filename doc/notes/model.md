@@ -31,33 +31,19 @@ The model bench is a command bench (`python3 -m cfdmeas.model`, bench model in s
 
 The channel runs are the channel level of spice/cfd_channel.spice with its logic left out, so sources hold the code at 32. TEST clears the latch from 50 to 100 ns, and the first pulse comes at 0.3 µs, 100 ns apart, in the order of the channel bench. The codes are held by sources from the operating point on, so nothing kicks the references as the found code does in the channel bench. The arming edges are looked for within 95 ns of each pulse. The transistor runs take at most 25 ps a step and the model run 10 ps.
 
+- Every fitted parameter stays within a stated factor of a figure that the block runs give at the corner of the fit, and the bench prints those that end on a bound (cfdmeas/model/bounds.py holds the bounds and their reasons; model fit note, section The fit at every corner).
 - The shaper is fitted as a linear R-C network to IN, VBL, FRAC, DEL and FRAC − DEL of the pulses run.
-- Each comparator stage is fitted to its own input and output waveforms, each relative to the value that it takes at balance in the ramps. The arming stages are fitted up to the ARM edge, because HYS kicks the preamplifier outputs when ARM switches.
+- Each comparator stage's gain comes from the ramps, the ratio of its output's slope to its input's where the comparator switches, and is held, but for the arming preamplifier, whose hysteresis loop closes there. Its limit, time constant and feed-through are fitted to its own input and output waveforms, each relative to the value that it takes at balance in the ramps, about its largest output over its gain and its lag over the fit pulses. The arming stages are fitted up to the ARM edge, because HYS kicks the preamplifier outputs when ARM switches.
 - One factor scales every time constant of a comparator, so that its last resistor-loaded stage crosses zero at the transistors' median time.
 - The d2s and output constants are fitted to the ZC edges (the timing rise first) and to the ARM edges.
 - The delay's tau_delay comes from the decay of its node, and the threshold, recharge and chain from the Y edges.
-- The latch constants are fitted to the ARM_D and OUT edges.
+- The latch constants are fitted to the ARM_D and OUT edges, from the delays that each sets in the delay run.
 
 The bench prints error_ps, the largest difference of the OUT rising edge between model and transistors over the nine steps, zc_error_ps for the timing ZC edge, the difference at each step, the walk, crossing, arming lead, pulse errors and delays of both, and every fitted parameter, each with its source. It writes model_cards.spice and model_parameters.json to its run folder, where the long records read them.
 
-## Results at tt
+## Results at every corner
 
-The figures come from `signoff sim signoff/cfd.toml model --corner tt`, and the whole signoff run of commit cae7943 gives the same, with cfd_ladder, cfd_divider and cfd_zcc_pre extracted and the other blocks on their schematics.
-
-| Step | 5 mV | 8.89 | 15.8 | 28.1 | 50 | 88.9 | 158 | 281 | 500 mV |
-|---|---|---|---|---|---|---|---|---|---|
-| model − transistors, OUT edge (ps) | +15.3 | +19.3 | +19.4 | +20.4 | +13.9 | +0.6 | −19.3 | −30.9 | −5.8 |
-
-| Figure | Model | Transistors |
-|---|---|---|
-| error_ps (limit 80 ps) | 30.9 ps | |
-| zc_error_ps | 36.5 ps | |
-| walk over the nine steps | 121 ps | 112 ps |
-| crossing of FRAC − DEL at 5 mV | 3.961 ns | 3.954 ns |
-| arming lead at 5 mV | 4.05 ns | 3.98 ns |
-| pulse errors | 0 | 0 |
-
-The whole bench takes 4 min 24 s of CPU on one core at tt, most of it in the two transistor channel runs. The same bench gives an error_ps of 60.4 ps at ss_cold and 128 ps at ff_hot.
+The model bench runs at tt, ss_cold and ff_hot. The specification's row holds the OUT edge within 80 ps of the transistors at tt, and the project's own rows hold it at ss_cold and ff_hot (model_error_corners), give no model pulse error at any corner (model_pulse_errors) and keep the model's arming lead at 5 mV at 0.3 ns or more at every corner (model_arm_lead). The README and the datasheet give the figures of the final clean-clone run, and the model fit note those of the runs that chose the bounds. The whole bench takes about 2.5 minutes of CPU on one core at each corner, most of it in the two transistor channel runs (bench CPU time note).
 
 ## Long records
 
@@ -75,7 +61,7 @@ The figures come from one `make -j3 model-jitter` in a work tree that held the c
 
 - The shaper is linear. On the transistors the crossing moves by 37 ps over the steps, because the arming pair's gate capacitance on IN and VBL falls as the pair switches, and that is most of the error at 158 and 281 mV at tt.
 - The arming comparator times ARM within about ±0.3 ns of the transistors on the fit pulses, and its release within about ±0.6 ns. Both are far from the OUT edge, which ZCD times.
-- At ff_hot the model's later gain stages recover from saturation later than the transistors' on the largest pulses, and the bench gives 128 ps there, most of it at 500 mV. The model row stands at tt.
+- The fit at ff_hot puts the first stage's feed-through on its bound (its lag) and four gain stages' on zero, and the later stages still recover from saturation a little later than the transistors' on the largest pulses.
 - The loads at FRAC and DEL are not told apart by pulses on IN, and the fit puts them into the ZCC pair capacitance, so c_frac and c_out come out near zero.
 
 ## Code
