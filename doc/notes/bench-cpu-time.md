@@ -322,3 +322,9 @@ The flat extraction gives the whole substrate the net VSSA, also under the islan
 The same trim run took 25.4 s against 28.2 s on the committed macro, side by side. On the working tree of f6932ad with that change (`signoff sim signoff/cfd.toml BENCH --corner tt,ss_cold,ff_hot`), the nominal chip walked 46.2, 96.3 and 59.5 ps against 46.3, 98.0 and 61.1 ps, and the arming lead at the high edge at ff_hot was 0.3715 ns against 0.372 ns, but the array bench read 30.9 ps of crosstalk at ff_hot against 29.2 ps and the row's 30 ps. The crosstalk row was met, so the change was not taken, and the macro's netlist keeps the flat extraction's substrate (crosstalk_scan in signoff/pending says so). Taking VSSA to VSSD (104 fF) out as well, on top of the change, gave 26.8 s against 25.9 s, nothing more.
 
 No other cut of the macro's netlist was found that keeps every row: its wires are the drawn ones, and the rest of a channel run is the time points that the figures read (the three cuts above). The budget stays unmet, and ci_cpu_time stays in signoff/pending with the figure of the final clean-clone run.
+
+## The model bench at every corner
+
+The model's rows at ss_cold and ff_hot and its planted bound fault (model fit note, section The fit at every corner) run the model bench three more times in CI: at ss_cold and ff_hot for the rows, and at ss_cold once more under the fault, whose row stands at that corner alone so that it reruns one corner and not two. Priced before they joined CI, from `signoff sim signoff/cfd.toml model --corner tt,ss_cold,ff_hot -j 3` on 2ed5a4c's working tree (493 s of user CPU time for the three corners, with signoff's extraction of the cells): each corner takes 144 to 158 s from its deck to its last file, of which the two transistor channel runs take 110 s, the ramps, delay and model runs 15 to 24 s, and the fit about 20 s. The three runs add about 7.5 minutes here, about 25 minutes at the rate of the slowest machine measured.
+
+No cheaper run was found to pay for them. The transistor runs already keep their 25 ps step to 70 ns about each pulse, and a 50 ps step moves the edges by 7 to 18 ps (model fit note); the pulses run and the nine-step run hold different amplitudes on purpose, so that the model is compared on steps that it was not fitted to; the other benches' runs are the three cuts above and the seeds, corners and rows that stay. CI therefore stays over its budget by more, and ci_cpu_time in signoff/pending carries the final run's figure.

@@ -49,13 +49,7 @@ The model bench runs at tt, ss_cold and ff_hot. The specification's row holds th
 
 `make model-walk` runs the model bench at tt, ss_cold and ff_hot into build/model/records and then the model alone on 200 amplitudes from 5 to 500 mV, spaced evenly on a log scale and 100 ns apart, with the parameters fitted at each corner. It writes build/model/walk_CORNER.csv with the OUT delay, its deviation from the mean, the crossing, the comparator delay, the arming lead and the slope of FRAC − DEL at the crossing for every amplitude. `make model-jitter` runs the jitter bench at each corner for σv from .noise of the transistors and writes build/model/jitter_CORNER.csv, σv over the model's slope at each amplitude. Both are estimates on the model and are not part of CI.
 
-| Corner | walk, largest deviation | walk, peak to peak | arming lead, least | σv | jitter at 5 mV | at 49 mV | at 500 mV |
-|---|---|---|---|---|---|---|---|
-| tt | 122 ps | 232 ps | 4.05 ns | 40.2 µV | 153 ps | 15.5 ps | 1.5 ps |
-| ss_cold | 61 ps | 106 ps | 6.79 ns | 33.9 µV | 126 ps | 12.7 ps | 1.3 ps |
-| ff_hot | 281 ps | 410 ps | 1.44 ns | 49.1 µV | 194 ps | 19.7 ps | 1.9 ps |
-
-The figures come from one `make -j3 model-jitter` in a work tree that held the circuits, model and benches of commit 7cce5d3. The model row is missed at ff_hot in its fit run (error_ps 128 ps) and met at tt (30.9 ps) and ss_cold (60.8 ps); the record goes on, as the Makefile allows. At ss_cold and ff_hot the model walks about twice as far as the transistors on the nine steps (60 against 36 ps and 271 against 141 ps in the fit runs), so its walk curves there overstate the walk. The jitter bench now carries the arming comparator on IN and VBL (jitter note), and the records divide its σv by the model's slope, which the same load sets.
+The datasheet, section Long records on the model, gives the records of the final design at every corner (commit 2ed5a4c's work tree), with the model fitted within its bounds, and why their jitter columns overstate the noise on the core macro.
 
 ## Limits
 
