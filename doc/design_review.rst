@@ -488,7 +488,7 @@ R55 to R58 come from the review of the channel on shared bonds (same document, s
      - serious
      - the budget counted at the rate of the slowest machine measured; the saving from time points and runs that no figure needs, never from fewer seeds, corners, offsets or rows
      - the clean-clone run's CPU time in the bench CPU time note
-     - open: three cuts in time points that no figure reads, each compared on the same chips (bench CPU time note): ngspice's default trtol outside the sweeps' fine windows and in the search and ramps, each later window's fine step ending 2 ns after its OUT rise, and a 200 ps step in the fine windows, which reads the walk within 3.1 ps of a 20 ps step. The trim runs' time points fell 30 %, with the same code on all 60 seed runs and the walk within 6.2 ps. On this machine, alone, a clean clone of e9b5b40 took 69.1 min and one of 93973b8, the README's run, 62.2 min, about 203 min at the slowest machine's rate against 150 min, since the pads and the array bench's new windows took back part of it; ci_cpu_time stays in signoff/pending With the core drawn as one macro, the clean-clone run of a17f6c4 took 113.4 min here, about 371 min at that rate, because the macro's netlist slows each channel run about 1.9 times (bench CPU time note).
+     - open: three cuts in time points that no figure reads, each compared on the same chips (bench CPU time note): ngspice's default trtol outside the sweeps' fine windows and in the search and ramps, each later window's fine step ending 2 ns after its OUT rise, and a 200 ps step in the fine windows, which reads the walk within 3.1 ps of a 20 ps step. The trim runs' time points fell 30 %, with the same code on all 60 seed runs and the walk within 6.2 ps. On this machine, alone, a clean clone of e9b5b40 took 69.1 min and one of 93973b8, the README's run, 62.2 min, about 203 min at the slowest machine's rate against 150 min, since the pads and the array bench's new windows took back part of it; ci_cpu_time stays in signoff/pending. With the core drawn as one macro, the clean-clone run of a17f6c4 took 113.4 min here, about 371 min at that rate, on a machine that ran unchanged benches 1.4 to 1.8 times slower than in 93973b8's run; one channel deck alone costs about a fifth more on the macro's netlist. With the block benches on the macro's wires and the model bench at every corner, the clean-clone run of fa2d3a3 took 139.0 min here, about 454 min at that rate (bench CPU time note).
 
 Faults found while building
 ---------------------------

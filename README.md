@@ -12,39 +12,39 @@ cfd_trim (SystemVerilog): CLK TEST ZC TRIM[5:0] -> CODE[5:0] RND WADJ SDO     cf
 
 ## Results
 
-All figures in this section come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit a17f6c4 with an empty HOME, run alone on 8 cores, in 27.5 minutes of wall time and 113.4 minutes of user CPU time. On the same machine, alone, a clean clone of e9b5b40 took 69.1 minutes, and the slowest machine measured took 225.9 minutes for that commit, so this run stands for about 371 minutes there, far over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes. The budget is not met (bench CPU time note), and ci_cpu_time stands in signoff/pending. The run ended SIGNOFF OPEN for signoff/cfd.toml and signoff/cfd_channel.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for the fifteen drawn leaves' own configurations, for the core macro's (cfd_core) and for cfd_lumped_channel. Nothing here is signed off. The tables are written by doc/results.py from that run's own values (build/signoff/CONFIG/spec/values.csv, the channel bench's printed figures and each configuration's report.json), and doc/datasheet.md has the same tables with the curves.
+All figures in this section come from the whole signoff run of every configuration that `.ci/run` (`make test`) ran in a fresh clone of commit fa2d3a3 with an empty HOME, run alone on 8 cores, in 32.4 minutes of wall time and 139.0 minutes of user CPU time. On the same machine, alone, a clean clone of e9b5b40 took 69.1 minutes, and the slowest machine measured took 225.9 minutes for that commit, so this run stands for about 454 minutes there, far over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes. The budget is not met (bench CPU time note), and ci_cpu_time stands in signoff/pending. The run ended SIGNOFF OPEN for signoff/cfd.toml and signoff/cfd_channel.toml, where everything that failed is listed in signoff/pending, and SIGNOFF PASS for the fifteen drawn leaves' own configurations, for the core macro's (cfd_core) and for cfd_lumped_channel. Nothing here is signed off. The tables are written by doc/results.py from that run's own values (build/signoff/CONFIG/spec/values.csv, the channel bench's printed figures and each configuration's report.json), and doc/datasheet.md has the same tables with the curves.
 
-Every leaf is drawn, and the analog core is drawn as one macro with the wires between its leaves. Every channel bench simulates the core from the macro's netlist, each leaf from its own extraction with its parallel fingers merged by layout/merge_parallel.py and the drawn wires' capacitance from the macro's extraction (merged fingers, extracted channel, core layout and core netlist notes). The block benches (offset, arming, step, interval, wadj, gains, startup, bias_line) hold one level of the core, or the bias alone, from the leaves' extractions with the macro's wires on that level's nets and between the core's own nets (core netlist note). The Netlist column names each figure's source from signoff's own label: "extracted macro" for the channel benches of signoff/cfd.toml and "extracted leaves, macro wires" for its block benches (signoff's label "configured"), "extracted macro, model" for the model bench, "extracted leaves, estimated wires" for the lumped variant's channel, "cfd_core macro extracted" for the macro's own row, "CELL extracted" for a drawn cell's own configuration, with "other leaves schematic" where its bench holds the whole channel, and "configured" for the command benches of the logic and the flow.
+Every leaf is drawn, and the analog core is drawn as one macro with the wires between its leaves. Every channel bench simulates the core from the macro's netlist, each leaf from its own extraction with its parallel fingers merged by layout/merge_parallel.py and the drawn wires' capacitance from the macro's extraction (merged fingers, extracted channel, core layout and core netlist notes). The block benches (offset, arming, step, interval, wadj, gains, startup, bias_line) hold one level of the core, or the bias alone, from the leaves' extractions with the macro's wires on that level's nets and between the core's own nets (core netlist note). The Netlist column names each figure's source from signoff's own label: "extracted macro" for the channel benches of signoff/cfd.toml and "extracted leaves, macro wires" for its block benches (signoff's label "configured"), "extracted macro, model" for the model bench, "extracted leaves, estimated wires" for the lumped variant's channel, "cfd_core macro extracted" for the macro's own row, "CELL extracted" for a drawn cell's own configuration, with "other leaves schematic" where its bench holds the whole channel, and "configured" for the command benches of the logic and the flow. The Verilog-A model is fitted to the block runs at each corner, every fitted parameter within a stated factor of the blocks' own figures at that corner and each stage's gain read from the ramps (cfdmeas/model/bounds.py, model and model fit notes); the specification's model row stands at tt, and the project's own rows hold its error at ss_cold and ff_hot, its pulse count and its arming lead at every corner.
 
 ### The specification's rows
 
 <!-- results.py: specification -->
 
-Generated by doc/results.py from a17f6c4; edit the script, not the table.
+Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted macro | met |
 | time walk, nine steps, code found at 27 °C and 1.8 V | ≤ 300 ps | 46 ps | 98 ps | 61 ps | extracted macro | met |
 | rms jitter at 5 mV, σv/K from .noise (estimate) | ≤ 300 ps | 158 ps | 122 ps | 199 ps | extracted macro | met |
-| input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.63 mV |  |  | extracted leaves | met |
+| input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.63 mV |  |  | extracted leaves, macro wires | met |
 | first-stage offset alone, 30 seeds | σ ≤ 1 mV | σ 0.48 mV |  |  | cfd_zcc_pre extracted | met |
 | residual offset after the search at 27 °C and 1.8 V, 20 seeds | ±0.15 mV | −0.092 to +0.027 mV |  |  | extracted macro | met |
 | DAC step error, 20 seeds | ≤ 0.7 LSB | 0.266 LSB (seed 5) |  |  | cfd_trimdac extracted | met |
-| arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 1.77 to 3.12 mV |  |  | extracted leaves | met |
+| arming threshold in pulse terms, 20 seeds | 1 to 4 mV | 1.77 to 3.12 mV |  |  | extracted leaves, macro wires | met |
 | arming preamplifier threshold alone, 20 seeds | 1 to 4 mV | 2.02 to 3.15 mV |  |  | cfd_arm_pre extracted | met |
 | pulse errors with the drawn gain stage alone | 0 | 0 |  |  | cfd_gain extracted, other leaves schematic | met |
 | pulse errors with the drawn d2s stage alone | 0 | 0 |  |  | cfd_d2s extracted, other leaves schematic | met |
-| arming threshold with the drawn arming gain stage alone, 20 seeds | 1 to 4 mV | 1.970 to 2.971 mV |  |  | cfd_arm_gain extracted, other leaves schematic | met |
-| arming threshold with the drawn arming d2s stage alone, 20 seeds | 1 to 4 mV | 1.962 to 3.249 mV |  |  | cfd_arm_d2s extracted, other leaves schematic | met |
+| arming threshold with the drawn arming gain stage alone, 20 seeds | 1 to 4 mV | 1.977 to 2.977 mV |  |  | cfd_arm_gain extracted, other leaves schematic | met |
+| arming threshold with the drawn arming d2s stage alone, 20 seeds | 1 to 4 mV | 1.968 to 3.251 mV |  |  | cfd_arm_d2s extracted, other leaves schematic | met |
 | pulse errors with the drawn fixed delay alone | 0 | 0 |  |  | cfd_delay extracted, other leaves schematic | met |
 | pulse errors with the drawn latch alone | 0 | 0 |  |  | cfd_latch extracted, other leaves schematic | met |
 | pulse errors after the search through the drawn test switches alone | 0 | 0 |  |  | cfd_testsw extracted, other leaves schematic | met |
 | pulse errors with the analog core drawn as one macro | 0 | 0 |  |  | cfd_core macro extracted | met |
 | start-up of the drawn bias alone, ramps of 100 ns and 10 µs | ≤ 2 µs | 0.46, 0.00 µs | 0.51, 0.06 µs | 0.48, 0.00 µs | cfd_bias extracted | met |
 | supply current at a steady baseline | ≤ 4.4 mA | 4.19 mA |  |  | extracted macro | met |
-| bias start-up, ramps of 100 ns and 10 µs | ≤ 2 µs | 0.46, 0.00 µs | 0.51, 0.06 µs | 0.48, 0.00 µs | extracted leaves | met |
-| model against transistors, OUT edge over the nine steps | ≤ 80 ps | 59.4 ps |  |  | extracted macro, model | met |
+| bias start-up, ramps of 100 ns and 10 µs | ≤ 2 µs | 0.46, 0.00 µs | 0.51, 0.06 µs | 0.48, 0.00 µs | extracted leaves, macro wires | met |
+| model against transistors, OUT edge over the nine steps | ≤ 80 ps | 58.9 ps |  |  | extracted macro, model | met |
 | logic bench failures, noiseless cases | 0 | 0 |  |  | configured | met |
 | unknown outputs after reset, Icarus | 0 | 0 |  |  | configured | met |
 | routing violations of cfd_trim | 0 | 0 |  |  | configured | met |
@@ -67,7 +67,7 @@ These rows hold real chips: 20 mismatch seeds at each corner, with the code foun
 
 <!-- results.py: project -->
 
-Generated by doc/results.py from a17f6c4; edit the script, not the table.
+Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -78,34 +78,36 @@ Generated by doc/results.py from a17f6c4; edit the script, not the table.
 | residual at the corner, code found at 27 °C and 1.8 V, walk adjustment included | ±0.15 mV | −0.092 to +0.027 mV | −0.093 to +0.042 mV | −0.096 to +0.024 mV | extracted macro | met |
 | drift of the fused code from 27 °C and 1.8 V | ±0.035 mV |  | −0.035 to +0.032 mV | −0.031 to +0.016 mV | extracted macro | pending |
 | walk of the nominal chip, code found at 27 °C and 1.8 V (dispersion) | ≤ 60 ps | 46 ps | 98 ps | 61 ps | extracted macro | pending |
-| stage gains against their tt values, nominal chip | ±5 % | +0.5 % | −4.2 % | −4.8 % | extracted leaves | met |
-| walk-adjustment step, nominal chip | −0.0331 to −0.0271 mV | −0.0301 mV |  |  | extracted leaves | met |
-| search bias at code 32, nominal chip | ±5 µV | +0.0744 µV |  |  | extracted leaves | met |
-| code step against 27 °C and 1.8 V, nominal chip | ±1 % |  | +0.16 % | +0.27 % | extracted leaves | met |
-| arming threshold in pulse terms, every seed | 1 to 4 mV | 1.77 to 3.12 mV | 1.74 to 3.10 mV | 1.39 to 2.87 mV | extracted leaves | met |
-| arming threshold sigma in pulse terms | σ ≤ 0.4 mV | σ 0.307 mV | σ 0.306 mV | σ 0.338 mV | extracted leaves | met |
-| arming release below the baseline, worst seed | ≥ 0.5 mV | 1.25 mV (seed 19) | 1.18 mV (seed 19) | 0.95 mV (seed 19) | extracted leaves | met |
-| start-up of the tails' constant-gm reference | ≤ 2 µs | 0.63, 0.00 µs | 1.19, 0.41 µs | 0.47, 0.00 µs | extracted leaves | met |
-| start-up of the gain stages' constant-gm reference | ≤ 2 µs | 0.37, 0.00 µs | 0.56, 0.00 µs | 0.26, 0.00 µs | extracted leaves | met |
-| reference's unit current at 1.67 V against 1.71 V, flavour cases 0 to 4 | ±1 % |  | −1.3, −1.4, −1.2, −6.3, −1.1 % |  | extracted leaves | pending |
+| stage gains against their tt values, nominal chip | ±5 % | +0.5 % | −4.2 % | −4.8 % | extracted leaves, macro wires | met |
+| walk-adjustment step, nominal chip | −0.0331 to −0.0271 mV | −0.0300 mV |  |  | extracted leaves, macro wires | met |
+| search bias at code 32, nominal chip | ±5 µV | −0.0023 µV |  |  | extracted leaves, macro wires | met |
+| code step against 27 °C and 1.8 V, nominal chip | ±1 % |  | +0.16 % | +0.27 % | extracted leaves, macro wires | met |
+| arming threshold in pulse terms, every seed | 1 to 4 mV | 1.77 to 3.12 mV | 1.74 to 3.10 mV | 1.39 to 2.87 mV | extracted leaves, macro wires | met |
+| arming threshold sigma in pulse terms | σ ≤ 0.4 mV | σ 0.307 mV | σ 0.306 mV | σ 0.339 mV | extracted leaves, macro wires | met |
+| arming release below the baseline, worst seed | ≥ 0.5 mV | 1.25 mV (seed 19) | 1.18 mV (seed 19) | 0.94 mV (seed 19) | extracted leaves, macro wires | met |
+| start-up of the tails' constant-gm reference | ≤ 2 µs | 0.63, 0.00 µs | 1.19, 0.42 µs | 0.47, 0.00 µs | extracted leaves, macro wires | met |
+| start-up of the gain stages' constant-gm reference | ≤ 2 µs | 0.37, 0.00 µs | 0.56, 0.00 µs | 0.26, 0.00 µs | extracted leaves, macro wires | met |
+| reference's unit current at 1.67 V against 1.71 V, flavour cases 0 to 4 | ±1 % |  | −1.3, −1.4, −1.2, −6.3, −1.1 % |  | extracted leaves, macro wires | pending |
 | pulse errors with seeded noise at the comparator input, at its .noise level | 0 | 0 | 0 | 0 | extracted macro | met |
 | rms of that noise at rest over its .noise level | ≥ 1 | 1.096 | 1.090 | 1.098 | extracted macro | met |
-| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 5.85 ns |  |  | extracted macro, model | met |
-| arming threshold at the −3σ and +3σ edges, nominal chip | 1 to 4 mV | 1.59, 3.43 mV | 1.57, 3.41 mV | 1.22, 3.23 mV | extracted leaves | met |
-| release at the −3σ and +3σ edges | ≥ 0.5 mV | 1.04, 2.87 mV | 0.97, 2.80 mV | 0.75, 2.75 mV | extracted leaves | met |
+| model against transistors, OUT edge over the nine steps, at ss_cold and ff_hot | ≤ 80 ps |  | 44.0 ps | 47.1 ps | extracted macro, model | met |
+| model's pulse errors over the nine steps | 0 | 0 | 0 | 0 | extracted macro, model | met |
+| model's arming lead at 5 mV, nominal chip | ≥ 0.3 ns | 5.80 ns | 10.21 ns | 2.98 ns | extracted macro, model | met |
+| arming threshold at the −3σ and +3σ edges, nominal chip | 1 to 4 mV | 1.60, 3.43 mV | 1.57, 3.41 mV | 1.23, 3.23 mV | extracted leaves, macro wires | met |
+| release at the −3σ and +3σ edges | ≥ 0.5 mV | 1.03, 2.87 mV | 0.96, 2.80 mV | 0.74, 2.75 mV | extracted leaves, macro wires | met |
 | pulse errors at the −3σ and +3σ edges | 0 | 0, 0 | 0, 0 | 0, 0 | extracted macro | met |
 | arming lead at 5 mV at the −3σ and +3σ edges | ≥ 0.3 ns | 7.30, 3.28 ns | 11.70, 8.04 ns | 4.77, 0.37 ns | extracted macro | met |
 | ARM_D still high after ZCD at 5 mV, −3σ and +3σ edges | ≥ 1 ns | 12.75, 6.12 ns | 10.14, 3.66 ns | 16.68, 9.35 ns | extracted macro | met |
 | walk at the −3σ and +3σ edges, code found at 27 °C and 1.8 V | ≤ 300 ps | 49, 45 ps | 100, 100 ps | 60, 61 ps | extracted macro | met |
-| arming threshold, nominal chip, flavour cases 1 to 4 | 1 to 4 mV | 2.60, 2.53, 2.52, 2.73 mV | 2.55, 2.53, 2.47, 2.59 mV | 2.36, 2.21, 2.43, 1.25 mV | extracted leaves | met |
-| arming release, flavour cases 1 to 4 | ≥ 0.5 mV | 2.05, 1.97, 1.95, 2.20 mV | 1.94, 1.92, 1.86, 1.99 mV | 1.89, 1.72, 1.92, 0.85 mV | extracted leaves | met |
-| code step at 27 °C and 1.8 V, flavour cases 1 to 4 | 0.115 to 0.135 mV | 0.1248, 0.1250, 0.1241, 0.1266 mV | 0.1244, 0.1247, 0.1246, 0.1255 mV | 0.1262, 0.1264, 0.1248, 0.1291 mV | extracted leaves | met |
-| code step at the corner, flavour cases 1 to 4 | 0.115 to 0.135 mV | 0.1248, 0.1250, 0.1241, 0.1266 mV | 0.1244, 0.1251, 0.1228, 0.1252 mV | 0.1266, 0.1267, 0.1242, 0.1330 mV | extracted leaves | met |
-| code 0 against code 32 at 27 °C and 1.8 V, flavour cases 1 to 4 | ≤ −3.5 mV | −3.87, −3.87, −3.85, −3.92 mV | −3.86, −3.87, −3.86, −3.89 mV | −3.91, −3.92, −3.87, −4.00 mV | extracted leaves | met |
-| code 63 against code 32 at 27 °C and 1.8 V, flavour cases 1 to 4 | ≥ 3.5 mV | 3.99, 4.00, 3.97, 4.05 mV | 3.98, 3.99, 3.99, 4.02 mV | 4.04, 4.05, 3.99, 4.13 mV | extracted leaves | met |
-| code 0 against code 32 at the corner, flavour cases 1 to 4 | ≤ −3.5 mV | −3.87, −3.87, −3.85, −3.92 mV | −3.86, −3.88, −3.81, −3.88 mV | −3.93, −3.93, −3.85, −4.13 mV | extracted leaves | met |
-| code 63 against code 32 at the corner, flavour cases 1 to 4 | ≥ 3.5 mV | 3.99, 4.00, 3.97, 4.05 mV | 3.98, 4.00, 3.93, 4.01 mV | 4.05, 4.05, 3.97, 4.25 mV | extracted leaves | met |
-| stage gains against their tt values, flavour cases 1 to 4 | ±5 % | +0.7, +0.4, −2.1, +0.7 % | −3.6, −4.8, −10.1, +1.8 % | −4.6, −4.9, −2.1, −23.3 % | extracted leaves | pending |
+| arming threshold, nominal chip, flavour cases 1 to 4 | 1 to 4 mV | 2.60, 2.53, 2.52, 2.73 mV | 2.55, 2.53, 2.47, 2.59 mV | 2.36, 2.22, 2.43, 1.25 mV | extracted leaves, macro wires | met |
+| arming release, flavour cases 1 to 4 | ≥ 0.5 mV | 2.05, 1.97, 1.95, 2.20 mV | 1.94, 1.92, 1.86, 1.99 mV | 1.89, 1.72, 1.91, 0.85 mV | extracted leaves, macro wires | met |
+| code step at 27 °C and 1.8 V, flavour cases 1 to 4 | 0.115 to 0.135 mV | 0.1248, 0.1250, 0.1241, 0.1266 mV | 0.1244, 0.1247, 0.1246, 0.1255 mV | 0.1262, 0.1264, 0.1248, 0.1291 mV | extracted leaves, macro wires | met |
+| code step at the corner, flavour cases 1 to 4 | 0.115 to 0.135 mV | 0.1248, 0.1250, 0.1241, 0.1266 mV | 0.1244, 0.1251, 0.1228, 0.1252 mV | 0.1266, 0.1267, 0.1242, 0.1330 mV | extracted leaves, macro wires | met |
+| code 0 against code 32 at 27 °C and 1.8 V, flavour cases 1 to 4 | ≤ −3.5 mV | −3.87, −3.87, −3.85, −3.92 mV | −3.86, −3.87, −3.86, −3.89 mV | −3.91, −3.92, −3.87, −4.00 mV | extracted leaves, macro wires | met |
+| code 63 against code 32 at 27 °C and 1.8 V, flavour cases 1 to 4 | ≥ 3.5 mV | 3.99, 4.00, 3.97, 4.05 mV | 3.98, 3.99, 3.99, 4.02 mV | 4.04, 4.05, 3.99, 4.13 mV | extracted leaves, macro wires | met |
+| code 0 against code 32 at the corner, flavour cases 1 to 4 | ≤ −3.5 mV | −3.87, −3.87, −3.85, −3.92 mV | −3.86, −3.88, −3.81, −3.88 mV | −3.93, −3.93, −3.85, −4.13 mV | extracted leaves, macro wires | met |
+| code 63 against code 32 at the corner, flavour cases 1 to 4 | ≥ 3.5 mV | 3.99, 4.00, 3.97, 4.05 mV | 3.98, 4.00, 3.93, 4.01 mV | 4.05, 4.05, 3.97, 4.25 mV | extracted leaves, macro wires | met |
+| stage gains against their tt values, flavour cases 1 to 4 | ±5 % | +0.7, +0.4, −2.1, +0.7 % | −3.6, −4.8, −10.1, +1.8 % | −4.6, −4.9, −2.1, −23.3 % | extracted leaves, macro wires | pending |
 | pulse errors, code 32 held, flavour cases 1 to 4 | 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | extracted macro | met |
 | arming lead at 5 mV, code 32 held, flavour cases 1 to 4 | ≥ 0.3 ns | 5.91, 5.27, 5.74, 5.00 ns | 10.30, 9.88, 9.91, 10.16 ns | 2.98, 2.68, 2.88, 4.01 ns | extracted macro | met |
 | walk of the nominal chip, code 32 held, flavour cases 1 to 4 | ≤ 300 ps | 46, 46, 107, 34 ps | 100, 98, 97, 85 ps | 63, 56, 28, 89 ps | extracted macro | met |
@@ -121,7 +123,7 @@ Generated by doc/results.py from a17f6c4; edit the script, not the table.
 | self-checking failures of the search on those chips | 0 | 0 |  |  | configured | met |
 | arming lead at 5 mV, nominal chip (stretch) | ≥ 0.3 ns | 5.59 ns | 10.05 ns | 2.87 ns | extracted macro | stretch, met |
 | crossing of FRAC − DEL at 5 mV (stretch) | 2.5 to 4 ns | 4.12 ns | 4.70 ns | 3.71 ns | extracted macro | stretch, missed |
-| arming threshold, nominal chip (stretch) | 1 to 4 mV | 2.56 mV | 2.54 mV | 2.27 mV | extracted leaves | stretch, met |
+| arming threshold, nominal chip (stretch) | 1 to 4 mV | 2.57 mV | 2.54 mV | 2.27 mV | extracted leaves, macro wires | stretch, met |
 | DAC step error at every corner, 20 seeds | ≤ 0.7 LSB | 0.266 LSB (seed 5) | 0.299 LSB (seed 5) | 0.238 LSB (seed 5) | cfd_trimdac extracted | met |
 | arming preamplifier threshold at every corner, 20 seeds | 1 to 4 mV | 2.02 to 3.15 mV | 2.02 to 3.12 mV | 1.59 to 2.84 mV | cfd_arm_pre extracted | met |
 | arming preamplifier threshold sigma | σ ≤ 0.4 mV | σ 0.316 mV | σ 0.297 mV | σ 0.361 mV | cfd_arm_pre extracted | met |
@@ -151,7 +153,7 @@ The channel bench's own figures at each corner:
 
 <!-- results.py: channel -->
 
-Generated by doc/results.py from a17f6c4; edit the script, not the table.
+Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -170,7 +172,7 @@ The walk curve at tt with the code found at 27 °C and 1.8 V, as the delay from 
 
 <!-- results.py: walk -->
 
-Generated by doc/results.py from a17f6c4; edit the script, not the table.
+Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 
 The mean delay is 18.511 ns.
 
@@ -207,7 +209,7 @@ Every drawn cell writes a LEF abstract with its layout (build/layout/CELL.lef), 
 
 <!-- results.py: layout -->
 
-Generated by doc/results.py from a17f6c4; edit the script, not the table.
+Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 
 | Cell | Area | DRC | LVS | LEF | Verdict |
 |---|---|---|---|---|---|

@@ -328,3 +328,5 @@ No other cut of the macro's netlist was found that keeps every row: its wires ar
 The model's rows at ss_cold and ff_hot and its planted bound fault (model fit note, section The fit at every corner) run the model bench three more times in CI: at ss_cold and ff_hot for the rows, and at ss_cold once more under the fault, whose row stands at that corner alone so that it reruns one corner and not two. Priced before they joined CI, from `signoff sim signoff/cfd.toml model --corner tt,ss_cold,ff_hot -j 3` on 2ed5a4c's working tree (493 s of user CPU time for the three corners, with signoff's extraction of the cells): each corner takes 144 to 158 s from its deck to its last file, of which the two transistor channel runs take 110 s, the ramps, delay and model runs 15 to 24 s, and the fit about 20 s. The three runs add about 7.5 minutes here, about 25 minutes at the rate of the slowest machine measured.
 
 No cheaper run was found to pay for them. The transistor runs already keep their 25 ps step to 70 ns about each pulse, and a 50 ps step moves the edges by 7 to 18 ps (model fit note); the pulses run and the nine-step run hold different amplitudes on purpose, so that the model is compared on steps that it was not fitted to; the other benches' runs are the three cuts above and the seeds, corners and rows that stay. CI therefore stays over its budget by more, and ci_cpu_time in signoff/pending carries the final run's figure.
+
+The clean-clone CI of fa2d3a3, with the block benches on the macro's wires and the model bench at every corner, took 32.4 minutes of wall time and 139.0 minutes of user CPU time (`.ci/run` with an empty HOME, run alone on 8 cores), about 454 minutes at the slowest machine's rate. Its run folders put the trim bench's 60 runs at 36.4 minutes (34.6 in the run of a17f6c4), the model bench's three corners at 10.9 minutes (3.4 for tt alone), its bound fault at 4.2 minutes and the keep bench's 20 runs at 10.3 minutes (8.7). Benches that neither commit changed took a little longer again (noisy_search 2.2 against 1.9 minutes, flow 2.1 against 1.9, logic 1.2 against 1.1), so about a tenth of the growth over a17f6c4 is the machine's own pace and the rest is the model's three runs.
