@@ -429,9 +429,10 @@ def fit_comparator(t, signals, last_edge, output, edge_finder, vdd, pulse_starts
 
     signals holds the stage input and then every stage output. gains holds each stage's gain from
     the ramps, or None where it is fitted from first_start's. Each stage's limit and time constant
-    are bounded about its largest output over that gain in the whole record and its lag over the fit pulses, and the
-    output's constants about its own delay and edges (cfdmeas.model.bounds). The scale puts the
-    median crossing of the last stage in place; the median, because the arming stages time a pulse
+    are bounded about its largest output in the whole record over that gain and its lag over the
+    fit pulses, and the output's constants about its own delay and edges (cfdmeas.model.bounds).
+    The bounds apply to the fit before the time scale. The scale puts the median crossing of the
+    last stage in place; the median, because the arming stages time a pulse
     near their threshold poorly.
     """
     if windows is None:
