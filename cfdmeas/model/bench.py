@@ -221,11 +221,8 @@ def report(measured, modelled, parameters, errors, extras, vdd, transistors):
     print_parameters(parameters, fitted)
     figure("fit_zcc_time_scale", extras["zcc_scale"], 1, fitted)
     figure("fit_arm_time_scale", extras["arm_scale"], 1, fitted)
-    # Which fitted parameters ended on their bound (cfdmeas.model.bounds), and the scales on their bracket
+    # Which fitted parameters, the time scales among them, ended on their bound (cfdmeas.model.bounds)
     ended = extras["ledger"].on_bound()
-    for name in ("zcc_scale", "arm_scale"):
-        if min(abs(extras[name] - 0.5), abs(extras[name] - 1.5)) < 1e-3:
-            ended.append((name, "lower" if extras[name] < 1 else "upper", extras[name], 0.5, 1.5, "time scale"))
     for name, side, value, low, high, rule in ended:
         print(f"# on its {side} bound: {name} = {value:.6g} within {low:.6g} to {high:.6g} (rule {rule})", flush=True)
     figure("fit_on_bound_count", len(ended), 1, fitted)

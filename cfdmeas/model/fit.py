@@ -12,6 +12,7 @@ from cfdmeas.model.bounds import Ledger, interval
 from cfdmeas.model.runs import ARM_WINDOW, FIRST, SPACING, fit_amplitudes, source_waveform, starts
 
 GRID = 10e-12       # uniform step on which waveforms are fitted
+SCALE_BRACKET = (0.5, 1.5)  # the comparators' time scale is sought within this
 SOURCE_RESISTANCE = 50.0
 SECTIONS = 8
 LOGIC_WIDTH = 0.05  # smoothing of the logic inputs of the models, as in model/*.va
@@ -422,16 +423,18 @@ def transition(t, y, vdd, times, span=5e-9):
     return float(np.median(found))
 
 
-def fit_comparator(t, signals, last_edge, output, edge_finder, vdd, pulse_starts, first_start, output_start,
-                   windows=None, fall_weight=0.5, fitted=(), thresholds=(-0.5, 0.0, 0.5), gains=None,
+def fit_comparator(t, signals, last_edge, output, edge_finder, vdd, pulse_starts, gains, output_start,
+                   windows=None, fall_weight=0.5, fitted=(), thresholds=(-0.5, 0.0, 0.5),
                    ledger=None, names=None, block="comparator"):
     """Stages from their waveforms, one time scale from the last stage's timing edges, then the output.
 
     signals holds the stage input and then every stage output. gains holds each stage's gain from
-    the ramps, or None where it is fitted from first_start's. Each stage's limit and time constant
+    the ramps, by stage number; the stages in fitted come first and need none. Each stage's limit
+    and time constant
     are bounded about its largest output in the whole record over that gain and its lag over the
     fit pulses, and the output's constants about its own delay and edges (cfdmeas.model.bounds).
-    The bounds apply to the fit before the time scale. The scale puts the median crossing of the
+    The bounds apply to the fit before the time scale, whose bracket the ledger holds too. The
+    scale puts the median crossing of the
     last stage in place; the median, because the arming stages time a pulse
     near their threshold poorly.
     """
@@ -439,12 +442,13 @@ def fit_comparator(t, signals, last_edge, output, edge_finder, vdd, pulse_starts
         windows = [(start - 1e-9, start + 60e-9) for start in pulse_starts]
     stages = [dict(p) for p in fitted]
     for number in range(len(stages), len(signals) - 1):
-        gain = gains[number] if gains is not None else None
-        reference_gain = gain if gain is not None else first_start[number][0]
-        limit = float(np.abs(signals[number + 1]).max()) / reference_gain
+        gain = gains[number]
+        if gain is None:
+            raise MeasureError(f"no gain from the ramps for stage {number} of the {block} comparator")
+        limit = float(np.abs(signals[number + 1]).max()) / gain
         delay = lag(t, signals[number], signals[number + 1], last_edge, pulse_starts)
         label = names[number] if names else f"stage{number}"
-        stages.append(fit_stage(signals[number], signals[number + 1], t, windows, (reference_gain, limit, delay),
+        stages.append(fit_stage(signals[number], signals[number + 1], t, windows, (gain, limit, delay),
                                 gain=gain, ledger=ledger, name=f"{block}_{label}"))
 
     measured = np.array([last_edge(t, signals[-1], start) for start in pulse_starts])
@@ -454,9 +458,11 @@ def fit_comparator(t, signals, last_edge, output, edge_finder, vdd, pulse_starts
         return float(np.median([trial_edge(last_edge, t, last, start) for start in pulse_starts] - measured))
 
     try:
-        scale = brentq(lateness, 0.5, 1.5, xtol=1e-5)
+        scale = brentq(lateness, *SCALE_BRACKET, xtol=1e-5)
     except ValueError:
         raise MeasureError("no time scale of the stages puts the last stage's crossings in place") from None
+    if ledger is not None:
+        ledger.add(f"{block}_time_scale", scale, *SCALE_BRACKET, "time scale")
     for p in stages:
         for key in ("tau", "feed", "tau_drain"):
             if key in p:
@@ -476,7 +482,7 @@ def fit_comparator(t, signals, last_edge, output, edge_finder, vdd, pulse_starts
 
 def fit_arm_pre(t, data, points, windows, vdd, pulse_starts, ledger=None):
     """The arming preamplifier, with a pole at its cascoded drains and one at its outputs, each
-    bounded about the stage's lag over the fit pulses, its gain about ARM_START's and its limit
+    bounded about the stage's lag over the fit pulses, its gain about ARM_PRE_GAIN and its limit
     about its largest output over that gain (cfdmeas.model.bounds)."""
     pin = data["vbl"] - data["pin"]
     armed = logic_level(data["arm"], vdd)
@@ -489,7 +495,7 @@ def fit_arm_pre(t, data, points, windows, vdd, pulse_starts, ledger=None):
         inside = (t >= begin) & (t < end)
         weight[inside] = 1.0 / np.abs(measured[inside] - measured[inside][0]).max()
         chosen |= inside
-    gain_ref, _, _ = ARM_START[0]
+    gain_ref = ARM_PRE_GAIN
     limit = float(np.abs(measured).max()) / gain_ref
     delay = lag(t, arm_input, measured, arm_zero_rise, pulse_starts)
     spans = [interval("stage_gain", gain_ref), interval("stage_vlim", limit), interval("preamp_drain", delay),
@@ -714,8 +720,13 @@ def latch_references(t, arm, zcd, armd, out, vdd):
 
 ZCC_STAGES = ("pre", "g1", "g2", "g3", "g4", "g5")
 ARM_STAGES = ("pre", "g1", "g2")
-ZCC_START = [(4.5, 0.2, 0.42e-9)] + [(3.4, 0.27, 0.45e-9)] * 4 + [(3.1, 0.3, 0.22e-9)]
-ARM_START = [(8.0, 0.07, 1.6e-9), (4.2, 0.15, 1.7e-9), (4.1, 0.17, 0.85e-9)]
+# The arming preamplifier's gain at tt, the start and the reference of its bound: its ramp cannot
+# give one, since the hysteresis loop closes there (ramp_gains)
+ARM_PRE_GAIN = 8.0
+# The windows of bench/model_ramps.spice: the zero-crossing comparator's ramps at code 32, at
+# code 40 and at code 32 with WADJ high, and the arming comparator's ramp
+RAMP_WINDOWS = {"code32": (0.3e-6, 0.9e-6), "code40": (1.0e-6, 1.6e-6), "wadj": (3.45e-6, 4.05e-6),
+                "arm": (1.7e-6, 3.4e-6)}
 ZCC_OUTPUT = (0.1, 0.4e-9, 0.3e-9, 2e-9)
 ARM_OUTPUT = (0.1, 0.6e-9, 0.4e-9, 0.6e-9)
 RECORD = ["pin", "vbl", "out", "frac", "del", "zc", "zcd", "arm", "armd"]
@@ -741,7 +752,8 @@ def static_points(data, vdd):
     shaped = data["frac"] - data["del"]
     half = 0.5 * vdd
     points = {}
-    for name, begin, end in (("code32", 0.3e-6, 0.9e-6), ("code40", 1.0e-6, 1.6e-6), ("wadj", 3.45e-6, 4.05e-6)):
+    for name in ("code32", "code40", "wadj"):
+        begin, end = RAMP_WINDOWS[name]
         window = (t >= begin) & (t < end)
         rises = settled_crossings(t[window], data["zc"][window], half, "rise")
         falls = settled_crossings(t[window], data["zc"][window], half, "fall")
@@ -753,7 +765,8 @@ def static_points(data, vdd):
             for stage_name in [f"o{i}" for i in range(1, 7)]:
                 points[prefix + stage_name] = 0.5 * (np.interp(rises[0], t, data[stage_name])
                                                      + np.interp(falls[0], t, data[stage_name]))
-    window = (t >= 1.7e-6) & (t < 3.4e-6)
+    begin, end = RAMP_WINDOWS["arm"]
+    window = (t >= begin) & (t < end)
     pin = data["vbl"] - data["pin"]
     rises = settled_crossings(t[window], data["arm"][window], half, "rise")
     falls = settled_crossings(t[window], data["arm"][window], half, "fall")
@@ -781,11 +794,11 @@ def ramp_gains(data, vdd, comparator, span=10e-9):
     preamplifier there, whose entry is None."""
     t = data["time"]
     half = 0.5 * vdd
+    begin, end = RAMP_WINDOWS["wadj" if comparator == "zcc" else "arm"]
+    window = (t >= begin) & (t < end)
     if comparator == "zcc":
-        window = (t >= 3.45e-6) & (t < 4.05e-6)
         output, signals = data["zc"], [data["frac"] - data["del"]] + [data[f"o{i}"] for i in range(1, 7)]
     else:
-        window = (t >= 1.7e-6) & (t < 3.4e-6)
         output, signals = data["arm"], [data["a1"], data["a2"], data["a3"]]
     rises = settled_crossings(t[window], output[window], half, "rise")
     if rises.size != 1:
@@ -836,8 +849,8 @@ def fit_channel(pulses, ramps, delay, vdd):
     balance = points["wadj"]
     signals = [data["frac"] - data["del"] - balance] + [data[f"o{i}"] - points[f"wadj_o{i}"] for i in range(1, 7)]
     zcc_stages, zcc_out, zcc_scale, errors["zc"] = fit_comparator(
-        t, signals, zero_rise, data["zc"], pulse_edges, vdd, pulse_starts, ZCC_START, ZCC_OUTPUT,
-        gains=ramp_gains(ramps, vdd, "zcc"), ledger=ledger, names=ZCC_STAGES, block="zcc")
+        t, signals, zero_rise, data["zc"], pulse_edges, vdd, pulse_starts, ramp_gains(ramps, vdd, "zcc"), ZCC_OUTPUT,
+        ledger=ledger, names=ZCC_STAGES, block="zcc")
 
     # ARMING COMPARATOR
     # The arming stages are fitted up to the ARM edge: HYS then kicks the first stage's outputs
@@ -846,9 +859,8 @@ def fit_channel(pulses, ramps, delay, vdd):
     pre, settings, arm_input = fit_arm_pre(t, data, points, windows, vdd, pulse_starts, ledger)
     signals = [arm_input] + [data[name] - points[name] for name in ("a1", "a2", "a3")]
     arm_stages, arm_out, arm_scale, errors["arm"] = fit_comparator(
-        t, signals, arm_zero_rise, data["arm"], arm_edges, vdd, pulse_starts, ARM_START, ARM_OUTPUT, windows, 0.1,
-        fitted=[pre], thresholds=(0.0,), gains=ramp_gains(ramps, vdd, "arm"), ledger=ledger, names=ARM_STAGES,
-        block="arm")
+        t, signals, arm_zero_rise, data["arm"], arm_edges, vdd, pulse_starts, ramp_gains(ramps, vdd, "arm"),
+        ARM_OUTPUT, windows, 0.1, fitted=[pre], thresholds=(0.0,), ledger=ledger, names=ARM_STAGES, block="arm")
 
     # DELAY AND LATCH
     td, block = uniform(delay, ["arm", "zc", "zcd", "out", "armd", "node", "test"], 0.0, delay["time"][-1])
