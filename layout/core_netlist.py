@@ -673,29 +673,28 @@ def wired_levels(level_texts, macro_text, core_name=CORE):
                 return name, lower[len(name) + 1:]
         raise ValueError(f"the macro's net {net} is neither the core's nor a level's own")
 
+    # each level's port on a core net, by that net, and its ground for the nets it has no port on
+    back, ground, cells = {}, {}, {}
+    for name, nets, cell in placed:
+        formals = levels[cell][0]
+        cells[name] = cell
+        back[name] = {actual.lower(): formal for formal, actual in reversed(list(zip(formals, nets)))}
+        ground[name] = LEAF_GROUND if LEAF_GROUND in formals else None
+
     texts, between = {}, []
     level_wires = {name: {} for name, _, _ in placed}
     for first, second, farads in wires:
-        (first_level, first_net), (second_level, second_net) = owner(first), owner(second)
-        if first_level is None and second_level is None:
-            between.append((first_net, second_net, farads))
+        ends = (owner(first), owner(second))
+        if ends[0][0] is None and ends[1][0] is None:
+            between.append((ends[0][1], ends[1][1], farads))
             continue
-        for level, (net_level, net), (other_level, other) in (
-                (first_level, (first_level, first_net), (second_level, second_net)),
-                (second_level, (second_level, second_net), (first_level, first_net))):
-            if level is None or level != net_level:
+        for (level, net), (other_level, other) in (ends, ends[::-1]):
+            # a wire between two of one level's own nets is counted once
+            if level is None or (level == other_level and net > other):
                 continue
-            if level == other_level and net > other:
-                continue
-            name, nets, cell = next(entry for entry in placed if entry[0] == level)
-            formals = levels[cell][0]
-            back = {actual.lower(): formal for formal, actual in reversed(list(zip(formals, nets)))}
-            if other_level == level:
-                far = other
-            else:
-                far = back.get(other.lower(), LEAF_GROUND if LEAF_GROUND in formals else None)
-                if far is None:
-                    raise ValueError(f"{cell} has no {LEAF_GROUND} port")
+            far = other if other_level == level else back[level].get(other.lower(), ground[level])
+            if far is None:
+                raise ValueError(f"{cells[level]} has no {LEAF_GROUND} port")
             key = pair(net, far)
             level_wires[level][key] = level_wires[level].get(key, 0.0) + value(farads)
     for name, nets, cell in placed:
