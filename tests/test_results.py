@@ -133,7 +133,7 @@ def test_channel_rows_on_the_macro_read_extracted_macro():
     assert results.source("cfd", {"figure": "trim.walk_ps"}, labelled("configured")) == "extracted macro"
 
 
-def test_block_bench_rows_read_the_leaves():
+def test_block_bench_rows_read_the_leaves_with_the_macros_wires():
     assert results.source("cfd", {"figure": "offset.offset_mv"}, labelled("configured")) == "extracted leaves, macro wires"
 
 
