@@ -123,7 +123,7 @@ The block benches drive one block's own pins, so they cannot hold the whole macr
 - build/core/cfd_zcc.wired.spice, cfd_arm.wired.spice and cfd_shaper.wired.spice hold each level's leaf instances in the level's own order, so every seed keeps its draw, with the macro's wires on the level's own nets (o1p to o6n, trp and trn, a1p to a3n) in place of the level's estimates. A wire from such a net to a net that the level has a port on goes to that port, and one to a net it has none on (ARM or ZC beside the other chain, SGND beside the first stage) goes to its VSS. The shaper has no net of its own, so its copy carries no wire.
 - build/core/cfd_core.wires.spice is one subcircuit, cfd_core_wires, with the wires between the core's own nets: the core's pins, the bias lines, FRAC, DEL and ZCD. Each block bench places it on the nets it has, and ties the nets it leaves out to vssd where a gate drives them (OUT, ZCD, ARM or ZC, and the code bits where the bench has none) and to vss where they are analog.
 
-Every femtofarad of the macro's netlist lands in one of the four files (2640.96 fF in, 2640.96 fF out, counted on the netlist of 2597c37). The command checks that each level instance of the macro sits on the level's nets and that no wire names a net that is neither the core's nor a level's, and tests/test_core_netlist.py holds a small case of each. The 60 fF that the benches keep on ZC or ARM now stands for the inputs of the cells that they leave out, the delay and the latch on ZC and the latch on ARM.
+Every femtofarad of the macro's netlist lands in one of the four files (2640.96 fF in, 2640.96 fF out, counted on the netlist of 2597c37). A wire between the own nets of two different levels would go into both, each to its level's ground, since a bench holds one of them; the drawn macro has no such wire, which the equal totals show. The command checks that each level instance of the macro sits on the level's nets and that no wire names a net that is neither the core's nor a level's, and tests/test_core_netlist.py holds a small case of each. The 60 fF that the benches keep on ZC or ARM now stands for the inputs of the cells that they leave out, the delay and the latch on ZC and the latch on ARM.
 
 The figures of the block benches at tt, seeds 1 and 2 and the nominal chip (`signoff sim signoff/cfd.toml BENCH --corner tt --samples 2 -j 1` on the working tree of this change, against the same runs of the clean-clone CI of a17f6c4, on the leaves with no wire):
 
