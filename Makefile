@@ -103,9 +103,23 @@ pad-corners: $(PAD)
 COSIM        := $(BUILD)/cosim
 COSIM_EXPORT := spice/cosim_export.h
 
-cosim: $(COSIM)/cfd_trim_top.so $(COSIM)/cfd_tester_top.so
+# The logic instantiates the kit's clock gate, which synthesis takes from the kit's Liberty
+# and every simulation from the kit's own functional Verilog of the same cell
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_CELLS   := $(COSIM)/kit_cells.v
 
-$(COSIM)/cfd_trim_top.so: rtl/cfd_trim_top.v rtl/cfd_trim.sv
+cosim: $(COSIM)/cfd_trim_top.so $(COSIM)/cfd_tester_top.so $(KIT_CELLS)
+
+$(KIT_CELLS): rtl/cfd_trim.sv cfdmeas/kitcell.py
+	python3 -m cfdmeas.kitcell rtl/cfd_trim.sv --library $(KIT_VERILOG) --output $@
+
+$(COSIM)/cfd_trim_top.so: rtl/cfd_trim_top.v rtl/cfd_trim.sv $(KIT_CELLS)
+
+# Verilator starts every register at zero and runs an asynchronous clear only on an edge. With
+# the clock gated, no CLK edge reaches the search registers while TEST is low, so without the
+# initial edges of a four-state simulator they would hold zeros in place of the MSB trial until
+# the first edge after TEST rises, where silicon holds them cleared from power-up.
+$(COSIM)/cfd_trim_top.so: COSIM_FLAGS += --x-initial-edge
 $(COSIM)/cfd_tester_top.so: bench/cfd_tester_top.v bench/cfd_tester.sv
 
 # d_cosim loads its libraries into one global symbol scope, and vlnggen gives

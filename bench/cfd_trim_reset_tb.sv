@@ -78,6 +78,19 @@ module cfd_trim_reset_tb;
     end
   end
 
+  // CLOCK GATE
+  // No flop but the ARM catcher's toggle may see a rising clock edge while TEST is low
+  task automatic check_gate(input string name, input logic armed, input logic test);
+    if (armed && test === 1'b0) begin
+      failures++;
+      if (failures <= 10)
+        $display("gated clock rose with TEST low on %s at %0.2f ns", name, $realtime);
+    end
+  endtask
+
+  always @(posedge first.clock) check_gate("first", armed_first, test_first);
+  always @(posedge second.clock) check_gate("second", armed_second, test_second);
+
   // CODE WITH TEST LOW
   task automatic check_code(input string name, input logic [5:0] code, input int expected,
                             input string what);

@@ -51,7 +51,9 @@ RATE_TEST_HIGH = 10e-6
 RATE_SPACING = 20              # edges between ARM pulses, 2 us
 
 HALF_CODE_SIDE = 0.05          # LSB either side of a half code
-RESET_TEST = ["rtl/cfd_trim.sv", "bench/cfd_trim_reset_tb.sv"]
+# the kit's functional model of the clock gate, which make cosim writes
+KIT_CELLS = "build/cosim/kit_cells.v"
+RESET_TEST = ["rtl/cfd_trim.sv", KIT_CELLS, "bench/cfd_trim_reset_tb.sv"]
 SUBCIRCUITS = ["spice/cfd_logic.spice", "bench/cfd_tester.spice"]
 DECK = "bench/logic.sp"
 COLUMNS = ["clk", "test", "keep", "arm", "zc"] + [f"code{bit}" for bit in range(6)] + \
@@ -621,7 +623,7 @@ def main(argv=None):
     folder = Path(args.folder) if args.folder else Path(environment("SIGNOFF_DIR"))
     if shutil.which("ngspice") is None:
         raise MeasureError("ngspice is not on PATH")
-    for built in ("build/cosim/cfd_trim_top.so", "build/cosim/cfd_tester_top.so",
+    for built in ("build/cosim/cfd_trim_top.so", "build/cosim/cfd_tester_top.so", KIT_CELLS,
                   "build/model/cfd_zcc.osdi"):
         if not (root / built).is_file():
             raise MeasureError(f"{built} is missing: run make cosim model")

@@ -63,6 +63,45 @@ if {$::env(CHECK_CORNER) eq "slow"} {
     error "no count of partially annotated drivers in: $annotation"
   }
   puts "CHECK violations [expr {[$markers getMarkerCount] + $unrouted + $open}]"
+
+  # CLOCK GATE
+  # Each flop's clock is traced back through the single-input cells of the tree to a port or
+  # to a clock gate, and a gate's enable to its port. A flop that CLK reaches without a gate
+  # whose enable is TEST is counted; the ARM catcher's toggle traces to ARM.
+  proc clock_source {iterm} {
+    set net [$iterm getNet]
+    if {$net eq "NULL"} { error "[[$iterm getInst] getName]/[[$iterm getMTerm] getName] is not connected" }
+    foreach bterm [$net getBTerms] {
+      if {[$bterm getIoType] eq "INPUT"} { return [list port [$bterm getName]] }
+    }
+    foreach driver [$net getITerms] {
+      if {![$driver isOutputSignal]} continue
+      set inst [$driver getInst]
+      set master [[$inst getMaster] getName]
+      if {[string match sky130_fd_sc_hd__dlclkp_* $master]} {
+        return [list gate [lindex [clock_source [$inst findITerm GATE]] 1] [clock_source [$inst findITerm CLK]]]
+      }
+      set inputs {}
+      foreach input [$inst getITerms] {
+        if {[$input isInputSignal]} { lappend inputs $input }
+      }
+      if {[llength $inputs] != 1} { error "the clock of a flop passes [$inst getName] ($master)" }
+      return [clock_source [lindex $inputs 0]]
+    }
+    error "net [$net getName] has no driver"
+  }
+
+  set flops 0
+  set ungated 0
+  foreach inst [$block getInsts] {
+    if {![regexp {^sky130_fd_sc_hd__(sdf|edf|df)} [[$inst getMaster] getName]]} continue
+    incr flops
+    set source [clock_source [$inst findITerm CLK]]
+    if {$source eq {port ARM}} continue
+    if {$source ne {gate TEST {port CLK}}} { incr ungated }
+  }
+  if {$flops == 0} { error "the final netlist holds no flop" }
+  puts "CHECK ungated_flops $ungated"
 }
 EOF
 
@@ -80,14 +119,17 @@ for corner in slow fast; do
 
   figure[slack_${corner}_ns]=$(awk '$1 == "CHECK" && $2 == "slack" {print $3}' "$log")
   if [ $corner = slow ]; then
-    figure[violations]=$(awk '$1 == "CHECK" && $2 == "violations" {print $3}' "$log")
+    for name in violations ungated_flops; do
+      figure[$name]=$(awk -v name=$name '$1 == "CHECK" && $2 == name {print $3}' "$log")
+    done
   fi
 done
 
+names=(violations slack_slow_ns slack_fast_ns ungated_flops)
 number='^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'
-for name in violations slack_slow_ns slack_fast_ns; do
+for name in "${names[@]}"; do
   [[ ${figure[$name]:-} =~ $number ]] || fail "no number for $name"
 done
-for name in violations slack_slow_ns slack_fast_ns; do
+for name in "${names[@]}"; do
   echo "$name = ${figure[$name]}"
 done

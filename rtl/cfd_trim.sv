@@ -48,8 +48,17 @@ module cfd_trim (
   logic                   arm_toggle, arm_meta, arm_sync, arm_seen;
   logic                   restart, completing;
 
+  // CLOCK GATE
+  // Every flop but the ARM catcher's toggle is clocked through the kit's integrated clock
+  // gate with TEST as its enable, so normal operation and a kept code run with the clock
+  // tree still. Its latch follows TEST while CLK is low, so the first rising CLK edge after
+  // TEST rises passes, as it did before the gate, and none passes once TEST is low.
+  logic clock;
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(CLK), .GATE(TEST), .GCLK(clock));
+
   // TEST SYNCHRONISER
-  always_ff @(posedge CLK or negedge TEST)
+  always_ff @(posedge clock or negedge TEST)
     if (!TEST) begin
       test_meta <= 1'b0;
       test_sync <= 1'b0;
@@ -67,7 +76,7 @@ module cfd_trim (
     else
       arm_toggle <= ~arm_toggle;
 
-  always_ff @(posedge CLK or negedge TEST)
+  always_ff @(posedge clock or negedge TEST)
     if (!TEST) begin
       arm_meta <= 1'b0;
       arm_sync <= 1'b0;
@@ -95,7 +104,7 @@ module cfd_trim (
   // SEARCH AND SHIFT-OUT
   // The reset state already holds the MSB trial with RND, so the chain settles on it while
   // TEST passes the synchroniser, and the first edge after the release samples ZC.
-  always_ff @(posedge CLK or negedge test_sync)
+  always_ff @(posedge clock or negedge test_sync)
     if (!test_sync) begin
       zc_meta   <= 1'b0;
       state     <= SEARCH;
@@ -160,7 +169,7 @@ module cfd_trim (
   // that ends before the first sample leaves the kept code.
   assign completing = state == SEARCH && last_sample && bit_index == 3'd0;
 
-  always_ff @(posedge CLK or negedge KEEP)
+  always_ff @(posedge clock or negedge KEEP)
     if (!KEEP) begin
       kept_reg   <= 6'b0;
       kept_valid <= 1'b0;

@@ -1,11 +1,12 @@
+import os
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cfdmeas import MeasureError
-from cfdmeas.logic import (ARM_LEAD, ARM_WIDTH, LSB, PERIOD, PULSE, RESET_TEST, TEST_ON, VDD, Case,
+from cfdmeas import MeasureError, kitcell
+from cfdmeas.logic import (ARM_LEAD, ARM_WIDTH, KIT_CELLS, LSB, PERIOD, PULSE, RESET_TEST, TEST_ON, VDD, Case,
                            arm_source, calibration_cases, check_case, edge_after, flipping_pulse,
                            input_source, kept_code, main, mode_source, nearest_code, noise_figures,
                            noise_source, noiseless_cases, noisy_cases, offset_for, reset_figures,
@@ -13,6 +14,7 @@ from cfdmeas.logic import (ARM_LEAD, ARM_WIDTH, LSB, PERIOD, PULSE, RESET_TEST, 
                            stop_time, windows_for)
 
 ROOT = Path(__file__).resolve().parents[1]
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
 FIRST_RISE = 5.5e-9          # the bench's CLK, mid-swing
 STEP = 1e-9
@@ -544,7 +546,10 @@ def test_reset_figures_reject_incomplete_logs(text):
 # RESET TEST IN ICARUS
 
 def reset_tree(folder, change=None):
+    """A copy of the reset test's sources, with the kit's cell models written from the copy's RTL."""
     for name in RESET_TEST:
+        if name == KIT_CELLS:
+            continue
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, folder / name)
     if change:
@@ -552,6 +557,7 @@ def reset_tree(folder, change=None):
         text = path.read_text()
         assert change[0] in text
         path.write_text(text.replace(*change))
+    kitcell.write(folder / "rtl/cfd_trim.sv", KIT_VERILOG, folder / KIT_CELLS)
     return folder
 
 
@@ -582,6 +588,13 @@ def test_reset_test_counts_an_arm_toggle_without_reset(tmp_path):
     require_icarus()
     root = reset_tree(tmp_path / "tree", ("      arm_toggle <= 1'b0;", "      arm_toggle <= arm_toggle;"))
     assert reset_test(root, tmp_path / "run")["unknowns"] > 0
+
+
+def test_reset_test_counts_a_clock_past_the_gate(tmp_path):
+    require_icarus()
+    gate = "  sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(CLK), .GATE(TEST), .GCLK(clock));"
+    root = reset_tree(tmp_path / "tree", (gate, "  assign clock = CLK;"))
+    assert reset_test(root, tmp_path / "run")["reset_failures"] > 0
 
 
 def test_reset_test_of_rtl_that_does_not_compile_fails(tmp_path):

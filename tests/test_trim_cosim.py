@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LIBRARIES = {
     ROOT / "build" / "cosim" / "cfd_trim_top.so":
-        ["rtl/cfd_trim_top.v", "rtl/cfd_trim.sv", "spice/cosim_export.h"],
+        ["rtl/cfd_trim_top.v", "rtl/cfd_trim.sv", "build/cosim/kit_cells.v", "spice/cosim_export.h"],
     ROOT / "build" / "cosim" / "cfd_tester_top.so":
         ["bench/cfd_tester_top.v", "bench/cfd_tester.sv", "spice/cosim_export.h"],
 }

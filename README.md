@@ -272,7 +272,7 @@ signoff/cfd_core.toml holds the macro's DRC, its LVS against the cfd_core level,
 | IN | analog in | photomultiplier pulse, 5 to 500 mV below a 0.6 V baseline, from a 50 Ω source |
 | VBL | analog in | baseline reference, 0.6 V through 50 Ω |
 | OUT | out | timing pulse, rising at the delayed zero crossing, falling when the input returns inside the arming release level; 0.2 pF load |
-| CLK | in | 10 MHz test clock, used in test mode only |
+| CLK | in | 10 MHz test clock, used in test mode only; outside test mode it may run or stop, since the logic's clock gate holds its clock tree still while TEST is low |
 | TEST | in | test mode when high |
 | KEEP | in | calibration mode when high: the code of the last completed search stays on the DAC after TEST falls, in place of TRIM[5:0]; held low at power-up, as TEST is |
 | TRIM[5:0] | in | fused trim code, used when TEST is low and no kept code is valid |

@@ -25,7 +25,7 @@ The references need up to 2 µs after the supply ramp to settle, so the tester m
 | IN | analog in | photomultiplier pulse, 5 to 500 mV below a 0.6 V baseline, from a 50 Ω source |
 | VBL | analog in | baseline reference, 0.6 V through 50 Ω from the signal's baseline |
 | OUT | out | timing pulse, rising at the delayed zero crossing, 0.2 pF load |
-| CLK | in | 10 MHz test clock, used in test mode only |
+| CLK | in | 10 MHz test clock, used in test mode only; outside test mode it may run or stop, since the logic's clock gate holds its clock tree still while TEST is low |
 | TEST | in | test mode when high |
 | KEEP | in | calibration mode when high: the code of the last completed search stays on the DAC after TEST falls, in place of TRIM[5:0]; held low at power-up, as TEST is |
 | TRIM[5:0] | in | fused trim code, used when TEST is low and no kept code is valid |
