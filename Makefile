@@ -407,7 +407,7 @@ SC_HD_SPICE       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_f
 
 floor: $(BUILD)/layout/cfd_channel.gds $(BUILD)/layout/cfd_channel.lef $(CHANNEL_SCHEMATIC)
 
-$(BUILD)/layout/cfd_channel.gds: layout/device_procs.tcl $(BUILD)/layout/cfd_core.gds $(BUILD)/layout/cfd_core.lef \
+$(BUILD)/layout/cfd_channel.gds: layout/device_procs.tcl layout/flow_def.tcl $(BUILD)/layout/cfd_core.gds $(BUILD)/layout/cfd_core.lef \
   $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def
 
 $(CHANNEL_SCHEMATIC): layout/channel_netlist.py $(CORE_SCHEMATIC) $(FLOW_RESULTS)/6_final.v spice/cfd_logic.spice spice/cfd_channel.spice

@@ -20,6 +20,7 @@ units microns
 snap internal
 
 source layout/device_procs.tcl
+source layout/flow_def.tcl
 
 proc metal {level} { return [lindex {li m1 m2 m3 m4 m5} $level] }
 
@@ -62,31 +63,6 @@ proc read_lef {path} {
         if {[regexp {^\s*LAYER\s+(\S+)} $line -> layer]} continue
         if {$pin ne {} && [regexp {^\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)} $line -> x0 y0 x1 y1]} {
             dict lappend pins $pin [list $layer $x0 $y0 $x1 $y1]
-        }
-    }
-    return $pins
-}
-
-# LOGIC PINS FROM THE FLOW'S DEF, IN UM, BUS BRACKETS DROPPED
-proc read_def {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regexp {UNITS DISTANCE MICRONS (\d+)} $text -> unit
-    regexp {DIEAREA \( (\d+) (\d+) \) \( (\d+) (\d+) \)} $text -> dx0 dy0 dx1 dy1
-    set pins [dict create @die [list [expr {double($dx1) / $unit}] [expr {double($dy1) / $unit}]]]
-    regexp {\nPINS \d+ ;(.*?)\nEND PINS} $text -> section
-    set entries {}
-    foreach line [split $section \n] {
-        if {[regexp {^\s*- (\S+)} $line]} { lappend entries $line } elseif {$entries ne {}} { lset entries end "[lindex $entries end] $line" }
-    }
-    foreach entry $entries {
-        regexp {^\s*- (\S+)} $entry -> name
-        set name [string map {[ {} ] {}} $name]
-        regexp {(?:PLACED|FIXED) \( (-?\d+) (-?\d+) \)} $entry -> ox oy
-        foreach {- layer x0 y0 x1 y1} [regexp -all -inline {LAYER (\S+) \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $entry] {
-            dict lappend pins $name [list $layer [expr {double($ox + $x0) / $unit}] [expr {double($oy + $y0) / $unit}] \
-                [expr {double($ox + $x1) / $unit}] [expr {double($oy + $y1) / $unit}]]
         }
     }
     return $pins
@@ -256,12 +232,9 @@ hwire 3 $x [expr {$channel_w - 0.15}] $test_route
 # buses join their pieces from the channel's east edge. A strap that passes
 # north or south of the logic continues on m5 to that edge. The straps in the
 # logic's band end on an m4 bar of their net in the gap, which also takes one
-# strap that reaches the east edge and feeds the logic's m5 stripes (VDD and
-# VSS of the flow) from their west ends; the logic's grid joins its stripes,
-# so one stripe of each net is enough. Each net's m5 crosses the other's bar,
-# so the straps, the stripes fed and the order of the bars are chosen,
-# shortest bars first, where no m5 of one net comes within 1.6 um of the
-# other's.
+# strap that reaches the east edge. Each net's m5 crosses the other's bar, so
+# the straps and the order of the bars are chosen, shortest bars first, where
+# no m5 of one net comes within 1.6 um of the other's.
 proc passes_logic {rect} {
     lassign $rect - x0 y0 x1 y1
     return [expr {$y1 < $::logic_y - 1.6 || $y0 > $::logic_top + 1.6}]
@@ -281,20 +254,7 @@ proc strap_start {rect} {
     return [expr {$layer eq "met5" ? $x1 - 1.0 : $::core_w + 0.3}]
 }
 
-# every non-empty subset of a list
-proc subsets {items} {
-    set all {}
-    for {set mask 1} {$mask < (1 << [llength $items])} {incr mask} {
-        set subset {}
-        for {set i 0} {$i < [llength $items]} {incr i} {
-            if {$mask & (1 << $i)} { lappend subset [lindex $items $i] }
-        }
-        lappend all $subset
-    }
-    return $all
-}
-
-proc supply_plan {net joined stripes bx} {
+proc supply_plan {net joined bx} {
     set half [expr {$::bar_w / 2}]
     set pieces {}
     set vias {}
@@ -311,22 +271,13 @@ proc supply_plan {net joined stripes bx} {
             lappend ys [expr {($y0 + $y1) / 2.0}]
         }
     }
-    foreach rect $stripes {
-        lassign $rect - sx0 sy0 sx1 sy1
-        set sy [expr {($sy0 + $sy1) / 2.0 + $::logic_y}]
-        set sh [expr {$sy1 - $sy0}]
-        lappend pieces [list [expr {$bx - $half}] [expr {$sy - $sh / 2}] [expr {$sx0 + $::logic_x + 1.0}] [expr {$sy + $sh / 2}]]
-        lappend pieces [list [expr {$bx - $half - 0.35}] [expr {$sy - $sh / 2 - 0.35}] [expr {$bx + $half + 0.35}] [expr {$sy + $sh / 2 + 0.35}]]
-        lappend vias [list $sy $sh]
-        lappend ys $sy
-    }
     set ys [lsort -real $ys]
     return [dict create net $net bx $bx pieces $pieces vias $vias low [lindex $ys 0] high [lindex $ys end]]
 }
 
-proc apart {plan_a plan_b} {
-    foreach a [dict get $plan_a pieces] {
-        foreach b [dict get $plan_b pieces] {
+proc apart {pieces_a pieces_b} {
+    foreach a $pieces_a {
+        foreach b $pieces_b {
             lassign $a ax0 ay0 ax1 ay1
             lassign $b bx0 by0 bx1 by1
             if {max(max($bx0 - $ax1, $ax0 - $bx1), max($by0 - $ay1, $ay0 - $by1)) < 1.6} { return 0 }
@@ -335,29 +286,40 @@ proc apart {plan_a plan_b} {
     return 1
 }
 
-# the nets' choices: straps in the band, one strap that reaches the east edge, stripes fed
+# LOGIC SUPPLY
+# The logic's grid takes straps of its own from the east edge, apart from the
+# core's: each m5 stripe of the flow's grid (VDD and VSS) runs on past the
+# logic's core area to the channel's east edge, where the chip's buses for the
+# switching pair meet it, so the clock tree's current never flows in the
+# delay's or the latch's straps.
 foreach {net flow_net} {VSSD VSS VDDD VDD} {
+    set own($net) {}
+    foreach rect [dict get $logic $flow_net] {
+        lassign $rect layer sx0 sy0 sx1 sy1
+        if {$layer ne "met5"} { error "the logic's $flow_net stripe is on $layer, not on met5" }
+        lappend own($net) [list [expr {$sx1 + $logic_x - 1.0}] [expr {$sy0 + $logic_y}] $channel_w [expr {$sy1 + $logic_y}]]
+    }
+    if {$own($net) eq {}} { error "the logic has no $flow_net stripe" }
+}
+
+# the nets' choices: straps in the band and one strap that reaches the east edge
+foreach net {VSSD VDDD} {
     set inside {}
     set outside {}
     foreach rect [straps_of $net] {
         if {[passes_logic $rect]} { lappend outside $rect } else { lappend inside $rect }
     }
     if {$outside eq {}} { error "no $net strap of the core passes the logic to the east edge" }
-    set choices($net) {}
-    foreach exit $outside {
-        foreach stripes [subsets [dict get $logic $flow_net]] {
-            lappend choices($net) [list [concat $inside [list $exit]] $stripes]
-        }
-    }
+    set choices($net) [lmap exit $outside {concat $inside [list $exit]}]
 }
 
 set best {}
 foreach {ground_x power_x} [list $bar_x(VSSD) $bar_x(VDDD) $bar_x(VDDD) $bar_x(VSSD)] {
     foreach ground $choices(VSSD) {
-        set ground_plan [supply_plan VSSD {*}$ground $ground_x]
+        set ground_plan [supply_plan VSSD $ground $ground_x]
         foreach power $choices(VDDD) {
-            set power_plan [supply_plan VDDD {*}$power $power_x]
-            if {![apart $ground_plan $power_plan]} continue
+            set power_plan [supply_plan VDDD $power $power_x]
+            if {![apart [concat [dict get $ground_plan pieces] $own(VSSD)] [concat [dict get $power_plan pieces] $own(VDDD)]]} continue
             set length 0.0
             foreach plan [list $ground_plan $power_plan] {
                 set length [expr {$length + [dict get $plan high] - [dict get $plan low]}]
@@ -388,10 +350,13 @@ foreach plan [lrange $best 1 2] {
     draw m4 [expr {$bx - $bar_w / 2}] [expr {[dict get $plan low] - 1.5}] [expr {$bx + $bar_w / 2}] [expr {[dict get $plan high] + 1.5}]
     puts "SUPPLY [dict get $plan net] bar at [format %.2f $bx] from [format %.2f [dict get $plan low]] to [format %.2f [dict get $plan high]]"
 }
+foreach net {VDDD VSSD} {
+    puts "SUPPLY $net logic straps at [join [lmap piece $own($net) {format %.2f [expr {([lindex $piece 1] + [lindex $piece 3]) / 2.0}]}] {, }]"
+}
 
 # PINS
 # West and supply pins are the core's own shapes with the switching straps'
-# runs to the east edge, east pins the logic's
+# runs to the east edge and the logic's own straps, east pins the logic's
 foreach {name use} {IN signal VBL signal SGND ground VDDA power VSSA ground VDDD power VSSD ground} {
     foreach rect [dict get $core $name] {
         lassign $rect layer x0 y0 x1 y1
@@ -404,6 +369,7 @@ foreach {net use} {VDDD power VSSD ground} {
         lassign $rect layer x0 y0 x1 y1
         if {[passes_logic $rect]} { port_pin $net m5 $x1 $y0 $channel_w $y1 inout $use }
     }
+    foreach piece $own($net) { port_pin $net m5 {*}$piece inout $use }
 }
 foreach name $east_pins {
     lassign [logic_rect $name] layer x0 y0 x1 y1
