@@ -305,8 +305,9 @@ flow:
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LYP       := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 PYTHON_EXE ?= /opt/eda/bin/python3
-# The channel reads the flow's outputs, which no rule here makes, so it has a target of its own
-LAYOUTS   := $(filter-out cfd_channel,$(patsubst layout/%.tcl,%,$(wildcard layout/cfd_*.tcl)))
+# The channel and the routed logic's own layout read the flow's outputs, which no rule here
+# makes, so they have a target of their own
+LAYOUTS   := $(filter-out cfd_channel cfd_logic,$(patsubst layout/%.tcl,%,$(wildcard layout/cfd_*.tcl)))
 
 layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
 
@@ -403,17 +404,26 @@ $(CORE_BLOCKS) &: $(CORE_MACRO) $(CORE_LEVELS) layout/core_netlist.py
 
 FLOW_RESULTS      := $(BUILD)/flow/results/sky130hd/cfd_trim/base
 CHANNEL_SCHEMATIC := $(BUILD)/channel/cfd_channel.spice
+LOGIC_SCHEMATIC   := $(BUILD)/logic/cfd_logic.spice
 SC_HD_SPICE       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-floor: $(BUILD)/layout/cfd_channel.gds $(BUILD)/layout/cfd_channel.lef $(CHANNEL_SCHEMATIC)
+floor: $(BUILD)/layout/cfd_channel.gds $(BUILD)/layout/cfd_channel.lef $(CHANNEL_SCHEMATIC) \
+  $(BUILD)/layout/cfd_logic.gds $(BUILD)/layout/cfd_logic.lef $(LOGIC_SCHEMATIC)
 
 $(BUILD)/layout/cfd_channel.gds: layout/device_procs.tcl layout/flow_def.tcl $(BUILD)/layout/cfd_core.gds $(BUILD)/layout/cfd_core.lef \
   $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def
+
+# the routed logic alone, for its own configuration, with its pins on metal
+$(BUILD)/layout/cfd_logic.gds: layout/device_procs.tcl layout/flow_def.tcl $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def
 
 $(CHANNEL_SCHEMATIC): layout/channel_netlist.py $(CORE_SCHEMATIC) $(FLOW_RESULTS)/6_final.v spice/cfd_logic.spice spice/cfd_channel.spice
 	@mkdir -p $(dir $@)
 	python3 layout/channel_netlist.py $(CORE_SCHEMATIC) $(FLOW_RESULTS)/6_final.v $(SC_HD_SPICE) \
 	  spice/cfd_logic.spice spice/cfd_channel.spice --output $@
+
+$(LOGIC_SCHEMATIC): layout/logic_netlist.py layout/channel_netlist.py $(FLOW_RESULTS)/6_final.v spice/cfd_logic.spice
+	@mkdir -p $(dir $@)
+	python3 layout/logic_netlist.py $(FLOW_RESULTS)/6_final.v $(SC_HD_SPICE) spice/cfd_logic.spice --output $@
 
 $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def $(FLOW_RESULTS)/6_final.v:
 	@echo "$@ is missing: make flow writes it"; exit 1
@@ -435,13 +445,16 @@ $(PIP_STAMP): pyproject.toml
 	touch $@
 
 # TESTS
-CONFIGS := $(filter-out %.limits.toml signoff/cfd_channel.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/cfd_channel.toml signoff/cfd_logic.toml,$(wildcard signoff/*.toml))
 
 # every configuration runs whole; the pending list is printed before the verdict counts
 test: $(PIP_STAMP) all
 	python3 -m pytest -q -rx tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	{ $(MAKE) floor && signoff run signoff/cfd_channel.toml; } || status=1; \
+	if $(MAKE) floor; then \
+	  signoff run signoff/cfd_logic.toml || status=1; \
+	  signoff run signoff/cfd_channel.toml || status=1; \
+	else status=1; fi; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # channel at the typical corner, with the edge delay at each amplitude step
