@@ -13,8 +13,9 @@ PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 # Cells whose layout note gives no matched group: the shaper's sections and units only need
 # equal values, since a constant fraction or delay error moves every amplitude alike, and the
 # decoupling cell's units only add up. The core and the channel place the leaves and the logic,
-# whose groups are their leaves' own.
-NO_GROUPS = {"cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_delay", "cfd_latch", "cfd_decap", "cfd_core", "cfd_channel"}
+# whose groups are their leaves' own, and the routed logic's own cell holds only the kit's cells.
+NO_GROUPS = {"cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_delay", "cfd_latch", "cfd_decap", "cfd_core", "cfd_channel",
+             "cfd_logic"}
 
 
 def run(cell, *extra):

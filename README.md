@@ -260,7 +260,7 @@ The analog core (cfd_core, everything of the channel but the logic) is drawn as 
 | cfd_channel, the core with the logic | 815.0 × 427.5 µm | 0.348 mm² |
 | cfd_trim, the routed logic in it | 76.8 × 76.2 µm | 0.006 mm² |
 
-signoff/cfd_core.toml holds the macro's DRC, its LVS against the cfd_core level, its LEF and the locked row function_core on its extraction, and signoff/cfd.toml simulates every channel bench on it. signoff/cfd_channel.toml holds the channel's DRC and LEF, and its LVS against a schematic that layout/channel_netlist.py writes from the core's LVS schematic and the flow's final netlist in the kit's standard cells, so the logic is matched device by device against the flow's final netlist. The flow's own `make lvs` is not run, since it fails as installed. No bench simulates the channel's layout with the logic's transistors, so that configuration's spec check stands in signoff/pending.
+signoff/cfd_core.toml holds the macro's DRC, its LVS against the cfd_core level, its LEF and the locked row function_core on its extraction, and signoff/cfd.toml simulates every channel bench on it. signoff/cfd_channel.toml holds the channel's DRC and LEF, and its LVS against a schematic that layout/channel_netlist.py writes from the core's LVS schematic and the flow's final netlist in the kit's standard cells, so the logic is matched device by device against the flow's final netlist. The flow's own `make lvs` is not run, since it fails as installed. No bench simulates the channel's layout with the logic's transistors, so that configuration's spec check stands in signoff/pending. signoff/cfd_logic.toml holds the routed logic alone, with its pins on metal (layout/cfd_logic.tcl), its DRC, its LVS against the flow's final netlist in the kit's cells, its LEF, and a row on its supply current with TEST low and CLK running, from its own extraction, which the planted clock gate fault misses (calibration logic note).
 
 ![cfd_core](doc/layout/cfd_core.png)
 ![cfd_channel](doc/layout/cfd_channel.png)
@@ -303,7 +303,7 @@ make currents       # every block's supply current at each corner and at both su
 make noise-levels   # the noise bench's ratio of FRAC - DEL to the last stage's .noise output, from the jitter bench, bench/noise_levels.spice
 make noise-rest     # the noise bench with 1.23 us of noisy baseline, for ZC's toggles at rest and their current, outside CI
 make array-scan     # the array bench over 25 offsets of the neighbours' pulses at each corner, outside CI
-make floor          # the channel's floor plan: the core macro beside the flow's routed logic (needs make flow first)
+make floor          # the channel's floor plan: the core macro beside the flow's routed logic, and the routed logic's own cell (needs make flow first)
 make pictures       # the layout pictures in doc/layout
 ```
 

@@ -330,3 +330,18 @@ The model's rows at ss_cold and ff_hot and its planted bound fault (model fit no
 No cheaper run was found to pay for them. The transistor runs already keep their 25 ps step to 70 ns about each pulse, and a 50 ps step moves the edges by 7 to 18 ps (model fit note); the pulses run and the nine-step run hold different amplitudes on purpose, so that the model is compared on steps that it was not fitted to; the other benches' runs are the three cuts above and the seeds, corners and rows that stay. CI therefore stays over its budget by more, and ci_cpu_time in signoff/pending carries the final run's figure.
 
 The clean-clone CI of fa2d3a3, with the block benches on the macro's wires and the model bench at every corner, took 32.4 minutes of wall time and 139.0 minutes of user CPU time (`.ci/run` with an empty HOME, run alone on 8 cores), about 454 minutes at the slowest machine's rate. Its run folders put the trim bench's 60 runs at 36.4 minutes (34.6 in the run of a17f6c4), the model bench's three corners at 10.9 minutes (3.4 for tt alone), its bound fault at 4.2 minutes and the keep bench's 20 runs at 10.3 minutes (8.7). Benches that neither commit changed took a little longer again (noisy_search 2.2 against 1.9 minutes, flow 2.1 against 1.9, logic 1.2 against 1.1), so about a tenth of the growth over a17f6c4 is the machine's own pace and the rest is the model's three runs.
+
+## The routed logic's supply bench and its clock gate fault
+
+signoff/cfd_logic.toml (calibration logic note, section Supply current with CLK running) adds one configuration to CI, run after `make floor`. Its whole run took 2 min 54 s of wall time and 189 s of user CPU time (`signoff run signoff/cfd_logic.toml -j 2 --out build/signoff-gate/cfd_logic` under `/usr/bin/time`, on the tree of commit 94e8a5c, beside one other helper's runs):
+
+| Part | Time |
+|---|---|
+| drc, lvs, pex and lef of the routed logic | 14 s of user CPU time in a run of those checks alone, 7 s of wall time |
+| the row idle_current, one run at ff_hot | 37 s from its deck to its last file |
+| the fault's build: the flow, the cell and its schematic in the copy | 79 s of wall time, the flow on two cores |
+| the fault's extraction and its run at ff_hot | 51 s of wall time |
+
+One bench run costs about 37 s at each corner. Each takes about 600 time points over three clock periods with KLU, where the default solver took 150 s and a 0.1 ns step 591 s (calibration logic note, section What did not work). The row therefore runs at one corner, so that the fault reruns one run. The flow in the fault's copy is the largest part and has no cheaper stand-in, because the patch changes the RTL that the flow synthesises.
+
+`make floor` also draws the cell with Magic and writes its schematic, in under a second of CPU time. The logic bench, with its reset test and its Verilator build, and the flow bench took 60 s and 99 s from their first file to their last on the same tree, against 48 s and 82 s in the CI run of 20b2813, here beside two other helpers' runs, so part of the difference is the machine's load; their CPU time alone was not measured. The new configuration adds about 3.2 minutes of user CPU time here, against 91.9 minutes for the clean-clone CI of 20b2813 on this machine (`.ci/run` under `/usr/bin/time` with an empty HOME, run alone on 8 cores).

@@ -34,8 +34,11 @@ layout/cfd_channel.tcl stops with an error when the core's LEF orders its group 
 The core's straps run east–west on met5, and every strap of one net is a piece that the chip's buses join (`joined` in both configurations). VDDA, VSSA and SGND cross the whole core, while VDDD and VSSD start east of the gain chains (at x = 425 to 595 µm) and end at the core's east edge. The logic's own grid has met5 stripes (VDD at 32.64 and 59.84 µm, VSS at 19.04 and 46.24 µm from its origin) over met4 stripes, which join the stripes of each net.
 
 - A VDDD or VSSD strap that passes north or south of the logic, 1.6 µm or more from its die, continues on met5 to the channel's east edge, where the chip's buses for the switching pair meet it (VDDD at 84.75 and 227.0 µm, VSSD at 73.0, 115.25 and 297.0 µm).
-- The straps in the logic's band (VDDD at 134.8 and 172.25 µm, VSSD at 153.2 µm) would reach no edge, so each ends on a met4 bar of 3 µm in the gap. The bar also takes one strap that reaches the east edge (VDDD at 84.75, VSSD at 115.25 µm) and feeds one logic stripe of its net from its west end on met5, with via4 at every crossing of its own net.
-- Each net's met5 crosses the other's bar. The script tries every strap that can join a bar, every set of logic stripes and both bar orders, keeps the choices where no met5 of one net comes within 1.6 µm of the other's, and takes the one with the shortest bars (VSSD from 115.25 to 153.2 µm at x = 727.7 µm, VDDD from 84.75 to 172.25 µm at x = 733.7 µm).
+- The straps in the logic's band (VDDD at 134.8 and 172.25 µm, VSSD at 153.2 µm) would reach no edge, so each ends on a met4 bar of 3 µm in the gap. The bar also takes one strap that reaches the east edge (VDDD at 84.75, VSSD at 115.25 µm), with via4 at every crossing of its own net.
+- Each net's met5 crosses the other's bar. The script tries every strap that can join a bar and both bar orders, keeps the choices where no met5 of one net comes within 1.6 µm of the other's, the logic's own straps included, and takes the one with the shortest bars (VSSD from 115.25 to 153.2 µm at x = 727.7 µm, VDDD from 84.75 to 172.25 µm at x = 733.7 µm).
+- The logic has straps of its own. Each of its four met5 stripes runs on past the logic's core area, which ends 4.14 µm short of its die's east edge, to the channel's east edge, where the chip's buses meet it as they meet the core's straps (VDDD at 156.72 and 183.92 µm, VSSD at 143.12 and 170.32 µm, 1.6 µm wide). The logic's grid joins the stripes of each net over its met4, and nothing joins them to the core's straps inside the channel, so the logic's supply current, its clock tree's during a search, flows in neither the delay's nor the latch's straps.
+
+The logic's clock tree stands still outside test mode. Every flop but the ARM catcher's toggle takes CLK through the kit's clock gate with TEST as its enable, and the flow builds the tree below the gate, so with TEST low and CLK running the logic draws 0.24 µA at ff_hot against 21.4 µA with CLK on its flops (calibration logic note). CLK itself still reaches the gate's clock pin over its met3 wire from the east edge.
 
 The logic taps the substrate on VSSD, so an isosub island covers its die, as the core's islands cover its switching and SGND cells, and the extraction keeps VSSD apart from VSSA.
 
@@ -53,8 +56,8 @@ The logic taps the substrate on VSSD, so an isosub island covers its die, as the
 | TRIM5 to TRIM0 | east | met3 | 165.22 to 151.62, 2.72 µm apart |
 | OUT | east | met3 | 121.20 |
 | TEST | east | met3 | 117.58 |
-| VDDD | east | met5 | 84.75 and 227.0 |
-| VSSD | east | met5 | 73.0, 115.25 and 297.0 |
+| VDDD | east | met5 | 84.75 and 227.0, the logic's own 156.72 and 183.92 |
+| VSSD | east | met5 | 73.0, 115.25 and 297.0, the logic's own 143.12 and 170.32 |
 
 The quiet supplies and SGND enter at the west edge, the input end, and the switching pair at the east edge with the digital pins. Every strap stops 3.5 µm or more short of the south edge and 22 µm short of the north edge, and SGND (34.5 to 306.9 µm) and VBL never come near either. The digital pins leave the east edge, where the readout chip's digital side is, and no pin is on the north or south edge, where channels abut.
 
@@ -70,6 +73,7 @@ layout/channel_netlist.py writes build/channel/cfd_channel.spice from the core's
 | `signoff sim signoff/cfd.toml flow` | flow_routed, slack_slow and slack_fast met (0, 0.247 ns and 0.098 ns) | 1 min 42 s wall |
 | `make floor` | GDS, LEF and schematic written | 61 s in Magic |
 | `signoff run signoff/cfd_channel.toml -j 2` | SIGNOFF OPEN: lock, drc, lvs, pex and lef pass, spec open | 2 min 25 s wall, 3 min 23 s user |
+| `signoff run signoff/cfd_channel.toml -j 2 --out build/signoff-gate/cfd_channel`, with the clock gate and the logic's own straps (commit 94e8a5c) | SIGNOFF OPEN: lock, drc, lvs (2836 devices, 18 ports), pex and lef pass, spec open | 1 min 59 s wall, 2 min 40 s user |
 
 DRC (Magic's full rules and the kit's KLayout deck) took 144 s and LVS 56 s, run side by side. The spec check is open in signoff/pending: the configuration holds the drawn checks alone, because the channel's function stands on the core macro's row and on the flow bench, and no bench simulates the channel's layout yet. The flow's own LVS (`make lvs`) was not run, since the channel's LVS covers the logic.
 
