@@ -38,3 +38,34 @@ With the 19 × 19 µm capacitor and R1 at L=31, seeds 4 and 11 of the seeds benc
 | L=37, cfd_arm_d2s, gain stages neutralized with 0.11 pF | 9.87 ns | 5.69 ns | 7.45 ns | 2.01 ns | 30 ps | 138 ps |
 
 The second line comes from `signoff sim signoff/cfd.toml channel --corner ss_cold,ff_hot` on the nominal chip, with the ladder, the divider and the first stage extracted, on the working tree of this change. Every OUT edge at ss_cold comes 17.7 ns after its pulse, and every pulse from 5 to 500 mV gives exactly one OUT pulse at both corners. The tt figures are in the arming lead note.
+
+## Supply push
+
+The delay's ramp runs on N2, which C1 ties to VDD, and until this change an inverter on VDD and VSS judged it. A dip of VDD − VSS moved N2 with VDD and the inverter's threshold with the middle of the supply, so ZCD moved by about 5 ps a millivolt of a dip that covered the trip (design review R64). The trip is now a comparison of N2 with NR, the middle of a divider of two equal res_high_po (RA and RB, 0.69 × 69 µm each) that CR (14 × 14 µm MIM) ties to VDD. Both nodes follow VDD at once and neither follows VSS, so a dip moves the two together, while at rest NR is half the supply at every corner, so Δ still follows the R-C alone. A pfet_01v8_lvt pair in a well of its own on its tail (NT) compares them, its tail from VDD has its gate on NR, and an nfet mirror and the two inverters of the old chain follow.
+
+A dip also keeps some charge from the R-C, because R1 carries less current while VDD − VSS is low, and the ramp then reaches the trip later. The divider's own time constant, about 4 ns with CR, takes that back on NR for dips up to a few nanoseconds before the trip. For dips near the start of the ramp about δ·t/VDD is left (10 mV for 1 ns at 1.71 V moves the trip by about 6 ps), which no tap on a static divider can take back, since it does not know when the ramp started.
+
+The comparator draws 11 µA and the divider 27 µA at tt, from VDDD.
+
+### The bench
+
+bench/delay_push.sp holds cfd_delay as the core drives it, ZC from an ideal edge through 4.7 kΩ with 46 fF and ZCD into 19 fF, each rail from its source through 2.35 Ω, so that the pair sees the 4.7 Ω of its two decoupling cells. Each run starts from the operating point with one dip of 10 mV and 1 ns with 50 ps edges, in series with VDD (down and up) or VSS (up and down), and the dip's start steps by 0.2 ns from 70 ps before the input's rise to at least 1 ns after the trip. The reference run has the same sources at zero gain, and every run has a maximum step of 50 ps and reltol 1e-5. signoff/cfd_delay.toml runs it as the bench push, and the row delay_push holds the largest shift within 10 ps at tt, ss_cold and ff_hot.
+
+| ZCD's largest shift | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| before, schematic | 70.4 ps | 47.5 ps | 56.8 ps |
+| before, extraction | 57.1 ps | 12.9 ps | 53.8 ps |
+| after, schematic | 3.9 ps | 6.2 ps | 3.3 ps |
+| Δ in the bench, before, schematic and extraction | 9.94, 11.12 ns | 13.07, 15.06 ns | 7.72, 8.61 ns |
+| Δ in the bench, after, schematic | 10.53 ns | 13.66 ns | 8.37 ns |
+
+The figures before come from `signoff sim signoff/cfd_delay.toml push --corner tt,ss_cold,ff_hot -j 2` (with and without `--schematic`) on commit 48ebad8, the schematic after from the same command with `--schematic` on the schematic of this change. The drawn cell's extraction read less than its schematic at ss_cold because the wiring on N3 and N4 slowed the inverters that the dip moved.
+
+### What did not work
+
+Development decks of the delay alone, with this bench, found these:
+
+- An nfet pair with its tail on a long nfet whose gate is on VDD moved ZCD by up to 38 ps at ss_cold. Both inputs follow VDD, so every dip is a common-mode step at the pair, and the tail's current followed VDD. The pfet pair's tail sits on VDD with its gate on NR, so a dip moves neither its gate nor the pair's common mode.
+- The pfet pair with its bodies on VDD read 11 ps at ss_cold, for lack of headroom at the pair's tail.
+- A comparator whose last stage slewed at under 1 V/ns left the next inverter's threshold, which follows the middle of the supply, to time the edge, and read 7 to 15 ps. The mirror's output node now carries only the inverter's gate.
+- A divider of 66 kΩ a side with 0.13 pF read 17 ps with an ideal comparator, because the longer resistors' capacitance to the substrate tied NR to VSS more than C1 ties N2.
