@@ -69,8 +69,9 @@ proc fet_columns {row left l source gate drain} {
 # columns meets another in the row. The room between diffusions is 1.71 um
 # where the two share a landing, 2.7 um for two landings, 1.45 um for a
 # landing beside a rail strip and 1.0 um for two rail strips. Drawn later by
-# draw_rows.
-proc fet {name row w l source gate drain} {
+# draw_rows, as the kit's nfet_01v8 or pfet_01v8 unless a flavour is given
+# (lvt).
+proc fet {name row w l source gate drain {flavour {}}} {
     global row_cursor row_last fets columns
     set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
     set left_net [expr {$source eq $rail ? "" : $source}]
@@ -103,11 +104,11 @@ proc fet {name row w l source gate drain} {
         }
         set left [expr {$left + 0.05}]
     }
-    return [fet_at $name $row [on_grid $left] $w $l $source $gate $drain]
+    return [fet_at $name $row [on_grid $left] $w $l $source $gate $drain $flavour]
 }
 
 # one device at a given diffusion left edge, as for a mirrored pair
-proc fet_at {name row left w l source gate drain} {
+proc fet_at {name row left w l source gate drain {flavour {}}} {
     global row_cursor row_last fets columns
     set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
     set device_columns [fet_columns $row $left $l $source $gate $drain]
@@ -122,7 +123,7 @@ proc fet_at {name row left w l source gate drain} {
     foreach {net x} $device_columns {
         lappend columns $net $x $row
     }
-    lappend fets [list $name $row $w $l $left $source $gate $drain]
+    lappend fets [list $name $row $w $l $left $source $gate $drain $flavour]
     set right [expr {$left + $l + 0.58}]
     if {$row_cursor($row) eq "" || $right > $row_cursor($row)} {
         set row_cursor($row) $right
@@ -291,7 +292,8 @@ proc strip_landing {net strip_x side y_strip y_jog0 y_jog1} {
 proc draw_rows {} {
     global fets drops n_row_y p_row_y vss_y1 vdd_y0
     foreach device $fets {
-        lassign $device name row w l left source gate drain
+        lassign $device name row w l left source gate drain flavour
+        set suffix [expr {$flavour eq "" ? "" : "_$flavour"}]
         set first [expr {$left + 0.145}]
         set last [expr {$first + $l + 0.29}]
         set gate_x [expr {($first + $last) / 2}]
@@ -299,7 +301,7 @@ proc draw_rows {} {
             set rail VSS
             set bottom $n_row_y
             set top [expr {$bottom + $w}]
-            put $name $left [expr {$bottom - 0.13}] sky130::sky130_fd_pr__nfet_01v8 \
+            put $name $left [expr {$bottom - 0.13}] sky130::sky130_fd_pr__nfet_01v8$suffix \
                 w $w l $l nf 1 guard 0 topc 1 botc 0
             foreach {net x side} [list $source $first -1 $drain $last 1] {
                 if {$net eq $rail} {
@@ -314,7 +316,7 @@ proc draw_rows {} {
             set rail VDD
             set bottom $p_row_y
             set top [expr {$bottom + $w}]
-            put $name [expr {$left - 0.18}] [expr {$bottom - 0.5}] sky130::sky130_fd_pr__pfet_01v8 \
+            put $name [expr {$left - 0.18}] [expr {$bottom - 0.5}] sky130::sky130_fd_pr__pfet_01v8$suffix \
                 w $w l $l nf 1 guard 0 topc 0 botc 1
             foreach {net x side} [list $source $first -1 $drain $last 1] {
                 if {$net eq $rail} {
@@ -364,10 +366,11 @@ proc track_pin {net side} {
 }
 
 # PASSIVES
-# A res_high_po of the ladder's kind lying along x, centred on x y. Returns
-# the centres of its left and right heads.
-proc res_along_x {name x y w l} {
-    put $name 0 0 sky130::sky130_fd_pr__res_high_po_0p69 w $w l $l wmax $w guard 0
+# A res_high_po of the ladder's kind lying along x, centred on x y, drawn by
+# the kit's 0.69 um cell unless another width's is named (0p35). Returns the
+# centres of its left and right heads.
+proc res_along_x {name x y w l {variant 0p69}} {
+    put $name 0 0 sky130::sky130_fd_pr__res_high_po_$variant w $w l $l wmax $w guard 0
     clockwise 90
     select cell $name
     set half [expr {($l + 4.16) / 2.0}]
