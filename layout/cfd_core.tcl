@@ -141,8 +141,8 @@ foreach fx {2 6 10} {
     lassign [at xdelay $fx 0.4] x y
     drop $x $y 1 [strap_y d_delay] 2.0
 }
-foreach fx {4 7} {
-    lassign [at xdelay $fx 19.0] x y
+foreach fx {4 14} {
+    lassign [at xdelay $fx 20.0] x y
     drop $x $y 1 [strap_y d_delay_p] 2.0
 }
 foreach fx {15 55 65} {
@@ -426,15 +426,15 @@ seg m4 $m4w $latch_zc_x $latch_zc_y $latch_zc_x $zc_pin_y
 stack $latch_zc_x $latch_zc_y 2 4
 via 3 $latch_zc_x $zc_pin_y
 seg m3 $m3w $latch_zc_x $zc_pin_y $width $zc_pin_y
-lassign [at xdelay 0.365 10.2] delay_a_x delay_a_y
-set zc_drop [at_x xdelay -2.4 0]
+lassign [at xdelay 0.365 9.2] delay_a_x delay_a_y
+set zc_drop [at_x xdelay -1.5 0]
 seg m4 $m4w $zc_drop $zc_y $zc_drop $delay_a_y
 stack $zc_drop $delay_a_y 2 4
 seg m2 $m2w $zc_drop $delay_a_y $delay_a_x $delay_a_y
 name_wire ZC m4 600.0 $zc_y
 
 set zcd_y 118.5
-lassign [at xdelay 9.15 7.2] x y
+lassign [at xdelay 7.935 10.2] x y
 stack $x $y 2 4
 lassign [at xlatch 39.45 8.2] latch_zcd_x latch_zcd_y
 seg m4 $m4w $x $y $x $zcd_y
