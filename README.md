@@ -197,7 +197,7 @@ The mean delay is 18.511 ns.
 | cfd_d2s | 59 × 46 µm | pair and nfet mirror each as M1 M2 M2 M1 cells about a common centroid with dummies, the output inverter's pfet in a well of its own on VDDO (differential-to-single-ended stage layouts and d2s split notes) |
 | cfd_arm_gain | 78 × 64 µm | pair as six groups MA MB MB MA about a common centroid with dummies, loads and neutralization MIMs mirrored about the cell's axis, 25 tail units in a row; one cell for both positions (arming gain layout note) |
 | cfd_arm_d2s | 59 × 48 µm | pair and mirror as in cfd_d2s, with its own sizes and a W = 4 µm output pfet on VDDO (differential-to-single-ended stage layouts and arming output stage notes) |
-| cfd_delay | 56 × 26 µm | the inverter chain in two rows, its res_high_po and MIM of the ladder's own types, the MIM's bottom plate on VDD (fixed delay layout note) |
+| cfd_delay | 66 × 30 µm | the first inverter, the comparator and the inverters to ZCD in two rows, R1 and the divider's two res_high_po of one width under them, C1 and CR of the ladder's MIM with their bottom plates on VDD (fixed delay layout note) |
 | cfd_latch | 73 × 48 µm | static CMOS in a pfet row and an nfet row, the arming hold's and ARM_D delay's R-C under the VSS rail (output latch layout note) |
 | cfd_testsw | 13 × 15 µm | the FRAC and DEL switches mirrored about the cell's axis, the TEST inverter on it (test switch layout note) |
 | cfd_decap | 81 × 105 µm | eight nfet gate capacitors of 160/4 µm, each behind its own res_high_po of 10/1 µm, a substrate tap under every row; two cells across each supply pair (decoupling note) |

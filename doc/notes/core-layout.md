@@ -125,7 +125,7 @@ The drawn wire of each net between blocks, taken as the macro's extracted capaci
 |---|---|---|
 | ARM | 50.2 | 40 |
 | ZC | 45.9 | 40 |
-| ZCD | 18.7 | 20 |
+| ZCD | 17.8 | 20 |
 | OUT | 4.7 | 30 |
 | FRAC | 19.2 | none |
 | DEL | 66.7 | none |
@@ -137,6 +137,8 @@ The drawn wire of each net between blocks, taken as the macro's extracted capaci
 | xarm_a2p, xarm_a2n | 15.7, 19.0 | 15 each |
 | xarm_a3p, xarm_a3n | 8.0, 3.9 | 15 each |
 | VBP, VBQ, VBG, VBT | 72.7, 59.4, 66.7, 106.4 | 100, 60, 60, 100 |
+
+ZCD's figure is that of the redrawn delay, whose output pin moved into the cell with its comparator (fixed delay layout note), from `make layout` on commit 517db9c; it was 18.7 fF before, and ZC's 45.9 fF did not move.
 
 ARM's wire is 10 fF over its estimate, most of it the 250 µm leg to the preamplifier's hysteresis input. DEL carries 47 fF more wire than FRAC, because the ladder's output lies 46 µm further from the first stage than the divider's. What both cost is in the section What the wires cost.
 

@@ -1,6 +1,6 @@
 # Fixed delay layout
 
-cfd_delay is drawn by layout/cfd_delay.tcl from xschem/cfd_delay.sch, which needed no change. The cell measures 55.4 × 25.66 µm (1436 µm² by signoff's count), set by the length of R1. `signoff run signoff/cfd_delay.toml -j 2` on the layout of commit 65fe933 passes DRC (KLayout deck and Magic's full rules), LVS (11 devices, 4 ports), extraction and the LEF check, and meets function_delay with no pulse error at tt. It ends SIGNOFF PASS in 46.4 s of user CPU time.
+cfd_delay is drawn by layout/cfd_delay.tcl from xschem/cfd_delay.sch. The cell measures 65.7 × 30.46 µm (2027 µm² by signoff's count), set by the length of R1 and the two MIMs beside the rows. `signoff run signoff/cfd_delay.toml -j 2` on the layout of commit 66110c4 passes DRC (KLayout deck and Magic's full rules), LVS (17 devices, 4 ports), extraction and the LEF check, and meets function_delay with no pulse error at tt and delay_push at every corner. It ends SIGNOFF PASS in 38.4 s of user CPU time. The trip is a comparison of N2 with a divider's tap, which keeps it off the supply's noise (delay window note, section Supply push).
 
 ![cfd_delay](../layout/cfd_delay.png)
 
@@ -8,44 +8,46 @@ cfd_delay is drawn by layout/cfd_delay.tcl from xschem/cfd_delay.sch, which need
 
 From the bottom up:
 
-- R1 (res_high_po, 1 × 50 µm) along x under the whole cell. Its N1 head is at the left edge and its N2 head at the right edge.
-- The VSS rail on a p-tap strip, across the whole cell.
-- The nfet row: MN1, MN2, MN3 and MN4.
-- The track channel, five levels of metal2 tracks.
-- The pfet row in its n-well: MP1, MB as two fingers of 5 µm, MP2, MP3 and MP4.
+- RB (res_high_po of the kit's 0.35 µm cell, 33.5 µm long), RA (50 µm) and R1 (1 × 40 µm) along x. RA and RB start at NR's column on the left. R1 runs from its N1 head left of the rows to its N2 head right of them.
+- The VSS rail on a p-tap strip, across the whole cell. RB's VSS head rises to it on metal1.
+- The nfet row: MN1, MN4, MNB, MNA and MN3.
+- The track channel, seven levels of metal2 tracks.
+- The pfet row in its n-well: MP1, MB as two fingers of 5 µm, MP4 and MP3, then the lvt devices MPA, MPB and MT. NO's four devices (MPA, MNA, MP3, MN3) stand side by side, since NO carries the comparator's output and each femtofarad on it lets the supply time the edge.
 - The VDD rail on an n-tap strip over the rows.
 
-C1 (cap_mim_m3_1, 19 × 19 µm) stands above the VSS rail right of the rows, between the rows and R1's N2 head. Its bottom plate's contact strip runs along its top edge and reaches the end of the VDD rail on metal4, over the rows' right edge. The N2 head rises on a metal3 column to the N2 track and on metal4 into the top plate near its lower edge, so C1's position and its strap follow from its W and L.
+CR (cap_mim_m3_1, 14.6 × 11.6 µm) stands left of the rows between the N1 and NR columns and the rows, with its top plate fed on metal4 from NR's column and its bottom plate's strip strapped up to the VDD rail. C1 (18 × 18 µm) stands right of the N2 column, fed into its top plate on metal4 from the N2 head, with its bottom plate's strip along its top edge strapped on metal4 to the VDD rail's end, as before. RA's VDD head reaches the VDD rail on metal2 and a metal3 column between the rows and the N2 column, apart from C1's bottom plate, so that the planted fault that moves that plate leaves the divider as it is.
 
-The rows and the channel come from layout/logic_procs.tcl (shared drawing procs below). The pins are on metal2 at the ends of their tracks (A on the left, Y on the right), and on metal1 for VDD and VSS on the rails.
+The rows and the channel come from layout/logic_procs.tcl (shared drawing procs below). The pins are on metal2 at the ends of their tracks (A at the left end of its track, Y at the right end of its own), and on metal1 for VDD and VSS on the rails at the left end.
+
+The first cut put CR 1.2 µm from NR's column, and both DRC decks flagged the MIM's spacing to unrelated metal3 (capm.11, 1.34 µm, and capm.2b_a), and the VDD column 0.3 µm from MT's landing flagged m3.2. CR now keeps 1.5 µm and the column 0.8 µm from the rows.
 
 ## Matching
 
-No device of cfd_delay is matched. R1 and C1 are of the ladder's own types (res_high_po and cap_mim_m3_1), so the delay follows the shaper's R-C over the corners.
+RA and RB are of one width, so NR's share of the supply holds over the corners, and the pair MPA and MPB has one size and one orientation. R1, C1 and CR are of the ladder's own types (res_high_po and cap_mim_m3_1), so the delay follows the shaper's R-C over the corners.
 
 | Part | Drawn as | Why |
 |---|---|---|
 | MB | two fingers of W = 5 µm side by side, one landing shared | keeps the pfet row 5 µm high; LVS merges the two |
-| R1 | one piece of 1 × 50 µm | series pieces would add a head each |
-| C1 | one 19 × 19 µm MIM | the schematic's size |
+| R1 | one piece of 1 × 40 µm | series pieces would add a head each |
+| RA, RB | one piece each of the 0.35 µm cell, 50 and 33.5 µm | the cell's length; 0.69 µm pieces would not fit under the rows |
+| C1, CR | one MIM each, 18 × 18 and 14.6 × 11.6 µm | the schematic's sizes; CR is narrow along x to stand between the columns and the rows |
 
 ## Figures on the extraction
 
-The channel bench of the cell's own configuration at tt, with every other leaf from its schematic (`signoff run signoff/cfd_delay.toml -j 2`, layout of 65fe933): no pulse error, walk 39.7 ps, arming lead 7.15 ns, Δ 10.85 ns.
+The channel bench of the cell's own configuration at tt, with every other leaf from its schematic (`signoff run signoff/cfd_delay.toml -j 2`, layout of 66110c4): no pulse error, walk 22.9 ps, arming lead 6.92 ns, Δ 10.73 ns.
 
-The channel bench of signoff/cfd.toml at each corner, nominal chip, with a local [[cell]] entry for cfd_delay in that configuration and without it (`signoff sim signoff/cfd.toml channel --corner tt,ss_cold,ff_hot --out build/sim-cfd_delay-channel`, and `--out build/sim-schematic-channel` without the entry; the other drawn cells of main are extracted in both, layout of 65fe933):
+The channel bench of signoff/cfd.toml at each corner on the core macro's extraction, nominal chip, before the comparator (the clean-clone run of 20b2813) and after it (`signoff sim signoff/cfd.toml channel --corner tt,ss_cold,ff_hot -j 2` on commit 517db9c):
 
 | Channel, nominal chip | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pulse errors, schematic and extraction | 0 and 0 | 0 and 0 | 0 and 0 |
-| walk (ps), schematic and extraction | 26.4 and 26.1 | 84.6 and 85.8 | 33.9 and 39.7 |
-| crossing (ns), schematic and extraction | 3.97 and 3.90 | 4.59 and 4.56 | 3.31 and 3.22 |
-| arming lead (ns), schematic and extraction | 5.88 and 7.05 | 9.56 and 11.56 | 2.85 and 3.73 |
-| ARM_D past ZCD (ns), schematic and extraction | 9.39 and 8.21 | 6.89 and 4.90 | 11.88 and 11.00 |
-| Δ (ns), schematic and extraction | 9.68 and 10.85 | 12.83 and 14.82 | 7.45 and 8.32 |
-| lobe (ns), schematic and extraction | 4.25 and 4.25 | 4.83 and 4.83 | 3.62 and 3.61 |
+| pulse errors, before and after | 0 and 0 | 0 and 0 | 0 and 0 |
+| walk (ps), before and after | 46.3 and 44.1 | 98.0 and 94.9 | 61.1 and 58.0 |
+| crossing (ns), before and after | 4.12 and 4.07 | 4.70 and 4.70 | 3.71 and 3.73 |
+| arming lead (ns), before and after | 5.59 and 5.48 | 10.05 and 8.90 | 2.87 and 3.06 |
+| ARM_D past ZCD (ns), before and after | 9.62 and 9.73 | 7.13 and 8.28 | 12.76 and 12.57 |
+| Δ (ns), before and after | 10.86 and 10.74 | 14.82 and 13.66 | 8.33 and 8.52 |
 
-The drawn delay is 12 % longer at tt and ff_hot and 15 % at ss_cold. The extraction adds 51.5 fF of wiring to N2, 44 fF of it to VSS, against C1's 0.72 pF, and 5 to 6 fF each to N3 and N4, which the inverters of W = 1 and 0.5 µm drive. The arming lead grows by the same amount and ARM_D's hold past ZCD shrinks by it. The drawn latch takes back a half to two thirds of that lead (output latch layout note), so the two must be simulated from their layouts together.
+Δ now follows the R-C and the supply's share on NR, which RA and RB set at every corner, while the old inverter's threshold moved with the corner's thresholds and made Δ 8 % longer at ss_cold. R1 and C1 were sized so that Δ stays at tt, and it is 1.1 % shorter there, 7.8 % shorter at ss_cold and 2.2 % longer at ff_hot, where the arming lead is shortest. The extraction adds 46 fF to N2 (37 fF of it to VDD, against C1's 0.65 pF), 32 fF to NR (18 fF to VDD), and 8 fF each to NO and N4. The comparator's own delay, 0.8 to 1.5 ns with these loads, makes the drawn delay about 8 % longer than its schematic at every corner.
 
 ## Configuration
 
@@ -53,15 +55,17 @@ signoff/cfd_delay.toml lists cfd_delay alone in [library], runs the channel benc
 
 The first form listed all thirteen leaves in [library] with `layout = ""`, and the run ended SIGNOFF FAIL with "has no layout yet; met on the schematic" on function_delay, because an analog row must hold on extracted netlists of every listed cell. Dropping `layout = ""` alone gave the same failure.
 
+The configuration also runs the supply push bench (bench/delay_push.sp) at every corner, and its row delay_push stands in signoff/cfd_delay.toml itself, since signoff/cfd_delay.limits.toml is a locked copy and a row added there failed the lock check.
+
 The extraction names the merged netlist through [vars] netlist, as signoff/cfd_arm_pre.toml does. `signoff extract` refuses to run while `extracted` points at a file that does not exist yet, so the Makefile clears the variable for the extraction of the three cells (SELF_MERGED).
 
-## Planted fault
+## Planted faults
 
-tests/faults/delay_cap_tenth.patch enters C1 as W = 2 instead of W = 19 in the schematic and in the layout script alike. The earlier fault entered W = 1.9 in the schematic alone, which no longer reaches a simulation of the drawn cell. The kit's MIM cell draws W = 1.9 at its minimum of 2 µm, which LVS would not match to a schematic of W = 1.9 (signoff allows 1 %), so the patch uses W = 2. In a scratch copy with the patch and a local [[cell]] entry for cfd_delay in signoff/cfd.toml, `signoff sim signoff/cfd.toml model --corner tt -j 1` on the layout of 5fb2edb reads a model arming lead of −1.44 ns, against the row's 0.3 ns, in 392 s of user CPU time.
+tests/faults/delay_cap_tenth.patch enters C1 as W = 2 instead of W = 18 in the schematic and in the layout script alike. The kit's MIM cell draws W = 1.9 at its minimum of 2 µm, which LVS would not match to a schematic of W = 1.9 (signoff allows 1 %), so the patch uses W = 2. tests/faults/delay_plate_vss.patch moves C1's bottom plate to VSS in both, as it was drawn before the supplies were split (below), and leaves RA's VDD head on its own column to the VDD rail.
 
 ## Shared drawing procs
 
-layout/logic_procs.tcl holds the row and channel procs of cfd_delay, cfd_latch and cfd_testsw. It is sourced after layout/device_procs.tcl, whose procs it uses and does not change.
+layout/logic_procs.tcl holds the row and channel procs of cfd_delay, cfd_latch and cfd_testsw. It is sourced after layout/device_procs.tcl, whose procs it uses and does not change. A device can be of the kit's lvt flavour, and a resistor of another width's cell, with both defaults as before, so cfd_latch and cfd_testsw draw exactly as they did (the XOR of each cell's GDS against the clean clone's is empty).
 
 - Every FET is one finger of the kit's cell, nfets with the gate pad on top and pfets with it below, so every gate faces the channel.
 - A source or drain on its row's rail runs straight to it on metal1. Every other terminal gets a landing up to metal3 beside its device, and a metal3 column joins it to its net's metal2 track.

@@ -41,31 +41,43 @@ The second line comes from `signoff sim signoff/cfd.toml channel --corner ss_col
 
 ## Supply push
 
-The delay's ramp runs on N2, which C1 ties to VDD, and until this change an inverter on VDD and VSS judged it. A dip of VDD − VSS moved N2 with VDD and the inverter's threshold with the middle of the supply, so ZCD moved by about 5 ps a millivolt of a dip that covered the trip (design review R64). The trip is now a comparison of N2 with NR, the middle of a divider of two equal res_high_po (RA and RB, 0.69 × 69 µm each) that CR (14 × 14 µm MIM) ties to VDD. Both nodes follow VDD at once and neither follows VSS, so a dip moves the two together, while at rest NR is half the supply at every corner, so Δ still follows the R-C alone. A pfet_01v8_lvt pair in a well of its own on its tail (NT) compares them, its tail from VDD has its gate on NR, and an nfet mirror and the two inverters of the old chain follow.
+The delay's ramp runs on N2, which C1 ties to VDD, and until this change an inverter on VDD and VSS judged it. A dip of VDD − VSS moved N2 with VDD and the inverter's threshold with the middle of the supply, so ZCD moved by about 5 ps a millivolt of a dip that covered the trip (design review R64). The trip is now a comparison of N2 with NR, the tap of a divider of one res_high_po width (RA and RB, 50 and 33.5 µm of the 0.35 µm cell) that CR (14.6 × 11.6 µm MIM) ties to VDD. Both nodes follow VDD at once and neither follows VSS, so a dip moves the two together, while at rest NR sits at 0.4 of the supply at every corner, so Δ still follows the R-C. A pfet_01v8_lvt pair compares them. Its tail from VDD has its gate on NR, so neither the tail's gate nor the pair's common mode moves with a dip, and an nfet mirror and the two inverters of the old chain follow. R1 is now 1 × 40 µm and C1 18 × 18 µm, so that Δ stays at tt with the comparator's own delay in it.
 
-A dip also keeps some charge from the R-C, because R1 carries less current while VDD − VSS is low, and the ramp then reaches the trip later. The divider's own time constant, about 4 ns with CR, takes that back on NR for dips up to a few nanoseconds before the trip. For dips near the start of the ramp about δ·t/VDD is left (10 mV for 1 ns at 1.71 V moves the trip by about 6 ps), which no tap on a static divider can take back, since it does not know when the ramp started.
+A dip also keeps some charge from the R-C, because R1 carries less current while VDD − VSS is low, and the ramp then reaches the trip later. CR and the divider, about 4 ns together, take that back on NR for dips up to a few nanoseconds before the trip. For dips near the start of the ramp about δ·t/VDD is left (10 mV for 1 ns at 1.71 V moves the trip by about 6 ps), which no tap on a static divider can take back, since it does not know when the ramp started.
 
-The comparator draws 11 µA and the divider 27 µA at tt, from VDDD.
+The comparator draws about 25 µA and the divider 24 µA from VDDD at tt, 50 µA for the cell, which drew none at rest before. The channel's supply current at a steady baseline went from 4.19 to 4.25 mA at tt (`signoff sim signoff/cfd.toml supply --corner tt -j 2` on commit 517db9c), against 4.4 mA.
 
 ### The bench
 
-bench/delay_push.sp holds cfd_delay as the core drives it, ZC from an ideal edge through 4.7 kΩ with 46 fF and ZCD into 19 fF, each rail from its source through 2.35 Ω, so that the pair sees the 4.7 Ω of its two decoupling cells. Each run starts from the operating point with one dip of 10 mV and 1 ns with 50 ps edges, in series with VDD (down and up) or VSS (up and down), and the dip's start steps by 0.2 ns from 70 ps before the input's rise to at least 1 ns after the trip. The reference run has the same sources at zero gain, and every run has a maximum step of 50 ps and reltol 1e-5. signoff/cfd_delay.toml runs it as the bench push, and the row delay_push holds the largest shift within 10 ps at tt, ss_cold and ff_hot.
+bench/delay_push.sp holds cfd_delay as the core drives it, ZC from an ideal edge through 4.7 kΩ with 46 fF and ZCD into 19 fF. The supply comes from the board through the package (bench/package.spice), with the channel's two decoupling cells across VDDD and VSSD as their 82 pF behind 4.65 Ω, and the dips are sources in series between those and the delay's pins. Each run starts from the operating point with one dip of 10 mV and 1 ns with 50 ps edges, on VDD (down and up) or on VSS (up and down). The dip's start steps by 0.2 ns from 70 ps before the input's rise, where the ramp starts, to at least 1 ns after the reference run's trip (bench/delay_push.control). The reference run has the same sources at zero gain, and every run has a maximum step of 50 ps and reltol 1e-5. Every run starts at zero, so that meas keeps its times to a femtosecond, where one long run of windows lost them to the microseconds' digits. signoff/cfd_delay.toml runs it as the bench push, and its row delay_push holds the largest shift within 10 ps at tt, ss_cold and ff_hot.
+
+The first deck chose each corner's plan with ngspice's .if on the supply, and ngspice then left the kit's own parameters undefined, so the plan is now worked out in the control block from the reference run's trip.
 
 | ZCD's largest shift | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| before, schematic | 70.4 ps | 47.5 ps | 56.8 ps |
-| before, extraction | 57.1 ps | 12.9 ps | 53.8 ps |
-| after, schematic | 3.9 ps | 6.2 ps | 3.3 ps |
-| Δ in the bench, before, schematic and extraction | 9.94, 11.12 ns | 13.07, 15.06 ns | 7.72, 8.61 ns |
-| Δ in the bench, after, schematic | 10.53 ns | 13.66 ns | 8.37 ns |
+| before, schematic | 70.4 ps | 47.4 ps | 56.8 ps |
+| before, drawn cell | 57.2 ps | 13.0 ps | 53.8 ps |
+| after, schematic | 4.6 ps | 6.3 ps | 6.2 ps |
+| after, drawn cell | 5.4 ps | 7.9 ps | 5.4 ps |
+| Δ in the bench, before, drawn cell | 11.12 ns | 15.05 ns | 8.61 ns |
+| Δ in the bench, after, drawn cell | 11.05 ns | 13.95 ns | 8.83 ns |
 
-The figures before come from `signoff sim signoff/cfd_delay.toml push --corner tt,ss_cold,ff_hot -j 2` (with and without `--schematic`) on commit 48ebad8, the schematic after from the same command with `--schematic` on the schematic of this change. The drawn cell's extraction read less than its schematic at ss_cold because the wiring on N3 and N4 slowed the inverters that the dip moved.
+The figures after come from `signoff sim signoff/cfd_delay.toml push --corner tt,ss_cold,ff_hot -j 2`, with and without `--schematic`, on the commit of this note, and those before from the same commands with cfd_delay's schematic and merged extraction of the clean-clone run of 20b2813 in their place. After the change the largest shift at tt and ff_hot is the tail of a dip 3.3 to 3.9 ns before the trip, and at ss_cold a dip 0.8 ns before it, while the pair's output still slews into the next inverter. Δ in this bench is the delay from the input's ideal edge, so it is not the channel's Δ (fixed delay layout note).
 
-### What did not work
+Two scratch copies of the bench on the drawn cell moved every time point: one with the input's rise 13.7 ps later and one with a maximum step of 37 ps. The largest shift moved by at most 0.09 ps in the first and 0.12 ps in the second at any corner, and no single dip's shift by more than 0.34 and 0.42 ps.
 
-Development decks of the delay alone, with this bench, found these:
+The three corners take 25.7 s of user CPU time (`/usr/bin/time` on the command above, -j 2, drawn cell). A first form of the bench fed each rail through 2.35 Ω from an ideal source, which read within 0.1 ps of these figures in 23.0 s, and was set aside because every bench of a powered block feeds it through the package (tests/test_package.py).
 
-- An nfet pair with its tail on a long nfet whose gate is on VDD moved ZCD by up to 38 ps at ss_cold. Both inputs follow VDD, so every dip is a common-mode step at the pair, and the tail's current followed VDD. The pfet pair's tail sits on VDD with its gate on NR, so a dip moves neither its gate nor the pair's common mode.
-- The pfet pair with its bodies on VDD read 11 ps at ss_cold, for lack of headroom at the pair's tail.
-- A comparator whose last stage slewed at under 1 V/ns left the next inverter's threshold, which follows the middle of the supply, to time the edge, and read 7 to 15 ps. The mirror's output node now carries only the inverter's gate.
+### Attempts
+
+Development decks of the delay alone, with this bench, found these, in this order:
+
+- An nfet pair with its tail on a long nfet whose gate is on VDD moved ZCD by up to 38 ps at ss_cold. Both inputs follow VDD, so every dip is a common-mode step at the pair, and the tail's current followed VDD too.
+- A comparator whose output slewed at under 1 V/ns into the next inverter, whose threshold follows the middle of the supply, read 7 to 15 ps.
 - A divider of 66 kΩ a side with 0.13 pF read 17 ps with an ideal comparator, because the longer resistors' capacitance to the substrate tied NR to VSS more than C1 ties N2.
+- The pfet pair with its bodies on VDD read 11 ps at ss_cold with NR at half the supply, for lack of headroom at the pair's tail. NR at 0.4 of the supply gave the tail that headroom (7.1 ps on the schematic).
+- The first drawn cell, with a tail of W = 2 µm, read 10.4 ps at ss_cold, since the drawn NO carried 10 fF that slowed the pair's output. A tail of W = 4 µm read 9.2 ps at ff_hot, where the faster pair lets the divider's lag show. The tail is W = 3 µm, and NO's four devices stand side by side (fixed delay layout note).
+
+### The array bench at ff_hot
+
+On the redrawn macro the array bench reads 6.4, 18.9 and 38.9 ps at tt, ss_cold and ff_hot (`signoff sim signoff/cfd.toml array --corner tt,ss_cold,ff_hot -j 2` on commit 517db9c), against 16.2, 11.2 and 29.2 ps in the clean-clone run of 20b2813, so the crosstalk rows at ff_hot miss their 30 ps. The shift at ff_hot is ZC's own. A scratch copy of that run that read the victim's ZC in place of its OUT gave −40.9 ps at −3 ns and +26.7 ps at −6 ns, where the design review found −41.4 and +25.5 ps on the old macro (R60). The old delay's push, about 12 ps of the opposite sign at −3 ns, took part of ZC's shift back on its way to OUT, and the new delay passes it on (OUT −38.9 ps at −3 ns). The path is the quiet pair's bounce that moves ZC (R60), which the delay cannot remove.
