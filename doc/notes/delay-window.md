@@ -62,7 +62,7 @@ The first deck chose each corner's plan with ngspice's .if on the supply, and ng
 | Δ in the bench, before, drawn cell | 11.12 ns | 15.05 ns | 8.61 ns |
 | Δ in the bench, after, drawn cell | 11.05 ns | 13.95 ns | 8.83 ns |
 
-The figures after come from `signoff sim signoff/cfd_delay.toml push --corner tt,ss_cold,ff_hot -j 2`, with and without `--schematic`, on the commit of this note, and those before from the same commands with cfd_delay's schematic and merged extraction of the clean-clone run of 20b2813 in their place. After the change the largest shift at tt and ff_hot is the tail of a dip 3.3 to 3.9 ns before the trip, and at ss_cold a dip 0.8 ns before it, while the pair's output still slews into the next inverter. Δ in this bench is the delay from the input's ideal edge, so it is not the channel's Δ (fixed delay layout note).
+The figures after come from `signoff sim signoff/cfd_delay.toml push --corner tt,ss_cold,ff_hot -j 2`, with and without `--schematic`, on commit d039736, and those before from the same commands with cfd_delay's schematic and merged extraction of the clean-clone run of 20b2813 in their place. After the change the largest shift at tt and ff_hot is the tail of a dip 3.3 to 3.9 ns before the trip, and at ss_cold a dip 0.8 ns before it, while the pair's output still slews into the next inverter. Δ in this bench is the delay from the input's ideal edge, so it is not the channel's Δ (fixed delay layout note).
 
 Two scratch copies of the bench on the drawn cell moved every time point: one with the input's rise 13.7 ps later and one with a maximum step of 37 ps. The largest shift moved by at most 0.09 ps in the first and 0.12 ps in the second at any corner, and no single dip's shift by more than 0.34 and 0.42 ps.
 
