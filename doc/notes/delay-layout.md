@@ -49,6 +49,20 @@ The channel bench of signoff/cfd.toml at each corner on the core macro's extract
 
 Δ now follows the R-C and the supply's share on NR, which RA and RB set at every corner, while the old inverter's threshold moved with the corner's thresholds and made Δ 8 % longer at ss_cold. R1 and C1 were sized so that Δ stays at tt, and it is 1.1 % shorter there, 7.8 % shorter at ss_cold and 2.2 % longer at ff_hot, where the arming lead is shortest. The extraction adds 46 fF to N2 (37 fF of it to VDD, against C1's 0.65 pF), 32 fF to NR (18 fF to VDD), and 8 fF each to NO and N4. The comparator's own delay, 0.8 to 1.5 ns with these loads, makes the drawn delay about 8 % longer than its schematic at every corner.
 
+The trimmed chips on the same macro, 20 seeds at ss_cold and ff_hot (`signoff sim signoff/cfd.toml trim --corner ss_cold,ff_hot --samples 20 -j 2` on commit 517db9c), and calibration mode on 10 (`signoff sim signoff/cfd.toml keep --corner ss_cold,ff_hot --samples 10 -j 2`), against the clean-clone run of 20b2813. Mismatch is drawn in netlist order, so the latch's and the decoupling cells' draws moved with the delay's new devices.
+
+| Worst seed | ss_cold, before and after | ff_hot, before and after |
+|---|---|---|
+| seeds_walk | 264.4 and 260.5 ps | 248.3 and 251.5 ps |
+| seeds_arm_lead | 8.80 and 7.83 ns | 0.38 and 0.54 ns |
+| seeds_lobe | 3.14 and 3.14 ns | 2.17 and 2.17 ns |
+| residual_corners | −0.093 to +0.042 mV, the same | −0.096 to +0.024 mV, the same |
+| drift (pending) | −0.0352 and −0.0351 mV | −0.0311 and −0.0312 mV |
+| keep_walk | 261.3 and 261.2 ps | 247.8 and 248.9 ps |
+| keep_arm_lead | 8.92 and 8.05 ns | 0.91 and 1.60 ns |
+
+No seed has a pulse error, and every kept code equals the code shifted out. The comparator's mismatch spreads Δ less than the old inverter's did: on 12 seeds of the delay alone at ff_hot in development decks, σ(Δ) was 0.39 ns with the inverter and 0.18 ns with the first comparator, which is why the lead's worst seed at ff_hot went up.
+
 ## Configuration
 
 signoff/cfd_delay.toml lists cfd_delay alone in [library], runs the channel bench (bench/channel.sp), and includes every other leaf as a subcircuit of its schematic netlist (build/xschem/CELL.subckt.spice, `make netlists`), as the stages' configurations do, so every other leaf is simulated from its schematic. cfd_latch and cfd_testsw are set up the same way.
@@ -62,6 +76,8 @@ The extraction names the merged netlist through [vars] netlist, as signoff/cfd_a
 ## Planted faults
 
 tests/faults/delay_cap_tenth.patch enters C1 as W = 2 instead of W = 18 in the schematic and in the layout script alike. The kit's MIM cell draws W = 1.9 at its minimum of 2 µm, which LVS would not match to a schematic of W = 1.9 (signoff allows 1 %), so the patch uses W = 2. tests/faults/delay_plate_vss.patch moves C1's bottom plate to VSS in both, as it was drawn before the supplies were split (below), and leaves RA's VDD head on its own column to the VDD rail.
+
+With each patch applied to the tree of commit 517db9c and `make netlists layout`, `signoff sim signoff/cfd.toml channel --corner tt -j 2` read walk_tt at 2364 ps with the tenth-size capacitor, and `signoff sim signoff/cfd.toml array --corner tt -j 2` read crosstalk_tt at 38.4 ps with the plate on VSS (at +4 ns), against 44.1 and 6.4 ps without them.
 
 ## Shared drawing procs
 
