@@ -66,7 +66,7 @@ C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RB W=0.35 L=33.5 model=res_hig
 C {lab_pin.sym} 1000 -30 0 0 {name=l45 lab=NR}
 C {lab_pin.sym} 1000 30 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l47 lab=VSS}
-T {RA of 3 parts against RB of 2 of one res_high_po, so NR is 0.4 of the supply at every corner} 1030 -100 0 0 0.25 0.25 {}
+T {RA and RB of one res_high_po width, 50 and 33.5 um, so NR sits at 0.4 of the supply at every corner} 1030 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 150 0 0 {name=CR model=cap_mim_m3_1 W=14.6 L=11.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 120 0 0 {name=l48 lab=NR}
 C {lab_pin.sym} 1100 180 0 0 {name=l49 lab=VDD}
