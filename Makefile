@@ -254,12 +254,17 @@ CHANNEL_LEVELS := spice/cfd_channel.spice $(CORE_VIEW)
 $(CURRENTS_CHANNEL): $(CHANNEL_LEVELS) cfdmeas/currents.py
 	python3 -m cfdmeas.currents channel $(CHANNEL_LEVELS) --output $@
 
-currents: all $(CURRENTS_CHANNEL)
+# The logic's own current comes from the channel's extraction with the logic as transistors
+# (bench/logic_current.sp), since the current bench's logic is d_cosim, which draws nothing
+currents: all floor $(CURRENTS_CHANNEL) $(CHANNEL_EDGE)
 	rm -rf $(CURRENT_RUNS)
 	signoff sim bench/currents.toml currents --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(CURRENT_RUNS)/corners
 	signoff sim bench/currents.toml currents --corner tt --at vdd=1.71,1.89 -j $(JOBS) --out $(CURRENT_RUNS)/supplies
+	signoff sim bench/channel_drawn.toml logic_current --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(CURRENT_RUNS)/logic
 	python3 -m cfdmeas.currents table $(CURRENT_RUNS) $(CURRENTS_CHANNEL) doc/datasheet.md --limit-ma 4.4 \
-	  --run "The table comes from \`make currents\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice xschem layout bench cfdmeas || echo ' with local changes'), every drawn leaf from its merged extraction."
+	  --run "The table comes from \`make currents\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice xschem layout bench cfdmeas || echo ' with local changes'), every drawn leaf from its merged extraction." \
+	  --logic $(CURRENT_RUNS)/logic/spec/logic_current \
+	  --logic-run "The logic's table comes from the same run of \`make currents\`."
 
 # WALK WINDOW
 # The nominal chip's walk against the residual at each corner, the residual injected after
@@ -403,6 +408,58 @@ $(CHANNEL_SCHEMATIC): layout/channel_netlist.py $(CORE_SCHEMATIC) $(FLOW_RESULTS
 
 $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def $(FLOW_RESULTS)/6_final.v:
 	@echo "$@ is missing: make flow writes it"; exit 1
+
+# The channel is simulated as the core macro's netlist, the logic's kit cells as transistors with
+# the junctions of their drawn devices, and what the channel's flat extraction holds beyond the
+# core's own (signoff/cfd_channel.toml). The channel level alone, with the logic's supply through
+# 0 V sources, serves the benches that take the core from signoff/cfd.toml.
+CHANNEL_FLAT  := $(BUILD)/extracted/cfd_channel.spice
+CHANNEL_MACRO := $(BUILD)/extracted/cfd_channel.merged.spice
+CHANNEL_LEVEL := $(BUILD)/bench/cfd_channel_drawn.spice
+CHANNEL_EDGE  := $(BUILD)/bench/cfd_channel_drawn_edge.spice
+
+floor: $(CHANNEL_MACRO)
+
+$(CHANNEL_FLAT): $(BUILD)/layout/cfd_channel.gds $(BUILD)/layout/cfd_channel.lef $(CHANNEL_SCHEMATIC)
+	signoff extract -D netlist= signoff/cfd_channel.toml cfd_channel
+
+$(CHANNEL_MACRO) $(CHANNEL_LEVEL) &: $(CHANNEL_FLAT) $(CHANNEL_SCHEMATIC) $(CORE_FLAT) $(CORE_MACRO) layout/channel_macro.py layout/core_netlist.py
+	@mkdir -p $(dir $(CHANNEL_LEVEL))
+	python3 layout/channel_macro.py $(CHANNEL_FLAT) $(CHANNEL_SCHEMATIC) $(CORE_FLAT) $(CORE_MACRO) \
+	  --output $(CHANNEL_MACRO) --level $(CHANNEL_LEVEL) > $(BUILD)/extracted/cfd_channel.wires.md
+	cat $(BUILD)/extracted/cfd_channel.wires.md
+
+$(CHANNEL_EDGE): $(CHANNEL_LEVEL) $(CORE_MACRO) cfdmeas/armedge.py cfdmeas/corelevel.py
+	python3 -m cfdmeas.armedge channel $(CHANNEL_LEVEL) $(CORE_MACRO) $@
+
+# The channel bench of signoff/cfd_channel.toml at every corner, outside CI, and its record in
+# doc/datasheet.md
+.PHONY: channel-layout channel-clock
+
+CHANNEL_LAYOUT := $(BUILD)/channel-layout
+
+channel-layout: $(PIP_STAMP) all floor
+	rm -rf $(CHANNEL_LAYOUT)
+	-signoff sim signoff/cfd_channel.toml channel --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(CHANNEL_LAYOUT)
+	python3 -m cfdmeas.channelrecord layout $(CHANNEL_LAYOUT)/spec/channel doc/datasheet.md \
+	  --run "\`make channel-layout\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice xschem layout bench cfdmeas flow rtl || echo ' with local changes')"
+
+# CLK at 10 MHz through a sweep of 5 mV pulses on the channel's extraction at ff_hot, outside CI:
+# the record, the same with the fine step at 17 ps so that every time point moves, the same with
+# CLK's amplitude at zero, and the arming threshold at its high edge for the arming lead, JOBS
+# runs at a time
+CHANNEL_CLOCK := $(BUILD)/channel-clock
+
+CLOCK_RUNS := "record" "moved clock_step=17e-12" "stopped clock_amplitude=0" "arm_edge edge=1"
+
+channel-clock: $(PIP_STAMP) all floor $(CHANNEL_EDGE)
+	python3 -m cfdmeas.clock pulses $(BUILD)/bench/channel_clock_pulses.spice $(BUILD)/bench/channel_clock_windows.control
+	rm -rf $(CHANNEL_CLOCK)
+	@mkdir -p $(CHANNEL_CLOCK)
+	printf '%s\n' $(CLOCK_RUNS) | xargs -P $(JOBS) -L 1 sh -c 'signoff sim bench/channel_drawn.toml clock \
+	  --corner ff_hot $${1:+--at $$1} -j 1 --out $(CHANNEL_CLOCK)/$$0 > $(CHANNEL_CLOCK)/$$0.log 2>&1; true'
+	python3 -m cfdmeas.channelrecord clock $(CHANNEL_CLOCK) doc/datasheet.md \
+	  --run "\`make channel-clock\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice xschem layout bench cfdmeas flow rtl || echo ' with local changes')"
 
 # the committed pictures of the layouts, remade by hand after a layout change
 pictures: $(patsubst %,doc/layout/%.png,$(LAYOUTS))

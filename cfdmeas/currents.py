@@ -5,7 +5,7 @@ from pathlib import Path
 
 from cfdmeas import MeasureError
 from cfdmeas.armedge import printed_figures
-from cfdmeas.cli import data_file
+from cfdmeas.cli import data_file, seconds_pair
 from cfdmeas.report import emit
 from cfdmeas.supply import bias_pair, mean_over
 from cfdmeas.table import read_table
@@ -237,7 +237,7 @@ def run_figures(folder):
     return runs
 
 
-def table_text(runs, names, limit_ma, run_name):
+def table_text(runs, names, limit_ma, run_name, logic=None):
     for column in COLUMNS:
         if column not in runs:
             corner, supply = column
@@ -265,9 +265,48 @@ def table_text(runs, names, limit_ma, run_name):
     lines.append(f"| the specification's supply current | ≤ {limit_ma * 1000:.0f} at tt | | | | |")
     lines.append("")
     lines.append(run_name)
+    if logic is not None:
+        lines += logic
     lines.append("")
     lines.append(END)
     return "\n".join(lines)
+
+
+# THE LOGIC AS TRANSISTORS
+# The logic's own supply current from the channel's extraction with its kit cells as transistors,
+# in three states of one run (bench/logic_current.sp)
+
+LOGIC_STATES = (("stopped", "CLK stopped, TEST low"), ("running", "CLK at 10 MHz, TEST low"),
+                ("search", "CLK at 10 MHz, TEST high (the search)"))
+LOGIC_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def logic_figures(folder):
+    """Printed figures of each corner's run of the logic-current bench."""
+    runs = {}
+    for corner in LOGIC_CORNERS:
+        log = Path(folder) / corner / "post.log"
+        if not log.is_file():
+            raise MeasureError(f"{log}: no such file")
+        figures = printed_figures(log.read_text())
+        missing = [state for state, _ in LOGIC_STATES if f"logic_{state}_ua" not in figures]
+        if missing:
+            raise MeasureError(f"the run at {corner} printed no logic_{missing[0]}_ua")
+        runs[corner] = figures
+    return runs
+
+
+def logic_table(runs, run_name):
+    lines = ["", "The logic's own supply current, from the channel's extraction with the routed logic as its kit "
+             "cells (bench/logic_current.sp, `make currents`), the nominal chip at a steady baseline with "
+             "code 32 on TRIM:", "",
+             "| Logic, mean supply current (µA) | " + " | ".join(LOGIC_CORNERS) + " |",
+             "|---" * (len(LOGIC_CORNERS) + 1) + "|"]
+    for state, label in LOGIC_STATES:
+        cells = [f"{runs[corner][f'logic_{state}_ua']:.2f}" for corner in LOGIC_CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines += ["", run_name]
+    return lines
 
 
 def replace_between(document, table):
@@ -296,6 +335,11 @@ def main(argv=None):
     table.add_argument("document", type=Path)
     table.add_argument("--limit-ma", type=float, required=True, help="the specification's supply current at tt")
     table.add_argument("--run", required=True, help="the run, named under the table")
+    table.add_argument("--logic", type=Path, help="the runs of the logic-current bench, one folder a corner")
+    table.add_argument("--logic-run", help="the logic runs' command and commit, named under their table")
+    logic = sub.add_parser("logic", help="the logic's mean supply current in each state of a run")
+    for state, _ in LOGIC_STATES:
+        logic.add_argument(f"--{state}", type=seconds_pair, required=True, help="window start and end (s)")
     args = parser.parse_args(argv)
     try:
         if args.command == "channel":
@@ -313,9 +357,22 @@ def main(argv=None):
             for key in ["idd"] + list(names):
                 emit(f"{key}_ua", means[key], 1e6)
             emit("blocks_ua", sum(means[key] for key in names), 1e6)
+        elif args.command == "logic":
+            data = read_table(data_file("logic"), ["idd", "iss"])
+            for state, _ in LOGIC_STATES:
+                start, stop = getattr(args, state)
+                emit(f"logic_{state}_ua", mean_over(data["time"], data["idd"], start, stop), 1e6)
+                emit(f"logic_{state}_vss_ua", mean_over(data["time"], data["iss"], start, stop), 1e6)
         else:
             names = probe_names(args.probes.read_text())
-            text = table_text(run_figures(args.runs), names, args.limit_ma, args.run)
+            logic = None
+            if args.logic:
+                if not args.logic_run:
+                    raise MeasureError("--logic needs --logic-run")
+                logic = logic_table(logic_figures(args.logic), args.logic_run)
+                # the current bench's logic is d_cosim behind ideal bridges, which reads zero
+                names = {key: name for key, name in names.items() if name != NAMES["cfd_logic"]}
+            text = table_text(run_figures(args.runs), names, args.limit_ma, args.run, logic)
             args.document.write_text(replace_between(args.document.read_text(), text))
     except (OSError, MeasureError) as error:
         print(f"cfdmeas.currents: {error}", file=sys.stderr)

@@ -286,6 +286,18 @@ A chip's arming threshold may lie anywhere in its spread. On 60 seeds of the dra
 
 On the ideal supply the 5 mV pulse was still timed with 0.3 ns of lead up to a threshold of 3.80 mV at tt, 3.81 mV at ss_cold and 3.46 mV at ff_hot (interpolated). At ff_hot that was 3.0 sigma above the centre, and at 3.70 mV the pulse armed after ZCD, so OUT came 1.3 ns late. On the extracted channel, with the arming output's pfet at W = 4 µm and the bandgap-biased arming path, the +3σ edge at ff_hot (3.23 mV) leads by 0.44 ns (arming output stage and arming threshold notes). The latch holds the arming decision for about 3 ns after ARM falls (at tt), so a late, short ARM at ss_cold still times its pulse, and OUT falls that much after the end of each pulse (arming edges note).
 
+### The channel macro with the logic as transistors
+
+signoff/cfd_channel.toml simulates the channel macro from its own extraction: the core macro's leaves and wires, the routed logic as its kit cells with the junctions of their drawn devices, and every capacitor that the channel's extraction holds beyond the core's, the wires across the gap among them (channel floor plan note). The logic's clock tree and flops then load VDDD and VSSD as on the chip. CI runs its channel bench at tt, the search with the tester reading SDO and the sweep, on the rows function_channel, walk_channel and code_channel. `make channel-layout` runs the same bench at every corner:
+
+<!-- cfdmeas.channelrecord: layout -->
+<!-- cfdmeas.channelrecord: layout end -->
+
+CLK is not gated by TEST in this design, so in normal operation a running clock switches the clock tree and every flop's clock input. `make channel-clock` runs the same extraction at ff_hot with CLK at 10 MHz from the operating point on, TEST low and code 32 on TRIM, through 5 mV pulses whose ZCD trip lands 3 ns before to 3 ns after a rising or a falling CLK edge, in steps of 0.2 ns, and three reference windows 25 ns from both edges. Each window is read at a step of at most 20 ps from 3.1 ns before the trip to 3.9 ns after it. The shift is the 5 mV OUT edge against the mean of the reference windows:
+
+<!-- cfdmeas.channelrecord: clock -->
+<!-- cfdmeas.channelrecord: clock end -->
+
 ### Calibration mode on real chips
 
 With KEEP high the search runs at the corner's temperature and supply and its code stays on the DAC when TEST falls. On 10 seeds in the run named above (20 in the calibration mode note), every kept code equals the code shifted out, and no seed gives a pulse error. The calibration-mode rows in the table above give the walk, the lead and the residual. A 50 mV pulse on the single sample of bit 5 restarts the search through ARM, and the nominal chip keeps its quiet code at every corner.
