@@ -10,6 +10,10 @@ Channel macro from its extraction: test-mode search, fused code, amplitude sweep
 Vnoise sbl nbl 0
 .include bench/sweep.spice
 .control
+* The logic's own edges set most of the search's time points, and only the code that the tester
+* reads comes out of it: a trtol of 20 there halves them (a 600 ns piece: 2462 iterations
+* against 4833 at 7)
+set search_trtol=20
 .include bench/search.control
 .include bench/sweep_record.control
 let code = $found

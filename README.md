@@ -260,7 +260,7 @@ The analog core (cfd_core, everything of the channel but the logic) is drawn as 
 | cfd_channel, the core with the logic | 815.0 × 427.5 µm | 0.348 mm² |
 | cfd_trim, the routed logic in it | 76.8 × 76.2 µm | 0.006 mm² |
 
-signoff/cfd_core.toml holds the macro's DRC, its LVS against the cfd_core level, its LEF and the locked row function_core on its extraction, and signoff/cfd.toml simulates every channel bench on it. signoff/cfd_channel.toml holds the channel's DRC and LEF, and its LVS against a schematic that layout/channel_netlist.py writes from the core's LVS schematic and the flow's final netlist in the kit's standard cells, so the logic is matched device by device against the flow's final netlist. The flow's own `make lvs` is not run, since it fails as installed. No bench simulates the channel's layout with the logic's transistors, so that configuration's spec check stands in signoff/pending.
+signoff/cfd_core.toml holds the macro's DRC, its LVS against the cfd_core level, its LEF and the locked row function_core on its extraction, and signoff/cfd.toml simulates every channel bench on it. signoff/cfd_channel.toml holds the channel's DRC and LEF, and its LVS against a schematic that layout/channel_netlist.py writes from the core's LVS schematic and the flow's final netlist in the kit's standard cells, so the logic is matched device by device against the flow's final netlist. The flow's own `make lvs` is not run, since it fails as installed. Its channel bench simulates the channel's own extraction at tt, with the core macro's leaves and wires, the logic as its kit cells with the junctions of their drawn devices and the wires across the gap (layout/channel_macro.py), on the rows function_channel, walk_channel and code_channel, and `make channel-layout` and `make channel-clock` run it at every corner and with CLK running (channel floor plan note).
 
 ![cfd_core](doc/layout/cfd_core.png)
 ![cfd_channel](doc/layout/cfd_channel.png)
