@@ -446,18 +446,19 @@ channel-layout: $(PIP_STAMP) all floor
 
 # CLK at 10 MHz through a sweep of 5 mV pulses on the channel's extraction at ff_hot, outside CI:
 # the record, the same with the fine step at 17 ps so that every time point moves, the same with
-# CLK's amplitude at zero, and the arming threshold at its high edge for the arming lead, JOBS
-# runs at a time
+# CLK's amplitude at zero, and the arming threshold at its high edge for the arming lead with
+# leads 1 ns apart, JOBS runs at a time
 CHANNEL_CLOCK := $(BUILD)/channel-clock
 
-CLOCK_RUNS := "record" "moved clock_step=17e-12" "stopped clock_amplitude=0" "arm_edge edge=1"
+CLOCK_RUNS := "record clock" "moved clock clock_step=17e-12" "stopped clock clock_amplitude=0" "arm_edge clock_arm"
 
 channel-clock: $(PIP_STAMP) all floor $(CHANNEL_EDGE)
 	python3 -m cfdmeas.clock pulses $(BUILD)/bench/channel_clock_pulses.spice $(BUILD)/bench/channel_clock_windows.control
+	python3 -m cfdmeas.clock pulses $(BUILD)/bench/channel_clock_arm_pulses.spice $(BUILD)/bench/channel_clock_arm_windows.control --lead-step 1
 	rm -rf $(CHANNEL_CLOCK)
 	@mkdir -p $(CHANNEL_CLOCK)
-	printf '%s\n' $(CLOCK_RUNS) | xargs -P $(JOBS) -L 1 sh -c 'signoff sim bench/channel_drawn.toml clock \
-	  --corner ff_hot $${1:+--at $$1} -j 1 --out $(CHANNEL_CLOCK)/$$0 > $(CHANNEL_CLOCK)/$$0.log 2>&1; true'
+	printf '%s\n' $(CLOCK_RUNS) | xargs -P $(JOBS) -L 1 sh -c 'signoff sim bench/channel_drawn.toml $$1 \
+	  --corner ff_hot $${2:+--at $$2} -j 1 --out $(CHANNEL_CLOCK)/$$0 > $(CHANNEL_CLOCK)/$$0.log 2>&1; true'
 	python3 -m cfdmeas.channelrecord clock $(CHANNEL_CLOCK) doc/datasheet.md \
 	  --run "\`make channel-clock\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice xschem layout bench cfdmeas flow rtl || echo ' with local changes')"
 

@@ -63,13 +63,14 @@ def window_shifts(post):
 def clock_table(folder, run_name):
     runs = {}
     for name in CLOCK_RUNS:
-        runs[name] = figures(Path(folder) / name / "spec" / "clock" / "ff_hot")
+        bench = "clock_arm" if name == "arm_edge" else "clock"
+        runs[name] = figures(Path(folder) / name / "spec" / bench / "ff_hot")
     record, record_post = runs["record"]
     moved, moved_post = runs["moved"]
     stopped, _ = runs["stopped"]
     edge, _ = runs["arm_edge"]
     for name, (values, _) in runs.items():
-        for figure in ("pulse_errors", "shift_ps", "arm_lead_ns"):
+        for figure in ("pulse_errors", "arm_lead_ns"):
             if figure not in values:
                 raise MeasureError(f"the {name} run printed no {figure}")
 

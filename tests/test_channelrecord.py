@@ -48,7 +48,7 @@ CLOCK = {"pulse_errors": 0, "shift_ps": 2.5, "shift_rise_ps": -2.5, "shift_rise_
 
 def clock_runs(tmp_path, moved_shift=0.3):
     for name in ("record", "moved", "stopped", "arm_edge"):
-        folder = tmp_path / name / "spec" / "clock" / "ff_hot"
+        folder = tmp_path / name / "spec" / ("clock_arm" if name == "arm_edge" else "clock") / "ff_hot"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("")
         windows = "".join(f"# window {index} rise lead {index * 0.2 - 3:.3f} ns shift {0.1 * index + (moved_shift if name == 'moved' else 0):.2f} ps\n"

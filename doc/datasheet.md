@@ -291,6 +291,17 @@ On the ideal supply the 5 mV pulse was still timed with 0.3 ns of lead up to a t
 signoff/cfd_channel.toml simulates the channel macro from its own extraction: the core macro's leaves and wires, the routed logic as its kit cells with the junctions of their drawn devices, and every capacitor that the channel's extraction holds beyond the core's, the wires across the gap among them (channel floor plan note). The logic's clock tree and flops then load VDDD and VSSD as on the chip. CI runs its channel bench at tt, the search with the tester reading SDO and the sweep, on the rows function_channel, walk_channel and code_channel. `make channel-layout` runs the same bench at every corner:
 
 <!-- cfdmeas.channelrecord: layout -->
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 |
+| walk, code found at 27 °C and 1.8 V (ps) | 45.1 | 95.4 | 59.1 |
+| code that the tester reads from SDO | 32 | 32 | 32 |
+| arming lead at 5 mV (ns) | 5.594 | 10.059 | 2.860 |
+| Δ, ZCD after ZC at 5 mV (ns) | 10.857 | 14.826 | 8.336 |
+
+The record comes from `make channel-layout` on commit 7cd77cd.
+
 <!-- cfdmeas.channelrecord: layout end -->
 
 CLK is not gated by TEST in this design, so in normal operation a running clock switches the clock tree and every flop's clock input. `make channel-clock` runs the same extraction at ff_hot with CLK at 10 MHz from the operating point on, TEST low and code 32 on TRIM, through 5 mV pulses whose ZCD trip lands 3 ns before to 3 ns after a rising or a falling CLK edge, in steps of 0.2 ns, and three reference windows 25 ns from both edges. Each window is read at a step of at most 20 ps from 3.1 ns before the trip to 3.9 ns after it. The shift is the 5 mV OUT edge against the mean of the reference windows:

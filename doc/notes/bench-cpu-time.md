@@ -330,3 +330,17 @@ The model's rows at ss_cold and ff_hot and its planted bound fault (model fit no
 No cheaper run was found to pay for them. The transistor runs already keep their 25 ps step to 70 ns about each pulse, and a 50 ps step moves the edges by 7 to 18 ps (model fit note); the pulses run and the nine-step run hold different amplitudes on purpose, so that the model is compared on steps that it was not fitted to; the other benches' runs are the three cuts above and the seeds, corners and rows that stay. CI therefore stays over its budget by more, and ci_cpu_time in signoff/pending carries the final run's figure.
 
 The clean-clone CI of fa2d3a3, with the block benches on the macro's wires and the model bench at every corner, took 32.4 minutes of wall time and 139.0 minutes of user CPU time (`.ci/run` with an empty HOME, run alone on 8 cores), about 454 minutes at the slowest machine's rate. Its run folders put the trim bench's 60 runs at 36.4 minutes (34.6 in the run of a17f6c4), the model bench's three corners at 10.9 minutes (3.4 for tt alone), its bound fault at 4.2 minutes and the keep bench's 20 runs at 10.3 minutes (8.7). Benches that neither commit changed took a little longer again (noisy_search 2.2 against 1.9 minutes, flow 2.1 against 1.9, logic 1.2 against 1.1), so about a tenth of the growth over a17f6c4 is the machine's own pace and the rest is the model's three runs.
+
+## The channel macro with the logic as transistors
+
+The channel bench of signoff/cfd_channel.toml (channel floor plan note) simulates the channel's own extraction with the logic's 2,490 kit devices, against the core's 203 merged devices, in about 15,000 equations where the core alone has about 1,300. It was priced before it joined CI, each figure the user CPU time of `signoff sim signoff/cfd_channel.toml channel --corner tt -j 1` under `time`, which includes signoff's own extraction and match of the channel (about 45 s), run beside one other one-thread run on this machine of 8 cores:
+
+| Deck | User CPU | Figures |
+|---|---|---|
+| sparse solver, search at trtol 7 | stopped at 19 min in the search | |
+| KLU, search at trtol 7 (c0549f1) | 687.4 s | code 32, 0 pulse errors, walk 45.06 ps |
+| KLU, search at trtol 20 (7cd77cd) | 477.7 s | the same to every printed digit |
+
+Two cuts made it affordable at all. With about 15,000 equations, ngspice's sparse solver spent most of each iteration factoring, and KLU took a 400 ns piece of the search from 163 s to 57 s of analysis time (factor time 74.5 s against 9.0 s), so the deck sets `.options klu`. No analysis of it is .noise. In the search, the logic's own edges set most of the time points, and the search gives only the code that the tester reads, so the deck sets search_trtol to 20 (bench/search.control keeps 7 for every other deck), which halved a 600 ns piece of it (2462 against 4833 transient iterations, 472 against 1074 points). The sweep keeps bench/windows.control's trtol of 1 in its fine windows, where the walk is read.
+
+CI runs the bench once, at tt. With `make floor`'s own extraction of the channel (40.6 s), CI grows by about 8.7 minutes of user CPU time on this machine. The clean clone of 20b2813 run alone here took 91.9 minutes of user CPU time and 22.8 minutes of wall time, so issues 46 to 48 share about 9.2 minutes here, and this bench alone takes about 94 % of that. At the rate of the machine that measured 129.0 minutes for the same commit it stands for about 12.2 minutes of the 12.9. `make channel-layout` runs the bench at tt, ss_cold and ff_hot outside CI, and `make channel-clock` and the logic-current bench of `make currents` run outside CI as well.

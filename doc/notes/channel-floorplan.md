@@ -62,6 +62,41 @@ The quiet supplies and SGND enter at the west edge, the input end, and the switc
 
 layout/channel_netlist.py writes build/channel/cfd_channel.spice from the core's LVS schematic (build/core/cfd_core.spice), the flow's final netlist as instances of the kit's cells with their subcircuits from the kit's cell netlists, and the channel level spice/cfd_channel.spice. The gates form the level cfd_logic with the pins of the behavioural one, so the channel level is used as it is. The kit's cell netlists give sizes in microns with a stray suffix (w=650000u for 0.65 µm), which the writer takes back to microns. Fill and tap cells are missing from the final netlist and hold no devices.
 
+## Simulated netlist
+
+signoff/cfd_channel.toml simulates the channel from build/extracted/cfd_channel.merged.spice, which layout/channel_macro.py writes in `make floor` from four files: signoff's flat extraction of the channel (`signoff extract` with $netlist cleared), the channel's LVS schematic, the core's own flat extraction and the core macro's netlist. It holds three parts in one flat level.
+
+- **The core macro.** Its leaves, each from its merged extraction, and its wires, as signoff/cfd.toml simulates them. signoff reads a deck's node xdut.xcore.zcd as xdut.xcore_zcd once the cell under xdut is extracted, so the leaves are written out into the channel's level under those names and not as an instance.
+- **The logic.** The 2,490 devices of the kit's cell netlists for the 269 gates of the flow's final netlist. The kit's netlists give no junctions, so each MOSFET takes ad, as, pd and ps from the device that Magic extracted in its place (same model, size, gate, body and ends). The script stops if a kit MOSFET has no drawn device. Parallel fingers are not merged, since the logic is the kit's netlist as it stands (2,120 devices merged).
+- **The channel's own wires.** The flat extraction of the channel less that of the core, pair of nets by pair of nets. The core sits at the channel's origin, so a net that signoff names by a point keeps its name in both. The channel's extraction gives every inner net of the core exactly what the core's own does, and the script stops if it does not.
+
+| Capacitance (`make floor` on c0549f1) | fF |
+|---|---:|
+| channel's flat extraction | 21,721.9 |
+| core's own flat extraction, in the core macro's netlist | 19,874.7 |
+| logic, between its own nets | 600.7 |
+| logic, to the channel's nets and supplies | 770.2 |
+| between the channel's nets and supplies | 476.2 |
+| negative, or on the core's inner nets | 0 |
+
+Every capacitor is kept. The largest between the channel's nets are VDDD to VSSA (301.5 fF), VDDD to VSSD (74.0 fF), VSSA to VSSD (21.1 fF), TEST to VSSA (10.2 fF) and OUT to VSSA (5.8 fF). VDDD to VSSA is the logic's n-wells over the substrate, which the flat extraction names VSSA under the logic's VSSD island as it does under the core's islands (tool facts). The netlist keeps it there, as the core macro's netlist keeps its own, and a scratch run with it on VSSD is in the clock section below. The netlist holds about 15,000 equations against about 1,300 for the core alone, so the benches on it take KLU. The signoff run matched it against the LVS schematic (circuits match uniquely).
+
+## The channel bench
+
+bench/channel_layout.sp is bench/channel.sp on that netlist: the search at 27 °C and 1.8 V with the bench-side tester reading SDO, then the sweep at the corner, with the package on every supply pin and the kit's analog pad at IN and VBL. The sweep's headroom lines of bench/sweep.control read devices by their path in the core, which a flat netlist does not have, so the deck includes bench/sweep_record.control, the sweep and its record alone. The rows function_channel, walk_channel and code_channel stand at tt.
+
+On the nominal chip the extraction with the logic as transistors gives what the d_cosim channel bench of signoff/cfd.toml gives on the core macro (`make channel-layout` on 7cd77cd against the clean-clone run of 20b2813):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pulse errors | 0 (d_cosim 0) | 0 (0) | 0 (0) |
+| walk, code found at 27 °C and 1.8 V | 45.06 ps (46.32) | 95.42 ps (98.00) | 59.11 ps (61.12) |
+| code that the tester reads from SDO | 32 (32) | 32 (32) | 32 (32) |
+| arming lead at 5 mV | 5.594 ns (5.590) | 10.059 ns (10.054) | 2.860 ns (2.873) |
+| Δ, ZCD after ZC at 5 mV | 10.857 ns (10.856) | 14.826 ns (14.824) | 8.336 ns (8.335) |
+
+The gap's wires and the logic's input pins load ZC and ARM, and Δ grows by 1 to 2 ps and the lead at ff_hot falls by 13 ps. The walk is 1.3 to 2.6 ps lower at every corner, within the sweep's resolution of about ±4 ps (bench CPU time note). Each corner's run took 7 to 8 minutes, one thread each (bench CPU time note).
+
 ## Runs
 
 | Command | Verdict | Time |
@@ -71,7 +106,7 @@ layout/channel_netlist.py writes build/channel/cfd_channel.spice from the core's
 | `make floor` | GDS, LEF and schematic written | 61 s in Magic |
 | `signoff run signoff/cfd_channel.toml -j 2` | SIGNOFF OPEN: lock, drc, lvs, pex and lef pass, spec open | 2 min 25 s wall, 3 min 23 s user |
 
-DRC (Magic's full rules and the kit's KLayout deck) took 144 s and LVS 56 s, run side by side. The spec check is open in signoff/pending: the configuration holds the drawn checks alone, because the channel's function stands on the core macro's row and on the flow bench, and no bench simulates the channel's layout yet. The flow's own LVS (`make lvs`) was not run, since the channel's LVS covers the logic.
+DRC (Magic's full rules and the kit's KLayout deck) took 144 s and LVS 56 s, run side by side. The spec check is the channel bench above. The flow's own LVS (`make lvs`) was not run, since the channel's LVS covers the logic.
 
 `make test` runs `make floor` and this configuration after every other configuration, when the flow bench of signoff/cfd.toml has written the flow's outputs. `make all` leaves the channel out, because no rule of it makes those outputs.
 
