@@ -345,3 +345,17 @@ signoff/cfd_logic.toml (calibration logic note, section Supply current with CLK 
 One bench run costs about 37 s at each corner. Each takes about 600 time points over three clock periods with KLU, where the default solver took 150 s and a 0.1 ns step 591 s (calibration logic note, section What did not work). The row therefore runs at one corner, so that the fault reruns one run. The flow in the fault's copy is the largest part and has no cheaper stand-in, because the patch changes the RTL that the flow synthesises.
 
 `make floor` also draws the cell with Magic and writes its schematic, in under a second of CPU time. The logic bench, with its reset test and its Verilator build, and the flow bench took 60 s and 99 s from their first file to their last on the same tree, against 48 s and 82 s in the CI run of 20b2813, here beside two other helpers' runs, so part of the difference is the machine's load; their CPU time alone was not measured. The new configuration adds about 3.2 minutes of user CPU time here, against 91.9 minutes for the clean-clone CI of 20b2813 on this machine (`.ci/run` under `/usr/bin/time` with an empty HOME, run alone on 8 cores).
+
+## The channel macro with the logic as transistors
+
+The channel bench of signoff/cfd_channel.toml (channel floor plan note) simulates the channel's own extraction with the logic's 2,490 kit devices, against the core's 203 merged devices, in about 15,000 equations where the core alone has about 1,300. It was priced before it joined CI, each figure the user CPU time of `signoff sim signoff/cfd_channel.toml channel --corner tt -j 1` under `time`, which includes signoff's own extraction and match of the channel (about 45 s), run beside one other one-thread run on this machine of 8 cores:
+
+| Deck | User CPU | Figures |
+|---|---|---|
+| sparse solver, search at trtol 7 | stopped at 19 min in the search | |
+| KLU, search at trtol 7 (c0549f1) | 687.4 s | code 32, 0 pulse errors, walk 45.06 ps |
+| KLU, search at trtol 20 (7cd77cd) | 477.7 s | the same to every printed digit |
+
+Two cuts made it affordable at all. With about 15,000 equations, ngspice's sparse solver spent most of each iteration factoring, and KLU took a 400 ns piece of the search from 163 s to 57 s of analysis time (factor time 74.5 s against 9.0 s), so the deck sets `.options klu`. No analysis of it is .noise. In the search, the logic's own edges set most of the time points, and the search gives only the code that the tester reads, so the deck sets search_trtol to 20 (bench/search.control keeps 7 for every other deck), which halved a 600 ns piece of it (2462 against 4833 transient iterations, 472 against 1074 points). The sweep keeps bench/windows.control's trtol of 1 in its fine windows, where the walk is read.
+
+CI runs the bench once, at tt. With `make floor`'s own extraction of the channel (40.6 s), CI grows by about 8.7 minutes of user CPU time on this machine. The clean clone of 20b2813 run alone here took 91.9 minutes of user CPU time and 22.8 minutes of wall time, so issues 46 to 48 share about 9.2 minutes here, and this bench alone takes about 94 % of that. At the rate of the machine that measured 129.0 minutes for the same commit it stands for about 12.2 minutes of the 12.9. `make channel-layout` runs the bench at tt, ss_cold and ff_hot outside CI, and `make channel-clock` and the logic-current bench of `make currents` run outside CI as well.
