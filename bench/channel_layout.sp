@@ -12,8 +12,9 @@ Vnoise sbl nbl 0
 .control
 * The logic's own edges set most of the search's time points, and only the code that the tester
 * reads comes out of it: a trtol of 20 there halves them (a 600 ns piece: 2462 iterations
-* against 4833 at 7)
-set search_trtol=20
+* against 4833 at 7), and 50 gives the same code and sweep to every printed digit in a fifth
+* less CPU time again (channel floor plan note)
+set search_trtol=50
 .include bench/search.control
 .include bench/sweep_record.control
 let code = $found
