@@ -21,6 +21,8 @@ Vnoise sbl nbl pwl(0 0 {tramp} 0 {tramp+1n} {span/0.75} {tramp+0.2u} {span/0.75}
 .include bench/sweep.spice
 
 .control
+* The search gives only the code that the tester reads, so its trtol is 20 (bench CPU time note)
+set search_trtol=20
 .include bench/search.control
 .include bench/sweep.control
 
