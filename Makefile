@@ -474,7 +474,7 @@ channel-layout: $(PIP_STAMP) all floor
 # leads 1 ns apart, JOBS runs at a time
 CHANNEL_CLOCK := $(BUILD)/channel-clock
 
-CLOCK_RUNS := "record clock" "moved clock clock_step=17e-12" "stopped clock clock_amplitude=0" "arm_edge clock_arm"
+CLOCK_RUNS := "record clock" "moved clock clock_step=17e-12" "stopped clock clock_amplitude=0" "arm_edge clock_arm edge=1"
 
 channel-clock: $(PIP_STAMP) all floor $(CHANNEL_EDGE)
 	python3 -m cfdmeas.clock pulses $(BUILD)/bench/channel_clock_pulses.spice $(BUILD)/bench/channel_clock_windows.control

@@ -2,8 +2,9 @@ Channel macro from its extraction with CLK running, the arming threshold at its 
 * The windows of build/bench/channel_clock_arm_pulses.spice put the victim's ZCD trip at a lead of
 * -3 to +3 ns after a rising or a falling CLK edge, in steps of 1 ns, and in three reference windows
 * 25 ns from both, and the arming-edge source puts the threshold at the centre plus three sigma of
-* its spread (bench/arm_edges.spice), for the arming lead (make channel-clock).
-.param edge=1
+* its spread (bench/arm_edges.spice), for the arming lead (make channel-clock). The threshold's
+* edge comes from the run's --at edge=1, because bench/arm_edges.spice sets edge=0 after any
+* .param of this deck and the later one holds.
 .include build/bench/channel_clock_arm_pulses.spice
 .include bench/channel_clock.spice
 .control
