@@ -12,9 +12,8 @@ Vnoise sbl nbl 0
 .control
 * The logic's own edges set most of the search's time points, and only the code that the tester
 * reads comes out of it: a trtol of 20 there halves them (a 600 ns piece: 2462 iterations
-* against 4833 at 7), and 50 gives the same code and sweep to every printed digit in a fifth
-* less CPU time again (channel floor plan note)
-set search_trtol=50
+* against 4833 at 7). At 50 the search found code 2 at ff_hot (bench CPU time note).
+set search_trtol=20
 .include bench/search.control
 .include bench/sweep_record.control
 let code = $found

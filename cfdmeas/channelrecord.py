@@ -64,7 +64,10 @@ def clock_table(folder, run_name):
     runs = {}
     for name in CLOCK_RUNS:
         bench = "clock_arm" if name == "arm_edge" else "clock"
-        runs[name] = figures(Path(folder) / name / "spec" / bench / "ff_hot")
+        found = sorted((Path(folder) / name / "spec" / bench).glob("ff_hot*"))
+        if len(found) != 1:
+            raise MeasureError(f"{folder}/{name}: one run folder at ff_hot is needed, found {len(found)}")
+        runs[name] = figures(found[0])
     record, record_post = runs["record"]
     moved, moved_post = runs["moved"]
     stopped, _ = runs["stopped"]

@@ -355,7 +355,21 @@ The channel bench of signoff/cfd_channel.toml (channel floor plan note) simulate
 | sparse solver, search at trtol 7 | stopped at 19 min in the search | |
 | KLU, search at trtol 7 (c0549f1) | 687.4 s | code 32, 0 pulse errors, walk 45.06 ps |
 | KLU, search at trtol 20 (7cd77cd) | 477.7 s | the same to every printed digit |
+| the same on the gated logic and the logic's own straps (dc1893d) | 488.1 s | code 32, 0 pulse errors, walk 44.76 ps |
+| KLU, search at trtol 50 (4b4cf33) | 397.5 s | the same as at 20 to every printed digit at tt, but code 2 and 2 pulse errors at ff_hot, not taken |
+| KLU, search at trtol 100 (scratch) | 389.6 s | the same as at 20 at tt, not run at the other corners |
 
-Two cuts made it affordable at all. With about 15,000 equations, ngspice's sparse solver spent most of each iteration factoring, and KLU took a 400 ns piece of the search from 163 s to 57 s of analysis time (factor time 74.5 s against 9.0 s), so the deck sets `.options klu`. No analysis of it is .noise. In the search, the logic's own edges set most of the time points, and the search gives only the code that the tester reads, so the deck sets search_trtol to 20 (bench/search.control keeps 7 for every other deck), which halved a 600 ns piece of it (2462 against 4833 transient iterations, 472 against 1074 points). The sweep keeps bench/windows.control's trtol of 1 in its fine windows, where the walk is read.
+Two cuts made it affordable at all. With about 15,000 equations, ngspice's sparse solver spent most of each iteration factoring, and KLU took a 400 ns piece of the search from 163 s to 57 s of analysis time (factor time 74.5 s against 9.0 s), so the deck sets `.options klu`. No analysis of it is .noise. In the search, the logic's own edges set most of the time points, and the search gives only the code that the tester reads, so the deck sets search_trtol to 20 (bench/search.control keeps 7 unless a deck sets it), which halved a 600 ns piece of it (2462 against 4833 transient iterations, 472 against 1074 points). The sweep keeps bench/windows.control's trtol of 1 in its fine windows, where the walk is read.
 
-CI runs the bench once, at tt. With `make floor`'s own extraction of the channel (40.6 s), CI grows by about 8.7 minutes of user CPU time on this machine. The clean clone of 20b2813 run alone here took 91.9 minutes of user CPU time and 22.8 minutes of wall time, so issues 46 to 48 share about 9.2 minutes here, and this bench alone takes about 94 % of that. At the rate of the machine that measured 129.0 minutes for the same commit it stands for about 12.2 minutes of the 12.9. `make channel-layout` runs the bench at tt, ss_cold and ff_hot outside CI, and `make channel-clock` and the logic-current bench of `make currents` run outside CI as well.
+CI runs the bench once, at tt. The runs at trtol 50 and 100 and on the gated logic were made on main's tree beside three or four other one-thread runs. At 50 the search passed at tt and ss_cold, but at ff_hot the tester read code 2 (`make channel-layout` on 4b4cf33), where trtol 20 on the same tree reads 32, so the deck keeps 20, and a larger trtol in a search of the logic's transistors needs all three corners before it is taken. Of the 488.1 s, signoff's own extraction of the channel is about 45 s, which the pex check of the configuration's whole run makes anyway, and `make floor`'s own extraction of the channel adds 40.6 s, so CI grows by about 8.1 minutes of user CPU time on this machine. The clean clone of 20b2813 run alone here took 91.9 minutes of user CPU time and 22.8 minutes of wall time, so issues 46 to 48 share about 9.2 minutes here, and this bench alone takes about 88 % of that. `make channel-layout` runs the bench at tt, ss_cold and ff_hot outside CI, and `make channel-clock` and the logic-current bench of `make currents` run outside CI as well.
+
+## The trim bench's search
+
+The search of the trim bench, like the channel macro's, gives only the code that the tester reads, and the sweep and the two ramps that follow start from their own operating points. Its trtol is now 20 (bench/trim.sp sets search_trtol), where it was 7. On the 60 seed runs of `signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20 -j 4` on main's tree, run once with each trtol beside three to five other one-thread runs:
+
+| Search trtol | User CPU | Against trtol 7 |
+|---|---|---|
+| 7 | 1495.5 s | |
+| 20 | 1389.5 s | the same code on all 60 runs; walk within 3.3 ps (ss_cold, seed 12), residual within 0.14 µV, drift within 0.20 µV, arming lead within 8.3 ps |
+
+The two runs shared the machine with different loads, so the 106 s between them is an estimate of the saving, not a measurement of it. The walk moves within the 200 ps fine step's reading (about ±3 ps against a 20 ps step, section The slowest machine's rate), since the sweep's time points follow from the run before it. The worst seed's walk at ss_cold reads 262.0 ps against 264.4 ps.
