@@ -3,7 +3,6 @@ Channel macro from its extraction with CLK running through normal operation
 * to +3 ns after a rising or a falling CLK edge, in steps of 0.2 ns, and in three reference windows
 * 25 ns from both. Every window is read at a step of at most clock_step and a trtol of 1 from
 * 3.1 ns before the trip to 3.9 ns after it (make channel-clock).
-.param edge=0
 .include build/bench/channel_clock_pulses.spice
 .include bench/channel_clock.spice
 .control

@@ -3,9 +3,10 @@ Channel macro from its extraction with CLK running, the arming threshold at its 
 * -3 to +3 ns after a rising or a falling CLK edge, in steps of 1 ns, and in three reference windows
 * 25 ns from both, and the arming-edge source puts the threshold at the centre plus three sigma of
 * its spread (bench/arm_edges.spice), for the arming lead (make channel-clock).
-.param edge=1
 .include build/bench/channel_clock_arm_pulses.spice
 .include bench/channel_clock.spice
+* after bench/arm_edges.spice, whose edge = 0 it replaces
+.param edge=1
 .control
 set wr_singlescale
 set wr_vecnames

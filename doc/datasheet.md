@@ -58,7 +58,7 @@ SGND and VBL are a channel's own. A shared SGND bond carries each channel's ladd
 
 ### Supply current of each block
 
-Each leaf's mean supply current over 2 to 3 µs of a steady baseline after the supply ramp, with code 32 fused and TEST low, from bench/currents.sp. That is the supply bench with every supply net of every leaf (VDDA, and VDDD for the leaves on the switching pair) through a 0 V source of its own, in a copy of the channel's levels that python3 -m cfdmeas.currents writes from spice/. The rows on VDDD read the d2s stages' output inverters. The ladder and the divider have no supply pin. The logic runs in Verilator behind ideal bridges, which draw nothing from VDD, so its row reads zero and is no estimate of the logic's current. `make currents` runs the bench and writes this table.
+Each leaf's mean supply current over 2 to 3 µs of a steady baseline after the supply ramp, with code 32 fused and TEST low, from bench/currents.sp. That is the supply bench with every supply net of every leaf (VDDA, and VDDD for the leaves on the switching pair) through a 0 V source of its own, in a copy of the channel's levels that python3 -m cfdmeas.currents writes from spice/. The rows on VDDD read the d2s stages' output inverters. The ladder and the divider have no supply pin. The current bench's logic runs in Verilator behind ideal bridges, which draw nothing from VDD, so the logic's own current comes from the channel's extraction with the logic as its kit cells, in a table of its own below (bench/logic_current.sp). `make currents` runs both benches and writes both tables.
 
 <!-- cfdmeas.currents: blocks -->
 

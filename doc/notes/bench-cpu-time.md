@@ -344,3 +344,5 @@ The channel bench of signoff/cfd_channel.toml (channel floor plan note) simulate
 Two cuts made it affordable at all. With about 15,000 equations, ngspice's sparse solver spent most of each iteration factoring, and KLU took a 400 ns piece of the search from 163 s to 57 s of analysis time (factor time 74.5 s against 9.0 s), so the deck sets `.options klu`. No analysis of it is .noise. In the search, the logic's own edges set most of the time points, and the search gives only the code that the tester reads, so the deck sets search_trtol to 20 (bench/search.control keeps 7 for every other deck), which halved a 600 ns piece of it (2462 against 4833 transient iterations, 472 against 1074 points). The sweep keeps bench/windows.control's trtol of 1 in its fine windows, where the walk is read.
 
 CI runs the bench once, at tt. With `make floor`'s own extraction of the channel (40.6 s), CI grows by about 8.7 minutes of user CPU time on this machine. The clean clone of 20b2813 run alone here took 91.9 minutes of user CPU time and 22.8 minutes of wall time, so issues 46 to 48 share about 9.2 minutes here, and this bench alone takes about 94 % of that. At the rate of the machine that measured 129.0 minutes for the same commit it stands for about 12.2 minutes of the 12.9. `make channel-layout` runs the bench at tt, ss_cold and ff_hot outside CI, and `make channel-clock` and the logic-current bench of `make currents` run outside CI as well.
+
+The runs outside CI on the same netlist, each one thread beside one other run: a corner of `make channel-layout` takes 7 to 8 minutes, a run of `make channel-clock`'s record about 32 minutes of analysis (1904 s, 39,457 time points, 22,750 of them in the 65 windows' 20 ps steps) and the same with a 17 ps step 2003 s, and a corner of the logic-current bench of `make currents` about 4 minutes.
