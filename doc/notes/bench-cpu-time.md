@@ -363,6 +363,8 @@ Two cuts made it affordable at all. With about 15,000 equations, ngspice's spars
 
 CI runs the bench once, at tt. The runs at trtol 50 and 100 and on the gated logic were made on main's tree beside three or four other one-thread runs. At 50 the search passed at tt and ss_cold, but at ff_hot the tester read code 2 (`make channel-layout` on 4b4cf33), where trtol 20 on the same tree reads 32, so the deck keeps 20, and a larger trtol in a search of the logic's transistors needs all three corners before it is taken. Of the 488.1 s, signoff's own extraction of the channel is about 45 s, which the pex check of the configuration's whole run makes anyway, and `make floor`'s own extraction of the channel adds 40.6 s, so CI grows by about 8.1 minutes of user CPU time on this machine. The clean clone of 20b2813 run alone here took 91.9 minutes of user CPU time and 22.8 minutes of wall time, so issues 46 to 48 share about 9.2 minutes here, and this bench alone takes about 88 % of that. `make channel-layout` runs the bench at tt, ss_cold and ff_hot outside CI, and `make channel-clock` and the logic-current bench of `make currents` run outside CI as well.
 
+The runs outside CI on the same netlist, each one thread beside one other run: a corner of `make channel-layout` takes 7 to 8 minutes, a run of `make channel-clock`'s record about 32 minutes of analysis (1904 s, 39,457 time points, 22,750 of them in the 65 windows' 20 ps steps) and the same with a 17 ps step 2003 s, and a corner of the logic-current bench of `make currents` about 4 minutes.
+
 ## The trim bench's search
 
 The search of the trim bench, like the channel macro's, gives only the code that the tester reads, and the sweep and the two ramps that follow start from their own operating points. Its trtol is now 20 (bench/trim.sp sets search_trtol), where it was 7. On the 60 seed runs of `signoff sim signoff/cfd.toml trim --corner tt,ss_cold,ff_hot --samples 20 -j 4` on main's tree, run once with each trtol beside three to five other one-thread runs:
