@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name), R37 to R41 from the review of the drawn channel plan (same document, section of that name), R42 to R49 from the review of the drawn leaves on a readout chip, R50 to R54 from the review of the readout-chip plan and R55 to R58 from the review of the channel on shared bonds (same document, sections of those names). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README at the time the row was last closed or updated; R46, R49, R51, R53 and R55 to R58 give the clean-clone run of 93973b8, and R39 and R41 the runs on the core macro named in them, whose figures the clean-clone run of a17f6c4 repeats.
+The findings R1 to R10 come from the review of the plan (Design review of the plan, first table), R11 to R20 from the review of the first cut on mismatch seeds (same document, section Review of the first cut), R21 to R31 from the review of the drawn core (same document, section Review of the drawn core), R32 to R36 from the review of the trim span and the arming repairs (same document, section of that name), R37 to R41 from the review of the drawn channel plan (same document, section of that name), R42 to R49 from the review of the drawn leaves on a readout chip, R50 to R54 from the review of the readout-chip plan, R55 to R58 from the review of the channel on shared bonds and R64 from the review of the drawn core macro (same document, sections of those names). S1 to S3 are the three cases of a second reading of the plan, taken in with R11 to R20. Each row gives the fix and the test or run that covers it. The status column gives the state in the signoff run named in the README at the time the row was last closed or updated; R46, R49, R51, R53 and R55 to R58 give the clean-clone run of 93973b8, and R39 and R41 the runs on the core macro named in them, whose figures the clean-clone run of a17f6c4 repeats.
 
 .. list-table::
    :header-rows: 1
@@ -489,6 +489,28 @@ R55 to R58 come from the review of the channel on shared bonds (same document, s
      - the budget counted at the rate of the slowest machine measured; the saving from time points and runs that no figure needs, never from fewer seeds, corners, offsets or rows
      - the clean-clone run's CPU time in the bench CPU time note
      - open: three cuts in time points that no figure reads, each compared on the same chips (bench CPU time note): ngspice's default trtol outside the sweeps' fine windows and in the search and ramps, each later window's fine step ending 2 ns after its OUT rise, and a 200 ps step in the fine windows, which reads the walk within 3.1 ps of a 20 ps step. The trim runs' time points fell 30 %, with the same code on all 60 seed runs and the walk within 6.2 ps. On this machine, alone, a clean clone of e9b5b40 took 69.1 min and one of 93973b8, the README's run, 62.2 min, about 203 min at the slowest machine's rate against 150 min, since the pads and the array bench's new windows took back part of it; ci_cpu_time stays in signoff/pending. With the core drawn as one macro, the clean-clone run of a17f6c4 took 113.4 min here, about 371 min at that rate, on a machine that ran unchanged benches 1.4 to 1.8 times slower than in 93973b8's run; one channel deck alone costs about a fifth more on the macro's netlist. With the block benches on the macro's wires and the model bench at every corner, the clean-clone run of fa2d3a3 took 139.0 min here, about 454 min at that rate (bench CPU time note).
+
+Review of the drawn core macro
+------------------------------
+
+R64 comes from the review of the drawn core macro (same document, section of that name), which ran a clean clone of 20b2813, the fixed delay's extraction alone with a dip on its supply, and one nominal channel at ff_hot with the logic as the kit's cells and CLK running. The same review's R59 to R63 and R65 are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - R64
+     - CLK reached the 33 flops of cfd_trim directly, with TEST only their asynchronous reset, and the datasheet did not say that CLK must stop outside test mode, while the calibration mode needs it in the system; every bench held the logic as d_cosim behind ideal bridges and stopped CLK after the search, so the clock tree never loaded VDDD or VSSD; the logic's grid was fed from the delay's VDDD strap and the latch's VSSD strap; the fixed delay moved ZCD by about 4.5 ps a millivolt of a dip of its supply at its trip
+     - serious
+     - every flop but the ARM catcher's toggle clocked through the kit's sky130_fd_sc_hd__dlclkp_1 with TEST as its enable, kept through the flow; the logic's four met5 stripes run on to the channel's east edge as straps of its own; the channel macro simulated from its own extraction with the logic as its kit cells; a bench and a row on the delay's supply push
+     - flow_clock_gate (ungated flops counted in the final netlist); idle_current of signoff/cfd_logic.toml with the planted fault clock_gate_bypassed; function_channel, walk_channel and code_channel of signoff/cfd_channel.toml; ``make channel-layout`` and ``make channel-clock``; delay_push of signoff/cfd_delay.toml
+     - open in part: the gate is in the final netlist with no flop outside it (flow_clock_gate 0), the flow meets both slack rows with 0.52 and 0.15 ns, and with TEST low and CLK at 10 MHz the routed logic draws 0.15, 0.23 and 0.24 µA at tt, ss_cold and ff_hot, against 18.5, 17.4 and 21.4 µA with the gate bypassed, which idle_current catches at ff_hot (calibration logic note). The logic's stripes run to the channel's east edge (channel floor plan note). The channel's extraction with the gated logic as transistors finds code 32 and walks 44.8, 94.3 and 59.2 ps with no pulse error at tt, ss_cold and ff_hot (make channel-layout on de7625c), and with CLK running VDDD − VSSD departs 5.86 mV against 26.0 mV ungated and the arming lead at the high edge is 0.331 ns; the clock record's reading scatters by tens of picoseconds with CLK at zero amplitude, so its 5 ps goal is not resolved. The delay's push row stands in signoff/pending: the channel's delay reads 57.2, 13.0 and 53.8 ps, and a comparator trip that met it drawn (5.4, 7.9 and 5.4 ps) took the array bench to 38.9 ps at ff_hot on its redrawn macro (delay window note)
 
 Faults found while building
 ---------------------------

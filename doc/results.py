@@ -23,7 +23,7 @@ SAMPLE = re.compile(r"\bsample (\d+)\b")
 CORNER = re.compile(r"\w+")
 DRAWN = ["cfd_ladder", "cfd_divider", "cfd_lumped", "cfd_zcc_pre", "cfd_arm_pre", "cfd_trimdac", "cfd_gain", "cfd_d2s",
          "cfd_arm_gain", "cfd_arm_d2s", "cfd_delay", "cfd_latch", "cfd_testsw", "cfd_bias", "cfd_decap", "cfd_core",
-         "cfd_channel"]
+         "cfd_channel", "cfd_logic"]
 
 
 class ResultsError(Exception):
@@ -129,12 +129,18 @@ PROJECT = [
     ("cfd_arm_pre", "arming_pre_release", "arming preamplifier release"),
     ("cfd_decap", "decap_capacitance", "decoupling cell's capacitance at 10 MHz"),
     ("cfd_decap", "decap_resistance", "decoupling cell's series resistance at 300 MHz"),
+    ("cfd", "flow_clock_gate", "flops of cfd_trim clocked outside the clock gate"),
+    ("cfd_channel", "function_channel", "the channel's layout: pulse errors"),
+    ("cfd_channel", "walk_channel", "the channel's layout: walk, code found at 27 °C and 1.8 V"),
+    ("cfd_channel", "code_channel", "the channel's layout: code found"),
+    ("cfd_logic", "idle_current", "routed logic alone, TEST low, CLK at 10 MHz: mean supply current"),
+    ("cfd_delay", "delay_push", "fixed delay alone: ZCD's shift for a 10 mV, 1 ns supply dip"),
 ]
 
 # Digits and display unit of a figure: (unit shown, scale, decimals)
 UNITS = {
     "ps": ("ps", 1.0, 0), "ns": ("ns", 1.0, 2), "us": ("µs", 1.0, 2), "mA": ("mA", 1.0, 2),
-    "%": ("%", 1.0, 1), "LSB": ("LSB", 1.0, 3), "nA": ("nA", 1.0, 3), "uV": ("µV", 1.0, 1),
+    "%": ("%", 1.0, 1), "LSB": ("LSB", 1.0, 3), "nA": ("nA", 1.0, 3), "uA": ("µA", 1.0, 3), "uV": ("µV", 1.0, 1),
     "mV/ns": ("mV/ns", 1.0, 3), "pF": ("pF", 1.0, 1), "ohm": ("Ω", 1.0, 2), None: ("", 1.0, 0),
 }
 DIGITS = {
@@ -312,6 +318,8 @@ def source(config, spec, entries):
         return "cfd_core macro extracted"
     if labels == ["configured"] and config in CHANNELS and bench not in COMMAND_BENCHES:
         return "extracted leaves, estimated wires"
+    if config == "cfd_channel" and labels in (["configured"], ["layout"]):
+        return "channel macro extracted, logic as transistors"
     if labels == ["layout"] and config in DRAWN:
         return f"{config} extracted" + (", other leaves schematic" if bench in ("channel", "arming") else "")
     return ", ".join(labels)

@@ -58,7 +58,7 @@ SGND and VBL are a channel's own. A shared SGND bond carries each channel's ladd
 
 ### Supply current of each block
 
-Each leaf's mean supply current over 2 to 3 µs of a steady baseline after the supply ramp, with code 32 fused and TEST low, from bench/currents.sp. That is the supply bench with every supply net of every leaf (VDDA, and VDDD for the leaves on the switching pair) through a 0 V source of its own, in a copy of the channel's levels that python3 -m cfdmeas.currents writes from spice/. The rows on VDDD read the d2s stages' output inverters. The ladder and the divider have no supply pin. The current bench's logic runs in Verilator behind ideal bridges, which draw nothing from VDD, so the logic's own current comes from the channel's extraction with the logic as its kit cells, in a table of its own below (bench/logic_current.sp). `make currents` runs both benches and writes both tables.
+Each leaf's mean supply current over 2 to 3 µs of a steady baseline after the supply ramp, with code 32 fused and TEST low, from bench/currents.sp. That is the supply bench with every supply net of every leaf (VDDA, and VDDD for the leaves on the switching pair) through a 0 V source of its own, in a copy of the channel's levels that python3 -m cfdmeas.currents writes from spice/. The rows on VDDD read the d2s stages' output inverters. The ladder and the divider have no supply pin. The current bench's logic runs in Verilator behind ideal bridges, which draw nothing from VDD, so its row reads zero. The routed logic's own current, from its extraction with the kit's cells as transistors (the bench idle of signoff/cfd_logic.toml, TEST and KEEP low, CLK at 10 MHz), is 0.148, 0.233 and 0.241 µA at tt, ss_cold and ff_hot with its clock gated, and 18.5, 17.4 and 21.4 µA with the gate bypassed (calibration logic note, section Supply current with CLK running). The logic-current bench of `make currents` (bench/logic_current.sp), which reads it in the channel's extraction with CLK stopped, running and in test mode, was not run on the gated logic, so its table is not given. `make currents` runs both benches and writes both tables.
 
 <!-- cfdmeas.currents: blocks -->
 
@@ -143,16 +143,16 @@ These figures come from bench/pad.sp (`make pad-corners` on commit a710e19, the 
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit fa2d3a3 with an empty HOME, run alone on 8 cores, in 32.4 minutes of wall time and 139.0 minutes of user CPU time, about 454 minutes at the rate of the slowest machine measured, over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and for the channel's floor plan, and SIGNOFF PASS for the fifteen drawn leaves, the core macro and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). Every leaf is drawn, the analog core is drawn as one macro, and every channel bench simulates the core from the macro's netlist, each leaf from its extraction with its parallel fingers merged and the drawn wires' capacitance from the macro's extraction (core layout and core netlist notes); the block benches hold their blocks from the leaves' extractions with the macro's wires on their nets. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit de7625c with an empty HOME, run alone on 8 cores, in 32.7 minutes of wall time and 103.8 minutes of user CPU time, 12.9 % over a clean clone of 20b2813 on the same machine (91.9 minutes) and, at the rate of the slowest machine measured, far over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and for the fixed delay's configuration, and SIGNOFF PASS for the other fourteen drawn leaves, the core macro, the channel, the routed logic and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). Every leaf is drawn, the analog core is drawn as one macro, and every channel bench simulates the core from the macro's netlist, each leaf from its extraction with its parallel fingers merged and the drawn wires' capacitance from the macro's extraction (core layout and core netlist notes); the block benches hold their blocks from the leaves' extractions with the macro's wires on their nets. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
 
 <!-- results.py: specification -->
 
-Generated by doc/results.py from fa2d3a3; edit the script, not the table.
+Generated by doc/results.py from de7625c; edit the script, not the table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 | 0 | extracted macro | met |
-| time walk, nine steps, code found at 27 °C and 1.8 V | ≤ 300 ps | 46 ps | 98 ps | 61 ps | extracted macro | met |
+| time walk, nine steps, code found at 27 °C and 1.8 V | ≤ 300 ps | 45 ps | 98 ps | 60 ps | extracted macro | met |
 | rms jitter at 5 mV, σv/K from .noise (estimate) | ≤ 300 ps | 158 ps | 122 ps | 199 ps | extracted macro | met |
 | input offset before trim, 30 seeds | σ ≤ 1 mV | σ 0.63 mV |  |  | extracted leaves, macro wires | met |
 | first-stage offset alone, 30 seeds | σ ≤ 1 mV | σ 0.48 mV |  |  | cfd_zcc_pre extracted | met |
@@ -175,15 +175,15 @@ Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 | logic bench failures, noiseless cases | 0 | 0 |  |  | configured | met |
 | unknown outputs after reset, Icarus | 0 | 0 |  |  | configured | met |
 | routing violations of cfd_trim | 0 | 0 |  |  | configured | met |
-| worst slack, slow corner, 5 % derate | ≥ 0 ns | 0.25 ns |  |  | configured | met |
-| worst slack, fast corner, 5 % derate | ≥ 0 ns | 0.10 ns |  |  | configured | met |
+| worst slack, slow corner, 5 % derate | ≥ 0 ns | 0.52 ns |  |  | configured | met |
+| worst slack, fast corner, 5 % derate | ≥ 0 ns | 0.15 ns |  |  | configured | met |
 | supply current of the ladder | ≤ 1 nA | 0.000 nA | 0.000 nA | 0.000 nA | cfd_ladder extracted | met |
 | supply current of the divider | ≤ 1 nA | 0.000 nA | 0.000 nA | 0.000 nA | cfd_divider extracted | met |
 | supply current of the lumped shaper | ≤ 1 nA | 0.000 nA | 0.000 nA | 0.000 nA | cfd_lumped extracted | met |
 | lumped shaper's channel, pulse errors | 0 | 0 | 0 | 0 | extracted leaves, estimated wires | met |
-| lumped shaper's channel, time walk, code found at 27 °C and 1.8 V | ≤ 300 ps | 41 ps | 93 ps | 66 ps | extracted leaves, estimated wires | met |
+| lumped shaper's channel, time walk, code found at 27 °C and 1.8 V | ≤ 300 ps | 41 ps | 92 ps | 66 ps | extracted leaves, estimated wires | met |
 | lumped shaper's channel, rms jitter at 5 mV | ≤ 300 ps | 159 ps | 125 ps | 202 ps | extracted leaves, estimated wires | met |
-| time walk within 150 ps, code found at 27 °C and 1.8 V (stretch) | ≤ 150 ps | 46 ps | 98 ps | 61 ps | extracted macro | stretch, met |
+| time walk within 150 ps, code found at 27 °C and 1.8 V (stretch) | ≤ 150 ps | 45 ps | 98 ps | 60 ps | extracted macro | stretch, met |
 | rms jitter within 150 ps (stretch) | ≤ 150 ps | 158 ps | 122 ps | 199 ps | extracted macro | stretch, missed |
 
 <!-- results.py: end -->
@@ -192,17 +192,17 @@ On 20 mismatch seeds at each corner, with the code found at 27 °C and 1.8 V and
 
 <!-- results.py: project -->
 
-Generated by doc/results.py from fa2d3a3; edit the script, not the table.
+Generated by doc/results.py from de7625c; edit the script, not the table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | pulse errors, 20 seeds | 0 | 0 | 0 | 0 | extracted macro | met |
-| walk, code found at 27 °C and 1.8 V, worst seed | ≤ 300 ps | 219 ps (seed 15) | 264 ps (seed 3) | 248 ps (seed 5) | extracted macro | met |
+| walk, code found at 27 °C and 1.8 V, worst seed | ≤ 300 ps | 219 ps (seed 15) | 262 ps (seed 3) | 249 ps (seed 5) | extracted macro | met |
 | arming lead at 5 mV, worst seed | ≥ 0.3 ns | 3.83 ns (seed 3) | 8.80 ns (seed 16) | 0.38 ns (seed 17) | extracted macro | met |
-| ZC low before the 5 mV crossing, worst seed | ≥ 0.5 ns | 2.73 ns (seed 15) | 3.14 ns (seed 12) | 2.17 ns (seed 17) | extracted macro | met |
+| ZC low before the 5 mV crossing, worst seed | ≥ 0.5 ns | 2.72 ns (seed 15) | 3.14 ns (seed 12) | 2.17 ns (seed 17) | extracted macro | met |
 | residual at the corner, code found at 27 °C and 1.8 V, walk adjustment included | ±0.15 mV | −0.092 to +0.027 mV | −0.093 to +0.042 mV | −0.096 to +0.024 mV | extracted macro | met |
 | drift of the fused code from 27 °C and 1.8 V | ±0.035 mV |  | −0.035 to +0.032 mV | −0.031 to +0.016 mV | extracted macro | pending |
-| walk of the nominal chip, code found at 27 °C and 1.8 V (dispersion) | ≤ 60 ps | 46 ps | 98 ps | 61 ps | extracted macro | pending |
+| walk of the nominal chip, code found at 27 °C and 1.8 V (dispersion) | ≤ 60 ps | 45 ps | 98 ps | 60 ps | extracted macro | pending |
 | stage gains against their tt values, nominal chip | ±5 % | +0.5 % | −4.2 % | −4.8 % | extracted leaves, macro wires | met |
 | walk-adjustment step, nominal chip | −0.0331 to −0.0271 mV | −0.0300 mV |  |  | extracted leaves, macro wires | met |
 | search bias at code 32, nominal chip | ±5 µV | −0.0023 µV |  |  | extracted leaves, macro wires | met |
@@ -221,9 +221,9 @@ Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 | arming threshold at the −3σ and +3σ edges, nominal chip | 1 to 4 mV | 1.60, 3.43 mV | 1.57, 3.41 mV | 1.23, 3.23 mV | extracted leaves, macro wires | met |
 | release at the −3σ and +3σ edges | ≥ 0.5 mV | 1.03, 2.87 mV | 0.96, 2.80 mV | 0.74, 2.75 mV | extracted leaves, macro wires | met |
 | pulse errors at the −3σ and +3σ edges | 0 | 0, 0 | 0, 0 | 0, 0 | extracted macro | met |
-| arming lead at 5 mV at the −3σ and +3σ edges | ≥ 0.3 ns | 7.30, 3.28 ns | 11.70, 8.04 ns | 4.77, 0.37 ns | extracted macro | met |
+| arming lead at 5 mV at the −3σ and +3σ edges | ≥ 0.3 ns | 7.30, 3.28 ns | 11.70, 8.04 ns | 4.78, 0.37 ns | extracted macro | met |
 | ARM_D still high after ZCD at 5 mV, −3σ and +3σ edges | ≥ 1 ns | 12.75, 6.12 ns | 10.14, 3.66 ns | 16.68, 9.35 ns | extracted macro | met |
-| walk at the −3σ and +3σ edges, code found at 27 °C and 1.8 V | ≤ 300 ps | 49, 45 ps | 100, 100 ps | 60, 61 ps | extracted macro | met |
+| walk at the −3σ and +3σ edges, code found at 27 °C and 1.8 V | ≤ 300 ps | 49, 46 ps | 99, 100 ps | 60, 60 ps | extracted macro | met |
 | arming threshold, nominal chip, flavour cases 1 to 4 | 1 to 4 mV | 2.60, 2.53, 2.52, 2.73 mV | 2.55, 2.53, 2.47, 2.59 mV | 2.36, 2.22, 2.43, 1.25 mV | extracted leaves, macro wires | met |
 | arming release, flavour cases 1 to 4 | ≥ 0.5 mV | 2.05, 1.97, 1.95, 2.20 mV | 1.94, 1.92, 1.86, 1.99 mV | 1.89, 1.72, 1.91, 0.85 mV | extracted leaves, macro wires | met |
 | code step at 27 °C and 1.8 V, flavour cases 1 to 4 | 0.115 to 0.135 mV | 0.1248, 0.1250, 0.1241, 0.1266 mV | 0.1244, 0.1247, 0.1246, 0.1255 mV | 0.1262, 0.1264, 0.1248, 0.1291 mV | extracted leaves, macro wires | met |
@@ -234,8 +234,8 @@ Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 | code 63 against code 32 at the corner, flavour cases 1 to 4 | ≥ 3.5 mV | 3.99, 4.00, 3.97, 4.05 mV | 3.98, 4.00, 3.93, 4.01 mV | 4.05, 4.05, 3.97, 4.25 mV | extracted leaves, macro wires | met |
 | stage gains against their tt values, flavour cases 1 to 4 | ±5 % | +0.7, +0.4, −2.1, +0.7 % | −3.6, −4.8, −10.1, +1.8 % | −4.6, −4.9, −2.1, −23.3 % | extracted leaves, macro wires | pending |
 | pulse errors, code 32 held, flavour cases 1 to 4 | 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | extracted macro | met |
-| arming lead at 5 mV, code 32 held, flavour cases 1 to 4 | ≥ 0.3 ns | 5.91, 5.27, 5.74, 5.00 ns | 10.30, 9.88, 9.91, 10.16 ns | 2.98, 2.68, 2.88, 4.01 ns | extracted macro | met |
-| walk of the nominal chip, code 32 held, flavour cases 1 to 4 | ≤ 300 ps | 46, 46, 107, 34 ps | 100, 98, 97, 85 ps | 63, 56, 28, 89 ps | extracted macro | met |
+| arming lead at 5 mV, code 32 held, flavour cases 1 to 4 | ≥ 0.3 ns | 5.91, 5.27, 5.74, 5.00 ns | 10.30, 9.88, 9.92, 10.16 ns | 2.98, 2.68, 2.88, 4.01 ns | extracted macro | met |
+| walk of the nominal chip, code 32 held, flavour cases 1 to 4 | ≤ 300 ps | 45, 45, 108, 32 ps | 102, 98, 102, 83 ps | 64, 57, 27, 90 ps | extracted macro | met |
 | calibration mode, code found at the corner, 10 seeds: kept code less the code shifted out | 0 |  | 0 | 0 | extracted macro | met |
 | calibration mode, code found at the corner, 10 seeds: pulse errors | 0 |  | 0 | 0 | extracted macro | met |
 | calibration mode, code found at the corner, 10 seeds: walk, worst seed | ≤ 300 ps |  | 261 ps (seed 3) | 248 ps (seed 5) | extracted macro | met |
@@ -247,7 +247,7 @@ Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 | seeded noisy chips within 0.094 mV after the search | ≥ 95 % | 96.5 % |  |  | configured | met |
 | self-checking failures of the search on those chips | 0 | 0 |  |  | configured | met |
 | arming lead at 5 mV, nominal chip (stretch) | ≥ 0.3 ns | 5.59 ns | 10.05 ns | 2.87 ns | extracted macro | stretch, met |
-| crossing of FRAC − DEL at 5 mV (stretch) | 2.5 to 4 ns | 4.12 ns | 4.70 ns | 3.71 ns | extracted macro | stretch, missed |
+| crossing of FRAC − DEL at 5 mV (stretch) | 2.5 to 4 ns | 4.12 ns | 4.69 ns | 3.71 ns | extracted macro | stretch, missed |
 | arming threshold, nominal chip (stretch) | 1 to 4 mV | 2.57 mV | 2.54 mV | 2.27 mV | extracted leaves, macro wires | stretch, met |
 | DAC step error at every corner, 20 seeds | ≤ 0.7 LSB | 0.266 LSB (seed 5) | 0.299 LSB (seed 5) | 0.238 LSB (seed 5) | cfd_trimdac extracted | met |
 | arming preamplifier threshold at every corner, 20 seeds | 1 to 4 mV | 2.02 to 3.15 mV | 2.02 to 3.12 mV | 1.59 to 2.84 mV | cfd_arm_pre extracted | met |
@@ -255,6 +255,12 @@ Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 | arming preamplifier release | ≥ 0.5 mV | 1.45 mV (seed 6) | 1.40 mV (seed 6) | 1.13 mV (seed 15) | cfd_arm_pre extracted | met |
 | decoupling cell's capacitance at 10 MHz | 37 to 45 pF | 41.0 pF | 41.0 pF | 41.0 pF | cfd_decap extracted | met |
 | decoupling cell's series resistance at 300 MHz | 7 to 12 Ω | 9.33 Ω | 10.42 Ω | 8.20 Ω | cfd_decap extracted | met |
+| flops of cfd_trim clocked outside the clock gate | 0 | 0 |  |  | configured | met |
+| the channel's layout: pulse errors | 0 | 0 |  |  | channel macro extracted, logic as transistors | met |
+| the channel's layout: walk, code found at 27 °C and 1.8 V | ≤ 300 ps | 45 ps |  |  | channel macro extracted, logic as transistors | met |
+| the channel's layout: code found | 32 to 32 | 32 |  |  | channel macro extracted, logic as transistors | met |
+| routed logic alone, TEST low, CLK at 10 MHz: mean supply current | ≤ 2 µA |  |  | 0.241 µA | cfd_logic extracted | met |
+| fixed delay alone: ZCD's shift for a 10 mV, 1 ns supply dip | ≤ 10 ps | 57 ps | 13 ps | 54 ps | cfd_delay extracted | pending |
 
 <!-- results.py: end -->
 
@@ -295,16 +301,16 @@ signoff/cfd_channel.toml simulates the channel macro from its own extraction: th
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | pulse errors, sweep 5 to 500 mV and steady baseline | 0 | 0 | 0 |
-| walk, code found at 27 °C and 1.8 V (ps) | 45.1 | 95.4 | 59.1 |
+| walk, code found at 27 °C and 1.8 V (ps) | 44.8 | 94.3 | 59.2 |
 | code that the tester reads from SDO | 32 | 32 | 32 |
-| arming lead at 5 mV (ns) | 5.594 | 10.059 | 2.860 |
-| Δ, ZCD after ZC at 5 mV (ns) | 10.857 | 14.826 | 8.336 |
+| arming lead at 5 mV (ns) | 5.594 | 10.058 | 2.862 |
+| Δ, ZCD after ZC at 5 mV (ns) | 10.858 | 14.826 | 8.336 |
 
-The record comes from `make channel-layout` on commit 7cd77cd.
+The record comes from `make channel-layout` on commit de7625c.
 
 <!-- cfdmeas.channelrecord: layout end -->
 
-CLK is not gated by TEST in this design, so in normal operation a running clock switches the clock tree and every flop's clock input. `make channel-clock` runs the same extraction at ff_hot with CLK at 10 MHz from the operating point on, TEST low and code 32 on TRIM, through 5 mV pulses whose ZCD trip lands 3 ns before to 3 ns after a rising or a falling CLK edge, in steps of 0.2 ns, and three reference windows 25 ns from both edges. Each window is read at a step of at most 20 ps from 3.1 ns before the trip to 3.9 ns after it. The shift is the 5 mV OUT edge against the mean of the reference windows:
+Every flop of the logic but the ARM catcher's toggle takes CLK through the kit's clock gate with TEST as its enable, so a clock that runs in normal operation leaves the clock tree still. `make channel-clock` runs the same extraction at ff_hot with CLK at 10 MHz from the operating point on, TEST low and code 32 on TRIM, through 5 mV pulses whose ZCD trip lands 3 ns before to 3 ns after a rising or a falling CLK edge, in steps of 0.2 ns, and three reference windows 25 ns from both edges, each window read at a step of at most 20 ps. On the gated logic (record and CLK at zero amplitude on dc1893d, the arming run on 43bfb21, channel floor plan note), VDDD − VSSD departs from its mean by 5.86 mV with CLK running and 5.84 mV with it at zero amplitude, against 26.0 mV before the gate, and the arming lead at the arming edge's high end is 0.331 ns with the gap's wires and the logic's pins on ARM. The largest shift of the 5 mV OUT edge reads −60.6 ps with CLK running, but the same windows read −11.7 to +46.9 ps with CLK at zero amplitude and the reference windows differ by up to 43.5 ps, so the bench does not yet resolve the clock's part, and the goal of 5 ps and the 1 ps agreement of two runs with moved time points are unmet. The record's table below is written by `python3 -m cfdmeas.channelrecord clock` once all four runs of `make channel-clock` exist on one commit, and the run with moved time points was not made on the gated logic.
 
 <!-- cfdmeas.channelrecord: clock -->
 <!-- cfdmeas.channelrecord: clock end -->
@@ -319,7 +325,7 @@ cfd_lumped is the lumped-element variant of the shaping network: one res_high_po
 
 <!-- results.py: shapers -->
 
-Generated by doc/results.py from fa2d3a3; edit the script, not the table.
+Generated by doc/results.py from de7625c; edit the script, not the table.
 
 | Figure | Shaper | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -329,12 +335,12 @@ Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 |  | lumped | 33.8 µV | 27.9 µV | 44.0 µV |
 | slope at 5 mV | ladder | 0.746 mV/ns | 0.811 mV/ns | 0.394 mV/ns |
 |  | lumped | 0.212 mV/ns | 0.224 mV/ns | 0.218 mV/ns |
-| walk, code found at 27 °C and 1.8 V | ladder | 46 ps | 98 ps | 61 ps |
-|  | lumped | 41 ps | 93 ps | 66 ps |
-| crossing at 5 mV | ladder | 4.122 ns | 4.697 ns | 3.713 ns |
-|  | lumped | 4.081 ns | 4.626 ns | 3.641 ns |
-| negative lobe at 5 mV | ladder | 0.277 mV | 0.324 mV | 0.232 mV |
-|  | lumped | 0.256 mV | 0.294 mV | 0.223 mV |
+| walk, code found at 27 °C and 1.8 V | ladder | 45 ps | 98 ps | 60 ps |
+|  | lumped | 41 ps | 92 ps | 66 ps |
+| crossing at 5 mV | ladder | 4.123 ns | 4.694 ns | 3.712 ns |
+|  | lumped | 4.081 ns | 4.627 ns | 3.639 ns |
+| negative lobe at 5 mV | ladder | 0.276 mV | 0.326 mV | 0.233 mV |
+|  | lumped | 0.259 mV | 0.289 mV | 0.220 mV |
 | drawn area with the divider | ladder | 14,536 µm² | | |
 |  | lumped | 14,341 µm² | | |
 
@@ -403,7 +409,7 @@ The sizes are the cells' bounding boxes as their scripts draw them. Every drawn 
 
 <!-- results.py: layout -->
 
-Generated by doc/results.py from fa2d3a3; edit the script, not the table.
+Generated by doc/results.py from de7625c; edit the script, not the table.
 
 | Cell | Area | DRC | LVS | LEF | Verdict |
 |---|---|---|---|---|---|
@@ -417,13 +423,14 @@ Generated by doc/results.py from fa2d3a3; edit the script, not the table.
 | cfd_d2s | 2,721 µm² | clean | clean | clean | SIGNOFF PASS |
 | cfd_arm_gain | 5,015 µm² | clean | clean | clean | SIGNOFF PASS |
 | cfd_arm_d2s | 2,858 µm² | clean | clean | clean | SIGNOFF PASS |
-| cfd_delay | 1,436 µm² | clean | clean | clean | SIGNOFF PASS |
+| cfd_delay | 1,436 µm² | clean | clean | clean | SIGNOFF OPEN |
 | cfd_latch | 3,509 µm² | clean | clean | clean | SIGNOFF PASS |
 | cfd_testsw | 199 µm² | clean | clean | clean | SIGNOFF PASS |
 | cfd_bias | 74,595 µm² | clean | clean | clean | SIGNOFF PASS |
 | cfd_decap | 8,555 µm² | clean | clean | clean | SIGNOFF PASS |
 | cfd_core | 303,525 µm² | clean | clean | clean | SIGNOFF PASS |
-| cfd_channel | 348,421 µm² | clean | clean | clean | SIGNOFF OPEN |
+| cfd_channel | 348,421 µm² | clean | clean | clean | SIGNOFF PASS |
+| cfd_logic | 5,851 µm² | clean | clean | clean | SIGNOFF PASS |
 
 <!-- results.py: end -->
 

@@ -375,3 +375,7 @@ The search of the trim bench, like the channel macro's, gives only the code that
 | 20 | 1389.5 s | the same code on all 60 runs; walk within 3.3 ps (ss_cold, seed 12), residual within 0.14 µV, drift within 0.20 µV, arming lead within 8.3 ps |
 
 The two runs shared the machine with different loads, so the 106 s between them is an estimate of the saving, not a measurement of it. The walk moves within the 200 ps fine step's reading (about ±3 ps against a 20 ps step, section The slowest machine's rate), since the sweep's time points follow from the run before it. The worst seed's walk at ss_cold reads 262.0 ps against 264.4 ps.
+
+## The clean-clone run of de7625c
+
+`.ci/run` with an empty HOME in a fresh clone of de7625c, run alone on 8 cores under `/usr/bin/time`, took 32.7 minutes of wall time and 103.8 minutes (6226.0 s) of user CPU time and was green. A clean clone of 20b2813 run alone on the same machine the same day took 22.8 minutes and 91.9 minutes (5513.7 s), so the run is 712 s or 12.9 % over it, against the 10 % (551 s) that issues 46 to 48 share. The parts priced above add up to about 700 s: the routed logic's configuration with its fault 189 s, the channel macro's bench about 485 s with `make floor`'s extraction, and the delay's push bench 26 s, less about 100 s from the trim bench's search, so about 600 s were expected and the rest is the run's own spread or the logic and flow benches' growth, which was not measured apart. The cuts that would pay for it were not found in this session: a search trtol of 50 in the channel macro's bench saved 90 s but found code 2 at ff_hot. ci_cpu_time carries the figure.

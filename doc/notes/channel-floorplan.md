@@ -88,41 +88,42 @@ Every capacitor is kept. The largest between the channel's nets are VDDD to VSSA
 
 bench/channel_layout.sp is bench/channel.sp on that netlist: the search at 27 °C and 1.8 V with the bench-side tester reading SDO, then the sweep at the corner, with the package on every supply pin and the kit's analog pad at IN and VBL. The sweep's headroom lines of bench/sweep.control read devices by their path in the core, which a flat netlist does not have, so the deck includes bench/sweep_record.control, the sweep and its record alone. The rows function_channel, walk_channel and code_channel stand at tt.
 
-On the nominal chip the extraction with the logic as transistors gives what the d_cosim channel bench of signoff/cfd.toml gives on the core macro (`make channel-layout` on 7cd77cd against the clean-clone run of 20b2813):
+On the nominal chip the extraction with the gated logic as transistors gives what the d_cosim channel bench of signoff/cfd.toml gives on the core macro (`make channel-layout` on de7625c, and on 7cd77cd before the clock gate and the logic's own straps, against the clean-clone run of 20b2813):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pulse errors | 0 (d_cosim 0) | 0 (0) | 0 (0) |
-| walk, code found at 27 °C and 1.8 V | 45.06 ps (46.32) | 95.42 ps (98.00) | 59.11 ps (61.12) |
-| code that the tester reads from SDO | 32 (32) | 32 (32) | 32 (32) |
-| arming lead at 5 mV | 5.594 ns (5.590) | 10.059 ns (10.054) | 2.860 ns (2.873) |
-| Δ, ZCD after ZC at 5 mV | 10.857 ns (10.856) | 14.826 ns (14.824) | 8.336 ns (8.335) |
+| pulse errors | 0 (before the gate 0, d_cosim 0) | 0 (0, 0) | 0 (0, 0) |
+| walk, code found at 27 °C and 1.8 V | 44.76 ps (45.06, 46.32) | 94.34 ps (95.42, 98.00) | 59.17 ps (59.11, 61.12) |
+| code that the tester reads from SDO | 32 (32, 32) | 32 (32, 32) | 32 (32, 32) |
+| arming lead at 5 mV | 5.594 ns (5.594, 5.590) | 10.058 ns (10.059, 10.054) | 2.862 ns (2.860, 2.873) |
+| Δ, ZCD after ZC at 5 mV | 10.858 ns (10.857, 10.856) | 14.826 ns (14.826, 14.824) | 8.336 ns (8.336, 8.335) |
 
-The gap's wires and the logic's input pins load ZC and ARM, and Δ grows by 1 to 2 ps and the lead at ff_hot falls by 13 ps. The walk is 1.3 to 2.6 ps lower at every corner, within the sweep's resolution of about ±4 ps (bench CPU time note). Each corner's run took 7 to 8 minutes, one thread each (bench CPU time note).
+The gap's wires and the logic's input pins load ZC and ARM, and Δ grows by 1 to 2 ps and the lead at ff_hot falls by 11 ps. The walk is 1.6 to 3.7 ps lower at tt and ss_cold and 2.0 ps lower at ff_hot, within the sweep's resolution of about ±4 ps (bench CPU time note). Each corner's run took 7 to 8 minutes, one thread each (bench CPU time note).
+
+In every run of this bench ngspice prints "doAnalyses: Too many iterations without convergence" once, where the settling run before the first window stops at 0.599 µs, and the sweep resumes from there. The message comes with KLU on this netlist and not in the d_cosim channel bench, and every figure above agrees with that bench within the sweep's resolution, so the stop was taken as the pause that windows.control asks for. Its cause was not found.
 
 ## CLK through normal operation
 
-CLK reaches every flop of cfd_trim directly, and TEST only resets them, so in normal operation a running clock switches the clock tree and every flop's clock input, on the VDDD and VSSD that the delay and the latch share. `make channel-clock` runs bench/channel_clock.sp on build/bench/cfd_channel_drawn_edge.spice, the channel level that layout/channel_macro.py writes for benches that take the core from signoff/cfd.toml (the same extraction, with the logic's supply through 0 V sources and the arming-edge source in the core). The nominal chip at ff_hot holds code 32 on TRIM and TEST low from the operating point on, and CLK runs at 10 MHz from 0.1 µs on.
+Before the clock gate, CLK reached every flop of cfd_trim directly and TEST only reset them, so in normal operation a running clock switched the clock tree and every flop's clock input, on the VDDD and VSSD that the delay and the latch share. `make channel-clock` runs bench/channel_clock.sp on build/bench/cfd_channel_drawn_edge.spice, the channel level that layout/channel_macro.py writes for benches that take the core from signoff/cfd.toml (the same extraction, with the logic's supply through 0 V sources and the arming-edge source in the core). The nominal chip at ff_hot holds code 32 on TRIM and TEST low from the operating point on, with CLK at 10 MHz.
 
-The pulse plan is python3 -m cfdmeas.clock pulses. Each of 65 windows holds one 5 mV pulse, one clock period apart or more, placed so that the victim's ZCD trip lands 3 ns before to 3 ns after a rising CLK edge in steps of 0.2 ns (31 windows), then the same about a falling edge (31), with three reference windows whose trip lies 25 ns from both edges: first, between the two sets and last. A pulse one period before the first window's gives every window a pulse before it. Each window is read at a step of at most 20 ps and a trtol of 1 from 3.1 ns before the trip to 3.9 ns after it, and the truncation error sets the step elsewhere at a trtol of 7. The shift is the 5 mV OUT edge against the mean of the three reference windows, and each window's lead is read from CLK's own crossing. The record runs three more times: with the fine step at 17 ps, which moves every time point of every window; with CLK's amplitude at zero and its breakpoints kept; and with the arming threshold at its high edge for the arming lead, with leads 1 ns apart (bench/channel_clock_arm.sp).
+The pulse plan is python3 -m cfdmeas.clock pulses. Each of 65 windows holds one 5 mV pulse, one clock period apart or more, placed so that the victim's ZCD trip lands 3 ns before to 3 ns after a rising CLK edge in steps of 0.2 ns (31 windows), then the same about a falling edge (31), with three reference windows whose trip lies 25 ns from both edges: first, between the two sets and last. A pulse one period before the first window's gives every window a pulse before it. Each window is read at a step of at most 20 ps and a trtol of 1 from 3.1 ns before the trip to 3.9 ns after it.
 
-On today's logic the record runs, but it does not yet read the clock's push to 1 ps. The runs below are the commands of `make channel-clock` on c4e125a, each from its own folder:
+| Run | Largest shift, rising edge | Largest shift, falling edge | Reference windows' spread | VDDD − VSSD from its mean | Logic's current |
+|---|---|---|---|---|---|
+| ungated, record (c4e125a) | −105.9 ps, trip 0.56 ns after the edge | −95.7 ps, 0.77 ns after | 34.6 ps | 26.0 mV | 22.7 µA |
+| ungated, fine step 17 ps (c4e125a) | −78.2 ps, 0.78 ns after | −81.2 ps, 0.78 ns after | 13.5 ps | | |
+| gated, record (dc1893d) | −60.6 ps, trip 2.39 ns before the edge | −60.2 ps, 1.01 ns after | 43.5 ps | 5.86 mV | 1.58 µA |
+| gated, CLK at zero amplitude (dc1893d) | −11.4 ps | +46.9 ps, 1.2 ns after | 4.9 ps | 5.84 mV | 1.43 µA |
+| gated, arming threshold at its high edge, leads 1 ns apart (43bfb21) | −54.0 ps | −55.1 ps | 4.7 ps | 6.57 mV | 1.58 µA |
 
-| Run | Largest shift, rising edge | Largest shift, falling edge | Reference windows' spread | Other |
-|---|---|---|---|---|
-| record | −105.9 ps, trip 0.56 ns after the edge | −95.7 ps, 0.77 ns after | 34.6 ps | every shift −11.2 to −105.9 ps, VDDD − VSSD 26.0 mV from its mean, logic 22.7 µA |
-| fine step 17 ps | −78.2 ps, 0.78 ns after | −81.2 ps, 0.78 ns after | 13.5 ps | differs from the record by 7.4 ps in the median window and 96.0 ps at worst |
-| CLK at zero amplitude | STOPPED_RISE | STOPPED_FALL | STOPPED_SPREAD | STOPPED_OTHER |
-| arming threshold at its high edge, leads 1 ns apart | | | | ARM_RESULT |
+With the gate, VDDD − VSSD departs from its mean by 5.86 mV with CLK running and 5.84 mV with CLK at zero amplitude, against 26.0 mV before it, and the logic draws 1.58 µA against 22.7 µA, so the clock no longer moves the switching pair. The OUT edge is not read to the record's goal, though. With CLK at zero amplitude the 62 windows still read −11.7 to +46.9 ps against their references, and in the record the references themselves differ by 43.5 ps, so the reading, not the clock, sets these figures. The 17 ps run on the ungated logic differed from its record by 7.4 ps in the median window and 96.0 ps at worst, against the 1 ps asked of two runs with moved time points, and that pair was not repeated on the gated logic. The record's goal of 5 ps and its agreement of 1 ps are therefore unmet, and ngspice's time points between the windows, which differ from window to window, are the first suspect.
 
-No reading holds still, so the largest shift is known only to tens of picoseconds. The push itself is plain: the 5 mV edge comes 50 to 100 ps early when an edge of either sign lands 0.4 to 1.2 ns before the trip, where the fixed delay's own supply push peaks (about −45 ps for a 10 mV dip of 1 ns, design review R64), and VDDD − VSSD departs by 26 mV. But ARM_D, whose path no CLK edge near the trip reaches, rises anywhere from 11.10 to 11.82 ns into the window, and two of the reference windows at the same place in the clock period (first and last) differ by 34.6 ps. Between the windows ngspice sets the step at a trtol of 7, through some 130 CLK edges that switch the whole clock tree, and the state that each window starts from then carries integration error of its own. A scratch run of five reference windows at one place in the period with a trtol of 1 throughout read OUT within 4.0 ps and ARM_D within 1.5 ps (build/scratch/noise, 365 s of analysis for 0.8 µs, about an hour for the record), which is still four times what R70 asks. The record with CLK running on the gated logic, where TEST low keeps the clock tree still, is the run that the goal of 5 ps and the 1 ps agreement are for.
-
-Two scratch runs on a three-window plan (`signoff sim` of a copy of the bench, trtol 7 throughout) found the following.
+Two scratch runs on a three-window plan before the gate (`signoff sim` of a copy of the bench, trtol 7 throughout) found the following.
 
 - **The quiet ground is not the path.** The channel's netlist keeps the logic's n-wells as 301.5 fF from VDDD to VSSA, where the flat extraction puts them. With that capacitance on VSSD the shift at a lead of 1 ns was −87.2 ps against −71.7 ps, so the push comes through the switching pair's own bounce.
 - **Every window needs a pulse before it.** The first window's pulse came after a rest of 0.26 µs and the others a clock period after the one before, and the two reference windows differed by 13.4 ps. The plan now starts with a pulse one period before the first window's.
 
-The arming lead at the arming edge's high end at ff_hot, with the gap's wires and the logic's pins on ARM and CLK running, is ARM_LEAD against the row's 0.3 ns. The channel bench at ff_hot, with CLK stopped, gives 2.860 ns at the nominal threshold against 2.873 ns on the d_cosim channel.
+The arming lead at the arming edge's high end at ff_hot, with the gap's wires and the logic's pins on ARM and CLK running, is 0.331 ns against the row's 0.3 ns, where the arm_edge row reads 0.372 ns on the core macro with the logic in d_cosim. The first arming run held the threshold at its centre, because bench/arm_edges.spice sets edge = 0 after the deck's own .param, and read 2.84 ns; the run now takes its edge from signoff's --at, which lands after both.
 
 ## Runs
 
