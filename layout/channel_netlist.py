@@ -84,6 +84,20 @@ def logic_level(ports, instances, order, level_ports):
     return lines
 
 
+def logic_netlist(verilog, cells_path, behaviour):
+    """The kit cells that the flow's final netlist uses, then the level cfd_logic with the
+    behavioural level's pin order."""
+    _, ports, instances = read_verilog(verilog)
+    cells, order = read_cells(cells_path, {cell for cell, _, _ in instances})
+    header = re.search(r"^\.subckt\s+cfd_logic\s+(.*)$", open(behaviour).read(), re.M)
+    if not header:
+        sys.exit(f"{behaviour}: no cfd_logic level")
+    lines = []
+    for cell in sorted(cells):
+        lines.extend(cells[cell])
+    return lines + logic_level(ports, instances, order, header.group(1).split())
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("core", help="the core's LVS schematic")
@@ -94,18 +108,12 @@ def main():
     parser.add_argument("--output", required=True)
     args = parser.parse_args()
 
-    _, ports, instances = read_verilog(args.verilog)
-    cells, order = read_cells(args.cells, {cell for cell, _, _ in instances})
-    header = re.search(r"^\.subckt\s+cfd_logic\s+(.*)$", open(args.behaviour).read(), re.M)
-    if not header:
-        sys.exit(f"{args.behaviour}: no cfd_logic level")
+    logic = logic_netlist(args.verilog, args.cells, args.behaviour)
 
     with open(args.output, "w") as out:
         out.write(f"* Written by layout/channel_netlist.py from {args.core}, {args.verilog} and {args.channel}\n")
         out.write(open(args.core).read())
-        for cell in sorted(cells):
-            out.writelines(cells[cell])
-        out.writelines(logic_level(ports, instances, order, header.group(1).split()))
+        out.writelines(logic)
         out.write(open(args.channel).read())
 
 
