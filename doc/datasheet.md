@@ -1,6 +1,6 @@
 # lightpulse-cfd datasheet
 
-lightpulse-cfd is one constant-fraction timing discriminator channel for the readout of a scintillator calorimeter read by photomultipliers, on SKY130 at 1.8 V. Each negative pulse of 5 mV to 500 mV below a 0.6 V baseline gives one CMOS pulse on OUT, whose rising edge marks the zero crossing of the shaped pulse and so does not move with amplitude. A distributed R-C delay line of res_high_po and MIM capacitors is subtracted from a resistive fraction of the prompt pulse, a trimmed zero-crossing comparator marks the crossing, and an arming comparator admits only real pulses. In test mode an on-chip successive-approximation search trims the comparator offset and shifts the code out for the tester to fuse.
+lightpulse-cfd is one constant-fraction timing discriminator channel for the readout of a scintillator calorimeter read by photomultipliers, on SKY130 at 1.8 V. At the kit's tt, ss and ff corners, each negative pulse of 5 mV to 500 mV below a 0.6 V baseline gives one CMOS pulse on OUT, whose rising edge marks the zero crossing of the shaped pulse and so does not move with amplitude. A distributed R-C delay line of res_high_po and MIM capacitors is subtracted from a resistive fraction of the prompt pulse, a trimmed zero-crossing comparator marks the crossing, and an arming comparator admits only real pulses. In test mode an on-chip successive-approximation search trims the comparator offset and shifts the code out for the tester to fuse.
 
 ## Operation
 
@@ -16,7 +16,7 @@ In normal operation the logic's WADJ output, the inverse of TEST, steers a walk-
 
 The first stage takes its tail from a constant-gm reference (VBQ), and the five gain stages from a second one of their own (VBG) whose units are the gain pair's own device against a load-type resistor, so that every stage's gain holds within 5 % of its tt value over the corners (stage gains and first-stage gain notes). Offsets behind the first stage, and the chain's speed at 5 mV, then move little with temperature.
 
-The references need up to 2 µs after the supply ramp to settle, so the tester must raise TEST at least 2 µs after VDD is in range. The start-up rows cover the ramp, and the search benches start from the settled operating point and raise TEST at 0.2 µs.
+The references need up to 2 µs after the supply ramp to settle, so the tester must raise TEST at least 2 µs after VDD is in range. OUT can pulse while the supply ramps and until the references have settled, so it is not valid until 2 µs after VDD is in range, and a readout must ignore it until then. The start-up rows cover the ramp, and the search benches start from the settled operating point and raise TEST at 0.2 µs.
 
 ## Ports
 
@@ -143,7 +143,7 @@ These figures come from bench/pad.sp (`make pad-corners` on commit a710e19, the 
 
 ## Results
 
-The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit de7625c with an empty HOME, run alone on 8 cores, in 32.7 minutes of wall time and 103.8 minutes of user CPU time, 12.9 % over a clean clone of 20b2813 on the same machine (91.9 minutes) and, at the rate of the slowest machine measured, far over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and for the fixed delay's configuration, and SIGNOFF PASS for the other fourteen drawn leaves, the core macro, the channel, the routed logic and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). Every leaf is drawn, the analog core is drawn as one macro, and every channel bench simulates the core from the macro's netlist, each leaf from its extraction with its parallel fingers merged and the drawn wires' capacitance from the macro's extraction (core layout and core netlist notes); the block benches hold their blocks from the leaves' extractions with the macro's wires on their nets. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
+The transistor and logic figures come from the whole signoff run of every configuration that `.ci/run` made in a fresh clone of commit de7625c with an empty HOME, run alone on 8 cores, in 32.7 minutes of wall time and 103.8 minutes of user CPU time, 12.9 % over a clean clone of 20b2813 on the same machine (91.9 minutes) and, at the rate of the slowest machine measured, far over the 150 minutes of user CPU time that a 2-core machine can spend within CI's 120 minutes (bench CPU time note). It ended SIGNOFF OPEN for signoff/cfd.toml and for the fixed delay's configuration, and SIGNOFF PASS for the other fourteen drawn leaves, the core macro, the channel, the routed logic and the lumped variant's channel. Nothing here is signed off, and every row that is not met stands in signoff/pending. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −20 °C, high res and cap) and ff_hot (ff, 1.89 V, 85 °C, low res and cap). The kit's skewed corners were not part of the sign-off, and at fs (fast nfet, slow pfet) at 85 °C the arming threshold rises above the 5 mV pulse, so 5 mV pulses give no OUT pulse there. Every leaf is drawn, the analog core is drawn as one macro, and every channel bench simulates the core from the macro's netlist, each leaf from its extraction with its parallel fingers merged and the drawn wires' capacitance from the macro's extraction (core layout and core netlist notes); the block benches hold their blocks from the leaves' extractions with the macro's wires on their nets. The Netlist column names each figure's source from signoff's label (README, Results). The tables are written by doc/results.py from the run's own values.
 
 <!-- results.py: specification -->
 

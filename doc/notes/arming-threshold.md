@@ -33,3 +33,11 @@ The figures come from `signoff sim signoff/cfd.toml arming --corner tt,ss_cold,f
 ## With the flat reference
 
 VBP now comes from the bandgap core and the first stage's and the preamplifier's VBQ loop has longer units (flat reference note). The nominal threshold fell to 2.383, 2.361 and 2.086 mV at tt, ss_cold and ff_hot, and the low edge of the spread at ff_hot came within 0.02 mV of 1 mV. MO is now W = 12.1 µm at L = 3.7 µm, 8 % more current, which gives 2.564, 2.539 and 2.268 mV (`signoff sim signoff/cfd.toml arming --corner tt,ss_cold,ff_hot -j 8` on 41b5b61). The shorter device keeps MO's footprint, and the wider one shorted VBP to VDD in the layout.
+
+## At the kit's skewed corners
+
+The corners of the sign-off move both polarities together, and the flavour cases step one flavour against another of the same polarity, so no bench runs the kit's fs or sf corners. Runs outside CI with the package and code 32 held, on the core macro's extraction and on the channel's extraction with CLK running, found that at fs (fast nfet, slow pfet) at 85 °C both 5 mV pulses of the channel sweep give no OUT pulse at 1.71 V and at 1.89 V. ZC and ZCD rise, but ARM does not. Every larger step is timed, and at the crossings of tt, ss and ff with the supply and temperature ends that were run every pulse is timed, so the miss comes from the skew between the polarities. Those runs were not repeated in this tree, and their commit was not recorded, so their figures are not quoted here.
+
+The cause is the preamplifier's cascodes. At fs and 85 °C the outputs rise while the cascode gate VC, set by a VBP current in a res_high_po, does not, so XMCP and XMCN leave saturation and the input pair's VSG falls. The pair's transconductance into the loads falls with them, and the designed offset current over it becomes a larger threshold, above the 5 mV pulse.
+
+The circuit is unchanged, since the specification names no skewed corner. The datasheet and the README claim one OUT pulse per input pulse at the kit's tt, ss and ff corners only, and the datasheet's Results section gives the fs case at 85 °C as failing on 5 mV pulses.
