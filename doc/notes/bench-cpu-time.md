@@ -379,3 +379,7 @@ The two runs shared the machine with different loads, so the 106 s between them 
 ## The clean-clone run of de7625c
 
 `.ci/run` with an empty HOME in a fresh clone of de7625c, run alone on 8 cores under `/usr/bin/time`, took 32.7 minutes of wall time and 103.8 minutes (6226.0 s) of user CPU time and was green. A clean clone of 20b2813 run alone on the same machine the same day took 22.8 minutes and 91.9 minutes (5513.7 s), so the run is 712 s or 12.9 % over it, against the 10 % (551 s) that issues 46 to 48 share. The parts priced above add up to about 700 s: the routed logic's configuration with its fault 189 s, the channel macro's bench about 485 s with `make floor`'s extraction, and the delay's push bench 26 s, less about 100 s from the trim bench's search, so about 600 s were expected and the rest is the run's own spread or the logic and flow benches' growth, which was not measured apart. The cuts that would pay for it were not found in this session: a search trtol of 50 in the channel macro's bench saved 90 s but found code 2 at ff_hot. ci_cpu_time carries the figure.
+
+## The clean-clone run of 538068a
+
+538068a changes only the documents after 91c9d62. `.ci/run` with an empty HOME in a fresh clone of it, run alone on another 8-core machine under `/usr/bin/time`, took 38.9 minutes of wall time and 134.1 minutes (8046.1 s) of user CPU time and was green. A clean clone of 20b2813 run alone just before it on the same machine took 23.9 minutes and 103.1 minutes (6188.9 s), so the run is 1857 s or 30.0 % over it. Every results table that doc/results.py writes from this run equals the one from de7625c's run to the printed digit. The channel macro's configuration took 763 s of wall time here, 573 s of it in its one bench, and the routed logic's 232 s, so the work added since 20b2813 costs relatively more on this machine than the older benches do, while the machine's own rate on 20b2813 was 12 % slower than on the machine of de7625c's run. Where the extra time went was not measured apart. ci_cpu_time stays unmet.
