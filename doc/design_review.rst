@@ -515,7 +515,7 @@ R64 comes from the review of the drawn core macro (same document, section of tha
 Faults found while building
 ---------------------------
 
-F1 to F7 are faults that the work on the arming edges, the calibration mode and the drawn cells found in its own runs. Each row gives the fix and the test or run that covers it.
+F1 to F7 are faults that the work on the arming edges, the calibration mode and the drawn cells found in its own runs, and F8 and F9 cases that runs outside CI found at conditions the specification does not name. Each row gives the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -569,4 +569,15 @@ F1 to F7 are faults that the work on the arming edges, the calibration mode and 
      - the merged device keeps one finger's w and l and counts its fingers with m, since the kit scales the corner shift of the threshold with the instance's w and a summed W moved a unit's current by about 1 % at ss and ff. Each node keeps its own junctions. The 30 % came from a deck without signoff's ngbehavior=hsa, where a summed device is binned on its whole W (17 % less in bench/finger_check.sp at tt)
      - bench/finger_check.sp through signoff sim at every corner; cases in tests/test_merge_parallel.py that fail on the old script; step and offset benches at tt, ss_cold and ff_hot on the nominal chip and pre_offset on 30 seeds at tt, merged against Magic's own netlists of cfd_zcc_pre, cfd_arm_pre and cfd_trimdac, at b18d35d
      - closed: the merged and the unmerged netlists give the same step and offset to every printed digit, and the channel benches simulate the merged DAC extraction (merged fingers and DAC layout notes)
-
+   * - F8
+     - at the kit's fs corner (fast nfet, slow pfet) at 85 °C, at 1.71 V and at 1.89 V, both 5 mV pulses of the channel sweep give no OUT pulse, because the arming preamplifier's cascodes leave saturation and the arming threshold rises above the pulse
+     - moderate
+     - none in the circuit, since the specification names no skewed corner; the README's and the datasheet's one-pulse claim is made at the kit's tt, ss and ff corners, and the datasheet's Results section gives the fs case at 85 °C as failing on 5 mV pulses
+     - runs outside CI on the core macro's and the channel's extraction, not repeated in this tree; no bench runs the kit's fs or sf corners
+     - open: documented, circuit unchanged (arming threshold note, section At the kit's skewed corners)
+   * - F9
+     - OUT pulses while the supply ramps and until the references settle, with IN on a steady baseline, at tt and ff_hot
+     - moderate
+     - none in the circuit, since the specification names no condition for OUT during start-up; the datasheet's Operation section says that OUT is not valid until 2 µs after VDD is in range
+     - runs outside CI on the core macro's extraction with ramped and cycled supplies, not repeated in this tree
+     - open: documented, circuit unchanged (start-up output note)
