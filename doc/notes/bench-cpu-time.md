@@ -382,4 +382,4 @@ The two runs shared the machine with different loads, so the 106 s between them 
 
 ## The clean-clone run of 538068a
 
-538068a changes only the documents after 91c9d62. `.ci/run` with an empty HOME in a fresh clone of it, run alone on another 8-core machine under `/usr/bin/time`, took 38.9 minutes of wall time and 134.1 minutes (8046.1 s) of user CPU time and was green. A clean clone of 20b2813 run alone just before it on the same machine took 23.9 minutes and 103.1 minutes (6188.9 s), so the run is 1857 s or 30.0 % over it. Every results table that doc/results.py writes from this run equals the one from de7625c's run to the printed digit. The channel macro's configuration took 763 s of wall time here, 573 s of it in its one bench, and the routed logic's 232 s, so the work added since 20b2813 costs relatively more on this machine than the older benches do, while the machine's own rate on 20b2813 was 12 % slower than on the machine of de7625c's run. Where the extra time went was not measured apart. ci_cpu_time stays unmet.
+538068a changes only the documents after 91c9d62. `.ci/run` with an empty HOME in a fresh clone of it, run alone on an 8-core machine under `/usr/bin/time`, took 38.9 minutes of wall time and 134.1 minutes (8046.1 s) of user CPU time and was green. A clean clone of 20b2813 run alone just before it on the same machine took 23.9 minutes and 103.1 minutes (6188.9 s), so the run is 1857 s or 30.0 % over it. Every results table that doc/results.py writes from this run equals the one from de7625c's run to the printed digit. The channel macro's configuration took 763 s of wall time here, 573 s of it in its one bench, and the routed logic's 232 s, so the work added since 20b2813 costs relatively more on this machine than the older benches do, while the clean clone of 20b2813 took 12 % more user CPU time here than in the session of de7625c's run. Where the extra time went was not measured apart. ci_cpu_time stays unmet.
